@@ -1,8 +1,11 @@
 module lock_detect #(
-  parameter int COUNT = 64
+  parameter int COUNT = 64,
+  parameter int START_COUNT = 0,
+  parameter logic [3:0] START_ANCHOR = 4'd0
 ) (
   input  logic       clk,
   input  logic       rst_n,
+  input  logic       restart,
   input  logic       update,
   input  logic [3:0] code,
   output logic       lock
@@ -16,7 +19,11 @@ module lock_detect #(
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      anchor <= '0;
+      anchor <= START_ANCHOR;
+      count  <= $bits(count)'(START_COUNT);
+      lock   <= 1'b0;
+    end else if (restart) begin
+      anchor <= code;
       count  <= '0;
       lock   <= 1'b0;
     end else if (update) begin

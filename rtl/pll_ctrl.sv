@@ -1,8 +1,10 @@
 module pll_ctrl #(
+  parameter logic [1:0]  BAND_RESET     = 2'd0,
   parameter logic [6:0]  COARSE_RESET   = 7'd64,
   parameter logic [19:0] INTEGRAL_RESET = 20'h70000,
   parameter bit          GEAR_RESET     = 1'b0,
   parameter bit          MODE_RESET     = 1'b0,
+  parameter int          START_STATE    = 0,
   parameter logic [3:0]  ACQ_KP_SHIFT   = 4'd1,
   parameter logic [3:0]  ACQ_KI_SHIFT   = 4'd5,
   parameter logic [3:0]  TRK_KP_SHIFT   = 4'd3,
@@ -14,9 +16,11 @@ module pll_ctrl #(
   input  logic        ref_clk,
   input  logic        rst_n,
   input  logic        early,
-  input  logic [2:0]  reg_addr,
+  input  logic [3:0]  reg_addr,
   input  logic [7:0]  reg_wdata,
   input  logic        reg_we,
+  output logic [7:0]  reg_rdata,
+  output logic [1:0]  band,
   output logic [6:0]  coarse,
   output logic [15:0] unit,
   output logic        out_en,
@@ -25,16 +29,35 @@ module pll_ctrl #(
   output logic        cal_fail
 );
 
+  // start state 2 has counted all but one steady update, and state 3 starts in the tracking gear
+  localparam int STEADY_START = START_STATE == 2 ? LOCK_COUNT - 1 : 0;
+  localparam bit GEAR_START = START_STATE == 3 ? 1'b1 : GEAR_RESET;
+
   logic rst_mod_n;
 
   logic [19:0] integral_preset;
   logic integral_load, control_change, gear, mode;
   logic [3:0] kp_shift, ki_shift;
+  logic restart_command, bypass_command;
 
-  logic start, running;
+  logic [3:0] sequence_state, check_result;
+  logic [1:0] misses;
+  logic restarted, running, closed, steady, lock_restart;
+  logic search_start, search_abort, search_done, search_codes_set, search_busy;
+  logic [1:0] search_band;
+  logic [6:0] search_coarse, move_coarse;
+  logic move_set, integral_reload, gear_set, gear_value;
+
+  logic toggle_fast, toggle_slow, window_active, window_finished, window_request;
+  logic [8:0] window_length, search_length;
+  logic search_window_start, check_window_start, window_abort;
+  logic window_idle, window_done, window_discard;
+  logic [10:0] window_count;
+  logic ref_ready, ref_pause;
+  logic [7:0] expected_gap;
 
   logic fb_q, fb_q2, early_q, update;
-  logic ref_toggle, toggle_sync, toggle_q, decision_seen;
+  logic toggle_sync, toggle_q, decision_seen;
 
   logic [19:0] integral, mean, load_value;
   logic [3:0] code_integer, code_rounded, code;
@@ -47,21 +70,69 @@ module pll_ctrl #(
   );
 
   regs #(
-    .COARSE_RESET(COARSE_RESET), .INTEGRAL_RESET(INTEGRAL_RESET),
-    .GEAR_RESET(GEAR_RESET), .MODE_RESET(MODE_RESET),
+    .BAND_RESET(BAND_RESET), .COARSE_RESET(COARSE_RESET), .INTEGRAL_RESET(INTEGRAL_RESET),
+    .GEAR_RESET(GEAR_START), .MODE_RESET(MODE_RESET),
     .ACQ_KP_SHIFT(ACQ_KP_SHIFT), .ACQ_KI_SHIFT(ACQ_KI_SHIFT),
     .TRK_KP_SHIFT(TRK_KP_SHIFT), .TRK_KI_SHIFT(TRK_KI_SHIFT)
   ) u_regs (
     .clk(clk_mod), .rst_n(rst_mod_n),
-    .addr(reg_addr), .wdata(reg_wdata), .we(reg_we),
-    .coarse(coarse), .integral_preset(integral_preset), .integral_load(integral_load),
-    .control_change(control_change),
-    .gear(gear), .mode(mode), .kp_shift(kp_shift), .ki_shift(ki_shift)
+    .addr(reg_addr), .wdata(reg_wdata), .we(reg_we), .rdata(reg_rdata),
+    .band_set(search_codes_set), .band_value(search_band),
+    .coarse_set(search_codes_set || move_set),
+    .coarse_value(search_codes_set ? search_coarse : move_coarse),
+    .gear_set(gear_set), .gear_value(gear_value),
+    .integral(integral), .sequence_state(sequence_state), .misses(misses),
+    .restarted(restarted), .check_result(check_result),
+    .status({out_en, cal_fail, ref_lost, lock}),
+    .band(band), .coarse(coarse), .integral_preset(integral_preset), .integral_load(integral_load),
+    .gear(gear), .mode(mode), .control_change(control_change),
+    .kp_shift(kp_shift), .ki_shift(ki_shift),
+    .restart_command(restart_command), .bypass_command(bypass_command)
   );
 
-  sequencer u_sequencer (
+  // reference side and frequency count
+  ref_window u_ref_window (
+    .ref_clk(ref_clk), .rst_n(rst_n), .request(window_request), .length(window_length),
+    .toggle_fast(toggle_fast), .toggle_slow(toggle_slow),
+    .active(window_active), .finished(window_finished)
+  );
+
+  ref_monitor u_ref_monitor (
+    .clk(clk_mod), .rst_n(rst_mod_n), .toggle_fast(toggle_fast), .toggle_slow(toggle_slow),
+    .closed(closed), .ready(ref_ready), .pause(ref_pause), .ref_lost(ref_lost),
+    .expected_gap(expected_gap)
+  );
+
+  assign window_length = search_busy ? search_length : 9'd64;
+
+  freq_count u_count (
+    .clk(clk_mod), .rst_n(rst_mod_n), .active(window_active), .finished(window_finished),
+    .start(search_window_start || check_window_start), .abort(window_abort),
+    .pause(ref_pause), .lost(ref_lost), .request(window_request), .idle(window_idle),
+    .done(window_done), .discard(window_discard), .count(window_count)
+  );
+
+  band_search u_search (
+    .clk(clk_mod), .rst_n(rst_mod_n), .start(search_start), .abort(search_abort),
+    .window_idle(window_idle), .window_done(window_done), .window_discard(window_discard),
+    .window_count(window_count), .window_start(search_window_start),
+    .window_length(search_length), .codes_set(search_codes_set),
+    .band(search_band), .coarse(search_coarse), .busy(search_busy), .done(search_done)
+  );
+
+  sequencer #(.START_STATE(START_STATE)) u_sequencer (
     .clk(clk_mod), .rst_n(rst_mod_n),
-    .start(start), .running(running), .ref_lost(ref_lost), .cal_fail(cal_fail)
+    .ref_ready(ref_ready), .ref_lost(ref_lost), .update(update), .code_integer(code_integer),
+    .steady(steady), .search_done(search_done),
+    .window_idle(window_idle), .window_done(window_done), .window_discard(window_discard),
+    .window_count(window_count), .coarse(coarse),
+    .restart_command(restart_command), .bypass_command(bypass_command),
+    .state(sequence_state), .search_start(search_start), .search_abort(search_abort),
+    .window_start(check_window_start), .window_abort(window_abort),
+    .coarse_set(move_set), .coarse_value(move_coarse), .integral_reload(integral_reload),
+    .gear_set(gear_set), .gear_value(gear_value), .running(running), .closed(closed),
+    .lock_restart(lock_restart), .lock(lock), .out_en(out_en), .cal_fail(cal_fail),
+    .misses(misses), .restarted(restarted), .check_result(check_result)
   );
 
   // update phase
@@ -80,14 +151,8 @@ module pll_ctrl #(
   assign update = running && fb_q && !fb_q2;
 
   // reference seen
-  always_ff @(posedge ref_clk or negedge rst_n)
-    if (!rst_n)
-      ref_toggle <= 1'b0;
-    else
-      ref_toggle <= !ref_toggle;
-
   sync u_toggle_sync (
-    .clk(clk_mod), .rst_n(rst_mod_n), .d(ref_toggle), .q(toggle_sync)
+    .clk(clk_mod), .rst_n(rst_mod_n), .d(toggle_fast), .q(toggle_sync)
   );
 
   always_ff @(posedge clk_mod or negedge rst_mod_n)
@@ -100,19 +165,20 @@ module pll_ctrl #(
     end
 
   // gear shifts and mode switches load the mean applied code, and an explicit preset wins
-  assign load_value = (start || integral_load) ? integral_preset : mean;
+  assign load_value = (integral_reload || integral_load) ? integral_preset : mean;
 
   loop_filter #(.RESET_VALUE(INTEGRAL_RESET)) u_filter (
     .clk(clk_mod), .rst_n(rst_mod_n),
-    .load(start || integral_load || control_change), .load_value(load_value),
+    .load(integral_reload || integral_load || control_change), .load_value(load_value),
     .update(update), .early(early_q), .integrate(decision_seen),
     .kp_shift(kp_shift), .ki_shift(ki_shift),
     .integral(integral), .code_integer(code_integer),
     .code_fraction(code_fraction), .code_rounded(code_rounded)
   );
 
+  // the modulator rests while the loop is open, so the search sees the preset integer code
   dsm3 u_dsm (
-    .clk(clk_mod), .rst_n(rst_mod_n), .enable(!mode),
+    .clk(clk_mod), .rst_n(rst_mod_n), .enable(!mode && running),
     .x(code_fraction), .y(dither)
   );
 
@@ -127,11 +193,11 @@ module pll_ctrl #(
     .clk(clk_mod), .rst_n(rst_mod_n), .code(code), .mean(mean)
   );
 
-  lock_detect #(.COUNT(LOCK_COUNT)) u_lock (
-    .clk(clk_mod), .rst_n(rst_mod_n), .update(update),
-    .code(integral[19:16]), .lock(lock)
+  lock_detect #(
+    .COUNT(LOCK_COUNT), .START_COUNT(STEADY_START), .START_ANCHOR(INTEGRAL_RESET[19:16])
+  ) u_lock (
+    .clk(clk_mod), .rst_n(rst_mod_n), .restart(lock_restart), .update(update),
+    .code(integral[19:16]), .lock(steady)
   );
-
-  assign out_en = lock;
 
 endmodule

@@ -1,4 +1,5 @@
 module regs #(
+  parameter logic [1:0]  BAND_RESET     = 2'd0,
   parameter logic [6:0]  COARSE_RESET   = 7'd64,
   parameter logic [19:0] INTEGRAL_RESET = 20'h70000,
   parameter bit          GEAR_RESET     = 1'b0,
@@ -10,9 +11,23 @@ module regs #(
 ) (
   input  logic        clk,
   input  logic        rst_n,
-  input  logic [2:0]  addr,
+  input  logic [3:0]  addr,
   input  logic [7:0]  wdata,
   input  logic        we,
+  output logic [7:0]  rdata,
+  input  logic        band_set,
+  input  logic [1:0]  band_value,
+  input  logic        coarse_set,
+  input  logic [6:0]  coarse_value,
+  input  logic        gear_set,
+  input  logic        gear_value,
+  input  logic [19:0] integral,
+  input  logic [3:0]  sequence_state,
+  input  logic [1:0]  misses,
+  input  logic        restarted,
+  input  logic [3:0]  check_result,
+  input  logic [3:0]  status,
+  output logic [1:0]  band,
   output logic [6:0]  coarse,
   output logic [19:0] integral_preset,
   output logic        integral_load,
@@ -20,21 +35,34 @@ module regs #(
   output logic        mode,
   output logic        control_change,
   output logic [3:0]  kp_shift,
-  output logic [3:0]  ki_shift
+  output logic [3:0]  ki_shift,
+  output logic        restart_command,
+  output logic        bypass_command
 );
 
-  localparam logic [2:0] ADDR_COARSE     = 3'd0;
-  localparam logic [2:0] ADDR_INTEGRAL_0 = 3'd1;
-  localparam logic [2:0] ADDR_INTEGRAL_1 = 3'd2;
-  localparam logic [2:0] ADDR_INTEGRAL_2 = 3'd3;
-  localparam logic [2:0] ADDR_CONTROL    = 3'd4;
-  localparam logic [2:0] ADDR_ACQ_GAIN   = 3'd5;
-  localparam logic [2:0] ADDR_TRK_GAIN   = 3'd6;
+  localparam logic [3:0] ADDR_COARSE     = 4'd0;
+  localparam logic [3:0] ADDR_INTEGRAL_0 = 4'd1;
+  localparam logic [3:0] ADDR_INTEGRAL_1 = 4'd2;
+  localparam logic [3:0] ADDR_INTEGRAL_2 = 4'd3;
+  localparam logic [3:0] ADDR_CONTROL    = 4'd4;
+  localparam logic [3:0] ADDR_ACQ_GAIN   = 4'd5;
+  localparam logic [3:0] ADDR_TRK_GAIN   = 4'd6;
+  localparam logic [3:0] ADDR_BAND       = 4'd7;
+  localparam logic [3:0] ADDR_COMMAND    = 4'd8;
+  localparam logic [3:0] ADDR_SEQUENCE   = 4'd9;
+  localparam logic [3:0] ADDR_STATUS     = 4'd10;
 
   logic [3:0] acq_kp, acq_ki, trk_kp, trk_ki;
+  logic write_control, gear_next;
+
+  assign write_control = we && addr == ADDR_CONTROL;
+
+  // a register write wins over the sequencer on the same edge
+  assign gear_next = write_control ? wdata[0] : gear_set ? gear_value : gear;
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
+      band            <= BAND_RESET;
       coarse          <= COARSE_RESET;
       integral_preset <= INTEGRAL_RESET;
       integral_load   <= 1'b0;
@@ -44,8 +72,17 @@ module regs #(
       acq_ki          <= ACQ_KI_SHIFT;
       trk_kp          <= TRK_KP_SHIFT;
       trk_ki          <= TRK_KI_SHIFT;
+      restart_command <= 1'b0;
+      bypass_command  <= 1'b0;
     end else begin
-      integral_load <= 1'b0;
+      integral_load   <= 1'b0;
+      restart_command <= 1'b0;
+      bypass_command  <= 1'b0;
+      gear            <= gear_next;
+      if (band_set)
+        band <= band_value;
+      if (coarse_set)
+        coarse <= coarse_value;
       if (we)
         case (addr)
           ADDR_COARSE:     coarse <= wdata[6:0];
@@ -55,10 +92,7 @@ module regs #(
             integral_preset[19:16] <= wdata[3:0];
             integral_load          <= 1'b1;
           end
-          ADDR_CONTROL: begin
-            gear <= wdata[0];
-            mode <= wdata[1];
-          end
+          ADDR_CONTROL:    mode <= wdata[1];
           ADDR_ACQ_GAIN: begin
             acq_kp <= wdata[3:0];
             acq_ki <= wdata[7:4];
@@ -67,14 +101,40 @@ module regs #(
             trk_kp <= wdata[3:0];
             trk_ki <= wdata[7:4];
           end
+          ADDR_BAND:       band <= wdata[1:0];
+          ADDR_COMMAND: begin
+            restart_command <= wdata[0];
+            bypass_command  <= wdata[1] && !wdata[0];
+          end
           default: ;
         endcase
     end
 
-  // a write that changes gear or mode, seen on the edge where it takes effect
-  assign control_change = we && addr == ADDR_CONTROL && wdata[1:0] != {mode, gear};
+  // a change of gear or mode from either source, seen on the edge where it takes effect
+  assign control_change = gear_next != gear || (write_control && wdata[1] != mode);
 
   assign kp_shift = gear ? trk_kp : acq_kp;
   assign ki_shift = gear ? trk_ki : acq_ki;
+
+  // read-back
+  logic [7:0] integral_low, integral_middle;
+  logic [3:0] integral_high;
+
+  assign {integral_high, integral_middle, integral_low} = integral;
+
+  always_comb
+    case (addr)
+      ADDR_COARSE:     rdata = {1'b0, coarse};
+      ADDR_INTEGRAL_0: rdata = integral_low;
+      ADDR_INTEGRAL_1: rdata = integral_middle;
+      ADDR_INTEGRAL_2: rdata = {4'd0, integral_high};
+      ADDR_CONTROL:    rdata = {6'd0, mode, gear};
+      ADDR_ACQ_GAIN:   rdata = {acq_ki, acq_kp};
+      ADDR_TRK_GAIN:   rdata = {trk_ki, trk_kp};
+      ADDR_BAND:       rdata = {6'd0, band};
+      ADDR_SEQUENCE:   rdata = {1'b0, restarted, misses, sequence_state};
+      ADDR_STATUS:     rdata = {check_result, status};
+      default:         rdata = 8'd0;
+    endcase
 
 endmodule

@@ -1,22 +1,223 @@
-module sequencer (
-  input  logic clk,
-  input  logic rst_n,
-  output logic start,
-  output logic running,
-  output logic ref_lost,
-  output logic cal_fail
+module sequencer #(
+  parameter int START_STATE = 0,
+  parameter int ACQUIRE_UPDATES = 256
+) (
+  input  logic        clk,
+  input  logic        rst_n,
+  input  logic        ref_ready,
+  input  logic        ref_lost,
+  input  logic        update,
+  input  logic [3:0]  code_integer,
+  input  logic        steady,
+  input  logic        search_done,
+  input  logic        window_idle,
+  input  logic        window_done,
+  input  logic        window_discard,
+  input  logic [10:0] window_count,
+  input  logic [6:0]  coarse,
+  input  logic        restart_command,
+  input  logic        bypass_command,
+  output logic [3:0]  state,
+  output logic        search_start,
+  output logic        search_abort,
+  output logic        window_start,
+  output logic        window_abort,
+  output logic        coarse_set,
+  output logic [6:0]  coarse_value,
+  output logic        integral_reload,
+  output logic        gear_set,
+  output logic        gear_value,
+  output logic        running,
+  output logic        closed,
+  output logic        lock_restart,
+  output logic        lock,
+  output logic        out_en,
+  output logic        cal_fail,
+  output logic [1:0]  misses,
+  output logic        restarted,
+  output logic [3:0]  check_result
 );
 
-  // the loop closes on the first cycle after reset, from the preset codes
+  localparam logic [3:0] WAIT_REF = 4'd0;
+  localparam logic [3:0] SEARCH   = 4'd1;
+  localparam logic [3:0] ACQUIRE  = 4'd2;
+  localparam logic [3:0] CHECK    = 4'd3;
+  localparam logic [3:0] EVALUATE = 4'd4;
+  localparam logic [3:0] STEADY   = 4'd5;
+  localparam logic [3:0] LOCKED   = 4'd6;
+  localparam logic [3:0] LOST     = 4'd7;
+  localparam logic [3:0] FAIL     = 4'd8;
+  localparam logic [3:0] BYPASS   = 4'd9;
+
+  localparam logic [3:0] INITIAL = START_STATE == 1 ? ACQUIRE
+                                 : START_STATE == 2 ? STEADY
+                                 : START_STATE == 3 ? LOCKED : WAIT_REF;
+
+  // the check window of 64 reference cycles must count 128 clk_mod cycles, within one count
+  localparam logic [10:0] CHECK_TARGET = 11'd128;
+
+  logic [$clog2(ACQUIRE_UPDATES+1)-1:0] acquire_count;
+  logic launched, touched_low, touched_high, lost_in_search;
+  logic count_slow, count_fast, count_below;
+  logic miss, faster;
+  logic [6:0] coarse_down, coarse_up;
+
+  assign closed = state == ACQUIRE || state == CHECK || state == EVALUATE || state == STEADY
+               || state == LOCKED || state == BYPASS || (state == LOST && !lost_in_search);
+  assign lock = state == LOCKED;
+  assign out_en = state == LOCKED || state == BYPASS;
+  assign cal_fail = state == FAIL;
+  assign lock_restart = state != STEADY;
+  assign window_start = state == CHECK && !launched && window_idle;
+  assign check_result = {count_fast, count_slow, touched_high, touched_low};
+
+  // the touched limit sets the direction, else the sign of the count
+  assign miss = touched_low || touched_high || count_slow || count_fast;
+  assign faster = touched_low != touched_high ? touched_low : count_below;
+  assign coarse_down = coarse == 7'd0 ? coarse : coarse - 1'b1;
+  assign coarse_up = &coarse ? coarse : coarse + 1'b1;
+
+  // the loop runs from the cycle after reset release, as in the closed states it follows
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n)
       running <= 1'b0;
     else
-      running <= 1'b1;
+      running <= closed;
 
-  assign start = !running;
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      state           <= INITIAL;
+      acquire_count   <= '0;
+      launched        <= 1'b0;
+      touched_low     <= 1'b0;
+      touched_high    <= 1'b0;
+      count_slow      <= 1'b0;
+      count_fast      <= 1'b0;
+      count_below     <= 1'b0;
+      lost_in_search  <= 1'b0;
+      misses          <= '0;
+      restarted       <= 1'b0;
+      search_start    <= 1'b0;
+      search_abort    <= 1'b0;
+      window_abort    <= 1'b0;
+      coarse_set      <= 1'b0;
+      coarse_value    <= '0;
+      integral_reload <= 1'b0;
+      gear_set        <= 1'b0;
+      gear_value      <= 1'b0;
+    end else begin
+      search_start    <= 1'b0;
+      search_abort    <= 1'b0;
+      window_abort    <= 1'b0;
+      coarse_set      <= 1'b0;
+      integral_reload <= 1'b0;
+      gear_set        <= 1'b0;
 
-  assign ref_lost = 1'b0;
-  assign cal_fail = 1'b0;
+      if (restart_command || bypass_command) begin
+        search_abort <= 1'b1;
+        window_abort <= 1'b1;
+        misses       <= '0;
+        restarted    <= 1'b0;
+        if (bypass_command) begin
+          integral_reload <= 1'b1;
+          state           <= BYPASS;
+        end else begin
+          state <= WAIT_REF;
+        end
+      end else if (ref_lost && state != LOST && state != FAIL && state != BYPASS && state != WAIT_REF) begin
+        search_abort   <= 1'b1;
+        window_abort   <= 1'b1;
+        lost_in_search <= state == SEARCH;
+        state          <= LOST;
+      end else begin
+        case (state)
+          WAIT_REF:
+            if (ref_ready && !ref_lost) begin
+              search_start    <= 1'b1;
+              integral_reload <= 1'b1;
+              state           <= SEARCH;
+            end
+          SEARCH:
+            if (search_done) begin
+              integral_reload <= 1'b1;
+              gear_set        <= 1'b1;
+              gear_value      <= 1'b0;
+              acquire_count   <= '0;
+              state           <= ACQUIRE;
+            end
+          ACQUIRE:
+            if (update) begin
+              if (acquire_count == $bits(acquire_count)'(ACQUIRE_UPDATES - 1)) begin
+                launched     <= 1'b0;
+                touched_low  <= 1'b0;
+                touched_high <= 1'b0;
+                state        <= CHECK;
+              end
+              acquire_count <= acquire_count + 1'b1;
+            end
+          CHECK: begin
+            if (window_start)
+              launched <= 1'b1;
+            if (launched) begin
+              if (code_integer == 4'd1)
+                touched_low <= 1'b1;
+              if (code_integer == 4'd13)
+                touched_high <= 1'b1;
+            end
+            // a window with a reference pause is counted again
+            if (launched && window_done) begin
+              launched <= 1'b0;
+              if (window_discard) begin
+                touched_low  <= 1'b0;
+                touched_high <= 1'b0;
+              end else begin
+                count_slow  <= window_count < CHECK_TARGET - 11'd1;
+                count_fast  <= window_count > CHECK_TARGET + 11'd1;
+                count_below <= window_count < CHECK_TARGET;
+                state       <= EVALUATE;
+              end
+            end
+          end
+          EVALUATE:
+            if (!miss) begin
+              state <= STEADY;
+            end else if (misses != 2'd2) begin
+              misses          <= misses + 1'b1;
+              coarse_value    <= faster ? coarse_down : coarse_up;
+              coarse_set      <= 1'b1;
+              integral_reload <= 1'b1;
+              acquire_count   <= '0;
+              state           <= ACQUIRE;
+            end else if (!restarted) begin
+              restarted       <= 1'b1;
+              search_start    <= 1'b1;
+              integral_reload <= 1'b1;
+              state           <= SEARCH;
+            end else begin
+              state <= FAIL;
+            end
+          STEADY:
+            if (steady) begin
+              gear_set   <= 1'b1;
+              gear_value <= 1'b1;
+              state      <= LOCKED;
+            end
+          LOST:
+            if (!ref_lost) begin
+              if (lost_in_search) begin
+                search_start    <= 1'b1;
+                integral_reload <= 1'b1;
+                state           <= SEARCH;
+              end else begin
+                gear_set      <= 1'b1;
+                gear_value    <= 1'b0;
+                acquire_count <= '0;
+                state         <= ACQUIRE;
+              end
+            end
+          default: ;
+        endcase
+      end
+    end
 
 endmodule

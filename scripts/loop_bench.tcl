@@ -1,9 +1,9 @@
 #!/usr/bin/env tclsh
-# loop bench: DCO characterisation at the corner, then run A of the closed
-# transistor loop with the logic in d_cosim
+# loop bench: DCO characterisation at the corner, then runs A, B and C of the
+# closed transistor loop with the logic in d_cosim, side by side
 #
 # usage: tclsh scripts/loop_bench.tcl ?-corner NAME? ?-dir DIR? ?-standin LIST?
-#        ?-cycles N? ?-phase SECONDS?
+#        ?-runs LIST? ?-step_a SECONDS? ?-compare_step SECONDS? ...
 # under signoff the corner, run folder, header and netlist come from SIGNOFF_*
 
 source [file join [file dirname [info script]] corners.tcl]
@@ -12,25 +12,51 @@ source [file join [file dirname [info script]] loop_decks.tcl]
 set opt(corner) tt
 set opt(dir) {}
 set opt(standin) {}
-set opt(cycles) 28
-set opt(phase) 40e-12
+set opt(runs) {a b c}
 set opt(fref) 250e6
 set opt(ratio) 16
+set opt(phase) 40e-12
+set opt(cycles_a) 28
+set opt(cycles_b) 36
+set opt(cycles_c) 12
+set opt(step_a) 1e-12
+set opt(step_b) 1.25e-12
+set opt(step_c) {}
+set opt(compare_step) {}
+# mode switch to thermometer in the tracking gear, 12 clk_mod edges (six
+# reference cycles) after reset release
+set opt(write_after) 12
+set opt(write_addr) 4
+set opt(write_data) 3
+set opt(jobs) 4
 parse_options loop_bench opt $argv
+set ::jobs $opt(jobs)
 lassign [bench_setup loop $opt(corner) $opt(dir)] corner dir vdd
+if {$opt(step_c) eq ""} { set opt(step_c) $opt(step_a) }
+foreach run $opt(runs) {
+    if {$run ni {a b c}} {
+        puts stderr "loop_bench: unknown run $run"
+        exit 2
+    }
+}
 
 set stand [split $opt(standin) ,]
 set ::stand $stand
 prepare_cells $dir $stand
 set fout [expr {$opt(fref) * $opt(ratio)}]
+set tref [expr {1.0 / $opt(fref)}]
+set shunts {}
 
 # characterisation: the same deck with the codes from sources and no logic,
-# at the reset code and one unit above it
-set coarse [coarse_guess $corner]
+# at a fine code and one unit above it
+lassign [start_guess $corner] band coarse
 set units 7
 set found 0
-for {set pass 0} {$pass < 6} {incr pass} {
-    lassign [char_pair $dir $coarse $units $vdd] lo hi
+set char_cpu 0.0
+for {set pass 0} {$pass < 8} {incr pass} {
+    lassign [char_pair $dir $band $coarse $units $vdd] lo hi cpu
+    set char_cpu [expr {$char_cpu + $cpu}]
+    lappend shunts $::op_shunt
     set flo [dict get $lo freq]
     set fhi [dict get $hi freq]
     if {$fhi >= $flo} {
@@ -38,8 +64,8 @@ for {set pass 0} {$pass < 6} {incr pass} {
         exit 1
     }
     set code [expr {$units + ($flo - $fout) / ($flo - $fhi)}]
-    puts stderr [format "char: coarse %d fine %d: %.4f GHz, fine %d: %.4f GHz, code %.3f" \
-        $coarse $units [expr {$flo / 1e9}] [expr {$units + 1}] [expr {$fhi / 1e9}] $code]
+    puts stderr [format "char: band %d coarse %d fine %d: %.4f GHz, fine %d: %.4f GHz, code %.3f" \
+        $band $coarse $units [expr {$flo / 1e9}] [expr {$units + 1}] [expr {$fhi / 1e9}] $code]
     if {$code >= 3.0 && $code < 11.0} {
         if {int(floor($code)) == $units} {
             set found 1
@@ -48,13 +74,21 @@ for {set pass 0} {$pass < 6} {incr pass} {
         set units [expr {int(floor($code))}]
         continue
     }
-    # one coarse step is about 7.5 fine units
+
+    # one coarse step is about 7.5 fine units, and one band about 34 coarse steps
     set step [expr {round(($code - 7.0) / 7.5)}]
     if {$step == 0} { set step [expr {$code > 7.0 ? 1 : -1}] }
     set coarse [expr {$coarse + $step}]
     set units 7
+    if {$coarse < 0 && $band < 3} {
+        incr band
+        incr coarse 34
+    } elseif {$coarse > 127 && $band > 0} {
+        incr band -1
+        incr coarse -34
+    }
     if {$coarse < 0 || $coarse > 127} {
-        puts stderr "loop_bench: no coarse code reaches [expr {$fout / 1e9}] GHz"
+        puts stderr "loop_bench: no band and coarse code reach [expr {$fout / 1e9}] GHz"
         exit 1
     }
 }
@@ -69,24 +103,84 @@ if {[dict get $lo first_fall] < 0.3e-9} {
     exit 1
 }
 
-# reference timing: predicted fb edge from the two characterisation runs
+# reference timing: fb edge predicted from the two characterisation runs
 set frac [expr {$code - $units}]
 set tfb [predict_fb $lo $hi $frac 4.5e-9]
-set tref0 [expr {$tfb - $opt(phase)}]
 set refbuf [dict get $lo refbuf_delay]
-set tstop [expr {$tref0 + ($opt(cycles) - 0.75) / $opt(fref)}]
+set preset [list $band $coarse [expr {round($code * 65536)}]]
 
-set integral [expr {round($code * 65536)}]
+set tref_a [expr {$tfb - $opt(phase)}]
+set tref_b $tfb
+set tref_c $tfb
+set stop_a [expr {$tref_a + ($opt(cycles_a) - 0.75) * $tref}]
+set stop_b [expr {$tref_b + ($opt(cycles_b) - 0.75) * $tref}]
+set stop_c [expr {$tref_c + ($opt(cycles_c) - 0.75) * $tref}]
+
 set t0 [clock milliseconds]
-set result [run_a $dir $stand $coarse $integral [expr {$tref0 - $refbuf}] $tstop $vdd $opt(fref)]
+set names {}
+if {"a" in $opt(runs)} {
+    start_run_a $dir run_a $preset [expr {$tref_a - $refbuf}] $stop_a $opt(step_a) $opt(fref)
+    lappend names run_a
+    lappend shunts $::op_shunt
+}
+if {$opt(compare_step) ne ""} {
+    start_run_a $dir run_a2 $preset [expr {$tref_a - $refbuf}] $stop_a $opt(compare_step) $opt(fref)
+    lappend names run_a2
+    lappend shunts $::op_shunt
+}
+if {"b" in $opt(runs)} {
+    start_run_b $dir run_b $preset [expr {$tref_b - $refbuf}] $stop_b $opt(step_b) $opt(fref)
+    lappend names run_b
+    lappend shunts $::op_shunt
+}
+if {"c" in $opt(runs)} {
+    set write [list $opt(write_after) $opt(write_addr) $opt(write_data)]
+    start_run_c $dir run_c $preset [expr {$tref_c - $refbuf}] $stop_c $opt(step_c) $opt(fref) $write
+    lappend names run_c
+    lappend shunts $::op_shunt
+}
+set cpu {}
+foreach name $names {
+    dict set cpu $name [finish_deck $dir $name]
+}
 set wall [expr {([clock milliseconds] - $t0) / 1000.0}]
 
-set measured [measure_loop $dir $vdd $opt(fref) $tref0]
+# measurements, every one before any figure is printed
+set figures {}
+if {"a" in $opt(runs)} {
+    set figures [measure_a run_a $vdd $opt(fref) $tref_a errors.txt]
+}
+if {$opt(compare_step) ne ""} {
+    dict for {key value} [measure_a run_a2 $vdd $opt(fref) $tref_a errors_a2.txt] {
+        dict set figures a2_$key $value
+    }
+    dict set figures a2_step_ps [expr {$opt(compare_step) * 1e12}]
+}
+if {"b" in $opt(runs)} {
+    set b [measure_b run_b $vdd $opt(fref) $opt(ratio)]
+    dict set figures dj_dither_ps [dict get $b dj_dither_ps]
+    dict set figures run_b_edges [dict get $b edges]
+}
+if {"c" in $opt(runs)} {
+    set c [measure_c run_c $vdd $opt(fref) $opt(ratio) $tref_c]
+    dict set figures min_pulse_pct [dict get $c min_pulse_pct]
+    foreach key {lock_cycle gate_cycle mode_cycle cycles} {
+        dict set figures run_c_$key [dict get $c $key]
+    }
+}
+
+puts "band_preset = $band"
 puts "coarse_preset = $coarse"
 puts [format "fine_preset = %.4f" $code]
 puts "devices = [count_devices $dir $stand]"
-puts "shunt_ohm = $::shunt"
-puts [format "run_a_cpu_s = %.1f" [dict get $result cpu]]
-puts [format "run_a_wall_s = %.1f" $wall]
-puts -nonewline $measured
+set used [lsort -real [lsearch -all -inline -not -exact $shunts 0]]
+puts "op_shunt_ohm = [expr {[llength $used] ? [lindex $used 0] : 0}]"
+puts [format "char_cpu_s = %.1f" $char_cpu]
+dict for {name value} $cpu {
+    puts [format "%s_cpu_s = %.1f" $name $value]
+}
+puts [format "runs_wall_s = %.1f" $wall]
+dict for {key value} $figures {
+    puts "$key = $value"
+}
 exit 0

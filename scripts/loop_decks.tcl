@@ -1,19 +1,23 @@
-# decks of the loop bench: characterisation runs and run A
+# decks of the loop bench: characterisation runs and runs A, B and C
 
 set ::levels {dco div16 retime_reg}
-
-# 100 Gohm leaks under 10 pA, far below the devices at 25 C and above; at
-# -40 C the operating point needs 10 Gohm (70 pA), which the bench then keeps
-# for every run of that corner
-set ::shunt_values {1e11 1e10}
-set ::shunt [lindex $::shunt_values 0]
+set ::logic_band {lb0 lb1}
 set ::logic_coarse [lmap i {0 1 2 3 4 5 6} { format lc%d $i }]
 set ::logic_units [lmap i {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} { format lu%d $i }]
+set ::register_band {rb0 rb1}
+set ::register_coarse [lmap i {0 1 2 3 4 5 6} { format rc%d $i }]
+set ::register_units [lmap i {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} { format ru%d $i }]
 
-# coarse code that gives about 4 GHz at fine code 7, from the dco tuning runs
-proc coarse_guess {corner} {
-    set table {tt 45 ss 4 ff 126}
-    if {![dict exists $table $corner]} { error "loop_bench: no coarse guess for corner $corner" }
+# the dynamic nodes of the tspc stages have no dc path, so the operating point
+# is found with a shunt (tried in turn) and only there; every node of the
+# transient then starts from that solution by .ic, which needs no shunt
+set ::op_shunts {1e10 1e9}
+set ::op_shunt 0
+
+# band and coarse code near 4 GHz at fine code 7, from the dco tuning runs
+proc start_guess {corner} {
+    set table {tt {1 64} ss {3 64} ff {0 64}}
+    if {![dict exists $table $corner]} { error "loop_bench: no start guess for corner $corner" }
     return [dict get $table $corner]
 }
 
@@ -77,23 +81,66 @@ proc prepare_cells {dir stand} {
         foreach block $stand { append text [dict get $models $block] }
     }
     write_text [file join $dir standins.spice] $text
+
+    set ::register_state {}
+    if {"retime_reg" ni $stand} {
+        set ::register_state [register_state_nodes [netlist_defs $dir]]
+    }
 }
 
-# devices of the analog top, counted through the hierarchy
-proc count_devices {dir stand} {
+proc netlist_defs {dir} {
     set text ""
     foreach f {cells_loop.spice levels.spice standins.spice} {
         append text [read_text [file join $dir $f]] \n
     }
-    set defs [subckts $text]
-    return [count_in $defs pll_analog]
+    return [subckts $text]
+}
+
+proc joined_lines {body} {
+    return [split [regsub -all {\n\s*\+} $body " "] \n]
+}
+
+# node that holds each retiming flop's state: the gate of the stage that
+# drives its output, found in the netlist so that the flop can change
+proc register_state_nodes {defs} {
+    if {![dict exists $defs retime_reg]} { error "loop_bench: no subcircuit retime_reg" }
+    set result {}
+    foreach line [joined_lines [dict get $defs retime_reg]] {
+        set tokens [regexp -all -inline {\S+} $line]
+        if {![regexp -nocase {^x(\d+)$} [lindex $tokens 0] -> bit]} continue
+        set cell [string tolower [lindex $tokens end]]
+        if {![dict exists $defs $cell]} { error "loop_bench: no subcircuit $cell" }
+        set lines [joined_lines [dict get $defs $cell]]
+        set ports [lrange [regexp -all -inline {\S+} [lindex $lines 0]] 2 end]
+        set output [lindex $ports [lsearch -exact [lrange $tokens 1 end-1] q$bit]]
+        if {$output eq ""} { error "loop_bench: flop $bit of retime_reg does not drive q$bit" }
+        set gates {}
+        foreach device [lrange $lines 1 end] {
+            set fields [regexp -all -inline {\S+} $device]
+            if {![string match -nocase n* [lindex $fields 0]]} continue
+            lassign [lrange $fields 1 3] drain gate source
+            if {($drain eq $output || $source eq $output) && $gate ni $ports && $gate ni $gates} {
+                lappend gates $gate
+            }
+        }
+        if {[llength $gates] != 1} {
+            error "loop_bench: output stage of $cell is not one inverter (gates: $gates)"
+        }
+        dict set result $bit [lindex $gates 0]
+    }
+    if {[dict size $result] != 25} { error "loop_bench: retime_reg has [dict size $result] flops, not 25" }
+    return $result
+}
+
+# devices of the analog top, counted through the hierarchy
+proc count_devices {dir stand} {
+    return [count_in [netlist_defs $dir] pll_analog]
 }
 
 proc count_in {defs name} {
     if {![dict exists $defs $name]} { error "loop_bench: no subcircuit $name" }
     set count 0
-    set joined [regsub -all {\n\s*\+} [dict get $defs $name] " "]
-    foreach line [lrange [split $joined \n] 1 end] {
+    foreach line [lrange [joined_lines [dict get $defs $name]] 1 end] {
         set line [string trim $line]
         if {$line eq "" || [string index $line 0] in {* . +}} continue
         set first [string tolower [string index $line 0]]
@@ -107,38 +154,67 @@ proc count_in {defs name} {
     return $count
 }
 
-# common part: models, cells, supplies, the analog top and its nets
-proc deck_head {title vdd coarse units} {
+proc level_of {bit} {
+    return [expr {$bit ? "{vdd}" : "0"}]
+}
+
+proc flip {level} {
+    return [expr {$level eq "0" ? "{vdd}" : "0"}]
+}
+
+# code word in register order: coarse, units, band
+proc code_bits {band coarse units} {
+    set bits {}
+    for {set i 0} {$i < 7} {incr i} { lappend bits [expr {($coarse >> $i) & 1}] }
+    for {set i 0} {$i < 16} {incr i} { lappend bits [expr {$i < $units}] }
+    for {set i 0} {$i < 2} {incr i} { lappend bits [expr {($band >> $i) & 1}] }
+    return $bits
+}
+
+proc logic_nets {} {
+    return [concat $::logic_coarse $::logic_units $::logic_band]
+}
+
+proc register_nets {} {
+    return [concat $::register_coarse $::register_units $::register_band]
+}
+
+# common part: models, cells, supplies, the analog top, its nets and its state
+proc deck_head {title band coarse units with_logic} {
     set d "$title\n"
     append d ".include header.spice\n"
     append d ".include cells_loop.spice\n"
     append d ".include levels.spice\n"
     append d ".include standins.spice\n"
-    # dynamic nodes of the tspc stages have no dc path; a shunt to ground gives
-    # the operating point one (see shunt_values)
-    append d ".option rshunt=$::shunt noopiter\n"
     append d "vdd vdd 0 {vdd}\n"
-    set ports [concat ref_in rst_n $::logic_coarse $::logic_units out_en early fb clk_mod ref_b clk_out vdd 0]
-    append d "xtop $ports pll_analog\n"
-    foreach net [concat ref_in rst_n $::logic_coarse $::logic_units out_en early fb clk_mod ref_b clk_out] {
+    set nets [concat ref_in rst_n $::logic_band $::logic_coarse $::logic_units out_en early fb clk_mod ref_b clk_out]
+    append d "xtop $nets vdd 0 pll_analog\n"
+    foreach net $nets {
         append d "cw_$net $net 0 {cwire*cap_scale}\n"
     }
-    # reset released early, the same in every run of the bench
-    append d "vrst rst_src 0 pwl(0 0 100p 0 115p {vdd})\n"
-    append d "rrst rst_src rst_n 1k\n"
     append d "c_spine clk_out 0 {20f*cap_scale}\n"
-    if {"dco" ni $::stand} { append d [initial_conditions] }
+
+    # the register's reset would load band 0, coarse 64 and fine 7 over the
+    # preset codes, so the analog top leaves reset at time zero with its state
+    # set by .ic, and only the logic sees a reset, through its own input
+    append d "vrst rst_src 0 {vdd}\nrrst rst_src rst_n 1k\n"
+    if {$with_logic} {
+        append d "vrst_logic rst_logic_src 0 pwl(0 0 100p 0 115p {vdd})\n"
+        append d "rrst_logic rst_logic_src rst_logic 1k\n"
+        append d "cw_rst_logic rst_logic 0 {cwire*cap_scale}\n"
+    }
+
+    if {"dco" ni $::stand} { append d [ring_conditions] }
     if {"div16" ni $::stand} { append d [divider_conditions] }
-    append d [code_conditions $coarse $units]
+    append d [code_conditions $band $coarse $units]
     return $d
 }
 
 # ring preset in its oscillating state: one side of every stage high
-proc initial_conditions {} {
+proc ring_conditions {} {
     set lines ""
     foreach {node value} {xdco.p1 1 xdco.p2 1 xdco.p3 1 outp 1 xdco.n1 0 xdco.n2 0 xdco.n3 0 outn 0} {
-        set level [expr {$value ? "{vdd}" : "0"}]
-        append lines ".ic v(xtop.$node)=$level\n"
+        append lines ".ic v(xtop.$node)=[level_of $value]\n"
     }
     return $lines
 }
@@ -151,40 +227,45 @@ proc divider_conditions {} {
         ck 0 qb1 1 q1 0 qb2 0 q2 1 qb3 0 q3 1 qb4 0 q4 1
         x1.a 0 x1.b 1 x2.a 1 x2.b 1 x3.a 0 x3.b 1 x4.a 0 x4.b 1
     } {
-        set level [expr {$value ? "{vdd}" : "0"}]
-        append lines ".ic v(xtop.xdiv.$node)=$level\n"
+        append lines ".ic v(xtop.xdiv.$node)=[level_of $value]\n"
     }
     append lines ".ic v(clk_mod)={vdd} v(fb)={vdd}\n"
     return $lines
 }
 
-# the reset code on the logic's outputs and the retiming register's outputs,
-# so that both decks start from the same operating point
-proc code_conditions {coarse units} {
+# the preset code on the logic's outputs and in the retiming register, so that
+# every deck of the bench starts from the same state
+proc code_conditions {band coarse units} {
     set lines ""
-    for {set i 0} {$i < 7} {incr i} {
-        set level [expr {($coarse >> $i) & 1 ? "{vdd}" : "0"}]
-        append lines ".ic v(lc$i)=$level\n"
-        if {"retime_reg" ni $::stand} {
-            append lines ".ic v(xtop.rc$i)=$level v(xtop.xret.x$i.qn)=[flip $level]\n"
+    set index 0
+    foreach net [logic_nets] reg [register_nets] bit [code_bits $band $coarse $units] {
+        set level [level_of $bit]
+        append lines ".ic v($net)=$level\n"
+        if {[dict exists $::register_state $index]} {
+            append lines ".ic v(xtop.$reg)=$level v(xtop.xret.x$index.[dict get $::register_state $index])=[flip $level]\n"
         }
-    }
-    for {set i 0} {$i < 16} {incr i} {
-        set level [expr {$i < $units ? "{vdd}" : "0"}]
-        append lines ".ic v(lu$i)=$level\n"
-        if {"retime_reg" ni $::stand} {
-            set k [expr {$i + 7}]
-            append lines ".ic v(xtop.ru$i)=$level v(xtop.xret.x$k.qn)=[flip $level]\n"
-        }
+        incr index
     }
     return $lines
 }
 
-proc flip {level} {
-    return [expr {$level eq "0" ? "{vdd}" : "0"}]
+proc forced_nodes {body} {
+    set nodes {}
+    foreach {- node} [regexp -all -inline -nocase {v\(([^)]+)\)=} $body] {
+        lappend nodes [string tolower $node]
+    }
+    return $nodes
 }
 
-proc ref_source {tdelay fref vdd} {
+proc code_sources {band coarse units} {
+    set d ""
+    foreach net [logic_nets] bit [code_bits $band $coarse $units] {
+        append d "v$net s$net 0 [level_of $bit]\nr$net s$net $net 1k\n"
+    }
+    return $d
+}
+
+proc ref_source {tdelay fref} {
     set period [expr {1.0 / $fref}]
     set edge 20e-12
     set width [expr {$period / 2 - $edge}]
@@ -192,31 +273,122 @@ proc ref_source {tdelay fref vdd} {
     return "vref ref_src 0 pulse(0 {vdd} $start $edge $edge $width $period)\nrref ref_src ref_in 50\n"
 }
 
-proc run_spice {dir deck} {
-    set status [catch {exec ngspice -b $deck > [file rootname $deck].log 2>@1}]
-    set text [read_text [file join $dir [file rootname $deck].log]]
-    if {[sim_failed $text $status]} {
-        puts stderr "loop_bench: $deck failed, see [file join $dir [file rootname $deck].log]"
-        exit 1
+# operating point and transient of one deck: a zero-length transient with the
+# deck's own .ic (and a shunt only if it finds no solution without one) gives
+# every node a value, and the transient then starts from exactly those values
+set ::jobs 3
+set ::running {}
+set ::cpu {}
+
+proc start_deck {dir name body analysis} {
+    set ::op_shunt [operating_point $dir $name $body]
+    write_text [file join $dir $name.sp] "$body.include ${name}_ic.spice\n$analysis"
+    while {[dict size $::running] >= $::jobs} {
+        finish_deck $dir [lindex [dict keys $::running] 0]
     }
-    set cpu 0.0
-    regexp {Total analysis time \(seconds\) = ([0-9.]+)} $text -> cpu
-    return $cpu
+    dict set ::running $name [open |[list sh -c "exec ngspice -b $name.sp > $name.log 2>&1"] r]
 }
 
-# DCO at a fixed coarse code and thermometer fine code, codes from sources
-proc char_deck {dir coarse units vdd} {
-    set name char_c${coarse}_u$units
-    set d [deck_head "loop bench characterisation, coarse $coarse, fine $units" $vdd $coarse $units]
-    append d [code_sources lc lu $coarse $units]
-    append d "voen soen 0 0\nroen soen out_en 1k\n"
-    append d [ref_source 1.5e-9 250e6 $vdd]
-    append d ".tran 1p 9.5n 0 1p\n"
-    append d ".save v(clk_mod) v(fb) v(ref_in) v(ref_b)\n"
+# waits for a deck and returns its CPU time
+proc finish_deck {dir name} {
+    if {[dict exists $::running $name]} {
+        set status [catch {close [dict get $::running $name]}]
+        dict unset ::running $name
+        set text [read_text [file join $dir $name.log]]
+        if {[sim_failed $text $status]} {
+            puts stderr "loop_bench: $name.sp failed, see [file join $dir $name.log]"
+            exit 1
+        }
+        if {![regexp {Total analysis time \(seconds\) = ([0-9.]+)} $text -> seconds]} {
+            puts stderr "loop_bench: no analysis time in [file join $dir $name.log]"
+            exit 1
+        }
+        dict set ::cpu $name $seconds
+    }
+    if {![dict exists $::cpu $name]} { error "loop_bench: deck $name was never started" }
+    return [dict get $::cpu $name]
+}
+
+proc operating_point {dir name body} {
+    set op ${name}_op
+    foreach shunt $::op_shunts {
+        set d $body
+        append d ".option rshunt=$shunt\n"
+        append d ".tran 1p 1p\n"
+        append d ".control\nset filetype=ascii\nrun\nwrite $op.raw\n.endc\n.end\n"
+        write_text [file join $dir $op.sp] $d
+        set status [catch {exec sh -c "exec ngspice -b $op.sp > $op.log 2>&1"}]
+        set text [read_text [file join $dir $op.log]]
+        if {![sim_failed $text $status]} {
+            write_ic $dir $name [initial_values [file join $dir $op.raw]] [forced_nodes $body]
+            return $shunt
+        }
+        if {[string first {op failed} $text] < 0 && [string first {timestep too small} $text] < 0} break
+    }
+    puts stderr "loop_bench: no operating point for $name, see [file join $dir $op.log]"
+    exit 1
+}
+
+# node voltages at time zero from an ascii rawfile
+proc initial_values {path} {
+    set lines [split [read_text $path] \n]
+    set names {}
+    set values {}
+    set section {}
+    foreach line $lines {
+        if {[regexp {^Variables:} $line]} { set section variables; continue }
+        if {[regexp {^Values:} $line]} { set section values; continue }
+        if {$section eq "variables"} {
+            set fields [regexp -all -inline {\S+} $line]
+            if {[llength $fields] >= 3} { lappend names [lindex $fields 1] [lindex $fields 2] }
+        } elseif {$section eq "values"} {
+            set fields [regexp -all -inline {\S+} $line]
+            if {[llength $fields] == 0} continue
+            if {[llength $fields] == 2 && [llength $values] > 0} break
+            lappend values [lindex $fields end]
+        }
+    }
+    set count [expr {[llength $names] / 2}]
+    if {$count == 0 || [llength $values] < $count} {
+        error "loop_bench: cannot read the operating point in $path"
+    }
+    set result {}
+    foreach {name type} $names value [lrange $values 0 $count-1] {
+        if {$type ne "voltage"} continue
+        if {[regexp {^v\((.*)\)$} $name -> node]} { set name $node }
+        dict set result [string tolower $name] $value
+    }
+    return $result
+}
+
+# every node of the analog top and its port nets, except those the deck sets
+proc write_ic {dir name values forced} {
+    set ports [concat ref_in rst_n out_en early fb clk_mod ref_b clk_out]
+    set text ""
+    dict for {node value} $values {
+        if {[string first # $node] >= 0 || $node in $forced} continue
+        if {![string match xtop.* $node] && $node ni $ports} continue
+        append text ".ic v($node)=$value\n"
+    }
+    write_text [file join $dir ${name}_ic.spice] $text
+}
+
+# DCO at a fixed band, coarse code and thermometer fine code, codes from sources
+proc char_deck {band coarse units} {
+    set body [deck_head "loop bench characterisation, band $band, coarse $coarse, fine $units" $band $coarse $units 0]
+    append body [code_sources $band $coarse $units]
+    append body "voen soen 0 0\nroen soen out_en 1k\n"
+    append body [ref_source 1.5e-9 250e6]
+    return $body
+}
+
+proc char_analysis {name} {
+    set vectors {v(clk_mod) v(fb) v(ref_in) v(ref_b)}
+    set d ".tran 1p 9.5n 0 1p\n"
+    append d ".save [join $vectors]\n"
     append d ".control\nset wr_singlescale\nset wr_vecnames\noption numdgt=12\nrun\n"
-    append d "wrdata $name.txt v(clk_mod) v(fb) v(ref_in) v(ref_b)\nrusage\n.endc\n.end\n"
-    write_text [file join $dir $name.sp] $d
-    return $name
+    append d "wrdata $name.txt [join $vectors]\nrusage\n.endc\n.end\n"
+    return $d
 }
 
 proc char_measure {name vdd} {
@@ -226,37 +398,21 @@ proc char_measure {name vdd} {
     return [parse_figures $out]
 }
 
-# two characterisation runs side by side, one ngspice thread each
-proc char_pair {dir coarse units vdd} {
+# two characterisation runs side by side, at a fine code and one unit above
+proc char_pair {dir band coarse units vdd} {
     set names {}
-    set pipes {}
+    set cpu 0.0
     foreach u [list $units [expr {$units + 1}]] {
-        set name [char_deck $dir $coarse $u $vdd]
+        set name char_b${band}_c${coarse}_u$u
         lappend names $name
-        lappend pipes [open |[list sh -c "exec ngspice -b $name.sp > $name.log 2>&1"] r]
+        start_deck $dir $name [char_deck $band $coarse $u] [char_analysis $name]
     }
     set result {}
-    set op_failed 0
-    foreach name $names pipe $pipes {
-        set status [catch {close $pipe}]
-        set text [read_text [file join $dir $name.log]]
-        if {[string first {Transient op failed} $text] >= 0} { set op_failed 1 }
-        if {[sim_failed $text $status]} {
-            set failed $name
-            continue
-        }
+    foreach name $names {
+        set cpu [expr {$cpu + [finish_deck $dir $name]}]
         lappend result [char_measure $name $vdd]
     }
-    if {[info exists failed]} {
-        set next [lsearch -exact $::shunt_values $::shunt]
-        if {$op_failed && $next + 1 < [llength $::shunt_values]} {
-            set ::shunt [lindex $::shunt_values [expr {$next + 1}]]
-            puts stderr "loop_bench: no operating point, shunt now $::shunt ohm"
-            return [char_pair $dir $coarse $units $vdd]
-        }
-        puts stderr "loop_bench: $failed.sp failed, see [file join $dir $failed.log]"
-        exit 1
-    }
+    lappend result $cpu
     return $result
 }
 
@@ -272,7 +428,7 @@ proc parse_figures {text} {
     return $result
 }
 
-# fb edge of run A near time t, between the two characterisation runs
+# fb edge near time t, between the two characterisation runs
 proc predict_fb {c7 c8 frac after} {
     set e7 [split [dict get $c7 fb_edges] ,]
     set e8 [split [dict get $c8 fb_edges] ,]
@@ -288,50 +444,102 @@ proc predict_fb {c7 c8 frac after} {
     return [expr {$t7 + $frac * ($t8 - $t7)}]
 }
 
-# run A: closed loop with the logic in d_cosim
-proc run_a {dir stand coarse integral tdelay tstop vdd fref} {
-    set vvp [file join $dir pll_cosim]
+# logic for one run, compiled with that run's parameters
+proc compile_logic {dir name params} {
     set sources [lsort [glob [file join $::root rtl *.sv]]]
-    exec iverilog -g2012 -o $vvp \
-        -P pll_cosim.COARSE_RESET=$coarse -P pll_cosim.INTEGRAL_RESET=$integral \
-        -P pll_cosim.GEAR_RESET=0 -P pll_cosim.MODE_RESET=0 \
+    set defines {}
+    dict for {key value} $params { lappend defines -P pll_cosim.$key=$value }
+    exec iverilog -g2012 -o [file join $dir $name] {*}$defines \
         {*}$sources [file join $::root tb cosim pll_cosim.sv]
+}
 
-    set d [deck_head "loop bench run A" $vdd $coarse [expr {$integral >> 16}]]
-    set coarse_msb [lreverse $::logic_coarse]
-    set units_msb [lreverse $::logic_units]
-    set dig_coarse [lmap n $coarse_msb { string cat d_$n }]
-    set dig_units [lmap n $units_msb { string cat d_$n }]
+# closed loop with the logic in d_cosim
+proc loop_deck {title vvp preset tdelay fref} {
+    lassign $preset band coarse integral
+    set d [deck_head $title $band $coarse [expr {$integral >> 16}] 1]
+    set outputs [lmap n [concat [lreverse $::logic_band] [lreverse $::logic_coarse] [lreverse $::logic_units]] { string cat d_$n }]
+    set analog [lmap n [concat [lreverse $::logic_band] [lreverse $::logic_coarse] [lreverse $::logic_units]] { string cat a_$n }]
     # input cells of the logic, about 10 ps
-    append d "ain \[rst_n ref_b fb clk_mod early\] \[d_rst d_ref d_fb d_clk d_early\] adcb\n"
+    append d "ain \[rst_logic ref_b fb clk_mod early\] \[d_rst d_ref d_fb d_clk d_early\] adcb\n"
     append d ".model adcb adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p\n"
     # routed clock-to-output of the logic (design review DR-08)
-    append d "alogic \[d_rst d_ref d_fb d_clk d_early\] \[$dig_coarse $dig_units d_oen d_lock d_lost d_fail\] ctrl\n"
-    append d ".model ctrl d_cosim simulation=\"ivlng\" sim_args=\[\"pll_cosim\"\] delay=200p\n"
-    set analog [lmap n [concat $coarse_msb $units_msb] { string cat a_$n }]
-    append d "aout \[$dig_coarse $dig_units d_oen\] \[$analog a_oen\] dacb\n"
+    append d "alogic \[d_rst d_ref d_fb d_clk d_early\] \[$outputs d_oen d_lock d_lost d_fail\] ctrl\n"
+    append d ".model ctrl d_cosim simulation=\"ivlng\" sim_args=\[\"$vvp\"\] delay=200p\n"
+    append d "aout \[$outputs d_oen d_lock\] \[$analog a_oen a_lock\] dacb\n"
     append d ".model dacb dac_bridge out_low=0 out_high={vdd} t_rise=15p t_fall=15p\n"
     # output resistance of the logic's driving cells
-    foreach n [concat $coarse_msb $units_msb] {
+    foreach n [logic_nets] {
         append d "r_$n a_$n $n 1k\n"
     }
     append d "r_oen a_oen out_en 1k\n"
-    append d [ref_source $tdelay $fref $vdd]
-    set saved [concat ref_b fb clk_mod early $::logic_coarse $::logic_units]
-    set vectors [lmap n $saved { string cat v( $n ) }]
-    append d ".tran 1p $tstop 0 1p\n"
-    append d ".save [join $vectors]\n"
-    append d ".control\nset wr_singlescale\nset wr_vecnames\noption numdgt=12\nrun\n"
-    append d "wrdata loop.txt [join $vectors]\nrusage\n.endc\n.end\n"
-    write_text [file join $dir run_a.sp] $d
-    set cpu [run_spice $dir run_a.sp]
-    return [dict create cpu $cpu]
+    # lock is only observed
+    append d "r_lock a_lock lock 1k\ncw_lock lock 0 {cwire*cap_scale}\n"
+    append d [ref_source $tdelay $fref]
+    return $d
 }
 
-proc measure_loop {dir vdd fref tref0} {
-    set bits [join [lmap n [concat $::logic_coarse $::logic_units] { string cat v( $n ) }] ,]
-    return [exec 2>@ stderr python3 [file join $::root tb measure.py] loop --data loop.txt \
+proc loop_analysis {name step tstop vectors} {
+    set d ".tran $step $tstop 0 $step\n"
+    append d ".save [join $vectors]\n"
+    append d ".control\nset wr_singlescale\nset wr_vecnames\noption numdgt=12\nrun\n"
+    append d "wrdata $name.txt [join $vectors]\nrusage\n.endc\n.end\n"
+    return $d
+}
+
+proc vectors_of {nets} {
+    return [lmap n $nets { string cat v( $n ) }]
+}
+
+# run A: acquisition gear from a placed phase error
+proc start_run_a {dir name preset tdelay tstop step fref} {
+    lassign $preset band coarse integral
+    compile_logic $dir ${name}_logic [dict create BAND_RESET $band COARSE_RESET $coarse \
+        INTEGRAL_RESET $integral GEAR_RESET 0 MODE_RESET 0 START_STATE 1]
+    set body [loop_deck "loop bench $name" ${name}_logic $preset $tdelay $fref]
+    set vectors [vectors_of [concat ref_b fb clk_mod early [logic_nets]]]
+    start_deck $dir $name $body [loop_analysis $name $step $tstop $vectors]
+}
+
+# run B: in lock in the tracking gear, dithered, at zero phase error
+proc start_run_b {dir name preset tdelay tstop step fref} {
+    lassign $preset band coarse integral
+    compile_logic $dir ${name}_logic [dict create BAND_RESET $band COARSE_RESET $coarse \
+        INTEGRAL_RESET $integral GEAR_RESET 1 MODE_RESET 0 START_STATE 3]
+    set body [loop_deck "loop bench $name" ${name}_logic $preset $tdelay $fref]
+    set vectors [vectors_of {ref_b fb xtop.outp}]
+    start_deck $dir $name $body [loop_analysis $name $step $tstop $vectors]
+}
+
+# run C: one steady update short of lock, then a mode switch by a register write
+proc start_run_c {dir name preset tdelay tstop step fref write} {
+    lassign $preset band coarse integral
+    lassign $write after address data
+    compile_logic $dir ${name}_logic [dict create BAND_RESET $band COARSE_RESET $coarse \
+        INTEGRAL_RESET $integral GEAR_RESET 0 MODE_RESET 0 START_STATE 2 \
+        WRITE_AFTER $after WRITE_ADDR $address WRITE_DATA $data]
+    set body [loop_deck "loop bench $name" ${name}_logic $preset $tdelay $fref]
+    set vectors [vectors_of [concat ref_b fb clk_mod clk_out out_en lock $::logic_units]]
+    start_deck $dir $name $body [loop_analysis $name $step $tstop $vectors]
+}
+
+proc measure_a {name vdd fref tref0 errors} {
+    set bits [join [vectors_of [logic_nets]] ,]
+    return [parse_figures [exec 2>@ stderr python3 [file join $::root tb measure.py] loop --data $name.txt \
         --ref v(ref_b) --fb v(fb) --vth [expr {$vdd / 2}] --tref [expr {1.0 / $fref}] \
         --window 8 --limit 10e-12 --t0 [expr {$tref0 - 1e-9}] \
-        --clock v(clk_mod) --data-bits $bits --errors-out errors.txt]
+        --clock v(clk_mod) --data-bits $bits --errors-out $errors]]
+}
+
+proc measure_b {name vdd fref ratio} {
+    return [parse_figures [exec 2>@ stderr python3 [file join $::root tb measure.py] jitter --data $name.txt \
+        --clock v(xtop.outp) --ref v(ref_b) --vth [expr {$vdd / 2}] --tref [expr {1.0 / $fref}] \
+        --ratio $ratio --cycles 32]]
+}
+
+proc measure_c {name vdd fref ratio tref0} {
+    set units [join [vectors_of $::logic_units] ,]
+    return [parse_figures [exec 2>@ stderr python3 [file join $::root tb measure.py] switch --data $name.txt \
+        --signal v(clk_out) --enable v(out_en) --lock v(lock) --ref v(ref_b) --clock v(clk_mod) \
+        --units $units --vth [expr {$vdd / 2}] --tref [expr {1.0 / $fref}] --ratio $ratio \
+        --t0 [expr {$tref0 - 0.5 / $fref}]]]
 }

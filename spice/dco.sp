@@ -1,13 +1,17 @@
-.subckt dco c0 c1 c2 c3 c4 c5 c6 u0 u1 u2 u3 u4 u5 u6 u7 u8 u9 u10 u11 u12 u13 u14 u15 rst_n outp outn vdd vss
+.subckt dco b0 b1 c0 c1 c2 c3 c4 c5 c6 u0 u1 u2 u3 u4 u5 u6 u7 u8 u9 u10 u11 u12 u13 u14 u15 rst_n outp outn vdd vss
 
 * ring
-xstage1 outn outp p1 n1 vdd vss dco_stage
-xstage2 p1 n1 p2 n2 vdd vss dco_stage
-xstage3 p2 n2 p3 n3 vdd vss dco_stage
-xstage4 p3 n3 outp outn vdd vss dco_stage
+xstage1 outn outp bd0 bd1 bd0_n bd1_n p1 n1 vdd vss dco_stage
+xstage2 p1 n1 bd0 bd1 bd0_n bd1_n p2 n2 vdd vss dco_stage
+xstage3 p2 n2 bd0 bd1 bd0_n bd1_n p3 n3 vdd vss dco_stage
+xstage4 p3 n3 bd0 bd1 bd0_n bd1_n outp outn vdd vss dco_stage
 
 * start-up
 xstart p2 n2 rst_n vdd vss dco_start
+
+* band drivers
+xdrvb0 b0 bd0 bd0_n vdd vss band_drv
+xdrvb1 b1 bd1 bd1_n vdd vss band_drv
 
 * bank drivers
 xdrvc0 c0 cd0 vdd vss bank_drv
@@ -65,6 +69,10 @@ cw_p2 p2 vss {cwire*cap_scale}
 cw_n2 n2 vss {cwire*cap_scale}
 cw_p3 p3 vss {cwire*cap_scale}
 cw_n3 n3 vss {cwire*cap_scale}
+cw_bd0 bd0 vss {cwire*cap_scale}
+cw_bd1 bd1 vss {cwire*cap_scale}
+cw_bd0_n bd0_n vss {cwire*cap_scale}
+cw_bd1_n bd1_n vss {cwire*cap_scale}
 cw_cd0 cd0 vss {cwire*cap_scale}
 cw_cd1 cd1 vss {cwire*cap_scale}
 cw_cd2 cd2 vss {cwire*cap_scale}

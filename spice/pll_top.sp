@@ -1,7 +1,7 @@
 * analog top of the pll: reference buffer, detector, retiming register,
 * dco with banks and drivers, feedback divider and output path
 
-.subckt pll_analog ref_in rst_n lc0 lc1 lc2 lc3 lc4 lc5 lc6
+.subckt pll_analog ref_in rst_n lb0 lb1 lc0 lc1 lc2 lc3 lc4 lc5 lc6
 + lu0 lu1 lu2 lu3 lu4 lu5 lu6 lu7 lu8 lu9 lu10 lu11 lu12 lu13 lu14 lu15
 + out_en early fb clk_mod ref_b clk_out vdd vss
 
@@ -9,14 +9,14 @@
 xref ref_in ref_b vdd vss ref_buf
 xpd ref_b fb early early_b vdd vss bbpd
 
-* bank codes retimed on the falling clk_mod edge
+* band and bank codes retimed on the falling clk_mod edge
 xret lc0 lc1 lc2 lc3 lc4 lc5 lc6
-+ lu0 lu1 lu2 lu3 lu4 lu5 lu6 lu7 lu8 lu9 lu10 lu11 lu12 lu13 lu14 lu15 clk_mod
++ lu0 lu1 lu2 lu3 lu4 lu5 lu6 lu7 lu8 lu9 lu10 lu11 lu12 lu13 lu14 lu15 lb0 lb1 clk_mod rst_n
 + rc0 rc1 rc2 rc3 rc4 rc5 rc6
-+ ru0 ru1 ru2 ru3 ru4 ru5 ru6 ru7 ru8 ru9 ru10 ru11 ru12 ru13 ru14 ru15 vdd vss retime_reg
++ ru0 ru1 ru2 ru3 ru4 ru5 ru6 ru7 ru8 ru9 ru10 ru11 ru12 ru13 ru14 ru15 rb0 rb1 vdd vss retime_reg
 
 * oscillator
-xdco rc0 rc1 rc2 rc3 rc4 rc5 rc6
+xdco rb0 rb1 rc0 rc1 rc2 rc3 rc4 rc5 rc6
 + ru0 ru1 ru2 ru3 ru4 ru5 ru6 ru7 ru8 ru9 ru10 ru11 ru12 ru13 ru14 ru15
 + rst_n outp outn vdd vss dco
 
@@ -32,6 +32,8 @@ xob gp gn clk_out vdd vss out_buf
 
 * wire load of the local nets
 cw_early_b early_b vss {cwire*cap_scale}
+cw_rb0 rb0 vss {cwire*cap_scale}
+cw_rb1 rb1 vss {cwire*cap_scale}
 cw_rc0 rc0 vss {cwire*cap_scale}
 cw_rc1 rc1 vss {cwire*cap_scale}
 cw_rc2 rc2 vss {cwire*cap_scale}

@@ -184,17 +184,90 @@ def setup_margin(data_edges_list, clock_edges, period=None):
     return float(np.min(margins))
 
 
-def min_pulse_pct(t, v, level):
+def min_pulse_pct(t, v, level, period=None, t0=None):
     rises = crossings(t, v, level, "rise")
     falls = crossings(t, v, level, "fall")
+    if t0 is not None:
+        rises = rises[rises >= t0]
+        falls = falls[falls >= t0]
     if len(rises) < 2 or len(falls) < 2:
         raise MeasureError(f"{len(rises)} rising and {len(falls)} falling edges, need two of each")
 
     # whole pulses only, bounded by edges inside the record
     highs = _to_next(rises, falls)
     lows = _to_next(falls, rises)
-    period = (rises[-1] - rises[0]) / (len(rises) - 1)
+    if period is None:
+        period = (rises[-1] - rises[0]) / (len(rises) - 1)
+    if period <= 0:
+        raise MeasureError("clock period must be positive")
     return float(100.0 * min(highs.min(), lows.min()) / period)
+
+
+def reference_window(ref_edges, cycles):
+    ref_edges = np.asarray(ref_edges, dtype=float)
+    if cycles < 1:
+        raise MeasureError("window must be at least one reference cycle")
+    if len(ref_edges) < cycles + 1:
+        raise MeasureError(f"{len(ref_edges)} reference edges, a window of {cycles} cycles needs {cycles + 1}")
+    return float(ref_edges[-cycles - 1]), float(ref_edges[-1])
+
+
+def interval_errors(edges, period):
+    edges = np.asarray(edges, dtype=float)
+    if period <= 0:
+        raise MeasureError("clock period must be positive")
+    if len(edges) < 3:
+        raise MeasureError(f"{len(edges)} clock edges, need three")
+
+    # ideal clock counted edge by edge, its phase fitted to the mean
+    errors = edges - period * np.arange(len(edges))
+    return errors - errors.mean()
+
+
+def dither_jitter(clock_edges, ref_edges, ratio, tref, cycles):
+    if ratio < 1:
+        raise MeasureError("reference multiple must be at least 1")
+    start, stop = reference_window(ref_edges, cycles)
+    clock_edges = np.asarray(clock_edges, dtype=float)
+    inside = clock_edges[(clock_edges >= start) & (clock_edges < stop)]
+    errors = interval_errors(inside, tref / ratio)
+    return float(errors.max() - errors.min()), len(inside)
+
+
+def sample_bits(t, columns, level, times):
+    mask = np.zeros(len(times), dtype=np.int64)
+    for bit, signal in enumerate(columns):
+        high = np.interp(times, t, signal) >= level
+        mask |= high.astype(np.int64) << bit
+    return mask
+
+
+def is_thermometer(mask):
+    mask = np.asarray(mask, dtype=np.int64)
+    return (mask & (mask + 1)) == 0
+
+
+def mode_switch_time(capture_times, masks):
+    capture_times = np.asarray(capture_times, dtype=float)
+    rotated = np.flatnonzero(~is_thermometer(masks))
+    if len(rotated) == 0:
+        raise MeasureError("the unit word never leaves thermometer form, so no mode switch is seen")
+    last = rotated[-1]
+    if last + 1 >= len(capture_times):
+        raise MeasureError("the unit word is still rotated at the end of the record")
+    return float(capture_times[last + 1])
+
+
+def first_edge(t, v, level, name):
+    rises = crossings(t, v, level, "rise")
+    if len(rises) == 0:
+        raise MeasureError(f"{name} never rises")
+    return float(rises[0])
+
+
+def cycle_of(ref_edges, time, t0):
+    ref_edges = np.asarray(ref_edges, dtype=float)
+    return int(np.count_nonzero((ref_edges >= t0) & (ref_edges <= time)))
 
 
 def frequency(edges, divide, t0=0.0):
@@ -323,7 +396,43 @@ def _start(args):
 def _pulse(args):
     table = read_table(args.data)
     t = time_column(table)
-    return {"min_pulse_pct": min_pulse_pct(t, column(table, args.signal), args.vth)}
+    return {"min_pulse_pct": min_pulse_pct(t, column(table, args.signal), args.vth, args.period, args.t0)}
+
+
+def _jitter(args):
+    table = read_table(args.data)
+    t = time_column(table)
+    clock_edges = crossings(t, column(table, args.clock), args.vth, args.edge)
+    ref_edges = crossings(t, column(table, args.ref), args.vth, "rise")
+    pk_pk, count = dither_jitter(clock_edges, ref_edges, args.ratio, args.tref, args.cycles)
+    return {"dj_dither_ps": pk_pk * 1e12, "edges": count}
+
+
+def _switch(args):
+    table = read_table(args.data)
+    t = time_column(table)
+    ref_edges = crossings(t, column(table, args.ref), args.vth, "rise")
+    period = args.tref / args.ratio
+
+    lock = first_edge(t, column(table, args.lock), args.vth, args.lock)
+    gate = first_edge(t, column(table, args.enable), args.vth, args.enable)
+    captures = crossings(t, column(table, args.clock), args.vth, "fall")
+    captures = captures[captures >= args.t0]
+    names = [name for name in args.units.split(",") if name]
+    if not names:
+        raise MeasureError("--units names no column")
+    masks = sample_bits(t, [column(table, name) for name in names], args.vth, captures)
+    switch = mode_switch_time(captures, masks)
+
+    # pulses from one output period before the enable crosses, so a runt at the opening counts
+    pulse = min_pulse_pct(t, column(table, args.signal), args.vth, period, gate - period)
+    return {
+        "min_pulse_pct": pulse,
+        "lock_cycle": cycle_of(ref_edges, lock, args.t0),
+        "gate_cycle": cycle_of(ref_edges, gate, args.t0),
+        "mode_cycle": cycle_of(ref_edges, switch, args.t0),
+        "cycles": cycle_of(ref_edges, t[-1], args.t0),
+    }
 
 
 def _parser():
@@ -369,7 +478,34 @@ def _parser():
     pulse.add_argument("--data", required=True)
     pulse.add_argument("--signal", required=True)
     pulse.add_argument("--vth", type=float, required=True)
+    pulse.add_argument("--period", type=float, help="clock period in s (mean rise spacing if omitted)")
+    pulse.add_argument("--t0", type=float, help="count pulses that start at or after this time")
     pulse.set_defaults(run=_pulse)
+
+    jitter = commands.add_parser("jitter", help="peak-to-peak time-interval error against an ideal multiple of the reference")
+    jitter.add_argument("--data", required=True)
+    jitter.add_argument("--clock", required=True)
+    jitter.add_argument("--ref", required=True)
+    jitter.add_argument("--vth", type=float, required=True)
+    jitter.add_argument("--tref", type=float, required=True, help="reference period in s")
+    jitter.add_argument("--ratio", type=int, required=True, help="clock edges per reference period")
+    jitter.add_argument("--cycles", type=int, default=32, help="last reference cycles of the record")
+    jitter.add_argument("--edge", choices=("rise", "fall"), default="rise")
+    jitter.set_defaults(run=_jitter)
+
+    switch = commands.add_parser("switch", help="lock, gate opening, mode switch and shortest output pulse")
+    switch.add_argument("--data", required=True)
+    switch.add_argument("--signal", required=True, help="gated output clock")
+    switch.add_argument("--enable", required=True)
+    switch.add_argument("--lock", required=True)
+    switch.add_argument("--ref", required=True)
+    switch.add_argument("--clock", required=True, help="clock whose falling edges capture the unit word")
+    switch.add_argument("--units", required=True, help="unit word, least significant bit first")
+    switch.add_argument("--vth", type=float, required=True)
+    switch.add_argument("--tref", type=float, required=True)
+    switch.add_argument("--ratio", type=int, required=True)
+    switch.add_argument("--t0", type=float, default=0.0, help="first reference edge of the run")
+    switch.set_defaults(run=_switch)
     return parser
 
 

@@ -20,10 +20,10 @@ VDD = 0.7
 VTH = 0.35
 
 
-def time_grid(stop, seed):
-    # uneven steps of 0.3 to 1 ps, so no edge lands on a sample
+def time_grid(stop, seed, shortest=0.3e-12, longest=1.0e-12):
+    # uneven steps, so no edge lands on a sample
     rng = np.random.default_rng(seed)
-    steps = rng.uniform(0.3e-12, 1.0e-12, int(stop / 0.3e-12) + 1)
+    steps = rng.uniform(shortest, longest, int(stop / shortest) + 1)
     times = np.concatenate([[0.0], np.cumsum(steps)])
     return times[times <= stop]
 
@@ -363,3 +363,216 @@ def test_repeated_time_keeps_the_last_row():
     assert np.all(np.diff(times) > 0)
     assert len(times) == 7
     assert table["d0"][-1] == pytest.approx(0.7)
+
+
+# dither jitter
+
+TREF = 4e-9
+RATIO = 16
+
+
+def edge_wave(times, rises, falls):
+    corners = [(0.0, 0.0)]
+    for rise, fall in zip(rises, falls):
+        corners += [(rise - RAMP / 2, 0.0), (rise + RAMP / 2, VDD)]
+        corners += [(fall - RAMP / 2, VDD), (fall + RAMP / 2, 0.0)]
+    corner_times, corner_values = zip(*corners)
+    return np.interp(times, corner_times, corner_values)
+
+
+def jitter_table(path, pattern_ps, fall_pattern_ps=None, ratio=RATIO, early_ps=0.0, cycles=36):
+    period = TREF / ratio
+    ref_rises = 1e-9 + TREF * np.arange(cycles + 1)
+    count = int(cycles * ratio) + ratio
+    offsets = np.resize(np.asarray(pattern_ps) * 1e-12, count)
+    # a large excursion in the first four reference cycles, outside the window
+    offsets[: 4 * ratio] += early_ps * 1e-12
+    rises = 1e-9 + 3e-12 + period * np.arange(count) + offsets
+    falls = rises + period / 2
+    if fall_pattern_ps is not None:
+        falls = falls + np.resize(np.asarray(fall_pattern_ps) * 1e-12, count)
+    stop = ref_rises[-1] + TREF / 4
+    times = time_grid(stop, seed=11, shortest=1e-12, longest=4e-12)
+    keep = rises < stop - period
+    write_table(path, times, {
+        "v(xtop.outp)": edge_wave(times, rises[keep], falls[keep]),
+        "v(ref_b)": square(times, ref_rises, TREF / 2),
+    })
+
+
+def jitter_cli(path, *extra):
+    return run_cli("jitter", "--data", path, "--clock", "xtop.outp", "--ref", "ref_b", "--vth", VTH,
+                   "--tref", TREF, "--ratio", RATIO, *extra)
+
+
+@pytest.mark.parametrize("pattern", [[0, 4, -2, 1, 0], [1, -2, 4, 0, 0]])
+def test_jitter_known_pk_pk_in_either_order(tmp_path, pattern):
+    data = tmp_path / "clock.txt"
+    jitter_table(data, pattern)
+    result = jitter_cli(data)
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert values["dj_dither_ps"] == pytest.approx(6.0, abs=0.1)
+    assert values["edges"] == 32 * RATIO
+
+
+def test_jitter_window_drops_the_first_cycles(tmp_path):
+    data = tmp_path / "clock.txt"
+    jitter_table(data, [0, 4, -2, 1, 0], early_ps=50)
+    assert figures(jitter_cli(data).stdout)["dj_dither_ps"] == pytest.approx(6.0, abs=0.1)
+    assert figures(jitter_cli(data, "--cycles", 35).stdout)["dj_dither_ps"] > 50
+
+
+def test_jitter_of_falling_edges_differs(tmp_path):
+    data = tmp_path / "clock.txt"
+    jitter_table(data, [0, 4, -2, 1, 0], fall_pattern_ps=[0, 10, 0])
+    assert figures(jitter_cli(data).stdout)["dj_dither_ps"] == pytest.approx(6.0, abs=0.1)
+    falling = figures(jitter_cli(data, "--edge", "fall").stdout)["dj_dither_ps"]
+    assert falling > 9
+
+
+def test_jitter_wrong_reference_multiple_is_not_small(tmp_path):
+    data = tmp_path / "clock.txt"
+    jitter_table(data, [0, 4, -2, 1, 0])
+    result = run_cli("jitter", "--data", data, "--clock", "xtop.outp", "--ref", "ref_b", "--vth", VTH,
+                     "--tref", TREF, "--ratio", 15)
+    assert result.returncode == 0, result.stderr
+    assert figures(result.stdout)["dj_dither_ps"] > 1000
+
+
+def test_interval_errors_of_a_steady_clock_are_zero():
+    edges = 0.1e-9 + 0.25e-9 * np.arange(20)
+    assert np.allclose(measure.interval_errors(edges, 0.25e-9), 0.0, atol=1e-18)
+    # half the period makes the error grow edge by edge
+    assert np.ptp(measure.interval_errors(edges, 0.125e-9)) == pytest.approx(19 * 0.125e-9)
+
+
+@pytest.mark.parametrize("extra", [["--clock", "xtop.outn"], ["--cycles", 40], ["--ratio", 0]])
+def test_jitter_fails_without_figures(tmp_path, extra):
+    data = tmp_path / "clock.txt"
+    jitter_table(data, [0, 4, -2, 1, 0])
+    result = jitter_cli(data, *extra)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "error" in result.stderr
+
+
+def test_jitter_of_a_garbled_file_fails():
+    result = jitter_cli(CASES / "garbled.txt")
+    assert result.returncode != 0
+    assert result.stdout == ""
+
+
+# gate opening, lock and mode switch
+
+SWITCH_T0 = 1e-9
+OUT_PERIOD = TREF / RATIO
+
+
+def switch_table(path, runt_high=None, runt_low=None, lock_at=2.5, gate_at=2.6, mode_at=6.2, units_bits=16):
+    stop = SWITCH_T0 + 12 * TREF
+    times = time_grid(stop, seed=13, shortest=1e-12, longest=4e-12)
+    ref_rises = SWITCH_T0 + TREF * np.arange(12)
+    mod_rises = SWITCH_T0 + 0.3e-9 + (TREF / 2) * np.arange(24)
+    columns = {
+        "v(ref_b)": square(times, ref_rises, TREF / 2),
+        "v(clk_mod)": square(times, mod_rises, TREF / 4),
+    }
+
+    # units change after each rising clk_mod edge: rotated before the switch, thermometer after
+    switch = SWITCH_T0 + mode_at * TREF
+    words = []
+    for index, rise in enumerate(mod_rises):
+        code = 7 + index % 2
+        pointer = (3 * index + 5) % units_bits
+        run = (1 << code) - 1
+        rotated = ((run << pointer) | (run >> (units_bits - pointer))) & ((1 << units_bits) - 1)
+        words.append(run if rise + 0.1e-9 >= switch else rotated)
+    for bit in range(units_bits):
+        levels = [(word >> bit) & 1 for word in words]
+        corners = [(0.0, levels[0] * VDD)]
+        for rise, level, previous in zip(mod_rises, levels, [levels[0]] + levels[:-1]):
+            corners += [(rise + 0.1e-9, previous * VDD), (rise + 0.12e-9, level * VDD)]
+        corners.append((stop, levels[-1] * VDD))
+        corner_times, corner_values = zip(*corners)
+        columns[f"v(lu{bit})"] = np.interp(times, corner_times, corner_values)
+
+    lock_time = SWITCH_T0 + lock_at * TREF
+    gate_time = SWITCH_T0 + gate_at * TREF
+    columns["v(lock)"] = np.interp(times, [0, lock_time, lock_time + 15e-12, stop], [0, 0, VDD, VDD])
+    columns["v(out_en)"] = np.interp(times, [0, gate_time, gate_time + 15e-12, stop], [0, 0, VDD, VDD])
+
+    rises = gate_time + 60e-12 + OUT_PERIOD * np.arange(int((stop - gate_time) / OUT_PERIOD) - 1)
+    falls = rises + OUT_PERIOD / 2
+    if runt_high is not None:
+        falls[3] = rises[3] + runt_high
+    if runt_low is not None:
+        rises[6] = falls[5] + runt_low
+    # a glitch long before the gate opens is no pulse of the gated clock
+    early = np.array([SWITCH_T0 + 0.2e-9])
+    columns["v(clk_out)"] = edge_wave(times, np.concatenate([early, rises]), np.concatenate([early + 10e-12, falls]))
+    write_table(path, times, columns)
+
+
+def switch_cli(path, *extra):
+    units = ",".join(f"lu{bit}" for bit in range(16))
+    return run_cli("switch", "--data", path, "--signal", "clk_out", "--enable", "out_en", "--lock", "lock",
+                   "--ref", "ref_b", "--clock", "clk_mod", "--units", units, "--vth", VTH,
+                   "--tref", TREF, "--ratio", RATIO, "--t0", SWITCH_T0, *extra)
+
+
+def test_switch_known_cycles_and_pulse(tmp_path):
+    data = tmp_path / "switch.txt"
+    switch_table(data)
+    result = switch_cli(data)
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert values["lock_cycle"] == 3
+    assert values["gate_cycle"] == 3
+    # the first thermometer word is applied on the clk_mod edge after 6.2 cycles
+    assert values["mode_cycle"] == 7
+    assert values["cycles"] == 12
+    assert values["min_pulse_pct"] == pytest.approx(50.0, abs=0.2)
+
+
+@pytest.mark.parametrize("runt", [{"runt_high": 50e-12}, {"runt_low": 50e-12}])
+def test_switch_finds_a_runt_of_either_level(tmp_path, runt):
+    data = tmp_path / "switch.txt"
+    switch_table(data, **runt)
+    values = figures(switch_cli(data).stdout)
+    assert values["min_pulse_pct"] == pytest.approx(20.0, abs=0.2)
+
+
+def test_switch_without_lock_fails(tmp_path):
+    data = tmp_path / "switch.txt"
+    switch_table(data, lock_at=20)
+    result = switch_cli(data)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "lock never rises" in result.stderr
+
+
+def test_switch_without_mode_switch_fails(tmp_path):
+    data = tmp_path / "switch.txt"
+    switch_table(data, mode_at=20)
+    result = switch_cli(data)
+    assert result.returncode != 0
+    assert "still rotated" in result.stderr
+    switch_table(data, mode_at=-1)
+    result = switch_cli(data)
+    assert result.returncode != 0
+    assert "never leaves thermometer form" in result.stderr
+
+
+def test_thermometer_words():
+    assert measure.is_thermometer([0, 1, 0x7F, 0xFFFF]).all()
+    assert not measure.is_thermometer([2, 0x7F << 3, 0x8001]).any()
+
+
+def test_min_pulse_against_a_given_period():
+    rises = 1e-9 + PERIOD * np.arange(6)
+    times = time_grid(rises[-1] + PERIOD, seed=4)
+    signal = square(times, rises, 1.2e-9)
+    assert measure.min_pulse_pct(times, signal, VTH, period=2 * PERIOD) == pytest.approx(15.0, abs=1e-3)
+    with pytest.raises(ValueError):
+        measure.min_pulse_pct(times, signal, VTH, t0=rises[-1])

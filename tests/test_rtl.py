@@ -44,9 +44,9 @@ def run_bench(bench, tmp_path, sources=RTL, parameters=None, plusargs=()):
     return output
 
 
-@pytest.mark.parametrize("mode", [0, 1])
-def test_reset_leaves_no_unknown_output(tmp_path, mode):
-    run_bench("tb_reset", tmp_path, parameters={"MODE_RESET": mode})
+@pytest.mark.parametrize("mode, start", [(0, 0), (1, 0), (0, 1), (0, 2), (1, 3)])
+def test_reset_leaves_no_unknown_output(tmp_path, mode, start):
+    run_bench("tb_reset", tmp_path, parameters={"MODE_RESET": mode, "START_STATE": start})
 
 
 def load_dump(path):
@@ -181,8 +181,11 @@ def test_cosim_output_order(tmp_path):
     ngspice = require("ngspice")
     build = subprocess.run(
         ["iverilog", "-g2012", "-o", "pll_cosim", "-s", "pll_cosim",
-         "-P", "pll_cosim.COARSE_RESET=65", "-P", "pll_cosim.GEAR_RESET=1",
-         "-P", "pll_cosim.MODE_RESET=1", str(ROOT / "tb" / "cosim" / "pll_cosim.sv"),
+         "-P", "pll_cosim.BAND_RESET=2", "-P", "pll_cosim.COARSE_RESET=66",
+         "-P", "pll_cosim.GEAR_RESET=1", "-P", "pll_cosim.MODE_RESET=1",
+         "-P", "pll_cosim.START_STATE=2", "-P", "pll_cosim.WRITE_AFTER=100",
+         "-P", "pll_cosim.WRITE_ADDR=8", "-P", "pll_cosim.WRITE_DATA=2",
+         str(ROOT / "tb" / "cosim" / "pll_cosim.sv"),
          *[str(path) for path in RTL]],
         capture_output=True, text=True, cwd=tmp_path)
     assert build.returncode == 0, build.stdout + build.stderr
@@ -198,16 +201,17 @@ def test_cosim_output_order(tmp_path):
         fields = line.split()
         if len(fields) == 4 and fields[0] == "bit":
             bits[(fields[1], fields[2])] = float(fields[3]) > 0.35
-    names = ([f"c{k}" for k in range(6, -1, -1)] + [f"u{k}" for k in range(15, -1, -1)]
-             + ["out_en", "lock", "ref_lost", "cal_fail"])
+    names = (["b1", "b0"] + [f"c{k}" for k in range(6, -1, -1)]
+             + [f"u{k}" for k in range(15, -1, -1)] + ["out_en", "lock", "ref_lost", "cal_fail"])
     assert len(bits) == 2 * len(names), log
 
     def word(time):
         return "".join("1" if bits[(time, name)] else "0" for name in names)
 
-    # coarse 65, thermometer code 7, status before and after the lock count
-    assert word("100n") == "1000001" + "0" * 9 + "1" * 7 + "0000"
-    assert word("395n") == "1000001" + "0" * 9 + "1" * 7 + "1100"
+    # band 2, coarse 66, thermometer code 7, status in lock and then in bypass without reference
+    assert len(names) == 29
+    assert word("100n") == "10" + "1000010" + "0" * 9 + "1" * 7 + "1100"
+    assert word("395n") == "10" + "1000010" + "0" * 9 + "1" * 7 + "1010"
 
 
 def test_yosys_reads_the_logic(tmp_path):

@@ -1,14 +1,19 @@
 pll_ctrl in d_cosim, output order
 * Compile first, in the run folder:
-*   iverilog -g2012 -o pll_cosim -s pll_cosim -P pll_cosim.COARSE_RESET=65 -P pll_cosim.GEAR_RESET=1
-*     -P pll_cosim.MODE_RESET=1 tb/cosim/pll_cosim.sv rtl/*.sv
-* Thermometer mode at an integral of 7 gives units 0 to 6, and coarse 65 sets both ends of the coarse field.
+*   iverilog -g2012 -o pll_cosim -s pll_cosim -P pll_cosim.BAND_RESET=2 -P pll_cosim.COARSE_RESET=66
+*     -P pll_cosim.GEAR_RESET=1 -P pll_cosim.MODE_RESET=1 -P pll_cosim.START_STATE=2
+*     -P pll_cosim.WRITE_AFTER=100 -P pll_cosim.WRITE_ADDR=8 -P pll_cosim.WRITE_DATA=2
+*     tb/cosim/pll_cosim.sv rtl/*.sv
+* Thermometer mode at an integral of 7 gives units 0 to 6, and band 2 and coarse 66 are not
+* symmetric. The loop starts one update short of lock, the write after 100 clk_mod edges
+* selects the bypass (lock low, out_en high), and the reference stops at 250 ns (ref_lost).
 
 .param vdd=0.7 tclk=2n
 
 * inputs
 vrst rst_src 0 pwl(0 0 10n 0 10.015n {vdd})
-vref ref_src 0 pulse(0 {vdd} 1.05n 15p 15p {2*tclk/2-15p} {2*tclk})
+vrefp ref_run 0 pulse(0 {vdd} 1.05n 15p 15p {2*tclk/2-15p} {2*tclk})
+bref ref_src 0 v = v(ref_run) * u(250n - time)
 vfb fb_src 0 pulse(0 {vdd} 1.05n 15p 15p {2*tclk/2-15p} {2*tclk})
 vclk clk_src 0 pulse(0 {vdd} 1n 15p 15p {tclk/2-15p} {tclk})
 vearly early_src 0 0
@@ -24,17 +29,22 @@ rearly early_src early 100
 
 aadc [rst ref fb clk early] [d_rst d_ref d_fb d_clk d_early] adc
 adut [d_rst d_ref d_fb d_clk d_early]
-+ [d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0
++ [d_b1 d_b0
++  d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0
 +  d_u15 d_u14 d_u13 d_u12 d_u11 d_u10 d_u9 d_u8 d_u7 d_u6 d_u5 d_u4 d_u3 d_u2 d_u1 d_u0
 +  d_out_en d_lock d_ref_lost d_cal_fail] dut
-adac [d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0
+adac [d_b1 d_b0
++  d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0
 +  d_u15 d_u14 d_u13 d_u12 d_u11 d_u10 d_u9 d_u8 d_u7 d_u6 d_u5 d_u4 d_u3 d_u2 d_u1 d_u0
 +  d_out_en d_lock d_ref_lost d_cal_fail]
-+ [c6 c5 c4 c3 c2 c1 c0
++ [b1 b0
++  c6 c5 c4 c3 c2 c1 c0
 +  u15 u14 u13 u12 u11 u10 u9 u8 u7 u6 u5 u4 u3 u2 u1 u0
 +  out_en lock ref_lost cal_fail] dac
 
 * outputs loaded so that they are analog nodes
+rb1 b1 0 100k
+rb0 b0 0 100k
 rc6 c6 0 100k
 rc5 c5 0 100k
 rc4 c4 0 100k
@@ -66,10 +76,9 @@ rcal_fail cal_fail 0 100k
 .control
 set num_threads=1
 tran 5p 400n
-* the lock count ends after 65 updates, about 270 ns
 foreach time 100n 395n
   echo "bits at $time"
-  foreach node c6 c5 c4 c3 c2 c1 c0 u15 u14 u13 u12 u11 u10 u9 u8 u7 u6 u5 u4 u3 u2 u1 u0 out_en lock ref_lost cal_fail
+  foreach node b1 b0 c6 c5 c4 c3 c2 c1 c0 u15 u14 u13 u12 u11 u10 u9 u8 u7 u6 u5 u4 u3 u2 u1 u0 out_en lock ref_lost cal_fail
     meas tran level find v($node) at=$time
     echo "bit $time $node $&level"
   end

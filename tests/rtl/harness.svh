@@ -1,9 +1,11 @@
 // clk_mod of 500 MHz, fb at half of it changing just after the rising edge, ref near fb
 logic clk_mod = 0, fb = 0, ref_clk = 0, early = 0;
 logic rst_n;
-logic [2:0] reg_addr = 0;
+logic [3:0] reg_addr = 0;
 logic [7:0] reg_wdata = 0;
 logic reg_we = 0;
+logic [7:0] reg_rdata;
+logic [1:0] band;
 logic [6:0] coarse;
 logic [15:0] unit;
 logic out_en, lock, ref_lost, cal_fail;
@@ -20,7 +22,7 @@ always @(posedge clk_mod)
 always @(fb)
   ref_clk <= #30 fb && ref_running;
 
-task automatic write_register(input logic [2:0] address, input logic [7:0] data);
+task automatic write_register(input logic [3:0] address, input logic [7:0] data);
   @(negedge clk_mod);
   reg_addr = address;
   reg_wdata = data;
@@ -30,7 +32,7 @@ task automatic write_register(input logic [2:0] address, input logic [7:0] data)
 endtask
 
 // a write held across one rising edge, returning just after it
-task automatic write_through_edge(input logic [2:0] address, input logic [7:0] data);
+task automatic write_through_edge(input logic [3:0] address, input logic [7:0] data);
   @(negedge clk_mod);
   reg_addr = address;
   reg_wdata = data;

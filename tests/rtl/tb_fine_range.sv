@@ -8,6 +8,9 @@ module tb_fine_range;
   parameter logic [19:0] INTEGRAL_RESET = 20'h10000;
   parameter bit GEAR_RESET = 1'b0;
   parameter bit MODE_RESET = 1'b0;
+  parameter logic [1:0] BAND_RESET = 2'd0;
+  parameter logic [6:0] COARSE_RESET = 7'd64;
+  parameter int START_STATE = 1;
   parameter int BIAS = 50;
 
   `include "dut.svh"

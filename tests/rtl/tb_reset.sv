@@ -5,17 +5,17 @@ module tb_reset;
   `include "check.svh"
   `include "harness.svh"
 
+  parameter logic [1:0] BAND_RESET = 2'd0;
+  parameter logic [6:0] COARSE_RESET = 7'd64;
+  parameter logic [19:0] INTEGRAL_RESET = 20'h70000;
+  parameter bit GEAR_RESET = 1'b0;
   parameter bit MODE_RESET = 1'b0;
+  parameter int START_STATE = 0;
 
-  pll_ctrl #(.MODE_RESET(MODE_RESET)) dut (
-    .clk_mod(clk_mod), .fb(fb), .ref_clk(ref_clk), .rst_n(rst_n), .early(early),
-    .reg_addr(reg_addr), .reg_wdata(reg_wdata), .reg_we(reg_we),
-    .coarse(coarse), .unit(unit),
-    .out_en(out_en), .lock(lock), .ref_lost(ref_lost), .cal_fail(cal_fail)
-  );
+  `include "dut.svh"
 
-  logic [26:0] outputs;
-  assign outputs = {coarse, unit, out_en, lock, ref_lost, cal_fail};
+  logic [28:0] outputs;
+  assign outputs = {band, coarse, unit, out_en, lock, ref_lost, cal_fail};
 
   bit watching = 0;
   string phase = "reset";
@@ -36,7 +36,7 @@ module tb_reset;
   initial begin
     #21337 rst_n = 1;
     phase = "run";
-    check(coarse == 7'd64, "coarse starts at 64");
+    check(coarse == 7'd64 && band == 2'd0, "band 0 and coarse 64 at release");
 
     repeat (3000) @(posedge clk_mod);
     write_register(3'd4, 8'h03);
@@ -48,7 +48,7 @@ module tb_reset;
     phase = "run after reset";
     repeat (1000) @(posedge clk_mod);
 
-    finish_bench($sformatf("reset with mode %0d", MODE_RESET));
+    finish_bench($sformatf("reset with mode %0d, start state %0d", MODE_RESET, START_STATE));
   end
 
 endmodule

@@ -8,6 +8,9 @@ module tb_switch;
   parameter logic [19:0] INTEGRAL_RESET = 20'h70000;
   parameter bit GEAR_RESET = 1'b0;
   parameter bit MODE_RESET = 1'b0;
+  parameter logic [1:0] BAND_RESET = 2'd0;
+  parameter logic [6:0] COARSE_RESET = 7'd64;
+  parameter int START_STATE = 1;
   // In thermometer mode the tracking kp leaves a dead zone of 3/8 unit either side of each
   // integer, so after a load a needed fraction of 0.25 to 0.375 (or 0.625 to 0.75) would hold
   // one code for longer than the 64 checked cycles. The needed codes avoid that band.
@@ -79,6 +82,11 @@ module tb_switch;
     real mean;
 
     #5000 rst_n = 1;
+
+    // The bench ring has no coarse bank, so the calibration bypass keeps the check from moving
+    // the coarse code at needed codes near the fine limits.
+    repeat (4) @(posedge clk_mod);
+    write_register(4'd8, 8'h02);
 
     // acquisition, dithered
     repeat (3000) @(posedge clk_mod);
