@@ -24,7 +24,7 @@ C {ipin.sym} -600 120 0 0 {name=p8 lab=c6}
 C {lab_pin.sym} -600 120 0 0 {name=l64 lab=c6}
 C {iopin.sym} -600 160 0 0 {name=p9 lab=vss}
 C {lab_pin.sym} -600 160 0 0 {name=l65 lab=vss}
-C {capa.sym} -200 -140 0 0 {name=C1 value="\{0.372e-15*cap_scale\}" m=1}
+C {capa.sym} -200 -140 0 0 {name=C1 value="\{0.3376e-15*cap_scale\}" m=1}
 C {lab_pin.sym} -200 -170 0 0 {name=l1 lab=node}
 C {lab_pin.sym} -200 -110 0 0 {name=l2 lab=sw0}
 C {capa.sym} -120 200 0 0 {name=C2 value="\{cwire*cap_scale\}" m=1}
@@ -35,7 +35,7 @@ C {lab_pin.sym} -180 30 0 0 {name=l5 lab=sw0}
 C {lab_pin.sym} -220 60 0 0 {name=l6 lab=c0}
 C {lab_pin.sym} -180 90 0 0 {name=l7 lab=vss}
 C {lab_pin.sym} -180 60 0 0 {name=l8 lab=vss}
-C {capa.sym} 0 -140 0 0 {name=C3 value="\{0.666e-15*cap_scale\}" m=1}
+C {capa.sym} 0 -140 0 0 {name=C3 value="\{0.6045e-15*cap_scale\}" m=1}
 C {lab_pin.sym} 0 -170 0 0 {name=l9 lab=node}
 C {lab_pin.sym} 0 -110 0 0 {name=l10 lab=sw1}
 C {capa.sym} 80 200 0 0 {name=C4 value="\{cwire*cap_scale\}" m=1}
@@ -46,7 +46,7 @@ C {lab_pin.sym} 20 30 0 0 {name=l13 lab=sw1}
 C {lab_pin.sym} -20 60 0 0 {name=l14 lab=c1}
 C {lab_pin.sym} 20 90 0 0 {name=l15 lab=vss}
 C {lab_pin.sym} 20 60 0 0 {name=l16 lab=vss}
-C {capa.sym} 200 -140 0 0 {name=C5 value="\{1.207e-15*cap_scale\}" m=1}
+C {capa.sym} 200 -140 0 0 {name=C5 value="\{1.0955e-15*cap_scale\}" m=1}
 C {lab_pin.sym} 200 -170 0 0 {name=l17 lab=node}
 C {lab_pin.sym} 200 -110 0 0 {name=l18 lab=sw2}
 C {capa.sym} 280 200 0 0 {name=C6 value="\{cwire*cap_scale\}" m=1}
@@ -57,7 +57,7 @@ C {lab_pin.sym} 220 30 0 0 {name=l21 lab=sw2}
 C {lab_pin.sym} 180 60 0 0 {name=l22 lab=c2}
 C {lab_pin.sym} 220 90 0 0 {name=l23 lab=vss}
 C {lab_pin.sym} 220 60 0 0 {name=l24 lab=vss}
-C {capa.sym} 400 -140 0 0 {name=C7 value="\{2.245e-15*cap_scale\}" m=1}
+C {capa.sym} 400 -140 0 0 {name=C7 value="\{2.0376e-15*cap_scale\}" m=1}
 C {lab_pin.sym} 400 -170 0 0 {name=l25 lab=node}
 C {lab_pin.sym} 400 -110 0 0 {name=l26 lab=sw3}
 C {capa.sym} 480 200 0 0 {name=C8 value="\{cwire*cap_scale\}" m=1}
@@ -68,7 +68,7 @@ C {lab_pin.sym} 420 30 0 0 {name=l29 lab=sw3}
 C {lab_pin.sym} 380 60 0 0 {name=l30 lab=c3}
 C {lab_pin.sym} 420 90 0 0 {name=l31 lab=vss}
 C {lab_pin.sym} 420 60 0 0 {name=l32 lab=vss}
-C {capa.sym} 600 -140 0 0 {name=C9 value="\{4.34e-15*cap_scale\}" m=1}
+C {capa.sym} 600 -140 0 0 {name=C9 value="\{3.9390e-15*cap_scale\}" m=1}
 C {lab_pin.sym} 600 -170 0 0 {name=l33 lab=node}
 C {lab_pin.sym} 600 -110 0 0 {name=l34 lab=sw4}
 C {capa.sym} 680 200 0 0 {name=C10 value="\{cwire*cap_scale\}" m=1}
@@ -79,7 +79,7 @@ C {lab_pin.sym} 620 30 0 0 {name=l37 lab=sw4}
 C {lab_pin.sym} 580 60 0 0 {name=l38 lab=c4}
 C {lab_pin.sym} 620 90 0 0 {name=l39 lab=vss}
 C {lab_pin.sym} 620 60 0 0 {name=l40 lab=vss}
-C {capa.sym} 800 -140 0 0 {name=C11 value="\{8.616e-15*cap_scale\}" m=1}
+C {capa.sym} 800 -140 0 0 {name=C11 value="\{7.8199e-15*cap_scale\}" m=1}
 C {lab_pin.sym} 800 -170 0 0 {name=l41 lab=node}
 C {lab_pin.sym} 800 -110 0 0 {name=l42 lab=sw5}
 C {capa.sym} 880 200 0 0 {name=C12 value="\{cwire*cap_scale\}" m=1}
@@ -90,7 +90,7 @@ C {lab_pin.sym} 820 30 0 0 {name=l45 lab=sw5}
 C {lab_pin.sym} 780 60 0 0 {name=l46 lab=c5}
 C {lab_pin.sym} 820 90 0 0 {name=l47 lab=vss}
 C {lab_pin.sym} 820 60 0 0 {name=l48 lab=vss}
-C {capa.sym} 1000 -140 0 0 {name=C13 value="\{16.903e-15*cap_scale\}" m=1}
+C {capa.sym} 1000 -140 0 0 {name=C13 value="\{15.3412e-15*cap_scale\}" m=1}
 C {lab_pin.sym} 1000 -170 0 0 {name=l49 lab=node}
 C {lab_pin.sym} 1000 -110 0 0 {name=l50 lab=sw6}
 C {capa.sym} 1080 200 0 0 {name=C14 value="\{cwire*cap_scale\}" m=1}

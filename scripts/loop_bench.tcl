@@ -29,6 +29,7 @@ set opt(write_after) 12
 set opt(write_addr) 4
 set opt(write_data) 3
 set opt(jobs) 4
+set opt(guess) {}
 parse_options loop_bench opt $argv
 set ::jobs $opt(jobs)
 lassign [bench_setup loop $opt(corner) $opt(dir)] corner dir vdd
@@ -49,7 +50,8 @@ set shunts {}
 
 # characterisation: the same deck with the codes from sources and no logic,
 # at a fine code and one unit above it
-lassign [start_guess $corner] band coarse
+if {$opt(guess) eq ""} { set opt(guess) [start_guess $corner] }
+lassign $opt(guess) band coarse
 set units 7
 set found 0
 set char_cpu 0.0
@@ -63,7 +65,8 @@ for {set pass 0} {$pass < 8} {incr pass} {
         puts stderr "loop_bench: fine code [expr {$units + 1}] is not slower than $units"
         exit 1
     }
-    set code [expr {$units + ($flo - $fout) / ($flo - $fhi)}]
+    # the period is close to linear in the loading, so interpolate periods
+    set code [expr {$units + (1.0 / $fout - 1.0 / $flo) / (1.0 / $fhi - 1.0 / $flo)}]
     puts stderr [format "char: band %d coarse %d fine %d: %.4f GHz, fine %d: %.4f GHz, code %.3f" \
         $band $coarse $units [expr {$flo / 1e9}] [expr {$units + 1}] [expr {$fhi / 1e9}] $code]
     if {$code >= 3.0 && $code < 11.0} {

@@ -278,7 +278,7 @@ proc ref_source {tdelay fref} {
 # every node a value, and the transient then starts from exactly those values
 set ::jobs 3
 set ::running {}
-set ::cpu {}
+set ::deck_cpu {}
 
 proc start_deck {dir name body analysis} {
     set ::op_shunt [operating_point $dir $name $body]
@@ -303,10 +303,10 @@ proc finish_deck {dir name} {
             puts stderr "loop_bench: no analysis time in [file join $dir $name.log]"
             exit 1
         }
-        dict set ::cpu $name $seconds
+        dict set ::deck_cpu $name $seconds
     }
-    if {![dict exists $::cpu $name]} { error "loop_bench: deck $name was never started" }
-    return [dict get $::cpu $name]
+    if {![dict exists $::deck_cpu $name]} { error "loop_bench: deck $name was never started" }
+    return [dict get $::deck_cpu $name]
 }
 
 proc operating_point {dir name body} {

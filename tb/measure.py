@@ -227,9 +227,13 @@ def interval_errors(edges, period):
 def dither_jitter(clock_edges, ref_edges, ratio, tref, cycles):
     if ratio < 1:
         raise MeasureError("reference multiple must be at least 1")
-    start, stop = reference_window(ref_edges, cycles)
+    start, _ = reference_window(ref_edges, cycles)
     clock_edges = np.asarray(clock_edges, dtype=float)
-    inside = clock_edges[(clock_edges >= start) & (clock_edges < stop)]
+    # a fixed count of edges, because in lock an edge may sit on either side of the reference edge
+    count = ratio * cycles
+    inside = clock_edges[clock_edges >= start][:count]
+    if len(inside) < count:
+        raise MeasureError(f"{len(inside)} clock edges after {start:g} s, the window needs {count}")
     errors = interval_errors(inside, tref / ratio)
     return float(errors.max() - errors.min()), len(inside)
 

@@ -230,3 +230,55 @@ def test_yosys_reads_the_logic(tmp_path):
 
 def test_fine_code_holds_the_preset_at_reset_release(tmp_path):
     run_bench("tb_start", tmp_path)
+
+
+# reference period in ps and clk_mod over the reference at band 0, coarse 64 and 7 units
+@pytest.mark.parametrize("ref_ps, ratio", [
+    ("5000.0", "0.45"), ("5000.0", "1.1"), ("5000.0", "1.7"),
+    ("4000.0", "0.8"), ("4000.0", "1.45"), ("4000.0", "2.0"),
+    ("3333.0", "0.62"), ("3333.0", "1.3"), ("3333.0", "2.6"), ("3333.0", "5.0"),
+])
+def test_search_ends_near_the_ideal_code(tmp_path, ref_ps, ratio):
+    run_bench("tb_search", tmp_path, parameters={"REF_PS": ref_ps, "RATIO0": ratio})
+
+
+# a 4-period pause in the last band window and in the first two coarse windows, and a loss
+@pytest.mark.parametrize("pause, window", [(4, 4), (4, 5), (4, 6), (40, 6)])
+def test_search_repeats_a_paused_window(tmp_path, pause, window):
+    run_bench("tb_search", tmp_path, parameters={
+        "REF_PS": "4000.0", "RATIO0": "0.8", "PAUSE": pause, "PAUSE_WINDOW": window})
+
+
+@pytest.mark.xfail(strict=True, reason="at clk_mod/ref 0.8 one clk_mod period is 1.25 reference "
+                   "periods, and a 4-period pause in the first band window is not resolved")
+def test_search_repeats_a_paused_window_at_low_ratio(tmp_path):
+    run_bench("tb_search", tmp_path, parameters={
+        "REF_PS": "4000.0", "RATIO0": "0.8", "PAUSE": 4, "PAUSE_WINDOW": 1})
+
+
+def test_sequence_locks_after_the_search(tmp_path):
+    run_bench("tb_sequence", tmp_path, parameters={"REF_PS": "4000.0", "RATIO0": "0.8"})
+
+
+def test_sequence_fails_on_an_unreachable_ring(tmp_path):
+    run_bench("tb_sequence", tmp_path, parameters={
+        "RATIO0": "0.3", "EXPECT_FAIL": 1, "EXPECT_MOVES": 2, "FIRST_MOVE": -1})
+
+
+# preset two coarse steps fast and slow: the check moves the code toward the touched limit
+@pytest.mark.xfail(strict=True, reason="the bang-bang loop slips by 0.25 to 1% without touching "
+                   "a limit, and the count check passes it")
+@pytest.mark.parametrize("coarse, moves, first", [(62, 2, 1), (66, 1, -1)])
+def test_check_moves_the_coarse_code(tmp_path, coarse, moves, first):
+    run_bench("tb_sequence", tmp_path, parameters={
+        "RATIO0": "2.0", "START_STATE": 1, "COARSE_RESET": coarse,
+        "EXPECT_MOVES": moves, "FIRST_MOVE": first})
+
+
+def test_reference_loss_and_return_in_lock(tmp_path):
+    run_bench("tb_monitor", tmp_path, parameters={"RATIO0": "2.0"})
+
+
+@pytest.mark.parametrize("start", [0, 1, 2, 3])
+def test_start_states(tmp_path, start):
+    run_bench("tb_start_state", tmp_path, parameters={"START_STATE": start})

@@ -10,3 +10,13 @@ Logic build failures
   at full precision with a multiplier. The quantiser input is now truncated to
   10 fraction bits and 0.4 is coded with shifts (about 1100 cells), and the
   truncation sits inside the loop, so it is noise-shaped.
+- With START_STATE 1 the loop counted as closed while the internal reset was
+  still held, so the fine code moved while the DWA was in reset. The loop now
+  closes one clk_mod cycle after release.
+- The coarse search stepped on counts within one of the target, whose sign it
+  cannot know, and ended 1.0 to 1.3 steps off, beyond the one code of reach
+  left after the step of 2. A count within one of the target now leaves the
+  code where it is.
+- Two bands can count equally near the target, so quantisation picks either.
+  ``tests/rtl/tb_search.sv`` accepts either band and checks the code in the
+  band chosen.

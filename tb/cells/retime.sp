@@ -208,6 +208,6 @@ meas tran ck10 when v(xreg.clk)={0.1*vdd} rise=1 from=$&e3
 meas tran ck90 when v(xreg.clk)={0.9*vdd} rise=1 from=$&e3
 let clock_rise_ps = (ck90 - ck10)*1e12
 print reset_errors stop_errors stop_droop_mv errors clock_rise_ps fall_to_q_rise_ps fall_to_q_fall_ps droop_low_mv droop_high_mv
-rusage totcputime
+rusage
 .endc
 .end

@@ -131,6 +131,12 @@ cq21 q21 0 {(0.24f+cwire)*cap_scale}
 cq22 q22 0 {(0.24f+cwire)*cap_scale}
 cq23 q23 0 {(0.24f+cwire)*cap_scale}
 
+* reset code on the master nodes, which the reset devices hold anyway
+.ic v(xreg.x0.m)=0 v(xreg.x1.m)=0 v(xreg.x2.m)=0 v(xreg.x3.m)=0 v(xreg.x4.m)=0 v(xreg.x5.m)=0 v(xreg.x6.m)={vdd} v(xreg.x7.m)={vdd} v(xreg.x8.m)={vdd}
+.ic v(xreg.x9.m)={vdd} v(xreg.x10.m)={vdd} v(xreg.x11.m)={vdd} v(xreg.x12.m)={vdd} v(xreg.x13.m)={vdd} v(xreg.x14.m)=0 v(xreg.x15.m)=0 v(xreg.x16.m)=0 v(xreg.x17.m)=0
+.ic v(xreg.x18.m)=0 v(xreg.x19.m)=0 v(xreg.x20.m)=0 v(xreg.x21.m)=0 v(xreg.x22.m)=0 v(xreg.x23.m)=0 v(xreg.x24.m)=0
+.option rshunt=1e11 noopiter
+
 .tran 1p {5*period}
 
 .control
@@ -170,6 +176,6 @@ let available_hold_ps = (e2 - e1)/2*1e12 + 200 + 7.5
 let setup_margin_ps = available_setup_ps - max(setup_rise_ps, setup_fall_ps)
 let hold_margin_ps = available_hold_ps - max(hold_rise_ps, hold_fall_ps)
 print window_ok setup_rise_ps hold_rise_ps setup_fall_ps hold_fall_ps setup_margin_ps hold_margin_ps
-rusage totcputime
+rusage
 .endc
 .end

@@ -34,6 +34,7 @@ module tb_monitor;
       delay = real'($time - last_ref_edge) / REF_PS;
       $display("trial %0d: ref_lost %.2f reference periods after the last edge", trial, delay);
       check(delay > 6.0 && delay <= 8.0, $sformatf("ref_lost within 6 to 8 periods (%.2f)", delay));
+      repeat (2) @(posedge clk_mod);
       #1;
       check(!lock && !out_en, "lock and output dropped with the reference");
       held = dut.integral;

@@ -77,6 +77,29 @@ module tb_regs;
     settle_updates(1);
     check(dut.u_filter.proportional == 18'sh10000, "kp of one unit");
 
+    // read-back
+    write_register(4'd7, 8'd2);
+    @(negedge clk_mod);
+    reg_addr = 4'd7;  #1 check(reg_rdata == 8'd2 && band == 2'd2, "band read-back");
+    reg_addr = 4'd0;  #1 check(reg_rdata == 8'd23, "coarse read-back");
+    reg_addr = 4'd1;  #1 check(reg_rdata == dut.integral[7:0], "integral low byte");
+    reg_addr = 4'd2;  #1 check(reg_rdata == dut.integral[15:8], "integral middle byte");
+    reg_addr = 4'd3;  #1 check(reg_rdata == {4'd0, dut.integral[19:16]}, "integral high byte");
+    reg_addr = 4'd4;  #1 check(reg_rdata == 8'h00, "control read-back");
+    reg_addr = 4'd5;  #1 check(reg_rdata == 8'h40, "acquisition gains read-back");
+    reg_addr = 4'd6;  #1 check(reg_rdata == 8'h72, "tracking gains read-back");
+    reg_addr = 4'd9;  #1 check(reg_rdata == 8'h02, $sformatf("sequencer acquiring (%h)", reg_rdata));
+    reg_addr = 4'd10; #1 check(reg_rdata[3:0] == {out_en, cal_fail, ref_lost, lock}, "status read-back");
+
+    // bypass, then a restart of the calibration from band 0
+    write_register(4'd8, 8'h02);
+    repeat (2) @(posedge clk_mod);
+    reg_addr = 4'd9; #1 check(reg_rdata[3:0] == 4'd9 && out_en && !lock, "bypass closes the loop with the output on");
+    write_register(4'd8, 8'h01);
+    repeat (6) @(posedge clk_mod);
+    #1;
+    check(dut.sequence_state == 4'd1 && band == 2'd0 && coarse == 7'd64 && !out_en, "restart searches from band 0");
+
     finish_bench("registers");
   end
 

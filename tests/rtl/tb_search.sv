@@ -46,8 +46,6 @@ module tb_search;
       band_zero_after_loss = 1;
   end
 
-  always @(posedge clk_mod)
-
   // the highest band visited, for the never-faster-than-needed rule
   int highest_band = 0;
   always @(posedge clk_mod)

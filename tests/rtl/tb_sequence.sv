@@ -30,11 +30,10 @@ module tb_sequence;
   always @(posedge clk_mod)
     if (rst_n === 1'b1) begin
       state_q = dut.sequence_state;
-      if (dut.u_sequencer.coarse_set === 1'b1) begin
+      if (dut.u_sequencer.coarse_set === 1'b1)
         moves++;
-        if (first_move == 0)
-          first_move = int'(dut.u_sequencer.coarse_value) < int'(coarse) ? -1 : 1;
-      end
+      if (state_q == EVALUATE && dut.u_sequencer.miss && first_move == 0)
+        first_move = dut.u_sequencer.faster ? -1 : 1;
       if (dut.search_start)
         searches++;
       if (state_q == EVALUATE && !dut.u_sequencer.miss) begin
@@ -83,7 +82,8 @@ module tb_sequence;
       check(passes == 1, "one passing check");
       // a locked loop makes exactly two clk_mod cycles per reference cycle
       begin
-        int start_edges, cycles = 0;
+        int start_edges, cycles;
+        cycles = 0;
         start_edges = ref_edges;
         fork
           forever @(posedge clk_mod) cycles++;

@@ -1,0 +1,281 @@
+#!/usr/bin/env python3
+import argparse
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from measure import MeasureError, column, crossings, read_table, time_column  # noqa: E402
+
+TARGET_GHZ = 4.0
+SEARCH_TOP_GHZ = 4.8
+SEARCH_CODE = 64
+FINE_LOW = 1
+FINE_HIGH = 13
+FINE_MID = 7
+STEP_SPAN = 4
+
+
+# frequency in each schedule window
+
+def window_period(t, signals, level, start, stop):
+    total = 0.0
+    intervals = 0
+    for signal in signals:
+        for edge in ("rise", "fall"):
+            times = crossings(t, signal, level, edge)
+            times = times[(times >= start) & (times <= stop)]
+            if len(times) >= 2:
+                total += times[-1] - times[0]
+                intervals += len(times) - 1
+    # one whole period of a rising and of a falling edge at least, so that
+    # an uneven duty cycle cannot bias the result
+    if intervals < 2:
+        raise MeasureError(f"window {start:.4g} to {stop:.4g} s holds {intervals} whole periods, need 2")
+    return total / intervals
+
+
+def read_schedule(path):
+    try:
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise MeasureError(f"{path}: cannot read: {error.strerror}") from error
+    rows = []
+    for number, line in enumerate(lines, 1):
+        fields = line.split()
+        if not fields or fields[0] == "band":
+            continue
+        if len(fields) != 5:
+            raise MeasureError(f"{path}:{number}: {len(fields)} fields, need band coarse fine start stop")
+        try:
+            band, coarse, fine = (int(field) for field in fields[:3])
+            start, stop = (float(field) for field in fields[3:])
+        except ValueError as error:
+            raise MeasureError(f"{path}:{number}: not a number ({error})") from error
+        if not (0 <= band <= 3 and 0 <= coarse <= 127 and 0 <= fine <= 16):
+            raise MeasureError(f"{path}:{number}: code out of range")
+        if not stop > start:
+            raise MeasureError(f"{path}:{number}: window ends before it starts")
+        rows.append((band, coarse, fine, start, stop))
+    if not rows:
+        raise MeasureError(f"{path}: no window")
+    return rows
+
+
+def measure_run(data, schedule, level, swing):
+    table = read_table(data)
+    t = time_column(table)
+    signals = [column(table, "outp"), column(table, "outn")]
+    rows = []
+    for band, coarse, fine, start, stop in read_schedule(schedule):
+        if stop > t[-1]:
+            raise MeasureError(f"{data}: record ends at {t[-1]:.4g} s, before the window of coarse {coarse} ends")
+        inside = (t >= start) & (t <= stop)
+        for signal in signals:
+            if np.ptp(signal[inside]) < swing:
+                raise MeasureError(f"{data}: ring not swinging at band {band}, coarse {coarse}, fine {fine}")
+        period = window_period(t, signals, level, start, stop)
+        rows.append((band, coarse, fine, 1e-9 / period))
+    return rows
+
+
+# tuning table
+
+def read_tuning(path):
+    try:
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise MeasureError(f"{path}: cannot read: {error.strerror}") from error
+    tuning = {}
+    for number, line in enumerate(lines, 1):
+        fields = line.split()
+        if not fields or fields[0] == "band":
+            continue
+        if len(fields) != 4:
+            raise MeasureError(f"{path}:{number}: {len(fields)} fields, need band coarse fine f_ghz")
+        try:
+            key = tuple(int(field) for field in fields[:3])
+            value = float(fields[3])
+        except ValueError as error:
+            raise MeasureError(f"{path}:{number}: not a number ({error})") from error
+        if not (math.isfinite(value) and value > 0):
+            raise MeasureError(f"{path}:{number}: frequency must be positive")
+        if key in tuning:
+            raise MeasureError(f"{path}:{number}: band {key[0]}, coarse {key[1]}, fine {key[2]} given twice")
+        tuning[key] = value
+    if not tuning:
+        raise MeasureError(f"{path}: empty table")
+    return tuning
+
+
+def write_tuning(path, rows):
+    with open(path, "w") as handle:
+        handle.write("band coarse fine f_ghz\n")
+        for band, coarse, fine, f_ghz in sorted(rows):
+            handle.write(f"{band} {coarse} {fine} {f_ghz:.6f}\n")
+
+
+def get(tuning, band, coarse, fine):
+    key = (band, coarse, fine)
+    if key not in tuning:
+        raise MeasureError(f"no frequency for band {band}, coarse {coarse}, fine {fine}")
+    return tuning[key]
+
+
+def mid_fine(tuning, band, coarse):
+    # fine units add equal load, so the period is linear in the fine code
+    low = get(tuning, band, coarse, FINE_LOW)
+    high = get(tuning, band, coarse, FINE_HIGH)
+    share = (FINE_MID - FINE_LOW) / (FINE_HIGH - FINE_LOW)
+    return 1.0 / ((1 - share) / low + share / high)
+
+
+def bands(tuning):
+    return sorted({key[0] for key in tuning})
+
+
+# overlap and span over every measured pair of adjacent codes
+
+def pair_figures(tuning):
+    pairs = []
+    for band, coarse, fine in sorted(tuning):
+        if fine != FINE_LOW or (band, coarse + 1, FINE_LOW) not in tuning or (band, coarse, FINE_HIGH) not in tuning:
+            continue
+        fast = tuning[(band, coarse, FINE_LOW)]
+        slow = tuning[(band, coarse, FINE_HIGH)]
+        following = tuning[(band, coarse + 1, FINE_LOW)]
+        fine_range = fast - slow
+        if fine_range <= 0:
+            raise MeasureError(f"band {band}, coarse {coarse}: fine code {FINE_HIGH} is not slower than {FINE_LOW}")
+        step = fast - following
+        overlap = (following - slow) / fine_range
+        span = fine_range / step if step > 0 else -math.inf
+        pairs.append((band, coarse, overlap, span))
+    if not pairs:
+        raise MeasureError("no pair of adjacent coarse codes with fine codes 1 and 13")
+    worst_overlap = min(pairs, key=lambda pair: pair[2])
+    worst_span = min(pairs, key=lambda pair: pair[3])
+    return pairs, worst_overlap, worst_span
+
+
+def band_at_code(tuning, target, code=SEARCH_CODE):
+    distances = [(abs(mid_fine(tuning, band, code) - target), band) for band in bands(tuning)]
+    return min(distances)[1]
+
+
+def highest_visit(tuning):
+    reached = [band for band in bands(tuning) if mid_fine(tuning, band, SEARCH_CODE) >= SEARCH_TOP_GHZ]
+    band = reached[0] if reached else max(bands(tuning))
+    return band, mid_fine(tuning, band, 0)
+
+
+def code_at(tuning, band, target):
+    codes = sorted(coarse for b, coarse, fine in tuning
+                   if b == band and fine == FINE_LOW and (band, coarse, FINE_HIGH) in tuning)
+    if len(codes) < 2:
+        raise MeasureError(f"band {band}: fewer than two codes with fine codes 1 and 13")
+    periods = [1.0 / mid_fine(tuning, band, coarse) for coarse in codes]
+    if np.any(np.diff(periods) <= 0):
+        raise MeasureError(f"band {band}: the period does not grow with the coarse code")
+    wanted = 1.0 / target
+    if not periods[0] <= wanted <= periods[-1]:
+        raise MeasureError(f"band {band}: {target} GHz lies outside codes {codes[0]} to {codes[-1]}")
+    code = float(np.interp(wanted, periods, codes))
+    return int(min(max(round(code), STEP_SPAN), 127 - STEP_SPAN))
+
+
+def step_figures(tuning, band, code):
+    centre = mid_fine(tuning, band, code)
+    faster = get(tuning, band, code - STEP_SPAN, FINE_MID)
+    slower = get(tuning, band, code + STEP_SPAN, FINE_MID)
+    step = (faster - slower) / (2 * STEP_SPAN) / centre
+    unit = (get(tuning, band, code, FINE_LOW) - get(tuning, band, code, FINE_HIGH)) / (FINE_HIGH - FINE_LOW) / centre
+    return 100.0 * step, 100.0 * unit
+
+
+def search_figures(tuning):
+    band = band_at_code(tuning, TARGET_GHZ)
+    return {"band_4g": band, "code_4g": code_at(tuning, band, TARGET_GHZ)}
+
+
+def figures(tuning):
+    result = {
+        "f_low_ghz": get(tuning, min(bands(tuning)), 127, FINE_HIGH),
+        "f_high_ghz": get(tuning, max(bands(tuning)), 0, FINE_LOW),
+    }
+    _, worst_overlap, worst_span = pair_figures(tuning)
+    result["band_overlap"] = worst_overlap[2]
+    result["fine_span_steps"] = worst_span[3]
+    result.update(search_figures(tuning))
+    step, unit = step_figures(tuning, result["band_4g"], result["code_4g"])
+    result["step_4g_pct"] = step
+    result["unit_4g_pct"] = unit
+    _, result["f_visit_ghz"] = highest_visit(tuning)
+    return result
+
+
+def _format(value):
+    if isinstance(value, (int, np.integer)):
+        return str(int(value))
+    return f"{value:.6g}"
+
+
+def _print(result):
+    for name, value in result.items():
+        print(f"{name} = {_format(value)}")
+
+
+def _measure(args):
+    rows = []
+    for run in args.runs:
+        rows += measure_run(f"{run}.txt", f"{run}.schedule", args.vth, args.swing)
+    if args.append:
+        old = read_tuning(args.out)
+        for band, coarse, fine, f_ghz in rows:
+            if (band, coarse, fine) in old:
+                raise MeasureError(f"band {band}, coarse {coarse}, fine {fine} already in {args.out}")
+        rows += [key + (value,) for key, value in old.items()]
+    write_tuning(args.out, rows)
+    return {}
+
+
+def _parser():
+    parser = argparse.ArgumentParser(description="dco tuning table and its figures")
+    commands = parser.add_subparsers(dest="command", required=True)
+    measure = commands.add_parser("measure")
+    measure.add_argument("runs", nargs="+", help="run names: RUN.txt holds v(outp) and v(outn), RUN.schedule the windows")
+    measure.add_argument("--vth", type=float, required=True)
+    measure.add_argument("--swing", type=float, required=True)
+    measure.add_argument("--out", required=True)
+    measure.add_argument("--append", action="store_true")
+    for name in ("search", "figures", "pairs"):
+        command = commands.add_parser(name)
+        command.add_argument("--table", required=True)
+    return parser
+
+
+def main(argv=None):
+    args = _parser().parse_args(argv)
+    try:
+        if args.command == "measure":
+            _measure(args)
+        elif args.command == "search":
+            _print(search_figures(read_tuning(args.table)))
+        elif args.command == "figures":
+            _print(figures(read_tuning(args.table)))
+        else:
+            pairs, _, _ = pair_figures(read_tuning(args.table))
+            for band, coarse, overlap, span in pairs:
+                print(f"{band} {coarse} {overlap:.4f} {span:.4f}")
+    except MeasureError as error:
+        print(f"tuning: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

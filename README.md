@@ -79,22 +79,50 @@ Both install what they need first (`scripts/setup.sh`). `make signoff` runs the 
 |---|---|---|---|
 | clk_mod | in | 1 | DCO divided by 8 |
 | fb | in | 1 | DCO divided by 16, sets the update phase |
-| ref_clk | in | 1 | buffered reference, clocks only the reference toggle |
+| ref_clk | in | 1 | buffered reference, clocks only the reference-side counter and toggles |
 | rst_n | in | 1 | asynchronous reset, released synchronously |
 | early | in | 1 | detector decision, 1 when the divided clock leads |
-| reg_addr, reg_wdata, reg_we | in | 3, 8, 1 | register writes in the clk_mod domain |
+| reg_addr, reg_wdata, reg_we | in | 4, 8, 1 | register writes in the clk_mod domain |
+| reg_rdata | out | 8 | read-back of the register at reg_addr |
+| band | out | 2 | drive band of the ring |
 | coarse | out | 7 | coarse bank code |
 | unit | out | 16 | fine bank unit enables after DWA or thermometer coding |
-| out_en, lock, ref_lost, cal_fail | out | 4 | output gate enable and status (ref_lost and cal_fail are held at 0 until the reference monitor and band search exist) |
+| out_en, lock, ref_lost, cal_fail | out | 4 | output gate enable and status |
 
-The decision is captured by one flip-flop one clk_mod period after the rising fb edge, and the filter updates from that flop one period later. The integral (4 integer and 16 fraction bits) and the proportional term are summed first; the sum's integer part is held at 1 to 13 and only its fraction drives the modulator. The integral integrates only decisions whose reference edge has been seen, so it freezes when the reference stops. A register write that changes the gear or the mode takes effect on the next clk_mod edge and loads the integral with the mean applied fine code of the last completed block of 64 clk_mod cycles, with the proportional term cleared, so that neither leaves a frequency step.
+The decision is captured by one flip-flop one clk_mod period after the rising fb edge, and the filter updates from that flop one period later. The integral (4 integer and 16 fraction bits) and the proportional term are summed first, the sum's integer part is held at 1 to 13, and only its fraction drives the modulator.
 
-| Address | Field | Reset |
-|---|---|---|
-| 0 | coarse code [6:0] | 64 |
-| 1, 2, 3 | integral preset, bits 7:0, 15:8 and 19:16; writing address 3 loads the integral | 7.0 |
-| 4 | gear [0] (0 acquisition, 1 tracking), mode [1] (0 dithered with DWA, 1 thermometer) | 0, 0 |
-| 5 | acquisition gains: kp shift [3:0], ki shift [7:4] | kp 1/2, ki 1/32 |
-| 6 | tracking gains: kp shift [3:0], ki shift [7:4] | kp 1/8, ki 1/512 |
+After reset the ring runs at band 0, coarse code 64 and the preset fine code with the output gated off. The search starts once the reference has been seen. Bands are stepped up while a count of clk_mod cycles over 32 reference cycles is below 64, and the search keeps the first band that reaches it, or the band below when that one counted nearer. The coarse search then moves from code 64 by 32, 20, 12, 8, 5, 3, 2 and 1 codes, up when the count is above twice the window and down when it is below. A count within one of the target leaves the code where it is, because its sign is unknown. The windows are 6, 8, 12, 16, 24, 40 and 128 reference cycles, and the last 300 cycles count the last two codes for 150 cycles each and keep the nearer one. The search takes about 700 reference cycles with the band windows and the crossings.
 
-The reset values of the codes, gear and mode are parameters of `pll_ctrl`, which the loop bench uses to preset them.
+The acquisition gear then closes the loop, dithered, from the preset integral. After 256 updates a check window of 64 reference cycles must count 128 clk_mod cycles within one, and the integer code must stay off 1 and 13. A miss moves the coarse code by one toward the touched limit (1 asks for a faster ring, so the code goes down), or by the sign of the count, reloads the preset integral and waits another 256 updates. The third miss restarts the search once, and the next one raises cal_fail with the codes held, the loop open and the output gated. After a passing check the loop must hold the integer part of the integral within one unit for 64 updates. Lock then shifts the filter to the tracking gear, loading the integral with the mean applied code, and asserts out_en.
+
+Windows are timed by a reference-clocked counter, and only its level crosses into clk_mod, through two flip-flops. A window in which the reference pauses is counted again. During the search the pause is seen on a toggle of every fourth reference edge, as a gap longer than 1.375 times the last normal gap plus two clk_mod cycles, so short pauses are resolved only at high clk_mod to reference ratios (at 0.8 a 4-period pause in the first band window is missed). With the loop closed a toggle of every reference edge is watched. ref_lost rises after 10 clk_mod cycles without an edge, 6 to 6.5 reference periods after the last one, and during the search after twice the last normal gap. The integral integrates only decisions whose reference edge has been seen, so it stops when the reference does.
+
+When the reference is lost, lock and out_en fall and the codes and integral are held. ref_lost clears after 8 consecutive edges with normal gaps. A loss during the search restarts it from band 0. Otherwise the loop returns to the acquisition gear from its held codes, loading the integral with the mean applied code, and goes through acquisition, the check and the lock count again, so the output stays gated until lock.
+
+| Address | Field | Reset | Access |
+|---|---|---|---|
+| 0 | coarse code [6:0] | 64 | read, write |
+| 1, 2, 3 | integral bits 7:0, 15:8 and 19:16; a write sets the preset and a write of address 3 loads it, a read returns the integral | 7.0 | read, write |
+| 4 | gear [0] (0 acquisition, 1 tracking), mode [1] (0 dithered with DWA, 1 thermometer) | 0, 0 | read, write |
+| 5 | acquisition gains: kp shift [3:0], ki shift [7:4] | kp 1/2, ki 1/32 | read, write |
+| 6 | tracking gains: kp shift [3:0], ki shift [7:4] | kp 1/8, ki 1/512 | read, write |
+| 7 | band [1:0] | 0 | read, write |
+| 8 | restart calibration [0], bypass [1] | 0 | write |
+| 9 | sequencer state [3:0], check misses [5:4], search restarted [6] | | read |
+| 10 | lock [0], ref_lost [1], cal_fail [2], out_en [3], last check: integer code at 1 [4], at 13 [5], count low [6], count high [7] | | read |
+
+A write that changes the gear or the mode, and the shift at lock, take effect on the next clk_mod edge and load the integral with the mean applied fine code of the last completed block of 64 cycles, with the proportional term cleared. A restart begins the search from band 0. The bypass closes the loop at once from the written band, coarse code and integral preset in the written gear and mode, with out_en asserted and lock low, and no check.
+
+| State | Code | Loop | out_en |
+|---|---|---|---|
+| waiting for the reference | 0 | open | 0 |
+| search | 1 | open | 0 |
+| acquisition | 2 | closed | 0 |
+| check, evaluation | 3, 4 | closed | 0 |
+| lock count | 5 | closed | 0 |
+| locked | 6 | closed | 1 |
+| reference lost | 7 | held | 0 |
+| cal_fail | 8 | open, codes held | 0 |
+| bypass | 9 | closed | 1 |
+
+The parameters of `pll_ctrl` preset the benches: BAND_RESET, COARSE_RESET, INTEGRAL_RESET, GEAR_RESET and MODE_RESET give the reset codes, gear and mode, and START_STATE the first state. 0 is the product's search. 1 closes the loop at once in the acquisition gear (loop run A). 2 starts in the lock count with all but one update counted and the preset integer code as the anchor, so lock, the gear shift and a written mode switch fall within 12 reference cycles (loop run C). 3 starts locked in the tracking gear with out_en asserted (loop run B). The d_cosim wrapper passes these on and adds one register write (WRITE_ADDR, WRITE_DATA) captured by the clk_mod edge after WRITE_AFTER rising edges from reset release. Its output vector is {band, coarse, unit, out_en, lock, ref_lost, cal_fail}, 29 bits.
