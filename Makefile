@@ -4,7 +4,7 @@ RTL := $(wildcard rtl/*.sv)
 XSCHEM := xschem --rcfile cells/xschemrc -n -s -q -x --tcl 'set undo_type memory'
 CORNER ?= tt
 
-.PHONY: all setup cells rtl test loop signoff plots clean
+.PHONY: all setup cells rtl test loop dco startup signoff plots clean
 
 all: cells rtl
 
@@ -30,15 +30,26 @@ test: setup all
 loop: setup all
 	tclsh scripts/loop_bench.tcl -corner $(CORNER)
 
+dco: setup all
+	tclsh scripts/dco_bench.tcl -corner $(CORNER)
+
+startup: setup all
+	tclsh scripts/startup_bench.tcl -corner $(CORNER)
+
 signoff: setup all
 	signoff run signoff/bbpll.toml
 
 clean:
 	rm -rf build
 
-# the lock transient of the last loop run at $(CORNER), for the README
-plots: build/loop/$(CORNER)/errors.txt
-	python3 tb/plot_lock.py $< doc/lock_$(CORNER).png --title "loop run A, $(CORNER), schematic"
+# plots for the README: the lock transient of the last loop run and the
+# tuning curves of the last dco run, both at $(CORNER)
+plots: build/loop/$(CORNER)/errors.txt build/dco/$(CORNER)/tuning.txt
+	python3 tb/plot_lock.py build/loop/$(CORNER)/errors.txt doc/lock_$(CORNER).png --title "loop run A, $(CORNER), schematic"
+	python3 tb/plot_tuning.py build/dco/$(CORNER)/tuning.txt doc/tuning.png --title "dco bench, $(CORNER), schematic"
 
 build/loop/$(CORNER)/errors.txt:
 	$(MAKE) loop CORNER=$(CORNER)
+
+build/dco/$(CORNER)/tuning.txt:
+	$(MAKE) dco CORNER=$(CORNER)

@@ -140,12 +140,11 @@ proc register_deck {name band coarse units stop} {
     }
     append d ".ic [join $ic]\n"
 
-    # divider count 13 with the ring low, so clk_mod toggles soon after the start
-    append d ".ic v(xdiv.ck)={vdd}\n"
-    append d ".ic v(xdiv.x1.a)=0 v(xdiv.x1.b)=0 v(xdiv.qb1)={vdd} v(xdiv.q1)=0\n"
-    append d ".ic v(xdiv.x2.a)={vdd} v(xdiv.x2.b)={vdd} v(xdiv.qb2)=0 v(xdiv.q2)={vdd}\n"
-    append d ".ic v(xdiv.x3.a)=0 v(xdiv.x3.b)=0 v(xdiv.qb3)={vdd} v(xdiv.q3)=0\n"
-    append d ".ic v(xdiv.x4.a)=0 v(xdiv.x4.b)={vdd} v(xdiv.qb4)={vdd} v(xdiv.q4)=0\n"
+    # divider at count 0 with the ring high, so clk_mod rises at the first ring fall and falls at the fifth
+    append d ".ic v(xdiv.ck)=0\n"
+    foreach stage {1 2 3 4} {
+        append d ".ic v(xdiv.x$stage.a)=0 v(xdiv.x$stage.b)={vdd} v(xdiv.qb$stage)={vdd} v(xdiv.q$stage)=0\n"
+    }
 
     set signals {v(outp) v(clk_mod)}
     foreach net $outputs { lappend signals v($net) }
@@ -176,6 +175,7 @@ proc finish {name} {
         puts stderr "startup_bench: no analysis time in $name.log"
         exit 1
     }
+    puts stderr [format "%s: %.1f s" $name $seconds]
     set ::cpu [expr {$::cpu + $seconds}]
 }
 
@@ -201,7 +201,7 @@ proc start_of {name} {
 
 # from code sources, band 0 is the slowest and band 3 the fastest
 set cases {}
-foreach band {0 3} stop {4.5e-9 3e-9} {
+foreach band {0 3} stop {3.5e-9 2.5e-9} {
     foreach polarity {0 1} {
         set name start_b${band}_$polarity
         source_deck $name $polarity $band 64 7 $stop
@@ -215,10 +215,10 @@ set started 1
 set slowest 0.0
 foreach name $cases { start_of $name }
 
-# the register cases run until clk_mod has toggled twice, about six ring periods after the start
+# the register cases run until clk_mod has toggled twice, about five ring periods after the start
 set reference [dict get [measure startup.py period --data start_b0_0.txt --vth [expr {$vdd / 2}] \
     --release $release --ring v(outp)] period_ps]
-set stop [expr {$release + 0.6e-9 + 6.5 * $reference * 1e-12}]
+set stop [expr {$release + 0.8e-9 + 5 * $reference * 1e-12}]
 set registers {}
 foreach {band coarse} {3 0 0 127 3 127} {
     set name start_reg_b${band}_c$coarse

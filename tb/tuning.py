@@ -15,6 +15,7 @@ SEARCH_CODE = 64
 FINE_LOW = 1
 FINE_HIGH = 13
 FINE_MID = 7
+UNIT_SPAN = 3
 STEP_SPAN = 4
 
 
@@ -188,12 +189,20 @@ def code_at(tuning, band, target):
     return int(min(max(round(code), STEP_SPAN), 127 - STEP_SPAN))
 
 
+def step_points(band, code):
+    return [(band, code + STEP_SPAN, FINE_MID), (band, code, FINE_MID), (band, code, FINE_MID - UNIT_SPAN),
+            (band, code, FINE_MID + UNIT_SPAN), (band, code - STEP_SPAN, FINE_MID)]
+
+
+# mean step over codes either side and mean unit either side of the middle fine code
 def step_figures(tuning, band, code):
-    centre = mid_fine(tuning, band, code)
+    centre = get(tuning, band, code, FINE_MID)
     faster = get(tuning, band, code - STEP_SPAN, FINE_MID)
     slower = get(tuning, band, code + STEP_SPAN, FINE_MID)
     step = (faster - slower) / (2 * STEP_SPAN) / centre
-    unit = (get(tuning, band, code, FINE_LOW) - get(tuning, band, code, FINE_HIGH)) / (FINE_HIGH - FINE_LOW) / centre
+    fewer = get(tuning, band, code, FINE_MID - UNIT_SPAN)
+    more = get(tuning, band, code, FINE_MID + UNIT_SPAN)
+    unit = (fewer - more) / (2 * UNIT_SPAN) / centre
     return 100.0 * step, 100.0 * unit
 
 
@@ -255,6 +264,7 @@ def _parser():
     for name in ("search", "figures", "pairs"):
         command = commands.add_parser(name)
         command.add_argument("--table", required=True)
+    commands.add_parser("steps").add_argument("--table", required=True)
     return parser
 
 
@@ -265,6 +275,10 @@ def main(argv=None):
             _measure(args)
         elif args.command == "search":
             _print(search_figures(read_tuning(args.table)))
+        elif args.command == "steps":
+            search = search_figures(read_tuning(args.table))
+            for band, coarse, fine in step_points(search["band_4g"], search["code_4g"]):
+                print(f"{band} {coarse} {fine}")
         elif args.command == "figures":
             _print(figures(read_tuning(args.table)))
         else:

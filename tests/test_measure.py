@@ -369,6 +369,7 @@ def test_repeated_time_keeps_the_last_row():
 
 TREF = 4e-9
 RATIO = 16
+OUT_PERIOD = TREF / RATIO
 
 
 def edge_wave(times, rises, falls):
@@ -457,6 +458,13 @@ def test_jitter_fails_without_figures(tmp_path, extra):
     assert "error" in result.stderr
 
 
+def test_jitter_of_a_stopped_clock_fails():
+    ref_edges = 1e-9 + TREF * np.arange(37)
+    edges = 1e-9 + OUT_PERIOD * np.arange(16 * 30)
+    with pytest.raises(ValueError):
+        measure.dither_jitter(edges, ref_edges, RATIO, TREF, 32)
+
+
 def test_jitter_of_a_garbled_file_fails():
     result = jitter_cli(CASES / "garbled.txt")
     assert result.returncode != 0
@@ -466,7 +474,6 @@ def test_jitter_of_a_garbled_file_fails():
 # gate opening, lock and mode switch
 
 SWITCH_T0 = 1e-9
-OUT_PERIOD = TREF / RATIO
 
 
 def switch_table(path, runt_high=None, runt_low=None, lock_at=2.5, gate_at=2.6, mode_at=6.2, units_bits=16):

@@ -3,12 +3,16 @@ dco release from reset out of the opposite static state
 .include cells.spice
 .include $ROOT/spice/dco.sp
 
-.param coarse=64 fine=7
+.param band=0 coarse=64 fine=7
 
 vdd vdd 0 {vdd}
 vmid mid 0 {vdd/2}
 
 * codes from register outputs
+vb0 bs0 0 {vdd*(floor(band/1)-2*floor(band/2))}
+vb1 bs1 0 {vdd*(floor(band/2)-2*floor(band/4))}
+rb0 bs0 b0 1k
+rb1 bs1 b1 1k
 vc0 cs0 0 {vdd*(floor(coarse/1)-2*floor(coarse/2))}
 vc1 cs1 0 {vdd*(floor(coarse/2)-2*floor(coarse/4))}
 vc2 cs2 0 {vdd*(floor(coarse/4)-2*floor(coarse/8))}
@@ -58,7 +62,7 @@ ru15 us15 u15 1k
 vrst rst_src 0 pwl 0 0 0.5n 0 0.53n {vdd}
 rrst rst_src rst_n 1k
 
-xdco c0 c1 c2 c3 c4 c5 c6 u0 u1 u2 u3 u4 u5 u6 u7 u8 u9 u10 u11 u12 u13 u14 u15 rst_n outp outn vdd 0 dco
+xdco b0 b1 c0 c1 c2 c3 c4 c5 c6 u0 u1 u2 u3 u4 u5 u6 u7 u8 u9 u10 u11 u12 u13 u14 u15 rst_n outp outn vdd 0 dco
 
 * divider clock input and pre-buffer
 xdiv outp div_in vdd 0 load_inv
