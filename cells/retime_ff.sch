@@ -4,8 +4,10 @@ K {}
 V {}
 S {}
 E {}
-T {single nmos passes, one fin each, the inverters behind them read a high of vdd minus vt correctly at every corner} -20 -240 0 0 0.2 0.2 {}
-T {one fin, a wider pass would not speed d, which arrives through the logic output resistance} -20 -200 0 0 0.2 0.2 {}
+T {one-fin pass, a wider one would not speed d, which comes through the logic output resistance} -20 -240 0 0 0.2 0.2 {}
+T {its high of vdd minus vt still reads as 1 in the master inverter at every corner} -20 -200 0 0 0.2 0.2 {}
+T {one-fin master inverter drives only the slave pass} 180 -160 0 0 0.2 0.2 {}
+T {one-fin slave pass, 25 of them load the shared clkb} 380 -120 0 0 0.2 0.2 {}
 T {one-fin output inverter keeps q static for the bank driver or band leg input} 580 -160 0 0 0.2 0.2 {}
 T {one-fin reset, the master pass is off while rst is high, so it meets no fight} 0 240 0 0 0.2 0.2 {}
 C {ipin.sym} -600 -200 0 0 {name=p1 lab=d}

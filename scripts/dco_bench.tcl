@@ -8,7 +8,7 @@ source [file join [file dirname [info script]] corners.tcl]
 
 set opt(corner) tt
 set opt(dir) {}
-set opt(jobs) 4
+set opt(jobs) 2
 parse_options dco_bench opt $argv
 lassign [bench_setup dco $opt(corner) $opt(dir)] corner dir vdd
 
@@ -23,8 +23,10 @@ set first_settle 3.0
 set window 1.5
 set edge 20e-12
 
-# pairs of adjacent codes, visited from the top down, so that every measured
-# code is reached by switching a large bit off and reads fast rather than slow
+# a bit switched off leaves its switch node floating, and the node takes
+# nanoseconds to pump to its level while the ring reads slightly fast; the
+# pairs are visited from the top down, so the lower code of every pair is
+# reached by switching its largest bit off and the overlap errs low
 set pairs {126 95 63 31 0}
 
 proc read_text {path} {

@@ -55,20 +55,22 @@ lassign $opt(guess) band coarse
 set units 7
 set found 0
 set char_cpu 0.0
+set tout [expr {1.0 / $fout}]
+set previous {}
 for {set pass 0} {$pass < 8} {incr pass} {
     lassign [char_pair $dir $band $coarse $units $vdd] lo hi cpu
     set char_cpu [expr {$char_cpu + $cpu}]
     lappend shunts $::op_shunt
-    set flo [dict get $lo freq]
-    set fhi [dict get $hi freq]
-    if {$fhi >= $flo} {
+    set tlo [expr {1.0 / [dict get $lo freq]}]
+    set tunit [expr {1.0 / [dict get $hi freq] - $tlo}]
+    if {$tunit <= 0} {
         puts stderr "loop_bench: fine code [expr {$units + 1}] is not slower than $units"
         exit 1
     }
     # the period is close to linear in the loading, so interpolate periods
-    set code [expr {$units + (1.0 / $fout - 1.0 / $flo) / (1.0 / $fhi - 1.0 / $flo)}]
+    set code [expr {$units + ($tout - $tlo) / $tunit}]
     puts stderr [format "char: band %d coarse %d fine %d: %.4f GHz, fine %d: %.4f GHz, code %.3f" \
-        $band $coarse $units [expr {$flo / 1e9}] [expr {$units + 1}] [expr {$fhi / 1e9}] $code]
+        $band $coarse $units [expr {1e-9 / $tlo}] [expr {$units + 1}] [expr {1e-9 / ($tlo + $tunit)}] $code]
     if {$code >= 3.0 && $code < 11.0} {
         if {int(floor($code)) == $units} {
             set found 1
@@ -78,19 +80,32 @@ for {set pass 0} {$pass < 8} {incr pass} {
         continue
     }
 
-    # one coarse step is about 7.5 fine units, and one band about 34 coarse steps
-    set step [expr {round(($code - 7.0) / 7.5)}]
-    if {$step == 0} { set step [expr {$code > 7.0 ? 1 : -1}] }
-    set coarse [expr {$coarse + $step}]
-    set units 7
-    if {$coarse < 0 && $band < 3} {
-        incr band
-        incr coarse 34
-    } elseif {$coarse > 127 && $band > 0} {
-        incr band -1
-        incr coarse -34
+    # coarse step from the last two codes in this band, else four fine units
+    set t7 [expr {$tlo + (7 - $units) * $tunit}]
+    set slope [expr {4.0 * $tunit}]
+    if {[llength $previous] == 3 && [lindex $previous 0] == $band && [lindex $previous 1] != $coarse} {
+        set slope [expr {($t7 - [lindex $previous 2]) / ($coarse - [lindex $previous 1])}]
+        if {$slope <= 0} {
+            puts stderr "loop_bench: the period does not grow with the coarse code"
+            exit 1
+        }
     }
-    if {$coarse < 0 || $coarse > 127} {
+    set previous [list $band $coarse $t7]
+    set target [expr {$coarse + ($tout - $t7) / $slope}]
+
+    # one band is about a factor 1.35 in frequency
+    if {$target < 0 && $band < 3} {
+        incr band
+        set target [expr {$coarse + ($tout - $t7 / 1.35) / $slope}]
+    } elseif {$target > 127 && $band > 0} {
+        incr band -1
+        set target [expr {$coarse + ($tout - $t7 * 1.35) / $slope}]
+    }
+    set step [expr {round($target) - $coarse}]
+    if {$step == 0} { set step [expr {$code > 7.0 ? 1 : -1}] }
+    set coarse [expr {min(127, max(0, $coarse + $step))}]
+    set units 7
+    if {[llength $previous] == 3 && [lindex $previous 0] == $band && [lindex $previous 1] == $coarse} {
         puts stderr "loop_bench: no band and coarse code reach [expr {$fout / 1e9}] GHz"
         exit 1
     }

@@ -281,11 +281,11 @@ set ::running {}
 set ::deck_cpu {}
 
 proc start_deck {dir name body analysis} {
-    set ::op_shunt [operating_point $dir $name $body]
-    write_text [file join $dir $name.sp] "$body.include ${name}_ic.spice\n$analysis"
     while {[dict size $::running] >= $::jobs} {
         finish_deck $dir [lindex [dict keys $::running] 0]
     }
+    set ::op_shunt [operating_point $dir $name $body]
+    write_text [file join $dir $name.sp] "$body.include ${name}_ic.spice\n$analysis"
     dict set ::running $name [open |[list sh -c "exec ngspice -b $name.sp > $name.log 2>&1"] r]
 }
 

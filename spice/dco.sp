@@ -52,7 +52,8 @@ xcoarse_outn outn cd0 cd1 cd2 cd3 cd4 cd5 cd6 vss coarse_bank
 xfine p1 n1 ud0 ud1 ud2 ud3 ud4 ud5 ud6 ud7 ud8 ud9 ud10 ud11 ud12 ud13 ud14 ud15 vss fine_bank
 
 * fixed node load
-* sets the top of the range, and p1/n1 take less because the fine bank already loads them
+* sets the top of the range on top of the idle band legs' drains and gates,
+* and p1/n1 take less because the fine bank already loads them
 cfix_p1 p1 vss {5.21f*cap_scale}
 cfix_n1 n1 vss {5.21f*cap_scale}
 cfix_p2 p2 vss {5.99f*cap_scale}

@@ -102,6 +102,29 @@ def test_divided_clock_ratio(division, divided):
     assert figures["ring_per_half_max"] == division // 2
 
 
+def toggles(times, edges):
+    corners = [(0.0, 0.0)]
+    level = 0.0
+    for edge in edges:
+        corners += [(edge - RAMP / 2, level), (edge + RAMP / 2, VDD - level)]
+        level = VDD - level
+    corner_times, corner_values = zip(*corners)
+    return np.interp(times, corner_times, corner_values)
+
+
+@pytest.mark.parametrize("halves", [(4, 5), (5, 4), (4, 3), (3, 4)])
+def test_divided_clock_uneven_halves_in_both_orders(halves):
+    stop = 8e-9
+    times = time_grid(stop, seed=sum(halves))
+    ring = square(times, 0.8e-9, RING, stop)
+    first = 0.85e-9
+    edges = [first, first + halves[0] * RING, first + (halves[0] + halves[1]) * RING]
+    figures = startup.divided_clock(times, ring, toggles(times, edges), VTH, RELEASE, 4)
+    assert figures["divided"] == 0
+    assert figures["ring_per_half_min"] == min(halves)
+    assert figures["ring_per_half_max"] == max(halves)
+
+
 def test_divided_clock_stopped_or_before_release():
     stop = 6e-9
     times = time_grid(stop, seed=3)

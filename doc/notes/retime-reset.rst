@@ -24,6 +24,12 @@ The nmos passes deliver a high of about vdd minus vt, which the inverters
 behind them still read correctly. A held q stays within 3 mV of its rail at
 every corner.
 
+If clk_mod is low at release, the master node is held only by its own
+capacitance until clk_mod rises, but its pass device and its reset device both
+leak towards the reset level, because the logic holds the reset code. With ``-param
+stop=50n`` at ss, q moved by 0.13 mV over a 50 ns clock stop, no more than over
+5 ns.
+
 The register has 183 devices against 255 for the 23-bit register of 11-device
 flops, and 277 that the same flop would need for 25 bits.
 
@@ -74,6 +80,54 @@ moves 0.2 ns after the rising clk_mod edge. Setup and hold are measured with
      - 1.4 mV
      - 2.8 mV
      - 1.6 mV
+
+Start-up through the register
+-----------------------------
+
+``scripts/startup_bench.tcl`` releases rst_n at 0.5 ns. The first four cases
+drive the codes from sources (band 0 and band 3 at coarse 64 and fine 7, both
+static polarities of the ring). The other three power the flops up at band 3
+and coarse 0, band 0 and coarse 127, and band 3 and coarse 127, with the
+logic's outputs at the reset code and clk_mod taken from div16. They must show
+the reset code on the register before release, the ring period of the band 0
+source case within 2%, and exactly four ring periods in every half period of
+clk_mod. The record of the register cases ends five ring periods after the
+start, sized from the band 0 source case.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - First edge after release, band 0 and band 3 from sources
+     - 0.34 and 0.13 ns
+     - 0.56 and 0.21 ns
+     - 0.21 and 0.08 ns
+   * - First edge after release, through the register
+     - 0.34 ns
+     - 0.56 ns
+     - 0.21 ns
+   * - Ring period through the register against the source case
+     - 403.6 ps, 0.04%
+     - 659.1 ps, 0.03%
+     - 252.1 ps, 0.06%
+   * - CPU time of the bench
+     - 281 s
+     - 359 s
+     - 251 s
+
+Most of the CPU time goes to the register cases, each of which simulates 517
+devices for 3 to 5 ns.
+
+Divider at the top of the search
+--------------------------------
+
+``tb/cells/div.sp`` clocks div16 from the ring itself at coarse 0 and fine 7
+in the band given by ``-param band=N``. With the ring as netlisted now, div16
+divides by 16.00 at every band that was tried: band 3 at tt (10.9 GHz) and ss
+(7.3 GHz), and bands 1, 2 and 3 at ff (9.0, 13.1 and 15.3 GHz).
 
 Operating point of the register decks
 -------------------------------------

@@ -1,9 +1,11 @@
 dco release from reset out of the opposite static state
+* band before the header, so that sim.tcl -param band=N overrides it
+.param band=0
 .include header.spice
 .include cells.spice
 .include $ROOT/spice/dco.sp
 
-.param band=0 coarse=64 fine=7
+.param coarse=64 fine=7
 
 vdd vdd 0 {vdd}
 vmid mid 0 {vdd/2}
