@@ -18,8 +18,8 @@ lassign [bench_setup dco $opt(corner) $opt(dir)] corner dir vdd
 set slowest_ghz {2.8 3.9 6.0 7.0}
 set growth 3.0
 set max_step {2e-12 2e-12 2e-12 1.5e-12}
-set settle 1.5
-set first_settle 3.0
+set settle 1.25
+set first_settle 2.0
 set window 1.5
 set edge 20e-12
 
@@ -180,14 +180,6 @@ proc tuning {args} {
         exit 1
     }
     return $out
-}
-
-proc parse_figures {text} {
-    set figures {}
-    foreach line [split $text \n] {
-        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} { dict set figures $name $value }
-    }
-    return $figures
 }
 
 # every band at fine codes 1 and 13, the whole range from the top down

@@ -104,19 +104,19 @@ start, sized from the band 0 source case.
    * - First edge after release, band 0 and band 3 from sources
      - 0.34 and 0.13 ns
      - 0.56 and 0.21 ns
-     - 0.21 and 0.08 ns
-   * - First edge after release, through the register
-     - 0.34 ns
-     - 0.56 ns
-     - 0.21 ns
+     - 0.22 and 0.08 ns
+   * - Latest first edge after release, through the register
+     - 0.35 ns
+     - 0.57 ns
+     - 0.22 ns
    * - Ring period through the register against the source case
-     - 403.6 ps, 0.04%
-     - 659.1 ps, 0.03%
-     - 252.1 ps, 0.06%
+     - 407.5 ps, 0.05%
+     - 665.3 ps, 0.04%
+     - 254.6 ps, 0.06%
    * - CPU time of the bench
-     - 281 s
-     - 359 s
-     - 251 s
+     - 313 s
+     - 341 s
+     - 215 s
 
 Most of the CPU time goes to the register cases, each of which simulates 517
 devices for 3 to 5 ns.
