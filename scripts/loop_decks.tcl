@@ -16,7 +16,7 @@ set ::op_shunt 0
 
 # band and coarse code near 4 GHz at fine code 7, from the dco tuning runs
 proc start_guess {corner} {
-    set table {tt {1 64} ss {3 64} ff {0 64}}
+    set table {tt {1 41} ss {3 57} ff {0 61}}
     if {![dict exists $table $corner]} { error "loop_bench: no start guess for corner $corner" }
     return [dict get $table $corner]
 }

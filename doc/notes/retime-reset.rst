@@ -125,9 +125,29 @@ Divider at the top of the search
 --------------------------------
 
 ``tb/cells/div.sp`` clocks div16 from the ring itself at coarse 0 and fine 7
-in the band given by ``-param band=N``. With the ring as netlisted now, div16
-divides by 16.00 at every band that was tried: band 3 at tt (10.9 GHz) and ss
-(7.3 GHz), and bands 1, 2 and 3 at ff (9.0, 13.1 and 15.3 GHz).
+in the band given by ``-param band=N``. The band search stops at the first band
+whose code 64 reaches 4.8 GHz, which is band 2 at tt, band 3 at ss and band 1
+at ff. div16 divides by 16.00 there and in every band above it that was run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Band
+     - Ring at coarse 0, fine 7
+     - div8 and div16 ratio
+   * - tt
+     - 2 (highest searched), 3
+     - 9.17, 10.75 GHz
+     - 8.000, 16.001 in both
+   * - ss
+     - 3 (highest searched)
+     - 7.21 GHz
+     - 8.000, 16.002
+   * - ff
+     - 1 (highest searched), 2, 3
+     - 8.81, 13.11, 15.29 GHz
+     - 8.000, 16.001 in all three
 
 Operating point of the register decks
 -------------------------------------
@@ -140,6 +160,6 @@ Cause: the functional deck sets every master node by .ic, and the setup and
 hold deck set none. At -40 C the master nodes are close to floating.
 
 Fix: the setup and hold deck sets the master nodes to the reset code by .ic
-and carries ``.option rshunt=1e11``. The divider deck and the start-up bench, whose TSPC
-stages are more nearly floating, use a 10 Gohm shunt, which leaks under 1 uV a
-picosecond from a 0.3 fF node.
+and carries ``.option rshunt=1e11``. The divider deck and the start-up bench,
+whose TSPC stages are more nearly floating, use a 10 Gohm shunt, which leaks
+under 1 uV a picosecond from a 0.3 fF node.

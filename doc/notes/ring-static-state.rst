@@ -9,8 +9,10 @@ Cause: with the crossing that makes four stages oscillate, the ring is a loop
 of eight inverters, and this state is a stable solution that only the latches
 oppose. At a latch ratio of 0.4 they are too weak to make it unstable.
 
-Fix: the cell ``dco_start`` pulls p2 high and n2 low with 16-fin devices while
-rst_n is low. A 4-fin first version could not hold the stage apart. With rst_n
+Fix: the cell ``dco_start`` pulls p2 high and n2 low while rst_n is low. A
+4-fin first version could not hold the stage apart, and 16 fins stopped being
+enough once the drive legs of band 3 were added, so the pulls are now 40 fins
+(see the note on the drive bands). With rst_n
 released at 0.5 ns the ring starts from both static polarities at all three
 corners within 0.15 to 0.40 ns (``tb/cells/dco_start.sp``,
 ``tb/cells/dco_start_flip.sp``).
