@@ -24,32 +24,43 @@ First review
        below the fine-span and overlap rows.
      - high
      - Fine unit 0.11 to 0.13% at 4 GHz, designed for 1.54 steps.
-     - Not yet covered. The dco bench will print fine_span_steps and
-       band_overlap at every corner. The first-cut ring measures 0.118% and
-       1.60 steps at tt (``tb/cells/dco_steps.sp``, schematic).
+     - The dco bench (``scripts/dco_bench.tcl``) prints fine_span_steps and
+       band_overlap at every corner: 1.56, 1.55 and 1.56 steps and an overlap
+       of 0.359, 0.353 and 0.360 at tt, ss and ff (schematic). The fine unit
+       at 4 GHz is 0.116, 0.110 and 0.089%.
    * - DR-02
      - A raw range of 2.6 to 6.0 GHz at tt misses 3.2 to 4.8 GHz at ss and ff.
      - high
      - Raw range about 2.3 to 6.6 GHz at tt, set from the ss and ff runs.
-     - Not yet covered. The first-cut ring spans 2.30 to 6.62 GHz at tt but
-       only 1.35 to 4.17 GHz at ss and 3.95 to 10.2 GHz at ff (see the corner
-       spread entry below). The dco bench will judge it.
+     - The raw range alone could not cover the corners (R-01), and the drive
+       bands of DR-15 replaced it. The dco bench measures 1.01 to 7.29 GHz at
+       ss and 2.81 to 15.4 GHz at ff (range_low and range_high met at every
+       corner), and ``tb/cells/div.sp`` shows the divider dividing by exactly
+       16 at the highest frequency each corner's search can visit (9.17 GHz at
+       tt, 7.21 GHz at ss, 8.81 GHz at ff).
    * - DR-03
      - A successive-approximation search with short early windows ends 10 to
        16 codes off.
      - high
      - Redundant signed search with windows growing from 6 to 300 cycles.
-     - Not yet covered. The band search is not built; the logic bench will
-       run it at 200, 250 and 300 MHz with count errors.
+     - ``tests/rtl/tb_search.sv`` with a behavioural ring: the search ends in
+       the right band and within 0.72 of a coarse step of the target at 200,
+       250 and 300 MHz and at clk_mod/ref ratios from 0.45 to 5. A count
+       within one of the target leaves the code unchanged. The cases with a
+       count error at every decision belong to the logic bench on the model,
+       which is not built.
    * - DR-04
      - clk_mod sampling the reference aliases the window counts and loses the
        toggle in lock.
      - high
      - A reference-clocked toggle crosses into clk_mod as a level through two
        flip-flops.
-     - Partly. The toggle and its two-flop crossing are built and gate the
-       integral (``tests/rtl/tb_freeze.sv``). The window counter and the
-       ratio cases of the logic bench are not built.
+     - The reference-clocked window counter and toggles cross as levels
+       through two flip-flops (``rtl/ref_window.sv``). ``tests/rtl/tb_search.sv``
+       runs the search at ratios from 0.45 to 5 and ``tests/rtl/tb_sequence.sv``
+       counts exactly 2 clk_mod cycles per reference cycle after lock
+       (999 in 500). The 48 and 52% duty cases are the logic bench's, not
+       built.
    * - DR-05
      - Thermometer mode parks the integral up to a unit off, so a mode switch
        or gear shift leaves a frequency step.
@@ -75,7 +86,11 @@ First review
        reference periods.
      - high
      - Flag after 6 expected periods in lock, scaled outside lock.
-     - Not yet covered. The reference monitor is not built.
+     - ``tests/rtl/tb_monitor.sv``: ref_lost rises 6.06 to 6.5 reference
+       periods after the last edge at three phases, the integral stays frozen,
+       and on the reference's return the flag clears and the loop re-acquires,
+       is checked and locks again. logic.ref_loss_periods is the logic bench's
+       figure, not built.
    * - DR-08
      - The 1 ns default output delay of d_cosim lets new codes reach the
        retiming register on its own edge.
@@ -97,14 +112,20 @@ First review
      - medium
      - The dco bench loads the ring with drivers and the first divider stage
        and steps codes by PWL.
-     - Not yet covered. CI wall time is recorded in the README.
+     - The dco bench loads the ring with its drivers, the divider's input
+       stage and the output pre-buffers, steps codes by PWL at fine codes 1
+       and 13 in every band, and takes 517 to 618 s of CPU a corner. CI wall
+       time is recorded in the README.
    * - DR-11
      - Binary weights corrected at tt drift at ss, where junctions do not
        scale with cap_scale.
      - medium
      - Weights sized against every corner.
-     - Not yet covered. Weights measured at tt only (within 1.5% of binary);
-       the dco bench will judge band_overlap at ss and ff.
+     - The weights moved with the band more than with the corner (within
+       0.04 of a step across corners). Switch fins now follow each bit's
+       capacitance, and every carry lies within 0.81 to 1.07 bit-0 steps in
+       every band at tt, ss and ff. The dco bench judges band_overlap at
+       every major carry and corner.
    * - DR-12
      - Without a divided-clock input the logic's update edge was undefined.
      - medium
@@ -136,22 +157,32 @@ where the part exists.
      - high
      - Confirmed at tt, ss and ff (``tb/cells/dco_static.sp``: the ring
        stayed stopped with under 1 mV of swing). The cell ``dco_start`` holds
-       stage 2 apart while rst_n is low; the ring starts 0.15 to 0.40 ns
-       after release from both static polarities.
+       stage 2 apart while rst_n is low, with 40-fin pulls since the drive
+       bands, and the ring starts after release from both static polarities
+       in band 0 and band 3.
      - The start-up bench (``scripts/startup_bench.tcl``) releases the ring
-       from both static polarities at every corner in CI and holds the
-       project's own row ring_start. Removing ``dco_start`` makes it print
-       ``started = 0`` at tt (run on a copy).
+       from both static polarities in band 0 and band 3 at every corner in CI
+       and holds the project's own row ring_start (first edge at most 0.35,
+       0.57 and 0.22 ns after release at tt, ss and ff). Removing
+       ``dco_start`` made the first version print ``started = 0`` at tt (run
+       on a copy, not repeated with the bands).
    * - 2
      - Cycle slips keep the saturation hop from firing after a search that
        ends two codes off, and a large error can declare lock at the wrong
        frequency.
      - high
-     - Coarse hops and lock will be decided from a clk_mod count over a
-       reference window, with a matching count required before lock and
-       cal_fail raised otherwise.
-     - Not yet covered. The band search, hops and cal_fail are not built
-       (pending rows ``band_search`` and ``coarse_hop``).
+     - The coarse code never moves on saturation alone. A check after
+       acquisition (64 reference cycles, the count within one of twice the
+       reference count and the integer code off 1 and 13) moves the coarse
+       code one step on a miss, restarts the search once after two moves and
+       then raises cal_fail with the codes held and the output gated. Lock
+       needs a passing check and 64 steady updates (DR-13).
+     - ``tests/rtl/tb_sequence.sv``: lock only after a passing check, and the
+       miss, move, restart and cal_fail path on an unreachable ring with the
+       output gated and the codes held. A loop that slips by 0.25 to 1% still
+       passes the check with the first-cut gains
+       (``test_check_moves_the_coarse_code``, a known miss on the pending
+       list, see the note on the slipping loop).
    * - 3
      - With kp of one unit in the dithered acquisition gear the modulator
        input spans -1 to 2, so the quantiser clips and the integrators wind
@@ -193,11 +224,9 @@ Found in this work
        1.3 the plan assumed. No first cut with 127 coarse steps of at most 1%
        covers 3.2 to 4.8 GHz at both ss and ff.
      - high
-     - Open. The options are a wider coarse range (more bits or a larger step
-       with a larger fine unit), a higher top frequency at ff with a faster
-       divider, or a supply that tracks the corners. The plan needs the same
-       review before the change.
-     - Rows range_low and range_high stay pending with the dco bench.
+     - The plan added a 2-bit drive band (DR-13 to DR-17 below). Band 3 runs
+       2.41 to 2.51 times as fast as band 0 at the same code.
+     - The dco bench: range_low and range_high met at tt, ss and ff.
    * - R-02
      - The acquisition gains of the first cut (kp 1, ki 1/8) leave up to
        10.7 ps of error over the last 8 of 28 cycles and a steady limit cycle
