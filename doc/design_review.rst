@@ -206,6 +206,85 @@ where the part exists.
      - ``tests/rtl/tb_update.sv`` (early is driven unknown except near the
        capture edge, and no output turns unknown) and loop run A.
 
+Review of the range bands and the count check
+---------------------------------------------
+
+The drive bands, the count check after acquisition and the CPU plan for loop
+runs A, B and C were reviewed in the same way before they were built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 32 8 26 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-13
+     - The signed search always takes its last step of 1 and can end 0.95
+       step slow. The integral rails, the loop slips by 0.16%, the count
+       check passes with probability 0.8, and lock is declared 6.4 MHz low.
+     - high
+     - The search keeps the better of its last two codes, a check fails when
+       the integer code touches 1 or 13, and moves the coarse code toward
+       that limit, and the next check waits for re-acquisition.
+     - ``tests/rtl/tb_search.sv`` (the last 300 cycles count both codes for
+       150 cycles each and keep the nearer, ending within 0.72 of a step) and
+       ``tests/rtl/tb_sequence.sv``. The limit test does not catch a loop that
+       slips by 0.25 to 1% with the first-cut gains, because the integral
+       reverses before it reaches a limit (known miss ``check_slip`` on the
+       pending list). The cases ending 0.95 step slow and fast belong to the
+       logic bench on the model, not built.
+   * - DR-14
+     - The retiming flops have no reset and the ring is held still during
+       reset, so the codes at release are whatever the flops powered up with,
+       up to 5 to 8% of states above 10 GHz at ff.
+     - high
+     - The retiming flops reset or set asynchronously to band 0, coarse 64
+       and fine code 7.
+     - The 7-device flops (``retime_ff``, ``retime_ff_set``) reset with no
+       clock. The start-up bench powers the register up at band 3 with coarse
+       0, band 0 with coarse 127 and band 3 with coarse 127, and sees band 0,
+       coarse 64 and fine 7 before release and clk_mod at the ring divided by
+       8 after it, at every corner in CI (``startup.reset_code_ok``).
+       ``tb/cells/div.sp`` divides by 16 at the highest frequency each
+       corner's search can visit.
+   * - DR-15
+     - Bands 1.2 apart leave ss in band 3 near its top, with a fine unit of
+       0.15 to 0.165% and dithered deterministic jitter of 11.3 to 13.3 ps.
+     - high
+     - Band span about 2.5, so that 4 GHz lands near the same code at every
+       corner.
+     - The dco bench prints the coarse step and fine unit at 4 GHz in the
+       band the search picks: 0.835 and 0.116% at tt (band 1, code 41), 0.801
+       and 0.110% at ss (band 3, code 57), 0.635 and 0.089% at ff (band 0,
+       code 61). Loop run B judges dj_dither at every corner (LOOP_B).
+   * - DR-16
+     - Separate jitter and pulse benches each characterise the ring, the
+       legs add 94 devices, and CI would run 60 to 70 minutes.
+     - medium
+     - One loop bench characterises once and runs A, B and C side by side,
+       and a smaller retiming flop wins the devices back.
+     - The register has 183 devices against 255 (7 a flop), so the analog
+       top stays at DEVICES devices with the legs. The README records the CPU
+       of each run at every corner and CI's wall time.
+   * - DR-17
+     - A 4-period dropout in the first coarse window at ss makes the search
+       step the wrong way and end 20 codes off, and in band 0 at ss clk_mod
+       is too slow to sample a reference toggle divided by 2.
+     - medium
+     - Windows with a pause over 1.5 expected periods are repeated, a loss
+       during the search restarts it from band 0, a third miss restarts the
+       search once, and the crossing outside lock uses the reference divided
+       by 8.
+     - ``tests/rtl/tb_search.sv``: a 4-period pause in the last band window
+       and in the first two coarse windows is repeated, and a 40-period loss
+       raises ref_lost and restarts the search from band 0. At a ratio of 0.8
+       a 4-period pause in the first band window is not seen (known miss
+       ``pause_low_ratio`` on the pending list). The cases with the ss
+       parameters of the model belong to the logic bench, not built.
+
 Found in this work
 ------------------
 
@@ -263,5 +342,10 @@ Found in this work
        shunt on the TSPC stages' dynamic nodes.
      - low
      - The bench falls back to 10 Gohm (70 pA) for that corner and prints
-       the value it used (``loop.shunt_ohm``).
-     - Loop bench at ff.
+       the value it used (``loop.shunt_ohm``). The start-up bench and
+       ``tb/cells/div.sp`` keep 10 Gohm at every corner because ff needs it.
+     - Loop bench at ff. For the start-up bench and the divider deck one run
+       each way at tt moved no figure: start_ns 0.3473 ns with and without
+       the shunt, and the divider at 9.1725 GHz divided by 16.0014 both ways
+       (``tclsh scripts/sim.tcl -corner tt -param band=2 tb/cells/div.sp``,
+       run on a copy without the option line).
