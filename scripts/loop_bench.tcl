@@ -3,7 +3,9 @@
 # closed transistor loop with the logic in d_cosim, side by side
 #
 # usage: tclsh scripts/loop_bench.tcl ?-corner NAME? ?-dir DIR? ?-standin LIST?
-#        ?-runs LIST? ?-step_a SECONDS? ?-compare_step SECONDS? ...
+#        ?-runs LIST? ?-jobs N? ?-guess {BAND COARSE}? ?-step_a SECONDS?
+#        ?-compare_step SECONDS? ?-cycles_a N? ...
+# -compare_step adds a second run A at that maximum step, printed as a2_*
 # under signoff the corner, run folder, header and netlist come from SIGNOFF_*
 
 source [file join [file dirname [info script]] corners.tcl]
@@ -191,8 +193,10 @@ puts "band_preset = $band"
 puts "coarse_preset = $coarse"
 puts [format "fine_preset = %.4f" $code]
 puts "devices = [count_devices $dir $stand]"
+# shunt of the operating-point runs only, the least used
 set used [lsort -real [lsearch -all -inline -not -exact $shunts 0]]
-puts "op_shunt_ohm = [expr {[llength $used] ? [lindex $used 0] : 0}]"
+if {[llength $used] == 0} { set used 0 }
+puts "op_shunt_ohm = [lindex $used 0]"
 puts [format "char_cpu_s = %.1f" $char_cpu]
 dict for {name value} $cpu {
     puts [format "%s_cpu_s = %.1f" $name $value]

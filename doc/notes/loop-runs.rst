@@ -58,3 +58,85 @@ code 7, which would override the preset codes. The analog top's rst_n is
 therefore held high from time zero, and the register's outputs and the nodes
 that hold its state are preset by .ic. Only the logic is reset, through its
 own input bridge, and its reset values are the preset codes.
+
+The transient operating point with every node forced converges at once at tt,
+ss and ff. The shunted run takes 5 to 11 s, and it needs its shunt at every
+corner: without one it fails at tt as well ("Transient op failed, timestep
+too small" after gmin and source stepping, 54 s).
+
+Results at tt
+-------------
+
+One run of ``tclsh scripts/loop_bench.tcl -corner tt -compare_step 2e-12``
+with 583 devices in the analog top. The preset is band 1, coarse 41 and fine
+code 10.32, found in two characterisation passes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Figure
+     - Result
+     - CPU
+   * - characterisation
+     - preset codes
+     - band 1, coarse 41, fine 10.32
+     - 670 s (four decks)
+   * - A, 1 ps
+     - locked, settling, worst of the last 8 cycles, setup margin
+     - 1, 49 ns from 37.3 ps, 5.98 ps, 0.79 ns
+     - 2248 s
+   * - A, 2 ps
+     - the same
+     - 0, 85 ns from 39.8 ps, 10.5 ps, 0.79 ns
+     - 1168 s
+   * - B
+     - ``dj_dither_ps`` (limit 12 ps)
+     - 9.58 ps
+     - 2320 s
+   * - C
+     - ``min_pulse_pct`` (limit 40%), cycles of lock, gate and mode switch
+     - 49.3%, 1, 1, 5
+     - 973 s
+
+The four runs took 39 minutes side by side.
+
+Maximum step of runs A and C
+----------------------------
+
+At a 2 ps maximum step run A did not lock: it settled only after 85 ns and
+reached 10.5 ps over the last 8 cycles, against 49 ns and 5.98 ps at 1 ps.
+The characterisation runs at 1 ps, and at 2 ps the ring runs at another
+frequency, so the error first grew from 40 ps to 46 ps before it fell. Runs A
+and C therefore stay at 1 ps, and run C was not repeated at 2 ps.
+
+Start of run B
+--------------
+
+Run B starts from the integral of the static characterisation, but the
+dithered loop needs a slightly different mean code, so the detector phase
+error walks from -2 ps to about +5 ps over the first eight cycles and then
+stays there. The first four cycles of the 32-cycle window still carry this
+walk (the window's lowest time-interval error, -6.3 ps, lies in them).
+Without its linear trend the peak-to-peak error is 8.4 ps. The figure is kept
+as measured.
+
+Mode switch in run C
+--------------------
+
+After the switch to thermometer mode in the tracking gear (cycle 5), the
+detector phase error drifts from -2.7 ps to -8.3 ps by the end of the run,
+about 1.1 ps a cycle, because the rounded code leaves a fraction of a unit of
+frequency error that the tracking gear removes only slowly. The run is too
+short to show the drift end.
+
+Characterisation search
+-----------------------
+
+The first characterisation search assumed one coarse step to be 7.5 fine
+units and moved the coarse code by that rule. After the coarse bank was
+retrimmed the rule no longer matched the ring, so
+the search undershot and needed a pass for every halving of the error. It now
+interpolates in period, takes the coarse step from the last two coarse codes
+of the same band, and starts from the band and coarse code that the DCO
+tuning runs give near 4 GHz at each corner.

@@ -1,49 +1,79 @@
 # pontstack-clock
 
-pontstack-clock is the clock IP of a stacked-memory PHY: a bang-bang digital PLL with gear shifting that multiplies a 200 to 300 MHz reference by 16 to 3.2 to 4.8 GHz. It is designed on the ASAP7 low-threshold FinFETs at 0.7 V from -40 to 125 C. A four-stage ring DCO is tuned by a 7-bit binary coarse bank and a 16-unit fine bank, and the fine bank is dithered by a third-order delta-sigma modulator with data-weighted averaging. The loop logic is synthesisable SystemVerilog and runs inside the ngspice transistor loop through d_cosim.
+pontstack-clock is the clock IP of a stacked-memory PHY: a bang-bang digital PLL with gear shifting that multiplies a 200 to 300 MHz reference by 16 to 3.2 to 4.8 GHz. It is designed on the ASAP7 low-threshold FinFETs at 0.7 V from -40 to 125 C. A four-stage ring DCO is tuned by a 2-bit drive band, a 7-bit binary coarse bank and a 16-unit fine bank, and the fine bank is dithered by a third-order delta-sigma modulator with data-weighted averaging. The loop logic is synthesisable SystemVerilog and runs inside the ngspice transistor loop through d_cosim.
 
 ```
  ref_in -> ref_buf -> bbpd <-------------------------------- div16 <-+
                         | early                 fb, div8 (clk_mod)   |
                         v                              |             |
-                 logic (d_cosim): sequencer, PI filter, DSM3, DWA,   |
-                 lock counter, registers                             |
-                        | coarse[6:0], unit[15:0]                    |
+                 logic (d_cosim): sequencer, band search, PI filter, |
+                 DSM3, DWA, lock, reference monitor, registers       |
+                        | band[1:0], coarse[6:0], unit[15:0]         |
                         v                                            |
-                 retime_reg (falling clk_mod) -> bank drivers        |
+                 retime_reg (falling clk_mod, reset) -> drivers      |
                         v                                            |
-                 DCO: 4 pseudo-differential stages, coarse bank on  -+
-                 every node, fine bank on one node pair
+                 DCO: 4 pseudo-differential stages with switched   --+
+                 drive legs, coarse bank on every node, fine bank
+                 on one node pair
                         v
                  ref_buf pre-buffers -> clk_gate -> out_buf -> 20 fF spine
 ```
 
 ## Results
 
-Every figure below is from schematic simulation (no layout exists). The loop figures come from loop run A of `scripts/loop_bench.tcl` at tt: the whole transistor deck starts from preset codes and node voltages with the acquisition gear, dithered with DWA, at 250 MHz and 4 GHz, and runs 28 reference cycles. Locked means that the detector phase error, measured at the detector's pins, stays within 10 ps over the last 8 cycles.
+Every figure below is from schematic simulation (no layout exists) and names the command that reproduces it. `make dco`, `make startup` and `make loop` run one bench at the corner given by `CORNER` (tt by default), and `signoff run signoff/bbpll.toml` runs every bench at tt, ss and ff.
 
-![lock transient](doc/lock_tt.png)
+### Oscillator range
 
-The plot is made by `tb/plot_lock.py` from the errors that loop run A at tt wrote.
+The ring has a 2-bit drive band of switched legs in every stage inverter, about 2.5 from band 0 to band 3, so that the band search takes up the corner spread and 4 GHz falls near the same coarse code at every corner. The figures come from the dco bench (`make dco CORNER=...`), which steps the codes through the bank drivers at fine codes 1 and 13 in every band.
 
-| Figure | Limit | Result | Run and corner |
-|---|---|---|---|
-| Closed transistor loop locked (lock_tt) | 1 | 1 | loop run A, tt |
-| Settling of a 40 ps phase step to within 10 ps | | 53 ns from 37.5 ps | loop run A, tt |
-| Largest phase error, last 8 of 28 cycles | 10 ps | 5.9 ps | loop run A, tt |
-| Retiming setup margin (DR-08) | > 0 | 0.79 ns | loop run A, tt |
-| Devices in the analog top | 480 planned | 583 (over the plan, see R-03 in the design review) | loop bench device count |
-| CPU time of run A | 30 min planned | 27.6 to 31.0 min over four runs (1658 s in the last CI), at the edge of the plan | loop run A, tt, one thread |
-| Closed transistor loop locked at ss (lock_all) | 1 | 1, settled after 57 ns from 38.7 ps, at most 9.6 ps over the last 8 cycles | loop run A, ss |
-| Closed transistor loop locked at ff (lock_all) | 1 | 1, settled after 73 ns from 37.4 ps, at most 8.8 ps over the last 8 cycles | loop run A, ff |
-| Ring starts from its static state on reset release (ring_start, the project's own row) | 1 | 1 at every corner, first edge 0.25 ns (tt), 0.40 ns (ss), 0.15 ns (ff) after release | `scripts/startup_bench.tcl`, in CI |
-| DCO raw range | 2.3 to 6.6 GHz planned | 2.30 to 6.62 GHz | `tb/cells/dco_codes.sp`, tt |
-| Coarse step at 4 GHz | at most 1.0% | 0.884% | `tb/cells/dco_steps.sp`, tt |
-| Fine unit at 4 GHz | 0.11 to 0.13% | 0.118% (12 units span 1.60 steps) | `tb/cells/dco_steps.sp`, tt |
-| DCO range at ss and ff | 3.2 to 4.8 GHz covered | missed: 1.35 to 4.17 GHz at ss, 3.95 to 10.2 GHz at ff | `tb/cells/dco_ends.sp` |
-| Detector decision offset | | within 0.4 ps of zero | `tb/cells/bbpd_sweep.sp`, tt, ss, ff |
+![tuning curves](doc/tuning.png)
 
-Still pending: the dco, output, power, model and logic benches, the flow, loop runs B and C, the band search and reference monitor in the logic, and the four planted faults. `signoff/pending` lists each with its reason, and CI prints it.
+The plot is made by `make plots` from the tuning table of the dco bench at tt.
+
+| Figure | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| Lowest frequency, band 0, coarse 127, fine 13 (range_low) | at most 3.2 GHz | 1.69 GHz | 1.01 GHz | 2.81 GHz |
+| Highest frequency, band 3, coarse 0, fine 1 (range_high) | at least 4.8 GHz | 10.84 GHz | 7.29 GHz | 15.37 GHz |
+| Least overlap of adjacent coarse codes (band_overlap) | at least 0.25 | 0.359 | 0.353 | 0.360 |
+| Least span of fine codes 1 to 13 (fine_span) | at least 1.25 steps | 1.560 | 1.546 | 1.562 |
+| Band and coarse code the search picks for 4 GHz | | band 1, code 41 | band 3, code 57 | band 0, code 61 |
+| Coarse step at 4 GHz | 0.6 to 0.9% planned | 0.835% | 0.801% | 0.635% |
+| Fine unit at 4 GHz | 0.08 to 0.115% planned | 0.116% | 0.110% | 0.089% |
+| Highest frequency the search can visit | at most 10 GHz planned | 9.16 GHz | 7.22 GHz | 8.80 GHz |
+| Least coarse range of a band, code 127 to 0 | at least 2.2 planned | 2.60 | 2.88 | 2.26 |
+| CPU of the dco bench | 10 min planned | 618 s | 547 s | 571 s |
+
+The step divided by the unit is about 7.2 rather than the planned 7.8, and the unit at tt is 0.001% over the plan, because a smaller unit would take the overlap at the carries of band 3 towards 0.28 (see `doc/notes/drive-bands.rst`). The divider divides by exactly 16 at the highest frequency each corner's search can visit, 9.17 GHz at tt, 7.21 GHz at ss and 8.81 GHz at ff (`tclsh scripts/sim.tcl -corner CORNER -param band=N tb/cells/div.sp`).
+
+### Start-up and retiming register
+
+The retiming register has 7-device flops that reset or set asynchronously, so band 0, coarse 64 and fine code 7 are on the drivers while rst_n is low, although the ring is held still then and gives the register no clock. The register has 183 devices, against 255 for the first cut without reset.
+
+| Figure | Limit | tt | ss | ff | Command |
+|---|---|---|---|---|---|
+| Ring starts within 2 ns of reset release from its static state in bands 0 and 3 and through the register (ring_start, the project's own row) | 1 | 1 | 1 | 1 | `make startup` |
+| Slowest first edge after release | 2 ns | 0.347 ns | 0.566 ns | 0.218 ns | `make startup` |
+| Register shows the reset code from power-up states band 3 with coarse 0, band 0 with coarse 127 and band 3 with coarse 127 (register_reset, the project's own row) | 1 | 1 | 1 | 1 | `make startup` |
+| Register setup margin at 1.25 GHz and 400 MHz clk_mod | > 0 | 192 and 1042 ps | 190 and 1040 ps | 193 and 1043 ps | `tclsh scripts/sim.tcl -corner CORNER -param period=P tb/cells/retime_window.sp` |
+| Register hold margin at 1.25 GHz and 400 MHz clk_mod | > 0 | 599 and 1449 ps | 600 and 1450 ps | 602 and 1452 ps | the same |
+| CPU of the start-up bench | | 313 s | 341 s | 215 s | `make startup` |
+
+### Closed loop
+
+@@LOOP@@
+
+### Logic
+
+The start-up sequence, the band and coarse search, the check after acquisition, the reference monitor and the register read-back are in the logic and tested in Icarus with a behavioural ring (`make test`, `tests/test_rtl.py`). Two cases are known misses and stay in the tests, marked as expected failures, and on the pending list: a loop that slips by 0.25 to 1% passes the check with the first-cut gains (`doc/notes/check-slip.rst`), and at a clk_mod to reference ratio of 0.8 a 4-period reference pause in the first band window is not seen.
+
+| Figure | Result | Test |
+|---|---|---|
+| Search ends in the right band, within a coarse step of the target | within 0.72 step at 200, 250 and 300 MHz and ratios 0.45 to 5 | `test_search_ends_near_the_ideal_code` |
+| ref_lost after the last reference edge, in lock | 6.06 to 6.5 periods | `test_reference_loss_and_return_in_lock` |
+| Lock only after a passing check, cal_fail with the codes held and the output gated when no code reaches the target | yes | `test_sequence_locks_after_the_search`, `test_sequence_fails_on_an_unreachable_ring` |
+
+Still pending: the output, power, model and logic benches, the flow, the four planted faults, the mismatch runs and the range crossings. `signoff/pending` lists each with its reason, and CI prints it.
 
 ## Running it
 
@@ -64,10 +94,10 @@ Both install what they need first (`scripts/setup.sh`). `make signoff` runs the 
 | Folder | Contents |
 |---|---|
 | cells | xschem leaf cells and the project's device symbols |
-| spice | hand-written levels above the cells: dco, div16, retime_reg and the analog top pll_analog |
+| spice | hand-written levels above the cells: dco (ring, banks, band and bank drivers), div16, retime_reg and the analog top pll_analog |
 | rtl | the loop logic, top pll_ctrl |
-| tb | the d_cosim wrapper, cell benches, the loop bench's measurement code and the behavioural stand-ins used to close the first loop |
-| scripts | Tcl: the loop bench and the run helpers |
+| tb | the d_cosim wrapper, cell benches, the benches' measurement code (loop, tuning and start-up) with the plot scripts, and the behavioural stand-ins used to close the first loop |
+| scripts | Tcl: the loop, dco and start-up benches and the run helpers |
 | model | Python: the modulator reference and the behavioural gain check |
 | signoff | the sign-off configuration, the locked limits and the pending list |
 | doc | the design review table and the notes on design failures |
