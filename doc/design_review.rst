@@ -67,12 +67,16 @@ First review
      - high
      - Dithered from acquisition on, and the integral loaded with the
        64-cycle mean code at every switch.
-     - Partly. The loop runs dithered with DWA from acquisition on, and run A
-       is dithered. The loading is built and checked by
-       ``tests/rtl/tb_switch.sv`` (six switches in a behavioural closed loop,
-       mean code within a quarter unit of the needed code over the next 64
-       cycles; the check fails with the loading removed). Loop runs B and C
-       are not built.
+     - The loading is checked by ``tests/rtl/tb_switch.sv`` (six switches in
+       a behavioural closed loop, mean code within a quarter unit of the
+       needed code over the next 64 cycles; the check fails with the loading
+       removed). Loop run B starts dithered in the tracking gear from a preset
+       integral (dj_dither met at every corner), and loop run C crosses the
+       lock, the gear shift and a switch to thermometer mode (pulse_loop met
+       at every corner). After the switch at tt the detector phase error
+       drifts by about 1.1 ps a cycle until run C ends, because the rounded
+       code leaves part of a unit of frequency error that the tracking gear
+       removes slowly; the 12-cycle run does not show where it settles.
    * - DR-06
      - Splitting the integral before adding the proportional term made the
        modulator diverge and the fine code wrap.
@@ -99,14 +103,17 @@ First review
        retiming on the falling edge.
      - Loop run A sets the d_cosim delay to 200 ps, 10 ps input bridges and
        15 ps output edges, and prints the retiming setup margin
-       (``loop.setup_margin_ns``). The flow's output constraint is not built.
+       (``loop.setup_margin_ns``: 0.79, 0.79 and 0.78 ns at tt, ss and ff).
+       The flow's output constraint is not built.
    * - DR-09
      - Waiting for the 64-cycle lock count makes run A too long.
      - medium
      - Run A judges the settled phase error over 28 cycles; run C crosses the
        gear shift with a preset counter.
      - Loop run A, 28 reference cycles, with its CPU time printed
-       (``loop.run_a_cpu_s``). Run C is not built.
+       (``loop.run_a_cpu_s``). Loop run C starts one update short of the lock
+       count and sees the lock and gate opening in its first cycle and the
+       mode switch in its fifth or sixth of 12.
    * - DR-10
      - A 256-point sweep with full loads exceeds the CI time.
      - medium
@@ -259,7 +266,8 @@ runs A, B and C were reviewed in the same way before they were built.
      - The dco bench prints the coarse step and fine unit at 4 GHz in the
        band the search picks: 0.835 and 0.116% at tt (band 1, code 41), 0.801
        and 0.110% at ss (band 3, code 57), 0.635 and 0.089% at ff (band 0,
-       code 61). Loop run B judges dj_dither at every corner (LOOP_B).
+       code 61). Loop run B judges dj_dither at every corner: 9.58, 6.12 and 9.78 ps at
+       tt, ss and ff against 12 ps.
    * - DR-16
      - Separate jitter and pulse benches each characterise the ring, the
        legs add 94 devices, and CI would run 60 to 70 minutes.
@@ -267,7 +275,7 @@ runs A, B and C were reviewed in the same way before they were built.
      - One loop bench characterises once and runs A, B and C side by side,
        and a smaller retiming flop wins the devices back.
      - The register has 183 devices against 255 (7 a flop), so the analog
-       top stays at DEVICES devices with the legs. The README records the CPU
+       top stays at 583 devices with the legs. The README records the CPU
        of each run at every corner and CI's wall time.
    * - DR-17
      - A 4-period dropout in the first coarse window at ss makes the search
@@ -322,10 +330,15 @@ Found in this work
        drivers 92, coarse banks 56). Run A at tt then takes about 28 minutes
        of CPU against the 30 the plan allows.
      - medium
-     - None yet. A smaller retiming flop (a six-device latch pair) or one
-       driver stage on the coarse lines would bring it near the plan.
-     - The loop bench prints the device count and the CPU time of run A
-       (``loop.devices``, ``loop.run_a_cpu_s``).
+     - The retiming flop now has 7 devices (183 in the register against 255),
+       which pays for the 72 devices of the drive legs and band drivers, so
+       the top stays at 583. Run A at a 2 ps step did not lock at tt, so it
+       stays at 1 ps and takes 2248 to 2389 s of CPU a corner with ten runs
+       on eight cores. The specification's fallback pair for a run over 30
+       minutes is not built (pending row ``run_a_cpu``).
+     - The loop bench prints the device count and the CPU time of each run
+       (``loop.devices``, ``loop.char_cpu_s``, ``loop.run_a_cpu_s`` to
+       ``loop.run_c_cpu_s``).
    * - R-04
      - Because the ring's range moves so far between corners (R-01), 4 GHz
        sits near coarse code 2 at ss and 126 at ff, and the fine unit there
@@ -333,16 +346,19 @@ Found in this work
        characterisation runs at ss and ff). The loop gain of a fine unit
        then varies by a factor of 3, and with it the bang-bang limit cycle.
      - medium
-     - Open, with R-01. The model will set gains for the whole range once
-       the range is fixed.
-     - Loop run A at ss and ff (lock_all). Both lock, with at most 9.6 ps
-       (ss) and 8.8 ps (ff) over the last 8 cycles against the 5.9 ps of tt.
+     - The drive bands put 4 GHz near the same code at every corner, and the
+       fine unit there is now 0.116, 0.110 and 0.089% at tt, ss and ff (dco
+       bench). The model will set the gains.
+     - Loop run A at every corner (lock_all): at most 5.98, 5.33 and 7.18 ps
+       over the last 8 cycles at tt, ss and ff.
    * - R-05
      - At ff (-40 C) the loop decks found no operating point with a 100 Gohm
        shunt on the TSPC stages' dynamic nodes.
      - low
-     - The bench falls back to 10 Gohm (70 pA) for that corner and prints
-       the value it used (``loop.shunt_ohm``). The start-up bench and
+     - The loop decks solve a zero-length transient with a 10 Gohm shunt and
+       start the real run from that solution on every node by .ic with no
+       shunt, so no run carries a shunt (``loop.op_shunt_ohm`` prints the
+       first run's value). The start-up bench and
        ``tb/cells/div.sp`` keep 10 Gohm at every corner because ff needs it.
      - Loop bench at ff. For the start-up bench and the divider deck one run
        each way at tt moved no figure: start_ns 0.3473 ns with and without

@@ -92,6 +92,32 @@ proc write_cells {dir} {
     close $f
 }
 
+proc read_text {path} {
+    set f [open $path]
+    set text [read $f]
+    close $f
+    return $text
+}
+
+proc write_text {path text} {
+    set f [open $path w]
+    puts -nonewline $f $text
+    close $f
+}
+
+# name = value lines of a measurement; any other line is an error
+proc parse_figures {text} {
+    set result {}
+    foreach line [split $text \n] {
+        if {[string trim $line] eq ""} continue
+        if {![regexp {^\s*(\w+)\s*=\s*(.+?)\s*$} $line -> key value]} {
+            error "cannot read figure line: $line"
+        }
+        dict set result $key $value
+    }
+    return $result
+}
+
 # ngspice exits 0 on several fatal errors, so read the log
 proc sim_failed {text status} {
     foreach pattern {

@@ -29,19 +29,6 @@ set edge 20e-12
 # reached by switching its largest bit off and the overlap errs low
 set pairs {126 95 63 31 0}
 
-proc read_text {path} {
-    set f [open $path]
-    set text [read $f]
-    close $f
-    return $text
-}
-
-proc write_text {path text} {
-    set f [open $path w]
-    puts -nonewline $f $text
-    close $f
-}
-
 proc period_bound {band coarse} {
     set f0 [lindex $::slowest_ghz $band]
     return [expr {(1.0 + ($::growth - 1.0) * $coarse / 127.0) / ($f0 * 1e9)}]

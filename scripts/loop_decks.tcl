@@ -21,19 +21,6 @@ proc start_guess {corner} {
     return [dict get $table $corner]
 }
 
-proc read_text {path} {
-    set f [open $path]
-    set text [read $f]
-    close $f
-    return $text
-}
-
-proc write_text {path text} {
-    set f [open $path w]
-    puts -nonewline $f $text
-    close $f
-}
-
 # subcircuits of a netlist text, as name -> definition text
 proc subckts {text} {
     set result {}
@@ -413,18 +400,6 @@ proc char_pair {dir band coarse units vdd} {
         lappend result [char_measure $name $vdd]
     }
     lappend result $cpu
-    return $result
-}
-
-proc parse_figures {text} {
-    set result {}
-    foreach line [split $text \n] {
-        if {[string trim $line] eq ""} continue
-        if {![regexp {^\s*(\w+)\s*=\s*(.+?)\s*$} $line -> key value]} {
-            error "loop_bench: cannot read figure line: $line"
-        }
-        dict set result $key $value
-    }
     return $result
 }
 

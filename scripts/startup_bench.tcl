@@ -16,29 +16,6 @@ set release 0.5e-9
 set edges 3
 set jobs 2
 
-proc read_text {path} {
-    set f [open $path]
-    set text [read $f]
-    close $f
-    return $text
-}
-
-proc write_text {path text} {
-    set f [open $path w]
-    puts -nonewline $f $text
-    close $f
-}
-
-proc figures_of {text} {
-    set figures {}
-    foreach line [split $text \n] {
-        if {[regexp {^\s*(\w+)\s*=\s*(\S+)\s*$} $line -> name value]} {
-            dict set figures $name $value
-        }
-    }
-    return $figures
-}
-
 proc level {bit} {
     return [expr {$bit ? "{vdd}" : "0"}]
 }
@@ -184,7 +161,7 @@ proc measure {tool args} {
         puts stderr "startup_bench: $tool failed: $out"
         exit 1
     }
-    return [figures_of $out]
+    return [parse_figures $out]
 }
 
 # started within 2 ns of the release, with the edges that follow

@@ -61,7 +61,31 @@ The retiming register has 7-device flops that reset or set asynchronously, so ba
 
 ### Closed loop
 
-@@LOOP@@
+The loop bench (`make loop CORNER=...`, `scripts/loop_bench.tcl`) characterises the ring once at the corner with the codes from sources, finds the band, coarse code and fine code for 4 GHz at a 250 MHz reference, and then runs three closed-loop runs of the whole transistor analog top side by side, with the logic in d_cosim (200 ps output delay, 10 ps input bridges, 15 ps output edges). Every run starts from the characterised codes with the register, ring and divider preset by .ic. Run A starts with a 40 ps phase error in the acquisition gear, dithered with DWA, and runs 28 reference cycles. Locked means that the detector phase error, measured at the detector's pins, stays within 10 ps over the last 8 cycles. Run B starts locked in the tracking gear, dithered, and runs 36 cycles at a 1.25 ps step; its deterministic jitter is the peak-to-peak time-interval error of the DCO's rising edges over the last 32 cycles against an ideal clock of exactly 16 times the reference. Run C starts one update short of lock, so it crosses the lock, the gear shift with the output gate opening, and a register write to thermometer mode within 12 cycles, and its figure is the shortest high or low time at clk_out into the 20 fF spine. The transients carry no shunt, since every node starts from a shunted zero-length solution by .ic.
+
+![lock transient](doc/lock_tt.png)
+
+The plot is made by `make plots` from the errors that run A at tt wrote.
+
+| Figure | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| Preset band, coarse and fine code | | 1, 41, 10.32 | 3, 57, 4.37 | 0, 61, 6.81 |
+| Run A locked (lock_tt, lock_all) | 1 | 1 | 1 | 1 |
+| Run A settling of the 40 ps step to within 10 ps | | 49 ns from 37.3 ps | 49 ns from 36.8 ps | 61 ns from 34.6 ps |
+| Run A largest phase error, last 8 of 28 cycles | 10 ps | 5.98 ps | 5.33 ps | 7.18 ps |
+| Run A retiming setup margin (DR-08) | > 0 | 0.79 ns | 0.79 ns | 0.78 ns |
+| Run B deterministic jitter, dithered, tracking gear (dj_dither) | 12 ps | 9.58 ps | 6.12 ps | 9.78 ps |
+| Run C shortest high or low time across lock, gear shift and mode switch (pulse_loop) | 40% | 49.3% | 48.4% | 49.8% |
+| Run C cycles of lock, gate opening and mode switch | within 12 | 1, 1, 5 | 1, 1, 6 | 1, 1, 6 |
+| Devices in the analog top | 480 planned | 583 | 583 | 583 |
+| CPU of characterisation | 5 min planned | 670 s | 682 s | 693 s |
+| CPU of run A | 30 min planned | 2248 s | 2287 s | 2389 s |
+| CPU of run B | 45 min planned | 2320 s | 2438 s | 2524 s |
+| CPU of run C | 15 min planned | 973 s | 1098 s | 1126 s |
+
+The tt column comes from `tclsh scripts/loop_bench.tcl -corner tt -compare_step 2e-12`, with a fourth run beside the three, and the ss and ff columns from `tclsh scripts/loop_bench.tcl -corner ss` and `-corner ff`, which ran side by side with it, so every CPU figure was taken with about ten ngspice runs on eight cores. Run A at a 2 ps maximum step did not lock at tt (85 ns to settle, 10.5 ps over the last 8 cycles, 1168 s), because the ring then runs off the frequency that the 1 ps characterisation found, so runs A and C stay at 1 ps. Run A takes 37 to 40 minutes of CPU, over the 30 minutes a corner that the specification allows before its fallback pair serves, and the characterisation takes 11 minutes against the plan's 5. The fallback pair is not built yet, so run A itself still holds lock_tt and lock_all, and the overrun is a row of the pending list.
+
+The settled state is the steady limit cycle of run B. In lock the detector phase error stays within about -2 to +5 ps, and the DCO edges deviate from an ideal 16-times clock by 9.58 ps peak to peak at tt, 8.4 ps once the slow walk of the first cycles, left by the static characterisation's integral, is removed. Run A ends while the phase still swings back from its undershoot (-8 ps at 76 ns, +4 ps at 112 ns), which that limit cycle then holds.
 
 ### Logic
 
@@ -79,15 +103,20 @@ Still pending: the output, power, model and logic benches, the flow, the four pl
 
 The project needs the `signoff` command, ngspice 45 with OSDI and d_cosim, xschem, Icarus Verilog, Yosys and the ASAP7 kit under `PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run signoff/bbpll.toml` is signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
-The main job, the closed transistor loop at the typical corner (about 36 minutes on one core):
+The main job, the closed transistor loop at one corner: the characterisation and then runs A, B and C side by side on three cores (about 50 minutes at tt):
 
-    make loop
+    make loop CORNER=tt
+
+The dco bench (about 10 minutes of CPU on two cores) and the start-up bench (about 5):
+
+    make dco CORNER=ss
+    make startup CORNER=ff
 
 The tests (measurement code, the logic's Icarus benches and the d_cosim smoke run):
 
     make test
 
-Both install what they need first (`scripts/setup.sh`). `make signoff` runs the whole sign-off, and `.ci/run` does everything that CI does. CI took 36.5 minutes on 8 cores in its last run (2190 s, the loop bench at three corners side by side).
+Each installs what it needs first (`scripts/setup.sh`). `make signoff` runs the whole sign-off, `make plots` redraws the lock transient and the tuning curves from the last loop and dco runs, and `.ci/run` does everything that CI does. CI runs the loop bench at three corners side by side with the other benches; its wall time with runs A, B and C is recorded here after its first run (the last run before them, with run A alone, took 36.5 minutes on 8 cores, 2190 s).
 
 ## Layout of the sources
 
