@@ -333,8 +333,7 @@ Found in this work
      - The retiming flop now has 7 devices (183 in the register against 255),
        which pays for the 72 devices of the drive legs and band drivers, so
        the top stays at 583. Run A at a 2 ps step did not lock at tt, so it
-       stays at 1 ps and takes 2248 to 2389 s of CPU a corner with ten runs
-       on eight cores. The specification's fallback pair for a run over 30
+       stays at 1 ps and takes 2229 to 2249 s of CPU a corner in CI. The specification's fallback pair for a run over 30
        minutes is not built (pending row ``run_a_cpu``).
      - The loop bench prints the device count and the CPU time of each run
        (``loop.devices``, ``loop.char_cpu_s``, ``loop.run_a_cpu_s`` to

@@ -42,7 +42,7 @@ The plot is made by `make plots` from the tuning table of the dco bench at tt.
 | Fine unit at 4 GHz | 0.08 to 0.115% planned | 0.116% | 0.110% | 0.089% |
 | Highest frequency the search can visit | at most 10 GHz planned | 9.16 GHz | 7.22 GHz | 8.80 GHz |
 | Least coarse range of a band, code 127 to 0 | at least 2.2 planned | 2.60 | 2.88 | 2.26 |
-| CPU of the dco bench | 10 min planned | 618 s | 547 s | 571 s |
+| CPU of the dco bench, alone and in the last CI | 10 min planned | 618 and 941 s | 547 and 910 s | 571 and 1032 s |
 
 The step divided by the unit is about 7.2 rather than the planned 7.8, and the unit at tt is 0.001% over the plan, because a smaller unit would take the overlap at the carries of band 3 towards 0.28 (see `doc/notes/drive-bands.rst`). The divider divides by exactly 16 at the highest frequency each corner's search can visit, 9.17 GHz at tt, 7.21 GHz at ss and 8.81 GHz at ff (`tclsh scripts/sim.tcl -corner CORNER -param band=N tb/cells/div.sp`).
 
@@ -57,7 +57,7 @@ The retiming register has 7-device flops that reset or set asynchronously, so ba
 | Register shows the reset code from power-up states band 3 with coarse 0, band 0 with coarse 127 and band 3 with coarse 127 (register_reset, the project's own row) | 1 | 1 | 1 | 1 | `make startup` |
 | Register setup margin at 1.25 GHz and 400 MHz clk_mod | > 0 | 192 and 1042 ps | 190 and 1040 ps | 193 and 1043 ps | `tclsh scripts/sim.tcl -corner CORNER -param period=P tb/cells/retime_window.sp` |
 | Register hold margin at 1.25 GHz and 400 MHz clk_mod | > 0 | 599 and 1449 ps | 600 and 1450 ps | 602 and 1452 ps | the same |
-| CPU of the start-up bench | | 313 s | 341 s | 215 s | `make startup` |
+| CPU of the start-up bench, alone and in the last CI | | 313 and 573 s | 341 and 673 s | 215 and 338 s | `make startup` |
 
 ### Closed loop
 
@@ -78,12 +78,12 @@ The plot is made by `make plots` from the errors that run A at tt wrote.
 | Run C shortest high or low time across lock, gear shift and mode switch (pulse_loop) | 40% | 49.3% | 48.4% | 49.8% |
 | Run C cycles of lock, gate opening and mode switch | within 12 | 1, 1, 5 | 1, 1, 6 | 1, 1, 6 |
 | Devices in the analog top | 480 planned | 583 | 583 | 583 |
-| CPU of characterisation | 5 min planned | 670 s | 682 s | 693 s |
-| CPU of run A | 30 min planned | 2248 s | 2287 s | 2389 s |
-| CPU of run B | 45 min planned | 2320 s | 2438 s | 2524 s |
-| CPU of run C | 15 min planned | 973 s | 1098 s | 1126 s |
+| CPU of characterisation, in the last CI | 5 min planned | 1116 s | 1061 s | 1153 s |
+| CPU of run A, in the last CI | 30 min planned | 2229 s | 2238 s | 2249 s |
+| CPU of run B, in the last CI | 45 min planned | 2287 s | 2267 s | 2362 s |
+| CPU of run C, in the last CI | 15 min planned | 1079 s | 1072 s | 1113 s |
 
-The tt column comes from `tclsh scripts/loop_bench.tcl -corner tt -compare_step 2e-12`, with a fourth run beside the three, and the ss and ff columns from `tclsh scripts/loop_bench.tcl -corner ss` and `-corner ff`, which ran side by side with it, so every CPU figure was taken with about ten ngspice runs on eight cores. Run A at a 2 ps maximum step did not lock at tt (85 ns to settle, 10.5 ps over the last 8 cycles, 1168 s), because the ring then runs off the frequency that the 1 ps characterisation found, so runs A and C stay at 1 ps. Run A takes 37 to 40 minutes of CPU, over the 30 minutes a corner that the specification allows before its fallback pair serves, and the characterisation takes 11 minutes against the plan's 5. The fallback pair is not built yet, so run A itself still holds lock_tt and lock_all, and the overrun is a row of the pending list.
+The figures come from `signoff run signoff/bbpll.toml` in the last CI, which ran the loop bench at the three corners side by side with the other benches, and match to the last digit the separate runs of `tclsh scripts/loop_bench.tcl -corner tt -compare_step 2e-12`, `-corner ss` and `-corner ff` made before it. In CI the three runs took 38 to 40 minutes of wall time side by side. Run A at a 2 ps maximum step did not lock at tt (85 ns to settle, 10.5 ps over the last 8 cycles, 1168 s), because the ring then runs off the frequency that the 1 ps characterisation found, so runs A and C stay at 1 ps. Run A takes 37 to 40 minutes of CPU, in CI and in the separate runs, over the 30 minutes a corner that the specification allows before its fallback pair serves, and the characterisation takes 11 to 19 minutes of CPU against the plan's 5. The fallback pair is not built yet, so run A itself still holds lock_tt and lock_all, and the overrun is a row of the pending list.
 
 The settled state is the steady limit cycle of run B. In lock the detector phase error stays within about -2 to +5 ps, and the DCO edges deviate from an ideal 16-times clock by 9.58 ps peak to peak at tt, 8.4 ps once the slow walk of the first cycles, left by the static characterisation's integral, is removed. Run A ends while the phase still swings back from its undershoot (-8 ps at 76 ns, +4 ps at 112 ns), which that limit cycle then holds.
 
@@ -116,7 +116,7 @@ The tests (measurement code, the logic's Icarus benches and the d_cosim smoke ru
 
     make test
 
-Each installs what it needs first (`scripts/setup.sh`). `make signoff` runs the whole sign-off, `make plots` redraws the lock transient and the tuning curves from the last loop and dco runs, and `.ci/run` does everything that CI does. CI runs the loop bench at three corners side by side with the other benches; its wall time with runs A, B and C is recorded here after its first run (the last run before them, with run A alone, took 36.5 minutes on 8 cores, 2190 s).
+Each installs what it needs first (`scripts/setup.sh`). `make signoff` runs the whole sign-off, `make plots` redraws the lock transient and the tuning curves from the last loop and dco runs, and `.ci/run` does everything that CI does. CI runs the loop bench at three corners side by side with the other benches; its last run took 51.3 minutes on 8 cores after the set-up (3076 s, about 55 minutes in all), with runs A, B and C at every corner, and its benches printed about 6.9 CPU hours of ngspice in all (the sum of the CPU figures above), over the plan's 5.
 
 ## Layout of the sources
 
