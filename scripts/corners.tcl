@@ -169,16 +169,3 @@ proc bench_setup {name corner dir} {
     return [list $corner $dir $vdd]
 }
 
-# code inputs from sources through the register's output resistance
-proc code_sources {prefix_coarse prefix_units coarse units} {
-    set d ""
-    for {set i 0} {$i < 7} {incr i} {
-        set level [expr {($coarse >> $i) & 1 ? "{vdd}" : "0"}]
-        append d "v$prefix_coarse$i s$prefix_coarse$i 0 $level\nr$prefix_coarse$i s$prefix_coarse$i $prefix_coarse$i 1k\n"
-    }
-    for {set i 0} {$i < 16} {incr i} {
-        set level [expr {$i < $units ? "{vdd}" : "0"}]
-        append d "v$prefix_units$i s$prefix_units$i 0 $level\nr$prefix_units$i s$prefix_units$i $prefix_units$i 1k\n"
-    }
-    return $d
-}
