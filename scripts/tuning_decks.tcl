@@ -1,0 +1,163 @@
+# decks of the ring tuning runs, shared by the dco and model benches
+
+# window lengths come from a bound on the period, the slow corner's code-0
+# frequency of each band with 5% margin and the period's growth to code 127,
+# so a faster corner simply sees more cycles in each window
+set slowest_ghz {2.8 3.9 6.0 7.0}
+set growth 3.0
+set max_step {2e-12 2e-12 2e-12 1.5e-12}
+set settle 1.25
+set first_settle 2.0
+set window 1.5
+set edge 20e-12
+
+# a bit switched off leaves its switch node floating, and the node takes
+# nanoseconds to pump to its level while the ring reads slightly fast; the
+# pairs are visited from the top down, so the lower code of every pair is
+# reached by switching its largest bit off and the overlap errs low
+set pairs {126 95 63 31 0}
+
+proc period_bound {band coarse} {
+    set f0 [lindex $::slowest_ghz $band]
+    return [expr {(1.0 + ($::growth - 1.0) * $coarse / 127.0) / ($f0 * 1e9)}]
+}
+
+# the divider's own input inverter, taken from div16 so that the load follows it
+proc divider_inverter {} {
+    set lines {}
+    foreach line [split [read_text [file join $::root spice div16.sp]] \n] {
+        if {[regexp {^(Nin_\w+)\s+ck\s+clk\s+(\w+)\s+(\w+)\s+(.*)$} $line -> name supply bulk rest]} {
+            set supply [string map {vss 0} $supply]
+            set bulk [string map {vss 0} $bulk]
+            lappend lines "$name div_ck outp $supply $bulk $rest"
+        }
+    }
+    if {[llength $lines] != 2} { error "tuning: div16 input inverter not found" }
+    return [join $lines \n]
+}
+
+proc bits_of {value count} {
+    set bits {}
+    for {set i 0} {$i < $count} {incr i} { lappend bits [expr {($value >> $i) & 1}] }
+    return $bits
+}
+
+# pwl through the register's output resistance, one source a line
+proc code_lines {prefix count values times} {
+    set d ""
+    for {set i 0} {$i < $count} {incr i} {
+        set levels [lmap value $values { lindex [bits_of $value $count] $i }]
+        set level [lindex $levels 0]
+        set points "0 [expr {$level ? "{vdd}" : "0"}]"
+        foreach value [lrange $levels 1 end] time [lrange $times 1 end] {
+            if {$value == $level} continue
+            set from [expr {$level ? "{vdd}" : "0"}]
+            set to [expr {$value ? "{vdd}" : "0"}]
+            append points " [format %.4e $time] $from [format %.4e [expr {$time + $::edge}]] $to"
+            set level $value
+        }
+        append d "v$prefix$i s$prefix$i 0 pwl($points)\nr$prefix$i s$prefix$i $prefix$i 1k\n"
+    }
+    return $d
+}
+
+# the ring with its drivers and loads: first divider stage and the output
+# pre-buffers; codes is the text of the code sources c0-c6 and u0-u15
+proc ring_top {title band codes} {
+    set d "$title\n"
+    append d ".include header.spice\n.include cells.spice\n"
+    append d ".include [file join $::root spice dco.sp]\n"
+    append d "vdd vdd 0 {vdd}\n"
+    for {set i 0} {$i < 2} {incr i} {
+        set level [expr {($band >> $i) & 1 ? "{vdd}" : "0"}]
+        append d "vb$i sb$i 0 $level\nrb$i sb$i b$i 1k\n"
+    }
+    append d $codes
+    append d "vrst srst 0 {vdd}\nrrst srst rst_n 1k\n"
+    set ports {b0 b1 c0 c1 c2 c3 c4 c5 c6 u0 u1 u2 u3 u4 u5 u6 u7 u8 u9 u10 u11 u12 u13 u14 u15}
+    append d "xdco $ports rst_n outp outn vdd 0 dco\n"
+    append d [divider_inverter] \n
+    append d "xdiv div_ck div_q div_qb vdd 0 tspc_div2\n"
+    append d "xbufp outp bufp vdd 0 ref_buf\nxbufn outn bufn vdd 0 ref_buf\n"
+    foreach net [concat $ports {rst_n outp outn div_ck div_q div_qb bufp bufn}] {
+        append d "cw_$net $net 0 {cwire*cap_scale}\n"
+    }
+    return $d
+}
+
+# one run: a band, a list of coarse and fine codes, each settled then read
+proc run_deck {name band points} {
+    set t 0.0
+    set times {}
+    set coarse_values {}
+    set unit_values {}
+    set schedule "band coarse fine start stop\n"
+    foreach point $points {
+        lassign $point coarse fine
+        set period [period_bound $band $coarse]
+        set hold [expr {[llength $times] == 0 ? $::first_settle : $::settle}]
+        lappend times $t
+        lappend coarse_values $coarse
+        lappend unit_values [expr {(1 << $fine) - 1}]
+        set start [expr {$t + $::edge + $hold * $period}]
+        set stop [expr {$start + $::window * $period}]
+        append schedule [format "%d %d %d %.6e %.6e\n" $band $coarse $fine $start $stop]
+        set t $stop
+    }
+
+    set d [ring_top "dco tuning, band $band" $band \
+        "[code_lines c 7 $coarse_values $times][code_lines u 16 $unit_values $times]"]
+
+    set step [lindex $::max_step $band]
+    append d ".ic v(xdco.p1)={vdd} v(xdco.n1)=0 v(xdco.p2)={vdd} v(xdco.n2)=0\n"
+    append d ".ic v(xdco.p3)={vdd} v(xdco.n3)=0 v(outp)={vdd} v(outn)=0\n"
+    append d ".tran $step [format %.6e [expr {$t + 10 * $step}]] 0 $step uic\n.save v(outp) v(outn)\n"
+    append d ".control\nset wr_singlescale\nset wr_vecnames\noption numdgt=12\nrun\n"
+    append d "wrdata $name.txt v(outp) v(outn)\nrusage time\n.endc\n.end\n"
+    write_text $name.sp $d
+    write_text $name.schedule $schedule
+}
+
+# runs side by side, at most ::jobs at once
+proc run_all {names} {
+    set ::pending $names
+    set ::running 0
+    set ::failed {}
+    set ::cpu_total [expr {[info exists ::cpu_total] ? $::cpu_total : 0.0}]
+    while {[llength $::pending] > 0 || $::running > 0} {
+        while {$::running < $::jobs && [llength $::pending] > 0} {
+            set name [lindex $::pending 0]
+            set ::pending [lrange $::pending 1 end]
+            set pipe [open |[list sh -c "exec ngspice -b $name.sp > $name.log 2>&1"] r]
+            fconfigure $pipe -blocking 0
+            fileevent $pipe readable [list run_done $pipe $name]
+            incr ::running
+        }
+        vwait ::running
+    }
+    if {[llength $::failed] > 0} {
+        foreach name $::failed { puts stderr "tuning: $name.sp failed, see [file join [pwd] $name.log]" }
+        exit 1
+    }
+}
+
+proc run_done {pipe name} {
+    read $pipe
+    if {![eof $pipe]} return
+    fconfigure $pipe -blocking 1
+    set status [catch {close $pipe}]
+    if {[catch {read_text $name.log} log]} { set log "Error: no log" }
+    if {[sim_failed $log $status] || ![file exists $name.txt]} { lappend ::failed $name }
+    if {[regexp {Total analysis time \(seconds\) = ([0-9.eE+-]+)} $log -> cpu]} {
+        set ::cpu_total [expr {$::cpu_total + $cpu}]
+    }
+    incr ::running -1
+}
+
+proc tuning {args} {
+    if {[catch {exec 2>@ stderr python3 [file join $::root tb tuning.py] {*}$args} out]} {
+        puts stderr "tuning: tuning.py $args failed"
+        exit 1
+    }
+    return $out
+}
