@@ -9,7 +9,8 @@ module pll_ctrl #(
   parameter logic [3:0]  ACQ_KI_SHIFT   = 4'd5,
   parameter logic [3:0]  TRK_KP_SHIFT   = 4'd3,
   parameter logic [3:0]  TRK_KI_SHIFT   = 4'd9,
-  parameter int          LOCK_COUNT     = 64
+  parameter int          LOCK_COUNT     = 64,
+  parameter int          ACQUIRE_UPDATES = 256
 ) (
   input  logic        clk_mod,
   input  logic        fb,
@@ -120,7 +121,7 @@ module pll_ctrl #(
     .band(search_band), .coarse(search_coarse), .busy(search_busy), .done(search_done)
   );
 
-  sequencer #(.START_STATE(START_STATE)) u_sequencer (
+  sequencer #(.START_STATE(START_STATE), .ACQUIRE_UPDATES(ACQUIRE_UPDATES)) u_sequencer (
     .clk(clk_mod), .rst_n(rst_mod_n),
     .ref_ready(ref_ready), .ref_lost(ref_lost), .update(update), .code_integer(code_integer),
     .steady(steady), .search_done(search_done),

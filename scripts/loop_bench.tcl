@@ -170,6 +170,15 @@ set figures {}
 if {"a" in $opt(runs)} {
     set figures [measure_a run_a $vdd $opt(fref) $tref_a errors.txt]
 }
+# the model on run A's start, with the fine gain that the characterisation measured
+if {"a" in $opt(runs) && [dict exists $figures settle_ns]} {
+    set model [parse_figures [exec 2>@ stderr python3 [file join $::root model bench.py] settle \
+        --corner $corner --band $band --coarse $coarse --units $units \
+        --freq [dict get $lo freq] --freq-next [dict get $hi freq] --code $code \
+        --fref $opt(fref) --phase $opt(phase) --cycles $opt(cycles_a) \
+        --transistor-settle-ns [dict get $figures settle_ns] --work [file join $dir model]]]
+    dict for {key value} $model { dict set figures $key $value }
+}
 if {$opt(compare_step) ne ""} {
     dict for {key value} [measure_a run_a2 $vdd $opt(fref) $tref_a errors_a2.txt] {
         dict set figures a2_$key $value

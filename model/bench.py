@@ -1,0 +1,484 @@
+#!/usr/bin/env python3
+"""Phase-domain model of the PLL around its RTL, and the figures it gives."""
+
+import argparse
+import json
+import math
+import pathlib
+import sys
+
+import numpy as np
+
+MODEL = pathlib.Path(__file__).resolve().parent
+sys.path.insert(0, str(MODEL))
+sys.path.insert(0, str(MODEL.parent / "tb"))
+
+import ring  # noqa: E402
+import run  # noqa: E402
+from measure import MeasureError, dither_jitter, phase_errors, settle_time  # noqa: E402
+
+FRACTION = 1 << 16
+TARGET_HZ = 4e9
+RATIO = 16
+FINE_MID = 7
+UNIT_SPAN = 3
+STEP_SPAN = 4
+
+# divider delay from clk_mod to fb and the register's clock-to-output with
+# its driver, from the loop bench's characterisation at tt (17 and about 30 ps)
+FB_DELAY = 17e-12
+APPLY_DELAY = 30e-12
+RING_START = 0.35e-9
+
+# tracking gear shifts of the logic, and its reset shifts
+TRACK_KP_SHIFT = 3
+TRACK_KI_SHIFT = 9
+
+# decision to ring, in reference periods: capture one clk_mod period after the
+# fb edge, update one later, retiming on the falling edge
+LATENCY = 1.25
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# block bench results
+
+def read_tuning(path):
+    rows = {}
+    try:
+        lines = pathlib.Path(path).read_text().splitlines()
+    except OSError as error:
+        raise BenchError(f"{path}: cannot read: {error.strerror}") from error
+    for number, line in enumerate(lines, 1):
+        fields = line.split()
+        if not fields or fields[0] == "band":
+            continue
+        if len(fields) != 4:
+            raise BenchError(f"{path}:{number}: need band coarse fine f_ghz")
+        try:
+            band, coarse, fine = (int(v) for v in fields[:3])
+            f_ghz = float(fields[3])
+        except ValueError as error:
+            raise BenchError(f"{path}:{number}: not a number ({error})") from error
+        if f_ghz <= 0:
+            raise BenchError(f"{path}:{number}: frequency must be positive")
+        rows[(band, coarse, fine)] = f_ghz * 1e9
+    if not rows:
+        raise BenchError(f"{path}: no tuning rows")
+    return rows
+
+
+def tuning_table(rows):
+    """Periods at fine codes 1 and 13, with the 4 GHz points folded in.
+
+    Near the 4 GHz code the table holds fine code 7 at three coarse codes and
+    fine codes 4 and 10 at the middle one; those are extended to fine codes 1
+    and 13 with the unit measured there, because the period is linear in the
+    loading.
+    """
+    table = {}
+    lock = None
+    for band in sorted({key[0] for key in rows}):
+        points = {}
+        for (b, coarse, fine), freq in rows.items():
+            if b == band and fine == ring.FINE_LOW and (band, coarse, ring.FINE_HIGH) in rows:
+                points[coarse] = (1.0 / freq, 1.0 / rows[(band, coarse, ring.FINE_HIGH)])
+        mids = sorted(c for (b, c, f) in rows if b == band and f == FINE_MID)
+        for code in mids:
+            if (band, code, FINE_MID - UNIT_SPAN) in rows and (band, code, FINE_MID + UNIT_SPAN) in rows:
+                t_low = 1.0 / rows[(band, code, FINE_MID - UNIT_SPAN)]
+                t_high = 1.0 / rows[(band, code, FINE_MID + UNIT_SPAN)]
+                unit = (t_high - t_low) / (2 * UNIT_SPAN)
+                if unit <= 0:
+                    raise BenchError(f"band {band}, coarse {code}: more units do not slow the ring")
+                for c in (code - STEP_SPAN, code, code + STEP_SPAN):
+                    if (band, c, FINE_MID) not in rows:
+                        raise BenchError(f"band {band}: no fine code 7 at coarse {c}")
+                    t7 = 1.0 / rows[(band, c, FINE_MID)]
+                    points[c] = (t7 - (FINE_MID - ring.FINE_LOW) * unit, t7 + (ring.FINE_HIGH - FINE_MID) * unit)
+                lock = (band, code)
+        if not points:
+            raise BenchError(f"band {band}: no coarse code with fine codes 1 and 13")
+        codes = sorted(points)
+        table[str(band)] = {
+            "coarse": codes,
+            "t_fine1": [points[c][0] for c in codes],
+            "t_fine13": [points[c][1] for c in codes],
+        }
+    if lock is None:
+        raise BenchError("no 4 GHz points (fine codes 4, 7 and 10) in the tuning table")
+    return table, lock
+
+
+def lock_point(table, band, coarse):
+    """Fine code for 4 GHz at the band and coarse code the search picks."""
+    tuning = ring.Tuning(table)
+    t1 = tuning.period(band, coarse, ring.FINE_LOW)
+    t13 = tuning.period(band, coarse, ring.FINE_HIGH)
+    code = ring.FINE_LOW + (1.0 / TARGET_HZ - t1) / (t13 - t1) * (ring.FINE_HIGH - ring.FINE_LOW)
+    if not ring.FINE_LOW <= code <= ring.FINE_HIGH:
+        raise BenchError(f"band {band}, coarse {coarse}: 4 GHz needs fine code {code:.2f}, outside 1 to 13")
+    return {
+        "band": band,
+        "coarse": coarse,
+        "fine": code,
+        "unit_rel": tuning.unit_rel(band, coarse, code),
+        "f_hz": TARGET_HZ,
+    }
+
+
+def read_detector(path):
+    """Offset and resolving window from the detector sweep's log."""
+    figures = {}
+    try:
+        lines = pathlib.Path(path).read_text().splitlines()
+    except OSError as error:
+        raise BenchError(f"{path}: cannot read: {error.strerror}") from error
+    for line in lines:
+        fields = line.split()
+        if fields and fields[0] in ("switch_offset_ps", "bracket_ps", "worst_resolve_ps"):
+            try:
+                figures[fields[0]] = [float(v) for v in fields[1:]]
+            except ValueError as error:
+                raise BenchError(f"{path}: cannot read {line!r}") from error
+    for key, count in (("switch_offset_ps", 1), ("bracket_ps", 2), ("worst_resolve_ps", 1)):
+        if len(figures.get(key, [])) != count:
+            raise BenchError(f"{path}: no {key} line with {count} value(s)")
+    one, zero = figures["bracket_ps"]
+    # the sweep bisects a 1 ps step six times, so a window narrower than
+    # that is taken as 1/64 ps
+    window = max(abs(zero - one), 1.0 / 64)
+    return {
+        "offset_s": figures["switch_offset_ps"][0] * 1e-12,
+        "window_s": window * 1e-12,
+        "delay_s": figures["worst_resolve_ps"][0] * 1e-12,
+    }
+
+
+def parameters(corner, tuning_path, detector_path, extra=None):
+    table, (band, coarse) = tuning_table(read_tuning(tuning_path))
+    params = {
+        "corner": corner,
+        "tuning": table,
+        "lock": lock_point(table, band, coarse),
+        "detector": read_detector(detector_path),
+        "divider": {"fb_delay_s": FB_DELAY},
+        "register": {"apply_s": APPLY_DELAY},
+        "ring_start_s": RING_START,
+    }
+    if extra:
+        params.update(extra)
+    return params
+
+
+# model runs
+
+def start_times(tuning, band, coarse, code, fref, phase, cycles, after=4.5e-9):
+    """Reference placed against the fb edge that the preset code predicts."""
+    period = tuning.period(band, coarse, code)
+    first = 4.0 * period + FB_DELAY
+    fb = first + RATIO * period * math.ceil(max(0.0, after - first) / (RATIO * period))
+    start = fb - phase
+    return start, start + (cycles - 0.75) / fref
+
+
+def rtl_parameters(band, coarse, code, start_state, mode=0):
+    return {
+        "BAND_RESET": band,
+        "COARSE_RESET": coarse,
+        "INTEGRAL_RESET": int(round(code * FRACTION)),
+        "GEAR_RESET": int(start_state == 3),
+        "MODE_RESET": mode,
+        "START_STATE": start_state,
+    }
+
+
+def ring_edges(phase_points, start=0.0):
+    """Every ring edge, from the phase points of the run."""
+    points = np.asarray(phase_points, dtype=float)
+    cycles = np.arange(math.ceil(points[0, 0]), math.floor(points[-1, 0]) + 1)
+    edges = np.interp(cycles, points[:, 0], points[:, 1])
+    return edges[edges >= start]
+
+
+def phase_step(work, params_path, params, band, coarse, code, fref, phase, cycles, name="phase_step"):
+    tuning = ring.Tuning(params["tuning"])
+    ref_start, stop = start_times(tuning, band, coarse, code, fref, phase, cycles)
+    case = {"test": "phase_step", "params": str(params_path), "fref_hz": fref,
+            "ref_start_s": ref_start, "stop_s": stop}
+    result = run.run_case(work, name, case, rtl_parameters(band, coarse, code, 1))
+    ref_times, errors = phase_errors(result["ref_edges"], result["fb_rises"], 1.0 / fref)
+    return ref_start, ref_times, errors
+
+
+def tracking(work, params_path, params, fref, cycles, mode, name, ring_sigma=0.0, ref_sigma=0.0,
+             unit_weights=None, seed=1):
+    lock = params["lock"]
+    tuning = ring.Tuning(params["tuning"])
+    ref_start, stop = start_times(tuning, lock["band"], lock["coarse"], lock["fine"], fref, 0.0, cycles)
+    case = {"test": "tracking", "params": str(params_path), "fref_hz": fref,
+            "ref_start_s": ref_start, "stop_s": stop, "ring_sigma_s": ring_sigma,
+            "ref_sigma_s": ref_sigma, "seed": seed}
+    if unit_weights is not None:
+        case["unit_weights"] = list(unit_weights)
+    result = run.run_case(work, name, case,
+                          rtl_parameters(lock["band"], lock["coarse"], lock["fine"], 3, mode))
+    ref_times, errors = phase_errors(result["ref_edges"], result["fb_rises"], 1.0 / fref)
+    return result, ref_times, errors
+
+
+def lock_from_reset(work, params_path, fref, limit=12e-6, name="lock", rtl=None, **extra):
+    case = {"test": "lock_from_reset", "params": str(params_path), "fref_hz": fref, "limit_s": limit}
+    case.update(extra)
+    return run.run_case(work, name, case, rtl or {})
+
+
+# commands
+
+def _settle(args):
+    """Model against loop run A: the same codes, phase step and fine gain."""
+    period = 1.0 / args.freq
+    unit_period = 1.0 / args.freq_next - period
+    if unit_period <= 0:
+        raise BenchError("the fine code above the preset is not slower")
+    detector = {"offset_s": 0.0, "window_s": 0.0, "delay_s": 70e-12}
+    params = {
+        "corner": args.corner,
+        "tuning": ring.single_point(args.band, args.coarse, args.units, period, unit_period),
+        "detector": detector,
+        "divider": {"fb_delay_s": FB_DELAY},
+        "register": {"apply_s": APPLY_DELAY},
+        "ring_start_s": RING_START,
+    }
+    work = pathlib.Path(args.work).resolve()
+    work.mkdir(parents=True, exist_ok=True)
+    params_path = work / "settle_params.json"
+    params_path.write_text(json.dumps(params, indent=1))
+    start, ref_times, errors = phase_step(work, params_path, params, args.band, args.coarse, args.code,
+                                          args.fref, args.phase, args.cycles)
+    settle = settle_time(ref_times, errors, args.limit, start - 1e-9)
+    if settle is None:
+        raise BenchError("the model's phase error does not settle within the run")
+    with open(work / "settle_errors.txt", "w") as handle:
+        handle.write("cycle t_ref_ns error_ps\n")
+        for index, (time, error) in enumerate(zip(ref_times, errors)):
+            handle.write(f"{index} {time * 1e9:.6f} {error * 1e12:.4f}\n")
+    transistor = args.transistor_settle_ns * 1e-9
+    if transistor <= 0:
+        raise BenchError("the transistor settling time must be positive")
+    return {
+        "model_settle_ns": settle * 1e9,
+        "settle_error_pct": 100.0 * abs(settle - transistor) / transistor,
+    }
+
+
+def _params(args):
+    extra = {}
+    for path in args.json or []:
+        key, _, file_name = path.partition("=")
+        if not file_name:
+            raise BenchError(f"--json takes KEY=FILE, not {path}")
+        if key in ("ring_noise", "reference_noise"):
+            import ring_noise
+            extra[key] = ring_noise.load(file_name)
+            continue
+        try:
+            extra[key] = json.loads(pathlib.Path(file_name).read_text())
+        except (OSError, json.JSONDecodeError) as error:
+            raise BenchError(f"{file_name}: cannot read ({error})") from error
+    params = parameters(args.corner, args.tuning, args.detector, extra)
+    pathlib.Path(args.out).write_text(json.dumps(params, indent=1))
+    lock = params["lock"]
+    return {"band_4g": lock["band"], "code_4g": lock["coarse"], "fine_4g": lock["fine"],
+            "unit_4g_pct": 100.0 * lock["unit_rel"]}
+
+
+def _lock(args):
+    params_path = pathlib.Path(args.params).resolve()
+    result = lock_from_reset(args.work, params_path, args.fref)
+    if result["lock_s"] is None:
+        raise BenchError(f"no lock within {result['time_s'] * 1e6:.2f} us (cal_fail {result['cal_fail']})")
+    return {"lock_us": result["lock_s"] * 1e6, "lock_band": result["band"], "lock_coarse": result["coarse"]}
+
+
+def lock_figures(work, params_path, fref, starts):
+    """Worst lock time over start phases; a start that never locks counts as the run limit."""
+    limit = 12e-6
+    times = []
+    unlocked = 0
+    for index in range(starts):
+        result = lock_from_reset(work, params_path, fref, limit=limit, name=f"lock_{index}",
+                                 release_s=20e-9 + index * 0.5e-9, seed=index + 1)
+        if result["lock_s"] is None:
+            unlocked += 1
+            times.append(limit)
+            print(f"bench.py: start {index} did not lock within {limit * 1e6:g} us "
+                  f"(cal_fail {result['cal_fail']})", file=sys.stderr)
+        else:
+            times.append(result["lock_s"])
+    return {
+        "lock_us": max(times) * 1e6,
+        "lock_median_us": float(np.median(times)) * 1e6,
+        "lock_starts": starts,
+        "lock_starts_unlocked": unlocked,
+    }
+
+
+def jitter_rms(errors, skip):
+    errors = np.asarray(errors[skip:], dtype=float)
+    if len(errors) < 32:
+        raise BenchError(f"{len(errors)} phase errors after the first {skip}, need 32")
+    return float(np.sqrt(np.mean(errors ** 2)))
+
+
+def _run(args):
+    import noise
+    import ring_noise
+    import sequence
+
+    params_path = pathlib.Path(args.params).resolve()
+    params = ring.load_parameters(params_path)
+    work = pathlib.Path(args.work).resolve()
+    for key in ("lock", "ring_noise", "reference_noise", "unit"):
+        if key not in params:
+            raise BenchError(f"{params_path}: no {key}")
+    fref = args.fref
+    lock = params["lock"]
+    f0 = lock["f_hz"]
+    unit_rel = lock["unit_rel"]
+    clock = f0 / 8
+    figures = lock_figures(work, params_path, fref, args.starts)
+
+    # device noise as the time-domain runs see it
+    ring_data = params["ring_noise"]
+    reference_data = params["reference_noise"]
+    f = np.geomspace(noise.JITTER_BAND[0], noise.JITTER_BAND[1], 241)
+    white, flicker = ring_noise.dco_time_psd(f, ring_data)
+    reference = ring_noise.reference_time_psd(f, reference_data, fref)
+    c_white = float(white[0] * f[0] ** 2)
+    ring_sigma = ring.white_fm_sigma(c_white, 4.0 / f0)
+    ref_sigma = float(np.sqrt(reference[0] * fref / 2))
+
+    # jitter at the detector input in the tracking gear, both modes
+    kp, ki = 2.0 ** -TRACK_KP_SHIFT, 2.0 ** -TRACK_KI_SHIFT
+    sigma = {}
+    for mode, name in ((0, "dither"), (1, "therm")):
+        _, _, errors = tracking(work, params_path, params, fref, args.cycles, mode, f"track_{name}",
+                                ring_sigma=ring_sigma, ref_sigma=ref_sigma, seed=7)
+        sigma[name] = jitter_rms(errors, args.cycles // 4)
+    loops = {name: {"fref": fref, "sigma": value, "kp": kp, "ki": ki, "unit_rel": unit_rel,
+                    "latency": LATENCY} for name, value in sigma.items()}
+    figures["detector_sigma_ps"] = sigma["dither"] * 1e12
+    figures["detector_sigma_therm_ps"] = sigma["therm"] * 1e12
+    figures["track_bw_mhz"] = noise.bandwidth_hz(**loops["dither"]) / 1e6
+    figures["track_bw_therm_mhz"] = noise.bandwidth_hz(**loops["therm"]) / 1e6
+
+    # quantisation noise of the modulator and dwa, from the RTL itself
+    integer = int(math.floor(lock["fine"]))
+    dither = sequence.dither_sequence(integer, lock["fine"] - integer, args.sequence,
+                                      build_dir=work / "dither_tap")
+    modulator = noise.modulator_time_psd(f, dither["code"], clock, unit_rel)
+    sources = {
+        "ring thermal": (white, "dco"),
+        "ring flicker": (flicker, "dco"),
+        "reference and detector": (reference, "reference"),
+    }
+    therm = noise.random_jitter(f, sources, loops["therm"])
+    sources["modulator"] = (modulator, "dco")
+    dithered = noise.random_jitter(f, sources, loops["dither"])
+    figures["rj_dither_ps"] = dithered["total"] * 1e12
+    figures["rj_therm_ps"] = therm["total"] * 1e12
+    for name, value in dithered["sources"].items():
+        figures["rj_" + name.replace(" and ", "_").replace(" ", "_") + "_ps"] = value * 1e12
+
+    # thermometer mode's deterministic jitter, noiseless
+    result, _, _ = tracking(work, params_path, params, fref, args.cycles, 1, "therm_dj")
+    figures["dj_therm_ps"] = dither_jitter(ring_edges(result["phase_points"]), result["ref_edges"],
+                                           RATIO, 1.0 / fref, 32)[0] * 1e12
+
+    # largest dither or dwa spur with the units' mismatch drawn with fixed seeds
+    worst = -math.inf
+    for seed in range(1, 6):
+        errors = noise.unit_errors(params["unit"]["unit_sigma"], seed)
+        worst = max(worst, noise.spur_dbc(dither, errors, clock, unit_rel, f0, loops["dither"]))
+    figures["spur_dbc"] = worst
+
+    # phase noise by source for the plot
+    reference_gain, dco_gain = noise.closed_loop(f, **loops["dither"])
+    shaped = {name: np.abs(dco_gain if kind == "dco" else reference_gain) ** 2 * psd
+              for name, (psd, kind) in sources.items()}
+    total = sum(shaped.values())
+    plot = {
+        "title": f"phase noise by source, model estimate, {params['corner']}, dithered",
+        "f_hz": f.tolist(),
+        "sources": {name: noise.phase_noise_dbc(f, psd, f0).tolist() for name, psd in shaped.items()},
+        "total": noise.phase_noise_dbc(f, total, f0).tolist(),
+    }
+    (work / "phase_noise.json").write_text(json.dumps(plot))
+    return figures
+
+
+def _parser():
+    parser = argparse.ArgumentParser(prog="bench.py")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    settle = commands.add_parser("settle")
+    settle.add_argument("--corner", required=True)
+    settle.add_argument("--band", type=int, required=True)
+    settle.add_argument("--coarse", type=int, required=True)
+    settle.add_argument("--units", type=int, required=True)
+    settle.add_argument("--freq", type=float, required=True, help="ring frequency at the preset units")
+    settle.add_argument("--freq-next", type=float, required=True, help="ring frequency one unit above")
+    settle.add_argument("--code", type=float, required=True, help="preset fine code")
+    settle.add_argument("--fref", type=float, default=250e6)
+    settle.add_argument("--phase", type=float, default=40e-12)
+    settle.add_argument("--cycles", type=int, default=28)
+    settle.add_argument("--limit", type=float, default=10e-12)
+    settle.add_argument("--transistor-settle-ns", type=float, required=True)
+    settle.add_argument("--work", required=True)
+
+    params = commands.add_parser("params")
+    params.add_argument("--corner", required=True)
+    params.add_argument("--tuning", required=True)
+    params.add_argument("--detector", required=True)
+    params.add_argument("--json", action="append", help="KEY=FILE, added to the parameters")
+    params.add_argument("--out", required=True)
+
+    model = commands.add_parser("run")
+    model.add_argument("--params", required=True)
+    model.add_argument("--work", required=True)
+    model.add_argument("--fref", type=float, default=250e6)
+    model.add_argument("--starts", type=int, default=8, help="start phases of the lock run")
+    model.add_argument("--cycles", type=int, default=400, help="reference cycles of the tracking runs")
+    model.add_argument("--sequence", type=int, default=1 << 19, help="clk_mod cycles of the modulator run")
+
+    lock = commands.add_parser("lock")
+    lock.add_argument("--params", required=True)
+    lock.add_argument("--fref", type=float, default=250e6)
+    lock.add_argument("--work", required=True)
+    return parser
+
+
+def _format(value):
+    if isinstance(value, (int, np.integer)):
+        return str(int(value))
+    return f"{value:.6g}"
+
+
+def main(argv=None):
+    args = _parser().parse_args(argv)
+    command = {"settle": _settle, "params": _params, "lock": _lock, "run": _run}[args.command]
+    try:
+        figures = command(args)
+    except (BenchError, MeasureError, run.RunError, ValueError) as error:
+        print(f"bench.py: error: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {_format(value)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

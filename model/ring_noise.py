@@ -1,0 +1,636 @@
+#!/usr/bin/env python3
+import argparse
+import json
+import math
+import sys
+
+import numpy as np
+
+RING_KEYS = ("f0_hz", "c_white", "c_flicker", "nodes", "assumptions")
+REFERENCE_KEYS = ("sigma_s", "stages", "included", "excluded")
+
+
+class NoiseError(ValueError):
+    pass
+
+
+# ngspice tables
+
+def read_blocks(path):
+    """Tables of a wrdata file with vector names, one per header line."""
+    try:
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise NoiseError(f"{path}: cannot read: {error.strerror}") from error
+
+    blocks = []
+    for number, line in enumerate(lines, 1):
+        fields = line.split()
+        if not fields:
+            continue
+        if not _is_number(fields[0]):
+            blocks.append({"names": fields, "rows": [], "line": number})
+            continue
+        if not blocks:
+            raise NoiseError(f"{path}:{number}: numbers before any header (set wr_vecnames)")
+        block = blocks[-1]
+        if len(fields) != len(block["names"]):
+            raise NoiseError(f"{path}:{number}: {len(fields)} fields, header has {len(block['names'])}")
+        try:
+            row = [float(field) for field in fields]
+        except ValueError as error:
+            raise NoiseError(f"{path}:{number}: not a number ({error})") from error
+        if not all(math.isfinite(value) for value in row):
+            raise NoiseError(f"{path}:{number}: non-finite value")
+        block["rows"].append(row)
+    if not blocks:
+        raise NoiseError(f"{path}: empty file")
+
+    tables = []
+    for block in blocks:
+        if len(block["rows"]) < 2:
+            raise NoiseError(f"{path}:{block['line']}: fewer than two rows under the header")
+        data = np.array(block["rows"])
+        steps = np.diff(data[:, 0])
+        if np.any(steps < 0):
+            raise NoiseError(f"{path}:{block['line']}: {block['names'][0]} goes back")
+        # ngspice repeats a time after a breakpoint; the last row holds the state
+        data = data[np.append(steps > 0, True)]
+        tables.append({name: data[:, index] for index, name in enumerate(block["names"])})
+    return tables
+
+
+def read_table(path):
+    tables = read_blocks(path)
+    if len(tables) != 1:
+        raise NoiseError(f"{path}: {len(tables)} tables, expected one")
+    return tables[0]
+
+
+def column(table, node):
+    for name in (node, f"v({node})", f"v(ring_{node})"):
+        if name in table:
+            return table[name]
+    raise NoiseError(f"no column for {node} (have {', '.join(table)})")
+
+
+def _is_number(text):
+    try:
+        float(text)
+    except ValueError:
+        return False
+    return True
+
+
+# edges
+
+def crossings(t, v, level):
+    """Times and directions (+1 rising, -1 falling) of linear-interpolated crossings."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.shape != v.shape or t.ndim != 1:
+        raise NoiseError("time and signal must be 1-d arrays of one length")
+    high = v >= level
+    index = np.flatnonzero(high[:-1] != high[1:])
+    before = v[index]
+    after = v[index + 1]
+    times = t[index] + (level - before) / (after - before) * (t[index + 1] - t[index])
+    return times, np.where(high[index + 1], 1, -1)
+
+
+def rising(t, v, level):
+    times, directions = crossings(t, v, level)
+    return times[directions > 0]
+
+
+def period_at_end(t, v, level, cycles=3):
+    rises = rising(t, v, level)
+    if len(rises) < cycles + 1:
+        raise NoiseError(f"{len(rises)} rising edges, need {cycles + 1} for the period")
+    return float((rises[-1] - rises[-1 - cycles]) / cycles), rises
+
+
+def bias_points(table, nodes, vdd, count, reference="outp"):
+    """Node voltages at count equal phases of the last whole cycle, phase 0 at a rising reference edge."""
+    t = next(iter(table.values()))
+    period, rises = period_at_end(t, column(table, reference), vdd / 2)
+    starts = rises[rises + period <= t[-1]]
+    if len(starts) == 0:
+        raise NoiseError("no whole cycle in the record")
+    edge = float(starts[-1])
+    phases = np.arange(count) / count
+    voltages = np.array([np.interp(edge + phases * period, t, column(table, node)) for node in nodes]).T
+    return period, edge, phases, voltages
+
+
+# impulse sensitivity from charge kicks
+
+def match_edges(free, kicked, period):
+    """Pair the edges of the unkicked and kicked runs one by one."""
+    free_times, free_directions = free
+    kicked_times, kicked_directions = kicked
+    count = min(len(free_times), len(kicked_times))
+    if count < 4 or abs(len(free_times) - len(kicked_times)) > 1:
+        raise NoiseError(f"{len(free_times)} unkicked and {len(kicked_times)} kicked edges do not pair")
+    if np.any(free_directions[:count] != kicked_directions[:count]):
+        raise NoiseError("an edge changed direction between the unkicked and kicked runs")
+    shift = kicked_times[:count] - free_times[:count]
+    if np.max(np.abs(shift)) > period / 4:
+        raise NoiseError(f"an edge moved {np.max(np.abs(shift)) * 1e12:.3g} ps, over a quarter period")
+    return free_times[:count], shift
+
+
+def kick_response(free, kicked, starts, period):
+    """Edge shift that each kick leaves behind, and how far the edges still move before the next kick.
+
+    starts holds the start time of every kick and, last, the time a next kick
+    would start; each shift is the mean over the cycle before the next start
+    less the mean over the cycle before this one.
+    """
+    times, shift = match_edges(free, kicked, period)
+    starts = np.asarray(starts, dtype=float)
+    if np.any(np.diff(starts) < 2 * period):
+        raise NoiseError("kicks closer than two cycles")
+
+    def window(stop, cycles=1):
+        inside = (times >= stop - cycles * period) & (times < stop - (cycles - 1) * period)
+        if np.count_nonzero(inside) < 2:
+            raise NoiseError(f"fewer than two edges in the cycle before {stop:.6e} s")
+        return float(np.mean(shift[inside]))
+
+    settled = np.array([window(stop) for stop in starts])
+    earlier = np.array([window(stop, 2) for stop in starts[1:]])
+    return np.diff(settled), settled[1:] - earlier, settled[0]
+
+
+def kick_phases(free, centres):
+    """Phase of every kick centre in cycles after the last rising edge of the unkicked run."""
+    times, directions = free
+    rises = times[directions > 0]
+    phases = []
+    for centre in centres:
+        index = np.searchsorted(rises, centre, side="right") - 1
+        if index < 0 or index + 1 >= len(rises):
+            raise NoiseError(f"kick at {centre:.6e} s is outside the unkicked record")
+        phases.append((centre - rises[index]) / (rises[index + 1] - rises[index]))
+    return np.array(phases)
+
+
+# noise fits and the combination
+
+def fit_flicker(f, s):
+    """Least-squares fit of s = a + b/f in relative error."""
+    f = np.asarray(f, dtype=float)
+    s = np.asarray(s, dtype=float)
+    if f.shape != s.shape or len(f) < 3:
+        raise NoiseError("a noise fit needs three or more points")
+    if np.any(f <= 0) or np.any(s <= 0):
+        raise NoiseError("a noise spectrum needs positive frequencies and densities")
+    design = np.column_stack([np.ones_like(f), 1 / f]) / s[:, None]
+    (a, b), *_ = np.linalg.lstsq(design, np.ones_like(f), rcond=None)
+    residual = float(np.max(np.abs((a + b / f) / s - 1)))
+    return float(a), float(b), residual
+
+
+def periodic(phases, values, grid):
+    phases = np.asarray(phases, dtype=float) % 1.0
+    order = np.argsort(phases)
+    return np.interp(grid, phases[order], np.asarray(values, dtype=float)[order], period=1.0)
+
+
+def combine(isf_phases, isf, bias_phases, white, flicker, grid_points=1024):
+    """c_white and c_flicker of one node from its isf (s/C) and noise fits (A^2/Hz, A^2).
+
+    The rising and falling edges are driven by different devices, so the
+    positive and negative lobes of the isf are taken as independent flicker
+    sources and their squares added.
+    """
+    grid = np.arange(grid_points) / grid_points
+    h = periodic(isf_phases, isf, grid)
+    a = periodic(bias_phases, np.clip(white, 0, None), grid)
+    b = periodic(bias_phases, np.clip(flicker, 0, None), grid)
+    c_white = np.mean(h**2 * a) / (2 * math.pi) ** 2
+    root = np.sqrt(b)
+    lobes = np.mean(np.clip(h, 0, None) * root) ** 2 + np.mean(np.clip(h, None, 0) * root) ** 2
+    return float(c_white), float(lobes / (2 * math.pi) ** 2)
+
+
+def integrated_jitter(c_white, c_flicker, low, high):
+    """rms time error of S_x = c_white/f^2 + c_flicker/f^3 over low..high, in s."""
+    power = c_white * (1 / low - 1 / high) + c_flicker / 2 * (1 / low**2 - 1 / high**2)
+    return math.sqrt(power)
+
+
+# reference path
+
+def trip_point(vin, vout):
+    """Input voltage at which an inverter's output equals its input."""
+    vin = np.asarray(vin, dtype=float)
+    difference = np.asarray(vout, dtype=float) - vin
+    index = np.flatnonzero((difference[:-1] >= 0) & (difference[1:] < 0))
+    if len(index) != 1:
+        raise NoiseError(f"{len(index)} falling crossings of output minus input, expected one")
+    i = index[0]
+    fraction = difference[i] / (difference[i] - difference[i + 1])
+    return float(vin[i] + fraction * (vin[i + 1] - vin[i]))
+
+
+def stage_white(f, s, fit_max=1e8):
+    """White output noise power (V^2) of a stage, and the fit a + b/f below fit_max.
+
+    The stage's own roll-off is read from the spectrum itself, s/(a + b/f),
+    so that only the flicker part is removed at every frequency.
+    """
+    f = np.asarray(f, dtype=float)
+    s = np.asarray(s, dtype=float)
+    low = f <= fit_max
+    a, b, residual = fit_flicker(f[low], s[low])
+    if a <= 0:
+        raise NoiseError("no white noise floor below the fit limit")
+    white = s * a / (a + np.clip(b, 0, None) / f)
+    # trapezoid in ln f, since the points are spaced by decades
+    integrand = white * f
+    power = float(np.sum(np.diff(np.log(f)) * (integrand[1:] + integrand[:-1]) / 2))
+    return power, a, b, residual
+
+
+def edge_slopes(t, v, level, edge, span):
+    """Slope of every edge of one direction, fitted over the samples within span of level."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    times, directions = crossings(t, v, level)
+    wanted = 1 if edge == "rise" else -1 if edge == "fall" else None
+    if wanted is None:
+        raise NoiseError(f"edge must be rise or fall, not {edge!r}")
+    slopes = []
+    for time in times[directions == wanted]:
+        i = int(np.searchsorted(t, time)) - 1
+        first, last = i, i + 1
+        while first > 0 and abs(v[first - 1] - level) < span:
+            first -= 1
+        while last < len(v) - 1 and abs(v[last + 1] - level) < span:
+            last += 1
+        slope = np.polyfit(t[first:last + 1], v[first:last + 1], 1)[0]
+        if slope * wanted <= 0:
+            raise NoiseError(f"edge at {time:.6e} s has the wrong slope")
+        slopes.append(abs(float(slope)))
+    if not slopes:
+        raise NoiseError(f"no {edge} edge")
+    return np.array(slopes)
+
+
+def path_sigma(sigmas):
+    """Independent stages add in power."""
+    return float(math.sqrt(sum(sigma**2 for sigma in sigmas)))
+
+
+# model interface
+
+def load(path):
+    try:
+        with open(path) as handle:
+            data = json.load(handle)
+    except OSError as error:
+        raise ValueError(f"{path}: cannot read: {error.strerror}") from error
+    except json.JSONDecodeError as error:
+        raise ValueError(f"{path}: not json: {error}") from error
+    if not isinstance(data, dict):
+        raise ValueError(f"{path}: not a json object")
+    kind = data.get("kind")
+    keys = {"ring_noise": RING_KEYS, "reference_noise": REFERENCE_KEYS}.get(kind)
+    if keys is None:
+        raise ValueError(f"{path}: unknown kind {kind!r}")
+    missing = [key for key in keys if key not in data]
+    if missing:
+        raise ValueError(f"{path}: missing {', '.join(missing)}")
+    numbers = ("f0_hz", "c_white", "c_flicker") if kind == "ring_noise" else ("sigma_s",)
+    for key in numbers:
+        value = data[key]
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value < 0:
+            raise ValueError(f"{path}: {key} is not a finite non-negative number")
+    if kind == "ring_noise" and data["f0_hz"] <= 0:
+        raise ValueError(f"{path}: f0_hz must be positive")
+    return data
+
+
+def dco_time_psd(f, data):
+    f = np.asarray(f, dtype=float)
+    if np.any(f <= 0):
+        raise ValueError("offset frequencies must be positive")
+    return data["c_white"] / f**2, data["c_flicker"] / f**3
+
+
+def reference_time_psd(f, data, fref):
+    if fref <= 0:
+        raise ValueError("reference frequency must be positive")
+    return np.full(np.shape(f), 2 * data["sigma_s"] ** 2 / fref)
+
+
+# command line
+
+# a kicked node stands for the ring nodes of its kind: its isf and its noise,
+# both functions of the phase of its own edges, repeat at every node of the
+# kind one lag later, and a cycle average does not see the lag
+REPRESENTS = {"p1": ("p1", "n1"), "p2": ("p2", "n2", "p3", "n3", "outp", "outn")}
+RING_NODES = ("p1", "n1", "p2", "n2", "p3", "n3", "outp", "outn")
+
+RING_ASSUMPTIONS = [
+    "only p1 (fine-bank pair) and p2 were kicked and taken in .noise; p1 stands for p1 and n1, p2 for p2, n2, "
+    "p3, n3, outp and outn, by the ring's symmetry, so the start devices on p2/n2 and the output loads on "
+    "outp/outn are taken as alike",
+    "the positive and negative lobes of the isf are independent flicker sources, since different devices "
+    "drive the rising and falling edges, so their squared cycle averages add",
+    "the short-circuit noise currents of different ring nodes are uncorrelated",
+    "noise is interpolated linearly between the 16 bias points and the isf between the kick phases, "
+    "both periodic over the cycle",
+    "excess time x is the delay of the edges, so S_x(f) = c_white/f^2 + c_flicker/f^3, one-sided",
+]
+
+
+def read_kicks(path):
+    try:
+        with open(path) as handle:
+            lines = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise NoiseError(f"{path}: cannot read: {error.strerror}") from error
+    if not lines or lines[0] != ["node", "start_s", "centre_s", "charge_c"]:
+        raise NoiseError(f"{path}: header must be node start_s centre_s charge_c")
+    kicks = {}
+    for number, fields in enumerate(lines[1:], 2):
+        if len(fields) != 4:
+            raise NoiseError(f"{path}:{number}: {len(fields)} fields, expected 4")
+        try:
+            values = [float(field) for field in fields[1:]]
+        except ValueError as error:
+            raise NoiseError(f"{path}:{number}: not a number ({error})") from error
+        kicks.setdefault(fields[0], []).append(values)
+    if not kicks:
+        raise NoiseError(f"{path}: no kicks")
+    return {node: np.array(rows) for node, rows in kicks.items()}
+
+
+def read_bias(path):
+    try:
+        with open(path) as handle:
+            lines = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise NoiseError(f"{path}: cannot read: {error.strerror}") from error
+    if len(lines) < 2 or lines[0][:2] != ["index", "phase"]:
+        raise NoiseError(f"{path}: header must start with index phase")
+    nodes = lines[0][2:]
+    try:
+        rows = np.array([[float(field) for field in fields] for fields in lines[1:]])
+    except ValueError as error:
+        raise NoiseError(f"{path}: not a number ({error})") from error
+    if rows.shape[1] != len(nodes) + 2:
+        raise NoiseError(f"{path}: rows do not match the header")
+    return nodes, rows[:, 1], rows[:, 2:]
+
+
+def command_plan(args):
+    table = read_table(args.start)
+    nodes = args.nodes.split(",")
+    period, edge, phases, voltages = bias_points(table, nodes, args.vdd, args.points)
+    with open(args.out, "w") as handle:
+        handle.write("index phase " + " ".join(nodes) + "\n")
+        for index, (phase, row) in enumerate(zip(phases, voltages)):
+            handle.write(f"{index} {phase:.6f} " + " ".join(f"{value:.6f}" for value in row) + "\n")
+    print(f"period = {period:.9e}")
+    print(f"edge = {edge:.9e}")
+
+
+def ring_noise(free_path, kicks_path, kicked_paths, bias_path, noise_paths, vdd):
+    level = vdd / 2
+    kicks = read_kicks(kicks_path)
+    if list(kicks) != list(kicked_paths):
+        raise NoiseError(f"kicked runs {list(kicked_paths)} do not match the kick list {list(kicks)}")
+    represents = REPRESENTS if set(kicks) == set(REPRESENTS) else {next(iter(kicks)): RING_NODES}
+    if len(kicks) != len(represents):
+        raise NoiseError(f"kicked nodes {', '.join(kicks)} do not cover the ring")
+    _, bias_phases, _ = read_bias(bias_path)
+
+    free_table = read_table(free_path)
+    t = next(iter(free_table.values()))
+    free = crossings(t, column(free_table, "outp"), level)
+    rises = free[0][free[1] > 0]
+
+    # noise blocks, bias point by bias point, kicked node by kicked node
+    blocks = [block for path in noise_paths for block in read_blocks(path)]
+    if len(blocks) != len(bias_phases) * len(kicks):
+        raise NoiseError(f"{len(blocks)} noise spectra, expected {len(bias_phases)} bias points x {len(kicks)} nodes")
+    fits = np.zeros((len(bias_phases), len(kicks), 3))
+    for index, block in enumerate(blocks):
+        if "onoise_spectrum" not in block:
+            raise NoiseError(f"noise spectrum {index} has no onoise_spectrum")
+        f = next(iter(block.values()))
+        fits[index // len(kicks), index % len(kicks)] = fit_flicker(f, block["onoise_spectrum"] ** 2)
+
+    nodes = {}
+    c_white = c_flicker = 0.0
+    for column_index, (node, rows) in enumerate(kicks.items()):
+        starts, centres, charges = rows[:, 0], rows[:, 1], rows[:, 2]
+        if np.any(charges <= 0):
+            raise NoiseError(f"{node}: kick charge must be positive")
+        pitch = np.diff(starts)
+        if len(starts) < 2 or np.ptp(pitch) > 1e-15:
+            raise NoiseError(f"{node}: kicks must be two or more, evenly spaced")
+        period = float(np.median(np.diff(rises[rises >= starts[0]])))
+        table = read_table(kicked_paths[node])
+        kicked = crossings(next(iter(table.values())), column(table, "outp"), level)
+        shifts, unsettled, offset = kick_response(free, kicked, np.append(starts, starts[-1] + pitch[0]), period)
+        phases = kick_phases(free, centres)
+        isf = shifts / charges
+        white, flicker, residual = fits[:, column_index].T
+        node_white, node_flicker = combine(phases, isf, bias_phases, white, flicker)
+        count = len(represents[node])
+        c_white += count * node_white
+        c_flicker += count * node_flicker
+        nodes[node] = {
+            "represents": list(represents[node]),
+            "kick_charge_c": float(charges[0]),
+            "isf_phase": phases.tolist(),
+            "isf_s_per_c": isf.tolist(),
+            "unsettled_rms_s": float(np.sqrt(np.mean(unsettled**2))),
+            "offset_before_kicks_s": offset,
+            "bias_phase": bias_phases.tolist(),
+            "white_a2_per_hz": white.tolist(),
+            "flicker_a2": flicker.tolist(),
+            "fit_residual_max": float(residual.max()),
+            "c_white": node_white,
+            "c_flicker": node_flicker,
+        }
+
+    first = min(float(rows[0, 0]) for rows in kicks.values())
+    window = rises[rises >= first]
+    if len(window) < 3:
+        raise NoiseError("too few unkicked edges over the kicks")
+    f0 = (len(window) - 1) / (window[-1] - window[0])
+    return {
+        "kind": "ring_noise",
+        "f0_hz": f0,
+        "c_white": c_white,
+        "c_flicker": c_flicker,
+        "jitter_1m_100m_s": integrated_jitter(c_white, c_flicker, 1e6, 100e6),
+        "phase_noise_1mhz_dbc": 10 * math.log10((2 * math.pi * f0) ** 2 / 2 * (c_white / 1e12 + c_flicker / 1e18)),
+        "nodes": nodes,
+        "assumptions": RING_ASSUMPTIONS,
+    }
+
+
+def command_ring(args):
+    kicked = {}
+    for item in args.kicked:
+        node, _, path = item.partition("=")
+        if not path:
+            raise NoiseError(f"--kicked wants node=path, not {item}")
+        kicked[node] = path
+    data = ring_noise(args.free, args.kicks, kicked, args.bias, args.noise, args.vdd)
+    data.update({"band": args.band, "coarse": args.coarse, "fine": args.fine, "vdd": args.vdd})
+    data["runs"] = args.runs
+    with open(args.out, "w") as handle:
+        json.dump(data, handle, indent=1)
+    for key in ("f0_hz", "c_white", "c_flicker", "jitter_1m_100m_s", "phase_noise_1mhz_dbc"):
+        print(f"{key} = {data[key]:.6e}")
+
+
+REFERENCE_INCLUDED = [
+    "ref_buf first inverter (in to mid, falling mid on the rising reference edge)",
+    "ref_buf second inverter (mid to the detector clock, rising)",
+    "bbpd first fb inverter (fb to fbb, falling on the rising fb edge)",
+    "bbpd second fb inverter (fbb to fbd, rising)",
+]
+REFERENCE_EXCLUDED = [
+    "the StrongARM latch and the SR latch behind it (input-referred decision noise, not edge noise)",
+    "the divider's output inverter that drives fb and the rest of div16",
+    "the 50 ohm source resistance and the reference source itself",
+    "flicker noise of every stage, which is slow and not a per-edge white term",
+]
+REFERENCE_ASSUMPTIONS = [
+    "each stage's noise is taken at its own trip point with its input held by an ideal source and its "
+    "real load attached, and the detector clock held low while the fb inverters are taken",
+    "the white part of the output noise, integrated over the stage's own roll-off, divided by the slope "
+    "of the output edge at vdd/2 in a 250 MHz transient gives the stage's rms time error per edge",
+    "stages are independent and add in power; the reference edge and the fb edge are both counted",
+]
+
+
+def read_stage(text):
+    fields = text.split(":")
+    if len(fields) != 4 or fields[2] not in ("rise", "fall"):
+        raise NoiseError(f"--stages wants name:net:rise|fall:trip, not {text}")
+    try:
+        trip = float(fields[3])
+    except ValueError as error:
+        raise NoiseError(f"stage {fields[0]}: trip {fields[3]} is not a number") from error
+    return fields[0], fields[1], fields[2], trip
+
+
+def reference_noise(noise_path, edges_path, stages, vdd, span_fraction=0.1):
+    blocks = read_blocks(noise_path)
+    if len(blocks) != len(stages):
+        raise NoiseError(f"{len(blocks)} noise spectra, expected {len(stages)} stages")
+    edges = read_table(edges_path)
+    t = next(iter(edges.values()))
+    results = []
+    for block, (name, net, edge, trip) in zip(blocks, stages):
+        if "onoise_spectrum" not in block:
+            raise NoiseError(f"{name}: no onoise_spectrum")
+        f = next(iter(block.values()))
+        power, white, flicker, residual = stage_white(f, block["onoise_spectrum"] ** 2)
+        slopes = edge_slopes(t, column(edges, net), vdd / 2, edge, span_fraction * vdd)
+        slope = float(np.mean(slopes))
+        results.append({
+            "name": name,
+            "net": net,
+            "edge": edge,
+            "trip_v": trip,
+            "white_v2_per_hz": white,
+            "flicker_v2": flicker,
+            "fit_residual_max": residual,
+            "noise_bandwidth_hz": power / white,
+            "v_rms": math.sqrt(power),
+            "slope_v_per_s": slope,
+            "edges": len(slopes),
+            "sigma_s": math.sqrt(power) / slope,
+        })
+    return {
+        "kind": "reference_noise",
+        "sigma_s": path_sigma(stage["sigma_s"] for stage in results),
+        "stages": results,
+        "included": REFERENCE_INCLUDED,
+        "excluded": REFERENCE_EXCLUDED,
+        "assumptions": REFERENCE_ASSUMPTIONS,
+        "vdd": vdd,
+    }
+
+
+def command_trip(args):
+    trips = []
+    for block in read_blocks(args.sweep):
+        names = list(block)
+        if len(names) != 3:
+            raise NoiseError(f"trip sweep block has columns {', '.join(names)}, expected sweep, input and output")
+        trips.append(trip_point(block[names[1]], block[names[2]]))
+    print(" ".join(f"{trip:.6f}" for trip in trips))
+
+
+def command_reference(args):
+    stages = [read_stage(text) for text in args.stages]
+    data = reference_noise(args.noise, args.edges, stages, args.vdd)
+    with open(args.out, "w") as handle:
+        json.dump(data, handle, indent=1)
+    for stage in data["stages"]:
+        print(f"sigma_{stage['name']}_s = {stage['sigma_s']:.6e}")
+    print(f"sigma_s = {data['sigma_s']:.6e}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="ring_noise.py")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    plan = commands.add_parser("plan", help="period and bias points of a free-running start")
+    plan.add_argument("start")
+    plan.add_argument("--vdd", type=float, required=True)
+    plan.add_argument("--points", type=int, default=16)
+    plan.add_argument("--nodes", required=True)
+    plan.add_argument("--out", required=True)
+    plan.set_defaults(run=command_plan)
+
+    ring = commands.add_parser("ring", help="isf, noise fits and the ring's time-error coefficients")
+    ring.add_argument("--free", required=True)
+    ring.add_argument("--kicks", required=True)
+    ring.add_argument("--kicked", nargs="+", required=True)
+    ring.add_argument("--bias", required=True)
+    ring.add_argument("--noise", nargs="+", required=True)
+    ring.add_argument("--vdd", type=float, required=True)
+    ring.add_argument("--band", type=int, required=True)
+    ring.add_argument("--coarse", type=int, required=True)
+    ring.add_argument("--fine", type=int, required=True)
+    ring.add_argument("--runs", default="")
+    ring.add_argument("--out", required=True)
+    ring.set_defaults(run=command_ring)
+
+    trip = commands.add_parser("trip", help="trip points of the reference path's inverters")
+    trip.add_argument("sweep")
+    trip.set_defaults(run=command_trip)
+
+    reference = commands.add_parser("reference", help="white time error per edge of the reference path")
+    reference.add_argument("--noise", required=True)
+    reference.add_argument("--edges", required=True)
+    reference.add_argument("--stages", nargs="+", required=True)
+    reference.add_argument("--vdd", type=float, required=True)
+    reference.add_argument("--out", required=True)
+    reference.set_defaults(run=command_reference)
+
+    args = parser.parse_args(argv)
+    try:
+        args.run(args)
+    except NoiseError as error:
+        print(f"ring_noise: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,142 @@
+#!/usr/bin/env tclsh
+# model bench: block benches at the corner for the phase-domain model's
+# parameters, then the model with the RTL around it
+#
+# usage: tclsh scripts/model_bench.tcl ?-corner NAME? ?-dir DIR? ?-jobs N?
+# under signoff the corner, run folder, header and netlist come from SIGNOFF_*
+
+source [file join [file dirname [info script]] corners.tcl]
+source [file join [file dirname [info script]] tuning_decks.tcl]
+source [file join [file dirname [info script]] model_noise.tcl]
+
+set opt(corner) tt
+set opt(dir) {}
+set opt(jobs) 2
+parse_options model_bench opt $argv
+lassign [bench_setup model $opt(corner) $opt(dir)] corner dir vdd
+set ::jobs $opt(jobs)
+set ::cpu_total 0.0
+
+proc fail {message} {
+    puts stderr "model_bench: $message"
+    exit 1
+}
+
+proc run_ngspice {name} {
+    set status [catch {exec sh -c "exec ngspice -b $name.sp > $name.log 2>&1"}]
+    set text [read_text $name.log]
+    if {[sim_failed $text $status]} { fail "$name.sp failed, see [file join [pwd] $name.log]" }
+    foreach {- seconds} [regexp -all -inline {Total analysis time \(seconds\) = ([0-9.eE+-]+)} $text] {
+        set ::cpu_total [expr {$::cpu_total + $seconds}]
+    }
+    return $text
+}
+
+# tuning table: fine codes 1 and 13 at five coarse codes in every band
+set names {}
+for {set band 0} {$band < 4} {incr band} {
+    foreach fine {1 13} {
+        set name tune_b${band}_f$fine
+        run_deck $name $band [lmap code {127 96 64 32 0} { list $code $fine }]
+        lappend names $name
+    }
+}
+run_all $names
+set swing [expr {0.5 * $vdd}]
+tuning measure {*}$names --vth [expr {$vdd / 2}] --swing $swing --out tuning.txt
+
+# steps at the band and code that the search picks for 4 GHz
+set points {}
+foreach line [split [tuning steps --table tuning.txt] \n] {
+    lassign $line band coarse fine
+    lappend points [list $coarse $fine]
+}
+run_deck step $band $points
+run_all step
+tuning measure step --vth [expr {$vdd / 2}] --swing $swing --out tuning.txt --append
+set tuning_cpu $::cpu_total
+
+# detector offset and resolving time
+set text [read_text [file join $::root tb cells bbpd_sweep.sp]]
+write_text detector.sp [string map [list {$ROOT} $::root] $text]
+run_ngspice detector
+set detector_cpu [expr {$::cpu_total - $tuning_cpu}]
+
+# fine unit against the threshold of its switch, at 4 GHz and mid-rail: one
+# unit of fine_bank as netlisted, its switch offset by -3, 0 and +3 sigma
+proc unit_lines {} {
+    set body [dict get [subckts_of [read_text cells.spice]] fine_bank]
+    set lines {}
+    foreach line [split $body \n] {
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] < 3} continue
+        if {[lsearch -exact $fields sw0] >= 0} { lappend lines $line }
+    }
+    if {[llength $lines] != 3} { fail "fine_bank: unit 0 is not one capacitor, one wire load and one switch" }
+    return $lines
+}
+
+proc subckts_of {text} {
+    set result {}
+    set name {}
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*\.subckt\s+(\S+)} $line -> n]} { set name [string tolower $n]; continue }
+        if {[regexp -nocase {^\s*\.ends} $line]} { set name {}; continue }
+        if {$name ne ""} { dict append result $name "$line\n" }
+    }
+    return $result
+}
+
+set d "fine unit admittance against switch threshold\n.include header.spice\n"
+append d ".param shift=0 gate=vdd\nvn np 0 dc {vdd/2} ac 1\nvu u0 0 {gate}\n"
+foreach line [unit_lines] {
+    set line [regsub {\s+m=1\s*$} [string map {vss 0} $line] {}]
+    if {[string match -nocase n* $line]} { append line " delvtrand={shift*vt_sigma}" }
+    append d "$line\n"
+}
+append d ".control\n"
+foreach {shift gate} {-3 vdd 0 vdd 3 vdd 0 0} {
+    append d "alterparam shift = $shift\nalterparam gate = $gate\nreset\n"
+    append d "ac lin 1 4e9 4e9\nlet ceff = -imag(i(vn))/(2*pi*4e9)\necho \"unit_load \$&ceff\"\n"
+}
+append d ".endc\n.end\n"
+write_text unit.sp $d
+set text [run_ngspice unit]
+set loads [lmap {- value} [regexp -all -inline {unit_load ([-0-9.eE+]+)} $text] { set value }]
+if {[llength $loads] != 4} { fail "unit.log holds [llength $loads] unit loads, not 4" }
+lassign $loads unit(unit_on_low_f) unit(unit_on_f) unit(unit_on_high_f) unit(unit_off_f)
+set step [expr {$unit(unit_on_f) - $unit(unit_off_f)}]
+if {$step <= 0} { fail "the fine unit adds no load when on" }
+# a one-fin switch, so its threshold sigma is vt_sigma itself
+set unit_sigma [expr {abs($unit(unit_on_high_f) - $unit(unit_on_low_f)) / 6.0 / $step}]
+write_text unit.json "{\"unit_sigma\": $unit_sigma, \"unit_on_f\": $unit(unit_on_f), \"unit_off_f\": $unit(unit_off_f)}\n"
+
+# device noise at the 4 GHz point and along the reference path
+set lock [parse_figures [exec 2>@ stderr python3 [file join $::root model bench.py] params \
+    --corner $corner --tuning tuning.txt --detector detector.log --out params.json]]
+set units [expr {int(round([dict get $lock fine_4g]))}]
+set units [expr {min(13, max(1, $units))}]
+set noise_cpu [ring_noise [dict get $lock band_4g] [dict get $lock code_4g] $units $vdd]
+set noise_cpu [expr {$noise_cpu + [reference_noise $vdd]}]
+
+# the model
+set extra {}
+foreach key {ring_noise reference_noise unit} {
+    lappend extra --json $key=$key.json
+}
+exec 2>@ stderr python3 [file join $::root model bench.py] params --corner $corner \
+    --tuning tuning.txt --detector detector.log {*}$extra --out params.json
+set t0 [clock milliseconds]
+if {[catch {exec 2>@ stderr python3 [file join $::root model bench.py] run --params params.json --work [pwd]} out]} {
+    fail "model run failed"
+}
+set model_wall [expr {([clock milliseconds] - $t0) / 1000.0}]
+
+puts [format "tuning_cpu_s = %.1f" $tuning_cpu]
+puts [format "detector_cpu_s = %.1f" $detector_cpu]
+puts [format "noise_cpu_s = %.1f" $noise_cpu]
+puts [format "model_wall_s = %.1f" $model_wall]
+puts [format "unit_sigma_pct = %.4g" [expr {100.0 * $unit_sigma}]]
+dict for {key value} $lock { puts "$key = $value" }
+puts $out
+exit 0

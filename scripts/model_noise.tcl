@@ -1,0 +1,307 @@
+# device noise of the ring and the reference path for the phase-domain model,
+# sourced after corners.tcl and tuning_decks.tcl and called in the run folder
+
+set ring_nodes {p1 n1 p2 n2 p3 n3 outp outn}
+set kicked_nodes {p1 p2}
+set kick_count 16
+set kick_spacing 3
+set kick_charge 0.3e-15
+set kick_ramp 1e-12
+set kick_top 1e-12
+set noise_step 1e-12
+set noise_settle 1.25e-9
+set noise_first 2.5e-9
+set bias_count 16
+set noise_sweep {dec 10 1e3 1e9}
+set stage_sweep {dec 10 1e3 1e12}
+set ref_step 0.5e-12
+set ref_period 4e-9
+
+proc noise_tool {args} {
+    set script [file join $::root model ring_noise.py]
+    if {[catch {exec 2>@ stderr python3 $script {*}$args} out]} {
+        error "model_noise: ring_noise.py [lindex $args 0] failed"
+    }
+    return $out
+}
+
+proc ring_net {node} {
+    return [expr {$node in {outp outn} ? $node : "ring_$node"}]
+}
+
+# a copy of a subckt with internal nets added as leading ports
+proc probe_subckt {text name probe nets} {
+    set pattern "(?n)^\\.subckt\\s+$name\\s"
+    if {![regexp -indices $pattern $text where]} { error "model_noise: no .subckt $name" }
+    set start [lindex $where 0]
+    set stop [string first "\n.ends" $text $start]
+    if {$stop < 0} { error "model_noise: no .ends after .subckt $name" }
+    set body [string range $text $start [expr {$stop + 5}]]
+    regsub "^\\.subckt\\s+$name\\s" $body ".subckt $probe $nets " body
+    return "$body\n"
+}
+
+# the dco bench's ring with p1 to n3 brought out for kick and hold sources
+proc ring_probe_deck {title band coarse units} {
+    set codes [code_lines c 7 [list $coarse] {0}]
+    append codes [code_lines u 16 [list [expr {(1 << $units) - 1}]] {0}]
+    set deck [ring_top $title $band $codes]
+    set inner [lrange $::ring_nodes 0 5]
+    set nets [lmap node $inner { ring_net $node }]
+    if {[regsub {\nxdco ([^\n]*) dco\n} $deck "\nxdco $nets \\1 dco_probe\n" deck] != 1} {
+        error "model_noise: dco instance not found in ring_top"
+    }
+    write_text dco_probe.sp [probe_subckt [read_text [file join $::root spice dco.sp]] dco dco_probe $inner]
+    append deck ".include dco_probe.sp\n"
+    return $deck
+}
+
+proc ring_ic {} {
+    set levels {p1 1 n1 0 p2 1 n2 0 p3 1 n3 0 outp 1 outn 0}
+    set d ".ic"
+    foreach {node level} $levels {
+        append d " v([ring_net $node])=[expr {$level ? "{vdd}" : "0"}]"
+    }
+    return "$d\n"
+}
+
+proc ring_tran {name stop saves} {
+    set step $::noise_step
+    set d [ring_ic]
+    append d ".tran $step [format %.6e $stop] 0 $step uic\n"
+    append d ".save [join $saves]\n"
+    append d ".control\nset wr_singlescale\nset wr_vecnames\noption numdgt=12\nrun\n"
+    append d "wrdata $name.txt [join $saves]\nrusage time\n.endc\n.end\n"
+    return $d
+}
+
+# trapezoid current pulses into a node, kick centres in seconds
+proc kick_source {node centres charge} {
+    set amplitude [expr {$charge / ($::kick_ramp + $::kick_top)}]
+    set half [expr {0.5 * $::kick_top + $::kick_ramp}]
+    set points "0 0"
+    foreach centre $centres {
+        set t0 [expr {$centre - $half}]
+        set t1 [expr {$t0 + $::kick_ramp}]
+        set t2 [expr {$t1 + $::kick_top}]
+        set t3 [expr {$t2 + $::kick_ramp}]
+        append points [format "\n+ %.6e 0 %.6e %.6e %.6e %.6e %.6e 0" $t0 $t1 $amplitude $t2 $amplitude $t3]
+    }
+    return "ikick_$node 0 [ring_net $node] pwl($points)\n"
+}
+
+proc cpu_of {names} {
+    set total 0.0
+    foreach name $names {
+        if {![regexp {Total analysis time \(seconds\) = ([0-9.eE+-]+)} [read_text $name.log] -> cpu]} {
+            error "model_noise: no analysis time in $name.log"
+        }
+        set total [expr {$total + $cpu}]
+    }
+    return $total
+}
+
+proc ring_noise {band coarse units vdd {charge_scale 1.0}} {
+    if {$units < 1 || $units > 13} { error "model_noise: fine code $units outside 1 to 13" }
+    set title "ring noise, band $band coarse $coarse fine $units"
+    set saves [lmap node $::ring_nodes { format "v(%s)" [ring_net $node] }]
+
+    # free-running start for the period and the bias points
+    write_text ring_start.sp "[ring_probe_deck $title $band $coarse $units][ring_tran ring_start $::noise_first $saves]"
+    run_all ring_start
+    set plan [parse_figures [noise_tool plan ring_start.txt --vdd $vdd --points $::bias_count \
+        --nodes [join $::ring_nodes ,] --out ring_bias.txt]]
+    set period [dict get $plan period]
+    set edge [dict get $plan edge]
+
+    # kicks one cycle fraction apart in phase and kick_spacing cycles apart in
+    # time, the first after the ring has settled; every run repeats the start
+    # from the same .ic, so the unkicked run is the reference of both kick runs
+    set first [expr {$edge + ceil(($::noise_settle - $edge) / $period) * $period}]
+    set pitch [expr {($::kick_spacing + 1.0 / $::kick_count) * $period}]
+    set centres {}
+    for {set k 0} {$k < $::kick_count} {incr k} { lappend centres [expr {$first + $k * $pitch}] }
+    set stop [expr {$first + $::kick_count * $pitch + 0.25 * $period}]
+    set charge [expr {$::kick_charge * $charge_scale}]
+    set half [expr {0.5 * $::kick_top + $::kick_ramp}]
+    set kicks "node start_s centre_s charge_c\n"
+    foreach node $::kicked_nodes {
+        foreach centre $centres {
+            append kicks [format "%s %.9e %.9e %.6e\n" $node [expr {$centre - $half}] $centre $charge]
+        }
+    }
+    write_text ring_kicks.txt $kicks
+
+    set deck [ring_probe_deck $title $band $coarse $units]
+    write_text ring_free.sp "$deck[ring_tran ring_free $stop {v(outp)}]"
+    set names {ring_free}
+    foreach node $::kicked_nodes {
+        write_text ring_kick_$node.sp "$deck[kick_source $node $centres $charge][ring_tran ring_kick_$node $stop {v(outp)}]"
+        lappend names ring_kick_$node
+    }
+
+    # short-circuit noise current into every held ring node at each bias point
+    set bias [noise_bias ring_bias.txt]
+    set half [expr {($::bias_count + 1) / 2}]
+    set groups [list [lrange $bias 0 [expr {$half - 1}]] [lrange $bias $half end]]
+    set plans {}
+    foreach group $groups index {a b} {
+        write_text ring_op_$index.sp [noise_deck $title $band $coarse $units $group ring_op_$index]
+        file delete ring_op_$index.txt
+        lappend names ring_op_$index
+    }
+    run_all $names
+
+    set kicked {}
+    foreach node $::kicked_nodes { lappend kicked $node=ring_kick_$node.txt }
+    set cpu [cpu_of [concat ring_start $names]]
+    noise_tool ring --free ring_free.txt --kicks ring_kicks.txt \
+        --kicked {*}$kicked --bias ring_bias.txt --noise ring_op_a.txt ring_op_b.txt \
+        --vdd $vdd --band $band --coarse $coarse --fine $units --cpu $cpu --out ring_noise.json
+    return $cpu
+}
+
+# bias points as lists of index, phase and node voltages
+proc noise_bias {path} {
+    set rows {}
+    foreach line [lrange [split [string trim [read_text $path]] \n] 1 end] {
+        lappend rows $line
+    }
+    if {[llength $rows] != $::bias_count} { error "model_noise: $path holds [llength $rows] bias points" }
+    return $rows
+}
+
+# every ring node held by a source, the kicked nodes' source currents sensed
+# by a noiseless ccvs of 1 ohm; the sparse solver, because klu breaks .noise.
+# each noise analysis solves its own operating point, which takes most of the
+# time here, so only the kicked nodes are taken and the others follow by the
+# ring's symmetry as their isf does
+proc noise_deck {title band coarse units bias name} {
+    set d [ring_probe_deck "$title, bias points" $band $coarse $units]
+    foreach node $::ring_nodes {
+        append d "vhold_$node [ring_net $node] 0 dc 0\n"
+    }
+    foreach node $::kicked_nodes {
+        append d "hsense_$node sense_$node 0 vhold_$node 1\n"
+    }
+    append d "vnoise_in noise_in 0 dc 0 ac 1\n"
+    append d ".options sparse\n.control\nset wr_vecnames\nset appendwrite\noption numdgt=12\n"
+    foreach row $bias {
+        set voltages [lrange $row 2 end]
+        foreach node $::ring_nodes value $voltages {
+            append d "alter vhold_$node dc = $value\n"
+        }
+        foreach node $::kicked_nodes {
+            append d "noise v(sense_$node) vnoise_in $::noise_sweep\n"
+            append d "setplot previous\nwrdata $name.txt onoise_spectrum\n"
+        }
+    }
+    append d "rusage time\n.endc\n.end\n"
+    return $d
+}
+
+# reference path: the two inverters of ref_buf and the two ahead of the
+# detector's latch, each with its input held and its real load
+set ref_sets {
+    ref_buf_1 in_a mid_a mid fall
+    ref_buf_2 mid_b out_b clk rise
+    bbpd_fb_1 fb_c fbb_c fbb fall
+    bbpd_fb_2 fbb_d fbd_d fbd rise
+}
+
+proc divider_output_stage {input output} {
+    set lines {}
+    foreach line [split [read_text [file join $::root spice div16.sp]] \n] {
+        if {[regexp {^(Nd16_\w+)\s+div16\s+qb4\s+(\w+)\s+(\w+)\s+(.*)$} $line -> name supply bulk rest]} {
+            set supply [string map {vss 0} $supply]
+            set bulk [string map {vss 0} $bulk]
+            lappend lines "$name $output $input $supply $bulk $rest"
+        }
+    }
+    if {[llength $lines] != 2} { error "model_noise: div16 output inverter not found" }
+    return [join $lines \n]
+}
+
+proc ref_probes {} {
+    set cells [read_text cells.spice]
+    set d [probe_subckt $cells ref_buf ref_buf_probe mid]
+    append d [probe_subckt $cells bbpd bbpd_probe {fbb fbd}]
+    write_text ref_probes.sp $d
+    return ".include ref_probes.sp\n"
+}
+
+# the four stages side by side, inputs held at the given voltages
+proc ref_stage_deck {title held} {
+    set d "$title\n.include header.spice\n.include cells.spice\n[ref_probes]"
+    append d "vdd vdd 0 {vdd}\n"
+    foreach {stage input output net edge} $::ref_sets value $held {
+        append d "vhold_$stage $input 0 dc $value\n"
+    }
+    append d "vlow_b in_b 0 0\nvlow_c clk_c 0 0\nvlow_d fb_d 0 0\nvlow_dc clk_d 0 0\nvlow_a fb_a 0 0\nvlow_bf fb_b 0 0\n"
+    append d "xrb_a mid_a in_a out_a vdd 0 ref_buf_probe\n"
+    append d "xpd_a fbb_a fbd_a out_a fb_a early_a early_b_a vdd 0 bbpd_probe\n"
+    append d "xrb_b mid_b in_b out_b vdd 0 ref_buf_probe\n"
+    append d "xpd_b fbb_b fbd_b out_b fb_b early_b early_b_b vdd 0 bbpd_probe\n"
+    append d "xpd_c fbb_c fbd_c clk_c fb_c early_c early_b_c vdd 0 bbpd_probe\n"
+    append d "xpd_d fbb_d fbd_d clk_d fb_d early_d early_b_d vdd 0 bbpd_probe\n"
+    foreach net {in_a out_a out_b fb_c fb_d} { append d "cw_$net $net 0 {cwire*cap_scale}\n" }
+    return $d
+}
+
+proc reference_noise {vdd} {
+    set names {}
+
+    # trip points from a dc sweep of every stage's input
+    set deck [ref_stage_deck "reference path, trip points" [lrepeat 4 0]]
+    append deck ".control\nset wr_vecnames\nset appendwrite\noption numdgt=12\n"
+    foreach {stage input output net edge} $::ref_sets {
+        append deck "dc vhold_$stage 0 $vdd 0.5m\nwrdata ref_trip.txt v($input) v($output)\n"
+    }
+    append deck "rusage time\n.endc\n.end\n"
+    write_text ref_trip.sp $deck
+    file delete ref_trip.txt
+    run_all ref_trip
+    lappend names ref_trip
+    set trips [noise_tool trip ref_trip.txt]
+    if {[llength $trips] != 4} { error "model_noise: [llength $trips] trip points, expected 4" }
+
+    # output noise of every stage at its trip point, and the edges of the
+    # whole path from a 250 MHz reference through 50 ohm and a divider stage
+    set deck [ref_stage_deck "reference path, noise at the trip points" $trips]
+    append deck ".options sparse\n.control\nset wr_vecnames\nset appendwrite\noption numdgt=12\n"
+    foreach {stage input output net edge} $::ref_sets {
+        append deck "noise v($output) vhold_$stage $::stage_sweep\nsetplot previous\nwrdata ref_noise.txt onoise_spectrum\n"
+    }
+    append deck "rusage time\n.endc\n.end\n"
+    foreach {stage input output net edge} $::ref_sets {
+        set deck [string map [list "vhold_$stage $input 0 dc" "vhold_$stage $input 0 ac 1 dc"] $deck]
+    }
+    write_text ref_noise.sp $deck
+    file delete ref_noise.txt
+
+    set d "reference path, edges\n.include header.spice\n.include cells.spice\n[ref_probes]"
+    append d "vdd vdd 0 {vdd}\n"
+    set high [expr {$::ref_period / 2 - 20e-12}]
+    append d "vref src 0 pulse 0 {vdd} 0.5n 20p 20p [format %.4e $high] [format %.4e $::ref_period]\n"
+    append d "rsrc src in 50\nxrb mid in clk vdd 0 ref_buf_probe\n"
+    append d "xpd fbb fbd clk fb early early_b vdd 0 bbpd_probe\n"
+    append d "vck cksrc 0 pulse 0 {vdd} 0.3n 20p 20p 480p 1n\nxdiv cksrc q qb vdd 0 tspc_div2\n"
+    append d [divider_output_stage qb fb] \n
+    foreach net {in clk fb q qb early early_b} { append d "cw_$net $net 0 {cwire*cap_scale}\n" }
+    set stop [expr {$::ref_period + 1e-9}]
+    append d ".tran $::ref_step [format %.4e $stop] 0 $::ref_step\n.save v(mid) v(clk) v(fbb) v(fbd)\n"
+    append d ".control\nset wr_singlescale\nset wr_vecnames\noption numdgt=12\nrun\n"
+    append d "wrdata ref_edges.txt v(mid) v(clk) v(fbb) v(fbd)\nrusage time\n.endc\n.end\n"
+    write_text ref_edges.sp $d
+    run_all {ref_noise ref_edges}
+    lappend names ref_noise ref_edges
+    set cpu [cpu_of $names]
+
+    set stages {}
+    foreach {stage input output net edge} $::ref_sets trip $trips {
+        lappend stages $stage:$net:$edge:$trip
+    }
+    noise_tool reference --noise ref_noise.txt --edges ref_edges.txt --stages {*}$stages \
+        --vdd $vdd --cpu $cpu --out reference_noise.json
+    return $cpu
+}

@@ -1,0 +1,522 @@
+"""Self-checking cocotb runs of pll_ctrl around the phase-domain model."""
+
+import json
+import math
+import os
+
+import numpy as np
+
+import cocotb
+from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
+
+import analog
+import ring
+
+RATIO = 16
+FINE_MID = 7
+CHECK_TARGET = 128
+
+WAIT_REF, SEARCH, ACQUIRE, CHECK, EVALUATE, STEADY, LOCKED, LOST, FAIL = range(9)
+
+
+def load_case():
+    path = os.environ.get("MODEL_CASE")
+    if not path:
+        raise RuntimeError("MODEL_CASE names no case file")
+    with open(path) as handle:
+        case = json.load(handle)
+    return case, ring.load_parameters(case["params"])
+
+
+def scaled_table(table, scale):
+    return {band: {"coarse": entry["coarse"],
+                   "t_fine1": [scale * t for t in entry["t_fine1"]],
+                   "t_fine13": [scale * t for t in entry["t_fine13"]]}
+            for band, entry in table.items()}
+
+
+def fine_code(tuning, band, coarse, period):
+    t1 = tuning.period(band, coarse, ring.FINE_LOW)
+    t13 = tuning.period(band, coarse, ring.FINE_HIGH)
+    return ring.FINE_LOW + (period - t1) / (t13 - t1) * (ring.FINE_HIGH - ring.FINE_LOW)
+
+
+class Reference(analog.Reference):
+    """Reference whose dropouts can be placed while it runs."""
+
+    def __init__(self, *args, **kwargs):
+        super().__init__(*args, **kwargs)
+        self.asked = -1
+
+    def dropped(self, k):
+        self.asked = max(self.asked, k)
+        return super().dropped(k)
+
+    def drop_soon(self, count):
+        # edges above the last one asked for are not yet placed
+        first = self.asked + 2
+        self.dropouts.append((first, count))
+        return first
+
+
+class Bench:
+    def __init__(self, dut, case, params):
+        self.dut = dut
+        self.case = case
+        self.params = params
+        self.failures = []
+        self.checks = 0
+        self.fref = case["fref_hz"]
+        self.tref = 1.0 / self.fref
+        self.target = self.tref / RATIO
+
+        table = scaled_table(params["tuning"], case.get("scale", 1.0))
+        self.tuning = ring.Tuning(table)
+        self.reference = Reference(self.tref, case.get("ref_start_s", 1e-9), duty=case.get("duty", 0.5),
+                                   dropouts=case.get("dropouts", ()), seed=case.get("seed", 1) + 1)
+        self.env = analog.Environment(dut, params, self.tuning, self.reference, seed=case.get("seed", 1))
+        self.release = case.get("release_s", 20e-9)
+
+        self.states = []
+        self.status = []
+        self.windows = []
+        self.active = []
+        self.updates = []
+        self.evaluations = []
+        self.integral = []
+        self.code_range = []
+        self.count_error = case.get("count_error", 0)
+        self.keep_integral = bool(case.get("keep_integral"))
+        self.triggers = []
+
+    def check(self, ok, name, detail=""):
+        self.checks += 1
+        if not ok:
+            self.failures.append(f"{name}: {detail}" if detail else name)
+        return ok
+
+    def state(self):
+        return self.states[-1][1] if self.states else None
+
+    def time(self):
+        return analog.now() - self.release
+
+    # monitors
+    async def watch(self):
+        dut = self.dut
+        last_status = None
+        last_integral = None
+        while self.env.running:
+            await FallingEdge(dut.clk_mod)
+            t = analog.now()
+            if str(dut.rst_n.value) != "1":
+                continue
+            state = int(dut.sequence_state.value)
+            if not self.states or self.states[-1][1] != state:
+                self.states.append((t, state))
+                if state == EVALUATE:
+                    self.evaluations.append((t, int(dut.check_result.value)))
+            status = (int(dut.lock.value), int(dut.out_en.value), int(dut.ref_lost.value), int(dut.cal_fail.value))
+            if status != last_status:
+                self.status.append((t, *status))
+                last_status = status
+
+            # fine code as the integer part plus the modulator, before any 4-bit wrap
+            if int(dut.mode.value):
+                code = int(dut.code_rounded.value)
+            else:
+                code = int(dut.code_integer.value) + dut.dither.value.to_signed()
+            if not 0 <= code <= 15 and len(self.code_range) < 20:
+                self.code_range.append((t, code))
+
+            if self.keep_integral:
+                value = int(dut.integral.value)
+                if value != last_integral:
+                    self.integral.append((t, value))
+                    last_integral = value
+            if int(dut.update.value):
+                self.updates.append((t, int(dut.early_q.value), state))
+            if int(dut.u_count.done.value):
+                self.window_done(t, state)
+            for trigger in list(self.triggers):
+                if trigger(t, state):
+                    self.triggers.remove(trigger)
+
+    def window_done(self, t, state):
+        dut = self.dut
+        search = int(dut.search_busy.value)
+        record = {
+            "t": t, "count": int(dut.u_count.count.value), "discard": int(dut.u_count.discard.value),
+            "search": search, "band_window": int(dut.u_search.searching_band.value),
+            "step": int(dut.u_search.step.value), "band": int(dut.band.value),
+            "coarse": int(dut.coarse.value), "length": int(dut.window_length.value), "state": state,
+        }
+        # a count error injected where the search reads the count, two edges after done
+        if self.count_error and search and not record["discard"]:
+            dut.u_count.count.value = max(0, record["count"] + self.count_error)
+            record["injected"] = self.count_error
+        self.windows.append(record)
+
+    async def watch_window(self):
+        active = self.dut.u_ref_window.active
+        while self.env.running:
+            await active.value_change
+            self.active.append((analog.now(), int(active.value)))
+            for trigger in list(self.window_triggers):
+                if trigger(analog.now(), int(active.value)):
+                    self.window_triggers.remove(trigger)
+
+    window_triggers = []
+
+    # model arithmetic
+    def rises_before(self, times):
+        """Rising clk_mod edges up to each time, from the ring's phase points."""
+        points = np.asarray(self.env.phase_points, dtype=float)
+        cycles = np.interp(times, points[:, 1], points[:, 0])
+        return np.floor((cycles - 4.0) / 8.0 + 1e-9) + 1
+
+    def window_span(self, t_done):
+        rise = max((t for t, v in self.active if v and t < t_done), default=None)
+        fall = max((t for t, v in self.active if not v and t < t_done), default=None)
+        if rise is None or fall is None or fall < rise:
+            return None
+        return rise, fall
+
+    def reachable(self, band, coarse):
+        return ring.FINE_LOW <= fine_code(self.tuning, band, coarse, self.target) <= ring.FINE_HIGH
+
+    # run control
+    async def start(self, rtl_start=0):
+        dut = self.dut
+        dut.rst_n.value = 0
+        cocotb.start_soon(self.env.run_reference())
+        cocotb.start_soon(self.env.run_ring(self.release + self.params["ring_start_s"],
+                                            fb_phase=self.case.get("fb_phase", 0)))
+        cocotb.start_soon(self.watch())
+        cocotb.start_soon(self.watch_window())
+        await Timer(round(self.release / analog.FEMTO), unit="fs")
+        dut.rst_n.value = 1
+
+    async def run_until(self, done, cycles):
+        """Runs until done() or a count of reference cycles from now."""
+        limit = analog.now() + cycles * self.tref
+        while analog.now() < limit:
+            await RisingEdge(self.dut.clk_mod)
+            if done():
+                return True
+        return False
+
+    def locked(self):
+        return int(self.dut.lock.value) == 1
+
+    def ended(self):
+        return int(self.dut.lock.value) == 1 or int(self.dut.cal_fail.value) == 1
+
+    # checks shared by every case
+    def check_always(self):
+        self.check(not self.code_range, "fine code within 0 to 15",
+                   ", ".join(f"{code} at {t * 1e6:.3f} us" for t, code in self.code_range))
+        bad = [(t, lock, out_en) for t, lock, out_en, lost, fail in self.status
+               if (lost or fail) and (lock or out_en)]
+        self.check(not bad, "lock and out_en low with ref_lost or cal_fail",
+                   f"{len(bad)} times, first at {bad[0][0] * 1e6:.3f} us" if bad else "")
+        held = [(t, lock, out_en) for t, lock, out_en, lost, fail in self.status if lock != out_en]
+        self.check(not held, "out_en follows lock", f"first at {held[0][0] * 1e6:.3f} us" if held else "")
+
+    def check_counts(self, since=0.0, until=math.inf):
+        """Every window count against the ring model, within one count."""
+        wrong = []
+        for record in self.windows:
+            if record["discard"] or not since <= record["t"] < until:
+                continue
+            span = self.window_span(record["t"])
+            if span is None:
+                wrong.append(f"window at {record['t'] * 1e6:.3f} us has no reference span")
+                continue
+            rises = self.rises_before(np.array(span))
+            expected = int(rises[1] - rises[0])
+            record["model"] = expected
+            if abs(record["count"] - expected) > 1:
+                wrong.append(f"count {record['count']} against {expected} at {record['t'] * 1e6:.3f} us")
+            if abs(span[1] - span[0] - record["length"] * self.tref) > 0.5 * self.tref:
+                wrong.append(f"window of {(span[1] - span[0]) / self.tref:.2f} periods, not {record['length']}")
+        self.check(not wrong, "window counts", "; ".join(wrong[:4]))
+
+    def check_search_decisions(self):
+        """Each coarse step moves the way the model's count says, where it is clear."""
+        searched = [r for r in self.windows if r["search"] and not r["discard"] and "model" in r]
+        wrong = []
+        for record, following in zip(searched, searched[1:]):
+            if following["t"] - record["t"] > 400 * self.tref:
+                continue
+            error = record["model"] - 2 * record["length"]
+            if record["band_window"]:
+                if abs(error) > 1 and following["band_window"] and (following["band"] > record["band"]) != (error < 0):
+                    wrong.append(f"band {record['band']} with count error {error}")
+                continue
+            if record["step"] >= 8 or abs(error) <= 1:
+                continue
+            moved = following["coarse"] - record["coarse"]
+            if record["coarse"] in (0, 127) and moved == 0:
+                continue
+            if moved == 0 or (moved > 0) != (error > 0):
+                wrong.append(f"step {record['step']} at code {record['coarse']} moved {moved} on error {error}")
+        self.check(not wrong, "search decisions follow the count", "; ".join(wrong[:4]))
+
+    def check_update_decisions(self):
+        """In lock each update takes the decision of the reference edge of its own cycle."""
+        decisions = self.env.decisions
+        times = np.array([t for t, _ in decisions])
+        delay = self.params["detector"]["delay_s"]
+        used = []
+        wrong = []
+        for t_fall, early, state in self.updates:
+            if state != LOCKED:
+                continue
+            capture = t_fall - 0.25 * self.tref
+            index = int(np.searchsorted(times + delay, capture)) - 1
+            if index < 0:
+                continue
+            ref_time, value = decisions[index]
+            if capture - ref_time > 0.75 * self.tref or value != early:
+                wrong.append(f"update at {t_fall * 1e6:.4f} us took {early} from {ref_time * 1e6:.4f} us")
+            used.append(index)
+        steps = np.diff(used)
+        self.check(len(used) > 16, "updates in lock", f"{len(used)}")
+        self.check(not wrong, "each update takes its own cycle's decision", "; ".join(wrong[:3]))
+        self.check(len(steps) == 0 or np.all(steps == 1), "each reference edge used once",
+                   f"steps {sorted(set(steps.tolist()))}" if len(steps) else "")
+
+    def lock_after_pass(self):
+        """The state path into lock passes a clean check."""
+        lock_at = next((t for t, s in self.states if s == LOCKED), None)
+        if lock_at is None:
+            return
+        before = [(t, r) for t, r in self.evaluations if t < lock_at]
+        self.check(bool(before), "lock after a check")
+        if before:
+            self.check(before[-1][1] == 0, "lock after a passing check", f"last result {before[-1][1]:04b}")
+        checks = [r for r in self.windows if not r["search"] and not r["discard"] and r["t"] < lock_at]
+        if checks:
+            self.check(abs(checks[-1]["count"] - CHECK_TARGET) <= 1, "passing check counted 128 within one",
+                       f"{checks[-1]['count']}")
+
+    def check_lock_code(self):
+        band, coarse = int(self.dut.band.value), int(self.dut.coarse.value)
+        code = fine_code(self.tuning, band, coarse, self.target)
+        self.check(ring.FINE_LOW <= code <= ring.FINE_HIGH, "lock code reaches the target",
+                   f"band {band} coarse {coarse} needs fine {code:.2f}")
+        return band, coarse, code
+
+    def no_loss(self):
+        lost = [t for t, lock, out_en, ref_lost, fail in self.status if ref_lost]
+        self.check(not lost, "no ref_lost", f"at {lost[0] * 1e6:.3f} us" if lost else "")
+        discarded = [r["t"] for r in self.windows if r["discard"]]
+        self.check(not discarded, "no window discarded", f"at {discarded[0] * 1e6:.3f} us" if discarded else "")
+
+    def save(self, extra=None):
+        self.env.stop()
+        lock_at = next((t for t, s in self.states if s == LOCKED), None)
+        result = {
+            "checks": self.checks,
+            "failures": self.failures,
+            "lock_s": None if lock_at is None else lock_at - self.release,
+            "cal_fail": int(self.dut.cal_fail.value),
+            "band": int(self.dut.band.value),
+            "coarse": int(self.dut.coarse.value),
+            "states": [[t - self.release, s] for t, s in self.states],
+            "evaluations": [[t - self.release, r] for t, r in self.evaluations],
+        }
+        result.update(extra or {})
+        with open(self.case["result"], "w") as handle:
+            json.dump(result, handle)
+
+
+@cocotb.test()
+async def cold_start(dut):
+    """Reset, search, acquisition, check and lock, with the case's faults."""
+    case, params = load_case()
+    bench = Bench(dut, case, params)
+    expect = case.get("expect", "lock")
+    fired = {}
+
+    # placed faults
+    if "drop_in" in case:
+        where, count = case["drop_in"]
+
+        def drop(t, level):
+            search = int(dut.search_busy.value)
+            band_window = int(dut.u_search.searching_band.value)
+            step = int(dut.u_search.step.value)
+            if level and search and ((where == "band" and band_window) or
+                                     (where == "coarse" and not band_window and step == 0)):
+                fired["drop"] = (t, bench.reference.drop_soon(count), count)
+                return True
+            return False
+        bench.window_triggers = [drop]
+    if "reset_at_step" in case:
+        def reset(t, state):
+            if state == SEARCH and not int(dut.u_search.searching_band.value) and \
+                    int(dut.u_search.step.value) == case["reset_at_step"]:
+                fired["reset"] = t
+                return True
+            return False
+        bench.triggers.append(reset)
+
+    await bench.start()
+    limit = case["limit_cycles"]
+    if "reset_at_step" in case:
+        await bench.run_until(lambda: "reset" in fired, limit)
+        dut.rst_n.value = 0
+        await Timer(10, unit="ns")
+        await ReadOnly()
+        bench.check(int(dut.band.value) == 0 and int(dut.coarse.value) == 64 and not int(dut.lock.value)
+                    and not int(dut.out_en.value), "reset codes in mid-search")
+        await Timer(1, unit="ns")
+        dut.rst_n.value = 1
+        fired["release"] = analog.now()
+    start = analog.now()
+    stop = bench.ended if case.get("stop") != "evaluate" else (lambda: bench.ended() or bench.evaluations)
+    await bench.run_until(stop, limit)
+    cycles = (analog.now() - start) / bench.tref
+    bench.check_always()
+    bench.check_counts()
+
+    if case.get("decisions"):
+        bench.check_search_decisions()
+    if case.get("clean", True):
+        bench.no_loss()
+    if expect == "lock":
+        bench.check(bench.locked(), "lock", f"none in {limit} reference cycles, cal_fail {int(dut.cal_fail.value)}")
+        bench.check(not any(fail for *_, fail in bench.status), "no cal_fail")
+        if bench.locked():
+            bench.check(cycles <= case["lock_cycles"], "lock within the count",
+                        f"{cycles:.0f} reference cycles against {case['lock_cycles']}")
+            bench.check(int(dut.out_en.value) == 1, "out_en with lock")
+            bench.check_lock_code()
+            bench.lock_after_pass()
+            if case.get("update_decisions"):
+                await bench.run_until(lambda: False, 40)
+                bench.check_update_decisions()
+    elif expect == "cal_fail":
+        bench.check(int(dut.cal_fail.value) == 1, "cal_fail", f"none in {limit} reference cycles")
+        bench.check(not any(lock for t, lock, *_ in bench.status), "never lock")
+        bench.check(not any(out_en for t, lock, out_en, *_ in bench.status), "out_en never")
+    if "drop_in" in case:
+        bench.check("drop" in fired, "dropout placed")
+        if "drop" in fired:
+            t_open, first, count = fired["drop"]
+            repeated = any(r["discard"] and r["t"] > t_open for r in bench.windows
+                           if r["t"] < t_open + (count + 200) * bench.tref)
+            restarted = any(lost for t, lock, out_en, lost, fail in bench.status if lost and t > t_open)
+            bench.check(repeated or restarted, "window repeated or search restarted")
+    bench.save({"cycles": cycles, "fired": {k: v for k, v in fired.items()}, "windows": bench.windows[:80]})
+
+
+@cocotb.test()
+async def acquisition(dut):
+    """Loop closed at once from a coarse code off the target by a given fraction of a step."""
+    case, params = load_case()
+    bench = Bench(dut, case, params)
+    await bench.start()
+    await bench.run_until(bench.ended, case["limit_cycles"])
+    bench.check_always()
+    bench.check_counts()
+    bench.no_loss()
+    bench.check(bench.locked(), "lock", f"cal_fail {int(dut.cal_fail.value)}")
+    if bench.locked():
+        bench.check_lock_code()
+        bench.lock_after_pass()
+    bench.save()
+
+
+@cocotb.test()
+async def ref_loss(dut):
+    """Reference stops in lock or in acquisition, then returns."""
+    case, params = load_case()
+    bench = Bench(dut, case, params)
+    bench.keep_integral = True
+    await bench.start()
+    limit = case["limit_cycles"]
+    if case["lose_in"] == "lock":
+        await bench.run_until(bench.locked, limit)
+        bench.check(bench.locked(), "first lock")
+        await bench.run_until(lambda: False, case.get("settle_cycles", 64))
+    else:
+        await bench.run_until(lambda: bench.state() == ACQUIRE, limit)
+        bench.check(bench.state() == ACQUIRE, "acquisition reached")
+        await bench.run_until(lambda: False, case.get("settle_cycles", 64))
+    state_before = bench.state()
+    first = bench.reference.drop_soon(case["gap_periods"])
+    edges_before = len(bench.env.ref_edges)
+    # the run lasts until the gap is over and the loop has locked again
+    await bench.run_until(lambda: len(bench.env.ref_edges) > edges_before + 3, case["gap_periods"] + 8)
+    return_edge = bench.env.ref_edges[-1] if len(bench.env.ref_edges) > edges_before + 1 else None
+    lost_edges = [t for t, lock, out_en, lost, fail in bench.status if lost]
+    lost_at = lost_edges[0] if lost_edges else None
+    last_edge = max((t for t in bench.env.ref_edges if lost_at is None or t < lost_at), default=None)
+
+    bench.check(lost_at is not None, "ref_lost during the gap")
+    relocked = await bench.run_until(bench.ended, case["relock_cycles"])
+    bench.check_always()
+    bench.check(relocked and bench.locked(), "lock again after the return", f"state {bench.state()}")
+    if lost_at is not None:
+        during = [(t, lock, out_en) for t, lock, out_en, lost, fail in bench.status
+                  if t >= lost_at and (return_edge is None or t < return_edge)]
+        bench.check(all(not lock and not out_en for t, lock, out_en in during), "lock and out_en low in the loss")
+        relock_at = next((t for t, s in bench.states if s == LOCKED and t > lost_at), None)
+        gated = [t for t, lock, out_en, *_ in bench.status
+                 if t > lost_at and (relock_at is None or t < relock_at) and out_en]
+        bench.check(not gated, "out_en low until relock")
+    if bench.locked():
+        bench.check_lock_code()
+    loss_from = (last_edge or 0.0) - 4 * bench.tref
+    bench.save({
+        "state_before": state_before,
+        "period_s": bench.tref,
+        "lost_s": lost_at,
+        "ref_edges": [t for t in bench.env.ref_edges if t >= loss_from and (return_edge is None or t <= return_edge)],
+        "integral": [[t, v] for t, v in bench.integral
+                     if t >= loss_from - 2 * bench.tref and (return_edge is None or t <= return_edge + bench.tref)],
+    })
+
+
+async def write_control(bench, data):
+    """Register 4 written on one edge; returns the mean it should load."""
+    dut = bench.dut
+    await FallingEdge(dut.clk_mod)
+    mean = int(dut.mean.value)
+    dut.reg_addr.value = 4
+    dut.reg_wdata.value = data
+    dut.reg_we.value = 1
+    await RisingEdge(dut.clk_mod)
+    await ReadOnly()
+    integral = int(dut.integral.value)
+    await FallingEdge(dut.clk_mod)
+    dut.reg_we.value = 0
+    return mean, integral
+
+
+@cocotb.test()
+async def switches(dut):
+    """Gear and mode writes in lock, each loading the mean applied code."""
+    case, params = load_case()
+    bench = Bench(dut, case, params)
+    await bench.start()
+    await bench.run_until(bench.locked, case["limit_cycles"])
+    bench.check(bench.locked(), "lock before the writes")
+    switched = []
+    if bench.locked():
+        await bench.run_until(lambda: False, case["settle_cycles"])
+        for name, data in case["writes"]:
+            at = analog.now()
+            mean, integral = await write_control(bench, data)
+            held = min(max(mean, 1 << 16), (14 << 16) - 1)
+            bench.check(integral == held, f"{name}: integral loaded with the mean",
+                        f"{integral / 65536:.5f} against {held / 65536:.5f}")
+            switched.append([name, at])
+            await bench.run_until(lambda: False, case["after_cycles"])
+    bench.check_always()
+    bench.no_loss()
+    bench.save({"switches": switched, "period_s": bench.tref,
+                "ref_edges": bench.env.ref_edges, "fb_rises": bench.env.fb_rises})
