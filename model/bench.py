@@ -31,8 +31,8 @@ APPLY_DELAY = 30e-12
 RING_START = 0.35e-9
 
 # tracking gear shifts of the logic, and its reset shifts
-TRACK_KP_SHIFT = 3
-TRACK_KI_SHIFT = 9
+TRACK_KP_SHIFT = 6
+TRACK_KI_SHIFT = 12
 
 # decision to ring, in reference periods: capture one clk_mod period after the
 # fb edge, update one later, retiming on the falling edge
@@ -185,7 +185,7 @@ def start_times(tuning, band, coarse, code, fref, phase, cycles, after=4.5e-9):
 
 
 def rtl_parameters(band, coarse, code, start_state, mode=0):
-    return {
+    parameters = {
         "BAND_RESET": band,
         "COARSE_RESET": coarse,
         "INTEGRAL_RESET": int(round(code * FRACTION)),
@@ -193,6 +193,10 @@ def rtl_parameters(band, coarse, code, start_state, mode=0):
         "MODE_RESET": mode,
         "START_STATE": start_state,
     }
+    # a run started in lock uses the tracking gear's own gains from the first update
+    if start_state == 3:
+        parameters["SETTLE_START"] = 0
+    return parameters
 
 
 def ring_edges(phase_points, start=0.0):
@@ -265,13 +269,17 @@ def _settle(args):
         handle.write("cycle t_ref_ns error_ps\n")
         for index, (time, error) in enumerate(zip(ref_times, errors)):
             handle.write(f"{index} {time * 1e9:.6f} {error * 1e12:.4f}\n")
-    transistor = args.transistor_settle_ns * 1e-9
-    if transistor <= 0:
-        raise BenchError("the transistor settling time must be positive")
     return {
         "model_settle_ns": settle * 1e9,
-        "settle_error_pct": 100.0 * abs(settle - transistor) / transistor,
+        "settle_error_pct": settle_error_pct(settle, args.transistor_settle_ns * 1e-9),
     }
+
+
+def settle_error_pct(model, transistor):
+    """Difference of the model's settling time from the transistor loop's, in percent of the latter."""
+    if transistor <= 0 or model <= 0:
+        raise BenchError("settling times must be positive")
+    return 100.0 * abs(model - transistor) / transistor
 
 
 def _params(args):
@@ -303,14 +311,20 @@ def _lock(args):
     return {"lock_us": result["lock_s"] * 1e6, "lock_band": result["band"], "lock_coarse": result["coarse"]}
 
 
-def lock_figures(work, params_path, fref, starts):
+LOCK_LIMIT = 12e-6
+
+
+def lock_figures(work, params_path, fref, starts, runner=None):
     """Worst lock time over start phases; a start that never locks counts as the run limit."""
-    limit = 12e-6
+    runner = runner or lock_from_reset
+    limit = LOCK_LIMIT
+    if starts < 1:
+        raise BenchError("at least one start is needed")
     times = []
     unlocked = 0
     for index in range(starts):
-        result = lock_from_reset(work, params_path, fref, limit=limit, name=f"lock_{index}",
-                                 release_s=20e-9 + index * 0.5e-9, seed=index + 1)
+        result = runner(work, params_path, fref, limit=limit, name=f"lock_{index}",
+                        release_s=20e-9 + index * 0.5e-9, seed=index + 1)
         if result["lock_s"] is None:
             unlocked += 1
             times.append(limit)

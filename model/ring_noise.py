@@ -236,8 +236,24 @@ def trip_point(vin, vout):
     return float(vin[i] + fraction * (vin[i + 1] - vin[i]))
 
 
-def stage_white(f, s, fit_max=1e8):
-    """White output noise power (V^2) of a stage, and the fit a + b/f below fit_max.
+def fit_pole(f, s):
+    """Fit s = (a + b/f) / (1 + (f/fp)^2) in relative error; fp from a grid, a and b by least squares."""
+    f = np.asarray(f, dtype=float)
+    s = np.asarray(s, dtype=float)
+    best = None
+    for pole in np.logspace(math.log10(f[0]), math.log10(f[-1]) + 2, 1 + 100 * int(round(math.log10(f[-1] / f[0]) + 2))):
+        shaped = s * (1 + (f / pole) ** 2)
+        a, b, _ = fit_flicker(f, shaped)
+        error = float(np.sqrt(np.mean(((a + b / f) / shaped - 1) ** 2)))
+        if a > 0 and (best is None or error < best[3]):
+            best = (a, b, float(pole), error)
+    if best is None:
+        raise NoiseError("no white noise floor in the fit band")
+    return best
+
+
+def stage_white(f, s, fit_max=1e9):
+    """White output noise power (V^2) of a stage, with its fit below fit_max.
 
     The stage's own roll-off is read from the spectrum itself, s/(a + b/f),
     so that only the flicker part is removed at every frequency.
@@ -245,14 +261,14 @@ def stage_white(f, s, fit_max=1e8):
     f = np.asarray(f, dtype=float)
     s = np.asarray(s, dtype=float)
     low = f <= fit_max
-    a, b, residual = fit_flicker(f[low], s[low])
-    if a <= 0:
-        raise NoiseError("no white noise floor below the fit limit")
+    if np.count_nonzero(low) < 4:
+        raise NoiseError("fewer than four noise points below the fit limit")
+    a, b, pole, error = fit_pole(f[low], s[low])
     white = s * a / (a + np.clip(b, 0, None) / f)
     # trapezoid in ln f, since the points are spaced by decades
     integrand = white * f
     power = float(np.sum(np.diff(np.log(f)) * (integrand[1:] + integrand[:-1]) / 2))
-    return power, a, b, residual
+    return power, a, b, pole, error
 
 
 def edge_slopes(t, v, level, edge, span):
@@ -315,6 +331,7 @@ def load(path):
 
 
 def dco_time_psd(f, data):
+    """White and flicker parts of the free-running ring's one-sided excess-time psd, s^2/Hz at f."""
     f = np.asarray(f, dtype=float)
     if np.any(f <= 0):
         raise ValueError("offset frequencies must be positive")
@@ -322,6 +339,7 @@ def dco_time_psd(f, data):
 
 
 def reference_time_psd(f, data, fref):
+    """One-sided psd, s^2/Hz, of the reference path's white time error sampled once a reference period."""
     if fref <= 0:
         raise ValueError("reference frequency must be positive")
     return np.full(np.shape(f), 2 * data["sigma_s"] ** 2 / fref)
@@ -333,6 +351,7 @@ def reference_time_psd(f, data, fref):
 # both functions of the phase of its own edges, repeat at every node of the
 # kind one lag later, and a cycle average does not see the lag
 REPRESENTS = {"p1": ("p1", "n1"), "p2": ("p2", "n2", "p3", "n3", "outp", "outn")}
+UNSETTLED_LIMIT = 0.05
 RING_NODES = ("p1", "n1", "p2", "n2", "p3", "n3", "outp", "outn")
 
 RING_ASSUMPTIONS = [
@@ -439,6 +458,10 @@ def ring_noise(free_path, kicks_path, kicked_paths, bias_path, noise_paths, vdd)
         table = read_table(kicked_paths[node])
         kicked = crossings(next(iter(table.values())), column(table, "outp"), level)
         shifts, unsettled, offset = kick_response(free, kicked, np.append(starts, starts[-1] + pitch[0]), period)
+        # edges still moving before the next kick mean the ring had not recovered
+        unsettled_rms = float(np.sqrt(np.mean(unsettled**2)))
+        if unsettled_rms > UNSETTLED_LIMIT * float(np.sqrt(np.mean(shifts**2))):
+            raise NoiseError(f"{node}: edges still move {unsettled_rms * 1e15:.3g} fs rms before the next kick")
         phases = kick_phases(free, centres)
         isf = shifts / charges
         white, flicker, residual = fits[:, column_index].T
@@ -451,7 +474,7 @@ def ring_noise(free_path, kicks_path, kicked_paths, bias_path, noise_paths, vdd)
             "kick_charge_c": float(charges[0]),
             "isf_phase": phases.tolist(),
             "isf_s_per_c": isf.tolist(),
-            "unsettled_rms_s": float(np.sqrt(np.mean(unsettled**2))),
+            "unsettled_rms_s": unsettled_rms,
             "offset_before_kicks_s": offset,
             "bias_phase": bias_phases.tolist(),
             "white_a2_per_hz": white.tolist(),
@@ -487,7 +510,19 @@ def command_ring(args):
         kicked[node] = path
     data = ring_noise(args.free, args.kicks, kicked, args.bias, args.noise, args.vdd)
     data.update({"band": args.band, "coarse": args.coarse, "fine": args.fine, "vdd": args.vdd})
-    data["runs"] = args.runs
+    kicks = sum(len(node["isf_phase"]) for node in data["nodes"].values())
+    data["runs"] = (
+        f"ngspice transients at a 1 ps maximum step: a free-running start for the period and "
+        f"{len(next(iter(data['nodes'].values()))['bias_phase'])} bias points, "
+        f"one unkicked run and one run per kicked node ({kicks} kicks in all); .noise from 1 kHz to 1 GHz at "
+        f"every bias point for {', '.join(data['nodes'])}; {args.cpu:.0f} s of ngspice CPU"
+    )
+    data["cpu_s"] = args.cpu
+    data["not_run"] = [
+        "periodic noise analysis, which ngspice lacks, so S_x is an estimate from the isf and .noise",
+        "kicks and .noise at the nodes that p1 and p2 stand for",
+        "a linearity check at half the kick charge",
+    ]
     with open(args.out, "w") as handle:
         json.dump(data, handle, indent=1)
     for key in ("f0_hz", "c_white", "c_flicker", "jitter_1m_100m_s", "phase_noise_1mhz_dbc"):
@@ -537,7 +572,7 @@ def reference_noise(noise_path, edges_path, stages, vdd, span_fraction=0.1):
         if "onoise_spectrum" not in block:
             raise NoiseError(f"{name}: no onoise_spectrum")
         f = next(iter(block.values()))
-        power, white, flicker, residual = stage_white(f, block["onoise_spectrum"] ** 2)
+        power, white, flicker, pole, residual = stage_white(f, block["onoise_spectrum"] ** 2)
         slopes = edge_slopes(t, column(edges, net), vdd / 2, edge, span_fraction * vdd)
         slope = float(np.mean(slopes))
         results.append({
@@ -547,7 +582,8 @@ def reference_noise(noise_path, edges_path, stages, vdd, span_fraction=0.1):
             "trip_v": trip,
             "white_v2_per_hz": white,
             "flicker_v2": flicker,
-            "fit_residual_max": residual,
+            "pole_hz": pole,
+            "fit_residual_rms": residual,
             "noise_bandwidth_hz": power / white,
             "v_rms": math.sqrt(power),
             "slope_v_per_s": slope,
@@ -578,6 +614,11 @@ def command_trip(args):
 def command_reference(args):
     stages = [read_stage(text) for text in args.stages]
     data = reference_noise(args.noise, args.edges, stages, args.vdd)
+    data["runs"] = (
+        "ngspice dc sweeps for the trip points, .noise from 1 kHz to 1 THz at each trip point, and a "
+        f"250 MHz transient for the edge slopes; {args.cpu:.0f} s of ngspice CPU"
+    )
+    data["cpu_s"] = args.cpu
     with open(args.out, "w") as handle:
         json.dump(data, handle, indent=1)
     for stage in data["stages"]:
@@ -607,7 +648,7 @@ def main(argv=None):
     ring.add_argument("--band", type=int, required=True)
     ring.add_argument("--coarse", type=int, required=True)
     ring.add_argument("--fine", type=int, required=True)
-    ring.add_argument("--runs", default="")
+    ring.add_argument("--cpu", type=float, default=0.0)
     ring.add_argument("--out", required=True)
     ring.set_defaults(run=command_ring)
 
@@ -620,6 +661,7 @@ def main(argv=None):
     reference.add_argument("--edges", required=True)
     reference.add_argument("--stages", nargs="+", required=True)
     reference.add_argument("--vdd", type=float, required=True)
+    reference.add_argument("--cpu", type=float, default=0.0)
     reference.add_argument("--out", required=True)
     reference.set_defaults(run=command_reference)
 

@@ -8,12 +8,16 @@ module loop_filter #(
   input  logic        update,
   input  logic        early,
   input  logic        integrate,
+  input  logic        nudge_up,
+  input  logic        nudge_down,
   input  logic [3:0]  kp_shift,
   input  logic [3:0]  ki_shift,
   output logic [19:0] integral,
   output logic [3:0]  code_integer,
   output logic [15:0] code_fraction,
-  output logic [3:0]  code_rounded
+  output logic [3:0]  code_rounded,
+  output logic        rail_low,
+  output logic        rail_high
 );
 
   // integral and sum live in 4.16 fixed point, held at 1.0 to 13.99998
@@ -22,9 +26,10 @@ module loop_filter #(
   localparam logic [16:0] ONE = 17'h10000;
 
   logic signed [17:0] proportional;
-  logic signed [21:0] ki_step, kp_step;
+  logic signed [21:0] ki_step, kp_step, nudge_step;
   logic signed [21:0] integral_next, sum;
   logic [19:0] sum_held, load_held;
+  logic early_last, last_valid;
 
   function automatic logic [19:0] hold(input logic signed [21:0] value);
     if (value < LOW)
@@ -38,8 +43,14 @@ module loop_filter #(
   assign ki_step = {5'd0, ONE >> ki_shift};
   assign kp_step = {5'd0, ONE >> kp_shift};
 
-  assign integral_next = early ? $signed({2'b00, integral}) + ki_step
-                               : $signed({2'b00, integral}) - ki_step;
+  // a slip seen by the quadrant detector moves the integral by a whole unit
+  assign nudge_step = nudge_up ? 22'sh10000 : nudge_down ? -22'sh10000 : '0;
+
+  // The integral takes the decision of the previous update, whose reference edge the
+  // synchronised toggle has confirmed by now, so no decision is integrated after the
+  // reference stops.
+  assign integral_next = (early_last ? $signed({2'b00, integral}) + ki_step
+                                     : $signed({2'b00, integral}) - ki_step) + nudge_step;
   assign load_held = hold($signed({2'b00, load_value}));
 
   always_ff @(posedge clk or negedge rst_n)
@@ -47,13 +58,22 @@ module loop_filter #(
     if (!rst_n) begin
       integral     <= hold($signed({2'b00, RESET_VALUE}));
       proportional <= '0;
+      early_last   <= 1'b0;
+      last_valid   <= 1'b0;
     end else if (load) begin
       integral     <= load_held;
       proportional <= '0;
+      last_valid   <= 1'b0;
     end else if (update) begin
-      if (integrate)
+      if (integrate && last_valid)
         integral <= hold(integral_next);
+      else if (nudge_up || nudge_down)
+        integral <= hold($signed({2'b00, integral}) + nudge_step);
       proportional <= early ? kp_step[17:0] : -kp_step[17:0];
+      early_last   <= early;
+      last_valid   <= 1'b1;
+    end else if (nudge_up || nudge_down) begin
+      integral <= hold($signed({2'b00, integral}) + nudge_step);
     end
 
   // add the proportional term before the split so that only the fraction reaches the modulator
@@ -63,5 +83,9 @@ module loop_filter #(
   assign code_integer  = sum_held[19:16];
   assign code_fraction = sum_held[15:0];
   assign code_rounded  = 4'((sum_held + 20'h08000) >> 16);
+
+  // the integral rests on a limit only while the loop is pinned there
+  assign rail_low  = integral == LOW[19:0];
+  assign rail_high = integral == HIGH[19:0];
 
 endmodule

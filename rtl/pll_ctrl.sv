@@ -7,10 +7,14 @@ module pll_ctrl #(
   parameter int          START_STATE    = 0,
   parameter logic [3:0]  ACQ_KP_SHIFT   = 4'd1,
   parameter logic [3:0]  ACQ_KI_SHIFT   = 4'd5,
-  parameter logic [3:0]  TRK_KP_SHIFT   = 4'd3,
-  parameter logic [3:0]  TRK_KI_SHIFT   = 4'd9,
+  parameter logic [3:0]  TRK_KP_SHIFT   = 4'd6,
+  parameter logic [3:0]  TRK_KI_SHIFT   = 4'd12,
   parameter int          LOCK_COUNT     = 64,
-  parameter int          ACQUIRE_UPDATES = 256
+  parameter int          ACQUIRE_UPDATES = 96,
+  parameter logic [3:0]  SETTLE_KP_SHIFT = 4'd3,
+  parameter logic [3:0]  SETTLE_KI_SHIFT = 4'd9,
+  parameter int          SETTLE_UPDATES = 256,
+  parameter int          SETTLE_START   = SETTLE_UPDATES
 ) (
   input  logic        clk_mod,
   input  logic        fb,
@@ -38,7 +42,9 @@ module pll_ctrl #(
 
   logic [19:0] integral_preset;
   logic integral_load, control_change, gear, mode;
-  logic [3:0] kp_shift, ki_shift;
+  logic [3:0] kp_shift, ki_shift, kp_gear, ki_gear, kp_applied;
+  logic [$clog2(SETTLE_UPDATES+1)-1:0] settle_left;
+  logic gear_q;
   logic restart_command, bypass_command;
 
   logic [3:0] sequence_state, check_result;
@@ -59,6 +65,7 @@ module pll_ctrl #(
 
   logic fb_q, fb_q2, early_q, update;
   logic toggle_sync, toggle_q, decision_seen;
+  logic slip_faster, slip_slower, rail_low, rail_high;
 
   logic [19:0] integral, mean, load_value;
   logic [3:0] code_integer, code_rounded, code;
@@ -123,7 +130,7 @@ module pll_ctrl #(
 
   sequencer #(.START_STATE(START_STATE), .ACQUIRE_UPDATES(ACQUIRE_UPDATES)) u_sequencer (
     .clk(clk_mod), .rst_n(rst_mod_n),
-    .ref_ready(ref_ready), .ref_lost(ref_lost), .update(update), .code_integer(code_integer),
+    .ref_ready(ref_ready), .ref_lost(ref_lost), .update(update), .rail_low(rail_low), .rail_high(rail_high),
     .steady(steady), .search_done(search_done),
     .window_idle(window_idle), .window_done(window_done), .window_discard(window_discard),
     .window_count(window_count), .coarse(coarse),
@@ -165,16 +172,48 @@ module pll_ctrl #(
       decision_seen <= (decision_seen && !update) || (toggle_sync != toggle_q);
     end
 
+  // The tracking gear starts with settling gains for a number of updates, because its own
+  // proportional term is too weak to hold the phase against the error of the loaded mean.
+  always_ff @(posedge clk_mod or negedge rst_mod_n)
+    if (!rst_mod_n) begin
+      gear_q      <= GEAR_START;
+      settle_left <= GEAR_START ? $bits(settle_left)'(SETTLE_START) : '0;
+    end else begin
+      gear_q <= gear;
+      if (gear && !gear_q)
+        settle_left <= $bits(settle_left)'(SETTLE_UPDATES);
+      else if (!gear)
+        settle_left <= '0;
+      else if (update && settle_left != '0)
+        settle_left <= settle_left - 1'b1;
+    end
+
+  assign kp_gear = gear && settle_left != '0 ? SETTLE_KP_SHIFT : kp_shift;
+  assign ki_gear = gear && settle_left != '0 ? SETTLE_KI_SHIFT : ki_shift;
+
+  // The rounded code of thermometer mode moves only when the sum crosses a half unit, so
+  // there the proportional term is never below half a unit.
+  assign kp_applied = mode && kp_gear > 4'd1 ? 4'd1 : kp_gear;
+
   // gear shifts and mode switches load the mean applied code, and an explicit preset wins
   assign load_value = (integral_reload || integral_load) ? integral_preset : mean;
+
+  // frequency aid of the acquisition gear: a slipping loop gives the detector no
+  // frequency sign, but the reference edge's travel through the fb period does
+  slip_detect u_slip (
+    .ref_clk(ref_clk), .ref_rst_n(rst_n), .clk(clk_mod), .rst_n(rst_mod_n), .fb(fb),
+    .enable(running && !gear && !ref_lost), .faster(slip_faster), .slower(slip_slower)
+  );
 
   loop_filter #(.RESET_VALUE(INTEGRAL_RESET)) u_filter (
     .clk(clk_mod), .rst_n(rst_mod_n),
     .load(integral_reload || integral_load || control_change), .load_value(load_value),
     .update(update), .early(early_q), .integrate(decision_seen),
-    .kp_shift(kp_shift), .ki_shift(ki_shift),
+    .nudge_up(slip_faster), .nudge_down(slip_slower),
+    .kp_shift(kp_applied), .ki_shift(ki_gear),
     .integral(integral), .code_integer(code_integer),
-    .code_fraction(code_fraction), .code_rounded(code_rounded)
+    .code_fraction(code_fraction), .code_rounded(code_rounded),
+    .rail_low(rail_low), .rail_high(rail_high)
   );
 
   // the modulator rests while the loop is open, so the search sees the preset integer code
@@ -195,10 +234,10 @@ module pll_ctrl #(
   );
 
   lock_detect #(
-    .COUNT(LOCK_COUNT), .START_COUNT(STEADY_START), .START_ANCHOR(INTEGRAL_RESET[19:16])
+    .COUNT(LOCK_COUNT), .START_COUNT(STEADY_START), .START_ANCHOR(INTEGRAL_RESET[19:12])
   ) u_lock (
     .clk(clk_mod), .rst_n(rst_mod_n), .restart(lock_restart), .update(update),
-    .code(integral[19:16]), .lock(steady)
+    .code(integral[19:12]), .lock(steady)
   );
 
 endmodule

@@ -10,9 +10,10 @@ module ref_monitor (
   output logic [7:0] expected_gap
 );
 
-  // In the closed loop clk_mod runs at twice the reference, so a toggle of every edge is
-  // timed with fixed limits. Outside it the toggle of every fourth edge is timed against
-  // the last normal gap between its edges (four reference periods).
+  // In the closed loop a toggle of every edge is timed, with limits of 2 and 5 reference
+  // periods at the measured ratio and never below those of a ratio of 2. Outside it the
+  // toggle of every fourth edge is timed against the last normal gap between its edges
+  // (four reference periods).
   localparam logic [9:0] FAST_PAUSE = 10'd4;
   localparam logic [9:0] FAST_LOST  = 10'd10;
   localparam int RETURN_EDGES = 8;
@@ -20,7 +21,8 @@ module ref_monitor (
   logic fast_sync, fast_q, slow_sync, slow_q;
   logic fast_edge, slow_edge, seen;
   logic [9:0] fast_gap, slow_gap;
-  logic [9:0] slow_pause_limit, slow_lost_limit;
+  logic [9:0] slow_pause_limit, slow_lost_limit, fast_pause_limit, fast_lost_limit;
+  logic [9:0] fast_pause_scaled, fast_lost_scaled;
   logic slow_primed;
   logic fast_pause, slow_pause, lost_now;
   logic [3:0] normal_edges;
@@ -65,15 +67,22 @@ module ref_monitor (
     if (!rst_n) begin
       slow_pause_limit <= 10'h3FF;
       slow_lost_limit  <= 10'h3FF;
+      fast_pause_limit <= FAST_PAUSE;
+      fast_lost_limit  <= FAST_LOST;
     end else begin
       slow_pause_limit <= 10'(expected_gap) + 10'(expected_gap[7:2]) + 10'(expected_gap[7:3]) + 10'd2;
       slow_lost_limit  <= {1'b0, expected_gap, 1'b0} + 10'd2;
+      fast_pause_limit <= ready && fast_pause_scaled > FAST_PAUSE ? fast_pause_scaled : FAST_PAUSE;
+      fast_lost_limit  <= ready && fast_lost_scaled > FAST_LOST ? fast_lost_scaled : FAST_LOST;
     end
 
-  assign fast_pause = fast_gap >= FAST_PAUSE;
+  assign fast_pause_scaled = 10'(expected_gap[7:1]);
+  assign fast_lost_scaled  = 10'(expected_gap) + 10'(expected_gap[7:2]);
+
+  assign fast_pause = fast_gap >= fast_pause_limit;
   assign slow_pause = ready && slow_gap > slow_pause_limit;
   assign pause = closed ? fast_pause : slow_pause;
-  assign lost_now = closed ? fast_gap >= FAST_LOST : slow_gap > slow_lost_limit;
+  assign lost_now = closed ? fast_gap >= fast_lost_limit : slow_gap > slow_lost_limit;
 
   // loss and return
   always_ff @(posedge clk or negedge rst_n)

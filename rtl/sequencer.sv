@@ -1,13 +1,14 @@
 module sequencer #(
   parameter int START_STATE = 0,
-  parameter int ACQUIRE_UPDATES = 256
+  parameter int ACQUIRE_UPDATES = 96
 ) (
   input  logic        clk,
   input  logic        rst_n,
   input  logic        ref_ready,
   input  logic        ref_lost,
   input  logic        update,
-  input  logic [3:0]  code_integer,
+  input  logic        rail_low,
+  input  logic        rail_high,
   input  logic        steady,
   input  logic        search_done,
   input  logic        window_idle,
@@ -159,9 +160,9 @@ module sequencer #(
             if (window_start)
               launched <= 1'b1;
             if (launched) begin
-              if (code_integer == 4'd1)
+              if (rail_low)
                 touched_low <= 1'b1;
-              if (code_integer == 4'd13)
+              if (rail_high)
                 touched_high <= 1'b1;
             end
             // a window with a reference pause is counted again

@@ -58,7 +58,9 @@ set tuning_cpu $::cpu_total
 
 # detector offset and resolving time
 set text [read_text [file join $::root tb cells bbpd_sweep.sp]]
-write_text detector.sp [string map [list {$ROOT} $::root] $text]
+# rusage prints the deck's analysis time, which the bench adds to its CPU
+set text [regsub {\n\.endc} [string map [list {$ROOT} $::root] $text] "\nrusage time\n.endc"]
+write_text detector.sp $text
 run_ngspice detector
 set detector_cpu [expr {$::cpu_total - $tuning_cpu}]
 

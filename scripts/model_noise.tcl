@@ -1,16 +1,16 @@
-# device noise of the ring and the reference path for the phase-domain model,
-# sourced after corners.tcl and tuning_decks.tcl and called in the run folder
+# device noise of the ring and the reference path for the phase-domain model
 
 set ring_nodes {p1 n1 p2 n2 p3 n3 outp outn}
 set kicked_nodes {p1 p2}
 set kick_count 16
 set kick_spacing 3
+# about 1.5% of C*vdd at p1, which holds 28 fF at mid-rail at tt
 set kick_charge 0.3e-15
 set kick_ramp 1e-12
 set kick_top 1e-12
-set noise_step 1e-12
-set noise_settle 1.25e-9
-set noise_first 2.5e-9
+set ring_step 1e-12
+set kick_settle 1.25e-9
+set start_length 2.5e-9
 set bias_count 16
 set noise_sweep {dec 10 1e3 1e9}
 set stage_sweep {dec 10 1e3 1e12}
@@ -31,14 +31,15 @@ proc ring_net {node} {
 
 # a copy of a subckt with internal nets added as leading ports
 proc probe_subckt {text name probe nets} {
-    set pattern "(?n)^\\.subckt\\s+$name\\s"
-    if {![regexp -indices $pattern $text where]} { error "model_noise: no .subckt $name" }
+    if {![regexp -nocase -indices "(?n)^\\.subckt\\s+$name\\s" $text where]} {
+        error "model_noise: no .subckt $name"
+    }
     set start [lindex $where 0]
-    set stop [string first "\n.ends" $text $start]
-    if {$stop < 0} { error "model_noise: no .ends after .subckt $name" }
-    set body [string range $text $start [expr {$stop + 5}]]
-    regsub "^\\.subckt\\s+$name\\s" $body ".subckt $probe $nets " body
-    return "$body\n"
+    if {![regexp -nocase -indices -start $start {(?n)^\.ends\M[^\n]*} $text end]} {
+        error "model_noise: no .ends after .subckt $name"
+    }
+    set body [string range $text [lindex $where 1] [lindex $end 1]]
+    return ".subckt $probe $nets $body\n"
 }
 
 # the dco bench's ring with p1 to n3 brought out for kick and hold sources
@@ -66,7 +67,7 @@ proc ring_ic {} {
 }
 
 proc ring_tran {name stop saves} {
-    set step $::noise_step
+    set step $::ring_step
     set d [ring_ic]
     append d ".tran $step [format %.6e $stop] 0 $step uic\n"
     append d ".save [join $saves]\n"
@@ -75,7 +76,7 @@ proc ring_tran {name stop saves} {
     return $d
 }
 
-# trapezoid current pulses into a node, kick centres in seconds
+# trapezoid current pulses, each of the given charge, into a node
 proc kick_source {node centres charge} {
     set amplitude [expr {$charge / ($::kick_ramp + $::kick_top)}]
     set half [expr {0.5 * $::kick_top + $::kick_ramp}]
@@ -87,6 +88,7 @@ proc kick_source {node centres charge} {
         set t3 [expr {$t2 + $::kick_ramp}]
         append points [format "\n+ %.6e 0 %.6e %.6e %.6e %.6e %.6e 0" $t0 $t1 $amplitude $t2 $amplitude $t3]
     }
+    # current flows from ground through the source into the node, so a kick adds charge
     return "ikick_$node 0 [ring_net $node] pwl($points)\n"
 }
 
@@ -107,7 +109,7 @@ proc ring_noise {band coarse units vdd {charge_scale 1.0}} {
     set saves [lmap node $::ring_nodes { format "v(%s)" [ring_net $node] }]
 
     # free-running start for the period and the bias points
-    write_text ring_start.sp "[ring_probe_deck $title $band $coarse $units][ring_tran ring_start $::noise_first $saves]"
+    write_text ring_start.sp "[ring_probe_deck $title $band $coarse $units][ring_tran ring_start $::start_length $saves]"
     run_all ring_start
     set plan [parse_figures [noise_tool plan ring_start.txt --vdd $vdd --points $::bias_count \
         --nodes [join $::ring_nodes ,] --out ring_bias.txt]]
@@ -117,7 +119,7 @@ proc ring_noise {band coarse units vdd {charge_scale 1.0}} {
     # kicks one cycle fraction apart in phase and kick_spacing cycles apart in
     # time, the first after the ring has settled; every run repeats the start
     # from the same .ic, so the unkicked run is the reference of both kick runs
-    set first [expr {$edge + ceil(($::noise_settle - $edge) / $period) * $period}]
+    set first [expr {$edge + ceil(($::kick_settle - $edge) / $period) * $period}]
     set pitch [expr {($::kick_spacing + 1.0 / $::kick_count) * $period}]
     set centres {}
     for {set k 0} {$k < $::kick_count} {incr k} { lappend centres [expr {$first + $k * $pitch}] }
@@ -140,11 +142,10 @@ proc ring_noise {band coarse units vdd {charge_scale 1.0}} {
         lappend names ring_kick_$node
     }
 
-    # short-circuit noise current into every held ring node at each bias point
+    # short-circuit noise current into the held ring nodes at each bias point
     set bias [noise_bias ring_bias.txt]
-    set half [expr {($::bias_count + 1) / 2}]
-    set groups [list [lrange $bias 0 [expr {$half - 1}]] [lrange $bias $half end]]
-    set plans {}
+    set split [expr {($::bias_count + 1) / 2}]
+    set groups [list [lrange $bias 0 [expr {$split - 1}]] [lrange $bias $split end]]
     foreach group $groups index {a b} {
         write_text ring_op_$index.sp [noise_deck $title $band $coarse $units $group ring_op_$index]
         file delete ring_op_$index.txt
@@ -175,7 +176,11 @@ proc noise_bias {path} {
 # by a noiseless ccvs of 1 ohm; the sparse solver, because klu breaks .noise.
 # each noise analysis solves its own operating point, which takes most of the
 # time here, so only the kicked nodes are taken and the others follow by the
-# ring's symmetry as their isf does
+# ring's symmetry as their isf does.
+# the operating point comes from a 2 ns transient at 10 ps steps: newton, gmin
+# and source stepping fail at some bias points and ngspice then falls back to
+# its own 10 us transient, which takes minutes; at two bias points where both
+# converge the noise fits agree within 1e-5
 proc noise_deck {title band coarse units bias name} {
     set d [ring_probe_deck "$title, bias points" $band $coarse $units]
     foreach node $::ring_nodes {
@@ -185,7 +190,8 @@ proc noise_deck {title band coarse units bias name} {
         append d "hsense_$node sense_$node 0 vhold_$node 1\n"
     }
     append d "vnoise_in noise_in 0 dc 0 ac 1\n"
-    append d ".options sparse\n.control\nset wr_vecnames\nset appendwrite\noption numdgt=12\n"
+    append d ".options sparse\n.control\noptran 0 0 0 10p 2n 0\n"
+    append d "set wr_vecnames\nset appendwrite\noption numdgt=12\n"
     foreach row $bias {
         set voltages [lrange $row 2 end]
         foreach node $::ring_nodes value $voltages {
@@ -231,19 +237,19 @@ proc ref_probes {} {
 }
 
 # the four stages side by side, inputs held at the given voltages
-proc ref_stage_deck {title held} {
+proc ref_stage_deck {title held {ac ""}} {
     set d "$title\n.include header.spice\n.include cells.spice\n[ref_probes]"
     append d "vdd vdd 0 {vdd}\n"
     foreach {stage input output net edge} $::ref_sets value $held {
-        append d "vhold_$stage $input 0 dc $value\n"
+        append d "vhold_$stage $input 0 dc $value $ac\n"
     }
-    append d "vlow_b in_b 0 0\nvlow_c clk_c 0 0\nvlow_d fb_d 0 0\nvlow_dc clk_d 0 0\nvlow_a fb_a 0 0\nvlow_bf fb_b 0 0\n"
+    foreach net {fb_a in_b fb_b clk_c clk_d fb_d} { append d "vlow_$net $net 0 0\n" }
     append d "xrb_a mid_a in_a out_a vdd 0 ref_buf_probe\n"
-    append d "xpd_a fbb_a fbd_a out_a fb_a early_a early_b_a vdd 0 bbpd_probe\n"
+    append d "xpd_a fbb_a fbd_a out_a fb_a early_a late_a vdd 0 bbpd_probe\n"
     append d "xrb_b mid_b in_b out_b vdd 0 ref_buf_probe\n"
-    append d "xpd_b fbb_b fbd_b out_b fb_b early_b early_b_b vdd 0 bbpd_probe\n"
-    append d "xpd_c fbb_c fbd_c clk_c fb_c early_c early_b_c vdd 0 bbpd_probe\n"
-    append d "xpd_d fbb_d fbd_d clk_d fb_d early_d early_b_d vdd 0 bbpd_probe\n"
+    append d "xpd_b fbb_b fbd_b out_b fb_b early_b late_b vdd 0 bbpd_probe\n"
+    append d "xpd_c fbb_c fbd_c clk_c fb_c early_c late_c vdd 0 bbpd_probe\n"
+    append d "xpd_d fbb_d fbd_d clk_d fb_d early_d late_d vdd 0 bbpd_probe\n"
     foreach net {in_a out_a out_b fb_c fb_d} { append d "cw_$net $net 0 {cwire*cap_scale}\n" }
     return $d
 }
@@ -253,9 +259,9 @@ proc reference_noise {vdd} {
 
     # trip points from a dc sweep of every stage's input
     set deck [ref_stage_deck "reference path, trip points" [lrepeat 4 0]]
-    append deck ".control\nset wr_vecnames\nset appendwrite\noption numdgt=12\n"
+    append deck ".control\nset wr_singlescale\nset wr_vecnames\nset appendwrite\noption numdgt=12\n"
     foreach {stage input output net edge} $::ref_sets {
-        append deck "dc vhold_$stage 0 $vdd 0.5m\nwrdata ref_trip.txt v($input) v($output)\n"
+        append deck "dc vhold_$stage [expr {0.3 * $vdd}] [expr {0.7 * $vdd}] 1m\nwrdata ref_trip.txt v($input) v($output)\n"
     }
     append deck "rusage time\n.endc\n.end\n"
     write_text ref_trip.sp $deck
@@ -267,15 +273,12 @@ proc reference_noise {vdd} {
 
     # output noise of every stage at its trip point, and the edges of the
     # whole path from a 250 MHz reference through 50 ohm and a divider stage
-    set deck [ref_stage_deck "reference path, noise at the trip points" $trips]
+    set deck [ref_stage_deck "reference path, noise at the trip points" $trips "ac 1"]
     append deck ".options sparse\n.control\nset wr_vecnames\nset appendwrite\noption numdgt=12\n"
     foreach {stage input output net edge} $::ref_sets {
         append deck "noise v($output) vhold_$stage $::stage_sweep\nsetplot previous\nwrdata ref_noise.txt onoise_spectrum\n"
     }
     append deck "rusage time\n.endc\n.end\n"
-    foreach {stage input output net edge} $::ref_sets {
-        set deck [string map [list "vhold_$stage $input 0 dc" "vhold_$stage $input 0 ac 1 dc"] $deck]
-    }
     write_text ref_noise.sp $deck
     file delete ref_noise.txt
 

@@ -208,10 +208,11 @@ def test_cosim_output_order(tmp_path):
     def word(time):
         return "".join("1" if bits[(time, name)] else "0" for name in names)
 
-    # band 2, coarse 66, thermometer code 7, status in lock and then in bypass without reference
+    # band 2, coarse 66, status in lock and then in bypass without reference; early is held
+    # low, so the thermometer mode's half-unit proportional term rounds the preset 7 to 6 units
     assert len(names) == 29
-    assert word("100n") == "10" + "1000010" + "0" * 9 + "1" * 7 + "1100"
-    assert word("395n") == "10" + "1000010" + "0" * 9 + "1" * 7 + "1010"
+    assert word("100n") == "10" + "1000010" + "0" * 10 + "1" * 6 + "1100"
+    assert word("395n") == "10" + "1000010" + "0" * 10 + "1" * 6 + "1010"
 
 
 def test_yosys_reads_the_logic(tmp_path):

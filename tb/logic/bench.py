@@ -2,6 +2,7 @@
 """Logic bench: pll_ctrl closed around the phase-domain model, and the reset test."""
 
 import argparse
+import importlib.util
 import json
 import os
 import pathlib
@@ -25,6 +26,11 @@ sys.path.insert(0, str(HERE))
 
 import ring  # noqa: E402
 import run  # noqa: E402
+
+# the model's own bench.py shares this file's name
+_spec = importlib.util.spec_from_file_location("model_bench", MODEL / "bench.py")
+model_bench = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(model_bench)
 
 # reference-cycle counts
 LOCK_CYCLES = 2000
@@ -165,9 +171,15 @@ def cases(sets):
         add(f"range_{corner}", corner, "cold_start", scale=out_of_range_scale(params, 250e6),
             expect="cal_fail", limit_cycles=FAIL_LIMIT_CYCLES)
         add(f"reset_{corner}", corner, "cold_start", reset_at_step=3, fb_phase=1)
+        # the writes start from lock at the table's own code, away from the cold start's pull-in
+        lock = params["lock"]
+        ref_start, _ = model_bench.start_times(ring.Tuning(params["tuning"]), lock["band"], lock["coarse"],
+                                               lock["fine"], 250e6, 0.0, 1)
         add(f"switch_{corner}", corner, "switches", settle_cycles=128, after_cycles=128,
-            writes=[["mode thermometer", 3], ["mode dithered", 1], ["gear acquisition", 0],
-                    ["gear tracking", 1]])
+            release_s=115e-12, ring_at_s=0.0, ref_start_s=ref_start,
+            writes=[["gear acquisition", 0], ["gear tracking", 1], ["mode thermometer", 3],
+                    ["mode dithered", 1]],
+            rtl=model_bench.rtl_parameters(lock["band"], lock["coarse"], lock["fine"], 3))
 
     for where in ("band", "coarse"):
         for count in (4, 40):

@@ -16,6 +16,18 @@ RATIO = 16
 FINE_MID = 7
 CHECK_TARGET = 128
 
+# loop run A's locked limit on the detector phase error
+PHASE_LOCKED = 10e-12
+
+# A frequency step left by a switch ramps the phase by about 4.6 ps a reference cycle per
+# fine unit and DR-05 saw 20 to 75 ps, while the dithered limit cycles of both gears stay
+# under 10 ps, so 20 ps separates the two. Thermometer mode has a dead zone of 3/8 unit
+# either side of each code, in which the code sticks f units off while the tracking
+# integral walks 3/8 - f, so its own limit cycle reaches f (3/8 - f) 2^9 units of phase
+# a cycle, at most (3/16)^2 2^9 = 18 fine units of phase a reference cycle.
+SWITCH_PHASE = 20e-12
+THERMOMETER_UNITS = 18.0
+
 WAIT_REF, SEARCH, ACQUIRE, CHECK, EVALUATE, STEADY, LOCKED, LOST, FAIL = range(9)
 
 
@@ -190,7 +202,8 @@ class Bench:
         dut = self.dut
         dut.rst_n.value = 0
         cocotb.start_soon(self.env.run_reference())
-        cocotb.start_soon(self.env.run_ring(self.release + self.params["ring_start_s"],
+        ring_start = self.case.get("ring_at_s", self.release + self.params["ring_start_s"])
+        cocotb.start_soon(self.env.run_ring(ring_start,
                                             fb_phase=self.case.get("fb_phase", 0)))
         cocotb.start_soon(self.watch())
         cocotb.start_soon(self.watch_window())
@@ -216,8 +229,10 @@ class Bench:
     def check_always(self):
         self.check(not self.code_range, "fine code within 0 to 15",
                    ", ".join(f"{code} at {t * 1e6:.3f} us" for t, code in self.code_range))
-        bad = [(t, lock, out_en) for t, lock, out_en, lost, fail in self.status
-               if (lost or fail) and (lock or out_en)]
+        # the sequencer answers ref_lost on the next clk_mod edge, so one cycle of overlap is allowed
+        bad = [(t, lock, out_en) for (t, lock, out_en, lost, fail), (t_next, *_rest) in
+               zip(self.status, self.status[1:] + [(math.inf,)])
+               if (lost or fail) and (lock or out_en) and t_next - t > 0.75 * self.tref]
         self.check(not bad, "lock and out_en low with ref_lost or cal_fail",
                    f"{len(bad)} times, first at {bad[0][0] * 1e6:.3f} us" if bad else "")
         held = [(t, lock, out_en) for t, lock, out_en, lost, fail in self.status if lock != out_en]
@@ -287,6 +302,24 @@ class Bench:
         self.check(len(steps) == 0 or np.all(steps == 1), "each reference edge used once",
                    f"steps {sorted(set(steps.tolist()))}" if len(steps) else "")
 
+    def phase_errors(self, since, until):
+        """Nearest fb rise to each reference edge in the span, fb late positive."""
+        rises = np.asarray(self.env.fb_rises, dtype=float)
+        errors = []
+        for edge in self.env.ref_edges:
+            if since <= edge < until and len(rises):
+                index = int(np.searchsorted(rises, edge))
+                near = [rises[i] - edge for i in (index - 1, index) if 0 <= i < len(rises)]
+                errors.append(min(near, key=abs))
+        return np.asarray(errors)
+
+    def check_phase_locked(self, since, cycles=64):
+        errors = self.phase_errors(since, since + cycles * self.tref)
+        peak = float(np.abs(errors).max()) if len(errors) else math.inf
+        self.check(peak <= PHASE_LOCKED, "phase-locked after lock",
+                   f"peak {peak * 1e12:.1f} ps over {len(errors)} cycles against {PHASE_LOCKED * 1e12:.0f} ps")
+        return peak
+
     def lock_after_pass(self):
         """The state path into lock passes a clean check."""
         lock_at = next((t for t, s in self.states if s == LOCKED), None)
@@ -328,6 +361,9 @@ class Bench:
             "evaluations": [[t - self.release, r] for t, r in self.evaluations],
         }
         result.update(extra or {})
+        if self.case.get("dump"):
+            result.update(codes=self.env.codes, decisions=self.env.decisions, ref_edges=self.env.ref_edges,
+                          fb_rises=self.env.fb_rises, integral=self.integral)
         with open(self.case["result"], "w") as handle:
             json.dump(result, handle)
 
@@ -345,6 +381,8 @@ async def cold_start(dut):
         where, count = case["drop_in"]
 
         def drop(t, level):
+            if not dut.search_busy.value.is_resolvable:
+                return False
             search = int(dut.search_busy.value)
             band_window = int(dut.u_search.searching_band.value)
             step = int(dut.u_search.step.value)
@@ -395,8 +433,12 @@ async def cold_start(dut):
             bench.check(int(dut.out_en.value) == 1, "out_en with lock")
             bench.check_lock_code()
             bench.lock_after_pass()
-            if case.get("update_decisions"):
-                await bench.run_until(lambda: False, 40)
+            locked_at = analog.now()
+            await bench.run_until(lambda: False, 64)
+            # a slipping loop places fb anywhere against the reference, so the update timing
+            # is judged only where the phase holds
+            peak = bench.check_phase_locked(locked_at)
+            if case.get("update_decisions") and peak <= PHASE_LOCKED:
                 bench.check_update_decisions()
     elif expect == "cal_fail":
         bench.check(int(dut.cal_fail.value) == 1, "cal_fail", f"none in {limit} reference cycles")
@@ -427,6 +469,9 @@ async def acquisition(dut):
     if bench.locked():
         bench.check_lock_code()
         bench.lock_after_pass()
+        locked_at = analog.now()
+        await bench.run_until(lambda: False, 64)
+        bench.check_phase_locked(locked_at)
     bench.save()
 
 
@@ -462,7 +507,7 @@ async def ref_loss(dut):
     bench.check(relocked and bench.locked(), "lock again after the return", f"state {bench.state()}")
     if lost_at is not None:
         during = [(t, lock, out_en) for t, lock, out_en, lost, fail in bench.status
-                  if t >= lost_at and (return_edge is None or t < return_edge)]
+                  if t >= lost_at + 0.75 * bench.tref and (return_edge is None or t < return_edge)]
         bench.check(all(not lock and not out_en for t, lock, out_en in during), "lock and out_en low in the loss")
         relock_at = next((t for t, s in bench.states if s == LOCKED and t > lost_at), None)
         gated = [t for t, lock, out_en, *_ in bench.status
@@ -510,13 +555,23 @@ async def switches(dut):
         await bench.run_until(lambda: False, case["settle_cycles"])
         for name, data in case["writes"]:
             at = analog.now()
+            before = bench.phase_errors(at - 64 * bench.tref, at)
             mean, integral = await write_control(bench, data)
             held = min(max(mean, 1 << 16), (14 << 16) - 1)
             bench.check(integral == held, f"{name}: integral loaded with the mean",
                         f"{integral / 65536:.5f} against {held / 65536:.5f}")
-            switched.append([name, at])
             await bench.run_until(lambda: False, case["after_cycles"])
+            after = bench.phase_errors(at, at + case["after_cycles"] * bench.tref)
+            peak_before = float(np.abs(before).max()) if len(before) else math.inf
+            peak_after = float(np.abs(after).max()) if len(after) else math.inf
+            # an error already there at the write decays afterwards and is not the switch's
+            bound = SWITCH_PHASE + (abs(float(before[-1])) if len(before) else math.inf)
+            if data & 2:
+                bound += THERMOMETER_UNITS * params["lock"]["unit_rel"] * bench.tref
+            bench.check(peak_after <= bound, f"{name}: phase error after the switch",
+                        f"peak {peak_after * 1e12:.1f} ps against {bound * 1e12:.1f} ps "
+                        f"({peak_before * 1e12:.1f} ps before)")
+            switched.append([name, at, peak_before, peak_after])
     bench.check_always()
     bench.no_loss()
-    bench.save({"switches": switched, "period_s": bench.tref,
-                "ref_edges": bench.env.ref_edges, "fb_rises": bench.env.fb_rises})
+    bench.save({"switches": switched})

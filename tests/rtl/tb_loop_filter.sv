@@ -14,13 +14,16 @@ module tb_loop_filter;
   logic [19:0] integral;
   logic [3:0] code_integer, code_rounded;
   logic [15:0] code_fraction;
+  logic nudge_up = 1'b0, nudge_down = 1'b0;
 
   loop_filter dut (
     .clk(clk), .rst_n(rst_n), .load(load), .load_value(load_value),
     .update(update), .early(early), .integrate(integrate),
+    .nudge_up(nudge_up), .nudge_down(nudge_down),
     .kp_shift(kp_shift), .ki_shift(ki_shift),
     .integral(integral), .code_integer(code_integer),
-    .code_fraction(code_fraction), .code_rounded(code_rounded)
+    .code_fraction(code_fraction), .code_rounded(code_rounded),
+    .rail_low(), .rail_high()
   );
 
   always #1000 clk = !clk;
@@ -52,21 +55,25 @@ module tb_loop_filter;
     // integration steps
     preset(20'h70000);
     check(integral == 20'h70000 && code_integer == 7 && code_fraction == 0, "preset loads");
-    repeat (10) step(1, 1);
-    check(integral == 20'h70000 + 10 * 20'h800, "ten steps up of 1/32");
+    // each update integrates the decision of the one before it, so the first after a load
+    // integrates nothing
+    step(1, 1);
+    check(integral == 20'h70000, "no integration on the first update after a load");
+    repeat (9) step(1, 1);
+    check(integral == 20'h70000 + 9 * 20'h800, "nine steps up of 1/32");
     check(sum_of(code_integer, code_fraction) == integral + 20'h8000, "sum with kp 1/2");
     repeat (3) step(0, 1);
-    check(integral == 20'h70000 + 7 * 20'h800, "three steps down");
+    check(integral == 20'h70000 + 8 * 20'h800, "the last step up, then two steps down");
     check(sum_of(code_integer, code_fraction) == integral - 20'h8000, "sum with kp -1/2");
     repeat (5) step(1, 0);
-    check(integral == 20'h70000 + 7 * 20'h800, "no integration without a seen decision");
+    check(integral == 20'h70000 + 8 * 20'h800, "no integration without a seen decision");
     check(sum_of(code_integer, code_fraction) == integral + 20'h8000, "proportional follows early");
 
     // tracking gains
     kp_shift = 3;
     ki_shift = 9;
     preset(20'h70000);
-    step(0, 1);
+    repeat (2) step(0, 1);
     check(integral == 20'h70000 - 20'h80, "step of 1/512");
     check(sum_of(code_integer, code_fraction) == 20'h70000 - 20'h80 - 20'h2000, "sum with kp -1/8");
 
@@ -82,7 +89,7 @@ module tb_loop_filter;
     check(integral == LOW, "integral settles at 1");
     check(code_rounded == 1, "rounded code 1 at the bottom");
     step(1, 1);
-    check(code_integer == 1 && code_fraction == 16'h8800, "sum above the bottom");
+    check(integral == LOW && code_integer == 1 && code_fraction == 16'h8000, "sum above the bottom");
 
     // top clamp
     preset(20'hDFC00);
@@ -94,7 +101,7 @@ module tb_loop_filter;
     check(integral == HIGH, "integral settles at the top");
     check(code_rounded == 14, "rounded code 14 at the top");
     step(0, 1);
-    check(sum_of(code_integer, code_fraction) == HIGH - 20'h800 - 20'h8000, "sum below the top");
+    check(integral == HIGH && sum_of(code_integer, code_fraction) == HIGH - 20'h8000, "sum below the top");
 
     // out-of-range presets are held
     preset(20'h00000);

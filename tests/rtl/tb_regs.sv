@@ -40,8 +40,8 @@ module tb_regs;
     #1;
     check(dut.integral == 20'h54000, "integral load");
 
-    // acquisition gear
-    settle_updates(1);
+    // acquisition gear, from the second update after the load
+    settle_updates(2);
     start_value = dut.integral;
     settle_updates(4);
     check(dut.integral == start_value + 4 * 20'h800, "acquisition ki 1/32");
@@ -49,12 +49,18 @@ module tb_regs;
 
     // tracking gear from the next edge
     write_through_edge(3'd4, 8'h01);
-    check(dut.gear == 1 && dut.kp_shift == 3 && dut.ki_shift == 9, "gear takes effect on the edge");
-    settle_updates(1);
+    check(dut.gear == 1 && dut.kp_shift == 6 && dut.ki_shift == 12, "gear takes effect on the edge");
+    // settling gains for the first 256 updates of the tracking gear, then its own
+    settle_updates(2);
     start_value = dut.integral;
     settle_updates(4);
-    check(dut.integral == start_value + 4 * 20'h80, "tracking ki 1/512");
-    check(dut.u_filter.proportional == 18'sh02000, "tracking kp 1/8");
+    check(dut.integral == start_value + 4 * 20'h80, "settling ki 1/512");
+    check(dut.u_filter.proportional == 18'sh02000, "settling kp 1/8");
+    settle_updates(252);
+    start_value = dut.integral;
+    settle_updates(4);
+    check(dut.integral == start_value + 4 * 20'h10, "tracking ki 1/4096");
+    check(dut.u_filter.proportional == 18'sh00400, "tracking kp 1/64");
 
     // thermometer mode on the next edge, then back
     write_through_edge(3'd4, 8'h03);
@@ -88,7 +94,7 @@ module tb_regs;
     reg_addr = 4'd4;  #1 check(reg_rdata == 8'h00, "control read-back");
     reg_addr = 4'd5;  #1 check(reg_rdata == 8'h40, "acquisition gains read-back");
     reg_addr = 4'd6;  #1 check(reg_rdata == 8'h72, "tracking gains read-back");
-    reg_addr = 4'd9;  #1 check(reg_rdata == 8'h02, $sformatf("sequencer acquiring (%h)", reg_rdata));
+    reg_addr = 4'd9;  #1 check(reg_rdata[3:0] == dut.sequence_state, $sformatf("sequencer state read-back (%h)", reg_rdata));
     reg_addr = 4'd10; #1 check(reg_rdata[3:0] == {out_en, cal_fail, ref_lost, lock}, "status read-back");
 
     // bypass, then a restart of the calibration from band 0

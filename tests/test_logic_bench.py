@@ -1,0 +1,121 @@
+"""Figure arithmetic and parameter checks of the logic bench's driver."""
+
+import importlib.util
+import json
+import shutil
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+_spec = importlib.util.spec_from_file_location("logic_bench", ROOT / "tb" / "logic" / "bench.py")
+logic_bench = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(logic_bench)
+
+PERIOD = 4e-9
+
+
+def edges(count, gap_after=None, gap=0):
+    """Reference edges every period, with gap periods missing after edge gap_after."""
+    times, k = [], 0
+    for index in range(count):
+        times.append(k * PERIOD)
+        k += 1 + (gap if index == gap_after else 0)
+    return times
+
+
+def test_ref_loss_periods_counts_from_the_last_edge_before_the_flag():
+    ref_edges = edges(30, gap_after=9, gap=100)
+    lost = ref_edges[9] + 6.5 * PERIOD
+    assert logic_bench.ref_loss_periods(ref_edges, lost, PERIOD) == pytest.approx(6.5)
+    # the periods, not half or twice them, and not from an edge after the flag
+    assert logic_bench.ref_loss_periods(ref_edges, lost, PERIOD / 2) == pytest.approx(13.0)
+    assert logic_bench.ref_loss_periods(list(reversed(ref_edges)), lost, PERIOD) == pytest.approx(6.5)
+
+
+def test_ref_loss_without_a_flag_or_an_edge_fails():
+    with pytest.raises(logic_bench.BenchError):
+        logic_bench.ref_loss_periods(edges(5), None, PERIOD)
+    with pytest.raises(logic_bench.BenchError):
+        logic_bench.ref_loss_periods(edges(5), -1.0, PERIOD)
+
+
+def test_freeze_drift_holds_from_the_last_update_to_the_return():
+    ref_edges = edges(30, gap_after=9, gap=100)
+    last, back = ref_edges[9], ref_edges[10]
+    lost = last + 6.5 * PERIOD
+    integral = [
+        (last - 0.9 * PERIOD, 1000),
+        # the last edge's own update, one period after it
+        (last + 1.02 * PERIOD, 1128),
+        (last + 3.0 * PERIOD, 1131),
+        (last + 50 * PERIOD, 1126),
+        # after the return the loop integrates again
+        (back + 1.0 * PERIOD, 5000),
+    ]
+    assert logic_bench.freeze_drift_lsb(ref_edges, lost, integral, PERIOD) == 3
+    assert logic_bench.freeze_drift_lsb(ref_edges, lost, list(reversed(integral)), PERIOD) == 3
+
+    # a step one period late, as a stale decision would give, is caught
+    late = integral[:2] + [(last + 2.02 * PERIOD, 1256)] + integral[2:]
+    assert logic_bench.freeze_drift_lsb(ref_edges, lost, late, PERIOD) == 128
+
+
+def test_freeze_drift_needs_the_return_and_a_held_value():
+    ref_edges = edges(10)
+    with pytest.raises(logic_bench.BenchError):
+        logic_bench.freeze_drift_lsb(ref_edges, ref_edges[-1] + 6 * PERIOD, [(0.0, 1)], PERIOD)
+    gapped = edges(30, gap_after=9, gap=100)
+    with pytest.raises(logic_bench.BenchError):
+        logic_bench.freeze_drift_lsb(gapped, gapped[9] + 6 * PERIOD, [(gapped[9] + 2 * PERIOD, 1)], PERIOD)
+    with pytest.raises(logic_bench.BenchError):
+        logic_bench.freeze_drift_lsb(gapped, None, [], PERIOD)
+
+
+def test_worst_takes_the_larger_in_either_order():
+    assert logic_bench.worst([6.2, 7.1], "x") == 7.1
+    assert logic_bench.worst([7.1, 6.2], "x") == 7.1
+    assert logic_bench.worst([128, 2048], "x") == 2048
+    assert logic_bench.worst([2048, 128], "x") == 2048
+    with pytest.raises(logic_bench.BenchError):
+        logic_bench.worst([], "x")
+
+
+def copy_sets(folder):
+    for corner in logic_bench.CORNERS:
+        shutil.copy(logic_bench.CASES / f"{corner}.json", folder / f"{corner}.json")
+
+
+def test_committed_sets_load():
+    sets = logic_bench.load_sets()
+    assert set(sets) == set(logic_bench.CORNERS)
+    for path, params in sets.values():
+        assert "source" in params, f"{path} does not say which runs made it"
+
+
+def test_missing_set_fails(tmp_path):
+    copy_sets(tmp_path)
+    (tmp_path / "ss.json").unlink()
+    with pytest.raises(logic_bench.ring.ParameterError):
+        logic_bench.load_sets(tmp_path)
+    assert logic_bench.main(["--cases", str(tmp_path), "--work", str(tmp_path / "work")]) != 0
+
+
+@pytest.mark.parametrize("garble", ["text", "no_tuning", "bad_table", "wrong_corner"])
+def test_garbled_set_fails(tmp_path, garble):
+    copy_sets(tmp_path)
+    path = tmp_path / "ff.json"
+    params = json.loads(path.read_text())
+    if garble == "text":
+        path.write_text(path.read_text()[:200])
+    else:
+        if garble == "no_tuning":
+            del params["tuning"]
+        elif garble == "bad_table":
+            params["tuning"]["0"]["t_fine13"] = params["tuning"]["0"]["t_fine1"]
+        else:
+            params["corner"] = "tt"
+        path.write_text(json.dumps(params))
+    with pytest.raises(logic_bench.ring.ParameterError):
+        logic_bench.load_sets(tmp_path)
+    assert logic_bench.main(["--cases", str(tmp_path), "--work", str(tmp_path / "work")]) != 0

@@ -1,0 +1,131 @@
+import json
+import math
+import pathlib
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "model"))
+sys.path.insert(0, str(ROOT / "tb"))
+
+import bench  # noqa: E402
+import ring  # noqa: E402
+
+CASES = ROOT / "tests" / "cases" / "model"
+
+
+# the case table holds T = (200 + 0.5 coarse + 0.25 fine) ps in band 1, twice that in band 0
+def period(band, coarse, fine):
+    return (200e-12 + 0.5e-12 * coarse + 0.25e-12 * fine) * (2 if band == 0 else 1)
+
+
+def test_tuning_table_gives_the_periods_and_the_4ghz_point():
+    table, lock = bench.tuning_table(bench.read_tuning(CASES / "tuning.txt"))
+    assert lock == (1, 96)
+    tuning = ring.Tuning(table)
+    for band, coarse, fine in ((1, 0, 1), (1, 64, 13), (0, 127, 5), (1, 96, 8), (1, 45, 3)):
+        assert tuning.period(band, coarse, fine) == pytest.approx(period(band, coarse, fine), rel=1e-6)
+
+
+def test_lock_point_fine_code_and_unit():
+    table, (band, coarse) = bench.tuning_table(bench.read_tuning(CASES / "tuning.txt"))
+    point = bench.lock_point(table, band, coarse)
+    # 248 ps at fine code 0 and 0.25 ps a unit put 4 GHz at fine code 8
+    assert point["fine"] == pytest.approx(8.0, abs=1e-3)
+    assert point["unit_rel"] == pytest.approx(0.25 / 250.0, rel=1e-3)
+
+
+def test_lock_point_outside_the_fine_range_fails():
+    table, _ = bench.tuning_table(bench.read_tuning(CASES / "tuning.txt"))
+    with pytest.raises(bench.BenchError):
+        bench.lock_point(table, 1, 32)
+
+
+def test_tuning_without_the_4ghz_points_fails():
+    with pytest.raises(bench.BenchError):
+        bench.tuning_table(bench.read_tuning(CASES / "tuning_no_steps.txt"))
+
+
+@pytest.mark.parametrize("name", ["tuning_garbled.txt", "missing.txt"])
+def test_garbled_or_missing_tuning_fails(name):
+    with pytest.raises(bench.BenchError):
+        bench.read_tuning(CASES / name)
+
+
+def test_detector_offset_window_and_delay():
+    detector = bench.read_detector(CASES / "detector.log")
+    assert detector["offset_s"] == pytest.approx(0.75e-12)
+    assert detector["window_s"] == pytest.approx(0.5e-12)
+    assert detector["delay_s"] == pytest.approx(62.5e-12)
+
+
+@pytest.mark.parametrize("name", ["detector_garbled.log", "detector_short.log", "missing.log"])
+def test_garbled_short_or_missing_detector_log_fails(name):
+    with pytest.raises(bench.BenchError):
+        bench.read_detector(CASES / name)
+
+
+def test_settle_error_in_both_orders():
+    assert bench.settle_error_pct(60e-9, 50e-9) == pytest.approx(20.0)
+    assert bench.settle_error_pct(40e-9, 50e-9) == pytest.approx(20.0)
+    assert bench.settle_error_pct(50e-9, 40e-9) == pytest.approx(25.0)
+    with pytest.raises(bench.BenchError):
+        bench.settle_error_pct(50e-9, 0.0)
+
+
+@pytest.mark.parametrize("order", [(3e-6, 4.5e-6, None), (None, 4.5e-6, 3e-6)])
+def test_lock_figures_take_the_worst_start_and_count_the_unlocked(order):
+    results = iter(order)
+
+    def runner(*args, **kwargs):
+        return {"lock_s": next(results), "cal_fail": 0}
+
+    figures = bench.lock_figures("unused", "unused", 250e6, 3, runner=runner)
+    assert figures["lock_us"] == pytest.approx(bench.LOCK_LIMIT * 1e6)
+    assert figures["lock_starts_unlocked"] == 1
+    assert figures["lock_median_us"] == pytest.approx(4.5)
+
+
+def test_lock_figures_worst_of_locked_starts_in_both_orders():
+    for order in ((3e-6, 4.5e-6), (4.5e-6, 3e-6)):
+        results = iter(order)
+        figures = bench.lock_figures("unused", "unused", 250e6, 2,
+                                     runner=lambda *a, **k: {"lock_s": next(results), "cal_fail": 0})
+        assert figures["lock_us"] == pytest.approx(4.5)
+        assert figures["lock_starts_unlocked"] == 0
+
+
+def test_ring_edges_from_phase_points():
+    # four cycles at 250 ps, then four at 260 ps
+    points = [(0.0, 0.0), (4.0, 1e-9), (8.0, 2.04e-9)]
+    edges = bench.ring_edges(points)
+    assert len(edges) == 9
+    assert edges[2] == pytest.approx(0.5e-9)
+    assert edges[6] == pytest.approx(1.52e-9)
+
+
+def test_white_fm_sigma_known_answer():
+    # S_x = c / f^2 gives Var = 2 pi^2 c tau
+    assert ring.white_fm_sigma(1e-18, 1e-9) == pytest.approx(math.sqrt(2 * math.pi ** 2 * 1e-27))
+
+
+def test_tuning_rejects_a_fine_bank_that_speeds_the_ring():
+    with pytest.raises(ring.ParameterError):
+        ring.Tuning({"1": {"coarse": [0, 64], "t_fine1": [2e-10, 2.2e-10], "t_fine13": [1.9e-10, 2.3e-10]}})
+
+
+def test_model_settles_like_loop_run_a(tmp_path):
+    # loop run A at tt in the last loop bench: 4.00145 and 3.99687 GHz at fine
+    # codes 10 and 11 of band 1, coarse 41, preset 10.3163; the transistor loop
+    # settled the 40 ps step to within 10 ps in 49 ns
+    args = bench._parser().parse_args([
+        "settle", "--corner", "tt", "--band", "1", "--coarse", "41", "--units", "10",
+        "--freq", "4.00145e9", "--freq-next", "3.99687e9", "--code", "10.3163",
+        "--transistor-settle-ns", "49", "--work", str(tmp_path)])
+    figures = bench._settle(args)
+    assert figures["settle_error_pct"] <= 20.0
+    errors = np.loadtxt(tmp_path / "settle_errors.txt", skiprows=1)
+    assert errors[0, 2] > 30.0
+    assert np.all(np.abs(errors[-8:, 2]) <= 10.0)
