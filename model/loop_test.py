@@ -65,6 +65,9 @@ async def lock_from_reset(dut):
             break
         if int(dut.cal_fail.value):
             break
+    # optionally on in lock, to see the phase that the loop holds
+    if lock_time is not None and case.get("after_lock_cycles"):
+        await Timer(round(case["after_lock_cycles"] / case["fref_hz"] / analog.FEMTO), unit="fs")
     result = {
         "lock_s": lock_time,
         "cal_fail": int(dut.cal_fail.value),
@@ -72,7 +75,10 @@ async def lock_from_reset(dut):
         "coarse": int(dut.coarse.value),
         "time_s": analog.now() - release,
         "trace": trace,
+        "release_s": release,
     }
+    if case.get("after_lock_cycles"):
+        result.update(record(env))
     env.stop()
     save(case, result)
 

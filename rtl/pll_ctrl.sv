@@ -10,6 +10,8 @@ module pll_ctrl #(
   parameter logic [3:0]  TRK_KP_SHIFT   = 4'd6,
   parameter logic [3:0]  TRK_KI_SHIFT   = 4'd12,
   parameter int          LOCK_COUNT     = 64,
+  parameter int          LOCK_RUN_LIMIT = 16,
+  parameter int          BOOST_RUN      = 4,
   parameter int          ACQUIRE_UPDATES = 96,
   parameter logic [3:0]  SETTLE_KP_SHIFT = 4'd3,
   parameter logic [3:0]  SETTLE_KI_SHIFT = 4'd9,
@@ -44,7 +46,9 @@ module pll_ctrl #(
   logic integral_load, control_change, gear, mode;
   logic [3:0] kp_shift, ki_shift, kp_gear, ki_gear, kp_applied;
   logic [$clog2(SETTLE_UPDATES+1)-1:0] settle_left;
-  logic gear_q;
+  logic gear_q, boost;
+  logic [$clog2(BOOST_RUN+1)-1:0] run;
+  logic [3:0] kp_boosted;
   logic restart_command, bypass_command;
 
   logic [3:0] sequence_state, check_result;
@@ -64,7 +68,7 @@ module pll_ctrl #(
   logic [7:0] expected_gap;
 
   logic fb_q, fb_q2, early_q, update;
-  logic toggle_sync, toggle_q, decision_seen;
+  logic toggle_sync, toggle_q, decision_seen, early_last;
   logic slip_faster, slip_slower, rail_low, rail_high;
 
   logic [19:0] integral, mean, load_value;
@@ -130,7 +134,7 @@ module pll_ctrl #(
 
   sequencer #(.START_STATE(START_STATE), .ACQUIRE_UPDATES(ACQUIRE_UPDATES)) u_sequencer (
     .clk(clk_mod), .rst_n(rst_mod_n),
-    .ref_ready(ref_ready), .ref_lost(ref_lost), .update(update), .rail_low(rail_low), .rail_high(rail_high),
+    .ref_ready(ref_ready), .ref_lost(ref_lost), .update(update), .rail_low(rail_low), .rail_high(rail_high), .mean_integer(mean[19:16]),
     .steady(steady), .search_done(search_done),
     .window_idle(window_idle), .window_done(window_done), .window_discard(window_discard),
     .window_count(window_count), .coarse(coarse),
@@ -188,7 +192,24 @@ module pll_ctrl #(
         settle_left <= settle_left - 1'b1;
     end
 
-  assign kp_gear = gear && settle_left != '0 ? SETTLE_KP_SHIFT : kp_shift;
+  // A run of equal decisions in the acquisition gear means a phase error well outside the
+  // limit cycle, so the proportional term is doubled until the decision turns.
+  always_ff @(posedge clk_mod or negedge rst_mod_n)
+    if (!rst_mod_n)
+      run <= '0;
+    else if (update)
+      run <= early_q != early_last ? '0 : (run == $bits(run)'(BOOST_RUN) ? run : run + 1'b1);
+
+  always_ff @(posedge clk_mod or negedge rst_mod_n)
+    if (!rst_mod_n)
+      early_last <= 1'b0;
+    else if (update)
+      early_last <= early_q;
+
+  assign boost = !gear && run == $bits(run)'(BOOST_RUN);
+  assign kp_boosted = boost && kp_shift != 4'd0 ? kp_shift - 1'b1 : kp_shift;
+
+  assign kp_gear = gear && settle_left != '0 ? SETTLE_KP_SHIFT : kp_boosted;
   assign ki_gear = gear && settle_left != '0 ? SETTLE_KI_SHIFT : ki_shift;
 
   // The rounded code of thermometer mode moves only when the sum crosses a half unit, so
@@ -234,10 +255,11 @@ module pll_ctrl #(
   );
 
   lock_detect #(
-    .COUNT(LOCK_COUNT), .START_COUNT(STEADY_START), .START_ANCHOR(INTEGRAL_RESET[19:12])
+    .COUNT(LOCK_COUNT), .START_COUNT(STEADY_START), .START_ANCHOR(INTEGRAL_RESET[19:12]),
+    .RUN_LIMIT(LOCK_RUN_LIMIT)
   ) u_lock (
     .clk(clk_mod), .rst_n(rst_mod_n), .restart(lock_restart), .update(update),
-    .code(integral[19:12]), .lock(steady)
+    .early(early_q), .code(integral[19:12]), .lock(steady)
   );
 
 endmodule

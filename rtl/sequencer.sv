@@ -9,6 +9,7 @@ module sequencer #(
   input  logic        update,
   input  logic        rail_low,
   input  logic        rail_high,
+  input  logic [3:0]  mean_integer,
   input  logic        steady,
   input  logic        search_done,
   input  logic        window_idle,
@@ -172,6 +173,12 @@ module sequencer #(
                 touched_low  <= 1'b0;
                 touched_high <= 1'b0;
               end else begin
+                // the settled code must leave a unit of drift either side: a mean below 2
+                // or from 13 up counts as the limit touched
+                if (mean_integer < 4'd2)
+                  touched_low <= 1'b1;
+                if (mean_integer >= 4'd13)
+                  touched_high <= 1'b1;
                 count_slow  <= window_count < CHECK_TARGET - 11'd1;
                 count_fast  <= window_count > CHECK_TARGET + 11'd1;
                 count_below <= window_count < CHECK_TARGET;

@@ -4,7 +4,8 @@ set ring_nodes {p1 n1 p2 n2 p3 n3 outp outn}
 set kicked_nodes {p1 p2}
 set kick_count 16
 set kick_spacing 3
-# about 1.5% of C*vdd at p1, which holds 28 fF at mid-rail at tt
+# about 1.5% of C*vdd at p1 (28 fF at mid-rail at tt); half the charge moved
+# the isf of p1 by 1.4% rms at tt, so the kicks are small enough to be linear
 set kick_charge 0.3e-15
 set kick_ramp 1e-12
 set kick_top 1e-12
@@ -16,6 +17,10 @@ set noise_sweep {dec 10 1e3 1e9}
 set stage_sweep {dec 10 1e3 1e12}
 set ref_step 0.5e-12
 set ref_period 4e-9
+# the stage decks' operating point from a 3 ns transient at 1 ps steps:
+# newton and gmin stepping fail at ff, and ngspice's own transient fallback
+# (100 ns steps) stops on timestep too small
+set ref_optran "optran 0 0 0 1p 3n 0"
 
 proc noise_tool {args} {
     set script [file join $::root model ring_noise.py]
@@ -103,7 +108,7 @@ proc cpu_of {names} {
     return $total
 }
 
-proc ring_noise {band coarse units vdd {charge_scale 1.0}} {
+proc ring_noise {band coarse units vdd} {
     if {$units < 1 || $units > 13} { error "model_noise: fine code $units outside 1 to 13" }
     set title "ring noise, band $band coarse $coarse fine $units"
     set saves [lmap node $::ring_nodes { format "v(%s)" [ring_net $node] }]
@@ -124,12 +129,11 @@ proc ring_noise {band coarse units vdd {charge_scale 1.0}} {
     set centres {}
     for {set k 0} {$k < $::kick_count} {incr k} { lappend centres [expr {$first + $k * $pitch}] }
     set stop [expr {$first + $::kick_count * $pitch + 0.25 * $period}]
-    set charge [expr {$::kick_charge * $charge_scale}]
     set half [expr {0.5 * $::kick_top + $::kick_ramp}]
     set kicks "node start_s centre_s charge_c\n"
     foreach node $::kicked_nodes {
         foreach centre $centres {
-            append kicks [format "%s %.9e %.9e %.6e\n" $node [expr {$centre - $half}] $centre $charge]
+            append kicks [format "%s %.9e %.9e %.6e\n" $node [expr {$centre - $half}] $centre $::kick_charge]
         }
     }
     write_text ring_kicks.txt $kicks
@@ -138,7 +142,7 @@ proc ring_noise {band coarse units vdd {charge_scale 1.0}} {
     write_text ring_free.sp "$deck[ring_tran ring_free $stop {v(outp)}]"
     set names {ring_free}
     foreach node $::kicked_nodes {
-        write_text ring_kick_$node.sp "$deck[kick_source $node $centres $charge][ring_tran ring_kick_$node $stop {v(outp)}]"
+        write_text ring_kick_$node.sp "$deck[kick_source $node $centres $::kick_charge][ring_tran ring_kick_$node $stop {v(outp)}]"
         lappend names ring_kick_$node
     }
 
@@ -272,9 +276,11 @@ proc reference_noise {vdd} {
     if {[llength $trips] != 4} { error "model_noise: [llength $trips] trip points, expected 4" }
 
     # output noise of every stage at its trip point, and the edges of the
-    # whole path from a 250 MHz reference through 50 ohm and a divider stage
+    # path from a 250 MHz reference through 50 ohm; fb comes from the
+    # divider's output inverter, its input stepped with the reference so that
+    # fb rises with the detector clock as in lock
     set deck [ref_stage_deck "reference path, noise at the trip points" $trips "ac 1"]
-    append deck ".options sparse\n.control\nset wr_vecnames\nset appendwrite\noption numdgt=12\n"
+    append deck ".options sparse\n.control\n$::ref_optran\nset wr_vecnames\nset appendwrite\noption numdgt=12\n"
     foreach {stage input output net edge} $::ref_sets {
         append deck "noise v($output) vhold_$stage $::stage_sweep\nsetplot previous\nwrdata ref_noise.txt onoise_spectrum\n"
     }
@@ -285,14 +291,15 @@ proc reference_noise {vdd} {
     set d "reference path, edges\n.include header.spice\n.include cells.spice\n[ref_probes]"
     append d "vdd vdd 0 {vdd}\n"
     set high [expr {$::ref_period / 2 - 20e-12}]
-    append d "vref src 0 pulse 0 {vdd} 0.5n 20p 20p [format %.4e $high] [format %.4e $::ref_period]\n"
+    append d "vref src 0 pulse 0 {vdd} 1n 20p 20p [format %.4e $high] [format %.4e $::ref_period]\n"
     append d "rsrc src in 50\nxrb mid in clk vdd 0 ref_buf_probe\n"
     append d "xpd fbb fbd clk fb early early_b vdd 0 bbpd_probe\n"
-    append d "vck cksrc 0 pulse 0 {vdd} 0.3n 20p 20p 480p 1n\nxdiv cksrc q qb vdd 0 tspc_div2\n"
+    append d "vqb qb 0 pulse {vdd} 0 1n 20p 20p [format %.4e $high] [format %.4e $::ref_period]\n"
     append d [divider_output_stage qb fb] \n
-    foreach net {in clk fb q qb early early_b} { append d "cw_$net $net 0 {cwire*cap_scale}\n" }
-    set stop [expr {$::ref_period + 1e-9}]
-    append d ".tran $::ref_step [format %.4e $stop] 0 $::ref_step\n.save v(mid) v(clk) v(fbb) v(fbd)\n"
+    foreach net {in clk fb early early_b} { append d "cw_$net $net 0 {cwire*cap_scale}\n" }
+    # started from rest with uic, since its operating point fails like the stage decks'
+    set stop [expr {$::ref_period + 1.5e-9}]
+    append d ".tran $::ref_step [format %.4e $stop] 0 $::ref_step uic\n.save v(mid) v(clk) v(fbb) v(fbd)\n"
     append d ".control\nset wr_singlescale\nset wr_vecnames\noption numdgt=12\nrun\n"
     append d "wrdata ref_edges.txt v(mid) v(clk) v(fbb) v(fbd)\nrusage time\n.endc\n.end\n"
     write_text ref_edges.sp $d

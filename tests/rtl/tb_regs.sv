@@ -45,7 +45,8 @@ module tb_regs;
     start_value = dut.integral;
     settle_updates(4);
     check(dut.integral == start_value + 4 * 20'h800, "acquisition ki 1/32");
-    check(dut.u_filter.proportional == 18'sh08000, "acquisition kp 1/2");
+    // early is held high, so after four equal decisions kp 1/2 is doubled
+    check(dut.kp_shift == 1 && dut.u_filter.proportional == 18'sh10000, "acquisition kp 1/2, doubled in a run");
 
     // tracking gear from the next edge
     write_through_edge(3'd4, 8'h01);

@@ -60,7 +60,8 @@ module tb_update;
     start_value = dut.integral;
     repeat (20) @(posedge fb);
     check(dut.integral == start_value + 20 * 20'h800, "integral climbs by ki on every update");
-    check(dut.u_filter.proportional == 18'sh08000, "proportional +1/2");
+    // after four equal decisions the acquisition gear's kp of 1/2 is doubled
+    check(dut.u_filter.proportional == 18'sh10000, "proportional +1 after a run of equal decisions");
 
     decision = 0;
     repeat (4) @(posedge fb);
@@ -68,7 +69,7 @@ module tb_update;
     start_value = dut.integral;
     repeat (20) @(posedge fb);
     check(dut.integral == start_value - 20 * 20'h800, "integral falls by ki on every update");
-    check(dut.u_filter.proportional == -18'sh08000, "proportional -1/2");
+    check(dut.u_filter.proportional == -18'sh10000, "proportional -1 after a run of equal decisions");
 
     check(updates > 40, $sformatf("updates seen (%0d)", updates));
     finish_bench("update phase");
