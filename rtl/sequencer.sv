@@ -59,6 +59,8 @@ module sequencer #(
   localparam logic [10:0] CHECK_TARGET = 11'd128;
 
   logic [$clog2(ACQUIRE_UPDATES+1)-1:0] acquire_count;
+  // updates allowed in the lock count before it counts as a miss
+  logic [8:0] steady_count;
   logic launched, touched_low, touched_high, lost_in_search;
   logic count_slow, count_fast, count_below;
   logic miss, faster;
@@ -90,6 +92,7 @@ module sequencer #(
     if (!rst_n) begin
       state           <= INITIAL;
       acquire_count   <= '0;
+      steady_count    <= '0;
       launched        <= 1'b0;
       touched_low     <= 1'b0;
       touched_high    <= 1'b0;
@@ -188,7 +191,8 @@ module sequencer #(
           end
           EVALUATE:
             if (!miss) begin
-              state <= STEADY;
+              steady_count <= '0;
+              state        <= STEADY;
             end else if (misses != 2'd2) begin
               misses          <= misses + 1'b1;
               coarse_value    <= faster ? coarse_down : coarse_up;
@@ -204,12 +208,25 @@ module sequencer #(
             end else begin
               state <= FAIL;
             end
-          STEADY:
-            if (steady) begin
+          STEADY: begin
+            if (update && steady_count != '1)
+              steady_count <= steady_count + 1'b1;
+            // a loop steady at a code without a unit of room either side, or never steady,
+            // misses the check after all
+            if ((steady && (mean_integer < 4'd2 || mean_integer >= 4'd13)) || steady_count == '1) begin
+              // a loop that never settles is moved toward the half of the range it sits in
+              touched_low  <= rail_low || mean_integer < 4'd2 || (steady_count == '1 && mean_integer < 4'd7);
+              touched_high <= rail_high || mean_integer >= 4'd13 || (steady_count == '1 && mean_integer >= 4'd7);
+              count_slow   <= 1'b0;
+              count_fast   <= 1'b0;
+              steady_count <= '0;
+              state        <= EVALUATE;
+            end else if (steady) begin
               gear_set   <= 1'b1;
               gear_value <= 1'b1;
               state      <= LOCKED;
             end
+          end
           LOST:
             if (!ref_lost) begin
               if (lost_in_search) begin

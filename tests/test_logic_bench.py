@@ -46,9 +46,9 @@ def test_freeze_drift_holds_from_the_last_update_to_the_return():
     lost = last + 6.5 * PERIOD
     integral = [
         (last - 0.9 * PERIOD, 1000),
-        # the last edge's own update, one period after it
-        (last + 1.02 * PERIOD, 1128),
-        (last + 3.0 * PERIOD, 1131),
+        # the last edge's own step, at most 2.5 periods after it
+        (last + 2.48 * PERIOD, 1128),
+        (last + 3.5 * PERIOD, 1131),
         (last + 50 * PERIOD, 1126),
         # after the return the loop integrates again
         (back + 1.0 * PERIOD, 5000),
@@ -56,8 +56,8 @@ def test_freeze_drift_holds_from_the_last_update_to_the_return():
     assert logic_bench.freeze_drift_lsb(ref_edges, lost, integral, PERIOD) == 3
     assert logic_bench.freeze_drift_lsb(ref_edges, lost, list(reversed(integral)), PERIOD) == 3
 
-    # a step one period late, as a stale decision would give, is caught
-    late = integral[:2] + [(last + 2.02 * PERIOD, 1256)] + integral[2:]
+    # a step one update later, as a decision integrated without its edge would give, is caught
+    late = integral[:2] + [(last + 3.48 * PERIOD, 1256)] + integral[2:]
     assert logic_bench.freeze_drift_lsb(ref_edges, lost, late, PERIOD) == 128
 
 
@@ -67,7 +67,7 @@ def test_freeze_drift_needs_the_return_and_a_held_value():
         logic_bench.freeze_drift_lsb(ref_edges, ref_edges[-1] + 6 * PERIOD, [(0.0, 1)], PERIOD)
     gapped = edges(30, gap_after=9, gap=100)
     with pytest.raises(logic_bench.BenchError):
-        logic_bench.freeze_drift_lsb(gapped, gapped[9] + 6 * PERIOD, [(gapped[9] + 2 * PERIOD, 1)], PERIOD)
+        logic_bench.freeze_drift_lsb(gapped, gapped[9] + 6 * PERIOD, [(gapped[9] + 4 * PERIOD, 1)], PERIOD)
     with pytest.raises(logic_bench.BenchError):
         logic_bench.freeze_drift_lsb(gapped, None, [], PERIOD)
 

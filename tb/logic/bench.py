@@ -63,8 +63,10 @@ def ref_loss_periods(ref_edges, lost_time, period):
 def freeze_drift_lsb(ref_edges, lost_time, integral, period):
     """Largest integral change while the reference is away, in LSB.
 
-    The held value is taken half a period after the last edge's own update,
-    which lands about one period after that edge.
+    The held value is taken three periods after the last edge. The integral takes
+    each decision one update after its capture, once the reference toggle has
+    confirmed it, so the last edge's own step lands 1.5 to 2.5 periods after the
+    edge, and a decision integrated without an edge would land a period later.
     """
     if lost_time is None:
         raise BenchError("ref_lost never rose")
@@ -75,9 +77,9 @@ def freeze_drift_lsb(ref_edges, lost_time, integral, period):
     if not after:
         raise BenchError("the reference did not return")
     last, back = max(before), min(after)
-    if back - last < 2 * period:
+    if back - last < 4 * period:
         raise BenchError("no gap between the last edge and the return")
-    hold_time = last + 1.5 * period
+    hold_time = last + 3.0 * period
     records = sorted((float(t), int(v)) for t, v in integral)
     held = [v for t, v in records if t <= hold_time]
     if not held:
