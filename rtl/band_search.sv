@@ -1,5 +1,7 @@
 module band_search #(
-  parameter logic [8:0] BAND_WINDOW = 9'd32
+  parameter logic [8:0] BAND_WINDOW = 9'd32,
+  parameter logic [8:0] LATE_WINDOW = 9'd96,
+  parameter logic [8:0] LAST_WINDOW = 9'd100
 ) (
   input  logic        clk,
   input  logic        rst_n,
@@ -41,8 +43,8 @@ module band_search #(
       4'd3: return 9'd16;
       4'd4: return 9'd24;
       4'd5: return 9'd40;
-      4'd6: return 9'd128;
-      default: return 9'd150;
+      4'd6: return LATE_WINDOW;
+      default: return LAST_WINDOW;
     endcase
   endfunction
 

@@ -12,6 +12,8 @@ module pll_ctrl #(
   parameter int          LOCK_COUNT     = 64,
   parameter int          LOCK_RUN_LIMIT = 16,
   parameter int          BOOST_RUN      = 4,
+  parameter logic [8:0]  LATE_WINDOW    = 9'd96,
+  parameter logic [8:0]  LAST_WINDOW    = 9'd100,
   parameter int          ACQUIRE_UPDATES = 96,
   parameter logic [3:0]  SETTLE_KP_SHIFT = 4'd3,
   parameter logic [3:0]  SETTLE_KI_SHIFT = 4'd9,
@@ -124,7 +126,7 @@ module pll_ctrl #(
     .done(window_done), .discard(window_discard), .count(window_count)
   );
 
-  band_search u_search (
+  band_search #(.LATE_WINDOW(LATE_WINDOW), .LAST_WINDOW(LAST_WINDOW)) u_search (
     .clk(clk_mod), .rst_n(rst_mod_n), .start(search_start), .abort(search_abort),
     .window_idle(window_idle), .window_done(window_done), .window_discard(window_discard),
     .window_count(window_count), .window_start(search_window_start),
