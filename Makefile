@@ -4,7 +4,7 @@ RTL := $(wildcard rtl/*.sv)
 XSCHEM := xschem --rcfile cells/xschemrc -n -s -q -x --tcl 'set undo_type memory'
 CORNER ?= tt
 
-.PHONY: all setup cells rtl test loop dco startup signoff plots clean
+.PHONY: all setup cells rtl test loop dco startup model logic signoff plots clean
 
 all: cells rtl
 
@@ -36,20 +36,30 @@ dco: setup all
 startup: setup all
 	tclsh scripts/startup_bench.tcl -corner $(CORNER)
 
+model: setup all
+	tclsh scripts/model_bench.tcl -corner $(CORNER)
+
+logic: setup all
+	tclsh scripts/logic_bench.tcl
+
 signoff: setup all
 	signoff run signoff/bbpll.toml
 
 clean:
 	rm -rf build
 
-# plots for the README: the lock transient of the last loop run and the
-# tuning curves of the last dco run, both at $(CORNER)
-plots: build/loop/$(CORNER)/errors.txt build/dco/$(CORNER)/tuning.txt
+# plots for the README: the lock transient of the last loop run, the tuning
+# curves of the last dco run and the phase noise of the last model run, at $(CORNER)
+plots: build/loop/$(CORNER)/errors.txt build/dco/$(CORNER)/tuning.txt build/model/$(CORNER)/phase_noise.json
 	python3 tb/plot_lock.py build/loop/$(CORNER)/errors.txt doc/lock_$(CORNER).png --title "loop run A, $(CORNER), schematic"
 	python3 tb/plot_tuning.py build/dco/$(CORNER)/tuning.txt doc/tuning.png --title "dco bench, $(CORNER), schematic"
+	python3 model/plot_noise.py build/model/$(CORNER)/phase_noise.json doc/phase_noise.png
 
 build/loop/$(CORNER)/errors.txt:
 	$(MAKE) loop CORNER=$(CORNER)
 
 build/dco/$(CORNER)/tuning.txt:
 	$(MAKE) dco CORNER=$(CORNER)
+
+build/model/$(CORNER)/phase_noise.json:
+	$(MAKE) model CORNER=$(CORNER)

@@ -46,9 +46,13 @@ First review
      - ``tests/rtl/tb_search.sv`` with a behavioural ring: the search ends in
        the right band and within 0.72 of a coarse step of the target at 200,
        250 and 300 MHz and at clk_mod/ref ratios from 0.45 to 5. A count
-       within one of the target leaves the code unchanged. The cases with a
-       count error at every decision belong to the logic bench on the model,
-       which is not built.
+       within one of the target leaves the code unchanged. The logic bench
+       (``scripts/logic_bench.tcl``, RTL under cocotb around the model) adds a
+       count error of +1 and -1 at every search decision at 200, 250 and
+       300 MHz with the tt, ss and ff parameter sets (``count_plus_*`` and
+       ``count_minus_*``): 15 of the 18 cases lock at a code that reaches the
+       target, and three at ff fail to lock (listed misses, see the note on
+       acquisition).
    * - DR-04
      - clk_mod sampling the reference aliases the window counts and loses the
        toggle in lock.
@@ -59,8 +63,10 @@ First review
        through two flip-flops (``rtl/ref_window.sv``). ``tests/rtl/tb_search.sv``
        runs the search at ratios from 0.45 to 5 and ``tests/rtl/tb_sequence.sv``
        counts exactly 2 clk_mod cycles per reference cycle after lock
-       (999 in 500). The 48 and 52% duty cases are the logic bench's, not
-       built.
+       (999 in 500). The logic bench runs ratios of 0.45, 1.08, 2 and 5 with
+       48 and 52% reference duty and both power-up phases of the update at
+       every corner (``ratio_*``): every window count matches the model's
+       within one and the ratio-2 cases lock.
    * - DR-05
      - Thermometer mode parks the integral up to a unit off, so a mode switch
        or gear shift leaves a frequency step.
@@ -76,7 +82,10 @@ First review
        at every corner). After the switch at tt the detector phase error
        drifts by about 1.1 ps a cycle until run C ends, because the rounded
        code leaves part of a unit of frequency error that the tracking gear
-       removes slowly; the 12-cycle run does not show where it settles.
+       removes slowly; the 12-cycle run does not show where it settles. The
+       logic bench writes the gear and the mode in lock at every corner
+       (``switch_*``), and each write loads exactly the mean and keeps the
+       phase within its bound.
    * - DR-06
      - Splitting the integral before adding the proportional term made the
        modulator diverge and the fine code wrap.
@@ -84,7 +93,9 @@ First review
      - Input fed forward to the quantiser and the integer part held at 1 to
        13. The second review moved the split after the sum (case 3 below).
      - ``tests/rtl/tb_fine_range.sv`` (fine code within 0 to 15 at integral
-       codes near 1 and 13, both gears) and ``tests/rtl/tb_dsm3.sv``.
+       codes near 1 and 13, both gears), ``tests/rtl/tb_dsm3.sv``, and the
+       logic bench, which checks the fine code at every clk_mod edge of every
+       case.
    * - DR-07
      - A loss threshold of 16 clk_mod cycles flags the loss after 8.5 to 9.5
        reference periods.
@@ -93,8 +104,11 @@ First review
      - ``tests/rtl/tb_monitor.sv``: ref_lost rises 6.06 to 6.5 reference
        periods after the last edge at three phases, the integral stays frozen,
        and on the reference's return the flag clears and the loop re-acquires,
-       is checked and locks again. logic.ref_loss_periods is the logic bench's
-       figure, not built.
+       is checked and locks again. The logic bench stops the reference in lock
+       and in acquisition (``loss_*_tt``): ref_lost after 6.75 periods at most
+       and the integral held within 0 LSB from three periods after the last
+       edge (logic.ref_loss_periods, logic.freeze_drift_lsb), after the fix
+       of R-08.
    * - DR-08
      - The 1 ns default output delay of d_cosim lets new codes reach the
        retiming register on its own edge.
@@ -138,8 +152,9 @@ First review
      - medium
      - fb enters the logic and sets the update phase.
      - ``tests/rtl/tb_update.sv`` (one update every two clk_mod periods,
-       exactly two periods after the rising fb edge) and loop run A, where fb
-       comes from the transistor divider.
+       exactly two periods after the rising fb edge), loop run A, where fb
+       comes from the transistor divider, and the logic bench's ``ratio_*``
+       cases with both power-up phases of fb.
 
 Second review
 -------------
@@ -186,10 +201,10 @@ where the part exists.
        needs a passing check and 64 steady updates (DR-13).
      - ``tests/rtl/tb_sequence.sv``: lock only after a passing check, and the
        miss, move, restart and cal_fail path on an unreachable ring with the
-       output gated and the codes held. A loop that slips by 0.25 to 1% still
-       passes the check with the first-cut gains
-       (``test_check_moves_the_coarse_code``, a known miss on the pending
-       list, see the note on the slipping loop).
+       output gated and the codes held. ``test_check_moves_the_coarse_code``
+       starts two steps off either way, moves twice and locks at the ideal
+       code since the slip detector and the check on the integral's rest and
+       the mean code (R-06 and the note on the slipping loop).
    * - 3
      - With kp of one unit in the dithered acquisition gear the modulator
        input spans -1 to 2, so the quantiser clips and the integrators wind
@@ -236,13 +251,14 @@ runs A, B and C were reviewed in the same way before they were built.
      - The search keeps the better of its last two codes, a check fails when
        the integer code touches 1 or 13, and moves the coarse code toward
        that limit, and the next check waits for re-acquisition.
-     - ``tests/rtl/tb_search.sv`` (the last 300 cycles count both codes for
-       150 cycles each and keep the nearer, ending within 0.72 of a step) and
-       ``tests/rtl/tb_sequence.sv``. The limit test does not catch a loop that
-       slips by 0.25 to 1% with the first-cut gains, because the integral
-       reverses before it reaches a limit (known miss ``check_slip`` on the
-       pending list). The cases ending 0.95 step slow and fast belong to the
-       logic bench on the model, not built.
+     - ``tests/rtl/tb_search.sv`` (the last 200 cycles count both codes for
+       100 cycles each and keep the nearer, ending within 0.72 of a step) and
+       ``tests/rtl/tb_sequence.sv``. The check now fails on an integral at its
+       limit or a mean code below 2 or at 13 and above, and the lock count
+       sends a loop without that room back to the check (R-06). The logic
+       bench starts 0.95 of a step slow and fast at every corner
+       (``step_*``): each moves the coarse code and locks at a code that
+       reaches the target.
    * - DR-14
      - The retiming flops have no reset and the ring is held still during
        reset, so the codes at release are whatever the flops powered up with,
@@ -290,8 +306,10 @@ runs A, B and C were reviewed in the same way before they were built.
        and in the first two coarse windows is repeated, and a 40-period loss
        raises ref_lost and restarts the search from band 0. At a ratio of 0.8
        a 4-period pause in the first band window is not seen (known miss
-       ``pause_low_ratio`` on the pending list). The cases with the ss
-       parameters of the model belong to the logic bench, not built.
+       ``pause_low_ratio`` on the pending list). The logic bench drops 4 and
+       40 reference periods in the band window and in a coarse window with
+       the ss parameters (``drop_*_ss``): each window is repeated or the
+       search restarted, and the loop locks at the right code.
 
 Found in this work
 ------------------
@@ -317,13 +335,14 @@ Found in this work
    * - R-02
      - The acquisition gains of the first cut (kp 1, ki 1/8) leave up to
        10.7 ps of error over the last 8 of 28 cycles and a steady limit cycle
-       of 9.4 ps in the behavioural loop of ``model/gain_sweep.py`` (with the
-       logic's latency and modulator), against the 10 ps lock window of run
-       A. kp 1/2 and ki 1/32 give 7.0 and 4.6 ps there.
+       of 9.4 ps in a first behavioural loop in Python (since removed, because
+       the model now runs the RTL itself), against the 10 ps lock window of
+       run A. kp 1/2 and ki 1/32 give 7.0 and 4.6 ps there.
      - medium
-     - Acquisition kp 1/2 and ki 1/32 (register defaults) until the model
-       sets the gains.
-     - Loop run A at tt.
+     - Acquisition kp 1/2 and ki 1/32, with kp doubled in runs of four equal
+       decisions (R-06).
+     - Loop run A at every corner, and the model's run A start
+       (loop.settle_error_pct).
    * - R-03
      - The first-cut analog top has 583 devices against the 480 the plan
        allowed for the transistor loop run (retiming register 255, bank
@@ -364,3 +383,41 @@ Found in this work
        the shunt, and the divider at 9.1725 GHz divided by 16.0014 both ways
        (``tclsh scripts/sim.tcl -corner tt -param band=2 tb/cells/div.sp``,
        run on a copy without the option line).
+   * - R-06
+     - The phase-domain model started the first-cut logic from reset at
+       250 MHz: cal_fail at tt, 6.1 us at 200 and 300 MHz. The search leaves
+       up to five fine units of error and a random phase, and the bang-bang
+       loop rings or slips for hundreds of updates; the check moved correct
+       codes and passed slipping loops.
+     - high
+     - A slip detector on the reference edge's quadrant in the fb period, a
+       check on the integral's rest and the mean code, a kp boost in runs of
+       equal decisions, a lock count that needs the decision to turn and ends
+       in a miss when it cannot finish, 96 acquisition updates and shorter
+       last search windows (note on acquisition, with four attempts).
+     - The model bench's lock_us (worst of eight start phases) at tt, ss and
+       ff, and the logic bench's cold starts.
+   * - R-07
+     - The model put the first-cut tracking gear at a bandwidth of 35 to
+       45 MHz, because the detector sees only 0.6 to 1.4 ps rms.
+     - high
+     - Tracking gains kp 1/64 and ki 1/4096 after 256 updates of settling
+       gains kp 1/8 and ki 1/512; kp at least 1/2 in thermometer mode; run B
+       starts with 8 settling updates and runs 40 cycles (note on the
+       tracking bandwidth).
+     - The model bench's track_bw_mhz at every corner, loop run B.
+   * - R-08
+     - After the reference stopped, the integral took one more step from the
+       last decision (2048 LSB in acquisition).
+     - high
+     - The integral takes the previous update's decision, whose edge the
+       toggle has confirmed (note on the integral step).
+     - The logic bench's loss cases (logic.freeze_drift_lsb).
+   * - R-09
+     - With the loop closed at a clk_mod ratio of 5 the monitor's fixed
+       limits threw every check window away, and the sequence stalled.
+     - medium
+     - Closed-loop pause and loss limits follow the measured ratio (note on
+       the monitor).
+     - The logic bench's ``ratio_*_5_*`` cases.
+

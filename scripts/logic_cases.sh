@@ -1,54 +1,39 @@
 #!/bin/sh
-# parameter sets of the logic bench, from the dco bench's signoff tuning tables
-# and the detector sweep at tt
+# parameter sets of the logic bench, taken from the model bench's run folders
+# (tuning table, 4 GHz point and detector sweep of each corner)
 #
-# usage: sh scripts/logic_cases.sh ?SIGNOFF_RUN? ?DETECTOR_LOG?
+# usage: sh scripts/logic_cases.sh ?MODEL_RUNS?   (default build/model, from make model)
 set -eu
 
 root=$(cd "$(dirname "$0")/.." && pwd)
 cd "$root"
-signoff_run=${1:-build/signoff/bbpll}
-detector=${2:-build/sim/bbpd_sweep-tt/run.log}
+runs=${1:-build/model}
 out=tests/cases/logic
 mkdir -p "$out"
 
 for corner in tt ss ff; do
-    tuning=$signoff_run/spec/dco/$corner/tuning.txt
-    python3 model/bench.py params --corner "$corner" --tuning "$tuning" --detector "$detector" \
-        --out "$out/$corner.json" >/dev/null
-    python3 - "$out/$corner.json" "$corner" "$tuning" "$detector" "$signoff_run" <<'EOF'
+    python3 - "$runs/$corner/params.json" "$out/$corner.json" "$corner" <<'PYEOF'
 import hashlib
 import json
 import sys
 
-path, corner, tuning, detector, signoff_run = sys.argv[1:]
-
-
-def digest(name):
-    with open(name, "rb") as handle:
-        return hashlib.sha256(handle.read()).hexdigest()
-
-
-with open(f"{signoff_run}/report.json") as handle:
-    report = json.load(handle)
-params = json.load(open(path))
-params["source"] = {
-    "tuning": {
-        "file": tuning,
-        "sha256": digest(tuning),
-        "run": f"dco bench (scripts/dco_bench.tcl) at corner {corner} in 'signoff run signoff/bbpll.toml', "
-               f"signoff {report.get('version', '?')}, report {signoff_run}/report.json",
-    },
-    "detector": {
-        "file": detector,
-        "sha256": digest(detector),
-        "run": "detector sweep tb/cells/bbpd_sweep.sp in ngspice at tt",
-    },
-    "written_by": f"scripts/logic_cases.sh through model/bench.py params --corner {corner}",
+source, path, corner = sys.argv[1:]
+with open(source, "rb") as handle:
+    raw = handle.read()
+params = json.loads(raw)
+if params.get("corner") != corner:
+    sys.exit(f"logic_cases: {source} is of corner {params.get('corner')}, not {corner}")
+kept = {key: params[key] for key in ("corner", "tuning", "lock", "detector", "divider", "register", "ring_start_s")}
+kept["source"] = {
+    "file": source,
+    "sha256": hashlib.sha256(raw).hexdigest(),
+    "run": f"model bench (tclsh scripts/model_bench.tcl -corner {corner}), its tuning table, "
+           "4 GHz steps and detector sweep on the schematic",
+    "written_by": "scripts/logic_cases.sh, which keeps the keys the logic bench reads",
 }
 with open(path, "w") as handle:
-    json.dump(params, handle, indent=1)
+    json.dump(kept, handle, indent=1)
     handle.write("\n")
-EOF
-    echo "$out/$corner.json"
+print(path)
+PYEOF
 done

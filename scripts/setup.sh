@@ -19,6 +19,6 @@ if [ ${#need_apt[@]} -gt 0 ]; then
     DEBIAN_FRONTEND=noninteractive apt-get install -y -q --no-install-recommends "${need_apt[@]}"
 fi
 
-python3 -c 'import numpy, pytest, matplotlib' 2>/dev/null || python3 -m pip install -q numpy pytest matplotlib
+python3 -c 'import numpy, scipy, pytest, matplotlib, cocotb' 2>/dev/null || python3 -m pip install -q numpy scipy pytest matplotlib 'cocotb==2.1.0'
 
 mkdir -p "$HOME/.xschem"

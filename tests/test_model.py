@@ -1,6 +1,6 @@
-import json
 import math
 import pathlib
+import re
 import sys
 
 import numpy as np
@@ -129,3 +129,11 @@ def test_model_settles_like_loop_run_a(tmp_path):
     errors = np.loadtxt(tmp_path / "settle_errors.txt", skiprows=1)
     assert errors[0, 2] > 30.0
     assert np.all(np.abs(errors[-8:, 2]) <= 10.0)
+
+
+def test_tracking_gains_match_the_logic():
+    # the model's loop transfer uses the tracking gear's own gains, which the RTL sets
+    text = (ROOT / "rtl" / "pll_ctrl.sv").read_text()
+    kp = int(re.search(r"TRK_KP_SHIFT\s*=\s*4'd(\d+)", text).group(1))
+    ki = int(re.search(r"TRK_KI_SHIFT\s*=\s*4'd(\d+)", text).group(1))
+    assert (kp, ki) == (bench.TRACK_KP_SHIFT, bench.TRACK_KI_SHIFT)

@@ -266,10 +266,9 @@ def test_sequence_fails_on_an_unreachable_ring(tmp_path):
         "RATIO0": "0.3", "EXPECT_FAIL": 1, "EXPECT_MOVES": 2, "FIRST_MOVE": -1})
 
 
-# preset two coarse steps fast and slow: the check moves the code toward the touched limit
-@pytest.mark.xfail(strict=True, reason="the bang-bang loop slips by 0.25 to 1% without touching "
-                   "a limit, and the count check passes it")
-@pytest.mark.parametrize("coarse, moves, first", [(62, 2, 1), (66, 1, -1)])
+# preset two coarse steps fast and slow: the check moves the code toward the touched limit until
+# the needed fine code (7 at 64, 7.8 units a step) leaves a unit of room, which takes two moves
+@pytest.mark.parametrize("coarse, moves, first", [(62, 2, 1), (66, 2, -1)])
 def test_check_moves_the_coarse_code(tmp_path, coarse, moves, first):
     run_bench("tb_sequence", tmp_path, parameters={
         "RATIO0": "2.0", "START_STATE": 1, "COARSE_RESET": coarse,

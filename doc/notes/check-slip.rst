@@ -26,3 +26,11 @@ acquisition, so the check moved a correct coarse code, and after two moves and
 a restart the loop locked 0.6% off in the tracking gear. The change was not
 kept. The run limit depends on how fast acquisition settles, which the
 phase-domain model will set together with the gains.
+
+Attempt 2, kept: the slip detector of ``doc/notes/acquisition-pull-in.rst``
+moves the integral against a slip, the check fails on an integral resting at
+its limit or a mean code without a unit of room, and the lock count needs the
+decisions to turn within every 16 updates and ends in a missed check when it
+does not finish. Both cases now move the coarse code twice, toward the ideal
+code 64, and lock there with exactly two clk_mod cycles a reference cycle, so
+the test is no longer marked as a known miss.

@@ -79,7 +79,8 @@ module tb_sequence;
             "codes held after cal_fail");
     end else begin
       check(lock && out_en && dut.gear, "lock, output enabled and the tracking gear");
-      check(passes == 1, "one passing check");
+      // the lock count can still send a loop back through the check, so a pass may repeat
+      check(passes >= 1, "a passing check before lock");
       // a locked loop makes exactly two clk_mod cycles per reference cycle
       begin
         int start_edges, cycles;

@@ -1,0 +1,55 @@
+Acquisition from the search's residual error
+============================================
+
+The phase-domain model (``model/bench.py lock``, RTL under cocotb around the
+ring table of the dco bench at tt, ss and ff) started the first-cut logic from
+reset at 250 MHz. At tt it raised cal_fail, and where it locked it took 6.1 us
+at 200 and 300 MHz, against a limit of 5 us at 250 MHz.
+
+Cause: the search leaves the ring up to about 0.7 of a coarse step off, which
+is up to 5 fine units, and the reference edge sits anywhere in the fb period
+when the loop closes. A bang-bang loop then sees one decision sign for tens of
+updates while the integral slews at 1/32 unit an update, and the phase runs
+out to 1 to 2 ns before the frequency is right. Depending on the start phase
+the loop either rings for several hundred updates or slips whole periods,
+which the detector cannot tell apart from a phase error of the other sign. The
+check after 256 updates then caught the ringing integral at 1 or 13 and moved a
+correct coarse code, and a slipping loop that never reached a limit passed the
+check and was declared locked.
+
+Fixes, each judged by ``python3 model/gains.py`` (lock time over eight start
+phases at each corner):
+
+- The logic samples fb and a copy of fb half a clk_mod period later on the
+  reference edge (``rtl/slip_detect.sv``). The four quadrants of the fb period
+  advance in one direction while the loop slips, and each step outside the lock
+  boundary moves the integral by one unit against the slip.
+- A check fails when the integral rests on its limit, or when the mean applied
+  code of the last 64-cycle block is below 2 or at 13 or above, instead of
+  when the integer code touches 1 or 13 once.
+- After four equal decisions in the acquisition gear kp is doubled until the
+  decision turns, which pulls a large phase error in twice as fast without
+  widening the limit cycle that run A measures.
+- The lock count also needs the decisions to turn within every 16 updates, so
+  lock is declared only on a settled phase, and a lock count that does not end
+  within 511 updates, or ends at a mean without a unit of room, counts as a
+  missed check.
+- Acquisition lasts 96 updates instead of 256, and the last two search windows
+  are 96 and 100 reference cycles instead of 128 and 150.
+
+Attempts, lock time at 250 MHz over 24 starts (8 at each of tt, ss and ff):
+
+1. First-cut logic with the slip detector and the limit check on the integral:
+   worst 4.63 us, but 44 of the logic bench's cases locked while the loop still
+   slipped (phase error of 0.3 to 2 ns after lock).
+2. Adding the phase condition to the lock count: worst 6.88 us, median 5.55 us,
+   16 starts over 5 us. Acquisition gains of kp 1 and ki 1/32 gave a worst of
+   5.21 us but a limit cycle of 12 ps in run A's start in the model.
+3. Adding the kp boost in runs of equal decisions: worst 5.23 us, median
+   4.56 us, 2 starts over 5 us.
+4. Shortening the last search windows: worst 4.78 us, median 4.15 us, none over
+   5 us. With a count error of one at every search decision the logic bench
+   then fails to lock in three cases at ff (a positive error at 200 and
+   300 MHz and a negative one at 200 MHz, cal_fail after two coarse moves and
+   a restart), where the longer windows failed in the two with a positive
+   error. These cases are listed misses of the logic bench.

@@ -127,7 +127,7 @@ Each installs what it needs first (`scripts/setup.sh`). `make signoff` runs the 
 | rtl | the loop logic, top pll_ctrl |
 | tb | the d_cosim wrapper, cell benches, the benches' measurement code (loop, tuning and start-up) with the plot scripts, and the behavioural stand-ins used to close the first loop |
 | scripts | Tcl: the loop, dco and start-up benches and the run helpers |
-| model | Python: the modulator reference and the behavioural gain check |
+| model | Python: the phase-domain model that runs the RTL under cocotb, its noise arithmetic and gain sweeps, and the modulator reference used by the tests |
 | signoff | the sign-off configuration, the locked limits and the pending list |
 | doc | the design review table and the notes on design failures |
 | tests | pytest and Icarus tests, with their inputs in tests/cases |
@@ -148,13 +148,23 @@ Each installs what it needs first (`scripts/setup.sh`). `make signoff` runs the 
 | unit | out | 16 | fine bank unit enables after DWA or thermometer coding |
 | out_en, lock, ref_lost, cal_fail | out | 4 | output gate enable and status |
 
-The decision is captured by one flip-flop one clk_mod period after the rising fb edge, and the filter updates from that flop one period later. The integral (4 integer and 16 fraction bits) and the proportional term are summed first, the sum's integer part is held at 1 to 13, and only its fraction drives the modulator.
+The decision is captured by one flip-flop one clk_mod period after the rising fb edge, and the filter updates from that flop one period later. The proportional term follows the decision just captured, and the integral takes the decision of the previous update, once the reference toggle has confirmed its edge. The integral (4 integer and 16 fraction bits) and the proportional term are summed first, the sum's integer part is held at 1 to 13, and only its fraction drives the modulator.
 
-After reset the ring runs at band 0, coarse code 64 and the preset fine code with the output gated off. The search starts once the reference has been seen. Bands are stepped up while a count of clk_mod cycles over 32 reference cycles is below 64, and the search keeps the first band that reaches it, or the band below when that one counted nearer. The coarse search then moves from code 64 by 32, 20, 12, 8, 5, 3, 2 and 1 codes, up when the count is above twice the window and down when it is below. A count within one of the target leaves the code where it is, because its sign is unknown. The windows are 6, 8, 12, 16, 24, 40 and 128 reference cycles, and the last 300 cycles count the last two codes for 150 cycles each and keep the nearer one. The search takes about 700 reference cycles with the band windows and the crossings.
+| Gear | kp | ki | Used |
+|---|---|---|---|
+| acquisition | 1/2, doubled after four equal decisions until the decision turns | 1/32 | from the search to lock |
+| settling | 1/8 | 1/512 | the first 256 updates of the tracking gear |
+| tracking | 1/64 | 1/4096 | in lock, bandwidth 2 to 5 MHz in the model |
 
-The acquisition gear then closes the loop, dithered, from the preset integral. After 256 updates a check window of 64 reference cycles must count 128 clk_mod cycles within one, and the integer code must stay off 1 and 13. A miss moves the coarse code by one toward the touched limit (1 asks for a faster ring, so the code goes down), or by the sign of the count, reloads the preset integral and waits another 256 updates. The third miss restarts the search once, and the next one raises cal_fail with the codes held, the loop open and the output gated. After a passing check the loop must hold the integer part of the integral within one unit for 64 updates. Lock then shifts the filter to the tracking gear, loading the integral with the mean applied code, and asserts out_en.
+In thermometer mode kp is never below 1/2, because the rounded code moves only when the sum crosses a half unit.
 
-Windows are timed by a reference-clocked counter, and only its level crosses into clk_mod, through two flip-flops. A window in which the reference pauses is counted again. During the search the pause is seen on a toggle of every fourth reference edge, as a gap longer than 1.375 times the last normal gap plus two clk_mod cycles, so short pauses are resolved only at high clk_mod to reference ratios (at 0.8 a 4-period pause in the first band window is missed). With the loop closed a toggle of every reference edge is watched. ref_lost rises after 10 clk_mod cycles without an edge, 6 to 6.5 reference periods after the last one, and during the search after twice the last normal gap. The integral integrates only decisions whose reference edge has been seen, so it stops when the reference does.
+After reset the ring runs at band 0, coarse code 64 and the preset fine code with the output gated off. The search starts once the reference has been seen. Bands are stepped up while a count of clk_mod cycles over 32 reference cycles is below 64, and the search keeps the first band that reaches it, or the band below when that one counted nearer. The coarse search then moves from code 64 by 32, 20, 12, 8, 5, 3, 2 and 1 codes, up when the count is above twice the window and down when it is below. A count within one of the target leaves the code where it is, because its sign is unknown. The windows are 6, 8, 12, 16, 24, 40 and 96 reference cycles, and the last 200 cycles count the last two codes for 100 cycles each and keep the nearer one. The search takes about 600 reference cycles with the band windows and the crossings.
+
+The acquisition gear then closes the loop, dithered, from the preset integral. A bang-bang detector gives no frequency sign while the loop slips, so the logic also samples fb and a copy of fb half a clk_mod period later on every reference edge. The reference edge steps through the four quadrants of the fb period while the loop slips, and each step outside the lock boundary moves the integral by one unit against the slip.
+
+After 96 updates a check window of 64 reference cycles must count 128 clk_mod cycles within one, the integral must not rest on its limits, and the mean applied code of the last 64-cycle block must lie between 2 and 13, so that a unit of drift is left either side. A miss moves the coarse code by one toward the limit (a low code asks for a faster ring, so the code goes down), or by the sign of the count, reloads the preset integral and waits another 96 updates. The third miss restarts the search once, and the next one raises cal_fail with the codes held, the loop open and the output gated. After a passing check the loop must hold the integral within 1.5 units for 64 updates with the decision turning within every 16 updates. A lock count that ends at a mean code without a unit of room, or has not ended after 511 updates, counts as a missed check. Lock then shifts the filter to the tracking gear, loading the integral with the mean applied code, and asserts out_en.
+
+Windows are timed by a reference-clocked counter, and only its level crosses into clk_mod, through two flip-flops. A window in which the reference pauses is counted again. During the search the pause is seen on a toggle of every fourth reference edge, as a gap longer than 1.375 times the last normal gap plus two clk_mod cycles, so short pauses are resolved only at high clk_mod to reference ratios (at 0.8 a 4-period pause in the first band window is missed). With the loop closed a toggle of every reference edge is watched. ref_lost rises after 5 reference periods without an edge at the clk_mod ratio measured on the slow toggle (10 clk_mod cycles at a ratio of 2), 6 to 6.75 periods after the last edge, and during the search after twice the last normal gap. The integral integrates only decisions whose reference edge has been seen, so it stops when the reference does.
 
 When the reference is lost, lock and out_en fall and the codes and integral are held. ref_lost clears after 8 consecutive edges with normal gaps. A loss during the search restarts it from band 0. Otherwise the loop returns to the acquisition gear from its held codes, loading the integral with the mean applied code, and goes through acquisition, the check and the lock count again, so the output stays gated until lock.
 
@@ -164,7 +174,7 @@ When the reference is lost, lock and out_en fall and the codes and integral are 
 | 1, 2, 3 | integral bits 7:0, 15:8 and 19:16; a write sets the preset and a write of address 3 loads it, a read returns the integral | 7.0 | read, write |
 | 4 | gear [0] (0 acquisition, 1 tracking), mode [1] (0 dithered with DWA, 1 thermometer) | 0, 0 | read, write |
 | 5 | acquisition gains: kp shift [3:0], ki shift [7:4] | kp 1/2, ki 1/32 | read, write |
-| 6 | tracking gains: kp shift [3:0], ki shift [7:4] | kp 1/8, ki 1/512 | read, write |
+| 6 | tracking gains: kp shift [3:0], ki shift [7:4] | kp 1/64, ki 1/4096 | read, write |
 | 7 | band [1:0] | 0 | read, write |
 | 8 | restart calibration [0], bypass [1] | 0 | write |
 | 9 | sequencer state [3:0], check misses [5:4], search restarted [6] | | read |
@@ -184,4 +194,4 @@ A write that changes the gear or the mode, and the shift at lock, take effect on
 | cal_fail | 8 | open, codes held | 0 |
 | bypass | 9 | closed | 1 |
 
-The parameters of `pll_ctrl` preset the benches: BAND_RESET, COARSE_RESET, INTEGRAL_RESET, GEAR_RESET and MODE_RESET give the reset codes, gear and mode, and START_STATE the first state. 0 is the product's search. 1 closes the loop at once in the acquisition gear (loop run A). 2 starts in the lock count with all but one update counted and the preset integer code as the anchor, so lock, the gear shift and a written mode switch fall within 12 reference cycles (loop run C). 3 starts locked in the tracking gear with out_en asserted (loop run B). The d_cosim wrapper passes these on and adds one register write (WRITE_ADDR, WRITE_DATA) captured by the clk_mod edge after WRITE_AFTER rising edges from reset release. Its output vector is {band, coarse, unit, out_en, lock, ref_lost, cal_fail}, 29 bits.
+The parameters of `pll_ctrl` preset the benches: BAND_RESET, COARSE_RESET, INTEGRAL_RESET, GEAR_RESET and MODE_RESET give the reset codes, gear and mode, and START_STATE the first state. 0 is the product's search. 1 closes the loop at once in the acquisition gear (loop run A). 2 starts in the lock count with all but one update counted and the preset integral as the anchor, so lock, the gear shift and a written mode switch fall within 12 reference cycles (loop run C). 3 starts locked in the tracking gear with out_en asserted, with SETTLE_START updates of the settling gains left (8 in loop run B, 0 in the model's tracking runs). The other parameters (gains, ACQUIRE_UPDATES, LOCK_COUNT, LOCK_RUN_LIMIT, BOOST_RUN, LATE_WINDOW, LAST_WINDOW, SETTLE_UPDATES) hold the product's values by default and serve the model's gain sweeps (`model/gains.py`). The d_cosim wrapper passes the reset parameters, START_STATE and SETTLE_START on and adds one register write (WRITE_ADDR, WRITE_DATA) captured by the clk_mod edge after WRITE_AFTER rising edges from reset release. Its output vector is {band, coarse, unit, out_en, lock, ref_lost, cal_fail}, 29 bits.
