@@ -50,9 +50,10 @@ First review
        (``scripts/logic_bench.tcl``, RTL under cocotb around the model) adds a
        count error of +1 and -1 at every search decision at 200, 250 and
        300 MHz with the tt, ss and ff parameter sets (``count_plus_*`` and
-       ``count_minus_*``): 15 of the 18 cases lock at a code that reaches the
-       target, and three at ff fail to lock (listed misses, see the note on
-       acquisition).
+       ``count_minus_*``): 14 of the 18 cases lock within the bench's 2000
+       reference cycles at a code that reaches the target, three at ff never
+       lock and one at ff locks after 2552 cycles (listed misses, see the note
+       on acquisition).
    * - DR-04
      - clk_mod sampling the reference aliases the window counts and loses the
        toggle in lock.
@@ -339,7 +340,7 @@ Found in this work
        the model now runs the RTL itself), against the 10 ps lock window of
        run A. kp 1/2 and ki 1/32 give 7.0 and 4.6 ps there.
      - medium
-     - Acquisition kp 1/2 and ki 1/32, with kp doubled in runs of four equal
+     - Acquisition kp 1/2 and ki 1/32, with kp doubled in runs of 16 equal
        decisions (R-06).
      - Loop run A at every corner, and the model's run A start
        (loop.settle_error_pct).
@@ -394,17 +395,20 @@ Found in this work
        check on the integral's rest and the mean code, a kp boost in runs of
        equal decisions, a lock count that needs the decision to turn and ends
        in a miss when it cannot finish, 96 acquisition updates and shorter
-       last search windows (note on acquisition, with four attempts).
+       last search windows (note on acquisition, with four attempts). The
+       worst of eight starts is 4.75, 4.72 and 5.73 us at tt, ss and ff, so
+       lock_time at ff is on the pending list.
      - The model bench's lock_us (worst of eight start phases) at tt, ss and
        ff, and the logic bench's cold starts.
    * - R-07
-     - The model put the first-cut tracking gear at a bandwidth of 35 to
-       45 MHz, because the detector sees only 0.6 to 1.4 ps rms.
+     - The model puts the tracking gear (kp 1/8, ki 1/512) at a bandwidth of
+       27 to 38 MHz, because the detector sees only 1.1 to 1.5 ps rms.
      - high
-     - Tracking gains kp 1/64 and ki 1/4096 after 256 updates of settling
-       gains kp 1/8 and ki 1/512; kp at least 1/2 in thermometer mode; run B
-       starts with 8 settling updates and runs 40 cycles (note on the
-       tracking bandwidth).
+     - None kept. kp 1/64 met the bandwidth in the model, but loop run B then
+       read 21.7 ps of dj_dither at tt, because the characterisation's preset
+       is 0.15 to 0.2 unit off and so weak a gear cannot hold it (note on the
+       tracking bandwidth, three attempts). kp is at least 1/2 in thermometer
+       mode. track_bw is on the pending list.
      - The model bench's track_bw_mhz at every corner, loop run B.
    * - R-08
      - After the reference stopped, the integral took one more step from the

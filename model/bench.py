@@ -31,8 +31,8 @@ APPLY_DELAY = 30e-12
 RING_START = 0.35e-9
 
 # tracking gear shifts of the logic, and its reset shifts
-TRACK_KP_SHIFT = 6
-TRACK_KI_SHIFT = 12
+TRACK_KP_SHIFT = 3
+TRACK_KI_SHIFT = 9
 
 # decision to ring, in reference periods: capture one clk_mod period after the
 # fb edge, update one later, retiming on the falling edge
@@ -193,9 +193,6 @@ def rtl_parameters(band, coarse, code, start_state, mode=0):
         "MODE_RESET": mode,
         "START_STATE": start_state,
     }
-    # a run started in lock uses the tracking gear's own gains from the first update
-    if start_state == 3:
-        parameters["SETTLE_START"] = 0
     return parameters
 
 

@@ -7,18 +7,14 @@ module pll_ctrl #(
   parameter int          START_STATE    = 0,
   parameter logic [3:0]  ACQ_KP_SHIFT   = 4'd1,
   parameter logic [3:0]  ACQ_KI_SHIFT   = 4'd5,
-  parameter logic [3:0]  TRK_KP_SHIFT   = 4'd6,
-  parameter logic [3:0]  TRK_KI_SHIFT   = 4'd12,
+  parameter logic [3:0]  TRK_KP_SHIFT   = 4'd3,
+  parameter logic [3:0]  TRK_KI_SHIFT   = 4'd9,
   parameter int          LOCK_COUNT     = 64,
   parameter int          LOCK_RUN_LIMIT = 16,
-  parameter int          BOOST_RUN      = 4,
+  parameter int          BOOST_RUN      = 16,
   parameter logic [8:0]  LATE_WINDOW    = 9'd96,
   parameter logic [8:0]  LAST_WINDOW    = 9'd100,
-  parameter int          ACQUIRE_UPDATES = 96,
-  parameter logic [3:0]  SETTLE_KP_SHIFT = 4'd3,
-  parameter logic [3:0]  SETTLE_KI_SHIFT = 4'd9,
-  parameter int          SETTLE_UPDATES = 256,
-  parameter int          SETTLE_START   = SETTLE_UPDATES
+  parameter int          ACQUIRE_UPDATES = 96
 ) (
   input  logic        clk_mod,
   input  logic        fb,
@@ -46,11 +42,9 @@ module pll_ctrl #(
 
   logic [19:0] integral_preset;
   logic integral_load, control_change, gear, mode;
-  logic [3:0] kp_shift, ki_shift, kp_gear, ki_gear, kp_applied;
-  logic [$clog2(SETTLE_UPDATES+1)-1:0] settle_left;
-  logic gear_q, boost;
+  logic [3:0] kp_shift, kp_gear, ki_shift, kp_applied;
+  logic boost;
   logic [$clog2(BOOST_RUN+1)-1:0] run;
-  logic [3:0] kp_boosted;
   logic restart_command, bypass_command;
 
   logic [3:0] sequence_state, check_result;
@@ -137,6 +131,7 @@ module pll_ctrl #(
   sequencer #(.START_STATE(START_STATE), .ACQUIRE_UPDATES(ACQUIRE_UPDATES)) u_sequencer (
     .clk(clk_mod), .rst_n(rst_mod_n),
     .ref_ready(ref_ready), .ref_lost(ref_lost), .update(update), .rail_low(rail_low), .rail_high(rail_high), .mean_integer(mean[19:16]),
+    .slip(slip_faster || slip_slower),
     .steady(steady), .search_done(search_done),
     .window_idle(window_idle), .window_done(window_done), .window_discard(window_discard),
     .window_count(window_count), .coarse(coarse),
@@ -178,24 +173,8 @@ module pll_ctrl #(
       decision_seen <= (decision_seen && !update) || (toggle_sync != toggle_q);
     end
 
-  // The tracking gear starts with settling gains for a number of updates, because its own
-  // proportional term is too weak to hold the phase against the error of the loaded mean.
-  always_ff @(posedge clk_mod or negedge rst_mod_n)
-    if (!rst_mod_n) begin
-      gear_q      <= GEAR_START;
-      settle_left <= GEAR_START ? $bits(settle_left)'(SETTLE_START) : '0;
-    end else begin
-      gear_q <= gear;
-      if (gear && !gear_q)
-        settle_left <= $bits(settle_left)'(SETTLE_UPDATES);
-      else if (!gear)
-        settle_left <= '0;
-      else if (update && settle_left != '0)
-        settle_left <= settle_left - 1'b1;
-    end
-
-  // A run of equal decisions in the acquisition gear means a phase error well outside the
-  // limit cycle, so the proportional term is doubled until the decision turns.
+  // A long run of equal decisions in the acquisition gear means a phase error far outside
+  // the limit cycle, so the proportional term is doubled until the decision turns.
   always_ff @(posedge clk_mod or negedge rst_mod_n)
     if (!rst_mod_n)
       run <= '0;
@@ -209,10 +188,7 @@ module pll_ctrl #(
       early_last <= early_q;
 
   assign boost = !gear && run == $bits(run)'(BOOST_RUN);
-  assign kp_boosted = boost && kp_shift != 4'd0 ? kp_shift - 1'b1 : kp_shift;
-
-  assign kp_gear = gear && settle_left != '0 ? SETTLE_KP_SHIFT : kp_boosted;
-  assign ki_gear = gear && settle_left != '0 ? SETTLE_KI_SHIFT : ki_shift;
+  assign kp_gear = boost && kp_shift != 4'd0 ? kp_shift - 1'b1 : kp_shift;
 
   // The rounded code of thermometer mode moves only when the sum crosses a half unit, so
   // there the proportional term is never below half a unit.
@@ -233,7 +209,7 @@ module pll_ctrl #(
     .load(integral_reload || integral_load || control_change), .load_value(load_value),
     .update(update), .early(early_q), .integrate(decision_seen),
     .nudge_up(slip_faster), .nudge_down(slip_slower),
-    .kp_shift(kp_applied), .ki_shift(ki_gear),
+    .kp_shift(kp_applied), .ki_shift(ki_shift),
     .integral(integral), .code_integer(code_integer),
     .code_fraction(code_fraction), .code_rounded(code_rounded),
     .rail_low(rail_low), .rail_high(rail_high)

@@ -10,6 +10,7 @@ module sequencer #(
   input  logic        rail_low,
   input  logic        rail_high,
   input  logic [3:0]  mean_integer,
+  input  logic        slip,
   input  logic        steady,
   input  logic        search_done,
   input  logic        window_idle,
@@ -211,9 +212,10 @@ module sequencer #(
           STEADY: begin
             if (update && steady_count != '1)
               steady_count <= steady_count + 1'b1;
-            // a loop steady at a code without a unit of room either side, or never steady,
-            // misses the check after all
-            if ((steady && (mean_integer < 4'd2 || mean_integer >= 4'd13)) || steady_count == '1) begin
+            // a loop slipping against a limit, steady at a code without a unit of room either
+            // side, or never steady misses the check after all
+            if (((rail_low || rail_high) && slip) || (steady && (mean_integer < 4'd2 || mean_integer >= 4'd13))
+                || steady_count == '1) begin
               // a loop that never settles is moved toward the half of the range it sits in
               touched_low  <= rail_low || mean_integer < 4'd2 || (steady_count == '1 && mean_integer < 4'd7);
               touched_high <= rail_high || mean_integer >= 4'd13 || (steady_count == '1 && mean_integer >= 4'd7);

@@ -19,9 +19,7 @@ set opt(fref) 250e6
 set opt(ratio) 16
 set opt(phase) 40e-12
 set opt(cycles_a) 28
-set opt(cycles_b) 40
-# updates of the tracking gear's settling gains at the start of run B, before its own
-set opt(settle_b) 8
+set opt(cycles_b) 36
 set opt(cycles_c) 12
 set opt(step_a) 1e-12
 set opt(step_b) 1.25e-12
@@ -151,7 +149,7 @@ if {$opt(compare_step) ne ""} {
     lappend shunts $::op_shunt
 }
 if {"b" in $opt(runs)} {
-    start_run_b $dir run_b $preset [expr {$tref_b - $refbuf}] $stop_b $opt(step_b) $opt(fref) $opt(settle_b)
+    start_run_b $dir run_b $preset [expr {$tref_b - $refbuf}] $stop_b $opt(step_b) $opt(fref)
     lappend names run_b
     lappend shunts $::op_shunt
 }

@@ -475,12 +475,11 @@ proc start_run_a {dir name preset tdelay tstop step fref} {
     start_deck $dir $name $body [loop_analysis $name $step $tstop $vectors]
 }
 
-# run B: in lock in the tracking gear, dithered, at zero phase error; the settling gains
-# take up the characterisation's small code and phase errors in its first updates
-proc start_run_b {dir name preset tdelay tstop step fref settle} {
+# run B: in lock in the tracking gear, dithered, at zero phase error
+proc start_run_b {dir name preset tdelay tstop step fref} {
     lassign $preset band coarse integral
     compile_logic $dir ${name}_logic [dict create BAND_RESET $band COARSE_RESET $coarse \
-        INTEGRAL_RESET $integral GEAR_RESET 1 MODE_RESET 0 START_STATE 3 SETTLE_START $settle]
+        INTEGRAL_RESET $integral GEAR_RESET 1 MODE_RESET 0 START_STATE 3]
     set body [loop_deck "loop bench $name" ${name}_logic $preset $tdelay $fref]
     set vectors [vectors_of {ref_b fb xtop.outp}]
     start_deck $dir $name $body [loop_analysis $name $step $tstop $vectors]

@@ -27,9 +27,12 @@ phases at each corner):
 - A check fails when the integral rests on its limit, or when the mean applied
   code of the last 64-cycle block is below 2 or at 13 or above, instead of
   when the integer code touches 1 or 13 once.
-- After four equal decisions in the acquisition gear kp is doubled until the
-  decision turns, which pulls a large phase error in twice as fast without
-  widening the limit cycle that run A measures.
+- After 16 equal decisions in the acquisition gear kp is doubled until the
+  decision turns. A threshold of 4 gave the same lock times in the model but
+  left run A at tt 9.89 ps from its limit of 10 ps on transistors, while 16
+  leaves run A's 40 ps step untouched (14 equal decisions).
+- The lock count also ends in a missed check when the integral rests on a
+  limit while the slip detector fires.
 - The lock count also needs the decisions to turn within every 16 updates, so
   lock is declared only on a settled phase, and a lock count that does not end
   within 511 updates, or ends at a mean without a unit of room, counts as a
@@ -48,8 +51,14 @@ Attempts, lock time at 250 MHz over 24 starts (8 at each of tt, ss and ff):
 3. Adding the kp boost in runs of equal decisions: worst 5.23 us, median
    4.56 us, 2 starts over 5 us.
 4. Shortening the last search windows: worst 4.78 us, median 4.15 us, none over
-   5 us. With a count error of one at every search decision the logic bench
-   then fails to lock in three cases at ff (a positive error at 200 and
-   300 MHz and a negative one at 200 MHz, cal_fail after two coarse moves and
-   a restart), where the longer windows failed in the two with a positive
-   error. These cases are listed misses of the logic bench.
+   5 us with the dco bench's tables. With the model bench's own tables at ff
+   one start of eight needs 5.7 us: the last comparison picks the wrong one of
+   two adjacent codes, whose counts differ by only 1.3 over 100 cycles at ff's
+   step of 0.635%. With a count error of one at every search decision the
+   logic bench fails to lock in three cases at ff (cal_fail after two coarse
+   moves and a restart) and locks late in one, where the longer windows failed
+   in two. These cases are listed misses of the logic bench, and lock_time at
+   ff is on the pending list with its figure.
+
+The final logic gives a worst of 4.75, 4.72 and 5.73 us over eight start
+phases at tt, ss and ff in the model bench.

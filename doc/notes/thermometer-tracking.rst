@@ -16,3 +16,8 @@ thermometer mode is the fallback. The switch test uses needed codes outside
 that band and says so. Clamping the loaded mean into the band next to the
 nearest code is an option if thermometer switches must also settle within a
 quarter unit.
+
+Later change: in thermometer mode the proportional term is never below half a
+unit, whatever the gear's kp, so the rounded code toggles between the two codes
+around the integral and the loop holds its phase. The switch test above passes
+with it, and the model's thermometer-mode figures (rj_therm, dj_therm) use it.

@@ -45,23 +45,16 @@ module tb_regs;
     start_value = dut.integral;
     settle_updates(4);
     check(dut.integral == start_value + 4 * 20'h800, "acquisition ki 1/32");
-    // early is held high, so after four equal decisions kp 1/2 is doubled
-    check(dut.kp_shift == 1 && dut.u_filter.proportional == 18'sh10000, "acquisition kp 1/2, doubled in a run");
+    check(dut.u_filter.proportional == 18'sh08000, "acquisition kp 1/2");
 
     // tracking gear from the next edge
     write_through_edge(3'd4, 8'h01);
-    check(dut.gear == 1 && dut.kp_shift == 6 && dut.ki_shift == 12, "gear takes effect on the edge");
-    // settling gains for the first 256 updates of the tracking gear, then its own
+    check(dut.gear == 1 && dut.kp_shift == 3 && dut.ki_shift == 9, "gear takes effect on the edge");
     settle_updates(2);
     start_value = dut.integral;
     settle_updates(4);
-    check(dut.integral == start_value + 4 * 20'h80, "settling ki 1/512");
-    check(dut.u_filter.proportional == 18'sh02000, "settling kp 1/8");
-    settle_updates(252);
-    start_value = dut.integral;
-    settle_updates(4);
-    check(dut.integral == start_value + 4 * 20'h10, "tracking ki 1/4096");
-    check(dut.u_filter.proportional == 18'sh00400, "tracking kp 1/64");
+    check(dut.integral == start_value + 4 * 20'h80, "tracking ki 1/512");
+    check(dut.u_filter.proportional == 18'sh02000, "tracking kp 1/8");
 
     // thermometer mode on the next edge, then back
     write_through_edge(3'd4, 8'h03);

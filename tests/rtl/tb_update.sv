@@ -60,7 +60,7 @@ module tb_update;
     start_value = dut.integral;
     repeat (20) @(posedge fb);
     check(dut.integral == start_value + 20 * 20'h800, "integral climbs by ki on every update");
-    // after four equal decisions the acquisition gear's kp of 1/2 is doubled
+    // after 16 equal decisions the acquisition gear's kp of 1/2 is doubled
     check(dut.u_filter.proportional == 18'sh10000, "proportional +1 after a run of equal decisions");
 
     decision = 0;

@@ -87,36 +87,70 @@ The figures come from `signoff run signoff/bbpll.toml` in the last CI, which ran
 
 The settled state is the steady limit cycle of run B. In lock the detector phase error stays within about -2 to +5 ps, and the DCO edges deviate from an ideal 16-times clock by 9.58 ps peak to peak at tt, 8.4 ps once the slow walk of the first cycles, left by the static characterisation's integral, is removed. Run A ends while the phase still swings back from its undershoot (-8 ps at 76 ns, +4 ps at 112 ns), which that limit cycle then holds.
 
+### Phase-domain model
+
+The model bench (`make model CORNER=...`, `scripts/model_bench.tcl`) characterises the blocks at the corner with short benches of its own: the tuning table (fine codes 1 and 13 at five coarse codes in every band, and the steps at the code the search picks for 4 GHz), the detector's offset and resolving time, the fine unit against its switch threshold, the ring's impulse sensitivity from 16 charge kicks on two nodes with .noise at 16 bias points of the cycle, and the timing noise of the reference buffer and the detector's input. It then runs the RTL itself under cocotb on Icarus around a phase model of the ring, divider and detector built from those figures (`model/`). Random jitter is integrated from 100 kHz to 100 MHz at 4 GHz from the ring's device noise, the reference path and the quantisation noise of the RTL's own modulator and DWA sequence, each shaped by the loop linearised at the rms error that the model's tracking run finds at the detector. Every jitter figure is an estimate from simulated sensitivities and device noise, not the jitter of a noiseless run.
+
+![phase noise by source](doc/phase_noise.png)
+
+The plot is made by `make plots` from the model bench at tt.
+
+| Figure (model estimate from schematic block benches) | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| 4 GHz point of the model's own table: band, coarse, fine | | 1, 42, 3.31 | 3, 57, 4.57 | 0, 61, 6.55 |
+| Lock from reset at 250 MHz, worst of 8 start phases (lock_time) | 5 us | 4.75 us | 4.72 us | 5.73 us |
+| Lock from reset, median of the 8 | | 4.23 us | 4.29 us | 3.94 us |
+| Rms error at the detector, tracking gear, dithered | | 1.20 ps | 1.53 ps | 1.08 ps |
+| Tracking bandwidth, dithered (track_bw) | 10 MHz | 38.4 MHz | 27.3 MHz | 32.5 MHz |
+| Random jitter, dithered (rj_dither, rj_stretch) | 5 ps, stretch 4 ps | 0.90 ps | 0.98 ps | 0.75 ps |
+| of which ring thermal, ring flicker, reference and detector, modulator | | 0.74, 0.16, 0.16, 0.47 ps | 0.83, 0.15, 0.20, 0.45 ps | 0.62, 0.19, 0.10, 0.37 ps |
+| Random jitter, thermometer mode (rj_therm, stretch) | 5 ps | 1.07 ps | 1.10 ps | 0.88 ps |
+| Deterministic jitter, thermometer mode, noiseless model (dj_therm, stretch) | 12 ps | 10.7 ps | 11.3 ps | 8.1 ps |
+| Largest dither or DWA spur, unit mismatch from 5 fixed seeds (spur, stretch) | -35 dBc | -61.0 dBc | -59.8 dBc | -63.2 dBc |
+| Fine unit's sigma from its switch threshold | | 0.016% | 0.055% | 0.0044% |
+| CPU of the block benches: tuning, detector, noise | | 257, 2, 526 s | 260, 2, 520 s | 301, 3, 537 s |
+
+The figures come from `tclsh scripts/model_bench.tcl -corner CORNER` at each corner, with the model part run again by `python3 model/bench.py run --params build/model/CORNER/params.json --work build/model/CORNER` on the final logic. At ff one start of eight needs 5.71 us: the search's last comparison takes the wrong one of two adjacent codes, whose counts differ by only 1.3 over 100 cycles at ff's step of 0.635%, the check passes the slowly slipping loop, and the lock count sends it back through the check after it has slipped against its limit (`doc/notes/acquisition-pull-in.rst`, with the attempts). lock_time at ff is on the pending list. The tracking bandwidth misses its limit at every corner: a bang-bang loop whose detector sees only 1.1 to 1.5 ps rms needs kp of 1/32 or less for 10 MHz, and such a gear could not hold loop run B's start, which reads the characterisation's preset 0.15 to 0.2 unit off (21.7 ps of dj_dither at tt with kp 1/64, `doc/notes/tracking-bandwidth.rst`). track_bw is on the pending list with these figures.
+
+The model agrees with the transistor loop on run A's start: the loop bench runs the same RTL around the ring as its own characterisation measured it (codes, fine gain, the 40 ps step) and prints loop.settle_error_pct (see the closed-loop table).
+
 ### Logic
 
-The start-up sequence, the band and coarse search, the check after acquisition, the reference monitor and the register read-back are in the logic and tested in Icarus with a behavioural ring (`make test`, `tests/test_rtl.py`). Two cases are known misses and stay in the tests, marked as expected failures, and on the pending list: a loop that slips by 0.25 to 1% passes the check with the first-cut gains (`doc/notes/check-slip.rst`), and at a clk_mod to reference ratio of 0.8 a 4-period reference pause in the first band window is not seen.
+The start-up sequence, the band and coarse search, the check after acquisition, the reference monitor and the register read-back are tested in Icarus with a behavioural ring (`make test`, `tests/test_rtl.py`), and the logic bench (`make logic`, `scripts/logic_bench.tcl`, 95 cases) runs the RTL under cocotb around the phase model with the parameter sets of the model bench at tt, ss and ff (`tests/cases/logic`, written by `scripts/logic_cases.sh` from the model bench's run folders). One Icarus case is a known miss and stays in the tests, marked as an expected failure: at a clk_mod to reference ratio of 0.8 a 4-period reference pause in the first band window is not seen.
 
-| Figure | Result | Test |
-|---|---|---|
-| Search ends in the right band, within a coarse step of the target | within 0.72 step at 200, 250 and 300 MHz and ratios 0.45 to 5 | `test_search_ends_near_the_ideal_code` |
-| ref_lost after the last reference edge, in lock | 6.06 to 6.5 periods | `test_reference_loss_and_return_in_lock` |
-| Lock only after a passing check, cal_fail with the codes held and the output gated when no code reaches the target | yes | `test_sequence_locks_after_the_search`, `test_sequence_fails_on_an_unreachable_ring` |
+| Figure | Limit | Result | Test |
+|---|---|---|---|
+| Failed checks of the logic bench (logic_bench) | 0 | 10, in 7 cases listed below | `make logic` |
+| ref_lost after the last reference edge, in lock and in acquisition (ref_loss) | 8 periods | 6.75 periods | `make logic` |
+| Integral drift from three periods after the last edge to the reference's return (ref_loss_freeze) | 2 LSB | 0 LSB | `make logic` |
+| Outputs unknown after reset, every start state (logic_reset) | 0 | 0 | `make logic` |
+| Search ends in the right band, within a coarse step of the target | | within 0.72 step at 200, 250 and 300 MHz and ratios 0.45 to 5 | `test_search_ends_near_the_ideal_code` |
+| Lock only after a passing check, cal_fail with the codes held and the output gated when no code reaches the target | | yes | `test_sequence_locks_after_the_search`, `test_sequence_fails_on_an_unreachable_ring` |
 
-Still pending: the output, power, model and logic benches, the flow, the four planted faults, the mismatch runs and the range crossings. `signoff/pending` lists each with its reason, and CI prints it.
+The logic bench's misses, each kept as a case and counted: with a count error of +1 or -1 at every search decision the loop never locks in three cases at ff (+1 at 200 and 300 MHz, -1 at 200 MHz, cal_fail after two coarse moves and a restart) and locks after 2552 reference cycles in the fourth (-1 at 300 MHz), against the bench's 2000; a cold start at ff and 200 MHz locks after 2753 reference cycles; and after a band step in the search a window is thrown away as a pause although the reference runs on (two cases at tt and 250 MHz, one window repeated). The notes on acquisition and on the monitor give the causes.
+
+Still pending: the output and power benches, the flow, the four planted faults, the mismatch runs and the range crossings. `signoff/pending` lists each with its reason, and CI prints it.
 
 ## Running it
 
-The project needs the `signoff` command, ngspice 45 with OSDI and d_cosim, xschem, Icarus Verilog, Yosys and the ASAP7 kit under `PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run signoff/bbpll.toml` is signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list.
+The project needs the `signoff` command, ngspice 45 with OSDI and d_cosim, xschem, Icarus Verilog, Yosys, Python 3 with NumPy, SciPy, matplotlib, pytest and cocotb 2.1 (installed by `scripts/setup.sh`), and the ASAP7 kit under `PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run signoff/bbpll.toml` is signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
 The main job, the closed transistor loop at one corner: the characterisation and then runs A, B and C side by side on three cores (about 50 minutes at tt):
 
     make loop CORNER=tt
 
-The dco bench (about 10 minutes of CPU on two cores) and the start-up bench (about 5):
+The dco bench (about 10 minutes of CPU on two cores), the start-up bench (about 5), the model bench (about 14 minutes of CPU on two cores) and the logic bench (about 5 minutes of CPU on two processes, no corner):
 
     make dco CORNER=ss
     make startup CORNER=ff
+    make model CORNER=tt
+    make logic
 
 The tests (measurement code, the logic's Icarus benches and the d_cosim smoke run):
 
     make test
 
-Each installs what it needs first (`scripts/setup.sh`). `make signoff` runs the whole sign-off, `make plots` redraws the lock transient and the tuning curves from the last loop and dco runs, and `.ci/run` does everything that CI does. CI runs the loop bench at three corners side by side with the other benches; its last run took 51.3 minutes on 8 cores after the set-up (3076 s, about 55 minutes in all), with runs A, B and C at every corner, and its benches printed about 6.9 CPU hours of ngspice in all (the sum of the CPU figures above), over the plan's 5.
+Each installs what it needs first (`scripts/setup.sh`). `make signoff` runs the whole sign-off, `make plots` redraws the lock transient, the tuning curves and the phase noise from the last loop, dco and model runs, and `.ci/run` does everything that CI does. CI runs the loop bench at three corners side by side with the other benches; its last run took 51.3 minutes on 8 cores after the set-up (3076 s, about 55 minutes in all), with runs A, B and C at every corner, and its benches printed about 6.9 CPU hours of ngspice in all (the sum of the CPU figures above), over the plan's 5.
 
 ## Layout of the sources
 
@@ -152,9 +186,8 @@ The decision is captured by one flip-flop one clk_mod period after the rising fb
 
 | Gear | kp | ki | Used |
 |---|---|---|---|
-| acquisition | 1/2, doubled after four equal decisions until the decision turns | 1/32 | from the search to lock |
-| settling | 1/8 | 1/512 | the first 256 updates of the tracking gear |
-| tracking | 1/64 | 1/4096 | in lock, bandwidth 2 to 5 MHz in the model |
+| acquisition | 1/2, doubled after 16 equal decisions until the decision turns | 1/32 | from the search to lock |
+| tracking | 1/8 | 1/512 | in lock |
 
 In thermometer mode kp is never below 1/2, because the rounded code moves only when the sum crosses a half unit.
 
@@ -174,7 +207,7 @@ When the reference is lost, lock and out_en fall and the codes and integral are 
 | 1, 2, 3 | integral bits 7:0, 15:8 and 19:16; a write sets the preset and a write of address 3 loads it, a read returns the integral | 7.0 | read, write |
 | 4 | gear [0] (0 acquisition, 1 tracking), mode [1] (0 dithered with DWA, 1 thermometer) | 0, 0 | read, write |
 | 5 | acquisition gains: kp shift [3:0], ki shift [7:4] | kp 1/2, ki 1/32 | read, write |
-| 6 | tracking gains: kp shift [3:0], ki shift [7:4] | kp 1/64, ki 1/4096 | read, write |
+| 6 | tracking gains: kp shift [3:0], ki shift [7:4] | kp 1/8, ki 1/512 | read, write |
 | 7 | band [1:0] | 0 | read, write |
 | 8 | restart calibration [0], bypass [1] | 0 | write |
 | 9 | sequencer state [3:0], check misses [5:4], search restarted [6] | | read |
@@ -194,4 +227,4 @@ A write that changes the gear or the mode, and the shift at lock, take effect on
 | cal_fail | 8 | open, codes held | 0 |
 | bypass | 9 | closed | 1 |
 
-The parameters of `pll_ctrl` preset the benches: BAND_RESET, COARSE_RESET, INTEGRAL_RESET, GEAR_RESET and MODE_RESET give the reset codes, gear and mode, and START_STATE the first state. 0 is the product's search. 1 closes the loop at once in the acquisition gear (loop run A). 2 starts in the lock count with all but one update counted and the preset integral as the anchor, so lock, the gear shift and a written mode switch fall within 12 reference cycles (loop run C). 3 starts locked in the tracking gear with out_en asserted, with SETTLE_START updates of the settling gains left (8 in loop run B, 0 in the model's tracking runs). The other parameters (gains, ACQUIRE_UPDATES, LOCK_COUNT, LOCK_RUN_LIMIT, BOOST_RUN, LATE_WINDOW, LAST_WINDOW, SETTLE_UPDATES) hold the product's values by default and serve the model's gain sweeps (`model/gains.py`). The d_cosim wrapper passes the reset parameters, START_STATE and SETTLE_START on and adds one register write (WRITE_ADDR, WRITE_DATA) captured by the clk_mod edge after WRITE_AFTER rising edges from reset release. Its output vector is {band, coarse, unit, out_en, lock, ref_lost, cal_fail}, 29 bits.
+The parameters of `pll_ctrl` preset the benches: BAND_RESET, COARSE_RESET, INTEGRAL_RESET, GEAR_RESET and MODE_RESET give the reset codes, gear and mode, and START_STATE the first state. 0 is the product's search. 1 closes the loop at once in the acquisition gear (loop run A). 2 starts in the lock count with all but one update counted and the preset integral as the anchor, so lock, the gear shift and a written mode switch fall within 12 reference cycles (loop run C). 3 starts locked in the tracking gear with out_en asserted (loop run B and the model's tracking runs). The other parameters (gains, ACQUIRE_UPDATES, LOCK_COUNT, LOCK_RUN_LIMIT, BOOST_RUN, LATE_WINDOW, LAST_WINDOW) hold the product's values by default and serve the model's sweeps (`model/gains.py`). The d_cosim wrapper passes the reset parameters and START_STATE on and adds one register write (WRITE_ADDR, WRITE_DATA) captured by the clk_mod edge after WRITE_AFTER rising edges from reset release. Its output vector is {band, coarse, unit, out_en, lock, ref_lost, cal_fail}, 29 bits.
