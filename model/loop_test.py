@@ -34,6 +34,18 @@ def record(env):
     }
 
 
+async def run_placed(dut, case, env, period):
+    """Ring from time zero at the preset codes, the reference placed by the case."""
+    dut.rst_n.value = 0
+    cocotb.start_soon(env.run_ring(0.0, first_half=case.get("first_half", 4.0)))
+    await Timer(round(case.get("release_s", 115e-12) / analog.FEMTO), unit="fs")
+    dut.rst_n.value = 1
+    await analog.wait_until(case["ref_start_s"] - 0.5 * period)
+    cocotb.start_soon(env.run_reference())
+    await analog.wait_until(case["stop_s"])
+    env.stop()
+
+
 @cocotb.test()
 async def lock_from_reset(dut):
     """Reset, band search, coarse search, acquisition, check and lock."""
@@ -94,14 +106,7 @@ async def phase_step(dut):
     # predicts, as the transistor bench places it
     reference = analog.Reference(period, case["ref_start_s"])
     env = analog.Environment(dut, params, tuning, reference, seed=case.get("seed", 1))
-    dut.rst_n.value = 0
-    cocotb.start_soon(env.run_ring(0.0, first_half=case.get("first_half", 4.0)))
-    await Timer(round(case.get("release_s", 115e-12) / analog.FEMTO), unit="fs")
-    dut.rst_n.value = 1
-    await analog.wait_until(case["ref_start_s"] - 0.5 * period)
-    cocotb.start_soon(env.run_reference())
-    await analog.wait_until(case["stop_s"])
-    env.stop()
+    await run_placed(dut, case, env, period)
     save(case, record(env))
 
 
@@ -116,12 +121,5 @@ async def tracking(dut):
                                  seed=case.get("seed", 1) + 1)
     env = analog.Environment(dut, params, tuning, reference, seed=case.get("seed", 1),
                              ring_sigma=case.get("ring_sigma_s", 0.0))
-    dut.rst_n.value = 0
-    cocotb.start_soon(env.run_ring(0.0, first_half=case.get("first_half", 4.0)))
-    await Timer(round(case.get("release_s", 115e-12) / analog.FEMTO), unit="fs")
-    dut.rst_n.value = 1
-    await analog.wait_until(case["ref_start_s"] - 0.5 * period)
-    cocotb.start_soon(env.run_reference())
-    await analog.wait_until(case["stop_s"])
-    env.stop()
+    await run_placed(dut, case, env, period)
     save(case, record(env))

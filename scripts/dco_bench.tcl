@@ -28,18 +28,7 @@ for {set band 0} {$band < 4} {incr band} {
     lappend names band${band}_fine1 band${band}_fine13
 }
 run_all $names
-set swing [expr {0.5 * $vdd}]
-tuning measure {*}$names --vth [expr {$vdd / 2}] --swing $swing --out tuning.txt
-
-# the band and code that the search picks for 4 GHz, then the step and unit there
-set points {}
-foreach line [split [tuning steps --table tuning.txt] \n] {
-    lassign $line band coarse fine
-    lappend points [list $coarse $fine]
-}
-run_deck step $band $points
-run_all step
-tuning measure step --vth [expr {$vdd / 2}] --swing $swing --out tuning.txt --append
+measure_table $names $vdd
 
 puts [tuning figures --table tuning.txt]
 puts stderr [format "dco_bench: %s, %.0f s of ngspice CPU" $corner $::cpu_total]

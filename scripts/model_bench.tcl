@@ -42,18 +42,7 @@ for {set band 0} {$band < 4} {incr band} {
     }
 }
 run_all $names
-set swing [expr {0.5 * $vdd}]
-tuning measure {*}$names --vth [expr {$vdd / 2}] --swing $swing --out tuning.txt
-
-# steps at the band and code that the search picks for 4 GHz
-set points {}
-foreach line [split [tuning steps --table tuning.txt] \n] {
-    lassign $line band coarse fine
-    lappend points [list $coarse $fine]
-}
-run_deck step $band $points
-run_all step
-tuning measure step --vth [expr {$vdd / 2}] --swing $swing --out tuning.txt --append
+measure_table $names $vdd
 set tuning_cpu $::cpu_total
 
 # detector offset and resolving time

@@ -161,3 +161,18 @@ proc tuning {args} {
     }
     return $out
 }
+
+# the runs' table in tuning.txt, then the steps at the band and code that the
+# search picks for 4 GHz, appended to it
+proc measure_table {names vdd} {
+    set level [expr {$vdd / 2}]
+    tuning measure {*}$names --vth $level --swing $level --out tuning.txt
+    set points {}
+    foreach line [split [tuning steps --table tuning.txt] \n] {
+        lassign $line band coarse fine
+        lappend points [list $coarse $fine]
+    }
+    run_deck step $band $points
+    run_all step
+    tuning measure step --vth $level --swing $level --out tuning.txt --append
+}
