@@ -159,8 +159,8 @@ Each installs what it needs first (`scripts/setup.sh`). `make signoff` runs the 
 | cells | xschem leaf cells and the project's device symbols |
 | spice | hand-written levels above the cells: dco (ring, banks, band and bank drivers), div16, retime_reg and the analog top pll_analog |
 | rtl | the loop logic, top pll_ctrl |
-| tb | the d_cosim wrapper, cell benches, the benches' measurement code (loop, tuning and start-up) with the plot scripts, and the behavioural stand-ins used to close the first loop |
-| scripts | Tcl: the loop, dco and start-up benches and the run helpers |
+| tb | the d_cosim wrapper, cell benches, the logic bench's cocotb cases and reset test (tb/logic), the benches' measurement code (loop, tuning and start-up) with the plot scripts, and the behavioural stand-ins used to close the first loop |
+| scripts | Tcl: the loop, dco, start-up, model and logic benches, their deck libraries and the run helpers, and the script that writes the logic bench's parameter sets |
 | model | Python: the phase-domain model that runs the RTL under cocotb, its noise arithmetic and gain sweeps, and the modulator reference used by the tests |
 | signoff | the sign-off configuration, the locked limits and the pending list |
 | doc | the design review table and the notes on design failures |
