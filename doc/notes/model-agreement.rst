@@ -6,8 +6,8 @@ the fine gain that its characterisation measured) and compares the settling
 time to within 10 ps. In separate runs of the loop bench with the final logic
 (``tclsh scripts/loop_bench.tcl -corner ss -runs a``, and ff alike) the model
 settled in 85 ns against the transistor loop's 49 ns at ss (73%), and in 53 ns
-against 61 ns at ff (13%). At tt the first version of the comparison gave
-49 ns for both.
+against 61 ns at ff (13%). At tt a run with the kp boost after 4 rather than
+16 equal decisions gave 57 ns for both.
 
 Cause: the two trajectories agree within about 2 ps for the first 16 cycles,
 but the model undershoots to -10.7 ps where the transistor loop reaches

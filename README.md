@@ -112,7 +112,7 @@ The plot is made by `make plots` from the model bench at tt.
 
 The figures come from `tclsh scripts/model_bench.tcl -corner CORNER` at each corner, with the model part run again by `python3 model/bench.py run --params build/model/CORNER/params.json --work build/model/CORNER` on the final logic. At ff one start of eight needs 5.71 us: the search's last comparison takes the wrong one of two adjacent codes, whose counts differ by only 1.3 over 100 cycles at ff's step of 0.635%, the check passes the slowly slipping loop, and the lock count sends it back through the check after it has slipped against its limit (`doc/notes/acquisition-pull-in.rst`, with the attempts). lock_time at ff is on the pending list. The tracking bandwidth misses its limit at every corner: a bang-bang loop whose detector sees only 1.1 to 1.5 ps rms needs kp of 1/32 or less for 10 MHz, and such a gear could not hold loop run B's start, which reads the characterisation's preset 0.15 to 0.2 unit off (21.7 ps of dj_dither at tt with kp 1/64, `doc/notes/tracking-bandwidth.rst`). track_bw is on the pending list with these figures.
 
-The loop bench runs the model on run A's start, the same RTL around the ring as its own characterisation measured it (codes, fine gain, the 40 ps step), and prints loop.settle_error_pct. In separate runs with the final logic the model settled in 49, 85 and 53 ns against the transistor loop's 49, 49 and 61 ns at tt, ss and ff (0, 73 and 13%, model_agreement at most 20%). At ss the model undershoots just past the 10 ps band while the transistor loop does not, because the characterisation's static-code frequency lies about 0.2 unit from the code the dithered loop applies (`doc/notes/model-agreement.rst`); model_agreement at ss is on the pending list.
+The loop bench runs the model on run A's start, the same RTL around the ring as its own characterisation measured it (codes, fine gain, the 40 ps step), and prints loop.settle_error_pct. In separate runs of run A with the final logic the model settled in 85 and 53 ns against the transistor loop's 49 and 61 ns at ss and ff (73 and 13%, model_agreement at most 20%); at tt a run with the kp boost after 4 rather than 16 equal decisions gave 57 ns for both. At ss the model undershoots just past the 10 ps band while the transistor loop does not, because the characterisation's static-code frequency lies about 0.2 unit from the code the dithered loop applies (`doc/notes/model-agreement.rst`); model_agreement at ss is on the pending list.
 
 ### Logic
 
