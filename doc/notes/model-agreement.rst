@@ -7,7 +7,8 @@ time to within 10 ps. In separate runs of the loop bench with the final logic
 (``tclsh scripts/loop_bench.tcl -corner ss -runs a``, and ff alike) the model
 settled in 85 ns against the transistor loop's 49 ns at ss (73%), and in 53 ns
 against 61 ns at ff (13%). At tt a run with the kp boost after 4 rather than
-16 equal decisions gave 57 ns for both.
+16 equal decisions gave 57 ns for both, and the last CI, with the final logic,
+gave 49, 85 and 53 ns against 49, 49 and 61 ns at tt, ss and ff.
 
 Cause: the two trajectories agree within about 2 ps for the first 16 cycles,
 but the model undershoots to -10.7 ps where the transistor loop reaches

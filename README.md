@@ -42,7 +42,7 @@ The plot is made by `make plots` from the tuning table of the dco bench at tt.
 | Fine unit at 4 GHz | 0.08 to 0.115% planned | 0.116% | 0.110% | 0.089% |
 | Highest frequency the search can visit | at most 10 GHz planned | 9.16 GHz | 7.22 GHz | 8.80 GHz |
 | Least coarse range of a band, code 127 to 0 | at least 2.2 planned | 2.60 | 2.88 | 2.26 |
-| CPU of the dco bench, alone and in the last CI | 10 min planned | 618 and 941 s | 547 and 910 s | 571 and 1032 s |
+| CPU of the dco bench, alone and in the last CI | 10 min planned | 618 and 946 s | 547 and 919 s | 571 and 1124 s |
 
 The step divided by the unit is about 7.2 rather than the planned 7.8, and the unit at tt is 0.001% over the plan, because a smaller unit would take the overlap at the carries of band 3 towards 0.28 (see `doc/notes/drive-bands.rst`). The divider divides by exactly 16 at the highest frequency each corner's search can visit, 9.17 GHz at tt, 7.21 GHz at ss and 8.81 GHz at ff (`tclsh scripts/sim.tcl -corner CORNER -param band=N tb/cells/div.sp`).
 
@@ -57,7 +57,7 @@ The retiming register has 7-device flops that reset or set asynchronously, so ba
 | Register shows the reset code from power-up states band 3 with coarse 0, band 0 with coarse 127 and band 3 with coarse 127 (register_reset, the project's own row) | 1 | 1 | 1 | 1 | `make startup` |
 | Register setup margin at 1.25 GHz and 400 MHz clk_mod | > 0 | 192 and 1042 ps | 190 and 1040 ps | 193 and 1043 ps | `tclsh scripts/sim.tcl -corner CORNER -param period=P tb/cells/retime_window.sp` |
 | Register hold margin at 1.25 GHz and 400 MHz clk_mod | > 0 | 599 and 1449 ps | 600 and 1450 ps | 602 and 1452 ps | the same |
-| CPU of the start-up bench, alone and in the last CI | | 313 and 573 s | 341 and 673 s | 215 and 338 s | `make startup` |
+| CPU of the start-up bench, alone and in the last CI | | 313 and 690 s | 341 and 795 s | 215 and 468 s | `make startup` |
 
 ### Closed loop
 
@@ -72,20 +72,22 @@ The plot is made by `make plots` from the errors that run A at tt wrote.
 | Preset band, coarse and fine code | | 1, 41, 10.32 | 3, 57, 4.37 | 0, 61, 6.81 |
 | Run A locked (lock_tt, lock_all) | 1 | 1 | 1 | 1 |
 | Run A settling of the 40 ps step to within 10 ps | | 49 ns from 37.3 ps | 49 ns from 36.8 ps | 61 ns from 34.6 ps |
-| Run A largest phase error, last 8 of 28 cycles | 10 ps | 5.98 ps | 5.33 ps | 7.18 ps |
+| The model on run A's start, settling (model estimate) | | 49 ns | 85 ns | 53 ns |
+| Model against run A (model_agreement) | 20% | 0% | 73% | 13% |
+| Run A largest phase error, last 8 of 28 cycles | 10 ps | 5.57 ps | 6.12 ps | 8.22 ps |
 | Run A retiming setup margin (DR-08) | > 0 | 0.79 ns | 0.79 ns | 0.78 ns |
-| Run B deterministic jitter, dithered, tracking gear (dj_dither) | 12 ps | 9.58 ps | 6.12 ps | 9.78 ps |
+| Run B deterministic jitter, dithered, tracking gear (dj_dither) | 12 ps | 9.12 ps | 6.57 ps | 9.98 ps |
 | Run C shortest high or low time across lock, gear shift and mode switch (pulse_loop) | 40% | 49.3% | 48.4% | 49.8% |
 | Run C cycles of lock, gate opening and mode switch | within 12 | 1, 1, 5 | 1, 1, 6 | 1, 1, 6 |
 | Devices in the analog top | 480 planned | 583 | 583 | 583 |
-| CPU of characterisation, in the last CI | 5 min planned | 1116 s | 1061 s | 1153 s |
-| CPU of run A, in the last CI | 30 min planned | 2229 s | 2238 s | 2249 s |
-| CPU of run B, in the last CI | 45 min planned | 2287 s | 2267 s | 2362 s |
-| CPU of run C, in the last CI | 15 min planned | 1079 s | 1072 s | 1113 s |
+| CPU of characterisation, in the last CI | 5 min planned | 1376 s | 1285 s | 1399 s |
+| CPU of run A, in the last CI | 30 min planned | 2863 s | 2833 s | 2870 s |
+| CPU of run B, in the last CI | 45 min planned | 2891 s | 2914 s | 2986 s |
+| CPU of run C, in the last CI | 15 min planned | 1568 s | 1559 s | 1622 s |
 
-The figures come from `signoff run signoff/bbpll.toml` in the last CI, which ran the loop bench at the three corners side by side with the other benches, and match to the last digit the separate runs of `tclsh scripts/loop_bench.tcl -corner tt -compare_step 2e-12`, `-corner ss` and `-corner ff` made before it. In CI the three runs took 38 to 40 minutes of wall time side by side. Run A at a 2 ps maximum step did not lock at tt (85 ns to settle, 10.5 ps over the last 8 cycles, 1168 s), because the ring then runs off the frequency that the 1 ps characterisation found, so runs A and C stay at 1 ps. Run A takes 37 to 40 minutes of CPU, in CI and in the separate runs, over the 30 minutes a corner that the specification allows before its fallback pair serves, and the characterisation takes 11 to 19 minutes of CPU against the plan's 5. The fallback pair is not built yet, so run A itself still holds lock_tt and lock_all, and the overrun is a row of the pending list.
+The figures come from `signoff run signoff/bbpll.toml` in the last CI, which ran the loop bench at the three corners side by side with the other benches. Run A and the model's comparison at ss and ff match to the last digit the separate runs of `tclsh scripts/loop_bench.tcl -corner ss -runs a` and `-corner ff -runs a` made before it with the same logic. In CI the three runs took 48 to 50 minutes of wall time side by side, longer than before because the model and logic benches shared the cores. In an earlier run (`-compare_step 2e-12`) run A at a 2 ps maximum step did not lock at tt (85 ns to settle, 10.5 ps over the last 8 cycles, 1168 s), because the ring then runs off the frequency that the 1 ps characterisation found, so runs A and C stay at 1 ps. Run A takes 37 to 48 minutes of CPU, in CI and in the separate runs, over the 30 minutes a corner that the specification allows before its fallback pair serves, and the characterisation takes 11 to 23 minutes of CPU against the plan's 5. The fallback pair is not built yet, so run A itself still holds lock_tt and lock_all, and the overrun is a row of the pending list.
 
-The settled state is the steady limit cycle of run B. In lock the detector phase error stays within about -2 to +5 ps, and the DCO edges deviate from an ideal 16-times clock by 9.58 ps peak to peak at tt, 8.4 ps once the slow walk of the first cycles, left by the static characterisation's integral, is removed. Run A ends while the phase still swings back from its undershoot (-8 ps at 76 ns, +4 ps at 112 ns), which that limit cycle then holds.
+The settled state is the steady limit cycle of run B. In lock the detector phase error stays within about -2 to +5 ps, and the DCO edges deviate from an ideal 16-times clock by 9.12 ps peak to peak at tt. Part of that is the slow walk of the first cycles, left by the static characterisation's integral, which lies 0.15 to 0.2 unit above the code the dithered loop applies (`doc/notes/tracking-bandwidth.rst`). Run A ends while the phase still swings back from its undershoot (-8 ps at 76 ns, +5.6 ps at 112 ns), which that limit cycle then holds.
 
 ### Phase-domain model
 
@@ -108,11 +110,12 @@ The plot is made by `make plots` from the model bench at tt.
 | Deterministic jitter, thermometer mode, noiseless model (dj_therm, stretch) | 12 ps | 10.7 ps | 11.3 ps | 8.1 ps |
 | Largest dither or DWA spur, unit mismatch from 5 fixed seeds (spur, stretch) | -35 dBc | -61.0 dBc | -59.8 dBc | -63.2 dBc |
 | Fine unit's sigma from its switch threshold | | 0.016% | 0.055% | 0.0044% |
-| CPU of the block benches: tuning, detector, noise | | 257, 2, 526 s | 260, 2, 520 s | 301, 3, 537 s |
+| CPU of the block benches alone: tuning, detector, noise | | 257, 2, 526 s | 260, 2, 520 s | 301, 3, 537 s |
+| The same in the last CI, sharing the cores | | 640, 7, 1098 s | 571, 4, 1108 s | 908, 2, 651 s |
 
-The figures come from `tclsh scripts/model_bench.tcl -corner CORNER` at each corner, with the model part run again by `python3 model/bench.py run --params build/model/CORNER/params.json --work build/model/CORNER` on the final logic. At ff one start of eight needs 5.71 us: the search's last comparison takes the wrong one of two adjacent codes, whose counts differ by only 1.3 over 100 cycles at ff's step of 0.635%, the check passes the slowly slipping loop, and the lock count sends it back through the check after it has slipped against its limit (`doc/notes/acquisition-pull-in.rst`, with the attempts). lock_time at ff is on the pending list. The tracking bandwidth misses its limit at every corner: a bang-bang loop whose detector sees only 1.1 to 1.5 ps rms needs kp of 1/32 or less for 10 MHz, and such a gear could not hold loop run B's start, which reads the characterisation's preset 0.15 to 0.2 unit off (21.7 ps of dj_dither at tt with kp 1/64, `doc/notes/tracking-bandwidth.rst`). track_bw is on the pending list with these figures.
+The figures come from `tclsh scripts/model_bench.tcl -corner CORNER` at each corner, with the model part run again by `python3 model/bench.py run --params build/model/CORNER/params.json --work build/model/CORNER` on the final logic, and the last CI printed the same figures to the last digit. At ff one start of eight needs 5.71 us: the search's last comparison takes the wrong one of two adjacent codes, whose counts differ by only 1.3 over 100 cycles at ff's step of 0.635%, the check passes the slowly slipping loop, and the lock count sends it back through the check after it has slipped against its limit (`doc/notes/acquisition-pull-in.rst`, with the attempts). lock_time at ff is on the pending list. The tracking bandwidth misses its limit at every corner: a bang-bang loop whose detector sees only 1.1 to 1.5 ps rms needs kp of 1/32 or less for 10 MHz, and such a gear could not hold loop run B's start, which reads the characterisation's preset 0.15 to 0.2 unit off (21.7 ps of dj_dither at tt with kp 1/64, `doc/notes/tracking-bandwidth.rst`). track_bw is on the pending list with these figures.
 
-The loop bench runs the model on run A's start, the same RTL around the ring as its own characterisation measured it (codes, fine gain, the 40 ps step), and prints loop.settle_error_pct. In separate runs of run A with the final logic the model settled in 85 and 53 ns against the transistor loop's 49 and 61 ns at ss and ff (73 and 13%, model_agreement at most 20%); at tt a run with the kp boost after 4 rather than 16 equal decisions gave 57 ns for both. At ss the model undershoots just past the 10 ps band while the transistor loop does not, because the characterisation's static-code frequency lies about 0.2 unit from the code the dithered loop applies (`doc/notes/model-agreement.rst`); model_agreement at ss is on the pending list.
+The loop bench runs the model on run A's start, the same RTL around the ring as its own characterisation measured it (codes, fine gain, the 40 ps step), and prints loop.settle_error_pct. In the last CI the model settled in 49, 85 and 53 ns against the transistor loop's 49, 49 and 61 ns at tt, ss and ff (0, 73 and 13%, model_agreement at most 20%). At ss the model undershoots just past the 10 ps band while the transistor loop does not, because the characterisation's static-code frequency lies about 0.2 unit from the code the dithered loop applies (`doc/notes/model-agreement.rst`); model_agreement at ss is on the pending list.
 
 ### Logic
 
@@ -150,7 +153,7 @@ The tests (measurement code, the logic's Icarus benches and the d_cosim smoke ru
 
     make test
 
-Each installs what it needs first (`scripts/setup.sh`). `make signoff` runs the whole sign-off, `make plots` redraws the lock transient, the tuning curves and the phase noise from the last loop, dco and model runs, and `.ci/run` does everything that CI does. CI runs the loop bench at three corners side by side with the other benches; its last run took 51.3 minutes on 8 cores after the set-up (3076 s, about 55 minutes in all), with runs A, B and C at every corner, and its benches printed about 6.9 CPU hours of ngspice in all (the sum of the CPU figures above), over the plan's 5.
+Each installs what it needs first (`scripts/setup.sh`). `make signoff` runs the whole sign-off, `make plots` redraws the lock transient, the tuning curves and the phase noise from the last loop, dco and model runs, and `.ci/run` does everything that CI does. CI runs the loop bench at three corners side by side with the other benches; its last run took 64.4 minutes on 8 cores after the set-up (3866 s, 64.5 minutes in all), over the 60 that CI aims at and under 75, with runs A, B and C at every corner. Its processes used 7.4 hours of user CPU (the `time` of `.ci/run`), over the plan's 5. The analysis times that the benches print add up to about 10 hours (7.3 for the loop bench), more than that, because ngspice counts them on the clock while nine runs share eight cores.
 
 ## Layout of the sources
 
