@@ -4,7 +4,7 @@ RTL := $(wildcard rtl/*.sv)
 XSCHEM := xschem --rcfile cells/xschemrc -n -s -q -x --tcl 'set undo_type memory'
 CORNER ?= tt
 
-.PHONY: all setup cells rtl test loop dco startup model logic signoff plots clean
+.PHONY: all setup cells rtl test loop dco startup model logic power output flow signoff plots clean wireload crossings
 
 all: cells rtl
 
@@ -42,6 +42,9 @@ model: setup all
 logic: setup all
 	tclsh scripts/logic_bench.tcl
 
+power: setup all
+	tclsh scripts/power_bench.tcl -corner $(CORNER)
+
 signoff: setup all
 	signoff run signoff/bbpll.toml
 
@@ -63,3 +66,14 @@ build/dco/$(CORNER)/tuning.txt:
 
 build/model/$(CORNER)/phase_noise.json:
 	$(MAKE) model CORNER=$(CORNER)
+
+# every bench again with the wire load of every local net doubled; the figures
+# go to build/wireload, and the datasheet's table comes from them
+wireload: setup all
+	-tclsh scripts/rerun.tcl -name wireload -benches "loop model dco startup output" -corners "tt ss ff" -params cwire=0.30e-15
+	-tclsh scripts/rerun.tcl -name wireload -benches "power" -corners "tt" -params cwire=0.30e-15
+
+# each block's shortest bench at the crossings of the specification's ranges
+crossings: setup all
+	-tclsh scripts/rerun.tcl -name crossings -corners "slow_cold fast_hot" \
+		-benches "startup dco output deck:tb/cells/bbpd_sweep.sp deck:tb/cells/div.sp deck:tb/cells/retime.sp"

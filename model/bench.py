@@ -215,7 +215,7 @@ def phase_step(work, params_path, params, band, coarse, code, fref, phase, cycle
 
 
 def tracking(work, params_path, params, fref, cycles, mode, name, ring_sigma=0.0, ref_sigma=0.0,
-             unit_weights=None, seed=1):
+             unit_weights=None, seed=1, **build):
     lock = params["lock"]
     tuning = ring.Tuning(params["tuning"])
     ref_start, stop = start_times(tuning, lock["band"], lock["coarse"], lock["fine"], fref, 0.0, cycles)
@@ -225,7 +225,7 @@ def tracking(work, params_path, params, fref, cycles, mode, name, ring_sigma=0.0
     if unit_weights is not None:
         case["unit_weights"] = list(unit_weights)
     result = run.run_case(work, name, case,
-                          rtl_parameters(lock["band"], lock["coarse"], lock["fine"], 3, mode))
+                          rtl_parameters(lock["band"], lock["coarse"], lock["fine"], 3, mode), **build)
     ref_times, errors = phase_errors(result["ref_edges"], result["fb_rises"], 1.0 / fref)
     return result, ref_times, errors
 
@@ -309,6 +309,28 @@ def _lock(args):
 
 
 LOCK_LIMIT = 12e-6
+
+
+def _activity(args):
+    """The RTL in lock in the tracking gear, dithered, dumped for the logic's power."""
+    params_path = pathlib.Path(args.params).resolve()
+    params = ring.load_parameters(params_path)
+    vcd = pathlib.Path(args.vcd).resolve()
+    if vcd.exists():
+        vcd.unlink()
+    result, ref_times, errors = tracking(
+        args.work, params_path, params, args.fref, args.cycles, 0, "activity",
+        extra_sources=[MODEL / "hdl" / "vcd_dump.sv"], extra_roots=["vcd_dump"],
+        plusargs=[f"+vcd={vcd}"])
+    if not vcd.is_file() or vcd.stat().st_size == 0:
+        raise BenchError(f"{vcd}: no dump written")
+    if len(errors) < args.cycles // 2:
+        raise BenchError(f"{len(errors)} reference cycles in the activity run, {args.cycles} asked")
+    return {
+        "activity_cycles": len(errors),
+        "activity_ns": (ref_times[-1] - ref_times[0]) * 1e9,
+        "activity_worst_ps": float(np.max(np.abs(errors))) * 1e12,
+    }
 
 
 def lock_figures(work, params_path, fref, starts, runner=None):
@@ -465,6 +487,13 @@ def _parser():
     model.add_argument("--cycles", type=int, default=400, help="reference cycles of the tracking runs")
     model.add_argument("--sequence", type=int, default=1 << 19, help="clk_mod cycles of the modulator run")
 
+    activity = commands.add_parser("activity")
+    activity.add_argument("--params", required=True)
+    activity.add_argument("--fref", type=float, default=250e6)
+    activity.add_argument("--cycles", type=int, default=200)
+    activity.add_argument("--vcd", required=True)
+    activity.add_argument("--work", required=True)
+
     lock = commands.add_parser("lock")
     lock.add_argument("--params", required=True)
     lock.add_argument("--fref", type=float, default=250e6)
@@ -480,7 +509,8 @@ def _format(value):
 
 def main(argv=None):
     args = _parser().parse_args(argv)
-    command = {"settle": _settle, "params": _params, "lock": _lock, "run": _run}[args.command]
+    command = {"settle": _settle, "params": _params, "lock": _lock, "run": _run,
+               "activity": _activity}[args.command]
     try:
         figures = command(args)
     except (BenchError, MeasureError, run.RunError, ValueError) as error:

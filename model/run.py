@@ -7,7 +7,7 @@ import os
 import pathlib
 import xml.etree.ElementTree as ElementTree
 
-from cocotb_tools.runner import get_runner
+from cocotb_tools.runner import Icarus, get_runner
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 MODEL = ROOT / "model"
@@ -17,6 +17,15 @@ class RunError(RuntimeError):
     pass
 
 
+class VcdIcarus(Icarus):
+    """Icarus with its dumper set to VCD, which OpenSTA reads; the runner
+    otherwise passes -none or -fst to vvp."""
+
+    def _test_command(self):
+        commands = super()._test_command()
+        return [["-vcd" if arg in ("-none", "-fst") else arg for arg in command] for command in commands]
+
+
 def sources():
     files = sorted((ROOT / "rtl").glob("*.sv"))
     if not files:
@@ -24,9 +33,10 @@ def sources():
     return files
 
 
-def build(work, parameters, toplevel="pll_ctrl", extra_sources=()):
+def build(work, parameters, toplevel="pll_ctrl", extra_sources=(), extra_roots=()):
     """Compiles once per parameter set and returns the build folder."""
-    key = json.dumps({"top": toplevel, "p": parameters, "x": [str(s) for s in extra_sources]}, sort_keys=True)
+    key = json.dumps({"top": toplevel, "p": parameters, "x": [str(s) for s in extra_sources],
+                      "r": list(extra_roots)}, sort_keys=True)
     folder = pathlib.Path(work) / ("build_" + hashlib.sha1(key.encode()).hexdigest()[:12])
     folder.mkdir(parents=True, exist_ok=True)
     # cases run side by side can share a parameter set, so one builds at a time
@@ -38,6 +48,7 @@ def build(work, parameters, toplevel="pll_ctrl", extra_sources=()):
             hdl_toplevel=toplevel,
             parameters=parameters,
             build_dir=folder,
+            build_args=[arg for root in extra_roots for arg in ("-s", root)],
             timescale=("1ps", "1fs"),
             log_file=folder / "build.log",
         )
@@ -56,11 +67,11 @@ def failures(results_xml):
 
 
 def run_case(work, name, case, parameters, test_module="loop_test", toplevel="pll_ctrl",
-             module_path=MODEL, extra_sources=()):
+             module_path=MODEL, extra_sources=(), extra_roots=(), plusargs=()):
     """Runs case['test'] with the case written to a file; returns its result."""
     work = pathlib.Path(work).resolve()
     work.mkdir(parents=True, exist_ok=True)
-    folder = build(work, parameters, toplevel, extra_sources)
+    folder = build(work, parameters, toplevel, extra_sources, extra_roots)
     case = dict(case)
     case["result"] = str(work / f"{name}.result.json")
     case_path = work / f"{name}.case.json"
@@ -68,7 +79,7 @@ def run_case(work, name, case, parameters, test_module="loop_test", toplevel="pl
     if os.path.exists(case["result"]):
         os.remove(case["result"])
 
-    runner = get_runner("icarus")
+    runner = VcdIcarus() if any(arg.startswith("+vcd=") for arg in plusargs) else get_runner("icarus")
     paths = [str(module_path), str(MODEL)]
     if os.environ.get("PYTHONPATH"):
         paths.append(os.environ["PYTHONPATH"])
@@ -82,6 +93,7 @@ def run_case(work, name, case, parameters, test_module="loop_test", toplevel="pl
         results_xml=str(work / f"{name}.results.xml"),
         extra_env={"MODEL_CASE": str(case_path), "PYTHONPATH": os.pathsep.join(paths)},
         log_file=work / f"{name}.log",
+        plusargs=list(plusargs),
         seed=case.get("seed", 1),
     )
     failed = failures(results)

@@ -44,10 +44,18 @@ proc corner_table {} {
     return $table
 }
 
+# crossings that the specification's ranges allow, outside the locked corners:
+# slow devices cold, fast devices hot at the low supply, capacitors against them
+set ::crossing_table {
+    slow_cold {process ss vdd 0.665 temp -40 param {cap_scale 0.85 cwire 0.15e-15 vt_sigma 0.020}}
+    fast_hot {process ff vdd 0.665 temp 125 param {cap_scale 1.15 cwire 0.15e-15 vt_sigma 0.020}}
+}
+
 proc corner_get {corner} {
     set table [corner_table]
-    if {![dict exists $table $corner]} { error "corners: unknown corner $corner" }
-    return [dict get $table $corner]
+    if {[dict exists $table $corner]} { return [dict get $table $corner] }
+    if {[dict exists $::crossing_table $corner]} { return [dict get $::crossing_table $corner] }
+    error "corners: unknown corner $corner"
 }
 
 proc model_file {process} {
@@ -56,17 +64,22 @@ proc model_file {process} {
     return [file join $::kit models ngspice 7nm_[dict get $map $process].pm]
 }
 
-# header as signoff writes it, plus the run's own params
+# header as signoff writes it; the run's own params (name=value) replace the
+# corner's, as signoff's --at does
 proc write_header {dir corner extra} {
     set c [corner_get $corner]
+    set params [dict get $c param]
+    foreach p $extra {
+        if {![regexp {^(\w+)=(\S+)$} $p -> key value]} { error "corners: cannot read param $p" }
+        dict set params $key $value
+    }
     set f [open [file join $dir header.spice] w]
     puts $f "* $corner"
     puts $f ".include [model_file [dict get $c process]]"
     puts $f ".option seed=1"
     puts $f ".temp [dict get $c temp]"
     puts $f ".param vdd=[dict get $c vdd]"
-    dict for {k v} [dict get $c param] { puts $f ".param $k=$v" }
-    foreach p $extra { puts $f ".param $p" }
+    dict for {k v} $params { puts $f ".param $k=$v" }
     close $f
     write_spiceinit $dir
 }
@@ -146,9 +159,10 @@ proc parse_options {name optvar argv} {
     }
 }
 
-# run folder, header and netlist: signoff's under signoff, else our own;
+# run folder, header and netlist: signoff's under signoff, else our own with
+# the corner's params replaced by extra (name=value, as for wire loads);
 # returns corner, folder and supply, and leaves the caller in the folder
-proc bench_setup {name corner dir} {
+proc bench_setup {name corner dir {extra {}}} {
     global env
     if {[info exists env(SIGNOFF_DIR)]} {
         set corner $env(SIGNOFF_CORNER)
@@ -160,7 +174,7 @@ proc bench_setup {name corner dir} {
     } else {
         if {$dir eq ""} { set dir [file join $::root build $name $corner] }
         file mkdir $dir
-        write_header $dir $corner {}
+        write_header $dir $corner $extra
         write_cells $dir
         set vdd [dict get [corner_get $corner] vdd]
     }

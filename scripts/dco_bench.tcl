@@ -10,8 +10,9 @@ source [file join [file dirname [info script]] tuning_decks.tcl]
 set opt(corner) tt
 set opt(dir) {}
 set opt(jobs) 2
+set opt(params) {}
 parse_options dco_bench opt $argv
-lassign [bench_setup dco $opt(corner) $opt(dir)] corner dir vdd
+lassign [bench_setup dco $opt(corner) $opt(dir) [split $opt(params) ,]] corner dir vdd
 set ::jobs $opt(jobs)
 
 # every band at fine codes 1 and 13, the whole range from the top down

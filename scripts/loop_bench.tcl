@@ -3,7 +3,7 @@
 # closed transistor loop with the logic in d_cosim, side by side
 #
 # usage: tclsh scripts/loop_bench.tcl ?-corner NAME? ?-dir DIR? ?-standin LIST?
-#        ?-runs LIST? ?-jobs N? ?-guess {BAND COARSE}? ?-step_a SECONDS?
+#        ?-runs LIST? ?-jobs N? ?-guess {BAND COARSE ?FINE?}? ?-params LIST? ?-step_a SECONDS?
 #        ?-compare_step SECONDS? ?-cycles_a N? ...
 # -compare_step adds a second run A at that maximum step, printed as a2_*
 # under signoff the corner, run folder, header and netlist come from SIGNOFF_*
@@ -32,9 +32,10 @@ set opt(write_addr) 4
 set opt(write_data) 3
 set opt(jobs) 4
 set opt(guess) {}
+set opt(params) {}
 parse_options loop_bench opt $argv
 set ::jobs $opt(jobs)
-lassign [bench_setup loop $opt(corner) $opt(dir)] corner dir vdd
+lassign [bench_setup loop $opt(corner) $opt(dir) [split $opt(params) ,]] corner dir vdd
 if {$opt(step_c) eq ""} { set opt(step_c) $opt(step_a) }
 foreach run $opt(runs) {
     if {$run ni {a b c}} {
@@ -48,74 +49,12 @@ set ::stand $stand
 prepare_cells $dir $stand
 set fout [expr {$opt(fref) * $opt(ratio)}]
 set tref [expr {1.0 / $opt(fref)}]
-set shunts {}
 
-# characterisation: the same deck with the codes from sources and no logic,
-# at a fine code and one unit above it
+# characterisation: the same deck with the codes from sources and no logic
 if {$opt(guess) eq ""} { set opt(guess) [start_guess $corner] }
-lassign $opt(guess) band coarse
-set units 7
-set found 0
-set char_cpu 0.0
-set tout [expr {1.0 / $fout}]
-set previous {}
-for {set pass 0} {$pass < 8} {incr pass} {
-    lassign [char_pair $dir $band $coarse $units $vdd] lo hi cpu
-    set char_cpu [expr {$char_cpu + $cpu}]
-    lappend shunts $::op_shunt
-    set tlo [expr {1.0 / [dict get $lo freq]}]
-    set tunit [expr {1.0 / [dict get $hi freq] - $tlo}]
-    if {$tunit <= 0} {
-        puts stderr "loop_bench: fine code [expr {$units + 1}] is not slower than $units"
-        exit 1
-    }
-    # the period is close to linear in the loading, so interpolate periods
-    set code [expr {$units + ($tout - $tlo) / $tunit}]
-    puts stderr [format "char: band %d coarse %d fine %d: %.4f GHz, fine %d: %.4f GHz, code %.3f" \
-        $band $coarse $units [expr {1e-9 / $tlo}] [expr {$units + 1}] [expr {1e-9 / ($tlo + $tunit)}] $code]
-    if {$code >= 3.0 && $code < 11.0} {
-        if {int(floor($code)) == $units} {
-            set found 1
-            break
-        }
-        set units [expr {int(floor($code))}]
-        continue
-    }
-
-    # coarse step from the last two codes in this band, else four fine units
-    set t7 [expr {$tlo + (7 - $units) * $tunit}]
-    set slope [expr {4.0 * $tunit}]
-    if {[llength $previous] == 3 && [lindex $previous 0] == $band && [lindex $previous 1] != $coarse} {
-        set slope [expr {($t7 - [lindex $previous 2]) / ($coarse - [lindex $previous 1])}]
-        if {$slope <= 0} {
-            puts stderr "loop_bench: the period does not grow with the coarse code"
-            exit 1
-        }
-    }
-    set previous [list $band $coarse $t7]
-    set target [expr {$coarse + ($tout - $t7) / $slope}]
-
-    # one band is about a factor 1.35 in frequency
-    if {$target < 0 && $band < 3} {
-        incr band
-        set target [expr {$coarse + ($tout - $t7 / 1.35) / $slope}]
-    } elseif {$target > 127 && $band > 0} {
-        incr band -1
-        set target [expr {$coarse + ($tout - $t7 * 1.35) / $slope}]
-    }
-    set step [expr {round($target) - $coarse}]
-    if {$step == 0} { set step [expr {$code > 7.0 ? 1 : -1}] }
-    set coarse [expr {min(127, max(0, $coarse + $step))}]
-    set units 7
-    if {[llength $previous] == 3 && [lindex $previous 0] == $band && [lindex $previous 1] == $coarse} {
-        puts stderr "loop_bench: no band and coarse code reach [expr {$fout / 1e9}] GHz"
-        exit 1
-    }
-}
-if {!$found} {
-    puts stderr "loop_bench: preset search did not converge"
-    exit 1
-}
+set preset_search [find_preset $dir $opt(guess) $fout $vdd]
+dict with preset_search {}
+set shunts $search_shunts
 
 # the logic's outputs settle 0.2 ns after time zero, before the first capture
 if {[dict get $lo first_fall] < 0.3e-9} {

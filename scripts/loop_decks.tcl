@@ -14,9 +14,10 @@ set ::register_units [lmap i {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} { format ru
 set ::op_shunts {1e10 1e9}
 set ::op_shunt 0
 
-# band and coarse code near 4 GHz at fine code 7, from the dco tuning runs
+# band, coarse and fine code near 4 GHz, from the characterisation runs of
+# the last loop benches, so that the first pair of runs is normally the last
 proc start_guess {corner} {
-    set table {tt {1 41} ss {3 57} ff {0 61}}
+    set table {tt {1 41 10} ss {3 57 4} ff {0 61 6}}
     if {![dict exists $table $corner]} { error "loop_bench: no start guess for corner $corner" }
     return [dict get $table $corner]
 }
@@ -417,6 +418,77 @@ proc predict_fb {c7 c8 frac after} {
         set t8 [expr {$t8 + $p8}]
     }
     return [expr {$t7 + $frac * ($t8 - $t7)}]
+}
+
+# band, coarse and fine code for fout from characterisation pairs: the deck
+# with the codes from sources and no logic, at a fine code and one unit above
+proc find_preset {dir guess fout vdd} {
+    set search_shunts {}
+    lassign $guess band coarse units
+    if {$units eq ""} { set units 7 }
+    set found 0
+    set char_cpu 0.0
+    set tout [expr {1.0 / $fout}]
+    set previous {}
+    for {set pass 0} {$pass < 8} {incr pass} {
+        lassign [char_pair $dir $band $coarse $units $vdd] lo hi cpu
+        set char_cpu [expr {$char_cpu + $cpu}]
+        lappend search_shunts $::op_shunt
+        set tlo [expr {1.0 / [dict get $lo freq]}]
+        set tunit [expr {1.0 / [dict get $hi freq] - $tlo}]
+        if {$tunit <= 0} {
+            puts stderr "preset: fine code [expr {$units + 1}] is not slower than $units"
+            exit 1
+        }
+        # the period is close to linear in the loading, so interpolate periods
+        set code [expr {$units + ($tout - $tlo) / $tunit}]
+        puts stderr [format "char: band %d coarse %d fine %d: %.4f GHz, fine %d: %.4f GHz, code %.3f" \
+            $band $coarse $units [expr {1e-9 / $tlo}] [expr {$units + 1}] [expr {1e-9 / ($tlo + $tunit)}] $code]
+        if {$code >= 3.0 && $code < 11.0} {
+            if {int(floor($code)) == $units} {
+                set found 1
+                break
+            }
+            set units [expr {int(floor($code))}]
+            continue
+        }
+
+        # coarse step from the last two codes in this band, else four fine units
+        set t7 [expr {$tlo + (7 - $units) * $tunit}]
+        set slope [expr {4.0 * $tunit}]
+        if {[llength $previous] == 3 && [lindex $previous 0] == $band && [lindex $previous 1] != $coarse} {
+            set slope [expr {($t7 - [lindex $previous 2]) / ($coarse - [lindex $previous 1])}]
+            if {$slope <= 0} {
+                puts stderr "preset: the period does not grow with the coarse code"
+                exit 1
+            }
+        }
+        set previous [list $band $coarse $t7]
+        set target [expr {$coarse + ($tout - $t7) / $slope}]
+
+        # one band is about a factor 1.35 in frequency
+        if {$target < 0 && $band < 3} {
+            incr band
+            set target [expr {$coarse + ($tout - $t7 / 1.35) / $slope}]
+        } elseif {$target > 127 && $band > 0} {
+            incr band -1
+            set target [expr {$coarse + ($tout - $t7 * 1.35) / $slope}]
+        }
+        set step [expr {round($target) - $coarse}]
+        if {$step == 0} { set step [expr {$code > 7.0 ? 1 : -1}] }
+        set coarse [expr {min(127, max(0, $coarse + $step))}]
+        set units 7
+        if {[llength $previous] == 3 && [lindex $previous 0] == $band && [lindex $previous 1] == $coarse} {
+            puts stderr "preset: no band and coarse code reach [expr {$fout / 1e9}] GHz"
+            exit 1
+        }
+    }
+    if {!$found} {
+        puts stderr "preset: the search did not converge"
+        exit 1
+    }
+    return [dict create band $band coarse $coarse units $units code $code lo $lo hi $hi \
+        char_cpu $char_cpu search_shunts $search_shunts]
 }
 
 # logic for one run, compiled with that run's parameters

@@ -12,8 +12,9 @@ source [file join [file dirname [info script]] model_noise.tcl]
 set opt(corner) tt
 set opt(dir) {}
 set opt(jobs) 2
+set opt(params) {}
 parse_options model_bench opt $argv
-lassign [bench_setup model $opt(corner) $opt(dir)] corner dir vdd
+lassign [bench_setup model $opt(corner) $opt(dir) [split $opt(params) ,]] corner dir vdd
 set ::jobs $opt(jobs)
 set ::cpu_total 0.0
 

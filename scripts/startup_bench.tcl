@@ -9,8 +9,9 @@ source [file join [file dirname [info script]] corners.tcl]
 
 set opt(corner) tt
 set opt(dir) {}
+set opt(params) {}
 parse_options startup_bench opt $argv
-lassign [bench_setup startup $opt(corner) $opt(dir)] corner dir vdd
+lassign [bench_setup startup $opt(corner) $opt(dir) [split $opt(params) ,]] corner dir vdd
 
 set release 0.5e-9
 set edges 3

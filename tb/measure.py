@@ -302,6 +302,50 @@ def _to_next(starts, ends):
     return ends[following[whole]] - starts[whole]
 
 
+def mean_over(t, v, start, stop):
+    """Time average of v from start to stop, trapezoidal, ends interpolated."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if not t[0] <= start < stop <= t[-1]:
+        raise MeasureError(f"window {start:g} to {stop:g} s is not inside the run ({t[0]:g} to {t[-1]:g} s)")
+    inside = (t > start) & (t < stop)
+    times = np.concatenate(([start], t[inside], [stop]))
+    values = np.concatenate(([np.interp(start, t, v)], v[inside], [np.interp(stop, t, v)]))
+    return float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(times)) / (stop - start))
+
+
+def supply_power(t, vdd, supplies, ref_edges, clock_edges, ratio, cycles, skip):
+    """Power over whole reference cycles from each supply source at vdd, with
+    the lock checked by the clock's edge count in the window."""
+    ref_edges = np.asarray(ref_edges, dtype=float)
+    if len(ref_edges) < skip + cycles + 1:
+        raise MeasureError(f"{len(ref_edges)} reference edges, need {skip + cycles + 1}")
+    start, stop = ref_edges[skip], ref_edges[skip + cycles]
+    clock_edges = np.asarray(clock_edges, dtype=float)
+    count = int(np.count_nonzero((clock_edges >= start) & (clock_edges < stop)))
+    if abs(count - ratio * cycles) > 1:
+        raise MeasureError(f"{count} clock edges in {cycles} reference cycles, not {ratio * cycles}: not in lock")
+    if not supplies:
+        raise MeasureError("no supply source given")
+
+    # a source delivering power carries negative current in ngspice
+    figures = {}
+    total = 0.0
+    for name, current in supplies.items():
+        power = -vdd * mean_over(t, current, start, stop)
+        figures[f"{name}_mw"] = power * 1e3
+        total += power
+    if total <= 0:
+        raise MeasureError(f"the supplies deliver {total * 1e3:.4g} mW")
+    for name in supplies:
+        if figures[f"{name}_mw"] < -0.01 * total * 1e3:
+            raise MeasureError(f"supply {name} takes in {-figures[name + '_mw']:.4g} mW")
+    figures["supply_mw"] = total * 1e3
+    figures["fout_ghz"] = count / (stop - start) * 1e-9
+    figures["window_ns"] = (stop - start) * 1e9
+    return figures
+
+
 def _format(value):
     if isinstance(value, str):
         return value
@@ -412,6 +456,20 @@ def _jitter(args):
     return {"dj_dither_ps": pk_pk * 1e12, "edges": count}
 
 
+def _power(args):
+    table = read_table(args.data)
+    t = time_column(table)
+    supplies = {}
+    for item in args.supply:
+        name, separator, key = item.partition("=")
+        if not separator or not name or not key:
+            raise MeasureError(f"--supply {item!r} is not NAME=COLUMN")
+        supplies[name] = column(table, key)
+    ref_edges = crossings(t, column(table, args.ref), args.vth, "rise")
+    clock_edges = crossings(t, column(table, args.clock), args.vth, "rise")
+    return supply_power(t, args.vdd, supplies, ref_edges, clock_edges, args.ratio, args.cycles, args.skip)
+
+
 def _switch(args):
     table = read_table(args.data)
     t = time_column(table)
@@ -510,6 +568,19 @@ def _parser():
     switch.add_argument("--ratio", type=int, required=True)
     switch.add_argument("--t0", type=float, default=0.0, help="first reference edge of the run")
     switch.set_defaults(run=_switch)
+
+    power = commands.add_parser("power", help="supply power over whole reference cycles, split by block")
+    power.add_argument("--data", required=True)
+    power.add_argument("--vdd", type=float, required=True)
+    power.add_argument("--supply", action="append", required=True,
+                       help="NAME=COLUMN, current of a supply source at vdd")
+    power.add_argument("--ref", required=True)
+    power.add_argument("--clock", required=True)
+    power.add_argument("--vth", type=float, required=True)
+    power.add_argument("--ratio", type=int, required=True)
+    power.add_argument("--cycles", type=int, default=4)
+    power.add_argument("--skip", type=int, default=1, help="reference edges before the window")
+    power.set_defaults(run=_power)
     return parser
 
 

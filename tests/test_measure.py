@@ -583,3 +583,86 @@ def test_min_pulse_against_a_given_period():
     assert measure.min_pulse_pct(times, signal, VTH, period=2 * PERIOD) == pytest.approx(15.0, abs=1e-3)
     with pytest.raises(ValueError):
         measure.min_pulse_pct(times, signal, VTH, t0=rises[-1])
+
+
+# supply power
+
+def power_run(block_ma=(6.0, 4.0), cycles=6, clock_ratio=16, seed=3):
+    ref_rises = 1e-9 + PERIOD * np.arange(cycles)
+    times = time_grid(ref_rises[-1] + PERIOD / 2, seed, shortest=2e-12, longest=5e-12)
+    ref = square(times, ref_rises, PERIOD / 2)
+    tout = PERIOD / clock_ratio
+    clock_rises = np.arange(0.3e-9, times[-1] - tout, tout)
+    clock = square(times, clock_rises, tout / 2)
+    # the first supply delivers only while the clock is high, at twice its
+    # mean, so a window that is not whole cycles reads wrong; sources that
+    # deliver carry negative current
+    first = -2e-3 * block_ma[0] * (clock > VTH)
+    second = np.full_like(times, -1e-3 * block_ma[1])
+    return times, ref, clock, first, second
+
+
+def power_of(times, ref, clock, supplies, cycles=4):
+    ref_edges = measure.crossings(times, ref, VTH, "rise")
+    clock_edges = measure.crossings(times, clock, VTH, "rise")
+    return measure.supply_power(times, VDD, supplies, ref_edges, clock_edges, 16, cycles, 1)
+
+
+def test_power_of_known_currents():
+    times, ref, clock, first, second = power_run()
+    result = power_of(times, ref, clock, {"ring": first, "divider": second})
+    assert result["ring_mw"] == pytest.approx(0.7 * 6.0, rel=0.02)
+    assert result["divider_mw"] == pytest.approx(0.7 * 4.0, rel=1e-6)
+    assert result["supply_mw"] == pytest.approx(7.0, rel=0.02)
+    assert result["fout_ghz"] == pytest.approx(4.0, rel=0.01)
+    assert result["window_ns"] == pytest.approx(16.0, rel=1e-3)
+
+
+def test_power_of_a_source_with_the_wrong_sign_fails():
+    times, ref, clock, first, second = power_run()
+    with pytest.raises(measure.MeasureError, match="deliver"):
+        power_of(times, ref, clock, {"ring": -first, "divider": -second})
+    with pytest.raises(measure.MeasureError, match="takes in"):
+        power_of(times, ref, clock, {"ring": first, "divider": -second})
+    with pytest.raises(measure.MeasureError, match="takes in"):
+        power_of(times, ref, clock, {"divider": -second, "ring": first})
+
+
+def test_power_outside_lock_fails():
+    times, ref, clock, first, second = power_run(clock_ratio=15)
+    with pytest.raises(measure.MeasureError, match="not in lock"):
+        power_of(times, ref, clock, {"ring": first})
+
+
+def test_power_needs_enough_reference_cycles():
+    times, ref, clock, first, second = power_run(cycles=4)
+    with pytest.raises(measure.MeasureError, match="reference edges"):
+        power_of(times, ref, clock, {"ring": first})
+
+
+def test_mean_over_a_ramp():
+    times = np.array([0.0, 1.0, 3.0, 4.0])
+    assert measure.mean_over(times, times * 2.0, 1.0, 3.0) == pytest.approx(4.0)
+    assert measure.mean_over(times, times * 2.0, 0.5, 1.5) == pytest.approx(2.0)
+    with pytest.raises(measure.MeasureError, match="not inside"):
+        measure.mean_over(times, times, 3.0, 5.0)
+
+
+def test_power_command_reads_its_columns(tmp_path):
+    times, ref, clock, first, second = power_run()
+    data = tmp_path / "power.txt"
+    table = np.column_stack([times, ref, clock, first, second])
+    np.savetxt(data, table, header="time v(ref_b) v(xtop.outp) i(v.xtop.v_ring) i(v.xtop.v_divider)",
+               comments="")
+    common = ["--ref", "v(ref_b)", "--clock", "v(xtop.outp)", "--vth", VTH, "--ratio", 16]
+    result = run_cli("power", "--data", data, "--vdd", VDD, "--supply", "ring=i(v.xtop.v_ring)",
+                     "--supply", "divider=i(v.xtop.v_divider)", *common)
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert values["supply_mw"] == pytest.approx(7.0, rel=0.02)
+    assert values["divider_mw"] == pytest.approx(2.8, rel=1e-3)
+
+    missing = run_cli("power", "--data", data, "--vdd", VDD, "--supply", "ring=i(v.xtop.v_none)", *common)
+    assert missing.returncode != 0 and "no column" in missing.stderr
+    garbled = run_cli("power", "--data", CASES / "garbled.txt", "--vdd", VDD, "--supply", "ring=i(vdd)", *common)
+    assert garbled.returncode != 0
