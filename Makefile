@@ -45,6 +45,9 @@ logic: setup all
 power: setup all
 	tclsh scripts/power_bench.tcl -corner $(CORNER)
 
+output: setup all
+	tclsh scripts/output_bench.tcl -corner $(CORNER)
+
 signoff: setup all
 	signoff run signoff/bbpll.toml
 

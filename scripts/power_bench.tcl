@@ -127,7 +127,8 @@ if {![file exists $logic_params]} {
     puts stderr "power_bench: no logic parameter set for corner $corner ($logic_params)"
     exit 1
 }
-launch flow [list tclsh [file join $::root flow run.tcl] -dir [file join $dir flow]]
+# the flow takes SIGNOFF_DIR over its argument, so it is hidden from it
+launch flow [list env -u SIGNOFF_DIR tclsh [file join $::root flow run.tcl] [file join $dir flow]]
 launch activity [list python3 [file join $::root model bench.py] activity --params $logic_params \
     --fref $opt(fref) --cycles $opt(activity_cycles) --vcd [file join $dir logic.vcd] \
     --work [file join $dir activity]]
@@ -162,8 +163,8 @@ set analog [parse_figures [exec 2>@ stderr python3 [file join $::root tb measure
 # routed logic with the activity of the RTL in lock
 set activity [collect activity]
 set flow [collect flow]
-set logic [parse_figures [exec 2>@ stderr openroad -no_init -no_splash -exit \
-    [file join $::root flow power.tcl] [file join $dir flow] [file join $dir logic.vcd] pll_ctrl]]
+set logic [parse_figures [exec 2>@ stderr tclsh [file join $::root flow power.tcl] \
+    [file join $dir flow] [file join $dir logic.vcd] pll_ctrl]]
 foreach key {logic_mw annotated_pct} {
     if {![dict exists $logic $key]} {
         puts stderr "power_bench: the logic's power report gave no $key"
