@@ -4,7 +4,7 @@ RTL := $(wildcard rtl/*.sv)
 XSCHEM := xschem --rcfile cells/xschemrc -n -s -q -x --tcl 'set undo_type memory'
 CORNER ?= tt
 
-.PHONY: all setup cells rtl test loop dco startup model logic power output flow signoff plots clean wireload crossings
+.PHONY: all setup cells rtl test loop dco startup model logic power output flow signoff plots clean wireload crossings datasheet
 
 all: cells rtl
 
@@ -48,6 +48,9 @@ power: setup all
 output: setup all
 	tclsh scripts/output_bench.tcl -corner $(CORNER)
 
+flow: setup
+	tclsh flow/run.tcl
+
 signoff: setup all
 	signoff run signoff/bbpll.toml
 
@@ -56,10 +59,14 @@ clean:
 
 # plots for the README: the lock transient of the last loop run, the tuning
 # curves of the last dco run and the phase noise of the last model run, at $(CORNER)
-plots: build/loop/$(CORNER)/errors.txt build/dco/$(CORNER)/tuning.txt build/model/$(CORNER)/phase_noise.json
+PYTHON_EXE ?= python3
+
+plots: build/loop/$(CORNER)/errors.txt build/dco/$(CORNER)/tuning.txt build/model/$(CORNER)/phase_noise.json \
+		build/flow/results/asap7/pll_ctrl/base/6_final.gds
 	python3 tb/plot_lock.py build/loop/$(CORNER)/errors.txt doc/lock_$(CORNER).png --title "loop run A, $(CORNER), schematic"
 	python3 tb/plot_tuning.py build/dco/$(CORNER)/tuning.txt doc/tuning.png --title "dco bench, $(CORNER), schematic"
 	python3 model/plot_noise.py build/model/$(CORNER)/phase_noise.json doc/phase_noise.png
+	$(PYTHON_EXE) flow/plot_layout.py build/flow doc/logic_layout.png
 
 build/loop/$(CORNER)/errors.txt:
 	$(MAKE) loop CORNER=$(CORNER)
@@ -69,6 +76,9 @@ build/dco/$(CORNER)/tuning.txt:
 
 build/model/$(CORNER)/phase_noise.json:
 	$(MAKE) model CORNER=$(CORNER)
+
+build/flow/results/asap7/pll_ctrl/base/6_final.gds:
+	$(MAKE) flow
 
 # every bench again with the wire load of every local net doubled; the figures
 # go to build/wireload, and the datasheet's table comes from them
@@ -80,3 +90,10 @@ wireload: setup all
 crossings: setup all
 	-tclsh scripts/rerun.tcl -name crossings -corners "slow_cold fast_hot" \
 		-benches "startup dco output deck:tb/cells/bbpd_sweep.sp deck:tb/cells/div.sp deck:tb/cells/retime.sp"
+
+# the datasheet's row and wire-load tables, from the last sign-off run's
+# figures and the wire-load reruns; RUN and WIRELOAD_RUN name those runs
+datasheet:
+	python3 tb/datasheet_tables.py --limits signoff/bbpll.limits.toml \
+		--values build/signoff/bbpll/spec/values.csv --wireload build/wireload \
+		--run "$(RUN)" --wireload-run "$(WIRELOAD_RUN)" --out doc/datasheet_tables.rst

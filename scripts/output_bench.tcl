@@ -157,8 +157,10 @@ for {set k 0} {$k < $phases} {incr k} {
         append points [format " %.6e 0 %.6e {vdd} %.6e {vdd} %.6e 0" \
             $from [expr {$from + $enable_edge}] $to [expr {$to + $enable_edge}]]
     }
+    # the gate can close three periods after the enable falls (ff with doubled
+    # wire loads), and a pulse cut by the end of the record reads as a runt
     set name sweep_$k
-    write_deck $name $band $coarse "pwl($points)" [expr {$off2 + 2 * $period}] {}
+    write_deck $name $band $coarse "pwl($points)" [expr {$off2 + 4 * $period}] {}
     lappend sweep $name
 }
 

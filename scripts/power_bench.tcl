@@ -1,7 +1,7 @@
 #!/usr/bin/env tclsh
 # power bench: the transistor deck in lock at 4 GHz, each group of blocks on its
-# own supply source, plus the routed logic's power from OpenSTA with the RTL's
-# switching activity in lock under the phase-domain model
+# own supply source, plus the synthesised logic's power from OpenSTA with the
+# RTL's switching activity in lock under the phase-domain model
 #
 # usage: tclsh scripts/power_bench.tcl ?-corner NAME? ?-dir DIR? ?-jobs N?
 #        ?-params LIST? ?-cycles N? ?-window N?
@@ -127,8 +127,10 @@ if {![file exists $logic_params]} {
     puts stderr "power_bench: no logic parameter set for corner $corner ($logic_params)"
     exit 1
 }
-# the flow takes SIGNOFF_DIR over its argument, so it is hidden from it
-launch flow [list env -u SIGNOFF_DIR tclsh [file join $::root flow run.tcl] [file join $dir flow]]
+# The logic's power is taken from the flow's synthesised netlist, without wire
+# parasitics, because a second routed flow in CI would cost about 30 minutes
+# of two cores. The flow takes SIGNOFF_DIR over its argument, so it is hidden.
+launch flow [list env -u SIGNOFF_DIR tclsh [file join $::root flow run.tcl] -synthesis [file join $dir flow]]
 launch activity [list python3 [file join $::root model bench.py] activity --params $logic_params \
     --fref $opt(fref) --cycles $opt(activity_cycles) --vcd [file join $dir logic.vcd] \
     --work [file join $dir activity]]
@@ -162,8 +164,8 @@ set analog [parse_figures [exec 2>@ stderr python3 [file join $::root tb measure
 
 # routed logic with the activity of the RTL in lock
 set activity [collect activity]
-set flow [collect flow]
-set logic [parse_figures [exec 2>@ stderr tclsh [file join $::root flow power.tcl] \
+collect flow
+set logic [parse_figures [exec 2>@ stderr tclsh [file join $::root flow power.tcl] -synthesis \
     [file join $dir flow] [file join $dir logic.vcd] pll_ctrl]]
 foreach key {logic_mw annotated_pct} {
     if {![dict exists $logic $key]} {

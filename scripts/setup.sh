@@ -3,7 +3,7 @@
 set -euo pipefail
 
 missing=()
-for tool in ngspice xschem iverilog vvp yosys signoff; do
+for tool in ngspice xschem iverilog vvp yosys openroad klayout signoff; do
     command -v "$tool" >/dev/null || missing+=("$tool")
 done
 if [ ${#missing[@]} -gt 0 ]; then
