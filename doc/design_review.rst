@@ -119,7 +119,9 @@ First review
      - Loop run A sets the d_cosim delay to 200 ps, 10 ps input bridges and
        15 ps output edges, and prints the retiming setup margin
        (``loop.setup_margin_ns``: 0.79, 0.79 and 0.78 ns at tt, ss and ff).
-       The flow's output constraint is not built.
+       The flow constrains the outputs to the falling clk_mod edge
+       (``flow/pll_ctrl.sdc``), ``tests/test_constraints.py`` requires it,
+       and the planted fault ``outputs_full_period`` must fail that test.
    * - DR-09
      - Waiting for the 64-cycle lock count makes run A too long.
      - medium
@@ -425,3 +427,31 @@ Found in this work
        the monitor).
      - The logic bench's ``ratio_*_5_*`` cases.
 
+   * - R-10
+     - The routed logic misses its 800 ps clk_mod period by 0.731 ns at the
+       flow's slow corner: the integral, the modulator with its quantiser loop
+       and the DWA lie in one cycle with ripple adders.
+     - high
+     - None yet. Low-threshold cells, adders left to ABC and the flow's prefix
+       adders were tried. The modulator must be restructured so that its
+       feedback fits a cycle, and the filter output registered, which adds
+       loop delay for the model to confirm (note on logic timing).
+     - The flow bench (``flow.setup_slack_ns``), on the pending list.
+   * - R-11
+     - With the wire load of every local net doubled, the binary coarse
+       bank's carries at codes 31 to 32 and 63 to 64 step three to four LSBs,
+       the band overlap falls to -1.5 and the fine span to 0.4 steps at every
+       corner, and run A at ff ends 0.4 ps outside its lock band.
+     - medium
+     - None in this design. The layout must hold the switch nets of coarse
+       bits 0 to 4 near 0.15 fF, or the bank be trimmed again from the
+       extracted layout (note on wire load). The datasheet lists it as a risk
+       of the layout.
+     - ``make wireload``, whose figures the datasheet's wire-load table gives.
+   * - R-12
+     - The plan allocated 32 mW at tt and 4 GHz, 8 mW of it to the ring. The
+       transistor analog top takes about 0.58 mW in lock, 0.50 mW of it in
+       the ring, so the allocation says nothing about the design's margin.
+     - low
+     - The datasheet gives the measured split by block against the plan.
+     - The power bench (``power.total_mw`` and the split by block).
