@@ -95,5 +95,5 @@ crossings: setup all
 # figures and the wire-load reruns; RUN and WIRELOAD_RUN name those runs
 datasheet:
 	python3 tb/datasheet_tables.py --limits signoff/bbpll.limits.toml \
-		--values build/signoff/bbpll/spec/values.csv --wireload build/wireload \
+		--values build/signoff/bbpll/spec/values.csv --logs build/signoff/bbpll/spec --wireload build/wireload \
 		--run "$(RUN)" --wireload-run "$(WIRELOAD_RUN)" --out doc/datasheet_tables.rst

@@ -64,3 +64,11 @@ def test_garbled_or_missing_values_fail(tmp_path):
                              "--run", "a", "--wireload-run", "b", "--out", tmp_path / "out.rst"],
                             capture_output=True, text=True)
     assert result.returncode != 0 and not (tmp_path / "out.rst").exists()
+
+
+def test_printed_figures_fill_only_missing_values():
+    rows = list(limits().values())
+    printed = tables.printed_values(rows, CASES / "logs")
+    assert printed == {("power", "tt"): pytest.approx(0.79)}
+    values = tables.read_values(CASES / "values.csv")
+    assert values[("power", "tt")] == pytest.approx(1.5)

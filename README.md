@@ -21,7 +21,7 @@ pontstack-clock is the clock IP of a stacked-memory PHY: a bang-bang digital PLL
 
 ## Results
 
-Every figure below is from schematic simulation (no layout exists) and names the command that reproduces it. `make dco`, `make startup` and `make loop` run one bench at the corner given by `CORNER` (tt by default), and `signoff run signoff/bbpll.toml` runs every bench at tt, ss and ff.
+Every figure below is from schematic simulation (no analog layout exists; the logic's layout comes from the stock OpenROAD flow) and names the command that reproduces it. The figures of the output, power and flow sections are from the CI run of commit 671fbc0 (`.ci/run` on a fresh clone), whose loop, model, dco, start-up and logic figures equal those given in the sections above. That run failed one row, power, on sign-off's check of units: 0.79 mW against 32 mW reads to it as a figure without its prefix. The configuration now gives `as_printed = ["total_mw"]` for the power bench, and the whole run has to be repeated. `make dco`, `make startup` and `make loop` run one bench at the corner given by `CORNER` (tt by default), and `signoff run signoff/bbpll.toml` runs every bench at tt, ss and ff.
 
 ### Oscillator range
 
@@ -132,11 +132,68 @@ The start-up sequence, the band and coarse search, the check after acquisition, 
 
 The logic bench's misses, each kept as a case and counted: with a count error of +1 or -1 at every search decision the loop never locks in three cases at ff (+1 at 200 and 300 MHz, -1 at 200 MHz, cal_fail after two coarse moves and a restart) and locks after 2552 reference cycles in the fourth (-1 at 300 MHz), against the bench's 2000; a cold start at ff and 200 MHz locks after 2753 reference cycles; and after a band step in the search a window is thrown away as a pause although the reference runs on (two cases at tt and 250 MHz, one window repeated). The notes on acquisition and on the monitor give the causes.
 
-Still pending: the output and power benches, the flow, the four planted faults, the mismatch runs and the range crossings. `signoff/pending` lists each with its reason, and CI prints it.
+### Output path
+
+The output bench (`make output CORNER=...`, `scripts/output_bench.tcl`) drives the reference-buffer pre-buffers, the two clock gates and the output buffer from the transistor ring at the band and coarse code nearest 4 GHz, into the 20 fF spine. The enable comes through 1 kohm with 15 ps edges and is switched on and off at 16 phases across the DCO period, and any excursion at clk_out that leaves a rail without reaching half supply counts as a pulse of zero width. The duty cycle is measured untrimmed in 20 runs with fixed seeds 1 to 20, each with its own threshold offset on every device of the bench (DELVTRAND drawn with a sigma of 20 mV over the root of the fin count, written into a flattened copy of the netlist).
+
+| Figure | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| Shortest high or low time across enable and disable (pulse_gate) | at least 40% | 49.3% | 48.4% | 49.8% |
+| Lowest duty cycle of the 20 seeds (duty_low) | at least 47% | 48.99% | 47.89% | 49.45% |
+| Highest duty cycle of the 20 seeds (duty_high) | at most 53% | 50.16% | 49.61% | 50.49% |
+| Ring frequency of the bench | about 4 GHz | 4.016 GHz | 3.989 GHz | 4.000 GHz |
+| CPU of the bench in the CI run | 12 min aimed at | 1442 s | 1425 s | 1351 s |
+
+Most of the duty error at ss is the output buffer's own: clk_out rises 37.8 ps after the gated true clock but falls 34.1 ps after the gated complement, about -1.5% of duty, and mismatch spreads it by about 0.9% either way (one nominal run at ss, outside the bench).
+
+### Power
+
+The power bench (`make power`, `scripts/power_bench.tcl`) runs the whole transistor analog top in lock at 4 GHz at tt, in the tracking gear and dithered, with every group of blocks on a supply source of its own, and averages each over 4 reference cycles. The logic's power is OpenSTA's report at the typical corner for the flow's synthesised netlist, with the switching activity of a VCD of the RTL in lock under the phase-domain model (200 reference cycles, `python3 model/bench.py activity`). Only the 55 ports of the netlist match names of the VCD, since synthesis renames the internal nets, so OpenSTA propagates the activity inside from them. The routed netlist is not used in CI, because a second routed flow would cost about 30 minutes of two cores.
+
+| Figure (tt, 4 GHz, in lock) | Plan | Result |
+|---|---|---|
+| Total, transistors and synthesised logic (power) | at most 32 mW | 0.792 mW |
+| Ring | 8 mW | 0.500 mW |
+| Band and bank drivers, retiming register | 4 mW | 0.0034 mW |
+| Divider | 2 mW | 0.0042 mW |
+| Reference buffer and detector | 1 mW | 0.0005 mW |
+| Output path into the 20 fF spine | 4 mW | 0.072 mW |
+| Logic (synthesised, no wire parasitics) | 6 mW | 0.212 mW |
+| Output frequency in the 16 ns window | 4 GHz | 4.000 GHz |
+
+### Logic flow
+
+`make flow` (`flow/run.tcl`) takes pll_ctrl through the stock OpenROAD flow on ASAP7 with the low-threshold cells: clk_mod at 800 ps, the reference at 3.33 ns, the outputs to the retiming register constrained to the falling clk_mod edge, timing repair at the flow's slow and fast corners with a 5% derate, and each corner timed again alone on the routed layout with its parasitics. `make plots` draws the routed layout.
+
+![routed logic](doc/logic_layout.png)
+
+| Figure | Limit | Result |
+|---|---|---|
+| Worst setup slack, slow and fast corner (flow_setup) | at least 0 | -0.731 ns at slow, -0.020 ns at fast |
+| Worst hold slack (flow_hold) | at least 0 | 0.035 ns at slow, 0.016 ns at fast |
+| Routing violations (flow_drc) | 0 | 0 |
+| Antenna violations (flow_antenna) | 0 | 0 |
+| Cells after routing, without fill and taps | | 6013, 711 um2 |
+| CPU of the flow in the CI run | | 2874 s |
+
+The integral, the modulator with its quantiser loop and the DWA lie in one clk_mod cycle, and no setting of the flow closes that path at the slow corner. The note on logic timing gives the paths and the restructuring that they need.
+
+### Wire loads, crossings and faults
+
+`make wireload` runs every corner bench again with 0.30 fF on every local net, and `make crossings` runs the shortest benches at slow devices and -40 C and at fast devices, 125 C and 0.665 V with the capacitors moved against them. The datasheet gives every figure at both wire loads. With doubled wire loads the coarse bank's carries break the overlap (the note on wire load), and loop run A at ff ends 0.4 ps outside its 10 ps lock band. Four slips are planted in copies of the project by the patches in `tests/faults`, and `signoff run` must see each.
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| fine_unit_small | fine unit capacitor typed 0.2725 fF for 0.3725 fF | lock_time (model) |
+| register_msb_clears | coarse MSB flop of the retiming register copied from a clearing bit | register_reset (start-up bench) |
+| integral_unconfirmed | the filter integrates decisions that no reference edge confirmed | ref_loss_freeze (logic bench) |
+| outputs_full_period | outputs to the retiming register timed to the rising clk_mod edge | `tests/test_constraints.py` |
+
+Still pending (`signoff/pending`, printed by CI): the flow's setup slack, lock_time at ff, track_bw, model_agreement at ss, the logic bench's listed misses, run A's CPU time and the Icarus case at a clock ratio of 0.8.
 
 ## Running it
 
-The project needs the `signoff` command, ngspice 45 with OSDI and d_cosim, xschem, Icarus Verilog, Yosys, Python 3 with NumPy, SciPy, matplotlib, pytest and cocotb 2.1 (installed by `scripts/setup.sh`), and the ASAP7 kit under `PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run signoff/bbpll.toml` is signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list.
+The project needs the `signoff` command, ngspice 45 with OSDI and d_cosim, xschem, Icarus Verilog, Yosys, OpenROAD with its flow scripts under `FLOW_HOME`, KLayout's Python module (`PYTHON_EXE`), Python 3 with NumPy, SciPy, matplotlib, pytest and cocotb 2.1 (installed by `scripts/setup.sh`), and the ASAP7 kit under `PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run signoff/bbpll.toml` is signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
 The main job, the closed transistor loop at one corner: the characterisation and then runs A, B and C side by side on three cores (about 50 minutes at tt):
 
@@ -149,11 +206,23 @@ The dco bench (about 10 minutes of CPU on two cores), the start-up bench (about 
     make model CORNER=tt
     make logic
 
+The output bench (about 9 minutes of CPU on three cores), the power bench at tt (the flow's synthesis and about 14 minutes of CPU) and the logic's flow (about 30 minutes on two cores):
+
+    make output CORNER=ss
+    make power
+    make flow
+
+The benches again with doubled wire loads, the crossings of the corners, and the datasheet's tables from the last sign-off run and the wire-load reruns:
+
+    make wireload
+    make crossings
+    make datasheet RUN="..." WIRELOAD_RUN="..."
+
 The tests (measurement code, the logic's Icarus benches and the d_cosim smoke run):
 
     make test
 
-Each installs what it needs first (`scripts/setup.sh`). `make signoff` runs the whole sign-off, `make plots` redraws the lock transient, the tuning curves and the phase noise from the last loop, dco and model runs, and `.ci/run` does everything that CI does. CI runs the loop bench at three corners side by side with the other benches; its last run took 64.4 minutes on 8 cores after the set-up (3866 s, 64.5 minutes in all), over the 60 that CI aims at and under 75, with runs A, B and C at every corner. Its processes used 7.4 hours of user CPU (the `time` of `.ci/run`), over the plan's 5. The analysis times that the benches print add up to about 10 hours (7.3 for the loop bench), more than that, because ngspice counts them on the clock while nine runs share eight cores.
+Each installs what it needs first (`scripts/setup.sh`). `make signoff` runs the whole sign-off, `make plots` redraws the lock transient, the tuning curves, the phase noise and the logic's layout from the last loop, dco, model and flow runs, and `.ci/run` does everything that CI does. CI runs the loop bench at three corners side by side with the other benches; its last run took 64.4 minutes on 8 cores after the set-up (3866 s, 64.5 minutes in all), over the 60 that CI aims at and under 75, with runs A, B and C at every corner. Its processes used 7.4 hours of user CPU (the `time` of `.ci/run`), over the plan's 5. The analysis times that the benches print add up to about 10 hours (7.3 for the loop bench), more than that, because ngspice counts them on the clock while nine runs share eight cores.
 
 ## Layout of the sources
 
@@ -162,72 +231,15 @@ Each installs what it needs first (`scripts/setup.sh`). `make signoff` runs the 
 | cells | xschem leaf cells and the project's device symbols |
 | spice | hand-written levels above the cells: dco (ring, banks, band and bank drivers), div16, retime_reg and the analog top pll_analog |
 | rtl | the loop logic, top pll_ctrl |
-| tb | the d_cosim wrapper, cell benches, the logic bench's cocotb cases and reset test (tb/logic), the benches' measurement code (loop, tuning and start-up) with the plot scripts, and the behavioural stand-ins used to close the first loop |
-| scripts | Tcl: the loop, dco, start-up, model and logic benches, their deck libraries and the run helpers, and the script that writes the logic bench's parameter sets |
+| tb | the d_cosim wrapper, cell benches, the logic bench's cocotb cases and reset test (tb/logic), the benches' measurement code (loop, tuning, start-up, output and power) with the plot scripts and the datasheet's table generator, and the behavioural stand-ins used to close the first loop |
+| scripts | Tcl: the loop, dco, start-up, model, logic, output and power benches, their deck libraries, the reruns at doubled wire loads and at the corner crossings, and the script that writes the logic bench's parameter sets |
+| flow | the logic's OpenROAD flow script, its configuration and constraints, the timing, power and layout sessions, the report reader and the layout picture |
 | model | Python: the phase-domain model that runs the RTL under cocotb, its noise arithmetic and gain sweeps, and the modulator reference used by the tests |
 | signoff | the sign-off configuration, the locked limits and the pending list |
-| doc | the design review table and the notes on design failures |
+| doc | the datasheet, the design review table and the notes on design failures |
+| tests/faults | the four planted faults, each a patch that sign-off applies to a copy |
 | tests | pytest and Icarus tests, with their inputs in tests/cases |
 
-## Logic
+## Reference manual
 
-| Signal | Direction | Width | Meaning |
-|---|---|---|---|
-| clk_mod | in | 1 | DCO divided by 8 |
-| fb | in | 1 | DCO divided by 16, sets the update phase |
-| ref_clk | in | 1 | buffered reference, clocks only the reference-side counter and toggles |
-| rst_n | in | 1 | asynchronous reset, released synchronously |
-| early | in | 1 | detector decision, 1 when the divided clock leads |
-| reg_addr, reg_wdata, reg_we | in | 4, 8, 1 | register writes in the clk_mod domain |
-| reg_rdata | out | 8 | read-back of the register at reg_addr |
-| band | out | 2 | drive band of the ring |
-| coarse | out | 7 | coarse bank code |
-| unit | out | 16 | fine bank unit enables after DWA or thermometer coding |
-| out_en, lock, ref_lost, cal_fail | out | 4 | output gate enable and status |
-
-The decision is captured by one flip-flop one clk_mod period after the rising fb edge, and the filter updates from that flop one period later. The proportional term follows the decision just captured, and the integral takes the decision of the previous update, once the reference toggle has confirmed its edge. The integral (4 integer and 16 fraction bits) and the proportional term are summed first, the sum's integer part is held at 1 to 13, and only its fraction drives the modulator.
-
-| Gear | kp | ki | Used |
-|---|---|---|---|
-| acquisition | 1/2, doubled after 16 equal decisions until the decision turns | 1/32 | from the search to lock |
-| tracking | 1/8 | 1/512 | in lock |
-
-In thermometer mode kp is never below 1/2, because the rounded code moves only when the sum crosses a half unit.
-
-After reset the ring runs at band 0, coarse code 64 and the preset fine code with the output gated off. The search starts once the reference has been seen. Bands are stepped up while a count of clk_mod cycles over 32 reference cycles is below 64, and the search keeps the first band that reaches it, or the band below when that one counted nearer. The coarse search then moves from code 64 by 32, 20, 12, 8, 5, 3, 2 and 1 codes, up when the count is above twice the window and down when it is below. A count within one of the target leaves the code where it is, because its sign is unknown. The windows are 6, 8, 12, 16, 24, 40 and 96 reference cycles, and the last 200 cycles count the last two codes for 100 cycles each and keep the nearer one. The search takes about 600 reference cycles with the band windows and the crossings.
-
-The acquisition gear then closes the loop, dithered, from the preset integral. A bang-bang detector gives no frequency sign while the loop slips, so the logic also samples fb and a copy of fb half a clk_mod period later on every reference edge. The reference edge steps through the four quadrants of the fb period while the loop slips, and each step outside the lock boundary moves the integral by one unit against the slip.
-
-After 96 updates a check window of 64 reference cycles must count 128 clk_mod cycles within one, the integral must not rest on its limits, and the mean applied code of the last 64-cycle block must lie between 2 and 13, so that a unit of drift is left either side. A miss moves the coarse code by one toward the limit (a low code asks for a faster ring, so the code goes down), or by the sign of the count, reloads the preset integral and waits another 96 updates. The third miss restarts the search once, and the next one raises cal_fail with the codes held, the loop open and the output gated. After a passing check the loop must hold the integral within 1.5 units for 64 updates with the decision turning within every 16 updates. A lock count that ends at a mean code without a unit of room, or has not ended after 511 updates, counts as a missed check. Lock then shifts the filter to the tracking gear, loading the integral with the mean applied code, and asserts out_en.
-
-Windows are timed by a reference-clocked counter, and only its level crosses into clk_mod, through two flip-flops. A window in which the reference pauses is counted again. During the search the pause is seen on a toggle of every fourth reference edge, as a gap longer than 1.375 times the last normal gap plus two clk_mod cycles, so short pauses are resolved only at high clk_mod to reference ratios (at 0.8 a 4-period pause in the first band window is missed). With the loop closed a toggle of every reference edge is watched. ref_lost rises after 5 reference periods without an edge at the clk_mod ratio measured on the slow toggle (10 clk_mod cycles at a ratio of 2), 6 to 6.75 periods after the last edge, and during the search after twice the last normal gap. The integral integrates only decisions whose reference edge has been seen, so it stops when the reference does.
-
-When the reference is lost, lock and out_en fall and the codes and integral are held. ref_lost clears after 8 consecutive edges with normal gaps. A loss during the search restarts it from band 0. Otherwise the loop returns to the acquisition gear from its held codes, loading the integral with the mean applied code, and goes through acquisition, the check and the lock count again, so the output stays gated until lock.
-
-| Address | Field | Reset | Access |
-|---|---|---|---|
-| 0 | coarse code [6:0] | 64 | read, write |
-| 1, 2, 3 | integral bits 7:0, 15:8 and 19:16; a write sets the preset and a write of address 3 loads it, a read returns the integral | 7.0 | read, write |
-| 4 | gear [0] (0 acquisition, 1 tracking), mode [1] (0 dithered with DWA, 1 thermometer) | 0, 0 | read, write |
-| 5 | acquisition gains: kp shift [3:0], ki shift [7:4] | kp 1/2, ki 1/32 | read, write |
-| 6 | tracking gains: kp shift [3:0], ki shift [7:4] | kp 1/8, ki 1/512 | read, write |
-| 7 | band [1:0] | 0 | read, write |
-| 8 | restart calibration [0], bypass [1] | 0 | write |
-| 9 | sequencer state [3:0], check misses [5:4], search restarted [6] | | read |
-| 10 | lock [0], ref_lost [1], cal_fail [2], out_en [3], last check: integer code at 1 [4], at 13 [5], count low [6], count high [7] | | read |
-
-A write that changes the gear or the mode, and the shift at lock, take effect on the next clk_mod edge and load the integral with the mean applied fine code of the last completed block of 64 cycles, with the proportional term cleared. A restart begins the search from band 0. The bypass closes the loop at once from the written band, coarse code and integral preset in the written gear and mode, with out_en asserted and lock low, and no check.
-
-| State | Code | Loop | out_en |
-|---|---|---|---|
-| waiting for the reference | 0 | open | 0 |
-| search | 1 | open | 0 |
-| acquisition | 2 | closed | 0 |
-| check, evaluation | 3, 4 | closed | 0 |
-| lock count | 5 | closed | 0 |
-| locked | 6 | closed | 1 |
-| reference lost | 7 | held | 0 |
-| cal_fail | 8 | open, codes held | 0 |
-| bypass | 9 | closed | 1 |
-
-The parameters of `pll_ctrl` preset the benches: BAND_RESET, COARSE_RESET, INTEGRAL_RESET, GEAR_RESET and MODE_RESET give the reset codes, gear and mode, and START_STATE the first state. 0 is the product's search. 1 closes the loop at once in the acquisition gear (loop run A). 2 starts in the lock count with all but one update counted and the preset integral as the anchor, so lock, the gear shift and a written mode switch fall within 12 reference cycles (loop run C). 3 starts locked in the tracking gear with out_en asserted (loop run B and the model's tracking runs). The other parameters (gains, ACQUIRE_UPDATES, LOCK_COUNT, LOCK_RUN_LIMIT, BOOST_RUN, LATE_WINDOW, LAST_WINDOW) hold the product's values by default and serve the model's sweeps (`model/gains.py`). The d_cosim wrapper passes the reset parameters and START_STATE on and adds one register write (WRITE_ADDR, WRITE_DATA) captured by the clk_mod edge after WRITE_AFTER rising edges from reset release. Its output vector is {band, coarse, unit, out_en, lock, ref_lost, cal_fail}, 29 bits.
+The ports, registers, start-up sequence, loop filter, modes and reference monitor, every row with its margin at both wire loads, the corner crossings, the power split and the plots are in the datasheet, `doc/datasheet.rst`. Its tables of rows come from `make datasheet` (`tb/datasheet_tables.py`), which reads the figures of the last sign-off run and of `make wireload`.
