@@ -577,4 +577,6 @@ one.
 
 The first two are circuit slips, and the first moves a row of the model. The
 figures of the caught rows come from runs of the patched copies at tt before
-the sign-off run.
+the sign-off run. In the sign-off run of commit 671fbc0 the last three were
+caught. fine_unit_small was not counted, because lock_time already fails at ff
+without it, and it stays on the pending list until that row passes.

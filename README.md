@@ -189,7 +189,9 @@ The integral, the modulator with its quantiser loop and the DWA lie in one clk_m
 | integral_unconfirmed | the filter integrates decisions that no reference edge confirmed | ref_loss_freeze (logic bench) |
 | outputs_full_period | outputs to the retiming register timed to the rising clk_mod edge | `tests/test_constraints.py` |
 
-Still pending (`signoff/pending`, printed by CI): the flow's setup slack, lock_time at ff, track_bw, model_agreement at ss, the logic bench's listed misses, run A's CPU time and the Icarus case at a clock ratio of 0.8.
+Three of the four faults were caught in that run. fine_unit_small makes two of eight model starts end in cal_fail at tt, but sign-off cannot count a catch on lock_time while that row fails at ff without the fault, so the fault is on the pending list.
+
+Still pending (`signoff/pending`, printed by CI): the flow's setup slack, lock_time at ff, track_bw, model_agreement at ss, the logic bench's listed misses, the fault on lock_time, CI's wall time, run A's CPU time and the Icarus case at a clock ratio of 0.8.
 
 ## Running it
 
@@ -222,7 +224,7 @@ The tests (measurement code, the logic's Icarus benches and the d_cosim smoke ru
 
     make test
 
-Each installs what it needs first (`scripts/setup.sh`). `make signoff` runs the whole sign-off, `make plots` redraws the lock transient, the tuning curves, the phase noise and the logic's layout from the last loop, dco, model and flow runs, and `.ci/run` does everything that CI does. CI runs the loop bench at three corners side by side with the other benches; its last run took 64.4 minutes on 8 cores after the set-up (3866 s, 64.5 minutes in all), over the 60 that CI aims at and under 75, with runs A, B and C at every corner. Its processes used 7.4 hours of user CPU (the `time` of `.ci/run`), over the plan's 5. The analysis times that the benches print add up to about 10 hours (7.3 for the loop bench), more than that, because ngspice counts them on the clock while nine runs share eight cores.
+Each installs what it needs first (`scripts/setup.sh`). `make signoff` runs the whole sign-off, `make plots` redraws the lock transient, the tuning curves, the phase noise and the logic's layout from the last loop, dco, model and flow runs, and `.ci/run` does everything that CI does. CI runs the loop bench at three corners side by side with the other benches, and the tests beside them. Its last run (commit 671fbc0) took 5999 s, 100 minutes in all, over the 75 that CI must stay under: the benches took about 66 minutes and the planted faults another 32, most of them the model bench run again at three corners for fine_unit_small. Its processes used 598 minutes of user CPU (the `time` of `.ci/run`). The tests passed (343, and the one known miss as an expected failure). The overrun is a row of the pending list.
 
 ## Layout of the sources
 
