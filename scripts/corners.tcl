@@ -183,3 +183,32 @@ proc bench_setup {name corner dir {extra {}}} {
     return [list $corner $dir $vdd]
 }
 
+
+# ngspice decks side by side in the run folder, at most ::jobs at once; a
+# finished deck adds its analysis time to ::cpu, and a failed one stops the bench
+set ::running {}
+set ::cpu 0.0
+
+proc ngspice_launch {name} {
+    while {[dict size $::running] >= $::jobs} {
+        ngspice_finish [lindex [dict keys $::running] 0]
+    }
+    dict set ::running $name [open |[list sh -c "exec ngspice -b $name.sp > $name.log 2>&1"] r]
+}
+
+proc ngspice_finish {name} {
+    if {![dict exists $::running $name]} return
+    set status [catch {close [dict get $::running $name]}]
+    dict unset ::running $name
+    set log [file join [pwd] $name.log]
+    if {[catch {read_text $name.log} text] || [sim_failed $text $status]} {
+        puts stderr "[file rootname [file tail $::argv0]]: $name.sp failed, see $log"
+        exit 1
+    }
+    if {![regexp {Total analysis time \(seconds\) = ([0-9.]+)} $text -> seconds]} {
+        puts stderr "[file rootname [file tail $::argv0]]: no analysis time in $log"
+        exit 1
+    }
+    puts stderr [format "%s: %.1f s" $name $seconds]
+    set ::cpu [expr {$::cpu + $seconds}]
+}

@@ -77,35 +77,14 @@ proc write_deck {name band coarse enable stop seed} {
     dict set ::stops $name $stop
 }
 
-# ngspice runs, at most -jobs at once
-set running {}
-set cpu 0.0
 set stops {}
 
-proc launch {name} {
-    while {[dict size $::running] >= $::jobs} {
-        finish [lindex [dict keys $::running] 0]
-    }
-    dict set ::running $name [open |[list sh -c "exec ngspice -b $name.sp > $name.log 2>&1"] r]
-}
-
-proc finish {name} {
-    if {![dict exists $::running $name]} return
-    set status [catch {close [dict get $::running $name]}]
-    dict unset ::running $name
-    if {[catch {read_text $name.log} text]} { fail "no log for $name" }
-    if {[sim_failed $text $status] || ![file exists $name.txt]} {
-        fail "$name.sp failed, see [file join $::dir $name.log]"
-    }
-    if {![regexp {Total analysis time \(seconds\) = ([0-9.]+)} $text -> seconds]} {
-        fail "no analysis time in [file join $::dir $name.log]"
-    }
-    set ::cpu [expr {$::cpu + $seconds}]
-}
-
 proc run_decks {names} {
-    foreach name $names { launch $name }
-    foreach name $names { finish $name }
+    foreach name $names { ngspice_launch $name }
+    foreach name $names {
+        ngspice_finish $name
+        if {![file exists $name.txt]} { fail "$name.sp wrote no $name.txt" }
+    }
 }
 
 proc cpu_estimate {names} {

@@ -130,33 +130,6 @@ proc register_deck {name band coarse units stop} {
     write_text $name.sp $d
 }
 
-# ngspice runs, two at a time
-set running {}
-set cpu 0.0
-proc launch {name} {
-    while {[dict size $::running] >= $::jobs} {
-        finish [lindex [dict keys $::running] 0]
-    }
-    dict set ::running $name [open |[list sh -c "exec ngspice -b $name.sp > $name.log 2>&1"] r]
-}
-
-proc finish {name} {
-    if {![dict exists $::running $name]} return
-    set status [catch {close [dict get $::running $name]}]
-    dict unset ::running $name
-    set text [read_text $name.log]
-    if {[sim_failed $text $status]} {
-        puts stderr "startup_bench: $name.sp failed, see [file join $::dir $name.log]"
-        exit 1
-    }
-    if {![regexp {Total analysis time \(seconds\) = ([0-9.]+)} $text -> seconds]} {
-        puts stderr "startup_bench: no analysis time in $name.log"
-        exit 1
-    }
-    puts stderr [format "%s: %.1f s" $name $seconds]
-    set ::cpu [expr {$::cpu + $seconds}]
-}
-
 proc measure {tool args} {
     if {[catch {exec 2>@ stderr python3 [file join $::root tb $tool] {*}$args} out]} {
         puts stderr "startup_bench: $tool failed: $out"
@@ -183,11 +156,11 @@ foreach band {0 3} stop {3.5e-9 2.5e-9} {
     foreach polarity {0 1} {
         set name start_b${band}_$polarity
         source_deck $name $polarity $band 64 7 $stop
-        launch $name
+        ngspice_launch $name
         lappend cases $name
     }
 }
-foreach name $cases { finish $name }
+foreach name $cases { ngspice_finish $name }
 
 set started 1
 set slowest 0.0
@@ -201,10 +174,10 @@ set registers {}
 foreach {band coarse} {3 0 0 127 3 127} {
     set name start_reg_b${band}_c$coarse
     register_deck $name $band $coarse 7 $stop
-    launch $name
+    ngspice_launch $name
     lappend registers $name
 }
-foreach name $registers { finish $name }
+foreach name $registers { ngspice_finish $name }
 
 set reset_code_ok 1
 foreach name $registers {
