@@ -15,7 +15,7 @@ sys.path.insert(0, str(MODEL.parent / "tb"))
 
 import ring  # noqa: E402
 import run  # noqa: E402
-from measure import MeasureError, dither_jitter, phase_errors, settle_time  # noqa: E402
+from measure import MeasureError, dither_jitter, phase_errors, settle_time, undershoot  # noqa: E402
 
 FRACTION = 1 << 16
 TARGET_HZ = 4e9
@@ -269,6 +269,8 @@ def _settle(args):
     return {
         "model_settle_ns": settle * 1e9,
         "settle_error_pct": settle_error_pct(settle, args.transistor_settle_ns * 1e-9),
+        "model_err_first_ps": errors[0] * 1e12,
+        "model_undershoot_ps": undershoot(errors) * 1e12,
     }
 
 

@@ -131,6 +131,28 @@ proc parse_figures {text} {
     return $result
 }
 
+# the KLU solver for transients, about twice as fast on the ring decks with
+# the same frequency to five digits; never for .noise, which it breaks
+set ::klu 1
+
+proc transient_options {} {
+    return [expr {$::klu ? ".options klu\n" : ""}]
+}
+
+# ngspice under /usr/bin/time, which writes the process's own user and
+# system time to NAME.cpu, because ngspice's "Total analysis time" is wall time
+proc ngspice_command {name} {
+    return [list sh -c "exec /usr/bin/time -f '%U %S' -o $name.cpu ngspice -b $name.sp > $name.log 2>&1"]
+}
+
+proc process_cpu {name} {
+    if {[catch {read_text $name.cpu} text]
+        || ![regexp {(?:^|\n)([0-9]+\.[0-9]+) ([0-9]+\.[0-9]+)\s*$} $text -> user system]} {
+        error "no process cpu time in [file join [pwd] $name.cpu]"
+    }
+    return [expr {$user + $system}]
+}
+
 # ngspice exits 0 on several fatal errors, so read the log
 proc sim_failed {text status} {
     foreach pattern {
@@ -193,7 +215,7 @@ proc ngspice_launch {name} {
     while {[dict size $::running] >= $::jobs} {
         ngspice_finish [lindex [dict keys $::running] 0]
     }
-    dict set ::running $name [open |[list sh -c "exec ngspice -b $name.sp > $name.log 2>&1"] r]
+    dict set ::running $name [open |[ngspice_command $name] r]
 }
 
 proc ngspice_finish {name} {
@@ -205,10 +227,7 @@ proc ngspice_finish {name} {
         puts stderr "[file rootname [file tail $::argv0]]: $name.sp failed, see $log"
         exit 1
     }
-    if {![regexp {Total analysis time \(seconds\) = ([0-9.]+)} $text -> seconds]} {
-        puts stderr "[file rootname [file tail $::argv0]]: no analysis time in $log"
-        exit 1
-    }
+    set seconds [process_cpu $name]
     puts stderr [format "%s: %.1f s" $name $seconds]
     set ::cpu [expr {$::cpu + $seconds}]
 }

@@ -3,10 +3,11 @@
 # closed transistor loop with the logic in d_cosim, side by side
 #
 # usage: tclsh scripts/loop_bench.tcl ?-corner NAME? ?-dir DIR? ?-standin LIST?
-#        ?-runs LIST? ?-jobs N? ?-guess {BAND COARSE ?FINE?}? ?-params LIST? ?-step_a SECONDS?
-#        ?-compare_step SECONDS? ?-cycles_a N? ...
-# -compare_step adds a second run A at that maximum step, printed as a2_*
-# under signoff the corner, run folder, header and netlist come from SIGNOFF_*
+#        ?-runs LIST? ?-jobs N? ?-guess {BAND COARSE ?FINE?}? ?-params LIST?
+#        ?-step SECONDS? ?-klu 0|1? ?-dithered 0|1? ?-cycles_a N? ...
+# every deck runs at one maximum step, because the simulated ring's frequency
+# moves with it; under signoff the corner, run folder, header and netlist
+# come from SIGNOFF_*
 
 source [file join [file dirname [info script]] corners.tcl]
 source [file join [file dirname [info script]] loop_decks.tcl]
@@ -21,10 +22,9 @@ set opt(phase) 40e-12
 set opt(cycles_a) 28
 set opt(cycles_b) 36
 set opt(cycles_c) 12
-set opt(step_a) 1e-12
-set opt(step_b) 1.25e-12
-set opt(step_c) {}
-set opt(compare_step) {}
+set opt(step) 2e-12
+set opt(klu) 1
+set opt(dithered) 1
 # mode switch to thermometer in the tracking gear, 12 clk_mod edges (six
 # reference cycles) after reset release
 set opt(write_after) 12
@@ -35,8 +35,12 @@ set opt(guess) {}
 set opt(params) {}
 parse_options loop_bench opt $argv
 set ::jobs $opt(jobs)
+set ::step $opt(step)
+set ::klu $opt(klu)
+# the dithered runs: 72 ns, fitted from 12 ns on, after the plates settle
+set ::dither_stop 72e-9
+set ::dither_fit_from 12e-9
 lassign [bench_setup loop $opt(corner) $opt(dir) [split $opt(params) ,]] corner dir vdd
-if {$opt(step_c) eq ""} { set opt(step_c) $opt(step_a) }
 foreach run $opt(runs) {
     if {$run ni {a b c}} {
         puts stderr "loop_bench: unknown run $run"
@@ -63,10 +67,24 @@ if {[dict get $lo first_fall] < 0.3e-9} {
 }
 
 # reference timing: fb edge predicted from the two characterisation runs
-set frac [expr {$code - $units}]
-set tfb [predict_fb $lo $hi $frac 4.5e-9]
+set static $code
+set tfb [predict_fb $lo $hi [expr {$code - $units}] 4.5e-9]
 set refbuf [dict get $lo refbuf_delay]
-set preset [list $band $coarse [expr {round($code * 65536)}]]
+
+# the ring's frequency with the modulator and DWA running, which is what the
+# loop applies; the runs are then preset at the dithered code
+set dither_cpu 0.0
+if {$opt(dithered)} {
+    set dithered [dithered_preset $dir $band $coarse $static $fout $vdd [expr {$tfb - $refbuf}] $opt(fref)]
+    set code [dict get $dithered code]
+    set dither_cpu [dict get $dithered cpu]
+    set dlo [dict get $dithered lo]
+    set dhi [dict get $dithered hi]
+    set frac [expr {($code - [dict get $dlo code]) / ([dict get $dhi code] - [dict get $dlo code])}]
+    set tfb [predict_fb $dlo $dhi $frac 4.5e-9]
+}
+set integral [expr {round($code * 65536)}]
+set preset [list $band $coarse $integral]
 
 set tref_a [expr {$tfb - $opt(phase)}]
 set tref_b $tfb
@@ -75,26 +93,22 @@ set stop_a [expr {$tref_a + ($opt(cycles_a) - 0.75) * $tref}]
 set stop_b [expr {$tref_b + ($opt(cycles_b) - 0.75) * $tref}]
 set stop_c [expr {$tref_c + ($opt(cycles_c) - 0.75) * $tref}]
 
+# run B ends the longest chain, so it starts first
 set t0 [clock milliseconds]
 set names {}
-if {"a" in $opt(runs)} {
-    start_run_a $dir run_a $preset [expr {$tref_a - $refbuf}] $stop_a $opt(step_a) $opt(fref)
-    lappend names run_a
-    lappend shunts $::op_shunt
-}
-if {$opt(compare_step) ne ""} {
-    start_run_a $dir run_a2 $preset [expr {$tref_a - $refbuf}] $stop_a $opt(compare_step) $opt(fref)
-    lappend names run_a2
-    lappend shunts $::op_shunt
-}
 if {"b" in $opt(runs)} {
-    start_run_b $dir run_b $preset [expr {$tref_b - $refbuf}] $stop_b $opt(step_b) $opt(fref)
+    start_run_b $dir run_b $preset [expr {$tref_b - $refbuf}] $stop_b $::step $opt(fref)
     lappend names run_b
+    lappend shunts $::op_shunt
+}
+if {"a" in $opt(runs)} {
+    start_run_a $dir run_a $preset [expr {$tref_a - $refbuf}] $stop_a $::step $opt(fref)
+    lappend names run_a
     lappend shunts $::op_shunt
 }
 if {"c" in $opt(runs)} {
     set write [list $opt(write_after) $opt(write_addr) $opt(write_data)]
-    start_run_c $dir run_c $preset [expr {$tref_c - $refbuf}] $stop_c $opt(step_c) $opt(fref) $write
+    start_run_c $dir run_c $preset [expr {$tref_c - $refbuf}] $stop_c $::step $opt(fref) $write
     lappend names run_c
     lappend shunts $::op_shunt
 }
@@ -109,25 +123,34 @@ set figures {}
 if {"a" in $opt(runs)} {
     set figures [measure_a run_a $vdd $opt(fref) $tref_a errors.txt]
 }
-# the model on run A's start, with the fine gain that the characterisation measured
+# the model on run A's start: its codes, its measured first phase error and
+# the fine gain of the characterisation that preset it
 if {"a" in $opt(runs) && [dict exists $figures settle_ns]} {
+    if {$opt(dithered)} {
+        set clo [dict get $dlo code]
+        set unit_period [expr {(1.0 / [dict get $dhi freq] - 1.0 / [dict get $dlo freq]) / ([dict get $dhi code] - $clo)}]
+        set model_units [expr {int(floor($code))}]
+        set period [expr {1.0 / [dict get $dlo freq] + ($model_units - $clo) * $unit_period}]
+        set model_freq [expr {1.0 / $period}]
+        set model_next [expr {1.0 / ($period + $unit_period)}]
+    } else {
+        set model_units $units
+        set model_freq [dict get $lo freq]
+        set model_next [dict get $hi freq]
+    }
     set model [parse_figures [exec 2>@ stderr python3 [file join $::root model bench.py] settle \
-        --corner $corner --band $band --coarse $coarse --units $units \
-        --freq [dict get $lo freq] --freq-next [dict get $hi freq] --code $code \
-        --fref $opt(fref) --phase $opt(phase) --cycles $opt(cycles_a) \
+        --corner $corner --band $band --coarse $coarse --units $model_units \
+        --freq $model_freq --freq-next $model_next --code [expr {$integral / 65536.0}] \
+        --fref $opt(fref) --phase [expr {[dict get $figures err_first_ps] * 1e-12}] --cycles $opt(cycles_a) \
         --transistor-settle-ns [dict get $figures settle_ns] --work [file join $dir model]]]
     dict for {key value} $model { dict set figures $key $value }
-}
-if {$opt(compare_step) ne ""} {
-    dict for {key value} [measure_a run_a2 $vdd $opt(fref) $tref_a errors_a2.txt] {
-        dict set figures a2_$key $value
-    }
-    dict set figures a2_step_ps [expr {$opt(compare_step) * 1e12}]
 }
 if {"b" in $opt(runs)} {
     set b [measure_b run_b $vdd $opt(fref) $opt(ratio)]
     dict set figures dj_dither_ps [dict get $b dj_dither_ps]
     dict set figures run_b_edges [dict get $b edges]
+    dict set figures run_b_applied_code [dict get $b applied_code]
+    dict set figures preset_error_units [format %.4f [expr {$integral / 65536.0 - [dict get $b applied_code]}]]
 }
 if {"c" in $opt(runs)} {
     set c [measure_c run_c $vdd $opt(fref) $opt(ratio) $tref_c]
@@ -137,15 +160,27 @@ if {"c" in $opt(runs)} {
     }
 }
 
+puts [format "step_ps = %g" [expr {$::step * 1e12}]]
+puts "klu = $::klu"
 puts "band_preset = $band"
 puts "coarse_preset = $coarse"
-puts [format "fine_preset = %.4f" $code]
+puts [format "static_preset = %.4f" $static]
+puts [format "fine_preset = %.4f" [expr {$integral / 65536.0}]]
+if {$opt(dithered)} {
+    puts [format "dither_offset_units = %.4f" [expr {$static - $code}]]
+    foreach run [list $dlo $dhi] index {lo hi} {
+        puts [format "dither_%s_code = %.4f" $index [dict get $run code]]
+        puts [format "dither_%s_applied = %.4f" $index [dict get $run applied_code]]
+        puts [format "dither_%s_ghz = %.6f" $index [expr {[dict get $run freq] * 1e-9}]]
+    }
+}
 puts "devices = [count_devices $dir $stand]"
 # shunt of the operating-point runs only, the least used
 set used [lsort -real [lsearch -all -inline -not -exact $shunts 0]]
 if {[llength $used] == 0} { set used 0 }
 puts "op_shunt_ohm = [lindex $used 0]"
 puts [format "char_cpu_s = %.1f" $char_cpu]
+puts [format "dither_cpu_s = %.1f" $dither_cpu]
 dict for {name value} $cpu {
     puts [format "%s_cpu_s = %.1f" $name $value]
 }

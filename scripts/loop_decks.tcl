@@ -274,10 +274,10 @@ proc start_deck {dir name body analysis} {
     }
     set ::op_shunt [operating_point $dir $name $body]
     write_text [file join $dir $name.sp] "$body.include ${name}_ic.spice\n$analysis"
-    dict set ::running $name [open |[list sh -c "exec ngspice -b $name.sp > $name.log 2>&1"] r]
+    dict set ::running $name [open |[ngspice_command $name] r]
 }
 
-# waits for a deck and returns its CPU time
+# waits for a deck and returns the CPU time of its process
 proc finish_deck {dir name} {
     if {[dict exists $::running $name]} {
         set status [catch {close [dict get $::running $name]}]
@@ -287,11 +287,7 @@ proc finish_deck {dir name} {
             puts stderr "loop_bench: $name.sp failed, see [file join $dir $name.log]"
             exit 1
         }
-        if {![regexp {Total analysis time \(seconds\) = ([0-9.]+)} $text -> seconds]} {
-            puts stderr "loop_bench: no analysis time in [file join $dir $name.log]"
-            exit 1
-        }
-        dict set ::deck_cpu $name $seconds
+        dict set ::deck_cpu $name [process_cpu $name]
     }
     if {![dict exists $::deck_cpu $name]} { error "loop_bench: deck $name was never started" }
     return [dict get $::deck_cpu $name]
@@ -372,7 +368,8 @@ proc char_deck {band coarse units} {
 
 proc char_analysis {name} {
     set vectors {v(clk_mod) v(fb) v(ref_in) v(ref_b)}
-    set d ".tran 1p 9.5n 0 1p\n"
+    set d [transient_options]
+    append d ".tran $::step 9.5n 0 $::step\n"
     append d ".save [join $vectors]\n"
     append d ".control\nset wr_singlescale\nset wr_vecnames\noption numdgt=12\nrun\n"
     append d "wrdata $name.txt [join $vectors]\nrusage\n.endc\n.end\n"
@@ -526,7 +523,8 @@ proc loop_deck {title vvp preset tdelay fref} {
 }
 
 proc loop_analysis {name step tstop vectors} {
-    set d ".tran $step $tstop 0 $step\n"
+    set d [transient_options]
+    append d ".tran $step $tstop 0 $step\n"
     append d ".save [join $vectors]\n"
     append d ".control\nset wr_singlescale\nset wr_vecnames\noption numdgt=12\nrun\n"
     append d "wrdata $name.txt [join $vectors]\nrusage\n.endc\n.end\n"
@@ -553,8 +551,62 @@ proc start_run_b {dir name preset tdelay tstop step fref} {
     compile_logic $dir ${name}_logic [dict create BAND_RESET $band COARSE_RESET $coarse \
         INTEGRAL_RESET $integral GEAR_RESET 1 MODE_RESET 0 START_STATE 3]
     set body [loop_deck "loop bench $name" ${name}_logic $preset $tdelay $fref]
-    set vectors [vectors_of {ref_b fb xtop.outp}]
+    set vectors [vectors_of [concat ref_b fb xtop.outp clk_mod $::logic_units]]
     start_deck $dir $name $body [loop_analysis $name $step $tstop $vectors]
+}
+
+# the ring with the modulator and DWA running through the register at a
+# fixed code: the tracking gear at gains of 2^-15 unit, which move the code
+# by less than 1/500 unit over the run, so the loop is open
+proc start_dither {dir name band coarse code tdelay tstop step fref} {
+    set integral [expr {round($code * 65536)}]
+    compile_logic $dir ${name}_logic [dict create BAND_RESET $band COARSE_RESET $coarse \
+        INTEGRAL_RESET $integral GEAR_RESET 1 MODE_RESET 0 START_STATE 3 \
+        TRK_KP_SHIFT 15 TRK_KI_SHIFT 15]
+    set body [loop_deck "loop bench $name" ${name}_logic [list $band $coarse $integral] $tdelay $fref]
+    set vectors [vectors_of [concat ref_b fb xtop.outp clk_mod $::logic_units]]
+    start_deck $dir $name $body [loop_analysis $name $step $tstop $vectors]
+}
+
+proc measure_dither {name vdd t0} {
+    set units [join [vectors_of $::logic_units] ,]
+    return [parse_figures [exec 2>@ stderr python3 [file join $::root tb measure.py] rate --data $name.txt \
+        --clock v(xtop.outp) --fb v(fb) --vth [expr {$vdd / 2}] --t0 $t0 \
+        --capture v(clk_mod) --units $units]]
+}
+
+# dithered code for fout from two open-loop dithered runs half a unit either
+# side of the static preset, interpolated in period
+proc dithered_preset {dir band coarse static fout vdd tdelay fref} {
+    set codes [list [expr {$static - 0.5}] [expr {$static + 0.5}]]
+    set names {}
+    foreach code $codes index {lo hi} {
+        set name dither_$index
+        start_dither $dir $name $band $coarse $code $tdelay $::dither_stop $::step $fref
+        lappend names $name
+    }
+    set cpu 0.0
+    set runs {}
+    foreach name $names code $codes {
+        set cpu [expr {$cpu + [finish_deck $dir $name]}]
+        set figures [measure_dither $name $vdd $::dither_fit_from]
+        dict set figures code $code
+        lappend runs $figures
+        puts stderr [format "dither: code %.4f applied %.4f: %.5f GHz (halves %.5f, %.5f)" $code \
+            [dict get $figures applied_code] [expr {[dict get $figures freq] * 1e-9}] \
+            [expr {[dict get $figures freq_first] * 1e-9}] [expr {[dict get $figures freq_second] * 1e-9}]]
+    }
+    lassign $runs lo hi
+    set tlo [expr {1.0 / [dict get $lo freq]}]
+    set thi [expr {1.0 / [dict get $hi freq]}]
+    if {$thi <= $tlo} {
+        puts stderr "dither: the higher code does not run slower"
+        exit 1
+    }
+    set clo [dict get $lo code]
+    set chi [dict get $hi code]
+    set code [expr {$clo + (1.0 / $fout - $tlo) / ($thi - $tlo) * ($chi - $clo)}]
+    return [dict create code $code lo $lo hi $hi cpu $cpu]
 }
 
 # run C: one steady update short of lock, then a mode switch by a register write
@@ -578,9 +630,10 @@ proc measure_a {name vdd fref tref0 errors} {
 }
 
 proc measure_b {name vdd fref ratio} {
+    set units [join [vectors_of $::logic_units] ,]
     return [parse_figures [exec 2>@ stderr python3 [file join $::root tb measure.py] jitter --data $name.txt \
         --clock v(xtop.outp) --ref v(ref_b) --vth [expr {$vdd / 2}] --tref [expr {1.0 / $fref}] \
-        --ratio $ratio --cycles 32]]
+        --ratio $ratio --cycles 32 --capture v(clk_mod) --units $units]]
 }
 
 proc measure_c {name vdd fref ratio tref0} {

@@ -11,7 +11,7 @@ source [file join [file dirname [info script]] model_noise.tcl]
 
 set opt(corner) tt
 set opt(dir) {}
-set opt(jobs) 2
+set opt(jobs) 4
 set opt(params) {}
 parse_options model_bench opt $argv
 lassign [bench_setup model $opt(corner) $opt(dir) [split $opt(params) ,]] corner dir vdd
@@ -23,36 +23,20 @@ proc fail {message} {
     exit 1
 }
 
-proc run_ngspice {name} {
-    set status [catch {exec sh -c "exec ngspice -b $name.sp > $name.log 2>&1"}]
-    set text [read_text $name.log]
-    if {[sim_failed $text $status]} { fail "$name.sp failed, see [file join [pwd] $name.log]" }
-    foreach {- seconds} [regexp -all -inline {Total analysis time \(seconds\) = ([0-9.eE+-]+)} $text] {
-        set ::cpu_total [expr {$::cpu_total + $seconds}]
-    }
-    return $text
-}
-
 # tuning table: fine codes 1 and 13 at five coarse codes in every band
-set names {}
+set tuning_names {}
 for {set band 0} {$band < 4} {incr band} {
     foreach fine {1 13} {
         set name tune_b${band}_f$fine
         run_deck $name $band [lmap code {127 96 64 32 0} { list $code $fine }]
-        lappend names $name
+        lappend tuning_names $name
     }
 }
-run_all $names
-measure_table $names $vdd
-set tuning_cpu $::cpu_total
 
 # detector offset and resolving time
 set text [read_text [file join $::root tb cells bbpd_sweep.sp]]
-# rusage prints the deck's analysis time, which the bench adds to its CPU
-set text [regsub {\n\.endc} [string map [list {$ROOT} $::root] $text] "\nrusage time\n.endc"]
+set text [string map [list {$ROOT} $::root] $text]
 write_text detector.sp $text
-run_ngspice detector
-set detector_cpu [expr {$::cpu_total - $tuning_cpu}]
 
 # fine unit against the threshold of its switch, at 4 GHz and mid-rail: one
 # unit of fine_bank as netlisted, its switch offset by -3, 0 and +3 sigma
@@ -93,8 +77,21 @@ foreach {shift gate} {-3 vdd 0 vdd 3 vdd 0 0} {
 }
 append d ".endc\n.end\n"
 write_text unit.sp $d
-set text [run_ngspice unit]
-set loads [lmap {- value} [regexp -all -inline {unit_load ([-0-9.eE+]+)} $text] { set value }]
+set ::log_only {detector unit}
+
+# the decks as a pool, in four waves: every deck that needs nothing, then
+# those that need the tuning table or the trip points, then the ring's start
+# at the 4 GHz point, then the kicks and bias points that its record places
+run_all [concat $tuning_names detector unit [ref_trip_deck $vdd]]
+measure_tuning $tuning_names $vdd
+set tuning_cpu [cpu_of $tuning_names]
+set detector_cpu [cpu_of detector]
+
+run_all [concat [step_deck] [ref_path_decks $vdd]]
+measure_step $vdd
+set tuning_cpu [expr {$tuning_cpu + [cpu_of step]}]
+
+set loads [lmap {- value} [regexp -all -inline {unit_load ([-0-9.eE+]+)} [read_text unit.log]] { set value }]
 if {[llength $loads] != 4} { fail "unit.log holds [llength $loads] unit loads, not 4" }
 lassign $loads unit(unit_on_low_f) unit(unit_on_f) unit(unit_on_high_f) unit(unit_off_f)
 set step [expr {$unit(unit_on_f) - $unit(unit_off_f)}]
@@ -108,8 +105,13 @@ set lock [parse_figures [exec 2>@ stderr python3 [file join $::root model bench.
     --corner $corner --tuning tuning.txt --detector detector.log --out params.json]]
 set units [expr {int(round([dict get $lock fine_4g]))}]
 set units [expr {min(13, max(1, $units))}]
-set noise_cpu [ring_noise [dict get $lock band_4g] [dict get $lock code_4g] $units $vdd]
-set noise_cpu [expr {$noise_cpu + [reference_noise $vdd]}]
+set band_4g [dict get $lock band_4g]
+set code_4g [dict get $lock code_4g]
+run_all [ring_start_deck $band_4g $code_4g $units]
+set ring_names [ring_decks $band_4g $code_4g $units $vdd]
+run_all $ring_names
+set noise_cpu [ring_result $band_4g $code_4g $units $vdd $ring_names]
+set noise_cpu [expr {$noise_cpu + [ref_path_result $vdd]}]
 
 # the model
 set extra {}

@@ -74,6 +74,7 @@ proc ring_ic {} {
 proc ring_tran {name stop saves} {
     set step $::ring_step
     set d [ring_ic]
+    append d [transient_options]
     append d ".tran $step [format %.6e $stop] 0 $step uic\n"
     append d ".save [join $saves]\n"
     append d ".control\nset wr_singlescale\nset wr_vecnames\noption numdgt=12\nrun\n"
@@ -100,22 +101,26 @@ proc kick_source {node centres charge} {
 proc cpu_of {names} {
     set total 0.0
     foreach name $names {
-        if {![regexp {Total analysis time \(seconds\) = ([0-9.eE+-]+)} [read_text $name.log] -> cpu]} {
-            error "model_noise: no analysis time in $name.log"
-        }
-        set total [expr {$total + $cpu}]
+        set total [expr {$total + [process_cpu $name]}]
     }
     return $total
 }
 
-proc ring_noise {band coarse units vdd} {
+proc ring_title {band coarse units} {
     if {$units < 1 || $units > 13} { error "model_noise: fine code $units outside 1 to 13" }
-    set title "ring noise, band $band coarse $coarse fine $units"
-    set saves [lmap node $::ring_nodes { format "v(%s)" [ring_net $node] }]
+    return "ring noise, band $band coarse $coarse fine $units"
+}
 
-    # free-running start for the period and the bias points
-    write_text ring_start.sp "[ring_probe_deck $title $band $coarse $units][ring_tran ring_start $::start_length $saves]"
-    run_all ring_start
+# free-running start for the period and the bias points
+proc ring_start_deck {band coarse units} {
+    set saves [lmap node $::ring_nodes { format "v(%s)" [ring_net $node] }]
+    write_text ring_start.sp "[ring_probe_deck [ring_title $band $coarse $units] $band $coarse $units][ring_tran ring_start $::start_length $saves]"
+    return ring_start
+}
+
+# kick, free and bias-point decks from the start deck's record
+proc ring_decks {band coarse units vdd} {
+    set title [ring_title $band $coarse $units]
     set plan [parse_figures [noise_tool plan ring_start.txt --vdd $vdd --points $::bias_count \
         --nodes [join $::ring_nodes ,] --out ring_bias.txt]]
     set period [dict get $plan period]
@@ -155,8 +160,10 @@ proc ring_noise {band coarse units vdd} {
         file delete ring_op_$index.txt
         lappend names ring_op_$index
     }
-    run_all $names
+    return $names
+}
 
+proc ring_result {band coarse units vdd names} {
     set kicked {}
     foreach node $::kicked_nodes { lappend kicked $node=ring_kick_$node.txt }
     set cpu [cpu_of [concat ring_start $names]]
@@ -258,10 +265,8 @@ proc ref_stage_deck {title held {ac ""}} {
     return $d
 }
 
-proc reference_noise {vdd} {
-    set names {}
-
-    # trip points from a dc sweep of every stage's input
+# trip points from a dc sweep of every stage's input
+proc ref_trip_deck {vdd} {
     set deck [ref_stage_deck "reference path, trip points" [lrepeat 4 0]]
     append deck ".control\nset wr_singlescale\nset wr_vecnames\nset appendwrite\noption numdgt=12\n"
     foreach {stage input output net edge} $::ref_sets {
@@ -270,8 +275,10 @@ proc reference_noise {vdd} {
     append deck "rusage time\n.endc\n.end\n"
     write_text ref_trip.sp $deck
     file delete ref_trip.txt
-    run_all ref_trip
-    lappend names ref_trip
+    return ref_trip
+}
+
+proc ref_path_decks {vdd} {
     set trips [noise_tool trip ref_trip.txt]
     if {[llength $trips] != 4} { error "model_noise: [llength $trips] trip points, expected 4" }
 
@@ -303,9 +310,13 @@ proc reference_noise {vdd} {
     append d ".control\nset wr_singlescale\nset wr_vecnames\noption numdgt=12\nrun\n"
     append d "wrdata ref_edges.txt v(mid) v(clk) v(fbb) v(fbd)\nrusage time\n.endc\n.end\n"
     write_text ref_edges.sp $d
-    run_all {ref_noise ref_edges}
-    lappend names ref_noise ref_edges
-    set cpu [cpu_of $names]
+    set ::ref_trips $trips
+    return {ref_noise ref_edges}
+}
+
+proc ref_path_result {vdd} {
+    set trips $::ref_trips
+    set cpu [cpu_of {ref_trip ref_noise ref_edges}]
 
     set stages {}
     foreach {stage input output net edge} $::ref_sets trip $trips {

@@ -111,12 +111,16 @@ proc run_deck {name band points} {
     set step [lindex $::max_step $band]
     append d ".ic v(xdco.p1)={vdd} v(xdco.n1)=0 v(xdco.p2)={vdd} v(xdco.n2)=0\n"
     append d ".ic v(xdco.p3)={vdd} v(xdco.n3)=0 v(outp)={vdd} v(outn)=0\n"
+    append d [transient_options]
     append d ".tran $step [format %.6e [expr {$t + 10 * $step}]] 0 $step uic\n.save v(outp) v(outn)\n"
     append d ".control\nset wr_singlescale\nset wr_vecnames\noption numdgt=12\nrun\n"
     append d "wrdata $name.txt v(outp) v(outn)\nrusage time\n.endc\n.end\n"
     write_text $name.sp $d
     write_text $name.schedule $schedule
 }
+
+# decks that write no record of their own, only their log
+set ::log_only {}
 
 # runs side by side, at most ::jobs at once
 proc run_all {names} {
@@ -128,7 +132,7 @@ proc run_all {names} {
         while {$::running < $::jobs && [llength $::pending] > 0} {
             set name [lindex $::pending 0]
             set ::pending [lrange $::pending 1 end]
-            set pipe [open |[list sh -c "exec ngspice -b $name.sp > $name.log 2>&1"] r]
+            set pipe [open |[ngspice_command $name] r]
             fconfigure $pipe -blocking 0
             fileevent $pipe readable [list run_done $pipe $name]
             incr ::running
@@ -147,8 +151,10 @@ proc run_done {pipe name} {
     fconfigure $pipe -blocking 1
     set status [catch {close $pipe}]
     if {[catch {read_text $name.log} log]} { set log "Error: no log" }
-    if {[sim_failed $log $status] || ![file exists $name.txt]} { lappend ::failed $name }
-    if {[regexp {Total analysis time \(seconds\) = ([0-9.eE+-]+)} $log -> cpu]} {
+    set record [expr {$name in $::log_only || [file exists $name.txt]}]
+    if {[sim_failed $log $status] || !$record || [catch {process_cpu $name} cpu]} {
+        lappend ::failed $name
+    } else {
         set ::cpu_total [expr {$::cpu_total + $cpu}]
     }
     incr ::running -1
@@ -165,14 +171,27 @@ proc tuning {args} {
 # the runs' table in tuning.txt, then the steps at the band and code that the
 # search picks for 4 GHz, appended to it
 proc measure_table {names vdd} {
+    measure_tuning $names $vdd
+    run_all [step_deck]
+    measure_step $vdd
+}
+
+proc measure_tuning {names vdd} {
     set level [expr {$vdd / 2}]
     tuning measure {*}$names --vth $level --swing $level --out tuning.txt
+}
+
+proc step_deck {} {
     set points {}
     foreach line [split [tuning steps --table tuning.txt] \n] {
         lassign $line band coarse fine
         lappend points [list $coarse $fine]
     }
     run_deck step $band $points
-    run_all step
+    return step
+}
+
+proc measure_step {vdd} {
+    set level [expr {$vdd / 2}]
     tuning measure step --vth $level --swing $level --out tuning.txt --append
 }

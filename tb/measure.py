@@ -238,6 +238,46 @@ def dither_jitter(clock_edges, ref_edges, ratio, tref, cycles):
     return float(errors.max() - errors.min()), len(inside)
 
 
+def applied_code(capture_times, masks, start, stop):
+    """Mean count of enabled units over the captures from start to stop."""
+    capture_times = np.asarray(capture_times, dtype=float)
+    masks = np.asarray(masks, dtype=np.int64)
+    inside = (capture_times >= start) & (capture_times <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise MeasureError(f"{np.count_nonzero(inside)} captures from {start:g} to {stop:g} s, need two")
+    counts = np.array([bin(int(mask)).count("1") for mask in masks[inside]])
+    return float(counts.mean()), int(len(counts))
+
+
+def fitted_frequency(edges, t0, t1=None):
+    """Frequency from a least-squares line through edge times, so that a
+    bounded phase dither averages out over the record."""
+    edges = np.asarray(edges, dtype=float)
+    edges = edges[edges >= t0]
+    if t1 is not None:
+        edges = edges[edges <= t1]
+    if len(edges) < 3:
+        raise MeasureError(f"{len(edges)} clock edges after {t0:g} s, a fit needs three")
+    period = np.polyfit(np.arange(len(edges)), edges, 1)[0]
+    if period <= 0:
+        raise MeasureError("clock edges do not advance")
+    return float(1.0 / period), int(len(edges))
+
+
+def undershoot(errors):
+    """Largest error past zero, on the side opposite to the first error."""
+    errors = np.asarray(errors, dtype=float)
+    if len(errors) < 2:
+        raise MeasureError(f"{len(errors)} phase errors, need two")
+    if errors[0] == 0:
+        raise MeasureError("the first phase error is zero, so no side is opposite")
+    past = -np.sign(errors[0]) * errors
+    crossed = np.flatnonzero(past >= 0)
+    if len(crossed) == 0:
+        return 0.0
+    return float(past[crossed[0]:].max())
+
+
 def sample_bits(t, columns, level, times):
     mask = np.zeros(len(times), dtype=np.int64)
     for bit, signal in enumerate(columns):
@@ -367,6 +407,7 @@ def _loop(args):
         figures["settle_ns"] = settle * 1e9
     figures["err_last_max_ps"] = worst_error(errors, args.window) * 1e12
     figures["err_first_ps"] = errors[0] * 1e12
+    figures["undershoot_ps"] = undershoot(errors) * 1e12
 
     if (args.clock is None) != (args.data_bits is None):
         raise MeasureError("--clock and --data-bits go together")
@@ -453,7 +494,45 @@ def _jitter(args):
     clock_edges = crossings(t, column(table, args.clock), args.vth, args.edge)
     ref_edges = crossings(t, column(table, args.ref), args.vth, "rise")
     pk_pk, count = dither_jitter(clock_edges, ref_edges, args.ratio, args.tref, args.cycles)
-    return {"dj_dither_ps": pk_pk * 1e12, "edges": count}
+    figures = {"dj_dither_ps": pk_pk * 1e12, "edges": count}
+    if (args.capture is None) != (args.units is None):
+        raise MeasureError("--capture and --units go together")
+    if args.capture is not None:
+        start, stop = reference_window(ref_edges, args.cycles)
+        figures["applied_code"], figures["captures"] = _applied(table, t, args, start, stop)
+    return figures
+
+
+def _applied(table, t, args, start, stop):
+    captures = crossings(t, column(table, args.capture), args.vth, "fall")
+    names = [name for name in args.units.split(",") if name]
+    if not names:
+        raise MeasureError("--units names no column")
+    masks = sample_bits(t, [column(table, name) for name in names], args.vth, captures)
+    return applied_code(captures, masks, start, stop)
+
+
+def _rate(args):
+    table = read_table(args.data)
+    t = time_column(table)
+    edges = crossings(t, column(table, args.clock), args.vth, "rise")
+    freq, count = fitted_frequency(edges, args.t0)
+    middle = 0.5 * (args.t0 + t[-1])
+    figures = {
+        "freq": freq,
+        "edges": count,
+        "freq_first": fitted_frequency(edges, args.t0, middle)[0],
+        "freq_second": fitted_frequency(edges, middle)[0],
+    }
+    fb_edges = crossings(t, column(table, args.fb), args.vth, "rise")
+    if len(fb_edges) == 0:
+        raise MeasureError("no fb edge in the record")
+    figures["fb_edges"] = ",".join(f"{edge:.6e}" for edge in fb_edges)
+    if (args.capture is None) != (args.units is None):
+        raise MeasureError("--capture and --units go together")
+    if args.capture is not None:
+        figures["applied_code"], figures["captures"] = _applied(table, t, args, args.t0, t[-1])
+    return figures
 
 
 def _power(args):
@@ -553,7 +632,19 @@ def _parser():
     jitter.add_argument("--ratio", type=int, required=True, help="clock edges per reference period")
     jitter.add_argument("--cycles", type=int, default=32, help="last reference cycles of the record")
     jitter.add_argument("--edge", choices=("rise", "fall"), default="rise")
+    jitter.add_argument("--capture", help="clock whose falling edges capture the unit word")
+    jitter.add_argument("--units", help="unit word, least significant bit first")
     jitter.set_defaults(run=_jitter)
+
+    rate = commands.add_parser("rate", help="least-squares frequency of a dithered ring and its applied code")
+    rate.add_argument("--data", required=True)
+    rate.add_argument("--clock", required=True, help="ring output whose rising edges are fitted")
+    rate.add_argument("--fb", required=True)
+    rate.add_argument("--vth", type=float, required=True)
+    rate.add_argument("--t0", type=float, required=True, help="first edge of the fit, after the plates settle")
+    rate.add_argument("--capture", help="clock whose falling edges capture the unit word")
+    rate.add_argument("--units", help="unit word, least significant bit first")
+    rate.set_defaults(run=_rate)
 
     switch = commands.add_parser("switch", help="lock, gate opening, mode switch and shortest output pulse")
     switch.add_argument("--data", required=True)

@@ -223,6 +223,7 @@ def test_cli_loop_known_answers(tmp_path):
         "settle_ns": 13,
         "err_last_max_ps": 6,
         "err_first_ps": 40,
+        "undershoot_ps": 22,
         "setup_margin_ns": 0.45,
         "cycles": 12,
     }
@@ -666,3 +667,130 @@ def test_power_command_reads_its_columns(tmp_path):
     assert missing.returncode != 0 and "no column" in missing.stderr
     garbled = run_cli("power", "--data", CASES / "garbled.txt", "--vdd", VDD, "--supply", "ring=i(vdd)", *common)
     assert garbled.returncode != 0
+
+
+# applied code, fitted frequency and undershoot
+
+def code_table(path, codes, ring_period=OUT_PERIOD, dither=0.0):
+    """clk_mod at an eighth of the ring, the unit word changing 0.1 ns after
+    each rising clk_mod edge, and a ring whose edges carry a bounded dither."""
+    count = len(codes)
+    mod_period = 8 * ring_period
+    stop = 1e-9 + (count + 1) * mod_period
+    times = time_grid(stop, seed=21, shortest=1e-12, longest=3e-12)
+    mod_rises = 1e-9 + mod_period * np.arange(count)
+    ring_rises = 0.5e-9 + ring_period * np.arange(int((stop - 0.6e-9) / ring_period))
+    ring_rises = ring_rises + dither * np.sin(2.1 * np.arange(len(ring_rises)))
+    columns = {
+        "v(clk_mod)": square(times, mod_rises, mod_period / 2),
+        "v(xtop.outp)": edge_wave(times, ring_rises, ring_rises + ring_period / 2),
+        "v(fb)": edge_wave(times, ring_rises[::16], ring_rises[::16] + 8 * ring_period),
+        "v(ref_b)": square(times, 1e-9 + TREF * np.arange(int(stop / TREF)), TREF / 2),
+    }
+    for bit in range(16):
+        levels = [1 if bit < code else 0 for code in codes]
+        corners = [(0.0, levels[0] * VDD)]
+        for rise, level, previous in zip(mod_rises, levels, [levels[0]] + levels[:-1]):
+            corners += [(rise + 0.1e-9, previous * VDD), (rise + 0.12e-9, level * VDD)]
+        corners.append((stop, levels[-1] * VDD))
+        corner_times, corner_values = zip(*corners)
+        columns[f"v(lu{bit})"] = np.interp(times, corner_times, corner_values)
+    write_table(path, times, columns)
+
+
+UNITS = ",".join(f"lu{bit}" for bit in range(16))
+
+
+def test_applied_code_of_a_ramp_reads_each_cycle_at_its_fall(tmp_path):
+    data = tmp_path / "codes.txt"
+    # a rising-edge capture would read every word one cycle late, one unit low
+    codes = list(range(1, 15))
+    code_table(data, codes)
+    result = run_cli("rate", "--data", data, "--clock", "xtop.outp", "--fb", "fb", "--vth", VTH,
+                     "--t0", 1e-9, "--capture", "clk_mod", "--units", UNITS)
+    assert result.returncode == 0, result.stderr
+    values = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert float(values["applied_code"]) == pytest.approx(np.mean(codes), abs=1e-9)
+    assert int(values["captures"]) == len(codes)
+
+
+def test_applied_code_window_takes_the_last_captures():
+    times = np.arange(10) * 2e-9
+    masks = [(1 << code) - 1 for code in (2, 2, 2, 2, 9, 9, 9, 9, 9, 9)]
+    mean, count = measure.applied_code(times, masks, 7e-9, 17e-9)
+    assert (mean, count) == (9.0, 5)
+    with pytest.raises(measure.MeasureError):
+        measure.applied_code(times, masks, 30e-9, 40e-9)
+
+
+def test_fitted_frequency_averages_a_bounded_dither():
+    period = 250e-12
+    edges = 1e-9 + period * np.arange(400) + 3e-12 * np.sign(np.sin(1.7 * np.arange(400)))
+    freq, count = measure.fitted_frequency(edges, 0.0)
+    assert count == 400
+    assert freq == pytest.approx(1 / period, rel=2e-5)
+    # the end points alone would be off by up to 6 ps over 100 ns
+    assert abs(freq * period - 1) < 1e-5
+
+
+def test_fitted_frequency_needs_edges():
+    with pytest.raises(measure.MeasureError):
+        measure.fitted_frequency([1e-9, 2e-9], 0.0)
+    with pytest.raises(measure.MeasureError):
+        measure.fitted_frequency([3e-9, 2e-9, 1e-9], 0.0)
+
+
+def test_rate_of_a_dithered_ring(tmp_path):
+    data = tmp_path / "rate.txt"
+    code_table(data, [7, 8] * 20, ring_period=240e-12, dither=4e-12)
+    result = run_cli("rate", "--data", data, "--clock", "xtop.outp", "--fb", "fb", "--vth", VTH,
+                     "--t0", 2e-9)
+    assert result.returncode == 0, result.stderr
+    lines = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert float(lines["freq"]) == pytest.approx(1 / 240e-12, rel=5e-5)
+    assert float(lines["freq_first"]) == pytest.approx(1 / 240e-12, rel=2e-4)
+    assert float(lines["freq_second"]) == pytest.approx(1 / 240e-12, rel=2e-4)
+    assert "applied_code" not in lines
+
+
+@pytest.mark.parametrize("extra", [["--capture", "clk_mod"], ["--units", UNITS],
+                                   ["--capture", "clk_mod", "--units", "lu0,nothing"]])
+def test_rate_fails_on_a_half_or_missing_unit_word(tmp_path, extra):
+    data = tmp_path / "rate.txt"
+    code_table(data, [7, 8] * 4)
+    result = run_cli("rate", "--data", data, "--clock", "xtop.outp", "--fb", "fb", "--vth", VTH,
+                     "--t0", 2e-9, *extra)
+    assert result.returncode != 0
+    assert result.stdout == ""
+
+
+def test_jitter_prints_the_applied_code_of_its_window(tmp_path):
+    data = tmp_path / "codes.txt"
+    codes = [3] * 20 + [11] * 16
+    code_table(data, codes)
+    result = run_cli("jitter", "--data", data, "--clock", "xtop.outp", "--ref", "ref_b", "--vth", VTH,
+                     "--tref", TREF, "--ratio", RATIO, "--cycles", 4,
+                     "--capture", "clk_mod", "--units", UNITS)
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    # the last four reference cycles hold eight captures of code 11
+    assert values["applied_code"] == pytest.approx(11.0)
+    assert values["captures"] == 8
+
+
+@pytest.mark.parametrize("errors, expected", [
+    ([40, 20, 5, -3, -8, -2, 1], 8),
+    ([40, 20, 5, -8, -3, -2, 1], 8),
+    ([-40, -20, 3, 8, 2], 8),
+    ([-40, -20, 2, 8, 3], 8),
+    ([40, 30, 20, 10], 0),
+])
+def test_undershoot_past_zero(errors, expected):
+    assert measure.undershoot(np.array(errors) * 1e-12) * 1e12 == pytest.approx(expected)
+
+
+def test_undershoot_needs_a_side():
+    with pytest.raises(measure.MeasureError):
+        measure.undershoot([0.0, 1e-12])
+    with pytest.raises(measure.MeasureError):
+        measure.undershoot([1e-12])

@@ -7,6 +7,8 @@ module pll_cosim #(
   parameter bit          GEAR_RESET     = 1'b0,
   parameter bit          MODE_RESET     = 1'b0,
   parameter int          START_STATE    = 0,
+  parameter logic [3:0]  TRK_KP_SHIFT   = 4'd3,
+  parameter logic [3:0]  TRK_KI_SHIFT   = 4'd9,
   parameter int          WRITE_AFTER    = 0,
   parameter logic [3:0]  WRITE_ADDR     = 4'd0,
   parameter logic [7:0]  WRITE_DATA     = 8'd0
@@ -38,7 +40,8 @@ module pll_cosim #(
 
   pll_ctrl #(
     .BAND_RESET(BAND_RESET), .COARSE_RESET(COARSE_RESET), .INTEGRAL_RESET(INTEGRAL_RESET),
-    .GEAR_RESET(GEAR_RESET), .MODE_RESET(MODE_RESET), .START_STATE(START_STATE)
+    .GEAR_RESET(GEAR_RESET), .MODE_RESET(MODE_RESET), .START_STATE(START_STATE),
+    .TRK_KP_SHIFT(TRK_KP_SHIFT), .TRK_KI_SHIFT(TRK_KI_SHIFT)
   ) u_ctrl (
     .rst_n(rst_n), .ref_clk(ref_clk), .fb(fb), .clk_mod(clk_mod), .early(early),
     .reg_addr(WRITE_ADDR), .reg_wdata(WRITE_DATA), .reg_we(write), .reg_rdata(rdata),
