@@ -4,7 +4,7 @@ RTL := $(wildcard rtl/*.sv)
 XSCHEM := xschem --rcfile cells/xschemrc -n -s -q -x --tcl 'set undo_type memory'
 CORNER ?= tt
 
-.PHONY: all setup cells rtl test loop dco startup model logic power output flow signoff plots clean wireload crossings datasheet
+.PHONY: all setup cells rtl test loop loop_fine dco startup model logic power output flow signoff plots clean wireload crossings datasheet
 
 all: cells rtl
 
@@ -29,6 +29,11 @@ test: setup all
 
 loop: setup all
 	tclsh scripts/loop_bench.tcl -corner $(CORNER)
+
+# runs A, B and C at tt at 1.25 ps from a characterisation at 1.25 ps, against
+# which the 2 ps runs of CI are compared
+loop_fine: setup all
+	tclsh scripts/loop_bench.tcl -corner tt -step 1.25e-12 -dir build/loop_fine/tt
 
 dco: setup all
 	tclsh scripts/dco_bench.tcl -corner $(CORNER)

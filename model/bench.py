@@ -259,6 +259,13 @@ def _settle(args):
     params_path.write_text(json.dumps(params, indent=1))
     start, ref_times, errors = phase_step(work, params_path, params, args.band, args.coarse, args.code,
                                           args.fref, args.phase, args.cycles)
+    if args.first_error is not None:
+        # both loops lose a few ps between the placed step and their first
+        # decision, each its own, so the model is placed again to start from
+        # the transistor loop's measured first error
+        phase = args.phase + args.first_error - errors[0]
+        start, ref_times, errors = phase_step(work, params_path, params, args.band, args.coarse, args.code,
+                                              args.fref, phase, args.cycles)
     settle = settle_time(ref_times, errors, args.limit, start - 1e-9)
     if settle is None:
         raise BenchError("the model's phase error does not settle within the run")
@@ -468,7 +475,8 @@ def _parser():
     settle.add_argument("--freq-next", type=float, required=True, help="ring frequency one unit above")
     settle.add_argument("--code", type=float, required=True, help="preset fine code")
     settle.add_argument("--fref", type=float, default=250e6)
-    settle.add_argument("--phase", type=float, default=40e-12)
+    settle.add_argument("--phase", type=float, default=40e-12, help="placed phase step")
+    settle.add_argument("--first-error", type=float, help="first phase error to start from, measured on transistors")
     settle.add_argument("--cycles", type=int, default=28)
     settle.add_argument("--limit", type=float, default=10e-12)
     settle.add_argument("--transistor-settle-ns", type=float, required=True)

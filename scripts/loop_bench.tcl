@@ -141,7 +141,8 @@ if {"a" in $opt(runs) && [dict exists $figures settle_ns]} {
     set model [parse_figures [exec 2>@ stderr python3 [file join $::root model bench.py] settle \
         --corner $corner --band $band --coarse $coarse --units $model_units \
         --freq $model_freq --freq-next $model_next --code [expr {$integral / 65536.0}] \
-        --fref $opt(fref) --phase [expr {[dict get $figures err_first_ps] * 1e-12}] --cycles $opt(cycles_a) \
+        --fref $opt(fref) --phase $opt(phase) --first-error [expr {[dict get $figures err_first_ps] * 1e-12}] \
+        --cycles $opt(cycles_a) \
         --transistor-settle-ns [dict get $figures settle_ns] --work [file join $dir model]]]
     dict for {key value} $model { dict set figures $key $value }
 }
@@ -169,8 +170,8 @@ puts [format "fine_preset = %.4f" [expr {$integral / 65536.0}]]
 if {$opt(dithered)} {
     puts [format "dither_offset_units = %.4f" [expr {$static - $code}]]
     foreach run [list $dlo $dhi] index {lo hi} {
-        puts [format "dither_%s_code = %.4f" $index [dict get $run code]]
-        puts [format "dither_%s_applied = %.4f" $index [dict get $run applied_code]]
+        puts [format "dither_%s_input = %.4f" $index [dict get $run input]]
+        puts [format "dither_%s_applied = %.4f" $index [dict get $run code]]
         puts [format "dither_%s_ghz = %.6f" $index [expr {[dict get $run freq] * 1e-9}]]
     }
 }

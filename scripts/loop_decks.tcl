@@ -12,6 +12,8 @@ set ::register_units [lmap i {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} { format ru
 # is found with a shunt (tried in turn) and only there; every node of the
 # transient then starts from that solution by .ic, which needs no shunt
 set ::op_shunts {1e10 1e9}
+# maximum step of every deck; a bench sets its own
+set ::step 2e-12
 set ::op_shunt 0
 
 # band, coarse and fine code near 4 GHz, from the characterisation runs of
@@ -576,7 +578,7 @@ proc measure_dither {name vdd t0} {
 }
 
 # dithered code for fout from two open-loop dithered runs half a unit either
-# side of the static preset, interpolated in period
+# side of the static preset, interpolated in period against the applied code
 proc dithered_preset {dir band coarse static fout vdd tdelay fref} {
     set codes [list [expr {$static - 0.5}] [expr {$static + 0.5}]]
     set names {}
@@ -590,10 +592,16 @@ proc dithered_preset {dir band coarse static fout vdd tdelay fref} {
     foreach name $names code $codes {
         set cpu [expr {$cpu + [finish_deck $dir $name]}]
         set figures [measure_dither $name $vdd $::dither_fit_from]
-        dict set figures code $code
+        # over 30 captures the modulator's mean output differs from its input
+        # by up to a few hundredths of a unit, so the frequency is taken over
+        # exactly the capture periods whose applied code is averaged
+        dict set figures input $code
+        dict set figures code [dict get $figures applied_code]
+        dict set figures fit [dict get $figures freq]
+        dict set figures freq [dict get $figures freq_window]
         lappend runs $figures
-        puts stderr [format "dither: code %.4f applied %.4f: %.5f GHz (halves %.5f, %.5f)" $code \
-            [dict get $figures applied_code] [expr {[dict get $figures freq] * 1e-9}] \
+        puts stderr [format "dither: code %.4f applied %.4f: %.6f GHz (fitted %.6f, halves %.6f, %.6f)" $code \
+            [dict get $figures code] [expr {[dict get $figures freq] * 1e-9}] [expr {[dict get $figures fit] * 1e-9}] \
             [expr {[dict get $figures freq_first] * 1e-9}] [expr {[dict get $figures freq_second] * 1e-9}]]
     }
     lassign $runs lo hi

@@ -64,7 +64,7 @@ proc write_deck {name band coarse enable stop seed} {
     append d "c_spine clk_out 0 {20f*cap_scale}\n"
     append d ".ic v(xdco.p1)={vdd} v(xdco.n1)=0 v(xdco.p2)={vdd} v(xdco.n2)=0\n"
     append d ".ic v(xdco.p3)={vdd} v(xdco.n3)=0 v(outp)={vdd} v(outn)=0\n"
-    append d ".options method=trap\n"
+    append d ".options method=trap\n[transient_options]"
     append d ".tran 1p [format %.6e $stop] 0 1p uic\n.save v(outp) v(en) v(clk_out)\n"
     append d ".control\nset wr_singlescale\nset wr_vecnames\noption numdgt=12\nrun\n"
     append d "wrdata $name.txt v(outp) v(en) v(clk_out)\nrusage time\n.endc\n.end\n"

@@ -17,10 +17,11 @@ set opt(fref) 250e6
 set opt(ratio) 16
 set opt(cycles) 6
 set opt(window) 4
-set opt(step) 1.25e-12
+set opt(step) 2e-12
 set opt(activity_cycles) 200
 parse_options power_bench opt $argv
 set ::jobs $opt(jobs)
+set ::step $opt(step)
 lassign [bench_setup power $opt(corner) $opt(dir) [split $opt(params) ,]] corner dir vdd
 set ::stand {}
 set t0 [clock milliseconds]

@@ -68,6 +68,7 @@ proc deck_head {title} {
 
 proc deck_tail {name stop signals} {
     set d "* 10 gohm: 100 gohm finds no operating point at ff\n.option rshunt=1e10 noopiter\n"
+    append d [transient_options]
     append d ".tran 1p $stop 0 1p\n.save [join $signals]\n"
     append d ".control\nset wr_singlescale\nset wr_vecnames\noption numdgt=12\nrun\n"
     append d "wrdata $name.txt [join $signals]\nrusage\n.endc\n.end\n"

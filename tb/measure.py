@@ -531,7 +531,14 @@ def _rate(args):
     if (args.capture is None) != (args.units is None):
         raise MeasureError("--capture and --units go together")
     if args.capture is not None:
-        figures["applied_code"], figures["captures"] = _applied(table, t, args, args.t0, t[-1])
+        captures = crossings(t, column(table, args.capture), args.vth, "fall")
+        captures = captures[captures >= args.t0]
+        if len(captures) < 3:
+            raise MeasureError(f"{len(captures)} captures after {args.t0:g} s, need three")
+        # each capture's word holds until the next, so the mean over all but
+        # the last belongs to the time between the first and the last
+        figures["applied_code"], figures["captures"] = _applied(table, t, args, captures[0], captures[-2])
+        figures["freq_window"] = args.divide * (len(captures) - 1) / (captures[-1] - captures[0])
     return figures
 
 
@@ -644,6 +651,7 @@ def _parser():
     rate.add_argument("--t0", type=float, required=True, help="first edge of the fit, after the plates settle")
     rate.add_argument("--capture", help="clock whose falling edges capture the unit word")
     rate.add_argument("--units", help="unit word, least significant bit first")
+    rate.add_argument("--divide", type=int, default=8, help="ring periods in a capture clock period")
     rate.set_defaults(run=_rate)
 
     switch = commands.add_parser("switch", help="lock, gate opening, mode switch and shortest output pulse")

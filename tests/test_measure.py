@@ -710,8 +710,10 @@ def test_applied_code_of_a_ramp_reads_each_cycle_at_its_fall(tmp_path):
                      "--t0", 1e-9, "--capture", "clk_mod", "--units", UNITS)
     assert result.returncode == 0, result.stderr
     values = dict(line.split(" = ") for line in result.stdout.splitlines())
-    assert float(values["applied_code"]) == pytest.approx(np.mean(codes), abs=1e-9)
-    assert int(values["captures"]) == len(codes)
+    # the last capture's word belongs to no whole window, so it is left out
+    assert float(values["applied_code"]) == pytest.approx(np.mean(codes[:-1]), abs=1e-9)
+    assert int(values["captures"]) == len(codes) - 1
+    assert float(values["freq_window"]) == pytest.approx(1 / OUT_PERIOD, rel=1e-4)
 
 
 def test_applied_code_window_takes_the_last_captures():

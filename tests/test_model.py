@@ -131,6 +131,20 @@ def test_model_settles_like_loop_run_a(tmp_path):
     assert np.all(np.abs(errors[-8:, 2]) <= 10.0)
 
 
+@pytest.mark.parametrize("first", [30e-12, 36e-12])
+def test_model_starts_from_the_measured_first_error(tmp_path, first):
+    # loop run A at tt at 2 ps: dithered pair at 4.00187 and 3.99732 GHz,
+    # preset 9.9521, first measured error 33.6 ps after a 40 ps placed step
+    args = bench._parser().parse_args([
+        "settle", "--corner", "tt", "--band", "1", "--coarse", "41", "--units", "9",
+        "--freq", "4.003843e9", "--freq-next", "3.999283e9", "--code", "9.9521",
+        "--phase", "40e-12", "--first-error", str(first),
+        "--transistor-settle-ns", "45", "--work", str(tmp_path)])
+    figures = bench._settle(args)
+    assert figures["model_err_first_ps"] == pytest.approx(first * 1e12, abs=0.3)
+    assert figures["model_undershoot_ps"] > 0
+
+
 def test_tracking_gains_match_the_logic():
     # the model's loop transfer uses the tracking gear's own gains, which the RTL sets
     text = (ROOT / "rtl" / "pll_ctrl.sv").read_text()
