@@ -314,6 +314,180 @@ runs A, B and C were reviewed in the same way before they were built.
        the ss parameters (``drop_*_ss``): each window is repeated or the
        search restarted, and the loop locks at the right code.
 
+Review of the bands, the model and the flow
+-------------------------------------------
+
+The built design was then read by reviewers with no part in it: the leaf
+cells and SPICE levels, the logic with its timing, and the loop benches with
+the model, by reading the files, the kit's design rule manual and model cards,
+and small Python models, with no circuit simulation. A second reading of the
+revised plan added DR-31 to DR-35. Items still open name the bench or run that
+will cover them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 32 8 26 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-18
+     - The ring's main, latch and leg devices are l=40n, but ASAP7's gate
+       width rule is exactly 20 nm, so the simulated ring cannot be built.
+     - high
+     - Every gate at 20 nm, a longer channel as two gates in series.
+     - Not yet covered. The dco, start-up and loop benches will judge the
+       redrawn ring at every corner.
+   * - DR-19
+     - No device carries a junction, because the symbols pass only nfin and
+       l and the ASAP7 cards set no junction parameters.
+     - high
+     - Per-fin junction area and perimeter on every device.
+     - Not yet covered. Every bench will see the junctions once the symbols
+       pass them.
+   * - DR-20
+     - An off fine unit's plate floats, so the dithered loop applies a code
+       away from the static characterisation, and the dco bench reads its
+       steps inside the plates' settling.
+     - high
+     - No floating node in an off unit, steps read after the plates settle,
+       and the loop preset from a characterisation that matches the dithered
+       code.
+     - The loop preset is covered: the loop bench characterises with the
+       modulator and DWA running through the register and prints the static
+       preset's offset from the dithered code (``loop.dither_offset_units``,
+       0.083 unit at tt at 2 ps) and run B's ``loop.preset_error_units`` at
+       every corner (note on presets at the run's own step). The floating
+       plate itself and the dco bench's settling are not yet covered.
+   * - DR-21
+     - Run B at 1.25 ps was preset from a 1 ps characterisation, and the
+       2 ps trial of run A too, so neither started at its own ring's code.
+     - high
+     - Every run preset from a characterisation at its own step.
+     - The loop bench runs the characterisation, the dithered runs and runs
+       A, B and C at one step, 2 ps with KLU in CI, and prints
+       ``loop.preset_error_units`` (run B's preset minus its mean applied
+       code over the last 32 cycles) at every corner. ``make loop_fine``
+       repeats it at 1.25 ps at tt (note on presets at the run's own step).
+   * - DR-22
+     - The search moves a code only on a miss of two counts, so 20% of ff
+       starts end outside the check's reach, and a count error of one at
+       every decision ends up to 4.6 steps off.
+     - high
+     - A count resolving a quarter clk_mod period, a one-LSB threshold and
+       windows of 4 to 96 cycles.
+     - Not yet covered. The model's lock_us at every corner and the logic
+       bench's count-error cases will cover it.
+   * - DR-23
+     - After a band step the monitor's expected gap is the old band's, so at
+       tt and 250 MHz every gap can read as a pause and the search repeats a
+       window forever.
+     - high
+     - The gap learned again after every code change, and a watchdog over
+       the whole search.
+     - Not yet covered. Logic bench cases across every band step will cover
+       it. The two tt cases that show it are listed misses of the logic
+       bench today.
+   * - DR-24
+     - One 0.8 ns clock for the whole logic puts the integral, the modulator
+       and the DWA in one cycle, and three outputs leave through gates.
+     - high
+     - Search logic at 0.8 ns, loop registers at two periods, every output
+       to the register from a flip-flop, the held sum registered.
+     - Not yet covered. flow_setup stays on the pending list.
+   * - DR-25
+     - The bandwidth is computed from a Gaussian detector gain that
+       overstates it, and each gear shift loads a mean that kp 1/64 walks by
+       2 to 11 ps.
+     - medium
+     - Detector gain from the histogram of the error at the detector, a
+       tracking gear of about kp 1/32 and ki 1/2048.
+     - Not yet covered. track_bw stays on the pending list.
+   * - DR-26
+     - The ring's noise estimate implies a figure of merit of -166 dB,
+       beyond the thermal bound of rings.
+     - medium
+     - The estimate checked once against a transient with seeded noise
+       sources, and random jitter reported at the gear that meets track_bw.
+     - Not yet covered.
+   * - DR-27
+     - The model is started at the placed 40 ps while run A starts from its
+       own measured error, and at ss the 73% disagreement is a few ps of
+       undershoot.
+     - medium
+     - The model started from run A's measured first error, both undershoots
+       printed.
+     - The loop bench places the model's step again so that its first error
+       equals run A's (``loop.err_first_ps`` and ``loop.model_err_first_ps``)
+       and prints ``loop.undershoot_ps`` and ``loop.model_undershoot_ps``
+       with ``loop.settle_error_pct`` at every corner
+       (``test_model_starts_from_the_measured_first_error``).
+   * - DR-28
+     - With one switch net a bit, the coarse bank's carries step 3 to 4 LSBs
+       at twice the wire load, failing band_overlap and fine_span.
+     - medium
+     - A bit structure whose wire load grows with its weight, a large least
+       bit or redundant weights.
+     - Not yet covered. ``make wireload`` shows the failure (R-11).
+   * - DR-29
+     - CI took 100 minutes, ngspice's analysis time was read as CPU, and the
+       fine-unit fault reruns the whole model bench at three corners.
+     - medium
+     - Runs at 2 ps where the 10% rule holds, the model bench's decks as a
+       pool, the longest chain first, CPU read from the process.
+     - Every ngspice run is timed by ``/usr/bin/time`` and the benches print
+       that CPU. The model bench runs its decks in four waves of a pool, and
+       every bench but the loop bench runs at lower priority in sign-off.
+       The README gives each run's CPU and CI's wall time.
+   * - DR-30
+     - The expected gap is measured in whole clk_mod periods, so some pauses
+       are missed and ref_lost in the search comes up to 11.25 periods late.
+     - medium
+     - The gap learned over 16 periods with two fraction bits, a pause at
+       1.375 times it plus one period.
+     - Not yet covered. The known miss ``pause_low_ratio`` stays listed.
+   * - DR-31
+     - A separate noise bench would print the random-jitter figures under
+       another bench's name, so the locked rows would find no figure.
+     - high
+     - The noise decks stay in the model bench, which runs its decks as a
+       pool.
+     - rj_dither, rj_stretch and rj_therm are printed by the model bench in
+       every CI.
+   * - DR-32
+     - The code mean takes the unregistered applied code, whose path shares
+       the worst path, so timing the loop registers at 1.6 ns alone still
+       misses 0.8 ns.
+     - high
+     - The code mean joins the loop registers and takes the registered code.
+     - Not yet covered. flow_setup stays on the pending list.
+   * - DR-33
+     - A dithered characterisation and run B at 1.25 ps make a chain of 65
+       to 70 minutes, so CI passes 75.
+     - high
+     - Everything at 2 ps from one characterisation in CI, the 1.25 ps
+       comparison a recorded make target.
+     - The loop bench at 2 ps with KLU in CI and ``make loop_fine`` at
+       1.25 ps, compared in the note on the loop step. CI's wall time is in
+       the README.
+   * - DR-34
+     - ref_lost within 8 periods cannot hold in the search, where a loss
+       shows after 4 + 4/ratio periods.
+     - medium
+     - 8 periods with the loop closed, 4 + 4/ratio periods in the search.
+     - Not yet covered in the search states. ref_loss in lock and
+       acquisition is met by the logic bench (6.75 periods).
+   * - DR-35
+     - A floating plate is pulled to -0.42 to -0.49 V on the node's next
+       fall, and a holder weak enough for fine_span still leaves it below
+       -0.25 V.
+     - medium
+     - The plate held at vdd through 0.2 to 0.44 Mohm at every corner and
+       crossing, or a unit with no floating node.
+     - Not yet covered.
+
 Found in this work
 ------------------
 

@@ -66,7 +66,7 @@ if {[dict get $lo first_fall] < 0.3e-9} {
     exit 1
 }
 
-# reference timing: fb edge predicted from the two characterisation runs
+# reference timing for the dithered runs, whose phase does not matter
 set static $code
 set tfb [predict_fb $lo $hi [expr {$code - $units}] 4.5e-9]
 set refbuf [dict get $lo refbuf_delay]
@@ -80,11 +80,10 @@ if {$opt(dithered)} {
     set dither_cpu [dict get $dithered cpu]
     set dlo [dict get $dithered lo]
     set dhi [dict get $dithered hi]
-    set frac [expr {($code - [dict get $dlo code]) / ([dict get $dhi code] - [dict get $dlo code])}]
-    set tfb [predict_fb $dlo $dhi $frac 4.5e-9]
 }
 set integral [expr {round($code * 65536)}]
 set preset [list $band $coarse $integral]
+lassign [first_fb $dir $preset $opt(fref) $vdd 4.5e-9] tfb start_cpu
 
 set tref_a [expr {$tfb - $opt(phase)}]
 set tref_b $tfb
@@ -182,6 +181,7 @@ if {[llength $used] == 0} { set used 0 }
 puts "op_shunt_ohm = [lindex $used 0]"
 puts [format "char_cpu_s = %.1f" $char_cpu]
 puts [format "dither_cpu_s = %.1f" $dither_cpu]
+puts [format "fb_start_cpu_s = %.1f" $start_cpu]
 dict for {name value} $cpu {
     puts [format "%s_cpu_s = %.1f" $name $value]
 }

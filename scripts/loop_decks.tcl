@@ -570,6 +570,24 @@ proc start_dither {dir name band coarse code tdelay tstop step fref} {
     start_deck $dir $name $body [loop_analysis $name $step $tstop $vectors]
 }
 
+# first fb edge after a time, from the runs' own deck with the reference held
+# low. The runs start from one state and code, and until their first update
+# the ring runs at the integer code, which an edge extrapolated from a
+# characterisation misses by several ps
+proc first_fb {dir preset fref vdd after} {
+    set name fb_start
+    lassign $preset band coarse integral
+    compile_logic $dir ${name}_logic [dict create BAND_RESET $band COARSE_RESET $coarse \
+        INTEGRAL_RESET $integral GEAR_RESET 1 MODE_RESET 0 START_STATE 3]
+    set stop [expr {$after + 1.0 / $fref + 0.5e-9}]
+    set body [loop_deck "loop bench $name" ${name}_logic $preset 1.0 $fref]
+    start_deck $dir $name $body [loop_analysis $name $::step $stop [vectors_of fb]]
+    set cpu [finish_deck $dir $name]
+    set edge [parse_figures [exec 2>@ stderr python3 [file join $::root tb measure.py] edge --data $name.txt \
+        --signal v(fb) --vth [expr {$vdd / 2}] --after $after]]
+    return [list [dict get $edge edge] $cpu]
+}
+
 proc measure_dither {name vdd t0} {
     set units [join [vectors_of $::logic_units] ,]
     return [parse_figures [exec 2>@ stderr python3 [file join $::root tb measure.py] rate --data $name.txt \

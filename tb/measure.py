@@ -512,6 +512,16 @@ def _applied(table, t, args, start, stop):
     return applied_code(captures, masks, start, stop)
 
 
+def _edge(args):
+    table = read_table(args.data)
+    t = time_column(table)
+    edges = crossings(t, column(table, args.signal), args.vth, args.edge)
+    edges = edges[edges >= args.after]
+    if len(edges) == 0:
+        raise MeasureError(f"{args.signal} has no {args.edge} edge after {args.after:g} s")
+    return {"edge": float(edges[0])}
+
+
 def _rate(args):
     table = read_table(args.data)
     t = time_column(table)
@@ -642,6 +652,14 @@ def _parser():
     jitter.add_argument("--capture", help="clock whose falling edges capture the unit word")
     jitter.add_argument("--units", help="unit word, least significant bit first")
     jitter.set_defaults(run=_jitter)
+
+    edge = commands.add_parser("edge", help="first edge of a signal at or after a time")
+    edge.add_argument("--data", required=True)
+    edge.add_argument("--signal", required=True)
+    edge.add_argument("--vth", type=float, required=True)
+    edge.add_argument("--after", type=float, required=True)
+    edge.add_argument("--edge", choices=("rise", "fall"), default="rise")
+    edge.set_defaults(run=_edge)
 
     rate = commands.add_parser("rate", help="least-squares frequency of a dithered ring and its applied code")
     rate.add_argument("--data", required=True)

@@ -477,6 +477,20 @@ def test_jitter_of_a_garbled_file_fails():
 SWITCH_T0 = 1e-9
 
 
+def unit_words(times, mod_rises, words, units_bits, stop):
+    """Unit lines lu0 and up, each word applied 0.1 ns after its clk_mod rise."""
+    columns = {}
+    for bit in range(units_bits):
+        levels = [(word >> bit) & 1 for word in words]
+        corners = [(0.0, levels[0] * VDD)]
+        for rise, level, previous in zip(mod_rises, levels, [levels[0]] + levels[:-1]):
+            corners += [(rise + 0.1e-9, previous * VDD), (rise + 0.12e-9, level * VDD)]
+        corners.append((stop, levels[-1] * VDD))
+        corner_times, corner_values = zip(*corners)
+        columns[f"v(lu{bit})"] = np.interp(times, corner_times, corner_values)
+    return columns
+
+
 def switch_table(path, runt_high=None, runt_low=None, lock_at=2.5, gate_at=2.6, mode_at=6.2, units_bits=16):
     stop = SWITCH_T0 + 12 * TREF
     times = time_grid(stop, seed=13, shortest=1e-12, longest=4e-12)
@@ -496,14 +510,7 @@ def switch_table(path, runt_high=None, runt_low=None, lock_at=2.5, gate_at=2.6, 
         run = (1 << code) - 1
         rotated = ((run << pointer) | (run >> (units_bits - pointer))) & ((1 << units_bits) - 1)
         words.append(run if rise + 0.1e-9 >= switch else rotated)
-    for bit in range(units_bits):
-        levels = [(word >> bit) & 1 for word in words]
-        corners = [(0.0, levels[0] * VDD)]
-        for rise, level, previous in zip(mod_rises, levels, [levels[0]] + levels[:-1]):
-            corners += [(rise + 0.1e-9, previous * VDD), (rise + 0.12e-9, level * VDD)]
-        corners.append((stop, levels[-1] * VDD))
-        corner_times, corner_values = zip(*corners)
-        columns[f"v(lu{bit})"] = np.interp(times, corner_times, corner_values)
+    columns.update(unit_words(times, mod_rises, words, units_bits, stop))
 
     lock_time = SWITCH_T0 + lock_at * TREF
     gate_time = SWITCH_T0 + gate_at * TREF
@@ -687,14 +694,7 @@ def code_table(path, codes, ring_period=OUT_PERIOD, dither=0.0):
         "v(fb)": edge_wave(times, ring_rises[::16], ring_rises[::16] + 8 * ring_period),
         "v(ref_b)": square(times, 1e-9 + TREF * np.arange(int(stop / TREF)), TREF / 2),
     }
-    for bit in range(16):
-        levels = [1 if bit < code else 0 for code in codes]
-        corners = [(0.0, levels[0] * VDD)]
-        for rise, level, previous in zip(mod_rises, levels, [levels[0]] + levels[:-1]):
-            corners += [(rise + 0.1e-9, previous * VDD), (rise + 0.12e-9, level * VDD)]
-        corners.append((stop, levels[-1] * VDD))
-        corner_times, corner_values = zip(*corners)
-        columns[f"v(lu{bit})"] = np.interp(times, corner_times, corner_values)
+    columns.update(unit_words(times, mod_rises, [(1 << code) - 1 for code in codes], 16, stop))
     write_table(path, times, columns)
 
 
@@ -796,3 +796,23 @@ def test_undershoot_needs_a_side():
         measure.undershoot([0.0, 1e-12])
     with pytest.raises(measure.MeasureError):
         measure.undershoot([1e-12])
+
+
+def test_first_edge_after_a_time(tmp_path):
+    data = tmp_path / "edges.txt"
+    code_table(data, [7, 8] * 4, ring_period=250e-12)
+    # fb rises every 4 ns from 0.5 ns; its falls lie 2 ns after each rise
+    result = run_cli("edge", "--data", data, "--signal", "fb", "--vth", VTH, "--after", 5e-9)
+    assert result.returncode == 0, result.stderr
+    assert figures(result.stdout)["edge"] == pytest.approx(8.5e-9, abs=0.5e-12)
+    result = run_cli("edge", "--data", data, "--signal", "fb", "--vth", VTH, "--after", 5e-9, "--edge", "fall")
+    assert figures(result.stdout)["edge"] == pytest.approx(6.5e-9, abs=0.5e-12)
+
+
+@pytest.mark.parametrize("extra", [["--signal", "nothing", "--after", "1e-9"], ["--signal", "fb", "--after", "1e-6"]])
+def test_first_edge_fails_without_one(tmp_path, extra):
+    data = tmp_path / "edges.txt"
+    code_table(data, [7, 8] * 4)
+    result = run_cli("edge", "--data", data, "--vth", VTH, *extra)
+    assert result.returncode != 0
+    assert result.stdout == ""
