@@ -19,7 +19,7 @@ set opt(runs) {a b c}
 set opt(fref) 250e6
 set opt(ratio) 16
 set opt(phase) 40e-12
-set opt(cycles_a) 28
+set opt(cycles_a) 36
 set opt(cycles_b) 36
 set opt(cycles_c) 12
 set opt(step) 2e-12

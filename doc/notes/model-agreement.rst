@@ -1,9 +1,11 @@
-Model against loop run A at ss
-==============================
+Model against loop run A
+========================
 
-The loop bench runs the model on run A's start (its codes, its 40 ps step and
-the fine gain that its characterisation measured) and compares the settling
-time to within 10 ps. In separate runs of the loop bench with the final logic
+The loop bench runs the model on run A's start (its codes, its step and the
+fine gain that its characterisation measured) and compares the settling time
+to within 10 ps.
+
+Attempt 1 (1 ps, static characterisation). In separate runs of the loop bench with the final logic
 (``tclsh scripts/loop_bench.tcl -corner ss -runs a``, and ff alike) the model
 settled in 85 ns against the transistor loop's 49 ns at ss (73%), and in 53 ns
 against 61 ns at ff (13%). At tt a run with the kp boost after 4 rather than
@@ -21,6 +23,47 @@ clk_mod cycles), so the transistor ring runs slower than the model's by about
 close to the limit cycle's swing turns such a few-ps difference into several
 cycles.
 
-Not fixed. A characterisation with the modulator and DWA running open loop at
-the preset code would give the model, and run B, the frequency that the loop
-really sees. model_agreement at ss is on the pending list with its figure.
+Attempt 2 (this bench at 2 ps, ``tclsh scripts/loop_bench.tcl -corner C``
+at tt, ss and ff). Every deck runs at 2 ps with KLU, the runs are preset at the
+dithered code (note on presets at the run's own step), and the reference is
+placed against the runs' own first fb edge, so run A starts from 39.95 to
+39.99 ps. The model takes the fine gain of the two dithered runs and is placed
+again so that its first error equals run A's, and the bench prints both
+undershoots.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Run A settling and undershoot
+     - Model settling and undershoot
+     - settle_error_pct
+   * - tt
+     - 53 ns, 9.53 ps
+     - 45 ns, 9.40 ps
+     - 15.1
+   * - ss
+     - 53 ns, 9.99 ps
+     - 77 ns, 10.99 ps
+     - 45.3
+   * - ff
+     - 93 ns, 11.83 ps
+     - 57 ns, 7.69 ps
+     - 38.7
+
+The two trajectories stay within about 3 ps of each other through the slew
+at every corner, and the settling times still differ, because each loop's
+undershoot lies within 2 ps of the 10 ps band. At ss the model's undershoot
+reaches 10.99 ps and holds near -9 ps for four cycles, so it leaves the band
+and settles six cycles after the transistor loop, which peaks at 9.99 ps. At
+ff the transistor loop undershoots to 11.83 ps and recovers from about -9 ps
+at 0.5 ps a cycle, while the model peaks at 7.69 ps and recovers at about
+1 ps a cycle. In the first two cycles the transistor ring also runs slower
+than the model's (its error grows by 1.7 ps at ss in cycle 2, the model's by
+0.3 ps), which the model has no part for. A run of the model placed at run
+A's error in cycle 2 at ss (41.67 ps) settles in 53 ns with a 9.27 ps
+undershoot, which shows how far a 1.7 ps change of start moves a settling
+time read against this band.
+
+Not fixed. model_agreement is met at tt and stays on the pending list for ss
+and ff with the figures above.

@@ -61,33 +61,15 @@ The retiming register has 7-device flops that reset or set asynchronously, so ba
 
 ### Closed loop
 
-The loop bench (`make loop CORNER=...`, `scripts/loop_bench.tcl`) characterises the ring once at the corner with the codes from sources, finds the band, coarse code and fine code for 4 GHz at a 250 MHz reference, and then runs three closed-loop runs of the whole transistor analog top side by side, with the logic in d_cosim (200 ps output delay, 10 ps input bridges, 15 ps output edges). Every run starts from the characterised codes with the register, ring and divider preset by .ic. Run A starts with a 40 ps phase error in the acquisition gear, dithered with DWA, and runs 28 reference cycles. Locked means that the detector phase error, measured at the detector's pins, stays within 10 ps over the last 8 cycles. Run B starts locked in the tracking gear, dithered, and runs 36 cycles at a 1.25 ps step; its deterministic jitter is the peak-to-peak time-interval error of the DCO's rising edges over the last 32 cycles against an ideal clock of exactly 16 times the reference. Run C starts one update short of lock, so it crosses the lock, the gear shift with the output gate opening, and a register write to thermometer mode within 12 cycles, and its figure is the shortest high or low time at clk_out into the 20 fF spine. The transients carry no shunt, since every node starts from a shunted zero-length solution by .ic.
+The loop bench (`make loop CORNER=...`, `scripts/loop_bench.tcl`) runs the whole transistor analog top with the logic in d_cosim (200 ps output delay, 10 ps input bridges, 15 ps output edges). Every deck of the bench runs at one maximum step, 2 ps with the KLU solver, because a simulated ring's frequency moves with the step. The bench first finds the band, coarse code and fine code for 4 GHz at a 250 MHz reference from pairs of static runs with the codes from sources. It then runs the ring for 72 ns with the modulator and DWA running through the retiming register at a fixed code (the tracking gear at gains of 2^-15 unit), half a unit either side of that static preset, and interpolates the dithered code for 4 GHz from the frequency and the applied code over the same clk_mod periods. A short run of the same deck with the reference held low gives the first fb edge after 4.5 ns, and three closed-loop runs start side by side from the dithered preset, with the register, ring and divider preset by .ic and the reference placed against that edge. Run A starts with a 40 ps phase error in the acquisition gear, dithered with DWA, and runs 36 reference cycles. Locked means that the detector phase error, measured at the detector's pins, stays within 10 ps over the last 8 cycles. Run B starts locked in the tracking gear, dithered, and runs 36 cycles; its deterministic jitter is the peak-to-peak time-interval error of the DCO's rising edges over the last 32 cycles against an ideal clock of exactly 16 times the reference, and its preset error is the preset minus the mean count of units that the register captured over the same cycles. Run C starts one update short of lock, so it crosses the lock, the gear shift with the output gate opening, and a register write to thermometer mode within 12 cycles, and its figure is the shortest high or low time at clk_out into the 20 fF spine. The transients carry no shunt, since every node starts from a shunted zero-length solution by .ic.
 
 ![lock transient](doc/lock_tt.png)
 
 The plot is made by `make plots` from the errors that run A at tt wrote.
 
-| Figure | Limit | tt | ss | ff |
-|---|---|---|---|---|
-| Preset band, coarse and fine code | | 1, 41, 10.32 | 3, 57, 4.37 | 0, 61, 6.81 |
-| Run A locked (lock_tt, lock_all) | 1 | 1 | 1 | 1 |
-| Run A settling of the 40 ps step to within 10 ps | | 49 ns from 37.3 ps | 49 ns from 36.8 ps | 61 ns from 34.6 ps |
-| The model on run A's start, settling (model estimate) | | 49 ns | 85 ns | 53 ns |
-| Model against run A (model_agreement) | 20% | 0% | 73% | 13% |
-| Run A largest phase error, last 8 of 28 cycles | 10 ps | 5.57 ps | 6.12 ps | 8.22 ps |
-| Run A retiming setup margin (DR-08) | > 0 | 0.79 ns | 0.79 ns | 0.78 ns |
-| Run B deterministic jitter, dithered, tracking gear (dj_dither) | 12 ps | 9.12 ps | 6.57 ps | 9.98 ps |
-| Run C shortest high or low time across lock, gear shift and mode switch (pulse_loop) | 40% | 49.3% | 48.4% | 49.8% |
-| Run C cycles of lock, gate opening and mode switch | within 12 | 1, 1, 5 | 1, 1, 6 | 1, 1, 6 |
-| Devices in the analog top | 480 planned | 583 | 583 | 583 |
-| CPU of characterisation, in the last CI | 5 min planned | 1376 s | 1285 s | 1399 s |
-| CPU of run A, in the last CI | 30 min planned | 2863 s | 2833 s | 2870 s |
-| CPU of run B, in the last CI | 45 min planned | 2891 s | 2914 s | 2986 s |
-| CPU of run C, in the last CI | 15 min planned | 1568 s | 1559 s | 1622 s |
+@@LOOP_TABLE@@
 
-The figures come from `signoff run signoff/bbpll.toml` in the last CI, which ran the loop bench at the three corners side by side with the other benches. Run A and the model's comparison at ss and ff match to the last digit the separate runs of `tclsh scripts/loop_bench.tcl -corner ss -runs a` and `-corner ff -runs a` made before it with the same logic. In CI the three runs took 48 to 50 minutes of wall time side by side, longer than before because the model and logic benches shared the cores. In an earlier run (`-compare_step 2e-12`) run A at a 2 ps maximum step did not lock at tt (85 ns to settle, 10.5 ps over the last 8 cycles, 1168 s), because the ring then runs off the frequency that the 1 ps characterisation found, so runs A and C stay at 1 ps. Run A takes 37 to 48 minutes of CPU, in CI and in the separate runs, over the 30 minutes a corner that the specification allows before its fallback pair serves, and the characterisation takes 11 to 23 minutes of CPU against the plan's 5. The fallback pair is not built yet, so run A itself still holds lock_tt and lock_all, and the overrun is a row of the pending list.
-
-The settled state is the steady limit cycle of run B. In lock the detector phase error stays within about -2 to +5 ps, and the DCO edges deviate from an ideal 16-times clock by 9.12 ps peak to peak at tt. Part of that is the slow walk of the first cycles, left by the static characterisation's integral, which lies 0.15 to 0.2 unit above the code the dithered loop applies (`doc/notes/tracking-bandwidth.rst`). Run A ends while the phase still swings back from its undershoot (-8 ps at 76 ns, +5.6 ps at 112 ns), which that limit cycle then holds.
+@@LOOP_TEXT@@
 
 ### Phase-domain model
 
