@@ -528,9 +528,11 @@ Found in this work
      - medium
      - The retiming flop now has 7 devices (183 in the register against 255),
        which pays for the 72 devices of the drive legs and band drivers, so
-       the top stays at 583. Run A at a 2 ps step did not lock at tt, so it
-       stays at 1 ps and takes 2229 to 2249 s of CPU a corner in CI. The specification's fallback pair for a run over 30
-       minutes is not built (pending row ``run_a_cpu``).
+       the top stays at 583. The first 2 ps trial of run A did not lock at tt
+       because it was preset from a 1 ps characterisation (DR-21). Every deck
+       of the loop bench now runs at 2 ps with KLU from a characterisation at
+       2 ps, and run A over 36 cycles takes well under 30 minutes of CPU a
+       corner (README), so the fallback pair is not needed.
      - The loop bench prints the device count and the CPU time of each run
        (``loop.devices``, ``loop.char_cpu_s``, ``loop.run_a_cpu_s`` to
        ``loop.run_c_cpu_s``).

@@ -2,7 +2,7 @@ Loop runs A, B and C
 ====================
 
 The loop bench (``scripts/loop_bench.tcl``) characterises the ring once at
-the corner and then starts three closed-loop runs of the whole transistor
+the corner, statically and then dithered, and then starts three closed-loop runs of the whole transistor
 analog top side by side, one ngspice thread each, with the logic in d_cosim.
 Every run starts from the characterised band, coarse code and integral, with
 the logic's outputs, the retiming register, the ring and the divider preset
@@ -17,16 +17,16 @@ by .ic.
      - Figure
    * - A
      - acquisition gear, dithered with DWA, 40 ps phase error
-     - 28 reference cycles, 1 ps
+     - 36 reference cycles, 2 ps
      - ``locked``, ``settle_ns``, ``err_last_max_ps``, ``setup_margin_ns``
    * - B
      - locked in the tracking gear, dithered, zero phase error
-     - 36 reference cycles, 1.25 ps
+     - 36 reference cycles, 2 ps
      - ``dj_dither_ps`` over the last 32 cycles
    * - C
      - one steady update short of lock, acquisition gear, dithered, a
        register write of thermometer mode pending
-     - 12 reference cycles, the step of run A
+     - 12 reference cycles, 2 ps
      - ``min_pulse_pct`` at clk_out from the gate opening on, and the
        cycles of lock, gate opening and mode switch
 
@@ -64,11 +64,11 @@ ss and ff. The shunted run takes 5 to 11 s, and it needs its shunt at every
 corner: without one it fails at tt as well ("Transient op failed, timestep
 too small" after gmin and source stepping, 54 s).
 
-Results at tt
--------------
+Results at tt (1 ps, first cut)
+-------------------------------
 
-One run of ``tclsh scripts/loop_bench.tcl -corner tt -compare_step 2e-12``
-with 583 devices in the analog top. The preset is band 1, coarse 41 and fine
+One run of the first cut of the bench (``-compare_step 2e-12``, an option
+since removed) with 583 devices in the analog top. The preset is band 1, coarse 41 and fine
 code 10.32, found in two characterisation passes.
 
 .. list-table::
@@ -99,27 +99,31 @@ code 10.32, found in two characterisation passes.
      - 49.3%, 1, 1, 5
      - 973 s
 
-The four runs took 39 minutes side by side.
+The four runs took 39 minutes side by side. The CPU column is ngspice's
+"Total analysis time", which follows the wall clock; the bench now reads CPU
+from the process through ``/usr/bin/time``.
 
 Maximum step of runs A and C
 ----------------------------
 
 At a 2 ps maximum step run A did not lock: it settled only after 85 ns and
 reached 10.5 ps over the last 8 cycles, against 49 ns and 5.98 ps at 1 ps.
-The characterisation runs at 1 ps, and at 2 ps the ring runs at another
-frequency, so the error first grew from 40 ps to 46 ps before it fell. Runs A
-and C therefore stay at 1 ps, and run C was not repeated at 2 ps.
+The characterisation ran at 1 ps, and at 2 ps the ring runs at another
+frequency, so the error first grew from 40 ps to 46 ps before it fell. This
+trial never tested 2 ps, and every deck now runs at the runs' own step (note
+on presets at the run's own step, which gives the runs at 2 and 1.25 ps).
 
 Start of run B
 --------------
 
-Run B starts from the integral of the static characterisation, but the
+Run B started from the integral of the static characterisation, but the
 dithered loop needs a slightly different mean code, so the detector phase
-error walks from -2 ps to about +5 ps over the first eight cycles and then
-stays there. The first four cycles of the 32-cycle window still carry this
-walk (the window's lowest time-interval error, -6.3 ps, lies in them).
-Without its linear trend the peak-to-peak error is 8.4 ps. The figure is kept
-as measured.
+error walked from -2 ps to about +5 ps over the first eight cycles and then
+stayed there. The first four cycles of the 32-cycle window still carried this
+walk (the window's lowest time-interval error, -6.3 ps, lay in them). Run B
+now starts from the dithered preset and against its own first fb edge, and
+its preset lies within 0.011 unit of the code it applies (note on presets at
+the run's own step).
 
 Mode switch in run C
 --------------------

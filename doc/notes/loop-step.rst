@@ -38,26 +38,28 @@ between the two.
      - Static minus dithered
    * - 2 ps, KLU (``tclsh scripts/loop_bench.tcl -corner tt``)
      - 10.041
-     - 9.958
-     - 0.083
+     - 9.957
+     - 0.085
    * - 1.25 ps, KLU (``make loop_fine``)
      - 10.264
      - 10.182
      - 0.082
 
-The static preset lies 0.08 unit above the dithered code at both steps, five
+The same bench at 2 ps put the static preset 0.047 unit below the dithered
+code at ss (4.151 and 4.198) and 0.091 unit above it at ff (6.389 and 6.299).
+At tt the static preset lies 0.08 unit above the dithered code at both steps, five
 times the 1/64 unit (half the planned tracking kp of 1/32) within which a
-static characterisation could serve. So the loop bench characterises dithered
-at every corner in CI. The two halves of each dithered record (12 to 42 ns and
+static characterisation could serve, and so do ss and ff. So the loop bench
+characterises dithered at every corner in CI. The two halves of each dithered record (12 to 42 ns and
 42 to 72 ns) agree within 0.00006 GHz, about 0.013 unit, so the off units'
 plates have settled by 12 ns. The offset measures the floating plates of
 review item DR-20 as far as these runs can: an off unit's plate rests
 wherever the last switching left it, so a unit switched every few clk_mod
 periods loads the node differently from one held off. No run without floating
 plates was made to separate it from other dynamic effects of the switching.
-The 0.15 to 0.2 unit once estimated from run A held the step's share too. The figures above are interpolated again from the
-recorded runs against the applied code; the first runs interpolated against the
-modulator's input code and put the preset 0.007 unit lower at 2 ps.
+The 0.15 to 0.2 unit once estimated from run A held the step's share too. The first runs of the bench interpolated against the modulator's input code
+and put the preset 0.007 unit lower at 2 ps at tt, a share of the 0.064 unit
+by which run B's mean applied code then missed its preset.
 
 The first fb edge
 -----------------
@@ -75,3 +77,77 @@ deterministic jitter over its last 32 cycles counted (10.45 ps at tt).
 Fix: a short run of the runs' own deck with the reference held low (9 ns)
 gives the first fb edge after 4.5 ns, and the reference of runs A, B and C is
 placed against it.
+
+2 ps against 1.25 ps
+--------------------
+
+``make loop_fine`` runs the bench at tt at 1.25 ps from its own
+characterisation at 1.25 ps. The table sets it against the bench at 2 ps at tt
+(``tclsh scripts/loop_bench.tcl -corner tt``), both with KLU, run A over 28
+cycles in both, from the same code of the bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - 2 ps
+     - 1.25 ps
+     - Change
+   * - static preset, dithered preset
+     - 10.041, 9.957
+     - 10.264, 10.182
+     - 0.22 unit, the ring's own shift with the step
+   * - run A locked, settling, worst of the last 8 cycles
+     - 1, 53 ns, 7.83 ps
+     - 1, 53 ns, 7.72 ps
+     - 0, 0%, 1.4%
+   * - run A first error, undershoot
+     - 39.96 ps, 9.53 ps
+     - 39.98 ps, 7.72 ps
+     - 0.1%, 19%
+   * - the model on run A: settling, settle_error_pct
+     - 45 ns, 15.1%
+     - 77 ns, 45.3%
+     - 71%, 30 points
+   * - run B dj_dither, preset error
+     - 5.77 ps, 0.0034 unit
+     - 6.17 ps, 0.0104 unit
+     - 6.5%, 0.007 unit
+   * - run C min_pulse_pct, cycle of the mode switch
+     - 49.27%, 6
+     - 49.28%, 5
+     - 0%, one cycle
+   * - CPU: static pair, dithered pair, first edge, A, B, C
+     - 140, 1039, 70, 893, 1159, 406 s
+     - 218, 1618, 89, 1188, 1561, 515 s
+     - 1.35 to 1.56 times
+
+Every row figure of the transistor runs moves by less than 10%: lock,
+settling time, the worst error of the last 8 cycles, dj_dither and the pulse
+row. Two figures move by more. Run A's undershoot falls from 9.53 to 7.72 ps,
+and the model's settling time, with it the model comparison, moves from
+45 ns to 77 ns, because the model's undershoot at the 1.25 ps run's gain and
+code is 10.49 ps and crosses the 10 ps band (note on model agreement). CI still
+runs every loop deck at 2 ps, because run B at 1.25 ps alone takes 26
+minutes of CPU and the chain of characterisation and run B at 1.25 ps would
+take CI past its 75 minutes (review item DR-33). The undershoot and the model
+comparison are written down as moving with the step, and model_agreement is on
+the pending list.
+
+With the reference placed against that edge, run A starts from 39.95 to
+39.99 ps at tt, ss and ff, and run B's preset lies 0.003, 0.010 and 0.002
+unit from the mean code it applies over its last 32 cycles (2 ps, separate
+runs of the bench at each corner).
+
+Length of run A
+---------------
+
+Run A's old starts lay 2.7 to 5.4 ps short of the placed 40 ps, and 28
+cycles were enough. From a true 40 ps step at ff the transistor loop
+undershoots to -11.8 ps and recovers at about 0.5 ps a cycle, so it settles
+only after 93 ns, and over 28 cycles its last 8 cycles reached 10.42 ps
+(locked 0). Run A now runs 36 cycles, as long as run B, which the specification's
+"runs until that has settled" asks for; the lock window is still the last 8
+cycles within 10 ps. At ff it then ends locked with 6.09 ps at most over its
+last 8 cycles, in 1013 s of CPU (``tclsh scripts/loop_bench.tcl -corner ff
+-runs a``).

@@ -67,9 +67,27 @@ The loop bench (`make loop CORNER=...`, `scripts/loop_bench.tcl`) runs the whole
 
 The plot is made by `make plots` from the errors that run A at tt wrote.
 
-@@LOOP_TABLE@@
+| Figure | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| Static preset, band, coarse and fine code | | 1, 41, 10.041 | 3, 57, 4.151 | 0, 61, 6.389 |
+| Dithered preset, fine code, and the static preset's offset from it (loop.dither_offset_units) | | 9.957, 0.085 | 4.198, -0.047 | 6.299, 0.091 |
+| Run A locked (lock_tt, lock_all) | 1 | 1 | 1 | 1 |
+| Run A first error, settling to within 10 ps, undershoot | | 39.96 ps, 53 ns, 9.53 ps | 39.95 ps, 53 ns, 9.99 ps | 39.99 ps, 93 ns, 11.83 ps |
+| The model from run A's first error: settling, undershoot (model estimate) | | 45 ns, 9.40 ps | 77 ns, 10.99 ps | 57 ns, 7.69 ps |
+| Model against run A (model_agreement) | 20% | 15.1% | 45.3% | 38.7% |
+| Run A largest phase error, last 8 cycles | 10 ps | 7.83 ps | 8.33 ps | 6.09 ps |
+| Run A retiming setup margin (DR-08) | > 0 | 0.79 ns | 0.79 ns | 0.79 ns |
+| Run B preset minus its mean applied code, last 32 cycles (loop.preset_error_units) | | 0.0034 | 0.0103 | 0.0016 |
+| Run B deterministic jitter, dithered, tracking gear (dj_dither) | 12 ps | 5.77 ps | 5.70 ps | 4.78 ps |
+| Run C shortest high or low time across lock, gear shift and mode switch (pulse_loop) | 40% | 49.3% | 48.4% | 49.7% |
+| Run C cycles of lock, gate opening and mode switch | within 12 | 1, 1, 6 | 1, 1, 6 | 1, 1, 6 |
+| Devices in the analog top | 480 planned | 583 | 583 | 583 |
+| CPU: static pair, dithered pair, first edge (process) | 12 min planned | 140, 1039, 70 s | 180, 1081, 63 s | 107, 1081, 85 s |
+| CPU of runs A, B and C (process) | 17, 21 and 8 min planned | 893 s (28 cycles), 1159, 406 s | 845 s (28 cycles), 1113, 393 s | 1013 s (36 cycles), 1177, 421 s |
 
-@@LOOP_TEXT@@
+The figures come from separate runs of `tclsh scripts/loop_bench.tcl -corner CORNER` at 2 ps with KLU (run A over 28 cycles at tt and ss, and over 36 at ff, `-runs a`). With the runs preset at the dithered code and placed against their own first fb edge, run B holds its preset within 0.011 unit and its deterministic jitter is 4.8 to 5.8 ps, against 6.6 to 10.0 ps from the static 1 ps presets before. The static preset lies 0.05 to 0.09 unit from the dithered code, more than the 1/64 unit within which a static characterisation could serve, so the bench characterises dithered at every corner (`doc/notes/loop-step.rst`). From a true 40 ps step run A undershoots by 9.5 to 11.8 ps, and at ff it settles only after 93 ns, so it runs 36 cycles. `make loop_fine` runs the bench at tt at 1.25 ps: every row figure of runs A, B and C moves by less than 10% against 2 ps (dj_dither 6.17 against 5.77 ps), but run A's undershoot moves by 19% and the model comparison from 15% to 45%, which is on the pending list with the reason CI keeps 2 ps.
+
+The model, started from run A's measured first error with the fine gain of the dithered runs, stays within about 3 ps of run A through the slew at every corner, but each loop's undershoot lies within 2 ps of the 10 ps band, so the settling times differ by six cycles at ss and nine at ff (`doc/notes/model-agreement.rst`). model_agreement is met at tt and on the pending list for ss and ff.
 
 ### Phase-domain model
 
@@ -179,18 +197,19 @@ Still pending (`signoff/pending`, printed by CI): the flow's setup slack, lock_t
 
 The project needs the `signoff` command, ngspice 45 with OSDI and d_cosim, xschem, Icarus Verilog, Yosys, OpenROAD with its flow scripts under `FLOW_HOME`, KLayout's Python module (`PYTHON_EXE`), Python 3 with NumPy, SciPy, matplotlib, pytest and cocotb 2.1 (installed by `scripts/setup.sh`), and the ASAP7 kit under `PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run signoff/bbpll.toml` is signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
-The main job, the closed transistor loop at one corner: the characterisation and then runs A, B and C side by side on three cores (about 50 minutes at tt):
+The main job, the closed transistor loop at one corner: the static and dithered characterisation and then runs A, B and C side by side on three cores, all at 2 ps with KLU (about 70 minutes of CPU and 35 minutes of wall time at tt), and the same at 1.25 ps at tt (about 100 minutes of CPU and 50 of wall time):
 
     make loop CORNER=tt
+    make loop_fine
 
-The dco bench (about 10 minutes of CPU on two cores), the start-up bench (about 5), the model bench (about 14 minutes of CPU on two cores) and the logic bench (about 5 minutes of CPU on two processes, no corner):
+The dco bench (about 6 minutes of CPU on two cores), the start-up bench (about 3), the model bench (about 12 minutes of CPU on four cores) and the logic bench (about 5 minutes of CPU on two processes, no corner):
 
     make dco CORNER=ss
     make startup CORNER=ff
     make model CORNER=tt
     make logic
 
-The output bench (about 9 minutes of CPU on three cores), the power bench at tt (the flow's synthesis and about 14 minutes of CPU) and the logic's flow (about 30 minutes on two cores):
+The output bench (about 7 minutes of CPU on three cores), the power bench at tt (the flow's synthesis and about 5 minutes of CPU) and the logic's flow (about 30 minutes on two cores):
 
     make output CORNER=ss
     make power
