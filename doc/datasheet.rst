@@ -289,7 +289,7 @@ fallback: the rounded sum drives units 0 to code-1, and kp is never below 1/2
 there, because the rounded code moves only when the sum crosses half a unit.
 The mode is switched at run time by register 4 without a glitch at the output.
 
-Every jitter figure is given in both modes at 4 GHz and 250 MHz, from the sign-off run of commit 671fbc0 in CI (schematic and model). Random
+Every jitter figure is given in both modes at 4 GHz and 250 MHz, from the sign-off run of commit 19cd3eb in CI (schematic and model). Random
 jitter is always a model estimate, integrated from 100 kHz to 100 MHz from the
 ring's device noise (impulse sensitivity from charge kicks and .noise at 16
 bias points of the cycle), the reference path and the quantisation noise of the
@@ -316,9 +316,9 @@ the reference over 32 reference cycles in the tracking gear.
      - 1.10 ps
      - 0.88 ps
    * - deterministic jitter, dithered (12 ps), transistor loop run B
-     - 9.12 ps
-     - 6.57 ps
-     - 9.98 ps
+     - 5.77 ps
+     - 5.70 ps
+     - 4.78 ps
    * - deterministic jitter, thermometer (12 ps, stretch), model
      - 10.7 ps
      - 11.3 ps
@@ -363,22 +363,32 @@ once, at the flow's own corners or with no corner.
 .. include:: datasheet_tables.rst
    :end-before: .. _wire_loads:
 
+The loop bench has changed since that run. Every deck now runs at 2 ps with
+KLU, the runs are preset at the dithered code and placed against their own
+first fb edge, and run A runs 36 cycles from a 40 ps step. In the sign-off run
+of commit 19cd3eb run A locked at every corner (worst of its last 8 cycles
+5.05, 5.23 and 6.09 ps at tt, ss and ff), dj_dither was 5.77, 5.70 and
+4.78 ps, pulse_loop 49.3, 48.4 and 49.7%, and the model comparison 15.1,
+45.3 and 38.7% (model_agreement, met at tt only). Every other row of that run
+equals the table to its printed digits. The wire-load column of the loop rows
+is from the loop bench before the change and was not run again.
+
 The power row failed that run's check of units, because 0.79 mW against a
 32 mW limit reads to sign-off as a figure printed without its prefix. The
-configuration now names total_mw as printed in mW (``as_printed``), which a
-small configuration of the same figure and limit confirms, and the whole
-sign-off run must be repeated before the row is judged. The other missed rows
-are on the pending list with their causes. The routed logic
-misses its 800 ps clk_mod period at the slow corner, because the integral, the
-modulator with its quantiser loop and the DWA lie in one cycle (note on logic
-timing). At ff one of eight start phases locks after 5 us, when the search's
-last comparison picks the wrong one of two adjacent codes (note on acquisition
+configuration now names total_mw as printed in mW (``as_printed``), and the
+sign-off run of commit 19cd3eb judged it met at 0.792 mW. The other missed
+rows are on the pending list with their causes. The routed logic misses its
+800 ps clk_mod period at the slow corner, because the integral, the modulator
+with its quantiser loop and the DWA lie in one cycle (note on logic timing).
+At ff one of eight start phases locks after 5 us, when the search's last
+comparison picks the wrong one of two adjacent codes (note on acquisition
 pull-in). The tracking bandwidth exceeds 10 MHz at every corner, because a
 bang-bang loop whose detector sees about 1.2 ps rms needs a kp of 1/32 or less
-for it, which loop run B's start could not hold (note on the tracking
-bandwidth). At ss the model undershoots past the 10 ps band where the
-transistor loop does not (note on model agreement). The logic bench keeps its
-failing cases as counted misses, listed in the README.
+for it, which loop run B's start from a static 1 ps preset could not hold
+(note on the tracking bandwidth). At ss and ff one loop's undershoot crosses
+the 10 ps band and the other's does not, so the settling times disagree (note
+on model agreement). The logic bench keeps its failing cases as counted
+misses, listed in the README.
 
 Wire loads
 ----------
@@ -458,9 +468,9 @@ Power
 The power bench (``scripts/power_bench.tcl``) runs the whole transistor analog
 top in lock at 4 GHz in the tracking gear, dithered, with every group of blocks
 on its own supply source, and averages each source over 4 reference cycles. The
-logic's power comes from OpenSTA on the routed netlist and its parasitics at
-the typical corner, with the switching activity of the RTL in lock under the
-phase-domain model (a VCD of 200 reference cycles).
+logic's power comes from OpenSTA on the flow's synthesised netlist at the
+typical corner, without wire parasitics, with the switching activity of the
+RTL in lock under the phase-domain model (a VCD of 200 reference cycles).
 
 .. list-table::
    :header-rows: 1
@@ -478,12 +488,12 @@ phase-domain model (a VCD of 200 reference cycles).
      - 63%
    * - band and bank drivers
      - 4 mW with the register
-     - 0.0010 mW
+     - 0.0011 mW
      - 0.0017 mW
      - 0.1%
    * - retiming register
      - (above)
-     - 0.0024 mW
+     - 0.0025 mW
      - 0.0036 mW
      - 0.3%
    * - divider
@@ -498,7 +508,7 @@ phase-domain model (a VCD of 200 reference cycles).
      - 0.1%
    * - output path into the 20 fF spine
      - 4 mW
-     - 0.0721 mW
+     - 0.0722 mW
      - 0.0775 mW
      - 9.1%
    * - logic, synthesised netlist at tt
@@ -508,13 +518,14 @@ phase-domain model (a VCD of 200 reference cycles).
      - 27%
    * - total (power, at most 32 mW)
      - 25 mW and 7 mW of margin
-     - 0.7918 mW
+     - 0.7920 mW
      - 0.8017 mW
      - 
 
 The transistor figures are from the schematic, and both columns from the
-power bench at tt (the 0.15 fF column from the sign-off run of commit 671fbc0 in CI (schematic and model), the 0.30 fF one from
-``make wireload``). The logic's figure leaves out the wires, which the
+power bench at tt (the 0.15 fF column from the sign-off run of commit 19cd3eb
+in CI at 2 ps with KLU, the 0.30 fF one from ``make wireload`` at 1.25 ps
+before the bench moved to 2 ps). The logic's figure leaves out the wires, which the
 synthesised netlist does not have, and annotates only the 55 ports from the
 VCD, since synthesis renames the internal nets, so OpenSTA propagates the
 activity inside from them. The plan's allocation assumed about 30 times the
@@ -577,6 +588,6 @@ one.
 
 The first two are circuit slips, and the first moves a row of the model. The
 figures of the caught rows come from runs of the patched copies at tt before
-the sign-off run. In the sign-off run of commit 671fbc0 the last three were
-caught. fine_unit_small was not counted, because lock_time already fails at ff
+the sign-off run. In the sign-off runs of commits 671fbc0 and 19cd3eb the
+last three were caught. fine_unit_small was not counted, because lock_time already fails at ff
 without it, and it stays on the pending list until that row passes.

@@ -358,7 +358,7 @@ will cover them.
      - The loop preset is covered: the loop bench characterises with the
        modulator and DWA running through the register and prints the static
        preset's offset from the dithered code (``loop.dither_offset_units``,
-       0.083 unit at tt at 2 ps) and run B's ``loop.preset_error_units`` at
+       0.085, -0.047 and 0.091 unit at tt, ss and ff at 2 ps) and run B's ``loop.preset_error_units`` at
        every corner (note on presets at the run's own step). The floating
        plate itself and the dco bench's settling are not yet covered.
    * - DR-21
@@ -440,7 +440,9 @@ will cover them.
      - Every ngspice run is timed by ``/usr/bin/time`` and the benches print
        that CPU. The model bench runs its decks in four waves of a pool, and
        every bench but the loop bench runs at lower priority in sign-off.
-       The README gives each run's CPU and CI's wall time.
+       CI on a fresh clone took 4134 s (69 minutes, under 75, over the 60
+       aimed at), with run A at 1187 to 1282 s of CPU a corner. The README
+       gives each run's CPU; ``ci_wall_time`` stays on the pending list.
    * - DR-30
      - The expected gap is measured in whole clk_mod periods, so some pauses
        are missed and ref_lost in the search comes up to 11.25 periods late.
@@ -470,8 +472,10 @@ will cover them.
      - Everything at 2 ps from one characterisation in CI, the 1.25 ps
        comparison a recorded make target.
      - The loop bench at 2 ps with KLU in CI and ``make loop_fine`` at
-       1.25 ps, compared in the note on the loop step. CI's wall time is in
-       the README.
+       1.25 ps, compared in the note on the loop step: the row figures move
+       by less than 10%, run A's undershoot and the model comparison by more
+       (pending row ``loop_step_figures``). The chain of characterisation,
+       dithered runs and run B took about 37 minutes of wall time in CI.
    * - DR-34
      - ref_lost within 8 periods cannot hold in the search, where a loss
        shows after 4 + 4/ratio periods.

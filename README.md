@@ -21,7 +21,7 @@ pontstack-clock is the clock IP of a stacked-memory PHY: a bang-bang digital PLL
 
 ## Results
 
-Every figure below is from schematic simulation (no analog layout exists; the logic's layout comes from the stock OpenROAD flow) and names the command that reproduces it. The figures of the output, power and flow sections are from the CI run of commit 671fbc0 (`.ci/run` on a fresh clone), whose loop, model, dco, start-up and logic figures equal those given in the sections above. That run failed one row, power, on sign-off's check of units: 0.79 mW against 32 mW reads to it as a figure without its prefix. The configuration now gives `as_printed = ["total_mw"]` for the power bench, and the whole run has to be repeated. `make dco`, `make startup` and `make loop` run one bench at the corner given by `CORNER` (tt by default), and `signoff run signoff/bbpll.toml` runs every bench at tt, ss and ff.
+Every figure below is from schematic simulation (no analog layout exists; the logic's layout comes from the stock OpenROAD flow) and names the command that reproduces it. Unless a table says otherwise, the figures are from the CI run of commit 19cd3eb (`.ci/run` on a fresh clone with an empty HOME), and CPU figures are the user and system time of each ngspice process, from `/usr/bin/time`. `make dco`, `make startup` and `make loop` run one bench at the corner given by `CORNER` (tt by default), and `signoff run signoff/bbpll.toml` runs every bench at tt, ss and ff.
 
 ### Oscillator range
 
@@ -42,7 +42,7 @@ The plot is made by `make plots` from the tuning table of the dco bench at tt.
 | Fine unit at 4 GHz | 0.08 to 0.115% planned | 0.116% | 0.110% | 0.089% |
 | Highest frequency the search can visit | at most 10 GHz planned | 9.16 GHz | 7.22 GHz | 8.80 GHz |
 | Least coarse range of a band, code 127 to 0 | at least 2.2 planned | 2.60 | 2.88 | 2.26 |
-| CPU of the dco bench, alone and in the last CI | 10 min planned | 618 and 946 s | 547 and 919 s | 571 and 1124 s |
+| ngspice CPU of the dco bench in CI | 10 min planned | 400 s | 356 s | 457 s |
 
 The step divided by the unit is about 7.2 rather than the planned 7.8, and the unit at tt is 0.001% over the plan, because a smaller unit would take the overlap at the carries of band 3 towards 0.28 (see `doc/notes/drive-bands.rst`). The divider divides by exactly 16 at the highest frequency each corner's search can visit, 9.17 GHz at tt, 7.21 GHz at ss and 8.81 GHz at ff (`tclsh scripts/sim.tcl -corner CORNER -param band=N tb/cells/div.sp`).
 
@@ -57,7 +57,7 @@ The retiming register has 7-device flops that reset or set asynchronously, so ba
 | Register shows the reset code from power-up states band 3 with coarse 0, band 0 with coarse 127 and band 3 with coarse 127 (register_reset, the project's own row) | 1 | 1 | 1 | 1 | `make startup` |
 | Register setup margin at 1.25 GHz and 400 MHz clk_mod | > 0 | 192 and 1042 ps | 190 and 1040 ps | 193 and 1043 ps | `tclsh scripts/sim.tcl -corner CORNER -param period=P tb/cells/retime_window.sp` |
 | Register hold margin at 1.25 GHz and 400 MHz clk_mod | > 0 | 599 and 1449 ps | 600 and 1450 ps | 602 and 1452 ps | the same |
-| CPU of the start-up bench, alone and in the last CI | | 313 and 690 s | 341 and 795 s | 215 and 468 s | `make startup` |
+| ngspice CPU of the start-up bench in CI | | 214 s | 245 s | 189 s | `make startup` |
 
 ### Closed loop
 
@@ -75,17 +75,18 @@ The plot is made by `make plots` from the errors that run A at tt wrote.
 | Run A first error, settling to within 10 ps, undershoot | | 39.96 ps, 53 ns, 9.53 ps | 39.95 ps, 53 ns, 9.99 ps | 39.99 ps, 93 ns, 11.83 ps |
 | The model from run A's first error: settling, undershoot (model estimate) | | 45 ns, 9.40 ps | 77 ns, 10.99 ps | 57 ns, 7.69 ps |
 | Model against run A (model_agreement) | 20% | 15.1% | 45.3% | 38.7% |
-| Run A largest phase error, last 8 cycles | 10 ps | 7.83 ps | 8.33 ps | 6.09 ps |
-| Run A retiming setup margin (DR-08) | > 0 | 0.79 ns | 0.79 ns | 0.79 ns |
+| Run A largest phase error, last 8 of 36 cycles | 10 ps | 5.05 ps | 5.23 ps | 6.09 ps |
+| Run A retiming setup margin (DR-08) | > 0 | 0.79 ns | 0.79 ns | 0.78 ns |
 | Run B preset minus its mean applied code, last 32 cycles (loop.preset_error_units) | | 0.0034 | 0.0103 | 0.0016 |
 | Run B deterministic jitter, dithered, tracking gear (dj_dither) | 12 ps | 5.77 ps | 5.70 ps | 4.78 ps |
 | Run C shortest high or low time across lock, gear shift and mode switch (pulse_loop) | 40% | 49.3% | 48.4% | 49.7% |
 | Run C cycles of lock, gate opening and mode switch | within 12 | 1, 1, 6 | 1, 1, 6 | 1, 1, 6 |
 | Devices in the analog top | 480 planned | 583 | 583 | 583 |
-| CPU: static pair, dithered pair, first edge (process) | 12 min planned | 140, 1039, 70 s | 180, 1081, 63 s | 107, 1081, 85 s |
-| CPU of runs A, B and C (process) | 17, 21 and 8 min planned | 893 s (28 cycles), 1159, 406 s | 845 s (28 cycles), 1113, 393 s | 1013 s (36 cycles), 1177, 421 s |
+| CPU of the static pair, the dithered pair and the first-edge run, in CI | 12 min planned | 112, 1070, 80 s | 108, 998, 77 s | 116, 1159, 80 s |
+| CPU of runs A, B and C, in CI | 17, 21 and 8 min planned | 1187, 1298, 412 s | 1216, 1211, 393 s | 1282, 1326, 408 s |
+| Wall time of runs A, B and C side by side, in CI | | 1438 s | 1349 s | 1462 s |
 
-The figures come from separate runs of `tclsh scripts/loop_bench.tcl -corner CORNER` at 2 ps with KLU (run A over 28 cycles at tt and ss, and over 36 at ff, `-runs a`). With the runs preset at the dithered code and placed against their own first fb edge, run B holds its preset within 0.011 unit and its deterministic jitter is 4.8 to 5.8 ps, against 6.6 to 10.0 ps from the static 1 ps presets before. The static preset lies 0.05 to 0.09 unit from the dithered code, more than the 1/64 unit within which a static characterisation could serve, so the bench characterises dithered at every corner (`doc/notes/loop-step.rst`). From a true 40 ps step run A undershoots by 9.5 to 11.8 ps, and at ff it settles only after 93 ns, so it runs 36 cycles. `make loop_fine` runs the bench at tt at 1.25 ps: every row figure of runs A, B and C moves by less than 10% against 2 ps (dj_dither 6.17 against 5.77 ps), but run A's undershoot moves by 19% and the model comparison from 15% to 45%, which is on the pending list with the reason CI keeps 2 ps.
+The figures come from `signoff run signoff/bbpll.toml` in the CI run of commit 19cd3eb (schematic), and separate runs of `tclsh scripts/loop_bench.tcl -corner CORNER` before it gave the same figures, but for run A's last 8 cycles, which there were cycles 21 to 28 at tt and ss. CPU is each ngspice process's user and system time from `/usr/bin/time`, and run A takes 20 to 21 minutes of it a corner, under the 30 after which the specification's fallback pair would serve, so that pair is not built. With the runs preset at the dithered code and placed against their own first fb edge, run B holds its preset within 0.011 unit and its deterministic jitter is 4.8 to 5.8 ps, against 6.6 to 10.0 ps from the static 1 ps presets before. The static preset lies 0.05 to 0.09 unit from the dithered code, more than the 1/64 unit within which a static characterisation could serve, so the bench characterises dithered at every corner (`doc/notes/loop-step.rst`). From a true 40 ps step run A undershoots by 9.5 to 11.8 ps, and at ff it settles only after 93 ns, so it runs 36 cycles. `make loop_fine` runs the bench at tt at 1.25 ps: every row figure of runs A, B and C moves by less than 10% against 2 ps (dj_dither 6.17 against 5.77 ps), but run A's undershoot moves by 19% and the model comparison from 15% to 45%, which is on the pending list with the reason CI keeps 2 ps.
 
 The model, started from run A's measured first error with the fine gain of the dithered runs, stays within about 3 ps of run A through the slew at every corner, but each loop's undershoot lies within 2 ps of the 10 ps band, so the settling times differ by six cycles at ss and nine at ff (`doc/notes/model-agreement.rst`). model_agreement is met at tt and on the pending list for ss and ff.
 
@@ -110,12 +111,11 @@ The plot is made by `make plots` from the model bench at tt.
 | Deterministic jitter, thermometer mode, noiseless model (dj_therm, stretch) | 12 ps | 10.7 ps | 11.3 ps | 8.1 ps |
 | Largest dither or DWA spur, unit mismatch from 5 fixed seeds (spur, stretch) | -35 dBc | -61.0 dBc | -59.8 dBc | -63.2 dBc |
 | Fine unit's sigma from its switch threshold | | 0.016% | 0.055% | 0.0044% |
-| CPU of the block benches alone: tuning, detector, noise | | 257, 2, 526 s | 260, 2, 520 s | 301, 3, 537 s |
-| The same in the last CI, sharing the cores | | 640, 7, 1098 s | 571, 4, 1108 s | 908, 2, 651 s |
+| ngspice CPU of the block benches in CI: tuning, detector, noise | | 264, 166, 380 s | 240, 169, 373 s | 342, 167, 294 s |
 
-The figures come from `tclsh scripts/model_bench.tcl -corner CORNER` at each corner, with the model part run again by `python3 model/bench.py run --params build/model/CORNER/params.json --work build/model/CORNER` on the final logic, and the last CI printed the same figures to the last digit. At ff one start of eight needs 5.71 us: the search's last comparison takes the wrong one of two adjacent codes, whose counts differ by only 1.3 over 100 cycles at ff's step of 0.635%, the check passes the slowly slipping loop, and the lock count sends it back through the check after it has slipped against its limit (`doc/notes/acquisition-pull-in.rst`, with the attempts). lock_time at ff is on the pending list. The tracking bandwidth misses its limit at every corner: a bang-bang loop whose detector sees only 1.1 to 1.5 ps rms needs kp of 1/32 or less for 10 MHz, and such a gear could not hold loop run B's start, which reads the characterisation's preset 0.15 to 0.2 unit off (21.7 ps of dj_dither at tt with kp 1/64, `doc/notes/tracking-bandwidth.rst`). track_bw is on the pending list with these figures.
+The figures come from the CI run of commit 19cd3eb (`signoff run signoff/bbpll.toml`), whose model bench runs its independent decks as a pool of four in four waves with KLU in its transient decks; they equal those of the earlier runs of `tclsh scripts/model_bench.tcl -corner CORNER` without KLU to the printed digits (`doc/notes/cpu-figures.rst`). At ff one start of eight needs 5.71 us: the search's last comparison takes the wrong one of two adjacent codes, whose counts differ by only 1.3 over 100 cycles at ff's step of 0.635%, the check passes the slowly slipping loop, and the lock count sends it back through the check after it has slipped against its limit (`doc/notes/acquisition-pull-in.rst`, with the attempts). lock_time at ff is on the pending list. The tracking bandwidth misses its limit at every corner: a bang-bang loop whose detector sees only 1.1 to 1.5 ps rms needs kp of 1/32 or less for 10 MHz, and such a gear could not hold loop run B's start from the static 1 ps preset (21.7 ps of dj_dither at tt with kp 1/64, `doc/notes/tracking-bandwidth.rst`). Run B's preset now lies within 0.011 unit of its applied code, and the gear has not been changed since. track_bw is on the pending list with these figures.
 
-The loop bench runs the model on run A's start, the same RTL around the ring as its own characterisation measured it (codes, fine gain, the 40 ps step), and prints loop.settle_error_pct. In the last CI the model settled in 49, 85 and 53 ns against the transistor loop's 49, 49 and 61 ns at tt, ss and ff (0, 73 and 13%, model_agreement at most 20%). At ss the model undershoots just past the 10 ps band while the transistor loop does not, because the characterisation's static-code frequency lies about 0.2 unit from the code the dithered loop applies (`doc/notes/model-agreement.rst`); model_agreement at ss is on the pending list.
+The loop bench runs the model on run A's start, the same RTL around the ring as its dithered runs measured it (codes and fine gain), placed so that its first error equals run A's, and prints loop.settle_error_pct with both undershoots (the closed-loop table above). model_agreement is met at tt (15%) and missed at ss and ff (45 and 39%), where one loop's undershoot crosses the 10 ps band and the other's does not (`doc/notes/model-agreement.rst`); it is on the pending list.
 
 ### Logic
 
@@ -142,19 +142,19 @@ The output bench (`make output CORNER=...`, `scripts/output_bench.tcl`) drives t
 | Lowest duty cycle of the 20 seeds (duty_low) | at least 47% | 48.99% | 47.89% | 49.45% |
 | Highest duty cycle of the 20 seeds (duty_high) | at most 53% | 50.16% | 49.61% | 50.49% |
 | Ring frequency of the bench | about 4 GHz | 4.016 GHz | 3.989 GHz | 4.000 GHz |
-| CPU of the bench in the CI run | 12 min aimed at | 1442 s | 1425 s | 1351 s |
+| ngspice CPU of the bench in CI | 12 min aimed at | 494 s | 482 s | 564 s |
 
 Most of the duty error at ss is the output buffer's own: clk_out rises 37.8 ps after the gated true clock but falls 34.1 ps after the gated complement, about -1.5% of duty, and mismatch spreads it by about 0.9% either way (one nominal run at ss, outside the bench).
 
 ### Power
 
-The power bench (`make power`, `scripts/power_bench.tcl`) runs the whole transistor analog top in lock at 4 GHz at tt, in the tracking gear and dithered, with every group of blocks on a supply source of its own, and averages each over 4 reference cycles. The logic's power is OpenSTA's report at the typical corner for the flow's synthesised netlist, with the switching activity of a VCD of the RTL in lock under the phase-domain model (200 reference cycles, `python3 model/bench.py activity`). Only the 55 ports of the netlist match names of the VCD, since synthesis renames the internal nets, so OpenSTA propagates the activity inside from them. The routed netlist is not used in CI, because a second routed flow would cost about 30 minutes of two cores.
+The power bench (`make power`, `scripts/power_bench.tcl`) runs the whole transistor analog top in lock at 4 GHz at tt, in the tracking gear and dithered, with every group of blocks on a supply source of its own, at a 2 ps step with KLU from a static characterisation at the same step, and averages each over 4 reference cycles. The logic's power is OpenSTA's report at the typical corner for the flow's synthesised netlist, with the switching activity of a VCD of the RTL in lock under the phase-domain model (200 reference cycles, `python3 model/bench.py activity`). Only the 55 ports of the netlist match names of the VCD, since synthesis renames the internal nets, so OpenSTA propagates the activity inside from them. The routed netlist is not used in CI, because a second routed flow would cost about 30 minutes of two cores.
 
 | Figure (tt, 4 GHz, in lock) | Plan | Result |
 |---|---|---|
 | Total, transistors and synthesised logic (power) | at most 32 mW | 0.792 mW |
 | Ring | 8 mW | 0.500 mW |
-| Band and bank drivers, retiming register | 4 mW | 0.0034 mW |
+| Band and bank drivers, retiming register | 4 mW | 0.0036 mW |
 | Divider | 2 mW | 0.0042 mW |
 | Reference buffer and detector | 1 mW | 0.0005 mW |
 | Output path into the 20 fF spine | 4 mW | 0.072 mW |
@@ -174,7 +174,7 @@ The power bench (`make power`, `scripts/power_bench.tcl`) runs the whole transis
 | Routing violations (flow_drc) | 0 | 0 |
 | Antenna violations (flow_antenna) | 0 | 0 |
 | Cells after routing, without fill and taps | | 6013, 711 um2 |
-| CPU of the flow in the CI run | | 2874 s |
+| CPU of the flow in CI | | 1977 s |
 
 The integral, the modulator with its quantiser loop and the DWA lie in one clk_mod cycle, and no setting of the flow closes that path at the slow corner. The note on logic timing gives the paths and the restructuring that they need.
 
@@ -189,9 +189,9 @@ The integral, the modulator with its quantiser loop and the DWA lie in one clk_m
 | integral_unconfirmed | the filter integrates decisions that no reference edge confirmed | ref_loss_freeze (logic bench) |
 | outputs_full_period | outputs to the retiming register timed to the rising clk_mod edge | `tests/test_constraints.py` |
 
-Three of the four faults were caught in that run. fine_unit_small makes two of eight model starts end in cal_fail at tt, but sign-off cannot count a catch on lock_time while that row fails at ff without the fault, so the fault is on the pending list.
+Three of the four faults were caught in the CI run of commit 19cd3eb. fine_unit_small makes two of eight model starts end in cal_fail at tt, but sign-off cannot count a catch on lock_time while that row fails at ff without the fault, so the fault is on the pending list.
 
-Still pending (`signoff/pending`, printed by CI): the flow's setup slack, lock_time at ff, track_bw, model_agreement at ss, the logic bench's listed misses, the fault on lock_time, CI's wall time, run A's CPU time and the Icarus case at a clock ratio of 0.8.
+Still pending (`signoff/pending`, printed by CI): the flow's setup slack, lock_time at ff, track_bw, model_agreement at ss and ff, the logic bench's listed misses, the fault on lock_time, CI's wall time against the 60 minutes aimed at, the two figures that move by more than 10% between 2 and 1.25 ps, and the Icarus case at a clock ratio of 0.8.
 
 ## Running it
 
@@ -225,7 +225,7 @@ The tests (measurement code, the logic's Icarus benches and the d_cosim smoke ru
 
     make test
 
-Each installs what it needs first (`scripts/setup.sh`). `make signoff` runs the whole sign-off, `make plots` redraws the lock transient, the tuning curves, the phase noise and the logic's layout from the last loop, dco, model and flow runs, and `.ci/run` does everything that CI does. CI runs the loop bench at three corners side by side with the other benches, and the tests beside them. Its last run (commit 671fbc0) took 5999 s, 100 minutes in all, over the 75 that CI must stay under: the benches took about 66 minutes and the planted faults another 32, most of them the model bench run again at three corners for fine_unit_small. Its processes used 598 minutes of user CPU (the `time` of `.ci/run`). The tests passed (343, and the one known miss as an expected failure). The overrun is a row of the pending list.
+Each installs what it needs first (`scripts/setup.sh`). `make signoff` runs the whole sign-off, `make plots` redraws the lock transient, the tuning curves, the phase noise and the logic's layout from the last loop, dco, model and flow runs, and `.ci/run` does everything that CI does. CI runs the loop bench at three corners side by side with the other benches, which run at a lower priority (`nice -n 10`) so that the loop bench's chain of characterisation and run B keeps its cores, and the tests beside them. Its last run (commit 19cd3eb, fresh clone, empty HOME, 8 cores) took 4134 s, 69 minutes in all, under the 75 that CI must stay under and over the 60 aimed at: 56 minutes for the benches and 13 for the planted faults. The flow was the last bench that sign-off started, 34 minutes into the run, and its last 20 of about 23 minutes on two cores ran alone at the end of the bench phase. Its processes used 402 minutes of user CPU (the `time` of `.ci/run`). The tests passed (364, and the one known miss as an expected failure), and sign-off ended SIGNOFF OPEN with every failing item on the pending list. The specification aims CI at 30 minutes, which a 36-cycle transistor loop run after its characterisation cannot meet on 8 cores.
 
 ## Layout of the sources
 
