@@ -197,7 +197,7 @@ Still pending (`signoff/pending`, printed by CI): the flow's setup slack, lock_t
 
 The project needs the `signoff` command, ngspice 45 with OSDI and d_cosim, xschem, Icarus Verilog, Yosys, OpenROAD with its flow scripts under `FLOW_HOME`, KLayout's Python module (`PYTHON_EXE`), Python 3 with NumPy, SciPy, matplotlib, pytest and cocotb 2.1 (installed by `scripts/setup.sh`), and the ASAP7 kit under `PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run signoff/bbpll.toml` is signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
-The main job, the closed transistor loop at one corner: the static and dithered characterisation and then runs A, B and C side by side on three cores, all at 2 ps with KLU (about 70 minutes of CPU and 35 minutes of wall time at tt), and the same at 1.25 ps at tt (about 100 minutes of CPU and 50 of wall time):
+The main job, the closed transistor loop at one corner: the static and dithered characterisation and then runs A, B and C side by side on three cores, all at 2 ps with KLU (about 70 minutes of CPU and 35 minutes of wall time at tt), and the same at 1.25 ps at tt (about 90 minutes of CPU and 45 to 50 of wall time):
 
     make loop CORNER=tt
     make loop_fine
