@@ -68,7 +68,7 @@ PYTHON_EXE ?= python3
 
 plots: build/loop/$(CORNER)/errors.txt build/dco/$(CORNER)/tuning.txt build/model/$(CORNER)/phase_noise.json \
 		build/flow/results/asap7/pll_ctrl/base/6_final.gds
-	python3 tb/plot_lock.py build/loop/$(CORNER)/errors.txt doc/lock_$(CORNER).png --title "loop run A, $(CORNER), schematic"
+	python3 tb/plot_lock.py build/loop/$(CORNER)/errors.txt doc/lock_$(CORNER).png --title "loop run A, $(CORNER), 2 ps, schematic"
 	python3 tb/plot_tuning.py build/dco/$(CORNER)/tuning.txt doc/tuning.png --title "dco bench, $(CORNER), schematic"
 	python3 model/plot_noise.py build/model/$(CORNER)/phase_noise.json doc/phase_noise.png
 	$(PYTHON_EXE) flow/plot_layout.py build/flow doc/logic_layout.png

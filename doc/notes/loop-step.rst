@@ -83,8 +83,8 @@ placed against it.
 
 ``make loop_fine`` runs the bench at tt at 1.25 ps from its own
 characterisation at 1.25 ps. The table sets it against the bench at 2 ps at tt
-(``tclsh scripts/loop_bench.tcl -corner tt``), both with KLU, run A over 28
-cycles in both, from the same code of the bench.
+(``tclsh scripts/loop_bench.tcl -corner tt``), both with KLU and both run
+before run A was lengthened to 36 cycles, so run A ran 28 cycles in each.
 
 .. list-table::
    :header-rows: 1
