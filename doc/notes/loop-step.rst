@@ -57,7 +57,8 @@ review item DR-20 as far as these runs can: an off unit's plate rests
 wherever the last switching left it, so a unit switched every few clk_mod
 periods loads the node differently from one held off. No run without floating
 plates was made to separate it from other dynamic effects of the switching.
-The 0.15 to 0.2 unit once estimated from run A held the step's share too. The first runs of the bench interpolated against the modulator's input code
+The 0.15 to 0.2 unit once estimated from run A held the step's share too.
+The first runs of the bench interpolated against the modulator's input code
 and put the preset 0.007 unit lower at 2 ps at tt, a share of the 0.064 unit
 by which run B's mean applied code then missed its preset.
 
@@ -77,6 +78,11 @@ deterministic jitter over its last 32 cycles counted (10.45 ps at tt).
 Fix: a short run of the runs' own deck with the reference held low (9 ns)
 gives the first fb edge after 4.5 ns, and the reference of runs A, B and C is
 placed against it.
+
+With the reference placed against that edge, run A starts from 39.95 to
+39.99 ps at tt, ss and ff, and run B's preset lies 0.003, 0.010 and 0.002
+unit from the mean code it applies over its last 32 cycles (2 ps, separate
+runs of the bench at each corner).
 
 2 ps against 1.25 ps
 --------------------
@@ -120,7 +126,7 @@ before run A was lengthened to 36 cycles, so run A ran 28 cycles in each.
    * - CPU: static pair, dithered pair, first edge, A, B, C
      - 140, 1039, 70, 893, 1159, 406 s
      - 218, 1618, 89, 1188, 1561, 515 s
-     - 1.35 to 1.56 times
+     - 1.27 to 1.56 times
 
 Every row figure of the transistor runs moves by less than 10%: lock,
 settling time, the worst error of the last 8 cycles, dj_dither and the pulse
@@ -134,11 +140,6 @@ take CI past its 75 minutes (review item DR-33). The undershoot and the model
 comparison are written down as moving with the step, and model_agreement is on
 the pending list.
 
-With the reference placed against that edge, run A starts from 39.95 to
-39.99 ps at tt, ss and ff, and run B's preset lies 0.003, 0.010 and 0.002
-unit from the mean code it applies over its last 32 cycles (2 ps, separate
-runs of the bench at each corner).
-
 Length of run A
 ---------------
 
@@ -146,8 +147,9 @@ Run A's old starts lay 2.7 to 5.4 ps short of the placed 40 ps, and 28
 cycles were enough. From a true 40 ps step at ff the transistor loop
 undershoots to -11.8 ps and recovers at about 0.5 ps a cycle, so it settles
 only after 93 ns, and over 28 cycles its last 8 cycles reached 10.42 ps
-(locked 0). Run A now runs 36 cycles, as long as run B, which the specification's
-"runs until that has settled" asks for; the lock window is still the last 8
-cycles within 10 ps. At ff it then ends locked with 6.09 ps at most over its
-last 8 cycles, in 1013 s of CPU (``tclsh scripts/loop_bench.tcl -corner ff
--runs a``).
+(locked 0). Run A now runs 36 cycles, as long as run B, since the
+specification asks for a run that lasts until the error has settled. The lock
+window is still the last 8 cycles within 10 ps. At ff run A then ends locked
+with 6.09 ps at most over its last 8 cycles, in 1013 s of CPU alone
+(``tclsh scripts/loop_bench.tcl -corner ff -runs a``) and 1282 s in the CI
+run of commit 19cd3eb, where tt and ss end at 5.05 and 5.23 ps.
