@@ -1,7 +1,7 @@
 v {xschem version=3.4.6 file_version=1.2}
 G {}
 K {type=pmos
-format="@spiceprefix@name @pinlist pmos_lvt nfin=@nfin l=@l"
+format="@spiceprefix@name @pinlist pmos_lvt nfin=@nfin l=@l asej=expr(@nfin * 4.59e-16) adej=expr(@nfin * 4.59e-16) psej=expr(@nfin * 8.8e-8) pdej=expr(@nfin * 8.8e-8)"
 template="name=N1 nfin=2 l=20n"
 }
 V {}

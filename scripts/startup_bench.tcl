@@ -104,7 +104,7 @@ proc register_deck {name band coarse units stop} {
     append d "xdiv outp clk_mod fb vdd 0 div16\n"
 
     # detector input on fb
-    append d "Nfb_p fb_in fb vdd vdd pmos_lvt nfin=2 l=20n\nNfb_n fb_in fb 0 0 nmos_lvt nfin=2 l=20n\n"
+    append d "Nfb_p fb_in fb vdd vdd pmos_lvt nfin=2 l=20n asej=9.18e-16 adej=9.18e-16 psej=1.76e-07 pdej=1.76e-07\nNfb_n fb_in fb 0 0 nmos_lvt nfin=2 l=20n asej=9.18e-16 adej=9.18e-16 psej=1.76e-07 pdej=1.76e-07\n"
     foreach net {clk_mod fb fb_in} {
         append d "cw_$net $net 0 {cwire*cap_scale}\n"
     }

@@ -54,14 +54,14 @@ xfine p1 n1 ud0 ud1 ud2 ud3 ud4 ud5 ud6 ud7 ud8 ud9 ud10 ud11 ud12 ud13 ud14 ud1
 * fixed node load
 * sets the top of the range on top of the idle band legs' drains and gates,
 * and p1/n1 take less because the fine bank already loads them
-cfix_p1 p1 vss {5.21f*cap_scale}
-cfix_n1 n1 vss {5.21f*cap_scale}
-cfix_p2 p2 vss {5.99f*cap_scale}
-cfix_n2 n2 vss {5.99f*cap_scale}
-cfix_p3 p3 vss {5.99f*cap_scale}
-cfix_n3 n3 vss {5.99f*cap_scale}
-cfix_outp outp vss {5.99f*cap_scale}
-cfix_outn outn vss {5.99f*cap_scale}
+cfix_p1 p1 vss {1.22f*cap_scale}
+cfix_n1 n1 vss {1.22f*cap_scale}
+cfix_p2 p2 vss {2.0f*cap_scale}
+cfix_n2 n2 vss {2.0f*cap_scale}
+cfix_p3 p3 vss {2.0f*cap_scale}
+cfix_n3 n3 vss {2.0f*cap_scale}
+cfix_outp outp vss {2.0f*cap_scale}
+cfix_outn outn vss {2.0f*cap_scale}
 
 * wire load
 cw_p1 p1 vss {cwire*cap_scale}

@@ -4,18 +4,18 @@
 * reset holds the master closed and the slave open, so the reset node of every
 * flop meets no fight and the release itself never makes a capture edge
 * nand of four fins, drives the 25 slave gates and the phase inverter
-Nclk_pa clkb clk_mod vdd vdd pmos_lvt nfin=4 l=20n
-Nclk_pb clkb rst_n vdd vdd pmos_lvt nfin=4 l=20n
-Nclk_na clkb clk_mod nand vss nmos_lvt nfin=4 l=20n
-Nclk_nb nand rst_n vss vss nmos_lvt nfin=4 l=20n
+Nclk_pa clkb clk_mod vdd vdd pmos_lvt nfin=4 l=20n asej=1.836e-15 adej=1.836e-15 psej=3.52e-07 pdej=3.52e-07
+Nclk_pb clkb rst_n vdd vdd pmos_lvt nfin=4 l=20n asej=1.836e-15 adej=1.836e-15 psej=3.52e-07 pdej=3.52e-07
+Nclk_na clkb clk_mod nand vss nmos_lvt nfin=4 l=20n asej=1.836e-15 adej=1.836e-15 psej=3.52e-07 pdej=3.52e-07
+Nclk_nb nand rst_n vss vss nmos_lvt nfin=4 l=20n asej=1.836e-15 adej=1.836e-15 psej=3.52e-07 pdej=3.52e-07
 * four fins drive the 25 master gates
-Nclk_p clk clkb vdd vdd pmos_lvt nfin=4 l=20n
-Nclk_n clk clkb vss vss nmos_lvt nfin=4 l=20n
+Nclk_p clk clkb vdd vdd pmos_lvt nfin=4 l=20n asej=1.836e-15 adej=1.836e-15 psej=3.52e-07 pdej=3.52e-07
+Nclk_n clk clkb vss vss nmos_lvt nfin=4 l=20n asej=1.836e-15 adej=1.836e-15 psej=3.52e-07 pdej=3.52e-07
 
 * active-high reset of the flops that clear
 * two fins for 17 gates, its timing is not critical
-Nrst_p rst rst_n vdd vdd pmos_lvt nfin=2 l=20n
-Nrst_n rst rst_n vss vss nmos_lvt nfin=2 l=20n
+Nrst_p rst rst_n vdd vdd pmos_lvt nfin=2 l=20n asej=9.18e-16 adej=9.18e-16 psej=1.76e-07 pdej=1.76e-07
+Nrst_n rst rst_n vss vss nmos_lvt nfin=2 l=20n asej=9.18e-16 adej=9.18e-16 psej=1.76e-07 pdej=1.76e-07
 
 Cw_clkb clkb vss {cwire*cap_scale}
 Cw_nand nand vss {cwire*cap_scale}

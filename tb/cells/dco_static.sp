@@ -76,8 +76,8 @@ cw3 div_in 0 {cwire*cap_scale}
 cw4 bufp 0 {cwire*cap_scale}
 cw5 bufn 0 {cwire*cap_scale}
 .subckt load_inv in out vdd vss
-N1 out in vdd vdd pmos_lvt nfin=2 l=20n
-N2 out in vss vss nmos_lvt nfin=2 l=20n
+N1 out in vdd vdd pmos_lvt nfin=2 l=20n asej=9.18e-16 adej=9.18e-16 psej=1.76e-07 pdej=1.76e-07
+N2 out in vss vss nmos_lvt nfin=2 l=20n asej=9.18e-16 adej=9.18e-16 psej=1.76e-07 pdej=1.76e-07
 .ends
 
 .ic v(xdco.p1)={vdd} v(xdco.n1)={vdd} v(xdco.p2)=0 v(xdco.n2)=0 v(xdco.p3)={vdd} v(xdco.n3)={vdd} v(outp)=0 v(outn)=0

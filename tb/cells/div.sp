@@ -94,11 +94,11 @@ xdiv outp div8 div16 vdd 0 div16
 xbuf_p outp bp vdd 0 ref_buf
 xbuf_n outn bn vdd 0 ref_buf
 * div8: one input of the retiming register's clock nand
-Nrp rck div8 vdd vdd pmos_lvt nfin=4 l=20n
-Nrn rck div8 0 0 nmos_lvt nfin=4 l=20n
+Nrp rck div8 vdd vdd pmos_lvt nfin=4 l=20n asej=1.836e-15 adej=1.836e-15 psej=3.52e-07 pdej=3.52e-07
+Nrn rck div8 0 0 nmos_lvt nfin=4 l=20n asej=1.836e-15 adej=1.836e-15 psej=3.52e-07 pdej=3.52e-07
 * div16: detector input pair
-Nfp fbl div16 vdd vdd pmos_lvt nfin=2 l=20n
-Nfn fbl div16 0 0 nmos_lvt nfin=2 l=20n
+Nfp fbl div16 vdd vdd pmos_lvt nfin=2 l=20n asej=9.18e-16 adej=9.18e-16 psej=1.76e-07 pdej=1.76e-07
+Nfn fbl div16 0 0 nmos_lvt nfin=2 l=20n asej=9.18e-16 adej=9.18e-16 psej=1.76e-07 pdej=1.76e-07
 cw_outp outp 0 {cwire*cap_scale}
 cw_outn outn 0 {cwire*cap_scale}
 cw_bp bp 0 {cwire*cap_scale}

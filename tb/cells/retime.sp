@@ -14,8 +14,8 @@ vdd vdd 0 {vdd}
 vstop stop 0 pwl(0 0 1.5n 0 1.52n {vdd})
 vclk src stop pulse 0 {-vdd} {start} 20p 20p {period/2-20p} {period}
 rclk src clkin 100
-Ndp clk_mod clkin vdd vdd pmos_lvt nfin=2 l=20n
-Ndn clk_mod clkin 0 0 nmos_lvt nfin=2 l=20n
+Ndp clk_mod clkin vdd vdd pmos_lvt nfin=2 l=20n asej=9.18e-16 adej=9.18e-16 psej=1.76e-07 pdej=1.76e-07
+Ndn clk_mod clkin 0 0 nmos_lvt nfin=2 l=20n asej=9.18e-16 adej=9.18e-16 psej=1.76e-07 pdej=1.76e-07
 cclkin clkin 0 {cwire*cap_scale}
 cclk clk_mod 0 {cwire*cap_scale}
 

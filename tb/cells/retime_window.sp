@@ -9,8 +9,8 @@ vdd vdd 0 {vdd}
 * clk_mod through a copy of the div8 buffer, rising at 0.5 and falling at 1 period
 vclk src 0 pulse {vdd} 0 {period/2} 20p 20p {period/2-20p} {period}
 rclk src clkin 100
-Ndp clk_mod clkin vdd vdd pmos_lvt nfin=2 l=20n
-Ndn clk_mod clkin 0 0 nmos_lvt nfin=2 l=20n
+Ndp clk_mod clkin vdd vdd pmos_lvt nfin=2 l=20n asej=9.18e-16 adej=9.18e-16 psej=1.76e-07 pdej=1.76e-07
+Ndn clk_mod clkin 0 0 nmos_lvt nfin=2 l=20n asej=9.18e-16 adej=9.18e-16 psej=1.76e-07 pdej=1.76e-07
 cclkin clkin 0 {cwire*cap_scale}
 cclk clk_mod 0 {cwire*cap_scale}
 
