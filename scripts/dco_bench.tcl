@@ -28,8 +28,20 @@ for {set band 0} {$band < 4} {incr band} {
     run_deck band${band}_fine13 $band $slow
     lappend names band${band}_fine1 band${band}_fine13
 }
-run_all $names
+# the static run sets no dwell of its own: it checks that the fine plates
+# settle within the dwell that every code step of the decks above is given
+set static [settle_deck static 1 64 7 60e-9]
+run_all [concat $static $names]
 measure_table $names $vdd
+set static_text [tuning settle $static.txt --vth [expr {$vdd / 2}]]
+set static_figures [parse_figures $static_text]
+set dwell_ns [expr {$::settle * [period_bound 1 64] * 1e9}]
+puts $static_text
+puts [format "dwell_ns = %.4g" $dwell_ns]
+if {[dict get $static_figures plate_settle_ns] > $dwell_ns} {
+    puts stderr "dco_bench: the fine plates settle after [dict get $static_figures plate_settle_ns] ns, longer than the $dwell_ns ns dwell"
+    exit 1
+}
 
 puts [tuning figures --table tuning.txt]
 puts stderr [format "dco_bench: %s, %.0f s of ngspice CPU" $corner $::cpu_total]

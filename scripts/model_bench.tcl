@@ -38,17 +38,21 @@ set text [read_text [file join $::root tb cells bbpd_sweep.sp]]
 set text [string map [list {$ROOT} $::root] $text]
 write_text detector.sp $text
 
-# fine unit against the threshold of its switch, at 4 GHz and mid-rail: one
-# unit of fine_bank as netlisted, its switch offset by -3, 0 and +3 sigma
+# fine unit against the thresholds of its gate and hold, at 4 GHz and
+# mid-rail: unit 0 of fine_bank as netlisted, every device of it offset by -3,
+# 0 and +3 sigma together
 proc unit_lines {} {
     set body [dict get [subckts_of [read_text cells.spice]] fine_bank]
     set lines {}
     foreach line [split $body \n] {
         set fields [regexp -all -inline {\S+} $line]
         if {[llength $fields] < 3} continue
-        if {[lsearch -exact $fields sw0] >= 0} { lappend lines $line }
+        if {[lsearch -exact $fields pl0] >= 0} { lappend lines $line }
     }
-    if {[llength $lines] != 3} { fail "fine_bank: unit 0 is not one capacitor, one wire load and one switch" }
+    set devices [llength [lsearch -all -regexp $lines {^[Nn]}]]
+    if {[llength $lines] != 5 || $devices != 3} {
+        fail "fine_bank: unit 0 is not two capacitors, a transmission gate and a hold"
+    }
     return $lines
 }
 
@@ -64,7 +68,7 @@ proc subckts_of {text} {
 }
 
 set d "fine unit admittance against switch threshold\n.include header.spice\n"
-append d ".param shift=0 gate=vdd\nvn np 0 dc {vdd/2} ac 1\nvu u0 0 {gate}\n"
+append d ".param shift=0 gate=vdd\nvn np 0 dc {vdd/2} ac 1\nvdd vdd 0 {vdd}\nvu u0 0 {gate}\nvub ub0 0 {vdd-gate}\n"
 foreach line [unit_lines] {
     set line [regsub {\s+m=1\s*$} [string map {vss 0} $line] {}]
     if {[string match -nocase n* $line]} { append line " delvtrand={shift*vt_sigma}" }
@@ -96,7 +100,8 @@ if {[llength $loads] != 4} { fail "unit.log holds [llength $loads] unit loads, n
 lassign $loads unit(unit_on_low_f) unit(unit_on_f) unit(unit_on_high_f) unit(unit_off_f)
 set step [expr {$unit(unit_on_f) - $unit(unit_off_f)}]
 if {$step <= 0} { fail "the fine unit adds no load when on" }
-# a one-fin switch, so its threshold sigma is vt_sigma itself
+# one-fin devices, so each threshold sigma is vt_sigma itself, here shifted
+# together, which bounds the unit's spread from above
 set unit_sigma [expr {abs($unit(unit_on_high_f) - $unit(unit_on_low_f)) / 6.0 / $step}]
 write_text unit.json "{\"unit_sigma\": $unit_sigma, \"unit_on_f\": $unit(unit_on_f), \"unit_off_f\": $unit(unit_off_f)}\n"
 

@@ -3,7 +3,7 @@
 # window lengths come from a bound on the period, the slow corner's code-0
 # frequency of each band with 5% margin and the period's growth to code 127,
 # so a faster corner simply sees more cycles in each window
-set slowest_ghz {2.8 3.9 6.0 7.0}
+set slowest_ghz {2.6 3.5 5.2 6.0}
 set growth 3.0
 set max_step {2e-12 2e-12 2e-12 1.5e-12}
 set settle 1.25
@@ -117,6 +117,23 @@ proc run_deck {name band points} {
     append d "wrdata $name.txt v(outp) v(outn)\nrusage time\n.endc\n.end\n"
     write_text $name.sp $d
     write_text $name.schedule $schedule
+}
+
+# one static run from the start: the fine plates and the frequency over 60 ns
+proc settle_deck {name band coarse fine stop} {
+    set d [ring_top "dco static run, band $band" $band \
+        "[code_lines c 7 [list $coarse] {0}][code_lines u 16 [list [expr {(1 << $fine) - 1}]] {0}]"]
+    set plates {}
+    for {set unit 0} {$unit < 16} {incr unit} { lappend plates "v(xdco.xfine.pl$unit)" }
+    set step [lindex $::max_step $band]
+    append d ".ic v(xdco.p1)={vdd} v(xdco.n1)=0 v(xdco.p2)={vdd} v(xdco.n2)=0\n"
+    append d ".ic v(xdco.p3)={vdd} v(xdco.n3)=0 v(outp)={vdd} v(outn)=0\n"
+    append d [transient_options]
+    append d ".tran $step $stop 0 $step uic\n.save v(outp) v(outn) [join $plates]\n"
+    append d ".control\nset wr_singlescale\nset wr_vecnames\noption numdgt=12\nrun\n"
+    append d "wrdata $name.txt v(outp) v(outn) [join $plates]\nrusage time\n.endc\n.end\n"
+    write_text $name.sp $d
+    return $name
 }
 
 # decks that write no record of their own, only their log

@@ -21,47 +21,55 @@ xdrvc3 c3 cd3 vdd vss bank_drv
 xdrvc4 c4 cd4 vdd vss bank_drv
 xdrvc5 c5 cd5 vdd vss bank_drv
 xdrvc6 c6 cd6 vdd vss bank_drv
-xdrvu0 u0 ud0 vdd vss bank_drv
-xdrvu1 u1 ud1 vdd vss bank_drv
-xdrvu2 u2 ud2 vdd vss bank_drv
-xdrvu3 u3 ud3 vdd vss bank_drv
-xdrvu4 u4 ud4 vdd vss bank_drv
-xdrvu5 u5 ud5 vdd vss bank_drv
-xdrvu6 u6 ud6 vdd vss bank_drv
-xdrvu7 u7 ud7 vdd vss bank_drv
-xdrvu8 u8 ud8 vdd vss bank_drv
-xdrvu9 u9 ud9 vdd vss bank_drv
-xdrvu10 u10 ud10 vdd vss bank_drv
-xdrvu11 u11 ud11 vdd vss bank_drv
-xdrvu12 u12 ud12 vdd vss bank_drv
-xdrvu13 u13 ud13 vdd vss bank_drv
-xdrvu14 u14 ud14 vdd vss bank_drv
-xdrvu15 u15 ud15 vdd vss bank_drv
+xdrvu0 u0 ud0 udb0 vdd vss unit_drv
+xdrvu1 u1 ud1 udb1 vdd vss unit_drv
+xdrvu2 u2 ud2 udb2 vdd vss unit_drv
+xdrvu3 u3 ud3 udb3 vdd vss unit_drv
+xdrvu4 u4 ud4 udb4 vdd vss unit_drv
+xdrvu5 u5 ud5 udb5 vdd vss unit_drv
+xdrvu6 u6 ud6 udb6 vdd vss unit_drv
+xdrvu7 u7 ud7 udb7 vdd vss unit_drv
+xdrvu8 u8 ud8 udb8 vdd vss unit_drv
+xdrvu9 u9 ud9 udb9 vdd vss unit_drv
+xdrvu10 u10 ud10 udb10 vdd vss unit_drv
+xdrvu11 u11 ud11 udb11 vdd vss unit_drv
+xdrvu12 u12 ud12 udb12 vdd vss unit_drv
+xdrvu13 u13 ud13 udb13 vdd vss unit_drv
+xdrvu14 u14 ud14 udb14 vdd vss unit_drv
+xdrvu15 u15 ud15 udb15 vdd vss unit_drv
 
-* coarse banks
-xcoarse_p1 p1 cd0 cd1 cd2 cd3 cd4 cd5 cd6 vss coarse_bank
-xcoarse_n1 n1 cd0 cd1 cd2 cd3 cd4 cd5 cd6 vss coarse_bank
-xcoarse_p2 p2 cd0 cd1 cd2 cd3 cd4 cd5 cd6 vss coarse_bank
-xcoarse_n2 n2 cd0 cd1 cd2 cd3 cd4 cd5 cd6 vss coarse_bank
-xcoarse_p3 p3 cd0 cd1 cd2 cd3 cd4 cd5 cd6 vss coarse_bank
-xcoarse_n3 n3 cd0 cd1 cd2 cd3 cd4 cd5 cd6 vss coarse_bank
-xcoarse_outp outp cd0 cd1 cd2 cd3 cd4 cd5 cd6 vss coarse_bank
-xcoarse_outn outn cd0 cd1 cd2 cd3 cd4 cd5 cd6 vss coarse_bank
+* coarse banks, bits 2 to 6 on every node
+xcoarse_p1 p1 cd2 cd3 cd4 cd5 cd6 vss coarse_bank
+xcoarse_n1 n1 cd2 cd3 cd4 cd5 cd6 vss coarse_bank
+xcoarse_p2 p2 cd2 cd3 cd4 cd5 cd6 vss coarse_bank
+xcoarse_n2 n2 cd2 cd3 cd4 cd5 cd6 vss coarse_bank
+xcoarse_p3 p3 cd2 cd3 cd4 cd5 cd6 vss coarse_bank
+xcoarse_n3 n3 cd2 cd3 cd4 cd5 cd6 vss coarse_bank
+xcoarse_outp outp cd2 cd3 cd4 cd5 cd6 vss coarse_bank
+xcoarse_outn outn cd2 cd3 cd4 cd5 cd6 vss coarse_bank
+
+* coarse bits 0 and 1, one unit cell on two and on four nodes
+xbit0_p3 p3 cd0 vss coarse_cell
+xbit0_n3 n3 cd0 vss coarse_cell
+xbit1_p2 p2 cd1 vss coarse_cell
+xbit1_n2 n2 cd1 vss coarse_cell
+xbit1_outp outp cd1 vss coarse_cell
+xbit1_outn outn cd1 vss coarse_cell
 
 * fine bank
-xfine p1 n1 ud0 ud1 ud2 ud3 ud4 ud5 ud6 ud7 ud8 ud9 ud10 ud11 ud12 ud13 ud14 ud15 vss fine_bank
+xfine p1 n1 ud0 ud1 ud2 ud3 ud4 ud5 ud6 ud7 ud8 ud9 ud10 ud11 ud12 ud13 ud14 ud15 udb0 udb1 udb2 udb3 udb4 udb5 udb6 udb7 udb8 udb9 udb10 udb11 udb12 udb13 udb14 udb15 vdd vss fine_bank
 
 * fixed node load
-* sets the top of the range on top of the idle band legs' drains and gates,
-* and p1/n1 take less because the fine bank already loads them
-cfix_p1 p1 vss {1.22f*cap_scale}
-cfix_n1 n1 vss {1.22f*cap_scale}
-cfix_p2 p2 vss {2.0f*cap_scale}
-cfix_n2 n2 vss {2.0f*cap_scale}
-cfix_p3 p3 vss {2.0f*cap_scale}
-cfix_n3 n3 vss {2.0f*cap_scale}
-cfix_outp outp vss {2.0f*cap_scale}
-cfix_outn outn vss {2.0f*cap_scale}
+* sets the top of the range; p1/n1 take less for the fine bank's gates and
+* p2/n2 for the start pulls' junctions
+cfix_p1 p1 vss {3.25f*cap_scale}
+cfix_n1 n1 vss {3.25f*cap_scale}
+cfix_p2 p2 vss {0.25f*cap_scale}
+cfix_n2 n2 vss {0.25f*cap_scale}
+cfix_p3 p3 vss {3.65f*cap_scale}
+cfix_n3 n3 vss {3.65f*cap_scale}
+cfix_outp outp vss {3.65f*cap_scale}
+cfix_outn outn vss {3.65f*cap_scale}
 
 * wire load
 cw_p1 p1 vss {cwire*cap_scale}
@@ -97,4 +105,20 @@ cw_ud12 ud12 vss {cwire*cap_scale}
 cw_ud13 ud13 vss {cwire*cap_scale}
 cw_ud14 ud14 vss {cwire*cap_scale}
 cw_ud15 ud15 vss {cwire*cap_scale}
+cw_udb0 udb0 vss {cwire*cap_scale}
+cw_udb1 udb1 vss {cwire*cap_scale}
+cw_udb2 udb2 vss {cwire*cap_scale}
+cw_udb3 udb3 vss {cwire*cap_scale}
+cw_udb4 udb4 vss {cwire*cap_scale}
+cw_udb5 udb5 vss {cwire*cap_scale}
+cw_udb6 udb6 vss {cwire*cap_scale}
+cw_udb7 udb7 vss {cwire*cap_scale}
+cw_udb8 udb8 vss {cwire*cap_scale}
+cw_udb9 udb9 vss {cwire*cap_scale}
+cw_udb10 udb10 vss {cwire*cap_scale}
+cw_udb11 udb11 vss {cwire*cap_scale}
+cw_udb12 udb12 vss {cwire*cap_scale}
+cw_udb13 udb13 vss {cwire*cap_scale}
+cw_udb14 udb14 vss {cwire*cap_scale}
+cw_udb15 udb15 vss {cwire*cap_scale}
 .ends

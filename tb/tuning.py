@@ -83,6 +83,49 @@ def measure_run(data, schedule, level, swing):
     return rows
 
 
+# static run: fine plates and frequency from the start
+
+def plate_columns(table):
+    names = [name for name in table if name.lower().rstrip(")").split(".")[-1].startswith("pl")]
+    if not names:
+        raise MeasureError("no fine plate column (v(xdco.xfine.plN))")
+    return names
+
+
+def settle_figures(data, level, tolerance=0.01, span=2e-9):
+    table = read_table(data)
+    t = time_column(table)
+    outp = column(table, "outp")
+    edges = crossings(t, outp, level, "rise")
+    if len(edges) < 8:
+        raise MeasureError(f"{data}: {len(edges)} rising edges of outp, need 8")
+    if edges[-1] - edges[0] < 4 * span:
+        raise MeasureError(f"{data}: record of {edges[-1] - edges[0]:.3g} s is too short for {span:.3g} s windows")
+
+    # extremes of every plate in every ring cycle, against the last cycle's
+    plates = [np.asarray(table[name]) for name in plate_columns(table)]
+    settled = edges[0]
+    lowest = min(float(np.min(plate)) for plate in plates)
+    for plate in plates:
+        cycles = [(start, stop, plate[(t >= start) & (t < stop)]) for start, stop in zip(edges[:-1], edges[1:])]
+        final_low, final_high = float(np.min(cycles[-1][2])), float(np.max(cycles[-1][2]))
+        for start, stop, values in cycles:
+            if abs(np.min(values) - final_low) > tolerance or abs(np.max(values) - final_high) > tolerance:
+                settled = max(settled, stop)
+
+    first = edges[(edges >= edges[0] + span) & (edges <= edges[0] + 2 * span)]
+    last = edges[edges >= edges[-1] - span]
+    f_first = (len(first) - 1) / (first[-1] - first[0])
+    f_last = (len(last) - 1) / (last[-1] - last[0])
+    return {
+        "plate_settle_ns": settled * 1e9,
+        "plate_min_v": lowest,
+        "f_early_ghz": f_first * 1e-9,
+        "f_late_ghz": f_last * 1e-9,
+        "drift_pct": (f_last / f_first - 1) * 100,
+    }
+
+
 # tuning table
 
 def read_tuning(path):
@@ -265,6 +308,9 @@ def _parser():
         command = commands.add_parser(name)
         command.add_argument("--table", required=True)
     commands.add_parser("steps").add_argument("--table", required=True)
+    settle = commands.add_parser("settle")
+    settle.add_argument("data", help="static run: time, v(outp) and the fine plates")
+    settle.add_argument("--vth", type=float, required=True)
     return parser
 
 
@@ -281,6 +327,8 @@ def main(argv=None):
                 print(f"{band} {coarse} {fine}")
         elif args.command == "figures":
             _print(figures(read_tuning(args.table)))
+        elif args.command == "settle":
+            _print(settle_figures(args.data, args.vth))
         else:
             pairs, _, _ = pair_figures(read_tuning(args.table))
             for band, coarse, overlap, span in pairs:
