@@ -208,3 +208,58 @@ def test_cli_measure_writes_the_table(tmp_path):
     again = run_cli("measure", CASES / "run", "--vth", 0.35, "--swing", 0.35, "--out", out, "--append")
     assert again.returncode == 1
     assert "already in" in again.stderr
+
+
+# static run: fine plates and drift
+
+def static_record(path, f_early=4.0e9, f_late=4.0e9, unsettled_until=0.0, dip=0.0, plates=2, stop=12e-9):
+    t = np.arange(0, stop, 1e-12)
+    # frequency moves linearly from f_early to f_late over the record
+    f = f_early + (f_late - f_early) * t / stop
+    phase = 2 * np.pi * np.cumsum(f) * 1e-12
+    outp = 0.35 + 0.35 * np.sin(phase)
+    columns = [t, outp, 0.7 - outp]
+    names = ["time", "v(outp)", "v(outn)"]
+    for unit in range(plates):
+        plate = np.where(outp > 0.35, outp, 0.0) if unit % 2 == 0 else np.zeros_like(t)
+        plate = plate + np.where(t < unsettled_until, 0.05, 0.0) - np.where((t > 3e-9) & (t < 3.05e-9), dip, 0.0)
+        columns.append(plate)
+        names.append(f"v(xdco.xfine.pl{unit})")
+    np.savetxt(path, np.column_stack(columns), header=" ".join(names), comments="")
+    return path
+
+
+def test_settle_finds_the_cycle_after_the_plate_offset_ends(tmp_path):
+    result = tuning.settle_figures(static_record(tmp_path / "s.txt", unsettled_until=5e-9), 0.35)
+    # the offset ends at 5 ns, so the cycle holding it ends within one period after
+    assert 4.95 <= result["plate_settle_ns"] <= 5.0 + 0.25 + 0.01
+    settled = tuning.settle_figures(static_record(tmp_path / "t.txt"), 0.35)
+    assert settled["plate_settle_ns"] < 0.5
+
+
+def test_settle_reports_the_lowest_plate_voltage(tmp_path):
+    result = tuning.settle_figures(static_record(tmp_path / "s.txt", dip=0.2), 0.35)
+    assert result["plate_min_v"] == pytest.approx(-0.2, abs=1e-6)
+
+
+def test_settle_drift_has_the_sign_and_size_of_the_frequency_change(tmp_path):
+    rising = tuning.settle_figures(static_record(tmp_path / "r.txt", 4.0e9, 4.04e9), 0.35)
+    falling = tuning.settle_figures(static_record(tmp_path / "f.txt", 4.04e9, 4.0e9), 0.35)
+    # windows of 2 ns from 2 ns and the last 2 ns: 3/12 and 11/12 of the way
+    expected = (4.0 + 0.04 * 11 / 12) / (4.0 + 0.04 * 3 / 12) - 1
+    assert rising["drift_pct"] == pytest.approx(expected * 100, rel=0.1)
+    assert falling["drift_pct"] < 0
+    assert rising["f_early_ghz"] == pytest.approx(4.0 + 0.04 * 3 / 12, abs=0.005)
+
+
+def test_settle_without_plates_or_record_fails(tmp_path):
+    path = static_record(tmp_path / "s.txt", plates=0)
+    with pytest.raises(tuning.MeasureError, match="no fine plate"):
+        tuning.settle_figures(path, 0.35)
+    with pytest.raises(tuning.MeasureError):
+        tuning.settle_figures(tmp_path / "missing.txt", 0.35)
+    result = run_cli("settle", CASES / "garbled.txt", "--vth", 0.35)
+    assert result.returncode != 0
+    short = static_record(tmp_path / "short.txt", stop=4e-9)
+    with pytest.raises(tuning.MeasureError, match="too short"):
+        tuning.settle_figures(short, 0.35)
