@@ -17,9 +17,18 @@ large bits. The carries from code 31 to 32 and 63 to 64 then step about 2.1%
 of the frequency at band 0 and tt, three to four times the LSB step at those
 codes, wider than the fine range.
 
-Fix: none in this design. The overlap holds only if the layout keeps the
-switch nets of coarse bits 0 to 4 near the estimated 0.15 fF, or the bank is
-trimmed again from the extracted layout. A bank built from repeated unit
-cells, each with its own switch net, would carry wire in proportion to the
-weight and hold the carries at any wire load, at the cost of about 1000
-switch devices on the ring. The datasheet lists this as a risk of the layout.
+The bank was then built so that each bit's wire grows with its weight.
+
+Fix: every coarse bit is an array of unit cells of 2.1 fF, each with six
+switch fins and its own length of switch net, so bit k carries 2^k cells' wire,
+switch fins and junctions and switches C/(1 + a) with one a for every bit.
+Bits 2 to 6 sit on every ring node in one switch net each, 1 to 16 cells long.
+Bits 0 and 1 are single cells on two and on four ring nodes (``coarse_cell``),
+so no bit is smaller than one cell. The carries then hold at any wire load,
+and the loop deck gains 22 devices (the fine bank's gates included), under 4%.
+
+With the present cells, ``make wireload`` (dco bench at 0.30 fF) gives
+band_overlap and fine_span at tt, ss and ff in the datasheet's wire-load
+table, each met. Doubling the wire lowers the coarse step by about a tenth,
+because a grows, and raises the fine unit, whose plate wire is part of it, so
+both rows move up.

@@ -1,0 +1,56 @@
+Holding the fine plates
+=======================
+
+Each fine unit was a capacitor switched to vss at its bottom plate. Off, that
+plate floated: it started from the operating point at 0 V, settled over
+nanoseconds, and a unit switched off while its node was high was pushed to
+-0.49 V and turned its own switch on. The dither switches 4 to 7 units in every
+clk_mod period, so the dithered loop applied a code 0.085 unit away from the
+static characterisation at tt (loop bench, CI of commit 19cd3eb).
+
+Cause: a switched capacitor whose plate has no DC path when off.
+
+Alternatives
+------------
+
+A holder of 0.2 to 0.44 Mohm to vdd needs a resistance that a single 20 nm
+device cannot hold across the corners. A MOS capacitor driven at its source
+and drain has no floating node, but its switched charge does not follow the
+capacitors: one-device charge sweeps at each corner (a throwaway deck, not
+kept) gave -12% at ss and +28% at ff against tt for a pmos with its gate on the
+node, while the coarse capacitors scale by 1.15 and 0.85. The ratio of unit to
+coarse step would then spread from 0.76 to 1.5, and no unit size meets
+fine_span at ss and the thermometer jitter at ff together.
+
+Design
+------
+
+Each unit is now a capacitor to vss behind a transmission gate on its ring
+node, and a one-fin nmos holds the plate at vss while the unit is off
+(``unit_drv`` gives the gate and its complement). No node floats in either
+state. The plate's own wire, junctions and gate overlaps are part of the unit,
+and at the ring's first size they were as large as the unit it needed, so the
+ring and both banks were doubled.
+
++----------------------------------------+---------+---------+---------+------------------+
+| Unit (dco bench, schematic)            | span tt | span ss | span ff | unit at tt       |
++========================================+=========+=========+=========+==================+
+| 0.20 fF, one-fin gate, 2.28 fF cells   | 1.54    | 1.34    | 1.75    | 0.125%           |
++----------------------------------------+---------+---------+---------+------------------+
+| 0.10 fF, two-fin gate, 2.28 fF cells   | 1.86    | 1.48    | 2.14    | 0.143%           |
++----------------------------------------+---------+---------+---------+------------------+
+| 0.20 fF, one-fin gate, 2.1 fF cells    | 1.67    | 1.53    | 1.89    | 0.126%           |
++----------------------------------------+---------+---------+---------+------------------+
+| 0.17 fF, one-fin gate, 2.1 fF cells    | 1.60    | 1.46    | 1.81    | 0.119%           |
++----------------------------------------+---------+---------+---------+------------------+
+
+The span still moves with the corner, less at the smaller gate: the gate's
+channel and junctions do not follow cap_scale, and they switch less at ss. The
+last row is built. It keeps the unit at 4 GHz near the earlier 0.116% at tt,
+because the thermometer jitter grows with it.
+
+A static run of 60 ns in the dco bench at band 1, coarse 64 and fine 7 finds
+the plates settled after 0.25, 0.40 and 0.16 ns at tt, ss and ff, inside the
+0.72 ns dwell after each code step, and no plate below -0.006 V. At switch-off
+the hold turns on one inverter before the gate's nmos turns off, so for a few
+picoseconds the node sees the hold through the gate.
