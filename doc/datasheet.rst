@@ -35,6 +35,39 @@ run. No analog block is drawn.
                           v
                    ref_buf pre-buffers -> clk_gate -> out_buf -> 20 fF spine
 
+Devices and loads
+-----------------
+
+Every device is a low-threshold FinFET at the kit's one gate length of 20 nm,
+sized by its fin count and by repeated instances. Since the kit's model cards
+set no junction parameters, every device carries junction areas and perimeters
+per fin in its symbol, and BSIM-CMG's default junction values give their
+capacitance. Each fin's source and drain are taken as a rectangle one fin
+pitch (27 nm) wide and half the 34 nm between two gates at the 54 nm contacted
+gate pitch long.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Junction, each source or drain
+     - Value a fin
+   * - Area, perimeter
+     - 4.59e-16 m^2, 88 nm
+   * - Capacitance at 0 V (area 5e-4 F/m^2, sidewall 5e-10 F/m)
+     - 0.044 fF, nearly all sidewall
+   * - Capacitance at 0.35 V and 0.7 V reverse bias (grading 0.33, 1 V)
+     - 0.040 and 0.037 fF
+
+Capacitors are ideal and scale with the corner's capacitor spread, and every
+local net carries 0.15 fF of estimated wire times that spread. The coarse bank
+is built from unit cells of 2.1 fF, each with its own length of switch net, so
+every bit's wire grows with its weight. Each fine unit sits behind a
+transmission gate, and a hold keeps its plate at vss when off, so no node of
+the fine bank floats. An off coarse bit's switch net still floats and creeps
+for tens of nanoseconds after the bit switches off (note on the drift of the
+coarse plates).
+
 Characteristics
 ---------------
 
@@ -570,9 +603,10 @@ one.
      - Slip
      - Caught by
    * - fine_unit_small
-     - the fine unit capacitor typed as 0.2725 fF for 0.3725 fF and copied to
-       all 16 units, so the fine range spans about 1.1 coarse steps
-     - lock_time: two of eight model starts end in cal_fail at tt (12 us)
+     - the fine unit capacitor typed as 0.07 fF for 0.17 fF and copied to all
+       16 units, so each unit switches about a fifth less load
+     - lock_time; with the earlier fine bank, two of eight model starts ended
+       in cal_fail at tt (12 us); not run on the present bank
    * - register_msb_clears
      - the coarse MSB flop of the retiming register copied from the clearing
        bit 5, so reset loads coarse code 0

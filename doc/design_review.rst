@@ -338,15 +338,17 @@ will cover them.
        width rule is exactly 20 nm, so the simulated ring cannot be built.
      - high
      - Every gate at 20 nm, a longer channel as two gates in series.
-     - Not yet covered. The dco, start-up and loop benches will judge the
-       redrawn ring at every corner.
+     - Every device in cells/ and spice/ is at 20 nm, none in series. The dco,
+       start-up and loop benches judge the resized ring at every corner in
+       CI (note on the ring at the kit's gate length).
    * - DR-19
      - No device carries a junction, because the symbols pass only nfin and
        l and the ASAP7 cards set no junction parameters.
      - high
      - Per-fin junction area and perimeter on every device.
-     - Not yet covered. Every bench will see the junctions once the symbols
-       pass them.
+     - Both device symbols and every hand-written netlist pass ASEJ, ADEJ,
+       PSEJ and PDEJ per fin, so every bench sees them; the datasheet gives
+       the 0.037 to 0.044 fF a fin that they add.
    * - DR-20
      - An off fine unit's plate floats, so the dithered loop applies a code
        away from the static characterisation, and the dco bench reads its
@@ -359,8 +361,12 @@ will cover them.
        modulator and DWA running through the register and prints the static
        preset's offset from the dithered code (``loop.dither_offset_units``,
        0.085, -0.047 and 0.091 unit at tt, ss and ff at 2 ps) and run B's ``loop.preset_error_units`` at
-       every corner (note on presets at the run's own step). The floating
-       plate itself and the dco bench's settling are not yet covered.
+       every corner (note on presets at the run's own step). Each fine unit
+       now sits behind a transmission gate with its plate held at vss when
+       off, and the dco bench's 60 ns static run prints the plates' settling
+       (0.16 to 0.40 ns) and lowest voltage and fails if they settle after the
+       0.72 ns dwell (note on holding the fine plates). Off coarse plates still
+       float (pending row coarse_plate_drift).
    * - DR-21
      - Run B at 1.25 ps was preset from a 1 ps characterisation, and the
        2 ps trial of run A too, so neither started at its own ring's code.
@@ -430,7 +436,10 @@ will cover them.
      - medium
      - A bit structure whose wire load grows with its weight, a large least
        bit or redundant weights.
-     - Not yet covered. ``make wireload`` shows the failure (R-11).
+     - Each coarse bit is built of unit cells with their own switch net, so
+       its wire grows with its weight. The dco bench at 0.30 fF
+       (``make wireload``) meets band_overlap and fine_span at tt, ss and ff
+       (note on wire load).
    * - DR-29
      - CI took 100 minutes, ngspice's analysis time was read as CPU, and the
        fine-unit fault reruns the whole model bench at three corners.
@@ -490,7 +499,9 @@ will cover them.
      - medium
      - The plate held at vdd through 0.2 to 0.44 Mohm at every corner and
        crossing, or a unit with no floating node.
-     - Not yet covered.
+     - The fine unit has no floating node. The dco bench's static run at
+       every corner, and at the crossings in ``make crossings``, prints the
+       lowest plate voltage, -0.006 V or above at tt, ss and ff.
 
 Found in this work
 ------------------
