@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {single-ended units alternate between np and nn, so the pair stays balanced} -260 -300 0 0 0.2 0.2 {}
-T {each unit's plate is connected to its ring node through a transmission gate when on and held at vss when off, so no node floats in either state} -260 -340 0 0 0.2 0.2 {}
+T {each unit's plate is connected to its ring node through a transmission gate when on, and held when off at the level its node has when the register switches units, vdd on np and vss on nn, so no node floats and switching moves no charge} -260 -340 0 0 0.2 0.2 {}
 T {0.17 fF with the plate's own wire, junctions and gate overlaps switches about one eighth of a coarse step} -260 -380 0 0 0.2 0.2 {}
 T {one-fin devices, the smallest the kit draws, because their junctions are part of the unit} -260 -420 0 0 0.2 0.2 {}
 C {iopin.sym} -600 -160 0 0 {name=p1 lab=np}
@@ -96,11 +96,11 @@ C {lab_pin.sym} 420 -170 0 0 {name=l45 lab=pl0}
 C {lab_pin.sym} 380 -140 0 0 {name=l46 lab=ub0}
 C {lab_pin.sym} 420 -110 0 0 {name=l47 lab=np}
 C {lab_pin.sym} 420 -140 0 0 {name=l48 lab=vdd}
-C {nmos_lvt.sym} 600 -140 0 0 {name=N3 nfin=1 l=20n}
-C {lab_pin.sym} 620 -170 0 0 {name=l49 lab=pl0}
-C {lab_pin.sym} 580 -140 0 0 {name=l50 lab=ub0}
-C {lab_pin.sym} 620 -110 0 0 {name=l51 lab=vss}
-C {lab_pin.sym} 620 -140 0 0 {name=l52 lab=vss}
+C {pmos_lvt.sym} 600 -140 0 0 {name=N3 nfin=1 l=20n}
+C {lab_pin.sym} 620 -170 0 0 {name=l49 lab=vdd}
+C {lab_pin.sym} 580 -140 0 0 {name=l50 lab=u0}
+C {lab_pin.sym} 620 -110 0 0 {name=l51 lab=pl0}
+C {lab_pin.sym} 620 -140 0 0 {name=l52 lab=vdd}
 C {capa.sym} 800 -140 0 0 {name=C3 value="\{0.17e-15*cap_scale\}" m=1}
 C {lab_pin.sym} 800 -170 0 0 {name=l53 lab=pl1}
 C {lab_pin.sym} 800 -110 0 0 {name=l54 lab=vss}
@@ -138,11 +138,11 @@ C {lab_pin.sym} 220 130 0 0 {name=l77 lab=pl2}
 C {lab_pin.sym} 180 160 0 0 {name=l78 lab=ub2}
 C {lab_pin.sym} 220 190 0 0 {name=l79 lab=np}
 C {lab_pin.sym} 220 160 0 0 {name=l80 lab=vdd}
-C {nmos_lvt.sym} 400 160 0 0 {name=N9 nfin=1 l=20n}
-C {lab_pin.sym} 420 130 0 0 {name=l81 lab=pl2}
-C {lab_pin.sym} 380 160 0 0 {name=l82 lab=ub2}
-C {lab_pin.sym} 420 190 0 0 {name=l83 lab=vss}
-C {lab_pin.sym} 420 160 0 0 {name=l84 lab=vss}
+C {pmos_lvt.sym} 400 160 0 0 {name=N9 nfin=1 l=20n}
+C {lab_pin.sym} 420 130 0 0 {name=l81 lab=vdd}
+C {lab_pin.sym} 380 160 0 0 {name=l82 lab=u2}
+C {lab_pin.sym} 420 190 0 0 {name=l83 lab=pl2}
+C {lab_pin.sym} 420 160 0 0 {name=l84 lab=vdd}
 C {capa.sym} 600 160 0 0 {name=C7 value="\{0.17e-15*cap_scale\}" m=1}
 C {lab_pin.sym} 600 130 0 0 {name=l85 lab=pl3}
 C {lab_pin.sym} 600 190 0 0 {name=l86 lab=vss}
@@ -180,11 +180,11 @@ C {lab_pin.sym} 20 430 0 0 {name=l109 lab=pl4}
 C {lab_pin.sym} -20 460 0 0 {name=l110 lab=ub4}
 C {lab_pin.sym} 20 490 0 0 {name=l111 lab=np}
 C {lab_pin.sym} 20 460 0 0 {name=l112 lab=vdd}
-C {nmos_lvt.sym} 200 460 0 0 {name=N15 nfin=1 l=20n}
-C {lab_pin.sym} 220 430 0 0 {name=l113 lab=pl4}
-C {lab_pin.sym} 180 460 0 0 {name=l114 lab=ub4}
-C {lab_pin.sym} 220 490 0 0 {name=l115 lab=vss}
-C {lab_pin.sym} 220 460 0 0 {name=l116 lab=vss}
+C {pmos_lvt.sym} 200 460 0 0 {name=N15 nfin=1 l=20n}
+C {lab_pin.sym} 220 430 0 0 {name=l113 lab=vdd}
+C {lab_pin.sym} 180 460 0 0 {name=l114 lab=u4}
+C {lab_pin.sym} 220 490 0 0 {name=l115 lab=pl4}
+C {lab_pin.sym} 220 460 0 0 {name=l116 lab=vdd}
 C {capa.sym} 400 460 0 0 {name=C11 value="\{0.17e-15*cap_scale\}" m=1}
 C {lab_pin.sym} 400 430 0 0 {name=l117 lab=pl5}
 C {lab_pin.sym} 400 490 0 0 {name=l118 lab=vss}
@@ -222,11 +222,11 @@ C {lab_pin.sym} -180 730 0 0 {name=l141 lab=pl6}
 C {lab_pin.sym} -220 760 0 0 {name=l142 lab=ub6}
 C {lab_pin.sym} -180 790 0 0 {name=l143 lab=np}
 C {lab_pin.sym} -180 760 0 0 {name=l144 lab=vdd}
-C {nmos_lvt.sym} 0 760 0 0 {name=N21 nfin=1 l=20n}
-C {lab_pin.sym} 20 730 0 0 {name=l145 lab=pl6}
-C {lab_pin.sym} -20 760 0 0 {name=l146 lab=ub6}
-C {lab_pin.sym} 20 790 0 0 {name=l147 lab=vss}
-C {lab_pin.sym} 20 760 0 0 {name=l148 lab=vss}
+C {pmos_lvt.sym} 0 760 0 0 {name=N21 nfin=1 l=20n}
+C {lab_pin.sym} 20 730 0 0 {name=l145 lab=vdd}
+C {lab_pin.sym} -20 760 0 0 {name=l146 lab=u6}
+C {lab_pin.sym} 20 790 0 0 {name=l147 lab=pl6}
+C {lab_pin.sym} 20 760 0 0 {name=l148 lab=vdd}
 C {capa.sym} 200 760 0 0 {name=C15 value="\{0.17e-15*cap_scale\}" m=1}
 C {lab_pin.sym} 200 730 0 0 {name=l149 lab=pl7}
 C {lab_pin.sym} 200 790 0 0 {name=l150 lab=vss}
@@ -264,11 +264,11 @@ C {lab_pin.sym} 1820 730 0 0 {name=l173 lab=pl8}
 C {lab_pin.sym} 1780 760 0 0 {name=l174 lab=ub8}
 C {lab_pin.sym} 1820 790 0 0 {name=l175 lab=np}
 C {lab_pin.sym} 1820 760 0 0 {name=l176 lab=vdd}
-C {nmos_lvt.sym} -200 1060 0 0 {name=N27 nfin=1 l=20n}
-C {lab_pin.sym} -180 1030 0 0 {name=l177 lab=pl8}
-C {lab_pin.sym} -220 1060 0 0 {name=l178 lab=ub8}
-C {lab_pin.sym} -180 1090 0 0 {name=l179 lab=vss}
-C {lab_pin.sym} -180 1060 0 0 {name=l180 lab=vss}
+C {pmos_lvt.sym} -200 1060 0 0 {name=N27 nfin=1 l=20n}
+C {lab_pin.sym} -180 1030 0 0 {name=l177 lab=vdd}
+C {lab_pin.sym} -220 1060 0 0 {name=l178 lab=u8}
+C {lab_pin.sym} -180 1090 0 0 {name=l179 lab=pl8}
+C {lab_pin.sym} -180 1060 0 0 {name=l180 lab=vdd}
 C {capa.sym} 0 1060 0 0 {name=C19 value="\{0.17e-15*cap_scale\}" m=1}
 C {lab_pin.sym} 0 1030 0 0 {name=l181 lab=pl9}
 C {lab_pin.sym} 0 1090 0 0 {name=l182 lab=vss}
@@ -306,11 +306,11 @@ C {lab_pin.sym} 1620 1030 0 0 {name=l205 lab=pl10}
 C {lab_pin.sym} 1580 1060 0 0 {name=l206 lab=ub10}
 C {lab_pin.sym} 1620 1090 0 0 {name=l207 lab=np}
 C {lab_pin.sym} 1620 1060 0 0 {name=l208 lab=vdd}
-C {nmos_lvt.sym} 1800 1060 0 0 {name=N33 nfin=1 l=20n}
-C {lab_pin.sym} 1820 1030 0 0 {name=l209 lab=pl10}
-C {lab_pin.sym} 1780 1060 0 0 {name=l210 lab=ub10}
-C {lab_pin.sym} 1820 1090 0 0 {name=l211 lab=vss}
-C {lab_pin.sym} 1820 1060 0 0 {name=l212 lab=vss}
+C {pmos_lvt.sym} 1800 1060 0 0 {name=N33 nfin=1 l=20n}
+C {lab_pin.sym} 1820 1030 0 0 {name=l209 lab=vdd}
+C {lab_pin.sym} 1780 1060 0 0 {name=l210 lab=u10}
+C {lab_pin.sym} 1820 1090 0 0 {name=l211 lab=pl10}
+C {lab_pin.sym} 1820 1060 0 0 {name=l212 lab=vdd}
 C {capa.sym} -200 1360 0 0 {name=C23 value="\{0.17e-15*cap_scale\}" m=1}
 C {lab_pin.sym} -200 1330 0 0 {name=l213 lab=pl11}
 C {lab_pin.sym} -200 1390 0 0 {name=l214 lab=vss}
@@ -348,11 +348,11 @@ C {lab_pin.sym} 1420 1330 0 0 {name=l237 lab=pl12}
 C {lab_pin.sym} 1380 1360 0 0 {name=l238 lab=ub12}
 C {lab_pin.sym} 1420 1390 0 0 {name=l239 lab=np}
 C {lab_pin.sym} 1420 1360 0 0 {name=l240 lab=vdd}
-C {nmos_lvt.sym} 1600 1360 0 0 {name=N39 nfin=1 l=20n}
-C {lab_pin.sym} 1620 1330 0 0 {name=l241 lab=pl12}
-C {lab_pin.sym} 1580 1360 0 0 {name=l242 lab=ub12}
-C {lab_pin.sym} 1620 1390 0 0 {name=l243 lab=vss}
-C {lab_pin.sym} 1620 1360 0 0 {name=l244 lab=vss}
+C {pmos_lvt.sym} 1600 1360 0 0 {name=N39 nfin=1 l=20n}
+C {lab_pin.sym} 1620 1330 0 0 {name=l241 lab=vdd}
+C {lab_pin.sym} 1580 1360 0 0 {name=l242 lab=u12}
+C {lab_pin.sym} 1620 1390 0 0 {name=l243 lab=pl12}
+C {lab_pin.sym} 1620 1360 0 0 {name=l244 lab=vdd}
 C {capa.sym} 1800 1360 0 0 {name=C27 value="\{0.17e-15*cap_scale\}" m=1}
 C {lab_pin.sym} 1800 1330 0 0 {name=l245 lab=pl13}
 C {lab_pin.sym} 1800 1390 0 0 {name=l246 lab=vss}
@@ -390,11 +390,11 @@ C {lab_pin.sym} 1220 1630 0 0 {name=l269 lab=pl14}
 C {lab_pin.sym} 1180 1660 0 0 {name=l270 lab=ub14}
 C {lab_pin.sym} 1220 1690 0 0 {name=l271 lab=np}
 C {lab_pin.sym} 1220 1660 0 0 {name=l272 lab=vdd}
-C {nmos_lvt.sym} 1400 1660 0 0 {name=N45 nfin=1 l=20n}
-C {lab_pin.sym} 1420 1630 0 0 {name=l273 lab=pl14}
-C {lab_pin.sym} 1380 1660 0 0 {name=l274 lab=ub14}
-C {lab_pin.sym} 1420 1690 0 0 {name=l275 lab=vss}
-C {lab_pin.sym} 1420 1660 0 0 {name=l276 lab=vss}
+C {pmos_lvt.sym} 1400 1660 0 0 {name=N45 nfin=1 l=20n}
+C {lab_pin.sym} 1420 1630 0 0 {name=l273 lab=vdd}
+C {lab_pin.sym} 1380 1660 0 0 {name=l274 lab=u14}
+C {lab_pin.sym} 1420 1690 0 0 {name=l275 lab=pl14}
+C {lab_pin.sym} 1420 1660 0 0 {name=l276 lab=vdd}
 C {capa.sym} 1600 1660 0 0 {name=C31 value="\{0.17e-15*cap_scale\}" m=1}
 C {lab_pin.sym} 1600 1630 0 0 {name=l277 lab=pl15}
 C {lab_pin.sym} 1600 1690 0 0 {name=l278 lab=vss}

@@ -51,21 +51,22 @@ xcoarse_outn outn cd2 cd3 cd4 cd5 cd6 vss coarse_bank
 * coarse bits 0 and 1, one unit cell on two and on four nodes
 xbit0_p3 p3 cd0 vss coarse_cell
 xbit0_n3 n3 cd0 vss coarse_cell
-xbit1_p2 p2 cd1 vss coarse_cell
-xbit1_n2 n2 cd1 vss coarse_cell
+xbit1_p1 p1 cd1 vss coarse_cell
+xbit1_n1 n1 cd1 vss coarse_cell
 xbit1_outp outp cd1 vss coarse_cell
 xbit1_outn outn cd1 vss coarse_cell
 
-* fine bank
-xfine p1 n1 ud0 ud1 ud2 ud3 ud4 ud5 ud6 ud7 ud8 ud9 ud10 ud11 ud12 ud13 ud14 ud15 udb0 udb1 udb2 udb3 udb4 udb5 udb6 udb7 udb8 udb9 udb10 udb11 udb12 udb13 udb14 udb15 vdd vss fine_bank
+* fine bank on p2 and n2, which stand at vdd and vss, mid-way between their
+* edges, when the register switches units
+xfine p2 n2 ud0 ud1 ud2 ud3 ud4 ud5 ud6 ud7 ud8 ud9 ud10 ud11 ud12 ud13 ud14 ud15 udb0 udb1 udb2 udb3 udb4 udb5 udb6 udb7 udb8 udb9 udb10 udb11 udb12 udb13 udb14 udb15 vdd vss fine_bank
 
 * fixed node load
-* sets the top of the range; p1/n1 take less for the fine bank's gates and
-* p2/n2 for the start pulls' junctions
-cfix_p1 p1 vss {3.25f*cap_scale}
-cfix_n1 n1 vss {3.25f*cap_scale}
-cfix_p2 p2 vss {0.25f*cap_scale}
-cfix_n2 n2 vss {0.25f*cap_scale}
+* sets the top of the range; p2/n2 take none, since the start pulls'
+* junctions and the fine bank's gates load them as much
+cfix_p1 p1 vss {3.65f*cap_scale}
+cfix_n1 n1 vss {3.65f*cap_scale}
+cfix_p2 p2 vss {0.0f*cap_scale}
+cfix_n2 n2 vss {0.0f*cap_scale}
 cfix_p3 p3 vss {3.65f*cap_scale}
 cfix_n3 n3 vss {3.65f*cap_scale}
 cfix_outp outp vss {3.65f*cap_scale}
