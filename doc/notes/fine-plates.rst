@@ -25,10 +25,9 @@ fine_span at ss and the thermometer jitter at ff together.
 Design
 ------
 
-Each unit is now a capacitor to vss behind a transmission gate on its ring
-node, and a one-fin nmos holds the plate at vss while the unit is off
-(``unit_drv`` gives the gate and its complement). No node floats in either
-state. The plate's own wire, junctions and gate overlaps are part of the unit,
+Each unit is now a capacitor behind a transmission gate on its ring node, and
+a one-fin device holds the plate while the unit is off (``unit_drv`` gives the
+gate and its complement). No node floats in either state. The plate's own wire, junctions and gate overlaps are part of the unit,
 and at the ring's first size they were as large as the unit it needed, so the
 ring and both banks were doubled.
 
@@ -54,3 +53,27 @@ the plates settled after 0.25, 0.40 and 0.16 ns at tt, ss and ff, inside the
 0.72 ns dwell after each code step, and no plate below -0.006 V. At switch-off
 the hold turns on one inverter before the gate's nmos turns off, so for a few
 picoseconds the node sees the hold through the gate.
+
+The dithered code
+-----------------
+
+With the plates held at vss and the bank on p1 and n1, the loop bench's
+dithered runs at tt applied a code 0.375 unit away from the static preset
+(loop bench at tt, schematic). The register switches units 0.96 of a period
+after an outp rise and releases them at 0.02 (a 16 ns probe of the dithered
+deck), when p1 is about to fall, so a unit switched on pulled its high node
+towards its plate. The bank therefore moved to p2 and n2, which stand at vdd
+and vss, a quarter period from either edge, at that instant, and each plate is
+now held at its node's level then: a pmos to vdd on p2's units, an nmos to vss
+on n2's. The probe shows unit 0's plate at 0.698 V and p2 at 0.683 V when the
+unit turns on.
+
+The bench still printed a dithered code 0.269 unit away from the static
+preset. The static pair runs 9.5 ns and is read from 2 ns, the dithered pair
+is read from 12 to 72 ns, and in between the coarse plates creep (note on the
+drift of the coarse plates). The same static decks run for 72 ns and read over
+the dithered runs' window give 8.4801 against the dithered 8.4807, 0.0006 unit
+apart (``char_b1_c49_u8.sp`` and ``u9.sp`` of the loop bench at tt run to
+72 ns, schematic). The fine bank itself therefore leaves the dithered code
+within 1/64 unit of the static one, and ``loop.dither_offset_units`` measures
+the coarse creep between the windows.
