@@ -35,7 +35,7 @@ set groups {
          xdrvc0 drivers xdrvc1 drivers xdrvc2 drivers xdrvc3 drivers xdrvc4 drivers xdrvc5 drivers xdrvc6 drivers
          xdrvu0 drivers xdrvu1 drivers xdrvu2 drivers xdrvu3 drivers xdrvu4 drivers xdrvu5 drivers xdrvu6 drivers
          xdrvu7 drivers xdrvu8 drivers xdrvu9 drivers xdrvu10 drivers xdrvu11 drivers xdrvu12 drivers
-         xdrvu13 drivers xdrvu14 drivers xdrvu15 drivers}
+         xdrvu13 drivers xdrvu14 drivers xdrvu15 drivers xfine drivers}
 }
 set supplies {
     ring xtop.xdco.v_ring drivers xtop.xdco.v_drivers register xtop.v_register
