@@ -4,7 +4,7 @@ RTL := $(wildcard rtl/*.sv)
 XSCHEM := xschem --rcfile cells/xschemrc -n -s -q -x --tcl 'set undo_type memory'
 CORNER ?= tt
 
-.PHONY: all setup cells rtl test loop loop_fine dco startup model logic power output flow signoff plots clean wireload crossings datasheet
+.PHONY: all setup cells rtl test loop loop_fine dco startup model logic power output flow signoff plots clean wireload crossings datasheet ring_noise
 
 all: cells rtl
 
@@ -43,6 +43,11 @@ startup: setup all
 
 model: setup all
 	tclsh scripts/model_bench.tcl -corner $(CORNER)
+
+# the model's ring noise estimate at tt against one transient of the ring with
+# seeded noise sources sized from .noise
+ring_noise: setup all
+	tclsh scripts/ring_noise_bench.tcl -corner tt
 
 logic: setup all
 	tclsh scripts/logic_bench.tcl

@@ -495,7 +495,7 @@ def ring_noise(free_path, kicks_path, kicked_paths, bias_path, noise_paths, vdd)
         "c_white": c_white,
         "c_flicker": c_flicker,
         "jitter_1m_100m_s": integrated_jitter(c_white, c_flicker, 1e6, 100e6),
-        "phase_noise_1mhz_dbc": 10 * math.log10((2 * math.pi * f0) ** 2 / 2 * (c_white / 1e12 + c_flicker / 1e18)),
+        "phase_noise_1mhz_dbc": phase_noise_dbc(f0, c_white, c_flicker, 1e6),
         "nodes": nodes,
         "assumptions": RING_ASSUMPTIONS,
     }
@@ -626,6 +626,418 @@ def command_reference(args):
     print(f"sigma_s = {data['sigma_s']:.6e}")
 
 
+# transient check: seeded sources sized from .noise, and the edges they move
+
+DIFFERENTIAL_PAIRS = (("p1", "n1"), ("p2", "n2"), ("p3", "n3"), ("outp", "outn"))
+# adjacent Hann bins correlate by 2/3 and the next by 1/6, so a band's mean
+# varies 1 + 2 (2/3)^2 + 2 (1/6)^2 times as much as one of independent bins
+HANN_BAND_VARIANCE = 1.94
+PULL_HALF = 0.25
+
+
+def pseudo_angle(a, b):
+    """Angle of (a, b) in quarter turns, 0 to 4, rising with the true angle and free of atan2,
+    which ngspice's B sources lack; the source deck computes the same expression."""
+    a = np.asarray(a, dtype=float)
+    b = np.asarray(b, dtype=float)
+    with np.errstate(divide="ignore", invalid="ignore"):
+        upper = np.where(a >= 0, b / (a + b), 1 - a / (b - a))
+        lower = np.where(a < 0, 2 - b / (-a - b), 3 + a / (a - b))
+    angle = np.where(b >= 0, upper, lower)
+    if not np.all(np.isfinite(angle)):
+        raise NoiseError("a quadrature pair passes through its origin")
+    return angle
+
+
+def angle_expression(a, b):
+    return (f"{b} >= 0 ? ({a} >= 0 ? {b}/({a}+{b}) : 1 - {a}/({b}-{a})) : "
+            f"({a} < 0 ? 2 - {b}/(-{a}-{b}) : 3 + {a}/({a}-{b}))")
+
+
+def rise_phases(table, nodes, edge, period, level):
+    """Phase of each node's first rising crossing after the reference edge, 0 to 1."""
+    t = next(iter(table.values()))
+    phases = {}
+    for node in nodes:
+        rises = rising(t, column(table, node), level)
+        after = rises[rises >= edge]
+        if len(after) == 0:
+            raise NoiseError(f"{node} does not rise after the reference edge")
+        phases[node] = float((after[0] - edge) / period % 1.0)
+    return phases
+
+
+def quadrature_pair(lags):
+    """The differential pair a quarter cycle from p1-n1 that the phase estimate takes with it."""
+    first = DIFFERENTIAL_PAIRS[0]
+    distance = {pair: abs((lags[pair[0]] - lags[first[0]]) % 0.5 - 0.25) for pair in DIFFERENTIAL_PAIRS[1:]}
+    second = min(distance, key=distance.get)
+    if distance[second] > 0.0625:
+        raise NoiseError(f"no differential pair within 1/16 cycle of quadrature to {first[0]}-{first[1]}")
+    return first, second
+
+
+def source_tables(table, estimate, vdd, white_step, boost, grid=128):
+    """Every ring node's source amplitudes against the phase estimate, from the estimate's noise fits.
+
+    The white source has unit gaussian samples white_step apart, linear
+    between them, of one-sided density 2 white_step well below 1/white_step,
+    so its table is sqrt(S/(2 white_step)). Each node's flicker is split into
+    a pull-up source for the half cycle around its rising crossing and a
+    pull-down one for the other half, independent like the estimate's two isf
+    lobes, and scaled by boost in amplitude.
+    """
+    level = vdd / 2
+    t = next(iter(table.values()))
+    period, rises = period_at_end(t, column(table, "outp"), level)
+    starts = rises[rises + period <= t[-1]]
+    if len(starts) == 0:
+        raise NoiseError("no whole cycle in the start record")
+    edge = float(starts[-1])
+    lags = rise_phases(table, RING_NODES, edge, period, level)
+
+    (a_pos, a_neg), (b_pos, b_neg) = quadrature_pair(lags)
+    phases = np.arange(grid) / grid
+    at = edge + phases * period
+
+    def differential(pos, neg):
+        return np.interp(at, t, column(table, pos)) - np.interp(at, t, column(table, neg))
+
+    # the second pair may lag or lead; its sign is taken so that the estimate rises
+    angle = pseudo_angle(differential(a_pos, a_neg), differential(b_pos, b_neg))
+    if np.median(np.diff(angle) % 4.0) > 2:
+        b_pos, b_neg = b_neg, b_pos
+        angle = pseudo_angle(differential(a_pos, a_neg), differential(b_pos, b_neg))
+    turn = np.diff(np.append(angle, angle[0])) % 4.0
+    if np.any(turn <= 0) or np.any(turn >= 1) or abs(np.sum(turn) - 4.0) > 1e-6:
+        raise NoiseError("the phase estimate does not turn once, steadily, in a cycle")
+    order = np.argsort(angle)
+
+    nodes = {}
+    for rep, data in estimate["nodes"].items():
+        for node in data["represents"]:
+            shifted = phases - (lags[node] - lags[rep])
+            white = periodic(data["bias_phase"], np.clip(data["white_a2_per_hz"], 0, None), shifted)
+            flicker = periodic(data["bias_phase"], np.clip(data["flicker_a2"], 0, None), shifted)
+            up = np.abs((phases - lags[node] + 0.5) % 1.0 - 0.5) < PULL_HALF
+            root = boost * np.sqrt(flicker)
+            nodes[node] = {
+                "white": np.sqrt(white / (2 * white_step))[order],
+                "up": np.where(up, root, 0.0)[order],
+                "down": np.where(up, 0.0, root)[order],
+            }
+    missing = set(RING_NODES) - set(nodes)
+    if missing:
+        raise NoiseError(f"the estimate stands for no source at {', '.join(sorted(missing))}")
+    return {
+        "angle": angle[order],
+        "phase": phases[order],
+        "pair": ((a_pos, a_neg), (b_pos, b_neg)),
+        "nodes": nodes,
+        "lags": lags,
+        "period": period,
+    }
+
+
+def flicker_sequence(rng, count, step, cut):
+    """count samples step apart of a random-phase multisine with a one-sided density of exactly 1/f
+    at every bin from 1/(count step) up to cut, and nothing above it."""
+    length = count * step
+    bins = np.arange(count // 2 + 1)
+    f = bins / length
+    inside = (bins > 0) & (f <= cut)
+    if np.count_nonzero(inside) < 2:
+        raise NoiseError("the flicker band holds fewer than two bins")
+    spectrum = np.zeros(len(bins), dtype=complex)
+    amplitude = np.sqrt(2 / (f[inside] * length))
+    spectrum[inside] = amplitude * count / 2 * np.exp(2j * math.pi * rng.random(np.count_nonzero(inside)))
+    return np.fft.irfft(spectrum, count)
+
+
+def pwl_table(angle, values):
+    """pwl points of a periodic table in the phase estimate, wrapped once at either end."""
+    x = np.concatenate([[angle[-1] - 4.0], angle, [angle[0] + 4.0]])
+    y = np.concatenate([[values[-1]], values, [values[0]]])
+    return ", ".join(f"{xi:.6f}, {yi:.6e}" for xi, yi in zip(x, y))
+
+
+def wrap_lines(text, width=100):
+    lines, line = [], ""
+    for word in text.split(" "):
+        if line and len(line) + len(word) > width:
+            lines.append(line)
+            line = "+"
+        line += " " + word if line else word
+    lines.append(line)
+    return "\n".join(lines)
+
+
+def time_series(step, values, segment=10000):
+    """B-source expression of samples step apart from time 0, linear between them and zero outside.
+
+    ngspice parses a pwl in a time that grows with the square of its length
+    and extrapolates past its ends, so the waveform is a sum of short pwls,
+    each ramping from and to zero over its neighbours' samples and held at
+    zero by a second point at either end.
+    """
+    values = np.asarray(values, dtype=float)
+    parts = []
+    for first in range(0, len(values), segment):
+        chunk = values[first:first + segment]
+        index = np.arange(first - 2, first + len(chunk) + 2)
+        padded = np.concatenate([[0.0, 0.0], chunk, [0.0, 0.0]])
+        points = ", ".join(f"{i * step:.6e}, {value:.6e}" for i, value in zip(index, padded))
+        parts.append(f"pwl(time, {points})")
+    return " + ".join(parts)
+
+
+def source_deck(tables, nets, stop, white_step, flicker_step, flicker_cut, seed):
+    """Phase estimate, seeded sources and the current into every ring node, as ngspice lines.
+
+    Every source is a B source of time: trrandom's steps and a pwl source's
+    corners are breakpoints, and ngspice stops with timestep too small where
+    two of them nearly meet.
+    """
+    (a_pos, a_neg), (b_pos, b_neg) = tables["pair"]
+    lines = [
+        f"bquad_a quad_a 0 v = v({nets[a_pos]})-v({nets[a_neg]})",
+        f"bquad_b quad_b 0 v = v({nets[b_pos]})-v({nets[b_neg]})",
+        "btheta theta 0 v = " + angle_expression("v(quad_a)", "v(quad_b)"),
+    ]
+    white_count = int(math.ceil(stop / white_step)) + 2
+    flicker_count = int(math.ceil(stop / flicker_step)) + 2
+    rng = np.random.default_rng(seed)
+    for node in RING_NODES:
+        white = rng.standard_normal(white_count)
+        lines.append(wrap_lines(f"bwhite_{node} white_{node} 0 v = {time_series(white_step, white)}"))
+        parts = [f"v(white_{node})*pwl(v(theta), {pwl_table(tables['angle'], tables['nodes'][node]['white'])})"]
+        for half in ("up", "down"):
+            flicker = flicker_sequence(rng, flicker_count, flicker_step, flicker_cut)
+            lines.append(wrap_lines(f"bflicker_{half}_{node} flicker_{half}_{node} 0 v = "
+                                    f"{time_series(flicker_step, flicker)}"))
+            parts.append(f"v(flicker_{half}_{node})*pwl(v(theta), "
+                         f"{pwl_table(tables['angle'], tables['nodes'][node][half])})")
+        # current from ground into the node, as the kicks
+        lines.append(wrap_lines(f"bnoise_{node} 0 {nets[node]} i = " + " + ".join(parts)))
+    return "\n".join(lines) + "\n"
+
+
+def command_sources(args):
+    estimate = load(args.estimate)
+    table = read_table(args.start)
+    nets = dict(item.split("=", 1) for item in args.nets.split(","))
+    missing = [node for node in RING_NODES if node not in nets]
+    if missing:
+        raise NoiseError(f"--nets names no net for {', '.join(missing)}")
+    tables = source_tables(table, estimate, args.vdd, args.white_step, args.boost)
+    cut = args.flicker_cut_fraction * estimate["f0_hz"]
+    with open(args.out, "w") as handle:
+        handle.write(source_deck(tables, nets, args.stop, args.white_step, args.flicker_step, cut, args.seed))
+    print(f"flicker_cut_hz = {cut:.6e}")
+    print(f"quadrature = {'-'.join(tables['pair'][0])},{'-'.join(tables['pair'][1])}")
+
+
+# the edges that the sources moved
+
+def excess_periods(edges):
+    """Period deviations of an edge sequence from its mean, and the mean period."""
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or len(edges) < 64:
+        raise NoiseError(f"{len(edges)} edges, need 64 or more")
+    periods = np.diff(edges)
+    if np.any(periods <= 0):
+        raise NoiseError("edge times do not increase")
+    mean = float(np.mean(periods))
+    if np.any(np.abs(periods - mean) > 0.25 * mean):
+        raise NoiseError("a period departs from the mean by over a quarter: a lost or extra edge")
+    index = np.arange(len(periods))
+    trend = np.polyval(np.polyfit(index, periods, 1), index)
+    return periods - trend, mean
+
+
+def period_spectrum(deviations, period):
+    """One-sided Hann periodogram of the period deviations, s^2/Hz, without the lowest bins."""
+    count = len(deviations)
+    window = np.hanning(count)
+    spectrum = np.fft.rfft(window * deviations)
+    power = 2 * period / (count * np.mean(window**2)) * np.abs(spectrum) ** 2
+    f = np.arange(len(power)) / (count * period)
+    # the lowest bins hold the window's leakage of the trend taken out
+    keep = slice(3, len(power) - 1)
+    return f[keep], power[keep]
+
+
+def flicker_shape(f, f0, cut):
+    """Period-deviation density of S_x = 1/f^3, band-limited at cut."""
+    f = np.asarray(f, dtype=float)
+    return np.where(f <= cut, 4 * np.sin(math.pi * f / f0) ** 2 / f**3, 0.0)
+
+
+def fit_time_noise(f, power, f0, cut, per_decade=10):
+    """c_white and c_flicker of S_x = c_white/f^2 + c_flicker/f^3 from a period-deviation periodogram,
+    with their covariance.
+
+    White time noise gives period deviations of flat density 4 pi^2 c_white/f0^2
+    (the aliases of 1/f^2 sum to that exactly), and flicker 4 sin^2(pi f/f0) c_flicker/f^3.
+    The periodogram is averaged in bands spaced per_decade to the decade and
+    fitted in relative error, each band weighted by its count of bins.
+    """
+    f = np.asarray(f, dtype=float)
+    power = np.asarray(power, dtype=float)
+    edges = np.logspace(math.log10(f[0]), math.log10(f[-1] * (1 + 1e-9)),
+                        int(math.ceil(per_decade * math.log10(f[-1] / f[0]))) + 1)
+    band = np.searchsorted(edges, f, side="right") - 1
+    rows, observed, counts = [], [], []
+    shape = flicker_shape(f, f0, cut)
+    for index in np.unique(band):
+        inside = band == index
+        rows.append([1.0, float(np.mean(shape[inside]))])
+        observed.append(float(np.mean(power[inside])))
+        counts.append(int(np.count_nonzero(inside)))
+    rows, observed, counts = np.array(rows), np.array(observed), np.array(counts)
+    if np.count_nonzero(rows[:, 1] > 0) < 3 or np.count_nonzero(rows[:, 1] == 0) < 3:
+        raise NoiseError("too few bands below and above the flicker cut for a fit")
+
+    # iteratively reweighted least squares in relative error, each step
+    # shortened until the model stays positive in every band
+    coefficients = np.array([np.mean(observed[rows[:, 1] == 0]), 0.0])
+    below = rows[:, 1] > 0
+    coefficients[1] = max(float(np.mean((observed[below] - coefficients[0]) / rows[below, 1])),
+                          1e-3 * coefficients[0] / float(np.max(rows[:, 1])))
+    for _ in range(50):
+        model = rows @ coefficients
+        weight = counts / (HANN_BAND_VARIANCE * model**2)
+        normal = rows.T @ (rows * weight[:, None])
+        full = np.linalg.solve(normal, rows.T @ (observed * weight))
+        target, step = full, 1.0
+        while np.any(target <= 0) and step > 1e-6:
+            step /= 2
+            target = coefficients + step * (full - coefficients)
+        if np.any(target <= 0):
+            raise NoiseError("the fit finds no positive white and flicker parts")
+        done = np.allclose(target, coefficients, rtol=1e-9)
+        coefficients = target
+        if done:
+            break
+    else:
+        raise NoiseError("the noise fit does not converge")
+    covariance = np.linalg.inv(normal)
+    scale = f0**2 / (4 * math.pi**2)
+    c_white, c_flicker = coefficients[0] * scale, coefficients[1]
+    jacobian = np.diag([scale, 1.0])
+    return c_white, c_flicker, jacobian @ covariance @ jacobian
+
+
+def phase_noise_dbc(f0, c_white, c_flicker, offset):
+    """L(offset) of S_x = c_white/f^2 + c_flicker/f^3, one-sided, in dBc/Hz."""
+    return 10 * math.log10((2 * math.pi * f0) ** 2 / 2 * (c_white / offset**2 + c_flicker / offset**3))
+
+
+def phase_noise_sigma_db(c_white, c_flicker, covariance, offset):
+    gradient = np.array([1 / offset**2, 1 / offset**3])
+    value = c_white / offset**2 + c_flicker / offset**3
+    return float(10 / math.log(10) * math.sqrt(gradient @ covariance @ gradient) / value)
+
+
+def figure_of_merit(phase_noise, f0, offset, power_w):
+    if power_w <= 0:
+        raise NoiseError("supply power must be positive")
+    return phase_noise - 20 * math.log10(f0 / offset) + 10 * math.log10(power_w / 1e-3)
+
+
+def mean_supply_power(t, current, vdd, start, stop):
+    """Mean of vdd times the supply current over start..stop, by the trapezoid rule."""
+    t = np.asarray(t, dtype=float)
+    current = np.asarray(current, dtype=float)
+    inside = (t >= start) & (t <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise NoiseError("no supply current samples in the window")
+    ti, ii = t[inside], current[inside]
+    power = vdd * float(np.sum(np.diff(ti) * (ii[1:] + ii[:-1]) / 2) / (ti[-1] - ti[0]))
+    if power <= 0:
+        raise NoiseError(f"supply power {power:.3g} W is not positive; is the source's current sign right?")
+    return power
+
+
+def transient_noise(record_path, estimate_path, vdd, settle, stop, boost, cut_fraction, supply,
+                    offsets=(1e6, 10e6)):
+    estimate = load(estimate_path)
+    table = read_table(record_path)
+    t = next(iter(table.values()))
+    if supply not in table:
+        raise NoiseError(f"{record_path}: no column {supply}")
+    if t[-1] < stop * (1 - 1e-9):
+        raise NoiseError(f"{record_path}: the record ends at {t[-1]:.6e} s, before the run's stop at {stop:.6e} s")
+    if stop <= settle:
+        raise NoiseError("the run stops before the settling time")
+    edges = rising(t, column(table, "outp"), vdd / 2)
+    edges = edges[edges >= settle]
+    deviations, period = excess_periods(edges)
+    f0 = 1 / period
+    cut = cut_fraction * estimate["f0_hz"]
+    f, power = period_spectrum(deviations, period)
+    c_white, boosted, covariance = fit_time_noise(f, power, f0, cut)
+    c_flicker = boosted / boost**2
+    covariance = covariance * np.array([[1, 1 / boost**2], [1 / boost**2, 1 / boost**4]])
+    power_w = mean_supply_power(t, table[supply], vdd, edges[0], edges[-1])
+
+    result = {
+        "kind": "ring_noise_transient",
+        "f0_hz": f0,
+        "power_w": power_w,
+        "edges": len(edges),
+        "window_s": float(edges[-1] - edges[0]),
+        "lowest_offset_hz": float(f[0]),
+        "flicker_boost": boost,
+        "flicker_cut_hz": cut,
+        "transient": {"c_white": c_white, "c_flicker": c_flicker,
+                      "c_white_sigma": math.sqrt(covariance[0, 0]),
+                      "c_flicker_sigma": math.sqrt(covariance[1, 1])},
+        "estimate": {"f0_hz": estimate["f0_hz"], "c_white": estimate["c_white"],
+                     "c_flicker": estimate["c_flicker"]},
+    }
+    for offset in offsets:
+        key = f"{offset / 1e6:g}mhz"
+        measured = phase_noise_dbc(f0, c_white, c_flicker, offset)
+        predicted = phase_noise_dbc(estimate["f0_hz"], estimate["c_white"], estimate["c_flicker"], offset)
+        result["transient"][f"l_{key}_dbc"] = measured
+        result["transient"][f"l_{key}_sigma_db"] = phase_noise_sigma_db(c_white, c_flicker, covariance, offset)
+        result["estimate"][f"l_{key}_dbc"] = predicted
+        result[f"difference_{key}_db"] = predicted - measured
+    key = f"{offsets[0] / 1e6:g}mhz"
+    result["transient"][f"fom_{key}_db"] = figure_of_merit(
+        result["transient"][f"l_{key}_dbc"], f0, offsets[0], power_w)
+    result["estimate"][f"fom_{key}_db"] = figure_of_merit(
+        result["estimate"][f"l_{key}_dbc"], estimate["f0_hz"], offsets[0], power_w)
+    return result
+
+
+def command_transient(args):
+    result = transient_noise(args.record, args.estimate, args.vdd, args.settle, args.stop, args.boost,
+                             args.flicker_cut_fraction, args.supply)
+    result["cpu_s"] = args.cpu
+    with open(args.out, "w") as handle:
+        json.dump(result, handle, indent=1)
+    transient, estimate = result["transient"], result["estimate"]
+    print(f"f0_ghz = {result['f0_hz'] / 1e9:.5f}")
+    print(f"estimate_f0_ghz = {estimate['f0_hz'] / 1e9:.5f}")
+    print(f"power_mw = {result['power_w'] * 1e3:.4f}")
+    print(f"edges = {result['edges']}")
+    print(f"lowest_offset_mhz = {result['lowest_offset_hz'] / 1e6:.3f}")
+    for side, data in (("estimate", estimate), ("transient", transient)):
+        print(f"{side}_c_white = {data['c_white']:.4e}")
+        print(f"{side}_c_flicker = {data['c_flicker']:.4e}")
+    print(f"transient_c_white_sigma = {transient['c_white_sigma']:.3e}")
+    print(f"transient_c_flicker_sigma = {transient['c_flicker_sigma']:.3e}")
+    for key in ("1mhz", "10mhz"):
+        print(f"estimate_l_{key}_dbc = {estimate[f'l_{key}_dbc']:.2f}")
+        print(f"transient_l_{key}_dbc = {transient[f'l_{key}_dbc']:.2f}")
+        print(f"transient_l_{key}_sigma_db = {transient[f'l_{key}_sigma_db']:.2f}")
+        print(f"difference_{key}_db = {result[f'difference_{key}_db']:.2f}")
+    print(f"estimate_fom_1mhz_db = {estimate['fom_1mhz_db']:.2f}")
+    print(f"transient_fom_1mhz_db = {transient['fom_1mhz_db']:.2f}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="ring_noise.py")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -651,6 +1063,27 @@ def main(argv=None):
     ring.add_argument("--cpu", type=float, default=0.0)
     ring.add_argument("--out", required=True)
     ring.set_defaults(run=command_ring)
+
+    sources = commands.add_parser("sources", help="seeded noise sources of the ring, sized from the estimate")
+    transient = commands.add_parser("transient", help="phase noise of the noisy transient against the estimate")
+    for command in (sources, transient):
+        command.add_argument("--estimate", required=True)
+        command.add_argument("--vdd", type=float, required=True)
+        command.add_argument("--stop", type=float, required=True, help="end of the transient")
+        command.add_argument("--flicker-cut-fraction", type=float, required=True, help="of the estimate's f0")
+        command.add_argument("--boost", type=float, required=True, help="flicker amplitude scale")
+        command.add_argument("--out", required=True)
+    sources.add_argument("--start", required=True)
+    sources.add_argument("--nets", required=True, help="node=net pairs, comma-separated")
+    sources.add_argument("--seed", type=int, required=True)
+    sources.add_argument("--white-step", type=float, required=True)
+    sources.add_argument("--flicker-step", type=float, required=True)
+    sources.set_defaults(run=command_sources)
+    transient.add_argument("--record", required=True)
+    transient.add_argument("--settle", type=float, required=True)
+    transient.add_argument("--supply", required=True, help="column of the ring's supply current")
+    transient.add_argument("--cpu", type=float, default=0.0)
+    transient.set_defaults(run=command_transient)
 
     trip = commands.add_parser("trip", help="trip points of the reference path's inverters")
     trip.add_argument("sweep")

@@ -23,20 +23,7 @@ proc fail {message} {
     exit 1
 }
 
-# tuning table: fine codes 1 and 13 at five coarse codes in every band
-set tuning_names {}
-for {set band 0} {$band < 4} {incr band} {
-    foreach fine {1 13} {
-        set name tune_b${band}_f$fine
-        run_deck $name $band [lmap code {127 96 64 32 0} { list $code $fine }]
-        lappend tuning_names $name
-    }
-}
-
-# detector offset and resolving time
-set text [read_text [file join $::root tb cells bbpd_sweep.sp]]
-set text [string map [list {$ROOT} $::root] $text]
-write_text detector.sp $text
+set tuning_names [tuning_table_decks]
 
 # fine unit against the threshold of its switch, at 4 GHz and mid-rail: one
 # unit of fine_bank as netlisted, its switch offset by -3, 0 and +3 sigma
@@ -77,12 +64,12 @@ foreach {shift gate} {-3 vdd 0 vdd 3 vdd 0 0} {
 }
 append d ".endc\n.end\n"
 write_text unit.sp $d
-set ::log_only {detector unit}
+lappend ::log_only unit
 
 # the decks as a pool, in four waves: every deck that needs nothing, then
 # those that need the tuning table or the trip points, then the ring's start
 # at the 4 GHz point, then the kicks and bias points that its record places
-run_all [concat $tuning_names detector unit [ref_trip_deck $vdd]]
+run_all [concat $tuning_names [detector_deck] unit [ref_trip_deck $vdd]]
 measure_tuning $tuning_names $vdd
 set tuning_cpu [cpu_of $tuning_names]
 set detector_cpu [cpu_of detector]
@@ -101,12 +88,8 @@ set unit_sigma [expr {abs($unit(unit_on_high_f) - $unit(unit_on_low_f)) / 6.0 / 
 write_text unit.json "{\"unit_sigma\": $unit_sigma, \"unit_on_f\": $unit(unit_on_f), \"unit_off_f\": $unit(unit_off_f)}\n"
 
 # device noise at the 4 GHz point and along the reference path
-set lock [parse_figures [exec 2>@ stderr python3 [file join $::root model bench.py] params \
-    --corner $corner --tuning tuning.txt --detector detector.log --out params.json]]
-set units [expr {int(round([dict get $lock fine_4g]))}]
-set units [expr {min(13, max(1, $units))}]
-set band_4g [dict get $lock band_4g]
-set code_4g [dict get $lock code_4g]
+set lock [lock_point $corner]
+lassign [lock_codes $lock] band_4g code_4g units
 run_all [ring_start_deck $band_4g $code_4g $units]
 set ring_names [ring_decks $band_4g $code_4g $units $vdd]
 run_all $ring_names

@@ -30,6 +30,40 @@ proc noise_tool {args} {
     return $out
 }
 
+# tuning table: fine codes 1 and 13 at five coarse codes in every band
+proc tuning_table_decks {} {
+    set names {}
+    for {set band 0} {$band < 4} {incr band} {
+        foreach fine {1 13} {
+            set name tune_b${band}_f$fine
+            run_deck $name $band [lmap code {127 96 64 32 0} { list $code $fine }]
+            lappend names $name
+        }
+    }
+    return $names
+}
+
+# detector offset and resolving time
+proc detector_deck {} {
+    set text [read_text [file join $::root tb cells bbpd_sweep.sp]]
+    write_text detector.sp [string map [list {$ROOT} $::root] $text]
+    lappend ::log_only detector
+    return detector
+}
+
+# the search's 4 GHz point from the tuning table, as the model takes it
+proc lock_point {corner} {
+    set out [exec 2>@ stderr python3 [file join $::root model bench.py] params \
+        --corner $corner --tuning tuning.txt --detector detector.log --out params.json]
+    return [parse_figures $out]
+}
+
+# band, coarse code and the whole fine code nearest the lock point
+proc lock_codes {lock} {
+    set units [expr {int(round([dict get $lock fine_4g]))}]
+    return [list [dict get $lock band_4g] [dict get $lock code_4g] [expr {min(13, max(1, $units))}]]
+}
+
 proc ring_net {node} {
     return [expr {$node in {outp outn} ? $node : "ring_$node"}]
 }

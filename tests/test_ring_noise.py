@@ -317,3 +317,240 @@ def test_ring_cli_writes_json_and_fails_on_a_short_noise_file(tmp_path):
     result = run_cli(*args, "--noise", tmp_path / "short.txt")
     assert result.returncode != 0
     assert "noise spectra" in result.stderr
+
+
+# transient check: sources
+
+LAGS = {"outp": 0.0, "n1": 0.125, "n2": 0.25, "n3": 0.375, "outn": 0.5, "p1": 0.625, "p2": 0.75, "p3": 0.875}
+
+
+def ring_record(cycles=6, step=0.5e-12):
+    t = np.arange(0, cycles * PERIOD, step)
+    return {"time": t, **{f"v({node})": VDD / 2 * (1 + np.sin(2 * math.pi * (t / PERIOD - lag)))
+                          for node, lag in LAGS.items()}}
+
+
+def estimate_nodes(white_p2=None, flicker=1e-16):
+    phases = np.arange(16) / 16
+    white_p2 = np.full(16, 4e-23) if white_p2 is None else white_p2
+    return {"f0_hz": 1 / PERIOD, "nodes": {
+        "p1": {"represents": ["p1", "n1"], "bias_phase": phases.tolist(),
+               "white_a2_per_hz": [4e-23] * 16, "flicker_a2": [flicker] * 16},
+        "p2": {"represents": ["p2", "n2", "p3", "n3", "outp", "outn"], "bias_phase": phases.tolist(),
+               "white_a2_per_hz": list(white_p2), "flicker_a2": [flicker] * 16},
+    }}
+
+
+def test_pseudo_angle_turns_once_in_quarters():
+    turn = np.linspace(0, 2 * math.pi, 97)[:-1]
+    angle = ring_noise.pseudo_angle(np.cos(turn), np.sin(turn))
+    assert angle[::24] == pytest.approx([0, 1, 2, 3], abs=1e-12)
+    assert np.all(np.diff(angle) > 0)
+
+
+def test_pseudo_angle_at_the_origin_fails():
+    with pytest.raises(ring_noise.NoiseError, match="origin"):
+        ring_noise.pseudo_angle([1.0, 0.0], [0.5, 0.0])
+
+
+def test_quadrature_pair_is_a_quarter_cycle_from_p1():
+    assert ring_noise.quadrature_pair(LAGS) == (("p1", "n1"), ("p3", "n3"))
+    with pytest.raises(ring_noise.NoiseError, match="quadrature"):
+        ring_noise.quadrature_pair({**LAGS, "p2": 0.625, "p3": 0.625, "outp": 0.625})
+
+
+def test_source_tables_size_white_and_split_flicker_at_the_rising_crossing():
+    tables = ring_noise.source_tables(ring_record(), estimate_nodes(), VDD, white_step=5e-12, boost=10)
+    assert tables["lags"] == pytest.approx(LAGS, abs=1e-3)
+    assert tables["pair"] == (("p1", "n1"), ("p3", "n3"))
+    assert np.all(np.diff(tables["angle"]) > 0)
+    p1 = tables["nodes"]["p1"]
+    assert p1["white"] == pytest.approx(math.sqrt(4e-23 / (2 * 5e-12)))
+    distance = np.abs((tables["phase"] - LAGS["p1"] + 0.5) % 1.0 - 0.5)
+    assert np.all(p1["up"][distance < 0.24] == pytest.approx(10 * 1e-8))
+    assert np.all(p1["down"][distance < 0.24] == 0)
+    assert np.all(p1["up"][distance > 0.26] == 0)
+    assert np.all(p1["down"][distance > 0.26] == pytest.approx(10 * 1e-8))
+
+
+def test_source_tables_carry_the_noise_of_the_node_that_stands_for_them_one_lag_later():
+    peak = np.where(np.arange(16) == 4, 9e-23, 1e-23)
+    tables = ring_noise.source_tables(ring_record(), estimate_nodes(white_p2=peak), VDD, 5e-12, 1)
+    for node in ("p2", "p3", "outp"):
+        white = tables["nodes"][node]["white"]
+        at = tables["phase"][np.argmax(white)]
+        assert at == pytest.approx((4 / 16 + LAGS[node] - LAGS["p2"]) % 1.0, abs=1e-9)
+
+
+def test_source_tables_fail_on_a_ring_that_does_not_turn():
+    record = ring_record()
+    record["v(p3)"], record["v(n3)"] = record["v(p1)"].copy(), record["v(n1)"].copy()
+    with pytest.raises(ring_noise.NoiseError):
+        ring_noise.source_tables(record, estimate_nodes(), VDD, 5e-12, 1)
+
+
+def test_flicker_sequence_has_exactly_one_over_f_up_to_the_cut():
+    count, step, cut = 4096, 100e-12, 500e6
+    values = ring_noise.flicker_sequence(np.random.default_rng(3), count, step, cut)
+    f = np.arange(count // 2 + 1) / (count * step)
+    density = 2 * step / count * np.abs(np.fft.rfft(values)) ** 2
+    inside = (f > 0) & (f <= cut)
+    assert density[inside] == pytest.approx(1 / f[inside], rel=1e-9)
+    assert np.all(density[f > cut] < 1e-12 * density[inside].min())
+
+
+def ngspice_pwl(x, points):
+    """ngspice's pwl function: binary search, linear inside and past either end."""
+    xs, ys = points[0::2], points[1::2]
+    k = np.clip(np.searchsorted(xs, x, side="right") - 1, 0, len(xs) - 2)
+    return ys[k] + (ys[k + 1] - ys[k]) * (x - xs[k]) / (xs[k + 1] - xs[k])
+
+
+def evaluate_series(expression, t):
+    total = np.zeros_like(t)
+    for body in expression.split("pwl(time, ")[1:]:
+        points = np.array([float(value) for value in body.rstrip(" +)").split(",")])
+        total += ngspice_pwl(t, points)
+    return total
+
+
+def test_time_series_segments_add_to_the_samples_and_vanish_outside():
+    values = np.array([0.5, -1.0, 2.0, 0.25, -0.75, 1.5, 1.0])
+    expression = ring_noise.time_series(1e-12, values, segment=3)
+    assert expression.count("pwl(time") == 3
+    t = np.linspace(-5e-12, 12e-12, 341)
+    expected = np.interp(t, np.arange(len(values)) * 1e-12, values, left=0.0, right=0.0)
+    ends = (t > -1e-12) & (t < 0) | (t > 6e-12) & (t < 7e-12)
+    assert evaluate_series(expression, t)[~ends] == pytest.approx(expected[~ends], abs=1e-9)
+
+
+# transient check: the edges
+
+F0 = 4e9
+CUT = 500e6
+
+
+def noisy_edges(count, c_white, c_flicker, seed=5):
+    """Rising edges of a ring with a known white random walk and a known 1/f^3 excess time up to CUT."""
+    rng = np.random.default_rng(seed)
+    period = 1 / F0
+    walk = np.cumsum(rng.normal(0, math.sqrt(2 * math.pi**2 * c_white * period), count))
+    f = np.arange(count // 2 + 1) / (count * period)
+    inside = (f > 0) & (f <= CUT)
+    spectrum = np.zeros(len(f), dtype=complex)
+    amplitude = np.sqrt(2 * c_flicker / f[inside] ** 3 / (count * period))
+    spectrum[inside] = amplitude * count / 2 * np.exp(2j * math.pi * rng.random(np.count_nonzero(inside)))
+    return np.arange(count) * period + walk + np.fft.irfft(spectrum, count)
+
+
+def fitted(edges):
+    deviations, period = ring_noise.excess_periods(edges)
+    f, power = ring_noise.period_spectrum(deviations, period)
+    return ring_noise.fit_time_noise(f, power, 1 / period, CUT)
+
+
+def test_period_spectrum_of_white_deviations_has_their_variance():
+    deviations = np.random.default_rng(2).normal(0, 1e-13, 1 << 14)
+    f, power = ring_noise.period_spectrum(deviations, 1 / F0)
+    assert np.mean(power) == pytest.approx(2 / F0 * 1e-26, rel=0.03)
+    assert f[0] == pytest.approx(3 * F0 / len(deviations))
+
+
+@pytest.mark.parametrize("c_white, c_flicker", [(3e-18, 4e-10), (1.5e-18, 4e-10), (3e-18, 2e-10)])
+def test_fit_recovers_white_and_flicker_time_noise(c_white, c_flicker):
+    white, flicker, covariance = fitted(noisy_edges(1 << 15, c_white, c_flicker))
+    assert white == pytest.approx(c_white, rel=0.04)
+    assert flicker == pytest.approx(c_flicker, rel=0.15)
+    assert math.sqrt(covariance[0, 0]) == pytest.approx(0.012 * white, rel=0.3)
+
+
+def test_fit_of_white_noise_alone_finds_little_flicker():
+    white, flicker, _ = fitted(noisy_edges(1 << 15, 3e-18, 1e-16))
+    assert white == pytest.approx(3e-18, rel=0.04)
+    assert flicker < 0.01 * 4e-10
+
+
+def test_swapped_edges_fail():
+    edges = noisy_edges(256, 3e-18, 4e-10)
+    edges[[100, 101]] = edges[[101, 100]]
+    with pytest.raises(ring_noise.NoiseError, match="increase"):
+        ring_noise.excess_periods(edges)
+
+
+def test_a_lost_edge_fails():
+    edges = np.delete(noisy_edges(256, 3e-18, 4e-10), 100)
+    with pytest.raises(ring_noise.NoiseError, match="lost or extra"):
+        ring_noise.excess_periods(edges)
+
+
+def test_too_few_edges_fail():
+    with pytest.raises(ring_noise.NoiseError, match="64"):
+        ring_noise.excess_periods(np.arange(20) / F0)
+
+
+def test_phase_noise_and_figure_of_merit_of_known_coefficients():
+    # (2 pi 4 GHz)^2 / 2 * (2e-18 / 1e12 + 1e-12 / 1e18) = 9.4748e-10
+    level = ring_noise.phase_noise_dbc(F0, 2e-18, 1e-12, 1e6)
+    assert level == pytest.approx(10 * math.log10(9.4748e-10), abs=1e-3)
+    assert ring_noise.figure_of_merit(-90.0, F0, 1e6, 0.5e-3) == pytest.approx(
+        -90 - 20 * math.log10(4000) - 10 * math.log10(2), abs=1e-9)
+    with pytest.raises(ring_noise.NoiseError):
+        ring_noise.figure_of_merit(-90.0, F0, 1e6, 0.0)
+
+
+def test_mean_supply_power_and_its_sign():
+    t = np.linspace(0, 1e-9, 101)
+    current = 0.7e-3 + 0.2e-3 * np.sin(2 * math.pi * t / 0.25e-9)
+    assert ring_noise.mean_supply_power(t, current, VDD, 0, 1e-9) == pytest.approx(0.49e-3, rel=1e-3)
+    with pytest.raises(ring_noise.NoiseError, match="sign"):
+        ring_noise.mean_supply_power(t, -current, VDD, 0, 1e-9)
+    with pytest.raises(ring_noise.NoiseError, match="no supply"):
+        ring_noise.mean_supply_power(t, current, VDD, 2e-9, 3e-9)
+
+
+def write_record(path, edges, current=0.7e-3, ramp=5e-12):
+    """An ngspice record whose outp crosses vdd/2 upwards at the edges and downwards halfway between."""
+    falls = (edges[:-1] + edges[1:]) / 2
+    t = np.sort(np.concatenate([edges - ramp, edges + ramp, falls - ramp, falls + ramp]))
+    level = np.concatenate([[0.0, VDD, VDD, 0.0]] * len(falls) + [[0.0, VDD]])
+    with open(path, "w") as handle:
+        handle.write(" time v(outp) i(vsupply_dco)\n")
+        for time, value in zip(t, level):
+            handle.write(f" {time:.15e} {value:.6e} {current:.6e}\n")
+
+
+def test_transient_check_agrees_with_an_estimate_of_the_same_coefficients(tmp_path):
+    # the case estimate: 4 GHz, c_white 2e-18, c_flicker 1e-12; the ring's flicker boosted by 10
+    edges = 1e-9 + noisy_edges(1 << 13, 2e-18, 100 * 1e-12)
+    write_record(tmp_path / "record.txt", edges)
+    result = ring_noise.transient_noise(tmp_path / "record.txt", CASES / "ring_noise.json", VDD, 0.5e-9,
+                                        edges[-1], 10, 0.125, "i(vsupply_dco)")
+    assert result["f0_hz"] == pytest.approx(F0, rel=1e-4)
+    assert result["power_w"] == pytest.approx(0.49e-3, rel=1e-6)
+    assert result["transient"]["c_white"] == pytest.approx(2e-18, rel=0.06)
+    assert result["transient"]["c_flicker"] == pytest.approx(1e-12, rel=0.25)
+    assert abs(result["difference_1mhz_db"]) < 0.7
+    assert abs(result["difference_10mhz_db"]) < 0.3
+    assert result["estimate"]["fom_1mhz_db"] == pytest.approx(
+        result["estimate"]["l_1mhz_dbc"] - 20 * math.log10(4000) + 10 * math.log10(0.49), abs=1e-6)
+
+
+def test_transient_check_sees_an_estimate_twice_too_high(tmp_path):
+    edges = 1e-9 + noisy_edges(1 << 13, 1e-18, 50 * 1e-12)
+    write_record(tmp_path / "record.txt", edges)
+    result = ring_noise.transient_noise(tmp_path / "record.txt", CASES / "ring_noise.json", VDD, 0.5e-9,
+                                        edges[-1], 10, 0.125, "i(vsupply_dco)")
+    assert result["difference_1mhz_db"] == pytest.approx(3.0, abs=0.7)
+    assert result["difference_10mhz_db"] == pytest.approx(3.0, abs=0.3)
+
+
+@pytest.mark.parametrize("name, message", [("absent.txt", "cannot read"), ("record_garbled.txt", "not a number"),
+                                           ("record_no_supply.txt", "no column"),
+                                           ("record_truncated.txt", "before the run's stop")])
+def test_transient_cli_fails_on_a_bad_record(name, message):
+    result = run_cli("transient", "--record", CASES / name, "--estimate", CASES / "ring_noise.json", "--vdd", VDD,
+                     "--settle", 0, "--stop", 2e-12, "--boost", 10, "--flicker-cut-fraction", 0.125,
+                     "--supply", "i(vsupply_dco)", "--out", "/dev/null")
+    assert result.returncode != 0
+    assert message in result.stderr
+    assert "difference" not in result.stdout
