@@ -85,23 +85,23 @@ Characteristics
      - 3.2 to 4.8 GHz, 16 times the reference
      - dco bench, every band at tt, ss and ff (schematic)
    * - Lock from reset at 250 MHz
-     - 4.75, 4.72 and 5.73 us at tt, ss and ff
+     - 4.19, 6.30 and 4.27 us at tt, ss and ff
      - model bench, worst of 8 start phases
    * - Random jitter, 100 kHz to 100 MHz, dithered
-     - 0.75 to 0.98 ps rms
+     - 0.81 to 1.18 ps rms
      - model estimate from device noise and simulated sensitivities
    * - Deterministic jitter, dithered, tracking gear
-     - 6.6 to 10.0 ps peak to peak
+     - 6.1 to 8.8 ps peak to peak
      - transistor loop run B, last 32 reference cycles
    * - Output duty cycle under threshold mismatch
-     - 47.9 to 50.5%
+     - 47.8 to 50.7%
      - output bench, 20 seeds a corner (schematic)
    * - Power at 4 GHz, tt
-     - 0.79 mW
+     - POWER_MW mW
      - power bench: transistor supply and the routed logic's OpenSTA report
 
-The figures of this table come from the sign-off run of commit 671fbc0 in
-CI, each row's own bench named beside it.
+The figures of this table come from CI on the resized ring with junctions,
+each row's own bench named beside it.
 
 Ports
 -----
@@ -396,32 +396,19 @@ once, at the flow's own corners or with no corner.
 .. include:: datasheet_tables.rst
    :end-before: .. _wire_loads:
 
-The loop bench has changed since that run. Every deck now runs at 2 ps with
-KLU, the runs are preset at the dithered code and placed against their own
-first fb edge, and run A runs 36 cycles from a 40 ps step. In the sign-off run
-of commit 19cd3eb run A locked at every corner (worst of its last 8 cycles
-5.05, 5.23 and 6.09 ps at tt, ss and ff), dj_dither was 5.77, 5.70 and
-4.78 ps, pulse_loop 49.3, 48.4 and 49.7%, and the model comparison 15.1,
-45.3 and 38.7% (model_agreement, met at tt only). Every other row of that run
-equals the table to its printed digits. The wire-load column of the loop rows
-is from the loop bench before the change and was not run again.
-
-The power row failed that run's check of units, because 0.79 mW against a
-32 mW limit reads to sign-off as a figure printed without its prefix. The
-configuration now names total_mw as printed in mW (``as_printed``), and the
-sign-off run of commit 19cd3eb judged it met at 0.792 mW. The other missed
-rows are on the pending list with their causes. The routed logic misses its
-800 ps clk_mod period at the slow corner, because the integral, the modulator
-with its quantiser loop and the DWA lie in one cycle (note on logic timing).
-At ff one of eight start phases locks after 5 us, when the search's last
-comparison picks the wrong one of two adjacent codes (note on acquisition
-pull-in). The tracking bandwidth exceeds 10 MHz at every corner, because a
-bang-bang loop whose detector sees about 1.2 ps rms needs a kp of 1/32 or less
-for it, which loop run B's start from a static 1 ps preset could not hold
-(note on the tracking bandwidth). At ss and ff one loop's undershoot crosses
-the 10 ps band and the other's does not, so the settling times disagree (note
-on model agreement). The logic bench keeps its failing cases as counted
-misses, listed in the README.
+The row table comes from the sign-off run named above it. The ring was
+resized at the kit's 20 nm gate length with junctions on every device, the
+coarse bank was rebuilt from unit cells and the fine units were put behind
+transmission gates. Its own misses are on the pending list with their causes:
+lock_time at ss, where one start of eight pays a coarse move, track_bw, whose
+figure still comes from a Gaussian of an rms that includes the detector's new
+3.2 ps offset, model_agreement at ff, where the model's undershoot crosses the
+10 ps band and run A's does not, pulse_gate at ff, where the output buffer
+relaxes through mid-rail after both clock gates stop low (note on the output
+after both gates stop), and the stretch row dj_therm, whose thermometer limit
+cycle grew to 21 to 23 ps. The routed logic misses its 800 ps clk_mod period
+at the slow corner (note on logic timing), and the logic bench keeps its
+failing cases as counted misses, listed in the README.
 
 Wire loads
 ----------
@@ -435,19 +422,13 @@ do not see the analog wire load and were not run again.
 .. include:: datasheet_tables.rst
    :start-after: .. _wire_loads:
 
-The reruns show two risks of the layout. The binary coarse bank's carries at
-codes 31 to 32 and 63 to 64 step three to four LSBs with doubled wire, so the
-band overlap and the fine span fail at every corner, although the range rows
-hold and the 12 fine units still span about 1.37 coarse steps at the 4 GHz
-codes. The layout must keep the switch nets of coarse bits 0 to 4 near the
-estimated 0.15 fF, or the bank must be trimmed again from the extracted layout
-(note on wire load). Loop run A at ff then settles in 109 ns and ends 10.4 ps
-from zero, 0.4 ps outside its lock band, where it ends 8.2 ps out at 0.15 fF.
-The model bench could not run with doubled wire loads: at tt and ff the code
-that its 4 GHz steps start from needs fine code 13.9 and 16.7, and at ss the ring runs
-too slowly for the tuning windows, which are planned from the ring at 0.15 fF.
-Its rows have no figure at 0.30 fF. Deterministic jitter, the pulse rows, the
-output duty, start-up and power all hold.
+On the resized ring the dco and start-up benches were run again at 0.30 fF
+(``tclsh scripts/rerun.tcl -name wireload -benches "dco startup"``). Each
+coarse bit's wire now grows with its weight, so band_overlap and fine_span
+hold at every corner with doubled wire (note on wire load), and the ring
+starts at every corner. The loop, model, output and power benches were not
+run again at 0.30 fF on the resized ring, so the table holds only the rows of
+the two benches that were.
 
 Corner crossings
 ----------------
@@ -466,34 +447,34 @@ fast_hot (ff, 0.665 V, 125 C, capacitors +15%).
      - slow_cold
      - fast_hot
    * - dco bench: range, band overlap, fine span
-     - 1.60 to 10.21 GHz, 0.359, 1.560 steps
-     - 1.61 to 10.12 GHz, 0.358, 1.559 steps
+     - 1.65 to 9.70 GHz, 0.388, 1.634 steps
+     - 1.78 to 11.57 GHz, 0.358, 1.557 steps
    * - dco bench: 4 GHz at band, coarse code; step and unit there
-     - band 2, code 92; 0.589% and 0.082%
-     - band 2, code 94; 0.573% and 0.080%
+     - band 2, code 90; 0.585% and 0.089%
+     - band 1, code 49; 0.844% and 0.120%
+   * - dco bench: fine plates settled, lowest plate voltage
+     - 0.27 ns, -0.005 V
+     - 0.26 ns, -0.001 V
    * - start-up bench: ring started, slowest first edge, reset code through the register
-     - 1, 0.365 ns, 1
-     - 1, 0.369 ns, 1
+     - 1, 0.364 ns, 1
+     - 1, 0.334 ns, 1
    * - output bench: shortest pulse, duty of 20 seeds
-     - 49.4%, 48.9 to 50.3%
-     - 49.2%, 48.8 to 50.2%
+     - 49.4%, 48.9 to 50.5%
+     - 49.2%, 48.9 to 50.4%
    * - detector deck (``tb/cells/bbpd_sweep.sp``): offset, slowest resolve
-     - -0.16 ps, 83.5 ps
-     - -0.38 ps, 74.1 ps
+     - 3.95 ps, 103.0 ps
+     - 2.56 ps, 93.7 ps
    * - divider deck (``tb/cells/div.sp``): divides by 8 and 16
-     - yes, at 4.26 GHz
-     - yes, at 4.15 GHz
+     - yes, at 4.31 GHz
+     - yes, at 5.03 GHz
    * - register deck (``tb/cells/retime.sp``): reset, hold and capture errors
-     - 0 with a 10 Gohm shunt; no operating point without it
+     - 0
      - 0
 
 Every block works at both crossings and every row that these benches print is
-met. The register deck alone finds no operating point at slow_cold, where the
-cold slow devices leave its dynamic nodes with almost no leakage. It was run
-once more with a 10 Gohm shunt (70 pA at 0.7 V), outside ``make crossings``,
-and then shows no error. The start-up bench, which takes the same register
-through reset from its power-up states, needs no shunt there. All figures are
-from ``make crossings`` on the schematic.
+met. With junctions on every device the register deck now finds its operating
+point at slow_cold without the 10 Gohm shunt that the earlier cells needed.
+All figures are from ``make crossings`` on the resized ring, schematic.
 
 Power
 -----

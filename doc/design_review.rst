@@ -359,14 +359,16 @@ will cover them.
        code.
      - The loop preset is covered: the loop bench characterises with the
        modulator and DWA running through the register and prints the static
-       preset's offset from the dithered code (``loop.dither_offset_units``,
-       0.085, -0.047 and 0.091 unit at tt, ss and ff at 2 ps) and run B's ``loop.preset_error_units`` at
-       every corner (note on presets at the run's own step). Each fine unit
-       now sits behind a transmission gate with its plate held at vss when
-       off, and the dco bench's 60 ns static run prints the plates' settling
-       (0.16 to 0.40 ns) and lowest voltage and fails if they settle after the
-       0.72 ns dwell (note on holding the fine plates). Off coarse plates still
-       float (pending row coarse_plate_drift).
+       preset's offset from the dithered code (``loop.dither_offset_units``)
+       and run B's ``loop.preset_error_units`` at every corner. Each fine
+       unit now sits behind a transmission gate with its plate held, when
+       off, at the level its node has when the register switches units, and
+       the dco bench's 60 ns static run prints the plates' settling (0.16 to
+       0.40 ns) and lowest voltage and fails if they settle after the 0.72 ns
+       dwell. Static decks read over the dithered runs' window give a code
+       0.0006 unit from the dithered one at tt; the bench's offset of about a
+       quarter unit is the off coarse plates' creep between the windows (note
+       on holding the fine plates, pending row coarse_plate_drift).
    * - DR-21
      - Run B at 1.25 ps was preset from a 1 ps characterisation, and the
        2 ps trial of run A too, so neither started at its own ring's code.

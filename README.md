@@ -21,11 +21,11 @@ pontstack-clock is the clock IP of a stacked-memory PHY: a bang-bang digital PLL
 
 ## Results
 
-Every figure below is from schematic simulation (no analog layout exists; the logic's layout comes from the stock OpenROAD flow) and names the command that reproduces it. Unless a table says otherwise, the figures are from the CI run of commit 19cd3eb (`.ci/run` on a fresh clone with an empty HOME), and CPU figures are the user and system time of each ngspice process, from `/usr/bin/time`. `make dco`, `make startup` and `make loop` run one bench at the corner given by `CORNER` (tt by default), and `signoff run signoff/bbpll.toml` runs every bench at tt, ss and ff.
+Every figure below is from schematic simulation (no analog layout exists; the logic's layout comes from the stock OpenROAD flow) and names the command that reproduces it. Unless a table says otherwise, the figures are from CI on the resized ring with junctions (`.ci/run` on a fresh clone with an empty HOME; the benches' figures below are those of a CI run of commit bdbcc1b, stopped after its corner benches, and of the CI run named under the power and flow tables), and CPU figures are the user and system time of each ngspice process, from `/usr/bin/time`. `make dco`, `make startup` and `make loop` run one bench at the corner given by `CORNER` (tt by default), and `signoff run signoff/bbpll.toml` runs every bench at tt, ss and ff.
 
 ### Oscillator range
 
-The ring has a 2-bit drive band of switched legs in every stage inverter, about 2.5 from band 0 to band 3, so that the band search takes up the corner spread and 4 GHz falls near the same coarse code at every corner. The figures come from the dco bench (`make dco CORNER=...`), which steps the codes through the bank drivers at fine codes 1 and 13 in every band.
+The ring has a 2-bit drive band of switched legs in every stage inverter, about 2.35 from band 0 to band 3, so that the band search takes up the corner spread and 4 GHz falls near the same coarse code at every corner. Every device is at the kit's 20 nm gate length and carries junction areas and perimeters per fin. Each coarse bit is an array of 2.1 fF unit cells whose switch net runs past each of them, so its wire grows with its weight, and each fine unit sits behind a transmission gate with its plate held when off, so no fine node floats (`doc/notes/ring-gate-length.rst`, `doc/notes/fine-plates.rst`, `doc/notes/wire-load.rst`). The figures come from the dco bench (`make dco CORNER=...`), which steps the codes through the bank drivers at fine codes 1 and 13 in every band.
 
 ![tuning curves](doc/tuning.png)
 
@@ -33,18 +33,21 @@ The plot is made by `make plots` from the tuning table of the dco bench at tt.
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| Lowest frequency, band 0, coarse 127, fine 13 (range_low) | at most 3.2 GHz | 1.69 GHz | 1.01 GHz | 2.81 GHz |
-| Highest frequency, band 3, coarse 0, fine 1 (range_high) | at least 4.8 GHz | 10.84 GHz | 7.29 GHz | 15.37 GHz |
-| Least overlap of adjacent coarse codes (band_overlap) | at least 0.25 | 0.359 | 0.353 | 0.360 |
-| Least span of fine codes 1 to 13 (fine_span) | at least 1.25 steps | 1.560 | 1.546 | 1.562 |
-| Band and coarse code the search picks for 4 GHz | | band 1, code 41 | band 3, code 57 | band 0, code 61 |
-| Coarse step at 4 GHz | 0.6 to 0.9% planned | 0.835% | 0.801% | 0.635% |
-| Fine unit at 4 GHz | 0.08 to 0.115% planned | 0.116% | 0.110% | 0.089% |
-| Highest frequency the search can visit | at most 10 GHz planned | 9.16 GHz | 7.22 GHz | 8.80 GHz |
-| Least coarse range of a band, code 127 to 0 | at least 2.2 planned | 2.60 | 2.88 | 2.26 |
-| ngspice CPU of the dco bench in CI | 10 min planned | 400 s | 356 s | 457 s |
+| Lowest frequency, band 0, coarse 127, fine 13 (range_low) | at most 3.2 GHz | 1.80 GHz | 1.11 GHz | 2.92 GHz |
+| Highest frequency, band 3, coarse 0, fine 1 (range_high) | at least 4.8 GHz | 11.29 GHz | 7.76 GHz | 16.00 GHz |
+| Least overlap of adjacent coarse codes (band_overlap) | at least 0.25 | 0.370 | 0.310 | 0.446 |
+| Least span of fine codes 1 to 13 (fine_span) | at least 1.25 steps | 1.587 | 1.450 | 1.805 |
+| The same two rows with 0.30 fF on every local net (`make wireload`) | at least 0.25 and 1.25 | 0.502, 2.007 | 0.464, 1.865 | 0.560, 2.272 |
+| Band and coarse code the search picks for 4 GHz | | band 1, code 49 | band 3, code 63 | band 0, code 69 |
+| Coarse step at 4 GHz | 0.6 to 0.9% planned | 0.819% | 0.780% | 0.638% |
+| Fine unit at 4 GHz | 0.08 to 0.115% planned | 0.119% | 0.103% | 0.107% |
+| Highest frequency the search can visit | at most 10 GHz planned | 9.64 GHz | 7.68 GHz | 9.48 GHz |
+| Least coarse range of a band, code 127 to 0 | at least 2.2 planned | 2.64 | 2.91 | 2.33 |
+| Fine plates settled after the start of a 60 ns static run, lowest plate voltage | within the 0.72 ns dwell, not below -0.15 V | 0.25 ns, -0.003 V | 0.40 ns, -0.001 V | 0.16 ns, -0.006 V |
+| Frequency creep from 2 to 60 ns of that run (off coarse plates) | | +0.033% | -0.007% | +0.037% |
+| ngspice CPU of the dco bench in CI | 10 min planned | 560 s | 548 s | 593 s |
 
-The step divided by the unit is about 7.2 rather than the planned 7.8, and the unit at tt is 0.001% over the plan, because a smaller unit would take the overlap at the carries of band 3 towards 0.28 (see `doc/notes/drive-bands.rst`). The divider divides by exactly 16 at the highest frequency each corner's search can visit, 9.17 GHz at tt, 7.21 GHz at ss and 8.81 GHz at ff (`tclsh scripts/sim.tcl -corner CORNER -param band=N tb/cells/div.sp`).
+The fine span moves with the corner, because the transmission gate's channel and junctions, part of every unit, do not follow the capacitor spread (`doc/notes/fine-plates.rst`); the unit at tt stays 0.004% over the plan, as before, because the thermometer jitter grows with it. The off coarse bits' switch nets still float, so the frequency creeps for tens of nanoseconds after a bit switches off; the dco bench reads each code 0.72 ns after its step (`doc/notes/coarse-drift.rst`, on the pending list). At the crossings (`make crossings`) the dco bench gives 0.388 and 1.634 at slow_cold and 0.358 and 1.557 at fast_hot. The divider's check at the highest frequency each corner's search can visit is in the datasheet.
 
 ### Start-up and retiming register
 
@@ -53,11 +56,11 @@ The retiming register has 7-device flops that reset or set asynchronously, so ba
 | Figure | Limit | tt | ss | ff | Command |
 |---|---|---|---|---|---|
 | Ring starts within 2 ns of reset release from its static state in bands 0 and 3 and through the register (ring_start, the project's own row) | 1 | 1 | 1 | 1 | `make startup` |
-| Slowest first edge after release | 2 ns | 0.347 ns | 0.566 ns | 0.218 ns | `make startup` |
+| Slowest first edge after release | 2 ns | 0.329 ns | 0.520 ns | 0.214 ns | `make startup` |
 | Register shows the reset code from power-up states band 3 with coarse 0, band 0 with coarse 127 and band 3 with coarse 127 (register_reset, the project's own row) | 1 | 1 | 1 | 1 | `make startup` |
 | Register setup margin at 1.25 GHz and 400 MHz clk_mod | > 0 | 192 and 1042 ps | 190 and 1040 ps | 193 and 1043 ps | `tclsh scripts/sim.tcl -corner CORNER -param period=P tb/cells/retime_window.sp` |
 | Register hold margin at 1.25 GHz and 400 MHz clk_mod | > 0 | 599 and 1449 ps | 600 and 1450 ps | 602 and 1452 ps | the same |
-| ngspice CPU of the start-up bench in CI | | 214 s | 245 s | 189 s | `make startup` |
+| ngspice CPU of the start-up bench in CI | | 116 s | 132 s | 106 s | `make startup` |
 
 ### Closed loop
 
@@ -69,26 +72,26 @@ The plot is made by `make plots` from the errors that run A at tt wrote.
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| Static preset, band, coarse and fine code | | 1, 41, 10.041 | 3, 57, 4.151 | 0, 61, 6.389 |
-| Dithered preset, fine code, and the static preset's offset from it (loop.dither_offset_units) | | 9.957, 0.085 | 4.198, -0.047 | 6.299, 0.091 |
+| Static preset, band, coarse and fine code | | 1, 49, 8.212 | 3, 63, 8.032 | 0, 70, 3.953 |
+| Dithered preset, fine code, and the static preset's offset from it (loop.dither_offset_units) | | 8.481, -0.269 | 7.803, 0.228 | 4.167, -0.214 |
 | Run A locked (lock_tt, lock_all) | 1 | 1 | 1 | 1 |
-| Run A first error, settling to within 10 ps, undershoot | | 39.96 ps, 53 ns, 9.53 ps | 39.95 ps, 53 ns, 9.99 ps | 39.99 ps, 93 ns, 11.83 ps |
-| The model from run A's first error: settling, undershoot (model estimate) | | 45 ns, 9.40 ps | 77 ns, 10.99 ps | 57 ns, 7.69 ps |
-| Model against run A (model_agreement) | 20% | 15.1% | 45.3% | 38.7% |
-| Run A largest phase error, last 8 of 36 cycles | 10 ps | 5.05 ps | 5.23 ps | 6.09 ps |
-| Run A retiming setup margin (DR-08) | > 0 | 0.79 ns | 0.79 ns | 0.78 ns |
-| Run B preset minus its mean applied code, last 32 cycles (loop.preset_error_units) | | 0.0034 | 0.0103 | 0.0016 |
-| Run B deterministic jitter, dithered, tracking gear (dj_dither) | 12 ps | 5.77 ps | 5.70 ps | 4.78 ps |
-| Run C shortest high or low time across lock, gear shift and mode switch (pulse_loop) | 40% | 49.3% | 48.4% | 49.7% |
+| Run A first error, settling to within 10 ps, undershoot | | 39.99 ps, 53 ns, 9.42 ps | 39.98 ps, 57 ns, 3.93 ps | 40.01 ps, 57 ns, 9.60 ps |
+| The model from run A's first error: settling, undershoot (model estimate) | | 49 ns, 8.60 ps | 53 ns, 7.38 ps | 77 ns, 10.20 ps |
+| Model against run A (model_agreement) | 20% | 7.5% | 7.0% | 35.1% |
+| Run A largest phase error, last 8 of 36 cycles | 10 ps | 8.54 ps | 8.24 ps | 6.12 ps |
+| Run A retiming setup margin (DR-08) | > 0 | 0.79 ns | 0.80 ns | 0.79 ns |
+| Run B preset minus its mean applied code, last 32 cycles (loop.preset_error_units) | | -0.066 | -0.025 | -0.067 |
+| Run B deterministic jitter, dithered, tracking gear (dj_dither) | 12 ps | 7.31 ps | 8.84 ps | 6.12 ps |
+| Run C shortest high or low time across lock, gear shift and mode switch (pulse_loop) | 40% | 49.5% | 48.5% | 49.9% |
 | Run C cycles of lock, gate opening and mode switch | within 12 | 1, 1, 6 | 1, 1, 6 | 1, 1, 6 |
-| Devices in the analog top | 480 planned | 583 | 583 | 583 |
-| CPU of the static pair, the dithered pair and the first-edge run, in CI | 12 min planned | 112, 1070, 80 s | 108, 998, 77 s | 116, 1159, 80 s |
-| CPU of runs A, B and C, in CI | 17, 21 and 8 min planned | 1187, 1298, 412 s | 1216, 1211, 393 s | 1282, 1326, 408 s |
-| Wall time of runs A, B and C side by side, in CI | | 1438 s | 1349 s | 1462 s |
+| Devices in the analog top | 480 planned | 605 | 605 | 605 |
+| CPU of the static pairs, the dithered pair and the first-edge run, in CI | 12 min planned | 284, 1105, 53 s | 269, 1061, 52 s | 287, 1127, 54 s |
+| CPU of runs A, B and C, in CI | 17, 21 and 8 min planned | 914, 913, 351 s | 886, 884, 344 s | 896, 917, 360 s |
+| Wall time of runs A, B and C side by side, in CI | | 1230 s | 1202 s | 1238 s |
 
-The figures come from `signoff run signoff/bbpll.toml` in the CI run of commit 19cd3eb (schematic), and separate runs of `tclsh scripts/loop_bench.tcl -corner CORNER` before it gave the same figures, but for run A's last 8 cycles, which there were cycles 21 to 28 at tt and ss. CPU is each ngspice process's user and system time from `/usr/bin/time`, and run A takes 20 to 21 minutes of it a corner, under the 30 after which the specification's fallback pair would serve, so that pair is not built. With the runs preset at the dithered code and placed against their own first fb edge, run B holds its preset within 0.011 unit and its deterministic jitter is 4.8 to 5.8 ps, against 6.6 to 10.0 ps from the static 1 ps presets before. The static preset lies 0.05 to 0.09 unit from the dithered code, more than the 1/64 unit within which a static characterisation could serve, so the bench characterises dithered at every corner (`doc/notes/loop-step.rst`). From a true 40 ps step run A undershoots by 9.5 to 11.8 ps, and at ff it settles only after 93 ns, so it runs 36 cycles. `make loop_fine` runs the bench at tt at 1.25 ps: every row figure of runs A, B and C moves by less than 10% against 2 ps (dj_dither 6.17 against 5.77 ps), but run A's undershoot moves by 19% and the model comparison from 15% to 45%, which is on the pending list with the reason CI keeps 2 ps.
+The figures come from `signoff run signoff/bbpll.toml` in CI on the resized ring (schematic). CPU is each ngspice process's user and system time from `/usr/bin/time`, and run A takes about 15 minutes of it a corner, under the 30 after which the specification's fallback pair would serve. Deterministic jitter grew from 4.8 to 5.8 ps on the earlier ring to 6.1 to 8.8 ps, within its 12 ps. The static pair runs 9.5 ns and is read from 2 ns, while the dithered pair is read from 12 to 72 ns, and in between the off coarse plates creep by about a quarter of a unit, which is the offset that the bench prints. The same static decks at tt run for 72 ns and read over the dithered window give 8.4801 against the dithered 8.4807, 0.0006 unit apart, so the fine bank applies its static code when dithered (`doc/notes/fine-plates.rst`). Run B's preset error of up to 0.067 unit, against 0.003 to 0.010 on the earlier ring, is most likely the same creep over its 144 ns, which no separate run has checked. `make loop_fine` (1.25 ps) was not run on the resized ring; its comparison in `doc/notes/loop-step.rst` is of the earlier ring.
 
-The model, started from run A's measured first error with the fine gain of the dithered runs, stays within about 3 ps of run A through the slew at every corner, but each loop's undershoot lies within 2 ps of the 10 ps band, so the settling times differ by six cycles at ss and nine at ff (`doc/notes/model-agreement.rst`). model_agreement is met at tt and on the pending list for ss and ff.
+The model, started from run A's measured first error with the fine gain of the dithered runs, now settles within 7.5% of run A at tt and ss, and at ff its undershoot of 10.2 ps crosses the 10 ps band where run A's 9.6 ps does not (`doc/notes/model-agreement.rst`). model_agreement is met at tt and ss and on the pending list for ff.
 
 ### Phase-domain model
 
@@ -100,22 +103,22 @@ The plot is made by `make plots` from the model bench at tt.
 
 | Figure (model estimate from schematic block benches) | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| 4 GHz point of the model's own table: band, coarse, fine | | 1, 42, 3.31 | 3, 57, 4.57 | 0, 61, 6.55 |
-| Lock from reset at 250 MHz, worst of 8 start phases (lock_time) | 5 us | 4.75 us | 4.72 us | 5.73 us |
-| Lock from reset, median of the 8 | | 4.23 us | 4.29 us | 3.94 us |
-| Rms error at the detector, tracking gear, dithered | | 1.20 ps | 1.53 ps | 1.08 ps |
-| Tracking bandwidth, dithered (track_bw) | 10 MHz | 38.4 MHz | 27.3 MHz | 32.5 MHz |
-| Random jitter, dithered (rj_dither, rj_stretch) | 5 ps, stretch 4 ps | 0.90 ps | 0.98 ps | 0.75 ps |
-| of which ring thermal, ring flicker, reference and detector, modulator | | 0.74, 0.16, 0.16, 0.47 ps | 0.83, 0.15, 0.20, 0.45 ps | 0.62, 0.19, 0.10, 0.37 ps |
-| Random jitter, thermometer mode (rj_therm, stretch) | 5 ps | 1.07 ps | 1.10 ps | 0.88 ps |
-| Deterministic jitter, thermometer mode, noiseless model (dj_therm, stretch) | 12 ps | 10.7 ps | 11.3 ps | 8.1 ps |
-| Largest dither or DWA spur, unit mismatch from 5 fixed seeds (spur, stretch) | -35 dBc | -61.0 dBc | -59.8 dBc | -63.2 dBc |
-| Fine unit's sigma from its switch threshold | | 0.016% | 0.055% | 0.0044% |
-| ngspice CPU of the block benches in CI: tuning, detector, noise | | 264, 166, 380 s | 240, 169, 373 s | 342, 167, 294 s |
+| 4 GHz point of the model's own table: band, coarse, fine | | 1, 49, 8.11 | 3, 63, 8.14 | 0, 69, 9.82 |
+| Lock from reset at 250 MHz, worst of 8 start phases (lock_time) | 5 us | 4.19 us | 6.30 us | 4.27 us |
+| Lock from reset, median of the 8 | | 3.97 us | 4.66 us | 3.73 us |
+| Rms error at the detector, tracking gear, dithered | | 3.44 ps | 5.17 ps | 2.32 ps |
+| Tracking bandwidth, dithered (track_bw) | 10 MHz | 8.4 MHz | 4.5 MHz | 12.7 MHz |
+| Random jitter, dithered (rj_dither, rj_stretch) | 5 ps, stretch 4 ps | 0.96 ps | 1.18 ps | 0.81 ps |
+| of which ring thermal, ring flicker, reference and detector, modulator | | 0.75, 0.42, 0.09, 0.42 ps | 1.00, 0.47, 0.10, 0.39 ps | 0.58, 0.38, 0.07, 0.41 ps |
+| Random jitter, thermometer mode (rj_therm, stretch) | 5 ps | 1.43 ps | 1.40 ps | 1.49 ps |
+| Deterministic jitter, thermometer mode, noiseless model (dj_therm, stretch) | 12 ps | 21.1 ps | 20.6 ps | 22.5 ps |
+| Largest dither or DWA spur, unit mismatch from 5 fixed seeds (spur, stretch) | -35 dBc | -55.0 dBc | -56.8 dBc | -57.7 dBc |
+| Fine unit's sigma from its gate and hold thresholds, shifted together | | 1.17% | 1.22% | 1.39% |
+| ngspice CPU of the block benches in CI: tuning, detector, noise | | 218, 109, 233 s | 164, 120, 227 s | 191, 102, 230 s |
 
-The figures come from the CI run of commit 19cd3eb (`signoff run signoff/bbpll.toml`), whose model bench runs its independent decks as a pool of four in four waves with KLU in its transient decks; they equal those of the earlier runs of `tclsh scripts/model_bench.tcl -corner CORNER` without KLU to the printed digits (`doc/notes/cpu-figures.rst`). At ff one start of eight needs 5.71 us: the search's last comparison takes the wrong one of two adjacent codes, whose counts differ by only 1.3 over 100 cycles at ff's step of 0.635%, the check passes the slowly slipping loop, and the lock count sends it back through the check after it has slipped against its limit (`doc/notes/acquisition-pull-in.rst`, with the attempts). lock_time at ff is on the pending list. The tracking bandwidth misses its limit at every corner: a bang-bang loop whose detector sees only 1.1 to 1.5 ps rms needs kp of 1/32 or less for 10 MHz, and such a gear could not hold loop run B's start from the static 1 ps preset (21.7 ps of dj_dither at tt with kp 1/64, `doc/notes/tracking-bandwidth.rst`). Run B's preset now lies within 0.011 unit of its applied code, and the gear has not been changed since. track_bw is on the pending list with these figures.
+The figures come from CI on the resized ring (`signoff run signoff/bbpll.toml`, model estimate from schematic block benches). The detector now carries a timing offset of 3.2 ps at tt from its junctions (its sweep deck, 0.01 ps before), and the bandwidth is still computed from a Gaussian of an rms that includes that offset, so the lower bandwidths do not show the tracking gear meeting its limit; track_bw stays on the pending list. In thermometer mode the rounded code must walk its integral to the rounding point, and the noiseless limit cycle now spans 21 to 23 ps: with the detector's offset set to zero in one model run at tt it was 16.9 ps, and the rest follows where the 4 GHz code's fraction falls (8.11, 8.14 and 9.82 against 3.31, 4.57 and 6.55 on the earlier ring). dj_therm is a stretch row, which gates nothing, and it is listed on the pending list. lock_time is met at tt and ff and missed at ss, where one start of eight ends off by a code and pays a coarse move (`doc/notes/acquisition-pull-in.rst`). The unit's sigma is read at mid-rail, where the transmission gate is weakest, with all three devices shifted together, so it bounds the mismatch from above. `make ring_noise` checks the ring's noise estimate against a seeded transient (`doc/notes/ring-noise-check.rst`).
 
-The loop bench runs the model on run A's start, the same RTL around the ring as its dithered runs measured it (codes and fine gain), placed so that its first error equals run A's, and prints loop.settle_error_pct with both undershoots (the closed-loop table above). model_agreement is met at tt (15%) and missed at ss and ff (45 and 39%), where one loop's undershoot crosses the 10 ps band and the other's does not (`doc/notes/model-agreement.rst`); it is on the pending list.
+The loop bench runs the model on run A's start, the same RTL around the ring as its dithered runs measured it (codes and fine gain), placed so that its first error equals run A's, and prints loop.settle_error_pct with both undershoots (the closed-loop table above). model_agreement is met at tt (7.5%) and ss (7.0%) and missed at ff (35%), where the model's undershoot crosses the 10 ps band and run A's does not (`doc/notes/model-agreement.rst`); it is on the pending list.
 
 ### Logic
 
@@ -138,13 +141,13 @@ The output bench (`make output CORNER=...`, `scripts/output_bench.tcl`) drives t
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| Shortest high or low time across enable and disable (pulse_gate) | at least 40% | 49.3% | 48.4% | 49.8% |
-| Lowest duty cycle of the 20 seeds (duty_low) | at least 47% | 48.99% | 47.89% | 49.45% |
-| Highest duty cycle of the 20 seeds (duty_high) | at most 53% | 50.16% | 49.61% | 50.49% |
-| Ring frequency of the bench | about 4 GHz | 4.016 GHz | 3.989 GHz | 4.000 GHz |
-| ngspice CPU of the bench in CI | 12 min aimed at | 494 s | 482 s | 564 s |
+| Shortest high or low time across enable and disable (pulse_gate) | at least 40% | 49.4% | 48.3% | 37.0% |
+| Lowest duty cycle of the 20 seeds (duty_low) | at least 47% | 49.05% | 47.84% | 49.56% |
+| Highest duty cycle of the 20 seeds (duty_high) | at most 53% | 50.41% | 49.76% | 50.67% |
+| Ring frequency of the bench | about 4 GHz | 4.006 GHz | 4.005 GHz | 3.988 GHz |
+| ngspice CPU of the bench in CI | 12 min aimed at | 460 s | 453 s | 365 s |
 
-Most of the duty error at ss is the output buffer's own: clk_out rises 37.8 ps after the gated true clock but falls 34.1 ps after the gated complement, about -1.5% of duty, and mismatch spreads it by about 0.9% either way (one nominal run at ss, outside the bench).
+At ff one disable of the 16 leaves a low time of 37%: both clock gates stop low, the output buffer then sees both inputs low, a state its cross-coupled pair fights, and its output crosses mid-rail three more times before it rests (`doc/notes/gate-stop.rst`). pulse_gate at ff is on the pending list. On the earlier ring without junctions the same bench read 49.8% at ff.
 
 ### Power
 
@@ -180,29 +183,29 @@ The integral, the modulator with its quantiser loop and the DWA lie in one clk_m
 
 ### Wire loads, crossings and faults
 
-`make wireload` runs every corner bench again with 0.30 fF on every local net, and `make crossings` runs the shortest benches at slow devices and -40 C and at fast devices, 125 C and 0.665 V with the capacitors moved against them. The datasheet gives every figure at both wire loads. With doubled wire loads the coarse bank's carries break the overlap (the note on wire load), and loop run A at ff ends 0.4 ps outside its 10 ps lock band. Four slips are planted in copies of the project by the patches in `tests/faults`, and `signoff run` must see each.
+`make wireload` runs every corner bench again with 0.30 fF on every local net, and `make crossings` runs the shortest benches at slow devices and -40 C and at fast devices, 125 C and 0.665 V with the capacitors moved against them. On the resized ring only the dco and start-up benches were run again at 0.30 fF (`tclsh scripts/rerun.tcl -name wireload -benches "dco startup" -params cwire=0.30e-15`): band_overlap and fine_span hold at every corner (the oscillator table), and the ring starts at every corner. The other benches' figures at 0.30 fF in the datasheet are of the earlier ring. At the crossings every block works and every row that `make crossings` prints is met. Four slips are planted in copies of the project by the patches in `tests/faults`, and `signoff run` must see each.
 
 | Fault | Slip | Caught by |
 |---|---|---|
-| fine_unit_small | fine unit capacitor typed 0.2725 fF for 0.3725 fF | lock_time (model) |
+| fine_unit_small | fine unit capacitor typed 0.07 fF for 0.17 fF | lock_time (model) |
 | register_msb_clears | coarse MSB flop of the retiming register copied from a clearing bit | register_reset (start-up bench) |
 | integral_unconfirmed | the filter integrates decisions that no reference edge confirmed | ref_loss_freeze (logic bench) |
 | outputs_full_period | outputs to the retiming register timed to the rising clk_mod edge | `tests/test_constraints.py` |
 
-Three of the four faults were caught in the CI run of commit 19cd3eb. fine_unit_small makes two of eight model starts end in cal_fail at tt, but sign-off cannot count a catch on lock_time while that row fails at ff without the fault, so the fault is on the pending list.
+fine_unit_small is aimed at lock_time, which fails at ss without it on the resized ring, so sign-off cannot count its catch and the fault is on the pending list.
 
-Still pending (`signoff/pending`, printed by CI): the flow's setup slack, lock_time at ff, track_bw, model_agreement at ss and ff, the logic bench's listed misses, the fault on lock_time, CI's wall time against the 60 minutes aimed at, the two figures that move by more than 10% between 2 and 1.25 ps, and the Icarus case at a clock ratio of 0.8.
+Still pending (`signoff/pending`, printed by CI): the flow's setup slack, lock_time at ss, track_bw, model_agreement at ff, pulse_gate at ff, the logic bench's listed misses, the fault on lock_time, CI's wall time against the 60 minutes aimed at, the two figures that move by more than 10% between 2 and 1.25 ps, the Icarus case at a clock ratio of 0.8, the creep of the off coarse plates, and the stretch row dj_therm.
 
 ## Running it
 
 The project needs the `signoff` command, ngspice 45 with OSDI and d_cosim, xschem, Icarus Verilog, Yosys, OpenROAD with its flow scripts under `FLOW_HOME`, KLayout's Python module (`PYTHON_EXE`), Python 3 with NumPy, SciPy, matplotlib, pytest and cocotb 2.1 (installed by `scripts/setup.sh`), and the ASAP7 kit under `PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run signoff/bbpll.toml` is signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
-The main job, the closed transistor loop at one corner: the static and dithered characterisation and then runs A, B and C side by side on three cores, all at 2 ps with KLU (about 70 minutes of CPU and 35 minutes of wall time at tt), and the same at 1.25 ps at tt (about 90 minutes of CPU and 45 to 50 of wall time):
+The main job, the closed transistor loop at one corner: the static and dithered characterisation and then runs A, B and C side by side on three cores, all at 2 ps with KLU (about 60 minutes of CPU and 30 minutes of wall time at tt on the resized ring), and the same at 1.25 ps at tt (about 90 minutes of CPU and 45 to 50 of wall time):
 
     make loop CORNER=tt
     make loop_fine
 
-The dco bench (about 6 minutes of CPU on two cores), the start-up bench (about 3), the model bench (about 12 minutes of CPU on four cores) and the logic bench (about 5 minutes of CPU on two processes, no corner):
+The dco bench (about 9 minutes of CPU on two cores, its 60 ns static run included), the start-up bench (about 3), the model bench (about 12 minutes of CPU on four cores) and the logic bench (about 5 minutes of CPU on two processes, no corner):
 
     make dco CORNER=ss
     make startup CORNER=ff
@@ -214,6 +217,10 @@ The output bench (about 7 minutes of CPU on three cores), the power bench at tt 
     make output CORNER=ss
     make power
     make flow
+
+The ring's noise estimate against one seeded 400 ns transient of the free-running ring at tt (about 35 minutes of CPU):
+
+    make ring_noise
 
 The benches again with doubled wire loads, the crossings of the corners, and the datasheet's tables from the last sign-off run and the wire-load reruns:
 
