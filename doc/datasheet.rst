@@ -410,6 +410,40 @@ cycle grew to 21 to 23 ps. The routed logic misses its 800 ps clk_mod period
 at the slow corner (note on logic timing), and the logic bench keeps its
 failing cases as counted misses, listed in the README.
 
+Ring noise
+----------
+
+The model takes the ring's phase noise from its impulse sensitivity and the
+device noise from .noise. ``make ring_noise`` checks that estimate once
+against a 400 ns transient of the free-running ring at tt with seeded noise
+sources sized from the same .noise (note on ring noise against a seeded
+transient).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure, tt, 4 GHz
+     - Estimate
+     - Seeded transient
+   * - L(1 MHz), L(10 MHz)
+     - -86.6, -109.6 dBc/Hz
+     - -87.4, -109.0 dBc/Hz
+   * - Figure of merit at 1 MHz, ring supply 0.494 mW
+     - -161.7 dB
+     - -162.5 dB
+   * - Figure of merit of the white part alone
+     - -165.2 dB
+     - -164.4 dB
+
+The two agree within 0.8 dB, inside the 3 dB that the check allows, so the
+estimate stands. Its white part sits at the thermal bound of rings (about
+-165 dB) and its total about 2 dB beyond the published rings (-155 to
+-160 dB); the check tests the path from noise sources to phase noise, not the
+noise levels of the kit's cards. These figures are from the first 20 nm
+resize of the ring (commit 3d6a91f, schematic) and were not yet run on the
+present ring.
+
 Wire loads
 ----------
 

@@ -420,8 +420,8 @@ will cover them.
      - The estimate checked once against a transient with seeded noise
        sources, and random jitter reported at the gear that meets track_bw.
      - ``make ring_noise`` runs the estimate and one 400 ns transient of the
-       resized ring with seeded sources sized from the same .noise at tt
-       (schematic): L(1 MHz) -86.6 and -87.4 dBc/Hz, L(10 MHz) -109.6 and
+       ring with seeded sources sized from the same .noise at tt (schematic,
+       on the first 20 nm resize, not yet on the present ring): L(1 MHz) -86.6 and -87.4 dBc/Hz, L(10 MHz) -109.6 and
        -109.0 dBc/Hz, a figure of merit of -161.7 and -162.5 dB, the white
        part alone -165.2 and -164.4 dB (note on ring noise against a seeded
        transient). The noise levels of the kit's cards and the random jitter

@@ -51,7 +51,9 @@ Results
 -------
 
 Both columns are from the schematic, from ``make ring_noise`` at commit
-3d6a91f.
+3d6a91f, whose ring was the first 20 nm resize, before the ring and its banks
+were doubled and the fine units put behind transmission gates. The check has
+not yet been run on the present ring.
 
 .. list-table::
    :header-rows: 1
