@@ -97,7 +97,7 @@ Characteristics
      - 47.8 to 50.7%
      - output bench, 20 seeds a corner (schematic)
    * - Power at 4 GHz, tt
-     - POWER_MW mW
+     - 1.30 mW
      - power bench: transistor supply and the routed logic's OpenSTA report
 
 The figures of this table come from CI on the resized ring with junctions,
@@ -522,62 +522,54 @@ RTL in lock under the phase-domain model (a VCD of 200 reference cycles).
 
 .. list-table::
    :header-rows: 1
-   :widths: 34 18 16 16 16
+   :widths: 40 20 20 20
 
    * - Block
      - Plan's allocation
      - 0.15 fF wire
-     - 0.30 fF wire
      - Share
    * - ring (four stages and the start cell)
      - 8 mW
-     - 0.4996 mW
-     - 0.5002 mW
-     - 63%
-   * - band and bank drivers
+     - 0.9869 mW
+     - 76%
+   * - band, bank and unit drivers and the fine bank
      - 4 mW with the register
-     - 0.0011 mW
-     - 0.0017 mW
+     - 0.0016 mW
      - 0.1%
    * - retiming register
      - (above)
-     - 0.0025 mW
-     - 0.0036 mW
+     - 0.0037 mW
      - 0.3%
    * - divider
      - 2 mW
-     - 0.0042 mW
-     - 0.0063 mW
-     - 0.5%
+     - 0.0054 mW
+     - 0.4%
    * - reference buffer and detector
      - 1 mW
-     - 0.0005 mW
-     - 0.0007 mW
+     - 0.0008 mW
      - 0.1%
    * - output path into the 20 fF spine
      - 4 mW
-     - 0.0722 mW
-     - 0.0775 mW
-     - 9.1%
+     - 0.0852 mW
+     - 6.6%
    * - logic, synthesised netlist at tt
      - 6 mW
      - 0.2118 mW
-     - 0.2118 mW
-     - 27%
+     - 16%
    * - total (power, at most 32 mW)
      - 25 mW and 7 mW of margin
-     - 0.7920 mW
-     - 0.8017 mW
+     - 1.2954 mW
      - 
 
-The transistor figures are from the schematic, and both columns from the
-power bench at tt (the 0.15 fF column from the sign-off run of commit 19cd3eb
-in CI at 2 ps with KLU, the 0.30 fF one from ``make wireload`` at 1.25 ps
-before the bench moved to 2 ps). The logic's figure leaves out the wires, which the
-synthesised netlist does not have, and annotates only the 55 ports from the
-VCD, since synthesis renames the internal nets, so OpenSTA propagates the
-activity inside from them. The plan's allocation assumed about 30 times the
-power that the ring takes, so the row's margin is large either way.
+The transistor figures are from the schematic, from the power bench at tt in
+CI on the resized ring at 2 ps with KLU. The ring takes twice its earlier
+0.50 mW, because its fins and capacitors were doubled. The power bench was not
+run again at 0.30 fF on the resized ring. The logic's figure leaves out the
+wires, which the synthesised netlist does not have, and annotates only the 55
+ports from the VCD, since synthesis renames the internal nets, so OpenSTA
+propagates the activity inside from them. The plan's allocation assumed about
+15 times the power that the ring takes, so the row's margin is large either
+way.
 
 Plots
 -----

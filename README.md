@@ -47,7 +47,7 @@ The plot is made by `make plots` from the tuning table of the dco bench at tt.
 | Frequency creep from 2 to 60 ns of that run (off coarse plates) | | +0.033% | -0.007% | +0.037% |
 | ngspice CPU of the dco bench in CI | 10 min planned | 560 s | 548 s | 593 s |
 
-The fine span moves with the corner, because the transmission gate's channel and junctions, part of every unit, do not follow the capacitor spread (`doc/notes/fine-plates.rst`); the unit at tt stays 0.004% over the plan, as before, because the thermometer jitter grows with it. The off coarse bits' switch nets still float, so the frequency creeps for tens of nanoseconds after a bit switches off; the dco bench reads each code 0.72 ns after its step (`doc/notes/coarse-drift.rst`, on the pending list). At the crossings (`make crossings`) the dco bench gives 0.388 and 1.634 at slow_cold and 0.358 and 1.557 at fast_hot. The divider's check at the highest frequency each corner's search can visit is in the datasheet.
+The fine span moves with the corner, because the transmission gate's channel and junctions, part of every unit, do not follow the capacitor spread (`doc/notes/fine-plates.rst`); the unit at tt stays 0.004% over the plan, as before, because the thermometer jitter grows with it. The off coarse bits' switch nets still float, so the frequency creeps for tens of nanoseconds after a bit switches off; the dco bench reads each code 0.72 ns after its step (`doc/notes/coarse-drift.rst`, on the pending list). At the crossings (`make crossings`) the dco bench gives 0.388 and 1.634 at slow_cold and 0.358 and 1.557 at fast_hot. The divider divides by exactly 16 at the highest frequency each corner's search can visit, 9.66 GHz at tt and 7.69 GHz at ss (`tclsh scripts/sim.tcl -corner CORNER -param band=N tb/cells/div.sp`, run separately on the resized ring with the register deck's margins below), and 9.51 GHz at ff.
 
 ### Start-up and retiming register
 
@@ -58,8 +58,8 @@ The retiming register has 7-device flops that reset or set asynchronously, so ba
 | Ring starts within 2 ns of reset release from its static state in bands 0 and 3 and through the register (ring_start, the project's own row) | 1 | 1 | 1 | 1 | `make startup` |
 | Slowest first edge after release | 2 ns | 0.329 ns | 0.520 ns | 0.214 ns | `make startup` |
 | Register shows the reset code from power-up states band 3 with coarse 0, band 0 with coarse 127 and band 3 with coarse 127 (register_reset, the project's own row) | 1 | 1 | 1 | 1 | `make startup` |
-| Register setup margin at 1.25 GHz and 400 MHz clk_mod | > 0 | 192 and 1042 ps | 190 and 1040 ps | 193 and 1043 ps | `tclsh scripts/sim.tcl -corner CORNER -param period=P tb/cells/retime_window.sp` |
-| Register hold margin at 1.25 GHz and 400 MHz clk_mod | > 0 | 599 and 1449 ps | 600 and 1450 ps | 602 and 1452 ps | the same |
+| Register setup margin at 1.25 GHz and 400 MHz clk_mod | > 0 | 191 and 1041 ps | 194 and 1044 ps | 192 and 1042 ps | `tclsh scripts/sim.tcl -corner CORNER -param period=P tb/cells/retime_window.sp` |
+| Register hold margin at 1.25 GHz and 400 MHz clk_mod | > 0 | 599 and 1449 ps | 596 and 1446 ps | 598 and 1448 ps | the same |
 | ngspice CPU of the start-up bench in CI | | 116 s | 132 s | 106 s | `make startup` |
 
 ### Closed loop
@@ -155,14 +155,16 @@ The power bench (`make power`, `scripts/power_bench.tcl`) runs the whole transis
 
 | Figure (tt, 4 GHz, in lock) | Plan | Result |
 |---|---|---|
-| Total, transistors and synthesised logic (power) | at most 32 mW | 0.792 mW |
-| Ring | 8 mW | 0.500 mW |
-| Band and bank drivers, retiming register | 4 mW | 0.0036 mW |
-| Divider | 2 mW | 0.0042 mW |
-| Reference buffer and detector | 1 mW | 0.0005 mW |
-| Output path into the 20 fF spine | 4 mW | 0.072 mW |
+| Total, transistors and synthesised logic (power) | at most 32 mW | 1.295 mW |
+| Ring | 8 mW | 0.987 mW |
+| Band and bank drivers, fine bank, retiming register | 4 mW | 0.0053 mW |
+| Divider | 2 mW | 0.0054 mW |
+| Reference buffer and detector | 1 mW | 0.0008 mW |
+| Output path into the 20 fF spine | 4 mW | 0.085 mW |
 | Logic (synthesised, no wire parasitics) | 6 mW | 0.212 mW |
 | Output frequency in the 16 ns window | 4 GHz | 4.000 GHz |
+
+The figures come from the CI run named under the flow table (schematic, with the logic's OpenSTA report). The ring takes twice its earlier 0.50 mW, because every fin and capacitor of the ring and its banks was doubled for the fine units' transmission gates.
 
 ### Logic flow
 
