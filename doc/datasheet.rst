@@ -567,9 +567,8 @@ CI on the resized ring at 2 ps with KLU. The ring takes twice its earlier
 run again at 0.30 fF on the resized ring. The logic's figure leaves out the
 wires, which the synthesised netlist does not have, and annotates only the 55
 ports from the VCD, since synthesis renames the internal nets, so OpenSTA
-propagates the activity inside from them. The plan's allocation assumed about
-15 times the power that the ring takes, so the row's margin is large either
-way.
+propagates the activity inside from them. The plan's allocation of 25 mW is about 19 times what the
+whole PLL takes, so the row's margin is large.
 
 Plots
 -----
