@@ -67,3 +67,13 @@ time read against this band.
 
 Not fixed. model_agreement is met at tt and stays on the pending list for ss
 and ff with the figures above.
+
+On the resized ring
+-------------------
+
+On the ring resized at 20 nm with junctions (CI on the resized ring, loop
+bench at 2 ps, schematic) the comparison reads 7.5% at tt and 7.0% at ss, both
+met, and 35.1% at ff. At ff run A undershoots by 9.60 ps and settles in 57 ns,
+while the model undershoots by 10.20 ps and settles in 77 ns, so the two again
+sit on either side of the 10 ps band. The model was not changed for these
+runs, and the row stays on the pending list for ff.
