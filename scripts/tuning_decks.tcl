@@ -1,8 +1,8 @@
 # decks of the ring tuning runs, shared by the dco and model benches
 
 # window lengths come from a bound on the period, the slow corner's code-0
-# frequency of each band with 5% margin and the period's growth to code 127,
-# so a faster corner simply sees more cycles in each window
+# frequency of each band with room for doubled wire loads and the period's
+# growth to code 127, so a faster corner simply sees more cycles in each window
 set slowest_ghz {2.6 3.5 5.2 6.0}
 set growth 3.0
 set max_step {2e-12 2e-12 2e-12 1.5e-12}
