@@ -322,7 +322,7 @@ fallback: the rounded sum drives units 0 to code-1, and kp is never below 1/2
 there, because the rounded code moves only when the sum crosses half a unit.
 The mode is switched at run time by register 4 without a glitch at the output.
 
-Every jitter figure is given in both modes at 4 GHz and 250 MHz, from the sign-off run of commit 19cd3eb in CI (schematic and model). Random
+Every jitter figure is given in both modes at 4 GHz and 250 MHz, from the sign-off run of commit fb9fd53 in CI (schematic and model). Random
 jitter is always a model estimate, integrated from 100 kHz to 100 MHz from the
 ring's device noise (impulse sensitivity from charge kicks and .noise at 16
 bias points of the cycle), the reference path and the quantisation noise of the
@@ -341,36 +341,39 @@ the reference over 32 reference cycles in the tracking gear.
      - ss
      - ff
    * - random jitter, dithered (5 ps, stretch 4 ps), model estimate
-     - 0.90 ps
-     - 0.98 ps
-     - 0.75 ps
+     - 0.96 ps
+     - 1.18 ps
+     - 0.81 ps
    * - random jitter, thermometer (5 ps, stretch), model estimate
-     - 1.07 ps
-     - 1.10 ps
-     - 0.88 ps
+     - 1.43 ps
+     - 1.40 ps
+     - 1.49 ps
    * - deterministic jitter, dithered (12 ps), transistor loop run B
-     - 5.77 ps
-     - 5.70 ps
-     - 4.78 ps
+     - 7.31 ps
+     - 8.84 ps
+     - 6.12 ps
    * - deterministic jitter, thermometer (12 ps, stretch), model
-     - 10.7 ps
-     - 11.3 ps
-     - 8.1 ps
+     - 21.1 ps
+     - 20.6 ps
+     - 22.5 ps
    * - largest dither or DWA spur (-35 dBc, stretch), model with unit
        mismatch from 5 fixed seeds
-     - -61.0 dBc
-     - -59.8 dBc
-     - -63.2 dBc
+     - -55.0 dBc
+     - -56.8 dBc
+     - -57.7 dBc
    * - tracking bandwidth, dithered (10 MHz), model
-     - 38.4 MHz
-     - 27.3 MHz
-     - 32.5 MHz
+     - 8.4 MHz
+     - 4.5 MHz
+     - 12.7 MHz
 
 The dithered mode's deterministic jitter is set by the modulator's swing of
-about 2.3 clk_mod periods times the fine unit, and the thermometer mode's by
-the limit cycle of one whole unit, which the larger kp of that mode (at least
-1/2) keeps short. The tracking bandwidth misses its limit in both modes; the
-note on the tracking bandwidth gives the attempts.
+about 2.3 clk_mod periods times the fine unit. In thermometer mode the rounded
+code must walk its integral to the rounding point, and on the resized ring
+the noiseless limit cycle spans 21 to 23 ps, past the stretch row's 12 ps
+(pending list). The tracking bandwidth is computed from a Gaussian of an rms
+that includes the detector's 3.2 ps offset, so the lower figures do not show
+the gear meeting its limit; the note on the tracking bandwidth gives the
+attempts.
 
 Reference loss
 --------------
@@ -628,6 +631,6 @@ one.
 
 The first two are circuit slips, and the first moves a row of the model. The
 figures of the caught rows come from runs of the patched copies at tt before
-the sign-off run. In the sign-off runs of commits 671fbc0 and 19cd3eb the
-last three were caught. fine_unit_small was not counted, because lock_time already fails at ff
+the sign-off run. In the sign-off run of commit fb9fd53 the last three were
+caught. fine_unit_small was not counted, because lock_time already fails at ss
 without it, and it stays on the pending list until that row passes.

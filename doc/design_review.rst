@@ -457,9 +457,9 @@ will cover them.
      - Every ngspice run is timed by ``/usr/bin/time`` and the benches print
        that CPU. The model bench runs its decks in four waves of a pool, and
        every bench but the loop bench runs at lower priority in sign-off.
-       CI on a fresh clone took 4134 s (69 minutes, under 75, over the 60
-       aimed at), with run A at 1187 to 1282 s of CPU a corner. The README
-       gives each run's CPU; ``ci_wall_time`` stays on the pending list.
+       CI on a fresh clone took 2663 s (44 minutes, under the 60 aimed at)
+       on the resized ring, with run A at 631 to 658 s of CPU a corner. The
+       README gives each run's CPU.
    * - DR-30
      - The expected gap is measured in whole clk_mod periods, so some pauses
        are missed and ref_lost in the search comes up to 11.25 periods late.

@@ -21,7 +21,7 @@ pontstack-clock is the clock IP of a stacked-memory PHY: a bang-bang digital PLL
 
 ## Results
 
-Every figure below is from schematic simulation (no analog layout exists; the logic's layout comes from the stock OpenROAD flow) and names the command that reproduces it. Unless a table says otherwise, the figures are from CI on the resized ring with junctions (`.ci/run` on a fresh clone with an empty HOME; the benches' figures below are those of a CI run of commit bdbcc1b, stopped after its corner benches, and of the CI run named under the power and flow tables), and CPU figures are the user and system time of each ngspice process, from `/usr/bin/time`. `make dco`, `make startup` and `make loop` run one bench at the corner given by `CORNER` (tt by default), and `signoff run signoff/bbpll.toml` runs every bench at tt, ss and ff.
+Every figure below is from schematic simulation (no analog layout exists; the logic's layout comes from the stock OpenROAD flow) and names the command that reproduces it. Unless a table says otherwise, the figures are from the CI run of commit fb9fd53 on the resized ring with junctions (`.ci/run` on a fresh clone with an empty HOME); an earlier CI run of commit bdbcc1b, stopped after its corner benches, gave the same figures, and CPU figures are the user and system time of each ngspice process, from `/usr/bin/time`. `make dco`, `make startup` and `make loop` run one bench at the corner given by `CORNER` (tt by default), and `signoff run signoff/bbpll.toml` runs every bench at tt, ss and ff.
 
 ### Oscillator range
 
@@ -45,7 +45,7 @@ The plot is made by `make plots` from the tuning table of the dco bench at tt.
 | Least coarse range of a band, code 127 to 0 | at least 2.2 planned | 2.64 | 2.91 | 2.33 |
 | Fine plates settled after the start of a 60 ns static run, lowest plate voltage | within the 0.72 ns dwell, not below -0.15 V | 0.25 ns, -0.003 V | 0.40 ns, -0.001 V | 0.16 ns, -0.006 V |
 | Frequency creep from 2 to 60 ns of that run (off coarse plates) | | +0.033% | -0.007% | +0.037% |
-| ngspice CPU of the dco bench in CI | 10 min planned | 560 s | 548 s | 593 s |
+| ngspice CPU of the dco bench in CI | 10 min planned | 407 s | 394 s | 471 s |
 
 The fine span moves with the corner, because the transmission gate's channel and junctions, part of every unit, do not follow the capacitor spread (`doc/notes/fine-plates.rst`); the unit at tt stays 0.004% over the plan, as before, because the thermometer jitter grows with it. The off coarse bits' switch nets still float, so the frequency creeps for tens of nanoseconds after a bit switches off; the dco bench reads each code 0.72 ns after its step (`doc/notes/coarse-drift.rst`, on the pending list). At the crossings (`make crossings`) the dco bench gives 0.388 and 1.634 at slow_cold and 0.358 and 1.557 at fast_hot. The divider divides by exactly 16 at the highest frequency each corner's search can visit, 9.66 GHz at tt and 7.69 GHz at ss (`tclsh scripts/sim.tcl -corner CORNER -param band=N tb/cells/div.sp`, run separately on the resized ring with the register deck's margins below), and 9.51 GHz at ff.
 
@@ -60,7 +60,7 @@ The retiming register has 7-device flops that reset or set asynchronously, so ba
 | Register shows the reset code from power-up states band 3 with coarse 0, band 0 with coarse 127 and band 3 with coarse 127 (register_reset, the project's own row) | 1 | 1 | 1 | 1 | `make startup` |
 | Register setup margin at 1.25 GHz and 400 MHz clk_mod | > 0 | 191 and 1041 ps | 194 and 1044 ps | 192 and 1042 ps | `tclsh scripts/sim.tcl -corner CORNER -param period=P tb/cells/retime_window.sp` |
 | Register hold margin at 1.25 GHz and 400 MHz clk_mod | > 0 | 599 and 1449 ps | 596 and 1446 ps | 598 and 1448 ps | the same |
-| ngspice CPU of the start-up bench in CI | | 116 s | 132 s | 106 s | `make startup` |
+| ngspice CPU of the start-up bench in CI | | 137 s | 139 s | 108 s | `make startup` |
 
 ### Closed loop
 
@@ -85,11 +85,11 @@ The plot is made by `make plots` from the errors that run A at tt wrote.
 | Run C shortest high or low time across lock, gear shift and mode switch (pulse_loop) | 40% | 49.5% | 48.5% | 49.9% |
 | Run C cycles of lock, gate opening and mode switch | within 12 | 1, 1, 6 | 1, 1, 6 | 1, 1, 6 |
 | Devices in the analog top | 480 planned | 605 | 605 | 605 |
-| CPU of the static pairs, the dithered pair and the first-edge run, in CI | 12 min planned | 284, 1105, 53 s | 269, 1061, 52 s | 287, 1127, 54 s |
-| CPU of runs A, B and C, in CI | 17, 21 and 8 min planned | 914, 913, 351 s | 886, 884, 344 s | 896, 917, 360 s |
-| Wall time of runs A, B and C side by side, in CI | | 1230 s | 1202 s | 1238 s |
+| CPU of the static pairs, the dithered pair and the first-edge run, in CI | 12 min planned | 151, 614, 36 s | 144, 593, 35 s | 152, 622, 37 s |
+| CPU of runs A, B and C, in CI | 17, 21 and 8 min planned | 647, 650, 229 s | 631, 631, 218 s | 658, 657, 232 s |
+| Wall time of runs A, B and C side by side, in CI | | 722 s | 699 s | 731 s |
 
-The figures come from `signoff run signoff/bbpll.toml` in CI on the resized ring (schematic). CPU is each ngspice process's user and system time from `/usr/bin/time`, and run A takes about 15 minutes of it a corner, under the 30 after which the specification's fallback pair would serve. Deterministic jitter grew from 4.8 to 5.8 ps on the earlier ring to 6.1 to 8.8 ps, within its 12 ps. The static pair runs 9.5 ns and is read from 2 ns, while the dithered pair is read from 12 to 72 ns, and in between the off coarse plates creep by about a quarter of a unit, which is the offset that the bench prints. The same static decks at tt run for 72 ns and read over the dithered window give 8.4801 against the dithered 8.4807, 0.0006 unit apart, so the fine bank applies its static code when dithered (`doc/notes/fine-plates.rst`). Run B's preset error of up to 0.067 unit, against 0.003 to 0.010 on the earlier ring, is most likely the same creep over its 144 ns, which no separate run has checked. `make loop_fine` (1.25 ps) was not run on the resized ring; its comparison in `doc/notes/loop-step.rst` is of the earlier ring.
+The figures come from `signoff run signoff/bbpll.toml` in the CI run of commit fb9fd53 (schematic). CPU is each ngspice process's user and system time from `/usr/bin/time`, and run A takes about 11 minutes of it a corner (15 in the stopped run on a busier machine), under the 30 after which the specification's fallback pair would serve. Deterministic jitter grew from 4.8 to 5.8 ps on the earlier ring to 6.1 to 8.8 ps, within its 12 ps. The static pair runs 9.5 ns and is read from 2 ns, while the dithered pair is read from 12 to 72 ns, and in between the off coarse plates creep by about a quarter of a unit, which is the offset that the bench prints. The same static decks at tt run for 72 ns and read over the dithered window give 8.4801 against the dithered 8.4807, 0.0006 unit apart, so the fine bank applies its static code when dithered (`doc/notes/fine-plates.rst`). Run B's preset error of up to 0.067 unit, against 0.003 to 0.010 on the earlier ring, is most likely the same creep over its 144 ns, which no separate run has checked. `make loop_fine` (1.25 ps) was not run on the resized ring; its comparison in `doc/notes/loop-step.rst` is of the earlier ring.
 
 The model, started from run A's measured first error with the fine gain of the dithered runs, now settles within 7.5% of run A at tt and ss, and at ff its undershoot of 10.2 ps crosses the 10 ps band where run A's 9.6 ps does not (`doc/notes/model-agreement.rst`). model_agreement is met at tt and ss and on the pending list for ff.
 
@@ -114,9 +114,9 @@ The plot is made by `make plots` from the model bench at tt.
 | Deterministic jitter, thermometer mode, noiseless model (dj_therm, stretch) | 12 ps | 21.1 ps | 20.6 ps | 22.5 ps |
 | Largest dither or DWA spur, unit mismatch from 5 fixed seeds (spur, stretch) | -35 dBc | -55.0 dBc | -56.8 dBc | -57.7 dBc |
 | Fine unit's sigma from its gate and hold thresholds, shifted together | | 1.17% | 1.22% | 1.39% |
-| ngspice CPU of the block benches in CI: tuning, detector, noise | | 218, 109, 233 s | 164, 120, 227 s | 191, 102, 230 s |
+| ngspice CPU of the block benches in CI: tuning, detector, noise | | 177, 109, 239 s | 169, 135, 215 s | 204, 113, 223 s |
 
-The figures come from CI on the resized ring (`signoff run signoff/bbpll.toml`, model estimate from schematic block benches). The detector now carries a timing offset of 3.2 ps at tt from its junctions (its sweep deck, 0.01 ps before), and the bandwidth is still computed from a Gaussian of an rms that includes that offset, so the lower bandwidths do not show the tracking gear meeting its limit; track_bw stays on the pending list. In thermometer mode the rounded code must walk its integral to the rounding point, and the noiseless limit cycle now spans 21 to 23 ps: with the detector's offset set to zero in one model run at tt it was 16.9 ps, and the rest follows where the 4 GHz code's fraction falls (8.11, 8.14 and 9.82 against 3.31, 4.57 and 6.55 on the earlier ring). dj_therm is a stretch row, which gates nothing, and it is listed on the pending list. lock_time is met at tt and ff and missed at ss, where one start of eight ends off by a code and pays a coarse move (`doc/notes/acquisition-pull-in.rst`). The unit's sigma is read at mid-rail, where the transmission gate is weakest, with all three devices shifted together, so it bounds the mismatch from above. `make ring_noise` checks the ring's noise estimate against a seeded transient (`doc/notes/ring-noise-check.rst`).
+The figures come from the CI run of commit fb9fd53 (`signoff run signoff/bbpll.toml`, model estimate from schematic block benches). The detector now carries a timing offset of 3.2 ps at tt from its junctions (its sweep deck, 0.01 ps before), and the bandwidth is still computed from a Gaussian of an rms that includes that offset, so the lower bandwidths do not show the tracking gear meeting its limit; track_bw stays on the pending list. In thermometer mode the rounded code must walk its integral to the rounding point, and the noiseless limit cycle now spans 21 to 23 ps: with the detector's offset set to zero in one model run at tt it was 16.9 ps, and the rest follows where the 4 GHz code's fraction falls (8.11, 8.14 and 9.82 against 3.31, 4.57 and 6.55 on the earlier ring). dj_therm is a stretch row, which gates nothing, and it is listed on the pending list. lock_time is met at tt and ff and missed at ss, where one start of eight ends off by a code and pays a coarse move (`doc/notes/acquisition-pull-in.rst`). The unit's sigma is read at mid-rail, where the transmission gate is weakest, with all three devices shifted together, so it bounds the mismatch from above. `make ring_noise` checks the ring's noise estimate against a seeded transient (`doc/notes/ring-noise-check.rst`).
 
 The loop bench runs the model on run A's start, the same RTL around the ring as its dithered runs measured it (codes and fine gain), placed so that its first error equals run A's, and prints loop.settle_error_pct with both undershoots (the closed-loop table above). model_agreement is met at tt (7.5%) and ss (7.0%) and missed at ff (35%), where the model's undershoot crosses the 10 ps band and run A's does not (`doc/notes/model-agreement.rst`); it is on the pending list.
 
@@ -145,7 +145,7 @@ The output bench (`make output CORNER=...`, `scripts/output_bench.tcl`) drives t
 | Lowest duty cycle of the 20 seeds (duty_low) | at least 47% | 49.05% | 47.84% | 49.56% |
 | Highest duty cycle of the 20 seeds (duty_high) | at most 53% | 50.41% | 49.76% | 50.67% |
 | Ring frequency of the bench | about 4 GHz | 4.006 GHz | 4.005 GHz | 3.988 GHz |
-| ngspice CPU of the bench in CI | 12 min aimed at | 460 s | 453 s | 365 s |
+| ngspice CPU of the bench in CI | 12 min aimed at | 297 s | 295 s | 322 s |
 
 At ff one disable of the 16 leaves a low time of 37%: both clock gates stop low, the output buffer then sees both inputs low, a state its cross-coupled pair fights, and its output crosses mid-rail three more times before it rests (`doc/notes/gate-stop.rst`). pulse_gate at ff is on the pending list. On the earlier ring without junctions the same bench read 49.8% at ff.
 
@@ -164,7 +164,7 @@ The power bench (`make power`, `scripts/power_bench.tcl`) runs the whole transis
 | Logic (synthesised, no wire parasitics) | 6 mW | 0.212 mW |
 | Output frequency in the 16 ns window | 4 GHz | 4.000 GHz |
 
-The figures come from the CI run named under the flow table (schematic, with the logic's OpenSTA report). The ring takes twice its earlier 0.50 mW, because every fin and capacitor of the ring and its banks was doubled for the fine units' transmission gates.
+The figures come from the CI run of commit fb9fd53 (schematic, with the logic's OpenSTA report). The ring takes twice its earlier 0.50 mW, because every fin and capacitor of the ring and its banks was doubled for the fine units' transmission gates.
 
 ### Logic flow
 
@@ -179,7 +179,7 @@ The figures come from the CI run named under the flow table (schematic, with the
 | Routing violations (flow_drc) | 0 | 0 |
 | Antenna violations (flow_antenna) | 0 | 0 |
 | Cells after routing, without fill and taps | | 6013, 711 um2 |
-| CPU of the flow in CI | | 1977 s |
+| CPU of the flow in CI | | 1292 s |
 
 The integral, the modulator with its quantiser loop and the DWA lie in one clk_mod cycle, and no setting of the flow closes that path at the slow corner. The note on logic timing gives the paths and the restructuring that they need.
 
@@ -196,7 +196,7 @@ The integral, the modulator with its quantiser loop and the DWA lie in one clk_m
 
 fine_unit_small is aimed at lock_time, which fails at ss without it on the resized ring, so sign-off cannot count its catch and the fault is on the pending list.
 
-Still pending (`signoff/pending`, printed by CI): the flow's setup slack, lock_time at ss, track_bw, model_agreement at ff, pulse_gate at ff, the logic bench's listed misses, the fault on lock_time, CI's wall time against the 60 minutes aimed at, the two figures that move by more than 10% between 2 and 1.25 ps, the Icarus case at a clock ratio of 0.8, the creep of the off coarse plates, and the stretch row dj_therm.
+Still pending (`signoff/pending`, printed by CI): the flow's setup slack, lock_time at ss, track_bw, model_agreement at ff, pulse_gate at ff, the logic bench's listed misses, the fault on lock_time, the two figures that move by more than 10% between 2 and 1.25 ps, the Icarus case at a clock ratio of 0.8, the creep of the off coarse plates, and the stretch row dj_therm.
 
 ## Running it
 
@@ -234,7 +234,7 @@ The tests (measurement code, the logic's Icarus benches and the d_cosim smoke ru
 
     make test
 
-Each installs what it needs first (`scripts/setup.sh`). `make signoff` runs the whole sign-off, `make plots` redraws the lock transient, the tuning curves, the phase noise and the logic's layout from the last loop, dco, model and flow runs, and `.ci/run` does everything that CI does. CI runs the loop bench at three corners side by side with the other benches, which run at a lower priority (`nice -n 10`) so that the loop bench's chain of characterisation and run B keeps its cores, and the tests beside them. Its last run (commit 19cd3eb, fresh clone, empty HOME, 8 cores) took 4134 s, 69 minutes in all, under the 75 that CI must stay under and over the 60 aimed at: 56 minutes for the benches and 13 for the planted faults. The flow was the last bench that sign-off started, 34 minutes into the run, and its last 20 of about 23 minutes on two cores ran alone at the end of the bench phase. Its processes used 402 minutes of user CPU (the `time` of `.ci/run`). The tests passed (364, and the one known miss as an expected failure), and sign-off ended SIGNOFF OPEN with every failing item on the pending list. The specification aims CI at 30 minutes, which a 36-cycle transistor loop run after its characterisation cannot meet on 8 cores.
+Each installs what it needs first (`scripts/setup.sh`). `make signoff` runs the whole sign-off, `make plots` redraws the lock transient, the tuning curves, the phase noise and the logic's layout from the last loop, dco, model and flow runs, and `.ci/run` does everything that CI does. CI runs the loop bench at three corners side by side with the other benches, which run at a lower priority (`nice -n 10`) so that the loop bench's chain of characterisation and run B keeps its cores, and the tests beside them. Its last run (commit fb9fd53, fresh clone, empty HOME, 8 cores) took 2663 s, 44 minutes in all, under the 60 aimed at: 36 minutes for the benches, 9 for the planted faults, and the tests beside them. The tests passed (392, and the one known miss as an expected failure), and sign-off ended SIGNOFF OPEN (20 of 26 spec items, 3 of 4 faults) with every failing item on the pending list. In the stopped run before it, with other simulations on the machine, each transistor run took about 40% more CPU, so CI's time moves with the machine's load. The specification aims CI at 30 minutes, which a 36-cycle transistor loop run after its characterisation cannot meet on 8 cores.
 
 ## Layout of the sources
 
