@@ -579,17 +579,18 @@ Plots
 .. figure:: tuning.png
 
    Tuning curves of the dco bench at tt, every band at fine codes 1 and 13
-   (``make plots``, schematic).
+   (drawn by ``tb/plot_tuning.py`` from the CI run of commit fb9fd53,
+   schematic).
 
 .. figure:: lock_tt.png
 
    Detector phase error of loop run A at tt, from a 40 ps placed error in the
-   acquisition gear (schematic).
+   acquisition gear (CI run of commit fb9fd53, schematic).
 
 .. figure:: phase_noise.png
 
-   Phase noise at 4 GHz by source, dithered, from the model bench at tt
-   (model estimate).
+   Phase noise at 4 GHz by source, dithered, from the model bench at tt in the
+   CI run of commit fb9fd53 (model estimate).
 
 .. figure:: logic_layout.png
 
