@@ -430,22 +430,19 @@ transient).
      - Estimate
      - Seeded transient
    * - L(1 MHz), L(10 MHz)
-     - -86.6, -109.6 dBc/Hz
-     - -87.4, -109.0 dBc/Hz
-   * - Figure of merit at 1 MHz, ring supply 0.494 mW
-     - -161.7 dB
-     - -162.5 dB
-   * - Figure of merit of the white part alone
-     - -165.2 dB
-     - -164.4 dB
+     - -89.7, -112.7 dBc/Hz
+     - -90.1, -112.1 dBc/Hz
+   * - Figure of merit at 1 MHz, dco supply 0.987 mW
+     - -161.8 dB
+     - -162.2 dB
 
-The two agree within 0.8 dB, inside the 3 dB that the check allows, so the
-estimate stands. Its white part sits at the thermal bound of rings (about
--165 dB) and its total about 2 dB beyond the published rings (-155 to
--160 dB); the check tests the path from noise sources to phase noise, not the
-noise levels of the kit's cards. These figures are from the first 20 nm
-resize of the ring (commit 3d6a91f, schematic) and were not yet run on the
-present ring.
+The two agree within 0.6 dB, inside the 3 dB that the check allows, so the
+estimate stands. The figure of merit lies about 2 dB beyond the published
+rings (-155 to -160 dB), and on the first 20 nm resize the white part alone
+sat at the thermal bound of rings (about -165 dB); the check tests the path
+from noise sources to phase noise, not the noise levels of the kit's cards.
+The figures are from ``make ring_noise`` on the cells of commit fb9fd53
+(schematic), run outside CI.
 
 Wire loads
 ----------

@@ -421,11 +421,11 @@ will cover them.
        sources, and random jitter reported at the gear that meets track_bw.
      - ``make ring_noise`` runs the estimate and one 400 ns transient of the
        ring with seeded sources sized from the same .noise at tt (schematic,
-       on the first 20 nm resize, not yet on the present ring): L(1 MHz) -86.6 and -87.4 dBc/Hz, L(10 MHz) -109.6 and
-       -109.0 dBc/Hz, a figure of merit of -161.7 and -162.5 dB, the white
-       part alone -165.2 and -164.4 dB (note on ring noise against a seeded
-       transient). The noise levels of the kit's cards and the random jitter
-       at the gear that meets track_bw are not yet covered.
+       cells of commit fb9fd53): L(1 MHz) -89.7 and -90.1 dBc/Hz, L(10 MHz)
+       -112.7 and -112.1 dBc/Hz, a figure of merit of -161.8 and -162.2 dB
+       (note on ring noise against a seeded transient). The noise levels of
+       the kit's cards and the random jitter at the gear that meets track_bw
+       are not yet covered.
    * - DR-27
      - The model is started at the placed 40 ps while run A starts from its
        own measured error, and at ss the 73% disagreement is a few ps of

@@ -103,11 +103,51 @@ for both edges would give less than a hundredth of that flicker, so c_flicker
 rests on the assumption that the pull-up and pull-down devices are independent,
 which no source sized from the nodes' .noise can test.
 
+On the present ring
+-------------------
+
+``make ring_noise`` was run again on the cells of commit fb9fd53, the ring
+and banks doubled with the fine units behind transmission gates (tt, band 1,
+coarse 49, fine 8, schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ISF estimate
+     - Seeded transient
+   * - Frequency
+     - 4.0023 GHz
+     - 4.0037 GHz
+   * - c_white
+     - 1.53e-18
+     - 1.82e-18, sigma 0.10e-18
+   * - c_flicker
+     - 1.86e-12
+     - 1.27e-12, sigma 0.41e-12
+   * - L(1 MHz)
+     - -89.70 dBc/Hz
+     - -90.09 dBc/Hz, sigma 0.55 dB
+   * - L(10 MHz)
+     - -112.66 dBc/Hz
+     - -112.10 dBc/Hz, sigma 0.21 dB
+   * - Figure of merit at 1 MHz, dco supply 0.987 mW
+     - -161.81 dB
+     - -162.20 dB
+   * - ngspice CPU
+     - 212 s, and 268 s for the point
+     - 1689 s
+
+The two agree within 0.4 dB at 1 MHz and 0.6 dB at 10 MHz. The doubled ring
+lowers the phase noise by about 3 dB at twice the power, so its figure of merit
+is that of the first resize within 0.1 dB (estimate). The white and flicker
+parts shift apart as before, by +19% and -32%.
+
 Against other rings
 -------------------
 
-The figure of merit of -161.7 dB (estimate) and -162.5 dB (transient) at 1 MHz
-lies 2 dB beyond the -155 to -160 dB that published rings reach. The white part
+On the first resize, the figure of merit of -161.7 dB (estimate) and -162.5 dB
+(transient) at 1 MHz lies 2 dB beyond the -155 to -160 dB that published rings reach. The white part
 alone gives -165.2 dB (estimate) and -164.4 dB (transient), at the thermal
 bound of rings near -165 dB. The check confirms the arithmetic from noise
 sources to phase noise, not the levels of those sources, which come from the
@@ -117,7 +157,7 @@ at those levels rather than at the ISF.
 Not run
 -------
 
-The transient ran with one seed, at tt and at one fine code. The estimate with
+The transient ran with one seed, at tt and at one fine code of each ring. The estimate with
 48 kicks was not taken into the model bench. No transient carried noise from
 the devices themselves, so the independence of the pull-up and pull-down
 flicker and the device noise levels are unchecked.
