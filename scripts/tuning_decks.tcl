@@ -85,6 +85,17 @@ proc ring_top {title band codes} {
     return $d
 }
 
+# the ring started from one polarity, its transient and its record
+proc ring_transient {name step stop saves} {
+    set d ".ic v(xdco.p1)={vdd} v(xdco.n1)=0 v(xdco.p2)={vdd} v(xdco.n2)=0\n"
+    append d ".ic v(xdco.p3)={vdd} v(xdco.n3)=0 v(outp)={vdd} v(outn)=0\n"
+    append d [transient_options]
+    append d ".tran $step $stop 0 $step uic\n.save [join $saves]\n"
+    append d ".control\nset wr_singlescale\nset wr_vecnames\noption numdgt=12\nrun\n"
+    append d "wrdata $name.txt [join $saves]\nrusage time\n.endc\n.end\n"
+    return $d
+}
+
 # one run: a band, a list of coarse and fine codes, each settled then read
 proc run_deck {name band points} {
     set t 0.0
@@ -109,12 +120,7 @@ proc run_deck {name band points} {
         "[code_lines c 7 $coarse_values $times][code_lines u 16 $unit_values $times]"]
 
     set step [lindex $::max_step $band]
-    append d ".ic v(xdco.p1)={vdd} v(xdco.n1)=0 v(xdco.p2)={vdd} v(xdco.n2)=0\n"
-    append d ".ic v(xdco.p3)={vdd} v(xdco.n3)=0 v(outp)={vdd} v(outn)=0\n"
-    append d [transient_options]
-    append d ".tran $step [format %.6e [expr {$t + 10 * $step}]] 0 $step uic\n.save v(outp) v(outn)\n"
-    append d ".control\nset wr_singlescale\nset wr_vecnames\noption numdgt=12\nrun\n"
-    append d "wrdata $name.txt v(outp) v(outn)\nrusage time\n.endc\n.end\n"
+    append d [ring_transient $name $step [format %.6e [expr {$t + 10 * $step}]] {v(outp) v(outn)}]
     write_text $name.sp $d
     write_text $name.schedule $schedule
 }
@@ -125,13 +131,7 @@ proc settle_deck {name band coarse fine stop} {
         "[code_lines c 7 [list $coarse] {0}][code_lines u 16 [list [expr {(1 << $fine) - 1}]] {0}]"]
     set plates {}
     for {set unit 0} {$unit < 16} {incr unit} { lappend plates "v(xdco.xfine.pl$unit)" }
-    set step [lindex $::max_step $band]
-    append d ".ic v(xdco.p1)={vdd} v(xdco.n1)=0 v(xdco.p2)={vdd} v(xdco.n2)=0\n"
-    append d ".ic v(xdco.p3)={vdd} v(xdco.n3)=0 v(outp)={vdd} v(outn)=0\n"
-    append d [transient_options]
-    append d ".tran $step $stop 0 $step uic\n.save v(outp) v(outn) [join $plates]\n"
-    append d ".control\nset wr_singlescale\nset wr_vecnames\noption numdgt=12\nrun\n"
-    append d "wrdata $name.txt v(outp) v(outn) [join $plates]\nrusage time\n.endc\n.end\n"
+    append d [ring_transient $name [lindex $::max_step $band] $stop [concat {v(outp) v(outn)} $plates]]
     write_text $name.sp $d
     return $name
 }
