@@ -7,6 +7,7 @@ E {}
 T {every bit is an array of unit cells of 2.1 fF whose switch net runs past each of them, so its wire, switch fins and junctions grow with its weight and the bits stay binary at any wire load} -260 -300 0 0 0.2 0.2 {}
 T {one switch fin for each 0.35 fF keeps every bit's on-resistance time constant near 4 ps} -260 -340 0 0 0.2 0.2 {}
 T {bits 0 and 1 are single unit cells on two and four ring nodes (coarse_cell), so no bit is smaller than one cell} -260 -380 0 0 0.2 0.2 {}
+T {written by scripts/make_cells.py: edit that script and run it, not this sheet} -260 -420 0 0 0.2 0.2 {}
 C {iopin.sym} -600 -160 0 0 {name=p1 lab=node}
 C {lab_pin.sym} -600 -160 0 0 {name=l1 lab=node}
 C {ipin.sym} -600 -80 0 0 {name=p3 lab=c2}

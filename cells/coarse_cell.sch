@@ -5,6 +5,7 @@ V {}
 S {}
 E {}
 T {the coarse bank's unit cell, alone on its switch net: coarse bits 0 and 1} -260 -300 0 0 0.2 0.2 {}
+T {written by scripts/make_cells.py: edit that script and run it, not this sheet} -260 -340 0 0 0.2 0.2 {}
 C {iopin.sym} -600 -160 0 0 {name=p1 lab=node}
 C {lab_pin.sym} -600 -160 0 0 {name=l1 lab=node}
 C {ipin.sym} -600 -80 0 0 {name=p3 lab=c}

@@ -8,6 +8,7 @@ T {single-ended units alternate between np and nn, so the pair stays balanced} -
 T {each unit's plate is connected to its ring node through a transmission gate when on, and held when off at the level its node has when the register switches units, vdd on np and vss on nn, so no node floats and switching moves no charge} -260 -340 0 0 0.2 0.2 {}
 T {0.17 fF with the plate's own wire, junctions and gate overlaps switches about one eighth of a coarse step} -260 -380 0 0 0.2 0.2 {}
 T {one-fin devices, the smallest the kit draws, because their junctions are part of the unit} -260 -420 0 0 0.2 0.2 {}
+T {written by scripts/make_cells.py: edit that script and run it, not this sheet} -260 -460 0 0 0.2 0.2 {}
 C {iopin.sym} -600 -160 0 0 {name=p1 lab=np}
 C {lab_pin.sym} -600 -160 0 0 {name=l1 lab=np}
 C {iopin.sym} -600 -80 0 0 {name=p3 lab=nn}

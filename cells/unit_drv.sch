@@ -6,6 +6,7 @@ S {}
 E {}
 T {one-fin inverters: u drives the gate's nmos and the np units' holds, ub the gate's pmos and the nn units' holds} -260 -300 0 0 0.2 0.2 {}
 T {ub leads u by one inverter, so a hold and its gate overlap briefly, while plate and node stand at the same level} -260 -340 0 0 0.2 0.2 {}
+T {written by scripts/make_cells.py: edit that script and run it, not this sheet} -260 -380 0 0 0.2 0.2 {}
 C {ipin.sym} -600 -160 0 0 {name=p1 lab=in}
 C {lab_pin.sym} -600 -160 0 0 {name=l1 lab=in}
 C {opin.sym} -600 -80 0 0 {name=p3 lab=u}

@@ -56,7 +56,7 @@ proc write_deck {name band coarse enable stop seed} {
     set codes "[code_lines c 7 [list $coarse] {0}][code_lines u 16 [list [expr {(1 << $::fine) - 1}]] {0}]"
     set d [ring_top "output bench $name, band $band, coarse $coarse, fine $::fine" $band $codes]
     append d "ven sen 0 $enable\nren sen en 1k\n"
-    append d "xgp bufp en gp vdd 0 clk_gate\nxgn bufn en gn vdd 0 clk_gate\n"
+    append d "xg bufp bufn en gp gn vdd 0 clk_gate\n"
     append d "xob gp gn clk_out vdd 0 out_buf\n"
     foreach net {en gp gn clk_out} {
         append d "cw_$net $net 0 {cwire*cap_scale}\n"

@@ -26,8 +26,7 @@ xdiv outp clk_mod fb vdd vss div16
 * output path, a reference-buffer pair as pre-buffer on each tap
 xbp outp bp vdd vss ref_buf
 xbn outn bn vdd vss ref_buf
-xgp bp out_en gp vdd vss clk_gate
-xgn bn out_en gn vdd vss clk_gate
+xg bp bn out_en gp gn vdd vss clk_gate
 xob gp gn clk_out vdd vss out_buf
 
 * wire load of the local nets

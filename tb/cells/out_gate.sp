@@ -19,8 +19,7 @@ ren ensrc en 100
 
 xpp tapp bp vdd 0 ref_buf
 xpn tapn bn vdd 0 ref_buf
-xgp bp en gp vdd 0 clk_gate
-xgn bn en gn vdd 0 clk_gate
+xg bp bn en gp gn vdd 0 clk_gate
 xout gp gn out vdd 0 out_buf
 cspine out 0 {20f*cap_scale}
 

@@ -78,13 +78,18 @@ aout [qq0 qq1 qq2 qq3 qq4 qq5 qq6 qq7 qq8 qq9 qq10 qq11 qq12 qq13 qq14 qq15 qq16
 .model dac dac_bridge out_low=0 out_high={vdd} t_rise=15p t_fall=15p
 .ends retime_reg
 
-* clk_gate: clock passes while en is high
-.subckt clk_gate clk en gclk vdd vss
-ain [clk en] [dclk den] adc
+* clk_gate: gp follows clkp and gn follows clkn while en is high; stopped, gp
+* is low and gn high
+.subckt clk_gate clkp clkn en gp gn vdd vss
+ain [clkp clkn en] [dclkp dclkn den] adc
 .model adc adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
-aand [dclk den] dg and2
+aand [dclkp den] dgp and2
 .model and2 d_and rise_delay=10p fall_delay=10p
-aout [dg] [gclk] dac
+ainv den denb inv
+.model inv d_inverter rise_delay=1p fall_delay=1p
+aor [dclkn denb] dgn or2
+.model or2 d_or rise_delay=10p fall_delay=10p
+aout [dgp dgn] [gp gn] dac
 .model dac dac_bridge out_low=0 out_high={vdd} t_rise=15p t_fall=15p
 .ends clk_gate
 
