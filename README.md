@@ -137,7 +137,7 @@ The logic bench's misses, each kept as a case and counted: with a count error of
 
 ### Output path
 
-The output bench (`make output CORNER=...`, `scripts/output_bench.tcl`) drives the reference-buffer pre-buffers, the two clock gates and the output buffer from the transistor ring at the band and coarse code nearest 4 GHz, into the 20 fF spine. The enable comes through 1 kohm with 15 ps edges and is switched on and off at 16 phases across the DCO period, and any excursion at clk_out that leaves a rail without reaching half supply counts as a pulse of zero width. The duty cycle is measured untrimmed in 20 runs with fixed seeds 1 to 20, each with its own threshold offset on every device of the bench (DELVTRAND drawn with a sigma of 20 mV over the root of the fin count, written into a flattened copy of the netlist).
+The output bench (`make output CORNER=...`, `scripts/output_bench.tcl`) drives the reference-buffer pre-buffers, the clock gate (one static latch holds the enable for both phases, the true phase stopping low and the complement high) and the output buffer from the transistor ring at the band and coarse code nearest 4 GHz, into the 20 fF spine. The enable comes through 1 kohm with 15 ps edges and is switched on and off at 16 phases across the DCO period, and any excursion at clk_out that leaves a rail without reaching half supply counts as a pulse of zero width. The duty cycle is measured untrimmed in 20 runs with fixed seeds 1 to 20, each with its own threshold offset on every device of the bench (DELVTRAND drawn with a sigma of 20 mV over the root of the fin count, written into a flattened copy of the netlist).
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
@@ -240,11 +240,11 @@ Each installs what it needs first (`scripts/setup.sh`). `make signoff` runs the 
 
 | Folder | Contents |
 |---|---|
-| cells | xschem leaf cells and the project's device symbols |
+| cells | xschem leaf cells and the project's device symbols; the coarse and fine banks, the unit driver and the clock gate are written by scripts/make_cells.py |
 | spice | hand-written levels above the cells: dco (ring, banks, band and bank drivers), div16, retime_reg and the analog top pll_analog |
 | rtl | the loop logic, top pll_ctrl |
 | tb | the d_cosim wrapper, cell benches, the logic bench's cocotb cases and reset test (tb/logic), the benches' measurement code (loop, tuning, start-up, output and power) with the plot scripts and the datasheet's table generator, and the behavioural stand-ins used to close the first loop |
-| scripts | Tcl: the loop, dco, start-up, model, ring noise, logic, output and power benches, their deck libraries, the reruns at doubled wire loads and at the corner crossings, and the script that writes the logic bench's parameter sets |
+| scripts | Tcl: the loop, dco, start-up, model, ring noise, logic, output and power benches, their deck libraries, the reruns at doubled wire loads and at the corner crossings, the script that writes the logic bench's parameter sets, and the Python script that writes the regular cells' schematics |
 | flow | the logic's OpenROAD flow script, its configuration and constraints, the timing, power and layout sessions, the report reader and the layout picture |
 | model | Python: the phase-domain model that runs the RTL under cocotb, its noise arithmetic and gain sweeps, and the modulator reference used by the tests |
 | signoff | the sign-off configuration, the locked limits and the pending list |
