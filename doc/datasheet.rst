@@ -63,8 +63,10 @@ Capacitors are ideal and scale with the corner's capacitor spread, and every
 local net carries 0.15 fF of estimated wire times that spread. The coarse bank
 is built from unit cells of 2.1 fF, each with its own length of switch net, so
 every bit's wire grows with its weight. Each fine unit sits behind a
-transmission gate, and a hold keeps its plate at vss when off, so no node of
-the fine bank floats. An off coarse bit's switch net still floats and creeps
+transmission gate, and a hold keeps its plate when off at the level that its
+node has when the register switches units (vdd on one node of the pair, vss on
+the other), so no node of the fine bank floats. The output's clock gate holds
+its enable in a static latch, with no dynamic node. An off coarse bit's switch net still floats and creeps
 for tens of nanoseconds after the bit switches off (note on the drift of the
 coarse plates).
 

@@ -52,6 +52,12 @@ foreach folder {logs objects reports results check} {
 set check [file join $dir check]
 file mkdir $check
 
+# variables given on a calling make's command line (make power CORNER=tt)
+# reach a sub-make through MAKEFLAGS, and the kit's flow reads CORNER as its
+# own library corner, so the flow's make starts without them
+foreach name {MAKEFLAGS MFLAGS MAKEOVERRIDES MAKELEVEL CORNER} {
+    unset -nocomplain env($name)
+}
 set make [list make -C $dir -f [file join $env(FLOW_HOME) Makefile] \
     DESIGN_CONFIG=[file join $root flow config.mk] WORK_HOME=$dir PROJECT_ROOT=$root \
     FLOW_HOME=$env(FLOW_HOME) NUM_CORES=2]
