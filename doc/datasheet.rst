@@ -404,14 +404,15 @@ once, at the flow's own corners or with no corner.
 The row table comes from the sign-off run named above it. The ring was
 resized at the kit's 20 nm gate length with junctions on every device, the
 coarse bank was rebuilt from unit cells and the fine units were put behind
-transmission gates. Its own misses are on the pending list with their causes:
-lock_time at ss, where one start of eight pays a coarse move, track_bw, whose
-figure still comes from a Gaussian of an rms that includes the detector's new
-3.2 ps offset, model_agreement at ff, where the model's undershoot crosses the
-10 ps band and run A's does not, pulse_gate at ff, where the output buffer
-relaxes through mid-rail after both clock gates stop low (note on the output
-after both gates stop), and the stretch row dj_therm, whose thermometer limit
-cycle grew to 21 to 23 ps. The routed logic misses its 800 ps clk_mod period
+transmission gates, and the output's two clock gates became one cell whose
+static latch stops the true phase low and the complement high (note on the
+output after both gates stop). The misses are on the pending list with their
+causes: lock_time at ss, where three starts of eight end the search one coarse
+code high and pay a coarse move, track_bw, whose figure still comes from a
+Gaussian of an rms that includes the detector's new 3.2 ps offset,
+model_agreement at ff, where the model's undershoot crosses the 10 ps band and
+run A's does not, and the stretch row dj_therm, whose thermometer limit cycle
+grew to 21 to 23 ps as the 4 GHz code's fraction moved near an integer. The routed logic misses its 800 ps clk_mod period
 at the slow corner (note on logic timing), and the logic bench keeps its
 failing cases as counted misses, listed in the README.
 
@@ -495,8 +496,8 @@ fast_hot (ff, 0.665 V, 125 C, capacitors +15%).
      - 1, 0.364 ns, 1
      - 1, 0.334 ns, 1
    * - output bench: shortest pulse, duty of 20 seeds
-     - 49.4%, 48.9 to 50.5%
-     - 49.2%, 48.9 to 50.4%
+     - 49.8%, 49.4 to 51.1%
+     - 49.7%, 49.3 to 51.0%
    * - detector deck (``tb/cells/bbpd_sweep.sp``): offset, slowest resolve
      - 3.95 ps, 103.0 ps
      - 2.56 ps, 93.7 ps
@@ -510,7 +511,9 @@ fast_hot (ff, 0.665 V, 125 C, capacitors +15%).
 Every block works at both crossings and every row that these benches print is
 met. With junctions on every device the register deck now finds its operating
 point at slow_cold without the 10 Gohm shunt that the earlier cells needed.
-All figures are from ``make crossings`` on the resized ring, schematic.
+All figures are from ``make crossings`` on the resized ring, schematic, the
+output bench's from its rerun with the rebuilt clock gate (``tclsh
+scripts/rerun.tcl -name crossings -benches output -corners CORNER``).
 
 Power
 -----

@@ -153,3 +153,50 @@ window is still the last 8 cycles within 10 ps. At ff run A then ends locked
 with 6.09 ps at most over its last 8 cycles, in 1013 s of CPU alone
 (``tclsh scripts/loop_bench.tcl -corner ff -runs a``) and 1282 s in the CI
 run of commit 19cd3eb, where tt and ss end at 5.05 and 5.23 ps.
+
+On the resized ring
+-------------------
+
+``make loop_fine`` (1.25 ps, tt) on the ring resized at 20 nm with junctions
+and the rebuilt output gate, against ``make loop CORNER=tt`` (2 ps) on the same
+commit, both schematic:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - 2 ps
+     - 1.25 ps
+     - Moved
+   * - static preset, dithered preset
+     - 8.212, 8.481
+     - 8.416, 8.679
+     - 0.20 unit
+   * - run A: largest error of the last 8 cycles (lock_tt)
+     - 8.52 ps
+     - 6.76 ps
+     - -21%
+   * - run A: undershoot, settling time
+     - 9.44 ps, 53 ns
+     - 5.20 ps, 49 ns
+     - -45%, -8%
+   * - model against run A (model_agreement)
+     - 7.5%
+     - 8.2%
+     - 0.7 points
+   * - run B: deterministic jitter (dj_dither), preset error
+     - 7.31 ps, -0.066
+     - 7.48 ps, -0.056
+     - +2.3%
+   * - run C: shortest pulse (pulse_loop)
+     - 49.88%
+     - 49.88%
+     - 0
+
+Every row is met at both steps. The plan's 10% rule holds for dj_dither,
+pulse_loop and the settling time, and not for run A's last error, which moves
+by 21%, nor for its undershoot. Run A's last cycles hold the error of a
+bang-bang limit cycle, whose largest value over 8 cycles moves with where the
+edges fall, so the step moves it more than the loop's averages. CI keeps 2 ps,
+since the 1.25 ps chain takes about 19 minutes of wall time for runs A, B
+and C alone.

@@ -89,7 +89,7 @@ The plot is made by `make plots` from the errors that run A at tt wrote.
 | CPU of runs A, B and C, in CI | 17, 21 and 8 min planned | 647, 650, 229 s | 631, 631, 218 s | 658, 657, 232 s |
 | Wall time of runs A, B and C side by side, in CI | | 722 s | 699 s | 731 s |
 
-The figures come from `signoff run signoff/bbpll.toml` in the CI run of commit fb9fd53 (schematic). CPU is each ngspice process's user and system time from `/usr/bin/time`, and run A takes about 11 minutes of it a corner (15 in the stopped run on a busier machine), under the 30 after which the specification's fallback pair would serve. Deterministic jitter grew from 4.8 to 5.8 ps on the earlier ring to 6.1 to 8.8 ps, within its 12 ps. The static pair runs 9.5 ns and is read from 2 ns, while the dithered pair is read from 12 to 72 ns, and in between the off coarse plates creep by about a quarter of a unit, which is the offset that the bench prints. The same static decks at tt run for 72 ns and read over the dithered window give 8.4801 against the dithered 8.4807, 0.0006 unit apart, so the fine bank applies its static code when dithered (`doc/notes/fine-plates.rst`). Run B's preset error of up to 0.067 unit, against 0.003 to 0.010 on the earlier ring, is most likely the same creep over its 144 ns, which no separate run has checked. `make loop_fine` (1.25 ps) was not run on the resized ring; its comparison in `doc/notes/loop-step.rst` is of the earlier ring.
+The figures come from `signoff run signoff/bbpll.toml` in the CI run of commit fb9fd53 (schematic). CPU is each ngspice process's user and system time from `/usr/bin/time`, and run A takes about 11 minutes of it a corner (15 in the stopped run on a busier machine), under the 30 after which the specification's fallback pair would serve. Deterministic jitter grew from 4.8 to 5.8 ps on the earlier ring to 6.1 to 8.8 ps, within its 12 ps. The static pair runs 9.5 ns and is read from 2 ns, while the dithered pair is read from 12 to 72 ns, and in between the off coarse plates creep by about a quarter of a unit, which is the offset that the bench prints. The same static decks at tt run for 72 ns and read over the dithered window give 8.4801 against the dithered 8.4807, 0.0006 unit apart, so the fine bank applies its static code when dithered (`doc/notes/fine-plates.rst`). Run B's preset error of up to 0.067 unit, against 0.003 to 0.010 on the earlier ring, is most likely the same creep over its 144 ns, which no separate run has checked. `make loop_fine` (1.25 ps, tt) on the resized ring meets every row, and moves dj_dither by 2.3% and pulse_loop not at all against the 2 ps run on the same commit, but run A's largest error over its last 8 cycles by 21% (8.52 to 6.76 ps) and its undershoot by 45% (`doc/notes/loop-step.rst`).
 
 The model, started from run A's measured first error with the fine gain of the dithered runs, now settles within 7.5% of run A at tt and ss, and at ff its undershoot of 10.2 ps crosses the 10 ps band where run A's 9.6 ps does not (`doc/notes/model-agreement.rst`). model_agreement is met at tt and ss and on the pending list for ff.
 
@@ -185,7 +185,7 @@ The integral, the modulator with its quantiser loop and the DWA lie in one clk_m
 
 ### Wire loads, crossings and faults
 
-`make wireload` runs every corner bench again with 0.30 fF on every local net, and `make crossings` runs the shortest benches at slow devices and -40 C and at fast devices, 125 C and 0.665 V with the capacitors moved against them. On the resized ring only the dco and start-up benches were run again at 0.30 fF (`tclsh scripts/rerun.tcl -name wireload -benches "dco startup" -params cwire=0.30e-15`): band_overlap and fine_span hold at every corner (the oscillator table), and the ring starts at every corner. The other benches' figures at 0.30 fF in the datasheet are of the earlier ring. At the crossings every block works and every row that `make crossings` prints is met. Four slips are planted in copies of the project by the patches in `tests/faults`, and `signoff run` must see each.
+`make wireload` runs every corner bench again with 0.30 fF on every local net, and `make crossings` runs the shortest benches at slow devices and -40 C and at fast devices, 125 C and 0.665 V with the capacitors moved against them. On the resized ring every corner bench was run again at 0.30 fF (`tclsh scripts/rerun.tcl -name wireload -benches BENCH -params cwire=0.30e-15`, the output, model, power and loop benches after the clock gate was rebuilt): band_overlap and fine_span hold at every corner (the oscillator table), the ring starts at every corner, and the loop locks at tt, ss and ff with dj_dither of 7.7, 9.5 and 7.3 ps; the datasheet's wire-load table gives every row at both loads. At the crossings every block works and every row that `make crossings` prints is met. Four slips are planted in copies of the project by the patches in `tests/faults`, and `signoff run` must see each.
 
 | Fault | Slip | Caught by |
 |---|---|---|
@@ -196,7 +196,7 @@ The integral, the modulator with its quantiser loop and the DWA lie in one clk_m
 
 fine_unit_small is aimed at lock_time, which fails at ss without it on the resized ring, so sign-off cannot count its catch and the fault is on the pending list.
 
-Still pending (`signoff/pending`, printed by CI): the flow's setup slack, lock_time at ss, track_bw, model_agreement at ff, pulse_gate at ff, the logic bench's listed misses, the fault on lock_time, the two figures that move by more than 10% between 2 and 1.25 ps, the Icarus case at a clock ratio of 0.8, the creep of the off coarse plates, and the stretch row dj_therm.
+Still pending (`signoff/pending`, printed by CI): the flow's setup slack, lock_time at ss, track_bw, model_agreement at ff, the logic bench's listed misses, the fault on lock_time, the two figures that move by more than 10% between 2 and 1.25 ps, the Icarus case at a clock ratio of 0.8, the creep of the off coarse plates, and the stretch row dj_therm.
 
 ## Running it
 
