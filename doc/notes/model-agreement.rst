@@ -77,3 +77,8 @@ met, and 35.1% at ff. At ff run A undershoots by 9.60 ps and settles in 57 ns,
 while the model undershoots by 10.20 ps and settles in 77 ns, so the two again
 sit on either side of the 10 ps band. The model was not changed for these
 runs, and the row stays on the pending list for ff.
+
+With the output's clock gate rebuilt (CI run of commit 2d15bc1, schematic) the
+loop at ss reads a settling time of 49 ns and an undershoot of 4.65 ps, and the
+model 53 ns, so the comparison at ss is 8.2%; tt and ff are unchanged (7.5%
+and 35.1%).

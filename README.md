@@ -21,7 +21,7 @@ pontstack-clock is the clock IP of a stacked-memory PHY: a bang-bang digital PLL
 
 ## Results
 
-Every figure below is from schematic simulation (no analog layout exists; the logic's layout comes from the stock OpenROAD flow) and names the command that reproduces it. Unless a table says otherwise, the figures are from the CI run of commit fb9fd53 on the resized ring with junctions (`.ci/run` on a fresh clone with an empty HOME); an earlier CI run of commit bdbcc1b, stopped after its corner benches, gave the same figures, and CPU figures are the user and system time of each ngspice process, from `/usr/bin/time`. `make dco`, `make startup` and `make loop` run one bench at the corner given by `CORNER` (tt by default), and `signoff run signoff/bbpll.toml` runs every bench at tt, ss and ff.
+Every figure below is from schematic simulation (no analog layout exists; the logic's layout comes from the stock OpenROAD flow) and names the command that reproduces it. Unless a table says otherwise, the figures are from the CI run of commit 2d15bc1 on the resized ring with junctions and the rebuilt output gate (`.ci/run` on a fresh clone with an empty HOME), and CPU figures are the user and system time of each ngspice process, from `/usr/bin/time`. `make dco`, `make startup` and `make loop` run one bench at the corner given by `CORNER` (tt by default), and `signoff run signoff/bbpll.toml` runs every bench at tt, ss and ff.
 
 ### Oscillator range
 
@@ -45,7 +45,7 @@ The plot is made by `make plots` from the tuning table of the dco bench at tt.
 | Least coarse range of a band, code 127 to 0 | at least 2.2 planned | 2.64 | 2.91 | 2.33 |
 | Fine plates settled after the start of a 60 ns static run, lowest plate voltage | within the 0.72 ns dwell, not below -0.15 V | 0.25 ns, -0.003 V | 0.40 ns, -0.001 V | 0.16 ns, -0.006 V |
 | Frequency creep from 2 to 60 ns of that run (off coarse plates) | | +0.033% | -0.007% | +0.037% |
-| ngspice CPU of the dco bench in CI | 10 min planned | 407 s | 394 s | 471 s |
+| ngspice CPU of the dco bench in CI | 10 min planned | 429 s | 406 s | 475 s |
 
 The fine span moves with the corner, because the transmission gate's channel and junctions, part of every unit, do not follow the capacitor spread (`doc/notes/fine-plates.rst`); the unit at tt stays 0.004% over the plan, as before, because the thermometer jitter grows with it. The off coarse bits' switch nets still float, so the frequency creeps for tens of nanoseconds after a bit switches off; the dco bench reads each code 0.72 ns after its step (`doc/notes/coarse-drift.rst`, on the pending list). At the crossings (`make crossings`) the dco bench gives 0.388 and 1.634 at slow_cold and 0.358 and 1.557 at fast_hot. The divider divides by exactly 16 at the highest frequency each corner's search can visit, 9.66 GHz at tt and 7.69 GHz at ss (`tclsh scripts/sim.tcl -corner CORNER -param band=N tb/cells/div.sp`, run separately on the resized ring with the register deck's margins below), and 9.51 GHz at ff.
 
@@ -75,23 +75,23 @@ The plot is made by `make plots` from the errors that run A at tt wrote.
 | Static preset, band, coarse and fine code | | 1, 49, 8.212 | 3, 63, 8.032 | 0, 70, 3.953 |
 | Dithered preset, fine code, and the static preset's offset from it (loop.dither_offset_units) | | 8.481, -0.269 | 7.803, 0.228 | 4.167, -0.214 |
 | Run A locked (lock_tt, lock_all) | 1 | 1 | 1 | 1 |
-| Run A first error, settling to within 10 ps, undershoot | | 39.99 ps, 53 ns, 9.42 ps | 39.98 ps, 57 ns, 3.93 ps | 40.01 ps, 57 ns, 9.60 ps |
+| Run A first error, settling to within 10 ps, undershoot | | 39.99 ps, 53 ns, 9.44 ps | 39.97 ps, 49 ns, 4.65 ps | 40.01 ps, 57 ns, 9.61 ps |
 | The model from run A's first error: settling, undershoot (model estimate) | | 49 ns, 8.60 ps | 53 ns, 7.38 ps | 77 ns, 10.20 ps |
-| Model against run A (model_agreement) | 20% | 7.5% | 7.0% | 35.1% |
-| Run A largest phase error, last 8 of 36 cycles | 10 ps | 8.54 ps | 8.24 ps | 6.12 ps |
+| Model against run A (model_agreement) | 20% | 7.5% | 8.2% | 35.1% |
+| Run A largest phase error, last 8 of 36 cycles | 10 ps | 8.52 ps | 9.42 ps | 6.13 ps |
 | Run A retiming setup margin (DR-08) | > 0 | 0.79 ns | 0.80 ns | 0.79 ns |
-| Run B preset minus its mean applied code, last 32 cycles (loop.preset_error_units) | | -0.066 | -0.025 | -0.067 |
-| Run B deterministic jitter, dithered, tracking gear (dj_dither) | 12 ps | 7.31 ps | 8.84 ps | 6.12 ps |
-| Run C shortest high or low time across lock, gear shift and mode switch (pulse_loop) | 40% | 49.5% | 48.5% | 49.9% |
+| Run B preset minus its mean applied code, last 32 cycles (loop.preset_error_units) | | -0.066 | -0.040 | -0.067 |
+| Run B deterministic jitter, dithered, tracking gear (dj_dither) | 12 ps | 7.31 ps | 10.93 ps | 5.84 ps |
+| Run C shortest high or low time across lock, gear shift and mode switch (pulse_loop) | 40% | 49.9% | 49.2% | 49.7% |
 | Run C cycles of lock, gate opening and mode switch | within 12 | 1, 1, 6 | 1, 1, 6 | 1, 1, 6 |
-| Devices in the analog top | 480 planned | 605 | 605 | 605 |
-| CPU of the static pairs, the dithered pair and the first-edge run, in CI | 12 min planned | 151, 614, 36 s | 144, 593, 35 s | 152, 622, 37 s |
-| CPU of runs A, B and C, in CI | 17, 21 and 8 min planned | 647, 650, 229 s | 631, 631, 218 s | 658, 657, 232 s |
-| Wall time of runs A, B and C side by side, in CI | | 722 s | 699 s | 731 s |
+| Devices in the analog top | 480 planned | 595 | 595 | 595 |
+| CPU of the static pairs, the dithered pair and the first-edge run, in CI | 12 min planned | 159, 625, 54 s | 157, 603, 45 s | 170, 642, 51 s |
+| CPU of runs A, B and C, in CI | 17, 21 and 8 min planned | 701, 723, 253 s | 687, 706, 242 s | 698, 726, 245 s |
+| Wall time of runs A, B and C side by side, in CI | | 800 s | 774 s | 800 s |
 
-The figures come from `signoff run signoff/bbpll.toml` in the CI run of commit fb9fd53 (schematic). CPU is each ngspice process's user and system time from `/usr/bin/time`, and run A takes about 11 minutes of it a corner (15 in the stopped run on a busier machine), under the 30 after which the specification's fallback pair would serve. Deterministic jitter grew from 4.8 to 5.8 ps on the earlier ring to 6.1 to 8.8 ps, within its 12 ps. The static pair runs 9.5 ns and is read from 2 ns, while the dithered pair is read from 12 to 72 ns, and in between the off coarse plates creep by about a quarter of a unit, which is the offset that the bench prints. The same static decks at tt run for 72 ns and read over the dithered window give 8.4801 against the dithered 8.4807, 0.0006 unit apart, so the fine bank applies its static code when dithered (`doc/notes/fine-plates.rst`). Run B's preset error of up to 0.067 unit, against 0.003 to 0.010 on the earlier ring, is most likely the same creep over its 144 ns, which no separate run has checked. `make loop_fine` (1.25 ps, tt) on the resized ring meets every row, and moves dj_dither by 2.3% and pulse_loop not at all against the 2 ps run on the same commit, but run A's largest error over its last 8 cycles by 21% (8.52 to 6.76 ps) and its undershoot by 45% (`doc/notes/loop-step.rst`).
+The figures come from `signoff run signoff/bbpll.toml` in the CI run of commit 2d15bc1 (schematic). CPU is each ngspice process's user and system time from `/usr/bin/time`, and run A takes about 12 minutes of it a corner, under the 30 after which the specification's fallback pair would serve. Deterministic jitter grew from 4.8 to 5.8 ps on the earlier ring to 5.8 to 10.9 ps, within its 12 ps. With the rebuilt output gate, whose pre-buffers now see slightly different loads, run B at ss reads 10.93 ps against 8.84 ps in the CI run of commit fb9fd53, and run A's last error 9.42 against 8.24 ps; tt moved by less than 0.03 ps. A bang-bang loop's peak-to-peak figures over 32 cycles move this much with small changes at the ring (the step comparison below shows the same), and no run has separated the gate's share. The static pair runs 9.5 ns and is read from 2 ns, while the dithered pair is read from 12 to 72 ns, and in between the off coarse plates creep by about a quarter of a unit, which is the offset that the bench prints. The same static decks at tt run for 72 ns and read over the dithered window give 8.4801 against the dithered 8.4807, 0.0006 unit apart, so the fine bank applies its static code when dithered (`doc/notes/fine-plates.rst`). Run B's preset error of up to 0.067 unit, against 0.003 to 0.010 on the earlier ring, is most likely the same creep over its 144 ns, which no separate run has checked. `make loop_fine` (1.25 ps, tt) on the resized ring meets every row, and moves dj_dither by 2.3% and pulse_loop not at all against the 2 ps run on the same commit, but run A's largest error over its last 8 cycles by 21% (8.52 to 6.76 ps) and its undershoot by 45% (`doc/notes/loop-step.rst`).
 
-The model, started from run A's measured first error with the fine gain of the dithered runs, now settles within 7.5% of run A at tt and ss, and at ff its undershoot of 10.2 ps crosses the 10 ps band where run A's 9.6 ps does not (`doc/notes/model-agreement.rst`). model_agreement is met at tt and ss and on the pending list for ff.
+The model, started from run A's measured first error with the fine gain of the dithered runs, now settles within 7.5% and 8.2% of run A at tt and ss, and at ff its undershoot of 10.2 ps crosses the 10 ps band where run A's 9.6 ps does not (`doc/notes/model-agreement.rst`). model_agreement is met at tt and ss and on the pending list for ff.
 
 ### Phase-domain model
 
@@ -114,9 +114,9 @@ The plot is made by `make plots` from the model bench at tt.
 | Deterministic jitter, thermometer mode, noiseless model (dj_therm, stretch) | 12 ps | 21.1 ps | 20.6 ps | 22.5 ps |
 | Largest dither or DWA spur, unit mismatch from 5 fixed seeds (spur, stretch) | -35 dBc | -55.0 dBc | -56.8 dBc | -57.7 dBc |
 | Fine unit's sigma from its gate and hold thresholds, shifted together | | 1.17% | 1.22% | 1.39% |
-| ngspice CPU of the block benches in CI: tuning, detector, noise | | 177, 109, 239 s | 169, 135, 215 s | 204, 113, 223 s |
+| ngspice CPU of the block benches in CI: tuning, detector, noise | | 192, 100, 234 s | 154, 118, 240 s | 186, 103, 246 s |
 
-The figures come from the CI run of commit fb9fd53 (`signoff run signoff/bbpll.toml`, model estimate from schematic block benches). The detector now carries a timing offset of 3.2 ps at tt from its junctions (its sweep deck, 0.01 ps before), and the bandwidth is still computed from a Gaussian of an rms that includes that offset, so the lower bandwidths do not show the tracking gear meeting its limit; track_bw stays on the pending list. In thermometer mode the rounded code must walk its integral to the rounding point, and the noiseless limit cycle now spans 21 to 23 ps: with the detector's offset set to zero in one model run at tt it was 16.9 ps, and the rest follows where the 4 GHz code's fraction falls (8.11, 8.14 and 9.82 against 3.31, 4.57 and 6.55 on the earlier ring). dj_therm is a stretch row, which gates nothing, and it is listed on the pending list. lock_time is met at tt and ff and missed at ss, where one start of eight ends off by a code and pays a coarse move (`doc/notes/acquisition-pull-in.rst`). The unit's sigma is read at mid-rail, where the transmission gate is weakest, with all three devices shifted together, so it bounds the mismatch from above. `make ring_noise` checks the ring's noise estimate against a seeded transient (`doc/notes/ring-noise-check.rst`).
+The figures come from the CI run of commit 2d15bc1 (`signoff run signoff/bbpll.toml`, model estimate from schematic block benches). The detector now carries a timing offset of 3.2 ps at tt from its junctions (its sweep deck, 0.01 ps before), and the bandwidth is still computed from a Gaussian of an rms that includes that offset, so the lower bandwidths do not show the tracking gear meeting its limit; track_bw stays on the pending list. In thermometer mode the rounded code must walk its integral to the rounding point, and the noiseless limit cycle now spans 21 to 23 ps: with the detector's offset set to zero in one model run at tt it was 16.9 ps, and the rest follows where the 4 GHz code's fraction falls (8.11, 8.14 and 9.82 against 3.31, 4.57 and 6.55 on the earlier ring). dj_therm is a stretch row, which gates nothing, and it is listed on the pending list. lock_time is met at tt and ff and missed at ss, where three starts of eight end the search one coarse code high, at 64 where the 4 GHz code is 63, and pay a coarse move: over the last 100-cycle window the two codes sit 1.3 and 0.24 counts from the target, and the count resolves one (`doc/notes/acquisition-pull-in.rst`). At 0.30 fF, where the 4 GHz codes moved, the worst start locks in 3.80, 4.51 and 3.87 us. The unit's sigma is read at mid-rail, where the transmission gate is weakest, with all three devices shifted together, so it bounds the mismatch from above. `make ring_noise` checks the ring's noise estimate against a seeded transient (`doc/notes/ring-noise-check.rst`).
 
 The loop bench runs the model on run A's start, the same RTL around the ring as its dithered runs measured it (codes and fine gain), placed so that its first error equals run A's, and prints loop.settle_error_pct with both undershoots (the closed-loop table above). model_agreement is met at tt (7.5%) and ss (7.0%) and missed at ff (35%), where the model's undershoot crosses the 10 ps band and run A's does not (`doc/notes/model-agreement.rst`); it is on the pending list.
 
@@ -141,13 +141,13 @@ The output bench (`make output CORNER=...`, `scripts/output_bench.tcl`) drives t
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| Shortest high or low time across enable and disable (pulse_gate) | at least 40% | 49.4% | 48.3% | 37.0% |
-| Lowest duty cycle of the 20 seeds (duty_low) | at least 47% | 49.05% | 47.84% | 49.56% |
-| Highest duty cycle of the 20 seeds (duty_high) | at most 53% | 50.41% | 49.76% | 50.67% |
+| Shortest high or low time across enable and disable (pulse_gate) | at least 40% | 49.9% | 47.4% | 49.7% |
+| Lowest duty cycle of the 20 seeds (duty_low) | at least 47% | 49.49% | 48.72% | 49.76% |
+| Highest duty cycle of the 20 seeds (duty_high) | at most 53% | 51.00% | 50.71% | 51.06% |
 | Ring frequency of the bench | about 4 GHz | 4.006 GHz | 4.005 GHz | 3.988 GHz |
-| ngspice CPU of the bench in CI | 12 min aimed at | 297 s | 295 s | 322 s |
+| ngspice CPU of the bench in CI | 12 min aimed at | 315 s | 314 s | 328 s |
 
-At ff one disable of the 16 leaves a low time of 37%: both clock gates stop low, the output buffer then sees both inputs low, a state its cross-coupled pair fights, and its output crosses mid-rail three more times before it rests (`doc/notes/gate-stop.rst`). pulse_gate at ff is on the pending list. On the earlier ring without junctions the same bench read 49.8% at ff.
+The figures come from the CI run of commit 2d15bc1 (schematic). With junctions on every device the two clock gates of the earlier output path read 37.0% at ff: both stopped low, so the output buffer saw both inputs low, which its cross-coupled pair fights, and their TSPC enable flip-flop shared charge onto its output at ff and 125 C. One cell now gates both phases from a static latch, the true phase stopping low and the complement high, with 20 devices where the two gates had 30 (`doc/notes/gate-stop.rst`). At the crossings the bench reads 49.8% and 49.7% (`tclsh scripts/rerun.tcl -name crossings -benches output -corners CORNER`), and at 0.30 fF 49.9%, 49.0% and 49.7% at tt, ss and ff.
 
 ### Power
 
@@ -155,16 +155,16 @@ The power bench (`make power`, `scripts/power_bench.tcl`) runs the whole transis
 
 | Figure (tt, 4 GHz, in lock) | Plan | Result |
 |---|---|---|
-| Total, transistors and synthesised logic (power) | at most 32 mW | 1.295 mW |
+| Total, transistors and synthesised logic (power) | at most 32 mW | 1.292 mW |
 | Ring | 8 mW | 0.987 mW |
-| Band and bank drivers, fine bank, retiming register | 4 mW | 0.0053 mW |
+| Band and bank drivers, fine bank, retiming register | 4 mW | 0.0052 mW |
 | Divider | 2 mW | 0.0054 mW |
 | Reference buffer and detector | 1 mW | 0.0008 mW |
-| Output path into the 20 fF spine | 4 mW | 0.085 mW |
+| Output path into the 20 fF spine | 4 mW | 0.082 mW |
 | Logic (synthesised, no wire parasitics) | 6 mW | 0.212 mW |
 | Output frequency in the 16 ns window | 4 GHz | 4.000 GHz |
 
-The figures come from the CI run of commit fb9fd53 (schematic, with the logic's OpenSTA report). The ring takes twice its earlier 0.50 mW, because every fin and capacitor of the ring and its banks was doubled for the fine units' transmission gates.
+The figures come from the CI run of commit 2d15bc1 (schematic, with the logic's OpenSTA report). The ring takes twice its earlier 0.50 mW, because every fin and capacitor of the ring and its banks was doubled for the fine units' transmission gates.
 
 ### Logic flow
 
@@ -234,7 +234,7 @@ The tests (measurement code, the logic's Icarus benches and the d_cosim smoke ru
 
     make test
 
-Each installs what it needs first (`scripts/setup.sh`). `make signoff` runs the whole sign-off, `make plots` redraws the lock transient, the tuning curves, the phase noise and the logic's layout from the last loop, dco, model and flow runs, and `.ci/run` does everything that CI does. CI runs the loop bench at three corners side by side with the other benches, which run at a lower priority (`nice -n 10`) so that the loop bench's chain of characterisation and run B keeps its cores, and the tests beside them. Its last run (commit fb9fd53, fresh clone, empty HOME, 8 cores) took 2663 s, 44 minutes in all, under the 60 aimed at: 36 minutes for the benches, 9 for the planted faults, and the tests beside them. The tests passed (392, and the one known miss as an expected failure), and sign-off ended SIGNOFF OPEN (20 of 26 spec items, 3 of 4 faults) with every failing item on the pending list. In the stopped run before it, with other simulations on the machine, each transistor run took about 40% more CPU, so CI's time moves with the machine's load. The specification aims CI at 30 minutes, which a 36-cycle transistor loop run after its characterisation cannot meet on 8 cores.
+Each installs what it needs first (`scripts/setup.sh`). `make signoff` runs the whole sign-off, `make plots` redraws the lock transient, the tuning curves, the phase noise and the logic's layout from the last loop, dco, model and flow runs, and `.ci/run` does everything that CI does. CI runs the loop bench at three corners side by side with the other benches, which run at a lower priority (`nice -n 10`) so that the loop bench's chain of characterisation and run B keeps its cores, and the tests beside them. Its last run (commit 2d15bc1, fresh clone, empty HOME, 8 cores, nothing else running) took 2908 s, 48 minutes in all, under the 60 aimed at: 38 minutes for the benches, 11 for the planted faults, and the tests beside them. The tests passed (394, and the one known miss as an expected failure), and sign-off ended SIGNOFF OPEN (21 of 26 spec items, 3 of 4 faults) with every failing item on the pending list. CI's time moves with the machine's load: the run before it (commit fb9fd53) took 2663 s. The specification aims CI at 30 minutes, which a 36-cycle transistor loop run after its characterisation cannot meet on 8 cores.
 
 ## Layout of the sources
 
