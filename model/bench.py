@@ -368,6 +368,46 @@ def lock_figures(work, params_path, fref, starts, runner=None):
     }
 
 
+def therm_shifts(steps):
+    """Shifts of the needed fine code, in units, that sweep one whole unit."""
+    if steps < 2:
+        raise BenchError("at least two shifts are needed to sweep a unit")
+    return [index / steps for index in range(steps)]
+
+
+def therm_sweep(params, fref, steps, runner):
+    """Thermometer mode's noiseless deterministic jitter with the needed fine code
+    moved across one unit: a reference higher by shift units of frequency asks
+    for a ring that much faster, which is a fine code that much lower."""
+    unit_rel = params["lock"]["unit_rel"]
+    figures = {}
+    worst = -math.inf
+    best = math.inf
+    for index, shift in enumerate(therm_shifts(steps)):
+        dj = runner(fref * (1.0 + shift * unit_rel), f"therm_shift_{index}")
+        figures[f"dj_therm_shift_{index}_ps"] = dj * 1e12
+        worst = max(worst, dj)
+        best = min(best, dj)
+    needed = params["lock"]["fine"]
+    figures["needed_fine_code"] = needed
+    figures["dj_therm_best_ps"] = best * 1e12
+    figures["dj_therm_worst_ps"] = worst * 1e12
+    return figures
+
+
+def _therm_sweep(args):
+    params_path = pathlib.Path(args.params).resolve()
+    params = ring.load_parameters(params_path)
+    if "lock" not in params:
+        raise BenchError(f"{params_path}: no lock")
+
+    def runner(fref, name):
+        result, _, _ = tracking(args.work, params_path, params, fref, args.cycles, 1, name)
+        return dither_jitter(ring_edges(result["phase_points"]), result["ref_edges"], RATIO, 1.0 / fref, 32)[0]
+
+    return therm_sweep(params, args.fref, args.steps, runner)
+
+
 def jitter_rms(errors, skip):
     errors = np.asarray(errors[skip:], dtype=float)
     if len(errors) < 32:
@@ -504,6 +544,13 @@ def _parser():
     activity.add_argument("--vcd", required=True)
     activity.add_argument("--work", required=True)
 
+    sweep = commands.add_parser("therm-sweep", help="dj_therm with the needed fine code moved across a unit")
+    sweep.add_argument("--params", required=True)
+    sweep.add_argument("--fref", type=float, default=250e6)
+    sweep.add_argument("--cycles", type=int, default=400, help="reference cycles of each tracking run")
+    sweep.add_argument("--steps", type=int, default=10)
+    sweep.add_argument("--work", required=True)
+
     lock = commands.add_parser("lock")
     lock.add_argument("--params", required=True)
     lock.add_argument("--fref", type=float, default=250e6)
@@ -520,7 +567,7 @@ def _format(value):
 def main(argv=None):
     args = _parser().parse_args(argv)
     command = {"settle": _settle, "params": _params, "lock": _lock, "run": _run,
-               "activity": _activity}[args.command]
+               "activity": _activity, "therm-sweep": _therm_sweep}[args.command]
     try:
         figures = command(args)
     except (BenchError, MeasureError, run.RunError, ValueError) as error:

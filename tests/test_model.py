@@ -97,6 +97,40 @@ def test_lock_figures_worst_of_locked_starts_in_both_orders():
         assert figures["lock_starts_unlocked"] == 0
 
 
+def test_therm_sweep_raises_the_reference_by_the_shift_in_units():
+    params = {"lock": {"unit_rel": 0.001, "fine": 8.1}}
+    asked = []
+
+    def runner(fref, name):
+        asked.append(fref)
+        return 10e-12
+
+    bench.therm_sweep(params, 250e6, 4, runner)
+    # a quarter unit a step, upward: a faster ring, a lower fine code
+    assert asked == pytest.approx([250e6, 250e6 * 1.00025, 250e6 * 1.0005, 250e6 * 1.00075])
+
+
+@pytest.mark.parametrize("values", [(5e-12, 20e-12), (20e-12, 5e-12)])
+def test_therm_sweep_best_and_worst_in_both_orders(values):
+    results = iter(values)
+    figures = bench.therm_sweep({"lock": {"unit_rel": 0.001, "fine": 8.1}}, 250e6, 2,
+                                lambda fref, name: next(results))
+    assert figures["dj_therm_best_ps"] == pytest.approx(5.0)
+    assert figures["dj_therm_worst_ps"] == pytest.approx(20.0)
+    assert figures["dj_therm_shift_0_ps"] == pytest.approx(values[0] * 1e12)
+
+
+def test_therm_sweep_needs_two_shifts():
+    with pytest.raises(bench.BenchError):
+        bench.therm_sweep({"lock": {"unit_rel": 0.001, "fine": 8.1}}, 250e6, 1, lambda fref, name: 0.0)
+
+
+def test_therm_sweep_command_fails_without_a_lock_point(tmp_path):
+    params = tmp_path / "params.json"
+    params.write_text("{}")
+    assert bench.main(["therm-sweep", "--params", str(params), "--work", str(tmp_path)]) != 0
+
+
 def test_ring_edges_from_phase_points():
     # four cycles at 250 ps, then four at 260 ps
     points = [(0.0, 0.0), (4.0, 1e-9), (8.0, 2.04e-9)]

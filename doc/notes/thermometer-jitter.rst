@@ -1,0 +1,48 @@
+Thermometer mode's limit cycle on the resized ring
+===================================================
+
+The stretch row dj_therm (noiseless model, tracking gear, thermometer mode,
+last 32 reference cycles) read 10.7, 11.3 and 8.1 ps at tt, ss and ff before
+the ring was resized, and 21.1, 20.6 and 22.5 ps after it (CI run of commit
+2d15bc1, model estimate from schematic block benches). It gates nothing.
+
+Cause: in thermometer mode the applied code is the rounded sum of the integral
+and the proportional step, so the loop limit-cycles across a whole unit, and
+the shape of that cycle depends on where the 4 GHz code's fraction falls
+against the rounding point. The resize moved the 4 GHz codes to 8.11, 8.14 and
+9.82 (from 3.31, 4.57 and 6.55). With the detector's offset set to zero in one
+model run at tt the figure was 16.9 ps, so the offset is the smaller part.
+
+``python3 model/bench.py therm-sweep --params PARAMS --work DIR`` runs the
+same noiseless tracking run with the reference raised in ten steps of a tenth
+of a unit, which moves the needed fine code down across one whole unit. On the
+parameters of that CI run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Needed fine code
+     - dj_therm over the ten shifts
+     - Shifts under 12 ps
+   * - tt
+     - 8.11
+     - 11.2 to 27.2 ps
+     - 1 of 10
+   * - ss
+     - 8.14
+     - 9.2 to 21.5 ps
+     - 4 of 10
+   * - ff
+     - 9.82
+     - 3.3 to 22.5 ps
+     - 6 of 10
+
+The same sweep on the model parameters of the earlier ring at tt (needed code
+3.31, from a model bench run at tt on the cells of commit 85b316f) gave 10.7 to 60.2 ps, under 12 ps at 3 of 10 shifts, so the earlier
+figures were where that ring's fractions happened to fall. On the present
+tracking gear the row is met only for some fractions at every corner, and
+which fraction a part lands on is set by the process and the target
+frequency, not by the design. The gear's kp and ki are still to be set for
+track_bw, which moves this figure too, so no attempt was made on the present
+gear. The row stays on the pending list as a stretch row.

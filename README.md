@@ -116,7 +116,7 @@ The plot is made by `make plots` from the model bench at tt.
 | Fine unit's sigma from its gate and hold thresholds, shifted together | | 1.17% | 1.22% | 1.39% |
 | ngspice CPU of the block benches in CI: tuning, detector, noise | | 192, 100, 234 s | 154, 118, 240 s | 186, 103, 246 s |
 
-The figures come from the CI run of commit 2d15bc1 (`signoff run signoff/bbpll.toml`, model estimate from schematic block benches). The detector now carries a timing offset of 3.2 ps at tt from its junctions (its sweep deck, 0.01 ps before), and the bandwidth is still computed from a Gaussian of an rms that includes that offset, so the lower bandwidths do not show the tracking gear meeting its limit; track_bw stays on the pending list. In thermometer mode the rounded code must walk its integral to the rounding point, and the noiseless limit cycle now spans 21 to 23 ps: with the detector's offset set to zero in one model run at tt it was 16.9 ps, and the rest follows where the 4 GHz code's fraction falls (8.11, 8.14 and 9.82 against 3.31, 4.57 and 6.55 on the earlier ring). dj_therm is a stretch row, which gates nothing, and it is listed on the pending list. lock_time is met at tt and ff and missed at ss, where three starts of eight end the search one coarse code high, at 64 where the 4 GHz code is 63, and pay a coarse move: over the last 100-cycle window the two codes sit 1.3 and 0.24 counts from the target, and the count resolves one (`doc/notes/acquisition-pull-in.rst`). At 0.30 fF, where the 4 GHz codes moved, the worst start locks in 3.80, 4.51 and 3.87 us. The unit's sigma is read at mid-rail, where the transmission gate is weakest, with all three devices shifted together, so it bounds the mismatch from above. `make ring_noise` checks the ring's noise estimate against a seeded transient (`doc/notes/ring-noise-check.rst`).
+The figures come from the CI run of commit 2d15bc1 (`signoff run signoff/bbpll.toml`, model estimate from schematic block benches). The detector now carries a timing offset of 3.2 ps at tt from its junctions (its sweep deck, 0.01 ps before), and the bandwidth is still computed from a Gaussian of an rms that includes that offset, so the lower bandwidths do not show the tracking gear meeting its limit; track_bw stays on the pending list. In thermometer mode the rounded code must walk its integral to the rounding point, and the noiseless limit cycle now spans 21 to 23 ps: with the detector's offset set to zero in one model run at tt it was 16.9 ps, and the rest follows where the 4 GHz code's fraction falls (8.11, 8.14 and 9.82 against 3.31, 4.57 and 6.55 on the earlier ring). Moving the needed code across a whole unit in ten steps (`python3 model/bench.py therm-sweep --params PARAMS --work DIR` on the CI run's parameters) gives 11.2 to 27.2 ps at tt, 9.2 to 21.5 ps at ss and 3.3 to 22.5 ps at ff, and 10.7 to 60.2 ps on the earlier ring at tt, so the row is met only where a part's fraction falls well (`doc/notes/thermometer-jitter.rst`). dj_therm is a stretch row, which gates nothing, and it is listed on the pending list. lock_time is met at tt and ff and missed at ss, where three starts of eight end the search one coarse code high, at 64 where the 4 GHz code is 63, and pay a coarse move: over the last 100-cycle window the two codes sit 1.3 and 0.24 counts from the target, and the count resolves one (`doc/notes/acquisition-pull-in.rst`). At 0.30 fF, where the 4 GHz codes moved, the worst start locks in 3.80, 4.51 and 3.87 us. The unit's sigma is read at mid-rail, where the transmission gate is weakest, with all three devices shifted together, so it bounds the mismatch from above. `make ring_noise` checks the ring's noise estimate against a seeded transient (`doc/notes/ring-noise-check.rst`).
 
 The loop bench runs the model on run A's start, the same RTL around the ring as its dithered runs measured it (codes and fine gain), placed so that its first error equals run A's, and prints loop.settle_error_pct with both undershoots (the closed-loop table above). model_agreement is met at tt (7.5%) and ss (7.0%) and missed at ff (35%), where the model's undershoot crosses the 10 ps band and run A's does not (`doc/notes/model-agreement.rst`); it is on the pending list.
 
