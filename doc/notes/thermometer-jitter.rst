@@ -12,6 +12,16 @@ the shape of that cycle depends on where the 4 GHz code's fraction falls
 against the rounding point. The resize moved the 4 GHz codes to 8.11, 8.14 and
 9.82 (from 3.31, 4.57 and 6.55). With the detector's offset set to zero in one
 model run at tt the figure was 16.9 ps, so the offset is the smaller part.
+In this mode the proportional term is held at half a unit, so the applied code
+is the integral's integer part plus one after an early decision and the
+integer part after a late one. The integral must settle where the share of
+early decisions equals the code's fraction; with a fraction near 0 or 1 that
+point lies at the edge of an integer cell, so the integral crosses it and the
+code visits three levels. The noiseless run at tt shows it: over the last 64
+cycles the phase error rises by 4.2 ps a cycle at the code above the needed
+one, drifts by -0.5 ps a cycle at the one below, and falls by 5.3 ps a cycle
+at the level under that, a cycle of about 18 reference periods between -9
+and +12 ps.
 
 ``python3 model/bench.py therm-sweep --params PARAMS --work DIR`` runs the
 same noiseless tracking run with the reference raised in ten steps of a tenth
