@@ -388,11 +388,16 @@ def therm_sweep(params, fref, steps, runner):
         figures[f"dj_therm_shift_{index}_ps"] = dj * 1e12
         worst = max(worst, dj)
         best = min(best, dj)
-    needed = params["lock"]["fine"]
-    figures["needed_fine_code"] = needed
+    figures["needed_fine_code"] = params["lock"]["fine"]
     figures["dj_therm_best_ps"] = best * 1e12
     figures["dj_therm_worst_ps"] = worst * 1e12
     return figures
+
+
+def therm_jitter(work, params_path, params, fref, cycles, name):
+    """Thermometer mode's deterministic jitter over the last 32 reference cycles, noiseless."""
+    result, _, _ = tracking(work, params_path, params, fref, cycles, 1, name)
+    return dither_jitter(ring_edges(result["phase_points"]), result["ref_edges"], RATIO, 1.0 / fref, 32)[0]
 
 
 def _therm_sweep(args):
@@ -400,12 +405,8 @@ def _therm_sweep(args):
     params = ring.load_parameters(params_path)
     if "lock" not in params:
         raise BenchError(f"{params_path}: no lock")
-
-    def runner(fref, name):
-        result, _, _ = tracking(args.work, params_path, params, fref, args.cycles, 1, name)
-        return dither_jitter(ring_edges(result["phase_points"]), result["ref_edges"], RATIO, 1.0 / fref, 32)[0]
-
-    return therm_sweep(params, args.fref, args.steps, runner)
+    return therm_sweep(params, args.fref, args.steps,
+                       lambda fref, name: therm_jitter(args.work, params_path, params, fref, args.cycles, name))
 
 
 def jitter_rms(errors, skip):
@@ -476,9 +477,7 @@ def _run(args):
         figures["rj_" + name.replace(" and ", "_").replace(" ", "_") + "_ps"] = value * 1e12
 
     # thermometer mode's deterministic jitter, noiseless
-    result, _, _ = tracking(work, params_path, params, fref, args.cycles, 1, "therm_dj")
-    figures["dj_therm_ps"] = dither_jitter(ring_edges(result["phase_points"]), result["ref_edges"],
-                                           RATIO, 1.0 / fref, 32)[0] * 1e12
+    figures["dj_therm_ps"] = therm_jitter(work, params_path, params, fref, args.cycles, "therm_dj") * 1e12
 
     # largest dither or dwa spur with the units' mismatch drawn with fixed seeds
     worst = -math.inf
