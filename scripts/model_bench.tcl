@@ -26,19 +26,23 @@ proc fail {message} {
 set tuning_names [tuning_table_decks]
 
 # fine unit against the thresholds of its gate and hold, at 4 GHz and
-# mid-rail: unit 0 of fine_bank as netlisted, every device of it offset by -3,
-# 0 and +3 sigma together
+# mid-rail: the unit on np as netlisted, every device of it offset by -3, 0
+# and +3 sigma together
 proc unit_lines {} {
-    set body [dict get [subckts_of [read_text cells.spice]] fine_bank]
+    set body [dict get [subckts_of [read_text cells.spice]] fine_unit_high]
     set lines {}
     foreach line [split $body \n] {
         set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] < 3} continue
-        if {[lsearch -exact $fields pl0] >= 0} { lappend lines $line }
+        if {[llength $fields] < 3 || [string index [lindex $fields 0] 0] in {* .}} continue
+        set rename {node np u u0 ub ub0 pl pl0}
+        set nets [lmap field [lrange $fields 1 end] {
+            expr {[dict exists $rename $field] ? [dict get $rename $field] : $field}
+        }]
+        lappend lines [join [concat [lindex $fields 0] $nets]]
     }
     set devices [llength [lsearch -all -regexp $lines {^[Nn]}]]
     if {[llength $lines] != 5 || $devices != 3} {
-        fail "fine_bank: unit 0 is not two capacitors, a transmission gate and a hold"
+        fail "fine_unit_high: not two capacitors, a transmission gate and a hold"
     }
     return $lines
 }

@@ -130,7 +130,12 @@ proc settle_deck {name band coarse fine stop} {
     set d [ring_top "dco static run, band $band" $band \
         "[code_lines c 7 [list $coarse] {0}][code_lines u 16 [list [expr {(1 << $fine) - 1}]] {0}]"]
     set plates {}
-    for {set unit 0} {$unit < 16} {incr unit} { lappend plates "v(xdco.xfine.pl$unit)" }
+    # even units sit in the array xhigh on p2, odd ones in xlow on n2; the
+    # bracketed names are quoted for the control commands
+    for {set unit 0} {$unit < 16} {incr unit} {
+        set array [expr {$unit % 2 ? "xlow" : "xhigh"}]
+        lappend plates "\"xdco.xfine.$array\[[expr {$unit / 2}]\].pl\""
+    }
     append d [ring_transient $name [lindex $::max_step $band] $stop [concat {v(outp) v(outn)} $plates]]
     write_text $name.sp $d
     return $name

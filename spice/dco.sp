@@ -48,17 +48,18 @@ xcoarse_n3 n3 cd2 cd3 cd4 cd5 cd6 vss coarse_bank
 xcoarse_outp outp cd2 cd3 cd4 cd5 cd6 vss coarse_bank
 xcoarse_outn outn cd2 cd3 cd4 cd5 cd6 vss coarse_bank
 
-* coarse bits 0 and 1, one unit cell on two and on four nodes
-xbit0_p3 p3 cd0 vss coarse_cell
-xbit0_n3 n3 cd0 vss coarse_cell
-xbit1_p1 p1 cd1 vss coarse_cell
-xbit1_n1 n1 cd1 vss coarse_cell
-xbit1_outp outp cd1 vss coarse_cell
-xbit1_outn outn cd1 vss coarse_cell
+* coarse bits 0 and 1, one switched unit cell on two and on four nodes
+xbit0_p3 p3 cd0 vss coarse_bit
+xbit0_n3 n3 cd0 vss coarse_bit
+xbit1_p1 p1 cd1 vss coarse_bit
+xbit1_n1 n1 cd1 vss coarse_bit
+xbit1_outp outp cd1 vss coarse_bit
+xbit1_outn outn cd1 vss coarse_bit
 
 * fine bank on p2 and n2, which stand at vdd and vss, mid-way between their
 * edges, when the register switches units
-xfine p2 n2 ud0 ud1 ud2 ud3 ud4 ud5 ud6 ud7 ud8 ud9 ud10 ud11 ud12 ud13 ud14 ud15 udb0 udb1 udb2 udb3 udb4 udb5 udb6 udb7 udb8 udb9 udb10 udb11 udb12 udb13 udb14 udb15 vdd vss fine_bank
+xfine p2 n2 ud15 ud14 ud13 ud12 ud11 ud10 ud9 ud8 ud7 ud6 ud5 ud4 ud3 ud2 ud1 ud0
++ udb15 udb14 udb13 udb12 udb11 udb10 udb9 udb8 udb7 udb6 udb5 udb4 udb3 udb2 udb1 udb0 vdd vss fine_bank
 
 * fixed node load
 * sets the top of the range; p2/n2 take none, since the start pulls'

@@ -88,7 +88,7 @@ def measure_run(data, schedule, level, swing):
 def plate_columns(table):
     names = [name for name in table if name.lower().rstrip(")").split(".")[-1].startswith("pl")]
     if not names:
-        raise MeasureError("no fine plate column (v(xdco.xfine.plN))")
+        raise MeasureError("no fine plate column (xdco.xfine.xhigh[N].pl or xlow[N].pl)")
     return names
 
 

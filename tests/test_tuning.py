@@ -224,7 +224,7 @@ def static_record(path, f_early=4.0e9, f_late=4.0e9, unsettled_until=0.0, dip=0.
         plate = np.where(outp > 0.35, outp, 0.0) if unit % 2 == 0 else np.zeros_like(t)
         plate = plate + np.where(t < unsettled_until, 0.05, 0.0) - np.where((t > 3e-9) & (t < 3.05e-9), dip, 0.0)
         columns.append(plate)
-        names.append(f"v(xdco.xfine.pl{unit})")
+        names.append(f'"xdco.xfine.{"xlow" if unit % 2 else "xhigh"}[{unit // 2}].pl"')
     np.savetxt(path, np.column_stack(columns), header=" ".join(names), comments="")
     return path
 

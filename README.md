@@ -240,11 +240,11 @@ Each installs what it needs first (`scripts/setup.sh`). `make signoff` runs the 
 
 | Folder | Contents |
 |---|---|
-| cells | xschem leaf cells and the project's device symbols; the coarse and fine banks, the unit driver and the clock gate are written by scripts/make_cells.py |
+| cells | xschem sheets, each drawn by hand, and the project's device symbols; the banks place their unit cells (coarse_cell, fine_unit_high, fine_unit_low) as instance arrays, and those cells' symbols are primitives, so that every sheet netlists to its own subcircuit alone |
 | spice | hand-written levels above the cells: dco (ring, banks, band and bank drivers), div16, retime_reg and the analog top pll_analog |
 | rtl | the loop logic, top pll_ctrl |
 | tb | the d_cosim wrapper, cell benches, the logic bench's cocotb cases and reset test (tb/logic), the benches' measurement code (loop, tuning, start-up, output and power) with the plot scripts and the datasheet's table generator, and the behavioural stand-ins used to close the first loop |
-| scripts | Tcl: the loop, dco, start-up, model, ring noise, logic, output and power benches, their deck libraries, the reruns at doubled wire loads and at the corner crossings, the script that writes the logic bench's parameter sets, and the Python script that writes the regular cells' schematics |
+| scripts | Tcl: the loop, dco, start-up, model, ring noise, logic, output and power benches, their deck libraries, the reruns at doubled wire loads and at the corner crossings, and the script that writes the logic bench's parameter sets |
 | flow | the logic's OpenROAD flow script, its configuration and constraints, the timing, power and layout sessions, the report reader and the layout picture |
 | model | Python: the phase-domain model that runs the RTL under cocotb, its noise arithmetic and gain sweeps, and the modulator reference used by the tests |
 | signoff | the sign-off configuration, the locked limits and the pending list |
