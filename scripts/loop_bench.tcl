@@ -75,7 +75,7 @@ set refbuf [dict get $lo refbuf_delay]
 # loop applies; the runs are then preset at the dithered code
 set dither_cpu 0.0
 if {$opt(dithered)} {
-    set dithered [dithered_preset $dir $band $coarse $static $fout $vdd [expr {$tfb - $refbuf}] $opt(fref)]
+    set dithered [dithered_preset $dir $band $coarse $units $static $fout $vdd [expr {$tfb - $refbuf}] $opt(fref)]
     set code [dict get $dithered code]
     set dither_cpu [dict get $dithered cpu]
     set dlo [dict get $dithered lo]
@@ -167,7 +167,9 @@ puts "coarse_preset = $coarse"
 puts [format "static_preset = %.4f" $static]
 puts [format "fine_preset = %.4f" [expr {$integral / 65536.0}]]
 if {$opt(dithered)} {
-    puts [format "dither_offset_units = %.4f" [expr {$static - $code}]]
+    puts [format "dither_offset_units = %.4f" [dict get $dithered offset]]
+    puts "static_long_units = [dict get $dithered static_units]"
+    puts [format "static_long_ghz = %.6f" [expr {[dict get $dithered static_freq] * 1e-9}]]
     foreach run [list $dlo $dhi] index {lo hi} {
         puts [format "dither_%s_input = %.4f" $index [dict get $run input]]
         puts [format "dither_%s_applied = %.4f" $index [dict get $run code]]
@@ -181,6 +183,9 @@ if {[llength $used] == 0} { set used 0 }
 puts "op_shunt_ohm = [lindex $used 0]"
 puts [format "char_cpu_s = %.1f" $char_cpu]
 puts [format "dither_cpu_s = %.1f" $dither_cpu]
+if {$opt(dithered)} {
+    puts [format "static_long_cpu_s = %.1f" [dict get $dithered static_cpu]]
+}
 puts [format "fb_start_cpu_s = %.1f" $start_cpu]
 dict for {name value} $cpu {
     puts [format "%s_cpu_s = %.1f" $name $value]

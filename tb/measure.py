@@ -264,6 +264,26 @@ def fitted_frequency(edges, t0, t1=None):
     return float(1.0 / period), int(len(edges))
 
 
+def code_at(freq, points):
+    """Code at a frequency between two (code, frequency) points, interpolated
+    in period, which is close to linear in the loading."""
+    if len(points) != 2:
+        raise MeasureError(f"{len(points)} points, interpolation needs two")
+    values = [freq] + [value for point in points for value in point]
+    if not all(math.isfinite(value) for value in values):
+        raise MeasureError("non-finite code or frequency")
+    if freq <= 0 or any(point[1] <= 0 for point in points):
+        raise MeasureError("frequencies must be positive")
+    (low_code, low_freq), (high_code, high_freq) = sorted(points)
+    if low_code == high_code:
+        raise MeasureError(f"both points are at code {low_code:g}")
+    low_period = 1.0 / low_freq
+    high_period = 1.0 / high_freq
+    if high_period <= low_period:
+        raise MeasureError(f"code {high_code:g} does not run slower than {low_code:g}")
+    return low_code + (1.0 / freq - low_period) / (high_period - low_period) * (high_code - low_code)
+
+
 def undershoot(errors):
     """Largest error past zero, on the side opposite to the first error."""
     errors = np.asarray(errors, dtype=float)
@@ -549,7 +569,27 @@ def _rate(args):
         # the last belongs to the time between the first and the last
         figures["applied_code"], figures["captures"] = _applied(table, t, args, captures[0], captures[-2])
         figures["freq_window"] = args.divide * (len(captures) - 1) / (captures[-1] - captures[0])
+    # ten digits, because a fine unit moves the frequency by only about 0.1%
+    for key in ("freq", "freq_first", "freq_second", "freq_window"):
+        if key in figures:
+            figures[key] = f"{figures[key]:.10g}"
     return figures
+
+
+def _pair(text, option):
+    fields = text.split(",")
+    try:
+        code, freq = (float(field) for field in fields)
+    except ValueError as error:
+        raise MeasureError(f"{option} {text!r} is not CODE,FREQ") from error
+    return code, freq
+
+
+def _offset(args):
+    static_code, static_freq = _pair(args.static, "--static")
+    points = [_pair(text, "--dithered") for text in args.dithered]
+    code = code_at(static_freq, points)
+    return {"dithered_code": code, "offset_units": static_code - code}
 
 
 def _power(args):
@@ -671,6 +711,12 @@ def _parser():
     rate.add_argument("--units", help="unit word, least significant bit first")
     rate.add_argument("--divide", type=int, default=8, help="ring periods in a capture clock period")
     rate.set_defaults(run=_rate)
+
+    offset = commands.add_parser("offset", help="static code minus the dithered code at the static run's frequency")
+    offset.add_argument("--static", required=True, help="CODE,FREQ of the static run")
+    offset.add_argument("--dithered", action="append", required=True,
+                        help="CODE,FREQ of a dithered run, given twice")
+    offset.set_defaults(run=_offset)
 
     switch = commands.add_parser("switch", help="lock, gate opening, mode switch and shortest output pulse")
     switch.add_argument("--data", required=True)

@@ -755,6 +755,18 @@ def test_rate_of_a_dithered_ring(tmp_path):
     assert "applied_code" not in lines
 
 
+def test_rate_prints_a_hundredth_of_a_unit(tmp_path):
+    # 0.003 ps is about 1/100 of a fine unit at 4 GHz
+    data = tmp_path / "rate.txt"
+    code_table(data, [8] * 12, ring_period=250.003e-12)
+    result = run_cli("rate", "--data", data, "--clock", "xtop.outp", "--fb", "fb", "--vth", VTH,
+                     "--t0", 1e-9, "--capture", "clk_mod", "--units", UNITS)
+    assert result.returncode == 0, result.stderr
+    values = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert float(values["applied_code"]) == 8
+    assert float(values["freq_window"]) == pytest.approx(1 / 250.003e-12, rel=1e-9)
+
+
 @pytest.mark.parametrize("extra", [["--capture", "clk_mod"], ["--units", UNITS],
                                    ["--capture", "clk_mod", "--units", "lu0,nothing"]])
 def test_rate_fails_on_a_half_or_missing_unit_word(tmp_path, extra):
@@ -814,5 +826,64 @@ def test_first_edge_fails_without_one(tmp_path, extra):
     data = tmp_path / "edges.txt"
     code_table(data, [7, 8] * 4)
     result = run_cli("edge", "--data", data, "--vth", VTH, *extra)
+    assert result.returncode != 0
+    assert result.stdout == ""
+
+
+# static code against the dithered pair
+
+def period_of(code):
+    # 250 ps at code 8, one unit 0.3 ps
+    return 250e-12 + (code - 8) * 0.3e-12
+
+
+def pair_of(code):
+    return f"{code},{1 / period_of(code):.12e}"
+
+
+def offset_cli(static, *dithered):
+    args = ["offset", "--static", static]
+    for point in dithered:
+        args += ["--dithered", point]
+    return run_cli(*args)
+
+
+@pytest.mark.parametrize("applied, expected", [(8.25, -0.25), (7.75, 0.25)])
+def test_offset_known_answer_and_sign(applied, expected):
+    static = f"8,{1 / period_of(applied):.12e}"
+    for dithered in ([pair_of(7.6), pair_of(8.6)], [pair_of(8.6), pair_of(7.6)]):
+        result = offset_cli(static, *dithered)
+        assert result.returncode == 0, result.stderr
+        values = figures(result.stdout)
+        assert values["dithered_code"] == pytest.approx(applied, abs=1e-5)
+        assert values["offset_units"] == pytest.approx(expected, abs=1e-5)
+
+
+def test_code_at_interpolates_in_period():
+    # 200 and 300 ps: 250 ps is halfway in period, 60% of the way in frequency
+    points = [(0.0, 5e9), (10.0, 1 / 300e-12)]
+    assert measure.code_at(4e9, points) == pytest.approx(5.0)
+
+
+def test_code_at_needs_a_slower_higher_code():
+    with pytest.raises(measure.MeasureError):
+        measure.code_at(4e9, [(7.5, 4.01e9), (8.5, 4.02e9)])
+    with pytest.raises(measure.MeasureError):
+        measure.code_at(4e9, [(8.0, 4.01e9), (8.0, 3.99e9)])
+    with pytest.raises(measure.MeasureError):
+        measure.code_at(float("nan"), [(7.5, 4.01e9), (8.5, 3.99e9)])
+
+
+@pytest.mark.parametrize("static, dithered", [
+    (pair_of(8), [pair_of(7.6)]),
+    (pair_of(8), [pair_of(7.6), pair_of(8.6), pair_of(9.6)]),
+    ("8", [pair_of(7.6), pair_of(8.6)]),
+    ("8,4e9,1", [pair_of(7.6), pair_of(8.6)]),
+    ("8,four", [pair_of(7.6), pair_of(8.6)]),
+    (pair_of(8), [pair_of(7.6), "8.6,nan"]),
+    (pair_of(8), []),
+])
+def test_offset_fails_on_missing_or_garbled_input(static, dithered):
+    result = offset_cli(static, *dithered)
     assert result.returncode != 0
     assert result.stdout == ""
