@@ -75,5 +75,47 @@ drift of the coarse plates). The same static decks run for 72 ns and read over
 the dithered runs' window give 8.4801 against the dithered 8.4807, 0.0006 unit
 apart (``char_b1_c49_u8.sp`` and ``u9.sp`` of the loop bench at tt run to
 72 ns, schematic). The fine bank itself therefore leaves the dithered code
-within 1/64 unit of the static one, and ``loop.dither_offset_units`` measures
-the coarse creep between the windows.
+within 1/64 unit of the static one, and the figure measured the coarse creep
+between the windows.
+
+``loop.dither_offset_units`` is now read over one window. One static run of
+the characterisation deck at the static pair's lower fine code is started with
+the dithered pair, runs for 72 ns like them, and is read by the same rate
+measurement over the clk_mod periods from 12 ns to the end (``static_long``).
+The offset is that code minus the dithered code interpolated in period at the
+static run's frequency. The bench also prints the static run's code, frequency
+and CPU, and the rate measurement prints its frequencies to ten digits, since
+six resolve only about 1/500 unit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure at tt (schematic)
+     - Value
+   * - Static preset, pair read from 2 to 9.5 ns
+     - 8.2120
+   * - Dithered code for 4 GHz (``fine_preset``)
+     - 8.4802
+   * - Static run at fine 8, 12 to 72 ns (``static_long_ghz``)
+     - 4.002287 GHz
+   * - Dithered code at that frequency
+     - 8.0008
+   * - ``loop.dither_offset_units``
+     - -0.0008
+   * - Static preset minus dithered code, as printed before
+     - -0.2682
+
+The figures come from ``tclsh scripts/loop_bench.tcl -corner tt -runs ''
+-jobs 3 -dir build/loop_char/tt`` on commit bf6d567, which runs the
+characterisation and the first-edge run but not runs A, B and C. Its decks
+took 180 s of CPU for the static pairs (four decks), 749 s for the dithered
+pair, 359 s for the static run and 51 s for the first-edge run, and the bench
+took 565 s of wall time. The static run ends before the dithered pair, so the
+chain of characterisation and run B does not grow. Between the two halves of
+the window the static run rises by 0.42 MHz and the dithered runs by 0.46 and
+0.47 MHz, 0.09 to 0.10 unit, so the coarse creep goes on inside the window and
+cancels in the offset (``tb/measure.py rate`` on the three records). The
+static run at fine 8 reads 1.28 MHz above the pair's fine 8 read from 2 ns,
+which is the 0.27 unit of the earlier figure. Only tt was run. At ss and ff
+the units switch far from their holders' levels (review item DR-38), so the
+offset there is expected to hold that switching error.

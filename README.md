@@ -64,7 +64,7 @@ The retiming register has 7-device flops that reset or set asynchronously, so ba
 
 ### Closed loop
 
-The loop bench (`make loop CORNER=...`, `scripts/loop_bench.tcl`) runs the whole transistor analog top with the logic in d_cosim (200 ps output delay, 10 ps input bridges, 15 ps output edges). Every deck of the bench runs at one maximum step, 2 ps with the KLU solver, because a simulated ring's frequency moves with the step. The bench first finds the band, coarse code and fine code for 4 GHz at a 250 MHz reference from pairs of static runs with the codes from sources. It then runs the ring for 72 ns with the modulator and DWA running through the retiming register at a fixed code (the tracking gear at gains of 2^-15 unit), half a unit either side of that static preset, and interpolates the dithered code for 4 GHz from the frequency and the applied code over the same clk_mod periods. A short run of the same deck with the reference held low gives the first fb edge after 4.5 ns, and three closed-loop runs start side by side from the dithered preset, with the register, ring and divider preset by .ic and the reference placed against that edge. Run A starts with a 40 ps phase error in the acquisition gear, dithered with DWA, and runs 36 reference cycles. Locked means that the detector phase error, measured at the detector's pins, stays within 10 ps over the last 8 cycles. Run B starts locked in the tracking gear, dithered, and runs 36 cycles; its deterministic jitter is the peak-to-peak time-interval error of the DCO's rising edges over the last 32 cycles against an ideal clock of exactly 16 times the reference, and its preset error is the preset minus the mean count of units that the register captured over the same cycles. Run C starts one update short of lock, so it crosses the lock, the gear shift with the output gate opening, and a register write to thermometer mode within 12 cycles, and its figure is the shortest high or low time at clk_out into the 20 fF spine. The transients carry no shunt, since every node starts from a shunted zero-length solution by .ic.
+The loop bench (`make loop CORNER=...`, `scripts/loop_bench.tcl`) runs the whole transistor analog top with the logic in d_cosim (200 ps output delay, 10 ps input bridges, 15 ps output edges). Every deck of the bench runs at one maximum step, 2 ps with the KLU solver, because a simulated ring's frequency moves with the step. The bench first finds the band, coarse code and fine code for 4 GHz at a 250 MHz reference from pairs of static runs with the codes from sources. It then runs the ring for 72 ns with the modulator and DWA running through the retiming register at a fixed code (the tracking gear at gains of 2^-15 unit), half a unit either side of that static preset, and interpolates the dithered code for 4 GHz from the frequency and the applied code over the same clk_mod periods. A static run at the pair's lower fine code runs beside them for as long and is read over the same clk_mod periods, and loop.dither_offset_units is its code minus the dithered code at its frequency. A short run of the same deck with the reference held low gives the first fb edge after 4.5 ns, and three closed-loop runs start side by side from the dithered preset, with the register, ring and divider preset by .ic and the reference placed against that edge. Run A starts with a 40 ps phase error in the acquisition gear, dithered with DWA, and runs 36 reference cycles. Locked means that the detector phase error, measured at the detector's pins, stays within 10 ps over the last 8 cycles. Run B starts locked in the tracking gear, dithered, and runs 36 cycles; its deterministic jitter is the peak-to-peak time-interval error of the DCO's rising edges over the last 32 cycles against an ideal clock of exactly 16 times the reference, and its preset error is the preset minus the mean count of units that the register captured over the same cycles. Run C starts one update short of lock, so it crosses the lock, the gear shift with the output gate opening, and a register write to thermometer mode within 12 cycles, and its figure is the shortest high or low time at clk_out into the 20 fF spine. The transients carry no shunt, since every node starts from a shunted zero-length solution by .ic.
 
 ![lock transient](doc/lock_tt.png)
 
@@ -89,7 +89,7 @@ The plot is made by `make plots` from the errors that run A at tt wrote.
 | CPU of runs A, B and C, in CI | 17, 21 and 8 min planned | 701, 723, 253 s | 687, 706, 242 s | 698, 726, 245 s |
 | Wall time of runs A, B and C side by side, in CI | | 800 s | 774 s | 800 s |
 
-The figures come from `signoff run signoff/bbpll.toml` in the CI run of commit 2d15bc1 (schematic). CPU is each ngspice process's user and system time from `/usr/bin/time`, and run A takes about 12 minutes of it a corner, under the 30 after which the specification's fallback pair would serve. Deterministic jitter grew from 4.8 to 5.8 ps on the earlier ring to 5.8 to 10.9 ps, within its 12 ps. With the rebuilt output gate, whose pre-buffers now see slightly different loads, run B at ss reads 10.93 ps against 8.84 ps in the CI run of commit fb9fd53, and run A's last error 9.42 against 8.24 ps; tt moved by less than 0.03 ps. A bang-bang loop's peak-to-peak figures over 32 cycles move this much with small changes at the ring (the step comparison below shows the same), and no run has separated the gate's share. The static pair runs 9.5 ns and is read from 2 ns, while the dithered pair is read from 12 to 72 ns, and in between the off coarse plates creep by about a quarter of a unit, which is the offset that the bench prints. The same static decks at tt run for 72 ns and read over the dithered window give 8.4801 against the dithered 8.4807, 0.0006 unit apart, so the fine bank applies its static code when dithered (`doc/notes/fine-plates.rst`). Run B's preset error of up to 0.067 unit, against 0.003 to 0.010 on the earlier ring, is most likely the same creep over its 144 ns, which no separate run has checked. `make loop_fine` (1.25 ps, tt) on the resized ring meets every row, and moves dj_dither by 2.3% and pulse_loop not at all against the 2 ps run on the same commit, but run A's largest error over its last 8 cycles by 21% (8.52 to 6.76 ps) and its undershoot by 45% (`doc/notes/loop-step.rst`).
+The figures come from `signoff run signoff/bbpll.toml` in the CI run of commit 2d15bc1 (schematic). CPU is each ngspice process's user and system time from `/usr/bin/time`, and run A takes about 12 minutes of it a corner, under the 30 after which the specification's fallback pair would serve. Deterministic jitter grew from 4.8 to 5.8 ps on the earlier ring to 5.8 to 10.9 ps, within its 12 ps. With the rebuilt output gate, whose pre-buffers now see slightly different loads, run B at ss reads 10.93 ps against 8.84 ps in the CI run of commit fb9fd53, and run A's last error 9.42 against 8.24 ps; tt moved by less than 0.03 ps. A bang-bang loop's peak-to-peak figures over 32 cycles move this much with small changes at the ring (the step comparison below shows the same), and no run has separated the gate's share. The static pair runs 9.5 ns and is read from 2 ns, while the dithered pair is read from 12 to 72 ns, and in between the off coarse plates creep by about a quarter of a unit, which is the offset in the table, read at that commit as the static preset minus the dithered code. The bench now reads the offset against a static run over the dithered window, and at tt it gives -0.0008 unit (characterisation only, `tclsh scripts/loop_bench.tcl -corner tt -runs '' -jobs 3 -dir build/loop_char/tt` on commit bf6d567, schematic), so the fine bank applies its static code when dithered (`doc/notes/fine-plates.rst`). Run B's preset error of up to 0.067 unit, against 0.003 to 0.010 on the earlier ring, is most likely the same creep over its 144 ns, which no separate run has checked. `make loop_fine` (1.25 ps, tt) on the resized ring meets every row, and moves dj_dither by 2.3% and pulse_loop not at all against the 2 ps run on the same commit, but run A's largest error over its last 8 cycles by 21% (8.52 to 6.76 ps) and its undershoot by 45% (`doc/notes/loop-step.rst`).
 
 The model, started from run A's measured first error with the fine gain of the dithered runs, now settles within 7.5% and 8.2% of run A at tt and ss, and at ff its undershoot of 10.2 ps crosses the 10 ps band where run A's 9.6 ps does not (`doc/notes/model-agreement.rst`). model_agreement is met at tt and ss and on the pending list for ff.
 
