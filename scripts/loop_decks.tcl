@@ -234,6 +234,10 @@ proc code_conditions {band coarse units} {
         if {[dict exists $::register_state $index]} {
             append lines ".ic v(xtop.$reg)=$level v(xtop.xret.x$index.[dict get $::register_state $index])=[flip $level]\n"
         }
+        set unit [expr {$index - 7}]
+        if {$unit >= 0 && $unit < 16 && "dco" ni $::stand} {
+            append lines ".ic v(xtop.xdco.xphase$unit.m)=$level v(xtop.xdco.ut$unit)=$level\n"
+        }
         incr index
     }
     return $lines

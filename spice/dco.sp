@@ -9,6 +9,53 @@ xstage4 p3 n3 bd0 bd1 bd0_n bd1_n outp outn vdd vss dco_stage
 * start-up
 xstart p2 n2 rst_n vdd vss dco_start
 
+* phase flops
+* the register's unit bits move at a ring phase that shifts with the corner,
+* from 0.04 of a period after p2 rises at ff to 0.39 at ss, so the master takes
+* them in a quarter period clear of that spread and the slave passes them on
+* n3's fall, a short path ahead of the middle of p2's high plateau. Both clocks
+* are high while rst_n is low, so the flops pass the register's reset code.
+
+* slave clock, high while n3 is low: four fins drive 16 gate nmos and the inverter
+Nslave_pa clk_slave n3 vdd vdd pmos_lvt nfin=4 l=20n asej=1.836e-15 adej=1.836e-15 psej=3.52e-07 pdej=3.52e-07
+Nslave_pr clk_slave rst_n vdd vdd pmos_lvt nfin=4 l=20n asej=1.836e-15 adej=1.836e-15 psej=3.52e-07 pdej=3.52e-07
+Nslave_na clk_slave n3 slave_low vss nmos_lvt nfin=4 l=20n asej=1.836e-15 adej=1.836e-15 psej=3.52e-07 pdej=3.52e-07
+Nslave_nr slave_low rst_n vss vss nmos_lvt nfin=4 l=20n asej=1.836e-15 adej=1.836e-15 psej=3.52e-07 pdej=3.52e-07
+* four fins drive 16 gate pmos
+Nslave_bp clk_slave_b clk_slave vdd vdd pmos_lvt nfin=4 l=20n asej=1.836e-15 adej=1.836e-15 psej=3.52e-07 pdej=3.52e-07
+Nslave_bn clk_slave_b clk_slave vss vss nmos_lvt nfin=4 l=20n asej=1.836e-15 adej=1.836e-15 psej=3.52e-07 pdej=3.52e-07
+
+* master clock, high while p3 and p1 are both low, 5/8 to 7/8 of a period after
+* p2 rises: four fins drive 16 pass gates, and each input loads its node as
+* n3's input of the slave clock loads n3
+Nmaster_pa master_high p1 vdd vdd pmos_lvt nfin=4 l=20n asej=1.836e-15 adej=1.836e-15 psej=3.52e-07 pdej=3.52e-07
+Nmaster_pb clk_master p3 master_high vdd pmos_lvt nfin=4 l=20n asej=1.836e-15 adej=1.836e-15 psej=3.52e-07 pdej=3.52e-07
+Nmaster_pr clk_master rst_n vdd vdd pmos_lvt nfin=4 l=20n asej=1.836e-15 adej=1.836e-15 psej=3.52e-07 pdej=3.52e-07
+Nmaster_na clk_master p3 master_low vss nmos_lvt nfin=4 l=20n asej=1.836e-15 adej=1.836e-15 psej=3.52e-07 pdej=3.52e-07
+Nmaster_nb clk_master p1 master_low vss nmos_lvt nfin=4 l=20n asej=1.836e-15 adej=1.836e-15 psej=3.52e-07 pdej=3.52e-07
+Nmaster_nr master_low rst_n vss vss nmos_lvt nfin=4 l=20n asej=1.836e-15 adej=1.836e-15 psej=3.52e-07 pdej=3.52e-07
+
+* n1 takes the load that the master clock puts on p1
+Nbalance_p balance n1 vdd vdd pmos_lvt nfin=4 l=20n asej=1.836e-15 adej=1.836e-15 psej=3.52e-07 pdej=3.52e-07
+Nbalance_n balance n1 vss vss nmos_lvt nfin=4 l=20n asej=1.836e-15 adej=1.836e-15 psej=3.52e-07 pdej=3.52e-07
+
+xphase0 u0 clk_master clk_slave clk_slave_b ut0 vdd vss phase_ff
+xphase1 u1 clk_master clk_slave clk_slave_b ut1 vdd vss phase_ff
+xphase2 u2 clk_master clk_slave clk_slave_b ut2 vdd vss phase_ff
+xphase3 u3 clk_master clk_slave clk_slave_b ut3 vdd vss phase_ff
+xphase4 u4 clk_master clk_slave clk_slave_b ut4 vdd vss phase_ff
+xphase5 u5 clk_master clk_slave clk_slave_b ut5 vdd vss phase_ff
+xphase6 u6 clk_master clk_slave clk_slave_b ut6 vdd vss phase_ff
+xphase7 u7 clk_master clk_slave clk_slave_b ut7 vdd vss phase_ff
+xphase8 u8 clk_master clk_slave clk_slave_b ut8 vdd vss phase_ff
+xphase9 u9 clk_master clk_slave clk_slave_b ut9 vdd vss phase_ff
+xphase10 u10 clk_master clk_slave clk_slave_b ut10 vdd vss phase_ff
+xphase11 u11 clk_master clk_slave clk_slave_b ut11 vdd vss phase_ff
+xphase12 u12 clk_master clk_slave clk_slave_b ut12 vdd vss phase_ff
+xphase13 u13 clk_master clk_slave clk_slave_b ut13 vdd vss phase_ff
+xphase14 u14 clk_master clk_slave clk_slave_b ut14 vdd vss phase_ff
+xphase15 u15 clk_master clk_slave clk_slave_b ut15 vdd vss phase_ff
+
 * band drivers
 xdrvb0 b0 bd0 bd0_n vdd vss band_drv
 xdrvb1 b1 bd1 bd1_n vdd vss band_drv
@@ -21,22 +68,22 @@ xdrvc3 c3 cd3 vdd vss bank_drv
 xdrvc4 c4 cd4 vdd vss bank_drv
 xdrvc5 c5 cd5 vdd vss bank_drv
 xdrvc6 c6 cd6 vdd vss bank_drv
-xdrvu0 u0 ud0 udb0 vdd vss unit_drv
-xdrvu1 u1 ud1 udb1 vdd vss unit_drv
-xdrvu2 u2 ud2 udb2 vdd vss unit_drv
-xdrvu3 u3 ud3 udb3 vdd vss unit_drv
-xdrvu4 u4 ud4 udb4 vdd vss unit_drv
-xdrvu5 u5 ud5 udb5 vdd vss unit_drv
-xdrvu6 u6 ud6 udb6 vdd vss unit_drv
-xdrvu7 u7 ud7 udb7 vdd vss unit_drv
-xdrvu8 u8 ud8 udb8 vdd vss unit_drv
-xdrvu9 u9 ud9 udb9 vdd vss unit_drv
-xdrvu10 u10 ud10 udb10 vdd vss unit_drv
-xdrvu11 u11 ud11 udb11 vdd vss unit_drv
-xdrvu12 u12 ud12 udb12 vdd vss unit_drv
-xdrvu13 u13 ud13 udb13 vdd vss unit_drv
-xdrvu14 u14 ud14 udb14 vdd vss unit_drv
-xdrvu15 u15 ud15 udb15 vdd vss unit_drv
+xdrvu0 ut0 ud0 udb0 vdd vss unit_drv
+xdrvu1 ut1 ud1 udb1 vdd vss unit_drv
+xdrvu2 ut2 ud2 udb2 vdd vss unit_drv
+xdrvu3 ut3 ud3 udb3 vdd vss unit_drv
+xdrvu4 ut4 ud4 udb4 vdd vss unit_drv
+xdrvu5 ut5 ud5 udb5 vdd vss unit_drv
+xdrvu6 ut6 ud6 udb6 vdd vss unit_drv
+xdrvu7 ut7 ud7 udb7 vdd vss unit_drv
+xdrvu8 ut8 ud8 udb8 vdd vss unit_drv
+xdrvu9 ut9 ud9 udb9 vdd vss unit_drv
+xdrvu10 ut10 ud10 udb10 vdd vss unit_drv
+xdrvu11 ut11 ud11 udb11 vdd vss unit_drv
+xdrvu12 ut12 ud12 udb12 vdd vss unit_drv
+xdrvu13 ut13 ud13 udb13 vdd vss unit_drv
+xdrvu14 ut14 ud14 udb14 vdd vss unit_drv
+xdrvu15 ut15 ud15 udb15 vdd vss unit_drv
 
 * coarse banks, bits 2 to 6 on every node
 xcoarse_p1 p1 cd2 cd3 cd4 cd5 cd6 vss coarse_bank
@@ -57,7 +104,7 @@ xbit1_outp outp cd1 vss coarse_bit
 xbit1_outn outn cd1 vss coarse_bit
 
 * fine bank on p2 and n2, which stand at vdd and vss, mid-way between their
-* edges, when the register switches units
+* edges, when the phase flops switch units
 xfine p2 n2 ud15 ud14 ud13 ud12 ud11 ud10 ud9 ud8 ud7 ud6 ud5 ud4 ud3 ud2 ud1 ud0
 + udb15 udb14 udb13 udb12 udb11 udb10 udb9 udb8 udb7 udb6 udb5 udb4 udb3 udb2 udb1 udb0 vdd vss fine_bank
 
@@ -123,4 +170,27 @@ cw_udb12 udb12 vss {cwire*cap_scale}
 cw_udb13 udb13 vss {cwire*cap_scale}
 cw_udb14 udb14 vss {cwire*cap_scale}
 cw_udb15 udb15 vss {cwire*cap_scale}
+cw_clk_slave clk_slave vss {cwire*cap_scale}
+cw_clk_slave_b clk_slave_b vss {cwire*cap_scale}
+cw_slave_low slave_low vss {cwire*cap_scale}
+cw_clk_master clk_master vss {cwire*cap_scale}
+cw_master_high master_high vss {cwire*cap_scale}
+cw_master_low master_low vss {cwire*cap_scale}
+cw_balance balance vss {cwire*cap_scale}
+cw_ut0 ut0 vss {cwire*cap_scale}
+cw_ut1 ut1 vss {cwire*cap_scale}
+cw_ut2 ut2 vss {cwire*cap_scale}
+cw_ut3 ut3 vss {cwire*cap_scale}
+cw_ut4 ut4 vss {cwire*cap_scale}
+cw_ut5 ut5 vss {cwire*cap_scale}
+cw_ut6 ut6 vss {cwire*cap_scale}
+cw_ut7 ut7 vss {cwire*cap_scale}
+cw_ut8 ut8 vss {cwire*cap_scale}
+cw_ut9 ut9 vss {cwire*cap_scale}
+cw_ut10 ut10 vss {cwire*cap_scale}
+cw_ut11 ut11 vss {cwire*cap_scale}
+cw_ut12 ut12 vss {cwire*cap_scale}
+cw_ut13 ut13 vss {cwire*cap_scale}
+cw_ut14 ut14 vss {cwire*cap_scale}
+cw_ut15 ut15 vss {cwire*cap_scale}
 .ends
