@@ -43,6 +43,13 @@ if {[dict get $static_figures plate_settle_ns] > $dwell_ns} {
     exit 1
 }
 
+# units switched every clk_mod period at the point that the table picks for
+# 4 GHz, through the register and the phase flops
+lassign [tuning target --table tuning.txt] band coarse fine
+run_all [list [phase_deck phase $band $coarse $fine]]
+puts "phase_band = $band\nphase_coarse = $coarse\nphase_fine = $fine"
+puts [fine_switch phase $vdd]
+
 puts [tuning figures --table tuning.txt]
 puts stderr [format "dco_bench: %s, %.0f s of ngspice CPU" $corner $::cpu_total]
 exit 0

@@ -141,6 +141,96 @@ proc settle_deck {name band coarse fine stop} {
     return $name
 }
 
+# fine units switched through the real path: the units are rotated by the fine
+# code every clk_mod period, as the dwa does, 0.2 ns after clk_mod rises, into
+# the retiming register clocked by div16, and the phase flops in the dco
+set phase_from 3e-9
+set phase_to 10.5e-9
+set phase_stop 11e-9
+
+proc phase_deck {name band coarse fine} {
+    set d "dco fine unit switching, band $band, coarse $coarse, fine $fine\n"
+    append d ".include header.spice\n.include cells.spice\n"
+    foreach block {dco retime_reg div16} {
+        append d ".include [file join $::root spice $block.sp]\n"
+    }
+    append d "vdd vdd 0 {vdd}\nvrst srst 0 {vdd}\nrrst srst rst_n 1k\n"
+
+    # band and coarse code held
+    set held {}
+    foreach {prefix count value} [list c 7 $coarse b 2 $band] {
+        set i 0
+        foreach bit [bits_of $value $count] {
+            append d "vl$prefix$i sl$prefix$i 0 [expr {$bit ? "{vdd}" : "0"}]\nrl$prefix$i sl$prefix$i l$prefix$i 1k\n"
+            lappend held l$prefix$i
+            incr i
+        }
+    }
+
+    # unit word rotated by the fine code at every rising clk_mod, through the
+    # logic's output resistance (ideal resistors)
+    append d "aclock \[clk_mod\] \[clock\] logic_in\n"
+    append d ".model logic_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p\n"
+    append d ".model unit_off d_dff clk_delay=200p rise_delay=1p fall_delay=1p ic=0\n"
+    append d ".model unit_on d_dff clk_delay=200p rise_delay=1p fall_delay=1p ic=1\n"
+    set words {}
+    set driven {}
+    set units {}
+    set outputs {}
+    for {set i 0} {$i < 16} {incr i} {
+        set from [expr {($i - $fine + 16) % 16}]
+        append d "aword$i word$from clock null null word$i word_b$i [expr {$i < $fine ? "unit_on" : "unit_off"}]\n"
+        append d "rlu$i logic_u$i lu$i 1k\n"
+        lappend words word$i
+        lappend driven logic_u$i
+        lappend units lu$i
+        lappend outputs u$i
+    }
+    append d "aunits \[[join $words]\] \[[join $driven]\] logic_out\n"
+    append d ".model logic_out dac_bridge out_low=0 out_high={vdd} t_rise=15p t_fall=15p\n"
+
+    set inputs [concat [lrange $held 0 6] $units [lrange $held 7 8]]
+    set codes [concat {c0 c1 c2 c3 c4 c5 c6} $outputs]
+    append d "xreg [join $inputs] clk_mod rst_n [join $codes] b0 b1 vdd 0 retime_reg\n"
+    append d "xdco b0 b1 [join $codes] rst_n outp outn vdd 0 dco\n"
+    append d "xdiv outp clk_mod fb vdd 0 div16\n"
+
+    # loads: detector input on fb, output pre-buffers on both taps
+    append d "Nfb_p fb_in fb vdd vdd pmos_lvt nfin=2 l=20n asej=9.18e-16 adej=9.18e-16 psej=1.76e-07 pdej=1.76e-07\n"
+    append d "Nfb_n fb_in fb 0 0 nmos_lvt nfin=2 l=20n asej=9.18e-16 adej=9.18e-16 psej=1.76e-07 pdej=1.76e-07\n"
+    append d "xbufp outp bufp vdd 0 ref_buf\nxbufn outn bufn vdd 0 ref_buf\n"
+    foreach net [concat $inputs $codes {b0 b1 rst_n outp outn clk_mod fb fb_in bufp bufn}] {
+        append d "cw_$net $net 0 {cwire*cap_scale}\n"
+    }
+
+    # divider at count 1 with outp high, as in the loop bench
+    foreach {node value} {
+        ck 0 qb1 1 q1 0 qb2 0 q2 1 qb3 0 q3 1 qb4 0 q4 1
+        x1.a 0 x1.b 1 x2.a 1 x2.b 1 x3.a 0 x3.b 1 x4.a 0 x4.b 1
+    } {
+        append d ".ic v(xdiv.$node)=[expr {$value ? "{vdd}" : "0"}]\n"
+    }
+
+    set saves {v(xdco.p2) v(xdco.n2) v(xdco.clk_master)}
+    for {set i 0} {$i < 16} {incr i} {
+        lappend saves v(u$i) v(xdco.ut$i) v(xdco.ud$i) v(xdco.udb$i)
+    }
+    append d [ring_transient $name [lindex $::max_step $band] $::phase_stop $saves]
+    write_text $name.sp $d
+    return $name
+}
+
+proc fine_switch {name vdd} {
+    set command [list python3 [file join $::root tb fine_switch.py] --data $name.txt --vdd $vdd --t0 $::phase_from --t1 $::phase_to \
+        --high v(xdco.p2) --low v(xdco.n2) --u v(xdco.ud{}) --ub v(xdco.udb{}) \
+        --clock v(xdco.clk_master) --clock-edge fall --d v(u{}) --q v(xdco.ut{})]
+    if {[catch {exec 2>@ stderr {*}$command} out]} {
+        puts stderr "tuning: fine_switch.py on $name failed"
+        exit 1
+    }
+    return $out
+}
+
 # decks that write no record of their own, only their log
 set ::log_only {}
 

@@ -747,16 +747,21 @@ def _parser():
     return parser
 
 
-def main(argv=None):
-    args = _parser().parse_args(argv)
+# exit status of a measurement: its figures as name = value lines, or its error
+def report(prefix, measurement):
     try:
-        figures = args.run(args)
+        figures = measurement()
     except MeasureError as error:
-        print(f"measure: error: {error}", file=sys.stderr)
+        print(f"{prefix}: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():
         print(f"{name} = {_format(value)}")
     return 0
+
+
+def main(argv=None):
+    args = _parser().parse_args(argv)
+    return report("measure: error", lambda: args.run(args))
 
 
 if __name__ == "__main__":

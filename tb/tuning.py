@@ -249,6 +249,18 @@ def step_figures(tuning, band, code):
     return 100.0 * step, 100.0 * unit
 
 
+# fine code nearest the target at the searched code, from the three step
+# points there; the period is close to linear in the fine code
+def fine_at(tuning, band, code, target):
+    fines = [FINE_MID - UNIT_SPAN, FINE_MID, FINE_MID + UNIT_SPAN]
+    periods = [1.0 / get(tuning, band, code, fine) for fine in fines]
+    slope, offset = np.polyfit(fines, periods, 1)
+    if not slope > 0:
+        raise MeasureError(f"band {band}, coarse {code}: the period does not grow with the fine code")
+    fine = (1.0 / target - offset) / slope
+    return int(min(max(round(fine), 1), 15))
+
+
 def search_figures(tuning):
     band = band_at_code(tuning, TARGET_GHZ)
     return {"band_4g": band, "code_4g": code_at(tuning, band, TARGET_GHZ)}
@@ -308,6 +320,7 @@ def _parser():
         command = commands.add_parser(name)
         command.add_argument("--table", required=True)
     commands.add_parser("steps").add_argument("--table", required=True)
+    commands.add_parser("target").add_argument("--table", required=True)
     settle = commands.add_parser("settle")
     settle.add_argument("data", help="static run: time, v(outp) and the fine plates")
     settle.add_argument("--vth", type=float, required=True)
@@ -325,6 +338,11 @@ def main(argv=None):
             search = search_figures(read_tuning(args.table))
             for band, coarse, fine in step_points(search["band_4g"], search["code_4g"]):
                 print(f"{band} {coarse} {fine}")
+        elif args.command == "target":
+            table = read_tuning(args.table)
+            search = search_figures(table)
+            fine = fine_at(table, search["band_4g"], search["code_4g"], TARGET_GHZ)
+            print(f"{search['band_4g']} {search['code_4g']} {fine}")
         elif args.command == "figures":
             _print(figures(read_tuning(args.table)))
         elif args.command == "settle":

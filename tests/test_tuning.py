@@ -190,6 +190,25 @@ def test_cli_steps_lists_the_points_around_the_code():
     assert result.stdout.split("\n")[:5] == ["1 51 7", "1 47 7", "1 47 4", "1 47 10", "1 43 7"]
 
 
+def test_cli_target_gives_the_fine_code_for_four_gigahertz():
+    # band 1, code 47 reaches 4 GHz at fine code 10 of the model
+    result = run_cli("target", "--table", CASES / "model.txt")
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.split() == ["1", "47", "10"]
+
+
+def test_fine_code_stays_inside_the_bank():
+    values = {(0, 5, fine): 4.2 - 0.001 * fine for fine in (4, 7, 10)}
+    assert tuning.fine_at(values, 0, 5, 4.0) == 15
+    assert tuning.fine_at(values, 0, 5, 4.3) == 1
+
+
+def test_fine_codes_that_speed_the_ring_fail():
+    values = {(0, 5, fine): 4.0 + 0.001 * fine for fine in (4, 7, 10)}
+    with pytest.raises(tuning.MeasureError, match="does not grow"):
+        tuning.fine_at(values, 0, 5, 4.0)
+
+
 @pytest.mark.parametrize("name, message", [
     ("absent.txt", "cannot read"), ("garbled.txt", "not a number"), ("twice.txt", "given twice")])
 def test_cli_bad_table_fails(name, message):
