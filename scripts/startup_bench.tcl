@@ -1,7 +1,7 @@
 #!/usr/bin/env tclsh
 # start-up bench: the dco released from reset out of the ring's static state,
 # from code sources in the slowest and the fastest band, and through the
-# retiming register from flops powered up at far codes
+# retiming register and the phase flops from flops powered up at far codes
 #
 # usage: tclsh scripts/startup_bench.tcl ?-corner NAME? ?-dir DIR?
 
@@ -35,6 +35,10 @@ proc code_nets {} {
     for {set i 0} {$i < 7} {incr i} { lappend nets c$i }
     for {set i 0} {$i < 16} {incr i} { lappend nets u$i }
     return [concat $nets b0 b1]
+}
+
+proc timed_nets {} {
+    return [lmap i {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} { string cat xdco.ut $i }]
 }
 
 proc dco_ports {} {
@@ -119,6 +123,13 @@ proc register_deck {name band coarse units stop} {
     }
     append d ".ic [join $ic]\n"
 
+    # phase flops powered up at the units that the reset code leaves off
+    set ic {}
+    for {set i 0} {$i < 16} {incr i} {
+        lappend ic "v(xdco.xphase$i.m)=[level [expr {$i >= 7}]]"
+    }
+    append d ".ic [join $ic]\n"
+
     # divider at count 0 with the ring high, so clk_mod rises at the first ring fall and falls at the fifth
     append d ".ic v(xdiv.ck)=0\n"
     foreach stage {1 2 3 4} {
@@ -127,6 +138,7 @@ proc register_deck {name band coarse units stop} {
 
     set signals {v(outp) v(clk_mod)}
     foreach net $outputs { lappend signals v($net) }
+    foreach net [timed_nets] { lappend signals v($net) }
     append d [deck_tail $name $stop $signals]
     write_text $name.sp $d
 }
@@ -184,10 +196,10 @@ set reset_code_ok 1
 foreach name $registers {
     start_of $name
     set figures [measure startup.py register --data $name.txt --vth [expr {$vdd / 2}] \
-        --release $release --at [expr {$release - 20e-12}] --outputs [join [code_nets] ,] --ring v(outp) --clock v(clk_mod) \
-        --reference-ps $reference]
+        --release $release --at [expr {$release - 20e-12}] --outputs [join [code_nets] ,] --timed [join [timed_nets] ,] \
+        --ring v(outp) --clock v(clk_mod) --reference-ps $reference]
     puts stderr "$name: $figures"
-    foreach figure {reset_code_ok divided period_ok} {
+    foreach figure {reset_code_ok timed_code_ok divided period_ok} {
         if {![dict get $figures $figure]} { set reset_code_ok 0 }
     }
 }

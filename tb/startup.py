@@ -45,9 +45,19 @@ def register_figures(levels, vth):
     return figures
 
 
-def levels_at(t, table, names, time):
-    if len(names) != BITS:
-        raise MeasureError(f"{len(names)} register outputs named, expected {BITS}")
+# the phase flops' outputs must show the reset code's units as well
+def timed_figures(levels, vth):
+    levels = np.asarray(levels, dtype=float)
+    if levels.shape != (len(UNITS),) or not np.all(np.isfinite(levels)):
+        raise MeasureError(f"need {len(UNITS)} finite unit levels")
+    bits = [int(level > vth) for level in levels]
+    wanted = [reset_levels()[index] for index in UNITS]
+    return {"timed_fine": sum(bits), "timed_code_ok": int(bits == wanted)}
+
+
+def levels_at(t, table, names, time, count=BITS):
+    if len(names) != count:
+        raise MeasureError(f"{len(names)} outputs named, expected {count}")
     if not t[0] <= time <= t[-1]:
         raise MeasureError(f"{time:g} s is outside the record")
     return [float(np.interp(time, t, measure.column(table, name))) for name in names]
@@ -81,6 +91,9 @@ def _register(args):
     t = measure.time_column(table)
     names = [name for name in args.outputs.split(",") if name]
     figures = register_figures(levels_at(t, table, names, args.at), args.vth)
+    if args.timed is not None:
+        timed = [name for name in args.timed.split(",") if name]
+        figures.update(timed_figures(levels_at(t, table, timed, args.at, len(UNITS)), args.vth))
 
     ring = measure.column(table, args.ring)
     clock = measure.column(table, args.clock)
@@ -113,6 +126,7 @@ def main(argv=None):
     register.add_argument("--at", type=float, required=True, help="time in s at which the register is read")
     register.add_argument("--outputs", default=",".join(f"q{bit}" for bit in range(BITS)),
                           help="the 25 register outputs in bit order, comma separated")
+    register.add_argument("--timed", help="the 16 phase flop outputs in unit order, comma separated")
     register.add_argument("--ring", required=True)
     register.add_argument("--clock", required=True)
     register.add_argument("--half-ratio", type=int, default=4, help="ring rises in each half period of the clock")

@@ -189,3 +189,42 @@ def test_cli_register_outputs_by_name():
     assert figures["reset_code_ok"] == "0"
     result = run_cli(*register_arguments("register.txt", 500), "--outputs", ",".join(names[:24]))
     assert result.returncode != 0
+
+
+def test_timed_units_known_answer():
+    levels = levels_of(startup.reset_levels()[7:23])
+    assert startup.timed_figures(levels, VTH) == {"timed_fine": 7, "timed_code_ok": 1}
+
+
+@pytest.mark.parametrize("unit", [0, 6, 7, 15])
+def test_timed_units_one_wrong(unit):
+    bits = startup.reset_levels()[7:23]
+    bits[unit] ^= 1
+    figures = startup.timed_figures(levels_of(bits), VTH)
+    assert figures["timed_code_ok"] == 0
+
+
+def test_timed_units_in_another_pattern_fail():
+    bits = [0] * 9 + [1] * 7
+    figures = startup.timed_figures(levels_of(bits), VTH)
+    assert figures == {"timed_fine": 7, "timed_code_ok": 0}
+
+
+def test_cli_timed_units_need_sixteen_names():
+    names = ",".join(f"q{bit}" for bit in range(7, 22))
+    result = run_cli(*register_arguments("register.txt", 500), "--timed", names)
+    assert result.returncode != 0
+    assert "expected 16" in result.stderr
+
+
+def test_cli_timed_units_read_from_the_record():
+    # the register's own unit outputs stand in for the phase flops here
+    names = ",".join(f"q{bit}" for bit in range(7, 23))
+    result = run_cli(*register_arguments("register.txt", 500), "--timed", names)
+    assert result.returncode == 0, result.stderr
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert figures["timed_code_ok"] == "1"
+    reversed_names = ",".join(f"q{bit}" for bit in reversed(range(7, 23)))
+    result = run_cli(*register_arguments("register.txt", 500), "--timed", reversed_names)
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert figures["timed_code_ok"] == "0"
