@@ -64,8 +64,11 @@ local net carries 0.15 fF of estimated wire times that spread. The coarse bank
 is built from unit cells of 2.1 fF, each with its own length of switch net, so
 every bit's wire grows with its weight. Each fine unit sits behind a
 transmission gate, and a hold keeps its plate when off at the level that its
-node has when the register switches units (vdd on one node of the pair, vss on
-the other), so no node of the fine bank floats. The output's clock gate holds
+node has when the units switch (vdd on one node of the pair, vss on the
+other), so no node of the fine bank floats. The unit enables pass from the
+retiming register through flops clocked by the ring itself, whose slave opens
+one ring stage after p2 rises, so the units switch in the middle of p2's high
+plateau at every corner (note on switching the fine units at a ring phase). The output's clock gate holds
 its enable in a static latch, with no dynamic node. An off coarse bit's switch net still floats and creeps
 for tens of nanoseconds after the bit switches off (note on the drift of the
 coarse plates).
@@ -228,8 +231,8 @@ Start-up and calibration
 
 While rst_n is low the ring is held apart by ``dco_start``, and the retiming
 register's flops reset or set asynchronously to band 0, coarse code 64 and fine
-code 7, so the ring starts from that code within 0.6 ns of release at every
-corner. The output stays gated until lock.
+code 7, which the phase flops pass while rst_n is low, so the ring starts from
+that code within 0.6 ns of release at every corner. The output stays gated until lock.
 
 .. list-table::
    :header-rows: 1

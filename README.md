@@ -49,9 +49,11 @@ The plot is made by `make plots` from the tuning table of the dco bench at tt.
 
 The fine span moves with the corner, because the transmission gate's channel and junctions, part of every unit, do not follow the capacitor spread (`doc/notes/fine-plates.rst`); the unit at tt stays 0.004% over the plan, as before, because the thermometer jitter grows with it. The off coarse bits' switch nets still float, so the frequency creeps for tens of nanoseconds after a bit switches off; the dco bench reads each code 0.72 ns after its step (`doc/notes/coarse-drift.rst`, on the pending list). At the crossings (`make crossings`) the dco bench gives 0.388 and 1.634 at slow_cold and 0.358 and 1.557 at fast_hot. The divider divides by exactly 16 at the highest frequency each corner's search can visit, 9.66 GHz at tt and 7.69 GHz at ss (`tclsh scripts/sim.tcl -corner CORNER -param band=N tb/cells/div.sp`, run separately on the resized ring with the register deck's margins below), and 9.51 GHz at ff.
 
+The fine unit enables pass from the retiming register through 16 phase flops in the dco (`cells/phase_ff.sch`), whose master closes on a quarter-period pulse of p3 and p1, clear of the corner spread of the register's output timing, and whose slave opens on n3's fall, so every unit switches in the middle of p2's high plateau and its node stands at its holder's level (`doc/notes/fine-switch-phase.rst`). The dco bench runs the units through the register, clocked by div16, and the phase flops at the 4 GHz point, rotating them by the fine code every clk_mod period, and prints the largest distance of a switching unit's node from its holder's level (fine_switch, the project's own row, at most 10% of vdd) and the flops' setup and hold (phase_setup and phase_hold, above 0). With `tclsh scripts/dco_bench.tcl -corner CORNER` on commit 824e2d1 (schematic, not yet a CI run) they read 1.62%, 1.20% and 2.12% of vdd, with setup and hold of 185.7 and 52.0 ps, 143.8 and 89.2 ps, and 213.2 and 27.9 ps at tt, ss and ff; the range rows there read 0.373 and 1.596 at tt, 0.314 and 1.458 at ss and 0.451 and 1.820 at ff. At the crossings (`tclsh scripts/rerun.tcl -name crossings -benches dco -corners CORNER`) fine_switch reads 0.90% and 2.30%, setup and hold 164.5 and 62.0 ps and 187.4 and 52.6 ps, and the range rows 0.391 and 1.643 and 0.365 and 1.574, at slow_cold and fast_hot. The flops add 126 devices (721 in the analog top) and take the dco bench at tt from 393 to 813 s of CPU on one machine.
+
 ### Start-up and retiming register
 
-The retiming register has 7-device flops that reset or set asynchronously, so band 0, coarse 64 and fine code 7 are on the drivers while rst_n is low, although the ring is held still then and gives the register no clock. The register has 183 devices, against 255 for the first cut without reset.
+The retiming register has 7-device flops that reset or set asynchronously, so band 0, coarse 64 and fine code 7 are on the drivers while rst_n is low, although the ring is held still then and gives the register no clock. The register has 183 devices, against 255 for the first cut without reset. The phase flops behind it have no reset device: both their clocks are high while rst_n is low, so they pass the register's reset code, and register_reset now also reads fine code 7 at their outputs after powering them up at the other units.
 
 | Figure | Limit | tt | ss | ff | Command |
 |---|---|---|---|---|---|
@@ -241,9 +243,9 @@ Each installs what it needs first (`scripts/setup.sh`). `make signoff` runs the 
 | Folder | Contents |
 |---|---|
 | cells | xschem sheets, each drawn by hand, and the project's device symbols; the banks place their unit cells (coarse_cell, fine_unit_high, fine_unit_low) as instance arrays, and those cells' symbols are primitives, so that every sheet netlists to its own subcircuit alone |
-| spice | hand-written levels above the cells: dco (ring, banks, band and bank drivers), div16, retime_reg and the analog top pll_analog |
+| spice | hand-written levels above the cells: dco (ring, banks, band and bank drivers, phase flops and their clocks), div16, retime_reg and the analog top pll_analog |
 | rtl | the loop logic, top pll_ctrl |
-| tb | the d_cosim wrapper, cell benches, the logic bench's cocotb cases and reset test (tb/logic), the benches' measurement code (loop, tuning, start-up, output and power) with the plot scripts and the datasheet's table generator, and the behavioural stand-ins used to close the first loop |
+| tb | the d_cosim wrapper, cell benches, the logic bench's cocotb cases and reset test (tb/logic), the benches' measurement code (loop, tuning, fine unit switching, start-up, output and power) with the plot scripts and the datasheet's table generator, and the behavioural stand-ins used to close the first loop |
 | scripts | Tcl: the loop, dco, start-up, model, ring noise, logic, output and power benches, their deck libraries, the reruns at doubled wire loads and at the corner crossings, and the script that writes the logic bench's parameter sets |
 | flow | the logic's OpenROAD flow script, its configuration and constraints, the timing, power and layout sessions, the report reader and the layout picture |
 | model | Python: the phase-domain model that runs the RTL under cocotb, its noise arithmetic and gain sweeps, and the modulator reference used by the tests |
