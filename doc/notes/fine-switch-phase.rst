@@ -86,15 +86,15 @@ two inverters after the slave clock, which meets every point at 0.15 fF, but
 at 0.30 fF (``cwire=0.30e-15``, the same codes) it read 24.1% at slow_cold and
 23.6% at ss, switching up to 0.42 of a period after p2 rose. A transmission
 gate as slave read 0.5%, 1.4% and 1.8% at slow_cold, ss and ff at 0.30 fF,
-switching at no more than 0.34.
-With two-fin clock gates the same flop switched at 0.26 to 0.27, 0.30 to 0.33
-and 0.23 to 0.24 at tt, ss and ff, later and wider than with four fins.
+switching at no more than 0.34. With two-fin clock gates the same flop
+switched at 0.26 to 0.27, 0.30 to 0.33 and 0.23 to 0.24 at tt, ss and ff,
+later and wider than with four fins.
 
 Design
 ------
 
-``phase_ff`` is a 7-device master-slave flop between each unit output of the
-register and its unit driver, in ``spice/dco.sp``. A one-fin nmos passes d
+``phase_ff`` is a 7-device master-slave flop, placed in the dco between each
+unit output of the register and its unit driver. A one-fin nmos passes d
 into the master node, two one-fin inverters restore its weak high and give it
 d's polarity, and a one-fin transmission gate passes it to q, the unit
 driver's input.
@@ -112,14 +112,13 @@ driver's input.
 The master closes at least 0.54 of a period after the unit bits' latest move
 and 0.11 before their earliest. The slave shuts as the master opens, at 5/8,
 after the bits' latest move at every point, so a moving bit never passes
-straight through both. From n3's fall the
-unit switches after the nand, the gate and the unit driver's two inverters,
-about 0.1 of a period at tt, which puts the switching at the middle of p2's
-plateau. n3 sees the nand's input, p3 and p1 the master gate's, and n1 a
+straight through both. From n3's fall the unit switches after the nand, the
+gate and the unit driver's two inverters, about 0.1 of a period at tt, which
+puts the switching at the middle of p2's plateau. n3 sees the nand's input, p3 and p1 the master gate's, and n1 a
 four-fin inverter that drives only its wire, so both pairs carry equal gate
 loads. Both clocks are high while rst_n is low, so the flops pass the
-register's own reset code, fine code 7, with no reset device of their own;
-the start-up bench powers them up at the units that the code leaves off and
+register's own reset code, fine code 7, with no reset device of their own.
+The start-up bench powers them up at the units that the code leaves off and
 reads the code at their outputs before release. The loop bench presets them
 at its code like the register.
 
@@ -154,9 +153,14 @@ at which a plate would turn its own gate on. The plates settle within 0.25,
 0.40, 0.34, 0.58 and 0.26 ns at tt, ss, ff, slow_cold and fast_hot, inside the
 0.72 ns dwell. At ff and slow_cold that is later than the 0.16 and 0.27 ns of
 the CI run of commit 2d15bc1 and of ``make crossings`` before, and slow_cold
-now keeps 0.14 ns of the dwell. ``make startup`` at tt prints ring_start 1 and
-register_reset 1, with the phase flops at fine code 7 before release from all
-three power-up states.
+now keeps 0.14 ns of the dwell.
+
+``make startup`` prints ring_start 1 and register_reset 1 at tt, ss and ff,
+with the phase flops at fine code 7 before release from all three power-up
+states, and the slowest first edge at 0.331, 0.522 and 0.216 ns. The check
+does not prove the clocks' rst_n inputs: with the master gate's rst_n input
+tied high in a copy, it still passed, because the register decks start the
+ring with p3 and p1 low, which opens the master for the first 50 ps.
 
 Devices and CPU
 ---------------
@@ -173,6 +177,6 @@ with the same 8356 time points and the matrix load time up from 38.8 to
 63.1 s, so the added devices cost about 60% on every ring deck. At ss, ff,
 slow_cold and fast_hot the bench took 824, 885, 700 and 737 s, against 406 and
 475 s at ss and ff in the CI run of commit 2d15bc1 under another load. The
-start-up bench at tt took 205 s, which was not compared on the same machine.
-The loop bench, ss and ff of the start-up bench, and the wire-load reruns of
-the built design were not run.
+start-up bench took 205, 226 and 192 s at tt, ss and ff, against 137, 139 and
+108 s in that CI run, not compared on the same machine. The loop bench and the
+wire-load reruns of the built design were not run.
