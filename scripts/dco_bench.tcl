@@ -28,20 +28,31 @@ for {set band 0} {$band < 4} {incr band} {
     run_deck band${band}_fine13 $band $slow
     lappend names band${band}_fine1 band${band}_fine13
 }
-# the static run sets no dwell of its own: it checks that the fine plates
-# settle within the dwell that every code step of the decks above is given
-set static [settle_deck static 1 64 7 60e-9]
-run_all [concat $static $names]
-measure_table $names $vdd
-set static_text [tuning settle $static.txt --vth [expr {$vdd / 2}]]
-set static_figures [parse_figures $static_text]
-set dwell_ns [expr {$::settle * [period_bound 1 64] * 1e9}]
-puts $static_text
+run_all $names
+measure_tuning $names $vdd
+
+# the creep run beside the code steps at the 4 GHz point: the point's off bits
+# on for 3 ns, then off through the drivers, and read to 150 ns after that
+lassign [tuning creep-point --table tuning.txt] band coarse fine start
+set lead 3e-9
+set creep [creep_deck creep $band $coarse $fine $start $lead 150e-9]
+run_all [list $creep [step_deck]]
+measure_step $vdd
+
+# the fine plates must settle from the start within the dwell that every code
+# step of the decks is given
+set level [expr {$vdd / 2}]
+set settle_text [tuning settle $creep.txt --vth $level --before $lead]
+set dwell_ns [expr {$::settle * [period_bound $band $start] * 1e9}]
+puts $settle_text
 puts [format "dwell_ns = %.4g" $dwell_ns]
-if {[dict get $static_figures plate_settle_ns] > $dwell_ns} {
-    puts stderr "dco_bench: the fine plates settle after [dict get $static_figures plate_settle_ns] ns, longer than the $dwell_ns ns dwell"
+set plate_settle_ns [dict get [parse_figures $settle_text] plate_settle_ns]
+if {$plate_settle_ns > $dwell_ns} {
+    puts stderr "dco_bench: the fine plates settle after $plate_settle_ns ns, longer than the $dwell_ns ns dwell"
     exit 1
 }
+puts "creep_from_code = $start"
+puts [tuning creep $creep --table tuning.txt --vth $level --swing $level]
 
 puts [tuning figures --table tuning.txt]
 puts stderr [format "dco_bench: %s, %.0f s of ngspice CPU" $corner $::cpu_total]

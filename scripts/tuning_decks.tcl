@@ -125,19 +125,35 @@ proc run_deck {name band points} {
     write_text $name.schedule $schedule
 }
 
-# one static run from the start: the fine plates and the frequency over 60 ns
-proc settle_deck {name band coarse fine stop} {
-    set d [ring_top "dco static run, band $band" $band \
-        "[code_lines c 7 [list $coarse] {0}][code_lines u 16 [list [expr {(1 << $fine) - 1}]] {0}]"]
-    set plates {}
+# the creep run: from the start at a code with the point's off bits on, which
+# switch off after lead; the fine plates are read before that step and the
+# frequency in windows from the decks' dwell after it to stop
+proc creep_deck {name band coarse fine start lead stop} {
+    set codes "[code_lines c 7 [list $start $coarse] [list 0 $lead]]"
+    append codes [code_lines u 16 [list [expr {(1 << $fine) - 1}]] {0}]
+    set d [ring_top "dco creep run, band $band" $band $codes]
+
     # even units sit in the array xhigh on p2, odd ones in xlow on n2; the
     # bracketed names are quoted for the control commands
+    set plates {}
     for {set unit 0} {$unit < 16} {incr unit} {
         set array [expr {$unit % 2 ? "xlow" : "xhigh"}]
         lappend plates "\"xdco.xfine.$array\[[expr {$unit / 2}]\].pl\""
     }
-    append d [ring_transient $name [lindex $::max_step $band] $stop [concat {v(outp) v(outn)} $plates]]
+    set step [lindex $::max_step $band]
+    set end [expr {$lead + $stop}]
+    append d [ring_transient $name $step [format %.6e [expr {$end + 10 * $step}]] [concat {v(outp) v(outn)} $plates]]
     write_text $name.sp $d
+
+    set period [period_bound $band $coarse]
+    set length [expr {$::window * $period}]
+    set first [expr {$lead + $::edge + $::settle * $period}]
+    set schedule "band coarse fine start stop\n"
+    for {set i 0} {$i < int(($end - $first) / $length)} {incr i} {
+        set t [expr {$first + $i * $length}]
+        append schedule [format "%d %d %d %.6e %.6e\n" $band $coarse $fine $t [expr {$t + $length}]]
+    }
+    write_text $name.schedule $schedule
     return $name
 }
 
@@ -190,14 +206,8 @@ proc tuning {args} {
     return $out
 }
 
-# the runs' table in tuning.txt, then the steps at the band and code that the
-# search picks for 4 GHz, appended to it
-proc measure_table {names vdd} {
-    measure_tuning $names $vdd
-    run_all [step_deck]
-    measure_step $vdd
-}
-
+# the runs' table in tuning.txt; the steps at the band and code that the
+# search picks for 4 GHz are appended to it by measure_step
 proc measure_tuning {names vdd} {
     set level [expr {$vdd / 2}]
     tuning measure {*}$names --vth $level --swing $level --out tuning.txt

@@ -83,7 +83,7 @@ def measure_run(data, schedule, level, swing):
     return rows
 
 
-# static run: fine plates and frequency from the start
+# static run: the fine plates from the start
 
 def plate_columns(table):
     names = [name for name in table if name.lower().rstrip(")").split(".")[-1].startswith("pl")]
@@ -92,15 +92,14 @@ def plate_columns(table):
     return names
 
 
-def settle_figures(data, level, tolerance=0.01, span=2e-9):
+def settle_figures(data, level, before=None, tolerance=0.01):
     table = read_table(data)
     t = time_column(table)
-    outp = column(table, "outp")
-    edges = crossings(t, outp, level, "rise")
+    edges = crossings(t, column(table, "outp"), level, "rise")
+    if before is not None:
+        edges = edges[edges < before]
     if len(edges) < 8:
-        raise MeasureError(f"{data}: {len(edges)} rising edges of outp, need 8")
-    if edges[-1] - edges[0] < 4 * span:
-        raise MeasureError(f"{data}: record of {edges[-1] - edges[0]:.3g} s is too short for {span:.3g} s windows")
+        raise MeasureError(f"{data}: {len(edges)} rising edges of outp before the code step, need 8")
 
     # extremes of every plate in every ring cycle, against the last cycle's
     plates = [np.asarray(table[name]) for name in plate_columns(table)]
@@ -112,17 +111,44 @@ def settle_figures(data, level, tolerance=0.01, span=2e-9):
         for start, stop, values in cycles:
             if abs(np.min(values) - final_low) > tolerance or abs(np.max(values) - final_high) > tolerance:
                 settled = max(settled, stop)
+    return {"plate_settle_ns": settled * 1e9, "plate_min_v": lowest}
 
-    first = edges[(edges >= edges[0] + span) & (edges <= edges[0] + 2 * span)]
-    last = edges[edges >= edges[-1] - span]
-    f_first = (len(first) - 1) / (first[-1] - first[0])
-    f_last = (len(last) - 1) / (last[-1] - last[0])
+
+# creep run: the code's off bits on first, then switched off
+
+def creep_start(coarse):
+    # the nearest code with every off bit on, so the ring's own step is the
+    # smallest that still releases them all
+    off = ~coarse & 127
+    if off == 0:
+        raise MeasureError(f"coarse {coarse} has no bit off")
+    codes = [off | extra for extra in range(128) if extra & ~coarse == 0]
+    return min(codes, key=lambda code: (abs(code - coarse), code))
+
+
+def creep_figures(data, schedule, table, level, swing):
+    windows = read_schedule(schedule)
+    if len(windows) < 2:
+        raise MeasureError(f"{schedule}: {len(windows)} window, need two")
+    if len({window[:3] for window in windows}) != 1:
+        raise MeasureError(f"{schedule}: the windows hold more than one code")
+    starts = [window[3] for window in windows]
+    if any(later <= earlier for earlier, later in zip(starts, starts[1:])):
+        raise MeasureError(f"{schedule}: windows out of order")
+
+    band, coarse, _ = windows[0][:3]
+    _, unit = step_figures(read_tuning(table), band, coarse)
+    if not unit > 0:
+        raise MeasureError(f"band {band}, coarse {coarse}: the fine unit is not positive")
+    rows = measure_run(data, schedule, level, swing)
+    first = rows[0][3]
+    moves = [(row[3] / first - 1) * 100 / unit for row in rows]
+    worst = max(range(len(moves)), key=lambda index: abs(moves[index]))
     return {
-        "plate_settle_ns": settled * 1e9,
-        "plate_min_v": lowest,
-        "f_early_ghz": f_first * 1e-9,
-        "f_late_ghz": f_last * 1e-9,
-        "drift_pct": (f_last / f_first - 1) * 100,
+        "creep_units": abs(moves[worst]),
+        "creep_move_units": moves[worst],
+        "creep_at_ns": starts[worst] * 1e9,
+        "creep_first_ghz": first,
     }
 
 
@@ -308,9 +334,16 @@ def _parser():
         command = commands.add_parser(name)
         command.add_argument("--table", required=True)
     commands.add_parser("steps").add_argument("--table", required=True)
+    commands.add_parser("creep-point").add_argument("--table", required=True)
     settle = commands.add_parser("settle")
     settle.add_argument("data", help="static run: time, v(outp) and the fine plates")
     settle.add_argument("--vth", type=float, required=True)
+    settle.add_argument("--before", type=float, help="time of the first code step")
+    creep = commands.add_parser("creep")
+    creep.add_argument("run", help="RUN.txt holds v(outp) and v(outn), RUN.schedule the windows in time order")
+    creep.add_argument("--table", required=True)
+    creep.add_argument("--vth", type=float, required=True)
+    creep.add_argument("--swing", type=float, required=True)
     return parser
 
 
@@ -327,8 +360,14 @@ def main(argv=None):
                 print(f"{band} {coarse} {fine}")
         elif args.command == "figures":
             _print(figures(read_tuning(args.table)))
+        elif args.command == "creep-point":
+            search = search_figures(read_tuning(args.table))
+            band, coarse = search["band_4g"], search["code_4g"]
+            print(f"{band} {coarse} {FINE_MID} {creep_start(coarse)}")
         elif args.command == "settle":
-            _print(settle_figures(args.data, args.vth))
+            _print(settle_figures(args.data, args.vth, args.before))
+        elif args.command == "creep":
+            _print(creep_figures(f"{args.run}.txt", f"{args.run}.schedule", args.table, args.vth, args.swing))
         else:
             pairs, _, _ = pair_figures(read_tuning(args.table))
             for band, coarse, overlap, span in pairs:

@@ -210,19 +210,18 @@ def test_cli_measure_writes_the_table(tmp_path):
     assert "already in" in again.stderr
 
 
-# static run: fine plates and drift
+# static run: fine plates before the code step
 
-def static_record(path, f_early=4.0e9, f_late=4.0e9, unsettled_until=0.0, dip=0.0, plates=2, stop=12e-9):
+def static_record(path, unsettled_until=0.0, dip=0.0, plates=2, stop=12e-9, late_offset_from=None):
     t = np.arange(0, stop, 1e-12)
-    # frequency moves linearly from f_early to f_late over the record
-    f = f_early + (f_late - f_early) * t / stop
-    phase = 2 * np.pi * np.cumsum(f) * 1e-12
-    outp = 0.35 + 0.35 * np.sin(phase)
+    outp = 0.35 + 0.35 * np.sin(2 * np.pi * 4.0e9 * t)
     columns = [t, outp, 0.7 - outp]
     names = ["time", "v(outp)", "v(outn)"]
     for unit in range(plates):
         plate = np.where(outp > 0.35, outp, 0.0) if unit % 2 == 0 else np.zeros_like(t)
         plate = plate + np.where(t < unsettled_until, 0.05, 0.0) - np.where((t > 3e-9) & (t < 3.05e-9), dip, 0.0)
+        if late_offset_from is not None:
+            plate = plate + np.where(t > late_offset_from, 0.05, 0.0)
         columns.append(plate)
         names.append(f'"xdco.xfine.{"xlow" if unit % 2 else "xhigh"}[{unit // 2}].pl"')
     np.savetxt(path, np.column_stack(columns), header=" ".join(names), comments="")
@@ -237,19 +236,17 @@ def test_settle_finds_the_cycle_after_the_plate_offset_ends(tmp_path):
     assert settled["plate_settle_ns"] < 0.5
 
 
-def test_settle_reports_the_lowest_plate_voltage(tmp_path):
-    result = tuning.settle_figures(static_record(tmp_path / "s.txt", dip=0.2), 0.35)
+def test_settle_reads_only_the_cycles_before_the_step(tmp_path):
+    # the plates move again at the code step, 8 ns in; judged over the whole
+    # record they would settle only at its end
+    path = static_record(tmp_path / "s.txt", late_offset_from=8e-9)
+    assert tuning.settle_figures(path, 0.35)["plate_settle_ns"] > 8.0
+    assert tuning.settle_figures(path, 0.35, before=8e-9)["plate_settle_ns"] < 0.5
+
+
+def test_settle_reports_the_lowest_plate_voltage_after_the_step_too(tmp_path):
+    result = tuning.settle_figures(static_record(tmp_path / "s.txt", dip=0.2), 0.35, before=2.5e-9)
     assert result["plate_min_v"] == pytest.approx(-0.2, abs=1e-6)
-
-
-def test_settle_drift_has_the_sign_and_size_of_the_frequency_change(tmp_path):
-    rising = tuning.settle_figures(static_record(tmp_path / "r.txt", 4.0e9, 4.04e9), 0.35)
-    falling = tuning.settle_figures(static_record(tmp_path / "f.txt", 4.04e9, 4.0e9), 0.35)
-    # windows of 2 ns from 2 ns and the last 2 ns: 3/12 and 11/12 of the way
-    expected = (4.0 + 0.04 * 11 / 12) / (4.0 + 0.04 * 3 / 12) - 1
-    assert rising["drift_pct"] == pytest.approx(expected * 100, rel=0.1)
-    assert falling["drift_pct"] < 0
-    assert rising["f_early_ghz"] == pytest.approx(4.0 + 0.04 * 3 / 12, abs=0.005)
 
 
 def test_settle_without_plates_or_record_fails(tmp_path):
@@ -260,6 +257,121 @@ def test_settle_without_plates_or_record_fails(tmp_path):
         tuning.settle_figures(tmp_path / "missing.txt", 0.35)
     result = run_cli("settle", CASES / "garbled.txt", "--vth", 0.35)
     assert result.returncode != 0
-    short = static_record(tmp_path / "short.txt", stop=4e-9)
-    with pytest.raises(tuning.MeasureError, match="too short"):
-        tuning.settle_figures(short, 0.35)
+    with pytest.raises(tuning.MeasureError, match="need 8"):
+        tuning.settle_figures(static_record(tmp_path / "short.txt"), 0.35, before=1.5e-9)
+
+
+# creep run
+
+def test_creep_start_is_the_nearest_code_with_every_off_bit_on():
+    assert tuning.creep_start(63) == 64
+    assert tuning.creep_start(49) == 78
+    assert tuning.creep_start(69) == 63
+    for coarse in range(127):
+        start = tuning.creep_start(coarse)
+        assert start != coarse and (~coarse & 127) & ~start == 0
+
+
+def test_creep_start_of_a_full_code_fails():
+    with pytest.raises(tuning.MeasureError, match="no bit off"):
+        tuning.creep_start(127)
+
+
+def creep_record(path, moves, f0=4.0e9, length=0.75e-9, first=1.0e-9, count=12):
+    # moves: (window index, relative frequency step) from that window on
+    dt = 1e-12
+    t = np.arange(0, first + (count + 1) * length, dt)
+    f = np.full_like(t, f0)
+    for index, move in moves:
+        f[t >= first + index * length] += f0 * move
+    outp = 0.35 + 0.35 * np.sin(2 * np.pi * np.cumsum(f) * dt)
+    np.savetxt(path.with_suffix(".txt"), np.column_stack([t, outp, 0.7 - outp]),
+               header="time v(outp) v(outn)", comments="")
+    with open(path.with_suffix(".schedule"), "w") as handle:
+        handle.write("band coarse fine start stop\n")
+        for index in range(count):
+            start = first + index * length
+            handle.write(f"1 47 7 {start:.6e} {start + length:.6e}\n")
+    return path
+
+
+def model_unit():
+    return 100 * (model(1, 47, 4) - model(1, 47, 10)) / 6 / model(1, 47, 7)
+
+
+def test_creep_known_answer(tmp_path):
+    # half a unit up for the fourth window alone
+    unit = model_unit() / 100
+    run = creep_record(tmp_path / "c", [(3, 0.5 * unit), (4, -0.5 * unit)])
+    result = tuning.creep_figures(run.with_suffix(".txt"), run.with_suffix(".schedule"), CASES / "model.txt", 0.35, 0.35)
+    assert result["creep_units"] == pytest.approx(0.5, abs=0.005)
+    assert result["creep_move_units"] == pytest.approx(0.5, abs=0.005)
+    assert result["creep_at_ns"] == pytest.approx(1.0 + 3 * 0.75, abs=1e-6)
+    assert result["creep_first_ghz"] == pytest.approx(4.0, abs=1e-5)
+
+
+def test_creep_of_a_steady_ring_is_nil(tmp_path):
+    run = creep_record(tmp_path / "c", [])
+    result = tuning.creep_figures(run.with_suffix(".txt"), run.with_suffix(".schedule"), CASES / "model.txt", 0.35, 0.35)
+    assert result["creep_units"] < 0.002
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_creep_takes_the_largest_move_in_either_order(tmp_path, order):
+    unit = model_unit() / 100
+    # +0.3 unit in window 2 and -0.6 unit in window 5, or the reverse order
+    first, second = (0.3, -0.6) if order == 0 else (-0.6, 0.3)
+    moves = [(2, first * unit), (3, -first * unit), (5, second * unit), (6, -second * unit)]
+    run = creep_record(tmp_path / "c", moves)
+    result = tuning.creep_figures(run.with_suffix(".txt"), run.with_suffix(".schedule"), CASES / "model.txt", 0.35, 0.35)
+    assert result["creep_move_units"] == pytest.approx(-0.6, abs=0.006)
+    assert result["creep_units"] == pytest.approx(0.6, abs=0.006)
+    assert result["creep_at_ns"] == pytest.approx(1.0 + (5 if order == 0 else 2) * 0.75, abs=1e-6)
+
+
+def test_creep_with_a_bad_schedule_fails(tmp_path):
+    run = creep_record(tmp_path / "c", [])
+    data = run.with_suffix(".txt")
+    lines = run.with_suffix(".schedule").read_text().splitlines()
+    cases = {
+        "order": [lines[0], lines[2], lines[1]],
+        "one": lines[:2],
+        "codes": [lines[0], lines[1], lines[2].replace("1 47 7", "1 48 7")],
+    }
+    messages = {"order": "out of order", "one": "need two", "codes": "more than one code"}
+    for name, text in cases.items():
+        schedule = tmp_path / f"{name}.schedule"
+        schedule.write_text("\n".join(text) + "\n")
+        with pytest.raises(tuning.MeasureError, match=messages[name]):
+            tuning.creep_figures(data, schedule, CASES / "model.txt", 0.35, 0.35)
+
+
+def test_creep_with_missing_or_garbled_input_fails(tmp_path):
+    run = creep_record(tmp_path / "c", [])
+    data, schedule = run.with_suffix(".txt"), run.with_suffix(".schedule")
+    with pytest.raises(tuning.MeasureError, match="cannot read"):
+        tuning.creep_figures(tmp_path / "absent.txt", schedule, CASES / "model.txt", 0.35, 0.35)
+    with pytest.raises(tuning.MeasureError, match="not a number"):
+        tuning.creep_figures(CASES / "garbled.txt", schedule, CASES / "model.txt", 0.35, 0.35)
+    with pytest.raises(tuning.MeasureError, match="not a number"):
+        tuning.creep_figures(data, CASES / "garbled.schedule", CASES / "model.txt", 0.35, 0.35)
+    values = tuning.read_tuning(CASES / "model.txt")
+    del values[(1, 47, 4)]
+    table = tmp_path / "table.txt"
+    tuning.write_tuning(table, [key + (value,) for key, value in values.items()])
+    with pytest.raises(tuning.MeasureError, match="no frequency"):
+        tuning.creep_figures(data, schedule, table, 0.35, 0.35)
+
+
+def test_cli_creep_point_and_creep(tmp_path):
+    result = run_cli("creep-point", "--table", CASES / "model.txt")
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.split() == ["1", "47", "7", "80"]
+
+    run = creep_record(tmp_path / "c", [(4, -0.25 * model_unit() / 100)])
+    result = run_cli("creep", run, "--table", CASES / "model.txt", "--vth", 0.35, "--swing", 0.35)
+    assert result.returncode == 0, result.stderr
+    assert figures(result.stdout)["creep_move_units"] == pytest.approx(-0.25, abs=0.005)
+    bad = run_cli("creep", tmp_path / "absent", "--table", CASES / "model.txt", "--vth", 0.35, "--swing", 0.35)
+    assert bad.returncode == 1
+    assert bad.stdout == ""
