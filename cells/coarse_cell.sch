@@ -9,10 +9,6 @@ T {2.1 fF makes the least bit about 7.8 fine units at 4 GHz,
 and is large against the wire it brings} -120 -230 0 0 0.2 0.2 {}
 T {one stretch of the switch net's wire a cell,
 so a row's wire grows with its weight} 160 -230 0 0 0.2 0.2 {}
-T {ideal resistor, as ASAP7 has no resistor device: holds an off row's
-switch net at vss, the level it has while the row is on; 100 kohm a cell
-settles the net in about 0.25 ns and takes about 3% off the cell's step,
-and parallel cells keep both the same for every row} 440 -230 0 0 0.2 0.2 {}
 C {iopin.sym} -600 -160 0 0 {name=p1 lab=node}
 C {iopin.sym} -600 -120 0 0 {name=p2 lab=sw}
 C {iopin.sym} -600 -80 0 0 {name=p3 lab=vss}
@@ -25,6 +21,3 @@ C {lab_pin.sym} -60 -110 0 0 {name=l5 lab=sw}
 C {capa.sym} 220 -140 0 0 {name=C2 value="\{cwire*cap_scale\}" m=1}
 C {lab_pin.sym} 220 -170 0 0 {name=l6 lab=sw}
 C {lab_pin.sym} 220 -110 0 0 {name=l7 lab=vss}
-C {res.sym} 500 -140 0 0 {name=R1 value=100k m=1}
-C {lab_pin.sym} 500 -170 0 0 {name=l8 lab=sw}
-C {lab_pin.sym} 500 -110 0 0 {name=l9 lab=vss}
