@@ -15,13 +15,9 @@ through its own switch, whose conduction falls exponentially as the dip
 shrinks, so the level creeps for tens of nanoseconds. Bits are static in lock,
 so no dither moves them, and the fine plates are now held.
 
-Not fixed: a holder on every coarse switch net would need a resistance that no
-single 20 nm device holds across the corners, and a transmission gate and hold on
-each of the 46 switch nets would add 92 devices and load each node with the
-gates' junctions. The drift is
-about 4% of a coarse step, tracked by the loop and well inside the search's
-count resolution. The dco bench reads each code 0.7 ns after its step, so a
-coarse step measured across a bit that switches off can read up to about a
-third of a unit off, and the characterisation and the transistor loop runs,
-which start from the same state, see the same creep. The pending list carries
-it as coarse_plate_drift.
+Not fixed. The drift is about 4% of a coarse step, tracked by the loop and
+well inside the search's count resolution. The dco bench's creep run now
+measures it at the 4 GHz code, from the tuning decks' first window to 150 ns
+after the code's off bits switch off: 0.648 fine unit at tt with no holder
+(schematic, note on holding the coarse switch nets, which also gives the
+holders tried). The pending list carries it as the project row coarse_creep.

@@ -45,9 +45,10 @@ The plot is made by `make plots` from the tuning table of the dco bench at tt.
 | Least coarse range of a band, code 127 to 0 | at least 2.2 planned | 2.64 | 2.91 | 2.33 |
 | Fine plates settled after the start of a 60 ns static run, lowest plate voltage | within the 0.72 ns dwell, not below -0.15 V | 0.25 ns, -0.003 V | 0.40 ns, -0.001 V | 0.16 ns, -0.006 V |
 | Frequency creep from 2 to 60 ns of that run (off coarse plates) | | +0.033% | -0.007% | +0.037% |
+| Largest move over 150 ns after the 4 GHz code's off bits switch off, from the tuning decks' first window (coarse_creep, the project's row; the creep run that replaced the static run, commit 7c2e9c1, not yet in CI) | 1/64 unit | 0.648 unit | not run | not run |
 | ngspice CPU of the dco bench in CI | 10 min planned | 429 s | 406 s | 475 s |
 
-The fine span moves with the corner, because the transmission gate's channel and junctions, part of every unit, do not follow the capacitor spread (`doc/notes/fine-plates.rst`); the unit at tt stays 0.004% over the plan, as before, because the thermometer jitter grows with it. The off coarse bits' switch nets still float, so the frequency creeps for tens of nanoseconds after a bit switches off; the dco bench reads each code 0.72 ns after its step (`doc/notes/coarse-drift.rst`, on the pending list). At the crossings (`make crossings`) the dco bench gives 0.388 and 1.634 at slow_cold and 0.358 and 1.557 at fast_hot. The divider divides by exactly 16 at the highest frequency each corner's search can visit, 9.66 GHz at tt and 7.69 GHz at ss (`tclsh scripts/sim.tcl -corner CORNER -param band=N tb/cells/div.sp`, run separately on the resized ring with the register deck's margins below), and 9.51 GHz at ff.
+The fine span moves with the corner, because the transmission gate's channel and junctions, part of every unit, do not follow the capacitor spread (`doc/notes/fine-plates.rst`); the unit at tt stays 0.004% over the plan, as before, because the thermometer jitter grows with it. The off coarse bits' switch nets still float, so the frequency creeps for tens of nanoseconds after a bit switches off; the dco bench reads each code 0.72 ns after its step (`doc/notes/coarse-drift.rst`, on the pending list). No holder tried on the switch nets met the creep row at every corner: the best met it at tt and ff, but at ss the bank drivers of bits 5 and 6 take about as long to switch as band 3's dwell (`doc/notes/coarse-holder.rst`). At the crossings (`make crossings`) the dco bench gives 0.388 and 1.634 at slow_cold and 0.358 and 1.557 at fast_hot. The divider divides by exactly 16 at the highest frequency each corner's search can visit, 9.66 GHz at tt and 7.69 GHz at ss (`tclsh scripts/sim.tcl -corner CORNER -param band=N tb/cells/div.sp`, run separately on the resized ring with the register deck's margins below), and 9.51 GHz at ff.
 
 ### Start-up and retiming register
 
@@ -196,7 +197,7 @@ The integral, the modulator with its quantiser loop and the DWA lie in one clk_m
 
 fine_unit_small is aimed at lock_time, which fails at ss without it on the resized ring, so sign-off cannot count its catch and the fault is on the pending list.
 
-Still pending (`signoff/pending`, printed by CI): the flow's setup slack, lock_time at ss, track_bw, model_agreement at ff, the logic bench's listed misses, the fault on lock_time, the two figures that move by more than 10% between 2 and 1.25 ps, the Icarus case at a clock ratio of 0.8, the creep of the off coarse plates, and the stretch row dj_therm.
+Still pending (`signoff/pending`, printed by CI): the flow's setup slack, lock_time at ss, track_bw, model_agreement at ff, the logic bench's listed misses, the fault on lock_time, the two figures that move by more than 10% between 2 and 1.25 ps, the Icarus case at a clock ratio of 0.8, the creep of the off coarse switch nets (coarse_creep), and the stretch row dj_therm.
 
 ## Running it
 
@@ -207,7 +208,7 @@ The main job, the closed transistor loop at one corner: the static and dithered 
     make loop CORNER=tt
     make loop_fine
 
-The dco bench (about 9 minutes of CPU on two cores, its 60 ns static run included), the start-up bench (about 3), the model bench (about 12 minutes of CPU on four cores) and the logic bench (about 5 minutes of CPU on two processes, no corner):
+The dco bench (about 11 minutes of CPU on two cores, its 153 ns creep run included), the start-up bench (about 3), the model bench (about 12 minutes of CPU on four cores) and the logic bench (about 5 minutes of CPU on two processes, no corner):
 
     make dco CORNER=ss
     make startup CORNER=ff
