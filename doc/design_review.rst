@@ -511,6 +511,113 @@ will cover them.
        every corner, and at the crossings in ``make crossings``, prints the
        lowest plate voltage, -0.006 V or above at tt, ss and ff.
 
+Review of the device basis
+--------------------------
+
+A reviewer with no part in the work read the redrawn ring with junctions, the
+fine bank behind transmission gates, the coarse unit cells, the rebuilt clock
+gate and the 2 ps loop bench with the figures of the CI run of commit 2d15bc1,
+and probed the dithered decks of that run. A second reader checked the
+findings and the revised plan. Items still open name the bench or run that
+will cover them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 32 8 26 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-36
+     - model_agreement misses at ff (35.1%): the comparison's model has an
+       ideal detector while the transistor detector sits 3.2 ps off, and a
+       settling time read at the first cycle inside 10 ps jumps by 20 ns for
+       an undershoot 0.6 ps closer to the band.
+     - high
+     - The model takes the corner's measured detector offset and window, both
+       errors are read about the detector's zero, and settling is the
+       interpolated last exit from one band fixed for every corner, at least
+       3 ps above both trajectories' limit-cycle peaks.
+     - Not yet covered: the loop bench's comparison (``loop.settle_error_pct``),
+       on the pending list as model_agreement.
+   * - DR-37
+     - Run B is not started in lock: its preset misses the applied code by
+       0.066 unit at tt, because the off coarse switch nets creep between the
+       characterisation and the run, and its reference is placed at zero at
+       the pins, 3.2 ps from the detector's zero.
+     - high
+     - Off coarse switch nets held, run B's reference placed at the
+       detector's measured offset, and the preset error read from the loop's
+       own code word within a quarter of the tracking kp.
+     - CREEP_COVER Run B's reference and the preset error from the code word
+       are not yet covered (loop bench, ``loop.preset_error_units``).
+   * - DR-38
+     - The fine units switch at a ring phase that moves with the corner,
+       0.36 to 0.49 of the period after p2 rises at ss and 0.06 to 0.13 at
+       ff, so a switching unit's node stands up to 56.7% of vdd from its
+       holder's level and every dither step pushes charge through the gates.
+     - high
+     - Unit enables timed from a ring phase by flops that pass the reset
+       code, so that each unit switches while its node stands within 10% of
+       vdd of its holder's level at every corner and crossing.
+     - PHASE_COVER
+   * - DR-39
+     - The detector's latch inputs carry unequal loads, so it flips 3.2 ps
+       from zero at tt and 2.6 to 4.0 ps at the crossings.
+     - medium
+     - A matching dummy gate and inverter sizes that track the latch, under
+       1 ps at every corner and crossing.
+     - Not yet covered: the detector sweep (``tb/cells/bbpd_sweep.sp``).
+   * - DR-40
+     - An envelope through the error's peaks still jumps by 13 ns for a
+       0.1 ps change of one peak.
+     - high
+     - One band fixed for every corner, the last exit interpolated, the
+       nearest later peak's distance printed and under 2 ps failing.
+     - Not yet covered: the loop bench's comparison and its measurement
+       tests.
+   * - DR-41
+     - A 64-sample mean of the dithered units is 0.010 unit rms off, against
+       a preset limit of 1/64 unit at kp 1/32.
+     - high
+     - The preset error read from the loop's own code word averaged over the
+       window, with the share of early decisions printed.
+     - Not yet covered: ``loop.preset_error_units`` still reads the units.
+   * - DR-42
+     - Settled levels taken from the end of the dithered characterisation
+       keep the coarse creep, so runs measured 92 to 217 ns later drift.
+     - high
+     - Off coarse switch nets held at a defined level, so that no run depends
+       on a creep.
+     - CREEP_COVER
+   * - DR-43
+     - Aiming the fine-unit fault at fine_span would leave no circuit fault
+       on a model row.
+     - medium
+     - The fault stays aimed at lock_time, with a further circuit slip
+       planted if the smaller units do not break it once lock_time passes.
+     - Not yet covered: lock_time still fails at ss without the fault
+       (pending rows lock_time and fine_unit_small).
+   * - DR-44
+     - The drafted work was far over three hours an item.
+     - medium
+     - Five items in order: banks by hand with held coarse nets and the fine
+       switching phase, then the detector, run B and the comparison, then
+       the search and monitor, then the logic's timing, then the tracking
+       gear and sign-off.
+     - This work is the first of the five.
+   * - S-01
+     - The fine bank, coarse bank, coarse cell, unit driver and clock gate
+       were sheets written by a script, every device in a grid of labels.
+     - style
+     - Unit cells drawn by hand with the reasons for their sizes and placed
+       as instance arrays, and the script removed.
+     - The sheets in cells/ are drawn; the flattened dco netlist and the dco
+       bench at tt were unchanged by the redraw (note on the banks drawn by
+       hand).
+
 Found in this work
 ------------------
 
