@@ -71,3 +71,29 @@ C {lab_pin.sym} 640 -70 0 1 {name=l53 lab=sw6}
 C {lab_pin.sym} 600 -40 0 0 {name=l54 lab=c6}
 C {lab_pin.sym} 640 -10 0 1 {name=l55 lab=vss}
 C {lab_pin.sym} 640 -40 0 1 {name=l56 lab=vss}
+T {diode-connected holder, two fins a cell: it clamps the tops of an off row's switch net as its own switch clamps the dips, so the net settles to vss from either side of its release within the tuning decks' dwell (one fin a cell left the ring 0.02 unit fast there), and the holder grows with the row} -260 200 0 0 0.2 0.2 {}
+C {nmos_lvt.sym} -180 80 0 0 {name=N6 nfin=2 l=20n}
+C {lab_pin.sym} -160 50 0 1 {name=l60 lab=sw2}
+C {lab_pin.sym} -200 80 0 0 {name=l61 lab=sw2}
+C {lab_pin.sym} -160 110 0 1 {name=l62 lab=vss}
+C {lab_pin.sym} -160 80 0 1 {name=l63 lab=vss}
+C {nmos_lvt.sym} 20 80 0 0 {name=N7 nfin=4 l=20n}
+C {lab_pin.sym} 40 50 0 1 {name=l64 lab=sw3}
+C {lab_pin.sym} 0 80 0 0 {name=l65 lab=sw3}
+C {lab_pin.sym} 40 110 0 1 {name=l66 lab=vss}
+C {lab_pin.sym} 40 80 0 1 {name=l67 lab=vss}
+C {nmos_lvt.sym} 220 80 0 0 {name=N8 nfin=8 l=20n}
+C {lab_pin.sym} 240 50 0 1 {name=l68 lab=sw4}
+C {lab_pin.sym} 200 80 0 0 {name=l69 lab=sw4}
+C {lab_pin.sym} 240 110 0 1 {name=l70 lab=vss}
+C {lab_pin.sym} 240 80 0 1 {name=l71 lab=vss}
+C {nmos_lvt.sym} 420 80 0 0 {name=N9 nfin=16 l=20n}
+C {lab_pin.sym} 440 50 0 1 {name=l72 lab=sw5}
+C {lab_pin.sym} 400 80 0 0 {name=l73 lab=sw5}
+C {lab_pin.sym} 440 110 0 1 {name=l74 lab=vss}
+C {lab_pin.sym} 440 80 0 1 {name=l75 lab=vss}
+C {nmos_lvt.sym} 620 80 0 0 {name=N10 nfin=32 l=20n}
+C {lab_pin.sym} 640 50 0 1 {name=l76 lab=sw6}
+C {lab_pin.sym} 600 80 0 0 {name=l77 lab=sw6}
+C {lab_pin.sym} 640 110 0 1 {name=l78 lab=vss}
+C {lab_pin.sym} 640 80 0 1 {name=l79 lab=vss}

@@ -21,3 +21,9 @@ C {lab_pin.sym} 20 -70 0 1 {name=l7 lab=sw}
 C {lab_pin.sym} -20 -40 0 0 {name=l8 lab=c}
 C {lab_pin.sym} 20 -10 0 1 {name=l9 lab=vss}
 C {lab_pin.sym} 20 -40 0 1 {name=l10 lab=vss}
+T {diode-connected holder, two fins as in each cell of the bank's rows} 240 -60 0 0 0.2 0.2 {}
+C {nmos_lvt.sym} 200 -40 0 0 {name=N2 nfin=2 l=20n}
+C {lab_pin.sym} 220 -70 0 1 {name=l11 lab=sw}
+C {lab_pin.sym} 180 -40 0 0 {name=l12 lab=sw}
+C {lab_pin.sym} 220 -10 0 1 {name=l13 lab=vss}
+C {lab_pin.sym} 220 -40 0 1 {name=l14 lab=vss}

@@ -36,19 +36,14 @@ measure_tuning $names $vdd
 lassign [tuning creep-point --table tuning.txt] band coarse fine start
 set lead 3e-9
 set creep [creep_deck creep $band $coarse $fine $start $lead 150e-9]
-
-# units switched every clk_mod period at the point that the table picks for
-# 4 GHz, through the register and the phase flops
-lassign [tuning target --table tuning.txt] phase_band phase_coarse phase_fine
-set phase [phase_deck phase $phase_band $phase_coarse $phase_fine]
-run_all [list $creep $phase [step_deck]]
+run_all [list $creep [step_deck]]
 measure_step $vdd
 
-# the fine plates must settle from the start within the dwell that every code
-# step of the decks is given
+# the fine plates start at 0 V and must settle within the dwell that the
+# first code of every tuning deck is given from the start
 set level [expr {$vdd / 2}]
 set settle_text [tuning settle $creep.txt --vth $level --before $lead]
-set dwell_ns [expr {$::settle * [period_bound $band $start] * 1e9}]
+set dwell_ns [expr {$::first_settle * [period_bound $band $start] * 1e9}]
 puts $settle_text
 puts [format "dwell_ns = %.4g" $dwell_ns]
 set plate_settle_ns [dict get [parse_figures $settle_text] plate_settle_ns]
@@ -59,8 +54,13 @@ if {$plate_settle_ns > $dwell_ns} {
 puts "creep_from_code = $start"
 puts [tuning creep $creep --table tuning.txt --vth $level --swing $level]
 
-puts "phase_band = $phase_band\nphase_coarse = $phase_coarse\nphase_fine = $phase_fine"
-puts [fine_switch $phase $vdd]
+# units switched every clk_mod period at the point that the table picks for
+# 4 GHz, through the register and the phase flops; the fine code comes from
+# the steps measured there
+lassign [tuning target --table tuning.txt] band coarse fine
+run_all [list [phase_deck phase $band $coarse $fine]]
+puts "phase_band = $band\nphase_coarse = $coarse\nphase_fine = $fine"
+puts [fine_switch phase $vdd]
 
 puts [tuning figures --table tuning.txt]
 puts stderr [format "dco_bench: %s, %.0f s of ngspice CPU" $corner $::cpu_total]

@@ -32,7 +32,11 @@ set groups {
                 xbp output xbn output xg output xob output}
     dco {xstage1 ring xstage2 ring xstage3 ring xstage4 ring xstart ring
          xdrvb0 drivers xdrvb1 drivers
-         xdrvc0 drivers xdrvc1 drivers xdrvc2 drivers xdrvc3 drivers xdrvc4 drivers xdrvc5 drivers xdrvc6 drivers
+         xdrvc0 drivers xdrvc1 drivers xdrvc2 drivers xdrvc3 drivers xdrvc4 drivers
+         xdrvc5a drivers xdrvc5b drivers xdrvc6a drivers xdrvc6b drivers xdrvc6c drivers xdrvc6d drivers
+         xphase0 drivers xphase1 drivers xphase2 drivers xphase3 drivers xphase4 drivers xphase5 drivers
+         xphase6 drivers xphase7 drivers xphase8 drivers xphase9 drivers xphase10 drivers xphase11 drivers
+         xphase12 drivers xphase13 drivers xphase14 drivers xphase15 drivers
          xdrvu0 drivers xdrvu1 drivers xdrvu2 drivers xdrvu3 drivers xdrvu4 drivers xdrvu5 drivers xdrvu6 drivers
          xdrvu7 drivers xdrvu8 drivers xdrvu9 drivers xdrvu10 drivers xdrvu11 drivers xdrvu12 drivers
          xdrvu13 drivers xdrvu14 drivers xdrvu15 drivers xfine drivers}

@@ -66,8 +66,14 @@ xdrvc1 c1 cd1 vdd vss bank_drv
 xdrvc2 c2 cd2 vdd vss bank_drv
 xdrvc3 c3 cd3 vdd vss bank_drv
 xdrvc4 c4 cd4 vdd vss bank_drv
-xdrvc5 c5 cd5 vdd vss bank_drv
-xdrvc6 c6 cd6 vdd vss bank_drv
+* bits 5 and 6 switch 384 and 768 fins, so their drivers are repeated to the
+* fanout of bit 4, and a step settles within the tuning decks' dwell at ss
+xdrvc5a c5 cd5 vdd vss bank_drv
+xdrvc5b c5 cd5 vdd vss bank_drv
+xdrvc6a c6 cd6 vdd vss bank_drv
+xdrvc6b c6 cd6 vdd vss bank_drv
+xdrvc6c c6 cd6 vdd vss bank_drv
+xdrvc6d c6 cd6 vdd vss bank_drv
 xdrvu0 ut0 ud0 udb0 vdd vss unit_drv
 xdrvu1 ut1 ud1 udb1 vdd vss unit_drv
 xdrvu2 ut2 ud2 udb2 vdd vss unit_drv
