@@ -365,10 +365,10 @@ will cover them.
        off, at the level its node has when the register switches units, and
        the dco bench's 60 ns static run prints the plates' settling (0.16 to
        0.40 ns) and lowest voltage and fails if they settle after the 0.72 ns
-       dwell. Static decks read over the dithered runs' window give a code
-       0.0006 unit from the dithered one at tt; the bench's offset of about a
-       quarter unit is the off coarse plates' creep between the windows (note
-       on holding the fine plates, pending row coarse_plate_drift).
+       dwell. The bench now reads a static run over the dithered runs' window,
+       and with the coarse holders the two codes lie 0.003 unit apart at tt
+       (the earlier quarter unit was the off coarse nets' creep between two
+       windows, notes on holding the fine plates and the coarse switch nets).
    * - DR-21
      - Run B at 1.25 ps was preset from a 1 ps characterisation, and the
        2 ps trial of run A too, so neither started at its own ring's code.
@@ -551,8 +551,16 @@ will cover them.
      - Off coarse switch nets held, run B's reference placed at the
        detector's measured offset, and the preset error read from the loop's
        own code word within a quarter of the tracking kp.
-     - CREEP_COVER Run B's reference and the preset error from the code word
-       are not yet covered (loop bench, ``loop.preset_error_units``).
+     - The dco bench's creep run at the 4 GHz code, 150 ns after the
+       code's off bits switch off through the drivers, reads 0.0029, 0.0053
+       and 0.0017 fine unit at tt, ss and ff against 1/64 (project row
+       coarse_creep), with a diode-connected holder on every row and the
+       drivers of bits 5 and 6 repeated (note on holding the coarse switch
+       nets). The loop bench at tt on that design reads the static and
+       dithered codes over one window, 0.003 unit apart
+       (``loop.dither_offset_units``), and run B's preset error fell from
+       0.066 to 0.025 unit. Run B's reference at the detector's offset and the preset
+       error from the code word are not yet covered.
    * - DR-38
      - The fine units switch at a ring phase that moves with the corner,
        0.36 to 0.49 of the period after p2 rises at ss and 0.06 to 0.13 at
@@ -562,7 +570,18 @@ will cover them.
      - Unit enables timed from a ring phase by flops that pass the reset
        code, so that each unit switches while its node stands within 10% of
        vdd of its holder's level at every corner and crossing.
-     - PHASE_COVER
+     - Sixteen phase flops between the register and the unit drivers
+       (``cells/phase_ff.sch``) take the enables on a pulse of p3 and p1 and
+       release them on n3's fall, and pass the register's reset code while
+       rst_n is low. The dco bench switches the units every clk_mod period
+       through the register and the flops at the 4 GHz point and prints the
+       largest distance of a switching unit's node from its holder's level,
+       within 10% of vdd (project row fine_switch), and the flops' setup and
+       hold (phase_setup, phase_hold): 3.19, 2.83 and 2.99% of vdd with
+       setup and hold of 184 and 53, 143 and 90, and 214 and 27 ps at tt, ss
+       and ff, and 1.03 and 5.08% with 164 and 63, and 188 and 52 ps at
+       slow_cold and fast_hot (schematic, commit 742b791). The loop bench at tt
+       reads loop.dither_offset_units at 0.003 unit, within 1/64.
    * - DR-39
      - The detector's latch inputs carry unequal loads, so it flips 3.2 ps
        from zero at tt and 2.6 to 4.0 ps at the crossings.
@@ -591,7 +610,15 @@ will cover them.
      - high
      - Off coarse switch nets held at a defined level, so that no run depends
        on a creep.
-     - CREEP_COVER
+     - The dco bench's creep run at the 4 GHz code, 150 ns after the
+       code's off bits switch off through the drivers, reads 0.0029, 0.0053
+       and 0.0017 fine unit at tt, ss and ff against 1/64 (project row
+       coarse_creep), with a diode-connected holder on every row and the
+       drivers of bits 5 and 6 repeated (note on holding the coarse switch
+       nets). The loop bench at tt on that design reads the static and
+       dithered codes over one window, 0.003 unit apart
+       (``loop.dither_offset_units``), and run B's preset error fell from
+       0.066 to 0.025 unit.
    * - DR-43
      - Aiming the fine-unit fault at fine_span would leave no circuit fault
        on a model row.

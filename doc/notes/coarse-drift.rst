@@ -15,9 +15,9 @@ through its own switch, whose conduction falls exponentially as the dip
 shrinks, so the level creeps for tens of nanoseconds. Bits are static in lock,
 so no dither moves them, and the fine plates are now held.
 
-Not fixed. The drift is about 4% of a coarse step, tracked by the loop and
-well inside the search's count resolution. The dco bench's creep run now
-measures it at the 4 GHz code, from the tuning decks' first window to 150 ns
-after the code's off bits switch off: 0.648 fine unit at tt with no holder
-(schematic, note on holding the coarse switch nets, which also gives the
-holders tried). The pending list carries it as the project row coarse_creep.
+Fixed by a diode-connected holder on every row's switch net and faster
+drivers for bits 5 and 6 (note on holding the coarse switch nets). The dco
+bench's creep run measures the drift at the 4 GHz code, from the tuning decks'
+first window to 150 ns after the code's off bits switch off: 0.648 fine unit
+at tt with no holder, and 0.0029, 0.0053 and 0.0017 unit at tt, ss and ff
+with the holders (schematic), against the project row coarse_creep's 1/64.

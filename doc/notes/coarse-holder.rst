@@ -1,11 +1,14 @@
 Holding the coarse switch nets
 ==============================
 
-No holder is built. Three holders were tried on the coarse switch nets, and
-the best of them keeps the ring within 1/64 unit at tt and ff but not at ss,
-where the bank drivers' edges outlast the tuning decks' dwell. The switch nets
-of the off rows still float, and the project row ``coarse_creep`` is on the
-pending list.
+Every row of the coarse bank has a diode-connected nmos of two fins a cell on
+its switch net (gate and drain on the net, source at vss), and bits 0 and 1
+one of two fins. An off row's net is then clamped at its tops by the holder
+and at its dips by its own switch, so it returns to its level within a cycle
+or two of its release, from either side. The bank drivers of bits 5 and 6 are
+repeated two and four times, so that every bit's step settles within the
+tuning decks' dwell at ss. The creep over the 150 ns after the 4 GHz code's
+off bits switch off is now under 1/64 unit at tt, ss and ff.
 
 Cause
 -----
@@ -36,7 +39,11 @@ it to 1/64. The nearest such code keeps the ring's own step small: a step
 from code 0 to 63 at ss, which turns bits on and releases none, still read
 0.046 unit off in the first window (a throwaway deck on the cells of commit
 23ee8b3 with 50 kohm holders). The fine plates are judged
-over the 3 ns before the step, as the earlier 60 ns static run judged them.
+over the 3 ns before the step, from 0 V at the start, against the dwell that
+the first code of every tuning deck is given from the start (2 periods of the
+band's bound, 0.68 ns in band 3). Against the 1.25 periods of a later code
+(0.42 ns in band 3) they failed at ss, 0.59 ns, because the enables now pass
+the phase flops, which take their first codes from the ring's first cycles.
 
 With no holder, ``tclsh scripts/dco_bench.tcl -corner tt`` on commit 7c2e9c1
 gives 0.648 unit, still rising at 150 ns.
@@ -118,7 +125,45 @@ ideal follower in a copy of the netlist, the two-fin holder read 0.0195 unit at
 ss at the same code (1.113 with the present driver, throwaway runs of 20 ns):
 band 3's dwell leaves the held nets less than two periods.
 
-A holder therefore meets the row at every corner only once the bank drivers of
-bits 5 and 6 switch well within band 3's dwell at ss and the holder then
-settles within it, or with a longer dwell at band 3. Neither was in reach of a
-holder alone, and the crossings and wire loads were not run.
+The built design
+----------------
+
+The bank's drivers of bits 5 and 6 are now two and four ``bank_drv`` in
+parallel, which puts bits 4 to 6 at one fanout, and the third holder stays.
+``tclsh scripts/dco_bench.tcl -corner CORNER`` on commit 742b791 (schematic)
+gives:
+
++---------------------------+---------+---------+---------+
+| Figure                    | tt      | ss      | ff      |
++===========================+=========+=========+=========+
+| creep_units (limit 1/64)  | 0.0029  | 0.0053  | 0.0017  |
++---------------------------+---------+---------+---------+
+| band_overlap              | 0.403   | 0.353   | 0.485   |
++---------------------------+---------+---------+---------+
+| fine_span_steps           | 1.674   | 1.546   | 1.943   |
++---------------------------+---------+---------+---------+
+| f_low, f_high (GHz)       | 1.80,   | 1.11,   | 2.91,   |
+|                           | 10.61   | 7.35    | 15.02   |
++---------------------------+---------+---------+---------+
+| 4 GHz point, band, code   | 1, 45   | 3, 61   | 0, 66   |
++---------------------------+---------+---------+---------+
+| ngspice CPU               | 1151 s  | 1508 s  | 1452 s  |
++---------------------------+---------+---------+---------+
+
+band_overlap at ss rose from 0.294 to 0.353 with the faster drivers, because
+the tuning decks no longer read the carries of bits 5 and 6 while those bits
+are still switching. The holders and drivers add 62 devices to the analog
+top.
+
+With 0.30 fF on every local net (``tclsh scripts/rerun.tcl -name wireload
+-benches dco -corners "tt ss ff" -params cwire=0.30e-15``, same commit) the
+range rows hold at every corner: band_overlap 0.533, 0.488 and 0.587,
+fine_span 2.141, 1.954 and 2.420, f_high 9.75, 6.65 and 14.02 GHz,
+f_low 1.79, 1.10 and 2.90 GHz at tt, ss and ff. The creep reads 0.0039 and
+0.0013 unit at tt and ff but 0.077 unit at ss, where the 4 GHz point moves to
+code 56 and the doubled wire on the bank lines and switch nets slows the
+release again. The row is judged at the specification's wire load, and the
+datasheet gives the doubled-load figure as a risk of the layout. At the
+crossings (``tclsh scripts/rerun.tcl -name crossings -benches dco -corners
+"slow_cold fast_hot"``) the creep reads 0.0091 and 0.0008 unit, band_overlap
+0.436 and 0.382 and fine_span 1.772 and 1.619 at slow_cold and fast_hot.
