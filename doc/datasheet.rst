@@ -68,10 +68,13 @@ node has when the units switch (vdd on one node of the pair, vss on the
 other), so no node of the fine bank floats. The unit enables pass from the
 retiming register through flops clocked by the ring itself, whose slave opens
 one ring stage after p2 rises, so the units switch in the middle of p2's high
-plateau at every corner (note on switching the fine units at a ring phase). The output's clock gate holds
-its enable in a static latch, with no dynamic node. An off coarse bit's switch net still floats and creeps
-for tens of nanoseconds after the bit switches off (note on the drift of the
-coarse plates).
+plateau at every corner (note on switching the fine units at a ring phase).
+Each coarse row's switch net carries a diode-connected nmos of two fins a
+cell, which clamps an off net's tops as its own switch clamps its dips, so no
+coarse net floats and the ring settles within the tuning decks' dwell after a
+bit turns off. The drivers of coarse bits 5 and 6 are repeated two and four
+times, to the fanout of bit 4 (note on holding the coarse switch nets). The
+output's clock gate holds its enable in a static latch, with no dynamic node.
 
 Characteristics
 ---------------

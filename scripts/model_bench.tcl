@@ -47,13 +47,26 @@ proc unit_lines {} {
     return $lines
 }
 
+# a cell netlisted with its parent comes again on its own; ngspice keeps the
+# first definition, so a repeat must match it
 proc subckts_of {text} {
     set result {}
     set name {}
     foreach line [split $text \n] {
-        if {[regexp -nocase {^\s*\.subckt\s+(\S+)} $line -> n]} { set name [string tolower $n]; continue }
-        if {[regexp -nocase {^\s*\.ends} $line]} { set name {}; continue }
-        if {$name ne ""} { dict append result $name "$line\n" }
+        if {[regexp -nocase {^\s*\.subckt\s+(\S+)} $line -> n]} {
+            set name [string tolower $n]
+            set body ""
+            continue
+        }
+        if {[regexp -nocase {^\s*\.ends} $line] && $name ne ""} {
+            if {[dict exists $result $name] && [dict get $result $name] ne $body} {
+                fail "subcircuit $name is defined twice, differently"
+            }
+            if {![dict exists $result $name]} { dict set result $name $body }
+            set name {}
+            continue
+        }
+        if {$name ne ""} { append body "$line\n" }
     }
     return $result
 }

@@ -60,6 +60,8 @@ def logical_lines(text):
 
 
 def read_subckts(text):
+    # a cell netlisted with its parent comes again on its own; ngspice keeps
+    # the first definition, so a repeat must match it
     subckts = {}
     name = None
     for line in logical_lines(text):
@@ -71,19 +73,20 @@ def read_subckts(text):
             if any("=" in field for field in fields[2:]):
                 raise MeasureError(f"subcircuit {fields[1]} has parameters, which are not flattened")
             name = fields[1].lower()
-            if name in subckts:
-                raise MeasureError(f"subcircuit {name} is defined twice")
-            subckts[name] = ([port.lower() for port in fields[2:]], [])
+            body = ([port.lower() for port in fields[2:]], [])
         elif keyword == ".ends":
             if name is None:
                 raise MeasureError(".ends without .subckt")
+            if name in subckts and subckts[name] != body:
+                raise MeasureError(f"subcircuit {name} is defined twice, differently")
+            subckts.setdefault(name, body)
             name = None
         elif name is not None:
             if keyword.startswith("."):
                 raise MeasureError(f"{keyword} inside subcircuit {name} is not flattened")
             if keyword[0] not in "nrcx":
                 raise MeasureError(f"element {fields[0]} in {name}: only N, R, C and X are flattened")
-            subckts[name][1].append(fields)
+            body[1].append(fields)
     if name is not None:
         raise MeasureError(f"subcircuit {name} has no .ends")
     return subckts

@@ -364,12 +364,17 @@ def test_draws_are_standard_normal():
     (LIBRARY, DECK.replace("xtop d1 d2 g 0", "xtop d1 d2 0"), "3 nodes for the 4 ports"),
     (LIBRARY.replace(" nfin=4", ""), DECK, "has no nfin"),
     (LIBRARY.replace("C1 d vss", "L1 d vss"), DECK, "only N, R, C and X"),
-    (LIBRARY + LIBRARY, DECK, "defined twice"),
+    (LIBRARY + LIBRARY.replace(" nfin=4", " nfin=2", 1), DECK, "defined twice, differently"),
     (LIBRARY.replace(".ends\n.subckt pair", ".subckt pair"), DECK, "nested"),
 ])
 def test_flatten_bad_netlist_fails(library, deck, message):
     with pytest.raises(output.MeasureError, match=message):
         output.flatten(deck, [library], seed=1)
+
+
+def test_flatten_takes_a_repeated_identical_definition_once():
+    once = output.flatten(DECK, [LIBRARY], seed=1)
+    assert output.flatten(DECK, [LIBRARY + LIBRARY], seed=1) == once
 
 
 def test_cli_flatten_drops_the_library_include(tmp_path):

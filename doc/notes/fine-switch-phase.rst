@@ -180,3 +180,19 @@ slow_cold and fast_hot the bench took 824, 885, 700 and 737 s, against 406 and
 start-up bench took 205, 226 and 192 s at tt, ss and ff, against 137, 139 and
 108 s in that CI run, not compared on the same machine. The loop bench and the
 wire-load reruns of the built design were not run.
+
+With the coarse holders
+-----------------------
+
+The coarse holders and the repeated drivers of bits 5 and 6 (note on holding
+the coarse switch nets) moved the 4 GHz points, and the dco bench was run
+again on commit 742b791 (schematic). fine_switch reads 3.19, 2.83 and 2.99% of
+vdd, with setup and hold of 183.7 and 53.1, 143.2 and 89.7, and 214.0 and
+27.2 ps, at tt, ss and ff; at slow_cold and fast_hot (``make crossings``'s
+rerun of the dco bench) 1.03 and 5.08%, with 163.8 and 62.5, and 187.8 and
+52.2 ps; and at 0.30 fF (``make wireload``'s rerun) 2.24, 4.04 and 2.38%,
+with 152.1 and 81.3, 89.0 and 138.2, and 193.8 and 44.8 ps at tt, ss and ff.
+The loop bench at tt (``tclsh scripts/loop_bench.tcl -corner tt``, 783
+devices in the analog top) reads loop.dither_offset_units at 0.0030 unit,
+within 1/64, with runs A and B taking 1102 and 1161 s of CPU against 701 and
+723 s in the CI run of commit 2d15bc1.
