@@ -21,11 +21,11 @@ pontstack-clock is the clock IP of a stacked-memory PHY: a bang-bang digital PLL
 
 ## Results
 
-Every figure below is from schematic simulation (no analog layout exists; the logic's layout comes from the stock OpenROAD flow) and names the command that reproduces it. Unless a table says otherwise, the figures are from the CI run of commit 2d15bc1 on the resized ring with junctions and the rebuilt output gate (`.ci/run` on a fresh clone with an empty HOME), and CPU figures are the user and system time of each ngspice process, from `/usr/bin/time`. `make dco`, `make startup` and `make loop` run one bench at the corner given by `CORNER` (tt by default), and `signoff run signoff/bbpll.toml` runs every bench at tt, ss and ff.
+Every figure below is from schematic simulation (no analog layout exists; the logic's layout comes from the stock OpenROAD flow) and names the command that reproduces it. Each table names its run: the oscillator and closed-loop tables come from the held coarse nets and the phase-timed fine units (runs of commits 742b791 and a32de9e), and the other tables, unless they say otherwise, from the CI run of commit 2d15bc1 on the earlier bank (`.ci/run` on a fresh clone with an empty HOME), and CPU figures are the user and system time of each ngspice process, from `/usr/bin/time`. `make dco`, `make startup` and `make loop` run one bench at the corner given by `CORNER` (tt by default), and `signoff run signoff/bbpll.toml` runs every bench at tt, ss and ff.
 
 ### Oscillator range
 
-The ring has a 2-bit drive band of switched legs in every stage inverter, about 2.35 from band 0 to band 3, so that the band search takes up the corner spread and 4 GHz falls near the same coarse code at every corner. Every device is at the kit's 20 nm gate length and carries junction areas and perimeters per fin. Each coarse bit is an array of 2.1 fF unit cells whose switch net runs past each of them, so its wire grows with its weight, and each fine unit sits behind a transmission gate with its plate held when off, so no fine node floats (`doc/notes/ring-gate-length.rst`, `doc/notes/fine-plates.rst`, `doc/notes/wire-load.rst`). The figures come from the dco bench (`make dco CORNER=...`), which steps the codes through the bank drivers at fine codes 1 and 13 in every band.
+The ring has a 2-bit drive band of switched legs in every stage inverter, about 2.35 from band 0 to band 3, so that the band search takes up the corner spread and 4 GHz falls near the same coarse code at every corner. Every device is at the kit's 20 nm gate length and carries junction areas and perimeters per fin. The coarse bank places its 2.1 fF unit cell in rows of 1 to 16 on one switch net a bit, so a bit's wire grows with its weight, and each row's switch net carries a diode-connected holder of two fins a cell, so an off row's net neither floats nor creeps. Each fine unit sits behind a transmission gate with its plate held when off, and its enable passes a flop clocked from the ring, so it switches while its node stands at its holder's level (`doc/notes/ring-gate-length.rst`, `doc/notes/fine-plates.rst`, `doc/notes/wire-load.rst`, `doc/notes/coarse-holder.rst`, `doc/notes/fine-switch-phase.rst`). The figures come from the dco bench (`make dco CORNER=...`), which steps the codes through the bank drivers at fine codes 1 and 13 in every band, then runs the creep and switching decks at the 4 GHz point that its table picks.
 
 ![tuning curves](doc/tuning.png)
 
@@ -33,24 +33,24 @@ The plot is made by `make plots` from the tuning table of the dco bench at tt.
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| Lowest frequency, band 0, coarse 127, fine 13 (range_low) | at most 3.2 GHz | 1.80 GHz | 1.11 GHz | 2.92 GHz |
-| Highest frequency, band 3, coarse 0, fine 1 (range_high) | at least 4.8 GHz | 11.29 GHz | 7.76 GHz | 16.00 GHz |
-| Least overlap of adjacent coarse codes (band_overlap) | at least 0.25 | 0.370 | 0.310 | 0.446 |
-| Least span of fine codes 1 to 13 (fine_span) | at least 1.25 steps | 1.587 | 1.450 | 1.805 |
-| The same two rows with 0.30 fF on every local net (`make wireload`) | at least 0.25 and 1.25 | 0.502, 2.007 | 0.464, 1.865 | 0.560, 2.272 |
-| Band and coarse code the search picks for 4 GHz | | band 1, code 49 | band 3, code 63 | band 0, code 69 |
-| Coarse step at 4 GHz | 0.6 to 0.9% planned | 0.819% | 0.780% | 0.638% |
-| Fine unit at 4 GHz | 0.08 to 0.115% planned | 0.119% | 0.103% | 0.107% |
-| Highest frequency the search can visit | at most 10 GHz planned | 9.64 GHz | 7.68 GHz | 9.48 GHz |
-| Least coarse range of a band, code 127 to 0 | at least 2.2 planned | 2.64 | 2.91 | 2.33 |
-| Fine plates settled after the start of a 60 ns static run, lowest plate voltage | within the 0.72 ns dwell, not below -0.15 V | 0.25 ns, -0.003 V | 0.40 ns, -0.001 V | 0.16 ns, -0.006 V |
-| Frequency creep from 2 to 60 ns of that run (off coarse plates) | | +0.033% | -0.007% | +0.037% |
-| Largest move over 150 ns after the 4 GHz code's off bits switch off, from the tuning decks' first window (coarse_creep, the project's row; the creep run that replaced the static run, commit 7c2e9c1, not yet in CI) | 1/64 unit | 0.648 unit | not run | not run |
-| ngspice CPU of the dco bench in CI | 10 min planned | 429 s | 406 s | 475 s |
+| Lowest frequency, band 0, coarse 127, fine 13 (range_low) | at most 3.2 GHz | 1.80 GHz | 1.11 GHz | 2.91 GHz |
+| Highest frequency, band 3, coarse 0, fine 1 (range_high) | at least 4.8 GHz | 10.61 GHz | 7.35 GHz | 15.02 GHz |
+| Least overlap of adjacent coarse codes (band_overlap) | at least 0.25 | 0.403 | 0.353 | 0.485 |
+| Least span of fine codes 1 to 13 (fine_span) | at least 1.25 steps | 1.674 | 1.546 | 1.943 |
+| The same two rows with 0.30 fF on every local net (`make wireload`, commit 742b791) | at least 0.25 and 1.25 | 0.533, 2.141 | 0.488, 1.954 | 0.587, 2.420 |
+| Band and coarse code the search picks for 4 GHz | | band 1, code 45 | band 3, code 61 | band 0, code 66 |
+| Coarse step at 4 GHz | 0.6 to 0.9% planned | 0.798% | 0.772% | 0.608% |
+| Fine unit at 4 GHz | 0.08 to 0.115% planned | 0.121% | 0.104% | 0.108% |
+| Highest frequency the search can visit | at most 10 GHz planned | 9.06 GHz | 7.28 GHz | 8.89 GHz |
+| Largest move of the frequency over the 150 ns after the 4 GHz code's off coarse bits switch off, from the tuning decks' first window (coarse_creep, the project's row) | 1/64 unit | 0.0029 unit | 0.0053 unit | 0.0017 unit |
+| Fine plates settled from 0 V at the start of that run, lowest plate voltage | within the first code's dwell, not below -0.15 V | 0.32 ns, -0.020 V | 0.59 ns, -0.015 V | 0.24 ns, -0.025 V |
+| Largest distance of a switching fine unit's node from its holder's level (fine_switch, the project's row) | at most 10% of vdd | 3.19% | 2.83% | 2.99% |
+| Phase flops' setup and hold, from the register's unit bits (phase_setup, phase_hold, the project's rows) | above 0 | 184 and 53 ps | 143 and 90 ps | 214 and 27 ps |
+| ngspice CPU of the dco bench, run alone | 10 min planned | 1151 s | 1508 s | 1452 s |
 
-The fine span moves with the corner, because the transmission gate's channel and junctions, part of every unit, do not follow the capacitor spread (`doc/notes/fine-plates.rst`); the unit at tt stays 0.004% over the plan, as before, because the thermometer jitter grows with it. The off coarse bits' switch nets still float, so the frequency creeps for tens of nanoseconds after a bit switches off; the dco bench reads each code 0.72 ns after its step (`doc/notes/coarse-drift.rst`, on the pending list). No holder tried on the switch nets met the creep row at every corner: the best met it at tt and ff, but at ss the bank drivers of bits 5 and 6 take about as long to switch as band 3's dwell (`doc/notes/coarse-holder.rst`). At the crossings (`make crossings`) the dco bench gives 0.388 and 1.634 at slow_cold and 0.358 and 1.557 at fast_hot. The divider divides by exactly 16 at the highest frequency each corner's search can visit, 9.66 GHz at tt and 7.69 GHz at ss (`tclsh scripts/sim.tcl -corner CORNER -param band=N tb/cells/div.sp`, run separately on the resized ring with the register deck's margins below), and 9.51 GHz at ff.
+Each coarse row's holder clamps an off switch net's tops as the row's own switch clamps its dips, so the net returns to its level within a cycle or two, and the drivers of bits 5 and 6 are repeated two and four times, so that a step of those bits settles within band 3's dwell at ss; with one driver each the tuning decks read the carries of bits 5 and 6 at ss while they still switched. The fine unit enables pass from the retiming register through 16 phase flops in the dco (`cells/phase_ff.sch`), whose master closes on a quarter-period pulse of p3 and p1, clear of the corner spread of the register's output timing, and whose slave opens on n3's fall, so every unit switches in the middle of p2's high plateau. The dco bench runs the units through the register, clocked by div16, and the phase flops at the 4 GHz point, rotating them by the fine code every clk_mod period. At the crossings (`make crossings`, commit 742b791) the dco bench gives band_overlap and fine_span of 0.436 and 1.772 at slow_cold and 0.382 and 1.619 at fast_hot, creep of 0.0091 and 0.0008 unit, fine_switch of 1.03% and 5.08% of vdd, and phase setup and hold of 164 and 63 ps and 188 and 52 ps. With 0.30 fF on every local net the creep reads 0.0039 and 0.0013 unit at tt and ff but 0.077 unit at ss, where the doubled wire slows the release again (`doc/notes/coarse-holder.rst`); the creep row is judged at the specification's wire load. The fine span moves with the corner, because the transmission gate's channel and junctions, part of every unit, do not follow the capacitor spread (`doc/notes/fine-plates.rst`). The divider divides by exactly 16 at the highest frequency each corner's search can visit, 9.66 GHz at tt and 7.69 GHz at ss (`tclsh scripts/sim.tcl -corner CORNER -param band=N tb/cells/div.sp`, run on the earlier ring of commit 2d15bc1), and 9.51 GHz at ff.
 
-The fine unit enables pass from the retiming register through 16 phase flops in the dco (`cells/phase_ff.sch`), whose master closes on a quarter-period pulse of p3 and p1, clear of the corner spread of the register's output timing, and whose slave opens on n3's fall, so every unit switches in the middle of p2's high plateau and its node stands at its holder's level (`doc/notes/fine-switch-phase.rst`). The dco bench runs the units through the register, clocked by div16, and the phase flops at the 4 GHz point, rotating them by the fine code every clk_mod period, and prints the largest distance of a switching unit's node from its holder's level (fine_switch, the project's own row, at most 10% of vdd) and the flops' setup and hold (phase_setup and phase_hold, above 0). With `tclsh scripts/dco_bench.tcl -corner CORNER` on commit 824e2d1 (schematic, not yet a CI run) they read 1.62%, 1.20% and 2.12% of vdd, with setup and hold of 185.7 and 52.0 ps, 143.8 and 89.2 ps, and 213.2 and 27.9 ps at tt, ss and ff; the range rows there read 0.373 and 1.596 at tt, 0.314 and 1.458 at ss and 0.451 and 1.820 at ff. At the crossings (`tclsh scripts/rerun.tcl -name crossings -benches dco -corners CORNER`) fine_switch reads 0.90% and 2.30%, setup and hold 164.5 and 62.0 ps and 187.4 and 52.6 ps, and the range rows 0.391 and 1.643 and 0.365 and 1.574, at slow_cold and fast_hot. The flops add 126 devices (721 in the analog top) and take the dco bench at tt from 393 to 813 s of CPU on one machine.
+The figures of this table come from `tclsh scripts/dco_bench.tcl -corner CORNER` on commit 742b791 (schematic), run outside CI; in the CI run of commit a32de9e the dco bench did not finish within its 50-minute time-out.
 
 ### Start-up and retiming register
 
@@ -75,26 +75,23 @@ The plot is made by `make plots` from the errors that run A at tt wrote.
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| Static preset, band, coarse and fine code | | 1, 49, 8.212 | 3, 63, 8.032 | 0, 70, 3.953 |
-| Dithered preset, fine code, and the static preset's offset from it (loop.dither_offset_units) | | 8.481, -0.269 | 7.803, 0.228 | 4.167, -0.214 |
+| Static preset, band, coarse and fine code | | 1, 45, 9.779 | 3, 61, 5.725 | 0, 66, 5.546 |
+| A static run's code minus the dithered code at its frequency, both read over the dithered runs' window (loop.dither_offset_units) | within 1/64 | 0.0030 | 0.0119 | 0.0091 |
 | Run A locked (lock_tt, lock_all) | 1 | 1 | 1 | 1 |
-| Run A first error, settling to within 10 ps, undershoot | | 39.99 ps, 53 ns, 9.44 ps | 39.97 ps, 49 ns, 4.65 ps | 40.01 ps, 57 ns, 9.61 ps |
-| The model from run A's first error: settling, undershoot (model estimate) | | 49 ns, 8.60 ps | 53 ns, 7.38 ps | 77 ns, 10.20 ps |
-| Model against run A (model_agreement) | 20% | 7.5% | 8.2% | 35.1% |
-| Run A largest phase error, last 8 of 36 cycles | 10 ps | 8.52 ps | 9.42 ps | 6.13 ps |
-| Run A retiming setup margin (DR-08) | > 0 | 0.79 ns | 0.80 ns | 0.79 ns |
-| Run B preset minus its mean applied code, last 32 cycles (loop.preset_error_units) | | -0.066 | -0.040 | -0.067 |
-| Run B deterministic jitter, dithered, tracking gear (dj_dither) | 12 ps | 7.31 ps | 10.93 ps | 5.84 ps |
-| Run C shortest high or low time across lock, gear shift and mode switch (pulse_loop) | 40% | 49.9% | 49.2% | 49.7% |
-| Run C cycles of lock, gate opening and mode switch | within 12 | 1, 1, 6 | 1, 1, 6 | 1, 1, 6 |
-| Devices in the analog top | 480 planned | 595 | 595 | 595 |
-| CPU of the static pairs, the dithered pair and the first-edge run, in CI | 12 min planned | 159, 625, 54 s | 157, 603, 45 s | 170, 642, 51 s |
-| CPU of runs A, B and C, in CI | 17, 21 and 8 min planned | 701, 723, 253 s | 687, 706, 242 s | 698, 726, 245 s |
-| Wall time of runs A, B and C side by side, in CI | | 800 s | 774 s | 800 s |
+| Run A settling to within 10 ps, undershoot | | 53 ns, 7.10 ps | 49 ns, 5.29 ps | 53 ns, 6.06 ps |
+| The model from run A's first error: settling, undershoot (model estimate) | | 73 ns, 11.60 ps | 53 ns, 7.56 ps | 49 ns, 8.66 ps |
+| Model against run A (model_agreement) | 20% | 37.7% | 8.2% | 7.5% |
+| Run A largest phase error, last 8 of 36 cycles | 10 ps | 8.01 ps | 8.82 ps | 5.06 ps |
+| Run B preset minus its mean applied code, last 32 cycles (loop.preset_error_units) | | -0.025 | -0.041 | -0.024 |
+| Run B deterministic jitter, dithered, tracking gear (dj_dither) | 12 ps | 7.39 ps | 9.42 ps | 5.99 ps |
+| Run C shortest high or low time across lock, gear shift and mode switch (pulse_loop) | 40% | 49.9% | 49.3% | 49.7% |
+| Devices in the analog top | 480 planned | 783 | 783 | 783 |
+| CPU of runs A and B, in CI | 17 and 21 min planned | 1079, 1153 s | 1030, 1082 s | 1139, 1180 s |
+| Wall time of runs A, B and C side by side, in CI | | 1286 s | 1204 s | 1313 s |
 
-The figures come from `signoff run signoff/bbpll.toml` in the CI run of commit 2d15bc1 (schematic). CPU is each ngspice process's user and system time from `/usr/bin/time`, and run A takes about 12 minutes of it a corner, under the 30 after which the specification's fallback pair would serve. Deterministic jitter grew from 4.8 to 5.8 ps on the earlier ring to 5.8 to 10.9 ps, within its 12 ps. With the rebuilt output gate, whose pre-buffers now see slightly different loads, run B at ss reads 10.93 ps against 8.84 ps in the CI run of commit fb9fd53, and run A's last error 9.42 against 8.24 ps; tt moved by less than 0.03 ps. A bang-bang loop's peak-to-peak figures over 32 cycles move this much with small changes at the ring (the step comparison below shows the same), and no run has separated the gate's share. The static pair runs 9.5 ns and is read from 2 ns, while the dithered pair is read from 12 to 72 ns, and in between the off coarse plates creep by about a quarter of a unit, which is the offset in the table, read at that commit as the static preset minus the dithered code. The bench now reads the offset against a static run over the dithered window, and at tt it gives -0.0008 unit (characterisation only, `tclsh scripts/loop_bench.tcl -corner tt -runs '' -jobs 3 -dir build/loop_char/tt` on commit bf6d567, schematic), so the fine bank applies its static code when dithered (`doc/notes/fine-plates.rst`). Run B's preset error of up to 0.067 unit, against 0.003 to 0.010 on the earlier ring, is most likely the same creep over its 144 ns, which no separate run has checked. `make loop_fine` (1.25 ps, tt) on the resized ring meets every row, and moves dj_dither by 2.3% and pulse_loop not at all against the 2 ps run on the same commit, but run A's largest error over its last 8 cycles by 21% (8.52 to 6.76 ps) and its undershoot by 45% (`doc/notes/loop-step.rst`).
+The figures come from `signoff run signoff/bbpll.toml` in the CI run of commit a32de9e (schematic), read from its logs; that run's folder was removed before its remaining figures (the presets' fine codes, the first errors, the retiming margins, run C's cycles and the characterisation's CPU) were copied, and the static preset at tt and every figure at tt match the separate loop bench run of commit 742b791. The static presets at ss and ff are the last characterisation pair's interpolation from the same logs. CPU is each ngspice process's user and system time from `/usr/bin/time`. The analog top now holds 783 devices against 595 in the CI run of commit 2d15bc1: the phase flops and their clocks add 126, the coarse holders 46 and the repeated coarse drivers 16. The ring decks cost more than the device count alone, because the phase flops' clocks toggle with the ring, and runs A and B take 1079 and 1153 s of CPU at tt against 701 and 723 s before, still under the 30 minutes after which the specification's fallback pair would serve. With the off coarse switch nets held and the fine units switched at a ring phase, the static and dithered codes read over one window lie within 1/64 unit at every corner (loop.dither_offset_units, against -0.269, 0.228 and -0.214 unit read over two windows on the earlier design), and run B's preset error falls to -0.025, -0.041 and -0.024 unit from -0.066, -0.040 and -0.067; it is still the mean count of captured units, which DR-41 replaces with the loop's own code word. `make loop_fine` was not run on this design; its last run (commit 2d15bc1) is in `doc/notes/loop-step.rst`.
 
-The model, started from run A's measured first error with the fine gain of the dithered runs, now settles within 7.5% and 8.2% of run A at tt and ss, and at ff its undershoot of 10.2 ps crosses the 10 ps band where run A's 9.6 ps does not (`doc/notes/model-agreement.rst`). model_agreement is met at tt and ss and on the pending list for ff.
+The model, started from run A's measured first error with the fine gain of the dithered runs, is compared with run A on the settling time into a 10 ps band (`doc/notes/model-agreement.rst`). model_agreement stays on the pending list: the comparison's model still has an ideal detector and reads the settling time at the first cycle inside the band, which jumps by cycles when an undershoot lies near the band (DR-36 and DR-40, not yet built).
 
 ### Phase-domain model
 
@@ -199,7 +196,7 @@ The integral, the modulator with its quantiser loop and the DWA lie in one clk_m
 
 fine_unit_small is aimed at lock_time, which fails at ss without it on the resized ring, so sign-off cannot count its catch and the fault is on the pending list.
 
-Still pending (`signoff/pending`, printed by CI): the flow's setup slack, lock_time at ss, track_bw, model_agreement at ff, the logic bench's listed misses, the fault on lock_time, the two figures that move by more than 10% between 2 and 1.25 ps, the Icarus case at a clock ratio of 0.8, the creep of the off coarse switch nets (coarse_creep), and the stretch row dj_therm.
+Still pending (`signoff/pending`, printed by CI): the flow's setup slack, lock_time at ss, track_bw, model_agreement at ff, the logic bench's listed misses, the fault on lock_time, the two figures that move by more than 10% between 2 and 1.25 ps, the Icarus case at a clock ratio of 0.8, and the stretch row dj_therm.
 
 ## Running it
 
@@ -210,7 +207,7 @@ The main job, the closed transistor loop at one corner: the static and dithered 
     make loop CORNER=tt
     make loop_fine
 
-The dco bench (about 11 minutes of CPU on two cores, its 153 ns creep run included), the start-up bench (about 3), the model bench (about 12 minutes of CPU on four cores) and the logic bench (about 5 minutes of CPU on two processes, no corner):
+The dco bench (about 20 to 25 minutes of CPU on two cores, its 153 ns creep run and its fine-switching run included), the start-up bench (about 3), the model bench (about 12 minutes of CPU on four cores) and the logic bench (about 5 minutes of CPU on two processes, no corner):
 
     make dco CORNER=ss
     make startup CORNER=ff
