@@ -231,3 +231,16 @@ proc ngspice_finish {name} {
     puts stderr [format "%s: %.1f s" $name $seconds]
     set ::cpu [expr {$::cpu + $seconds}]
 }
+
+# the ripple divider at count 1 with its input high, the state that the loop
+# and dco benches start it from; path is its instance, as xtop.xdiv
+proc divider_state {path} {
+    set lines ""
+    foreach {node value} {
+        ck 0 qb1 1 q1 0 qb2 0 q2 1 qb3 0 q3 1 qb4 0 q4 1
+        x1.a 0 x1.b 1 x2.a 1 x2.b 1 x3.a 0 x3.b 1 x4.a 0 x4.b 1
+    } {
+        append lines ".ic v($path.$node)=[expr {$value ? "{vdd}" : "0"}]\n"
+    }
+    return $lines
+}

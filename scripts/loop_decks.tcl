@@ -212,13 +212,7 @@ proc ring_conditions {} {
 # divider at count 1 with the ring's outp high: clk_mod falls after three
 # ring periods, well after the logic's outputs settle, and fb rises after 15
 proc divider_conditions {} {
-    set lines ""
-    foreach {node value} {
-        ck 0 qb1 1 q1 0 qb2 0 q2 1 qb3 0 q3 1 qb4 0 q4 1
-        x1.a 0 x1.b 1 x2.a 1 x2.b 1 x3.a 0 x3.b 1 x4.a 0 x4.b 1
-    } {
-        append lines ".ic v(xtop.xdiv.$node)=[level_of $value]\n"
-    }
+    set lines [divider_state xtop.xdiv]
     append lines ".ic v(clk_mod)={vdd} v(fb)={vdd}\n"
     return $lines
 }

@@ -220,12 +220,7 @@ proc phase_deck {name band coarse fine} {
     }
 
     # divider at count 1 with outp high, as in the loop bench
-    foreach {node value} {
-        ck 0 qb1 1 q1 0 qb2 0 q2 1 qb3 0 q3 1 qb4 0 q4 1
-        x1.a 0 x1.b 1 x2.a 1 x2.b 1 x3.a 0 x3.b 1 x4.a 0 x4.b 1
-    } {
-        append d ".ic v(xdiv.$node)=[expr {$value ? "{vdd}" : "0"}]\n"
-    }
+    append d [divider_state xdiv]
 
     set saves {v(xdco.p2) v(xdco.n2) v(xdco.clk_master)}
     for {set i 0} {$i < 16} {incr i} {
