@@ -10,6 +10,9 @@ T {1-fin bridge keeps the losing output pulled low after the inputs swing} -120 
 T {1-fin precharge on outputs and pair drains clears memory} -360 -160 0 0 0.2 0.2 {}
 T {fb is compared with its own complement one inverter later,} -760 -200 0 0 0.2 0.2 {}
 T {so the pair crossing lags fb by about the latch aperture} -760 -170 0 0 0.2 0.2 {}
+T {fb inverter is two 1-fin gates in series, like the tail and input pair,} -760 -140 0 0 0.2 0.2 {}
+T {so its delay tracks the latch's sampling delay across corners} -760 -110 0 0 0.2 0.2 {}
+T {1-fin dummy inverter on fbd matches the gate load fbb sees from N15 and N16} -760 300 0 0 0.2 0.2 {}
 T {1-fin nand latch holds the decision while both outputs precharge} 460 -160 0 0 0.2 0.2 {}
 C {ipin.sym} -800 -200 0 0 {name=p1 lab=clk}
 C {ipin.sym} -800 -160 0 0 {name=p2 lab=fb}
@@ -79,14 +82,14 @@ C {lab_pin.sym} 300 120 0 0 {name=l47 lab=vdd}
 C {lab_pin.sym} 300 150 0 0 {name=l48 lab=db}
 C {pmos_lvt.sym} -680 -40 0 0 {name=N13 nfin=1 l=20n}
 C {lab_pin.sym} -700 -40 0 0 {name=l49 lab=fb}
-C {lab_pin.sym} -660 -70 0 0 {name=l50 lab=vdd}
+C {lab_pin.sym} -660 -70 0 0 {name=l50 lab=pmid}
 C {lab_pin.sym} -660 -40 0 0 {name=l51 lab=vdd}
 C {lab_pin.sym} -660 -10 0 0 {name=l52 lab=fbb}
 C {nmos_lvt.sym} -680 100 0 0 {name=N14 nfin=1 l=20n}
 C {lab_pin.sym} -700 100 0 0 {name=l53 lab=fb}
 C {lab_pin.sym} -660 70 0 0 {name=l54 lab=fbb}
 C {lab_pin.sym} -660 100 0 0 {name=l55 lab=vss}
-C {lab_pin.sym} -660 130 0 0 {name=l56 lab=vss}
+C {lab_pin.sym} -660 130 0 0 {name=l56 lab=nmid}
 C {pmos_lvt.sym} -520 -40 0 0 {name=N15 nfin=1 l=20n}
 C {lab_pin.sym} -540 -40 0 0 {name=l57 lab=fbb}
 C {lab_pin.sym} -500 -70 0 0 {name=l58 lab=vdd}
@@ -170,3 +173,23 @@ C {lab_pin.sym} 1040 -200 0 0 {name=l117 lab=early}
 C {lab_pin.sym} 1040 -160 0 0 {name=l118 lab=early_b}
 C {lab_pin.sym} -800 -300 0 0 {name=l119 lab=vdd}
 C {lab_pin.sym} -800 420 0 0 {name=l120 lab=vss}
+C {pmos_lvt.sym} -680 -120 0 0 {name=N25 nfin=1 l=20n}
+C {lab_pin.sym} -700 -120 0 0 {name=l121 lab=fb}
+C {lab_pin.sym} -660 -150 0 0 {name=l122 lab=vdd}
+C {lab_pin.sym} -660 -120 0 0 {name=l123 lab=vdd}
+C {lab_pin.sym} -660 -90 0 0 {name=l124 lab=pmid}
+C {nmos_lvt.sym} -680 200 0 0 {name=N26 nfin=1 l=20n}
+C {lab_pin.sym} -700 200 0 0 {name=l125 lab=fb}
+C {lab_pin.sym} -660 170 0 0 {name=l126 lab=nmid}
+C {lab_pin.sym} -660 200 0 0 {name=l127 lab=vss}
+C {lab_pin.sym} -660 230 0 0 {name=l128 lab=vss}
+C {pmos_lvt.sym} -360 280 0 0 {name=N27 nfin=1 l=20n}
+C {lab_pin.sym} -380 280 0 0 {name=l129 lab=fbd}
+C {lab_pin.sym} -340 250 0 0 {name=l130 lab=vdd}
+C {lab_pin.sym} -340 280 0 0 {name=l131 lab=vdd}
+C {lab_pin.sym} -340 310 0 0 {name=l132 lab=dummy}
+C {nmos_lvt.sym} -360 380 0 0 {name=N28 nfin=1 l=20n}
+C {lab_pin.sym} -380 380 0 0 {name=l133 lab=fbd}
+C {lab_pin.sym} -340 350 0 0 {name=l134 lab=dummy}
+C {lab_pin.sym} -340 380 0 0 {name=l135 lab=vss}
+C {lab_pin.sym} -340 410 0 0 {name=l136 lab=vss}

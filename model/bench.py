@@ -15,7 +15,8 @@ sys.path.insert(0, str(MODEL.parent / "tb"))
 
 import ring  # noqa: E402
 import run  # noqa: E402
-from measure import MeasureError, dither_jitter, phase_errors, settle_time, undershoot  # noqa: E402
+import settle  # noqa: E402
+from measure import MeasureError, dither_jitter, phase_errors  # noqa: E402
 
 FRACTION = 1 << 16
 TARGET_HZ = 4e9
@@ -239,12 +240,20 @@ def lock_from_reset(work, params_path, fref, limit=12e-6, name="lock", rtl=None,
 # commands
 
 def _settle(args):
-    """Model against loop run A: the same codes, phase step and fine gain."""
+    """Model against loop run A: the same codes, phase step, fine gain and detector."""
     period = 1.0 / args.freq
     unit_period = 1.0 / args.freq_next - period
     if unit_period <= 0:
         raise BenchError("the fine code above the preset is not slower")
-    detector = {"offset_s": 0.0, "window_s": 0.0, "delay_s": 70e-12}
+    if args.settle_band <= 0:
+        raise BenchError("--settle-band must be positive")
+    reference = 1.0 / args.fref
+
+    # every input is read before the model runs
+    detector = read_detector(args.detector)
+    transistor_times, transistor_errors = settle.from_step(*settle.read_errors(args.transistor_errors),
+                                                           args.t0, reference)
+
     params = {
         "corner": args.corner,
         "tuning": ring.single_point(args.band, args.coarse, args.units, period, unit_period),
@@ -259,33 +268,37 @@ def _settle(args):
     params_path.write_text(json.dumps(params, indent=1))
     start, ref_times, errors = phase_step(work, params_path, params, args.band, args.coarse, args.code,
                                           args.fref, args.phase, args.cycles)
-    if args.first_error is not None:
-        # both loops lose a few ps between the placed step and their first
-        # decision, each its own, so the model is placed again to start from
-        # the transistor loop's measured first error
-        phase = args.phase + args.first_error - errors[0]
-        start, ref_times, errors = phase_step(work, params_path, params, args.band, args.coarse, args.code,
-                                              args.fref, phase, args.cycles)
-    settle = settle_time(ref_times, errors, args.limit, start - 1e-9)
-    if settle is None:
-        raise BenchError("the model's phase error does not settle within the run")
+
+    # both loops lose a few ps between the placed step and their first
+    # decision, each its own, so the model is placed again to start from
+    # the transistor loop's measured first error
+    phase = args.phase + transistor_errors[0] - errors[0]
+    start, ref_times, errors = phase_step(work, params_path, params, args.band, args.coarse, args.code,
+                                          args.fref, phase, args.cycles)
     with open(work / "settle_errors.txt", "w") as handle:
         handle.write("cycle t_ref_ns error_ps\n")
         for index, (time, error) in enumerate(zip(ref_times, errors)):
             handle.write(f"{index} {time * 1e9:.6f} {error * 1e12:.4f}\n")
-    return {
-        "model_settle_ns": settle * 1e9,
-        "settle_error_pct": settle_error_pct(settle, args.transistor_settle_ns * 1e-9),
-        "model_err_first_ps": errors[0] * 1e12,
-        "model_undershoot_ps": undershoot(errors) * 1e12,
-    }
+
+    model_times, model_errors = settle.from_step(ref_times, errors, start, reference)
+    comparison = settle.compare((model_times, model_errors, start),
+                                (transistor_times, transistor_errors, args.t0),
+                                detector["offset_s"], args.settle_band)
+    for note in comparison.notes:
+        print(f"bench.py: {note}", file=sys.stderr)
+    if comparison.failure:
+        print(f"bench.py: settle_error_pct omitted: {comparison.failure}", file=sys.stderr)
+    figures = dict(comparison.figures)
+    figures["model_err_first_ps"] = model_errors[0] * 1e12
+    return figures
 
 
 def settle_error_pct(model, transistor):
     """Difference of the model's settling time from the transistor loop's, in percent of the latter."""
-    if transistor <= 0 or model <= 0:
-        raise BenchError("settling times must be positive")
-    return 100.0 * abs(model - transistor) / transistor
+    try:
+        return settle.settle_error_pct(model, transistor)
+    except MeasureError as error:
+        raise BenchError(str(error)) from error
 
 
 def _params(args):
@@ -515,10 +528,11 @@ def _parser():
     settle.add_argument("--code", type=float, required=True, help="preset fine code")
     settle.add_argument("--fref", type=float, default=250e6)
     settle.add_argument("--phase", type=float, default=40e-12, help="placed phase step")
-    settle.add_argument("--first-error", type=float, help="first phase error to start from, measured on transistors")
     settle.add_argument("--cycles", type=int, default=28)
-    settle.add_argument("--limit", type=float, default=10e-12)
-    settle.add_argument("--transistor-settle-ns", type=float, required=True)
+    settle.add_argument("--detector", required=True, help="detector sweep log at the corner")
+    settle.add_argument("--settle-band", type=float, required=True, help="settling band in s, one for every corner")
+    settle.add_argument("--transistor-errors", required=True, help="run A's phase errors, cycle t_ref_ns error_ps")
+    settle.add_argument("--t0", type=float, required=True, help="run A's step, its first reference edge in s")
     settle.add_argument("--work", required=True)
 
     params = commands.add_parser("params")

@@ -19,6 +19,9 @@ set opt(runs) {a b c}
 set opt(fref) 250e6
 set opt(ratio) 16
 set opt(phase) 40e-12
+# one settling band for every corner, above both loops' limit cycles and
+# undershoots about the detector's zero
+set opt(settle_band) 15e-12
 set opt(cycles_a) 36
 set opt(cycles_b) 36
 set opt(cycles_c) 12
@@ -54,6 +57,9 @@ prepare_cells $dir $stand
 set fout [expr {$opt(fref) * $opt(ratio)}]
 set tref [expr {1.0 / $opt(fref)}]
 
+# the detector's offset and window at the loop's step, beside the characterisation
+start_detector $dir $::step
+
 # characterisation: the same deck with the codes from sources and no logic
 if {$opt(guess) eq ""} { set opt(guess) [start_guess $corner] }
 set preset_search [find_preset $dir $opt(guess) $fout $vdd]
@@ -85,8 +91,11 @@ set integral [expr {round($code * 65536)}]
 set preset [list $band $coarse $integral]
 lassign [first_fb $dir $preset $opt(fref) $vdd 4.5e-9] tfb start_cpu
 
+# run B starts at the detector's zero: fb after the reference by its offset
+set detector [detector_figures $dir]
+set offset [expr {[dict get $detector switch_offset_ps] * 1e-12}]
 set tref_a [expr {$tfb - $opt(phase)}]
-set tref_b $tfb
+set tref_b [expr {$tfb - $offset}]
 set tref_c $tfb
 set stop_a [expr {$tref_a + ($opt(cycles_a) - 0.75) * $tref}]
 set stop_b [expr {$tref_b + ($opt(cycles_b) - 0.75) * $tref}]
@@ -124,7 +133,7 @@ if {"a" in $opt(runs)} {
 }
 # the model on run A's start: its codes, its measured first phase error and
 # the fine gain of the characterisation that preset it
-if {"a" in $opt(runs) && [dict exists $figures settle_ns]} {
+if {"a" in $opt(runs)} {
     if {$opt(dithered)} {
         set clo [dict get $dlo code]
         set unit_period [expr {(1.0 / [dict get $dhi freq] - 1.0 / [dict get $dlo freq]) / ([dict get $dhi code] - $clo)}]
@@ -140,17 +149,20 @@ if {"a" in $opt(runs) && [dict exists $figures settle_ns]} {
     set model [parse_figures [exec 2>@ stderr python3 [file join $::root model bench.py] settle \
         --corner $corner --band $band --coarse $coarse --units $model_units \
         --freq $model_freq --freq-next $model_next --code [expr {$integral / 65536.0}] \
-        --fref $opt(fref) --phase $opt(phase) --first-error [expr {[dict get $figures err_first_ps] * 1e-12}] \
-        --cycles $opt(cycles_a) \
-        --transistor-settle-ns [dict get $figures settle_ns] --work [file join $dir model]]]
+        --fref $opt(fref) --phase $opt(phase) --cycles $opt(cycles_a) \
+        --detector [file join $dir detector.log] --settle-band $opt(settle_band) \
+        --transistor-errors [file join $dir errors.txt] --t0 $tref_a --work [file join $dir model]]]
     dict for {key value} $model { dict set figures $key $value }
 }
 if {"b" in $opt(runs)} {
-    set b [measure_b run_b $vdd $opt(fref) $opt(ratio)]
+    set b [measure_b run_b $vdd $opt(fref) $opt(ratio) [expr {$integral / 65536.0}]]
     dict set figures dj_dither_ps [dict get $b dj_dither_ps]
     dict set figures run_b_edges [dict get $b edges]
     dict set figures run_b_applied_code [dict get $b applied_code]
-    dict set figures preset_error_units [format %.4f [expr {$integral / 65536.0 - [dict get $b applied_code]}]]
+    dict set figures run_b_code_word [dict get $b code_word]
+    dict set figures preset_error_units [dict get $b preset_error_units]
+    dict set figures run_b_early_share [dict get $b early_share]
+    dict set figures run_b_tie_slope_ps [dict get $b tie_slope_ps]
 }
 if {"c" in $opt(runs)} {
     set c [measure_c run_c $vdd $opt(fref) $opt(ratio) $tref_c]
@@ -176,12 +188,16 @@ if {$opt(dithered)} {
         puts [format "dither_%s_ghz = %.6f" $index [expr {[dict get $run freq] * 1e-9}]]
     }
 }
+puts "detector_offset_ps = [dict get $detector switch_offset_ps]"
+puts "detector_window_ps = [dict get $detector window_ps]"
+puts "detector_resolve_ps = [dict get $detector worst_resolve_ps]"
 puts "devices = [count_devices $dir $stand]"
 # shunt of the operating-point runs only, the least used
 set used [lsort -real [lsearch -all -inline -not -exact $shunts 0]]
 if {[llength $used] == 0} { set used 0 }
 puts "op_shunt_ohm = [lindex $used 0]"
 puts [format "char_cpu_s = %.1f" $char_cpu]
+puts [format "detector_cpu_s = %.1f" [dict get $detector detector_cpu_s]]
 puts [format "dither_cpu_s = %.1f" $dither_cpu]
 if {$opt(dithered)} {
     puts [format "static_long_cpu_s = %.1f" [dict get $dithered static_cpu]]

@@ -545,11 +545,12 @@ proc start_run_a {dir name preset tdelay tstop step fref} {
     start_deck $dir $name $body [loop_analysis $name $step $tstop $vectors]
 }
 
-# run B: in lock in the tracking gear, dithered, at zero phase error
+# run B: in lock in the tracking gear, dithered, at the detector's zero, with
+# the loop filter's code word logged by the logic's wrapper
 proc start_run_b {dir name preset tdelay tstop step fref} {
     lassign $preset band coarse integral
     compile_logic $dir ${name}_logic [dict create BAND_RESET $band COARSE_RESET $coarse \
-        INTEGRAL_RESET $integral GEAR_RESET 1 MODE_RESET 0 START_STATE 3]
+        INTEGRAL_RESET $integral GEAR_RESET 1 MODE_RESET 0 START_STATE 3 CODE_LOG "\"${name}_code.txt\""]
     set body [loop_deck "loop bench $name" ${name}_logic $preset $tdelay $fref]
     set vectors [vectors_of [concat ref_b fb xtop.outp clk_mod $::logic_units]]
     start_deck $dir $name $body [loop_analysis $name $step $tstop $vectors]
@@ -673,11 +674,46 @@ proc measure_a {name vdd fref tref0 errors} {
         --clock v(clk_mod) --data-bits $bits --errors-out $errors]]
 }
 
-proc measure_b {name vdd fref ratio} {
+proc measure_b {name vdd fref ratio preset} {
     set units [join [vectors_of $::logic_units] ,]
     return [parse_figures [exec 2>@ stderr python3 [file join $::root tb measure.py] jitter --data $name.txt \
         --clock v(xtop.outp) --ref v(ref_b) --vth [expr {$vdd / 2}] --tref [expr {1.0 / $fref}] \
-        --ratio $ratio --cycles 32 --capture v(clk_mod) --units $units]]
+        --ratio $ratio --cycles 32 --capture v(clk_mod) --units $units \
+        --code-log ${name}_code.txt --preset $preset]]
+}
+
+# the detector's sweep deck at the loop's step, started beside the
+# characterisation; its offset and window place run B and the model
+proc start_detector {dir step} {
+    set text [read_text [file join $::root tb cells bbpd_sweep.sp]]
+    set line "tran 2p 4.25n 0 2p"
+    if {[string first $line $text] < 0} { error "loop_bench: no \"$line\" in the detector sweep deck" }
+    set ps [format %g [expr {$step * 1e12}]]
+    set text [string map [list {$ROOT} $::root $line "tran ${ps}p 4.25n 0 ${ps}p"] $text]
+    write_text [file join $dir detector.sp] $text
+    while {[dict size $::running] >= $::jobs} {
+        finish_deck $dir [lindex [dict keys $::running] 0]
+    }
+    dict set ::running detector [open |[ngspice_command detector] r]
+}
+
+proc detector_figures {dir} {
+    set cpu [finish_deck $dir detector]
+    set figures [dict create detector_cpu_s $cpu]
+    foreach line [split [read_text [file join $dir detector.log]] \n] {
+        if {[regexp {^(switch_offset_ps|worst_resolve_ps|hysteresis_points|hold_droop_mv) (\S+)$} $line -> key value]} {
+            dict set figures $key $value
+        } elseif {[regexp {^bracket_ps (\S+) (\S+)$} $line -> one zero]} {
+            dict set figures window_ps [expr {abs($zero - $one)}]
+        }
+    }
+    foreach key {switch_offset_ps worst_resolve_ps window_ps} {
+        if {![dict exists $figures $key] || ![string is double -strict [dict get $figures $key]]} {
+            puts stderr "loop_bench: no $key in detector.log"
+            exit 1
+        }
+    }
+    return $figures
 }
 
 proc measure_c {name vdd fref ratio tref0} {

@@ -235,7 +235,66 @@ def dither_jitter(clock_edges, ref_edges, ratio, tref, cycles):
     if len(inside) < count:
         raise MeasureError(f"{len(inside)} clock edges after {start:g} s, the window needs {count}")
     errors = interval_errors(inside, tref / ratio)
-    return float(errors.max() - errors.min()), len(inside)
+    return float(errors.max() - errors.min()), len(inside), interval_slope(errors, ratio)
+
+
+def interval_slope(errors, ratio):
+    """Slope of a line through time-interval errors, a clock edge apart, in s a reference cycle."""
+    errors = np.asarray(errors, dtype=float)
+    if ratio < 1:
+        raise MeasureError("reference multiple must be at least 1")
+    if len(errors) < 3:
+        raise MeasureError(f"{len(errors)} time-interval errors, a fit needs three")
+    cycles = np.arange(len(errors)) / ratio
+    return float(np.polyfit(cycles, errors, 1)[0])
+
+
+CODE_LOG_HEADER = ["time_ps", "update", "early", "integral"]
+INTEGRAL_ONE = 65536
+INTEGRAL_TOP = 1 << 20
+
+
+def read_code_log(path):
+    """Times in s, update and early flags and the loop filter's integral from the logic's code log."""
+    try:
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise MeasureError(f"{path}: cannot read: {error.strerror}") from error
+    if not lines or lines[0].split() != CODE_LOG_HEADER:
+        raise MeasureError(f"{path}: first line is not {' '.join(CODE_LOG_HEADER)}")
+    rows = []
+    for number, line in enumerate(lines[1:], 2):
+        fields = line.split()
+        if len(fields) != 4 or not all(field.isdigit() for field in fields):
+            raise MeasureError(f"{path}:{number}: not four unsigned integers: {line!r}")
+        time, update, early, integral = (int(field) for field in fields)
+        if update > 1 or early > 1:
+            raise MeasureError(f"{path}:{number}: update and early must be 0 or 1")
+        if integral >= INTEGRAL_TOP:
+            raise MeasureError(f"{path}:{number}: integral {integral} is wider than 20 bits")
+        rows.append((time, update, early, integral))
+    if len(rows) < 2:
+        raise MeasureError(f"{path}: fewer than two clock edges logged")
+    data = np.array(rows, dtype=np.int64)
+    if np.any(np.diff(data[:, 0]) <= 0):
+        raise MeasureError(f"{path}: times do not increase")
+    return data[:, 0] * 1e-12, data[:, 1].astype(bool), data[:, 2].astype(bool), data[:, 3]
+
+
+def code_word(times, update, early, integral, start, stop):
+    """Mean code word in units over the clock edges from start to stop, and the share of early decisions."""
+    times = np.asarray(times, dtype=float)
+    inside = (times >= start) & (times <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise MeasureError(f"{np.count_nonzero(inside)} logged edges from {start:g} to {stop:g} s, need two")
+    updates = inside & np.asarray(update, dtype=bool)
+    if np.count_nonzero(updates) < 1:
+        raise MeasureError(f"no update from {start:g} to {stop:g} s")
+    # the edges are evenly spaced, so their mean is the mean over time
+    mean = float(np.asarray(integral, dtype=float)[inside].mean() / INTEGRAL_ONE)
+    share = float(np.asarray(early, dtype=bool)[updates].mean())
+    return mean, share, int(np.count_nonzero(updates))
 
 
 def applied_code(capture_times, masks, start, stop):
@@ -513,13 +572,22 @@ def _jitter(args):
     t = time_column(table)
     clock_edges = crossings(t, column(table, args.clock), args.vth, args.edge)
     ref_edges = crossings(t, column(table, args.ref), args.vth, "rise")
-    pk_pk, count = dither_jitter(clock_edges, ref_edges, args.ratio, args.tref, args.cycles)
-    figures = {"dj_dither_ps": pk_pk * 1e12, "edges": count}
+    pk_pk, count, slope = dither_jitter(clock_edges, ref_edges, args.ratio, args.tref, args.cycles)
+    figures = {"dj_dither_ps": pk_pk * 1e12, "edges": count, "tie_slope_ps": slope * 1e12}
     if (args.capture is None) != (args.units is None):
         raise MeasureError("--capture and --units go together")
     if args.capture is not None:
         start, stop = reference_window(ref_edges, args.cycles)
         figures["applied_code"], figures["captures"] = _applied(table, t, args, start, stop)
+    if (args.code_log is None) != (args.preset is None):
+        raise MeasureError("--code-log and --preset go together")
+    if args.code_log is not None:
+        start, stop = reference_window(ref_edges, args.cycles)
+        mean, share, updates = code_word(*read_code_log(args.code_log), start, stop)
+        figures["code_word"] = mean
+        figures["preset_error_units"] = args.preset - mean
+        figures["early_share"] = share
+        figures["updates"] = updates
     return figures
 
 
@@ -691,6 +759,8 @@ def _parser():
     jitter.add_argument("--edge", choices=("rise", "fall"), default="rise")
     jitter.add_argument("--capture", help="clock whose falling edges capture the unit word")
     jitter.add_argument("--units", help="unit word, least significant bit first")
+    jitter.add_argument("--code-log", help="the logic's code log: clock edge times, update, early, integral")
+    jitter.add_argument("--preset", type=float, help="preset code in units, against the code log's mean")
     jitter.set_defaults(run=_jitter)
 
     edge = commands.add_parser("edge", help="first edge of a signal at or after a time")

@@ -382,11 +382,12 @@ def edge_wave(times, rises, falls):
     return np.interp(times, corner_times, corner_values)
 
 
-def jitter_table(path, pattern_ps, fall_pattern_ps=None, ratio=RATIO, early_ps=0.0, cycles=36):
+def jitter_table(path, pattern_ps, fall_pattern_ps=None, ratio=RATIO, early_ps=0.0, cycles=36, drift_ps=0.0):
     period = TREF / ratio
     ref_rises = 1e-9 + TREF * np.arange(cycles + 1)
     count = int(cycles * ratio) + ratio
     offsets = np.resize(np.asarray(pattern_ps) * 1e-12, count)
+    offsets += drift_ps * 1e-12 * np.arange(count) / ratio
     # a large excursion in the first four reference cycles, outside the window
     offsets[: 4 * ratio] += early_ps * 1e-12
     rises = 1e-9 + 3e-12 + period * np.arange(count) + offsets
@@ -440,6 +441,96 @@ def test_jitter_wrong_reference_multiple_is_not_small(tmp_path):
                      "--tref", TREF, "--ratio", 15)
     assert result.returncode == 0, result.stderr
     assert figures(result.stdout)["dj_dither_ps"] > 1000
+
+
+@pytest.mark.parametrize("drift", [0.5, -0.5, 1.0])
+def test_jitter_slope_follows_the_drift(tmp_path, drift):
+    data = tmp_path / "clock.txt"
+    jitter_table(data, [0, 4, -2, 1, 0], drift_ps=drift)
+    values = figures(jitter_cli(data).stdout)
+    assert values["tie_slope_ps"] == pytest.approx(drift, abs=0.02)
+    assert values["dj_dither_ps"] == pytest.approx(6.0 + 32 * abs(drift), abs=0.6)
+
+
+def test_jitter_slope_of_a_steady_clock_is_zero(tmp_path):
+    data = tmp_path / "clock.txt"
+    jitter_table(data, [0, 4, -2, 1, 0])
+    assert figures(jitter_cli(data).stdout)["tie_slope_ps"] == pytest.approx(0.0, abs=0.02)
+
+
+def code_log(path, inside=(7.25, 7.75), before=9.0, early=(1, 1, 0, 1), header="time_ps update early integral"):
+    """clk_mod edges every half reference period, an update at every other one."""
+    start = 1e-9 + 4 * TREF
+    lines = [header]
+    for index in range(80):
+        time = 0.3e-9 + index * TREF / 2
+        update = index % 2
+        if time < start:
+            word, decision = before, 0
+        else:
+            word = inside[index % len(inside)]
+            decision = early[(index // 2) % len(early)] if update else 0
+        lines.append(f"{round(time * 1e12)} {update} {decision} {round(word * 65536)}")
+    path.write_text("\n".join(lines) + "\n")
+
+
+@pytest.mark.parametrize("preset, error", [(7.5, 0.0), (7.6, 0.1), (7.4, -0.1)])
+def test_code_log_known_mean_and_share(tmp_path, preset, error):
+    data = tmp_path / "clock.txt"
+    jitter_table(data, [0, 4, -2, 1, 0])
+    log = tmp_path / "code.txt"
+    code_log(log)
+    result = jitter_cli(data, "--code-log", log, "--preset", preset)
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert values["code_word"] == pytest.approx(7.5, abs=1e-4)
+    assert values["preset_error_units"] == pytest.approx(error, abs=1e-4)
+    assert values["early_share"] == pytest.approx(0.75, abs=1e-3)
+    assert values["updates"] == 32
+
+
+def test_code_log_share_of_late_decisions(tmp_path):
+    log = tmp_path / "code.txt"
+    code_log(log, early=(0, 0, 0, 1))
+    times, update, early, integral = measure.read_code_log(log)
+    mean, share, updates = measure.code_word(times, update, early, integral, 1e-9 + 4 * TREF, 1e-9 + 36 * TREF)
+    assert share == pytest.approx(0.25, abs=1e-3)
+
+
+@pytest.mark.parametrize("damage", ["header", "field", "flag", "wide", "order", "empty"])
+def test_garbled_code_log_fails(tmp_path, damage):
+    data = tmp_path / "clock.txt"
+    jitter_table(data, [0, 4, -2, 1, 0])
+    log = tmp_path / "code.txt"
+    code_log(log)
+    lines = log.read_text().splitlines()
+    if damage == "header":
+        lines[0] = "time update early integral"
+    elif damage == "field":
+        lines[10] = lines[10].rsplit(" ", 1)[0] + " x12"
+    elif damage == "flag":
+        fields = lines[10].split()
+        lines[10] = " ".join([fields[0], "2"] + fields[2:])
+    elif damage == "wide":
+        fields = lines[10].split()
+        lines[10] = " ".join(fields[:3] + [str(1 << 20)])
+    elif damage == "order":
+        lines[10], lines[11] = lines[11], lines[10]
+    else:
+        lines = lines[:1]
+    log.write_text("\n".join(lines) + "\n")
+    result = jitter_cli(data, "--code-log", log, "--preset", 7.5)
+    assert result.returncode != 0
+    assert result.stdout == ""
+
+
+@pytest.mark.parametrize("extra", [["--code-log", "missing.txt", "--preset", "7.5"], ["--preset", "7.5"]])
+def test_code_log_missing_fails(tmp_path, extra):
+    data = tmp_path / "clock.txt"
+    jitter_table(data, [0, 4, -2, 1, 0])
+    result = jitter_cli(data, *[str(tmp_path / item) if item.endswith(".txt") else item for item in extra])
+    assert result.returncode != 0
+    assert result.stdout == ""
 
 
 def test_interval_errors_of_a_steady_clock_are_zero():

@@ -150,32 +150,35 @@ def test_tuning_rejects_a_fine_bank_that_speeds_the_ring():
         ring.Tuning({"1": {"coarse": [0, 64], "t_fine1": [2e-10, 2.2e-10], "t_fine13": [1.9e-10, 2.3e-10]}})
 
 
+SETTLE_CASES = ROOT / "tests" / "cases" / "settle"
+
+
+def settle_args(tmp_path, code="9.7719"):
+    # loop run A at tt (loop bench at 2 ps, schematic, before the detector was
+    # balanced): dithered pair 4.002414 and 3.997550 GHz at applied codes
+    # 9.2759 and 10.2759, read at fine 9 and 10, first reference edge at 7.676638 ns
+    return bench._parser().parse_args([
+        "settle", "--corner", "tt", "--band", "1", "--coarse", "45", "--units", "9",
+        "--freq", "4.003758e9", "--freq-next", "3.998891e9", "--code", code,
+        "--phase", "40e-12", "--cycles", "36",
+        "--detector", str(SETTLE_CASES / "detector_tt.log"), "--settle-band", "15e-12",
+        "--transistor-errors", str(SETTLE_CASES / "run_a_tt.txt"), "--t0", "7.676638e-9",
+        "--work", str(tmp_path)])
+
+
 def test_model_settles_like_loop_run_a(tmp_path):
-    # loop run A at tt in the last loop bench: 4.00145 and 3.99687 GHz at fine
-    # codes 10 and 11 of band 1, coarse 41, preset 10.3163; the transistor loop
-    # settled the 40 ps step to within 10 ps in 49 ns
-    args = bench._parser().parse_args([
-        "settle", "--corner", "tt", "--band", "1", "--coarse", "41", "--units", "10",
-        "--freq", "4.00145e9", "--freq-next", "3.99687e9", "--code", "10.3163",
-        "--transistor-settle-ns", "49", "--work", str(tmp_path)])
-    figures = bench._settle(args)
+    figures = bench._settle(settle_args(tmp_path))
+    assert figures["settle_peak_margin_ps"] >= 2.0
     assert figures["settle_error_pct"] <= 20.0
     errors = np.loadtxt(tmp_path / "settle_errors.txt", skiprows=1)
     assert errors[0, 2] > 30.0
-    assert np.all(np.abs(errors[-8:, 2]) <= 10.0)
+    assert np.all(np.abs(errors[-8:, 2]) <= 15.0)
 
 
-@pytest.mark.parametrize("first", [30e-12, 36e-12])
-def test_model_starts_from_the_measured_first_error(tmp_path, first):
-    # loop run A at tt at 2 ps: dithered pair at 4.00187 and 3.99732 GHz,
-    # preset 9.9521, first measured error 33.6 ps after a 40 ps placed step
-    args = bench._parser().parse_args([
-        "settle", "--corner", "tt", "--band", "1", "--coarse", "41", "--units", "9",
-        "--freq", "4.003843e9", "--freq-next", "3.999283e9", "--code", "9.9521",
-        "--phase", "40e-12", "--first-error", str(first),
-        "--transistor-settle-ns", "45", "--work", str(tmp_path)])
-    figures = bench._settle(args)
-    assert figures["model_err_first_ps"] == pytest.approx(first * 1e12, abs=0.3)
+def test_model_starts_from_the_measured_first_error(tmp_path):
+    # run A's record starts at 39.9937 ps at the pins
+    figures = bench._settle(settle_args(tmp_path))
+    assert figures["model_err_first_ps"] == pytest.approx(39.9937, abs=0.3)
     assert figures["model_undershoot_ps"] > 0
 
 

@@ -52,7 +52,7 @@ while pass le 8
     alterparam off = $&seconds
     alterparam prep = $&prep
     reset
-    tran 1p 4.25n
+    tran 2p 4.25n 0 2p
     let vh = 0.5*v(vdd)[0]
     meas tran tclk when v(clk)=vh rise=2
     meas tran tfb when v(fb)=vh rise=1 td=3n

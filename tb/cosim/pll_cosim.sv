@@ -11,7 +11,8 @@ module pll_cosim #(
   parameter logic [3:0]  TRK_KI_SHIFT   = 4'd9,
   parameter int          WRITE_AFTER    = 0,
   parameter logic [3:0]  WRITE_ADDR     = 4'd0,
-  parameter logic [7:0]  WRITE_DATA     = 8'd0
+  parameter logic [7:0]  WRITE_DATA     = 8'd0,
+  parameter string       CODE_LOG       = ""
 ) (
   input  logic [4:0]  din,
   output logic [28:0] dout
@@ -50,5 +51,23 @@ module pll_cosim #(
   );
 
   assign dout = {band, coarse, unit, out_en, lock, ref_lost, cal_fail};
+
+  // observation only: the loop filter's code word and decision at every clk_mod
+  // edge, read by the loop bench; the word logged at an edge is the one applied
+  // since the edge before
+  int code_log;
+
+  initial
+    if (CODE_LOG != "") begin
+      code_log = $fopen(CODE_LOG, "w");
+      $fdisplay(code_log, "time_ps update early integral");
+    end
+
+  always @(posedge clk_mod)
+    if (CODE_LOG != "" && rst_n) begin
+      $fdisplay(code_log, "%0t %0d %0d %0d", $time, u_ctrl.update, u_ctrl.early_q, u_ctrl.u_filter.integral);
+      // ngspice ends the logic without a $finish, so nothing may stay buffered
+      $fflush(code_log);
+    end
 
 endmodule
