@@ -67,7 +67,7 @@ The retiming register has 7-device flops that reset or set asynchronously, so ba
 
 ### Closed loop
 
-The loop bench (`make loop CORNER=...`, `scripts/loop_bench.tcl`) runs the whole transistor analog top with the logic in d_cosim (200 ps output delay, 10 ps input bridges, 15 ps output edges). Every deck of the bench runs at one maximum step, 2 ps with the KLU solver, because a simulated ring's frequency moves with the step. The bench first finds the band, coarse code and fine code for 4 GHz at a 250 MHz reference from pairs of static runs with the codes from sources. It then runs the ring for 72 ns with the modulator and DWA running through the retiming register at a fixed code (the tracking gear at gains of 2^-15 unit), half a unit either side of that static preset, and interpolates the dithered code for 4 GHz from the frequency and the applied code over the same clk_mod periods. A static run at the pair's lower fine code runs beside them for as long and is read over the same clk_mod periods, and loop.dither_offset_units is its code minus the dithered code at its frequency. A short run of the same deck with the reference held low gives the first fb edge after 4.5 ns, and three closed-loop runs start side by side from the dithered preset, with the register, ring and divider preset by .ic and the reference placed against that edge. Run A starts with a 40 ps phase error in the acquisition gear, dithered with DWA, and runs 36 reference cycles. Locked means that the detector phase error, measured at the detector's pins, stays within 10 ps over the last 8 cycles. Run B starts locked in the tracking gear, dithered, and runs 36 cycles; its deterministic jitter is the peak-to-peak time-interval error of the DCO's rising edges over the last 32 cycles against an ideal clock of exactly 16 times the reference, and its preset error is the preset minus the mean count of units that the register captured over the same cycles. Run C starts one update short of lock, so it crosses the lock, the gear shift with the output gate opening, and a register write to thermometer mode within 12 cycles, and its figure is the shortest high or low time at clk_out into the 20 fF spine. The transients carry no shunt, since every node starts from a shunted zero-length solution by .ic.
+The loop bench (`make loop CORNER=...`, `scripts/loop_bench.tcl`) runs the whole transistor analog top with the logic in d_cosim (200 ps output delay, 10 ps input bridges, 15 ps output edges). Every deck of the bench runs at one maximum step, 2 ps with the KLU solver, because a simulated ring's frequency moves with the step. The bench first finds the band, coarse code and fine code for 4 GHz at a 250 MHz reference from pairs of static runs with the codes from sources. It then runs the ring for 72 ns with the modulator and DWA running through the retiming register at a fixed code (the tracking gear at gains of 2^-15 unit), half a unit either side of that static preset, and interpolates the dithered code for 4 GHz from the frequency and the applied code over the same clk_mod periods. A static run at the pair's lower fine code runs beside them for as long and is read over the same clk_mod periods, and loop.dither_offset_units is its code minus the dithered code at its frequency. A short run of the same deck with the reference held low gives the first fb edge after 4.5 ns, and three closed-loop runs start side by side from the dithered preset, with the register, ring and divider preset by .ic and the reference placed against that edge. Run A starts with a 40 ps phase error in the acquisition gear, dithered with DWA, and runs 36 reference cycles. Locked means that the detector phase error, measured at the detector's pins, stays within 10 ps over the last 8 cycles. Beside the characterisation the bench runs the detector's sweep deck at its own step and prints the offset (detector_offset_ps, fb minus clk at the pins where the decision flips). Run B starts in the tracking gear, dithered, with its reference placed at that offset, and runs 36 cycles. Its deterministic jitter is the peak-to-peak time-interval error of the DCO's rising edges over the last 32 cycles against an ideal clock of exactly 16 times the reference, and the bench prints the slope of a line through those errors (run_b_tie_slope_ps, ps a reference cycle). Its preset error is the preset minus the loop filter's integral, which the d_cosim wrapper logs at every clk_mod edge without touching the product RTL, averaged over the same cycles, with the share of early decisions beside it (run_b_early_share). Run C starts one update short of lock, so it crosses the lock, the gear shift with the output gate opening, and a register write to thermometer mode within 12 cycles, and its figure is the shortest high or low time at clk_out into the 20 fF spine. The transients carry no shunt, since every node starts from a shunted zero-length solution by .ic.
 
 ![lock transient](doc/lock_tt.png)
 
@@ -91,7 +91,7 @@ The plot is made by `make plots` from the errors that run A at tt wrote.
 
 The figures come from `signoff run signoff/bbpll.toml` in the CI run of commit a32de9e (schematic), read from its logs; that run's folder was removed before its remaining figures (the presets' fine codes, the first errors, the retiming margins, run C's cycles and the characterisation's CPU) were copied, and the static preset at tt and every figure at tt match the separate loop bench run of commit 742b791. The static presets at ss and ff are the last characterisation pair's interpolation from the same logs. CPU is each ngspice process's user and system time from `/usr/bin/time`. The analog top now holds 783 devices against 595 in the CI run of commit 2d15bc1: the phase flops and their clocks add 126, the coarse holders 46 and the repeated coarse drivers 16. The ring decks cost more than the device count alone, because the phase flops' clocks toggle with the ring, and runs A and B take 1079 and 1153 s of CPU at tt against 701 and 723 s before, still under the 30 minutes after which the specification's fallback pair would serve. With the off coarse switch nets held and the fine units switched at a ring phase, the static and dithered codes read over one window lie within 1/64 unit at every corner (loop.dither_offset_units, against -0.269, 0.228 and -0.214 unit read over two windows on the earlier design), and run B's preset error falls to -0.025, -0.041 and -0.024 unit from -0.066, -0.040 and -0.067; it is still the mean count of captured units, which DR-41 replaces with the loop's own code word. `make loop_fine` was not run on this design; its last run (commit 2d15bc1) is in `doc/notes/loop-step.rst`.
 
-The model, started from run A's measured first error with the fine gain of the dithered runs, is compared with run A on the settling time into a 10 ps band (`doc/notes/model-agreement.rst`). model_agreement stays on the pending list: the comparison's model still has an ideal detector and reads the settling time at the first cycle inside the band, which jumps by cycles when an undershoot lies near the band (DR-36 and DR-40, not yet built).
+The model, started from run A's measured first error with the fine gain of the dithered runs and the detector offset and window of the bench's own sweep, is compared with run A on the settling time (`tb/settle.py`). Both errors are read about the detector's zero, and the settling time is the last exit from a 15 ps band, the same at every corner, interpolated between cycles and counted from the step. The bench prints both undershoots with their cycles and the distance of the nearest later peak of either trajectory from the band, and with a distance under 2 ps it leaves settle_error_pct out, so model_agreement fails. No whole CI run has judged the rebuilt comparison yet, and model_agreement, detector_offset and preset_error stay on the pending list with the figures given there.
 
 ### Phase-domain model
 
