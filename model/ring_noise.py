@@ -271,8 +271,8 @@ def stage_white(f, s, fit_max=1e9):
     return power, a, b, pole, error
 
 
-def edge_slopes(t, v, level, edge, span):
-    """Slope of every edge of one direction, fitted over the samples within span of level."""
+def edge_slopes(t, v, level, edge, span, start=0.0):
+    """Slope of every edge of one direction from start on, fitted over the samples within span of level."""
     t = np.asarray(t, dtype=float)
     v = np.asarray(v, dtype=float)
     times, directions = crossings(t, v, level)
@@ -280,7 +280,7 @@ def edge_slopes(t, v, level, edge, span):
     if wanted is None:
         raise NoiseError(f"edge must be rise or fall, not {edge!r}")
     slopes = []
-    for time in times[directions == wanted]:
+    for time in times[(directions == wanted) & (times >= start)]:
         i = int(np.searchsorted(t, time)) - 1
         first, last = i, i + 1
         while first > 0 and abs(v[first - 1] - level) < span:
@@ -292,7 +292,7 @@ def edge_slopes(t, v, level, edge, span):
             raise NoiseError(f"edge at {time:.6e} s has the wrong slope")
         slopes.append(abs(float(slope)))
     if not slopes:
-        raise NoiseError(f"no {edge} edge")
+        raise NoiseError(f"no {edge} edge after {start:.3e} s")
     return np.array(slopes)
 
 
@@ -561,7 +561,7 @@ def read_stage(text):
     return fields[0], fields[1], fields[2], trip
 
 
-def reference_noise(noise_path, edges_path, stages, vdd, span_fraction=0.1):
+def reference_noise(noise_path, edges_path, stages, vdd, start, span_fraction=0.1):
     blocks = read_blocks(noise_path)
     if len(blocks) != len(stages):
         raise NoiseError(f"{len(blocks)} noise spectra, expected {len(stages)} stages")
@@ -573,7 +573,7 @@ def reference_noise(noise_path, edges_path, stages, vdd, span_fraction=0.1):
             raise NoiseError(f"{name}: no onoise_spectrum")
         f = next(iter(block.values()))
         power, white, flicker, pole, residual = stage_white(f, block["onoise_spectrum"] ** 2)
-        slopes = edge_slopes(t, column(edges, net), vdd / 2, edge, span_fraction * vdd)
+        slopes = edge_slopes(t, column(edges, net), vdd / 2, edge, span_fraction * vdd, start)
         slope = float(np.mean(slopes))
         results.append({
             "name": name,
@@ -613,7 +613,7 @@ def command_trip(args):
 
 def command_reference(args):
     stages = [read_stage(text) for text in args.stages]
-    data = reference_noise(args.noise, args.edges, stages, args.vdd)
+    data = reference_noise(args.noise, args.edges, stages, args.vdd, args.start)
     data["runs"] = (
         "ngspice dc sweeps for the trip points, .noise from 1 kHz to 1 THz at each trip point, and a "
         f"250 MHz transient for the edge slopes; {args.cpu:.0f} s of ngspice CPU"
@@ -1094,6 +1094,7 @@ def main(argv=None):
     reference.add_argument("--edges", required=True)
     reference.add_argument("--stages", nargs="+", required=True)
     reference.add_argument("--vdd", type=float, required=True)
+    reference.add_argument("--start", type=float, required=True, help="first time read, after the start from rest")
     reference.add_argument("--cpu", type=float, default=0.0)
     reference.add_argument("--out", required=True)
     reference.set_defaults(run=command_reference)

@@ -338,7 +338,9 @@ proc ref_path_decks {vdd} {
     append d "vqb qb 0 pulse {vdd} 0 1n 20p 20p [format %.4e $high] [format %.4e $::ref_period]\n"
     append d [divider_output_stage qb fb] \n
     foreach net {in clk fb early early_b} { append d "cw_$net $net 0 {cwire*cap_scale}\n" }
-    # started from rest with uic, since its operating point fails like the stage decks'
+    # started from rest with uic, since its operating point fails like the stage decks';
+    # edges are read from 0.5 ns, clear of that start and before the first stimulus edge
+    set ::ref_read_from 0.5e-9
     set stop [expr {$::ref_period + 1.5e-9}]
     append d ".tran $::ref_step [format %.4e $stop] 0 $::ref_step uic\n.save v(mid) v(clk) v(fbb) v(fbd)\n"
     append d ".control\nset wr_singlescale\nset wr_vecnames\noption numdgt=12\nrun\n"
@@ -357,6 +359,6 @@ proc ref_path_result {vdd} {
         lappend stages $stage:$net:$edge:$trip
     }
     noise_tool reference --noise ref_noise.txt --edges ref_edges.txt --stages {*}$stages \
-        --vdd $vdd --cpu $cpu --out reference_noise.json
+        --start $::ref_read_from --vdd $vdd --cpu $cpu --out reference_noise.json
     return $cpu
 }

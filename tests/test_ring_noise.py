@@ -187,6 +187,21 @@ def test_edge_slopes_of_ramps_by_direction():
     assert fall == pytest.approx([VDD / 40e-12], rel=1e-6)
 
 
+def test_edge_slopes_skip_the_start_from_rest():
+    # a glitch through the level at 3 ps, then one 20 ps rise at 1 ns
+    t = np.arange(0, 1.2e-9, 0.5e-12)
+    v = np.interp(t, [0, 2e-12, 4e-12, 6e-12, 1e-9, 1.02e-9], [0.3 * VDD, 0.6 * VDD, 0.3 * VDD, 0, 0, VDD])
+    assert len(ring_noise.edge_slopes(t, v, VDD / 2, "rise", 0.07, 0.0)) == 2
+    assert ring_noise.edge_slopes(t, v, VDD / 2, "rise", 0.07, 0.5e-9) == pytest.approx([VDD / 20e-12], rel=1e-6)
+
+
+def test_edge_slopes_need_an_edge_after_the_start():
+    t = np.arange(0, 400e-12, 0.5e-12)
+    v = np.interp(t, [0, 100e-12, 120e-12, 400e-12], [0, 0, VDD, VDD])
+    with pytest.raises(ring_noise.NoiseError):
+        ring_noise.edge_slopes(t, v, VDD / 2, "rise", 0.07, 200e-12)
+
+
 def test_stages_add_in_power():
     assert ring_noise.path_sigma([3e-15, 4e-15]) == pytest.approx(5e-15)
 
