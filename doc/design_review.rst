@@ -540,8 +540,14 @@ will cover them.
        errors are read about the detector's zero, and settling is the
        interpolated last exit from one band fixed for every corner, at least
        3 ps above both trajectories' limit-cycle peaks.
-     - Not yet covered: the loop bench's comparison (``loop.settle_error_pct``),
-       on the pending list as model_agreement.
+     - The loop bench's comparison (``tb/settle.py`` and
+       ``python3 model/bench.py settle``) gives the model the offset and
+       window of the bench's own detector sweep, reads both errors about the
+       detector's zero and settles on the interpolated last exit from a 15 ps
+       band at every corner. Its tests in ``tests/test_settle.py`` cover
+       peaks within 0.2 ps of the band on either side, a slew twice as fast,
+       a mirrored trajectory and missing or garbled records. The figures are
+       @DR36@
    * - DR-37
      - Run B is not started in lock: its preset misses the applied code by
        0.066 unit at tt, because the off coarse switch nets creep between the
@@ -559,8 +565,12 @@ will cover them.
        nets). The loop bench at tt on that design reads the static and
        dithered codes over one window, 0.003 unit apart
        (``loop.dither_offset_units``), and run B's preset error fell from
-       0.066 to 0.025 unit. Run B's reference at the detector's offset and the preset
-       error from the code word are not yet covered.
+       0.066 to 0.025 unit. Run B's reference is now placed at the offset
+       that the loop bench's own detector sweep measures, and
+       ``loop.preset_error_units`` is the preset minus the loop filter's
+       integral logged by the d_cosim wrapper, printed with the window's
+       share of early decisions and the time-interval slope (tests in
+       ``tests/test_measure.py`` on known code logs). @DR37@
    * - DR-38
      - The fine units switch at a ring phase that moves with the corner,
        0.36 to 0.49 of the period after p2 rises at ss and 0.06 to 0.13 at
@@ -588,22 +598,31 @@ will cover them.
      - medium
      - A matching dummy gate and inverter sizes that track the latch, under
        1 ps at every corner and crossing.
-     - Not yet covered: the detector sweep (``tb/cells/bbpd_sweep.sp``).
+     - A 1-fin dummy inverter on fbd and a first inverter of two 1-fin
+       gates in series (note on the detector offset). The sweep at 2 ps
+       (schematic, ``tclsh scripts/rerun.tcl -name detector_h -corners "tt ss
+       ff slow_cold fast_hot" -benches deck:tb/cells/bbpd_sweep.sp``) reads
+       -0.34, 0.71 and -1.15 ps at tt, ss and ff, and 0.45 and -0.95 ps at
+       slow_cold and fast_hot. ff still misses 1 ps, so detector_offset stays
+       on the pending list. @DR39@
    * - DR-40
      - An envelope through the error's peaks still jumps by 13 ns for a
        0.1 ps change of one peak.
      - high
      - One band fixed for every corner, the last exit interpolated, the
        nearest later peak's distance printed and under 2 ps failing.
-     - Not yet covered: the loop bench's comparison and its measurement
-       tests.
+     - The same comparison and tests as DR-36. The bench prints
+       settle_peak_margin_ps and leaves settle_error_pct out below 2 ps, so
+       model_agreement then fails (``test_settle_command_omits_the_error_near_the_band``).
    * - DR-41
      - A 64-sample mean of the dithered units is 0.010 unit rms off, against
        a preset limit of 1/64 unit at kp 1/32.
      - high
      - The preset error read from the loop's own code word averaged over the
        window, with the share of early decisions printed.
-     - Not yet covered: ``loop.preset_error_units`` still reads the units.
+     - ``loop.preset_error_units`` is read from the logged integral over
+       run B's last 32 cycles, with run_b_early_share beside it, against
+       1/32 unit, a quarter of the tracking kp of 1/8 in use. @DR41@
    * - DR-42
      - Settled levels taken from the end of the dithered characterisation
        keep the coarse creep, so runs measured 92 to 217 ns later drift.

@@ -19,7 +19,7 @@ set ::op_shunt 0
 # band, coarse and fine code near 4 GHz, from the characterisation runs of
 # the last loop benches, so that the first pair of runs is normally the last
 proc start_guess {corner} {
-    set table {tt {1 45 9} ss {3 61 6} ff {0 66 6} slow_cold {2 92 7} fast_hot {2 94 7}}
+    set table {tt {1 45 9} ss {3 61 5} ff {0 66 5} slow_cold {2 92 7} fast_hot {2 94 7}}
     if {![dict exists $table $corner]} { error "loop_bench: no start guess for corner $corner" }
     return [dict get $table $corner]
 }

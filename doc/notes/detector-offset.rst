@@ -73,3 +73,17 @@ fast_hot" -benches deck:tb/cells/bbpd_sweep.sp`` before and after the fix.
 The hold droop is unchanged (22.7 to 31.3 mV). The sweep counts one or two
 points at which the decision follows the latch's old state, against one before.
 At ff the offset still exceeds 1 ps, so the requirement is not yet met there.
+
+Remaining offset at ff
+----------------------
+
+Every change of the first inverter's strength moves the offset in proportion
+to the corner's delays, so it shifts ss about 1.5 times as far as ff. A 2-fin
+lower device in the series pull-down (schematic, ``tclsh scripts/rerun.tcl
+-name det_v9 -corners "ss ff" -benches deck:tb/cells/bbpd_sweep.sp``) moved
+the offset to -0.14 ps at ff but to 2.22 ps at ss, and the slowest resolve
+read 64.6 and 138.5 ps. Since ss and ff lie 1.86 ps apart on the present
+sizing, a shift of this kind meets both limits only if it moves ff by 0.15 to
+0.19 ps, which is finer than one fin gives. The present sizing is kept, and the
+row stays open at ff. The earlier sizings tried while the dummy inverter and
+the series gates were chosen were not recorded with their figures.
