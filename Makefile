@@ -62,7 +62,7 @@ flow: setup
 	tclsh flow/run.tcl
 
 signoff: setup all
-	signoff run signoff/bbpll.toml
+	signoff run -j 18 signoff/bbpll.toml
 
 clean:
 	rm -rf build

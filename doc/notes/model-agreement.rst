@@ -82,3 +82,39 @@ With the output's clock gate rebuilt (CI run of commit 2d15bc1, schematic) the
 loop at ss reads a settling time of 49 ns and an undershoot of 4.65 ps, and the
 model 53 ns, so the comparison at ss is 8.2%; tt and ff are unchanged (7.5%
 and 35.1%).
+
+Attempt 3: a comparison about the detector's zero
+-------------------------------------------------
+
+The comparison now gives the model the offset and window that the loop
+bench's own detector sweep measures at the loop's step, and reads both errors
+about the detector's zero (``tb/settle.py``). The settling time is the
+interpolated last exit from a 15 ps band, the same at every corner, counted
+from the step with its first error included. The band lies above both
+trajectories' limit-cycle peaks, and the bench prints the nearest later
+peak's distance from it; under 2 ps the comparison fails.
+
+On the records of a loop bench run at tt with the detector before its
+rebalancing (offset 3.16 ps) this comparison read 12.1%, 33.3 against
+37.9 ns, with a margin of 4.7 ps. With the rebalanced detector (offset
+-0.34 ps, window under 0.01 ps) the loop bench at tt
+(``tclsh scripts/loop_bench.tcl -corner tt``, schematic, commit f44c84b)
+reads:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Run A
+     - Model
+   * - Settling time to within 15 ps
+     - 42.1 ns
+     - 38.0 ns
+   * - Undershoot and its cycle
+     - 7.26 ps, cycle 34
+     - 10.22 ps, cycle 18
+
+The nearest later peak stands 4.79 ps below the band, and settle_error_pct is
+9.7%. Run A's undershoot is read as the largest error on the far side of the
+detector's zero, which for the transistor loop is a late limit-cycle swing
+rather than the first overshoot.
