@@ -118,3 +118,30 @@ The nearest later peak stands 4.79 ps below the band, and settle_error_pct is
 9.7%. Run A's undershoot is read as the largest error on the far side of the
 detector's zero, which for the transistor loop is a late limit-cycle swing
 rather than the first overshoot.
+
+In @CIRUN@ (schematic) the comparison reads as follows, and model_agreement
+is met at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Run A settling, largest error past zero
+     - Model settling, largest error past zero
+     - Nearest later peak below the band
+     - settle_error_pct
+   * - tt
+     - 42.1 ns, 7.26 ps
+     - 38.0 ns, 10.22 ps
+     - 4.79 ps
+     - 9.7
+   * - ss
+     - 46.0 ns, 9.92 ps
+     - 41.1 ns, 8.02 ps
+     - 5.08 ps
+     - 10.8
+   * - ff
+     - 41.9 ns, 9.22 ps
+     - 43.3 ns, 7.41 ps
+     - 5.78 ps
+     - 3.5

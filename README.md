@@ -76,22 +76,28 @@ The plot is made by `make plots` from the errors that run A at tt wrote.
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
 | Static preset, band, coarse and fine code | | 1, 45, 9.779 | 3, 61, 5.725 | 0, 66, 5.546 |
-| A static run's code minus the dithered code at its frequency, both read over the dithered runs' window (loop.dither_offset_units) | within 1/64 | 0.0030 | 0.0119 | 0.0091 |
+| Dithered preset, the fine code run B starts from | | 9.772 | 5.715 | 5.538 |
+| A static run's code minus the dithered code at its frequency, both read over the dithered runs' window (loop.dither_offset_units) | within 1/64 | 0.0031 | 0.0146 | 0.0092 |
+| Detector offset at the loop's step, fb minus clk at the pins (detector_offset) | within 1 ps | -0.343 ps | 0.714 ps | -1.153 ps |
+| Detector's slowest resolve in its sweep | | 93.0 ps | 144.1 ps | 64.2 ps |
 | Run A locked (lock_tt, lock_all) | 1 | 1 | 1 | 1 |
-| Run A settling to within 10 ps, undershoot | | 53 ns, 7.10 ps | 49 ns, 5.29 ps | 53 ns, 6.06 ps |
-| The model from run A's first error: settling, undershoot (model estimate) | | 73 ns, 11.60 ps | 53 ns, 7.56 ps | 49 ns, 8.66 ps |
-| Model against run A (model_agreement) | 20% | 37.7% | 8.2% | 7.5% |
-| Run A largest phase error, last 8 of 36 cycles | 10 ps | 8.01 ps | 8.82 ps | 5.06 ps |
-| Run B preset minus its mean applied code, last 32 cycles (loop.preset_error_units) | | -0.025 | -0.041 | -0.024 |
-| Run B deterministic jitter, dithered, tracking gear (dj_dither) | 12 ps | 7.39 ps | 9.42 ps | 5.99 ps |
-| Run C shortest high or low time across lock, gear shift and mode switch (pulse_loop) | 40% | 49.9% | 49.3% | 49.7% |
-| Devices in the analog top | 480 planned | 783 | 783 | 783 |
-| CPU of runs A and B, in CI | 17 and 21 min planned | 1079, 1153 s | 1030, 1082 s | 1139, 1180 s |
-| Wall time of runs A, B and C side by side, in CI | | 1286 s | 1204 s | 1313 s |
+| Run A largest phase error at the pins, last 8 of 36 cycles | 10 ps | 7.60 ps | 5.19 ps | 7.27 ps |
+| Run A settling to within 15 ps of the detector's zero, largest error past it, its cycle | | 42.1 ns, 7.26 ps, 34 | 46.0 ns, 9.92 ps, 21 | 41.9 ns, 9.22 ps, 17 |
+| The model from run A's first error, the same three figures (model estimate) | | 38.0 ns, 10.22 ps, 18 | 41.1 ns, 8.02 ps, 18 | 43.3 ns, 7.41 ps, 18 |
+| Nearest later peak of either trajectory below the 15 ps band | at least 2 ps | 4.79 ps | 5.08 ps | 5.78 ps |
+| Model against run A (model_agreement) | 20% | 9.7% | 10.8% | 3.5% |
+| Run B preset minus the loop's mean code word, last 32 cycles (loop.preset_error_units) | within 1/32 | -0.0060 | -0.0011 | -0.0104 |
+| Run B share of early decisions, slope of its time-interval error | | 0.47, 0.002 ps a cycle | 0.47, 0.007 ps a cycle | 0.50, 0.012 ps a cycle |
+| Run B deterministic jitter, dithered, tracking gear (dj_dither) | 12 ps | 5.86 ps | 4.83 ps | 6.35 ps |
+| Run C shortest high or low time across lock, gear shift and mode switch (pulse_loop) | 40% | 49.9% | 49.3% | 49.6% |
+| Devices in the analog top | 480 planned | 787 | 787 | 787 |
+| CPU of the characterisation: static pairs, dithered pair, static long run, detector sweep | | 123, 1057, 507, 64 s | 118, 997, 496, 62 s | 127, 1072, 531, 64 s |
+| CPU of runs A, B and C, in CI | 17, 21 and 8 min planned | 998, 1033, 338 s | 960, 995, 328 s | 1087, 1056, 338 s |
+| Wall time of runs A, B and C side by side, in CI | | 1140 s | 1096 s | 1214 s |
 
-The figures come from `signoff run signoff/bbpll.toml` in the CI run of commit a32de9e (schematic), read from its logs; that run's folder was removed before its remaining figures (the presets' fine codes, the first errors, the retiming margins, run C's cycles and the characterisation's CPU) were copied, and the static preset at tt and every figure at tt match the separate loop bench run of commit 742b791. The static presets at ss and ff are the last characterisation pair's interpolation from the same logs. CPU is each ngspice process's user and system time from `/usr/bin/time`. The analog top now holds 783 devices against 595 in the CI run of commit 2d15bc1: the phase flops and their clocks add 126, the coarse holders 46 and the repeated coarse drivers 16. The ring decks cost more than the device count alone, because the phase flops' clocks toggle with the ring, and runs A and B take 1079 and 1153 s of CPU at tt against 701 and 723 s before, still under the 30 minutes after which the specification's fallback pair would serve. With the off coarse switch nets held and the fine units switched at a ring phase, the static and dithered codes read over one window lie within 1/64 unit at every corner (loop.dither_offset_units, against -0.269, 0.228 and -0.214 unit read over two windows on the earlier design), and run B's preset error falls to -0.025, -0.041 and -0.024 unit from -0.066, -0.040 and -0.067; it is still the mean count of captured units, which DR-41 replaces with the loop's own code word. `make loop_fine` was not run on this design; its last run (commit 2d15bc1) is in `doc/notes/loop-step.rst`.
+The figures come from `signoff run signoff/bbpll.toml` in @CIRUN@ (schematic), read from its logs, and CPU is each ngspice process's user and system time from `/usr/bin/time`. The analog top holds 787 devices, four more than before for the detector's series gates and its dummy inverter. The detector's offset lies within 1 ps at tt and ss and reads -1.15 ps at ff, where detector_offset stays on the pending list (`doc/notes/detector-offset.rst`). Run B's reference is placed at that offset, so it starts at the detector's zero, and its preset lies within 0.011 unit of the loop's own code word at every corner, with close to half the decisions early and a time-interval slope of at most 0.012 ps a cycle. dj_dither fell from 7.39, 9.42 and 5.99 ps (CI run of commit a32de9e), and at ss it no longer holds the pull-in of the start. `make loop_fine` was not run on this design; its last run (commit 2d15bc1) is in `doc/notes/loop-step.rst`.
 
-The model, started from run A's measured first error with the fine gain of the dithered runs and the detector offset and window of the bench's own sweep, is compared with run A on the settling time (`tb/settle.py`). Both errors are read about the detector's zero, and the settling time is the last exit from a 15 ps band, the same at every corner, interpolated between cycles and counted from the step. The bench prints both undershoots with their cycles and the distance of the nearest later peak of either trajectory from the band, and with a distance under 2 ps it leaves settle_error_pct out, so model_agreement fails. No whole CI run has judged the rebuilt comparison yet, and model_agreement, detector_offset and preset_error stay on the pending list with the figures given there.
+The model, started from run A's measured first error with the fine gain of the dithered runs and the detector offset and window of the bench's own sweep, is compared with run A on the settling time (`tb/settle.py`). Both errors are read about the detector's zero, and the settling time is the last exit from a 15 ps band, the same at every corner, interpolated between cycles and counted from the step. The bench prints both undershoots with their cycles and the distance of the nearest later peak of either trajectory from the band, and with a distance under 2 ps it leaves settle_error_pct out, so model_agreement fails. The nearest peak stands at least 4.8 ps below the band at every corner, and the comparison is met at tt, ss and ff (`doc/notes/model-agreement.rst`).
 
 ### Phase-domain model
 
@@ -103,20 +109,19 @@ The plot is made by `make plots` from the model bench at tt.
 
 | Figure (model estimate from schematic block benches) | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| 4 GHz point of the model's own table: band, coarse, fine | | 1, 49, 8.11 | 3, 63, 8.14 | 0, 69, 9.82 |
-| Lock from reset at 250 MHz, worst of 8 start phases (lock_time) | 5 us | 4.19 us | 6.30 us | 4.27 us |
-| Lock from reset, median of the 8 | | 3.97 us | 4.66 us | 3.73 us |
-| Rms error at the detector, tracking gear, dithered | | 3.44 ps | 5.17 ps | 2.32 ps |
-| Tracking bandwidth, dithered (track_bw) | 10 MHz | 8.4 MHz | 4.5 MHz | 12.7 MHz |
-| Random jitter, dithered (rj_dither, rj_stretch) | 5 ps, stretch 4 ps | 0.96 ps | 1.18 ps | 0.81 ps |
-| of which ring thermal, ring flicker, reference and detector, modulator | | 0.75, 0.42, 0.09, 0.42 ps | 1.00, 0.47, 0.10, 0.39 ps | 0.58, 0.38, 0.07, 0.41 ps |
-| Random jitter, thermometer mode (rj_therm, stretch) | 5 ps | 1.43 ps | 1.40 ps | 1.49 ps |
-| Deterministic jitter, thermometer mode, noiseless model (dj_therm, stretch) | 12 ps | 21.1 ps | 20.6 ps | 22.5 ps |
-| Largest dither or DWA spur, unit mismatch from 5 fixed seeds (spur, stretch) | -35 dBc | -55.0 dBc | -56.8 dBc | -57.7 dBc |
+| Lock from reset at 250 MHz, worst of 8 start phases (lock_time) | 5 us | 4.29 us | 6.14 us | 4.06 us |
+| Lock from reset, median of the 8 | | 4.00 us | 4.01 us | 3.53 us |
+| Rms error at the detector, tracking gear, dithered | | 1.29 ps | 1.38 ps | 1.58 ps |
+| Tracking bandwidth, dithered (track_bw) | 10 MHz | 37.6 MHz | 29.0 MHz | 25.2 MHz |
+| Random jitter, dithered (rj_dither, rj_stretch) | 5 ps, stretch 4 ps | 0.80 ps | 0.82 ps | 0.75 ps |
+| of which ring thermal, ring flicker, reference and detector, modulator | | 0.59, 0.21, 0.20, 0.47 ps | 0.65, 0.17, 0.27, 0.39 ps | 0.52, 0.28, 0.10, 0.44 ps |
+| Random jitter, thermometer mode (rj_therm, stretch) | 5 ps | 1.37 ps | 1.47 ps | 0.84 ps |
+| Deterministic jitter, thermometer mode, noiseless model (dj_therm, stretch) | 12 ps | 22.7 ps | 23.1 ps | 10.8 ps |
+| Largest dither or DWA spur, unit mismatch from 5 fixed seeds (spur, stretch) | -35 dBc | -57.8 dBc | -56.9 dBc | -65.5 dBc |
 | Fine unit's sigma from its gate and hold thresholds, shifted together | | 1.17% | 1.22% | 1.39% |
-| ngspice CPU of the block benches in CI: tuning, detector, noise | | 192, 100, 234 s | 154, 118, 240 s | 186, 103, 246 s |
+| ngspice CPU of the block benches in CI: tuning, detector, noise | | 344, 60, 381 s | 275, 58, 397 s | 324, 61, 384 s |
 
-The figures come from the CI run of commit 2d15bc1 (`signoff run signoff/bbpll.toml`, model estimate from schematic block benches). The detector now carries a timing offset of 3.2 ps at tt from its junctions (its sweep deck, 0.01 ps before), and the bandwidth is still computed from a Gaussian of an rms that includes that offset, so the lower bandwidths do not show the tracking gear meeting its limit; track_bw stays on the pending list. In thermometer mode the rounded code must walk its integral to the rounding point, and the noiseless limit cycle now spans 21 to 23 ps: with the detector's offset set to zero in one model run at tt it was 16.9 ps, and the rest follows where the 4 GHz code's fraction falls (8.11, 8.14 and 9.82 against 3.31, 4.57 and 6.55 on the earlier ring). Moving the needed code across a whole unit in ten steps (`python3 model/bench.py therm-sweep --params PARAMS --work DIR` on the CI run's parameters) gives 11.2 to 27.2 ps at tt, 9.2 to 21.5 ps at ss and 3.3 to 22.5 ps at ff, and 10.7 to 60.2 ps on the earlier ring at tt, so the row is met only where a part's fraction falls well (`doc/notes/thermometer-jitter.rst`). dj_therm is a stretch row, which gates nothing, and it is listed on the pending list. lock_time is met at tt and ff and missed at ss, where three starts of eight end the search one coarse code high, at 64 where the 4 GHz code is 63, and pay a coarse move: over the last 100-cycle window the two codes sit 1.3 and 0.24 counts from the target, and the count resolves one (`doc/notes/acquisition-pull-in.rst`). At 0.30 fF, where the 4 GHz codes moved, the worst start locks in 3.80, 4.51 and 3.87 us. The unit's sigma is read at mid-rail, where the transmission gate is weakest, with all three devices shifted together, so it bounds the mismatch from above. `make ring_noise` checks the ring's noise estimate against a seeded transient (`doc/notes/ring-noise-check.rst`).
+The figures come from @CIRUN@ (`signoff run signoff/bbpll.toml`, model estimate from schematic block benches). With the rebalanced detector the rms error at the detector in the tracking gear fell from 3.44, 5.17 and 2.32 ps (CI run of commit 2d15bc1) to 1.3 to 1.6 ps, because that error no longer holds a 3.2 ps offset. The bandwidth is computed from a Gaussian of that rms, so the bang-bang gain rose with it and track_bw now reads 25 to 38 MHz, over its 10 MHz limit; the tracking gear's kp and ki have not been changed yet, and track_bw stays on the pending list (`doc/notes/tracking-bandwidth.rst`). In thermometer mode the rounded code must walk its integral to the rounding point, and the noiseless limit cycle depends on where the 4 GHz code's fraction falls: it reads 22.7 and 23.1 ps at tt and ss and 10.8 ps at ff. Moving the needed code across a whole unit in ten steps (`python3 model/bench.py therm-sweep --params PARAMS --work DIR` on the parameters of the CI run of commit 2d15bc1) gave 11.2 to 27.2 ps at tt, 9.2 to 21.5 ps at ss and 3.3 to 22.5 ps at ff, so the row is met only where a part's fraction falls well (`doc/notes/thermometer-jitter.rst`). dj_therm is a stretch row, which gates nothing, and it is listed on the pending list. lock_time is met at tt and ff and missed at ss (6.14 us), where some starts end the search one coarse code high and pay a coarse move, because the last window's count cannot tell adjacent codes apart (`doc/notes/acquisition-pull-in.rst`). The unit's sigma is read at mid-rail, where the transmission gate is weakest, with all three devices shifted together, so it bounds the mismatch from above. `make ring_noise` checks the ring's noise estimate against a seeded transient (`doc/notes/ring-noise-check.rst`). The reference path's edges are read from 0.5 ns, after the transient's start from rest (`doc/notes/reference-edges.rst`).
 
 The loop bench runs the model on run A's start, the same RTL around the ring as its dithered runs measured it (codes and fine gain), placed so that its first error equals run A's, and prints loop.settle_error_pct with both undershoots (the closed-loop table above). model_agreement is met at tt (7.5%) and ss (7.0%) and missed at ff (35%), where the model's undershoot crosses the 10 ps band and run A's does not (`doc/notes/model-agreement.rst`); it is on the pending list.
 
