@@ -95,7 +95,7 @@ The plot is made by `make plots` from the errors that run A at tt wrote.
 | CPU of runs A, B and C, in CI | 17, 21 and 8 min planned | 998, 1033, 338 s | 960, 995, 328 s | 1087, 1056, 338 s |
 | Wall time of runs A, B and C side by side, in CI | | 1140 s | 1096 s | 1214 s |
 
-The figures come from `signoff run signoff/bbpll.toml` in @CIRUN@ (schematic), read from its logs, and CPU is each ngspice process's user and system time from `/usr/bin/time`. The analog top holds 787 devices, four more than before for the detector's series gates and its dummy inverter. The detector's offset lies within 1 ps at tt and ss and reads -1.15 ps at ff, where detector_offset stays on the pending list (`doc/notes/detector-offset.rst`). Run B's reference is placed at that offset, so it starts at the detector's zero, and its preset lies within 0.011 unit of the loop's own code word at every corner, with close to half the decisions early and a time-interval slope of at most 0.012 ps a cycle. dj_dither fell from 7.39, 9.42 and 5.99 ps (CI run of commit a32de9e), and at ss it no longer holds the pull-in of the start. `make loop_fine` was not run on this design; its last run (commit 2d15bc1) is in `doc/notes/loop-step.rst`.
+The figures come from `signoff run signoff/bbpll.toml` in the .ci/run of commit 8465f76 on a fresh clone, stopped after its spec benches had printed (schematic), read from its logs, and CPU is each ngspice process's user and system time from `/usr/bin/time`. The analog top holds 787 devices, four more than before for the detector's series gates and its dummy inverter. The detector's offset lies within 1 ps at tt and ss and reads -1.15 ps at ff, where detector_offset stays on the pending list (`doc/notes/detector-offset.rst`). Run B's reference is placed at that offset, so it starts at the detector's zero, and its preset lies within 0.011 unit of the loop's own code word at every corner, with close to half the decisions early and a time-interval slope of at most 0.012 ps a cycle. dj_dither fell from 7.39, 9.42 and 5.99 ps (CI run of commit a32de9e), and at ss it no longer holds the pull-in of the start. `make loop_fine` was not run on this design; its last run (commit 2d15bc1) is in `doc/notes/loop-step.rst`.
 
 The model, started from run A's measured first error with the fine gain of the dithered runs and the detector offset and window of the bench's own sweep, is compared with run A on the settling time (`tb/settle.py`). Both errors are read about the detector's zero, and the settling time is the last exit from a 15 ps band, the same at every corner, interpolated between cycles and counted from the step. The bench prints both undershoots with their cycles and the distance of the nearest later peak of either trajectory from the band, and with a distance under 2 ps it leaves settle_error_pct out, so model_agreement fails. The nearest peak stands at least 4.8 ps below the band at every corner, and the comparison is met at tt, ss and ff (`doc/notes/model-agreement.rst`).
 
@@ -121,7 +121,7 @@ The plot is made by `make plots` from the model bench at tt.
 | Fine unit's sigma from its gate and hold thresholds, shifted together | | 1.17% | 1.22% | 1.39% |
 | ngspice CPU of the block benches in CI: tuning, detector, noise | | 344, 60, 381 s | 275, 58, 397 s | 324, 61, 384 s |
 
-The figures come from @CIRUN@ (`signoff run signoff/bbpll.toml`, model estimate from schematic block benches). With the rebalanced detector the rms error at the detector in the tracking gear fell from 3.44, 5.17 and 2.32 ps (CI run of commit 2d15bc1) to 1.3 to 1.6 ps, because that error no longer holds a 3.2 ps offset. The bandwidth is computed from a Gaussian of that rms, so the bang-bang gain rose with it and track_bw now reads 25 to 38 MHz, over its 10 MHz limit; the tracking gear's kp and ki have not been changed yet, and track_bw stays on the pending list (`doc/notes/tracking-bandwidth.rst`). In thermometer mode the rounded code must walk its integral to the rounding point, and the noiseless limit cycle depends on where the 4 GHz code's fraction falls: it reads 22.7 and 23.1 ps at tt and ss and 10.8 ps at ff. Moving the needed code across a whole unit in ten steps (`python3 model/bench.py therm-sweep --params PARAMS --work DIR` on the parameters of the CI run of commit 2d15bc1) gave 11.2 to 27.2 ps at tt, 9.2 to 21.5 ps at ss and 3.3 to 22.5 ps at ff, so the row is met only where a part's fraction falls well (`doc/notes/thermometer-jitter.rst`). dj_therm is a stretch row, which gates nothing, and it is listed on the pending list. lock_time is met at tt and ff and missed at ss (6.14 us), where some starts end the search one coarse code high and pay a coarse move, because the last window's count cannot tell adjacent codes apart (`doc/notes/acquisition-pull-in.rst`). The unit's sigma is read at mid-rail, where the transmission gate is weakest, with all three devices shifted together, so it bounds the mismatch from above. `make ring_noise` checks the ring's noise estimate against a seeded transient (`doc/notes/ring-noise-check.rst`). The reference path's edges are read from 0.5 ns, after the transient's start from rest (`doc/notes/reference-edges.rst`).
+The figures come from the .ci/run of commit 8465f76 on a fresh clone, stopped after its spec benches had printed (`signoff run signoff/bbpll.toml`, model estimate from schematic block benches). With the rebalanced detector the rms error at the detector in the tracking gear fell from 3.44, 5.17 and 2.32 ps (CI run of commit 2d15bc1) to 1.3 to 1.6 ps, because that error no longer holds a 3.2 ps offset. The bandwidth is computed from a Gaussian of that rms, so the bang-bang gain rose with it and track_bw now reads 25 to 38 MHz, over its 10 MHz limit; the tracking gear's kp and ki have not been changed yet, and track_bw stays on the pending list (`doc/notes/tracking-bandwidth.rst`). In thermometer mode the rounded code must walk its integral to the rounding point, and the noiseless limit cycle depends on where the 4 GHz code's fraction falls: it reads 22.7 and 23.1 ps at tt and ss and 10.8 ps at ff. Moving the needed code across a whole unit in ten steps (`python3 model/bench.py therm-sweep --params PARAMS --work DIR` on the parameters of the CI run of commit 2d15bc1) gave 11.2 to 27.2 ps at tt, 9.2 to 21.5 ps at ss and 3.3 to 22.5 ps at ff, so the row is met only where a part's fraction falls well (`doc/notes/thermometer-jitter.rst`). dj_therm is a stretch row, which gates nothing, and it is listed on the pending list. lock_time is met at tt and ff and missed at ss (6.14 us), where some starts end the search one coarse code high and pay a coarse move, because the last window's count cannot tell adjacent codes apart (`doc/notes/acquisition-pull-in.rst`). The unit's sigma is read at mid-rail, where the transmission gate is weakest, with all three devices shifted together, so it bounds the mismatch from above. `make ring_noise` checks the ring's noise estimate against a seeded transient (`doc/notes/ring-noise-check.rst`). The reference path's edges are read from 0.5 ns, after the transient's start from rest (`doc/notes/reference-edges.rst`).
 
 The loop bench runs the model on run A's start, the same RTL around the ring as its dithered runs measured it (codes and fine gain), placed so that its first error equals run A's, and prints loop.settle_error_pct with both undershoots (the closed-loop table above). model_agreement is met at tt (7.5%) and ss (7.0%) and missed at ff (35%), where the model's undershoot crosses the 10 ps band and run A's does not (`doc/notes/model-agreement.rst`); it is on the pending list.
 
