@@ -547,7 +547,7 @@ will cover them.
        band at every corner. Its tests in ``tests/test_settle.py`` cover
        peaks within 0.2 ps of the band on either side, a slew twice as fast,
        a mirrored trajectory and missing or garbled records. The figures are
-       9.7, 10.8 and 3.5% at tt, ss and ff in the .ci/run of commit 8465f76 on a fresh clone, stopped after its spec benches had printed (schematic), with
+       9.7, 10.8 and 3.5% at tt, ss and ff in the CI run of commit b7f1ae0 (``.ci/run`` on a fresh clone) (schematic), with
        the nearest later peak 4.8 to 5.8 ps below the band, so
        model_agreement is met.
    * - DR-37
@@ -572,7 +572,7 @@ will cover them.
        ``loop.preset_error_units`` is the preset minus the loop filter's
        integral logged by the d_cosim wrapper, printed with the window's
        share of early decisions and the time-interval slope (tests in
-       ``tests/test_measure.py`` on known code logs). In the .ci/run of commit 8465f76 on a fresh clone, stopped after its spec benches had printed (schematic) the preset lies -0.0060, -0.0011 and
+       ``tests/test_measure.py`` on known code logs). In the CI run of commit b7f1ae0 (``.ci/run`` on a fresh clone) (schematic) the preset lies -0.0060, -0.0011 and
        -0.0104 unit from the code word at tt, ss and ff, with 0.47 to 0.50
        of the decisions early and slopes of 0.002 to 0.012 ps a cycle, and
        dj_dither reads 5.86, 4.83 and 6.35 ps.
@@ -609,7 +609,7 @@ will cover them.
        ff slow_cold fast_hot" -benches deck:tb/cells/bbpd_sweep.sp``) reads
        -0.34, 0.71 and -1.15 ps at tt, ss and ff, and 0.45 and -0.95 ps at
        slow_cold and fast_hot, and the loop bench's own sweep gives the same
-       three corner figures in the .ci/run of commit 8465f76 on a fresh clone, stopped after its spec benches had printed. ff still misses 1 ps, so
+       three corner figures in the CI run of commit b7f1ae0 (``.ci/run`` on a fresh clone). ff still misses 1 ps, so
        detector_offset stays on the pending list.
    * - DR-40
      - An envelope through the error's peaks still jumps by 13 ns for a
@@ -628,7 +628,7 @@ will cover them.
        window, with the share of early decisions printed.
      - ``loop.preset_error_units`` is read from the logged integral over
        run B's last 32 cycles, with run_b_early_share beside it, against
-       1/32 unit, a quarter of the tracking kp of 1/8 in use. Met at every corner in the .ci/run of commit 8465f76 on a fresh clone, stopped after its spec benches had printed (figures under DR-37).
+       1/32 unit, a quarter of the tracking kp of 1/8 in use. Met at every corner in the CI run of commit b7f1ae0 (``.ci/run`` on a fresh clone) (figures under DR-37).
    * - DR-42
      - Settled levels taken from the end of the dithered characterisation
        keep the coarse creep, so runs measured 92 to 217 ns later drift.

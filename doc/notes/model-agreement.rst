@@ -119,7 +119,7 @@ The nearest later peak stands 4.79 ps below the band, and settle_error_pct is
 detector's zero, which for the transistor loop is a late limit-cycle swing
 rather than the first overshoot.
 
-In the .ci/run of commit 8465f76 on a fresh clone, stopped after its spec benches had printed (schematic) the comparison reads as follows, and model_agreement
+In the CI run of commit b7f1ae0 (``.ci/run`` on a fresh clone) (schematic) the comparison reads as follows, and model_agreement
 is met at every corner.
 
 .. list-table::

@@ -21,7 +21,7 @@ pontstack-clock is the clock IP of a stacked-memory PHY: a bang-bang digital PLL
 
 ## Results
 
-Every figure below is from schematic simulation (no analog layout exists; the logic's layout comes from the stock OpenROAD flow) and names the command that reproduces it. Each table names its run: the oscillator and closed-loop tables come from the held coarse nets and the phase-timed fine units (runs of commits 742b791 and a32de9e), and the other tables, unless they say otherwise, from the CI run of commit 2d15bc1 on the earlier bank (`.ci/run` on a fresh clone with an empty HOME), and CPU figures are the user and system time of each ngspice process, from `/usr/bin/time`. `make dco`, `make startup` and `make loop` run one bench at the corner given by `CORNER` (tt by default), and `signoff run signoff/bbpll.toml` runs every bench at tt, ss and ff.
+Every figure below is from schematic simulation (no analog layout exists; the logic's layout comes from the stock OpenROAD flow) and names the command that reproduces it. Each table names its run: the closed-loop and phase-domain model tables come from the CI run of commit b7f1ae0 (`.ci/run` on a fresh clone with an empty HOME), the oscillator table from the dco bench runs of commit 742b791, which that CI run repeated, and the other tables, unless they say otherwise, from the CI run of commit 2d15bc1 on the earlier bank, and CPU figures are the user and system time of each ngspice process, from `/usr/bin/time`. `make dco`, `make startup` and `make loop` run one bench at the corner given by `CORNER` (tt by default), and `signoff run signoff/bbpll.toml` runs every bench at tt, ss and ff.
 
 ### Oscillator range
 
@@ -46,11 +46,11 @@ The plot is made by `make plots` from the tuning table of the dco bench at tt.
 | Fine plates settled from 0 V at the start of that run, lowest plate voltage | within the first code's dwell, not below -0.15 V | 0.32 ns, -0.020 V | 0.59 ns, -0.015 V | 0.24 ns, -0.025 V |
 | Largest distance of a switching fine unit's node from its holder's level (fine_switch, the project's row) | at most 10% of vdd | 3.19% | 2.83% | 2.99% |
 | Phase flops' setup and hold, from the register's unit bits (phase_setup, phase_hold, the project's rows) | above 0 | 184 and 53 ps | 143 and 90 ps | 214 and 27 ps |
-| ngspice CPU of the dco bench, run alone | 10 min planned | 1151 s | 1508 s | 1452 s |
+| ngspice CPU of the dco bench, in CI | 10 min planned | 1116 s | 1259 s | 1214 s |
 
 Each coarse row's holder clamps an off switch net's tops as the row's own switch clamps its dips, so the net returns to its level within a cycle or two, and the drivers of bits 5 and 6 are repeated two and four times, so that a step of those bits settles within band 3's dwell at ss; with one driver each the tuning decks read the carries of bits 5 and 6 at ss while they still switched. The fine unit enables pass from the retiming register through 16 phase flops in the dco (`cells/phase_ff.sch`), whose master closes on a quarter-period pulse of p3 and p1, clear of the corner spread of the register's output timing, and whose slave opens on n3's fall, so every unit switches in the middle of p2's high plateau. The dco bench runs the units through the register, clocked by div16, and the phase flops at the 4 GHz point, rotating them by the fine code every clk_mod period. At the crossings (`make crossings`, commit 742b791) the dco bench gives band_overlap and fine_span of 0.436 and 1.772 at slow_cold and 0.382 and 1.619 at fast_hot, creep of 0.0091 and 0.0008 unit, fine_switch of 1.03% and 5.08% of vdd, and phase setup and hold of 164 and 63 ps and 188 and 52 ps. With 0.30 fF on every local net the creep reads 0.0039 and 0.0013 unit at tt and ff but 0.077 unit at ss, where the doubled wire slows the release again (`doc/notes/coarse-holder.rst`); the creep row is judged at the specification's wire load. The fine span moves with the corner, because the transmission gate's channel and junctions, part of every unit, do not follow the capacitor spread (`doc/notes/fine-plates.rst`). The divider divides by exactly 16 at the highest frequency each corner's search can visit, 9.66 GHz at tt and 7.69 GHz at ss (`tclsh scripts/sim.tcl -corner CORNER -param band=N tb/cells/div.sp`, run on the earlier ring of commit 2d15bc1), and 9.51 GHz at ff.
 
-The figures of this table come from `tclsh scripts/dco_bench.tcl -corner CORNER` on commit 742b791 (schematic), run outside CI; in the CI run of commit a32de9e the dco bench did not finish within its 50-minute time-out.
+The figures of this table come from `tclsh scripts/dco_bench.tcl -corner CORNER` on commit 742b791 (schematic), run outside CI, and the CI run of commit b7f1ae0 (`.ci/run` on a fresh clone) printed the same figures at every corner, with the CPU given in the last row.
 
 ### Start-up and retiming register
 
@@ -91,11 +91,11 @@ The plot is made by `make plots` from the errors that run A at tt wrote.
 | Run B deterministic jitter, dithered, tracking gear (dj_dither) | 12 ps | 5.86 ps | 4.83 ps | 6.35 ps |
 | Run C shortest high or low time across lock, gear shift and mode switch (pulse_loop) | 40% | 49.9% | 49.3% | 49.6% |
 | Devices in the analog top | 480 planned | 787 | 787 | 787 |
-| CPU of the characterisation: static pairs, dithered pair, static long run, detector sweep | | 123, 1057, 507, 64 s | 118, 997, 496, 62 s | 127, 1072, 531, 64 s |
-| CPU of runs A, B and C, in CI | 17, 21 and 8 min planned | 998, 1033, 338 s | 960, 995, 328 s | 1087, 1056, 338 s |
-| Wall time of runs A, B and C side by side, in CI | | 1140 s | 1096 s | 1214 s |
+| CPU of the characterisation: static pairs, dithered pair, static long run, detector sweep | | 131, 1036, 506, 62 s | 128, 987, 473, 62 s | 137, 1031, 500, 61 s |
+| CPU of runs A, B and C, in CI | 17, 21 and 8 min planned | 906, 936, 330 s | 841, 861, 310 s | 905, 916, 337 s |
+| Wall time of runs A, B and C side by side, in CI | | 1192 s | 1119 s | 1181 s |
 
-The figures come from `signoff run signoff/bbpll.toml` in the .ci/run of commit 8465f76 on a fresh clone, stopped after its spec benches had printed (schematic), read from its logs, and CPU is each ngspice process's user and system time from `/usr/bin/time`. The analog top holds 787 devices, four more than before for the detector's series gates and its dummy inverter. The detector's offset lies within 1 ps at tt and ss and reads -1.15 ps at ff, where detector_offset stays on the pending list (`doc/notes/detector-offset.rst`). Run B's reference is placed at that offset, so it starts at the detector's zero, and its preset lies within 0.011 unit of the loop's own code word at every corner, with close to half the decisions early and a time-interval slope of at most 0.012 ps a cycle. dj_dither fell from 7.39, 9.42 and 5.99 ps (CI run of commit a32de9e), and at ss it no longer holds the pull-in of the start. `make loop_fine` was not run on this design; its last run (commit 2d15bc1) is in `doc/notes/loop-step.rst`.
+The figures come from `signoff run signoff/bbpll.toml` in the CI run of commit b7f1ae0 (`.ci/run` on a fresh clone) (schematic), read from its logs, and CPU is each ngspice process's user and system time from `/usr/bin/time`. The analog top holds 787 devices, four more than before for the detector's series gates and its dummy inverter. The detector's offset lies within 1 ps at tt and ss and reads -1.15 ps at ff, where detector_offset stays on the pending list (`doc/notes/detector-offset.rst`). Run B's reference is placed at that offset, so it starts at the detector's zero, and its preset lies within 0.011 unit of the loop's own code word at every corner, with close to half the decisions early and a time-interval slope of at most 0.012 ps a cycle. dj_dither fell from 7.39, 9.42 and 5.99 ps (CI run of commit a32de9e), and at ss it no longer holds the pull-in of the start. `make loop_fine` was not run on this design; its last run (commit 2d15bc1) is in `doc/notes/loop-step.rst`.
 
 The model, started from run A's measured first error with the fine gain of the dithered runs and the detector offset and window of the bench's own sweep, is compared with run A on the settling time (`tb/settle.py`). Both errors are read about the detector's zero, and the settling time is the last exit from a 15 ps band, the same at every corner, interpolated between cycles and counted from the step. The bench prints both undershoots with their cycles and the distance of the nearest later peak of either trajectory from the band, and with a distance under 2 ps it leaves settle_error_pct out, so model_agreement fails. The nearest peak stands at least 4.8 ps below the band at every corner, and the comparison is met at tt, ss and ff (`doc/notes/model-agreement.rst`).
 
@@ -119,9 +119,9 @@ The plot is made by `make plots` from the model bench at tt.
 | Deterministic jitter, thermometer mode, noiseless model (dj_therm, stretch) | 12 ps | 22.7 ps | 23.1 ps | 10.8 ps |
 | Largest dither or DWA spur, unit mismatch from 5 fixed seeds (spur, stretch) | -35 dBc | -57.8 dBc | -56.9 dBc | -65.5 dBc |
 | Fine unit's sigma from its gate and hold thresholds, shifted together | | 1.17% | 1.22% | 1.39% |
-| ngspice CPU of the block benches in CI: tuning, detector, noise | | 344, 60, 381 s | 275, 58, 397 s | 324, 61, 384 s |
+| ngspice CPU of the block benches in CI: tuning, detector, noise | | 312, 63, 390 s | 298, 61, 397 s | 362, 63, 400 s |
 
-The figures come from the .ci/run of commit 8465f76 on a fresh clone, stopped after its spec benches had printed (`signoff run signoff/bbpll.toml`, model estimate from schematic block benches). With the rebalanced detector the rms error at the detector in the tracking gear fell from 3.44, 5.17 and 2.32 ps (CI run of commit 2d15bc1) to 1.3 to 1.6 ps, because that error no longer holds a 3.2 ps offset. The bandwidth is computed from a Gaussian of that rms, so the bang-bang gain rose with it and track_bw now reads 25 to 38 MHz, over its 10 MHz limit; the tracking gear's kp and ki have not been changed yet, and track_bw stays on the pending list (`doc/notes/tracking-bandwidth.rst`). In thermometer mode the rounded code must walk its integral to the rounding point, and the noiseless limit cycle depends on where the 4 GHz code's fraction falls: it reads 22.7 and 23.1 ps at tt and ss and 10.8 ps at ff. Moving the needed code across a whole unit in ten steps (`python3 model/bench.py therm-sweep --params PARAMS --work DIR` on the parameters of the CI run of commit 2d15bc1) gave 11.2 to 27.2 ps at tt, 9.2 to 21.5 ps at ss and 3.3 to 22.5 ps at ff, so the row is met only where a part's fraction falls well (`doc/notes/thermometer-jitter.rst`). dj_therm is a stretch row, which gates nothing, and it is listed on the pending list. lock_time is met at tt and ff and missed at ss (6.14 us), where some starts end the search one coarse code high and pay a coarse move, because the last window's count cannot tell adjacent codes apart (`doc/notes/acquisition-pull-in.rst`). The unit's sigma is read at mid-rail, where the transmission gate is weakest, with all three devices shifted together, so it bounds the mismatch from above. `make ring_noise` checks the ring's noise estimate against a seeded transient (`doc/notes/ring-noise-check.rst`). The reference path's edges are read from 0.5 ns, after the transient's start from rest (`doc/notes/reference-edges.rst`).
+The figures come from the CI run of commit b7f1ae0 (`.ci/run` on a fresh clone) (`signoff run signoff/bbpll.toml`, model estimate from schematic block benches). With the rebalanced detector the rms error at the detector in the tracking gear fell from 3.44, 5.17 and 2.32 ps (CI run of commit 2d15bc1) to 1.3 to 1.6 ps, because that error no longer holds a 3.2 ps offset. The bandwidth is computed from a Gaussian of that rms, so the bang-bang gain rose with it and track_bw now reads 25 to 38 MHz, over its 10 MHz limit; the tracking gear's kp and ki have not been changed yet, and track_bw stays on the pending list (`doc/notes/tracking-bandwidth.rst`). In thermometer mode the rounded code must walk its integral to the rounding point, and the noiseless limit cycle depends on where the 4 GHz code's fraction falls: it reads 22.7 and 23.1 ps at tt and ss and 10.8 ps at ff. Moving the needed code across a whole unit in ten steps (`python3 model/bench.py therm-sweep --params PARAMS --work DIR` on the parameters of the CI run of commit 2d15bc1) gave 11.2 to 27.2 ps at tt, 9.2 to 21.5 ps at ss and 3.3 to 22.5 ps at ff, so the row is met only where a part's fraction falls well (`doc/notes/thermometer-jitter.rst`). dj_therm is a stretch row, which gates nothing, and it is listed on the pending list. lock_time is met at tt and ff and missed at ss (6.14 us), where some starts end the search one coarse code high and pay a coarse move, because the last window's count cannot tell adjacent codes apart (`doc/notes/acquisition-pull-in.rst`). The unit's sigma is read at mid-rail, where the transmission gate is weakest, with all three devices shifted together, so it bounds the mismatch from above. `make ring_noise` checks the ring's noise estimate against a seeded transient (`doc/notes/ring-noise-check.rst`). The reference path's edges are read from 0.5 ns, after the transient's start from rest (`doc/notes/reference-edges.rst`).
 
 The loop bench runs the model on run A's start, the same RTL around the ring as its dithered runs measured it (codes and fine gain), placed so that its first error equals run A's, and prints loop.settle_error_pct with both undershoots (the closed-loop table above). model_agreement is met at tt (7.5%) and ss (7.0%) and missed at ff (35%), where the model's undershoot crosses the 10 ps band and run A's does not (`doc/notes/model-agreement.rst`); it is on the pending list.
 
@@ -239,7 +239,7 @@ The tests (measurement code, the logic's Icarus benches and the d_cosim smoke ru
 
     make test
 
-Each installs what it needs first (`scripts/setup.sh`). `make signoff` runs the whole sign-off, `make plots` redraws the lock transient, the tuning curves, the phase noise and the logic's layout from the last loop, dco, model and flow runs, and `.ci/run` does everything that CI does. CI runs the loop bench at three corners side by side with the other benches, which run at a lower priority (`nice -n 10`) so that the loop bench's chain of characterisation and run B keeps its cores, and the tests beside them. Its last run (commit 2d15bc1, fresh clone, empty HOME, 8 cores, nothing else running) took 2908 s, 48 minutes in all, under the 60 aimed at: 38 minutes for the benches, 11 for the planted faults, and the tests beside them. The tests passed (394, and the one known miss as an expected failure), and sign-off ended SIGNOFF OPEN (21 of 26 spec items, 3 of 4 faults) with every failing item on the pending list. CI's time moves with the machine's load: the run before it (commit fb9fd53) took 2663 s. The specification aims CI at 30 minutes, which a 36-cycle transistor loop run after its characterisation cannot meet on 8 cores.
+Each installs what it needs first (`scripts/setup.sh`). `make signoff` runs the whole sign-off, `make plots` redraws the lock transient, the tuning curves, the phase noise and the logic's layout from the last loop, dco, model and flow runs, and `.ci/run` does everything that CI does. CI runs every bench at three corners side by side, and the tests beside them. Its last run (commit b7f1ae0, fresh clone, empty HOME, 8 cores, nothing else running) took 3367 s, 56 minutes in all, under the 60 aimed at: 48 minutes for the benches, 8 for the planted faults, and the tests beside them. The tests passed (519, and the one known miss as an expected failure), and sign-off ended SIGNOFF OPEN (27 of 32 spec items, 3 of 4 faults) with every failing item on the pending list. `signoff run` starts as many commands as it is given cores, so with the default of 8 the flow (about 30 minutes on two cores) began only after 38 minutes, behind the dco, loop, output, model and power benches, and a run of commit 8465f76 was on course for about 80 minutes when it was stopped. CI therefore calls `signoff run -j 18`, which starts all 18 bench commands at once, and the priorities decide the cores: the loop bench and the flow at the normal priority, the dco bench at `nice -n 5`, and the rest at `nice -n 10`. The landing run of commit 9ae2fd8 did not finish within 7200 s, and its spec phase alone took 6116 s; its logs were not kept, so the cause is not known beyond the flow's late start.
 
 ## Layout of the sources
 
