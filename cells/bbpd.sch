@@ -4,13 +4,14 @@ K {}
 V {}
 S {}
 E {}
-T {4-fin pair and tail keep the input offset near 10 mV sigma} -160 260 0 0 0.2 0.2 {}
+T {4-fin pair keeps the input offset near 10 mV sigma} -160 260 0 0 0.2 0.2 {}
+T {16-fin tail: a stronger tail shortens the sampling delay most at ss, which centres the offset at every corner} -160 290 0 0 0.2 0.2 {}
 T {cross-coupled pairs at 2 fins, resolve 1 ps in well under 100 ps} -160 -120 0 0 0.2 0.2 {}
 T {1-fin bridge keeps the losing output pulled low after the inputs swing} -120 380 0 0 0.2 0.2 {}
 T {1-fin precharge on outputs and pair drains clears memory} -360 -160 0 0 0.2 0.2 {}
 T {fb is compared with its own complement one inverter later,} -760 -200 0 0 0.2 0.2 {}
 T {so the pair crossing lags fb by about the latch aperture} -760 -170 0 0 0.2 0.2 {}
-T {fb inverter is two 1-fin gates in series, like the tail and input pair,} -760 -140 0 0 0.2 0.2 {}
+T {fb inverter is two gates in series, like the tail and input pair, 2-fin on the pull-down that sets fbb's fall,} -760 -140 0 0 0.2 0.2 {}
 T {so its delay tracks the latch's sampling delay across corners} -760 -110 0 0 0.2 0.2 {}
 T {1-fin dummy inverter on fbd matches the gate load fbb sees from N15 and N16} -760 300 0 0 0.2 0.2 {}
 T {1-fin nand latch holds the decision while both outputs precharge} 460 -160 0 0 0.2 0.2 {}
@@ -20,7 +21,7 @@ C {opin.sym} 1040 -200 0 0 {name=p3 lab=early}
 C {opin.sym} 1040 -160 0 0 {name=p4 lab=early_b}
 C {iopin.sym} -800 -300 0 0 {name=p5 lab=vdd}
 C {iopin.sym} -800 420 0 0 {name=p6 lab=vss}
-C {nmos_lvt.sym} 0 320 0 0 {name=N1 nfin=4 l=20n}
+C {nmos_lvt.sym} 0 320 0 0 {name=N1 nfin=16 l=20n}
 C {lab_pin.sym} -20 320 0 0 {name=l1 lab=clk}
 C {lab_pin.sym} 20 290 0 0 {name=l2 lab=tail}
 C {lab_pin.sym} 20 320 0 0 {name=l3 lab=vss}
@@ -85,7 +86,7 @@ C {lab_pin.sym} -700 -40 0 0 {name=l49 lab=fb}
 C {lab_pin.sym} -660 -70 0 0 {name=l50 lab=pmid}
 C {lab_pin.sym} -660 -40 0 0 {name=l51 lab=vdd}
 C {lab_pin.sym} -660 -10 0 0 {name=l52 lab=fbb}
-C {nmos_lvt.sym} -680 100 0 0 {name=N14 nfin=1 l=20n}
+C {nmos_lvt.sym} -680 100 0 0 {name=N14 nfin=2 l=20n}
 C {lab_pin.sym} -700 100 0 0 {name=l53 lab=fb}
 C {lab_pin.sym} -660 70 0 0 {name=l54 lab=fbb}
 C {lab_pin.sym} -660 100 0 0 {name=l55 lab=vss}
@@ -178,7 +179,7 @@ C {lab_pin.sym} -700 -120 0 0 {name=l121 lab=fb}
 C {lab_pin.sym} -660 -150 0 0 {name=l122 lab=vdd}
 C {lab_pin.sym} -660 -120 0 0 {name=l123 lab=vdd}
 C {lab_pin.sym} -660 -90 0 0 {name=l124 lab=pmid}
-C {nmos_lvt.sym} -680 200 0 0 {name=N26 nfin=1 l=20n}
+C {nmos_lvt.sym} -680 200 0 0 {name=N26 nfin=2 l=20n}
 C {lab_pin.sym} -700 200 0 0 {name=l125 lab=fb}
 C {lab_pin.sym} -660 170 0 0 {name=l126 lab=nmid}
 C {lab_pin.sym} -660 200 0 0 {name=l127 lab=vss}
