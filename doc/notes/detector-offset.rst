@@ -77,13 +77,107 @@ At ff the offset still exceeds 1 ps, so the requirement is not yet met there.
 Remaining offset at ff
 ----------------------
 
-Every change of the first inverter's strength moves the offset in proportion
-to the corner's delays, so it shifts ss about 1.5 times as far as ff. A 2-fin
-lower device in the series pull-down (schematic, ``tclsh scripts/rerun.tcl
--name det_v9 -corners "ss ff" -benches deck:tb/cells/bbpd_sweep.sp``) moved
-the offset to -0.14 ps at ff but to 2.22 ps at ss, and the slowest resolve
-read 64.6 and 138.5 ps. Since ss and ff lie 1.86 ps apart on the present
-sizing, a shift of this kind meets both limits only if it moves ff by 0.15 to
-0.19 ps, which is finer than one fin gives. The present sizing is kept, and the
-row stays open at ff. The earlier sizings tried while the dummy inverter and
-the series gates were chosen were not recorded with their figures.
+After that fix the offset still read -1.15 ps at ff. A change of the first
+inverter's strength moves the offset in proportion to the corner's delays,
+so it shifts ss about 1.5 times as far as ff, and ss and ff lay 1.86 ps
+apart. The latch's tail moves the offset the other way and shifts ss about
+2.7 times as far as ff, so a stronger tail both lowers the offset and narrows
+the spread. The two knobs together centre it. Every sizing below was run with
+``tclsh scripts/rerun.tcl -name NAME -corners "ss ff" -benches
+deck:tb/cells/bbpd_sweep.sp`` (schematic, 2 ps), the last four at all five
+points.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Tail fins
+     - Series pull-down fins (upper, lower)
+     - tt (ps)
+     - ss (ps)
+     - ff (ps)
+     - slow_cold (ps)
+     - fast_hot (ps)
+   * - 4
+     - 1, 1
+     - -0.34
+     - 0.71
+     - -1.15
+     - 0.45
+     - -0.95
+   * - 4
+     - 1, 2
+     -
+     - 2.22
+     - -0.14
+     -
+     -
+   * - 3
+     - 1, 1
+     -
+     - 2.28
+     - -0.56
+     -
+     -
+   * - 6
+     - 1, 1
+     -
+     - -0.43
+     - -1.78
+     -
+     -
+   * - 8
+     - 1, 1
+     -
+     - -1.32
+     - -1.87
+     -
+     -
+   * - 6
+     - 1, 2
+     -
+     - 1.08
+     - -0.70
+     -
+     -
+   * - 8
+     - 1, 2
+     - -0.05
+     - 0.44
+     - -0.79
+     - 0.24
+     - -1.16
+   * - 11
+     - 2, 2
+     - 0.32
+     - 0.98
+     - -0.46
+     - 1.09
+     - -0.32
+   * - 12
+     - 2, 2
+     - 0.27
+     - 0.67
+     - -0.50
+     - 1.04
+     - -0.38
+   * - 14
+     - 2, 2
+     - 0.17
+     - 0.53
+     - -0.58
+     - 0.93
+     - -0.49
+   * - 16
+     - 2, 2
+     - 0.08
+     - 0.40
+     - -0.66
+     - 0.82
+     - -0.60
+
+A 2-fin dummy inverter on fbd with the lower pull-down at 2 fins read the same
+as without it (2.22 and -0.14 ps at ss and ff). The design keeps the 16-fin
+tail with both series pull-down devices at 2 fins. Its offset lies within 1 ps
+at all five points, slow_cold with the least margin (0.18 ps), and the slowest
+resolve fell to 84.3, 128.1 and 58.2 ps at tt, ss and ff and 95.5 and 83.7 ps
+at the crossings (hold droop 5.4 to 29.6 mV).
