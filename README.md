@@ -123,7 +123,6 @@ The plot is made by `make plots` from the model bench at tt.
 
 The figures come from the CI run of commit b7f1ae0 (`.ci/run` on a fresh clone) (`signoff run signoff/bbpll.toml`, model estimate from schematic block benches). With the rebalanced detector the rms error at the detector in the tracking gear fell from 3.44, 5.17 and 2.32 ps (CI run of commit 2d15bc1) to 1.3 to 1.6 ps, because that error no longer holds a 3.2 ps offset. The bandwidth is computed from a Gaussian of that rms, so the bang-bang gain rose with it and track_bw now reads 25 to 38 MHz, over its 10 MHz limit; the tracking gear's kp and ki have not been changed yet, and track_bw stays on the pending list (`doc/notes/tracking-bandwidth.rst`). In thermometer mode the rounded code must walk its integral to the rounding point, and the noiseless limit cycle depends on where the 4 GHz code's fraction falls: it reads 22.7 and 23.1 ps at tt and ss and 10.8 ps at ff. Moving the needed code across a whole unit in ten steps (`python3 model/bench.py therm-sweep --params PARAMS --work DIR` on the parameters of the CI run of commit 2d15bc1) gave 11.2 to 27.2 ps at tt, 9.2 to 21.5 ps at ss and 3.3 to 22.5 ps at ff, so the row is met only where a part's fraction falls well (`doc/notes/thermometer-jitter.rst`). dj_therm is a stretch row, which gates nothing, and it is listed on the pending list. lock_time is met at tt and ff and missed at ss (6.14 us), where some starts end the search one coarse code high and pay a coarse move, because the last window's count cannot tell adjacent codes apart (`doc/notes/acquisition-pull-in.rst`). The unit's sigma is read at mid-rail, where the transmission gate is weakest, with all three devices shifted together, so it bounds the mismatch from above. `make ring_noise` checks the ring's noise estimate against a seeded transient (`doc/notes/ring-noise-check.rst`). The reference path's edges are read from 0.5 ns, after the transient's start from rest (`doc/notes/reference-edges.rst`).
 
-The loop bench runs the model on run A's start, the same RTL around the ring as its dithered runs measured it (codes and fine gain), placed so that its first error equals run A's, and prints loop.settle_error_pct with both undershoots (the closed-loop table above). model_agreement is met at tt (7.5%) and ss (7.0%) and missed at ff (35%), where the model's undershoot crosses the 10 ps band and run A's does not (`doc/notes/model-agreement.rst`); it is on the pending list.
 
 ### Logic
 
