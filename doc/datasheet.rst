@@ -510,8 +510,8 @@ fast_hot (ff, 0.665 V, 125 C, capacitors +15%).
      - 49.8%, 49.4 to 51.1%
      - 49.7%, 49.3 to 51.0%
    * - detector deck (``tb/cells/bbpd_sweep.sp``): offset, slowest resolve
-     - 3.95 ps, 103.0 ps
-     - 2.56 ps, 93.7 ps
+     - 0.82 ps, 95.5 ps
+     - -0.60 ps, 83.7 ps
    * - divider deck (``tb/cells/div.sp``): divides by 8 and 16
      - yes, at 4.31 GHz
      - yes, at 5.03 GHz
@@ -524,7 +524,10 @@ met. With junctions on every device the register deck now finds its operating
 point at slow_cold without the 10 Gohm shunt that the earlier cells needed.
 All figures are from ``make crossings`` on the resized ring, schematic, the
 output bench's from its rerun with the rebuilt clock gate (``tclsh
-scripts/rerun.tcl -name crossings -benches output -corners CORNER``).
+scripts/rerun.tcl -name crossings -benches output -corners CORNER``) and the
+detector deck's from its rerun on the centred detector (``tclsh
+scripts/rerun.tcl -name det_final -corners "tt ss ff slow_cold fast_hot"
+-benches deck:tb/cells/bbpd_sweep.sp``, at the loop's 2 ps step).
 
 Power
 -----
