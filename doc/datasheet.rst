@@ -96,10 +96,10 @@ Characteristics
      - 4.29, 6.14 and 4.06 us at tt, ss and ff
      - model bench, worst of 8 start phases
    * - Random jitter, 100 kHz to 100 MHz, dithered
-     - 0.75 to 0.82 ps rms
+     - 0.72 to 0.81 ps rms
      - model estimate from device noise and simulated sensitivities
    * - Deterministic jitter, dithered, tracking gear
-     - 4.8 to 6.4 ps peak to peak
+     - 5.2 to 6.6 ps peak to peak
      - transistor loop run B, last 32 reference cycles
    * - Output duty cycle under threshold mismatch
      - 48.7 to 51.0%
@@ -331,7 +331,7 @@ fallback: the rounded sum drives units 0 to code-1, and kp is never below 1/2
 there, because the rounded code moves only when the sum crosses half a unit.
 The mode is switched at run time by register 4 without a glitch at the output.
 
-Every jitter figure is given in both modes at 4 GHz and 250 MHz, from the CI run of commit b7f1ae0 (schematic and model). Random
+Every jitter figure is given in both modes at 4 GHz and 250 MHz, from the CI run of commit 1d98e45 (schematic and model). Random
 jitter is always a model estimate, integrated from 100 kHz to 100 MHz from the
 ring's device noise (impulse sensitivity from charge kicks and .noise at 16
 bias points of the cycle), the reference path and the quantisation noise of the
@@ -351,37 +351,37 @@ the reference over 32 reference cycles in the tracking gear.
      - ff
    * - random jitter, dithered (5 ps, stretch 4 ps), model estimate
      - 0.80 ps
-     - 0.82 ps
-     - 0.75 ps
+     - 0.81 ps
+     - 0.72 ps
    * - random jitter, thermometer (5 ps, stretch), model estimate
-     - 1.37 ps
-     - 1.47 ps
-     - 0.84 ps
+     - 1.38 ps
+     - 1.46 ps
+     - 0.83 ps
    * - deterministic jitter, dithered (12 ps), transistor loop run B
-     - 5.86 ps
-     - 4.83 ps
-     - 6.35 ps
+     - 6.62 ps
+     - 5.54 ps
+     - 5.20 ps
    * - deterministic jitter, thermometer (12 ps, stretch), model
-     - 22.7 ps
-     - 23.1 ps
-     - 10.8 ps
+     - 28.3 ps
+     - 21.2 ps
+     - 11.7 ps
    * - largest dither or DWA spur (-35 dBc, stretch), model with unit
        mismatch from 5 fixed seeds
-     - -57.8 dBc
+     - -57.6 dBc
      - -56.9 dBc
-     - -65.5 dBc
+     - -64.7 dBc
    * - tracking bandwidth, dithered (10 MHz), model
-     - 37.6 MHz
-     - 29.0 MHz
-     - 25.2 MHz
+     - 40.4 MHz
+     - 30.7 MHz
+     - 34.5 MHz
 
 The dithered mode's deterministic jitter is set by the modulator's swing of
 about 2.3 clk_mod periods times the fine unit. In thermometer mode the rounded
 code must walk its integral to the rounding point, and the noiseless limit
 cycle reads 22.7 and 23.1 ps at tt and ss, past the stretch row's 12 ps
 (pending list). The tracking bandwidth is computed from a Gaussian of the rms
-error at the detector. With the detector balanced that rms fell to 1.3 to
-1.6 ps, the bang-bang gain rose with it, and the bandwidth now exceeds its
+error at the detector. With the detector balanced that rms fell to 1.2 to
+1.3 ps, the bang-bang gain rose with it, and the bandwidth now exceeds its
 10 MHz limit at every corner, so the tracking gear's kp and ki must be set
 again (pending list, note on the tracking bandwidth).
 
@@ -415,10 +415,9 @@ coarse bank was rebuilt from unit cells and the fine units were put behind
 transmission gates, and the output's two clock gates became one cell whose
 static latch stops the true phase low and the complement high (note on the
 output after both gates stop). The misses are on the pending list with their
-causes. In the CI run of commit b7f1ae0 they are lock_time at ss, where some
+causes. In the CI run of commit 1d98e45 they are lock_time at ss, where some
 starts end the search one coarse code high and pay a coarse move, track_bw,
-which now exceeds its limit at every corner, detector_offset at ff (-1.15 ps),
-and the stretch row dj_therm at tt and ss. model_agreement, missed at ff in
+which now exceeds its limit at every corner, and the stretch row dj_therm. model_agreement, missed at ff in
 the run that made the row table, is met at every corner in that run. The routed logic misses its 800 ps clk_mod period
 at the slow corner (note on logic timing), and the logic bench keeps its
 failing cases as counted misses, listed in the README.

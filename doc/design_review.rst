@@ -547,8 +547,8 @@ will cover them.
        band at every corner. Its tests in ``tests/test_settle.py`` cover
        peaks within 0.2 ps of the band on either side, a slew twice as fast,
        a mirrored trajectory and missing or garbled records. The figures are
-       9.7, 10.8 and 3.5% at tt, ss and ff in the CI run of commit b7f1ae0 (``.ci/run`` on a fresh clone) (schematic), with
-       the nearest later peak 4.8 to 5.8 ps below the band, so
+       11.2, 7.0 and 2.6% at tt, ss and ff in the CI run of commit 1d98e45 (``.ci/run`` on a fresh clone) (schematic), with
+       the nearest later peak 3.3 to 7.2 ps below the band, so
        model_agreement is met.
    * - DR-37
      - Run B is not started in lock: its preset misses the applied code by
@@ -572,10 +572,10 @@ will cover them.
        ``loop.preset_error_units`` is the preset minus the loop filter's
        integral logged by the d_cosim wrapper, printed with the window's
        share of early decisions and the time-interval slope (tests in
-       ``tests/test_measure.py`` on known code logs). In the CI run of commit b7f1ae0 (``.ci/run`` on a fresh clone) (schematic) the preset lies -0.0060, -0.0011 and
-       -0.0104 unit from the code word at tt, ss and ff, with 0.47 to 0.50
-       of the decisions early and slopes of 0.002 to 0.012 ps a cycle, and
-       dj_dither reads 5.86, 4.83 and 6.35 ps.
+       ``tests/test_measure.py`` on known code logs). In the CI run of commit 1d98e45 (``.ci/run`` on a fresh clone) (schematic) the preset lies -0.0029, -0.0016 and
+       -0.0094 unit from the code word at tt, ss and ff, with 0.44 to 0.53
+       of the decisions early and slopes of 0.009 to 0.031 ps a cycle, and
+       dj_dither reads 6.62, 5.54 and 5.20 ps.
    * - DR-38
      - The fine units switch at a ring phase that moves with the corner,
        0.36 to 0.49 of the period after p2 rises at ss and 0.06 to 0.13 at
@@ -603,14 +603,14 @@ will cover them.
      - medium
      - A matching dummy gate and inverter sizes that track the latch, under
        1 ps at every corner and crossing.
-     - A 1-fin dummy inverter on fbd and a first inverter of two 1-fin
-       gates in series (note on the detector offset). The sweep at 2 ps
-       (schematic, ``tclsh scripts/rerun.tcl -name detector_h -corners "tt ss
-       ff slow_cold fast_hot" -benches deck:tb/cells/bbpd_sweep.sp``) reads
-       -0.34, 0.71 and -1.15 ps at tt, ss and ff, and 0.45 and -0.95 ps at
-       slow_cold and fast_hot, and the loop bench's own sweep gives the same
-       three corner figures in the CI run of commit b7f1ae0 (``.ci/run`` on a fresh clone). ff still misses 1 ps, so
-       detector_offset stays on the pending list.
+     - A 1-fin dummy inverter on fbd, a first inverter of two gates in series
+       with 2-fin pull-down devices, and a 16-fin tail (note on the detector
+       offset). The sweep at 2 ps (schematic, ``tclsh scripts/rerun.tcl -name
+       det_final -corners "tt ss ff slow_cold fast_hot" -benches
+       deck:tb/cells/bbpd_sweep.sp``) reads 0.08, 0.40 and -0.66 ps at tt, ss
+       and ff, and 0.82 and -0.60 ps at slow_cold and fast_hot, and the loop
+       bench's own sweep reads 0.08, 0.40 and -0.66 ps in
+       the CI run of commit 1d98e45 (``.ci/run`` on a fresh clone).
    * - DR-40
      - An envelope through the error's peaks still jumps by 13 ns for a
        0.1 ps change of one peak.
@@ -628,7 +628,7 @@ will cover them.
        window, with the share of early decisions printed.
      - ``loop.preset_error_units`` is read from the logged integral over
        run B's last 32 cycles, with run_b_early_share beside it, against
-       1/32 unit, a quarter of the tracking kp of 1/8 in use. Met at every corner in the CI run of commit b7f1ae0 (``.ci/run`` on a fresh clone) (figures under DR-37).
+       1/32 unit, a quarter of the tracking kp of 1/8 in use. Met at every corner in the CI run of commit 1d98e45 (``.ci/run`` on a fresh clone) (figures under DR-37).
    * - DR-42
      - Settled levels taken from the end of the dithered characterisation
        keep the coarse creep, so runs measured 92 to 217 ns later drift.

@@ -119,8 +119,8 @@ The nearest later peak stands 4.79 ps below the band, and settle_error_pct is
 detector's zero, which for the transistor loop is a late limit-cycle swing
 rather than the first overshoot.
 
-In the CI run of commit b7f1ae0 (``.ci/run`` on a fresh clone) (schematic) the comparison reads as follows, and model_agreement
-is met at every corner.
+In the CI run of commit 1d98e45 (``.ci/run`` on a fresh clone) (schematic), with the detector centred by its
+16-fin tail, the comparison reads as follows.
 
 .. list-table::
    :header-rows: 1
@@ -131,17 +131,20 @@ is met at every corner.
      - Nearest later peak below the band
      - settle_error_pct
    * - tt
-     - 42.1 ns, 7.26 ps
-     - 38.0 ns, 10.22 ps
-     - 4.79 ps
-     - 9.7
+     - 42.1 ns, 11.14 ps
+     - 37.4 ns, 11.67 ps
+     - 3.33 ps
+     - 11.2
    * - ss
-     - 46.0 ns, 9.92 ps
-     - 41.1 ns, 8.02 ps
-     - 5.08 ps
-     - 10.8
+     - 45.3 ns, 9.31 ps
+     - 42.1 ns, 9.79 ps
+     - 5.21 ps
+     - 7.0
    * - ff
-     - 41.9 ns, 9.22 ps
-     - 43.3 ns, 7.41 ps
-     - 5.78 ps
-     - 3.5
+     - 41.7 ns, 6.00 ps
+     - 42.8 ns, 7.82 ps
+     - 7.18 ps
+     - 2.6
+
+The CI run of commit b7f1ae0, with the detector before its tail was
+widened, read 9.7, 10.8 and 3.5%.

@@ -21,7 +21,7 @@ pontstack-clock is the clock IP of a stacked-memory PHY: a bang-bang digital PLL
 
 ## Results
 
-Every figure below is from schematic simulation (no analog layout exists; the logic's layout comes from the stock OpenROAD flow) and names the command that reproduces it. Each table names its run: the closed-loop and phase-domain model tables come from the CI run of commit b7f1ae0 (`.ci/run` on a fresh clone with an empty HOME), the oscillator table from the dco bench runs of commit 742b791, which that CI run repeated, and the other tables, unless they say otherwise, from the CI run of commit 2d15bc1 on the earlier bank, and CPU figures are the user and system time of each ngspice process, from `/usr/bin/time`. `make dco`, `make startup` and `make loop` run one bench at the corner given by `CORNER` (tt by default), and `signoff run signoff/bbpll.toml` runs every bench at tt, ss and ff.
+Every figure below is from schematic simulation (no analog layout exists; the logic's layout comes from the stock OpenROAD flow) and names the command that reproduces it. Each table names its run: the closed-loop and phase-domain model tables come from the CI run of commit 1d98e45 (`.ci/run` on a fresh clone with an empty HOME), the oscillator table from the dco bench runs of commit 742b791, which that CI run repeated, and the other tables, unless they say otherwise, from the CI run of commit 2d15bc1 on the earlier bank, and CPU figures are the user and system time of each ngspice process, from `/usr/bin/time`. `make dco`, `make startup` and `make loop` run one bench at the corner given by `CORNER` (tt by default), and `signoff run signoff/bbpll.toml` runs every bench at tt, ss and ff.
 
 ### Oscillator range
 
@@ -46,11 +46,11 @@ The plot is made by `make plots` from the tuning table of the dco bench at tt.
 | Fine plates settled from 0 V at the start of that run, lowest plate voltage | within the first code's dwell, not below -0.15 V | 0.32 ns, -0.020 V | 0.59 ns, -0.015 V | 0.24 ns, -0.025 V |
 | Largest distance of a switching fine unit's node from its holder's level (fine_switch, the project's row) | at most 10% of vdd | 3.19% | 2.83% | 2.99% |
 | Phase flops' setup and hold, from the register's unit bits (phase_setup, phase_hold, the project's rows) | above 0 | 184 and 53 ps | 143 and 90 ps | 214 and 27 ps |
-| ngspice CPU of the dco bench, in CI | 10 min planned | 1116 s | 1259 s | 1214 s |
+| ngspice CPU of the dco bench, in CI | 10 min planned | 1286 s | 1456 s | 1425 s |
 
 Each coarse row's holder clamps an off switch net's tops as the row's own switch clamps its dips, so the net returns to its level within a cycle or two, and the drivers of bits 5 and 6 are repeated two and four times, so that a step of those bits settles within band 3's dwell at ss; with one driver each the tuning decks read the carries of bits 5 and 6 at ss while they still switched. The fine unit enables pass from the retiming register through 16 phase flops in the dco (`cells/phase_ff.sch`), whose master closes on a quarter-period pulse of p3 and p1, clear of the corner spread of the register's output timing, and whose slave opens on n3's fall, so every unit switches in the middle of p2's high plateau. The dco bench runs the units through the register, clocked by div16, and the phase flops at the 4 GHz point, rotating them by the fine code every clk_mod period. At the crossings (`make crossings`, commit 742b791) the dco bench gives band_overlap and fine_span of 0.436 and 1.772 at slow_cold and 0.382 and 1.619 at fast_hot, creep of 0.0091 and 0.0008 unit, fine_switch of 1.03% and 5.08% of vdd, and phase setup and hold of 164 and 63 ps and 188 and 52 ps. With 0.30 fF on every local net the creep reads 0.0039 and 0.0013 unit at tt and ff but 0.077 unit at ss, where the doubled wire slows the release again (`doc/notes/coarse-holder.rst`); the creep row is judged at the specification's wire load. The fine span moves with the corner, because the transmission gate's channel and junctions, part of every unit, do not follow the capacitor spread (`doc/notes/fine-plates.rst`). The divider divides by exactly 16 at the highest frequency each corner's search can visit, 9.66 GHz at tt and 7.69 GHz at ss (`tclsh scripts/sim.tcl -corner CORNER -param band=N tb/cells/div.sp`, run on the earlier ring of commit 2d15bc1), and 9.51 GHz at ff.
 
-The figures of this table come from `tclsh scripts/dco_bench.tcl -corner CORNER` on commit 742b791 (schematic), run outside CI, and the CI run of commit b7f1ae0 (`.ci/run` on a fresh clone) printed the same figures at every corner, with the CPU given in the last row.
+The figures of this table come from `tclsh scripts/dco_bench.tcl -corner CORNER` on commit 742b791 (schematic), run outside CI, and the CI run of commit 1d98e45 (`.ci/run` on a fresh clone) printed the same figures at every corner, with the CPU given in the last row.
 
 ### Start-up and retiming register
 
@@ -78,26 +78,26 @@ The plot is made by `make plots` from the errors that run A at tt wrote.
 | Static preset, band, coarse and fine code | | 1, 45, 9.779 | 3, 61, 5.725 | 0, 66, 5.546 |
 | Dithered preset, the fine code run B starts from | | 9.772 | 5.715 | 5.538 |
 | A static run's code minus the dithered code at its frequency, both read over the dithered runs' window (loop.dither_offset_units) | within 1/64 | 0.0031 | 0.0146 | 0.0092 |
-| Detector offset at the loop's step, fb minus clk at the pins (detector_offset) | within 1 ps | -0.343 ps | 0.714 ps | -1.153 ps |
-| Detector's slowest resolve in its sweep | | 93.0 ps | 144.1 ps | 64.2 ps |
+| Detector offset at the loop's step, fb minus clk at the pins (detector_offset) | within 1 ps | 0.077 ps | 0.398 ps | -0.664 ps |
+| Detector's slowest resolve in its sweep | | 84.3 ps | 128.1 ps | 58.2 ps |
 | Run A locked (lock_tt, lock_all) | 1 | 1 | 1 | 1 |
-| Run A largest phase error at the pins, last 8 of 36 cycles | 10 ps | 7.60 ps | 5.19 ps | 7.27 ps |
-| Run A settling to within 15 ps of the detector's zero, largest error past it, its cycle | | 42.1 ns, 7.26 ps, 34 | 46.0 ns, 9.92 ps, 21 | 41.9 ns, 9.22 ps, 17 |
-| The model from run A's first error, the same three figures (model estimate) | | 38.0 ns, 10.22 ps, 18 | 41.1 ns, 8.02 ps, 18 | 43.3 ns, 7.41 ps, 18 |
-| Nearest later peak of either trajectory below the 15 ps band | at least 2 ps | 4.79 ps | 5.08 ps | 5.78 ps |
-| Model against run A (model_agreement) | 20% | 9.7% | 10.8% | 3.5% |
-| Run B preset minus the loop's mean code word, last 32 cycles (loop.preset_error_units) | within 1/32 | -0.0060 | -0.0011 | -0.0104 |
-| Run B share of early decisions, slope of its time-interval error | | 0.47, 0.002 ps a cycle | 0.47, 0.007 ps a cycle | 0.50, 0.012 ps a cycle |
-| Run B deterministic jitter, dithered, tracking gear (dj_dither) | 12 ps | 5.86 ps | 4.83 ps | 6.35 ps |
+| Run A largest phase error at the pins, last 8 of 36 cycles | 10 ps | 6.03 ps | 5.28 ps | 6.67 ps |
+| Run A settling to within 15 ps of the detector's zero, largest error past it, its cycle | | 42.1 ns, 11.14 ps, 19 | 45.3 ns, 9.31 ps, 20 | 41.7 ns, 6.00 ps, 31 |
+| The model from run A's first error, the same three figures (model estimate) | | 37.4 ns, 11.67 ps, 16 | 42.1 ns, 9.79 ps, 18 | 42.8 ns, 7.82 ps, 18 |
+| Nearest later peak of either trajectory below the 15 ps band | at least 2 ps | 3.33 ps | 5.21 ps | 7.18 ps |
+| Model against run A (model_agreement) | 20% | 11.2% | 7.0% | 2.6% |
+| Run B preset minus the loop's mean code word, last 32 cycles (loop.preset_error_units) | within 1/32 | -0.0029 | -0.0016 | -0.0094 |
+| Run B share of early decisions, slope of its time-interval error | | 0.44, -0.022 ps a cycle | 0.50, 0.009 ps a cycle | 0.53, 0.031 ps a cycle |
+| Run B deterministic jitter, dithered, tracking gear (dj_dither) | 12 ps | 6.62 ps | 5.54 ps | 5.20 ps |
 | Run C shortest high or low time across lock, gear shift and mode switch (pulse_loop) | 40% | 49.9% | 49.3% | 49.6% |
 | Devices in the analog top | 480 planned | 787 | 787 | 787 |
-| CPU of the characterisation: static pairs, dithered pair, static long run, detector sweep | | 131, 1036, 506, 62 s | 128, 987, 473, 62 s | 137, 1031, 500, 61 s |
-| CPU of runs A, B and C, in CI | 17, 21 and 8 min planned | 906, 936, 330 s | 841, 861, 310 s | 905, 916, 337 s |
-| Wall time of runs A, B and C side by side, in CI | | 1192 s | 1119 s | 1181 s |
+| CPU of the characterisation: static pairs, dithered pair, static long run, detector sweep | | 157, 1018, 492, 71 s | 143, 973, 473, 72 s | 161, 1019, 500, 71 s |
+| CPU of runs A, B and C, in CI | 17, 21 and 8 min planned | 1169, 1168, 391 s | 1085, 1103, 376 s | 1196, 1228, 389 s |
+| Wall time of runs A, B and C side by side, in CI | | 1480 s | 1415 s | 1548 s |
 
-The figures come from `signoff run signoff/bbpll.toml` in the CI run of commit b7f1ae0 (`.ci/run` on a fresh clone) (schematic), read from its logs, and CPU is each ngspice process's user and system time from `/usr/bin/time`. The analog top holds 787 devices, four more than before for the detector's series gates and its dummy inverter. The detector's offset lies within 1 ps at tt and ss and reads -1.15 ps at ff, where detector_offset stays on the pending list (`doc/notes/detector-offset.rst`). Run B's reference is placed at that offset, so it starts at the detector's zero, and its preset lies within 0.011 unit of the loop's own code word at every corner, with close to half the decisions early and a time-interval slope of at most 0.012 ps a cycle. dj_dither fell from 7.39, 9.42 and 5.99 ps (CI run of commit a32de9e), and at ss it no longer holds the pull-in of the start. `make loop_fine` was not run on this design; its last run (commit 2d15bc1) is in `doc/notes/loop-step.rst`.
+The figures come from `signoff run signoff/bbpll.toml` in the CI run of commit 1d98e45 (`.ci/run` on a fresh clone) (schematic), read from its logs, and CPU is each ngspice process's user and system time from `/usr/bin/time`. The analog top holds 787 devices, four more than before for the detector's series gates and its dummy inverter. The detector's offset reads 0.08, 0.40 and -0.66 ps at tt, ss and ff, within 1 ps at every corner and at both crossings (`doc/notes/detector-offset.rst`). Run B's reference is placed at that offset, so it starts at the detector's zero, and its preset lies within 0.009 unit of the loop's own code word at every corner, with close to half the decisions early and a time-interval slope of at most 0.031 ps a cycle. dj_dither fell from 7.39, 9.42 and 5.99 ps (CI run of commit a32de9e), and at ss it no longer holds the pull-in of the start. `make loop_fine` was not run on this design; its last run (commit 2d15bc1) is in `doc/notes/loop-step.rst`.
 
-The model, started from run A's measured first error with the fine gain of the dithered runs and the detector offset and window of the bench's own sweep, is compared with run A on the settling time (`tb/settle.py`). Both errors are read about the detector's zero, and the settling time is the last exit from a 15 ps band, the same at every corner, interpolated between cycles and counted from the step. The bench prints both undershoots with their cycles and the distance of the nearest later peak of either trajectory from the band, and with a distance under 2 ps it leaves settle_error_pct out, so model_agreement fails. The nearest peak stands at least 4.8 ps below the band at every corner, and the comparison is met at tt, ss and ff (`doc/notes/model-agreement.rst`).
+The model, started from run A's measured first error with the fine gain of the dithered runs and the detector offset and window of the bench's own sweep, is compared with run A on the settling time (`tb/settle.py`). Both errors are read about the detector's zero, and the settling time is the last exit from a 15 ps band, the same at every corner, interpolated between cycles and counted from the step. The bench prints both undershoots with their cycles and the distance of the nearest later peak of either trajectory from the band, and with a distance under 2 ps it leaves settle_error_pct out, so model_agreement fails. The nearest peak stands at least 3.3 ps below the band at every corner, and the comparison is met at tt, ss and ff (`doc/notes/model-agreement.rst`).
 
 ### Phase-domain model
 
@@ -111,17 +111,17 @@ The plot is made by `make plots` from the model bench at tt.
 |---|---|---|---|---|
 | Lock from reset at 250 MHz, worst of 8 start phases (lock_time) | 5 us | 4.29 us | 6.14 us | 4.06 us |
 | Lock from reset, median of the 8 | | 4.00 us | 4.01 us | 3.53 us |
-| Rms error at the detector, tracking gear, dithered | | 1.29 ps | 1.38 ps | 1.58 ps |
-| Tracking bandwidth, dithered (track_bw) | 10 MHz | 37.6 MHz | 29.0 MHz | 25.2 MHz |
-| Random jitter, dithered (rj_dither, rj_stretch) | 5 ps, stretch 4 ps | 0.80 ps | 0.82 ps | 0.75 ps |
-| of which ring thermal, ring flicker, reference and detector, modulator | | 0.59, 0.21, 0.20, 0.47 ps | 0.65, 0.17, 0.27, 0.39 ps | 0.52, 0.28, 0.10, 0.44 ps |
-| Random jitter, thermometer mode (rj_therm, stretch) | 5 ps | 1.37 ps | 1.47 ps | 0.84 ps |
-| Deterministic jitter, thermometer mode, noiseless model (dj_therm, stretch) | 12 ps | 22.7 ps | 23.1 ps | 10.8 ps |
-| Largest dither or DWA spur, unit mismatch from 5 fixed seeds (spur, stretch) | -35 dBc | -57.8 dBc | -56.9 dBc | -65.5 dBc |
+| Rms error at the detector, tracking gear, dithered | | 1.19 ps | 1.33 ps | 1.25 ps |
+| Tracking bandwidth, dithered (track_bw) | 10 MHz | 40.4 MHz | 30.7 MHz | 34.5 MHz |
+| Random jitter, dithered (rj_dither, rj_stretch) | 5 ps, stretch 4 ps | 0.80 ps | 0.81 ps | 0.72 ps |
+| of which ring thermal, ring flicker, reference and detector, modulator | | 0.59, 0.20, 0.20, 0.47 ps | 0.64, 0.17, 0.25, 0.39 ps | 0.50, 0.24, 0.12, 0.45 ps |
+| Random jitter, thermometer mode (rj_therm, stretch) | 5 ps | 1.38 ps | 1.46 ps | 0.83 ps |
+| Deterministic jitter, thermometer mode, noiseless model (dj_therm, stretch) | 12 ps | 28.3 ps | 21.2 ps | 11.7 ps |
+| Largest dither or DWA spur, unit mismatch from 5 fixed seeds (spur, stretch) | -35 dBc | -57.6 dBc | -56.9 dBc | -64.7 dBc |
 | Fine unit's sigma from its gate and hold thresholds, shifted together | | 1.17% | 1.22% | 1.39% |
-| ngspice CPU of the block benches in CI: tuning, detector, noise | | 312, 63, 390 s | 298, 61, 397 s | 362, 63, 400 s |
+| ngspice CPU of the block benches in CI: tuning, detector, noise | | 332, 70, 484 s | 312, 71, 473 s | 400, 70, 477 s |
 
-The figures come from the CI run of commit b7f1ae0 (`.ci/run` on a fresh clone) (`signoff run signoff/bbpll.toml`, model estimate from schematic block benches). With the rebalanced detector the rms error at the detector in the tracking gear fell from 3.44, 5.17 and 2.32 ps (CI run of commit 2d15bc1) to 1.3 to 1.6 ps, because that error no longer holds a 3.2 ps offset. The bandwidth is computed from a Gaussian of that rms, so the bang-bang gain rose with it and track_bw now reads 25 to 38 MHz, over its 10 MHz limit; the tracking gear's kp and ki have not been changed yet, and track_bw stays on the pending list (`doc/notes/tracking-bandwidth.rst`). In thermometer mode the rounded code must walk its integral to the rounding point, and the noiseless limit cycle depends on where the 4 GHz code's fraction falls: it reads 22.7 and 23.1 ps at tt and ss and 10.8 ps at ff. Moving the needed code across a whole unit in ten steps (`python3 model/bench.py therm-sweep --params PARAMS --work DIR` on the parameters of the CI run of commit 2d15bc1) gave 11.2 to 27.2 ps at tt, 9.2 to 21.5 ps at ss and 3.3 to 22.5 ps at ff, so the row is met only where a part's fraction falls well (`doc/notes/thermometer-jitter.rst`). dj_therm is a stretch row, which gates nothing, and it is listed on the pending list. lock_time is met at tt and ff and missed at ss (6.14 us), where some starts end the search one coarse code high and pay a coarse move, because the last window's count cannot tell adjacent codes apart (`doc/notes/acquisition-pull-in.rst`). The unit's sigma is read at mid-rail, where the transmission gate is weakest, with all three devices shifted together, so it bounds the mismatch from above. `make ring_noise` checks the ring's noise estimate against a seeded transient (`doc/notes/ring-noise-check.rst`). The reference path's edges are read from 0.5 ns, after the transient's start from rest (`doc/notes/reference-edges.rst`).
+The figures come from the CI run of commit 1d98e45 (`.ci/run` on a fresh clone) (`signoff run signoff/bbpll.toml`, model estimate from schematic block benches). With the rebalanced detector the rms error at the detector in the tracking gear fell from 3.44, 5.17 and 2.32 ps (CI run of commit 2d15bc1) to 1.2 to 1.3 ps, because that error no longer holds a 3.2 ps offset. The bandwidth is computed from a Gaussian of that rms, so the bang-bang gain rose with it and track_bw now reads 31 to 40 MHz, over its 10 MHz limit; the tracking gear's kp and ki have not been changed yet, and track_bw stays on the pending list (`doc/notes/tracking-bandwidth.rst`). In thermometer mode the rounded code must walk its integral to the rounding point, and the noiseless limit cycle depends on where the 4 GHz code's fraction falls: it reads 28.3, 21.2 and 11.7 ps at tt, ss and ff. Moving the needed code across a whole unit in ten steps (`python3 model/bench.py therm-sweep --params PARAMS --work DIR` on the parameters of the CI run of commit 2d15bc1) gave 11.2 to 27.2 ps at tt, 9.2 to 21.5 ps at ss and 3.3 to 22.5 ps at ff, so the row is met only where a part's fraction falls well (`doc/notes/thermometer-jitter.rst`). dj_therm is a stretch row, which gates nothing, and it is listed on the pending list. lock_time is met at tt and ff and missed at ss (6.14 us), where some starts end the search one coarse code high and pay a coarse move, because the last window's count cannot tell adjacent codes apart (`doc/notes/acquisition-pull-in.rst`). The unit's sigma is read at mid-rail, where the transmission gate is weakest, with all three devices shifted together, so it bounds the mismatch from above. `make ring_noise` checks the ring's noise estimate against a seeded transient (`doc/notes/ring-noise-check.rst`). The reference path's edges are read from 0.5 ns, after the transient's start from rest (`doc/notes/reference-edges.rst`).
 
 
 ### Logic
@@ -200,7 +200,7 @@ The integral, the modulator with its quantiser loop and the DWA lie in one clk_m
 
 fine_unit_small is aimed at lock_time, which fails at ss without it on the resized ring, so sign-off cannot count its catch and the fault is on the pending list.
 
-Still pending (`signoff/pending`, printed by CI): the flow's setup slack, lock_time at ss, track_bw, model_agreement at ff, the logic bench's listed misses, the fault on lock_time, the two figures that move by more than 10% between 2 and 1.25 ps, the Icarus case at a clock ratio of 0.8, and the stretch row dj_therm.
+Still pending (`signoff/pending`, printed by CI): the flow's setup slack, lock_time at ss, track_bw, the logic bench's listed misses, the fault on lock_time, the two figures that move by more than 10% between 2 and 1.25 ps, the Icarus case at a clock ratio of 0.8, and the stretch row dj_therm.
 
 ## Running it
 
@@ -238,7 +238,7 @@ The tests (measurement code, the logic's Icarus benches and the d_cosim smoke ru
 
     make test
 
-Each installs what it needs first (`scripts/setup.sh`). `make signoff` runs the whole sign-off, `make plots` redraws the lock transient, the tuning curves, the phase noise and the logic's layout from the last loop, dco, model and flow runs, and `.ci/run` does everything that CI does. CI runs every bench at three corners side by side, and the tests beside them. Its last run (commit b7f1ae0, fresh clone, empty HOME, 8 cores, nothing else running) took 3367 s, 56 minutes in all, under the 60 aimed at: 48 minutes for the benches, 8 for the planted faults, and the tests beside them. The tests passed (519, and the one known miss as an expected failure), and sign-off ended SIGNOFF OPEN (27 of 32 spec items, 3 of 4 faults) with every failing item on the pending list. `signoff run` starts as many commands as it is given cores, so with the default of 8 the flow (about 30 minutes on two cores) began only after 38 minutes, behind the dco, loop, output, model and power benches, and a run of commit 8465f76 was on course for about 80 minutes when it was stopped. CI therefore calls `signoff run -j 18`, which starts all 18 bench commands at once, and the priorities decide the cores: the loop bench and the flow at the normal priority, the dco bench at `nice -n 5`, and the rest at `nice -n 10`. The landing run of commit 9ae2fd8 did not finish within 7200 s, and its spec phase alone took 6116 s; its logs were not kept, so the cause is not known beyond the flow's late start.
+Each installs what it needs first (`scripts/setup.sh`). `make signoff` runs the whole sign-off, `make plots` redraws the lock transient, the tuning curves, the phase noise and the logic's layout from the last loop, dco, model and flow runs, and `.ci/run` does everything that CI does. CI runs every bench at three corners side by side, and the tests beside them. Its last run (commit 1d98e45, fresh clone, empty HOME, 8 cores, nothing else running) took 3883 s, 65 minutes in all, over the 60 aimed at and under the 75 allowed: 56 minutes for the benches, 9 for the planted faults, and the tests beside them. The tests passed (519, and the one known miss as an expected failure), and sign-off ended SIGNOFF OPEN (28 of 32 spec items, 3 of 4 faults) with every failing item on the pending list. The run of commit b7f1ae0 before it took 3367 s, and in the last run every ngspice process took 10 to 30% more CPU for the same decks, so the wall time moves with the machine by about that much. `signoff run` starts as many commands as it is given cores, so with the default of 8 the flow (about 30 minutes on two cores) began only after 38 minutes, behind the dco, loop, output, model and power benches, and a run of commit 8465f76 was on course for about 80 minutes when it was stopped. CI therefore calls `signoff run -j 18`, which starts all 18 bench commands at once, and the priorities decide the cores: the loop bench and the flow at the normal priority, the dco bench at `nice -n 5`, and the rest at `nice -n 10`. The landing run of commit 9ae2fd8 did not finish within 7200 s, and its spec phase alone took 6116 s; its logs were not kept, so the cause is not known beyond the flow's late start.
 
 ## Layout of the sources
 
