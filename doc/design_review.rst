@@ -574,7 +574,7 @@ will cover them.
        share of early decisions and the time-interval slope (tests in
        ``tests/test_measure.py`` on known code logs). In the CI run of commit 1d98e45 (``.ci/run`` on a fresh clone) (schematic) the preset lies -0.0029, -0.0016 and
        -0.0094 unit from the code word at tt, ss and ff, with 0.44 to 0.53
-       of the decisions early and slopes of 0.009 to 0.031 ps a cycle, and
+       of the decisions early and slopes of -0.022 to 0.031 ps a cycle, and
        dj_dither reads 6.62, 5.54 and 5.20 ps.
    * - DR-38
      - The fine units switch at a ring phase that moves with the corner,

@@ -95,7 +95,7 @@ The plot is made by `make plots` from the errors that run A at tt wrote.
 | CPU of runs A, B and C, in CI | 17, 21 and 8 min planned | 1169, 1168, 391 s | 1085, 1103, 376 s | 1196, 1228, 389 s |
 | Wall time of runs A, B and C side by side, in CI | | 1480 s | 1415 s | 1548 s |
 
-The figures come from `signoff run signoff/bbpll.toml` in the CI run of commit 1d98e45 (`.ci/run` on a fresh clone) (schematic), read from its logs, and CPU is each ngspice process's user and system time from `/usr/bin/time`. The analog top holds 787 devices, four more than before for the detector's series gates and its dummy inverter. The detector's offset reads 0.08, 0.40 and -0.66 ps at tt, ss and ff, within 1 ps at every corner and at both crossings (`doc/notes/detector-offset.rst`). Run B's reference is placed at that offset, so it starts at the detector's zero, and its preset lies within 0.009 unit of the loop's own code word at every corner, with close to half the decisions early and a time-interval slope of at most 0.031 ps a cycle. dj_dither fell from 7.39, 9.42 and 5.99 ps (CI run of commit a32de9e), and at ss it no longer holds the pull-in of the start. `make loop_fine` was not run on this design; its last run (commit 2d15bc1) is in `doc/notes/loop-step.rst`.
+The figures come from `signoff run signoff/bbpll.toml` in the CI run of commit 1d98e45 (`.ci/run` on a fresh clone) (schematic), read from its logs, and CPU is each ngspice process's user and system time from `/usr/bin/time`. The analog top holds 787 devices, four more than before for the detector's series gates and its dummy inverter. The detector's offset reads 0.08, 0.40 and -0.66 ps at tt, ss and ff, within 1 ps at every corner and at both crossings (`doc/notes/detector-offset.rst`). Run B's reference is placed at that offset, so it starts at the detector's zero, and its preset lies within 0.009 unit of the loop's own code word at every corner, with close to half the decisions early and a time-interval slope between -0.022 and 0.031 ps a cycle. dj_dither fell from 7.39, 9.42 and 5.99 ps (CI run of commit a32de9e), and at ss it no longer holds the pull-in of the start. `make loop_fine` was not run on this design; its last run (commit 2d15bc1) is in `doc/notes/loop-step.rst`.
 
 The model, started from run A's measured first error with the fine gain of the dithered runs and the detector offset and window of the bench's own sweep, is compared with run A on the settling time (`tb/settle.py`). Both errors are read about the detector's zero, and the settling time is the last exit from a 15 ps band, the same at every corner, interpolated between cycles and counted from the step. The bench prints both undershoots with their cycles and the distance of the nearest later peak of either trajectory from the band, and with a distance under 2 ps it leaves settle_error_pct out, so model_agreement fails. The nearest peak stands at least 3.3 ps below the band at every corner, and the comparison is met at tt, ss and ff (`doc/notes/model-agreement.rst`).
 
