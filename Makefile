@@ -4,7 +4,7 @@ RTL := $(wildcard rtl/*.sv)
 XSCHEM := xschem --rcfile cells/xschemrc -n -s -q -x --tcl 'set undo_type memory'
 CORNER ?= tt
 
-.PHONY: all setup cells rtl test loop loop_fine dco startup model logic power output flow signoff plots clean wireload crossings datasheet ring_noise
+.PHONY: all setup cells rtl test loop loop_fine dco startup model logic power output flow signoff plots clean wireload crossings datasheet ring_noise divider_sweep
 
 all: cells rtl
 
@@ -58,11 +58,16 @@ power: setup all
 output: setup all
 	tclsh scripts/output_bench.tcl -corner $(CORNER)
 
+# the divider on the ring at the top code of the search, with the logic's
+# reading of {fb, clk_mod, div4} swept across a divider cycle; needs no logic
+divider_sweep: setup cells
+	tclsh scripts/divider_bench.tcl -corner $(CORNER)
+
 flow: setup
 	tclsh flow/run.tcl
 
 signoff: setup all
-	signoff run -j 18 signoff/bbpll.toml
+	signoff run -j 21 signoff/bbpll.toml
 
 clean:
 	rm -rf build
@@ -99,7 +104,7 @@ wireload: setup all
 # each block's shortest bench at the crossings of the specification's ranges
 crossings: setup all
 	-tclsh scripts/rerun.tcl -name crossings -corners "slow_cold fast_hot" \
-		-benches "startup dco output deck:tb/cells/bbpd_sweep.sp deck:tb/cells/div.sp deck:tb/cells/retime.sp"
+		-benches "startup dco output divider deck:tb/cells/bbpd_sweep.sp deck:tb/cells/retime.sp"
 
 # the datasheet's row and wire-load tables, from the last sign-off run's
 # figures and the wire-load reruns; RUN and WIRELOAD_RUN name those runs

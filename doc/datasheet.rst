@@ -148,6 +148,12 @@ connects to it as follows.
      - in
      - 1
      - detector decision, 1 when the divided clock leads
+   * - div4
+     - in
+     - 1
+     - DCO divided by 4, high in the first and third quarters of every
+       clk_mod period and rising after each clk_mod edge, sampled at the
+       search windows' reference edges for the count's two fraction bits
    * - reg_addr, reg_wdata, reg_we
      - in
      - 4, 8, 1
@@ -230,6 +236,12 @@ A restart begins the search from band 0. The bypass closes the loop at once
 from the written band, coarse code and integral preset in the written gear and
 mode, with out_en asserted, lock low and no check.
 
+A write that arrives while a search or check window is open is held and takes
+effect in the cycle after the window ends, the restart and the bypass
+included, so that no count spans a change. A later write to the same address
+in the same window replaces the held one. With the reference lost a write
+takes effect at once, because the open window is thrown away.
+
 Start-up and calibration
 ------------------------
 
@@ -247,19 +259,21 @@ that code within 0.6 ns of release at every corner. The output stays gated until
      - Action
    * - waiting for the reference
      - 0
-     - loop open, until the reference toggles are seen
+     - loop open, until the monitor has timed 16 reference periods at the
+       present code
    * - search
      - 1
-     - bands stepped up while a count of clk_mod cycles over 32 reference
-       cycles is below 64; then a signed coarse search from code 64 by 32,
-       20, 12, 8, 5, 3, 2 and 1 codes over windows of 6 to 96 reference
-       cycles, and 100 cycles on each of the last two codes to keep the nearer
+     - bands stepped up while a count in quarters of a clk_mod period over
+       16 reference cycles is below 128; then a signed coarse search from
+       code 64 by 32, 20, 12, 8, 5, 3, 2 and 1 codes over windows of 4, 4, 6,
+       8, 12, 24, 48 and 96 reference cycles, a miss of one quarter moving the
+       code, and 96 cycles on the last code to keep the nearer of the last two
    * - acquisition
      - 2
      - loop closed in the acquisition gear, dithered, for 96 updates
    * - check, evaluation
      - 3, 4
-     - 64 reference cycles must count 128 clk_mod cycles within one, the
+     - 64 reference cycles must count 512 quarters within 4, the
        integral must stay off its limits, and the mean applied code must lie
        between 2 and 13
    * - lock count
@@ -279,9 +293,92 @@ that code within 0.6 ns of release at every corner. The output stays gated until
      - 9
      - loop closed from the written codes, out_en asserted
 
-The search takes about 600 reference cycles (2.4 us at 250 MHz). A window in
-which the reference pauses is counted again. A count within one of the target
-leaves the code where it is, because its sign is unknown. A missed check moves
+The search counts clk_mod in quarters of its period. At the reference edges
+that open and close a window the logic takes the divider's levels {fb,
+clk_mod, div4}, and the quarter of the clk_mod period at each edge comes from
+clk_mod and div4, so a window's count is four times its clk_mod count plus the
+quarters at its opening edge less those at its closing edge. fb, sampled again
+on the falling clk_mod edge, shows a synchroniser that took the window's level
+one edge late. div4 leaves the divider through eight inverters, so each of its
+edges comes 10.7 to 40.2 ps after the clk_mod edge it falls at, and a reading
+is then never more than one quarter wrong (the divider bench). Adjacent codes
+at ff's 0.635% step differ by about 5 quarters in a 96-cycle window.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Item
+     - Value
+   * - band windows
+     - 16 reference cycles, target 128 quarters
+   * - coarse steps and windows
+     - 32, 20, 12, 8, 5, 3, 2 and 1 codes over 4, 4, 6, 8, 12, 24, 48 and
+       96 cycles, then 96 cycles on the last code
+   * - decision
+     - a miss of one quarter or more moves the code
+   * - last comparison
+     - the nearest of the last three codes, the 48-cycle miss doubled
+   * - check window
+     - 64 cycles, 512 quarters within 4
+   * - count resolution
+     - a quarter of a clk_mod period, a reading at most one quarter wrong
+       at each window edge
+
+Every band or coarse code change restarts the reference monitor's learning,
+and the next window opens only after the monitor has timed one whole gap of
+the reference toggle at the new code. A window then opens 8.6 to 13 reference
+periods after the change. A pause that ends after a window's last edge is
+timed only as the gap grows, so a count is taken only at the next reference
+toggle after its window, and a window in which the reference pauses is
+counted again. A watchdog counts 4096 reference cycles from the toggles the
+monitor sees over the whole search. When it runs out, the search restarts from
+band 0 once, and the second time cal_fail is raised. Like a restart by
+register, either takes effect at the end of the open window.
+
+The start takes these reference cycles at 250 MHz in the worst of 8 start
+phases, from the model bench (``tclsh scripts/model_bench.tcl -corner
+CORNER``, on the schematic tables of commit ebd43d5 with a div4 lag of
+20.8 ps). No start needed a coarse move or a restart.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Phase (reference cycles)
+     - tt
+     - ss
+     - ff
+   * - reset release to the first window
+     - 23
+     - 26
+     - 22
+   * - band search
+     - 88
+     - 134
+     - 26
+   * - coarse search
+     - 438
+     - 417
+     - 417
+   * - acquisition
+     - 96
+     - 96
+     - 97
+   * - check
+     - 70
+     - 70
+     - 70
+   * - lock count
+     - 395
+     - 399
+     - 301
+   * - lock, worst of 8 (median)
+     - 4.44 us (3.94)
+     - 4.57 us (3.88)
+     - 3.73 us (3.31)
+
+A missed check moves
 the coarse code by one toward the limit that the integral touched (a low code
 asks for a faster ring, so the code goes down), or by the sign of the count,
 reloads the preset integral and waits another 96 updates. The third miss
@@ -388,14 +485,46 @@ again (pending list, note on the tracking bandwidth).
 Reference loss
 --------------
 
-In lock a toggle of every reference edge is timed in clk_mod cycles. ref_lost
-rises after 5 reference periods without an edge at the clk_mod ratio measured
-on the slow toggle, 6 to 6.75 periods after the last edge, and lock and out_en
-fall with the codes and integral held. During the search the toggle of every
-fourth edge is timed against the last normal gap, and a loss restarts the
-search from band 0. ref_lost clears after 8 consecutive edges with normal
-gaps, and the loop returns to the acquisition gear from its held codes and
-goes through the check and the lock count again.
+Outside the closed loop the monitor times the toggle of every fourth reference
+edge in clk_mod cycles and keeps the expected gap with two fraction bits. The
+first whole gap after a code change sets it, the mean of the last two refines
+it, and from the fourth gap on it is the sum of the last four gaps (16
+reference periods) over four. A gap that is a pause is not learned, and each
+gap after a loss starts the learning again.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Gap of the slow toggle
+     - Result
+     - At an expected gap of 8 cycles
+   * - up to 1.375 expected gaps plus one cycle
+     - normal, learned
+     - up to 12 cycles
+   * - longer
+     - pause: the open window is thrown away and counted again
+     - 13 to 19 cycles
+   * - over 2 expected gaps plus three cycles
+     - ref_lost, and the search restarts from band 0 on the return
+     - 20 cycles or more
+
+A stop of one whole gap (4 reference periods) is never a loss, even with the
+expected gap learned from a single gap. With the expected gap learned over 16
+periods, as in the first band window, a stop of 4 periods is certain to be a
+pause at a clk_mod ratio of 0.8 and from 0.88 up, and a stop of 2 periods from
+4.5 up. Right after a code change, with one gap learned, a stop of 4 periods
+is certain to be a pause from a ratio of 1.25 up. A shorter stop that passes
+lengthens its window by the missing edges. During the search ref_lost rises
+up to 8 reference periods plus 7 clk_mod periods after the last edge (8.5 to
+13.3 periods in the logic bench at ratios of 2.0 down to 1.3).
+
+In the closed loop a toggle of every reference edge is timed in clk_mod cycles.
+ref_lost rises after 5 reference periods without an edge at the clk_mod ratio
+learned on the slow toggle, 6 to 6.75 periods after the last edge, and lock
+and out_en fall with the codes and integral held. ref_lost clears after 8
+consecutive edges with normal gaps, and the loop returns to the acquisition
+gear from its held codes and goes through the check and the lock count again.
 
 Performance
 -----------
@@ -600,7 +729,8 @@ Plots
 .. figure:: lock_tt.png
 
    Detector phase error of loop run A at tt, from a 40 ps placed error in the
-   acquisition gear (CI run of commit 2d15bc1, schematic).
+   acquisition gear (loop bench at tt on the tree of commit ebd43d5,
+   schematic).
 
 .. figure:: phase_noise.png
 
@@ -610,7 +740,8 @@ Plots
 .. figure:: logic_layout.png
 
    Routed layout of pll_ctrl from the stock OpenROAD flow on ASAP7
-   (``make plots``, layout).
+   (``tclsh flow/run.tcl`` on the tree of commit ebd43d5, drawn by ``make
+   plots``, layout).
 
 Verification
 ------------

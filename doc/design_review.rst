@@ -308,8 +308,8 @@ runs A, B and C were reviewed in the same way before they were built.
      - ``tests/rtl/tb_search.sv``: a 4-period pause in the last band window
        and in the first two coarse windows is repeated, and a 40-period loss
        raises ref_lost and restarts the search from band 0. At a ratio of 0.8
-       a 4-period pause in the first band window is not seen (known miss
-       ``pause_low_ratio`` on the pending list). The logic bench drops 4 and
+       a 4-period pause in the first band window is repeated too
+       (``test_search_repeats_a_paused_window_at_low_ratio``). The logic bench drops 4 and
        40 reference periods in the band window and in a coarse window with
        the ss parameters (``drop_*_ss``): each window is repeated or the
        search restarted, and the loop locks at the right code.
@@ -386,8 +386,13 @@ will cover them.
      - high
      - A count resolving a quarter clk_mod period, a one-LSB threshold and
        windows of 4 to 96 cycles.
-     - Not yet covered. The model's lock_us at every corner and the logic
-       bench's count-error cases will cover it.
+     - The model's lock_us, worst of 8 starts: 4.44, 4.57 and 3.73 us at
+       tt, ss and ff with no coarse move (``tclsh scripts/model_bench.tcl``
+       on the merged search, schematic tables). The logic bench's
+       ``count_plus_*`` and ``count_minus_*`` cases, one quarter wrong at
+       every decision at each corner and reference, all lock. The count is
+       tested in Icarus across a whole divider cycle (``tests/rtl/tb_count.sv``)
+       and the transistor divider's reading by the divider bench.
    * - DR-23
      - After a band step the monitor's expected gap is the old band's, so at
        tt and 250 MHz every gap can read as a pause and the search repeats a
@@ -395,9 +400,13 @@ will cover them.
      - high
      - The gap learned again after every code change, and a watchdog over
        the whole search.
-     - Not yet covered. Logic bench cases across every band step will cover
-       it. The two tt cases that show it are listed misses of the logic
-       bench today.
+     - The logic bench's ``band_*`` cases search up to bands 1, 2 and 3 at
+       200, 250 and 300 MHz with each corner's table and check that no
+       window is thrown away and that every window opens a whole toggle gap
+       after the last code change. ``watchdog_tt`` pauses the reference in
+       every search window: the search restarts once after 4096 reference
+       cycles and raises cal_fail 4096 cycles later
+       (``test_watchdog_restarts_a_held_search_once_then_fails`` in Icarus).
    * - DR-24
      - One 0.8 ns clock for the whole logic puts the integral, the modulator
        and the DWA in one cycle, and three outputs leave through gates.
@@ -466,7 +475,12 @@ will cover them.
      - medium
      - The gap learned over 16 periods with two fraction bits, a pause at
        1.375 times it plus one period.
-     - Not yet covered. The known miss ``pause_low_ratio`` stays listed.
+     - ``test_monitor_learns_the_gap_and_times_pauses_and_losses``: known
+       gaps give the expected gap to a quarter cycle, a gap one cycle under
+       and over the threshold, and relearning after a code change. The
+       logic bench stops the reference for 2 and 4 periods in the first band
+       window at ratios of 0.8, 2 and 5 (``pause_*_tt``), and
+       ``test_search_repeats_a_paused_window_at_low_ratio`` passes.
    * - DR-31
      - A separate noise bench would print the random-jitter figures under
        another bench's name, so the locked rows would find no figure.
@@ -498,8 +512,12 @@ will cover them.
        shows after 4 + 4/ratio periods.
      - medium
      - 8 periods with the loop closed, 4 + 4/ratio periods in the search.
-     - Not yet covered in the search states. ref_loss in lock and
-       acquisition is met by the logic bench (6.75 periods).
+     - ref_loss in lock and acquisition is met by the logic bench (6.75
+       periods). In the search (``loss_search_*_tt``) ref_lost comes 9.16 to
+       13.32 periods after the last edge against 5.79 to 7.11, because a
+       4-period stop must stay a pause, so a loss needs a gap over two
+       expected gaps (note on the monitor at high ratios). These four cases
+       are counted as misses.
    * - DR-35
      - A floating plate is pulled to -0.42 to -0.49 V on the node's next
        fall, and a holder weak enough for fine_span still leaves it below
@@ -650,8 +668,12 @@ will cover them.
      - medium
      - The fault stays aimed at lock_time, with a further circuit slip
        planted if the smaller units do not break it once lock_time passes.
-     - Not yet covered: lock_time still fails at ss without the fault
-       (pending rows lock_time and fine_unit_small).
+     - With lock_time met, the model bench on a copy with the 0.07 fF units
+       locks in 4.63, 4.83 and 4.35 us at tt, ss and ff, so
+       ``fine_unit_small`` stays a listed miss. A dropped digit in the same
+       capacitor (``fine_unit_digit``, 0.017 fF) breaks lock_time at tt
+       (6.91 us) and is planted beside it; sign-off's fault count covers it
+       (note on the model fault).
    * - DR-44
      - The drafted work was far over three hours an item.
      - medium

@@ -16,6 +16,10 @@ set_max_delay 800 -ignore_clock_latency -from [get_clocks clk_mod] -to [get_cloc
 set_max_delay 800 -ignore_clock_latency -from [get_clocks ref_clk] -to [get_clocks clk_mod]
 set_false_path -hold -from [get_clocks clk_mod] -to [get_clocks ref_clk]
 set_false_path -hold -from [get_clocks ref_clk] -to [get_clocks clk_mod]
+# The divider's phase at the window's reference edges is sampled asynchronously, and the
+# count reads it only after the window's end has crossed, two clk_mod periods or more later.
+set_false_path -to [get_cells {u_ref_window.phase_open* u_ref_window.phase_close*}]
+set_false_path -from [get_cells {u_ref_window.phase_open* u_ref_window.phase_close*}]
 
 # drive and load
 set_driving_cell -lib_cell BUFx2_ASAP7_75t_L -pin Y [all_inputs]

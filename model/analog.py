@@ -3,6 +3,7 @@
 The ring is a phase accumulator whose period follows the band, coarse code
 and fine units that the retiming register holds. clk_mod toggles every four
 ring cycles and fb once per clk_mod period, each after the divider's delay.
+div4 toggles every two ring cycles, rising a little after each clk_mod edge.
 The detector samples the level of fb at every reference edge.
 """
 
@@ -68,6 +69,7 @@ class Environment:
         self.reference = reference
         self.detector = params["detector"]
         self.fb_delay = params["divider"]["fb_delay_s"]
+        self.div4_lag = params["divider"]["div4_lag_s"]
         self.apply_delay = params["register"]["apply_s"]
         self.random = random.Random(seed)
         self.ring_sigma = ring_sigma
@@ -88,6 +90,7 @@ class Environment:
         dut.fb.value = 0
         dut.ref_clk.value = 0
         dut.early.value = 0
+        dut.div4.value = 0
         dut.reg_addr.value = 0
         dut.reg_wdata.value = 0
         dut.reg_we.value = 0
@@ -150,6 +153,10 @@ class Environment:
         (self.fb_rises if level else self.fb_falls).append(time)
         self.fb_level = level
 
+    async def div4_edge(self, time, level):
+        await wait_until(time)
+        self.dut.div4.value = level
+
     async def run_ring(self, start, first_half=4.0, fb_phase=0):
         """Ring from time start, first clk_mod edge (rising) after first_half ring cycles."""
         dut = self.dut
@@ -170,10 +177,15 @@ class Environment:
                 done = (t_change - t) / self.period
                 self.phase_points.append((cycles + done, t_change))
                 t_next = t_change + (half - done) * new_period
+                t_middle = t + 2.0 * self.period if done >= 2.0 else t_change + (2.0 - done) * new_period
                 self.period = new_period
                 change = None
             else:
                 t_next = t + half * self.period
+                t_middle = t + 2.0 * self.period
+            # div4 falls halfway between clk_mod edges
+            if rises:
+                cocotb.start_soon(self.div4_edge(t_middle + self.div4_lag, 0))
             if self.ring_sigma > 0:
                 t_next += self.random.gauss(0.0, self.ring_sigma)
             await wait_until(t_next)
@@ -191,6 +203,7 @@ class Environment:
                 self.codes.append((t, *code))
                 change = (t + self.apply_delay, self.period_of(code))
             dut.clk_mod.value = level
+            cocotb.start_soon(self.div4_edge(t + self.div4_lag, 1))
             if level == 1:
                 rises += 1
                 fb_next = 1 if (rises + fb_phase) % 2 else 0

@@ -29,6 +29,9 @@ STEP_SPAN = 4
 # its driver, from the loop bench's characterisation at tt (17 and about 30 ps)
 FB_DELAY = 17e-12
 APPLY_DELAY = 30e-12
+# mean lag of div4 after the clk_mod edges from the divider's sampling sweep at
+# tt (make divider_sweep, 20.8 ps; 31.7 ps at ss and 13.7 ps at ff)
+DIV4_LAG = 20.8e-12
 RING_START = 0.35e-9
 
 # tracking gear shifts of the logic, and its reset shifts
@@ -165,7 +168,7 @@ def parameters(corner, tuning_path, detector_path, extra=None):
         "tuning": table,
         "lock": lock_point(table, band, coarse),
         "detector": read_detector(detector_path),
-        "divider": {"fb_delay_s": FB_DELAY},
+        "divider": {"fb_delay_s": FB_DELAY, "div4_lag_s": DIV4_LAG},
         "register": {"apply_s": APPLY_DELAY},
         "ring_start_s": RING_START,
     }
@@ -258,7 +261,7 @@ def _settle(args):
         "corner": args.corner,
         "tuning": ring.single_point(args.band, args.coarse, args.units, period, unit_period),
         "detector": detector,
-        "divider": {"fb_delay_s": FB_DELAY},
+        "divider": {"fb_delay_s": FB_DELAY, "div4_lag_s": DIV4_LAG},
         "register": {"apply_s": APPLY_DELAY},
         "ring_start_s": RING_START,
     }
@@ -324,10 +327,7 @@ def _params(args):
 
 def _lock(args):
     params_path = pathlib.Path(args.params).resolve()
-    result = lock_from_reset(args.work, params_path, args.fref)
-    if result["lock_s"] is None:
-        raise BenchError(f"no lock within {result['time_s'] * 1e6:.2f} us (cal_fail {result['cal_fail']})")
-    return {"lock_us": result["lock_s"] * 1e6, "lock_band": result["band"], "lock_coarse": result["coarse"]}
+    return lock_figures(pathlib.Path(args.work).resolve(), params_path, args.fref, args.starts)
 
 
 LOCK_LIMIT = 12e-6
@@ -355,30 +355,92 @@ def _activity(args):
     }
 
 
+# sequencer states, and the phase of the start that each one is
+WAIT_REF, SEARCH, ACQUIRE, CHECK, EVALUATE, STEADY, LOCKED, LOST, FAIL = range(9)
+STATE_PHASES = {WAIT_REF: "start", ACQUIRE: "acquire", CHECK: "check", EVALUATE: "check",
+                STEADY: "count", LOST: "lost"}
+PHASES = ("start", "band", "coarse", "acquire", "check", "count", "lost")
+
+
+def start_phases(changes, end, fref):
+    """Reference cycles of each phase of a start, and its coarse moves and restarts.
+
+    changes holds [time, state, band window] at every change from the reset
+    release on, end is the time of lock or of the run's end.
+    """
+    if not changes:
+        raise BenchError("no sequencer states recorded")
+    cycles = dict.fromkeys(PHASES, 0.0)
+    cycles["start"] = changes[0][0] * fref
+    moves = restarts = 0
+    previous = None
+    for index, change in enumerate(changes):
+        if len(change) != 3:
+            raise BenchError(f"state record {change!r} is not [time, state, band window]")
+        time, state, band_window = change
+        following = changes[index + 1][0] if index + 1 < len(changes) else end
+        if time < 0 or following < time:
+            raise BenchError(f"state records out of time order at {time * 1e6:.4f} us")
+        if state in (LOCKED, FAIL):
+            break
+        if state == SEARCH:
+            name = "band" if band_window else "coarse"
+        elif state in STATE_PHASES:
+            name = STATE_PHASES[state]
+        else:
+            raise BenchError(f"state {state} at {time * 1e6:.4f} us is no phase of a start")
+        cycles[name] += (following - time) * fref
+        if state != previous:
+            if previous == EVALUATE and state == ACQUIRE:
+                moves += 1
+            if state == SEARCH and previous not in (None, WAIT_REF, SEARCH):
+                restarts += 1
+        previous = state
+    figures = {f"lock_cycles_{name}": value for name, value in cycles.items()}
+    figures["lock_coarse_moves"] = moves
+    figures["lock_restarts"] = restarts
+    return figures
+
+
 def lock_figures(work, params_path, fref, starts, runner=None):
-    """Worst lock time over start phases; a start that never locks counts as the run limit."""
+    """Median and worst lock time over start phases, and the phases of the worst start.
+
+    A start that never locks counts as the run limit.
+    """
     runner = runner or lock_from_reset
     limit = LOCK_LIMIT
     if starts < 1:
         raise BenchError("at least one start is needed")
     times = []
+    phases = []
     unlocked = 0
     for index in range(starts):
         result = runner(work, params_path, fref, limit=limit, name=f"lock_{index}",
                         release_s=20e-9 + index * 0.5e-9, seed=index + 1)
+        if "phases" not in result:
+            raise BenchError(f"start {index}: no sequencer states in the result")
         if result["lock_s"] is None:
             unlocked += 1
             times.append(limit)
             print(f"bench.py: start {index} did not lock within {limit * 1e6:g} us "
                   f"(cal_fail {result['cal_fail']})", file=sys.stderr)
+            phases.append(start_phases(result["phases"], result["time_s"], fref))
         else:
             times.append(result["lock_s"])
-    return {
-        "lock_us": max(times) * 1e6,
+            phases.append(start_phases(result["phases"], result["lock_s"], fref))
+        cycles = " ".join(f"{key.replace('lock_cycles_', '').replace('lock_', '')} {value:.0f}"
+                          for key, value in phases[-1].items())
+        print(f"bench.py: start {index}: {times[-1] * 1e6:.3f} us, {cycles}", file=sys.stderr)
+    worst = int(np.argmax(times))
+    figures = {
+        "lock_us": times[worst] * 1e6,
         "lock_median_us": float(np.median(times)) * 1e6,
         "lock_starts": starts,
         "lock_starts_unlocked": unlocked,
+        "lock_worst_start": worst,
     }
+    figures.update(phases[worst])
+    return figures
 
 
 def therm_shifts(steps):
@@ -567,6 +629,7 @@ def _parser():
     lock = commands.add_parser("lock")
     lock.add_argument("--params", required=True)
     lock.add_argument("--fref", type=float, default=250e6)
+    lock.add_argument("--starts", type=int, default=8, help="start phases")
     lock.add_argument("--work", required=True)
     return parser
 

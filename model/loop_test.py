@@ -65,8 +65,12 @@ async def lock_from_reset(dut):
     limit = release + case["limit_s"]
     lock_time = None
     trace = []
+    phases = []
     while analog.now() < limit:
         await RisingEdge(dut.clk_mod)
+        phase = [int(dut.sequence_state.value), int(dut.u_search.searching_band.value)]
+        if not phases or phases[-1][1:] != phase:
+            phases.append([analog.now() - release, *phase])
         if case.get("trace"):
             entry = (int(dut.sequence_state.value), int(dut.band.value), int(dut.coarse.value),
                      int(dut.check_result.value), int(dut.integral.value) >> 16)
@@ -87,6 +91,7 @@ async def lock_from_reset(dut):
         "coarse": int(dut.coarse.value),
         "time_s": analog.now() - release,
         "trace": trace,
+        "phases": phases,
         "release_s": release,
     }
     if case.get("after_lock_cycles"):

@@ -24,6 +24,9 @@ def load_parameters(path):
     for key in ("corner", "tuning", "detector", "divider", "register"):
         if key not in params:
             raise ParameterError(f"{path}: no {key}")
+    for key in ("fb_delay_s", "div4_lag_s"):
+        if not isinstance(params["divider"], dict) or key not in params["divider"]:
+            raise ParameterError(f"{path}: no divider {key}")
     return params
 
 

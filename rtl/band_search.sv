@@ -1,7 +1,5 @@
 module band_search #(
-  parameter logic [8:0] BAND_WINDOW = 9'd32,
-  parameter logic [8:0] LATE_WINDOW = 9'd96,
-  parameter logic [8:0] LAST_WINDOW = 9'd100
+  parameter logic [8:0] BAND_WINDOW = 9'd16
 ) (
   input  logic        clk,
   input  logic        rst_n,
@@ -10,7 +8,7 @@ module band_search #(
   input  logic        window_idle,
   input  logic        window_done,
   input  logic        window_discard,
-  input  logic [10:0] window_count,
+  input  logic [12:0] window_count,
   output logic        window_start,
   output logic [8:0]  window_length,
   output logic        codes_set,
@@ -28,23 +26,25 @@ module band_search #(
   state_t state;
   logic searching_band;
   logic [3:0] step;
-  logic [10:0] target;
-  logic signed [11:0] error;
-  logic [10:0] error_size, previous_size;
+  logic [12:0] target;
+  logic signed [13:0] error;
+  logic [12:0] error_size, previous_size;
   logic signed [7:0] step_size;
-  logic [6:0] previous_code;
+  logic [6:0] previous_code, older_code;
+  logic [13:0] older_size;
   logic signed [8:0] coarse_next;
 
+  // windows grow as the steps shrink
   function automatic logic [8:0] coarse_window(input logic [3:0] index);
     case (index)
-      4'd0: return 9'd6;
-      4'd1: return 9'd8;
-      4'd2: return 9'd12;
-      4'd3: return 9'd16;
-      4'd4: return 9'd24;
-      4'd5: return 9'd40;
-      4'd6: return LATE_WINDOW;
-      default: return LAST_WINDOW;
+      4'd0: return 9'd4;
+      4'd1: return 9'd4;
+      4'd2: return 9'd6;
+      4'd3: return 9'd8;
+      4'd4: return 9'd12;
+      4'd5: return 9'd24;
+      4'd6: return 9'd48;
+      default: return 9'd96;
     endcase
   endfunction
 
@@ -62,7 +62,8 @@ module band_search #(
   endfunction
 
   assign window_length = searching_band ? BAND_WINDOW : coarse_window(step);
-  assign target = {1'b0, window_length, 1'b0};
+  // 8 quarters of a clk_mod period a reference cycle at the lock ratio of 2
+  assign target = {1'b0, window_length, 3'b000};
   assign busy = state != IDLE;
   assign window_start = state == MEASURE && window_idle;
 
@@ -129,18 +130,24 @@ module band_search #(
                 searching_band <= 1'b0;
               end
             end else if (step < 4'(STEPS)) begin
-              previous_size <= error_size;
+              older_size    <= {1'b0, previous_size};
+              older_code    <= previous_code;
+              // the 48-cycle window's miss is doubled to compare with the 96-cycle ones
+              previous_size <= step != 4'd6 ? error_size : error_size[12] ? '1 : error_size << 1;
               previous_code <= coarse;
               step          <= step + 1'b1;
-              // A count within one of the target cannot tell the sign, so the code stays.
-              // Every step is then taken in the right direction, and the steps after it cover the rest.
-              if (error_size > 11'd1) begin
+              // a miss of one quarter or more moves the code
+              if (error_size != '0) begin
                 coarse    <= coarse_next < 0 ? 7'd0 : coarse_next > 127 ? 7'd127 : coarse_next[6:0];
                 codes_set <= 1'b1;
               end
             end else begin
-              // keep the nearer of the last two codes
-              if (previous_size <= error_size) begin
+              // keep the nearest of the last three codes, since the one-quarter threshold can
+              // step away from a nearly right code and the step of 1 cannot come back
+              if (older_size < 14'(previous_size) && older_size < 14'(error_size)) begin
+                coarse    <= older_code;
+                codes_set <= 1'b1;
+              end else if (previous_size <= error_size) begin
                 coarse    <= previous_code;
                 codes_set <= 1'b1;
               end

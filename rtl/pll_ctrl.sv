@@ -12,8 +12,6 @@ module pll_ctrl #(
   parameter int          LOCK_COUNT     = 64,
   parameter int          LOCK_RUN_LIMIT = 16,
   parameter int          BOOST_RUN      = 16,
-  parameter logic [8:0]  LATE_WINDOW    = 9'd96,
-  parameter logic [8:0]  LAST_WINDOW    = 9'd100,
   parameter int          ACQUIRE_UPDATES = 96
 ) (
   input  logic        clk_mod,
@@ -21,6 +19,7 @@ module pll_ctrl #(
   input  logic        ref_clk,
   input  logic        rst_n,
   input  logic        early,
+  input  logic        div4,
   input  logic [3:0]  reg_addr,
   input  logic [7:0]  reg_wdata,
   input  logic        reg_we,
@@ -59,9 +58,12 @@ module pll_ctrl #(
   logic [8:0] window_length, search_length;
   logic search_window_start, check_window_start, window_abort;
   logic window_idle, window_done, window_discard;
-  logic [10:0] window_count;
-  logic ref_ready, ref_pause;
-  logic [7:0] expected_gap;
+  logic [12:0] window_count;
+  logic [10:0] check_count;
+  logic [2:0] phase_open, phase_close;
+  logic ref_ready, ref_settled, ref_pause, ref_tick;
+  logic [9:0] expected_gap;
+  logic code_write, code_change, window_ready;
 
   logic fb_q, fb_q2, early_q, update;
   logic toggle_sync, toggle_q, decision_seen, early_last;
@@ -91,38 +93,52 @@ module pll_ctrl #(
     .gear_set(gear_set), .gear_value(gear_value),
     .integral(integral), .sequence_state(sequence_state), .misses(misses),
     .restarted(restarted), .check_result(check_result),
-    .status({out_en, cal_fail, ref_lost, lock}),
+    .status({out_en, cal_fail, ref_lost, lock}), .window_open(!window_idle && !ref_lost),
     .band(band), .coarse(coarse), .integral_preset(integral_preset), .integral_load(integral_load),
     .gear(gear), .mode(mode), .control_change(control_change),
     .kp_shift(kp_shift), .ki_shift(ki_shift),
-    .restart_command(restart_command), .bypass_command(bypass_command)
+    .restart_command(restart_command), .bypass_command(bypass_command), .code_write(code_write)
   );
 
   // reference side and frequency count
   ref_window u_ref_window (
     .ref_clk(ref_clk), .rst_n(rst_n), .request(window_request), .length(window_length),
+    .fb(fb), .clk_mod(clk_mod), .div4(div4),
     .toggle_fast(toggle_fast), .toggle_slow(toggle_slow),
-    .active(window_active), .finished(window_finished)
+    .active(window_active), .finished(window_finished),
+    .phase_open(phase_open), .phase_close(phase_close)
   );
 
   ref_monitor u_ref_monitor (
     .clk(clk_mod), .rst_n(rst_mod_n), .toggle_fast(toggle_fast), .toggle_slow(toggle_slow),
-    .closed(closed), .ready(ref_ready), .pause(ref_pause), .ref_lost(ref_lost),
-    .expected_gap(expected_gap)
+    .closed(closed), .relearn(code_change), .ready(ref_ready), .known(), .settled(ref_settled),
+    .pause(ref_pause), .ref_lost(ref_lost),
+    .tick(ref_tick), .expected_gap(expected_gap)
   );
+
+  // A window opens only once the monitor has timed a whole gap at the present code, and the
+  // pulse that sets a new code closes the gate in its own cycle, before ready falls. The
+  // search starts only after 16 reference periods, so its first window has the fraction bits.
+  assign code_change = (search_codes_set && {search_band, search_coarse} != {band, coarse})
+                    || (move_set && move_coarse != coarse) || code_write;
+  assign window_ready = window_idle && ref_ready && !code_change;
 
   assign window_length = search_busy ? search_length : 9'd64;
 
+  // the sequencer's 11 bits hold the check's count, at most 1280 quarters at a ratio of 5
+  assign check_count = |window_count[12:11] ? '1 : window_count[10:0];
+
   freq_count u_count (
     .clk(clk_mod), .rst_n(rst_mod_n), .active(window_active), .finished(window_finished),
+    .phase_open(phase_open), .phase_close(phase_close), .fb(fb),
     .start(search_window_start || check_window_start), .abort(window_abort),
-    .pause(ref_pause), .lost(ref_lost), .request(window_request), .idle(window_idle),
+    .pause(ref_pause), .lost(ref_lost), .tick(ref_tick), .request(window_request), .idle(window_idle),
     .done(window_done), .discard(window_discard), .count(window_count)
   );
 
-  band_search #(.LATE_WINDOW(LATE_WINDOW), .LAST_WINDOW(LAST_WINDOW)) u_search (
+  band_search u_search (
     .clk(clk_mod), .rst_n(rst_mod_n), .start(search_start), .abort(search_abort),
-    .window_idle(window_idle), .window_done(window_done), .window_discard(window_discard),
+    .window_idle(window_ready), .window_done(window_done), .window_discard(window_discard),
     .window_count(window_count), .window_start(search_window_start),
     .window_length(search_length), .codes_set(search_codes_set),
     .band(search_band), .coarse(search_coarse), .busy(search_busy), .done(search_done)
@@ -130,11 +146,11 @@ module pll_ctrl #(
 
   sequencer #(.START_STATE(START_STATE), .ACQUIRE_UPDATES(ACQUIRE_UPDATES)) u_sequencer (
     .clk(clk_mod), .rst_n(rst_mod_n),
-    .ref_ready(ref_ready), .ref_lost(ref_lost), .update(update), .rail_low(rail_low), .rail_high(rail_high), .mean_integer(mean[19:16]),
+    .ref_ready(ref_settled), .ref_lost(ref_lost), .ref_tick(ref_tick), .update(update), .rail_low(rail_low), .rail_high(rail_high), .mean_integer(mean[19:16]),
     .slip(slip_faster || slip_slower),
     .steady(steady), .search_done(search_done),
-    .window_idle(window_idle), .window_done(window_done), .window_discard(window_discard),
-    .window_count(window_count), .coarse(coarse),
+    .window_idle(window_ready), .window_busy(!window_idle), .window_done(window_done),
+    .window_discard(window_discard), .window_count(check_count), .coarse(coarse),
     .restart_command(restart_command), .bypass_command(bypass_command),
     .state(sequence_state), .search_start(search_start), .search_abort(search_abort),
     .window_start(check_window_start), .window_abort(window_abort),

@@ -1,31 +1,45 @@
 module ref_monitor (
-  input  logic clk,
-  input  logic rst_n,
-  input  logic toggle_fast,
-  input  logic toggle_slow,
-  input  logic closed,
-  output logic ready,
-  output logic pause,
-  output logic ref_lost,
-  output logic [7:0] expected_gap
+  input  logic       clk,
+  input  logic       rst_n,
+  input  logic       toggle_fast,
+  input  logic       toggle_slow,
+  input  logic       closed,
+  input  logic       relearn,
+  output logic       ready,
+  output logic       known,
+  output logic       settled,
+  output logic       pause,
+  output logic       ref_lost,
+  output logic       tick,
+  output logic [9:0] expected_gap
 );
 
   // In the closed loop a toggle of every edge is timed, with limits of 2 and 5 reference
-  // periods at the measured ratio and never below those of a ratio of 2. Outside it the
-  // toggle of every fourth edge is timed against the last normal gap between its edges
-  // (four reference periods).
+  // periods at the learned ratio and never below those of a ratio of 2. Outside it the
+  // toggle of every fourth edge is timed against the expected gap, which holds four gaps
+  // (16 reference periods) in clk_mod cycles, so it is one gap with two fraction bits.
   localparam logic [9:0] FAST_PAUSE = 10'd4;
   localparam logic [9:0] FAST_LOST  = 10'd10;
   localparam int RETURN_EDGES = 8;
+
+  // A toggle seen up to three cycles after a code change may have left the reference side
+  // before the ring took the new code, so it cannot start a gap at that code.
+  localparam logic [1:0] SETTLE = 2'd3;
 
   logic fast_sync, fast_q, slow_sync, slow_q;
   logic fast_edge, slow_edge, seen;
   logic [9:0] fast_gap, slow_gap;
   logic [9:0] slow_pause_limit, slow_lost_limit, fast_pause_limit, fast_lost_limit;
   logic [9:0] fast_pause_scaled, fast_lost_scaled;
-  logic slow_primed;
+  logic [13:0] pause_scaled;
   logic fast_pause, slow_pause, lost_now;
   logic [3:0] normal_edges;
+
+  logic [1:0] settle;
+  logic primed;
+  logic [2:0] learned;
+  logic [7:0] gap_value;
+  logic [7:0] recent [4];
 
   sync u_fast_sync (.clk(clk), .rst_n(rst_n), .d(toggle_fast), .q(fast_sync));
   sync u_slow_sync (.clk(clk), .rst_n(rst_n), .d(toggle_slow), .q(slow_sync));
@@ -41,28 +55,76 @@ module ref_monitor (
       slow_q   <= 1'b0;
       fast_gap <= '0;
       slow_gap <= '0;
+      tick     <= 1'b0;
     end else begin
       fast_q   <= fast_sync;
       slow_q   <= slow_sync;
       fast_gap <= fast_edge ? 10'd1 : (&fast_gap ? fast_gap : fast_gap + 1'b1);
       slow_gap <= slow_edge ? 10'd1 : (&slow_gap ? slow_gap : slow_gap + 1'b1);
+      tick     <= slow_edge;
     end
 
-  // expected gap, taken from every normal gap, and from every gap while the reference is lost
+  assign gap_value = |slow_gap[9:8] ? 8'hFF : slow_gap[7:0];
+  assign settled = learned == 3'd4;
+
+  // learning at the present code
+  // The first whole gap after a change fills all four places, and every later gap that is
+  // no pause replaces the oldest. Each gap after a loss starts the learning again.
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      slow_primed  <= 1'b0;
-      ready        <= 1'b0;
-      expected_gap <= 8'hFF;
-    end else if (slow_edge) begin
-      slow_primed <= 1'b1;
-      if (slow_primed && (!slow_pause || ref_lost || !ready)) begin
-        expected_gap <= slow_gap > 10'd255 ? 8'hFF : slow_gap[7:0];
-        ready        <= 1'b1;
+      settle  <= '0;
+      primed  <= 1'b0;
+      learned <= '0;
+      ready   <= 1'b0;
+      known   <= 1'b0;
+      for (int k = 0; k < 4; k++)
+        recent[k] <= '0;
+    end else if (relearn) begin
+      settle  <= SETTLE;
+      primed  <= 1'b0;
+      learned <= '0;
+      ready   <= 1'b0;
+    end else begin
+      if (settle != '0)
+        settle <= settle - 1'b1;
+      if (slow_edge && settle == '0) begin
+        primed <= 1'b1;
+        if (primed && (learned == '0 || ref_lost)) begin
+          for (int k = 0; k < 4; k++)
+            recent[k] <= gap_value;
+          learned <= 3'd1;
+          ready   <= 1'b1;
+          known   <= 1'b1;
+        end else if (primed && slow_gap <= slow_pause_limit) begin
+          recent[0] <= gap_value;
+          for (int k = 1; k < 4; k++)
+            recent[k] <= recent[k - 1];
+          if (learned != 3'd4)
+            learned <= learned + 1'b1;
+        end
       end
     end
 
-  // limits of 5.5 and 8 expected periods, registered off the comparison path
+  // expected gap with two fraction bits from the gaps learned so far
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n)
+      expected_gap <= '1;
+    else if (known)
+      case (learned)
+        3'd0: ;
+        3'd1: expected_gap <= {recent[0], 2'b00};
+        3'd2, 3'd3: expected_gap <= {1'b0, 9'(recent[0]) + 9'(recent[1])} << 1;
+        default:    expected_gap <= 10'(recent[0]) + 10'(recent[1]) + 10'(recent[2]) + 10'(recent[3]);
+      endcase
+
+  // A pause is a gap over 1.375 expected gaps plus one cycle (11/32 of the expected gap's
+  // word plus one), and a loss a gap over two expected gaps plus three cycles, so a pause
+  // of one whole gap is never a loss even with the expected gap learned from one gap.
+  assign pause_scaled = 14'(expected_gap) * 14'd11 + 14'd32;
+  assign fast_pause_scaled = 10'(expected_gap[9:3]);
+  assign fast_lost_scaled = 10'((11'(expected_gap) + 11'(expected_gap[9:2])) >> 2);
+
+  // limits, registered off the comparison path
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       slow_pause_limit <= 10'h3FF;
@@ -70,17 +132,14 @@ module ref_monitor (
       fast_pause_limit <= FAST_PAUSE;
       fast_lost_limit  <= FAST_LOST;
     end else begin
-      slow_pause_limit <= 10'(expected_gap) + 10'(expected_gap[7:2]) + 10'(expected_gap[7:3]) + 10'd2;
-      slow_lost_limit  <= {1'b0, expected_gap, 1'b0} + 10'd2;
-      fast_pause_limit <= ready && fast_pause_scaled > FAST_PAUSE ? fast_pause_scaled : FAST_PAUSE;
-      fast_lost_limit  <= ready && fast_lost_scaled > FAST_LOST ? fast_lost_scaled : FAST_LOST;
+      slow_pause_limit <= 10'(pause_scaled[13:5]);
+      slow_lost_limit  <= 10'((11'(expected_gap) + 11'd6) >> 1);
+      fast_pause_limit <= known && fast_pause_scaled > FAST_PAUSE ? fast_pause_scaled : FAST_PAUSE;
+      fast_lost_limit  <= known && fast_lost_scaled > FAST_LOST ? fast_lost_scaled : FAST_LOST;
     end
 
-  assign fast_pause_scaled = 10'(expected_gap[7:1]);
-  assign fast_lost_scaled  = 10'(expected_gap) + 10'(expected_gap[7:2]);
-
   assign fast_pause = fast_gap >= fast_pause_limit;
-  assign slow_pause = ready && slow_gap > slow_pause_limit;
+  assign slow_pause = known && slow_gap > slow_pause_limit;
   assign pause = closed ? fast_pause : slow_pause;
   assign lost_now = closed ? fast_gap >= fast_lost_limit : slow_gap > slow_lost_limit;
 

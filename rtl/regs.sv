@@ -27,6 +27,7 @@ module regs #(
   input  logic        restarted,
   input  logic [3:0]  check_result,
   input  logic [3:0]  status,
+  input  logic        window_open,
   output logic [1:0]  band,
   output logic [6:0]  coarse,
   output logic [19:0] integral_preset,
@@ -37,7 +38,8 @@ module regs #(
   output logic [3:0]  kp_shift,
   output logic [3:0]  ki_shift,
   output logic        restart_command,
-  output logic        bypass_command
+  output logic        bypass_command,
+  output logic        code_write
 );
 
   localparam logic [3:0] ADDR_COARSE     = 4'd0;
@@ -52,13 +54,43 @@ module regs #(
   localparam logic [3:0] ADDR_SEQUENCE   = 4'd9;
   localparam logic [3:0] ADDR_STATUS     = 4'd10;
 
+  localparam int WRITABLE = 9;
+
   logic [3:0] acq_kp, acq_ki, trk_kp, trk_ki;
   logic write_control, gear_next;
+  logic [WRITABLE-1:0] held, strobe;
+  logic [7:0] held_data [WRITABLE];
+  logic [7:0] value [WRITABLE];
 
-  assign write_control = we && addr == ADDR_CONTROL;
+  // A write while a search or check window is open is held and takes effect when the
+  // window ends, with any later write to the same address replacing it.
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      held <= '0;
+      for (int a = 0; a < WRITABLE; a++)
+        held_data[a] <= '0;
+    end else
+      for (int a = 0; a < WRITABLE; a++)
+        if (window_open && we && addr == 4'(a)) begin
+          held[a]      <= 1'b1;
+          held_data[a] <= wdata;
+        end else if (!window_open) begin
+          held[a] <= 1'b0;
+        end
+
+  // writes taking effect, a new one over a held one
+  always_comb
+    for (int a = 0; a < WRITABLE; a++) begin
+      strobe[a] = !window_open && ((we && addr == 4'(a)) || held[a]);
+      value[a]  = we && addr == 4'(a) ? wdata : held_data[a];
+    end
+
+  assign write_control = strobe[ADDR_CONTROL];
+  assign code_write = (strobe[ADDR_COARSE] && value[ADDR_COARSE][6:0] != coarse)
+                   || (strobe[ADDR_BAND] && value[ADDR_BAND][1:0] != band);
 
   // a register write wins over the sequencer on the same edge
-  assign gear_next = write_control ? wdata[0] : gear_set ? gear_value : gear;
+  assign gear_next = write_control ? value[ADDR_CONTROL][0] : gear_set ? gear_value : gear;
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
@@ -83,35 +115,36 @@ module regs #(
         band <= band_value;
       if (coarse_set)
         coarse <= coarse_value;
-      if (we)
-        case (addr)
-          ADDR_COARSE:     coarse <= wdata[6:0];
-          ADDR_INTEGRAL_0: integral_preset[7:0] <= wdata;
-          ADDR_INTEGRAL_1: integral_preset[15:8] <= wdata;
-          ADDR_INTEGRAL_2: begin
-            integral_preset[19:16] <= wdata[3:0];
-            integral_load          <= 1'b1;
-          end
-          ADDR_CONTROL:    mode <= wdata[1];
-          ADDR_ACQ_GAIN: begin
-            acq_kp <= wdata[3:0];
-            acq_ki <= wdata[7:4];
-          end
-          ADDR_TRK_GAIN: begin
-            trk_kp <= wdata[3:0];
-            trk_ki <= wdata[7:4];
-          end
-          ADDR_BAND:       band <= wdata[1:0];
-          ADDR_COMMAND: begin
-            restart_command <= wdata[0];
-            bypass_command  <= wdata[1] && !wdata[0];
-          end
-          default: ;
-        endcase
+      if (strobe[ADDR_COARSE])
+        coarse <= value[ADDR_COARSE][6:0];
+      if (strobe[ADDR_INTEGRAL_0])
+        integral_preset[7:0] <= value[ADDR_INTEGRAL_0];
+      if (strobe[ADDR_INTEGRAL_1])
+        integral_preset[15:8] <= value[ADDR_INTEGRAL_1];
+      if (strobe[ADDR_INTEGRAL_2]) begin
+        integral_preset[19:16] <= value[ADDR_INTEGRAL_2][3:0];
+        integral_load          <= 1'b1;
+      end
+      if (strobe[ADDR_CONTROL])
+        mode <= value[ADDR_CONTROL][1];
+      if (strobe[ADDR_ACQ_GAIN]) begin
+        acq_kp <= value[ADDR_ACQ_GAIN][3:0];
+        acq_ki <= value[ADDR_ACQ_GAIN][7:4];
+      end
+      if (strobe[ADDR_TRK_GAIN]) begin
+        trk_kp <= value[ADDR_TRK_GAIN][3:0];
+        trk_ki <= value[ADDR_TRK_GAIN][7:4];
+      end
+      if (strobe[ADDR_BAND])
+        band <= value[ADDR_BAND][1:0];
+      if (strobe[ADDR_COMMAND]) begin
+        restart_command <= value[ADDR_COMMAND][0];
+        bypass_command  <= value[ADDR_COMMAND][1] && !value[ADDR_COMMAND][0];
+      end
     end
 
   // a change of gear or mode from either source, seen on the edge where it takes effect
-  assign control_change = gear_next != gear || (write_control && wdata[1] != mode);
+  assign control_change = gear_next != gear || (write_control && value[ADDR_CONTROL][1] != mode);
 
   assign kp_shift = gear ? trk_kp : acq_kp;
   assign ki_shift = gear ? trk_ki : acq_ki;

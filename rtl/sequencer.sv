@@ -6,6 +6,7 @@ module sequencer #(
   input  logic        rst_n,
   input  logic        ref_ready,
   input  logic        ref_lost,
+  input  logic        ref_tick,
   input  logic        update,
   input  logic        rail_low,
   input  logic        rail_high,
@@ -14,6 +15,7 @@ module sequencer #(
   input  logic        steady,
   input  logic        search_done,
   input  logic        window_idle,
+  input  logic        window_busy,
   input  logic        window_done,
   input  logic        window_discard,
   input  logic [10:0] window_count,
@@ -56,8 +58,8 @@ module sequencer #(
                                  : START_STATE == 2 ? STEADY
                                  : START_STATE == 3 ? LOCKED : WAIT_REF;
 
-  // the check window of 64 reference cycles must count 128 clk_mod cycles, within one count
-  localparam logic [10:0] CHECK_TARGET = 11'd128;
+  // the check window of 64 reference cycles must count 512 quarters of a clk_mod period, within 4
+  localparam logic [10:0] CHECK_TARGET = 11'd512;
 
   logic [$clog2(ACQUIRE_UPDATES+1)-1:0] acquire_count;
   // updates allowed in the lock count before it counts as a miss
@@ -66,6 +68,12 @@ module sequencer #(
   logic count_slow, count_fast, count_below;
   logic miss, faster;
   logic [6:0] coarse_down, coarse_up;
+
+  // 4096 reference cycles in toggles of every fourth reference edge
+  localparam int WATCHDOG_TICKS = 1024;
+
+  logic [$clog2(WATCHDOG_TICKS+1)-1:0] watchdog;
+  logic expired;
 
   assign closed = state == ACQUIRE || state == CHECK || state == EVALUATE || state == STEADY
                || state == LOCKED || state == BYPASS || (state == LOST && !lost_in_search);
@@ -81,6 +89,18 @@ module sequencer #(
   assign faster = touched_low != touched_high ? touched_low : count_below;
   assign coarse_down = coarse == 7'd0 ? coarse : coarse - 1'b1;
   assign coarse_up = &coarse ? coarse : coarse + 1'b1;
+
+  // watchdog over the whole search
+  // It counts only the toggles seen, so a stopped reference is left to ref_lost.
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n)
+      watchdog <= '0;
+    else if (state != SEARCH || search_start)
+      watchdog <= '0;
+    else if (ref_tick && !expired)
+      watchdog <= watchdog + 1'b1;
+
+  assign expired = watchdog == $bits(watchdog)'(WATCHDOG_TICKS);
 
   // the loop runs from the cycle after reset release, as in the closed states it follows
   always_ff @(posedge clk or negedge rst_n)
@@ -135,6 +155,16 @@ module sequencer #(
         window_abort   <= 1'b1;
         lost_in_search <= state == SEARCH;
         state          <= LOST;
+      end else if (state == SEARCH && expired && !window_busy) begin
+        // a held search restarts once, then fails
+        search_abort <= 1'b1;
+        window_abort <= 1'b1;
+        if (restarted) begin
+          state <= FAIL;
+        end else begin
+          restarted <= 1'b1;
+          state     <= WAIT_REF;
+        end
       end else begin
         case (state)
           WAIT_REF:
@@ -183,8 +213,8 @@ module sequencer #(
                   touched_low <= 1'b1;
                 if (mean_integer >= 4'd13)
                   touched_high <= 1'b1;
-                count_slow  <= window_count < CHECK_TARGET - 11'd1;
-                count_fast  <= window_count > CHECK_TARGET + 11'd1;
+                count_slow  <= window_count < CHECK_TARGET - 11'd4;
+                count_fast  <= window_count > CHECK_TARGET + 11'd4;
                 count_below <= window_count < CHECK_TARGET;
                 state       <= EVALUATE;
               end

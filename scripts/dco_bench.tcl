@@ -36,8 +36,18 @@ measure_tuning $names $vdd
 lassign [tuning creep-point --table tuning.txt] band coarse fine start
 set lead 3e-9
 set creep [creep_deck creep $band $coarse $fine $start $lead 150e-9]
-run_all [list $creep [step_deck]]
-measure_step $vdd
+
+# units switched every clk_mod period at the point that the table picks for
+# 4 GHz, through the register and the phase flops; the fine code comes from
+# the steps measured there, so the phase run starts beside the creep run as
+# soon as the steps end
+proc start_phase {} {
+    measure_step $::vdd
+    lassign [tuning target --table tuning.txt] ::phase_band ::phase_coarse ::phase_fine
+    return [list [phase_deck phase $::phase_band $::phase_coarse $::phase_fine]]
+}
+set step [step_deck]
+run_all [list $creep $step] [dict create $step start_phase]
 
 # the fine plates start at 0 V and must settle within the dwell that the
 # first code of every tuning deck is given from the start
@@ -54,12 +64,7 @@ if {$plate_settle_ns > $dwell_ns} {
 puts "creep_from_code = $start"
 puts [tuning creep $creep --table tuning.txt --vth $level --swing $level]
 
-# units switched every clk_mod period at the point that the table picks for
-# 4 GHz, through the register and the phase flops; the fine code comes from
-# the steps measured there
-lassign [tuning target --table tuning.txt] band coarse fine
-run_all [list [phase_deck phase $band $coarse $fine]]
-puts "phase_band = $band\nphase_coarse = $coarse\nphase_fine = $fine"
+puts "phase_band = $::phase_band\nphase_coarse = $::phase_coarse\nphase_fine = $::phase_fine"
 puts [fine_switch phase $vdd]
 
 puts [tuning figures --table tuning.txt]

@@ -2,22 +2,28 @@
 # parameter sets of the logic bench, taken from the model bench's run folders
 # (tuning table, 4 GHz point and detector sweep of each corner)
 #
-# usage: sh scripts/logic_cases.sh ?MODEL_RUNS?   (default build/model, from make model)
+# usage: sh scripts/logic_cases.sh ?MODEL_RUNS? ?RUN?
+#   MODEL_RUNS  folder with one run folder a corner (default build/model, from make model);
+#               for a CI run, build/signoff/bbpll/spec/model in its checkout
+#   RUN         name of the run that wrote them, kept in each set (default: make model)
 set -eu
 
 root=$(cd "$(dirname "$0")/.." && pwd)
-cd "$root"
 runs=${1:-build/model}
+run=${2:-make model}
+runs=$(cd "$runs" && pwd)
+commit=$(git -C "$runs" rev-parse --short HEAD 2>/dev/null || echo unknown)
+cd "$root"
 out=tests/cases/logic
 mkdir -p "$out"
 
 for corner in tt ss ff; do
-    python3 - "$runs/$corner/params.json" "$out/$corner.json" "$corner" <<'PYEOF'
+    python3 - "$runs/$corner/params.json" "$out/$corner.json" "$corner" "$run" "$commit" <<'PYEOF'
 import hashlib
 import json
 import sys
 
-source, path, corner = sys.argv[1:]
+source, path, corner, run, commit = sys.argv[1:]
 with open(source, "rb") as handle:
     raw = handle.read()
 params = json.loads(raw)
@@ -27,8 +33,8 @@ kept = {key: params[key] for key in ("corner", "tuning", "lock", "detector", "di
 kept["source"] = {
     "file": source,
     "sha256": hashlib.sha256(raw).hexdigest(),
-    "run": f"model bench (tclsh scripts/model_bench.tcl -corner {corner}), its tuning table, "
-           "4 GHz steps and detector sweep on the schematic",
+    "run": f"{run}{'' if commit == 'unknown' else ', commit ' + commit}: the model bench at {corner} "
+           "(tclsh scripts/model_bench.tcl), its tuning table, 4 GHz steps and detector sweep on the schematic",
     "written_by": "scripts/logic_cases.sh, which keeps the keys the logic bench reads",
 }
 with open(path, "w") as handle:

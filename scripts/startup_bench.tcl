@@ -105,11 +105,11 @@ proc register_deck {name band coarse units stop} {
         lappend outputs $net
     }
     append d "xreg [join $logic] clk_mod rst_n [join $outputs] vdd 0 retime_reg\n"
-    append d "xdiv outp clk_mod fb vdd 0 div16\n"
+    append d "xdiv outp clk_mod fb div4 vdd 0 div16\n"
 
     # detector input on fb
     append d "Nfb_p fb_in fb vdd vdd pmos_lvt nfin=2 l=20n asej=9.18e-16 adej=9.18e-16 psej=1.76e-07 pdej=1.76e-07\nNfb_n fb_in fb 0 0 nmos_lvt nfin=2 l=20n asej=9.18e-16 adej=9.18e-16 psej=1.76e-07 pdej=1.76e-07\n"
-    foreach net {clk_mod fb fb_in} {
+    foreach net {clk_mod fb div4 fb_in} {
         append d "cw_$net $net 0 {cwire*cap_scale}\n"
     }
     append d [ring_ic 0]

@@ -209,13 +209,13 @@ proc phase_deck {name band coarse fine} {
     set codes [concat {c0 c1 c2 c3 c4 c5 c6} $outputs]
     append d "xreg [join $inputs] clk_mod rst_n [join $codes] b0 b1 vdd 0 retime_reg\n"
     append d "xdco b0 b1 [join $codes] rst_n outp outn vdd 0 dco\n"
-    append d "xdiv outp clk_mod fb vdd 0 div16\n"
+    append d "xdiv outp clk_mod fb div4 vdd 0 div16\n"
 
     # loads: detector input on fb, output pre-buffers on both taps
     append d "Nfb_p fb_in fb vdd vdd pmos_lvt nfin=2 l=20n asej=9.18e-16 adej=9.18e-16 psej=1.76e-07 pdej=1.76e-07\n"
     append d "Nfb_n fb_in fb 0 0 nmos_lvt nfin=2 l=20n asej=9.18e-16 adej=9.18e-16 psej=1.76e-07 pdej=1.76e-07\n"
     append d "xbufp outp bufp vdd 0 ref_buf\nxbufn outn bufn vdd 0 ref_buf\n"
-    foreach net [concat $inputs $codes {b0 b1 rst_n outp outn clk_mod fb fb_in bufp bufn}] {
+    foreach net [concat $inputs $codes {b0 b1 rst_n outp outn clk_mod fb div4 fb_in bufp bufn}] {
         append d "cw_$net $net 0 {cwire*cap_scale}\n"
     }
 
@@ -246,8 +246,10 @@ proc fine_switch {name vdd} {
 set ::log_only {}
 
 # runs side by side, at most ::jobs at once
-proc run_all {names} {
+# a deck named in hooks starts the decks that its script returns once it ends
+proc run_all {names {hooks {}}} {
     set ::pending $names
+    set ::hooks $hooks
     set ::running 0
     set ::failed {}
     set ::cpu_total [expr {[info exists ::cpu_total] ? $::cpu_total : 0.0}]
@@ -279,6 +281,9 @@ proc run_done {pipe name} {
         lappend ::failed $name
     } else {
         set ::cpu_total [expr {$::cpu_total + $cpu}]
+        if {[dict exists $::hooks $name]} {
+            lappend ::pending {*}[uplevel #0 [dict get $::hooks $name]]
+        }
     }
     incr ::running -1
 }

@@ -3,7 +3,7 @@
 
 .subckt pll_analog ref_in rst_n lb0 lb1 lc0 lc1 lc2 lc3 lc4 lc5 lc6
 + lu0 lu1 lu2 lu3 lu4 lu5 lu6 lu7 lu8 lu9 lu10 lu11 lu12 lu13 lu14 lu15
-+ out_en early fb clk_mod ref_b clk_out vdd vss
++ out_en early fb clk_mod div4 ref_b clk_out vdd vss
 
 * reference and detector
 xref ref_in ref_b vdd vss ref_buf
@@ -21,7 +21,7 @@ xdco rb0 rb1 rc0 rc1 rc2 rc3 rc4 rc5 rc6
 + rst_n outp outn vdd vss dco
 
 * feedback divider
-xdiv outp clk_mod fb vdd vss div16
+xdiv outp clk_mod fb div4 vdd vss div16
 
 * output path, a reference-buffer pair as pre-buffer on each tap
 xbp outp bp vdd vss ref_buf

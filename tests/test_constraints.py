@@ -51,3 +51,20 @@ def test_register_outputs_arrive_by_the_falling_edge():
             f"{port}: outputs not constrained to the falling clk_mod edge"
         assert float(words[words.index("-max") + 1]) == 0, \
             f"{port}: outputs not constrained to the falling clk_mod edge"
+
+
+def test_divider_phase_captures_are_false_paths_both_ways():
+    """Both ends of the window's phase capture are cut, and the pattern names real registers."""
+    captures = re.findall(r"(phase_\w+)\s*<=\s*\{fb, clk_mod, div4\}",
+                          (ROOT / "rtl" / "ref_window.sv").read_text())
+    assert sorted(set(captures)) == ["phase_close", "phase_open"]
+    cuts = {}
+    for line in commands():
+        if line.startswith("set_false_path") and "get_cells" in line:
+            words = options(line)
+            patterns = re.search(r"get_cells\s+\{([^}]*)\}", line).group(1).split()
+            cuts.setdefault(words[1], set()).update(patterns)
+    for direction in ("-from", "-to"):
+        for register in captures:
+            assert any(re.fullmatch(pattern.replace(".", r"\.").replace("*", ".*"), f"u_ref_window.{register}[0]")
+                       for pattern in cuts.get(direction, ())), f"{register}: no set_false_path {direction}"

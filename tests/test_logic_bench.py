@@ -101,7 +101,7 @@ def test_missing_set_fails(tmp_path):
     assert logic_bench.main(["--cases", str(tmp_path), "--work", str(tmp_path / "work")]) != 0
 
 
-@pytest.mark.parametrize("garble", ["text", "no_tuning", "bad_table", "wrong_corner"])
+@pytest.mark.parametrize("garble", ["text", "no_tuning", "bad_table", "wrong_corner", "no_div4_lag"])
 def test_garbled_set_fails(tmp_path, garble):
     copy_sets(tmp_path)
     path = tmp_path / "ff.json"
@@ -113,9 +113,100 @@ def test_garbled_set_fails(tmp_path, garble):
             del params["tuning"]
         elif garble == "bad_table":
             params["tuning"]["0"]["t_fine13"] = params["tuning"]["0"]["t_fine1"]
+        elif garble == "no_div4_lag":
+            del params["divider"]["div4_lag_s"]
         else:
             params["corner"] = "tt"
         path.write_text(json.dumps(params))
     with pytest.raises(logic_bench.ring.ParameterError):
         logic_bench.load_sets(tmp_path)
     assert logic_bench.main(["--cases", str(tmp_path), "--work", str(tmp_path / "work")]) != 0
+
+
+# timing rules of the monitor and the search
+
+_spec = importlib.util.spec_from_file_location("logic_checks", ROOT / "tb" / "logic" / "checks.py")
+checks = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(checks)
+
+
+def test_search_loss_limit_is_one_gap_and_four_cycles():
+    assert checks.search_loss_limit(0.45) == pytest.approx(12.889, abs=1e-3)
+    assert checks.search_loss_limit(2.0) == pytest.approx(6.0)
+    assert checks.search_loss_limit(5.0) == pytest.approx(4.8)
+    for bad in (0, -2.0, float("nan"), None, "2"):
+        with pytest.raises(checks.CheckError):
+            checks.search_loss_limit(bad)
+
+
+@pytest.mark.parametrize("periods, ratio, outcome", [
+    # 6.4 cycles against at most 5.74
+    (4, 0.8, "pause"),
+    # 4.8 cycles, at most 5, against at least 5.06
+    (2, 0.8, "none"),
+    # 12 cycles against 11.66 to 12.34
+    (2, 2.0, "either"),
+    (2, 5.0, "pause"),
+    (4, 2.0, "pause"),
+    (0, 2.0, "none"),
+    (1, 5.0, "none"),
+])
+def test_pause_outcome_against_the_threshold(periods, ratio, outcome):
+    assert checks.pause_outcome(periods, ratio) == outcome
+
+
+def test_pause_outcome_needs_a_ratio_and_a_stop():
+    with pytest.raises(checks.CheckError):
+        checks.pause_outcome(4, 0)
+    with pytest.raises(checks.CheckError):
+        checks.pause_outcome(-1, 2.0)
+
+
+def test_code_changes_are_the_times_a_code_moved():
+    codes = [(0.0, 0, 64, 127), (1.0, 0, 64, 255), (2.0, 1, 64, 127), (3.0, 1, 64, 127), (4.0, 1, 32, 127)]
+    assert checks.code_changes(codes) == [2.0, 4.0]
+    assert checks.code_changes(list(reversed(codes))) == [2.0, 4.0]
+    assert checks.code_changes([]) == []
+    with pytest.raises(checks.CheckError):
+        checks.code_changes([(0.0, 0)])
+
+
+def test_early_openings_are_within_one_gap_of_the_last_change():
+    changes = [10.0, 50.0]
+    openings = [30.0, 60.0, 5.0]
+    # 20 after the first change is five periods of 4, 10 after the second is 2.5
+    assert checks.early_openings(changes, openings, 4.0) == [(60.0, 2.5)]
+    assert checks.early_openings(list(reversed(changes)), list(reversed(openings)), 4.0) == [(60.0, 2.5)]
+    # the same windows at a period twice as long are both early
+    assert [t for t, _ in checks.early_openings(changes, openings, 8.0)] == [30.0, 60.0]
+    with pytest.raises(checks.CheckError):
+        checks.early_openings(changes, openings, 0.0)
+
+
+def test_repeated_needs_a_discard_and_the_same_codes_after_it():
+    window = {"discard": 1, "band": 0, "coarse": 64, "band_window": 1, "step": 0}
+    again = dict(window, discard=0)
+    moved = dict(again, band=1)
+    assert checks.repeated([window, again], 0)
+    assert not checks.repeated([window, moved], 0)
+    assert not checks.repeated([again, again], 0)
+    assert not checks.repeated([window], 0)
+    with pytest.raises(checks.CheckError):
+        checks.repeated([window], 1)
+
+
+def test_edges_between_counts_the_half_open_span():
+    times = edges(10)
+    assert checks.edges_between(times, 0.0, 4 * PERIOD) == 4
+    assert checks.edges_between(times, 4 * PERIOD, 9 * PERIOD) == 5
+    assert checks.edges_between(list(reversed(times)), 4 * PERIOD, 9 * PERIOD) == 5
+    with pytest.raises(checks.CheckError):
+        checks.edges_between(times, 9 * PERIOD, 4 * PERIOD)
+
+
+def test_return_edge_is_the_first_after_the_gap():
+    gapped = edges(30, gap_after=9, gap=100)
+    assert checks.return_edge(gapped, gapped[5], PERIOD) == gapped[10]
+    assert checks.return_edge(list(reversed(gapped)), gapped[5], PERIOD) == gapped[10]
+    assert checks.return_edge(gapped, gapped[12], PERIOD) is None
+    assert checks.return_edge(edges(10), 0.0, PERIOD) is None

@@ -75,26 +75,109 @@ def test_settle_error_in_both_orders():
         bench.settle_error_pct(50e-9, 0.0)
 
 
+TREF = 4e-9
+WAIT_REF, SEARCH, ACQUIRE, CHECK, EVALUATE, STEADY, LOCKED = range(7)
+
+
+def start_record(*segments, locked=True):
+    """Sequencer changes of a start from (state, band window, reference cycles) after 10 cycles."""
+    t = 10 * TREF
+    changes = []
+    for state, band_window, cycles in segments:
+        changes.append([t, state, band_window])
+        t += cycles * TREF
+    if locked:
+        changes.append([t, LOCKED, 0])
+    return changes, t
+
+
+SEARCHED = ((WAIT_REF, 0, 2), (SEARCH, 1, 60), (SEARCH, 0, 350))
+CHECKED = ((ACQUIRE, 0, 96), (CHECK, 0, 69), (EVALUATE, 0, 1))
+
+
+def test_start_phases_known_answer():
+    changes, end = start_record(*SEARCHED, *CHECKED, (STEADY, 0, 200))
+    figures = bench.start_phases(changes, end, 1 / TREF)
+    assert figures["lock_cycles_start"] == pytest.approx(12)
+    assert figures["lock_cycles_band"] == pytest.approx(60)
+    assert figures["lock_cycles_coarse"] == pytest.approx(350)
+    assert figures["lock_cycles_acquire"] == pytest.approx(96)
+    assert figures["lock_cycles_check"] == pytest.approx(70)
+    assert figures["lock_cycles_count"] == pytest.approx(200)
+    assert figures["lock_coarse_moves"] == 0
+    assert figures["lock_restarts"] == 0
+    # the phases add up to the lock time, in reference cycles and not twice or half of them
+    total = sum(v for k, v in figures.items() if k.startswith("lock_cycles_"))
+    assert total == pytest.approx(end / TREF)
+
+
+def test_start_phases_count_a_coarse_move_and_a_restart():
+    changes, end = start_record(*SEARCHED, *CHECKED, *CHECKED, (STEADY, 0, 200))
+    figures = bench.start_phases(changes, end, 1 / TREF)
+    assert figures["lock_coarse_moves"] == 1
+    assert figures["lock_restarts"] == 0
+    assert figures["lock_cycles_acquire"] == pytest.approx(192)
+    assert figures["lock_cycles_check"] == pytest.approx(140)
+
+    changes, end = start_record(*SEARCHED, *CHECKED, (SEARCH, 1, 40), (SEARCH, 0, 60), *CHECKED, (STEADY, 0, 64))
+    figures = bench.start_phases(changes, end, 1 / TREF)
+    assert figures["lock_restarts"] == 1
+    assert figures["lock_coarse_moves"] == 0
+    assert figures["lock_cycles_band"] == pytest.approx(100)
+    assert figures["lock_cycles_coarse"] == pytest.approx(410)
+
+
+@pytest.mark.parametrize("garble", ["empty", "short", "backwards", "unknown state"])
+def test_start_phases_garbled_fails(garble):
+    changes, end = start_record(*SEARCHED, *CHECKED, (STEADY, 0, 200))
+    if garble == "empty":
+        changes = []
+    elif garble == "short":
+        changes[3] = changes[3][:2]
+    elif garble == "backwards":
+        changes[3][0], changes[4][0] = changes[4][0], changes[3][0]
+    else:
+        changes[3][1] = 12
+    with pytest.raises(bench.BenchError):
+        bench.start_phases(changes, end, 1 / TREF)
+
+
+def lock_result(lock_s):
+    """A start whose lock count lasts until lock_s, or until the run limit without a lock."""
+    end = bench.LOCK_LIMIT if lock_s is None else lock_s
+    changes, _ = start_record(*SEARCHED, *CHECKED, (STEADY, 0, end / TREF - 588), locked=lock_s is not None)
+    return {"lock_s": lock_s, "time_s": end, "cal_fail": 0, "phases": changes}
+
+
 @pytest.mark.parametrize("order", [(3e-6, 4.5e-6, None), (None, 4.5e-6, 3e-6)])
 def test_lock_figures_take_the_worst_start_and_count_the_unlocked(order):
     results = iter(order)
 
     def runner(*args, **kwargs):
-        return {"lock_s": next(results), "cal_fail": 0}
+        return lock_result(next(results))
 
     figures = bench.lock_figures("unused", "unused", 250e6, 3, runner=runner)
     assert figures["lock_us"] == pytest.approx(bench.LOCK_LIMIT * 1e6)
     assert figures["lock_starts_unlocked"] == 1
     assert figures["lock_median_us"] == pytest.approx(4.5)
+    assert figures["lock_worst_start"] == order.index(None)
 
 
 def test_lock_figures_worst_of_locked_starts_in_both_orders():
     for order in ((3e-6, 4.5e-6), (4.5e-6, 3e-6)):
         results = iter(order)
         figures = bench.lock_figures("unused", "unused", 250e6, 2,
-                                     runner=lambda *a, **k: {"lock_s": next(results), "cal_fail": 0})
+                                     runner=lambda *a, **k: lock_result(next(results)))
         assert figures["lock_us"] == pytest.approx(4.5)
         assert figures["lock_starts_unlocked"] == 0
+        # the phases are those of the worst start, 1125 cycles in all
+        assert figures["lock_cycles_count"] == pytest.approx(1125 - 588)
+        assert figures["lock_worst_start"] == order.index(4.5e-6)
+
+
+def test_lock_figures_need_the_phases():
+    with pytest.raises(bench.BenchError):
+        bench.lock_figures("unused", "unused", 250e6, 1, runner=lambda *a, **k: {"lock_s": 3e-6, "cal_fail": 0})
 
 
 def test_therm_sweep_raises_the_reference_by_the_shift_in_units():

@@ -215,6 +215,10 @@ def test_cosim_output_order(tmp_path):
     assert word("395n") == "10" + "1000010" + "0" * 10 + "1" * 6 + "1010"
 
 
+def test_cosim_input_order(tmp_path):
+    run_bench("tb_cosim_inputs", tmp_path, sources=[*RTL, ROOT / "tb" / "cosim" / "pll_cosim.sv"])
+
+
 def test_yosys_reads_the_logic(tmp_path):
     require("yosys")
     script = ("read_slang " + " ".join(str(path) for path in RTL)
@@ -250,11 +254,22 @@ def test_search_repeats_a_paused_window(tmp_path, pause, window):
         "REF_PS": "4000.0", "RATIO0": "0.8", "PAUSE": pause, "PAUSE_WINDOW": window})
 
 
-@pytest.mark.xfail(strict=True, reason="at clk_mod/ref 0.8 one clk_mod period is 1.25 reference "
-                   "periods, and a 4-period pause in the first band window is not resolved")
 def test_search_repeats_a_paused_window_at_low_ratio(tmp_path):
     run_bench("tb_search", tmp_path, parameters={
         "REF_PS": "4000.0", "RATIO0": "0.8", "PAUSE": 4, "PAUSE_WINDOW": 1})
+
+
+def test_monitor_learns_the_gap_and_times_pauses_and_losses(tmp_path):
+    run_bench("tb_ref_monitor", tmp_path, sources=[ROOT / "rtl" / "ref_monitor.sv", ROOT / "rtl" / "sync.sv"])
+
+
+def test_writes_and_restart_wait_for_the_window_end(tmp_path):
+    run_bench("tb_hold", tmp_path, parameters={"REF_PS": "4000.0", "RATIO0": "1.0"})
+
+
+def test_watchdog_restarts_a_held_search_once_then_fails(tmp_path):
+    output = run_bench("tb_hold", tmp_path, parameters={"REF_PS": "4000.0", "RATIO0": "1.0", "WATCHDOG": 1})
+    assert "searches 2," in output
 
 
 def test_sequence_locks_after_the_search(tmp_path):
@@ -282,3 +297,45 @@ def test_reference_loss_and_return_in_lock(tmp_path):
 @pytest.mark.parametrize("start", [0, 1, 2, 3])
 def test_start_states(tmp_path, start):
     run_bench("tb_start_state", tmp_path, parameters={"START_STATE": start})
+
+
+COUNT_SOURCES = [ROOT / "rtl" / name for name in ("sync.sv", "ref_window.sv", "freq_count.sv")]
+
+
+# clk_mod period, reference period and window: the lock ratio, near it, the search's lowest and
+# highest ratios and one between, each count checked against the quarter edges it spans
+@pytest.mark.parametrize("mod_ps, ref_ps, length, expect", [
+    ("2000.0", "4000.0", 96, 768),
+    ("1986.4", "4000.0", 48, 0),
+    ("7406.7", "3333.0", 4, 0),
+    ("4624.0", "5000.0", 16, 0),
+    ("667.3", "3333.0", 96, 0),
+])
+def test_count_in_quarters(tmp_path, mod_ps, ref_ps, length, expect):
+    output = run_bench("tb_count", tmp_path, sources=COUNT_SOURCES, parameters={
+        "MOD_PS": mod_ps, "REF_PS": ref_ps, "LENGTH": length, "EXPECT": expect})
+    assert " 0 forced late" in output
+
+
+@pytest.mark.parametrize("mod_ps, ref_ps, length, expect", [
+    ("2000.0", "4000.0", 16, 128),
+    ("4624.0", "5000.0", 16, 0),
+])
+def test_count_corrects_a_late_synchroniser(tmp_path, mod_ps, ref_ps, length, expect):
+    run_bench("tb_count", tmp_path, sources=COUNT_SOURCES, parameters={
+        "MOD_PS": mod_ps, "REF_PS": ref_ps, "LENGTH": length, "EXPECT": expect, "LATE": 1})
+
+
+def test_count_sees_a_swapped_div4(tmp_path):
+    require("iverilog")
+    require("vvp")
+    binary = tmp_path / "tb_count"
+    build = subprocess.run(["iverilog", "-g2012", "-I", str(BENCHES), "-s", "tb_count", "-o", str(binary),
+                            "-P", "tb_count.SWAP_DIV4=1", "-P", "tb_count.MOD_PS=4624.0",
+                            "-P", "tb_count.REF_PS=5000.0",
+                            *[str(path) for path in COUNT_SOURCES], str(BENCHES / "tb_count.sv")],
+                           capture_output=True, text=True)
+    assert build.returncode == 0, build.stdout + build.stderr
+    run = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True, cwd=tmp_path, timeout=600)
+    output = run.stdout + run.stderr
+    assert "FAIL count within one quarter" in output, output

@@ -62,3 +62,33 @@ Attempts, lock time at 250 MHz over 24 starts (8 at each of tt, ss and ff):
 
 The final logic gives a worst of 4.75, 4.72 and 5.73 us over eight start
 phases at tt, ss and ff in the model bench.
+
+Counting in quarters
+--------------------
+
+The search now counts clk_mod in quarters of its period, from the divider's
+levels at the two reference edges of each window, with windows of 4 to 96
+cycles that grow as the steps shrink and a one-quarter threshold. Lock time at
+250 MHz, worst of 8 starts at tt, ss and ff, on the parameter files of the CI
+run of commit b7f1ae0 (``python3 model/bench.py lock``, schematic tables):
+
+5. The quarter count with the last comparison between the last two codes:
+   3.86, 5.13 and 4.00 us. At ss two starts reached coarse 61 with 60.85 the
+   best code, the 48-cycle window missed by one quarter and stepped by 2 to 59,
+   the step of 1 came back only to 60, and the last comparison kept 60, 0.85 of
+   a step off, so the check failed and a coarse move cost about 1.1 us. A
+   one-quarter threshold steps away from a nearly right code about as often as
+   the miss is large in quarters, and the last comparison can undo only the
+   last step.
+6. The last comparison among the last three codes, the 48-cycle window's miss
+   doubled to compare with the 96-cycle ones: 3.83, 4.02 and 3.68 us.
+7. With the monitor that relearns the gap after every code change merged in,
+   and a count taken only at the reference toggle after its window: 4.44,
+   4.57 and 3.73 us with no coarse move in any start, on the parameter files
+   of the model bench run on the tree of commit ebd43d5 (``tclsh
+   scripts/model_bench.tcl``). The lock count, 300 to 400 reference cycles in
+   the worst starts against the 75 that the plan allows it, is now the
+   largest phase.
+
+With a count error of one quarter at every search decision every case of the
+logic bench locks at each corner and reference.

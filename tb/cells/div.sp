@@ -88,7 +88,7 @@ ru15 su15 u15 1k
 cw_u15 u15 0 {cwire*cap_scale}
 
 xdco b0 b1 c0 c1 c2 c3 c4 c5 c6 u0 u1 u2 u3 u4 u5 u6 u7 u8 u9 u10 u11 u12 u13 u14 u15 rst_n outp outn vdd 0 dco
-xdiv outp div8 div16 vdd 0 div16
+xdiv outp div8 div16 div4 vdd 0 div16
 
 * taps: output pre-buffers
 xbuf_p outp bp vdd 0 ref_buf
@@ -107,6 +107,8 @@ cw_rck rck 0 {cwire*cap_scale}
 cw_fbl fbl 0 {cwire*cap_scale}
 cw_div8 div8 0 {cwire*cap_scale}
 cw_div16 div16 0 {cwire*cap_scale}
+* div4: the logic's input, as in the loop deck
+cw_div4 div4 0 {cwire*cap_scale}
 
 * ring in its static state, divider at count 13
 .ic v(xdco.p1)=0 v(xdco.n1)=0 v(xdco.p2)={vdd} v(xdco.n2)={vdd} v(xdco.p3)=0 v(xdco.n3)=0 v(outp)={vdd} v(outn)={vdd}
@@ -134,9 +136,12 @@ meas tran d8a when v(div8)={vdd/2} rise=1 td=$&f8
 meas tran d8b when v(div8)={vdd/2} rise=3 td=$&f8
 meas tran d16a when v(div16)={vdd/2} rise=1 td=$&f8
 meas tran d16b when v(div16)={vdd/2} rise=2 td=$&f8
+meas tran d4a when v(div4)={vdd/2} rise=1 td=$&f8
+meas tran d4b when v(div4)={vdd/2} rise=5 td=$&f8
 let ratio8 = (d8b - d8a)/2/ring_ps*1e12
 let ratio16 = (d16b - d16a)/ring_ps*1e12
-let div_ok = (abs(ratio8 - 8) lt 0.25) and (abs(ratio16 - 16) lt 0.25)
+let ratio4 = (d4b - d4a)/4/ring_ps*1e12
+let div_ok = (abs(ratio8 - 8) lt 0.25) and (abs(ratio16 - 16) lt 0.25) and (abs(ratio4 - 4) lt 0.25)
 
 * edges
 meas tran r8a when v(div8)={0.1*vdd} rise=1 td=$&f8
@@ -146,7 +151,13 @@ meas tran r16b when v(div16)={0.9*vdd} rise=1 td=$&f8
 let div8_rise_ps = (r8b - r8a)*1e12
 let div16_rise_ps = (r16b - r16a)*1e12
 
-print div_ok f_ring_ghz ratio8 ratio16 div8_rise_ps div16_rise_ps
+print div_ok f_ring_ghz ratio4 ratio8 ratio16 div8_rise_ps div16_rise_ps
+
+* the logic's inputs for the sampling sweep
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+wrdata div.txt v(div8) v(div16) v(div4)
 rusage
 .endc
 .end

@@ -38,6 +38,7 @@ LIMIT_CYCLES = 4000
 FAIL_LIMIT_CYCLES = 7000
 RELOCK_CYCLES = 2000
 LOSS_GAP = 200
+WATCHDOG_LIMIT_CYCLES = 10000
 
 RESET_RUNS = ((0, 0), (1, 0), (0, 1), (0, 2), (1, 3))
 
@@ -101,7 +102,7 @@ def worst(values, name):
 def load_sets(folder=CASES):
     sets = {}
     for corner in CORNERS:
-        path = pathlib.Path(folder) / f"{corner}.json"
+        path = pathlib.Path(folder).resolve() / f"{corner}.json"
         params = ring.load_parameters(path)
         ring.Tuning(params["tuning"])
         if params["corner"] != corner:
@@ -128,6 +129,11 @@ def step_scale(params, fref, steps):
     step = tuning.period(band, coarse + 1, 7) - tuning.period(band, coarse, 7)
     needed = 7 + steps * step / unit
     return (1.0 / (RATIO * fref)) / tuning.period(band, coarse, needed)
+
+
+def band_scale(params, band, fref):
+    """Period scale that puts the target at the band's code 64 with fine code 7."""
+    return (1.0 / (RATIO * fref)) / period(params, band, 64, 7)
 
 
 def out_of_range_scale(params, fref):
@@ -190,6 +196,28 @@ def cases(sets):
     for where in ("lock", "acquisition"):
         add(f"loss_{where}_tt", "tt", "ref_loss", lose_in=where, gap_periods=LOSS_GAP,
             relock_cycles=RELOCK_CYCLES, clean=False)
+
+    # every band step, each band made the target's at code 64 by scaling the corner's table
+    for corner in CORNERS:
+        _, params = sets[corner]
+        for index, fref in enumerate((200e6, 250e6, 300e6)):
+            for band in (1, 2, 3):
+                add(f"band_{band}_{corner}_{round(fref / 1e6)}", corner, "cold_start", fref_hz=fref,
+                    scale=band_scale(params, band, fref), expect_band=band, fb_phase=(index + band) % 2,
+                    decisions=True)
+
+    # reference stops in the first band window and losses in each search state
+    _, params = sets["tt"]
+    for ratio in (0.8, 2.0, 5.0):
+        for periods in (2, 4):
+            locks = ratio == 2.0
+            add(f"pause_{periods}_{ratio:g}_tt", "tt", "cold_start", scale=ratio_scale(params, ratio, 250e6),
+                drop_in=["band", periods], pause_check=True, clean=False,
+                expect="lock" if locks else "none", stop="lock" if locks else "evaluate")
+    for where in ("band", "coarse_early", "coarse_late", "between"):
+        add(f"loss_search_{where}_tt", "tt", "search_loss", lose_in=where, gap_periods=LOSS_GAP,
+            relock_cycles=RELOCK_CYCLES)
+    add("watchdog_tt", "tt", "watchdog", pause_periods=4, limit_cycles=WATCHDOG_LIMIT_CYCLES)
     return found
 
 
@@ -288,7 +316,8 @@ def run_all(work, selected, args):
                 summary[name] = {"error": error}
                 continue
             failures += [f"{name}: {f}" for f in result["failures"]]
-            summary[name] = {k: result.get(k) for k in ("checks", "failures", "lock_s", "cal_fail", "band", "coarse")}
+            summary[name] = {k: result.get(k) for k in ("checks", "failures", "lock_s", "cal_fail", "band", "coarse",
+                                                        "loss_delay_periods", "loss_ratio", "search_spans")}
             if case["test"] == "ref_loss":
                 try:
                     loss.append(ref_loss_periods(result["ref_edges"], result["lost_s"], result["period_s"]))

@@ -10,11 +10,14 @@ import cocotb
 from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
 
 import analog
+import checks
 import ring
 
 RATIO = 16
 FINE_MID = 7
-CHECK_TARGET = 128
+# quarters of a clk_mod period in the check window, and the check's tolerance
+CHECK_TARGET = 512
+CHECK_TOLERANCE = 4
 
 # loop run A's locked limit on the detector phase error
 PHASE_LOCKED = 10e-12
@@ -163,7 +166,7 @@ class Bench:
             "step": int(dut.u_search.step.value), "band": int(dut.band.value),
             "coarse": int(dut.coarse.value), "length": int(dut.window_length.value), "state": state,
         }
-        # a count error injected where the search reads the count, two edges after done
+        # a count error in quarters injected where the search reads the count, two edges after done
         if self.count_error and search and not record["discard"]:
             dut.u_count.count.value = max(0, record["count"] + self.count_error)
             record["injected"] = self.count_error
@@ -181,11 +184,15 @@ class Bench:
     window_triggers = []
 
     # model arithmetic
-    def rises_before(self, times):
-        """Rising clk_mod edges up to each time, from the ring's phase points."""
+    def quarters_before(self, times):
+        """Quarters of a clk_mod period begun up to each time, from the ring's phase points.
+
+        The first rising clk_mod edge comes after four ring cycles, and a quarter
+        lasts two.
+        """
         points = np.asarray(self.env.phase_points, dtype=float)
         cycles = np.interp(times, points[:, 1], points[:, 0])
-        return np.floor((cycles - 4.0) / 8.0 + 1e-9) + 1
+        return np.floor((cycles - 4.0) / 2.0 + 1e-9)
 
     def window_span(self, t_done):
         rise = max((t for t, v in self.active if v and t < t_done), default=None)
@@ -193,6 +200,15 @@ class Bench:
         if rise is None or fall is None or fall < rise:
             return None
         return rise, fall
+
+    def dropped_within(self, start, stop):
+        """Reference edges missing between two times."""
+        missing = 0
+        for first, count in self.reference.dropouts:
+            for k in range(first, first + count):
+                if start < self.reference.edge_time(k)[0] < stop:
+                    missing += 1
+        return missing
 
     def reachable(self, band, coarse):
         return ring.FINE_LOW <= fine_code(self.tuning, band, coarse, self.target) <= ring.FINE_HIGH
@@ -239,7 +255,7 @@ class Bench:
         self.check(not held, "out_en follows lock", f"first at {held[0][0] * 1e6:.3f} us" if held else "")
 
     def check_counts(self, since=0.0, until=math.inf):
-        """Every window count against the ring model, within one count."""
+        """Every window count against the ring model, within one quarter."""
         wrong = []
         for record in self.windows:
             if record["discard"] or not since <= record["t"] < until:
@@ -248,13 +264,15 @@ class Bench:
             if span is None:
                 wrong.append(f"window at {record['t'] * 1e6:.3f} us has no reference span")
                 continue
-            rises = self.rises_before(np.array(span))
-            expected = int(rises[1] - rises[0])
+            quarters = self.quarters_before(np.array(span))
+            expected = int(quarters[1] - quarters[0])
             record["model"] = expected
             if abs(record["count"] - expected) > 1:
                 wrong.append(f"count {record['count']} against {expected} at {record['t'] * 1e6:.3f} us")
-            if abs(span[1] - span[0] - record["length"] * self.tref) > 0.5 * self.tref:
-                wrong.append(f"window of {(span[1] - span[0]) / self.tref:.2f} periods, not {record['length']}")
+            # the window counts the reference edges that come, so a stop inside it stretches it
+            periods = record["length"] + self.dropped_within(*span)
+            if abs(span[1] - span[0] - periods * self.tref) > 0.5 * self.tref:
+                wrong.append(f"window of {(span[1] - span[0]) / self.tref:.2f} periods, not {periods}")
         self.check(not wrong, "window counts", "; ".join(wrong[:4]))
 
     def check_search_decisions(self):
@@ -264,7 +282,7 @@ class Bench:
         for record, following in zip(searched, searched[1:]):
             if following["t"] - record["t"] > 400 * self.tref:
                 continue
-            error = record["model"] - 2 * record["length"]
+            error = record["model"] - 8 * record["length"]
             if record["band_window"]:
                 if abs(error) > 1 and following["band_window"] and (following["band"] > record["band"]) != (error < 0):
                     wrong.append(f"band {record['band']} with count error {error}")
@@ -331,8 +349,8 @@ class Bench:
             self.check(before[-1][1] == 0, "lock after a passing check", f"last result {before[-1][1]:04b}")
         checks = [r for r in self.windows if not r["search"] and not r["discard"] and r["t"] < lock_at]
         if checks:
-            self.check(abs(checks[-1]["count"] - CHECK_TARGET) <= 1, "passing check counted 128 within one",
-                       f"{checks[-1]['count']}")
+            self.check(abs(checks[-1]["count"] - CHECK_TARGET) <= CHECK_TOLERANCE,
+                       f"passing check counted {CHECK_TARGET} within {CHECK_TOLERANCE}", f"{checks[-1]['count']}")
 
     def check_lock_code(self):
         band, coarse = int(self.dut.band.value), int(self.dut.coarse.value)
@@ -340,6 +358,20 @@ class Bench:
         self.check(ring.FINE_LOW <= code <= ring.FINE_HIGH, "lock code reaches the target",
                    f"band {band} coarse {coarse} needs fine {code:.2f}")
         return band, coarse, code
+
+    def search_starts(self):
+        return [t for t, s in self.states if s == SEARCH]
+
+    def ratio(self):
+        """clk_mod over the reference at the ring's present period."""
+        return self.tref / (8 * self.env.period)
+
+    def check_window_openings(self):
+        """Every window opens at least one whole toggle gap after the last code change."""
+        openings = [t for t, level in self.active if level]
+        early = checks.early_openings(checks.code_changes(self.env.codes), openings, self.tref)
+        self.check(not early, "windows open a whole gap after a code change",
+                   "; ".join(f"{gap:.2f} periods at {t * 1e6:.3f} us" for t, gap in early[:3]))
 
     def no_loss(self):
         lost = [t for t, lock, out_en, ref_lost, fail in self.status if ref_lost]
@@ -379,6 +411,7 @@ async def cold_start(dut):
     # placed faults
     if "drop_in" in case:
         where, count = case["drop_in"]
+        ratio_at_drop = []
 
         def drop(t, level):
             if not dut.search_busy.value.is_resolvable:
@@ -389,6 +422,7 @@ async def cold_start(dut):
             if level and search and ((where == "band" and band_window) or
                                      (where == "coarse" and not band_window and step == 0)):
                 fired["drop"] = (t, bench.reference.drop_soon(count), count)
+                ratio_at_drop.append(bench.ratio())
                 return True
             return False
         bench.window_triggers = [drop]
@@ -419,6 +453,10 @@ async def cold_start(dut):
     cycles = (analog.now() - start) / bench.tref
     bench.check_always()
     bench.check_counts()
+    bench.check_window_openings()
+    if "expect_band" in case:
+        bench.check(int(dut.band.value) == case["expect_band"], "band of the target",
+                    f"band {int(dut.band.value)} against {case['expect_band']}")
 
     if case.get("decisions"):
         bench.check_search_decisions()
@@ -451,8 +489,32 @@ async def cold_start(dut):
             repeated = any(r["discard"] and r["t"] > t_open for r in bench.windows
                            if r["t"] < t_open + (count + 200) * bench.tref)
             restarted = any(lost for t, lock, out_en, lost, fail in bench.status if lost and t > t_open)
-            bench.check(repeated or restarted, "window repeated or search restarted")
+            if case.get("pause_check"):
+                bench.check(bool(ratio_at_drop), "ratio at the stop")
+                if ratio_at_drop:
+                    check_pause(bench, t_open, count, ratio_at_drop[0])
+            else:
+                bench.check(repeated or restarted, "window repeated or search restarted")
     bench.save({"cycles": cycles, "fired": {k: v for k, v in fired.items()}, "windows": bench.windows[:80]})
+
+
+def check_pause(bench, t_open, periods, ratio):
+    """A stop inside a learned gap is a pause, discarded and repeated, and never a loss."""
+    outcome = checks.pause_outcome(periods, ratio)
+    index = next((i for i, r in enumerate(bench.windows) if r["t"] > t_open), None)
+    lost = [t for t, lock, out_en, ref_lost, fail in bench.status if ref_lost and t > t_open]
+    bench.check(not lost, f"a stop of {periods} periods at a ratio of {ratio:.2f} is no loss",
+                f"ref_lost at {lost[0] * 1e6:.3f} us" if lost else "")
+    bench.check(index is not None, "window with the stop counted")
+    if index is None:
+        return
+    discarded = bench.windows[index]["discard"]
+    if outcome == "pause":
+        bench.check(checks.repeated(bench.windows, index),
+                    f"a stop of {periods} periods at a ratio of {ratio:.2f} is a pause, and the window repeated",
+                    f"discard {discarded}")
+    elif outcome == "none":
+        bench.check(not discarded, f"a stop of {periods} periods at a ratio of {ratio:.2f} is under the threshold")
 
 
 @cocotb.test()
@@ -575,3 +637,121 @@ async def switches(dut):
     bench.check_always()
     bench.no_loss()
     bench.save({"switches": switched})
+
+
+@cocotb.test()
+async def search_loss(dut):
+    """Reference stops in a search state, then returns: ref_lost, a restart from band 0 and lock."""
+    case, params = load_case()
+    bench = Bench(dut, case, params)
+    where = case["lose_in"]
+    gap = case["gap_periods"]
+    fired = {}
+
+    def lose(t):
+        fired["loss"] = (t, bench.reference.drop_soon(gap), bench.ratio())
+
+    def at_window(t, level):
+        if not level or not dut.search_busy.value.is_resolvable or not int(dut.search_busy.value):
+            return False
+        band_window = int(dut.u_search.searching_band.value)
+        step = int(dut.u_search.step.value)
+        if (where == "band" and band_window) or \
+                (where == "coarse_early" and not band_window and step == 1) or \
+                (where == "coarse_late" and not band_window and step == 8):
+            lose(t)
+            return True
+        return False
+
+    def between(t, state):
+        if state == SEARCH and int(dut.u_count.done.value) and not int(dut.u_search.searching_band.value) \
+                and int(dut.u_search.step.value) == 3:
+            lose(t)
+            return True
+        return False
+
+    if where == "between":
+        bench.triggers.append(between)
+    else:
+        bench.window_triggers = [at_window]
+    await bench.start()
+    await bench.run_until(lambda: "loss" in fired, case["limit_cycles"])
+    bench.check("loss" in fired, f"reference stopped in {where}")
+    if "loss" not in fired:
+        bench.check_always()
+        bench.save()
+        return
+    t_stop, first, ratio = fired["loss"]
+    edges_before = len(bench.env.ref_edges)
+    await bench.run_until(lambda: len(bench.env.ref_edges) > edges_before + 3, gap + 16)
+    back = checks.return_edge(bench.env.ref_edges, t_stop, bench.tref)
+    lost = [t for t, lock, out_en, ref_lost, fail in bench.status if ref_lost and t > t_stop]
+    lost_at = lost[0] if lost else None
+    bench.check(lost_at is not None, "ref_lost during the stop")
+    relocked = await bench.run_until(bench.ended, case["relock_cycles"])
+    bench.check_always()
+
+    delay = None
+    if lost_at is not None:
+        last = max(t for t in bench.env.ref_edges if t < lost_at)
+        delay = (lost_at - last) / bench.tref
+        limit = checks.search_loss_limit(ratio)
+        bench.check(delay <= limit, "ref_lost within 4 + 4/ratio periods in the search",
+                    f"{delay:.2f} periods after the last edge at a ratio of {ratio:.2f}, against {limit:.2f}")
+        counted = [r for r in bench.windows if not r["discard"] and r["search"]
+                   and bench.window_span(r["t"]) and bench.window_span(r["t"])[0] < lost_at < r["t"]]
+        bench.check(not counted, "no window counted across the loss")
+        restart = [t for t in bench.search_starts() if t > lost_at]
+        bench.check(bool(restart) and (back is None or restart[0] >= back), "search restarted after the return")
+        if restart:
+            band_window = [r for r in bench.windows if r["search"] and r["t"] > restart[0]]
+            bench.check(bool(band_window) and band_window[0]["band_window"] and band_window[0]["band"] == 0
+                        and band_window[0]["coarse"] == 64, "restart from band 0 at code 64")
+        during = [(t, lock, out_en) for t, lock, out_en, ref_lost, fail in bench.status
+                  if lost_at < t and (back is None or t < back)]
+        bench.check(all(not lock and not out_en for t, lock, out_en in during), "lock and out_en low in the loss")
+    bench.check(relocked and bench.locked(), "lock after the return", f"state {bench.state()}")
+    if bench.locked():
+        bench.check_lock_code()
+    bench.save({"loss_delay_periods": delay, "loss_ratio": ratio, "windows": bench.windows[:80]})
+
+
+@cocotb.test()
+async def watchdog(dut):
+    """A reference that pauses in every search window holds the search: one restart, then cal_fail."""
+    case, params = load_case()
+    bench = Bench(dut, case, params)
+    stops = []
+
+    def pause_every_window(t, level):
+        if level and dut.search_busy.value.is_resolvable and int(dut.search_busy.value):
+            stops.append((t, bench.reference.drop_soon(case["pause_periods"])))
+        return False
+
+    bench.window_triggers = [pause_every_window]
+    await bench.start()
+    await bench.run_until(lambda: bench.ended(), case["limit_cycles"])
+    await bench.run_until(lambda: False, 16)
+    bench.check_always()
+
+    starts = bench.search_starts()
+    fail_at = next((t for t, lock, out_en, lost, fail in bench.status if fail), None)
+    edges = bench.env.ref_edges
+    bench.check(len(starts) == 2, "search restarted once", f"{len(starts)} searches")
+    bench.check(fail_at is not None, "cal_fail", f"none in {case['limit_cycles']} reference cycles")
+    spans = []
+    if len(starts) >= 2:
+        spans.append(checks.edges_between(edges, starts[0], starts[1]))
+    if len(starts) >= 2 and fail_at is not None:
+        spans.append(checks.edges_between(edges, starts[1], fail_at))
+    # the watchdog acts at the end of the window it expires in
+    searched = [r for r in bench.windows if r["search"]]
+    longest = max((r["length"] for r in searched), default=0) + 2 * case["pause_periods"] + 16
+    for name, span in zip(("restart", "cal_fail"), spans):
+        bench.check(checks.WATCHDOG_CYCLES - 4 <= span <= checks.WATCHDOG_CYCLES + longest,
+                    f"{name} after {checks.WATCHDOG_CYCLES} reference cycles of search", f"{span} cycles")
+    bench.check(len(searched) > 20 and all(r["discard"] for r in searched), "every search window discarded",
+                f"{sum(r['discard'] for r in searched)} of {len(searched)}")
+    bench.check(not any(lock or out_en for t, lock, out_en, *_ in bench.status), "never lock or out_en")
+    bench.check(not any(lost for t, lock, out_en, lost, fail in bench.status), "no ref_lost")
+    bench.save({"search_spans": spans, "stops": len(stops)})

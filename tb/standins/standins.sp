@@ -15,15 +15,18 @@ aout [ph phb] [outp outn] dac
 .model dac dac_bridge out_low=0 out_high={vdd} t_rise=15p t_fall=15p
 .ends dco
 
-* div16: rising-edge dividers, fb toggles after the rising clk_mod edge
-.subckt div16 clk div8 div16 vdd vss
+* div16: rising-edge dividers, fb toggles after the rising clk_mod edge, and
+* div4 rises after every clk_mod edge
+.subckt div16 clk div8 div16 div4 vdd vss
 ain [clk] [dclk] adc
 .model adc adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
+ad4 dclk d4 f4
+.model f4 d_fdiv div_factor=4 high_cycles=2 i_count=0 rise_delay=40p fall_delay=40p
 ad8 dclk d8 f8
 .model f8 d_fdiv div_factor=8 high_cycles=4 i_count=0 rise_delay=30p fall_delay=30p
 ad16 d8 d16 f2
 .model f2 d_fdiv div_factor=2 high_cycles=1 i_count=0 rise_delay=20p fall_delay=20p
-aout [d8 d16] [div8 div16] dac
+aout [d8 d16 d4] [div8 div16 div4] dac
 .model dac dac_bridge out_low=0 out_high={vdd} t_rise=15p t_fall=15p
 .ends div16
 

@@ -1,11 +1,12 @@
-// behavioural ring: clk_mod frequency from band, coarse code and fine units, fb at half of it
+// behavioural ring: clk_mod frequency from band, coarse code and fine units, fb at half of it,
+// div4 at twice it
 parameter real REF_PS = 4000.0;
 parameter real RATIO0 = 1.0;
 parameter real BAND_RATIO = 1.35;
 parameter real STEP = 1.009;
 parameter real UNITS_PER_STEP = 7.8;
 
-logic clk_mod = 0, fb = 0, ref_clk = 0, early = 0;
+logic clk_mod = 0, fb = 0, ref_clk = 0, early = 0, div4 = 0;
 logic rst_n;
 logic [3:0] reg_addr = 0;
 logic [7:0] reg_wdata = 0;
@@ -42,13 +43,16 @@ endfunction
 real next_edge = 1000.0;
 
 always begin
-  real ratio;
+  real ratio, half;
   ratio = rst_n === 1'b1 && ^{band, coarse} !== 1'bx
         ? ratio_at(int'(band), real'(coarse), real'(count_units(unit)))
         : ratio_at(0, 64.0, 7.0);
-  next_edge += REF_PS / ratio / 2.0;
+  half = REF_PS / ratio / 2.0;
+  next_edge += half;
+  div4 <= #(next_edge - half / 2.0 + 8.0 - $realtime) 1'b0;
   #(next_edge - $realtime);
   clk_mod = !clk_mod;
+  div4 <= #8 1'b1;
 end
 
 always @(posedge clk_mod)

@@ -1,5 +1,5 @@
 // clk_mod of 500 MHz, fb at half of it changing just after the rising edge, ref near fb
-logic clk_mod = 0, fb = 0, ref_clk = 0, early = 0;
+logic clk_mod = 0, fb = 0, ref_clk = 0, early = 0, div4 = 0;
 logic rst_n;
 logic [3:0] reg_addr = 0;
 logic [7:0] reg_wdata = 0;
@@ -18,6 +18,12 @@ always #1000 clk_mod = !clk_mod;
 
 always @(posedge clk_mod)
   fb <= #20 !fb;
+
+// div4 high in the first and third quarters of the clk_mod period, a little late
+always @(clk_mod) begin
+  div4 <= #8 1'b1;
+  div4 <= #508 1'b0;
+end
 
 always @(fb)
   ref_clk <= #30 fb && ref_running;

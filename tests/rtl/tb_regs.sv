@@ -96,6 +96,12 @@ module tb_regs;
     repeat (2) @(posedge clk_mod);
     reg_addr = 4'd9; #1 check(reg_rdata[3:0] == 4'd9 && out_en && !lock, "bypass closes the loop with the output on");
     write_register(4'd8, 8'h01);
+    // the band write above restarted the monitor's learning, which the search waits for
+    fork
+      wait (dut.sequence_state == 4'd1);
+      repeat (120) @(posedge clk_mod);
+    join_any
+    disable fork;
     repeat (6) @(posedge clk_mod);
     #1;
     check(dut.sequence_state == 4'd1 && band == 2'd0 && coarse == 7'd64 && !out_en, "restart searches from band 0");

@@ -65,17 +65,17 @@ module tb_search;
     @(posedge clk_mod);
     #1;
 
-    // the band that a perfect count picks
+    // the band that a perfect count of quarters over 16 reference cycles picks
     foreach (counts[b])
-      counts[b] = 32.0 * ratio_at(b, 64.0, 7.0);
+      counts[b] = 64.0 * ratio_at(b, 64.0, 7.0);
     // near a tie between two bands the count's quantisation may pick either
     expected_band = 3;
     tie = 0;
     for (int b = 0; b < 4; b++)
-      if (counts[b] >= 64.0) begin
-        expected_band = b > 0 && 64.0 - counts[b - 1] < counts[b] - 64.0 ? b - 1 : b;
-        tie = b > 0 && (64.0 - counts[b - 1]) - (counts[b] - 64.0) < 2.0
-                    && (counts[b] - 64.0) - (64.0 - counts[b - 1]) < 2.0;
+      if (counts[b] >= 128.0) begin
+        expected_band = b > 0 && 128.0 - counts[b - 1] < counts[b] - 128.0 ? b - 1 : b;
+        tie = b > 0 && (128.0 - counts[b - 1]) - (counts[b] - 128.0) < 2.0
+                    && (counts[b] - 128.0) - (128.0 - counts[b - 1]) < 2.0;
         if (tie && (int'(band) == b || int'(band) == b - 1))
           expected_band = int'(band);
         break;

@@ -52,6 +52,22 @@ Each coarse row's holder clamps an off switch net's tops as the row's own switch
 
 The figures of this table come from `tclsh scripts/dco_bench.tcl -corner CORNER` on commit 742b791 (schematic), run outside CI, and the CI run of commit 1d98e45 (`.ci/run` on a fresh clone) printed the same figures at every corner, with the CPU given in the last row.
 
+### Divider sampling
+
+The search reads two fraction bits of its count from the divider's phase, sampled with reference-clocked flops as {fb, clk_mod, div4}, and takes the quarter of the clk_mod period as {~clk_mod, ~div4}. div4 is the divider's second stage buffered by eight inverters (16 devices, 803 in the analog top), so every div4 edge at a clk_mod edge comes after it. The divider bench (`make divider_sweep CORNER=...`, `scripts/divider_bench.tcl`) runs `tb/cells/div.sp` with the ring at coarse 0 in the highest band the search reaches and reads the three signals at half the supply every 0.25 ps over one divider cycle (`tb/divider_sweep.py`). The true quarter comes from the rising clk_mod edges. The bench fails if a reading is more than 1 LSB wrong, if a wrong reading lies a quarter of a quarter or more from a quarter boundary, if div4 leads a clk_mod edge or lags it by a quarter of a quarter, or if fb moves outside clk_mod's high half.
+
+| Figure | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| Band and ring frequency at coarse 0 | | band 2, 9.08 GHz | band 3, 7.29 GHz | band 1, 8.91 GHz |
+| Largest error of the read quarter | 1 LSB | 1 LSB | 1 LSB | 1 LSB |
+| div4 after the clk_mod edges, least, mean and most | above 0, well under a quarter | 15.7, 20.8, 25.9 ps | 23.3, 31.7, 40.2 ps | 10.7, 13.7, 16.7 ps |
+| Largest lag in quarters of the clk_mod period | | 0.117 | 0.146 | 0.075 |
+| Farthest wrong reading from a quarter boundary | | 37.9 ps | 58.9 ps | 24.9 ps |
+| fb after the rising clk_mod edge, least and most | above 0 | 21.1, 32.7 ps | 29.3, 48.1 ps | 15.7, 22.9 ps |
+| ngspice CPU | | 104 s | 98 s | 108 s |
+
+The farthest wrong reading exceeds the largest lag because clk_mod's high half is longer than half its period. At the crossings (band 2 at both) the lags are 18.6 to 29.8 ps at slow_cold and 14.9 to 25.2 ps at fast_hot, with the read quarter at most 1 LSB wrong. The figures are from the divider bench on commit e750423 with the div4 tap, run outside CI. The tap loads q2 by two fins, which delays div8 and div16 by 1.6 to 2.6 ps on an ideal input clock at tt, ss and ff.
+
 ### Start-up and retiming register
 
 The retiming register has 7-device flops that reset or set asynchronously, so band 0, coarse 64 and fine code 7 are on the drivers while rst_n is low, although the ring is held still then and gives the register no clock. The register has 183 devices, against 255 for the first cut without reset. The phase flops behind it have no reset device: both their clocks are high while rst_n is low, so they pass the register's reset code, and register_reset now also reads fine code 7 at their outputs after powering them up at the other units.
@@ -71,7 +87,7 @@ The loop bench (`make loop CORNER=...`, `scripts/loop_bench.tcl`) runs the whole
 
 ![lock transient](doc/lock_tt.png)
 
-The plot is made by `make plots` from the errors that run A at tt wrote.
+The plot is made by `make plots` from the errors that run A at tt wrote, here from the loop bench at tt on the tree of commit ebd43d5 (`tclsh scripts/loop_bench.tcl -corner tt`, schematic).
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
@@ -109,8 +125,8 @@ The plot is made by `make plots` from the model bench at tt.
 
 | Figure (model estimate from schematic block benches) | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| Lock from reset at 250 MHz, worst of 8 start phases (lock_time) | 5 us | 4.29 us | 6.14 us | 4.06 us |
-| Lock from reset, median of the 8 | | 4.00 us | 4.01 us | 3.53 us |
+| Lock from reset at 250 MHz, worst of 8 start phases (lock_time) | 5 us | 4.44 us | 4.57 us | 3.73 us |
+| Lock from reset, median of the 8 | | 3.94 us | 3.88 us | 3.31 us |
 | Rms error at the detector, tracking gear, dithered | | 1.19 ps | 1.33 ps | 1.25 ps |
 | Tracking bandwidth, dithered (track_bw) | 10 MHz | 40.4 MHz | 30.7 MHz | 34.5 MHz |
 | Random jitter, dithered (rj_dither, rj_stretch) | 5 ps, stretch 4 ps | 0.80 ps | 0.81 ps | 0.72 ps |
@@ -121,23 +137,23 @@ The plot is made by `make plots` from the model bench at tt.
 | Fine unit's sigma from its gate and hold thresholds, shifted together | | 1.17% | 1.22% | 1.39% |
 | ngspice CPU of the block benches in CI: tuning, detector, noise | | 332, 70, 484 s | 312, 71, 473 s | 400, 70, 477 s |
 
-The figures come from the CI run of commit 1d98e45 (`.ci/run` on a fresh clone) (`signoff run signoff/bbpll.toml`, model estimate from schematic block benches). With the rebalanced detector the rms error at the detector in the tracking gear fell from 3.44, 5.17 and 2.32 ps (CI run of commit 2d15bc1) to 1.2 to 1.3 ps, because that error no longer holds a 3.2 ps offset. The bandwidth is computed from a Gaussian of that rms, so the bang-bang gain rose with it and track_bw now reads 31 to 40 MHz, over its 10 MHz limit; the tracking gear's kp and ki have not been changed yet, and track_bw stays on the pending list (`doc/notes/tracking-bandwidth.rst`). In thermometer mode the rounded code must walk its integral to the rounding point, and the noiseless limit cycle depends on where the 4 GHz code's fraction falls: it reads 28.3, 21.2 and 11.7 ps at tt, ss and ff. Moving the needed code across a whole unit in ten steps (`python3 model/bench.py therm-sweep --params PARAMS --work DIR` on the parameters of the CI run of commit 2d15bc1) gave 11.2 to 27.2 ps at tt, 9.2 to 21.5 ps at ss and 3.3 to 22.5 ps at ff, so the row is met only where a part's fraction falls well (`doc/notes/thermometer-jitter.rst`). dj_therm is a stretch row, which gates nothing, and it is listed on the pending list. lock_time is met at tt and ff and missed at ss (6.14 us), where some starts end the search one coarse code high and pay a coarse move, because the last window's count cannot tell adjacent codes apart (`doc/notes/acquisition-pull-in.rst`). The unit's sigma is read at mid-rail, where the transmission gate is weakest, with all three devices shifted together, so it bounds the mismatch from above. `make ring_noise` checks the ring's noise estimate against a seeded transient (`doc/notes/ring-noise-check.rst`). The reference path's edges are read from 0.5 ns, after the transient's start from rest (`doc/notes/reference-edges.rst`).
+The figures come from the CI run of commit 1d98e45 (`.ci/run` on a fresh clone) (`signoff run signoff/bbpll.toml`, model estimate from schematic block benches). With the rebalanced detector the rms error at the detector in the tracking gear fell from 3.44, 5.17 and 2.32 ps (CI run of commit 2d15bc1) to 1.2 to 1.3 ps, because that error no longer holds a 3.2 ps offset. The bandwidth is computed from a Gaussian of that rms, so the bang-bang gain rose with it and track_bw now reads 31 to 40 MHz, over its 10 MHz limit; the tracking gear's kp and ki have not been changed yet, and track_bw stays on the pending list (`doc/notes/tracking-bandwidth.rst`). In thermometer mode the rounded code must walk its integral to the rounding point, and the noiseless limit cycle depends on where the 4 GHz code's fraction falls: it reads 28.3, 21.2 and 11.7 ps at tt, ss and ff. Moving the needed code across a whole unit in ten steps (`python3 model/bench.py therm-sweep --params PARAMS --work DIR` on the parameters of the CI run of commit 2d15bc1) gave 11.2 to 27.2 ps at tt, 9.2 to 21.5 ps at ss and 3.3 to 22.5 ps at ff, so the row is met only where a part's fraction falls well (`doc/notes/thermometer-jitter.rst`). dj_therm is a stretch row, which gates nothing, and it is listed on the pending list. The lock times come from the model bench run on the tree of commit ebd43d5 (`tclsh scripts/model_bench.tcl -corner CORNER`, schematic tables), with the search counting in quarters of a clk_mod period: lock_time is met at every corner with no coarse move in any start, where the earlier search missed at ss (6.14 us) by ending one coarse code high. The reference cycles of each phase of the start are in the datasheet (`doc/notes/acquisition-pull-in.rst`). The unit's sigma is read at mid-rail, where the transmission gate is weakest, with all three devices shifted together, so it bounds the mismatch from above. `make ring_noise` checks the ring's noise estimate against a seeded transient (`doc/notes/ring-noise-check.rst`). The reference path's edges are read from 0.5 ns, after the transient's start from rest (`doc/notes/reference-edges.rst`).
 
 
 ### Logic
 
-The start-up sequence, the band and coarse search, the check after acquisition, the reference monitor and the register read-back are tested in Icarus with a behavioural ring (`make test`, `tests/test_rtl.py`), and the logic bench (`make logic`, `scripts/logic_bench.tcl`, 95 cases) runs the RTL under cocotb around the phase model with the parameter sets of the model bench at tt, ss and ff (`tests/cases/logic`, written by `scripts/logic_cases.sh` from the model bench's run folders). One Icarus case is a known miss and stays in the tests, marked as an expected failure: at a clk_mod to reference ratio of 0.8 a 4-period reference pause in the first band window is not seen.
+The start-up sequence, the band and coarse search, the check after acquisition, the reference monitor and the register read-back are tested in Icarus with a behavioural ring (`make test`, `tests/test_rtl.py`), and the logic bench (`make logic`, `scripts/logic_bench.tcl`, 134 cases) runs the RTL under cocotb around the phase model with the parameter sets of the model bench at tt, ss and ff (`tests/cases/logic`, written by `scripts/logic_cases.sh` from the model bench's run folders, at present those of the model bench run on the tree of commit ebd43d5).
 
 | Figure | Limit | Result | Test |
 |---|---|---|---|
-| Failed checks of the logic bench (logic_bench) | 0 | 10, in 7 cases listed below | `make logic` |
+| Failed checks of the logic bench (logic_bench) | 0 | 4, in the 4 cases below | `make logic` |
 | ref_lost after the last reference edge, in lock and in acquisition (ref_loss) | 8 periods | 6.75 periods | `make logic` |
 | Integral drift from three periods after the last edge to the reference's return (ref_loss_freeze) | 2 LSB | 0 LSB | `make logic` |
 | Outputs unknown after reset, every start state (logic_reset) | 0 | 0 | `make logic` |
-| Search ends in the right band, within a coarse step of the target | | within 0.72 step at 200, 250 and 300 MHz and ratios 0.45 to 5 | `test_search_ends_near_the_ideal_code` |
+| Search ends in the right band, within a coarse step of the target | | within 0.41 step at 200, 250 and 300 MHz and ratios 0.45 to 5 | `test_search_ends_near_the_ideal_code` |
 | Lock only after a passing check, cal_fail with the codes held and the output gated when no code reaches the target | | yes | `test_sequence_locks_after_the_search`, `test_sequence_fails_on_an_unreachable_ring` |
 
-The logic bench's misses, each kept as a case and counted: with a count error of +1 or -1 at every search decision the loop never locks in three cases at ff (+1 at 200 and 300 MHz, -1 at 200 MHz, cal_fail after two coarse moves and a restart) and locks after 2552 reference cycles in the fourth (-1 at 300 MHz), against the bench's 2000; a cold start at ff and 200 MHz locks after 2753 reference cycles; and after a band step in the search a window is thrown away as a pause although the reference runs on (two cases at tt and 250 MHz, one window repeated). The notes on acquisition and on the monitor give the causes.
+The figures come from `python3 tb/logic/bench.py` on the tree of commit ebd43d5 with the search's count judged at the next reference toggle. The logic bench's misses, each kept as a case and counted, are the four cases of a reference lost during the search (`loss_search_*_tt`): ref_lost comes 9.16 to 13.32 reference periods after the last edge against the plan's 4 + 4/ratio periods (5.79 to 7.11), because a 4-period stop must stay a pause that repeats its window, and the two rules cannot both hold (`doc/notes/monitor-ratio.rst`). Every case with a count error of one quarter at every search decision now locks, and so does every band step at 200, 250 and 300 MHz at each corner.
 
 ### Output path
 
@@ -178,29 +194,32 @@ The figures come from the CI run of commit 2d15bc1 (schematic, with the logic's 
 
 | Figure | Limit | Result |
 |---|---|---|
-| Worst setup slack, slow and fast corner (flow_setup) | at least 0 | -0.731 ns at slow, -0.020 ns at fast |
-| Worst hold slack (flow_hold) | at least 0 | 0.035 ns at slow, 0.016 ns at fast |
+| Worst setup slack, slow and fast corner (flow_setup) | at least 0 | -0.701 ns at slow, -0.009 ns at fast |
+| Worst hold slack (flow_hold) | at least 0 | 0.042 ns at slow, 0.022 ns at fast |
 | Routing violations (flow_drc) | 0 | 0 |
 | Antenna violations (flow_antenna) | 0 | 0 |
-| Cells after routing, without fill and taps | | 6013, 711 um2 |
-| CPU of the flow in CI | | 1292 s |
+| Cells after routing, without fill and taps | | 7495, 899 um2 |
+| CPU of the flow | | 1726 s |
+
+The figures come from `tclsh flow/run.tcl` on the tree of commit ebd43d5 (routed layout). The logic grew by a quarter with the search's quarter count, the monitor's gap learning and the register writes held to a window's end.
 
 The integral, the modulator with its quantiser loop and the DWA lie in one clk_mod cycle, and no setting of the flow closes that path at the slow corner. The note on logic timing gives the paths and the restructuring that they need.
 
 ### Wire loads, crossings and faults
 
-`make wireload` runs every corner bench again with 0.30 fF on every local net, and `make crossings` runs the shortest benches at slow devices and -40 C and at fast devices, 125 C and 0.665 V with the capacitors moved against them. On the resized ring every corner bench was run again at 0.30 fF (`tclsh scripts/rerun.tcl -name wireload -benches BENCH -params cwire=0.30e-15`, the output, model, power and loop benches after the clock gate was rebuilt): band_overlap and fine_span hold at every corner (the oscillator table), the ring starts at every corner, and the loop locks at tt, ss and ff with dj_dither of 7.7, 9.5 and 7.3 ps; the datasheet's wire-load table gives every row at both loads. At the crossings every block works and every row that `make crossings` prints is met. Four slips are planted in copies of the project by the patches in `tests/faults`, and `signoff run` must see each.
+`make wireload` runs every corner bench again with 0.30 fF on every local net, and `make crossings` runs the shortest benches at slow devices and -40 C and at fast devices, 125 C and 0.665 V with the capacitors moved against them. On the resized ring every corner bench was run again at 0.30 fF (`tclsh scripts/rerun.tcl -name wireload -benches BENCH -params cwire=0.30e-15`, the output, model, power and loop benches after the clock gate was rebuilt): band_overlap and fine_span hold at every corner (the oscillator table), the ring starts at every corner, and the loop locks at tt, ss and ff with dj_dither of 7.7, 9.5 and 7.3 ps; the datasheet's wire-load table gives every row at both loads. At the crossings every block works and every row that `make crossings` prints is met. Five slips are planted in copies of the project by the patches in `tests/faults`, and `signoff run` must see each.
 
 | Fault | Slip | Caught by |
 |---|---|---|
-| fine_unit_small | fine unit capacitor typed 0.07 fF for 0.17 fF | lock_time (model) |
+| fine_unit_small | fine unit capacitor typed 0.07 fF for 0.17 fF | lock_time (model), not caught |
+| fine_unit_digit | fine unit capacitor typed 0.017 fF for 0.17 fF | lock_time (model) |
 | register_msb_clears | coarse MSB flop of the retiming register copied from a clearing bit | register_reset (start-up bench) |
 | integral_unconfirmed | the filter integrates decisions that no reference edge confirmed | ref_loss_freeze (logic bench) |
 | outputs_full_period | outputs to the retiming register timed to the rising clk_mod edge | `tests/test_constraints.py` |
 
-fine_unit_small is aimed at lock_time, which fails at ss without it on the resized ring, so sign-off cannot count its catch and the fault is on the pending list.
+fine_unit_small is aimed at lock_time, and with lock_time met it moves the worst lock by 0.2 to 0.6 us but not past 5 us (4.63, 4.83 and 4.35 us at tt, ss and ff, model bench on a patched copy), so it is on the pending list as a miss; fine_unit_digit breaks lock_time at tt (6.91 us) and stands beside it (`doc/notes/model-fault.rst`).
 
-Still pending (`signoff/pending`, printed by CI): the flow's setup slack, lock_time at ss, track_bw, the logic bench's listed misses, the fault on lock_time, the two figures that move by more than 10% between 2 and 1.25 ps, the Icarus case at a clock ratio of 0.8, and the stretch row dj_therm.
+Still pending (`signoff/pending`, printed by CI): the flow's setup slack, track_bw, the logic bench's listed misses, the 0.07 fF fault on lock_time, the two figures that move by more than 10% between 2 and 1.25 ps, and the stretch row dj_therm.
 
 ## Running it
 
@@ -238,7 +257,7 @@ The tests (measurement code, the logic's Icarus benches and the d_cosim smoke ru
 
     make test
 
-Each installs what it needs first (`scripts/setup.sh`). `make signoff` runs the whole sign-off, `make plots` redraws the lock transient, the tuning curves, the phase noise and the logic's layout from the last loop, dco, model and flow runs, and `.ci/run` does everything that CI does. CI runs every bench at three corners side by side, and the tests beside them. Its last run (commit 1d98e45, fresh clone, empty HOME, 8 cores, nothing else running) took 3883 s, 65 minutes in all, over the 60 aimed at and under the 75 allowed: 56 minutes for the benches, 9 for the planted faults, and the tests beside them. The tests passed (519, and the one known miss as an expected failure), and sign-off ended SIGNOFF OPEN (28 of 32 spec items, 3 of 4 faults) with every failing item on the pending list. The run of commit b7f1ae0 before it took 3367 s, and in the last run every ngspice process took 10 to 30% more CPU for the same decks, so the wall time moves with the machine by about that much. `signoff run` starts as many commands as it is given cores, so with the default of 8 the flow (about 30 minutes on two cores) began only after 38 minutes, behind the dco, loop, output, model and power benches, and a run of commit 8465f76 was on course for about 80 minutes when it was stopped. CI therefore calls `signoff run -j 18`, which starts all 18 bench commands at once, and the priorities decide the cores: the loop bench and the flow at the normal priority, the dco bench at `nice -n 5`, and the rest at `nice -n 10`. The landing run of commit 9ae2fd8 did not finish within 7200 s, and its spec phase alone took 6116 s; its logs were not kept, so the cause is not known beyond the flow's late start.
+Each installs what it needs first (`scripts/setup.sh`). `make signoff` runs the whole sign-off, `make plots` redraws the lock transient, the tuning curves, the phase noise and the logic's layout from the last loop, dco, model and flow runs, and `.ci/run` does everything that CI does. CI runs every bench at three corners side by side, and the tests beside them. Its last run (commit 1d98e45, fresh clone, empty HOME, 8 cores, nothing else running) took 3883 s, 65 minutes in all, over the 60 aimed at and under the 75 allowed: 56 minutes for the benches, 9 for the planted faults, and the tests beside them. The tests passed (519, and the one known miss as an expected failure), and sign-off ended SIGNOFF OPEN (28 of 32 spec items, 3 of 4 faults) with every failing item on the pending list. The run of commit b7f1ae0 before it took 3367 s, and in the last run every ngspice process took 10 to 30% more CPU for the same decks, so the wall time moves with the machine by about that much. `signoff run` starts as many commands as it is given cores, so with the default of 8 the flow (about 30 minutes on two cores) began only after 38 minutes, behind the dco, loop, output, model and power benches, and a run of commit 8465f76 was on course for about 80 minutes when it was stopped. CI therefore calls `signoff run -j 21`, which starts all 21 bench commands at once, and the priorities decide the cores: the loop, dco and power benches and the flow at the normal priority, and the rest at `nice -n 10`. The landing CI of commit e750423 failed after 4472 s because the power bench, then at `nice -n 10`, was starved past its 55-minute time-out (`doc/notes/power-timeout.rst`). The landing run of commit 9ae2fd8 did not finish within 7200 s, and its spec phase alone took 6116 s; its logs were not kept, so the cause is not known beyond the flow's late start.
 
 ## Layout of the sources
 
@@ -247,8 +266,8 @@ Each installs what it needs first (`scripts/setup.sh`). `make signoff` runs the 
 | cells | xschem sheets, each drawn by hand, and the project's device symbols; the banks place their unit cells (coarse_cell, fine_unit_high, fine_unit_low) as instance arrays, and those cells' symbols are primitives, so that every sheet netlists to its own subcircuit alone |
 | spice | hand-written levels above the cells: dco (ring, banks, band and bank drivers, phase flops and their clocks), div16, retime_reg and the analog top pll_analog |
 | rtl | the loop logic, top pll_ctrl |
-| tb | the d_cosim wrapper, cell benches, the logic bench's cocotb cases and reset test (tb/logic), the benches' measurement code (loop, tuning, fine unit switching, start-up, output and power) with the plot scripts and the datasheet's table generator, and the behavioural stand-ins used to close the first loop |
-| scripts | Tcl: the loop, dco, start-up, model, ring noise, logic, output and power benches, their deck libraries, the reruns at doubled wire loads and at the corner crossings, and the script that writes the logic bench's parameter sets |
+| tb | the d_cosim wrapper, cell benches, the logic bench's cocotb cases and reset test (tb/logic), the benches' measurement code (loop, tuning, fine unit switching, start-up, divider sampling, output and power) with the plot scripts and the datasheet's table generator, and the behavioural stand-ins used to close the first loop |
+| scripts | Tcl: the loop, dco, start-up, divider, model, ring noise, logic, output and power benches, their deck libraries, the reruns at doubled wire loads and at the corner crossings, and the script that writes the logic bench's parameter sets |
 | flow | the logic's OpenROAD flow script, its configuration and constraints, the timing, power and layout sessions, the report reader and the layout picture |
 | model | Python: the phase-domain model that runs the RTL under cocotb, its noise arithmetic and gain sweeps, and the modulator reference used by the tests |
 | signoff | the sign-off configuration, the locked limits and the pending list |
