@@ -338,7 +338,7 @@ register, either takes effect at the end of the open window.
 
 The start takes these reference cycles at 250 MHz in the worst of 8 start
 phases, from the model bench (``tclsh scripts/model_bench.tcl -corner
-CORNER``, on the schematic tables of commit ebd43d5 with a div4 lag of
+CORNER``, on the schematic tables of commit e5d6cb2 with a div4 lag of
 20.8 ps). No start needed a coarse move or a restart.
 
 .. list-table::
@@ -729,7 +729,7 @@ Plots
 .. figure:: lock_tt.png
 
    Detector phase error of loop run A at tt, from a 40 ps placed error in the
-   acquisition gear (loop bench at tt on the tree of commit ebd43d5,
+   acquisition gear (loop bench at tt on the tree of commit e5d6cb2,
    schematic).
 
 .. figure:: phase_noise.png
@@ -740,7 +740,7 @@ Plots
 .. figure:: logic_layout.png
 
    Routed layout of pll_ctrl from the stock OpenROAD flow on ASAP7
-   (``tclsh flow/run.tcl`` on the tree of commit ebd43d5, drawn by ``make
+   (``tclsh flow/run.tcl`` on the tree of commit e5d6cb2, drawn by ``make
    plots``, layout).
 
 Verification

@@ -85,7 +85,7 @@ run of commit b7f1ae0 (``python3 model/bench.py lock``, schematic tables):
 7. With the monitor that relearns the gap after every code change merged in,
    and a count taken only at the reference toggle after its window: 4.44,
    4.57 and 3.73 us with no coarse move in any start, on the parameter files
-   of the model bench run on the tree of commit ebd43d5 (``tclsh
+   of the model bench run on the tree of commit e5d6cb2 (``tclsh
    scripts/model_bench.tcl``). The lock count, 300 to 400 reference cycles in
    the worst starts against the 75 that the plan allows it, is now the
    largest phase.

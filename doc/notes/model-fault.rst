@@ -7,7 +7,7 @@ unit capacitor at 0.07 fF for 0.17 fF) is aimed at lock_time, which failed at
 ss without it until the search counted in quarters. With lock_time met, the
 model bench was run once on a patched copy at each corner (``tclsh
 scripts/model_bench.tcl -corner CORNER``, schematic tables, on the tree of
-commit ebd43d5):
+commit e5d6cb2):
 
 .. list-table::
    :header-rows: 1

@@ -87,7 +87,7 @@ The loop bench (`make loop CORNER=...`, `scripts/loop_bench.tcl`) runs the whole
 
 ![lock transient](doc/lock_tt.png)
 
-The plot is made by `make plots` from the errors that run A at tt wrote, here from the loop bench at tt on the tree of commit ebd43d5 (`tclsh scripts/loop_bench.tcl -corner tt`, schematic).
+The plot is made by `make plots` from the errors that run A at tt wrote, here from the loop bench at tt on the tree of commit e5d6cb2 (`tclsh scripts/loop_bench.tcl -corner tt`, schematic).
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
@@ -137,12 +137,12 @@ The plot is made by `make plots` from the model bench at tt.
 | Fine unit's sigma from its gate and hold thresholds, shifted together | | 1.17% | 1.22% | 1.39% |
 | ngspice CPU of the block benches in CI: tuning, detector, noise | | 332, 70, 484 s | 312, 71, 473 s | 400, 70, 477 s |
 
-The figures come from the CI run of commit 1d98e45 (`.ci/run` on a fresh clone) (`signoff run signoff/bbpll.toml`, model estimate from schematic block benches). With the rebalanced detector the rms error at the detector in the tracking gear fell from 3.44, 5.17 and 2.32 ps (CI run of commit 2d15bc1) to 1.2 to 1.3 ps, because that error no longer holds a 3.2 ps offset. The bandwidth is computed from a Gaussian of that rms, so the bang-bang gain rose with it and track_bw now reads 31 to 40 MHz, over its 10 MHz limit; the tracking gear's kp and ki have not been changed yet, and track_bw stays on the pending list (`doc/notes/tracking-bandwidth.rst`). In thermometer mode the rounded code must walk its integral to the rounding point, and the noiseless limit cycle depends on where the 4 GHz code's fraction falls: it reads 28.3, 21.2 and 11.7 ps at tt, ss and ff. Moving the needed code across a whole unit in ten steps (`python3 model/bench.py therm-sweep --params PARAMS --work DIR` on the parameters of the CI run of commit 2d15bc1) gave 11.2 to 27.2 ps at tt, 9.2 to 21.5 ps at ss and 3.3 to 22.5 ps at ff, so the row is met only where a part's fraction falls well (`doc/notes/thermometer-jitter.rst`). dj_therm is a stretch row, which gates nothing, and it is listed on the pending list. The lock times come from the model bench run on the tree of commit ebd43d5 (`tclsh scripts/model_bench.tcl -corner CORNER`, schematic tables), with the search counting in quarters of a clk_mod period: lock_time is met at every corner with no coarse move in any start, where the earlier search missed at ss (6.14 us) by ending one coarse code high. The reference cycles of each phase of the start are in the datasheet (`doc/notes/acquisition-pull-in.rst`). The unit's sigma is read at mid-rail, where the transmission gate is weakest, with all three devices shifted together, so it bounds the mismatch from above. `make ring_noise` checks the ring's noise estimate against a seeded transient (`doc/notes/ring-noise-check.rst`). The reference path's edges are read from 0.5 ns, after the transient's start from rest (`doc/notes/reference-edges.rst`).
+The figures come from the CI run of commit 1d98e45 (`.ci/run` on a fresh clone) (`signoff run signoff/bbpll.toml`, model estimate from schematic block benches). With the rebalanced detector the rms error at the detector in the tracking gear fell from 3.44, 5.17 and 2.32 ps (CI run of commit 2d15bc1) to 1.2 to 1.3 ps, because that error no longer holds a 3.2 ps offset. The bandwidth is computed from a Gaussian of that rms, so the bang-bang gain rose with it and track_bw now reads 31 to 40 MHz, over its 10 MHz limit; the tracking gear's kp and ki have not been changed yet, and track_bw stays on the pending list (`doc/notes/tracking-bandwidth.rst`). In thermometer mode the rounded code must walk its integral to the rounding point, and the noiseless limit cycle depends on where the 4 GHz code's fraction falls: it reads 28.3, 21.2 and 11.7 ps at tt, ss and ff. Moving the needed code across a whole unit in ten steps (`python3 model/bench.py therm-sweep --params PARAMS --work DIR` on the parameters of the CI run of commit 2d15bc1) gave 11.2 to 27.2 ps at tt, 9.2 to 21.5 ps at ss and 3.3 to 22.5 ps at ff, so the row is met only where a part's fraction falls well (`doc/notes/thermometer-jitter.rst`). dj_therm is a stretch row, which gates nothing, and it is listed on the pending list. The lock times come from the model bench run on the tree of commit e5d6cb2 (`tclsh scripts/model_bench.tcl -corner CORNER`, schematic tables), with the search counting in quarters of a clk_mod period: lock_time is met at every corner with no coarse move in any start, where the earlier search missed at ss (6.14 us) by ending one coarse code high. The reference cycles of each phase of the start are in the datasheet (`doc/notes/acquisition-pull-in.rst`). The unit's sigma is read at mid-rail, where the transmission gate is weakest, with all three devices shifted together, so it bounds the mismatch from above. `make ring_noise` checks the ring's noise estimate against a seeded transient (`doc/notes/ring-noise-check.rst`). The reference path's edges are read from 0.5 ns, after the transient's start from rest (`doc/notes/reference-edges.rst`).
 
 
 ### Logic
 
-The start-up sequence, the band and coarse search, the check after acquisition, the reference monitor and the register read-back are tested in Icarus with a behavioural ring (`make test`, `tests/test_rtl.py`), and the logic bench (`make logic`, `scripts/logic_bench.tcl`, 134 cases) runs the RTL under cocotb around the phase model with the parameter sets of the model bench at tt, ss and ff (`tests/cases/logic`, written by `scripts/logic_cases.sh` from the model bench's run folders, at present those of the model bench run on the tree of commit ebd43d5).
+The start-up sequence, the band and coarse search, the check after acquisition, the reference monitor and the register read-back are tested in Icarus with a behavioural ring (`make test`, `tests/test_rtl.py`), and the logic bench (`make logic`, `scripts/logic_bench.tcl`, 134 cases) runs the RTL under cocotb around the phase model with the parameter sets of the model bench at tt, ss and ff (`tests/cases/logic`, written by `scripts/logic_cases.sh` from the model bench's run folders, at present those of the model bench run on the tree of commit e5d6cb2).
 
 | Figure | Limit | Result | Test |
 |---|---|---|---|
@@ -153,7 +153,7 @@ The start-up sequence, the band and coarse search, the check after acquisition, 
 | Search ends in the right band, within a coarse step of the target | | within 0.41 step at 200, 250 and 300 MHz and ratios 0.45 to 5 | `test_search_ends_near_the_ideal_code` |
 | Lock only after a passing check, cal_fail with the codes held and the output gated when no code reaches the target | | yes | `test_sequence_locks_after_the_search`, `test_sequence_fails_on_an_unreachable_ring` |
 
-The figures come from `python3 tb/logic/bench.py` on the tree of commit ebd43d5 with the search's count judged at the next reference toggle. The logic bench's misses, each kept as a case and counted, are the four cases of a reference lost during the search (`loss_search_*_tt`): ref_lost comes 9.16 to 13.32 reference periods after the last edge against the plan's 4 + 4/ratio periods (5.79 to 7.11), because a 4-period stop must stay a pause that repeats its window, and the two rules cannot both hold (`doc/notes/monitor-ratio.rst`). Every case with a count error of one quarter at every search decision now locks, and so does every band step at 200, 250 and 300 MHz at each corner.
+The figures come from `python3 tb/logic/bench.py` on the tree of commit e5d6cb2 with the search's count judged at the next reference toggle. The logic bench's misses, each kept as a case and counted, are the four cases of a reference lost during the search (`loss_search_*_tt`): ref_lost comes 9.16 to 13.32 reference periods after the last edge against the plan's 4 + 4/ratio periods (5.79 to 7.11), because a 4-period stop must stay a pause that repeats its window, and the two rules cannot both hold (`doc/notes/monitor-ratio.rst`). Every case with a count error of one quarter at every search decision now locks, and so does every band step at 200, 250 and 300 MHz at each corner.
 
 ### Output path
 
@@ -201,7 +201,7 @@ The figures come from the CI run of commit 2d15bc1 (schematic, with the logic's 
 | Cells after routing, without fill and taps | | 7495, 899 um2 |
 | CPU of the flow | | 1726 s |
 
-The figures come from `tclsh flow/run.tcl` on the tree of commit ebd43d5 (routed layout). The logic grew by a quarter with the search's quarter count, the monitor's gap learning and the register writes held to a window's end.
+The figures come from `tclsh flow/run.tcl` on the tree of commit e5d6cb2 (routed layout). The logic grew by a quarter with the search's quarter count, the monitor's gap learning and the register writes held to a window's end.
 
 The integral, the modulator with its quantiser loop and the DWA lie in one clk_mod cycle, and no setting of the flow closes that path at the slow corner. The note on logic timing gives the paths and the restructuring that they need.
 
