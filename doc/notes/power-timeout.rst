@@ -18,3 +18,10 @@ phase 3945 s against 3339 s for the same commit).
 Fix: the power bench runs at the normal priority, and so does the dco bench,
 whose creep run was the last to finish in the runs of commits b7f1ae0 and
 1d98e45 and so set the end of the spec phase.
+
+The CI run of commit b9ea796 on a fresh clone then stopped the logic bench
+after its 30-minute time-out in the same way: with 134 cases it needs about 4
+CPU minutes, but at ``nice -n 10`` beside the loop runs it did not finish, and
+logic_bench, logic_reset, ref_loss and ref_loss_freeze gave no value. The
+logic bench now runs at the normal priority with a 60-minute time-out. No CI
+run was made after that change.
