@@ -257,7 +257,7 @@ The tests (measurement code, the logic's Icarus benches and the d_cosim smoke ru
 
     make test
 
-Each installs what it needs first (`scripts/setup.sh`). `make signoff` runs the whole sign-off, `make plots` redraws the lock transient, the tuning curves, the phase noise and the logic's layout from the last loop, dco, model and flow runs, and `.ci/run` does everything that CI does. CI runs every bench at three corners side by side, and the tests beside them. Its last run (commit b9ea796, fresh clone, empty HOME, 8 cores, nothing else running) spent 3250 s, 54 minutes, on the benches: every row met before was met again and lock_time, divider_read and div4_after_clk were met, but the logic bench, then at `nice -n 10` with 134 cases, was stopped by its 30-minute time-out, so its four rows gave no value and sign-off ended in ERROR. The logic bench now runs at the normal priority with a 60-minute time-out, and no whole run of that change was made. The run before it, of commit 1d98e45, took 3883 s, 65 minutes in all (56 minutes for the benches, 9 for the planted faults), with one fault fewer. The run of commit b7f1ae0 before it took 3367 s, and in the last run every ngspice process took 10 to 30% more CPU for the same decks, so the wall time moves with the machine by about that much. `signoff run` starts as many commands as it is given cores, so with the default of 8 the flow (about 30 minutes on two cores) began only after 38 minutes, behind the dco, loop, output, model and power benches, and a run of commit 8465f76 was on course for about 80 minutes when it was stopped. CI therefore calls `signoff run -j 21`, which starts all 21 bench commands at once, and the priorities decide the cores: the loop, dco, power and logic benches and the flow at the normal priority, and the rest at `nice -n 10`. The landing CI of commit e750423 failed after 4472 s because the power bench, then at `nice -n 10`, was starved past its 55-minute time-out (`doc/notes/power-timeout.rst`). The landing run of commit 9ae2fd8 did not finish within 7200 s, and its spec phase alone took 6116 s; its logs were not kept, so the cause is not known beyond the flow's late start.
+Each installs what it needs first (`scripts/setup.sh`). `make signoff` runs the whole sign-off, `make plots` redraws the lock transient, the tuning curves, the phase noise and the logic's layout from the last loop, dco, model and flow runs, and `.ci/run` does everything that CI does. CI runs every bench at three corners side by side, and the tests beside them. Its last run (commit b9ea796, fresh clone, empty HOME, 8 cores, nothing else running) spent 3250 s, 54 minutes, on the benches: every row met before was met again and lock_time, divider_read and div4_after_clk were met, but the logic bench, then at `nice -n 10` with 134 cases, was stopped by its 30-minute time-out, so its four rows gave no value and sign-off ended in ERROR. The planted faults took 796 s more (fine_unit_digit caught, integral_unconfirmed uncounted because ref_loss_freeze gave no value), about 69 minutes in all, over the 60 aimed at and under the 75 allowed. The logic bench now runs at the normal priority with a 60-minute time-out, and no whole run of that change was made. The run before it, of commit 1d98e45, took 3883 s, 65 minutes in all (56 minutes for the benches, 9 for the planted faults), with one fault fewer. The run of commit b7f1ae0 before it took 3367 s, and in the last run every ngspice process took 10 to 30% more CPU for the same decks, so the wall time moves with the machine by about that much. `signoff run` starts as many commands as it is given cores, so with the default of 8 the flow (about 30 minutes on two cores) began only after 38 minutes, behind the dco, loop, output, model and power benches, and a run of commit 8465f76 was on course for about 80 minutes when it was stopped. CI therefore calls `signoff run -j 21`, which starts all 21 bench commands at once, and the priorities decide the cores: the loop, dco, power and logic benches and the flow at the normal priority, and the rest at `nice -n 10`. The landing CI of commit e750423 failed after 4472 s because the power bench, then at `nice -n 10`, was starved past its 55-minute time-out (`doc/notes/power-timeout.rst`). The landing run of commit 9ae2fd8 did not finish within 7200 s, and its spec phase alone took 6116 s; its logs were not kept, so the cause is not known beyond the flow's late start.
 
 ## Layout of the sources
 
