@@ -4,7 +4,7 @@ RTL := $(wildcard rtl/*.sv)
 XSCHEM := xschem --rcfile cells/xschemrc -n -s -q -x --tcl 'set undo_type memory'
 CORNER ?= tt
 
-.PHONY: all setup cells rtl test loop loop_fine dco startup model logic power output flow signoff plots clean wireload crossings datasheet ring_noise divider_sweep
+.PHONY: all setup cells rtl test loop loop_fine dither_offset dco startup model logic power output flow signoff plots clean wireload crossings datasheet ring_noise divider_sweep
 
 all: cells rtl
 
@@ -34,6 +34,10 @@ loop: setup all
 # which the 2 ps runs of CI are compared
 loop_fine: setup all
 	tclsh scripts/loop_bench.tcl -corner tt -step 1.25e-12 -dir build/loop_fine/tt
+
+# the loop bench with the static run beside the dithered pair, for loop.dither_offset_units
+dither_offset: setup all
+	tclsh scripts/loop_bench.tcl -corner $(CORNER) -offset 1 -dir build/dither_offset/$(CORNER)
 
 dco: setup all
 	tclsh scripts/dco_bench.tcl -corner $(CORNER)

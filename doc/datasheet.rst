@@ -194,7 +194,8 @@ Registers
      - read, write
    * - 1, 2, 3
      - integral bits 7:0, 15:8 and 19:16. A write sets the preset, a write
-       of address 3 loads it, and a read returns the integral.
+       of address 3 loads it while the loop is closed, and a read returns
+       the integral.
      - 7.0
      - read, write
    * - 4
@@ -229,12 +230,23 @@ Registers
      - read
 
 A write that changes the gear or the mode takes effect on the next clk_mod
-edge and loads the integral with the mean applied fine code of the last
-complete block of 64 cycles, with the proportional term cleared, so neither
-leaves a frequency step. The shift to the tracking gear at lock does the same.
-A restart begins the search from band 0. The bypass closes the loop at once
-from the written band, coarse code and integral preset in the written gear and
-mode, with out_en asserted, lock low and no check.
+edge and, with the loop closed, loads the integral with the mean applied fine
+code of the last complete block of 64 cycles, with the proportional term
+cleared, so neither leaves a frequency step. The shift to the tracking gear at
+lock does the same. A restart begins the search from band 0. The bypass closes
+the loop at once from the written band, coarse code and integral preset in the
+written gear and mode, with out_en asserted, lock low and no check.
+
+The loop registers (integral, proportional term, held sum, modulator, DWA
+pointer and code mean) capture only while the loop is closed and hold through
+the search, so their paths are timed at 1.6 ns against the search's 0.8 ns.
+While the loop is open the unit word shows the preset's code as a thermometer
+(its integer part, rounded in thermometer mode), the search counts at that
+code, and the closing loop loads the preset. A preset written during the search
+takes effect at once in the word and in the loop when it closes. Because the
+loop registers are timed for clk_mod at 0.61 GHz or less, band and coarse codes
+written while the loop is closed, or before a bypass, must keep the DCO within
+its output range.
 
 A write that arrives while a search or check window is open is held and takes
 effect in the cycle after the window ends, the restart and the bypass
@@ -402,7 +414,10 @@ term follows the decision just captured. The integral (4 integer and 16
 fraction bits) takes the decision of the previous update, once the reference
 toggle has confirmed its edge, so it stops when the reference stops. Integral
 and proportional term are summed first, the sum's integer part is held at 1 to
-13, and only its fraction drives the modulator.
+13, and only its fraction drives the modulator. The held sum is registered
+ahead of the modulator, and the unit word is registered after the DWA, so a
+decision reaches the retiming register 4.5 clk_mod periods (2.25 reference
+periods) after its fb edge (``tests/rtl/tb_latency.sv``).
 
 .. list-table::
    :header-rows: 1

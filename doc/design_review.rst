@@ -413,7 +413,12 @@ will cover them.
      - high
      - Search logic at 0.8 ns, loop registers at two periods, every output
        to the register from a flip-flop, the held sum registered.
-     - Not yet covered. flow_setup stays on the pending list.
+     - The flow bench (flow.setup_slack_ns, flow.hold_slack_ns) at the slow
+       and fast corners; the logic bench's check in every case that the loop
+       registers hold and the unit word shows the preset's code through the
+       search; ``tests/test_constraints.py`` for the exceptions;
+       ``tests/rtl/tb_latency.sv`` for the added period; runs A, B and C
+       with the added register (note on logic timing).
    * - DR-25
      - The bandwidth is computed from a Gaussian detector gain that
        overstates it, and each gear shift loads a mean that kp 1/64 walks by
@@ -495,7 +500,9 @@ will cover them.
        misses 0.8 ns.
      - high
      - The code mean joins the loop registers and takes the registered code.
-     - Not yet covered. flow_setup stays on the pending list.
+     - The flow bench (flow.setup_slack_ns); ``tests/test_constraints.py``
+       checks that the exceptions name the code mean and the DWA's applied
+       code and not the unit word.
    * - DR-33
      - A dithered characterisation and run B at 1.25 ps make a chain of 65
        to 70 minutes, so CI passes 75.
@@ -812,11 +819,11 @@ Found in this work
        flow's slow corner: the integral, the modulator with its quantiser loop
        and the DWA lie in one cycle with ripple adders.
      - high
-     - None yet. Low-threshold cells, adders left to ABC and the flow's prefix
-       adders were tried. The modulator must be restructured so that its
-       feedback fits a cycle, and the filter output registered, which adds
-       loop delay for the model to confirm (note on logic timing).
-     - The flow bench (``flow.setup_slack_ns``), on the pending list.
+     - The loop registers are timed at two periods and hold through the
+       search, the modulator's quantiser input is held in a register, the
+       held sum is registered and the status outputs leave from flops (note
+       on logic timing).
+     - The flow bench (``flow.setup_slack_ns``).
    * - R-11
      - With the wire load of every local net doubled, the binary coarse
        bank's carries at codes 31 to 32 and 63 to 64 step three to four LSBs,

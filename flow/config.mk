@@ -26,13 +26,10 @@ export CORE_MARGIN = 2
 export PLACE_DENSITY = 0.45
 
 # repair, margins in ps as in the asap7 Liberty
+# The setup margin leaves room for the routed parasitics, which the repair before
+# routing only estimates.
 export HOLD_SLACK_MARGIN = 20
-export SETUP_SLACK_MARGIN = 10
-
-# Setup repair works the worst 5% of violating endpoints (the worst path always) and skips
-# the last-gasp pass, to bound the run while the modulator path misses by far.
-export TNS_END_PERCENT = 5
-export SKIP_LAST_GASP = 1
+export SETUP_SLACK_MARGIN = 50
 
 # The SDC is read again once the tree is built, because SDC_FILE is gone by then.
 export SKIP_CTS_REPAIR_TIMING = 1

@@ -39,8 +39,9 @@ TRACK_KP_SHIFT = 3
 TRACK_KI_SHIFT = 9
 
 # decision to ring, in reference periods: capture one clk_mod period after the
-# fb edge, update one later, retiming on the falling edge
-LATENCY = 1.25
+# fb edge, update one later, the held sum and the unit word one later each, and
+# retiming on the falling edge, 4.5 clk_mod periods in all
+LATENCY = 2.25
 
 
 class BenchError(RuntimeError):

@@ -3,6 +3,7 @@ module code_mean #(
 ) (
   input  logic        clk,
   input  logic        rst_n,
+  input  logic        enable,
   input  logic [3:0]  code,
   output logic [19:0] mean
 );
@@ -14,12 +15,13 @@ module code_mean #(
 
   assign total = sum + 10'(code);
 
+  // the registered applied code, with the loop running only
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       count     <= '0;
       sum       <= '0;
       block_sum <= RESET_MEAN[19:10];
-    end else begin
+    end else if (enable) begin
       count <= count + 1'b1;
       if (&count) begin
         block_sum <= total;

@@ -3,6 +3,7 @@ module loop_filter #(
 ) (
   input  logic        clk,
   input  logic        rst_n,
+  input  logic        enable,
   input  logic        load,
   input  logic [19:0] load_value,
   input  logic        update,
@@ -27,8 +28,8 @@ module loop_filter #(
 
   logic signed [17:0] proportional;
   logic signed [21:0] ki_step, kp_step, nudge_step;
-  logic signed [21:0] integral_next, sum;
-  logic [19:0] sum_held, load_held;
+  logic signed [21:0] integral_next;
+  logic [19:0] sum, load_held;
   logic early_last, last_valid;
 
   function automatic logic [19:0] hold(input logic signed [21:0] value);
@@ -53,6 +54,9 @@ module loop_filter #(
                                      : $signed({2'b00, integral}) - ki_step) + nudge_step;
   assign load_held = hold($signed({2'b00, load_value}));
 
+  // Every register here captures only while the loop is closed, when clk_mod runs at
+  // 0.61 GHz or less, and holds through the search. The constraints time them at two
+  // periods of the search clock.
   always_ff @(posedge clk or negedge rst_n)
     // the code at reset release is the preset, never a clamp value
     if (!rst_n) begin
@@ -60,29 +64,36 @@ module loop_filter #(
       proportional <= '0;
       early_last   <= 1'b0;
       last_valid   <= 1'b0;
-    end else if (load) begin
-      integral     <= load_held;
-      proportional <= '0;
-      last_valid   <= 1'b0;
-    end else if (update) begin
-      if (integrate && last_valid)
-        integral <= hold(integral_next);
-      else if (nudge_up || nudge_down)
+    end else if (enable) begin
+      if (load) begin
+        integral     <= load_held;
+        proportional <= '0;
+        last_valid   <= 1'b0;
+      end else if (update) begin
+        if (integrate && last_valid)
+          integral <= hold(integral_next);
+        else if (nudge_up || nudge_down)
+          integral <= hold($signed({2'b00, integral}) + nudge_step);
+        proportional <= early ? kp_step[17:0] : -kp_step[17:0];
+        early_last   <= early;
+        last_valid   <= 1'b1;
+      end else if (nudge_up || nudge_down) begin
         integral <= hold($signed({2'b00, integral}) + nudge_step);
-      proportional <= early ? kp_step[17:0] : -kp_step[17:0];
-      early_last   <= early;
-      last_valid   <= 1'b1;
-    end else if (nudge_up || nudge_down) begin
-      integral <= hold($signed({2'b00, integral}) + nudge_step);
+      end
     end
 
-  // add the proportional term before the split so that only the fraction reaches the modulator
-  assign sum = $signed({2'b00, integral}) + 22'(proportional);
-  assign sum_held = hold(sum);
+  // held sum, registered ahead of the modulator
+  // A load sets it in the same edge as the integral, so the code after a load is never
+  // the one from before it.
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n)
+      sum <= hold($signed({2'b00, RESET_VALUE}));
+    else if (enable)
+      sum <= load ? load_held : hold($signed({2'b00, integral}) + 22'(proportional));
 
-  assign code_integer  = sum_held[19:16];
-  assign code_fraction = sum_held[15:0];
-  assign code_rounded  = 4'((sum_held + 20'h08000) >> 16);
+  assign code_integer  = sum[19:16];
+  assign code_fraction = sum[15:0];
+  assign code_rounded  = sum[19:16] + 4'(sum[15]);
 
   // the integral rests on a limit only while the loop is pinned there
   assign rail_low  = integral == LOW[19:0];

@@ -69,8 +69,8 @@ module pll_ctrl #(
   logic toggle_sync, toggle_q, decision_seen, early_last;
   logic slip_faster, slip_slower, rail_low, rail_high;
 
-  logic [19:0] integral, mean, load_value;
-  logic [3:0] code_integer, code_rounded, code;
+  logic [19:0] integral, mean, load_value, preset_held;
+  logic [3:0] code_integer, code_rounded, code, open_code, code_applied;
   logic [15:0] code_fraction;
   logic signed [2:0] dither;
 
@@ -220,8 +220,11 @@ module pll_ctrl #(
     .enable(running && !gear && !ref_lost), .faster(slip_faster), .slower(slip_slower)
   );
 
+  // The loop registers capture only while the loop is closed, when clk_mod runs at 0.61 GHz
+  // or less, and hold through the search. The filter takes the closed states themselves, so
+  // that the load on closing lands, and the modulator, DWA and mean follow a cycle later.
   loop_filter #(.RESET_VALUE(INTEGRAL_RESET)) u_filter (
-    .clk(clk_mod), .rst_n(rst_mod_n),
+    .clk(clk_mod), .rst_n(rst_mod_n), .enable(closed),
     .load(integral_reload || integral_load || control_change), .load_value(load_value),
     .update(update), .early(early_q), .integrate(decision_seen),
     .nudge_up(slip_faster), .nudge_down(slip_slower),
@@ -231,7 +234,7 @@ module pll_ctrl #(
     .rail_low(rail_low), .rail_high(rail_high)
   );
 
-  // the modulator rests while the loop is open, so the search sees the preset integer code
+  // the modulator rests while the loop is open
   dsm3 u_dsm (
     .clk(clk_mod), .rst_n(rst_mod_n), .enable(!mode && running),
     .x(code_fraction), .y(dither)
@@ -240,12 +243,18 @@ module pll_ctrl #(
   // integer 1 to 13 plus dither -1 to 2 stays within 0 to 15
   assign code = mode ? code_rounded : 4'(5'(code_integer) + 5'(dither));
 
+  // the search counts at the preset's code, as the loop will start from it
+  assign preset_held = integral_preset < 20'h10000 ? 20'h10000
+                     : integral_preset > 20'hDFFFF ? 20'hDFFFF : integral_preset;
+  assign open_code = mode ? preset_held[19:16] + 4'(preset_held[15]) : preset_held[19:16];
+
   dwa #(.RESET_CODE(INTEGRAL_RESET[19:16])) u_dwa (
-    .clk(clk_mod), .rst_n(rst_mod_n), .thermometer(mode), .code(code), .unit(unit)
+    .clk(clk_mod), .rst_n(rst_mod_n), .enable(running), .thermometer(mode), .code(code),
+    .open_code(open_code), .code_applied(code_applied), .unit(unit)
   );
 
   code_mean #(.RESET_MEAN(INTEGRAL_RESET)) u_mean (
-    .clk(clk_mod), .rst_n(rst_mod_n), .code(code), .mean(mean)
+    .clk(clk_mod), .rst_n(rst_mod_n), .enable(running), .code(code_applied), .mean(mean)
   );
 
   lock_detect #(

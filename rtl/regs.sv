@@ -85,9 +85,10 @@ module regs #(
       value[a]  = we && addr == 4'(a) ? wdata : held_data[a];
     end
 
+  // Any write of a code counts as a change, even of the same value, because comparing it
+  // with the held code sat on the register port's longest path.
   assign write_control = strobe[ADDR_CONTROL];
-  assign code_write = (strobe[ADDR_COARSE] && value[ADDR_COARSE][6:0] != coarse)
-                   || (strobe[ADDR_BAND] && value[ADDR_BAND][1:0] != band);
+  assign code_write = strobe[ADDR_COARSE] || strobe[ADDR_BAND];
 
   // a register write wins over the sequencer on the same edge
   assign gear_next = write_control ? value[ADDR_CONTROL][0] : gear_set ? gear_value : gear;

@@ -77,9 +77,6 @@ module sequencer #(
 
   assign closed = state == ACQUIRE || state == CHECK || state == EVALUATE || state == STEADY
                || state == LOCKED || state == BYPASS || (state == LOST && !lost_in_search);
-  assign lock = state == LOCKED;
-  assign out_en = state == LOCKED || state == BYPASS;
-  assign cal_fail = state == FAIL;
   assign lock_restart = state != STEADY;
   assign window_start = state == CHECK && !launched && window_idle;
   assign check_result = {count_fast, count_slow, touched_high, touched_low};
@@ -108,6 +105,28 @@ module sequencer #(
       running <= 1'b0;
     else
       running <= closed;
+
+  // status outputs leave from flops
+  // They follow the state a cycle late on the way in, and drop on the state's own edge when
+  // a command or a lost reference ends it.
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      lock     <= INITIAL == LOCKED;
+      out_en   <= INITIAL == LOCKED || INITIAL == BYPASS;
+      cal_fail <= 1'b0;
+    end else if (bypass_command) begin
+      lock     <= 1'b0;
+      out_en   <= 1'b1;
+      cal_fail <= 1'b0;
+    end else if (restart_command || (ref_lost && state == LOCKED)) begin
+      lock     <= 1'b0;
+      out_en   <= 1'b0;
+      cal_fail <= 1'b0;
+    end else begin
+      lock     <= state == LOCKED;
+      out_en   <= state == LOCKED || state == BYPASS;
+      cal_fail <= state == FAIL;
+    end
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin

@@ -4,7 +4,7 @@
 #
 # usage: tclsh scripts/loop_bench.tcl ?-corner NAME? ?-dir DIR? ?-standin LIST?
 #        ?-runs LIST? ?-jobs N? ?-guess {BAND COARSE ?FINE?}? ?-params LIST?
-#        ?-step SECONDS? ?-klu 0|1? ?-dithered 0|1? ?-cycles_a N? ...
+#        ?-step SECONDS? ?-klu 0|1? ?-dithered 0|1? ?-offset 0|1? ?-cycles_a N? ...
 # every deck runs at one maximum step, because the simulated ring's frequency
 # moves with it; under signoff the corner, run folder, header and netlist
 # come from SIGNOFF_*
@@ -28,6 +28,8 @@ set opt(cycles_c) 12
 set opt(step) 2e-12
 set opt(klu) 1
 set opt(dithered) 1
+# the static run beside the dithered pair, for loop.dither_offset_units only
+set opt(offset) 0
 # mode switch to thermometer in the tracking gear, 12 clk_mod edges (six
 # reference cycles) after reset release
 set opt(write_after) 12
@@ -81,7 +83,8 @@ set refbuf [dict get $lo refbuf_delay]
 # loop applies; the runs are then preset at the dithered code
 set dither_cpu 0.0
 if {$opt(dithered)} {
-    set dithered [dithered_preset $dir $band $coarse $units $static $fout $vdd [expr {$tfb - $refbuf}] $opt(fref)]
+    set dithered [dithered_preset $dir $band $coarse $units $static $fout $vdd [expr {$tfb - $refbuf}] \
+        $opt(fref) $opt(offset)]
     set code [dict get $dithered code]
     set dither_cpu [dict get $dithered cpu]
     set dlo [dict get $dithered lo]
@@ -178,10 +181,12 @@ puts "band_preset = $band"
 puts "coarse_preset = $coarse"
 puts [format "static_preset = %.4f" $static]
 puts [format "fine_preset = %.4f" [expr {$integral / 65536.0}]]
-if {$opt(dithered)} {
+if {$opt(dithered) && $opt(offset)} {
     puts [format "dither_offset_units = %.4f" [dict get $dithered offset]]
     puts "static_long_units = [dict get $dithered static_units]"
     puts [format "static_long_ghz = %.6f" [expr {[dict get $dithered static_freq] * 1e-9}]]
+}
+if {$opt(dithered)} {
     foreach run [list $dlo $dhi] index {lo hi} {
         puts [format "dither_%s_input = %.4f" $index [dict get $run input]]
         puts [format "dither_%s_applied = %.4f" $index [dict get $run code]]
@@ -199,7 +204,7 @@ puts "op_shunt_ohm = [lindex $used 0]"
 puts [format "char_cpu_s = %.1f" $char_cpu]
 puts [format "detector_cpu_s = %.1f" [dict get $detector detector_cpu_s]]
 puts [format "dither_cpu_s = %.1f" $dither_cpu]
-if {$opt(dithered)} {
+if {$opt(dithered) && $opt(offset)} {
     puts [format "static_long_cpu_s = %.1f" [dict get $dithered static_cpu]]
 }
 puts [format "fb_start_cpu_s = %.1f" $start_cpu]

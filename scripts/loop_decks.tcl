@@ -598,7 +598,7 @@ proc measure_dither {name vdd t0} {
 # side of the static preset, interpolated in period against the applied code.
 # A static run at the lower fine code runs beside them and is read over their
 # window, so that the offset between the two holds no drift between windows
-proc dithered_preset {dir band coarse units static fout vdd tdelay fref} {
+proc dithered_preset {dir band coarse units static fout vdd tdelay fref {offset 1}} {
     set codes [list [expr {$static - 0.5}] [expr {$static + 0.5}]]
     set names {}
     foreach code $codes index {lo hi} {
@@ -606,9 +606,11 @@ proc dithered_preset {dir band coarse units static fout vdd tdelay fref} {
         start_dither $dir $name $band $coarse $code $tdelay $::dither_stop $::step $fref
         lappend names $name
     }
-    set vectors [vectors_of [concat fb xtop.outp clk_mod $::logic_units]]
-    start_deck $dir static_long [char_deck $band $coarse $units] \
-        [loop_analysis static_long $::step $::dither_stop $vectors]
+    if {$offset} {
+        set vectors [vectors_of [concat fb xtop.outp clk_mod $::logic_units]]
+        start_deck $dir static_long [char_deck $band $coarse $units] \
+            [loop_analysis static_long $::step $::dither_stop $vectors]
+    }
     set cpu 0.0
     set runs {}
     foreach name $names code $codes {
@@ -637,6 +639,11 @@ proc dithered_preset {dir band coarse units static fout vdd tdelay fref} {
     set chi [dict get $hi code]
     set code [expr {$clo + (1.0 / $fout - $tlo) / ($thi - $tlo) * ($chi - $clo)}]
 
+    set result [dict create code $code lo $lo hi $hi cpu $cpu]
+    if {!$offset} {
+        return $result
+    }
+
     # static code over the same window
     set static_cpu [finish_deck $dir static_long]
     set long [measure_dither static_long $vdd $::dither_fit_from]
@@ -650,8 +657,8 @@ proc dithered_preset {dir band coarse units static fout vdd tdelay fref} {
         --dithered [dict get $lo code],[dict get $lo freq] --dithered [dict get $hi code],[dict get $hi freq]]]
     puts stderr [format "dither: static code %d: %.6f GHz, dithered code there %.4f" \
         $units [expr {$static_freq * 1e-9}] [dict get $offset dithered_code]]
-    return [dict create code $code lo $lo hi $hi cpu $cpu offset [dict get $offset offset_units] \
-        static_units $units static_freq $static_freq static_cpu $static_cpu]
+    return [dict merge $result [dict create offset [dict get $offset offset_units] \
+        static_units $units static_freq $static_freq static_cpu $static_cpu]]
 }
 
 # run C: one steady update short of lock, then a mode switch by a register write

@@ -68,3 +68,36 @@ def test_divider_phase_captures_are_false_paths_both_ways():
         for register in captures:
             assert any(re.fullmatch(pattern.replace(".", r"\.").replace("*", ".*"), f"u_ref_window.{register}[0]")
                        for pattern in cuts.get(direction, ())), f"{register}: no set_false_path {direction}"
+
+
+LOOP_PATTERNS = {"u_filter.*", "u_dsm.*", "u_dwa.pointer*", "u_dwa.code_applied*", "u_mean.*"}
+
+
+def loop_register_patterns():
+    for line in commands():
+        if line.startswith("set loop_registers"):
+            return set(re.search(r"get_cells[^{]*\{([^}]*)\}", line).group(1).split())
+    raise AssertionError("no loop_registers set in the constraints")
+
+
+def test_loop_registers_are_the_closed_loop_registers_only():
+    patterns = loop_register_patterns()
+    assert patterns == LOOP_PATTERNS
+    for name in ("u_dwa.unit[3]", "u_sequencer.state[0]", "u_count.count[2]", "u_regs.integral_preset[4]"):
+        assert not any(re.fullmatch(p.replace(".", r"\.").replace("*", ".*"), name) for p in patterns), name
+    dwa = (ROOT / "rtl" / "dwa.sv").read_text()
+    assert re.search(r"end else if \(enable\) begin\s+code_applied <= code;", dwa), \
+        "the DWA pointer and applied code must capture only with the loop running"
+
+
+def test_loop_registers_take_two_periods_both_ways():
+    cycles = {}
+    for line in commands():
+        if line.startswith("set_multicycle_path") and "$loop_registers" in line:
+            words = line.split()
+            kind = "-setup" if "-setup" in words else "-hold"
+            count = int(words[words.index(kind) + 1])
+            direction = "-from" if words[words.index("$loop_registers") - 1] == "-from" else "-to"
+            cycles[(kind, direction)] = count
+    assert cycles == {("-setup", "-to"): 2, ("-hold", "-to"): 1,
+                      ("-setup", "-from"): 2, ("-hold", "-from"): 1}

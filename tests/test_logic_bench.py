@@ -210,3 +210,43 @@ def test_return_edge_is_the_first_after_the_gap():
     assert checks.return_edge(list(reversed(gapped)), gapped[5], PERIOD) == gapped[10]
     assert checks.return_edge(gapped, gapped[12], PERIOD) is None
     assert checks.return_edge(edges(10), 0.0, PERIOD) is None
+
+
+def hold_stretch(length, move_at=None, register=1, word_at=None):
+    samples = []
+    for edge in range(length):
+        values = [5, 9, 3]
+        if move_at is not None and edge >= move_at:
+            values[register] += 1
+        word = 0x007F if word_at != edge else 0x00FE
+        samples.append((edge, tuple(values), word, 7))
+    return samples
+
+
+NAMES = ("integral", "pointer", "mean")
+
+
+def test_search_hold_passes_a_held_stretch():
+    assert checks.search_hold_faults(hold_stretch(20), NAMES, 3) == ([], [])
+
+
+def test_search_hold_finds_a_move_after_the_settling_edges_only():
+    moved, words = checks.search_hold_faults(hold_stretch(20, move_at=8), NAMES, 3)
+    assert moved == [(8, ["pointer"])] and words == []
+    # a move inside the settling edges is the loop's own last capture
+    assert checks.search_hold_faults(hold_stretch(20, move_at=2), NAMES, 3) == ([], [])
+    assert checks.search_hold_faults(hold_stretch(20, move_at=3), NAMES, 3)[0] == [(3, ["pointer"])]
+
+
+def test_search_hold_finds_a_word_off_the_preset():
+    moved, words = checks.search_hold_faults(hold_stretch(20, word_at=11), NAMES, 3)
+    assert moved == [] and words == [(11, 0x00FE, 7)]
+
+
+def test_search_hold_rejects_a_short_sample_and_no_settling():
+    bad = hold_stretch(10)
+    bad[6] = (6, (5, 9), 0x007F, 7)
+    with pytest.raises(ValueError):
+        checks.search_hold_faults(bad, NAMES, 3)
+    with pytest.raises(ValueError):
+        checks.search_hold_faults(hold_stretch(10), NAMES, 0)

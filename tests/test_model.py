@@ -236,16 +236,16 @@ def test_tuning_rejects_a_fine_bank_that_speeds_the_ring():
 SETTLE_CASES = ROOT / "tests" / "cases" / "settle"
 
 
-def settle_args(tmp_path, code="9.7719"):
-    # loop run A at tt (loop bench at 2 ps, schematic, before the detector was
-    # balanced): dithered pair 4.002414 and 3.997550 GHz at applied codes
-    # 9.2759 and 10.2759, read at fine 9 and 10, first reference edge at 7.676638 ns
+def settle_args(tmp_path, code="9.7720"):
+    # loop run A at tt (loop bench at 2 ps, schematic, with the held sum
+    # registered): dithered pair 4.002415 and 3.997550 GHz at applied codes
+    # 9.2759 and 10.2759, read at fine 9 and 10, first reference edge at 7.679679 ns
     return bench._parser().parse_args([
         "settle", "--corner", "tt", "--band", "1", "--coarse", "45", "--units", "9",
-        "--freq", "4.003758e9", "--freq-next", "3.998891e9", "--code", code,
+        "--freq", "4.003759e9", "--freq-next", "3.998891e9", "--code", code,
         "--phase", "40e-12", "--cycles", "36",
         "--detector", str(SETTLE_CASES / "detector_tt.log"), "--settle-band", "15e-12",
-        "--transistor-errors", str(SETTLE_CASES / "run_a_tt.txt"), "--t0", "7.676638e-9",
+        "--transistor-errors", str(SETTLE_CASES / "run_a_tt.txt"), "--t0", "7.679679e-9",
         "--work", str(tmp_path)])
 
 
@@ -259,9 +259,9 @@ def test_model_settles_like_loop_run_a(tmp_path):
 
 
 def test_model_starts_from_the_measured_first_error(tmp_path):
-    # run A's record starts at 39.9937 ps at the pins
+    # run A's record starts at 39.9787 ps at the pins
     figures = bench._settle(settle_args(tmp_path))
-    assert figures["model_err_first_ps"] == pytest.approx(39.9937, abs=0.3)
+    assert figures["model_err_first_ps"] == pytest.approx(39.9787, abs=0.3)
     assert figures["model_undershoot_ps"] > 0
 
 

@@ -1,5 +1,8 @@
 """Icarus benches of the loop logic, the d_cosim wrapper and a Yosys read."""
 
+import json
+import math
+import re
 import shutil
 import subprocess
 import sys
@@ -7,12 +10,14 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+from scipy import signal
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "tests" / "rtl"
 RTL = sorted((ROOT / "rtl").glob("*.sv"))
 
 sys.path.insert(0, str(ROOT / "model"))
+import bench as model_bench  # noqa: E402
 import dsm_reference as reference  # noqa: E402
 
 
@@ -54,7 +59,7 @@ def load_dump(path):
     assert rows, "empty modulator dump"
     cases = {}
     for row in rows:
-        assert len(row) == 6, f"garbled dump line {row}"
+        assert len(row) == 7, f"garbled dump line {row}"
         cases.setdefault(row[0], []).append([int(value) for value in row[1:]])
     return {name: np.array(values, dtype=np.int64) for name, values in cases.items()}
 
@@ -70,7 +75,7 @@ def check_decisions(data):
     x = data[:, 0] / reference.ONE
     y = data[:, 1]
     v = reference.quantiser_input_float(x, data[:, 2:5])
-    tolerance = 0.01
+    tolerance = reference.DECISION_TOLERANCE
     inside = (y > reference.Y_MIN) & (y < reference.Y_MAX)
     assert np.all(np.abs(y - v)[inside] <= 0.5 + tolerance)
     assert np.all(v[y == reference.Y_MAX] >= reference.Y_MAX - 0.5 - tolerance)
@@ -81,14 +86,14 @@ def test_dsm3(tmp_path):
     run_bench("tb_dsm3", tmp_path, sources=[ROOT / "rtl" / "dsm3.sv"],
               plusargs=[f"+dump={tmp_path / 'dsm3.txt'}"])
     cases = load_dump(tmp_path / "dsm3.txt")
-    assert set(cases) == {"const", "random"}
+    assert set(cases) == {"const", "step", "random"}
 
     runs = split_constant_runs(cases["const"])
     assert len(runs) == 7
-    for run in runs + [cases["random"]]:
-        y, states = reference.modulate_fixed(run[:, 0])
+    for run in runs + [cases["step"], cases["random"]]:
+        y, registers = reference.modulate_fixed(run[:, 0])
         assert np.array_equal(run[:, 1], y), "output differs from the bit-exact model"
-        assert np.array_equal(run[:, 2:5], states), "states differ from the bit-exact model"
+        assert np.array_equal(run[:, 2:6], registers), "registers differ from the bit-exact model"
         check_decisions(run)
         assert run[:, 1].min() >= -1 and run[:, 1].max() <= 2
 
@@ -105,9 +110,7 @@ def test_dsm3(tmp_path):
     spectrum = np.mean([np.abs(np.fft.rfft(window * error[k * size:(k + 1) * size])) ** 2
                         for k in range(segments)], axis=0)
     frequency = np.arange(len(spectrum)) / size
-    z = np.exp(-2j * np.pi * frequency)
-    ntf = np.abs(np.polyval(reference.NTF_NUMERATOR[::-1], z)
-                 / np.polyval(reference.NTF_DENOMINATOR[::-1], z)) ** 2
+    ntf = reference.ntf_power(frequency)
     edges = [0.03, 0.06, 0.1, 0.15, 0.2, 0.3, 0.4, 0.5]
     bands = np.array([10 * np.log10(spectrum[(frequency >= a) & (frequency < b)].sum()
                                     / ntf[(frequency >= a) & (frequency < b)].sum())
@@ -120,12 +123,174 @@ def test_dsm3(tmp_path):
 def test_dsm_reference_catches_a_wrong_coefficient():
     rng = np.random.default_rng(7)
     x = rng.integers(0, reference.ONE, 4096)
-    y, states = reference.modulate_fixed(x)
-    data = np.column_stack([x, y, states])
+    y, registers = reference.modulate_fixed(x)
+    data = np.column_stack([x, y, registers])
     check_decisions(data)
-    v_wrong = reference.quantiser_input_float(x / reference.ONE, states, c3=0.5)
+    v_wrong = reference.quantiser_input_float(x / reference.ONE, registers, c3=0.5)
     inside = (y > reference.Y_MIN) & (y < reference.Y_MAX)
-    assert np.abs(y - v_wrong)[inside].max() > 0.51
+    assert np.abs(y - v_wrong)[inside].max() > 0.5 + reference.DECISION_TOLERANCE
+
+
+def test_dsm_widths_hold_twice_the_peaks():
+    rng = np.random.default_rng(11)
+    levels = [0, 1, 66, 6554, 16384, 32768, 49152, 65470, 65535]
+    stimuli = [rng.integers(0, reference.ONE, 1 << 16)]
+    stimuli += [np.full(4096, level) for level in sorted(set(levels) | set(range(0, 65536, 2048)))]
+    stimuli += [np.repeat([first, second], 2048) for first in levels for second in levels
+                if first != second]
+    peaks = np.zeros(4)
+    for x in stimuli:
+        _, registers = reference.modulate_fixed(x)
+        peaks = np.maximum(peaks, np.abs(registers).max(axis=0))
+    scale = np.array([reference.ONE] * 3 + [1 << reference.P_FRACTION], dtype=float)
+    limits = np.array([1 << (reference.STATE_WIDTH - 1)] * 3 + [1 << (reference.P_WIDTH - 1)])
+    print("peaks of s1, s2, s3 and p:", np.round(peaks / scale, 3), "limits", limits / scale)
+    assert np.all(2 * peaks < limits)
+
+
+# The error spectrum is read from 64 Hann-windowed segments of 8192 samples. Leakage of the
+# out-of-band noise then moves the fs/64 figure by 0.002 dB (1.4 dB with segments of 256), and
+# the figure scatters by about 0.1 dB between stimuli and 0.04 dB between the earlier
+# modulator and this one on the same stimulus. Every band is held to the earlier figures,
+# because a wrong first or second weight shows above fs/64 first. The quantiser clips about
+# once in 10^5 samples of this input.
+SPECTRUM_CYCLES = 1 << 19
+SEGMENT = 8192
+BAND_DIVISORS = (64, 32, 16)
+BAND_EDGES = tuple(1.0 / divisor for divisor in BAND_DIVISORS)
+DSM_CASES = ROOT / "tests" / "cases" / "dsm"
+SPECTRUM_REFERENCE = DSM_CASES / "reference.json"
+BAND_CHANGE_DB = 0.5
+BAND_LIMIT_DB = 1.0
+CLIP_RATE_LIMIT = 1e-4
+
+
+def stimulus_words(count, seed=1):
+    """The spectrum bench's input: the top half of a 32-bit linear congruential generator."""
+    words = np.empty(count, dtype=np.int64)
+    state = seed
+    for n in range(count):
+        state = (state * 1664525 + 1013904223) & 0xFFFFFFFF
+        words[n] = state >> 16
+    return words
+
+
+def load_spectrum_reference(path):
+    """Figures of the earlier modulator, checked against the spectrum bench's settings."""
+    data = json.loads(Path(path).read_text())
+    if not isinstance(data, dict):
+        raise ValueError(f"{path}: not a table")
+    for key in ("commit", "cycles", "segment", "band_divisors", "error_over_ntf_db", "clipped",
+                "x_sum"):
+        if key not in data:
+            raise ValueError(f"{path}: no {key}")
+    if (data["cycles"], data["segment"]) != (SPECTRUM_CYCLES, SEGMENT):
+        raise ValueError(f"{path}: made for {data['cycles']} cycles in segments of {data['segment']}")
+    if list(data["band_divisors"]) != list(BAND_DIVISORS):
+        raise ValueError(f"{path}: bands up to fs/{data['band_divisors']}")
+    figures = data["error_over_ntf_db"]
+    if (not isinstance(figures, list) or len(figures) != len(BAND_DIVISORS)
+            or not all(isinstance(value, float) and math.isfinite(value) for value in figures)):
+        raise ValueError(f"{path}: garbled figures {figures}")
+    if not isinstance(data["clipped"], int) or data["clipped"] < 0:
+        raise ValueError(f"{path}: garbled clip count {data['clipped']}")
+    return data
+
+
+def check_spectrum(figures, earlier):
+    for divisor, figure, before in zip(BAND_DIVISORS, figures, earlier["error_over_ntf_db"]):
+        change = figure - before
+        assert abs(change) <= BAND_CHANGE_DB, f"error up to fs/{divisor} moved by {change:.2f} dB"
+        assert abs(figure) <= BAND_LIMIT_DB, f"error up to fs/{divisor} {figure:.2f} dB off |NTF|^2/12"
+
+
+def test_dsm3_error_spectrum(tmp_path):
+    earlier = load_spectrum_reference(SPECTRUM_REFERENCE)
+    dump = tmp_path / "spectrum.txt"
+    run_bench("tb_dsm3_spectrum", tmp_path, sources=[ROOT / "rtl" / "dsm3.sv"],
+              parameters={"CYCLES": SPECTRUM_CYCLES}, plusargs=[f"+dump={dump}"])
+    data = np.loadtxt(dump, dtype=np.int64, ndmin=2)
+    assert data.shape == (SPECTRUM_CYCLES, 3), f"spectrum dump holds {data.shape}"
+    x, y, decision = data.T
+    assert np.array_equal(x, stimulus_words(SPECTRUM_CYCLES)), "bench input differs from its model"
+    assert int(x.sum()) == earlier["x_sum"], "reference made with another input"
+
+    figures = reference.error_bands(x / reference.ONE, y, SEGMENT, BAND_EDGES)
+    clipped = int(np.count_nonzero((decision < reference.Y_MIN) | (decision > reference.Y_MAX)))
+    for divisor, figure, before in zip(BAND_DIVISORS, figures, earlier["error_over_ntf_db"]):
+        print(f"error up to fs/{divisor} over |NTF|^2/12: {figure:+.3f} dB, earlier {before:+.3f} dB")
+    print(f"quantiser clipped {clipped} times in {SPECTRUM_CYCLES}, earlier {earlier['clipped']}")
+
+    assert y.min() >= reference.Y_MIN and y.max() <= reference.Y_MAX
+    assert clipped <= CLIP_RATE_LIMIT * SPECTRUM_CYCLES
+    check_spectrum(figures, earlier)
+
+
+def test_dsm_spectrum_catches_a_wrong_coefficient():
+    earlier = load_spectrum_reference(SPECTRUM_REFERENCE)
+    x = stimulus_words(SPECTRUM_CYCLES) / reference.ONE
+    y, _ = reference.modulate_float(x)
+    check_spectrum(reference.error_bands(x, y, SEGMENT, BAND_EDGES), earlier)
+
+    # 0.45 for 0.4 lowers the error in band, and 1.25 for 1.5 raises it up to fs/16
+    for weights, band in (((2.0, 1.5, 0.45), "fs/64"), ((2.0, 1.25, 0.4), "fs/16")):
+        y_wrong, _ = reference.modulate_float(x, weights=weights)
+        with pytest.raises(AssertionError, match=f"{band} moved"):
+            check_spectrum(reference.error_bands(x, y_wrong, SEGMENT, BAND_EDGES), earlier)
+
+
+@pytest.mark.parametrize("name", ["garbled.json", "truncated.json", "wrong_cycles.json",
+                                  "missing.json"])
+def test_dsm_spectrum_reference_must_be_whole(name):
+    with pytest.raises((ValueError, OSError)):
+        load_spectrum_reference(DSM_CASES / name)
+
+
+def test_spectrum_check_limits_both_ways():
+    earlier = {"error_over_ntf_db": [0.2, 0.0, -0.2]}
+    for change in (0.4, -0.4):
+        check_spectrum([0.2 + change, change, -0.2 + change], earlier)
+    for band in range(3):
+        for change in (0.6, -0.6):
+            figures = list(earlier["error_over_ntf_db"])
+            figures[band] += change
+            with pytest.raises(AssertionError, match=f"fs/{BAND_DIVISORS[band]} moved"):
+                check_spectrum(figures, earlier)
+    with pytest.raises(AssertionError, match="off"):
+        check_spectrum([1.1, 0.0, 0.0], {"error_over_ntf_db": [0.9, 0.0, 0.0]})
+
+
+def test_error_bands_read_shaped_noise():
+    rng = np.random.default_rng(3)
+    error = signal.lfilter(reference.NTF_NUMERATOR, reference.NTF_DENOMINATOR,
+                           rng.uniform(-0.5, 0.5, SPECTRUM_CYCLES))
+    x = rng.uniform(0.0, 1.0, SPECTRUM_CYCLES)
+    figures = reference.error_bands(x, x + error, SEGMENT, BAND_EDGES)
+    assert np.all(np.abs(figures) < 0.3), figures
+    doubled = reference.error_bands(x, x + np.sqrt(2.0) * error, SEGMENT, BAND_EDGES)
+    assert np.allclose(doubled - figures, 10 * np.log10(2.0))
+
+    # a tone between fs/64 and fs/32 must stay out of the first band only
+    time = np.arange(SPECTRUM_CYCLES)
+    tone = 1e-3 * np.sin(2 * np.pi * 1.5 / 64 * time)
+    with_tone = reference.error_bands(x, x + error + tone, SEGMENT, BAND_EDGES)
+    assert abs(with_tone[0] - figures[0]) < 0.01
+    assert with_tone[1] - figures[1] > 3.0
+    assert with_tone[2] - figures[2] > 0.01
+
+
+def test_error_bands_refuse_short_or_broken_input():
+    with pytest.raises(ValueError):
+        reference.error_bands(np.zeros(SEGMENT - 1), np.zeros(SEGMENT - 1), SEGMENT, BAND_EDGES)
+    broken = np.zeros(SEGMENT)
+    broken[5] = np.nan
+    with pytest.raises(ValueError):
+        reference.error_bands(np.zeros(SEGMENT), broken, SEGMENT, BAND_EDGES)
+
+
+def test_error_band_window_leaks_little():
+    assert np.all(np.abs(reference.window_bias(SEGMENT, BAND_EDGES)) < 0.01)
+    assert reference.window_bias(256, BAND_EDGES)[0] > 1.0
 
 
 def test_dwa_and_thermometer(tmp_path):
@@ -339,3 +504,15 @@ def test_count_sees_a_swapped_div4(tmp_path):
     run = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True, cwd=tmp_path, timeout=600)
     output = run.stdout + run.stderr
     assert "FAIL count within one quarter" in output, output
+
+
+def test_loop_latency_is_the_models(tmp_path):
+    """A turned decision reaches the unit word on the fourth clk_mod edge after its fb edge,
+    and the retiming register takes it on the falling edge after that."""
+    output = run_bench("tb_latency", tmp_path)
+    found = re.search(r"latency_edges = (\d+)", output)
+    assert found, "the latency bench printed no edge count"
+    edges = int(found.group(1))
+    assert edges == 4
+    # two clk_mod periods a reference period
+    assert model_bench.LATENCY == (edges + 0.5) / 2

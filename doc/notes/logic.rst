@@ -7,8 +7,10 @@ Logic build failures
   the outputs were unknown for the first clk_mod period. The benches now drive
   reset from an unknown value to 0 at time zero, as a power-on reset does.
 - The first modulator took 1714 cells because its quantiser input was formed
-  at full precision with a multiplier. The quantiser input is now truncated to
-  10 fraction bits and 0.4 is coded with shifts (about 1100 cells), and the
+  at full precision with a multiplier. The quantiser input was then truncated
+  to 10 fraction bits with 0.4 coded in shifts (about 1100 cells). It is now
+  held in a register of 8 fraction bits, formed from the states alone, so that
+  the quantiser loop closes in one cycle (note on logic timing). The
   truncation sits inside the loop, so it is noise-shaped.
 - With START_STATE 1 the loop counted as closed while the internal reset was
   still held, so the fine code moved while the DWA was in reset. The loop now

@@ -27,7 +27,8 @@ module dither_tap #(
   assign code = mode ? code_rounded : 4'(5'(code_integer) + 5'(dither));
 
   dwa #(.RESET_CODE(RESET_CODE)) u_dwa (
-    .clk(clk_mod), .rst_n(rst_n), .thermometer(mode), .code(code), .unit(unit)
+    .clk(clk_mod), .rst_n(rst_n), .enable(1'b1), .thermometer(mode), .code(code),
+    .open_code(code_integer), .code_applied(), .unit(unit)
   );
 
   // record on the falling edge, where the retiming register samples

@@ -103,3 +103,22 @@ def return_edge(edges, since, period):
         if after > since and after - before > 2 * period:
             return after
     return None
+
+
+def search_hold_faults(stretch, names, settle):
+    """Loop register moves and unit words off the preset's code within one search stretch.
+
+    stretch holds (time, register values, unit word, preset code) at each falling edge from
+    the first in the search; the first settle edges are left out.
+    """
+    if settle < 1:
+        raise ValueError("settle must leave out at least the first edge")
+    moved, words = [], []
+    for (_, before, _, _), (t, values, word, code) in zip(stretch[settle - 1:], stretch[settle:]):
+        if len(values) != len(names) or len(before) != len(names):
+            raise ValueError("a sample does not hold every loop register")
+        if values != before:
+            moved.append((t, [name for name, old, new in zip(names, before, values) if old != new]))
+        if word != (1 << code) - 1:
+            words.append((t, word, code))
+    return moved, words

@@ -33,6 +33,15 @@ THERMOMETER_UNITS = 18.0
 
 WAIT_REF, SEARCH, ACQUIRE, CHECK, EVALUATE, STEADY, LOCKED, LOST, FAIL = range(9)
 
+# registers that capture only with the loop closed, and the falling edges of a search
+# stretch before they and the unit word must have settled: the filter stops on the state's
+# own edge, the modulator, DWA and mean one edge later, and on the next the modulator clears
+# and the unit word takes the preset's code
+LOOP_REGISTERS = ("u_filter.integral", "u_filter.proportional", "u_filter.sum", "u_dsm.s1", "u_dsm.s2",
+                  "u_dsm.s3", "u_dsm.p", "u_dwa.pointer", "u_dwa.code_applied", "u_mean.count", "u_mean.sum",
+                  "u_mean.block_sum")
+SEARCH_SETTLE_EDGES = 3
+
 
 def load_case():
     path = os.environ.get("MODEL_CASE")
@@ -100,6 +109,10 @@ class Bench:
         self.evaluations = []
         self.integral = []
         self.code_range = []
+        self.loop_handles = [self.handle(name) for name in LOOP_REGISTERS]
+        self.search_stretch = None
+        self.loop_moved = []
+        self.open_word = []
         self.count_error = case.get("count_error", 0)
         self.keep_integral = bool(case.get("keep_integral"))
         self.triggers = []
@@ -110,13 +123,35 @@ class Bench:
             self.failures.append(f"{name}: {detail}" if detail else name)
         return ok
 
+    def handle(self, path):
+        node = self.dut
+        for part in path.split("."):
+            node = getattr(node, part)
+        return node
+
     def state(self):
         return self.states[-1][1] if self.states else None
 
-    def time(self):
-        return analog.now() - self.release
+    def watch_search(self, t, state):
+        """Loop registers and the unit word through each search stretch."""
+        if state != SEARCH:
+            self.close_stretch()
+            return
+        if self.search_stretch is None:
+            self.search_stretch = []
+        preset = int(self.dut.u_regs.integral_preset.value)
+        preset = min(max(preset, 0x10000), 0xDFFFF)
+        code = (preset >> 16) + ((preset >> 15) & 1 if int(self.dut.mode.value) else 0)
+        self.search_stretch.append((t, tuple(int(handle.value) for handle in self.loop_handles),
+                                    int(self.dut.unit.value), code))
 
-    # monitors
+    def close_stretch(self):
+        if self.search_stretch:
+            moved, words = checks.search_hold_faults(self.search_stretch, LOOP_REGISTERS, SEARCH_SETTLE_EDGES)
+            self.loop_moved += moved
+            self.open_word += words
+        self.search_stretch = None
+
     async def watch(self):
         dut = self.dut
         last_status = None
@@ -127,6 +162,7 @@ class Bench:
             if str(dut.rst_n.value) != "1":
                 continue
             state = int(dut.sequence_state.value)
+            self.watch_search(t, state)
             if not self.states or self.states[-1][1] != state:
                 self.states.append((t, state))
                 if state == EVALUATE:
@@ -253,6 +289,12 @@ class Bench:
                    f"{len(bad)} times, first at {bad[0][0] * 1e6:.3f} us" if bad else "")
         held = [(t, lock, out_en) for t, lock, out_en, lost, fail in self.status if lock != out_en]
         self.check(not held, "out_en follows lock", f"first at {held[0][0] * 1e6:.3f} us" if held else "")
+        self.close_stretch()
+        self.check(not self.loop_moved, "loop registers hold through the search",
+                   ", ".join(f"{'/'.join(names)} at {t * 1e6:.3f} us" for t, names in self.loop_moved[:3]))
+        self.check(not self.open_word, "unit word at the preset's code through the search",
+                   ", ".join(f"{word:04x} against code {code} at {t * 1e6:.3f} us"
+                             for t, word, code in self.open_word[:3]))
 
     def check_counts(self, since=0.0, until=math.inf):
         """Every window count against the ring model, within one quarter."""

@@ -6,6 +6,7 @@ module tb_dsm3;
 
   localparam int CYCLES = 4096;
   localparam int RANDOM_CYCLES = 32768;
+  localparam int STEP_CYCLES = 1024;
 
   logic clk = 0, rst_n = 0, enable = 0;
   logic [15:0] x = 0;
@@ -15,6 +16,9 @@ module tb_dsm3;
 
   // zero, near zero, a tenth, a half, near one
   logic [15:0] inputs [7] = '{16'd0, 16'd1, 16'd66, 16'd6554, 16'd32768, 16'd65470, 16'd65535};
+
+  // steps between the ends and the middle
+  logic [15:0] steps [8] = '{16'd0, 16'd65535, 16'd0, 16'd32768, 16'd65535, 16'd1, 16'd6554, 16'd65470};
 
   dsm3 dut (.clk(clk), .rst_n(rst_n), .enable(enable), .x(x), .y(y));
 
@@ -31,7 +35,7 @@ module tb_dsm3;
     enable = 1;
     for (int n = 0; n < CYCLES; n++) begin
       #1;
-      $fdisplay(dump, "const %0d %0d %0d %0d %0d", x, y, dut.s1, dut.s2, dut.s3);
+      $fdisplay(dump, "const %0d %0d %0d %0d %0d %0d", x, y, dut.s1, dut.s2, dut.s3, dut.p);
       sum += y;
       if (y < -1 || y > 2)
         in_range = 0;
@@ -56,6 +60,20 @@ module tb_dsm3;
     foreach (inputs[i])
       run_constant(inputs[i]);
 
+    @(negedge clk);
+    enable = 0;
+    @(negedge clk);
+    enable = 1;
+    foreach (steps[i]) begin
+      x = steps[i];
+      for (int n = 0; n < STEP_CYCLES; n++) begin
+        #1;
+        $fdisplay(dump, "step %0d %0d %0d %0d %0d %0d", x, y, dut.s1, dut.s2, dut.s3, dut.p);
+        check(y >= -1 && y <= 2, "output range after a step");
+        @(negedge clk);
+      end
+    end
+
     // random input for the error spectrum
     @(negedge clk);
     enable = 0;
@@ -67,7 +85,7 @@ module tb_dsm3;
         lfsr = {lfsr[14:0], lfsr[15] ^ lfsr[13] ^ lfsr[12] ^ lfsr[10]};
       x = lfsr;
       #1;
-      $fdisplay(dump, "random %0d %0d %0d %0d %0d", x, y, dut.s1, dut.s2, dut.s3);
+      $fdisplay(dump, "random %0d %0d %0d %0d %0d %0d", x, y, dut.s1, dut.s2, dut.s3, dut.p);
       check(y >= -1 && y <= 2, "output range with random input");
       @(negedge clk);
     end

@@ -6,11 +6,14 @@ module tb_dwa;
 
   localparam int ROUNDS = 50;
 
-  logic clk = 0, rst_n = 0, thermometer = 0;
-  logic [3:0] code = 0;
+  logic clk = 0, rst_n = 0, thermometer = 0, enable = 1;
+  logic [3:0] code = 0, open_code = 4'd9, code_applied;
   logic [15:0] unit;
 
-  dwa dut (.clk(clk), .rst_n(rst_n), .thermometer(thermometer), .code(code), .unit(unit));
+  dwa dut (
+    .clk(clk), .rst_n(rst_n), .enable(enable), .thermometer(thermometer), .code(code),
+    .open_code(open_code), .code_applied(code_applied), .unit(unit)
+  );
 
   always #1000 clk = !clk;
 
@@ -83,7 +86,31 @@ module tb_dwa;
         check(unit == expected_run(pointer, code), "dwa word after a mode change");
         pointer = (pointer + code) % 16;
       end
+      check(code_applied == code, "applied code registered with the word");
     end
+
+    // loop open: the word shows the open code, pointer and applied code hold
+    @(negedge clk);
+    thermometer = 0;
+    enable = 0;
+    for (int n = 0; n < 100; n++) begin
+      @(negedge clk);
+      code = $urandom_range(15, 0);
+      if (n == 50)
+        open_code = 4'd3;
+      @(posedge clk);
+      #10;
+      check(unit == 16'((1 << open_code) - 1), "open code as a thermometer with the loop open");
+      check(dut.pointer == 4'(pointer), "pointer holds with the loop open");
+    end
+
+    // loop running again: the rotation goes on from the held pointer
+    @(negedge clk);
+    enable = 1;
+    code = 4'd5;
+    @(posedge clk);
+    #10;
+    check(unit == expected_run(pointer, 5), "rotation resumes from the held pointer");
 
     finish_bench("dwa");
   end

@@ -7,7 +7,7 @@ module tb_loop_filter;
   localparam logic [19:0] LOW = 20'h10000;
   localparam logic [19:0] HIGH = 20'hDFFFF;
 
-  logic clk = 0, rst_n = 0;
+  logic clk = 0, rst_n = 0, enable = 1;
   logic load = 0, update = 0, early = 0, integrate = 0;
   logic [19:0] load_value = 0;
   logic [3:0] kp_shift = 1, ki_shift = 5;
@@ -17,7 +17,7 @@ module tb_loop_filter;
   logic nudge_up = 1'b0, nudge_down = 1'b0;
 
   loop_filter dut (
-    .clk(clk), .rst_n(rst_n), .load(load), .load_value(load_value),
+    .clk(clk), .rst_n(rst_n), .enable(enable), .load(load), .load_value(load_value),
     .update(update), .early(early), .integrate(integrate),
     .nudge_up(nudge_up), .nudge_down(nudge_down),
     .kp_shift(kp_shift), .ki_shift(ki_shift),
@@ -43,6 +43,8 @@ module tb_loop_filter;
     integrate = seen;
     @(negedge clk);
     update = 0;
+    // the held sum is registered one edge after the update
+    @(negedge clk);
   endtask
 
   function automatic logic [19:0] sum_of(input logic [3:0] value_integer, input logic [15:0] fraction);
@@ -117,6 +119,30 @@ module tb_loop_filter;
     preset(20'h68002);
     step(0, 0);
     check(code_rounded == 7, "6.5 rounds to 7");
+
+    // loop open: updates and loads are ignored and the sum holds
+    kp_shift = 1;
+    ki_shift = 5;
+    preset(20'h70000);
+    step(1, 1);
+    step(1, 1);
+    enable = 0;
+    begin
+      logic [19:0] integral_held, sum_held;
+      integral_held = integral;
+      sum_held = sum_of(code_integer, code_fraction);
+      repeat (5) step(0, 1);
+      preset(20'h30000);
+      nudge_up = 1'b1;
+      @(negedge clk);
+      nudge_up = 1'b0;
+      check(integral == integral_held && sum_of(code_integer, code_fraction) == sum_held,
+            "integral and sum hold with the loop open");
+    end
+    enable = 1;
+    preset(20'h50000);
+    check(integral == 20'h50000 && sum_of(code_integer, code_fraction) == 20'h50000,
+          "a load with the loop closed sets the integral and the sum on one edge");
 
     finish_bench("loop_filter");
   end

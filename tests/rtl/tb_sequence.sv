@@ -84,6 +84,9 @@ module tb_sequence;
       // a locked loop makes exactly two clk_mod cycles per reference cycle
       begin
         int start_edges, cycles;
+        // count from a reference edge, so the window is exactly 500 periods
+        @(posedge ref_clk);
+        #1;
         cycles = 0;
         start_edges = ref_edges;
         fork
