@@ -417,8 +417,10 @@ will cover them.
        and fast corners; the logic bench's check in every case that the loop
        registers hold and the unit word shows the preset's code through the
        search; ``tests/test_constraints.py`` for the exceptions;
-       ``tests/rtl/tb_latency.sv`` for the added period; runs A, B and C
-       with the added register (note on logic timing).
+       ``tests/test_rtl.py`` for the outputs to the retiming register, each
+       driven by a flop in the synthesised netlist; ``tests/rtl/tb_latency.sv``
+       for the added period; runs A, B and C with the added register (note
+       on logic timing).
    * - DR-25
      - The bandwidth is computed from a Gaussian detector gain that
        overstates it, and each gear shift loads a mean that kp 1/64 walks by

@@ -516,3 +516,47 @@ def test_loop_latency_is_the_models(tmp_path):
     assert edges == 4
     # two clk_mod periods a reference period
     assert model_bench.LATENCY == (edges + 0.5) / 2
+
+
+REGISTER_PORTS = ("band", "coarse", "unit", "out_en", "lock", "ref_lost", "cal_fail")
+
+
+def port_drivers(netlist, top):
+    """For each bit of the top's output ports, the type of the cell that drives it."""
+    module = netlist["modules"][top]
+    drivers = {}
+    for cell in module["cells"].values():
+        for pin, bits in cell["connections"].items():
+            if cell.get("port_directions", {}).get(pin) == "output":
+                for bit in bits:
+                    drivers[bit] = cell["type"]
+    found = {}
+    for name, port in module["ports"].items():
+        if port["direction"] == "output":
+            found[name] = [drivers.get(bit, "constant" if isinstance(bit, str) else "none")
+                           for bit in port["bits"]]
+    return found
+
+
+def test_port_drivers_name_the_cell_on_each_bit():
+    netlist = {"modules": {"top": {
+        "ports": {"q": {"direction": "output", "bits": [5, 6]}, "a": {"direction": "input", "bits": [2]}},
+        "cells": {"f": {"type": "$_DFF_P_", "port_directions": {"D": "input", "Q": "output"},
+                        "connections": {"D": [2], "Q": [5]}},
+                  "g": {"type": "$_AND_", "port_directions": {"A": "input", "B": "input", "Y": "output"},
+                        "connections": {"A": [2], "B": [5], "Y": [6]}}}}}}
+    assert port_drivers(netlist, "top") == {"q": ["$_DFF_P_", "$_AND_"]}
+
+
+def test_outputs_to_the_retiming_register_come_from_flops(tmp_path):
+    require("yosys")
+    path = tmp_path / "pll_ctrl.json"
+    script = ("read_slang " + " ".join(str(p) for p in RTL)
+              + "; hierarchy -top pll_ctrl; synth -flatten -top pll_ctrl; opt_clean; write_json " + str(path))
+    run = subprocess.run(["yosys", "-q", "-p", script], capture_output=True, text=True, timeout=600)
+    assert run.returncode == 0, run.stdout + run.stderr
+    drivers = port_drivers(json.loads(path.read_text()), "pll_ctrl")
+    for port in REGISTER_PORTS:
+        assert port in drivers, f"{port}: no such output"
+        gates = [kind for kind in drivers[port] if "DFF" not in kind]
+        assert not gates, f"{port}: driven through {sorted(set(gates))}, not straight from a flop"

@@ -22,3 +22,12 @@ Logic build failures
 - Two bands can count equally near the target, so quantisation picks either.
   ``tests/rtl/tb_search.sv`` accepts either band and checks the code in the
   band chosen.
+- With lock and out_en first registered from the state alone, they stayed high
+  for one clk_mod cycle after the state left LOCKED, and the logic bench's
+  loss case in lock saw them high with ref_lost for a whole reference period.
+  They now enter a cycle after the state and drop on the state's own edge when
+  a command or a lost reference ends it.
+- The sequence bench counted clk_mod edges over 500 reference periods from an
+  arbitrary instant, and the extra cycle before lock moved that instant past a
+  clk_mod edge, so a locked loop read 998 edges. It now counts from a
+  reference edge.
