@@ -443,7 +443,7 @@ fallback: the rounded sum drives units 0 to code-1, and kp is never below 1/2
 there, because the rounded code moves only when the sum crosses half a unit.
 The mode is switched at run time by register 4 without a glitch at the output.
 
-Every jitter figure is given in both modes at 4 GHz and 250 MHz, from the CI run of commit 1d98e45 (schematic and model). Random
+Every jitter figure is given in both modes at 4 GHz and 250 MHz, from the CI run of commit e7658a9 (schematic and model). Random
 jitter is always a model estimate, integrated from 100 kHz to 100 MHz from the
 ring's device noise (impulse sensitivity from charge kicks and .noise at 16
 bias points of the cycle), the reference path and the quantisation noise of the
@@ -462,40 +462,40 @@ the reference over 32 reference cycles in the tracking gear.
      - ss
      - ff
    * - random jitter, dithered (5 ps, stretch 4 ps), model estimate
-     - 0.80 ps
-     - 0.81 ps
-     - 0.72 ps
-   * - random jitter, thermometer (5 ps, stretch), model estimate
-     - 1.38 ps
-     - 1.46 ps
+     - 0.97 ps
+     - 0.96 ps
      - 0.83 ps
+   * - random jitter, thermometer (5 ps, stretch), model estimate
+     - 1.54 ps
+     - 1.64 ps
+     - 0.95 ps
    * - deterministic jitter, dithered (12 ps), transistor loop run B
-     - 6.62 ps
-     - 5.54 ps
-     - 5.20 ps
+     - 6.17 ps
+     - 5.01 ps
+     - 6.30 ps
    * - deterministic jitter, thermometer (12 ps, stretch), model
-     - 28.3 ps
-     - 21.2 ps
-     - 11.7 ps
+     - 26.3 ps
+     - 27.0 ps
+     - 12.1 ps
    * - largest dither or DWA spur (-35 dBc, stretch), model with unit
        mismatch from 5 fixed seeds
-     - -57.6 dBc
-     - -56.9 dBc
-     - -64.7 dBc
+     - -60.8 dBc
+     - -57.5 dBc
+     - -63.1 dBc
    * - tracking bandwidth, dithered (10 MHz), model
-     - 40.4 MHz
-     - 30.7 MHz
-     - 34.5 MHz
+     - 31.0 MHz
+     - 28.2 MHz
+     - 28.1 MHz
 
 The dithered mode's deterministic jitter is set by the modulator's swing of
 about 2.3 clk_mod periods times the fine unit. In thermometer mode the rounded
 code must walk its integral to the rounding point, and the noiseless limit
-cycle reads 22.7 and 23.1 ps at tt and ss, past the stretch row's 12 ps
+cycle reads 26.3 and 27.0 ps at tt and ss, past the stretch row's 12 ps
 (pending list). The tracking bandwidth is computed from a Gaussian of the rms
-error at the detector. With the detector balanced that rms fell to 1.2 to
-1.3 ps, the bang-bang gain rose with it, and the bandwidth now exceeds its
-10 MHz limit at every corner, so the tracking gear's kp and ki must be set
-again (pending list, note on the tracking bandwidth).
+error at the detector. With the detector balanced that rms fell to 1.4 ps,
+the bang-bang gain rose with it, and the bandwidth now exceeds its 10 MHz
+limit at every corner, so the tracking gear's kp and ki must be set again
+(pending list, note on the tracking bandwidth).
 
 Reference loss
 --------------
@@ -562,9 +562,10 @@ output after both gates stop). The misses are on the pending list with their
 causes. In the CI run of commit 1d98e45 they are lock_time at ss, where some
 starts end the search one coarse code high and pay a coarse move, track_bw,
 which now exceeds its limit at every corner, and the stretch row dj_therm. model_agreement, missed at ff in
-the run that made the row table, is met at every corner in that run. The routed logic misses its 800 ps clk_mod period
-at the slow corner (note on logic timing), and the logic bench keeps its
-failing cases as counted misses, listed in the README.
+the run that made the row table, is met at every corner in that run. Since then the routed logic meets its
+timing at both of the flow's corners (note on logic timing), lock_time is met at every corner, and in the CI
+run of commit e7658a9 every row but track_bw and logic_bench is met. The logic bench keeps its failing cases
+as counted misses, listed in the README.
 
 Ring noise
 ----------
@@ -744,19 +745,19 @@ Plots
 .. figure:: lock_tt.png
 
    Detector phase error of loop run A at tt, from a 40 ps placed error in the
-   acquisition gear (loop bench at tt on the tree of commit e5d6cb2,
+   acquisition gear (loop bench at tt in the CI run of commit e7658a9,
    schematic).
 
 .. figure:: phase_noise.png
 
    Phase noise at 4 GHz by source, dithered, from the model bench at tt in the
-   CI run of commit 2d15bc1 (model estimate).
+   CI run of commit e7658a9 (model estimate).
 
 .. figure:: logic_layout.png
 
    Routed layout of pll_ctrl from the stock OpenROAD flow on ASAP7
-   (``tclsh flow/run.tcl`` on the tree of commit e5d6cb2, drawn by ``make
-   plots``, layout).
+   (``tclsh flow/run.tcl`` in the CI run of commit e7658a9, drawn by
+   ``flow/plot_layout.py``, layout).
 
 Verification
 ------------

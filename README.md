@@ -87,33 +87,33 @@ The loop bench (`make loop CORNER=...`, `scripts/loop_bench.tcl`) runs the whole
 
 ![lock transient](doc/lock_tt.png)
 
-The plot is made by `make plots` from the errors that run A at tt wrote, here from the loop bench at tt on the tree of commit e5d6cb2 (`tclsh scripts/loop_bench.tcl -corner tt`, schematic).
+The plot is made by `make plots` from the errors that run A at tt wrote, here from the loop bench at tt in the CI run of commit e7658a9 (`tclsh scripts/loop_bench.tcl -corner tt` under `signoff run`, schematic).
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| Static preset, band, coarse and fine code | | 1, 45, 9.779 | 3, 61, 5.725 | 0, 66, 5.546 |
-| Dithered preset, the fine code run B starts from | | 9.772 | 5.715 | 5.538 |
+| Static preset, band, coarse and fine code | | 1, 45, 9.779 | 3, 61, 5.726 | 0, 66, 5.547 |
+| Dithered preset, the fine code run B starts from | | 9.772 | 5.709 | 5.541 |
 | A static run's code minus the dithered code at its frequency, both read over the dithered runs' window (loop.dither_offset_units, CI run of commit b9ea796) | within 1/64 for a static preset | 0.0018 | 0.0214 | 0.0028 |
 | Detector offset at the loop's step, fb minus clk at the pins (detector_offset) | within 1 ps | 0.077 ps | 0.398 ps | -0.664 ps |
 | Detector's slowest resolve in its sweep | | 84.3 ps | 128.1 ps | 58.2 ps |
 | Run A locked (lock_tt, lock_all) | 1 | 1 | 1 | 1 |
-| Run A largest phase error at the pins, last 8 of 36 cycles | 10 ps | 6.03 ps | 5.28 ps | 6.67 ps |
-| Run A settling to within 15 ps of the detector's zero, largest error past it, its cycle | | 42.1 ns, 11.14 ps, 19 | 45.3 ns, 9.31 ps, 20 | 41.7 ns, 6.00 ps, 31 |
-| The model from run A's first error, the same three figures (model estimate) | | 37.4 ns, 11.67 ps, 16 | 42.1 ns, 9.79 ps, 18 | 42.8 ns, 7.82 ps, 18 |
-| Nearest later peak of either trajectory below the 15 ps band | at least 2 ps | 3.33 ps | 5.21 ps | 7.18 ps |
-| Model against run A (model_agreement) | 20% | 11.2% | 7.0% | 2.6% |
-| Run B preset minus the loop's mean code word, last 32 cycles (loop.preset_error_units) | within 1/32 | -0.0029 | -0.0016 | -0.0094 |
-| Run B share of early decisions, slope of its time-interval error | | 0.44, -0.022 ps a cycle | 0.50, 0.009 ps a cycle | 0.53, 0.031 ps a cycle |
-| Run B deterministic jitter, dithered, tracking gear (dj_dither) | 12 ps | 6.62 ps | 5.54 ps | 5.20 ps |
-| Run C shortest high or low time across lock, gear shift and mode switch (pulse_loop) | 40% | 49.9% | 49.3% | 49.6% |
-| Devices in the analog top | 480 planned | 787 | 787 | 787 |
-| CPU of the characterisation: static pairs, dithered pair, static long run, detector sweep | | 157, 1018, 492, 71 s | 143, 973, 473, 72 s | 161, 1019, 500, 71 s |
-| CPU of runs A, B and C, in CI | 17, 21 and 8 min planned | 1169, 1168, 391 s | 1085, 1103, 376 s | 1196, 1228, 389 s |
-| Wall time of runs A, B and C side by side, in CI | | 1480 s | 1415 s | 1548 s |
+| Run A largest phase error at the pins, last 8 of 36 cycles | 10 ps | 5.92 ps | 8.19 ps | 5.06 ps |
+| Run A settling to within 15 ps of the detector's zero, largest error past it, its cycle | | 43.7 ns, 12.29 ps, 18 | 48.5 ns, 12.38 ps, 21 | 42.6 ns, 9.20 ps, 18 |
+| The model from run A's first error, the same three figures (model estimate) | | 39.2 ns, 10.74 ps, 18 | 43.3 ns, 11.17 ps, 19 | 44.6 ns, 11.90 ps, 19 |
+| Nearest later peak of either trajectory below the 15 ps band | at least 2 ps | 2.71 ps | 2.62 ps | 3.10 ps |
+| Model against run A (model_agreement) | 20% | 10.3% | 10.7% | 4.9% |
+| Run B preset minus the loop's mean code word, last 32 cycles (loop.preset_error_units) | within 1/32 | -0.0049 | -0.0040 | -0.0082 |
+| Run B share of early decisions, slope of its time-interval error | | 0.44, -0.006 ps a cycle | 0.56, 0.005 ps a cycle | 0.56, -0.010 ps a cycle |
+| Run B deterministic jitter, dithered, tracking gear (dj_dither) | 12 ps | 6.17 ps | 5.01 ps | 6.30 ps |
+| Run C shortest high or low time across lock, gear shift and mode switch (pulse_loop) | 40% | 49.9% | 49.3% | 49.7% |
+| Devices in the analog top | 480 planned | 803 | 803 | 803 |
+| CPU of the characterisation: static pairs, dithered pair, detector sweep | | 123, 884, 59 s | 117, 845, 59 s | 130, 897, 60 s |
+| CPU of runs A, B and C, in CI | 17, 21 and 8 min planned | 853, 893, 322 s | 825, 834, 307 s | 889, 902, 334 s |
+| Wall time of runs A, B and C side by side, in CI | | 1194 s | 1118 s | 1177 s |
 
-The figures come from `signoff run signoff/bbpll.toml` in the CI run of commit 1d98e45 (`.ci/run` on a fresh clone) (schematic), read from its logs, and CPU is each ngspice process's user and system time from `/usr/bin/time`. The analog top holds 787 devices, four more than before for the detector's series gates and its dummy inverter. The detector's offset reads 0.08, 0.40 and -0.66 ps at tt, ss and ff, within 1 ps at every corner and at both crossings (`doc/notes/detector-offset.rst`). Run B's reference is placed at that offset, so it starts at the detector's zero, and its preset lies within 0.009 unit of the loop's own code word at every corner, with close to half the decisions early and a time-interval slope between -0.022 and 0.031 ps a cycle. dj_dither fell from 7.39, 9.42 and 5.99 ps (CI run of commit a32de9e), and at ss it no longer holds the pull-in of the start. `make loop_fine` was not run on this design; its last run (commit 2d15bc1) is in `doc/notes/loop-step.rst`.
+The figures come from `signoff run signoff/bbpll.toml` in the CI run of commit e7658a9 (`.ci/run` on a fresh clone) (schematic), read from its logs, and CPU is each ngspice process's user and system time from `/usr/bin/time`. The logic now registers the held sum ahead of the modulator, so a decision reaches the ring half a reference period later than before (2.25 reference periods after its fb edge), and run A's undershoot grew from 11.1, 9.3 and 6.0 ps (CI run of commit 1d98e45) to 12.3, 12.4 and 9.2 ps, with every row still met. The detector's offset reads 0.08, 0.40 and -0.66 ps at tt, ss and ff, within 1 ps at every corner and at both crossings (`doc/notes/detector-offset.rst`). Run B's reference is placed at that offset, so it starts at the detector's zero, and its preset lies within 0.009 unit of the loop's own code word at every corner, with close to half the decisions early and a time-interval slope within 0.01 ps a cycle. `make loop_fine` was not run on this design; its last run (commit 2d15bc1) is in `doc/notes/loop-step.rst`.
 
-The model, started from run A's measured first error with the fine gain of the dithered runs and the detector offset and window of the bench's own sweep, is compared with run A on the settling time (`tb/settle.py`). Both errors are read about the detector's zero, and the settling time is the last exit from a 15 ps band, the same at every corner, interpolated between cycles and counted from the step. The bench prints both undershoots with their cycles and the distance of the nearest later peak of either trajectory from the band, and with a distance under 2 ps it leaves settle_error_pct out, so model_agreement fails. The nearest peak stands at least 3.3 ps below the band at every corner, and the comparison is met at tt, ss and ff (`doc/notes/model-agreement.rst`).
+The model, started from run A's measured first error with the fine gain of the dithered runs and the detector offset and window of the bench's own sweep, is compared with run A on the settling time (`tb/settle.py`). Both errors are read about the detector's zero, and the settling time is the last exit from a 15 ps band, the same at every corner, interpolated between cycles and counted from the step. The bench prints both undershoots with their cycles and the distance of the nearest later peak of either trajectory from the band, and with a distance under 2 ps it leaves settle_error_pct out, so model_agreement fails. The nearest peak stands at least 2.6 ps below the band at every corner, and the comparison is met at tt, ss and ff (`doc/notes/model-agreement.rst`).
 
 ### Phase-domain model
 
@@ -121,23 +121,23 @@ The model bench (`make model CORNER=...`, `scripts/model_bench.tcl`) characteris
 
 ![phase noise by source](doc/phase_noise.png)
 
-The plot is made by `make plots` from the model bench at tt.
+The plot is made by `make plots` from the model bench at tt, here that of the CI run of commit e7658a9 (model estimate).
 
 | Figure (model estimate from schematic block benches) | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| Lock from reset at 250 MHz, worst of 8 start phases (lock_time) | 5 us | 4.44 us | 4.57 us | 3.73 us |
-| Lock from reset, median of the 8 | | 3.94 us | 3.88 us | 3.31 us |
-| Rms error at the detector, tracking gear, dithered | | 1.19 ps | 1.33 ps | 1.25 ps |
-| Tracking bandwidth, dithered (track_bw) | 10 MHz | 40.4 MHz | 30.7 MHz | 34.5 MHz |
-| Random jitter, dithered (rj_dither, rj_stretch) | 5 ps, stretch 4 ps | 0.80 ps | 0.81 ps | 0.72 ps |
-| of which ring thermal, ring flicker, reference and detector, modulator | | 0.59, 0.20, 0.20, 0.47 ps | 0.64, 0.17, 0.25, 0.39 ps | 0.50, 0.24, 0.12, 0.45 ps |
-| Random jitter, thermometer mode (rj_therm, stretch) | 5 ps | 1.38 ps | 1.46 ps | 0.83 ps |
-| Deterministic jitter, thermometer mode, noiseless model (dj_therm, stretch) | 12 ps | 28.3 ps | 21.2 ps | 11.7 ps |
-| Largest dither or DWA spur, unit mismatch from 5 fixed seeds (spur, stretch) | -35 dBc | -57.6 dBc | -56.9 dBc | -64.7 dBc |
+| Lock from reset at 250 MHz, worst of 8 start phases (lock_time) | 5 us | 4.45 us | 4.58 us | 3.75 us |
+| Lock from reset, median of the 8 | | 3.97 us | 3.90 us | 3.36 us |
+| Rms error at the detector, tracking gear, dithered | | 1.37 ps | 1.37 ps | 1.44 ps |
+| Tracking bandwidth, dithered (track_bw) | 10 MHz | 31.0 MHz | 28.2 MHz | 28.1 MHz |
+| Random jitter, dithered (rj_dither, rj_stretch) | 5 ps, stretch 4 ps | 0.97 ps | 0.96 ps | 0.83 ps |
+| of which ring thermal, ring flicker, reference and detector, modulator | | 0.79, 0.26, 0.23, 0.44 ps | 0.81, 0.20, 0.30, 0.37 ps | 0.64, 0.30, 0.13, 0.42 ps |
+| Random jitter, thermometer mode (rj_therm, stretch) | 5 ps | 1.54 ps | 1.64 ps | 0.95 ps |
+| Deterministic jitter, thermometer mode, noiseless model (dj_therm, stretch) | 12 ps | 26.3 ps | 27.0 ps | 12.1 ps |
+| Largest dither or DWA spur, unit mismatch from 5 fixed seeds (spur, stretch) | -35 dBc | -60.8 dBc | -57.5 dBc | -63.1 dBc |
 | Fine unit's sigma from its gate and hold thresholds, shifted together | | 1.17% | 1.22% | 1.39% |
-| ngspice CPU of the block benches in CI: tuning, detector, noise | | 332, 70, 484 s | 312, 71, 473 s | 400, 70, 477 s |
+| ngspice CPU of the block benches in CI: tuning, detector, noise | | 280, 58, 335 s | 266, 58, 341 s | 326, 59, 335 s |
 
-The figures come from the CI run of commit 1d98e45 (`.ci/run` on a fresh clone) (`signoff run signoff/bbpll.toml`, model estimate from schematic block benches). With the rebalanced detector the rms error at the detector in the tracking gear fell from 3.44, 5.17 and 2.32 ps (CI run of commit 2d15bc1) to 1.2 to 1.3 ps, because that error no longer holds a 3.2 ps offset. The bandwidth is computed from a Gaussian of that rms, so the bang-bang gain rose with it and track_bw now reads 31 to 40 MHz, over its 10 MHz limit; the tracking gear's kp and ki have not been changed yet, and track_bw stays on the pending list (`doc/notes/tracking-bandwidth.rst`). In thermometer mode the rounded code must walk its integral to the rounding point, and the noiseless limit cycle depends on where the 4 GHz code's fraction falls: it reads 28.3, 21.2 and 11.7 ps at tt, ss and ff. Moving the needed code across a whole unit in ten steps (`python3 model/bench.py therm-sweep --params PARAMS --work DIR` on the parameters of the CI run of commit 2d15bc1) gave 11.2 to 27.2 ps at tt, 9.2 to 21.5 ps at ss and 3.3 to 22.5 ps at ff, so the row is met only where a part's fraction falls well (`doc/notes/thermometer-jitter.rst`). dj_therm is a stretch row, which gates nothing, and it is listed on the pending list. The lock times come from the model bench run on the tree of commit e5d6cb2 (`tclsh scripts/model_bench.tcl -corner CORNER`, schematic tables), with the search counting in quarters of a clk_mod period: lock_time is met at every corner with no coarse move in any start, where the earlier search missed at ss (6.14 us) by ending one coarse code high. The reference cycles of each phase of the start are in the datasheet (`doc/notes/acquisition-pull-in.rst`). The unit's sigma is read at mid-rail, where the transmission gate is weakest, with all three devices shifted together, so it bounds the mismatch from above. `make ring_noise` checks the ring's noise estimate against a seeded transient (`doc/notes/ring-noise-check.rst`). The reference path's edges are read from 0.5 ns, after the transient's start from rest (`doc/notes/reference-edges.rst`).
+The figures come from the CI run of commit e7658a9 (`.ci/run` on a fresh clone) (`signoff run signoff/bbpll.toml`, model estimate from schematic block benches). The model's linearised loop, which gives the bandwidth and the random jitter, had taken the delay from a decision to the ring as 1.25 reference periods where the logic took 1.75. It now takes 2.25, the logic's delay with the held sum registered, and a test checks the constant against the RTL (`doc/notes/model-latency.rst`). The bandwidth is still computed from a Gaussian of the rms error at the detector and reads 28 to 31 MHz, over its 10 MHz limit; the tracking gear's kp and ki have not been changed yet, and track_bw stays on the pending list (`doc/notes/tracking-bandwidth.rst`). In thermometer mode the rounded code must walk its integral to the rounding point, and the noiseless limit cycle depends on where the 4 GHz code's fraction falls: it reads 26.3, 27.0 and 12.1 ps at tt, ss and ff. Moving the needed code across a whole unit in ten steps (`python3 model/bench.py therm-sweep --params PARAMS --work DIR` on the parameters of the CI run of commit 2d15bc1) gave 11.2 to 27.2 ps at tt, 9.2 to 21.5 ps at ss and 3.3 to 22.5 ps at ff, so the row is met only where a part's fraction falls well (`doc/notes/thermometer-jitter.rst`). dj_therm is a stretch row, which gates nothing, and it is listed on the pending list. Lock is met at every corner with no coarse move in any start, and the reference cycles of each phase of the start are in the datasheet (`doc/notes/acquisition-pull-in.rst`). The unit's sigma is read at mid-rail, where the transmission gate is weakest, with all three devices shifted together, so it bounds the mismatch from above. `make ring_noise` checks the ring's noise estimate against a seeded transient (`doc/notes/ring-noise-check.rst`). The reference path's edges are read from 0.5 ns, after the transient's start from rest (`doc/notes/reference-edges.rst`).
 
 
 ### Logic
@@ -152,8 +152,12 @@ The start-up sequence, the band and coarse search, the check after acquisition, 
 | Outputs unknown after reset, every start state (logic_reset) | 0 | 0 | `make logic` |
 | Search ends in the right band, within a coarse step of the target | | within 0.41 step at 200, 250 and 300 MHz and ratios 0.45 to 5 | `test_search_ends_near_the_ideal_code` |
 | Lock only after a passing check, cal_fail with the codes held and the output gated when no code reaches the target | | yes | `test_sequence_locks_after_the_search`, `test_sequence_fails_on_an_unreachable_ring` |
+| Loop registers unmoved and the unit word at the preset's code through every search | | in all 134 cases | `make logic` |
+| Outputs to the retiming register driven by flops in the synthesised netlist | | all 29 bits | `test_outputs_to_the_retiming_register_come_from_flops` |
+| clk_mod edges from a decision's fb edge to the unit word that carries it | | 4, as the model's latency of 2.25 reference periods | `test_loop_latency_is_the_models` |
+| Modulator error spectrum against abs(NTF)^2/12 up to fs/64, against the modulator before its quantiser loop was registered | within 0.5 dB | -0.034 dB against -0.050 dB | `test_dsm3_error_spectrum` |
 
-The figures come from `python3 tb/logic/bench.py` on the tree of commit e5d6cb2 with the search's count judged at the next reference toggle. The logic bench's misses, each kept as a case and counted, are the four cases of a reference lost during the search (`loss_search_*_tt`): ref_lost comes 9.16 to 13.32 reference periods after the last edge against the plan's 4 + 4/ratio periods (5.79 to 7.11), because a 4-period stop must stay a pause that repeats its window, and the two rules cannot both hold (`doc/notes/monitor-ratio.rst`). Every case with a count error of one quarter at every search decision now locks, and so does every band step at 200, 250 and 300 MHz at each corner.
+The figures come from the CI run of commit e7658a9 (the logic bench in `signoff run`, the rest from `make test`). The logic bench's misses, each kept as a case and counted, are the four cases of a reference lost during the search (`loss_search_*_tt`): ref_lost comes 9.16 to 13.32 reference periods after the last edge against the plan's 4 + 4/ratio periods (5.79 to 7.11), because a 4-period stop must stay a pause that repeats its window, and the two rules cannot both hold (`doc/notes/monitor-ratio.rst`). Every case with a count error of one quarter at every search decision now locks, and so does every band step at 200, 250 and 300 MHz at each corner.
 
 ### Output path
 
@@ -175,20 +179,20 @@ The power bench (`make power`, `scripts/power_bench.tcl`) runs the whole transis
 
 | Figure (tt, 4 GHz, in lock) | Plan | Result |
 |---|---|---|
-| Total, transistors and synthesised logic (power) | at most 32 mW | 1.292 mW |
-| Ring | 8 mW | 0.987 mW |
-| Band and bank drivers, fine bank, retiming register | 4 mW | 0.0052 mW |
-| Divider | 2 mW | 0.0054 mW |
-| Reference buffer and detector | 1 mW | 0.0008 mW |
+| Total, transistors and synthesised logic (power) | at most 32 mW | 2.451 mW |
+| Ring | 8 mW | 1.046 mW |
+| Band and bank drivers, fine bank, retiming register | 4 mW | 0.0053 and 0.0035 mW |
+| Divider | 2 mW | 0.0071 mW |
+| Reference buffer and detector | 1 mW | 0.0010 mW |
 | Output path into the 20 fF spine | 4 mW | 0.082 mW |
-| Logic (synthesised, no wire parasitics) | 6 mW | 0.212 mW |
+| Logic (synthesised, no wire parasitics) | 6 mW | 1.293 mW |
 | Output frequency in the 16 ns window | 4 GHz | 4.000 GHz |
 
-The figures come from the CI run of commit 2d15bc1 (schematic, with the logic's OpenSTA report). The ring takes twice its earlier 0.50 mW, because every fin and capacitor of the ring and its banks was doubled for the fine units' transmission gates.
+The figures come from the CI run of commit e7658a9 (schematic, with the logic's OpenSTA report). The ring takes twice its earlier 0.50 mW, because every fin and capacitor of the ring and its banks was doubled for the fine units' transmission gates. The logic's figure rose from 0.212 mW (CI run of commit 2d15bc1) to 1.293 mW with the search's quarter count, the monitor's gap learning and the restructured modulator and loop registers. OpenSTA reads the VCD on 56 port pins only and propagates the activity through the 23101 others by its own rule, so the figure is an estimate whose split between blocks is not known; it stays far below the 6 mW allocated.
 
 ### Logic flow
 
-`make flow` (`flow/run.tcl`) takes pll_ctrl through the stock OpenROAD flow on ASAP7 with the low-threshold cells: clk_mod at 800 ps, the reference at 3.33 ns, the outputs to the retiming register constrained to the falling clk_mod edge, timing repair at the flow's slow and fast corners with a 5% derate, and each corner timed again alone on the routed layout with its parasitics. `make plots` draws the routed layout.
+`make flow` (`flow/run.tcl`) takes pll_ctrl through the stock OpenROAD flow on ASAP7 with the low-threshold cells: clk_mod at 800 ps with the loop registers at two periods, the reference at 3.33 ns, the outputs to the retiming register constrained to the falling clk_mod edge, timing repair at the flow's slow and fast corners with a 5% derate, and each corner timed again alone on the routed layout with its parasitics. `make plots` draws the routed layout, here that of the CI run of commit e7658a9.
 
 ![routed logic](doc/logic_layout.png)
 
@@ -199,9 +203,9 @@ The figures come from the CI run of commit 2d15bc1 (schematic, with the logic's 
 | Routing violations (flow_drc) | 0 | 0 |
 | Antenna violations (flow_antenna) | 0 | 0 |
 | Cells after routing, without fill and taps | | 6811, 873 um2 |
-| CPU and wall time of the flow alone | | 1166 s, 685 s |
+| CPU and wall time of the flow alone, wall time in CI | | 1166 s, 685 s; 1390 s |
 
-The figures come from `tclsh flow/run.tcl` on the tree of commit c3e0a8f (routed layout). The logic has two clocking conditions. The search, its counters, the monitor and the sequencer are timed at 0.8 ns, for clk_mod at up to about 1.15 GHz while the search tries every band. The loop registers (integral, proportional term, the held sum, the modulator, the DWA pointer with the applied code it records, and the code mean) capture only while the loop is closed, when clk_mod runs at 0.61 GHz or less, and hold through the search, so the constraints time every path into them and from them to a register at two periods, 1.6 ns. The unit word, and out_en, lock and cal_fail, leave from flops. The modulator holds its quantiser input less the input in a register, so its quantiser loop closes in about 0.55 ns at the slow corner. The register port's budgets count from the mean clock arrival at the registers, since the writing flops share the tree. Where the worst path went and what was changed is in `doc/notes/logic-timing.rst`; the logic bench checks in each of its 134 cases that no loop register moves through a search and that the unit word shows the preset's code there.
+The figures come from `tclsh flow/run.tcl` on the tree of commit c3e0a8f (routed layout), and the CI run of commit e7658a9 printed the same slacks, counts and cells. The logic has two clocking conditions. The search, its counters, the monitor and the sequencer are timed at 0.8 ns, for clk_mod at up to about 1.15 GHz while the search tries every band. The loop registers (integral, proportional term, the held sum, the modulator, the DWA pointer with the applied code it records, and the code mean) capture only while the loop is closed, when clk_mod runs at 0.61 GHz or less, and hold through the search, so the constraints time every path into them and from them to a register at two periods, 1.6 ns. The unit word, and out_en, lock and cal_fail, leave from flops. The modulator holds its quantiser input less the input in a register, so its quantiser loop closes in about 0.55 ns at the slow corner. The register port's budgets count from the mean clock arrival at the registers, since the writing flops share the tree. Where the worst path went and what was changed is in `doc/notes/logic-timing.rst`; the logic bench checks in each of its 134 cases that no loop register moves through a search and that the unit word shows the preset's code there.
 
 ### Wire loads, crossings and faults
 
@@ -215,7 +219,7 @@ The figures come from `tclsh flow/run.tcl` on the tree of commit c3e0a8f (routed
 | integral_unconfirmed | the filter integrates decisions that no reference edge confirmed | ref_loss_freeze (logic bench) |
 | outputs_full_period | outputs to the retiming register timed to the rising clk_mod edge | `tests/test_constraints.py` |
 
-fine_unit_small is aimed at lock_time, and with lock_time met it moves the worst lock by 0.2 to 0.6 us but not past 5 us (4.63, 4.83 and 4.35 us at tt, ss and ff, model bench on a patched copy), so it is on the pending list as a miss; fine_unit_digit breaks lock_time at tt (6.91 us) and stands beside it (`doc/notes/model-fault.rst`).
+fine_unit_small is aimed at lock_time, and with lock_time met it moves the worst lock by 0.3 to 0.6 us but not past 5 us (4.71, 4.88 and 4.35 us at tt, ss and ff, model bench on the patched copy in the faults phase of the CI run of commit e7658a9), so it is on the pending list as a miss; fine_unit_digit breaks lock_time at tt (7.03 us in that run) and stands beside it (`doc/notes/model-fault.rst`).
 
 Still pending (`signoff/pending`, printed by CI): track_bw, the logic bench's listed misses, the 0.07 fF fault on lock_time, the two figures that move by more than 10% between 2 and 1.25 ps, and the stretch row dj_therm.
 
@@ -255,7 +259,7 @@ The tests (measurement code, the logic's Icarus benches and the d_cosim smoke ru
 
     make test
 
-Each installs what it needs first (`scripts/setup.sh`). `make signoff` runs the whole sign-off, `make plots` redraws the lock transient, the tuning curves, the phase noise and the logic's layout from the last loop, dco, model and flow runs, and `.ci/run` does everything that CI does. CI runs every bench at three corners side by side, and the tests beside them. Its last run (commit b9ea796, fresh clone, empty HOME, 8 cores, nothing else running) spent 3250 s, 54 minutes, on the benches: every row met before was met again and lock_time, divider_read and div4_after_clk were met, but the logic bench, then at `nice -n 10` with 134 cases, was stopped by its 30-minute time-out, so its four rows gave no value and sign-off ended in ERROR. The planted faults took 796 s more (fine_unit_digit caught, integral_unconfirmed uncounted because ref_loss_freeze gave no value), about 69 minutes in all, over the 60 aimed at and under the 75 allowed. The logic bench now runs at the normal priority with a 60-minute time-out, and no whole run of that change was made. The run before it, of commit 1d98e45, took 3883 s, 65 minutes in all (56 minutes for the benches, 9 for the planted faults), with one fault fewer. The run of commit b7f1ae0 before it took 3367 s, and in the last run every ngspice process took 10 to 30% more CPU for the same decks, so the wall time moves with the machine by about that much. `signoff run` starts as many commands as it is given cores, so with the default of 8 the flow (about 30 minutes on two cores) began only after 38 minutes, behind the dco, loop, output, model and power benches, and a run of commit 8465f76 was on course for about 80 minutes when it was stopped. CI therefore calls `signoff run -j 21`, which starts all 21 bench commands at once, and the priorities decide the cores: the loop, dco, power and logic benches and the flow at the normal priority, and the rest at `nice -n 10`. The landing CI of commit e750423 failed after 4472 s because the power bench, then at `nice -n 10`, was starved past its 55-minute time-out (`doc/notes/power-timeout.rst`). The landing run of commit 9ae2fd8 did not finish within 7200 s, and its spec phase alone took 6116 s; its logs were not kept, so the cause is not known beyond the flow's late start.
+Each installs what it needs first (`scripts/setup.sh`). `make signoff` runs the whole sign-off, `make plots` redraws the lock transient, the tuning curves, the phase noise and the logic's layout from the last loop, dco, model and flow runs, and `.ci/run` does everything that CI does. CI runs every bench at three corners side by side, and the tests beside them. Its last run (commit e7658a9, fresh clone, empty HOME, 8 cores, nothing else running) took 3218 s, 54 minutes, under the 60 aimed at: 2483 s on the benches, 733 s on the planted faults, with the tests beside them. Sign-off ended SIGNOFF OPEN with 32 of 34 rows met and 4 of 5 faults caught, and every open item is on the pending list (track_bw, logic_bench and the fine_unit_small fault). The benches took 770 s less than in the run of commit b9ea796 (3250 s), because the loop bench's static run beside the dithered pair left CI (`make dither_offset`, about 500 s of CPU a corner) and the routed flow now closes timing in 1390 s in CI where it had spent 2315 s repairing the modulator's path. The landing CI of commit 2d4d0fd passed in 4547 s on the landing machine, about 76 minutes, over the 75 allowed, which is why that time was cut. The flow now starts with every other bench and ends after 23 minutes, long before the loop benches. The run of commit 1d98e45 took 3883 s, 65 minutes in all, with one fault fewer. The run of commit b7f1ae0 before it took 3367 s, and in a later run every ngspice process took 10 to 30% more CPU for the same decks, so the wall time moves with the machine by about that much. `signoff run` starts as many commands as it is given cores, so with the default of 8 the flow (about 30 minutes on two cores) began only after 38 minutes, behind the dco, loop, output, model and power benches, and a run of commit 8465f76 was on course for about 80 minutes when it was stopped. CI therefore calls `signoff run -j 21`, which starts all 21 bench commands at once, and the priorities decide the cores: the loop, dco, power and logic benches and the flow at the normal priority, and the rest at `nice -n 10`. The landing CI of commit e750423 failed after 4472 s because the power bench, then at `nice -n 10`, was starved past its 55-minute time-out (`doc/notes/power-timeout.rst`). The landing run of commit 9ae2fd8 did not finish within 7200 s, and its spec phase alone took 6116 s; its logs were not kept, so the cause is not known beyond the flow's late start.
 
 ## Layout of the sources
 
