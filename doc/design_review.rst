@@ -358,9 +358,11 @@ will cover them.
        and the loop preset from a characterisation that matches the dithered
        code.
      - The loop preset is covered: the loop bench characterises with the
-       modulator and DWA running through the register and prints the static
-       preset's offset from the dithered code (``loop.dither_offset_units``)
-       and run B's ``loop.preset_error_units`` at every corner. Each fine
+       modulator and DWA running through the register and prints run B's
+       ``loop.preset_error_units`` at every corner, and ``make dither_offset``
+       prints the static preset's offset from the dithered code
+       (``loop.dither_offset_units``; 0.0018, 0.0214 and 0.0028 unit at tt,
+       ss and ff in the CI run of commit b9ea796, the last to run it). Each fine
        unit now sits behind a transmission gate with its plate held, when
        off, at the level its node has when the register switches units, and
        the dco bench's 60 ns static run prints the plates' settling (0.16 to
