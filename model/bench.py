@@ -34,9 +34,20 @@ APPLY_DELAY = 30e-12
 DIV4_LAG = 20.8e-12
 RING_START = 0.35e-9
 
-# tracking gear shifts of the logic, and its reset shifts
-TRACK_KP_SHIFT = 3
-TRACK_KI_SHIFT = 9
+# tracking gear shifts of the logic, and the updates of its settling step at
+# four times those gains after every load of the integral
+TRACK_KP_SHIFT = 5
+TRACK_KI_SHIFT = 11
+SETTLE_UPDATES = 256
+
+# histogram bin at the detector's threshold for its gain
+GAIN_BIN = 0.25e-12
+
+# a gear shift's walk: 16-cycle means of the phase error, from 16 cycles after
+# the shift, when the loop has pulled in the phase that the last gear left
+WALK_WINDOW = 16
+WALK_SKIP = 16
+WALK_SPAN = 512
 
 # decision to ring, in reference periods: capture one clk_mod period after the
 # fb edge, update one later, the held sum and the unit word one later each, and
@@ -403,10 +414,32 @@ def start_phases(changes, end, fref):
     return figures
 
 
-def lock_figures(work, params_path, fref, starts, runner=None):
+def gear_walk(ref_times, errors, shift, offset, span, window=WALK_WINDOW, skip=WALK_SKIP):
+    """Largest distance of a window's mean phase error from the detector's zero,
+    over the windows that start skip or more, and fewer than span, reference
+    cycles after the first reference edge at or after the shift."""
+    ref_times = np.asarray(ref_times, dtype=float)
+    errors = np.asarray(errors, dtype=float)
+    if ref_times.shape != errors.shape or ref_times.ndim != 1:
+        raise BenchError("reference times and phase errors differ in length")
+    if not (np.all(np.isfinite(errors)) and np.all(np.isfinite(ref_times))):
+        raise BenchError("phase errors must be finite")
+    if not 0 <= skip < span:
+        raise BenchError(f"the walk's windows start {skip} to {span} cycles after the shift")
+    first = int(np.searchsorted(ref_times, shift))
+    last = first + span + window - 1
+    if first == 0 or last > len(errors):
+        raise BenchError(f"the run holds {len(errors) - first} cycles after the shift at "
+                         f"{shift * 1e6:.4f} us and {first} before it, the walk needs {span + window - 1} after")
+    means = np.convolve(errors[first + skip:last] - offset, np.ones(window) / window, mode="valid")
+    return float(np.max(np.abs(means)))
+
+
+def lock_figures(work, params_path, fref, starts, runner=None, after_lock_cycles=0, results=None):
     """Median and worst lock time over start phases, and the phases of the worst start.
 
-    A start that never locks counts as the run limit.
+    A start that never locks counts as the run limit. With after_lock_cycles the
+    runs go on after lock and each result is kept in results.
     """
     runner = runner or lock_from_reset
     limit = LOCK_LIMIT
@@ -416,8 +449,11 @@ def lock_figures(work, params_path, fref, starts, runner=None):
     phases = []
     unlocked = 0
     for index in range(starts):
+        extra = {"after_lock_cycles": after_lock_cycles} if after_lock_cycles else {}
         result = runner(work, params_path, fref, limit=limit, name=f"lock_{index}",
-                        release_s=20e-9 + index * 0.5e-9, seed=index + 1)
+                        release_s=20e-9 + index * 0.5e-9, seed=index + 1, **extra)
+        if results is not None:
+            results.append(result)
         if "phases" not in result:
             raise BenchError(f"start {index}: no sequencer states in the result")
         if result["lock_s"] is None:
@@ -485,6 +521,28 @@ def _therm_sweep(args):
                        lambda fref, name: therm_jitter(args.work, params_path, params, fref, args.cycles, name))
 
 
+def walk_figures(results, fref, offset):
+    """Worst walk over the starts after the gear shift at lock, whose loaded mean the
+    settling step takes, and after the settling step hands over to the tracking gains."""
+    if not results:
+        raise BenchError("no lock runs for the gear shift's walk")
+    shift, settled = [], []
+    for index, result in enumerate(results):
+        if result.get("lock_s") is None:
+            raise BenchError(f"start {index} did not lock, so it has no gear shift")
+        if "ref_edges" not in result or "fb_rises" not in result:
+            raise BenchError(f"start {index}: no edges recorded after lock")
+        ref_times, errors = phase_errors(result["ref_edges"], result["fb_rises"], 1.0 / fref)
+        locked = result["lock_s"] + result["release_s"]
+        shift.append(gear_walk(ref_times, errors, locked, offset, SETTLE_UPDATES))
+        settled.append(gear_walk(ref_times, errors, locked + SETTLE_UPDATES / fref, offset, WALK_SPAN))
+    return {
+        "gear_walk_ps": max(max(shift), max(settled)) * 1e12,
+        "gear_walk_shift_ps": max(shift) * 1e12,
+        "gear_walk_settled_ps": max(settled) * 1e12,
+    }
+
+
 def jitter_rms(errors, skip):
     errors = np.asarray(errors[skip:], dtype=float)
     if len(errors) < 32:
@@ -508,7 +566,10 @@ def _run(args):
     f0 = lock["f_hz"]
     unit_rel = lock["unit_rel"]
     clock = f0 / 8
-    figures = lock_figures(work, params_path, fref, args.starts)
+    starts = []
+    figures = lock_figures(work, params_path, fref, args.starts,
+                           after_lock_cycles=SETTLE_UPDATES + WALK_SPAN + WALK_WINDOW, results=starts)
+    figures.update(walk_figures(starts, fref, params["detector"]["offset_s"]))
 
     # device noise as the time-domain runs see it
     ring_data = params["ring_noise"]
@@ -520,17 +581,23 @@ def _run(args):
     ring_sigma = ring.white_fm_sigma(c_white, 4.0 / f0)
     ref_sigma = float(np.sqrt(reference[0] * fref / 2))
 
-    # jitter at the detector input in the tracking gear, both modes
+    # detector gain from the histogram of the phase error at its input in the
+    # tracking gear, both modes, with device noise
     kp, ki = 2.0 ** -TRACK_KP_SHIFT, 2.0 ** -TRACK_KI_SHIFT
-    sigma = {}
+    threshold = params["detector"]["offset_s"]
+    gain = {}
     for mode, name in ((0, "dither"), (1, "therm")):
         _, _, errors = tracking(work, params_path, params, fref, args.cycles, mode, f"track_{name}",
                                 ring_sigma=ring_sigma, ref_sigma=ref_sigma, seed=7)
-        sigma[name] = jitter_rms(errors, args.cycles // 4)
-    loops = {name: {"fref": fref, "sigma": value, "kp": kp, "ki": ki, "unit_rel": unit_rel,
-                    "latency": LATENCY} for name, value in sigma.items()}
-    figures["detector_sigma_ps"] = sigma["dither"] * 1e12
-    figures["detector_sigma_therm_ps"] = sigma["therm"] * 1e12
+        settled = errors[args.cycles // 4:]
+        rms = jitter_rms(errors, args.cycles // 4)
+        gain[name] = noise.histogram_gain(settled, threshold, GAIN_BIN)
+        suffix = "" if name == "dither" else "_therm"
+        figures[f"detector_sigma{suffix}_ps"] = rms * 1e12
+        figures[f"detector_gain{suffix}_per_ps"] = gain[name] * 1e-12
+        figures[f"detector_gain{suffix}_to_gaussian"] = gain[name] / noise.detector_gain(rms)
+    loops = {name: {"fref": fref, "kbb": value, "kp": kp, "ki": ki, "unit_rel": unit_rel,
+                    "latency": LATENCY} for name, value in gain.items()}
     figures["track_bw_mhz"] = noise.bandwidth_hz(**loops["dither"]) / 1e6
     figures["track_bw_therm_mhz"] = noise.bandwidth_hz(**loops["therm"]) / 1e6
 
@@ -610,7 +677,7 @@ def _parser():
     model.add_argument("--work", required=True)
     model.add_argument("--fref", type=float, default=250e6)
     model.add_argument("--starts", type=int, default=8, help="start phases of the lock run")
-    model.add_argument("--cycles", type=int, default=400, help="reference cycles of the tracking runs")
+    model.add_argument("--cycles", type=int, default=4096, help="reference cycles of the tracking runs")
     model.add_argument("--sequence", type=int, default=1 << 19, help="clk_mod cycles of the modulator run")
 
     activity = commands.add_parser("activity")

@@ -71,10 +71,32 @@ def phase_noise_dbc(f, S_x, f0):
 
 
 def detector_gain(sigma):
-    """Kbb = sqrt(2/pi) / sigma, decisions per second of timing error."""
+    """Kbb = sqrt(2/pi) / sigma of a Gaussian timing error, decisions per second of error."""
     if sigma <= 0:
         raise ValueError("sigma must be positive")
     return np.sqrt(2 / np.pi) / sigma
+
+
+def histogram_gain(errors, threshold, width):
+    """Kbb = 2 p(threshold), p the density of the timing error at the detector.
+
+    A small shift d of every error moves the share of early decisions by
+    p(threshold) d, and each decision is +1 or -1, so the mean decision moves by
+    2 p d. The density is read from a histogram bin of the given width centred
+    on the detector's threshold. A limit cycle or dither puts less of the error
+    near the threshold than a Gaussian of the same rms, so this gain is lower.
+    """
+    errors = np.asarray(errors, dtype=float)
+    if errors.ndim != 1 or len(errors) == 0:
+        raise ValueError("no timing errors")
+    if not np.all(np.isfinite(errors)):
+        raise ValueError("timing errors must be finite")
+    if width <= 0:
+        raise ValueError("the bin width must be positive")
+    inside = np.count_nonzero(np.abs(errors - threshold) < width / 2)
+    if inside == 0:
+        raise ValueError("no timing error falls in the bin at the threshold")
+    return 2 * inside / (len(errors) * width)
 
 
 def check_latency(latency):
@@ -82,7 +104,7 @@ def check_latency(latency):
         raise ValueError("the latency cannot be negative")
 
 
-def open_loop(f, fref, sigma, kp, ki, unit_rel, latency):
+def open_loop(f, fref, kbb, kp, ki, unit_rel, latency):
     """L(f) = Kbb (kp + ki / (1 - z^-1)) Tref unit_rel z^-1 / (1 - z^-1) exp(-j 2 pi f D Tref).
 
     The loop is sampled once per reference period, z = exp(j 2 pi f / fref). The
@@ -96,17 +118,17 @@ def open_loop(f, fref, sigma, kp, ki, unit_rel, latency):
     accumulate = 1 / (1 - z_inverse)
     control = kp + ki * accumulate
     delay = np.exp(-2j * np.pi * f * latency * tref)
-    return detector_gain(sigma) * control * tref * unit_rel * z_inverse * accumulate * delay
+    return kbb * control * tref * unit_rel * z_inverse * accumulate * delay
 
 
-def characteristic(fref, sigma, kp, ki, unit_rel, latency):
+def characteristic(fref, kbb, kp, ki, unit_rel, latency):
     """Closed-loop denominator in z^-1, with the fractional latency as a linear interpolation.
 
     The code holds for whole reference periods, so a delay of D = m + r periods is
     (1 - r) z^-m + r z^-(m+1) on the accumulated excess time.
     """
     check_latency(latency)
-    gain = detector_gain(sigma) * unit_rel / fref
+    gain = kbb * unit_rel / fref
     whole = int(np.floor(latency))
     part = latency - whole
     delay = np.zeros(whole + 2)
@@ -123,30 +145,30 @@ def characteristic(fref, sigma, kp, ki, unit_rel, latency):
     return np.pad(integrate, (0, size - len(integrate))) + np.pad(forward, (0, size - len(forward)))
 
 
-def loop_poles(fref, sigma, kp, ki, unit_rel, latency):
+def loop_poles(fref, kbb, kp, ki, unit_rel, latency):
     """Closed-loop poles in z."""
-    return np.roots(np.trim_zeros(characteristic(fref, sigma, kp, ki, unit_rel, latency), "b"))
+    return np.roots(np.trim_zeros(characteristic(fref, kbb, kp, ki, unit_rel, latency), "b"))
 
 
-def stable(fref, sigma, kp, ki, unit_rel, latency):
-    return bool(np.all(np.abs(loop_poles(fref, sigma, kp, ki, unit_rel, latency)) < 1))
+def stable(fref, kbb, kp, ki, unit_rel, latency):
+    return bool(np.all(np.abs(loop_poles(fref, kbb, kp, ki, unit_rel, latency)) < 1))
 
 
-def closed_loop(f, fref, sigma, kp, ki, unit_rel, latency):
+def closed_loop(f, fref, kbb, kp, ki, unit_rel, latency):
     """H = L / (1 + L) from reference to output, and 1 - H from DCO noise to output.
 
     An unstable loop has no frequency response, so it raises.
     """
-    poles = loop_poles(fref, sigma, kp, ki, unit_rel, latency)
+    poles = loop_poles(fref, kbb, kp, ki, unit_rel, latency)
     if np.any(np.abs(poles) >= 1):
         raise ValueError(f"the loop is unstable, largest pole radius {np.abs(poles).max():.4f}")
-    gain = open_loop(f, fref, sigma, kp, ki, unit_rel, latency)
+    gain = open_loop(f, fref, kbb, kp, ki, unit_rel, latency)
     return gain / (1 + gain), 1 / (1 + gain)
 
 
-def bandwidth_hz(fref, sigma, kp, ki, unit_rel, latency, points=4000):
+def bandwidth_hz(fref, kbb, kp, ki, unit_rel, latency, points=4000):
     """Lowest frequency at which |H| falls through 1/sqrt(2), after any peaking."""
-    parameters = (fref, sigma, kp, ki, unit_rel, latency)
+    parameters = (fref, kbb, kp, ki, unit_rel, latency)
     grid = np.geomspace(fref * 1e-7, fref / 2, points)
     below = np.abs(closed_loop(grid, *parameters)[0]) < np.sqrt(0.5)
     if below[0]:

@@ -1,5 +1,6 @@
 module loop_filter #(
-  parameter logic [19:0] RESET_VALUE = 20'h70000
+  parameter logic [19:0] RESET_VALUE = 20'h70000,
+  parameter int          SETTLE_UPDATES = 256
 ) (
   input  logic        clk,
   input  logic        rst_n,
@@ -18,7 +19,8 @@ module loop_filter #(
   output logic [15:0] code_fraction,
   output logic [3:0]  code_rounded,
   output logic        rail_low,
-  output logic        rail_high
+  output logic        rail_high,
+  output logic        settling
 );
 
   // integral and sum live in 4.16 fixed point, held at 1.0 to 13.99998
@@ -31,6 +33,7 @@ module loop_filter #(
   logic signed [21:0] integral_next;
   logic [19:0] sum, load_held;
   logic early_last, last_valid;
+  logic [$clog2(SETTLE_UPDATES+1)-1:0] settle_count;
 
   function automatic logic [19:0] hold(input logic signed [21:0] value);
     if (value < LOW)
@@ -81,6 +84,22 @@ module loop_filter #(
         integral <= hold($signed({2'b00, integral}) + nudge_step);
       end
     end
+
+  // settling step after every load
+  // A loaded mean can sit a tenth of a unit off, more than the tracking kp holds, so the
+  // first updates after a load run at four times the tracking gains. Its integral is then
+  // within a few of its own ki of the mean, and the tracking gains take it over as it is.
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n)
+      settle_count <= '0;
+    else if (enable) begin
+      if (load)
+        settle_count <= $bits(settle_count)'(SETTLE_UPDATES);
+      else if (update && settle_count != '0)
+        settle_count <= settle_count - 1'b1;
+    end
+
+  assign settling = settle_count != '0;
 
   // held sum, registered ahead of the modulator
   // A load sets it in the same edge as the integral, so the code after a load is never

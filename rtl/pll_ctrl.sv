@@ -7,12 +7,13 @@ module pll_ctrl #(
   parameter int          START_STATE    = 0,
   parameter logic [3:0]  ACQ_KP_SHIFT   = 4'd1,
   parameter logic [3:0]  ACQ_KI_SHIFT   = 4'd5,
-  parameter logic [3:0]  TRK_KP_SHIFT   = 4'd3,
-  parameter logic [3:0]  TRK_KI_SHIFT   = 4'd9,
+  parameter logic [3:0]  TRK_KP_SHIFT   = 4'd5,
+  parameter logic [3:0]  TRK_KI_SHIFT   = 4'd11,
   parameter int          LOCK_COUNT     = 64,
   parameter int          LOCK_RUN_LIMIT = 16,
   parameter int          BOOST_RUN      = 16,
-  parameter int          ACQUIRE_UPDATES = 96
+  parameter int          ACQUIRE_UPDATES = 96,
+  parameter int          SETTLE_UPDATES = 256
 ) (
   input  logic        clk_mod,
   input  logic        fb,
@@ -41,7 +42,8 @@ module pll_ctrl #(
 
   logic [19:0] integral_preset;
   logic integral_load, control_change, gear, mode;
-  logic [3:0] kp_shift, kp_gear, ki_shift, kp_applied;
+  logic [3:0] kp_shift, kp_gear, ki_shift, ki_gear, kp_applied;
+  logic settling;
   logic boost;
   logic [$clog2(BOOST_RUN+1)-1:0] run;
   logic restart_command, bypass_command;
@@ -204,7 +206,18 @@ module pll_ctrl #(
       early_last <= early_q;
 
   assign boost = !gear && run == $bits(run)'(BOOST_RUN);
-  assign kp_gear = boost && kp_shift != 4'd0 ? kp_shift - 1'b1 : kp_shift;
+
+  // the tracking gear settles at four times its gains
+  always_comb begin
+    kp_gear = kp_shift;
+    ki_gear = ki_shift;
+    if (boost && kp_shift != 4'd0)
+      kp_gear = kp_shift - 1'b1;
+    else if (gear && settling) begin
+      kp_gear = kp_shift > 4'd2 ? kp_shift - 4'd2 : 4'd0;
+      ki_gear = ki_shift > 4'd2 ? ki_shift - 4'd2 : 4'd0;
+    end
+  end
 
   // The rounded code of thermometer mode moves only when the sum crosses a half unit, so
   // there the proportional term is never below half a unit.
@@ -223,15 +236,15 @@ module pll_ctrl #(
   // The loop registers capture only while the loop is closed, when clk_mod runs at 0.61 GHz
   // or less, and hold through the search. The filter takes the closed states themselves, so
   // that the load on closing lands, and the modulator, DWA and mean follow a cycle later.
-  loop_filter #(.RESET_VALUE(INTEGRAL_RESET)) u_filter (
+  loop_filter #(.RESET_VALUE(INTEGRAL_RESET), .SETTLE_UPDATES(SETTLE_UPDATES)) u_filter (
     .clk(clk_mod), .rst_n(rst_mod_n), .enable(closed),
     .load(integral_reload || integral_load || control_change), .load_value(load_value),
     .update(update), .early(early_q), .integrate(decision_seen),
     .nudge_up(slip_faster), .nudge_down(slip_slower),
-    .kp_shift(kp_applied), .ki_shift(ki_shift),
+    .kp_shift(kp_applied), .ki_shift(ki_gear),
     .integral(integral), .code_integer(code_integer),
     .code_fraction(code_fraction), .code_rounded(code_rounded),
-    .rail_low(rail_low), .rail_high(rail_high)
+    .rail_low(rail_low), .rail_high(rail_high), .settling(settling)
   );
 
   // the modulator rests while the loop is open

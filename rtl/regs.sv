@@ -6,8 +6,8 @@ module regs #(
   parameter bit          MODE_RESET     = 1'b0,
   parameter logic [3:0]  ACQ_KP_SHIFT   = 4'd1,
   parameter logic [3:0]  ACQ_KI_SHIFT   = 4'd5,
-  parameter logic [3:0]  TRK_KP_SHIFT   = 4'd3,
-  parameter logic [3:0]  TRK_KI_SHIFT   = 4'd9
+  parameter logic [3:0]  TRK_KP_SHIFT   = 4'd5,
+  parameter logic [3:0]  TRK_KI_SHIFT   = 4'd11
 ) (
   input  logic        clk,
   input  logic        rst_n,

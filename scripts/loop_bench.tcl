@@ -1,6 +1,6 @@
 #!/usr/bin/env tclsh
-# loop bench: DCO characterisation at the corner, then runs A, B and C of the
-# closed transistor loop with the logic in d_cosim, side by side
+# loop bench: DCO characterisation at the corner, then runs A, B, C and D of
+# the closed transistor loop with the logic in d_cosim, side by side
 #
 # usage: tclsh scripts/loop_bench.tcl ?-corner NAME? ?-dir DIR? ?-standin LIST?
 #        ?-runs LIST? ?-jobs N? ?-guess {BAND COARSE ?FINE?}? ?-params LIST?
@@ -15,7 +15,7 @@ source [file join [file dirname [info script]] loop_decks.tcl]
 set opt(corner) tt
 set opt(dir) {}
 set opt(standin) {}
-set opt(runs) {a b c}
+set opt(runs) {a b c d}
 set opt(fref) 250e6
 set opt(ratio) 16
 set opt(phase) 40e-12
@@ -24,6 +24,8 @@ set opt(phase) 40e-12
 set opt(settle_band) 15e-12
 set opt(cycles_a) 36
 set opt(cycles_b) 36
+# run D is run B in thermometer mode
+set opt(cycles_d) 36
 set opt(cycles_c) 12
 set opt(step) 2e-12
 set opt(klu) 1
@@ -47,7 +49,7 @@ set ::dither_stop 72e-9
 set ::dither_fit_from 12e-9
 lassign [bench_setup loop $opt(corner) $opt(dir) [split $opt(params) ,]] corner dir vdd
 foreach run $opt(runs) {
-    if {$run ni {a b c}} {
+    if {$run ni {a b c d}} {
         puts stderr "loop_bench: unknown run $run"
         exit 2
     }
@@ -100,9 +102,11 @@ set offset [expr {[dict get $detector switch_offset_ps] * 1e-12}]
 set tref_a [expr {$tfb - $opt(phase)}]
 set tref_b [expr {$tfb - $offset}]
 set tref_c $tfb
+set tref_d $tref_b
 set stop_a [expr {$tref_a + ($opt(cycles_a) - 0.75) * $tref}]
 set stop_b [expr {$tref_b + ($opt(cycles_b) - 0.75) * $tref}]
 set stop_c [expr {$tref_c + ($opt(cycles_c) - 0.75) * $tref}]
+set stop_d [expr {$tref_d + ($opt(cycles_d) - 0.75) * $tref}]
 
 # run B ends the longest chain, so it starts first
 set t0 [clock milliseconds]
@@ -110,6 +114,11 @@ set names {}
 if {"b" in $opt(runs)} {
     start_run_b $dir run_b $preset [expr {$tref_b - $refbuf}] $stop_b $::step $opt(fref)
     lappend names run_b
+    lappend shunts $::op_shunt
+}
+if {"d" in $opt(runs)} {
+    start_run_b $dir run_d $preset [expr {$tref_d - $refbuf}] $stop_d $::step $opt(fref) 1
+    lappend names run_d
     lappend shunts $::op_shunt
 }
 if {"a" in $opt(runs)} {
@@ -157,15 +166,17 @@ if {"a" in $opt(runs)} {
         --transistor-errors [file join $dir errors.txt] --t0 $tref_a --work [file join $dir model]]]
     dict for {key value} $model { dict set figures $key $value }
 }
-if {"b" in $opt(runs)} {
-    set b [measure_b run_b $vdd $opt(fref) $opt(ratio) [expr {$integral / 65536.0}]]
-    dict set figures dj_dither_ps [dict get $b dj_dither_ps]
-    dict set figures run_b_edges [dict get $b edges]
-    dict set figures run_b_applied_code [dict get $b applied_code]
-    dict set figures run_b_code_word [dict get $b code_word]
-    dict set figures preset_error_units [dict get $b preset_error_units]
-    dict set figures run_b_early_share [dict get $b early_share]
-    dict set figures run_b_tie_slope_ps [dict get $b tie_slope_ps]
+# run D, run B's twin in thermometer mode, gives that mode's jitter beside it
+foreach {run jitter} {b dj_dither_ps d dj_therm_ps} {
+    if {$run ni $opt(runs)} continue
+    set tracked [measure_b run_$run $vdd $opt(fref) $opt(ratio) [expr {$integral / 65536.0}]]
+    dict set figures $jitter [dict get $tracked dj_dither_ps]
+    if {$run eq "b"} {
+        dict set figures preset_error_units [dict get $tracked preset_error_units]
+    }
+    foreach key {edges applied_code code_word early_share tie_slope_ps} {
+        dict set figures run_${run}_$key [dict get $tracked $key]
+    }
 }
 if {"c" in $opt(runs)} {
     set c [measure_c run_c $vdd $opt(fref) $opt(ratio) $tref_c]

@@ -547,10 +547,10 @@ proc start_run_a {dir name preset tdelay tstop step fref} {
 
 # run B: in lock in the tracking gear, dithered, at the detector's zero, with
 # the loop filter's code word logged by the logic's wrapper
-proc start_run_b {dir name preset tdelay tstop step fref} {
+proc start_run_b {dir name preset tdelay tstop step fref {mode 0}} {
     lassign $preset band coarse integral
     compile_logic $dir ${name}_logic [dict create BAND_RESET $band COARSE_RESET $coarse \
-        INTEGRAL_RESET $integral GEAR_RESET 1 MODE_RESET 0 START_STATE 3 CODE_LOG "\"${name}_code.txt\""]
+        INTEGRAL_RESET $integral GEAR_RESET 1 MODE_RESET $mode START_STATE 3 CODE_LOG "\"${name}_code.txt\""]
     set body [loop_deck "loop bench $name" ${name}_logic $preset $tdelay $fref]
     set vectors [vectors_of [concat ref_b fb xtop.outp clk_mod $::logic_units]]
     start_deck $dir $name $body [loop_analysis $name $step $tstop $vectors]

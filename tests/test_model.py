@@ -271,3 +271,70 @@ def test_tracking_gains_match_the_logic():
     kp = int(re.search(r"TRK_KP_SHIFT\s*=\s*4'd(\d+)", text).group(1))
     ki = int(re.search(r"TRK_KI_SHIFT\s*=\s*4'd(\d+)", text).group(1))
     assert (kp, ki) == (bench.TRACK_KP_SHIFT, bench.TRACK_KI_SHIFT)
+    settle = int(re.search(r"SETTLE_UPDATES\s*=\s*(\d+)", text).group(1))
+    assert settle == bench.SETTLE_UPDATES
+
+
+# gear shift walk
+
+def walk_record(errors, shift_index, period=4e-9):
+    times = np.arange(len(errors)) * period
+    return times, np.asarray(errors, dtype=float), times[shift_index] - period / 4
+
+
+def test_gear_walk_of_a_ramp():
+    # errors rise 0.1 ps a cycle from the shift at cycle 20, and the windows of 16
+    # start 16 to 99 cycles after it, so the last reads the mean of 99 to 114
+    errors = np.zeros(200)
+    errors[20:] = 0.1e-12 * np.arange(180)
+    times, errors, shift = walk_record(errors, 20)
+    walk = bench.gear_walk(times, errors, shift, 0.0, 100)
+    assert walk * 1e12 == pytest.approx(10.65, rel=1e-9)
+    assert bench.gear_walk(times, -errors, shift, 0.0, 100) * 1e12 == pytest.approx(10.65, rel=1e-9)
+
+
+def test_gear_walk_is_read_about_the_detector_offset():
+    times, errors, shift = walk_record(np.full(200, 1.5e-12), 20)
+    assert bench.gear_walk(times, errors, shift, 1.5e-12, 100) * 1e12 == pytest.approx(0.0, abs=1e-9)
+    assert bench.gear_walk(times, errors, shift, -1.5e-12, 100) * 1e12 == pytest.approx(3.0, rel=1e-9)
+
+
+def test_gear_walk_leaves_out_the_pull_in_and_what_came_before():
+    errors = np.zeros(200)
+    errors[:20] = 30e-12
+    errors[20:36] = np.linspace(-8e-12, 0.0, 16)
+    times, errors, shift = walk_record(errors, 20)
+    assert bench.gear_walk(times, errors, shift, 0.0, 100) * 1e12 == pytest.approx(0.0, abs=1e-9)
+    errors[110] = 16e-12
+    assert bench.gear_walk(times, errors, shift, 0.0, 100) * 1e12 == pytest.approx(1.0, rel=1e-9)
+    # a peak past the last window is not the walk's
+    errors[110] = 0.0
+    errors[150] = 16e-12
+    assert bench.gear_walk(times, errors, shift, 0.0, 100) * 1e12 == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("shift_index, span", [(0, 100), (150, 100), (20, 10), (20, 300)])
+def test_gear_walk_without_the_cycles_it_needs_fails(shift_index, span):
+    times, errors, shift = walk_record(np.zeros(200), shift_index)
+    if shift_index == 0:
+        shift = -1.0
+    with pytest.raises(bench.BenchError):
+        bench.gear_walk(times, errors, shift, 0.0, span)
+
+
+def test_gear_walk_of_garbled_records_fails():
+    times, errors, shift = walk_record(np.zeros(200), 20)
+    with pytest.raises(bench.BenchError):
+        bench.gear_walk(times[:-1], errors, shift, 0.0, 100)
+    errors[50] = np.nan
+    with pytest.raises(bench.BenchError):
+        bench.gear_walk(times, errors, shift, 0.0, 100)
+
+
+def test_walk_figures_need_locked_starts_with_their_edges():
+    with pytest.raises(bench.BenchError):
+        bench.walk_figures([], 250e6, 0.0)
+    with pytest.raises(bench.BenchError):
+        bench.walk_figures([{"lock_s": None, "release_s": 0.0}], 250e6, 0.0)
+    with pytest.raises(bench.BenchError):
+        bench.walk_figures([{"lock_s": 3e-6, "release_s": 20e-9}], 250e6, 0.0)

@@ -208,15 +208,57 @@ def test_unit_errors_repeat_with_the_seed():
 
 # loop
 
+# detector gain
+
+def test_histogram_gain_of_a_uniform_error():
+    # uniform over 4 ps: density 1/4 a ps at every threshold inside, gain 0.5 a ps
+    errors = np.linspace(-2e-12, 2e-12, 40001)
+    assert noise.histogram_gain(errors, 0.0, 0.2e-12) == pytest.approx(0.5e12, rel=0.01)
+    assert noise.histogram_gain(errors, 1e-12, 0.2e-12) == pytest.approx(0.5e12, rel=0.01)
+
+
+def test_histogram_gain_of_a_gaussian_error_is_the_gaussian_gain():
+    errors = np.random.default_rng(3).normal(0.0, 1.5e-12, 200000)
+    expected = noise.detector_gain(1.5e-12)
+    assert noise.histogram_gain(errors, 0.0, 0.25e-12) == pytest.approx(expected, rel=0.03)
+
+
+def test_histogram_gain_reads_at_the_threshold_not_at_zero():
+    # a triangle from -2 to 2 ps: density 0.5 a ps at 0 and 0.25 a ps at +1 or -1 ps
+    rng = np.random.default_rng(4)
+    errors = rng.uniform(-1e-12, 1e-12, 400000) + rng.uniform(-1e-12, 1e-12, 400000)
+    assert noise.histogram_gain(errors, 0.0, 0.1e-12) == pytest.approx(1.0e12, rel=0.03)
+    assert noise.histogram_gain(errors, 1e-12, 0.1e-12) == pytest.approx(0.5e12, rel=0.03)
+    assert noise.histogram_gain(errors, -1e-12, 0.1e-12) == pytest.approx(0.5e12, rel=0.03)
+
+
+def test_histogram_gain_of_a_limit_cycle_is_below_the_gaussian_gain():
+    # a square wave of +1 and -1 ps has no error near zero; a little noise puts a few there
+    rng = np.random.default_rng(5)
+    errors = np.where(np.arange(20000) % 2, 1e-12, -1e-12) + rng.normal(0.0, 0.3e-12, 20000)
+    rms = np.sqrt(np.mean(errors ** 2))
+    assert noise.histogram_gain(errors, 0.0, 0.25e-12) < 0.3 * noise.detector_gain(rms)
+
+
+@pytest.mark.parametrize("errors, width", [([], 0.25e-12), ([1e-12, np.nan], 0.25e-12),
+                                           ([0.0, 1e-13], 0.0), ([5e-12, 6e-12], 0.25e-12)])
+def test_histogram_gain_without_errors_at_the_threshold_fails(errors, width):
+    with pytest.raises(ValueError):
+        noise.histogram_gain(np.asarray(errors, dtype=float), 0.0, width)
+
+
+# loop
+
 def test_proportional_loop_has_the_analytic_bandwidth():
-    fref, sigma, kp, unit_rel = 250e6, 10e-12, 1 / 16, 1e-3
-    expected = noise.detector_gain(sigma) * kp * unit_rel / fref * fref / (2 * np.pi)
-    measured = noise.bandwidth_hz(fref, sigma, kp, 0.0, unit_rel, 0.0)
+    fref, kbb, kp, unit_rel = 250e6, noise.detector_gain(10e-12), 1 / 16, 1e-3
+    expected = kbb * kp * unit_rel / fref * fref / (2 * np.pi)
+    measured = noise.bandwidth_hz(fref, kbb, kp, 0.0, unit_rel, 0.0)
     assert measured == pytest.approx(expected, rel=0.1)
+    assert noise.bandwidth_hz(fref, kbb / 2, kp, 0.0, unit_rel, 0.0) == pytest.approx(expected / 2, rel=0.1)
 
 
 def test_loop_sign():
-    parameters = dict(fref=250e6, sigma=1e-12, kp=1 / 8, ki=1 / 512, unit_rel=1.16e-3,
+    parameters = dict(fref=250e6, kbb=noise.detector_gain(1e-12), kp=1 / 8, ki=1 / 512, unit_rel=1.16e-3,
                       latency=1.25)
     f = np.array([10e3, 125e6])
     reference_gain, dco_gain = noise.closed_loop(f, **parameters)
@@ -253,7 +295,8 @@ def test_random_jitter_shapes_each_kind():
     assert open_ring["sources"]["detector"] == 0.0
     assert open_ring["total"] == pytest.approx(noise.integrate_rms(f, flat, 1e5, 1e8))
 
-    loop = dict(fref=250e6, sigma=1e-12, kp=1 / 8, ki=1 / 512, unit_rel=1.16e-3, latency=1.25)
+    loop = dict(fref=250e6, kbb=noise.detector_gain(1e-12), kp=1 / 8, ki=1 / 512, unit_rel=1.16e-3,
+                latency=1.25)
     closed = noise.random_jitter(f, sources, loop)
     assert 0 < closed["sources"]["detector"] < closed["total"]
     assert closed["total"] == pytest.approx(np.hypot(*closed["sources"].values()))
