@@ -39,6 +39,9 @@ RING_START = 0.35e-9
 TRACK_KP_SHIFT = 5
 TRACK_KI_SHIFT = 11
 SETTLE_UPDATES = 256
+# thermometer mode never takes kp below 1/2, since its rounded code moves only
+# when the sum crosses half a unit
+THERM_KP_SHIFT = 1
 
 # histogram bin at the detector's threshold for its gain
 GAIN_BIN = 0.25e-12
@@ -596,7 +599,8 @@ def _run(args):
         figures[f"detector_sigma{suffix}_ps"] = rms * 1e12
         figures[f"detector_gain{suffix}_per_ps"] = gain[name] * 1e-12
         figures[f"detector_gain{suffix}_to_gaussian"] = gain[name] / noise.detector_gain(rms)
-    loops = {name: {"fref": fref, "kbb": value, "kp": kp, "ki": ki, "unit_rel": unit_rel,
+    kp_mode = {"dither": kp, "therm": 2.0 ** -min(TRACK_KP_SHIFT, THERM_KP_SHIFT)}
+    loops = {name: {"fref": fref, "kbb": value, "kp": kp_mode[name], "ki": ki, "unit_rel": unit_rel,
                     "latency": LATENCY} for name, value in gain.items()}
     figures["track_bw_mhz"] = noise.bandwidth_hz(**loops["dither"]) / 1e6
     figures["track_bw_therm_mhz"] = noise.bandwidth_hz(**loops["therm"]) / 1e6

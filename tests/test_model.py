@@ -273,6 +273,8 @@ def test_tracking_gains_match_the_logic():
     assert (kp, ki) == (bench.TRACK_KP_SHIFT, bench.TRACK_KI_SHIFT)
     settle = int(re.search(r"SETTLE_UPDATES\s*=\s*(\d+)", text).group(1))
     assert settle == bench.SETTLE_UPDATES
+    floor = re.search(r"assign kp_applied = mode && kp_gear > 4'd(\d+) \? 4'd(\d+) : kp_gear;", text)
+    assert floor and int(floor.group(1)) == int(floor.group(2)) == bench.THERM_KP_SHIFT
 
 
 # gear shift walk
