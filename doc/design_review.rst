@@ -429,8 +429,14 @@ will cover them.
        2 to 11 ps.
      - medium
      - Detector gain from the histogram of the error at the detector, a
-       tracking gear of about kp 1/32 and ki 1/2048.
-     - Not yet covered. track_bw stays on the pending list.
+       tracking gear of kp 1/32 and ki 1/2048, and a settling step of 256
+       updates at four times those gains after every load of the integral.
+     - The model bench (``tclsh scripts/model_bench.tcl``) prints
+       track_bw_mhz from the histogram's gain and gear_walk_ps, the walk
+       after the gear shift at lock and after the settling step, a row of the
+       project's own at 2 ps (``doc/notes/tracking-bandwidth.rst``,
+       ``doc/notes/gear-walk.rst``); tests ``test_histogram_gain_*`` and
+       ``test_gear_walk_*``. The loop bench's run B runs at the new gear.
    * - DR-26
      - The ring's noise estimate implies a figure of merit of -166 dB,
        beyond the thermal bound of rings.

@@ -329,6 +329,10 @@ def test_registers(tmp_path):
     run_bench("tb_regs", tmp_path)
 
 
+def test_a_load_settles_at_four_times_the_tracking_gains(tmp_path):
+    run_bench("tb_settle", tmp_path)
+
+
 @pytest.mark.parametrize("integral, needed", [
     ("20'h70000", "7.37"),
     ("20'h70000", "7.45"),

@@ -49,7 +49,7 @@ module tb_regs;
 
     // tracking gear from the next edge
     write_through_edge(3'd4, 8'h01);
-    check(dut.gear == 1 && dut.kp_shift == 3 && dut.ki_shift == 9, "gear takes effect on the edge");
+    check(dut.gear == 1 && dut.kp_shift == 5 && dut.ki_shift == 11, "gear takes effect on the edge");
     settle_updates(2);
     start_value = dut.integral;
     settle_updates(4);
