@@ -209,7 +209,7 @@ Registers
      - read, write
    * - 6
      - tracking gains: kp shift [3:0], ki shift [7:4]
-     - kp 1/8, ki 1/512
+     - kp 1/32, ki 1/2048
      - read, write
    * - 7
      - band [1:0]
@@ -233,7 +233,9 @@ A write that changes the gear or the mode takes effect on the next clk_mod
 edge and, with the loop closed, loads the integral with the mean applied fine
 code of the last complete block of 64 cycles, with the proportional term
 cleared, so neither leaves a frequency step. The shift to the tracking gear at
-lock does the same. A restart begins the search from band 0. The bypass closes
+lock does the same. Every such load, and a load of the preset, starts a
+settling step of 256 updates in which the tracking gear runs at four times its
+written gains. A restart begins the search from band 0. The bypass closes
 the loop at once from the written band, coarse code and integral preset in the
 written gear and mode, with out_en asserted, lock low and no check.
 
@@ -431,10 +433,26 @@ periods) after its fb edge (``tests/rtl/tb_latency.sv``).
      - 1/2, doubled after 16 equal decisions until the decision turns
      - 1/32
      - from the search to lock
+   * - tracking, settling step
+     - 4 times the tracking kp (1/8)
+     - 4 times the tracking ki (1/512)
+     - for 256 updates after each load of the integral
    * - tracking
-     - 1/8
-     - 1/512
+     - 1/32
+     - 1/2048
      - in lock
+
+A loaded mean can sit up to about a tenth of a unit from the needed code,
+because it averages the acquisition gear's limit cycle over a block that is
+not a whole number of its periods. The tracking kp of 1/32 cannot hold that
+error, and the phase would walk by up to 37 ps before the integral caught up.
+The settling step's kp of 1/8 holds it, and its time constant of 64 updates
+leaves the integral within a few of its own ki of the needed code when the
+tracking gains take over without a second load (note on the gear shift's
+walk). Lock is declared as the step starts. The tracking gear is set for a
+bandwidth of 3 to 7 MHz at every corner, with the detector's gain taken from
+the histogram of the phase error at the detector (note on the tracking
+bandwidth).
 
 In dithered mode the modulator (NTF (1-z^-1)^3/(1-z^-1+0.5z^-2-0.1z^-3),
 output -1 to +2 units) and the DWA run on clk_mod, and the fine code is the

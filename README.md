@@ -83,7 +83,7 @@ The retiming register has 7-device flops that reset or set asynchronously, so ba
 
 ### Closed loop
 
-The loop bench (`make loop CORNER=...`, `scripts/loop_bench.tcl`) runs the whole transistor analog top with the logic in d_cosim (200 ps output delay, 10 ps input bridges, 15 ps output edges). Every deck of the bench runs at one maximum step, 2 ps with the KLU solver, because a simulated ring's frequency moves with the step. The bench first finds the band, coarse code and fine code for 4 GHz at a 250 MHz reference from pairs of static runs with the codes from sources. It then runs the ring for 72 ns with the modulator and DWA running through the retiming register at a fixed code (the tracking gear at gains of 2^-15 unit), half a unit either side of that static preset, and interpolates the dithered code for 4 GHz from the frequency and the applied code over the same clk_mod periods. `make dither_offset CORNER=...` runs the bench with a static run at the pair's lower fine code beside them for as long, read over the same clk_mod periods, and prints loop.dither_offset_units, its code minus the dithered code at its frequency; CI leaves that run out, since it serves only this figure and took 500 s of CPU a corner. A short run of the same deck with the reference held low gives the first fb edge after 4.5 ns, and three closed-loop runs start side by side from the dithered preset, with the register, ring and divider preset by .ic and the reference placed against that edge. Run A starts with a 40 ps phase error in the acquisition gear, dithered with DWA, and runs 36 reference cycles. Locked means that the detector phase error, measured at the detector's pins, stays within 10 ps over the last 8 cycles. Beside the characterisation the bench runs the detector's sweep deck at its own step and prints the offset (detector_offset_ps, fb minus clk at the pins where the decision flips). Run B starts in the tracking gear, dithered, with its reference placed at that offset, and runs 36 cycles. Its deterministic jitter is the peak-to-peak time-interval error of the DCO's rising edges over the last 32 cycles against an ideal clock of exactly 16 times the reference, and the bench prints the slope of a line through those errors (run_b_tie_slope_ps, ps a reference cycle). Its preset error is the preset minus the loop filter's integral, which the d_cosim wrapper logs at every clk_mod edge without touching the product RTL, averaged over the same cycles, with the share of early decisions beside it (run_b_early_share). Run C starts one update short of lock, so it crosses the lock, the gear shift with the output gate opening, and a register write to thermometer mode within 12 cycles, and its figure is the shortest high or low time at clk_out into the 20 fF spine. The transients carry no shunt, since every node starts from a shunted zero-length solution by .ic.
+The loop bench (`make loop CORNER=...`, `scripts/loop_bench.tcl`) runs the whole transistor analog top with the logic in d_cosim (200 ps output delay, 10 ps input bridges, 15 ps output edges). Every deck of the bench runs at one maximum step, 2 ps with the KLU solver, because a simulated ring's frequency moves with the step. The bench first finds the band, coarse code and fine code for 4 GHz at a 250 MHz reference from pairs of static runs with the codes from sources. It then runs the ring for 72 ns with the modulator and DWA running through the retiming register at a fixed code (the tracking gear at gains of 2^-15 unit), half a unit either side of that static preset, and interpolates the dithered code for 4 GHz from the frequency and the applied code over the same clk_mod periods. `make dither_offset CORNER=...` runs the bench with a static run at the pair's lower fine code beside them for as long, read over the same clk_mod periods, and prints loop.dither_offset_units, its code minus the dithered code at its frequency; CI leaves that run out, since it serves only this figure and took 500 s of CPU a corner. A short run of the same deck with the reference held low gives the first fb edge after 4.5 ns, and four closed-loop runs start side by side from the dithered preset, with the register, ring and divider preset by .ic and the reference placed against that edge. Run A starts with a 40 ps phase error in the acquisition gear, dithered with DWA, and runs 36 reference cycles. Locked means that the detector phase error, measured at the detector's pins, stays within 10 ps over the last 8 cycles. Beside the characterisation the bench runs the detector's sweep deck at its own step and prints the offset (detector_offset_ps, fb minus clk at the pins where the decision flips). Run B starts in the tracking gear (kp 1/32, ki 1/2048, with no settling step, since nothing is loaded), dithered, with its reference placed at that offset, and runs 36 cycles. Its deterministic jitter is the peak-to-peak time-interval error of the DCO's rising edges over the last 32 cycles against an ideal clock of exactly 16 times the reference, and the bench prints the slope of a line through those errors (run_b_tie_slope_ps, ps a reference cycle). Its preset error is the preset minus the loop filter's integral, which the d_cosim wrapper logs at every clk_mod edge without touching the product RTL, averaged over the same cycles, with the share of early decisions beside it (run_b_early_share). Run D is run B's twin in thermometer mode from the same preset and reference, and prints the same figures for that mode (dj_therm_ps, reported beside dj_dither with no row of its own). Run C starts one update short of lock, so it crosses the lock, the gear shift into the settling step with the output gate opening, and a register write to thermometer mode within 12 cycles, and its figure is the shortest high or low time at clk_out into the 20 fF spine. The transients carry no shunt, since every node starts from a shunted zero-length solution by .ic.
 
 ![lock transient](doc/lock_tt.png)
 
