@@ -694,7 +694,7 @@ def _parser():
     sweep = commands.add_parser("therm-sweep", help="dj_therm with the needed fine code moved across a unit")
     sweep.add_argument("--params", required=True)
     sweep.add_argument("--fref", type=float, default=250e6)
-    sweep.add_argument("--cycles", type=int, default=400, help="reference cycles of each tracking run")
+    sweep.add_argument("--cycles", type=int, default=4096, help="reference cycles of each tracking run")
     sweep.add_argument("--steps", type=int, default=10)
     sweep.add_argument("--work", required=True)
 
