@@ -56,3 +56,28 @@ which fraction a part lands on is set by the process and the target
 frequency, not by the design. The gear's kp and ki are still to be set for
 track_bw, which moves this figure too, so no attempt was made on the present
 gear. The row stays on the pending list as a stretch row.
+
+At the tracking gear of kp 1/32 and ki 1/2048
+---------------------------------------------
+
+Thermometer mode keeps its kp of 1/2 in every gear, so the new tracking gear
+changes only its ki, from 1/512 to 1/2048. The model at tt (model bench
+parameters of the tree of commit 12a054d, the last 32 of 4096 noiseless
+reference cycles) reads 30.7 ps, and the ten-step sweep across one unit
+13.8 to 31.3 ps, none under 12 ps. Over the first 400 cycles the same sweep
+reads 3.6 to 19.0 ps: the weaker ki takes over a thousand cycles to bring the
+integral to the rounding point, and the limit cycle grows as it gets there.
+Run D, run B's transistor twin in thermometer mode, reads 15.1 ps over the
+last 32 of its 36 cycles at tt, so it sees only the start of that walk and is
+reported as measured, beside dj_dither, with no row of its own.
+
+A floor of 1/512 on thermometer mode's ki, like its floor on kp, left the
+model's figure at tt unchanged to five digits, because the cycle is set by the
+proportional step across a whole unit and the integral stays within one
+integer cell. The row stays a stretch row on the pending list.
+
+The model's linearised loop for thermometer mode had taken the tracking kp,
+while the logic applies 1/2 there. It now takes the logic's floor
+(``bench.THERM_KP_SHIFT``, tied to the RTL by a test), so the thermometer
+bandwidth at tt reads 8.6 MHz rather than 0.76 MHz, and rj_therm 1.03 ps
+rather than 5.28 ps, on the same parameters.
