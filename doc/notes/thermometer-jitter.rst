@@ -65,8 +65,8 @@ changes only its ki, from 1/512 to 1/2048. The model at tt (model bench
 parameters of the tree of commit 12a054d, the last 32 of 4096 noiseless
 reference cycles) reads 30.7 ps, and the ten-step sweep across one unit
 13.8 to 31.3 ps, none under 12 ps. Over the first 400 cycles the same sweep
-reads 3.6 to 19.0 ps: the weaker ki takes over a thousand cycles to bring the
-integral to the rounding point, and the limit cycle grows as it gets there.
+reads 3.6 to 19.0 ps, so at this ki the limit cycle is still growing after
+400 cycles; the model bench's tracking runs are now 4096 cycles long.
 Run D, run B's transistor twin in thermometer mode, reads 15.1 ps over the
 last 32 of its 36 cycles at tt, so it sees only the start of that walk and is
 reported as measured, beside dj_dither, with no row of its own.
