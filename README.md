@@ -153,6 +153,7 @@ The start-up sequence, the band and coarse search, the check after acquisition, 
 | Search ends in the right band, within a coarse step of the target | | within 0.41 step at 200, 250 and 300 MHz and ratios 0.45 to 5 | `test_search_ends_near_the_ideal_code` |
 | Lock only after a passing check, cal_fail with the codes held and the output gated when no code reaches the target | | yes | `test_sequence_locks_after_the_search`, `test_sequence_fails_on_an_unreachable_ring` |
 | Loop registers unmoved and the unit word at the preset's code through every search | | in all 134 cases | `make logic` |
+| Gains after a load of the integral: kp 1/8 and ki 1/512 for 256 updates, then kp 1/32 and ki 1/2048; none after a start in the tracking gear | | yes | `test_a_load_settles_at_four_times_the_tracking_gains` |
 | Outputs to the retiming register driven by flops in the synthesised netlist | | all 29 bits | `test_outputs_to_the_retiming_register_come_from_flops` |
 | clk_mod edges from a decision's fb edge to the unit word that carries it | | 4, as the model's latency of 2.25 reference periods | `test_loop_latency_is_the_models` |
 | Modulator error spectrum against abs(NTF)^2/12 up to fs/64, against the modulator before its quantiser loop was registered | within 0.5 dB | -0.034 dB against -0.050 dB | `test_dsm3_error_spectrum` |
