@@ -200,3 +200,57 @@ bang-bang limit cycle, whose largest value over 8 cycles moves with where the
 edges fall, so the step moves it more than the loop's averages. CI keeps 2 ps,
 since the 1.25 ps chain takes about 19 minutes of wall time for runs A, B
 and C alone.
+
+At the tracking gear of kp 1/32 and ki 1/2048
+---------------------------------------------
+
+``make loop_fine`` (1.25 ps, tt, runs A, B and C) against ``make loop
+CORNER=tt`` (2 ps), both on the tree of commit ab4e170 with the new tracking
+gear and settling step, run side by side on one machine (schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - 2 ps
+     - 1.25 ps
+     - Moved
+   * - static preset, dithered preset
+     - 9.779, 9.772
+     - 9.986, 9.986
+     - 0.21 unit
+   * - run A: largest error of the last 8 cycles (lock_tt)
+     - 5.92 ps
+     - 7.24 ps
+     - +22%
+   * - run A: undershoot, settling time to 15 ps
+     - 12.29 ps, 43.7 ns
+     - 11.06 ps, 43.9 ns
+     - -10%, +0.5%
+   * - model against run A (model_agreement)
+     - 10.3%
+     - 14.2%
+     - 3.9 points
+   * - run B: deterministic jitter (dj_dither)
+     - 6.28 ps
+     - 4.76 ps
+     - -24%
+   * - run B: preset error, share of early decisions, time-interval slope
+     - -0.0047 unit, 0.625, 0.046 ps a cycle
+     - -0.0043 unit, 0.531, 0.062 ps a cycle
+     -
+   * - run C: shortest pulse (pulse_loop)
+     - 49.91%
+     - 49.90%
+     - 0
+   * - CPU: dithered pair, A, B, C
+     - 1221, 1263, 1311, 470 s
+     - 1785, 1912, 1901, 679 s
+     - 1.45 times
+
+Every row is met at both steps. The settling time, the pulse row and the
+preset error hold within 10%. Run A's last error moves by 22% again, and at
+this gear dj_dither moves by 24%: with kp 1/32 the limit cycle is a small part
+of run B's jitter, which the modulator's sequence over 32 cycles sets, and
+that sequence starts from a preset code 0.21 unit apart at the two steps. CI
+keeps 2 ps, where dj_dither is the larger figure.
