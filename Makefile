@@ -4,7 +4,7 @@ RTL := $(wildcard rtl/*.sv)
 XSCHEM := xschem --rcfile cells/xschemrc -n -s -q -x --tcl 'set undo_type memory'
 CORNER ?= tt
 
-.PHONY: all setup cells rtl test loop loop_fine dither_offset dco startup model logic power output flow signoff plots clean wireload crossings datasheet ring_noise divider_sweep
+.PHONY: all setup cells rtl test loop loop_fine loop_therm dither_offset dco startup model logic power output flow signoff plots clean wireload crossings datasheet ring_noise divider_sweep
 
 all: cells rtl
 
@@ -34,6 +34,11 @@ loop: setup all
 # which the 2 ps runs of CI are compared
 loop_fine: setup all
 	tclsh scripts/loop_bench.tcl -corner tt -step 1.25e-12 -runs "a b c" -dir build/loop_fine/tt
+
+# run D, run B's twin in thermometer mode, for that mode's deterministic jitter
+# beside dj_dither; it has no row, so CI leaves its CPU out
+loop_therm: setup all
+	tclsh scripts/loop_bench.tcl -corner $(CORNER) -runs d -dir build/loop_therm/$(CORNER)
 
 # the loop bench with the static run beside the dithered pair, for loop.dither_offset_units
 dither_offset: setup all

@@ -1,6 +1,6 @@
 #!/usr/bin/env tclsh
-# loop bench: DCO characterisation at the corner, then runs A, B, C and D of
-# the closed transistor loop with the logic in d_cosim, side by side
+# loop bench: DCO characterisation at the corner, then runs A, B and C (and D
+# on request) of the closed transistor loop with the logic in d_cosim, side by side
 #
 # usage: tclsh scripts/loop_bench.tcl ?-corner NAME? ?-dir DIR? ?-standin LIST?
 #        ?-runs LIST? ?-jobs N? ?-guess {BAND COARSE ?FINE?}? ?-params LIST?
@@ -15,7 +15,8 @@ source [file join [file dirname [info script]] loop_decks.tcl]
 set opt(corner) tt
 set opt(dir) {}
 set opt(standin) {}
-set opt(runs) {a b c d}
+# run D, run B's twin in thermometer mode, is run by make loop_therm
+set opt(runs) {a b c}
 set opt(fref) 250e6
 set opt(ratio) 16
 set opt(phase) 40e-12

@@ -117,7 +117,7 @@ The model, started from run A's measured first error with the fine gain of the d
 
 ### Phase-domain model
 
-The model bench (`make model CORNER=...`, `scripts/model_bench.tcl`) characterises the blocks at the corner with short benches of its own: the tuning table (fine codes 1 and 13 at five coarse codes in every band, and the steps at the code the search picks for 4 GHz), the detector's offset and resolving time, the fine unit against its switch threshold, the ring's impulse sensitivity from 16 charge kicks on two nodes with .noise at 16 bias points of the cycle, and the timing noise of the reference buffer and the detector's input. It then runs the RTL itself under cocotb on Icarus around a phase model of the ring, divider and detector built from those figures (`model/`). Random jitter is integrated from 100 kHz to 100 MHz at 4 GHz from the ring's device noise, the reference path and the quantisation noise of the RTL's own modulator and DWA sequence, each shaped by the loop linearised at the rms error that the model's tracking run finds at the detector. Every jitter figure is an estimate from simulated sensitivities and device noise, not the jitter of a noiseless run.
+The model bench (`make model CORNER=...`, `scripts/model_bench.tcl`) characterises the blocks at the corner with short benches of its own: the tuning table (fine codes 1 and 13 at five coarse codes in every band, and the steps at the code the search picks for 4 GHz), the detector's offset and resolving time, the fine unit against its switch threshold, the ring's impulse sensitivity from 16 charge kicks on two nodes with .noise at 16 bias points of the cycle, and the timing noise of the reference buffer and the detector's input. It then runs the RTL itself under cocotb on Icarus around a phase model of the ring, divider and detector built from those figures (`model/`). Random jitter is integrated from 100 kHz to 100 MHz at 4 GHz from the ring's device noise, the reference path and the quantisation noise of the RTL's own modulator and DWA sequence, each shaped by the loop linearised with the detector's gain taken from the histogram of the phase error at the detector in the model's tracking run (4096 reference cycles with device noise, the first quarter left out): twice the share of errors within 0.125 ps of the detector's offset over the 0.25 ps bin, the density that a small shift of the phase moves the decisions by. The lock runs go on for 784 reference cycles after lock, and the bench prints the gear shift's walk (gear_walk_ps, a row of the project's own at 2 ps): the largest 16-cycle mean of the phase error about the detector's zero, over the windows that start 16 to 255 cycles after the shift at lock and 16 to 511 cycles after the settling step, worst of the eight starts, noiseless. Every jitter figure is an estimate from simulated sensitivities and device noise, not the jitter of a noiseless run.
 
 ![phase noise by source](doc/phase_noise.png)
 
