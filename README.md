@@ -102,16 +102,18 @@ The plot is made by `make plots` from the errors that run A at tt wrote, here fr
 | The model from run A's first error, the same three figures (model estimate) | | 39.2 ns, 10.74 ps, 18 | 43.3 ns, 11.17 ps, 19 | 44.6 ns, 11.90 ps, 19 |
 | Nearest later peak of either trajectory below the 15 ps band | at least 2 ps | 2.71 ps | 2.62 ps | 3.10 ps |
 | Model against run A (model_agreement) | 20% | 10.3% | 10.7% | 4.9% |
-| Run B preset minus the loop's mean code word, last 32 cycles (loop.preset_error_units) | within 1/32 | -0.0049 | -0.0040 | -0.0082 |
-| Run B share of early decisions, slope of its time-interval error | | 0.44, -0.006 ps a cycle | 0.56, 0.005 ps a cycle | 0.56, -0.010 ps a cycle |
-| Run B deterministic jitter, dithered, tracking gear (dj_dither) | 12 ps | 6.17 ps | 5.01 ps | 6.30 ps |
+| Run B preset minus the loop's mean code word, last 32 cycles (loop.preset_error_units) | within 1/128, a quarter of the tracking kp | -0.0047 | -0.0048 | -0.0061 |
+| Run B share of early decisions, slope of its time-interval error | | 0.63, 0.046 ps a cycle | 0.66, 0.020 ps a cycle | 0.69, 0.067 ps a cycle |
+| Run B deterministic jitter, dithered, tracking gear (dj_dither) | 12 ps | 6.28 ps | 4.44 ps | 4.75 ps |
+| Run D deterministic jitter, thermometer mode, tracking gear, last 32 of 36 cycles (reported, no row) | | 15.10 ps | 12.57 ps | 13.73 ps |
+| Run D share of early decisions, slope of its time-interval error | | 0.81, -0.005 ps a cycle | 0.72, 0.089 ps a cycle | 0.59, 0.061 ps a cycle |
 | Run C shortest high or low time across lock, gear shift and mode switch (pulse_loop) | 40% | 49.9% | 49.3% | 49.7% |
 | Devices in the analog top | 480 planned | 803 | 803 | 803 |
-| CPU of the characterisation: static pairs, dithered pair, detector sweep | | 123, 884, 59 s | 117, 845, 59 s | 130, 897, 60 s |
-| CPU of runs A, B and C, in CI | 17, 21 and 8 min planned | 853, 893, 322 s | 825, 834, 307 s | 889, 902, 334 s |
-| Wall time of runs A, B and C side by side, in CI | | 1194 s | 1118 s | 1177 s |
+| CPU of the characterisation: static pairs, dithered pair, detector sweep | | 204, 1179, 97 s | 168, 1175, 78 s | 187, 1236, 98 s |
+| CPU of runs A, B, C and D, in CI | 17, 21 and 8 min planned for A, B and C | 1379, 1389, 472, 1403 s | 1292, 1313, 465, 1328 s | 1441, 1454, 551, 1445 s |
+| Wall time of runs A, B, C and D side by side, in CI | | 2517 s | 2385 s | 2678 s |
 
-The figures come from `signoff run signoff/bbpll.toml` in the CI run of commit e7658a9 (`.ci/run` on a fresh clone) (schematic), read from its logs, and CPU is each ngspice process's user and system time from `/usr/bin/time`. The logic now registers the held sum ahead of the modulator, so a decision reaches the ring half a reference period later than before (2.25 reference periods after its fb edge), and run A's undershoot grew from 11.1, 9.3 and 6.0 ps (CI run of commit 1d98e45) to 12.3, 12.4 and 9.2 ps, with every row still met. The detector's offset reads 0.08, 0.40 and -0.66 ps at tt, ss and ff, within 1 ps at every corner and at both crossings (`doc/notes/detector-offset.rst`). Run B's reference is placed at that offset, so it starts at the detector's zero, and its preset lies within 0.009 unit of the loop's own code word at every corner, with close to half the decisions early and a time-interval slope within 0.01 ps a cycle. `make loop_fine` was not run on this design; its last run (commit 2d15bc1) is in `doc/notes/loop-step.rst`.
+The figures come from `signoff run signoff/bbpll.toml` in the CI run of commit 3004c87 (`.ci/run` on a fresh clone, where the loop bench still ran run D; `tclsh scripts/loop_bench.tcl -corner CORNER -runs "a b c d"` runs the same decks), schematic, read from its logs, and CPU is each ngspice process's user and system time from `/usr/bin/time`. That run shared the machine with `make loop_fine` for its first 20 minutes and with a doubled-wire-load rerun for its last 25, so its CPU figures are 5 to 60% above those of a run alone (`make loop CORNER=tt` alone on commit ab4e170: runs A, B, C and D in 1263, 1311, 470 and 1299 s, the dithered pair in 1221 s). The tracking gear is now kp 1/32 and ki 1/2048. Run A and run C, in the acquisition gear and across lock, give the same figures as in the CI run of commit e7658a9 at the earlier gear, to every printed digit, and run B's deterministic jitter fell from 6.17, 5.01 and 6.30 ps to 6.28, 4.44 and 4.75 ps. Its preset lies within 0.0061 unit of the loop's own code word, inside the quarter of the tracking kp (1/128 unit), with 0.63 to 0.69 of the decisions early and time-interval slopes of 0.02 to 0.07 ps a cycle, so the start walks by about 2 ps over the window at most. Run D, the same start in thermometer mode, reads 12.6 to 15.1 ps over its 32 cycles; thermometer mode limit-cycles across a whole unit, and the model's longer runs put its steady figure higher (the phase-domain model table). `make loop_therm CORNER=...` runs run D alone; CI leaves it out, since its figure has no row and its three runs took CI past 75 minutes. `make loop_fine` on commit ab4e170 gives every row met at 1.25 ps, with run A's last error and dj_dither moving by 22% and 24% (`doc/notes/loop-step.rst`).
 
 The model, started from run A's measured first error with the fine gain of the dithered runs and the detector offset and window of the bench's own sweep, is compared with run A on the settling time (`tb/settle.py`). Both errors are read about the detector's zero, and the settling time is the last exit from a 15 ps band, the same at every corner, interpolated between cycles and counted from the step. The bench prints both undershoots with their cycles and the distance of the nearest later peak of either trajectory from the band, and with a distance under 2 ps it leaves settle_error_pct out, so model_agreement fails. The nearest peak stands at least 2.6 ps below the band at every corner, and the comparison is met at tt, ss and ff (`doc/notes/model-agreement.rst`).
 
@@ -121,23 +123,25 @@ The model bench (`make model CORNER=...`, `scripts/model_bench.tcl`) characteris
 
 ![phase noise by source](doc/phase_noise.png)
 
-The plot is made by `make plots` from the model bench at tt, here that of the CI run of commit e7658a9 (model estimate).
+The plot is made by `make plots` from the model bench at tt, here that of the CI run of commit 3004c87 (model estimate).
 
 | Figure (model estimate from schematic block benches) | Limit | tt | ss | ff |
 |---|---|---|---|---|
 | Lock from reset at 250 MHz, worst of 8 start phases (lock_time) | 5 us | 4.45 us | 4.58 us | 3.75 us |
 | Lock from reset, median of the 8 | | 3.97 us | 3.90 us | 3.36 us |
-| Rms error at the detector, tracking gear, dithered | | 1.37 ps | 1.37 ps | 1.44 ps |
-| Tracking bandwidth, dithered (track_bw) | 10 MHz | 31.0 MHz | 28.2 MHz | 28.1 MHz |
-| Random jitter, dithered (rj_dither, rj_stretch) | 5 ps, stretch 4 ps | 0.97 ps | 0.96 ps | 0.83 ps |
-| of which ring thermal, ring flicker, reference and detector, modulator | | 0.79, 0.26, 0.23, 0.44 ps | 0.81, 0.20, 0.30, 0.37 ps | 0.64, 0.30, 0.13, 0.42 ps |
-| Random jitter, thermometer mode (rj_therm, stretch) | 5 ps | 1.54 ps | 1.64 ps | 0.95 ps |
-| Deterministic jitter, thermometer mode, noiseless model (dj_therm, stretch) | 12 ps | 26.3 ps | 27.0 ps | 12.1 ps |
-| Largest dither or DWA spur, unit mismatch from 5 fixed seeds (spur, stretch) | -35 dBc | -60.8 dBc | -57.5 dBc | -63.1 dBc |
+| Walk after the gear shift at lock and after the settling step, worst of the 8 starts, noiseless (gear_walk, the project's row) | 2 ps | 1.18, 0.47 ps | 1.10, 0.33 ps | 1.05, 0.52 ps |
+| Rms error at the detector, tracking gear, dithered | | 1.29 ps | 1.42 ps | 1.23 ps |
+| Detector gain from the error histogram against a Gaussian of that rms, dithered and thermometer mode | | 0.95, 0.69 | 1.07, 0.42 | 1.24, 0.83 |
+| Tracking bandwidth, dithered (track_bw), and in thermometer mode | 10 MHz | 5.72, 8.61 MHz | 4.86, 3.63 MHz | 7.52, 32.3 MHz |
+| Random jitter, dithered (rj_dither, rj_stretch) | 5 ps, stretch 4 ps | 1.25 ps | 1.27 ps | 1.07 ps |
+| of which ring thermal, ring flicker, reference and detector, modulator | | 0.97, 0.64, 0.08, 0.46 ps | 1.09, 0.51, 0.11, 0.39 ps | 0.76, 0.60, 0.06, 0.43 ps |
+| Random jitter, thermometer mode (rj_therm, stretch) | 5 ps | 1.03 ps | 1.31 ps | 0.76 ps |
+| Deterministic jitter, thermometer mode, noiseless model, last 32 of 4096 cycles (dj_therm, stretch) | 12 ps | 30.7 ps | 27.0 ps | 12.3 ps |
+| Largest dither or DWA spur, unit mismatch from 5 fixed seeds (spur, stretch) | -35 dBc | -59.6 dBc | -56.9 dBc | -68.0 dBc |
 | Fine unit's sigma from its gate and hold thresholds, shifted together | | 1.17% | 1.22% | 1.39% |
-| ngspice CPU of the block benches in CI: tuning, detector, noise | | 280, 58, 335 s | 266, 58, 341 s | 326, 59, 335 s |
+| ngspice CPU of the block benches in CI: tuning, detector, noise | | 376, 86, 456 s | 352, 87, 465 s | 434, 88, 434 s |
 
-The figures come from the CI run of commit e7658a9 (`.ci/run` on a fresh clone) (`signoff run signoff/bbpll.toml`, model estimate from schematic block benches). The model's linearised loop, which gives the bandwidth and the random jitter, had taken the delay from a decision to the ring as 1.25 reference periods where the logic took 1.75. It now takes 2.25, the logic's delay with the held sum registered, and a test checks the constant against the RTL (`doc/notes/model-latency.rst`). The bandwidth is still computed from a Gaussian of the rms error at the detector and reads 28 to 31 MHz, over its 10 MHz limit; the tracking gear's kp and ki have not been changed yet, and track_bw stays on the pending list (`doc/notes/tracking-bandwidth.rst`). In thermometer mode the rounded code must walk its integral to the rounding point, and the noiseless limit cycle depends on where the 4 GHz code's fraction falls: it reads 26.3, 27.0 and 12.1 ps at tt, ss and ff. Moving the needed code across a whole unit in ten steps (`python3 model/bench.py therm-sweep --params PARAMS --work DIR` on the parameters of the CI run of commit 2d15bc1) gave 11.2 to 27.2 ps at tt, 9.2 to 21.5 ps at ss and 3.3 to 22.5 ps at ff, so the row is met only where a part's fraction falls well (`doc/notes/thermometer-jitter.rst`). dj_therm is a stretch row, which gates nothing, and it is listed on the pending list. Lock is met at every corner with no coarse move in any start, and the reference cycles of each phase of the start are in the datasheet (`doc/notes/acquisition-pull-in.rst`). The unit's sigma is read at mid-rail, where the transmission gate is weakest, with all three devices shifted together, so it bounds the mismatch from above. `make ring_noise` checks the ring's noise estimate against a seeded transient (`doc/notes/ring-noise-check.rst`). The reference path's edges are read from 0.5 ns, after the transient's start from rest (`doc/notes/reference-edges.rst`).
+The figures come from the CI run of commit 3004c87 (`.ci/run` on a fresh clone, `signoff run signoff/bbpll.toml`, model estimate from schematic block benches), whose CPU figures are inflated by the runs that shared the machine with it. The tracking gear of kp 1/32 and ki 1/2048 meets track_bw at every corner: 5.7, 4.9 and 7.5 MHz, the last a little over the plan's aim of 3 to 7 MHz and 2.5 MHz inside the limit. The bandwidth comes from the detector gain that the error histogram gives, and with device noise that gain lies within 24% of a Gaussian's of the same rms in dithered mode, since the ring's noise fills in the limit cycle; in thermometer mode it is 17 to 58% lower (`doc/notes/tracking-bandwidth.rst`). A gear shift loads the integral with a mean that can sit a tenth of a unit off, which the tracking kp cannot hold, so every load starts a settling step of 256 updates at four times the tracking gains; the walk that the model measures after the shift at lock is 1.05 to 1.18 ps, and 0.33 to 0.52 ps after the settling step, against up to 37 ps without the step (`doc/notes/gear-walk.rst`). Random jitter rose from 0.83 to 0.97 ps to 1.07 to 1.27 ps with the narrower loop, which passes more of the ring's flicker and thermal noise. The model's thermometer loop now takes that mode's kp of 1/2, which the logic applies in every gear; it had taken the tracking kp, and so read that mode's bandwidth and random jitter wrong. In thermometer mode the rounded code limit-cycles across a whole unit: the noiseless figure over the last 32 of 4096 cycles reads 30.7, 27.0 and 12.3 ps at tt, ss and ff, and moving the needed code across one unit in ten steps (`python3 model/bench.py therm-sweep --params PARAMS --work DIR` on the model bench's parameters at tt of the tree of commit 12a054d) gave 13.8 to 31.3 ps (`doc/notes/thermometer-jitter.rst`). dj_therm is a stretch row, which gates nothing, and it is listed on the pending list. Lock is met at every corner with no coarse move in any start, and the reference cycles of each phase of the start are in the datasheet (`doc/notes/acquisition-pull-in.rst`). The unit's sigma is read at mid-rail, where the transmission gate is weakest, with all three devices shifted together, so it bounds the mismatch from above. `make ring_noise` checks the ring's noise estimate against a seeded transient (`doc/notes/ring-noise-check.rst`). The reference path's edges are read from 0.5 ns, after the transient's start from rest (`doc/notes/reference-edges.rst`).
 
 
 ### Logic
