@@ -93,13 +93,16 @@ Characteristics
      - 3.2 to 4.8 GHz, 16 times the reference
      - dco bench, every band at tt, ss and ff (schematic)
    * - Lock from reset at 250 MHz
-     - 4.29, 6.14 and 4.06 us at tt, ss and ff
+     - 4.45, 4.58 and 3.75 us at tt, ss and ff
      - model bench, worst of 8 start phases
+   * - Tracking bandwidth
+     - 5.7, 4.9 and 7.5 MHz at tt, ss and ff
+     - model, detector gain from the error histogram
    * - Random jitter, 100 kHz to 100 MHz, dithered
-     - 0.72 to 0.81 ps rms
+     - 1.07 to 1.27 ps rms
      - model estimate from device noise and simulated sensitivities
    * - Deterministic jitter, dithered, tracking gear
-     - 5.2 to 6.6 ps peak to peak
+     - 4.4 to 6.3 ps peak to peak
      - transistor loop run B, last 32 reference cycles
    * - Output duty cycle under threshold mismatch
      - 48.7 to 51.0%
@@ -108,9 +111,10 @@ Characteristics
      - 1.37 mW
      - power bench: transistor supply and the routed logic's OpenSTA report
 
-The lock, jitter, duty and power figures of this table come from the CI run
-of commit b7f1ae0 (``.ci/run`` on a fresh clone), each row's own bench named
-beside it.
+The lock, bandwidth and jitter figures of this table come from the CI run of
+commit 3004c87, and the duty and power figures from the CI run named in the
+README's account of running it (``.ci/run`` on a fresh clone), each row's own
+bench named beside it.
 
 Ports
 -----
@@ -461,12 +465,12 @@ fallback: the rounded sum drives units 0 to code-1, and kp is never below 1/2
 there, because the rounded code moves only when the sum crosses half a unit.
 The mode is switched at run time by register 4 without a glitch at the output.
 
-Every jitter figure is given in both modes at 4 GHz and 250 MHz, from the CI run of commit e7658a9 (schematic and model). Random
+Every jitter figure is given in both modes at 4 GHz and 250 MHz, from the CI run of commit 3004c87 (schematic and model). Random
 jitter is always a model estimate, integrated from 100 kHz to 100 MHz from the
 ring's device noise (impulse sensitivity from charge kicks and .noise at 16
 bias points of the cycle), the reference path and the quantisation noise of the
-RTL's own modulator and DWA sequence, with the loop linearised at the rms
-error that the model's tracking run finds. ngspice's devices are silent in a
+RTL's own modulator and DWA sequence, with the loop linearised at the
+detector gain that the histogram of the model's tracking run gives. ngspice's devices are silent in a
 transient, so no transistor run gives random jitter. Deterministic jitter is
 the peak-to-peak error of the DCO's edges against an ideal clock of 16 times
 the reference over 32 reference cycles in the tracking gear.
@@ -480,40 +484,50 @@ the reference over 32 reference cycles in the tracking gear.
      - ss
      - ff
    * - random jitter, dithered (5 ps, stretch 4 ps), model estimate
-     - 0.97 ps
-     - 0.96 ps
-     - 0.83 ps
+     - 1.25 ps
+     - 1.27 ps
+     - 1.07 ps
    * - random jitter, thermometer (5 ps, stretch), model estimate
-     - 1.54 ps
-     - 1.64 ps
-     - 0.95 ps
+     - 1.03 ps
+     - 1.31 ps
+     - 0.76 ps
    * - deterministic jitter, dithered (12 ps), transistor loop run B
-     - 6.17 ps
-     - 5.01 ps
-     - 6.30 ps
-   * - deterministic jitter, thermometer (12 ps, stretch), model
-     - 26.3 ps
+     - 6.28 ps
+     - 4.44 ps
+     - 4.75 ps
+   * - deterministic jitter, thermometer, transistor loop run D (no row),
+       last 32 of 36 cycles
+     - 15.1 ps
+     - 12.6 ps
+     - 13.7 ps
+   * - deterministic jitter, thermometer (12 ps, stretch), noiseless
+       model, last 32 of 4096 cycles
+     - 30.7 ps
      - 27.0 ps
-     - 12.1 ps
+     - 12.3 ps
    * - largest dither or DWA spur (-35 dBc, stretch), model with unit
        mismatch from 5 fixed seeds
-     - -60.8 dBc
-     - -57.5 dBc
-     - -63.1 dBc
-   * - tracking bandwidth, dithered (10 MHz), model
-     - 31.0 MHz
-     - 28.2 MHz
-     - 28.1 MHz
+     - -59.6 dBc
+     - -56.9 dBc
+     - -68.0 dBc
+   * - tracking bandwidth, dithered (10 MHz), and thermometer, model
+     - 5.7, 8.6 MHz
+     - 4.9, 3.6 MHz
+     - 7.5, 32.3 MHz
+   * - walk after the gear shift at lock and after the settling step
+       (2 ps, the project's row), noiseless model
+     - 1.18, 0.47 ps
+     - 1.10, 0.33 ps
+     - 1.05, 0.52 ps
 
 The dithered mode's deterministic jitter is set by the modulator's swing of
 about 2.3 clk_mod periods times the fine unit. In thermometer mode the rounded
-code must walk its integral to the rounding point, and the noiseless limit
-cycle reads 26.3 and 27.0 ps at tt and ss, past the stretch row's 12 ps
-(pending list). The tracking bandwidth is computed from a Gaussian of the rms
-error at the detector. With the detector balanced that rms fell to 1.4 ps,
-the bang-bang gain rose with it, and the bandwidth now exceeds its 10 MHz
-limit at every corner, so the tracking gear's kp and ki must be set again
-(pending list, note on the tracking bandwidth).
+code limit-cycles across a whole unit, and the noiseless model reads 30.7 and
+27.0 ps at tt and ss over the last 32 of 4096 cycles, past the stretch row's
+12 ps (pending list). Run D starts that mode from run B's preset and reads
+12.6 to 15.1 ps over its 32 cycles, short of the model's steady cycle. The
+tracking bandwidth of kp 1/32 and ki 1/2048 is 4.9 to 7.5 MHz, under its
+10 MHz limit at every corner (note on the tracking bandwidth).
 
 Reference loss
 --------------
