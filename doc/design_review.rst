@@ -663,7 +663,11 @@ will cover them.
        window, with the share of early decisions printed.
      - ``loop.preset_error_units`` is read from the logged integral over
        run B's last 32 cycles, with run_b_early_share beside it, against
-       1/32 unit, a quarter of the tracking kp of 1/8 in use. Met at every corner in the CI run of commit 1d98e45 (``.ci/run`` on a fresh clone) (figures under DR-37).
+       1/128 unit, a quarter of the tracking kp of 1/32 in use. In the CI
+       run of commit 3004c87 (``.ci/run`` on a fresh clone, schematic) it
+       reads -0.0047, -0.0048 and -0.0061 unit at tt, ss and ff, with 0.63
+       to 0.69 of the decisions early and time-interval slopes of 0.02 to
+       0.07 ps a cycle.
    * - DR-42
      - Settled levels taken from the end of the dithered characterisation
        keep the coarse creep, so runs measured 92 to 217 ns later drift.
