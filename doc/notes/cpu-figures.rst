@@ -50,3 +50,18 @@ by the most. With KLU the dco bench took 349 s of ngspice CPU and the start-up
 bench 152 s (``tclsh scripts/dco_bench.tcl -corner tt`` and
 ``tclsh scripts/startup_bench.tcl -corner tt``, each run once beside the loop
 bench's runs).
+
+Run D in CI
+-----------
+
+Run D, run B's twin in thermometer mode, first ran inside the loop bench in
+CI beside runs A, B and C. In the CI run of commit 3004c87 its three runs
+took 1403, 1328 and 1445 s of ngspice CPU, about 70 CPU minutes in all, and
+the spec phase took 5184 s. That run shared the machine with ``make
+loop_fine`` for its first 20 minutes and with a doubled-wire-load rerun for
+25 minutes near its end, so its wall time overstates a run alone, but the
+added CPU alone puts a whole run at about 70 minutes on 8 cores, past the 60
+aimed at and close to the 75 allowed. The run was stopped in its faults phase
+once the spec phase had given every figure. Run D's figure has no row, so it
+left CI: ``make loop_therm CORNER=...`` runs it alone, and its figures in the
+README come from that CI run's logs.
