@@ -226,7 +226,7 @@ The figures come from `tclsh flow/run.tcl` on the tree of commit c3e0a8f (routed
 
 fine_unit_small is aimed at lock_time, and with lock_time met it moves the worst lock by 0.3 to 0.6 us but not past 5 us (4.71, 4.88 and 4.35 us at tt, ss and ff, model bench on the patched copy in the faults phase of the CI run of commit e7658a9), so it is on the pending list as a miss; fine_unit_digit breaks lock_time at tt (7.03 us in that run) and stands beside it (`doc/notes/model-fault.rst`).
 
-Still pending (`signoff/pending`, printed by CI): track_bw, the logic bench's listed misses, the 0.07 fF fault on lock_time, the two figures that move by more than 10% between 2 and 1.25 ps, and the stretch row dj_therm.
+Still pending (`signoff/pending`, printed by CI): the logic bench's four listed misses, which wait on a loss detector for the search that is not built yet, the 0.07 fF fault on lock_time, the two figures that move by more than 10% between 2 and 1.25 ps, and the stretch row dj_therm.
 
 ## Running it
 
