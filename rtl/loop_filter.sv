@@ -87,8 +87,8 @@ module loop_filter #(
 
   // settling step after every load
   // A loaded mean can sit a tenth of a unit off, more than the tracking kp holds, so the
-  // first updates after a load run at four times the tracking gains. Its integral is then
-  // within a few of its own ki of the mean, and the tracking gains take it over as it is.
+  // first updates after a load run at four times the tracking gains. Its integral then ends
+  // within a few of its own ki of the needed code, and the tracking gains take it over as it is.
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n)
       settle_count <= '0;
