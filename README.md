@@ -184,16 +184,16 @@ The power bench (`make power`, `scripts/power_bench.tcl`) runs the whole transis
 
 | Figure (tt, 4 GHz, in lock) | Plan | Result |
 |---|---|---|
-| Total, transistors and synthesised logic (power) | at most 32 mW | 2.451 mW |
+| Total, transistors and synthesised logic (power) | at most 32 mW | 3.145 mW |
 | Ring | 8 mW | 1.046 mW |
 | Band and bank drivers, fine bank, retiming register | 4 mW | 0.0053 and 0.0035 mW |
 | Divider | 2 mW | 0.0071 mW |
 | Reference buffer and detector | 1 mW | 0.0010 mW |
 | Output path into the 20 fF spine | 4 mW | 0.082 mW |
-| Logic (synthesised, no wire parasitics) | 6 mW | 1.293 mW |
+| Logic (synthesised, no wire parasitics) | 6 mW | 1.987 mW |
 | Output frequency in the 16 ns window | 4 GHz | 4.000 GHz |
 
-The figures come from the CI run of commit e7658a9 (schematic, with the logic's OpenSTA report). The ring takes twice its earlier 0.50 mW, because every fin and capacitor of the ring and its banks was doubled for the fine units' transmission gates. The logic's figure rose from 0.212 mW (CI run of commit 2d15bc1) to 1.293 mW with the search's quarter count, the monitor's gap learning and the restructured modulator and loop registers. OpenSTA reads the VCD on 56 port pins only and propagates the activity through the 23101 others by its own rule, so the figure is an estimate whose split between blocks is not known; it stays far below the 6 mW allocated.
+The figures come from the CI run of commit 51a3b73 (schematic, with the logic's OpenSTA report). The ring takes twice its earlier 0.50 mW, because every fin and capacitor of the ring and its banks was doubled for the fine units' transmission gates. The logic's figure rose from 0.212 mW (CI run of commit 2d15bc1) to 1.293 mW (CI run of commit e7658a9) with the search's quarter count, the monitor's gap learning and the restructured modulator and loop registers, and to 1.987 mW at the tracking gear of kp 1/32 with its settling step; the last rise was not traced. OpenSTA reads the VCD on 56 port pins only and propagates the activity through the others by its own rule, so the figure is an estimate whose split between blocks is not known; it stays far below the 6 mW allocated.
 
 ### Logic flow
 
@@ -203,14 +203,14 @@ The figures come from the CI run of commit e7658a9 (schematic, with the logic's 
 
 | Figure | Limit | Result |
 |---|---|---|
-| Worst setup slack, slow and fast corner (flow_setup) | at least 0 | 0.072 ns at slow, 0.228 ns at fast |
-| Worst hold slack (flow_hold) | at least 0 | 0.042 ns at slow, 0.021 ns at fast |
+| Worst setup slack, slow and fast corner (flow_setup) | at least 0 | 0.079 ns at slow, 0.227 ns at fast |
+| Worst hold slack (flow_hold) | at least 0 | 0.039 ns at slow, 0.020 ns at fast |
 | Routing violations (flow_drc) | 0 | 0 |
 | Antenna violations (flow_antenna) | 0 | 0 |
-| Cells after routing, without fill and taps | | 6811, 873 um2 |
+| Cells after routing, without fill and taps | | 6805, 872 um2 |
 | CPU and wall time of the flow alone, wall time in CI | | 1166 s, 685 s; 1390 s |
 
-The figures come from `tclsh flow/run.tcl` on the tree of commit c3e0a8f (routed layout), and the CI run of commit e7658a9 printed the same slacks, counts and cells. The logic has two clocking conditions. The search, its counters, the monitor and the sequencer are timed at 0.8 ns, for clk_mod at up to about 1.15 GHz while the search tries every band. The loop registers (integral, proportional term, the held sum, the modulator, the DWA pointer with the applied code it records, and the code mean) capture only while the loop is closed, when clk_mod runs at 0.61 GHz or less, and hold through the search, so the constraints time every path into them and from them to a register at two periods, 1.6 ns. The unit word, and out_en, lock and cal_fail, leave from flops. The modulator holds its quantiser input less the input in a register, so its quantiser loop closes in about 0.55 ns at the slow corner. The register port's budgets count from the mean clock arrival at the registers, since the writing flops share the tree. Where the worst path went and what was changed is in `doc/notes/logic-timing.rst`; the logic bench checks in each of its 134 cases that no loop register moves through a search and that the unit word shows the preset's code there.
+The figures come from the CI run of commit 51a3b73 (routed layout), and `tclsh flow/run.tcl` on the tree of commit ab4e170 printed the same slacks, counts and cells; the settling step's counter and gain select sit among the loop registers, timed at two periods. The CPU and wall time in the last row are from the run of commit c3e0a8f. The logic has two clocking conditions. The search, its counters, the monitor and the sequencer are timed at 0.8 ns, for clk_mod at up to about 1.15 GHz while the search tries every band. The loop registers (integral, proportional term, the held sum, the modulator, the DWA pointer with the applied code it records, and the code mean) capture only while the loop is closed, when clk_mod runs at 0.61 GHz or less, and hold through the search, so the constraints time every path into them and from them to a register at two periods, 1.6 ns. The unit word, and out_en, lock and cal_fail, leave from flops. The modulator holds its quantiser input less the input in a register, so its quantiser loop closes in about 0.55 ns at the slow corner. The register port's budgets count from the mean clock arrival at the registers, since the writing flops share the tree. Where the worst path went and what was changed is in `doc/notes/logic-timing.rst`; the logic bench checks in each of its 134 cases that no loop register moves through a search and that the unit word shows the preset's code there.
 
 ### Wire loads, crossings and faults
 
