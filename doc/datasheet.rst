@@ -585,9 +585,9 @@ once, at the flow's own corners or with no corner.
 .. include:: datasheet_tables.rst
    :end-before: .. _wire_loads:
 
-The row table comes from the sign-off run named above it. Every row of the
-specification and every row of the project's own is met at every corner in
-that run except logic_bench, whose four failing cases are a reference lost
+The row table comes from the sign-off run named above it and holds the
+specification's rows; the project's own rows are in the README. Every row, of
+either kind, is met at every corner in that run except logic_bench, whose four failing cases are a reference lost
 during the search, which waits on a loss detector that is not built yet, and
 the stretch row dj_therm. The misses are on the pending list with their
 causes.
