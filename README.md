@@ -224,7 +224,7 @@ The figures come from the CI run of commit 51a3b73 (routed layout), and `tclsh f
 | integral_unconfirmed | the filter integrates decisions that no reference edge confirmed | ref_loss_freeze (logic bench) |
 | outputs_full_period | outputs to the retiming register timed to the rising clk_mod edge | `tests/test_constraints.py` |
 
-fine_unit_small is aimed at lock_time, and with lock_time met it moves the worst lock by 0.3 to 0.6 us but not past 5 us (4.71, 4.88 and 4.35 us at tt, ss and ff, model bench on the patched copy in the faults phase of the CI run of commit e7658a9), so it is on the pending list as a miss; fine_unit_digit breaks lock_time at tt (7.03 us in that run) and stands beside it (`doc/notes/model-fault.rst`).
+fine_unit_small is aimed at lock_time, and with lock_time met it moves the worst lock by 0.3 to 0.6 us but not past 5 us (4.71, 4.88 and 4.35 us at tt, ss and ff, model bench on the patched copy in the faults phase of the CI run of commit 51a3b73), so it is on the pending list as a miss; fine_unit_digit breaks lock_time at tt (7.03 us in that run) and stands beside it (`doc/notes/model-fault.rst`).
 
 Still pending (`signoff/pending`, printed by CI): the logic bench's four listed misses, which wait on a loss detector for the search that is not built yet, the 0.07 fF fault on lock_time, the two figures that move by more than 10% between 2 and 1.25 ps, and the stretch row dj_therm.
 
@@ -264,7 +264,7 @@ The tests (measurement code, the logic's Icarus benches and the d_cosim smoke ru
 
     make test
 
-Each installs what it needs first (`scripts/setup.sh`). `make signoff` runs the whole sign-off, `make plots` redraws the lock transient, the tuning curves, the phase noise and the logic's layout from the last loop, dco, model and flow runs, and `.ci/run` does everything that CI does. CI runs every bench at three corners side by side, and the tests beside them. Its last run (commit e7658a9, fresh clone, empty HOME, 8 cores, nothing else running) took 3218 s, 54 minutes, under the 60 aimed at: 2483 s on the benches, 733 s on the planted faults, with the tests beside them. Sign-off ended SIGNOFF OPEN with 32 of 34 rows met and 4 of 5 faults caught, and every open item is on the pending list (track_bw, logic_bench and the fine_unit_small fault). The benches took 770 s less than in the run of commit b9ea796 (3250 s), because the loop bench's static run beside the dithered pair left CI (`make dither_offset`, about 500 s of CPU a corner) and the routed flow now closes timing in 1390 s in CI where it had spent 2315 s repairing the modulator's path. The landing CI of commit 2d4d0fd passed in 4547 s on the landing machine, about 76 minutes, over the 75 allowed, which is why that time was cut. The flow now starts with every other bench and ends after 23 minutes, long before the loop benches. The run of commit 1d98e45 took 3883 s, 65 minutes in all, with one fault fewer. The run of commit b7f1ae0 before it took 3367 s, and in a later run every ngspice process took 10 to 30% more CPU for the same decks, so the wall time moves with the machine by about that much. `signoff run` starts as many commands as it is given cores, so with the default of 8 the flow (about 30 minutes on two cores) began only after 38 minutes, behind the dco, loop, output, model and power benches, and a run of commit 8465f76 was on course for about 80 minutes when it was stopped. CI therefore calls `signoff run -j 21`, which starts all 21 bench commands at once, and the priorities decide the cores: the loop, dco, power and logic benches and the flow at the normal priority, and the rest at `nice -n 10`. The landing CI of commit e750423 failed after 4472 s because the power bench, then at `nice -n 10`, was starved past its 55-minute time-out (`doc/notes/power-timeout.rst`). The landing run of commit 9ae2fd8 did not finish within 7200 s, and its spec phase alone took 6116 s; its logs were not kept, so the cause is not known beyond the flow's late start.
+Each installs what it needs first (`scripts/setup.sh`). `make signoff` runs the whole sign-off, `make plots` redraws the lock transient, the tuning curves, the phase noise and the logic's layout from the last loop, dco, model and flow runs, and `.ci/run` does everything that CI does. CI runs every bench at three corners side by side, and the tests beside them. Its last run (commit 51a3b73, fresh clone, empty HOME, 8 cores, nothing else running) took 4136 s, 69 minutes, under the 75 allowed and over the 60 aimed at: 3097 s on the benches and 1037 s on the planted faults, with the tests beside them (614 passed). Sign-off ended SIGNOFF OPEN with 34 of 35 rows met and 4 of 5 faults caught, and every open item is on the pending list (logic_bench and the fine_unit_small fault). On this machine the loop runs took 1100 to 1220 s of CPU each where the same decks took 825 to 902 s in the run of commit e7658a9 (3218 s, 54 minutes), run A giving the same figures to every digit, so most of the added time is the machine's; the model bench's longer tracking and lock runs add under a minute a corner. The run of commit 3004c87, with run D still in the loop bench and other runs sharing the machine, took 5184 s for its benches alone, which is why run D left CI (`doc/notes/cpu-figures.rst`). The run of commit e7658a9 took 2483 s on the benches and 733 s on the faults. The benches took 770 s less than in the run of commit b9ea796 (3250 s), because the loop bench's static run beside the dithered pair left CI (`make dither_offset`, about 500 s of CPU a corner) and the routed flow now closes timing in 1390 s in CI where it had spent 2315 s repairing the modulator's path. The landing CI of commit 2d4d0fd passed in 4547 s on the landing machine, about 76 minutes, over the 75 allowed, which is why that time was cut. The flow now starts with every other bench and ends after 23 minutes, long before the loop benches. The run of commit 1d98e45 took 3883 s, 65 minutes in all, with one fault fewer. The run of commit b7f1ae0 before it took 3367 s, and in a later run every ngspice process took 10 to 30% more CPU for the same decks, so the wall time moves with the machine by about that much. `signoff run` starts as many commands as it is given cores, so with the default of 8 the flow (about 30 minutes on two cores) began only after 38 minutes, behind the dco, loop, output, model and power benches, and a run of commit 8465f76 was on course for about 80 minutes when it was stopped. CI therefore calls `signoff run -j 21`, which starts all 21 bench commands at once, and the priorities decide the cores: the loop, dco, power and logic benches and the flow at the normal priority, and the rest at `nice -n 10`. The landing CI of commit e750423 failed after 4472 s because the power bench, then at `nice -n 10`, was starved past its 55-minute time-out (`doc/notes/power-timeout.rst`). The landing run of commit 9ae2fd8 did not finish within 7200 s, and its spec phase alone took 6116 s; its logs were not kept, so the cause is not known beyond the flow's late start.
 
 ## Layout of the sources
 
