@@ -21,7 +21,7 @@ pontstack-clock is the clock IP of a stacked-memory PHY: a bang-bang digital PLL
 
 ## Results
 
-Every figure below is from schematic simulation (no analog layout exists; the logic's layout comes from the stock OpenROAD flow) and names the command that reproduces it. Each table names its run: the closed-loop and phase-domain model tables come from the CI run of commit 1d98e45 (`.ci/run` on a fresh clone with an empty HOME), the oscillator table from the dco bench runs of commit 742b791, which that CI run repeated, and the other tables, unless they say otherwise, from the CI run of commit 2d15bc1 on the earlier bank, and CPU figures are the user and system time of each ngspice process, from `/usr/bin/time`. `make dco`, `make startup` and `make loop` run one bench at the corner given by `CORNER` (tt by default), and `signoff run signoff/bbpll.toml` runs every bench at tt, ss and ff.
+Every figure below is from schematic simulation (no analog layout exists; the logic's layout comes from the stock OpenROAD flow) and names the command that reproduces it. Each table names its run: the closed-loop and phase-domain model tables come from the CI run of commit 3004c87, the power and flow tables from the CI run of commit 51a3b73 (`.ci/run` on a fresh clone with an empty HOME), the oscillator table from the dco bench runs of commit 742b791, which that CI run repeated, and the other tables, unless they say otherwise, from the CI run of commit 2d15bc1 on the earlier bank, and CPU figures are the user and system time of each ngspice process, from `/usr/bin/time`. `make dco`, `make startup` and `make loop` run one bench at the corner given by `CORNER` (tt by default), and `signoff run signoff/bbpll.toml` runs every bench at tt, ss and ff.
 
 ### Oscillator range
 
