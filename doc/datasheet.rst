@@ -635,17 +635,27 @@ do not see the analog wire load and were not run again.
 .. include:: datasheet_tables.rst
    :start-after: .. _wire_loads:
 
-Every corner bench was run again at 0.30 fF on the resized ring (``tclsh
-scripts/rerun.tcl -name wireload -benches BENCH -params cwire=0.30e-15``, the
-dco and start-up benches before the output's clock gate was rebuilt, and the
-output, model, power and loop benches after it; schematic). Each coarse bit's
-wire grows with its weight, so band_overlap and fine_span hold at every corner
-with doubled wire (note on wire load), and the ring starts at every corner.
-The loop locks at every corner with doubled wire, and every row of the loop,
-output and power benches is met at both loads. In the model at 0.30 fF the
-worst of eight starts locks within 5 us at every corner (3.80, 4.51 and
-3.87 us), since the 4 GHz codes moved, and the model's track_bw and dj_therm
-carry the causes given for them above.
+At the tracking gear of kp 1/32 and ki 1/2048 only the model bench was run
+again at 0.30 fF (``tclsh scripts/rerun.tcl -name wireload -benches model
+-params cwire=0.30e-15`` on commit 51a3b73, model estimate from schematic
+block benches), and the table above holds its rows. The loop, dco, start-up,
+output and power benches were not run again at 0.30 fF on this gear. Their
+last runs at 0.30 fF, on the resized ring and at the earlier tracking gear
+(``tclsh scripts/rerun.tcl -name wireload -benches BENCH -params
+cwire=0.30e-15``, the dco bench on commit 742b791, the others after the
+output's clock gate was rebuilt; schematic), held band_overlap and fine_span
+at every corner (0.533 and 2.141, 0.488 and 1.954, 0.587 and 2.420 at tt, ss
+and ff), started the ring at every corner, and locked the loop at every
+corner with dj_dither of 7.7, 9.5 and 7.3 ps, with every row of the loop,
+output and power benches met. The dco, start-up and output benches do not
+depend on the loop's gains.
+
+With doubled wire the model's worst lock is 3.90, 4.33 and 3.50 us, track_bw
+7.4, 5.5 and 8.2 MHz and rj_dither 1.18, 1.26 and 1.08 ps at tt, ss and ff.
+The walk after the gear shift (gear_walk, the project's row, judged at the
+specified wire load) reads 1.44, 1.10 and 2.38 ps, so at ff with doubled wire
+it is 0.38 ps over its 2 ps. The fine unit at 4 GHz grows there from 0.108% to
+0.133% of the frequency, so each unit of loaded error walks the phase faster.
 
 Corner crossings
 ----------------

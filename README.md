@@ -214,7 +214,7 @@ The figures come from the CI run of commit 51a3b73 (routed layout), and `tclsh f
 
 ### Wire loads, crossings and faults
 
-`make wireload` runs every corner bench again with 0.30 fF on every local net, and `make crossings` runs the shortest benches at slow devices and -40 C and at fast devices, 125 C and 0.665 V with the capacitors moved against them. On the resized ring every corner bench was run again at 0.30 fF (`tclsh scripts/rerun.tcl -name wireload -benches BENCH -params cwire=0.30e-15`, the output, model, power and loop benches after the clock gate was rebuilt): band_overlap and fine_span hold at every corner (the oscillator table), the ring starts at every corner, and the loop locks at tt, ss and ff with dj_dither of 7.7, 9.5 and 7.3 ps; the datasheet's wire-load table gives every row at both loads. At the crossings every block works and every row that `make crossings` prints is met. Five slips are planted in copies of the project by the patches in `tests/faults`, and `signoff run` must see each.
+`make wireload` runs every corner bench again with 0.30 fF on every local net, and `make crossings` runs the shortest benches at slow devices and -40 C and at fast devices, 125 C and 0.665 V with the capacitors moved against them. On the resized ring every corner bench was run again at 0.30 fF (`tclsh scripts/rerun.tcl -name wireload -benches BENCH -params cwire=0.30e-15`, the output, model, power and loop benches after the clock gate was rebuilt): band_overlap and fine_span hold at every corner (the oscillator table), the ring starts at every corner, and the loop locks at tt, ss and ff with dj_dither of 7.7, 9.5 and 7.3 ps, all at the earlier tracking gear. At the tracking gear of kp 1/32 only the model bench was run again at 0.30 fF (`tclsh scripts/rerun.tcl -name wireload -benches model -params cwire=0.30e-15`, commit 51a3b73): lock_time, track_bw (7.4, 5.5 and 8.2 MHz) and rj_dither hold at every corner, and gear_walk reads 1.44, 1.10 and 2.38 ps, 0.38 ps over its 2 ps at ff; the loop, dco, start-up, output and power benches were not run again at 0.30 fF on this gear. The datasheet's wire-load table gives the model's rows at both loads. At the crossings every block works and every row that `make crossings` prints is met. Five slips are planted in copies of the project by the patches in `tests/faults`, and `signoff run` must see each.
 
 | Fault | Slip | Caught by |
 |---|---|---|
