@@ -37,3 +37,12 @@ On the parameter sets of the tracking-bandwidth note it read 1.18, 1.10 and
 1.05 ps after the shift and 0.47, 0.33 and 0.52 ps after the settling step at
 tt, ss and ff, against the 25.7, 18.5 and 37.4 ps above; 128 settling updates
 gave the same figures. The walk after a mode switch is not measured.
+
+The CI run of commit 51a3b73 (``.ci/run`` on a fresh clone, model estimate
+from schematic block benches) gives the same 1.18, 1.10 and 1.05 ps at tt, ss
+and ff. With 0.30 fF on every local net (``tclsh scripts/rerun.tcl -name
+wireload -benches model -params cwire=0.30e-15``) it reads 1.44, 1.10 and
+2.38 ps: at ff the fine unit at 4 GHz grows from 0.108% to 0.133% of the
+frequency and the walk passes the row's 2 ps by 0.38 ps. The row is judged at
+the specified wire load, and the doubled-load figure is on the pending list;
+no attempt was made on it.
