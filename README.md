@@ -237,6 +237,10 @@ The main job, the closed transistor loop at one corner: the static and dithered 
     make loop CORNER=tt
     make loop_fine
 
+Run D, run B's twin in thermometer mode, runs alone at a corner after its own characterisation (about 45 minutes of CPU), outside CI:
+
+    make loop_therm CORNER=ss
+
 The dco bench (about 20 to 25 minutes of CPU on two cores, its 153 ns creep run and its fine-switching run included), the start-up bench (about 3), the model bench (about 12 minutes of CPU on four cores) and the logic bench (about 5 minutes of CPU on two processes, no corner):
 
     make dco CORNER=ss
