@@ -113,7 +113,7 @@ The plot is made by `make plots` from the errors that run A at tt wrote, here fr
 | CPU of runs A, B, C and D, in CI | 17, 21 and 8 min planned for A, B and C | 1379, 1389, 472, 1403 s | 1292, 1313, 465, 1328 s | 1441, 1454, 551, 1445 s |
 | Wall time of runs A, B, C and D side by side, in CI | | 2517 s | 2385 s | 2678 s |
 
-The figures come from `signoff run signoff/bbpll.toml` in the CI run of commit 3004c87 (`.ci/run` on a fresh clone, where the loop bench still ran run D; `tclsh scripts/loop_bench.tcl -corner CORNER -runs "a b c d"` runs the same decks), schematic, read from its logs, and CPU is each ngspice process's user and system time from `/usr/bin/time`. That run shared the machine with `make loop_fine` for its first 20 minutes and with a doubled-wire-load rerun for its last 25, so its CPU figures are 5 to 60% above those of a run alone (`make loop CORNER=tt` alone on commit ab4e170: runs A, B, C and D in 1263, 1311, 470 and 1299 s, the dithered pair in 1221 s). The tracking gear is now kp 1/32 and ki 1/2048. Run A and run C, in the acquisition gear and across lock, give the same figures as in the CI run of commit e7658a9 at the earlier gear, to every printed digit, and run B's deterministic jitter fell from 6.17, 5.01 and 6.30 ps to 6.28, 4.44 and 4.75 ps. Its preset lies within 0.0061 unit of the loop's own code word, inside the quarter of the tracking kp (1/128 unit), with 0.63 to 0.69 of the decisions early and time-interval slopes of 0.02 to 0.07 ps a cycle, so the start walks by about 2 ps over the window at most. Run D, the same start in thermometer mode, reads 12.6 to 15.1 ps over its 32 cycles; thermometer mode limit-cycles across a whole unit, and the model's longer runs put its steady figure higher (the phase-domain model table). `make loop_therm CORNER=...` runs run D alone; CI leaves it out, since its figure has no row and its three runs took CI past 75 minutes. `make loop_fine` on commit ab4e170 gives every row met at 1.25 ps, with run A's last error and dj_dither moving by 22% and 24% (`doc/notes/loop-step.rst`).
+The figures come from `signoff run signoff/bbpll.toml` in the CI run of commit 3004c87 (`.ci/run` on a fresh clone, where the loop bench still ran run D; `tclsh scripts/loop_bench.tcl -corner CORNER -runs "a b c d"` runs the same decks), schematic, read from its logs, and CPU is each ngspice process's user and system time from `/usr/bin/time`. That run shared the machine with `make loop_fine` for its first 20 minutes and with a doubled-wire-load rerun for its last 25, so its CPU figures are 5 to 60% above those of a run alone (`make loop CORNER=tt` alone on commit ab4e170: runs A, B, C and D in 1263, 1311, 470 and 1299 s, the dithered pair in 1221 s). The tracking gear is now kp 1/32 and ki 1/2048. Run A and run C, in the acquisition gear and across lock, give the same figures as in the CI run of commit e7658a9 at the earlier gear, to every printed digit, and run B's deterministic jitter fell from 6.17, 5.01 and 6.30 ps to 6.28, 4.44 and 4.75 ps. Its preset lies within 0.0061 unit of the loop's own code word, inside the quarter of the tracking kp (1/128 unit), with 0.63 to 0.69 of the decisions early and time-interval slopes of 0.02 to 0.07 ps a cycle, so the start walks by about 2 ps over the window at most. Run D, the same start in thermometer mode, reads 12.6 to 15.1 ps over its 32 cycles; thermometer mode limit-cycles across a whole unit, and the model's longer runs put its steady figure higher (the phase-domain model table). `make loop_therm CORNER=...` runs run D alone; CI leaves it out, since its figure has no row and its three runs took CI past 75 minutes. The target itself, with run D as the only run, has not been run yet; the figures above come from run D beside runs A, B and C. `make loop_fine` on commit ab4e170 gives every row met at 1.25 ps, with run A's last error and dj_dither moving by 22% and 24% (`doc/notes/loop-step.rst`).
 
 The model, started from run A's measured first error with the fine gain of the dithered runs and the detector offset and window of the bench's own sweep, is compared with run A on the settling time (`tb/settle.py`). Both errors are read about the detector's zero, and the settling time is the last exit from a 15 ps band, the same at every corner, interpolated between cycles and counted from the step. The bench prints both undershoots with their cycles and the distance of the nearest later peak of either trajectory from the band, and with a distance under 2 ps it leaves settle_error_pct out, so model_agreement fails. The nearest peak stands at least 2.6 ps below the band at every corner, and the comparison is met at tt, ss and ff (`doc/notes/model-agreement.rst`).
 
