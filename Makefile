@@ -33,7 +33,7 @@ loop: setup all
 # runs A, B and C at tt at 1.25 ps from a characterisation at 1.25 ps, against
 # which the 2 ps runs of CI are compared
 loop_fine: setup all
-	tclsh scripts/loop_bench.tcl -corner tt -step 1.25e-12 -runs "a b c" -dir build/loop_fine/tt
+	tclsh scripts/loop_bench.tcl -corner tt -step 1.25e-12 -dir build/loop_fine/tt
 
 # run D, run B's twin in thermometer mode, for that mode's deterministic jitter
 # beside dj_dither; it has no row, so CI leaves its CPU out

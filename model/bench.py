@@ -452,9 +452,8 @@ def lock_figures(work, params_path, fref, starts, runner=None, after_lock_cycles
     phases = []
     unlocked = 0
     for index in range(starts):
-        extra = {"after_lock_cycles": after_lock_cycles} if after_lock_cycles else {}
         result = runner(work, params_path, fref, limit=limit, name=f"lock_{index}",
-                        release_s=20e-9 + index * 0.5e-9, seed=index + 1, **extra)
+                        release_s=20e-9 + index * 0.5e-9, seed=index + 1, after_lock_cycles=after_lock_cycles)
         if results is not None:
             results.append(result)
         if "phases" not in result:

@@ -25,7 +25,6 @@ set opt(phase) 40e-12
 set opt(settle_band) 15e-12
 set opt(cycles_a) 36
 set opt(cycles_b) 36
-# run D is run B in thermometer mode
 set opt(cycles_d) 36
 set opt(cycles_c) 12
 set opt(step) 2e-12
