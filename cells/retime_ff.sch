@@ -4,12 +4,15 @@ K {}
 V {}
 S {}
 E {}
-T {one-fin pass, a wider one would not speed d, which comes through the logic output resistance} -20 -240 0 0 0.2 0.2 {}
-T {its high of vdd minus vt still reads as 1 in the master inverter at every corner} -20 -200 0 0 0.2 0.2 {}
+T {one-fin transmission gate as master: a one-fin nmos alone left a high of vdd minus vt that
+cleared the master inverter's trip by only 4.5 sigma of the specified mismatch at slow_cold;
+its pmos takes clkb, and a wider gate would not speed d, which comes through the logic
+output resistance} -20 -300 0 0 0.2 0.2 {}
 T {one-fin master inverter drives only the slave pass} 180 -160 0 0 0.2 0.2 {}
-T {one-fin slave pass, 25 of them load the shared clkb} 380 -120 0 0 0.2 0.2 {}
+T {one-fin slave pass, whose high of vdd minus vt clears the output inverter's trip by over
+5 sigma at slow_cold, so it takes no pmos; 25 of them load the shared clkb} 380 -120 0 0 0.2 0.2 {}
 T {one-fin output inverter keeps q static for the bank driver or band leg input} 580 -160 0 0 0.2 0.2 {}
-T {one-fin reset, the master pass is off while rst is high, so it meets no fight} 0 240 0 0 0.2 0.2 {}
+T {one-fin reset, the master gate is off while rst is high, so it meets no fight} 0 240 0 0 0.2 0.2 {}
 C {ipin.sym} -600 -200 0 0 {name=p1 lab=d}
 C {lab_pin.sym} -600 -200 0 0 {name=l1 lab=d}
 C {ipin.sym} -600 -120 0 0 {name=p2 lab=clk}
@@ -29,6 +32,11 @@ C {lab_pin.sym} -20 0 0 0 {name=l8 lab=clk}
 C {lab_pin.sym} 20 -30 0 0 {name=l9 lab=m}
 C {lab_pin.sym} 20 30 0 0 {name=l10 lab=d}
 C {lab_pin.sym} 20 0 0 0 {name=l11 lab=vss}
+C {pmos_lvt.sym} 0 -140 0 0 {name=N8 nfin=1 l=20n}
+C {lab_pin.sym} -20 -140 0 0 {name=l50 lab=clkb}
+C {lab_pin.sym} 20 -170 0 0 {name=l51 lab=m}
+C {lab_pin.sym} 20 -110 0 0 {name=l52 lab=d}
+C {lab_pin.sym} 20 -140 0 0 {name=l53 lab=vdd}
 C {pmos_lvt.sym} 200 0 0 0 {name=N2 nfin=1 l=20n}
 C {lab_pin.sym} 180 0 0 0 {name=l12 lab=m}
 C {lab_pin.sym} 220 -30 0 0 {name=l13 lab=vdd}

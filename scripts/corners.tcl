@@ -51,6 +51,15 @@ set ::crossing_table {
     fast_hot {process ff vdd 0.665 temp 125 param {cap_scale 1.15 cwire 0.15e-15 vt_sigma 0.020}}
 }
 
+# the highest band that the band search reaches, where coarse 0 is the fastest
+# ring the search visits
+set ::search_top_band {tt 2 ss 3 ff 1 slow_cold 2 fast_hot 2}
+
+proc search_top_band {corner} {
+    if {![dict exists $::search_top_band $corner]} { error "corners: no top band for corner $corner" }
+    return [dict get $::search_top_band $corner]
+}
+
 proc corner_get {corner} {
     set table [corner_table]
     if {[dict exists $table $corner]} { return [dict get $table $corner] }

@@ -19,13 +19,9 @@ proc fail {message} {
     exit 1
 }
 
-# the highest band that the band search reaches, where coarse 0 is the fastest
-# ring the search visits
-set top_band {tt 2 ss 3 ff 1 slow_cold 2 fast_hot 2}
 set band $opt(band)
 if {$band eq ""} {
-    if {![dict exists $top_band $corner]} { fail "no top band for corner $corner, give -band" }
-    set band [dict get $top_band $corner]
+    if {[catch {search_top_band $corner} band]} { fail "no top band for corner $corner, give -band" }
 }
 
 set text [read_text [file join $::root tb cells div.sp]]

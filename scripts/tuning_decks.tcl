@@ -11,6 +11,9 @@ set first_settle 2.0
 set window 1.5
 set edge 20e-12
 
+# a coarse step is 0.6 to 0.9% of the frequency near 4 GHz
+set coarse_step 0.0075
+
 # a bit switched off leaves its switch node floating, and the node takes
 # nanoseconds to pump to its level while the ring reads slightly fast; the
 # pairs are visited from the top down, so the lower code of every pair is
@@ -222,7 +225,7 @@ proc phase_deck {name band coarse fine} {
     # divider at count 1 with outp high, as in the loop bench
     append d [divider_state xdiv]
 
-    set saves {v(xdco.p2) v(xdco.n2) v(xdco.clk_master)}
+    set saves {v(xdco.p2) v(xdco.n2) v(xdco.clk_master) v(xdco.clk_master_b)}
     for {set i 0} {$i < 16} {incr i} {
         lappend saves v(u$i) v(xdco.ut$i) v(xdco.ud$i) v(xdco.udb$i)
     }
@@ -234,7 +237,7 @@ proc phase_deck {name band coarse fine} {
 proc fine_switch {name vdd} {
     set command [list python3 [file join $::root tb fine_switch.py] --data $name.txt --vdd $vdd --t0 $::phase_from --t1 $::phase_to \
         --high v(xdco.p2) --low v(xdco.n2) --u v(xdco.ud{}) --ub v(xdco.udb{}) \
-        --clock v(xdco.clk_master) --clock-edge fall --d v(u{}) --q v(xdco.ut{})]
+        --clock v(xdco.clk_master) --clock-edge fall --clock-late v(xdco.clk_master_b) --d v(u{}) --q v(xdco.ut{})]
     if {[catch {exec 2>@ stderr {*}$command} out]} {
         puts stderr "tuning: fine_switch.py on $name failed"
         exit 1

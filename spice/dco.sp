@@ -35,26 +35,32 @@ Nmaster_na clk_master p3 master_low vss nmos_lvt nfin=4 l=20n asej=1.836e-15 ade
 Nmaster_nb clk_master p1 master_low vss nmos_lvt nfin=4 l=20n asej=1.836e-15 adej=1.836e-15 psej=3.52e-07 pdej=3.52e-07
 Nmaster_nr master_low rst_n vss vss nmos_lvt nfin=4 l=20n asej=1.836e-15 adej=1.836e-15 psej=3.52e-07 pdej=3.52e-07
 
+* complement of the master clock for the pass pmos, taken from clk_master so
+* that p3 and p1 carry no more load: two fins drive 16 gate pmos, where four
+* would add half again to the master clock's load and shorten its opening
+Nmaster_bp clk_master_b clk_master vdd vdd pmos_lvt nfin=2 l=20n asej=9.18e-16 adej=9.18e-16 psej=1.76e-07 pdej=1.76e-07
+Nmaster_bn clk_master_b clk_master vss vss nmos_lvt nfin=2 l=20n asej=9.18e-16 adej=9.18e-16 psej=1.76e-07 pdej=1.76e-07
+
 * n1 takes the load that the master clock puts on p1
 Nbalance_p balance n1 vdd vdd pmos_lvt nfin=4 l=20n asej=1.836e-15 adej=1.836e-15 psej=3.52e-07 pdej=3.52e-07
 Nbalance_n balance n1 vss vss nmos_lvt nfin=4 l=20n asej=1.836e-15 adej=1.836e-15 psej=3.52e-07 pdej=3.52e-07
 
-xphase0 u0 clk_master clk_slave clk_slave_b ut0 vdd vss phase_ff
-xphase1 u1 clk_master clk_slave clk_slave_b ut1 vdd vss phase_ff
-xphase2 u2 clk_master clk_slave clk_slave_b ut2 vdd vss phase_ff
-xphase3 u3 clk_master clk_slave clk_slave_b ut3 vdd vss phase_ff
-xphase4 u4 clk_master clk_slave clk_slave_b ut4 vdd vss phase_ff
-xphase5 u5 clk_master clk_slave clk_slave_b ut5 vdd vss phase_ff
-xphase6 u6 clk_master clk_slave clk_slave_b ut6 vdd vss phase_ff
-xphase7 u7 clk_master clk_slave clk_slave_b ut7 vdd vss phase_ff
-xphase8 u8 clk_master clk_slave clk_slave_b ut8 vdd vss phase_ff
-xphase9 u9 clk_master clk_slave clk_slave_b ut9 vdd vss phase_ff
-xphase10 u10 clk_master clk_slave clk_slave_b ut10 vdd vss phase_ff
-xphase11 u11 clk_master clk_slave clk_slave_b ut11 vdd vss phase_ff
-xphase12 u12 clk_master clk_slave clk_slave_b ut12 vdd vss phase_ff
-xphase13 u13 clk_master clk_slave clk_slave_b ut13 vdd vss phase_ff
-xphase14 u14 clk_master clk_slave clk_slave_b ut14 vdd vss phase_ff
-xphase15 u15 clk_master clk_slave clk_slave_b ut15 vdd vss phase_ff
+xphase0 u0 clk_master clk_master_b clk_slave clk_slave_b ut0 vdd vss phase_ff
+xphase1 u1 clk_master clk_master_b clk_slave clk_slave_b ut1 vdd vss phase_ff
+xphase2 u2 clk_master clk_master_b clk_slave clk_slave_b ut2 vdd vss phase_ff
+xphase3 u3 clk_master clk_master_b clk_slave clk_slave_b ut3 vdd vss phase_ff
+xphase4 u4 clk_master clk_master_b clk_slave clk_slave_b ut4 vdd vss phase_ff
+xphase5 u5 clk_master clk_master_b clk_slave clk_slave_b ut5 vdd vss phase_ff
+xphase6 u6 clk_master clk_master_b clk_slave clk_slave_b ut6 vdd vss phase_ff
+xphase7 u7 clk_master clk_master_b clk_slave clk_slave_b ut7 vdd vss phase_ff
+xphase8 u8 clk_master clk_master_b clk_slave clk_slave_b ut8 vdd vss phase_ff
+xphase9 u9 clk_master clk_master_b clk_slave clk_slave_b ut9 vdd vss phase_ff
+xphase10 u10 clk_master clk_master_b clk_slave clk_slave_b ut10 vdd vss phase_ff
+xphase11 u11 clk_master clk_master_b clk_slave clk_slave_b ut11 vdd vss phase_ff
+xphase12 u12 clk_master clk_master_b clk_slave clk_slave_b ut12 vdd vss phase_ff
+xphase13 u13 clk_master clk_master_b clk_slave clk_slave_b ut13 vdd vss phase_ff
+xphase14 u14 clk_master clk_master_b clk_slave clk_slave_b ut14 vdd vss phase_ff
+xphase15 u15 clk_master clk_master_b clk_slave clk_slave_b ut15 vdd vss phase_ff
 
 * band drivers
 xdrvb0 b0 bd0 bd0_n vdd vss band_drv
@@ -180,6 +186,7 @@ cw_clk_slave clk_slave vss {cwire*cap_scale}
 cw_clk_slave_b clk_slave_b vss {cwire*cap_scale}
 cw_slave_low slave_low vss {cwire*cap_scale}
 cw_clk_master clk_master vss {cwire*cap_scale}
+cw_clk_master_b clk_master_b vss {cwire*cap_scale}
 cw_master_high master_high vss {cwire*cap_scale}
 cw_master_low master_low vss {cwire*cap_scale}
 cw_balance balance vss {cwire*cap_scale}

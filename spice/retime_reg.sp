@@ -3,12 +3,12 @@
 * clock phases
 * reset holds the master closed and the slave open, so the reset node of every
 * flop meets no fight and the release itself never makes a capture edge
-* nand of four fins, drives the 25 slave gates and the phase inverter
+* nand of four fins, drives the 25 slave passes, the 25 master pmos and the phase inverter
 Nclk_pa clkb clk_mod vdd vdd pmos_lvt nfin=4 l=20n asej=1.836e-15 adej=1.836e-15 psej=3.52e-07 pdej=3.52e-07
 Nclk_pb clkb rst_n vdd vdd pmos_lvt nfin=4 l=20n asej=1.836e-15 adej=1.836e-15 psej=3.52e-07 pdej=3.52e-07
 Nclk_na clkb clk_mod nand vss nmos_lvt nfin=4 l=20n asej=1.836e-15 adej=1.836e-15 psej=3.52e-07 pdej=3.52e-07
 Nclk_nb nand rst_n vss vss nmos_lvt nfin=4 l=20n asej=1.836e-15 adej=1.836e-15 psej=3.52e-07 pdej=3.52e-07
-* four fins drive the 25 master gates
+* four fins drive the 25 master nmos
 Nclk_p clk clkb vdd vdd pmos_lvt nfin=4 l=20n asej=1.836e-15 adej=1.836e-15 psej=3.52e-07 pdej=3.52e-07
 Nclk_n clk clkb vss vss nmos_lvt nfin=4 l=20n asej=1.836e-15 adej=1.836e-15 psej=3.52e-07 pdej=3.52e-07
 

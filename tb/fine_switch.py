@@ -95,9 +95,25 @@ def switch_figures(t, high, low, drives, vdd, t0, t1):
 
 # setup is the distance of a d edge from the clock edge after which q takes it,
 # hold its distance from the clock edge before that one; a d edge that q takes
-# a clock edge late reads a negative hold, one that q takes early a negative setup
-def capture_margins(t, d, clock, q, level, edge, t0, t1):
+# a clock edge late reads a negative hold, one that q takes early a negative setup.
+# A transmission gate shuts on its complement clock's opposite edge too, so
+# with late given, hold is read from the later of the two edges that shut it,
+# each within a quarter of the clock's period
+def capture_margins(t, d, clock, q, level, edge, t0, t1, late=None):
     clock_edges = crossings(t, clock, level, edge)
+    hold_edges = clock_edges
+    if late is not None:
+        late_edges = crossings(t, late, level, "rise" if edge == "fall" else "fall")
+        if len(clock_edges) < 2:
+            raise MeasureError("fewer than two clock edges")
+        reach = 0.25 * float(np.median(np.diff(clock_edges)))
+        hold_edges = []
+        for time in clock_edges:
+            near = late_edges[np.abs(late_edges - time) < reach]
+            if len(near) != 1:
+                raise MeasureError(f"{len(near)} complement clock edges near the clock edge at {time:.6g} s, expected one")
+            hold_edges.append(max(time, near[0]))
+        hold_edges = np.asarray(hold_edges)
     d_times, d_signs = edges(t, d, level)
     q_times, q_signs = edges(t, q, level)
     setup = []
@@ -109,20 +125,20 @@ def capture_margins(t, d, clock, q, level, edge, t0, t1):
         taken = q_times[(q_times > time) & (q_times < following) & (q_signs == sign)]
         if len(taken) == 0:
             raise MeasureError(f"d edge at {time:.6g} s never reaches q")
-        before = clock_edges[clock_edges < taken[0]]
-        if len(before) < 2:
+        before = clock_edges < taken[0]
+        if np.count_nonzero(before) < 2:
             raise MeasureError(f"no two clock edges before q moves at {taken[0]:.6g} s")
-        setup.append(before[-1] - time)
-        hold.append(time - before[-2])
+        setup.append(clock_edges[before][-1] - time)
+        hold.append(time - hold_edges[before][-2])
     return setup, hold
 
 
-def margin_figures(t, clock, flops, level, edge, t0, t1):
+def margin_figures(t, clock, flops, level, edge, t0, t1, late=None):
     """flops is a list of (d, q) per flop, all on one clock"""
     setup = []
     hold = []
     for d, q in flops:
-        flop_setup, flop_hold = capture_margins(t, d, clock, q, level, edge, t0, t1)
+        flop_setup, flop_hold = capture_margins(t, d, clock, q, level, edge, t0, t1, late)
         setup += flop_setup
         hold += flop_hold
     if not setup:
@@ -143,7 +159,8 @@ def _switch(args):
     figures = switch_figures(t, column(table, args.high), column(table, args.low), drives, args.vdd, args.t0, args.t1)
     if args.clock is not None:
         flops = list(zip(_units(table, args.d, args.units), _units(table, args.q, args.units)))
-        figures.update(margin_figures(t, column(table, args.clock), flops, args.vdd / 2, args.clock_edge, args.t0, args.t1))
+        late = column(table, args.clock_late) if args.clock_late is not None else None
+        figures.update(margin_figures(t, column(table, args.clock), flops, args.vdd / 2, args.clock_edge, args.t0, args.t1, late))
     return figures
 
 
@@ -159,6 +176,7 @@ def _parser():
     parser.add_argument("--ub", required=True, help="column of a unit's ub, {} for the unit")
     parser.add_argument("--clock", help="clock of the phase flops at their master")
     parser.add_argument("--clock-edge", choices=("rise", "fall"), default="fall", help="edge that closes the master")
+    parser.add_argument("--clock-late", help="complement clock of a transmission-gate master, whose opposite edge shuts its pmos")
     parser.add_argument("--d", help="column of a flop's d, {} for the unit")
     parser.add_argument("--q", help="column of a flop's q, {} for the unit")
     parser.add_argument("--units", type=int, default=UNITS)
@@ -169,6 +187,8 @@ def _checked(args):
     given = [value is not None for value in (args.clock, args.d, args.q)]
     if any(given) and not all(given):
         raise MeasureError("--clock, --d and --q go together")
+    if args.clock_late is not None and args.clock is None:
+        raise MeasureError("--clock-late needs --clock")
     return _switch(args)
 
 

@@ -182,6 +182,31 @@ def test_least_margins_over_flops_in_either_order(order):
     assert figures["phase_captures"] == 2
 
 
+LAG = 12e-12
+CLOCK_B = ramp(T, 0.0, np.sort(np.concatenate([CLOCK_FALLS, CLOCK_FALLS[:-1] + PERIOD / 2])) + LAG)
+
+
+def test_complement_clock_shortens_hold_alone():
+    d, q = flop(1030e-12, 1115e-12)
+    setup, hold = fine_switch.capture_margins(T, d, CLOCK, q, VDD / 2, "fall", 0.0, T[-1], CLOCK_B)
+    assert setup == [pytest.approx(70e-12, abs=0.1e-12)]
+    assert hold == [pytest.approx(180e-12 - LAG, abs=0.1e-12)]
+
+
+def test_complement_clock_leading_leaves_hold_to_the_clock():
+    early = ramp(T, 0.0, np.sort(np.concatenate([CLOCK_FALLS, CLOCK_FALLS[:-1] + PERIOD / 2])) - LAG)
+    d, q = flop(1030e-12, 1115e-12)
+    setup, hold = fine_switch.capture_margins(T, d, CLOCK, q, VDD / 2, "fall", 0.0, T[-1], early)
+    assert setup == [pytest.approx(70e-12, abs=0.1e-12)]
+    assert hold == [pytest.approx(180e-12, abs=0.1e-12)]
+
+
+def test_complement_clock_that_never_moves_fails():
+    d, q = flop(1030e-12, 1115e-12)
+    with pytest.raises(fine_switch.MeasureError, match="0 complement clock edges"):
+        fine_switch.capture_margins(T, d, CLOCK, q, VDD / 2, "fall", 0.0, T[-1], np.zeros_like(T))
+
+
 def test_d_never_reaching_q_fails():
     d, _ = flop(1030e-12, 1115e-12)
     with pytest.raises(fine_switch.MeasureError, match="never reaches q"):
@@ -229,3 +254,9 @@ def test_cli_clock_without_flops_fails():
     result = run_cli(CASES / "switch.txt", "--clock", "v(clock)")
     assert result.returncode == 1
     assert "go together" in result.stderr
+
+
+def test_cli_complement_clock_alone_fails():
+    result = run_cli(CASES / "switch.txt", "--clock-late", "v(clock)")
+    assert result.returncode != 0
+    assert "--clock-late needs --clock" in result.stderr

@@ -1,0 +1,39 @@
+Retiming flop master
+====================
+
+The mismatch bench's first run at ss found the retiming flops' master node
+(one-fin nmos pass, open while clk_mod is high) too close to its reader at
+slow_cold. Over 200 samples the held high cleared the master inverter's trip
+point by 118.5 mV on average with a spread of 26.4 mV, 4.49 standard
+deviations in retime_ff and 4.50 in retime_ff_set, under the project's 4.5
+(``tclsh scripts/mismatch_bench.tcl -corner ss``, slow_cold point). No
+sample failed. The slave's held high, also behind a one-fin nmos, cleared its
+reader by 5.44 standard deviations.
+
+Cause: the same threshold drop as in the phase flop (note on the phase flop
+master). The retiming flop's longer opening lets the weak high settle, but
+not rise above vdd less the threshold.
+
+Fix: the master is a one-fin transmission gate whose pmos takes the
+register's own ``clkb``, so the register's clock drivers take 25 more gates
+on ``clkb`` and no new net. The slave keeps its single nmos, which clears its
+reader by over 5 standard deviations, and a pmos there would add 25 more
+devices to every transistor loop deck. While ``clkb`` falls the master's pmos
+starts to conduct before the slave's nmos has shut, so d reaches the slave for
+a fraction of that edge. d is then still the value taken at the falling edge
+as long as the logic's outputs move later than that overlap after the rising
+clk_mod edge; the loop decks give the logic 200 ps of clock-to-output, and the
+flow's timing of the outputs does not check this overlap.
+
+Results, schematic: at slow_cold the master node now clears its reader by 22.0
+and 24.1 standard deviations in retime_ff and retime_ff_set, and the slave's
+weak high, by 5.42 and 5.18, is the least margin of the retiming flops
+(``tclsh scripts/mismatch_bench.tcl -corner ss`` on commit 65b5a0d, slow_cold
+point, the same in the CI run of commit 731f18d). The change adds 25
+devices to the retiming register.
+
+Open: the register's timing deck (``tb/cells/retime_window.sp``) at ff with a
+400 MHz clk_mod stops on timestep too small at 9.93 ns under trap with the
+transmission-gate master, where the single-nmos master ran through; a copy
+of the deck with gear integration reads setup and hold margins of 1047 and
+1448 ps. The cause was not looked for, and the item is on the pending list.
