@@ -4,7 +4,7 @@ RTL := $(wildcard rtl/*.sv)
 XSCHEM := xschem --rcfile cells/xschemrc -n -s -q -x --tcl 'set undo_type memory'
 CORNER ?= tt
 
-.PHONY: all setup cells rtl test loop loop_fine loop_therm dither_offset dco startup model logic power output flow signoff plots clean wireload crossings datasheet ring_noise divider_sweep
+.PHONY: all setup cells rtl test loop loop_fine loop_therm dither_offset dco startup model logic power output mismatch flow signoff plots clean wireload crossings datasheet ring_noise divider_sweep
 
 all: cells rtl
 
@@ -67,6 +67,11 @@ power: setup all
 output: setup all
 	tclsh scripts/output_bench.tcl -corner $(CORNER)
 
+# the clocked cells under mismatch at the corner and, at ss and ff, at the
+# crossing at the other end of the temperature range
+mismatch: setup all
+	tclsh scripts/mismatch_bench.tcl -corner $(CORNER)
+
 # the divider on the ring at the top code of the search, with the logic's
 # reading of {fb, clk_mod, div4} swept across a divider cycle; needs no logic
 divider_sweep: setup cells
@@ -76,7 +81,7 @@ flow: setup
 	tclsh flow/run.tcl
 
 signoff: setup all
-	signoff run -j 21 signoff/bbpll.toml
+	signoff run -j 24 signoff/bbpll.toml
 
 clean:
 	rm -rf build

@@ -26,7 +26,10 @@ set opt(settle_band) 15e-12
 set opt(cycles_a) 36
 set opt(cycles_b) 36
 set opt(cycles_d) 36
-set opt(cycles_c) 12
+# run C: the gear shift comes in cycle 2 and the mode switch in cycle 6, and
+# over the last 3 cycles of 12 no pulse was shorter than before (CI of commit
+# 51a3b73, every corner)
+set opt(cycles_c) 9
 set opt(step) 2e-12
 set opt(klu) 1
 set opt(dithered) 1
@@ -44,7 +47,9 @@ parse_options loop_bench opt $argv
 set ::jobs $opt(jobs)
 set ::step $opt(step)
 set ::klu $opt(klu)
-# the dithered runs: 72 ns, fitted from 12 ns on, after the plates settle
+# the dithered runs: 72 ns, fitted from 12 ns on, after the plates settle;
+# cut to 60 ns they move the preset by 0.003 to 0.006 unit, as much as
+# preset_error has left of its limit, so they keep their full length
 set ::dither_stop 72e-9
 set ::dither_fit_from 12e-9
 lassign [bench_setup loop $opt(corner) $opt(dir) [split $opt(params) ,]] corner dir vdd

@@ -23,9 +23,6 @@ set seeds 20
 set phases 8
 set enable_edge 15e-12
 
-# a coarse step is 0.6 to 0.9% of the frequency near 4 GHz
-set coarse_step 0.0075
-
 # the ring starts from its preset state and settles within a cycle, and the
 # output path within 100 ps
 set frequency_stop 1.25e-9
