@@ -69,6 +69,9 @@ other), so no node of the fine bank floats. The unit enables pass from the
 retiming register through flops clocked by the ring itself, whose slave opens
 one ring stage after p2 rises, so the units switch in the middle of p2's high
 plateau at every corner (note on switching the fine units at a ring phase).
+The phase flops' and the retiming flops' masters are one-fin transmission
+gates, so that a held high does not rest on a single nmos's threshold drop
+(notes on the phase flop master and the retiming flop master).
 Each coarse row's switch net carries a diode-connected nmos of two fins a
 cell, which clamps an off net's tops as its own switch clamps its dips, so no
 coarse net floats and the ring settles within the tuning decks' dwell after a
@@ -708,6 +711,71 @@ detector deck's from its rerun on the centred detector (``tclsh
 scripts/rerun.tcl -name det_final -corners "tt ss ff slow_cold fast_hot"
 -benches deck:tb/cells/bbpd_sweep.sp``, at the loop's 2 ps step).
 
+Clocked cells under mismatch
+----------------------------
+
+The mismatch bench (``scripts/mismatch_bench.tcl``) runs every cell that
+passes or holds a level through a single device, 200 samples of each with
+their own clock drivers and data stage, every device's threshold offset drawn
+at 20 mV over the root of its fin count (seeds 1 to 5, one a cell). A sample's
+margin is the least distance of a held node from its reader's trip point over
+the hold, read against a pair of trip devices that carry the reader's
+offsets, and a cell's figure is the mean of the margins over their spread, at
+its worst capture. The phase flop and the clock gate run at 4.8 GHz, from
+trapezoid ring phases with the edges of the ring near that frequency, the TSPC
+stage at the fastest ring of the search and the retiming flops at that ring
+divided by 8.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 15 15 15 15 15
+
+   * - Cell: margin in standard deviations
+     - tt
+     - ss
+     - ff
+     - slow_cold
+     - fast_hot
+   * - phase_ff
+     - 25.1
+     - 21.2
+     - 25.8
+     - 10.5
+     - 21.7
+   * - retime_ff
+     - 8.2
+     - 9.7
+     - 7.9
+     - 5.4
+     - 10.8
+   * - retime_ff_set
+     - 7.8
+     - 9.3
+     - 7.5
+     - 5.2
+     - 10.4
+   * - tspc_div2
+     - 10.3
+     - 9.8
+     - 10.9
+     - 12.0
+     - 12.8
+   * - clk_gate latch
+     - 34.6
+     - 32.1
+     - 38.1
+     - 34.2
+     - 30.5
+
+No sample failed at any point, and the rows mismatch_failures and
+mismatch_margin (at least 4.5) are met (``tclsh scripts/mismatch_bench.tcl
+-corner CORNER`` on commit 65b5a0d, schematic; the CI run of commit 731f18d,
+before the phase flop's and clock gate's decks took the edges of the ring near
+4.8 GHz, read the same retiming figures and the others within 3.3 standard
+deviations of these).
+The retiming flop's slave, a single nmos, gives the least margin, at
+slow_cold.
+
 Power
 -----
 
@@ -798,7 +866,7 @@ Verification
 ------------
 
 ``signoff run signoff/bbpll.toml`` runs every bench at tt, ss and ff and holds
-each figure to its row. Four slips are planted in copies of the project, each
+each figure to its row. Five slips are planted in copies of the project, each
 by a patch in ``tests/faults``, and each must turn a passing row into a failing
 one.
 
@@ -812,8 +880,12 @@ one.
    * - fine_unit_small
      - the fine unit capacitor typed as 0.07 fF for 0.17 fF and copied to all
        16 units, so each unit switches about a fifth less load
-     - lock_time; with the earlier fine bank, two of eight model starts ended
-       in cal_fail at tt (12 us); not run on the present bank
+     - aimed at lock_time, which it does not break: 4.71, 4.88 and 4.35 us
+       worst of 8 at tt, ss and ff against 4.45, 4.58 and 3.75 us without it
+       (faults phase of the CI run of commit 51a3b73), a listed miss
+   * - fine_unit_digit
+     - the same capacitor typed as 0.017 fF, a dropped digit
+     - lock_time at tt, 7.03 us in the same run
    * - register_msb_clears
      - the coarse MSB flop of the retiming register copied from the clearing
        bit 5, so reset loads coarse code 0
@@ -827,8 +899,9 @@ one.
        a whole period, in the flow's constraints
      - ``tests/test_constraints.py``, which requires the falling edge
 
-The first two are circuit slips, and the first moves a row of the model. The
-figures of the caught rows come from runs of the patched copies at tt before
-the sign-off run. In the sign-off run of commit 2d15bc1 the last three were
-caught. fine_unit_small was not counted, because lock_time already fails at ss
-without it, and it stays on the pending list until that row passes.
+The first three are circuit slips, and the second moves a row of the model.
+The figures of register_msb_clears and integral_unconfirmed come from runs of
+the patched copies at tt before the sign-off run. In the CI run of commit
+51a3b73 four of the five were caught; fine_unit_small stays on the pending
+list as a miss, since smaller units lower the jitter figures instead of
+slowing the lock past its row (note on the model fault).

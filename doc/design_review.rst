@@ -703,6 +703,66 @@ will cover them.
        the search and monitor, then the logic's timing, then the tracking
        gear and sign-off.
      - This work is the first of the five.
+   * - DR-45
+     - A reference loss in the search is flagged 9.16 to 13.32 reference
+       periods after the last edge, against the specification's 8 in every
+       state; a clk_mod monitor cannot meet 8 periods below a clk_mod ratio
+       of about 1.
+     - high
+     - A loss detector for the search whose delay does not follow clk_mod.
+     - Not yet covered: the logic bench's loss cases in the search, which fail
+       (pending row bbpll:spec:logic_bench).
+   * - DR-46
+     - The phase flop's master was a one-fin nmos pass whose weak high at
+       slow_cold lies about 60 mV over the next trip point; 3 of 300 samples
+       failed under the specified mismatch, and no clocked cell but the output
+       buffer had been run under mismatch.
+     - high
+     - Every cell that passes or holds a level through one device run under
+       mismatch at tt, ss, ff, slow_cold and fast_hot at its hardest
+       condition; the phase flop's master passes a full level.
+     - The mismatch bench (``scripts/mismatch_bench.tcl``, rows
+       mismatch_failures and mismatch_margin) runs phase_ff, retime_ff,
+       retime_ff_set, tspc_div2 and the clock gate's latch, 200 samples each
+       with their clock and data drivers (note on the phase flop master, note
+       on the retiming flop master).
+   * - DR-47
+     - A few hundred samples with no failure cannot see a 0.2% failure rate,
+       clock drivers shared by 16 flops are drawn only about 19 times, and a
+       d held over several openings hides a flop that needs two.
+     - high
+     - Each sample draws its own clock drivers; each change of d is taken in
+       the first opening after it moves; each cell's margin in standard
+       deviations must be at least 4.5 beside no failing sample.
+     - The mismatch bench: every sample has its own clock gates and data
+       stage, d changes once before the opening that must take it, and
+       mismatch.margin_sigma is the least mean over spread of a held node's
+       margin over its reader's trip point.
+   * - DR-48
+     - A level restorer on the phase flop's master must be overwritten
+       through two one-fin nmos in series on every write of a 0, and a bench
+       that drives d from a source tests the pass alone.
+     - medium
+     - The master a transmission gate with its complement clock from
+       clk_master; the bench drives d through the register's real output
+       stage and its wire.
+     - The mismatch bench drives the phase flop's d through a retime_ff and
+       the logic's output resistance; the dco bench's fine_switch,
+       phase_setup and phase_hold on the transmission-gate master.
+   * - DR-49
+     - The reference monitor keeps the old code's expected gap and limits
+       through its relearning after a code change.
+     - medium
+     - Every code change clears the limits with what was learned.
+     - Not yet covered: loss cases after a band step and a large coarse step
+       in the logic bench (pending row monitor_relearn).
+   * - DR-50
+     - A reference that stops for 20 periods every 300 holds the search
+       forever, since each loss restart clears the watchdog.
+     - medium
+     - The watchdog runs over the whole search through loss restarts.
+     - Not yet covered: a logic bench case with a reference that comes and
+       goes (pending row search_watchdog_loss).
    * - S-01
      - The fine bank, coarse bank, coarse cell, unit driver and clock gate
        were sheets written by a script, every device in a grid of labels.

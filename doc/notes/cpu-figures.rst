@@ -65,3 +65,106 @@ aimed at and close to the 75 allowed. The run was stopped in its faults phase
 once the spec phase had given every figure. Run D's figure has no row, so it
 left CI: ``make loop_therm CORNER=...`` runs it alone, and its figures in the
 README come from that CI run's logs.
+
+Wall time of earlier CI runs
+----------------------------
+
+The README gives the last CI run's times. The earlier runs, each ``.ci/run``
+on a fresh clone with 8 cores, were these:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 68
+
+   * - Commit
+     - Wall time
+     - What the run showed
+   * - 731f18d
+     - 4174 s
+     - 3384 s on the benches and 788 s on the faults, SIGNOFF OPEN with 36 of
+       37 rows and 4 of 5 faults, with the mismatch bench (about 22 CPU
+       minutes over its three corners) and the 43 devices of the
+       transmission-gate masters in every ring and loop deck; the last run,
+       in the README.
+   * - 51a3b73
+     - 4136 s
+     - 3097 s on the benches and 1037 s on the planted faults, with the tests
+       beside them (614 passed), SIGNOFF OPEN with 34 of 35 rows and 4 of 5
+       faults. The loop runs took 1100 to 1220 s of CPU each where the same
+       decks took 825 to 902 s in the run of commit e7658a9, run A giving the
+       same figures to every digit, so most of the added time was the
+       machine's. The tests took 2044 s of wall time at ``nice -n 10`` beside
+       the benches; alone they take about 2 minutes (``pytest --durations``
+       on commit c0e92c3: 119 s, the slowest test 14.6 s).
+   * - 3004c87
+     - stopped
+     - run D still in the loop bench and other runs sharing the machine; the
+       benches alone took 5184 s, which is why run D left CI (above).
+   * - e7658a9
+     - 3218 s
+     - 2483 s on the benches and 733 s on the faults.
+   * - b9ea796
+     - 3250 s on the benches
+     - the loop bench's static run beside the dithered pair then left CI
+       (``make dither_offset``, about 500 s of CPU a corner), and the routed
+       flow now closes timing in 1390 s in CI where it had spent 2315 s
+       repairing the modulator's path.
+   * - 2d4d0fd
+     - 4547 s
+     - the landing CI passed on the landing machine in about 76 minutes, over
+       the 75 allowed, which is why that time was cut; the flow then started
+       with every other bench and ended after 23 minutes.
+   * - 1d98e45
+     - 3883 s
+     - with one fault fewer.
+   * - b7f1ae0
+     - 3367 s
+     - in a later run every ngspice process took 10 to 30% more CPU for the
+       same decks, so the wall time moves with the machine by about that much.
+   * - 8465f76
+     - stopped
+     - ``signoff run`` starts as many commands as it is given cores, so with
+       the default of 8 the flow began only after 38 minutes, and the run was
+       on course for about 80 minutes. CI has since called ``signoff run`` with
+       as many slots as there are bench commands, and the priorities decide
+       the cores.
+   * - e750423
+     - failed after 4472 s
+     - the power bench, then at ``nice -n 10``, was starved past its
+       55-minute time-out (note on the power bench's time-out).
+   * - 9ae2fd8
+     - over 7200 s
+     - its spec phase alone took 6116 s; its logs were not kept, so the cause
+       is not known beyond the flow's late start.
+
+CPU under a loaded machine
+--------------------------
+
+The detector's sweep deck of the loop bench took 64.5 s of CPU alone, 63 to
+68 s with six copies running beside two other ngspice processes, and 68.9 s
+on average with fourteen copies beside those two (twice as many processes as
+cores), so running more processes than cores costs about 7% more CPU for the
+same deck (deck from the CI run of commit 51a3b73 at tt, run on this machine
+while writing this note). The same deck took 95.7 s in the CI run of commit
+3004c87, which shared the machine with other runs, so the larger swings come
+from the machine rather than from the number of processes.
+
+What CI time can be cut
+-----------------------
+
+The tests took 36 minutes of wall time in CI only because they run at the
+lower priority beside the benches; alone they take about 2 minutes and run
+no ngspice, so no bench work can be moved out of them. The loop bench's
+dithered pair, 72 ns each and about 1100 s of CPU a corner, was cut in length
+on the records of the CI run of commit 51a3b73 and measured again: ending at
+36, 42, 48, 54 and 60 ns instead of 72 ns, the preset moved by 14 to 17, 3 to
+23, 3 to 8, 3 to 10 and 3 to 6 thousandths of a unit at tt, ss and ff, where
+preset_error had 0.0017 to 0.0031 unit left of its 1/128, and starting the
+fit at 2 to 8 ns instead of 12 ns moved it by up to 0.014 unit, so the pair
+keeps its length. On the same records run A settles inside the 10 ps lock
+band from cycle 22, 27 and 13 at tt, ss and ff, so ss needs 35 of the 36
+cycles for its last 8 to hold lock, and the 36 stay. Run C's pulses lay
+between 49.25% and 49.92% throughout, and none of the last three of its 12
+cycles was shorter than before, so run C now runs 9 cycles, 3 after the mode
+switch (about 100 s of CPU a corner). CI therefore stays over the 60 minutes
+aimed at, and the item is on the pending list.

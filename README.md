@@ -21,7 +21,7 @@ pontstack-clock is the clock IP of a stacked-memory PHY: a bang-bang digital PLL
 
 ## Results
 
-Every figure below is from schematic simulation (no analog layout exists; the logic's layout comes from the stock OpenROAD flow) and names the command that reproduces it. Each table names its run: the closed-loop and phase-domain model tables come from the CI run of commit 3004c87, the power and flow tables from the CI run of commit 51a3b73 (`.ci/run` on a fresh clone with an empty HOME), the oscillator table from the dco bench runs of commit 742b791, which that CI run repeated, and the other tables, unless they say otherwise, from the CI run of commit 2d15bc1 on the earlier bank, and CPU figures are the user and system time of each ngspice process, from `/usr/bin/time`. `make dco`, `make startup` and `make loop` run one bench at the corner given by `CORNER` (tt by default), and `signoff run signoff/bbpll.toml` runs every bench at tt, ss and ff.
+Every figure below is from schematic simulation (no analog layout exists; the logic's layout comes from the stock OpenROAD flow) and names the command that reproduces it. Each table names its run: the closed-loop, phase-domain model, mismatch, output and power tables come from the CI run of commit 731f18d (`.ci/run` on a fresh clone with an empty HOME), the flow table from the CI run of commit 51a3b73, the oscillator table from the dco bench runs of commit 742b791 with the rows that the CI run of commit 731f18d moved marked, and the other tables, unless they say otherwise, from the CI run of commit 2d15bc1 on the earlier bank, and CPU figures are the user and system time of each ngspice process, from `/usr/bin/time`. `make dco`, `make startup` and `make loop` run one bench at the corner given by `CORNER` (tt by default), and `signoff run signoff/bbpll.toml` runs every bench at tt, ss and ff.
 
 ### Oscillator range
 
@@ -44,17 +44,17 @@ The plot is made by `make plots` from the tuning table of the dco bench at tt.
 | Highest frequency the search can visit | at most 10 GHz planned | 9.06 GHz | 7.28 GHz | 8.89 GHz |
 | Largest move of the frequency over the 150 ns after the 4 GHz code's off coarse bits switch off, from the tuning decks' first window (coarse_creep, the project's row) | 1/64 unit | 0.0029 unit | 0.0053 unit | 0.0017 unit |
 | Fine plates settled from 0 V at the start of that run, lowest plate voltage | within the first code's dwell, not below -0.15 V | 0.32 ns, -0.020 V | 0.59 ns, -0.015 V | 0.24 ns, -0.025 V |
-| Largest distance of a switching fine unit's node from its holder's level (fine_switch, the project's row) | at most 10% of vdd | 3.19% | 2.83% | 2.99% |
-| Phase flops' setup and hold, from the register's unit bits (phase_setup, phase_hold, the project's rows) | above 0 | 184 and 53 ps | 143 and 90 ps | 214 and 27 ps |
-| ngspice CPU of the dco bench, in CI | 10 min planned | 1286 s | 1456 s | 1425 s |
+| Largest distance of a switching fine unit's node from its holder's level (fine_switch, the project's row; CI run of commit 731f18d) | at most 10% of vdd | 3.20% | 2.84% | 3.00% |
+| Phase flops' setup and hold, from the register's unit bits, hold to the complement clock's rise (phase_setup, phase_hold, the project's rows; CI run of commit 731f18d) | above 0 | 176 and 46 ps | 133 and 82 ps | 209 and 22 ps |
+| ngspice CPU of the dco bench, in CI (commit 731f18d) | 10 min planned | 1342 s | 1530 s | 1459 s |
 
-Each coarse row's holder clamps an off switch net's tops as the row's own switch clamps its dips, so the net returns to its level within a cycle or two, and the drivers of bits 5 and 6 are repeated two and four times, so that a step of those bits settles within band 3's dwell at ss; with one driver each the tuning decks read the carries of bits 5 and 6 at ss while they still switched. The fine unit enables pass from the retiming register through 16 phase flops in the dco (`cells/phase_ff.sch`), whose master closes on a quarter-period pulse of p3 and p1, clear of the corner spread of the register's output timing, and whose slave opens on n3's fall, so every unit switches in the middle of p2's high plateau. The dco bench runs the units through the register, clocked by div16, and the phase flops at the 4 GHz point, rotating them by the fine code every clk_mod period. At the crossings (`make crossings`, commit 742b791) the dco bench gives band_overlap and fine_span of 0.436 and 1.772 at slow_cold and 0.382 and 1.619 at fast_hot, creep of 0.0091 and 0.0008 unit, fine_switch of 1.03% and 5.08% of vdd, and phase setup and hold of 164 and 63 ps and 188 and 52 ps. With 0.30 fF on every local net the creep reads 0.0039 and 0.0013 unit at tt and ff but 0.077 unit at ss, where the doubled wire slows the release again (`doc/notes/coarse-holder.rst`); the creep row is judged at the specification's wire load. The fine span moves with the corner, because the transmission gate's channel and junctions, part of every unit, do not follow the capacitor spread (`doc/notes/fine-plates.rst`). The divider divides by exactly 16 at the highest frequency each corner's search can visit, 9.66 GHz at tt and 7.69 GHz at ss (`tclsh scripts/sim.tcl -corner CORNER -param band=N tb/cells/div.sp`, run on the earlier ring of commit 2d15bc1), and 9.51 GHz at ff.
+Each coarse row's holder clamps an off switch net's tops as the row's own switch clamps its dips, so the net returns to its level within a cycle or two, and the drivers of bits 5 and 6 are repeated two and four times, so that a step of those bits settles within band 3's dwell at ss; with one driver each the tuning decks read the carries of bits 5 and 6 at ss while they still switched. The fine unit enables pass from the retiming register through 16 phase flops in the dco (`cells/phase_ff.sch`), whose master, a one-fin transmission gate whose pmos takes clk_master_b from an inverter on clk_master (`doc/notes/phase-flop-master.rst`), closes on a quarter-period pulse of p3 and p1, clear of the corner spread of the register's output timing, and whose slave opens on n3's fall, so every unit switches in the middle of p2's high plateau. The dco bench runs the units through the register, clocked by div16, and the phase flops at the 4 GHz point, rotating them by the fine code every clk_mod period. At the crossings (`make crossings`, commit 742b791) the dco bench gives band_overlap and fine_span of 0.436 and 1.772 at slow_cold and 0.382 and 1.619 at fast_hot, creep of 0.0091 and 0.0008 unit, fine_switch of 1.03% and 5.08% of vdd, and phase setup and hold of 164 and 63 ps and 188 and 52 ps. With 0.30 fF on every local net the creep reads 0.0039 and 0.0013 unit at tt and ff but 0.077 unit at ss, where the doubled wire slows the release again (`doc/notes/coarse-holder.rst`); the creep row is judged at the specification's wire load. The fine span moves with the corner, because the transmission gate's channel and junctions, part of every unit, do not follow the capacitor spread (`doc/notes/fine-plates.rst`). The divider divides by exactly 16 at the highest frequency each corner's search can visit, 9.66 GHz at tt and 7.69 GHz at ss (`tclsh scripts/sim.tcl -corner CORNER -param band=N tb/cells/div.sp`, run on the earlier ring of commit 2d15bc1), and 9.51 GHz at ff.
 
-The figures of this table come from `tclsh scripts/dco_bench.tcl -corner CORNER` on commit 742b791 (schematic), run outside CI, and the CI run of commit 1d98e45 (`.ci/run` on a fresh clone) printed the same figures at every corner, with the CPU given in the last row.
+The figures of this table come from `tclsh scripts/dco_bench.tcl -corner CORNER` on commit 742b791 (schematic), run outside CI, and the CI run of commit 731f18d (`.ci/run` on a fresh clone) printed the same range, overlap, span, step, unit and creep figures at every corner; the rows marked with that run moved with the transmission-gate master of the phase flops, whose hold is now read from clk_master_b's rise, an inverter delay after clk_master's fall.
 
 ### Divider sampling
 
-The search reads two fraction bits of its count from the divider's phase, sampled with reference-clocked flops as {fb, clk_mod, div4}, and takes the quarter of the clk_mod period as {~clk_mod, ~div4}. div4 is the divider's second stage buffered by eight inverters (16 devices, 803 in the analog top), so every div4 edge at a clk_mod edge comes after it. The divider bench (`make divider_sweep CORNER=...`, `scripts/divider_bench.tcl`) runs `tb/cells/div.sp` with the ring at coarse 0 in the highest band the search reaches and reads the three signals at half the supply every 0.25 ps over one divider cycle (`tb/divider_sweep.py`). The true quarter comes from the rising clk_mod edges. The bench fails if a reading is more than 1 LSB wrong, if a wrong reading lies a quarter of a quarter or more from a quarter boundary, if div4 leads a clk_mod edge or lags it by a quarter of a quarter, or if fb moves outside clk_mod's high half.
+The search reads two fraction bits of its count from the divider's phase, sampled with reference-clocked flops as {fb, clk_mod, div4}, and takes the quarter of the clk_mod period as {~clk_mod, ~div4}. div4 is the divider's second stage buffered by eight inverters (16 devices, 846 in the analog top), so every div4 edge at a clk_mod edge comes after it. The divider bench (`make divider_sweep CORNER=...`, `scripts/divider_bench.tcl`) runs `tb/cells/div.sp` with the ring at coarse 0 in the highest band the search reaches and reads the three signals at half the supply every 0.25 ps over one divider cycle (`tb/divider_sweep.py`). The true quarter comes from the rising clk_mod edges. The bench fails if a reading is more than 1 LSB wrong, if a wrong reading lies a quarter of a quarter or more from a quarter boundary, if div4 leads a clk_mod edge or lags it by a quarter of a quarter, or if fb moves outside clk_mod's high half.
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
@@ -70,20 +70,20 @@ The farthest wrong reading exceeds the largest lag because clk_mod's high half i
 
 ### Start-up and retiming register
 
-The retiming register has 7-device flops that reset or set asynchronously, so band 0, coarse 64 and fine code 7 are on the drivers while rst_n is low, although the ring is held still then and gives the register no clock. The register has 183 devices, against 255 for the first cut without reset. The phase flops behind it have no reset device: both their clocks are high while rst_n is low, so they pass the register's reset code, and register_reset now also reads fine code 7 at their outputs after powering them up at the other units.
+The retiming register has 8-device flops that reset or set asynchronously, so band 0, coarse 64 and fine code 7 are on the drivers while rst_n is low, although the ring is held still then and gives the register no clock. Their master is a one-fin transmission gate, whose pmos takes the register's own clkb (`doc/notes/retime-master.rst`). The register has 208 devices, against 255 for the first cut without reset. With the transmission-gate master the register deck at ff and 400 MHz stops on timestep too small at 9.93 ns under trap, the method every bench uses, where the single-nmos master of commit c0e92c3 ran through (1042 and 1448 ps); with `method=gear` in a copy of the deck it reads 1047 and 1448 ps, and the cause is not found yet (on the pending list). The other five runs are from the deck on commit 65b5a0d, outside CI. The phase flops behind it have no reset device: both their clocks are high while rst_n is low, so they pass the register's reset code, and register_reset now also reads fine code 7 at their outputs after powering them up at the other units.
 
 | Figure | Limit | tt | ss | ff | Command |
 |---|---|---|---|---|---|
 | Ring starts within 2 ns of reset release from its static state in bands 0 and 3 and through the register (ring_start, the project's own row) | 1 | 1 | 1 | 1 | `make startup` |
-| Slowest first edge after release | 2 ns | 0.329 ns | 0.520 ns | 0.214 ns | `make startup` |
-| Register shows the reset code from power-up states band 3 with coarse 0, band 0 with coarse 127 and band 3 with coarse 127 (register_reset, the project's own row) | 1 | 1 | 1 | 1 | `make startup` |
-| Register setup margin at 1.25 GHz and 400 MHz clk_mod | > 0 | 191 and 1041 ps | 194 and 1044 ps | 192 and 1042 ps | `tclsh scripts/sim.tcl -corner CORNER -param period=P tb/cells/retime_window.sp` |
-| Register hold margin at 1.25 GHz and 400 MHz clk_mod | > 0 | 599 and 1449 ps | 596 and 1446 ps | 598 and 1448 ps | the same |
-| ngspice CPU of the start-up bench in CI | | 137 s | 139 s | 108 s | `make startup` |
+| Slowest first edge after release (CI run of commit 731f18d) | 2 ns | 0.343 ns | 0.548 ns | 0.221 ns | `make startup` |
+| Register shows the reset code from power-up states band 3 with coarse 0, band 0 with coarse 127 and band 3 with coarse 127 (register_reset, the project's own row; the same in the CI run of commit 731f18d) | 1 | 1 | 1 | 1 | `make startup` |
+| Register setup margin at 1.25 GHz and 400 MHz clk_mod, transmission-gate master | > 0 | 196 and 1046 ps | 199 and 1049 ps | 197 ps, and 1047 ps with gear (trap stops) | `tclsh scripts/sim.tcl -corner CORNER -param period=P tb/cells/retime_window.sp` |
+| Register hold margin at 1.25 GHz and 400 MHz clk_mod, transmission-gate master | > 0 | 594 and 1444 ps | 591 and 1441 ps | 598 ps, and 1448 ps with gear (trap stops) | the same |
+| ngspice CPU of the start-up bench in CI (commit 731f18d) | | 257 s | 296 s | 226 s | `make startup` |
 
 ### Closed loop
 
-The loop bench (`make loop CORNER=...`, `scripts/loop_bench.tcl`) runs the whole transistor analog top with the logic in d_cosim (200 ps output delay, 10 ps input bridges, 15 ps output edges). Every deck of the bench runs at one maximum step, 2 ps with the KLU solver, because a simulated ring's frequency moves with the step. The bench first finds the band, coarse code and fine code for 4 GHz at a 250 MHz reference from pairs of static runs with the codes from sources. It then runs the ring for 72 ns with the modulator and DWA running through the retiming register at a fixed code (the tracking gear at gains of 2^-15 unit), half a unit either side of that static preset, and interpolates the dithered code for 4 GHz from the frequency and the applied code over the same clk_mod periods. `make dither_offset CORNER=...` runs the bench with a static run at the pair's lower fine code beside them for as long, read over the same clk_mod periods, and prints loop.dither_offset_units, its code minus the dithered code at its frequency; CI leaves that run out, since it serves only this figure and took 500 s of CPU a corner. A short run of the same deck with the reference held low gives the first fb edge after 4.5 ns, and four closed-loop runs start side by side from the dithered preset, with the register, ring and divider preset by .ic and the reference placed against that edge. Run A starts with a 40 ps phase error in the acquisition gear, dithered with DWA, and runs 36 reference cycles. Locked means that the detector phase error, measured at the detector's pins, stays within 10 ps over the last 8 cycles. Beside the characterisation the bench runs the detector's sweep deck at its own step and prints the offset (detector_offset_ps, fb minus clk at the pins where the decision flips). Run B starts in the tracking gear (kp 1/32, ki 1/2048, with no settling step, since nothing is loaded), dithered, with its reference placed at that offset, and runs 36 cycles. Its deterministic jitter is the peak-to-peak time-interval error of the DCO's rising edges over the last 32 cycles against an ideal clock of exactly 16 times the reference, and the bench prints the slope of a line through those errors (run_b_tie_slope_ps, ps a reference cycle). Its preset error is the preset minus the loop filter's integral, which the d_cosim wrapper logs at every clk_mod edge without touching the product RTL, averaged over the same cycles, with the share of early decisions beside it (run_b_early_share). Run D is run B's twin in thermometer mode from the same preset and reference, and prints the same figures for that mode (dj_therm_ps, reported beside dj_dither with no row of its own). Run C starts one update short of lock, so it crosses the lock, the gear shift into the settling step with the output gate opening, and a register write to thermometer mode within 12 cycles, and its figure is the shortest high or low time at clk_out into the 20 fF spine. The transients carry no shunt, since every node starts from a shunted zero-length solution by .ic.
+The loop bench (`make loop CORNER=...`, `scripts/loop_bench.tcl`) runs the whole transistor analog top with the logic in d_cosim (200 ps output delay, 10 ps input bridges, 15 ps output edges). Every deck of the bench runs at one maximum step, 2 ps with the KLU solver, because a simulated ring's frequency moves with the step. The bench first finds the band, coarse code and fine code for 4 GHz at a 250 MHz reference from pairs of static runs with the codes from sources. It then runs the ring for 72 ns with the modulator and DWA running through the retiming register at a fixed code (the tracking gear at gains of 2^-15 unit), half a unit either side of that static preset, and interpolates the dithered code for 4 GHz from the frequency and the applied code over the same clk_mod periods. `make dither_offset CORNER=...` runs the bench with a static run at the pair's lower fine code beside them for as long, read over the same clk_mod periods, and prints loop.dither_offset_units, its code minus the dithered code at its frequency; CI leaves that run out, since it serves only this figure and took 500 s of CPU a corner. A short run of the same deck with the reference held low gives the first fb edge after 4.5 ns, and four closed-loop runs start side by side from the dithered preset, with the register, ring and divider preset by .ic and the reference placed against that edge. Run A starts with a 40 ps phase error in the acquisition gear, dithered with DWA, and runs 36 reference cycles. Locked means that the detector phase error, measured at the detector's pins, stays within 10 ps over the last 8 cycles. Beside the characterisation the bench runs the detector's sweep deck at its own step and prints the offset (detector_offset_ps, fb minus clk at the pins where the decision flips). Run B starts in the tracking gear (kp 1/32, ki 1/2048, with no settling step, since nothing is loaded), dithered, with its reference placed at that offset, and runs 36 cycles. Its deterministic jitter is the peak-to-peak time-interval error of the DCO's rising edges over the last 32 cycles against an ideal clock of exactly 16 times the reference, and the bench prints the slope of a line through those errors (run_b_tie_slope_ps, ps a reference cycle). Its preset error is the preset minus the loop filter's integral, which the d_cosim wrapper logs at every clk_mod edge without touching the product RTL, averaged over the same cycles, with the share of early decisions beside it (run_b_early_share). Run D is run B's twin in thermometer mode from the same preset and reference, and prints the same figures for that mode (dj_therm_ps, reported beside dj_dither with no row of its own). Run C starts one update short of lock, so it crosses the lock, the gear shift into the settling step with the output gate opening, and a register write to thermometer mode within 9 cycles, and its figure is the shortest high or low time at clk_out into the 20 fF spine. The transients carry no shunt, since every node starts from a shunted zero-length solution by .ic.
 
 ![lock transient](doc/lock_tt.png)
 
@@ -91,29 +91,29 @@ The plot is made by `make plots` from the errors that run A at tt wrote, here fr
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| Static preset, band, coarse and fine code | | 1, 45, 9.779 | 3, 61, 5.726 | 0, 66, 5.547 |
-| Dithered preset, the fine code run B starts from | | 9.772 | 5.709 | 5.541 |
+| Static preset, band, coarse and fine code | | 1, 45, 9.790 | 3, 61, 5.734 | 0, 66, 5.559 |
+| Dithered preset, the fine code run B starts from | | 9.776 | 5.720 | 5.561 |
 | A static run's code minus the dithered code at its frequency, both read over the dithered runs' window (loop.dither_offset_units, CI run of commit b9ea796) | within 1/64 for a static preset | 0.0018 | 0.0214 | 0.0028 |
 | Detector offset at the loop's step, fb minus clk at the pins (detector_offset) | within 1 ps | 0.077 ps | 0.398 ps | -0.664 ps |
 | Detector's slowest resolve in its sweep | | 84.3 ps | 128.1 ps | 58.2 ps |
 | Run A locked (lock_tt, lock_all) | 1 | 1 | 1 | 1 |
-| Run A largest phase error at the pins, last 8 of 36 cycles | 10 ps | 5.92 ps | 8.19 ps | 5.06 ps |
-| Run A settling to within 15 ps of the detector's zero, largest error past it, its cycle | | 43.7 ns, 12.29 ps, 18 | 48.5 ns, 12.38 ps, 21 | 42.6 ns, 9.20 ps, 18 |
-| The model from run A's first error, the same three figures (model estimate) | | 39.2 ns, 10.74 ps, 18 | 43.3 ns, 11.17 ps, 19 | 44.6 ns, 11.90 ps, 19 |
-| Nearest later peak of either trajectory below the 15 ps band | at least 2 ps | 2.71 ps | 2.62 ps | 3.10 ps |
-| Model against run A (model_agreement) | 20% | 10.3% | 10.7% | 4.9% |
-| Run B preset minus the loop's mean code word, last 32 cycles (loop.preset_error_units) | within 1/128, a quarter of the tracking kp | -0.0047 | -0.0048 | -0.0061 |
-| Run B share of early decisions, slope of its time-interval error | | 0.63, 0.046 ps a cycle | 0.66, 0.020 ps a cycle | 0.69, 0.067 ps a cycle |
-| Run B deterministic jitter, dithered, tracking gear (dj_dither) | 12 ps | 6.28 ps | 4.44 ps | 4.75 ps |
-| Run D deterministic jitter, thermometer mode, tracking gear, last 32 of 36 cycles (reported, no row) | | 15.10 ps | 12.57 ps | 13.73 ps |
-| Run D share of early decisions, slope of its time-interval error | | 0.81, -0.005 ps a cycle | 0.72, 0.089 ps a cycle | 0.59, 0.061 ps a cycle |
-| Run C shortest high or low time across lock, gear shift and mode switch (pulse_loop) | 40% | 49.9% | 49.3% | 49.7% |
-| Devices in the analog top | 480 planned | 803 | 803 | 803 |
-| CPU of the characterisation: static pairs, dithered pair, detector sweep | | 204, 1179, 97 s | 168, 1175, 78 s | 187, 1236, 98 s |
-| CPU of runs A, B, C and D, in CI | 17, 21 and 8 min planned for A, B and C | 1379, 1389, 472, 1403 s | 1292, 1313, 465, 1328 s | 1441, 1454, 551, 1445 s |
-| Wall time of runs A, B, C and D side by side, in CI | | 2517 s | 2385 s | 2678 s |
+| Run A largest phase error at the pins, last 8 of 36 cycles | 10 ps | 6.40 ps | 5.39 ps | 6.19 ps |
+| Run A settling to within 15 ps of the detector's zero, largest error past it, its cycle | | 43.3 ns, 12.16 ps, 19 | 48.1 ns, 10.58 ps, 19 | 48.8 ns, 9.49 ps, 21 |
+| The model from run A's first error, the same three figures (model estimate) | | 39.3 ns, 10.90 ps, 17 | 43.8 ns, 8.24 ps, 18 | 43.8 ns, 12.14 ps, 18 |
+| Nearest later peak of either trajectory below the 15 ps band | at least 2 ps | 2.84 ps | 4.42 ps | 2.86 ps |
+| Model against run A (model_agreement) | 20% | 9.3% | 9.0% | 10.2% |
+| Run B preset minus the loop's mean code word, last 32 cycles (loop.preset_error_units) | within 1/128, a quarter of the tracking kp | -0.0062 | -0.0038 | -0.0046 |
+| Run B share of early decisions, slope of its time-interval error | | 0.75, 0.054 ps a cycle | 0.63, 0.002 ps a cycle | 0.56, 0.061 ps a cycle |
+| Run B deterministic jitter, dithered, tracking gear (dj_dither) | 12 ps | 5.16 ps | 4.48 ps | 4.99 ps |
+| Run D deterministic jitter, thermometer mode, tracking gear, last 32 of 36 cycles (reported, no row; CI run of commit 3004c87, single-nmos masters) | | 15.10 ps | 12.57 ps | 13.73 ps |
+| Run D share of early decisions, slope of its time-interval error (the same run) | | 0.81, -0.005 ps a cycle | 0.72, 0.089 ps a cycle | 0.59, 0.061 ps a cycle |
+| Run C shortest high or low time across lock, gear shift and mode switch, 9 cycles (pulse_loop) | 40% | 49.9% | 49.3% | 49.7% |
+| Devices in the analog top | 480 planned | 846 | 846 | 846 |
+| CPU of the characterisation: static pairs, dithered pair, detector sweep | | 174, 1167, 76 s | 166, 1134, 78 s | 180, 1201, 79 s |
+| CPU of runs A, B and C, in CI | 17, 21 and 8 min planned | 1158, 1169, 351 s | 1129, 1152, 342 s | 1218, 1231, 376 s |
+| Wall time of runs A, B and C side by side, in CI | | 1526 s | 1515 s | 1586 s |
 
-The figures come from `signoff run signoff/bbpll.toml` in the CI run of commit 3004c87 (`.ci/run` on a fresh clone, where the loop bench still ran run D; `tclsh scripts/loop_bench.tcl -corner CORNER -runs "a b c d"` runs the same decks), schematic, read from its logs, and CPU is each ngspice process's user and system time from `/usr/bin/time`. That run shared the machine with `make loop_fine` for its first 20 minutes and with a doubled-wire-load rerun for its last 25, so its CPU figures are 5 to 60% above those of a run alone (`make loop CORNER=tt` alone on commit ab4e170: runs A, B, C and D in 1263, 1311, 470 and 1299 s, the dithered pair in 1221 s). The tracking gear is now kp 1/32 and ki 1/2048. Run A and run C, in the acquisition gear and across lock, give the same figures as in the CI run of commit e7658a9 at the earlier gear, to every printed digit, and run B's deterministic jitter fell from 6.17, 5.01 and 6.30 ps to 6.28, 4.44 and 4.75 ps. Its preset lies within 0.0061 unit of the loop's own code word, inside the quarter of the tracking kp (1/128 unit), with 0.63 to 0.69 of the decisions early and time-interval slopes of 0.02 to 0.07 ps a cycle, so the start walks by about 2 ps over the window at most. Run D, the same start in thermometer mode, reads 12.6 to 15.1 ps over its 32 cycles; thermometer mode limit-cycles across a whole unit, and the model's longer runs put its steady figure higher (the phase-domain model table). `make loop_therm CORNER=...` runs run D alone; CI leaves it out, since its figure has no row and its three runs took CI past 75 minutes. The target itself, with run D as the only run, has not been run yet; the figures above come from run D beside runs A, B and C. `make loop_fine` on commit ab4e170 gives every row met at 1.25 ps, with run A's last error and dj_dither moving by 22% and 24% (`doc/notes/loop-step.rst`).
+The figures come from `signoff run signoff/bbpll.toml` in the CI run of commit 731f18d (`.ci/run` on a fresh clone with an empty HOME, 8 cores, nothing else running), schematic, read from its logs, and CPU is each ngspice process's user and system time from `/usr/bin/time`; run D's come from the CI run of commit 3004c87, before the masters of the phase and retiming flops became transmission gates, and it was not run again. The transmission-gate masters add 43 devices to the analog top, and runs A and B took 1129 to 1231 s of CPU each against 1098 to 1217 s in the CI run of commit 51a3b73; run C now stops 3 cycles after the mode switch, 9 cycles in all, since over the 3 cycles it ran past that in that CI run no pulse was shorter than before at any corner. Every loop row met before is met: lock at every corner, run A inside 6.4 ps over its last 8 cycles, the model within 10.2% of run A, dj_dither 4.5 to 5.2 ps, the preset within 0.0062 unit of the loop's own code word (inside the quarter of the tracking kp, 1/128 unit) with 0.56 to 0.75 of the decisions early and time-interval slopes of 0.002 to 0.06 ps a cycle, and no pulse shorter than 49.3%. Run D, run B's start in thermometer mode, read 12.6 to 15.1 ps over its 32 cycles; thermometer mode limit-cycles across a whole unit, and the model's longer runs put its steady figure higher (the phase-domain model table). `make loop_therm CORNER=...` runs run D alone; CI leaves it out, since its figure has no row and its three runs took CI past 75 minutes. The target itself, with run D as the only run, has not been run yet. `make loop_fine` on commit ab4e170 gave every row met at 1.25 ps, with run A's last error and dj_dither moving by 22% and 24% (`doc/notes/loop-step.rst`); it was not run on the transmission-gate masters.
 
 The model, started from run A's measured first error with the fine gain of the dithered runs and the detector offset and window of the bench's own sweep, is compared with run A on the settling time (`tb/settle.py`). Both errors are read about the detector's zero, and the settling time is the last exit from a 15 ps band, the same at every corner, interpolated between cycles and counted from the step. The bench prints both undershoots with their cycles and the distance of the nearest later peak of either trajectory from the band, and with a distance under 2 ps it leaves settle_error_pct out, so model_agreement fails. The nearest peak stands at least 2.6 ps below the band at every corner, and the comparison is met at tt, ss and ff (`doc/notes/model-agreement.rst`).
 
@@ -123,25 +123,25 @@ The model bench (`make model CORNER=...`, `scripts/model_bench.tcl`) characteris
 
 ![phase noise by source](doc/phase_noise.png)
 
-The plot is made by `make plots` from the model bench at tt, here that of the CI run of commit 3004c87 (model estimate).
+The plot is made by `make plots` from the model bench at tt, here that of the CI run of commit 3004c87, before the transmission-gate masters (model estimate).
 
 | Figure (model estimate from schematic block benches) | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| Lock from reset at 250 MHz, worst of 8 start phases (lock_time) | 5 us | 4.45 us | 4.58 us | 3.75 us |
-| Lock from reset, median of the 8 | | 3.97 us | 3.90 us | 3.36 us |
-| Walk after the gear shift at lock and after the settling step, worst of the 8 starts, noiseless (gear_walk, the project's row) | 2 ps | 1.18, 0.47 ps | 1.10, 0.33 ps | 1.05, 0.52 ps |
-| Rms error at the detector, tracking gear, dithered | | 1.29 ps | 1.42 ps | 1.23 ps |
-| Detector gain from the error histogram against a Gaussian of that rms, dithered and thermometer mode | | 0.95, 0.69 | 1.07, 0.42 | 1.24, 0.83 |
-| Tracking bandwidth, dithered (track_bw), and in thermometer mode | 10 MHz | 5.72, 8.61 MHz | 4.86, 3.63 MHz | 7.52, 32.3 MHz |
-| Random jitter, dithered (rj_dither, rj_stretch) | 5 ps, stretch 4 ps | 1.25 ps | 1.27 ps | 1.07 ps |
-| of which ring thermal, ring flicker, reference and detector, modulator | | 0.97, 0.64, 0.08, 0.46 ps | 1.09, 0.51, 0.11, 0.39 ps | 0.76, 0.60, 0.06, 0.43 ps |
-| Random jitter, thermometer mode (rj_therm, stretch) | 5 ps | 1.03 ps | 1.31 ps | 0.76 ps |
-| Deterministic jitter, thermometer mode, noiseless model, last 32 of 4096 cycles (dj_therm, stretch) | 12 ps | 30.7 ps | 27.0 ps | 12.3 ps |
-| Largest dither or DWA spur, unit mismatch from 5 fixed seeds (spur, stretch) | -35 dBc | -59.6 dBc | -56.9 dBc | -68.0 dBc |
+| Lock from reset at 250 MHz, worst of 8 start phases (lock_time) | 5 us | 4.49 us | 4.18 us | 3.80 us |
+| Lock from reset, median of the 8 | | 4.06 us | 4.04 us | 3.36 us |
+| Walk after the gear shift at lock and after the settling step, worst of the 8 starts, noiseless (gear_walk, the project's row) | 2 ps | 1.87, 0.53 ps | 0.90, 0.31 ps | 0.93, 0.32 ps |
+| Rms error at the detector, tracking gear, dithered | | 1.22 ps | 1.40 ps | 1.23 ps |
+| Detector gain from the error histogram against a Gaussian of that rms, dithered and thermometer mode | | 1.01, 0.45 | 1.13, 0.67 | 1.25, 0.79 |
+| Tracking bandwidth, dithered (track_bw), and in thermometer mode | 10 MHz | 6.68, 4.43 MHz | 5.30, 7.25 MHz | 7.65, 31.3 MHz |
+| Random jitter, dithered (rj_dither, rj_stretch) | 5 ps, stretch 4 ps | 1.19 ps | 1.29 ps | 1.06 ps |
+| of which ring thermal, ring flicker, reference and detector, modulator | | 0.93, 0.59, 0.08, 0.46 ps | 1.07, 0.59, 0.11, 0.39 ps | 0.76, 0.60, 0.06, 0.44 ps |
+| Random jitter, thermometer mode (rj_therm, stretch) | 5 ps | 1.29 ps | 1.10 ps | 0.74 ps |
+| Deterministic jitter, thermometer mode, noiseless model, last 32 of 4096 cycles (dj_therm, stretch) | 12 ps | 31.1 ps | 27.2 ps | 13.5 ps |
+| Largest dither or DWA spur, unit mismatch from 5 fixed seeds (spur, stretch) | -35 dBc | -60.3 dBc | -57.9 dBc | -63.9 dBc |
 | Fine unit's sigma from its gate and hold thresholds, shifted together | | 1.17% | 1.22% | 1.39% |
-| ngspice CPU of the block benches in CI: tuning, detector, noise | | 376, 86, 456 s | 352, 87, 465 s | 434, 88, 434 s |
+| ngspice CPU of the block benches in CI: tuning, detector, noise | | 359, 72, 415 s | 340, 73, 431 s | 417, 73, 419 s |
 
-The figures come from the CI run of commit 3004c87 (`.ci/run` on a fresh clone, `signoff run signoff/bbpll.toml`, model estimate from schematic block benches), whose CPU figures are inflated by the runs that shared the machine with it. The tracking gear of kp 1/32 and ki 1/2048 meets track_bw at every corner: 5.7, 4.9 and 7.5 MHz, the last a little over the plan's aim of 3 to 7 MHz and 2.5 MHz inside the limit. The bandwidth comes from the detector gain that the error histogram gives, and with device noise that gain lies within 24% of a Gaussian's of the same rms in dithered mode, since the ring's noise fills in the limit cycle; in thermometer mode it is 17 to 58% lower (`doc/notes/tracking-bandwidth.rst`). A gear shift loads the integral with a mean that can sit a tenth of a unit off, which the tracking kp cannot hold, so every load starts a settling step of 256 updates at four times the tracking gains; the walk that the model measures after the shift at lock is 1.05 to 1.18 ps, and 0.33 to 0.52 ps after the settling step, against up to 37 ps without the step (`doc/notes/gear-walk.rst`). Random jitter rose from 0.83 to 0.97 ps to 1.07 to 1.27 ps with the narrower loop, which passes more of the ring's flicker and thermal noise. The model's thermometer loop now takes that mode's kp of 1/2, which the logic applies in every gear; it had taken the tracking kp, and so read that mode's bandwidth and random jitter wrong. In thermometer mode the rounded code limit-cycles across a whole unit: the noiseless figure over the last 32 of 4096 cycles reads 30.7, 27.0 and 12.3 ps at tt, ss and ff, and moving the needed code across one unit in ten steps (`python3 model/bench.py therm-sweep --params PARAMS --work DIR` on the model bench's parameters at tt of the tree of commit 12a054d) gave 13.8 to 31.3 ps (`doc/notes/thermometer-jitter.rst`). dj_therm is a stretch row, which gates nothing, and it is listed on the pending list. Lock is met at every corner with no coarse move in any start, and the reference cycles of each phase of the start are in the datasheet (`doc/notes/acquisition-pull-in.rst`). The unit's sigma is read at mid-rail, where the transmission gate is weakest, with all three devices shifted together, so it bounds the mismatch from above. `make ring_noise` checks the ring's noise estimate against a seeded transient (`doc/notes/ring-noise-check.rst`). The reference path's edges are read from 0.5 ns, after the transient's start from rest (`doc/notes/reference-edges.rst`).
+The figures come from the CI run of commit 731f18d (`.ci/run` on a fresh clone, `signoff run signoff/bbpll.toml`, model estimate from schematic block benches). Against the CI run of commit 51a3b73, before the masters of the phase and retiming flops became transmission gates, the 18 devices that the change adds to the dco move the tuning table a little, and with it every model figure; the largest moves are the walk after the gear shift at tt, from 1.18 to 1.87 ps against its 2 ps, and the worst lock at ss, from 4.58 to 4.18 us. The tracking gear of kp 1/32 and ki 1/2048 meets track_bw at every corner: 6.7, 5.3 and 7.7 MHz, the last a little over the plan's aim of 3 to 7 MHz and 2.3 MHz inside the limit. The bandwidth comes from the detector gain that the error histogram gives, and with device noise that gain lies within 24% of a Gaussian's of the same rms in dithered mode, since the ring's noise fills in the limit cycle; in thermometer mode it is 17 to 58% lower (`doc/notes/tracking-bandwidth.rst`). A gear shift loads the integral with a mean that can sit a tenth of a unit off, which the tracking kp cannot hold, so every load starts a settling step of 256 updates at four times the tracking gains; the walk that the model measures after the shift at lock is 0.90 to 1.87 ps, and 0.31 to 0.53 ps after the settling step, against up to 37 ps without the step (`doc/notes/gear-walk.rst`). Random jitter rose from 0.83 to 0.97 ps to 1.06 to 1.29 ps with the narrower loop, which passes more of the ring's flicker and thermal noise. The model's thermometer loop now takes that mode's kp of 1/2, which the logic applies in every gear; it had taken the tracking kp, and so read that mode's bandwidth and random jitter wrong. In thermometer mode the rounded code limit-cycles across a whole unit: the noiseless figure over the last 32 of 4096 cycles reads 31.1, 27.2 and 13.5 ps at tt, ss and ff, and moving the needed code across one unit in ten steps (`python3 model/bench.py therm-sweep --params PARAMS --work DIR` on the model bench's parameters at tt of the tree of commit 12a054d) gave 13.8 to 31.3 ps (`doc/notes/thermometer-jitter.rst`). dj_therm is a stretch row, which gates nothing, and it is listed on the pending list. Lock is met at every corner with no coarse move in any start, and the reference cycles of each phase of the start are in the datasheet (`doc/notes/acquisition-pull-in.rst`). The unit's sigma is read at mid-rail, where the transmission gate is weakest, with all three devices shifted together, so it bounds the mismatch from above. `make ring_noise` checks the ring's noise estimate against a seeded transient (`doc/notes/ring-noise-check.rst`). The reference path's edges are read from 0.5 ns, after the transient's start from rest (`doc/notes/reference-edges.rst`).
 
 
 ### Logic
@@ -170,13 +170,29 @@ The output bench (`make output CORNER=...`, `scripts/output_bench.tcl`) drives t
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| Shortest high or low time across enable and disable (pulse_gate) | at least 40% | 49.9% | 47.4% | 49.7% |
-| Lowest duty cycle of the 20 seeds (duty_low) | at least 47% | 49.49% | 48.72% | 49.76% |
-| Highest duty cycle of the 20 seeds (duty_high) | at most 53% | 51.00% | 50.71% | 51.06% |
-| Ring frequency of the bench | about 4 GHz | 4.006 GHz | 4.005 GHz | 3.988 GHz |
-| ngspice CPU of the bench in CI | 12 min aimed at | 315 s | 314 s | 328 s |
+| Shortest high or low time across enable and disable (pulse_gate) | at least 40% | 49.8% | 49.0% | 49.7% |
+| Lowest duty cycle of the 20 seeds (duty_low) | at least 47% | 49.45% | 48.71% | 49.75% |
+| Highest duty cycle of the 20 seeds (duty_high) | at most 53% | 50.97% | 50.68% | 51.05% |
+| Ring frequency of the bench | about 4 GHz | 4.015 GHz | 3.996 GHz | 3.995 GHz |
+| ngspice CPU of the bench in CI | 12 min aimed at | 599 s | 596 s | 614 s |
 
-The figures come from the CI run of commit 2d15bc1 (schematic). With junctions on every device the two clock gates of the earlier output path read 37.0% at ff: both stopped low, so the output buffer saw both inputs low, which its cross-coupled pair fights, and their TSPC enable flip-flop shared charge onto its output at ff and 125 C. One cell now gates both phases from a static latch, the true phase stopping low and the complement high, with 20 devices where the two gates had 30 (`doc/notes/gate-stop.rst`). At the crossings the bench reads 49.8% and 49.7% (`tclsh scripts/rerun.tcl -name crossings -benches output -corners CORNER`), and at 0.30 fF 49.9%, 49.0% and 49.7% at tt, ss and ff.
+The figures come from the CI run of commit 731f18d (schematic). With junctions on every device the two clock gates of the earlier output path read 37.0% at ff: both stopped low, so the output buffer saw both inputs low, which its cross-coupled pair fights, and their TSPC enable flip-flop shared charge onto its output at ff and 125 C. One cell now gates both phases from a static latch, the true phase stopping low and the complement high, with 20 devices where the two gates had 30 (`doc/notes/gate-stop.rst`). At the crossings the bench reads 49.8% and 49.7% (`tclsh scripts/rerun.tcl -name crossings -benches output -corners CORNER`), and at 0.30 fF 49.9%, 49.0% and 49.7% at tt, ss and ff.
+
+### Clocked cells under mismatch
+
+Every cell that passes or holds a level through a single device runs in the mismatch bench (`make mismatch CORNER=...`, `scripts/mismatch_bench.tcl`, `tb/mismatch.py`): the phase flop, both retiming flops, the TSPC divider stage and the clock gate's latch. Each deck holds 200 samples of one cell and a reference sample with no offset, and every sample carries its own clock drivers and data stage, the devices taken by name from the product's own levels: the phase flop with the dco's master and slave clock gates and the complement inverter, its d driven by a retiming flop through the logic's 1 kohm, and the other fifteen flops' clock gates as lumped gate loads; the retiming flops with the divider's div8 buffer and the register's clock gates, d from the logic through 1 kohm 200 ps after clk_mod rises; the TSPC stage behind the divider's input inverter, with the second stage as its load; the clock gate behind both pre-buffers, its enable through 1 kohm. Every device of a sample draws DELVTRAND from a normal distribution of 20 mV over the root of its fin count, seed 1 to 5 for the five cells (written into a flattened copy of the deck), and a pair of trip devices with the reading inverter's offsets, input joined to output, settles at that sample's trip point. Each cell runs at its hardest point: the phase flop and the clock gate at 4.8 GHz, the top of the output range, the TSPC stage at the search's fastest ring and the retiming flops at that ring divided by 8, both measured by a short ring run at the search's top code at the corner; the ring phases that clock the phase flop and the clock gate are trapezoids at exactly 4.8 GHz whose edges, as a share of the period, are the slowest of p1, p3 and outp in a second short run at the 4 GHz code less 24 coarse steps, near 4.8 GHz. d changes once before the opening that must take it: 0 to 1, then 1 to 0. The margin of a hold is the least distance of the held node from its reader's trip point over the hold, and a cell's figure is the mean over the spread of the 200 samples, worst capture; a failure is a hold on the wrong side or a wrong output. At ss and ff the bench runs slow_cold and fast_hot as well, so CI judges all five points.
+
+| Cell, samples of 200 | tt | ss | ff | slow_cold | fast_hot |
+|---|---|---|---|---|---|
+| phase_ff: failures, margin in standard deviations | 0, 25.1 | 0, 21.2 | 0, 25.8 | 0, 10.5 | 0, 21.7 |
+| retime_ff | 0, 8.2 | 0, 9.7 | 0, 7.9 | 0, 5.4 | 0, 10.8 |
+| retime_ff_set | 0, 7.8 | 0, 9.3 | 0, 7.5 | 0, 5.2 | 0, 10.4 |
+| tspc_div2 | 0, 10.3 | 0, 9.8 | 0, 10.9 | 0, 12.0 | 0, 12.8 |
+| clk_gate latch | 0, 34.6 | 0, 32.1 | 0, 38.1 | 0, 34.2 | 0, 30.5 |
+| Fastest ring of the search, ring near 4.8 GHz, their edge shares of the period | 9.06, 4.96 GHz; 0.205, 0.213 | 7.28, 4.89 GHz; 0.228, 0.241 | 8.89, 4.68 GHz; 0.199, 0.192 | 7.69, 4.50 GHz; 0.181, 0.188 | 9.40, 4.94 GHz; 0.247, 0.235 |
+| ngspice CPU of the bench, with the crossing at ss and ff | 228 s | 479 s | 457 s | (in ss) | (in ff) |
+
+The rows mismatch_failures (none) and mismatch_margin (at least 4.5 standard deviations) are the project's own. The figures come from `tclsh scripts/mismatch_bench.tcl -corner CORNER` at tt, ss and ff on commit 65b5a0d, the bench as it stands, run side by side outside CI (schematic). The CI run of commit 731f18d ran the bench before the phase flop's and clock gate's decks took their ring edges from the ring near 4.8 GHz, and before the edge share became the slowest of three ring nodes rather than of outp alone: its retiming figures are the same, its phase flop, TSPC and clock gate figures lie within 3.3 standard deviations of these, none below 9.3, no sample failed, and took 265, 536 and 513 s of CPU at tt, ss and ff. The bench found the retiming flops' master at 4.49 and 4.50 standard deviations at slow_cold, behind a one-fin nmos pass (`doc/notes/retime-master.rst`), and both masters, the phase flop's (`doc/notes/phase-flop-master.rst`) and the retiming flops', are now one-fin transmission gates; the retiming flop's slave keeps its single nmos, whose held high clears its reader by about 5 standard deviations at slow_cold, the least margin of the bench. The two changes add 43 devices to the analog top (16 pmos and an inverter in the dco, 25 pmos in the register). At 5 ps steps the phase deck's margins moved by 1.6 mV against 2 ps at slow_cold, at 60% of the CPU.
 
 ### Power
 
@@ -186,14 +202,14 @@ The power bench (`make power`, `scripts/power_bench.tcl`) runs the whole transis
 |---|---|---|
 | Total, transistors and synthesised logic (power) | at most 32 mW | 3.145 mW |
 | Ring | 8 mW | 1.046 mW |
-| Band and bank drivers, fine bank, retiming register | 4 mW | 0.0053 and 0.0035 mW |
+| Band and bank drivers, fine bank, retiming register | 4 mW | 0.0030 and 0.0036 mW |
 | Divider | 2 mW | 0.0071 mW |
 | Reference buffer and detector | 1 mW | 0.0010 mW |
 | Output path into the 20 fF spine | 4 mW | 0.082 mW |
 | Logic (synthesised, no wire parasitics) | 6 mW | 1.987 mW |
 | Output frequency in the 16 ns window | 4 GHz | 4.000 GHz |
 
-The figures come from the CI run of commit 51a3b73 (schematic, with the logic's OpenSTA report). The ring takes twice its earlier 0.50 mW, because every fin and capacitor of the ring and its banks was doubled for the fine units' transmission gates. The logic's figure rose from 0.212 mW (CI run of commit 2d15bc1) to 1.293 mW (CI run of commit e7658a9) with the search's quarter count, the monitor's gap learning and the restructured modulator and loop registers, and to 1.987 mW at the tracking gear of kp 1/32 with its settling step; the last rise was not traced. OpenSTA reads the VCD on 56 port pins only and propagates the activity through the others by its own rule, so the figure is an estimate whose split between blocks is not known; it stays far below the 6 mW allocated.
+The figures come from the CI run of commit 731f18d (schematic, with the logic's OpenSTA report), which with the transmission-gate masters reads the same total to four digits as that of commit 51a3b73. The ring takes twice its earlier 0.50 mW, because every fin and capacitor of the ring and its banks was doubled for the fine units' transmission gates. The logic's figure rose from 0.212 mW (CI run of commit 2d15bc1) to 1.293 mW (CI run of commit e7658a9) with the search's quarter count, the monitor's gap learning and the restructured modulator and loop registers, and to 1.987 mW at the tracking gear of kp 1/32 with its settling step; the last rise was not traced. OpenSTA reads the VCD on 56 port pins only and propagates the activity through the others by its own rule, so the figure is an estimate whose split between blocks is not known; it stays far below the 6 mW allocated.
 
 ### Logic flow
 
@@ -226,7 +242,7 @@ The figures come from the CI run of commit 51a3b73 (routed layout), and `tclsh f
 
 fine_unit_small is aimed at lock_time, and with lock_time met it moves the worst lock by 0.3 to 0.6 us but not past 5 us (4.71, 4.88 and 4.35 us at tt, ss and ff, model bench on the patched copy in the faults phase of the CI run of commit 51a3b73), so it is on the pending list as a miss; fine_unit_digit breaks lock_time at tt (7.03 us in that run) and stands beside it (`doc/notes/model-fault.rst`).
 
-Still pending (`signoff/pending`, printed by CI): the logic bench's four listed misses, which wait on a loss detector for the search that is not built yet, the 0.07 fF fault on lock_time, the two figures that move by more than 10% between 2 and 1.25 ps, and the stretch row dj_therm.
+Still pending (`signoff/pending`, printed by CI): the logic bench's four listed misses, which wait on a loss detector for the search that is not built yet, the 0.07 fF fault on lock_time, the two figures that move by more than 10% between 2 and 1.25 ps, the stretch row dj_therm, the gear shift's walk at doubled wire load, the monitor's relearning and the search's watchdog through loss restarts (design review DR-49 and DR-50, not built yet), the register deck that stops under trap at ff and 400 MHz, and CI's wall time of 70 minutes against the 60 aimed at.
 
 ## Running it
 
@@ -241,11 +257,12 @@ Run D, run B's twin in thermometer mode, runs alone at a corner after its own ch
 
     make loop_therm CORNER=ss
 
-The dco bench (about 20 to 25 minutes of CPU on two cores, its 153 ns creep run and its fine-switching run included), the start-up bench (about 3), the model bench (about 12 minutes of CPU on four cores) and the logic bench (about 5 minutes of CPU on two processes, no corner):
+The dco bench (about 20 to 25 minutes of CPU on two cores, its 153 ns creep run and its fine-switching run included), the start-up bench (about 4), the model bench (about 12 minutes of CPU on four cores), the mismatch bench (about 5 minutes of CPU a point on three cores, ss and ff with their crossing) and the logic bench (about 5 minutes of CPU on two processes, no corner):
 
     make dco CORNER=ss
     make startup CORNER=ff
     make model CORNER=tt
+    make mismatch CORNER=ss
     make logic
 
 The output bench (about 7 minutes of CPU on three cores), the power bench at tt (the flow's synthesis and about 5 minutes of CPU) and the logic's flow (about 30 minutes on two cores):
@@ -268,7 +285,11 @@ The tests (measurement code, the logic's Icarus benches and the d_cosim smoke ru
 
     make test
 
-Each installs what it needs first (`scripts/setup.sh`). `make signoff` runs the whole sign-off, `make plots` redraws the lock transient, the tuning curves, the phase noise and the logic's layout from the last loop, dco, model and flow runs, and `.ci/run` does everything that CI does. CI runs every bench at three corners side by side, and the tests beside them. Its last run (commit 51a3b73, fresh clone, empty HOME, 8 cores, nothing else running) took 4136 s, 69 minutes, under the 75 allowed and over the 60 aimed at: 3097 s on the benches and 1037 s on the planted faults, with the tests beside them (614 passed). Sign-off ended SIGNOFF OPEN with 34 of 35 rows met and 4 of 5 faults caught, and every open item is on the pending list (logic_bench and the fine_unit_small fault). On this machine the loop runs took 1100 to 1220 s of CPU each where the same decks took 825 to 902 s in the run of commit e7658a9 (3218 s, 54 minutes), run A giving the same figures to every digit, so most of the added time is the machine's; the model bench's longer tracking and lock runs add under a minute a corner. The run of commit 3004c87, with run D still in the loop bench and other runs sharing the machine, took 5184 s for its benches alone, which is why run D left CI (`doc/notes/cpu-figures.rst`). The run of commit e7658a9 took 2483 s on the benches and 733 s on the faults. The benches took 770 s less than in the run of commit b9ea796 (3250 s), because the loop bench's static run beside the dithered pair left CI (`make dither_offset`, about 500 s of CPU a corner) and the routed flow now closes timing in 1390 s in CI where it had spent 2315 s repairing the modulator's path. The landing CI of commit 2d4d0fd passed in 4547 s on the landing machine, about 76 minutes, over the 75 allowed, which is why that time was cut. The flow now starts with every other bench and ends after 23 minutes, long before the loop benches. The run of commit 1d98e45 took 3883 s, 65 minutes in all, with one fault fewer. The run of commit b7f1ae0 before it took 3367 s, and in a later run every ngspice process took 10 to 30% more CPU for the same decks, so the wall time moves with the machine by about that much. `signoff run` starts as many commands as it is given cores, so with the default of 8 the flow (about 30 minutes on two cores) began only after 38 minutes, behind the dco, loop, output, model and power benches, and a run of commit 8465f76 was on course for about 80 minutes when it was stopped. CI therefore calls `signoff run -j 21`, which starts all 21 bench commands at once, and the priorities decide the cores: the loop, dco, power and logic benches and the flow at the normal priority, and the rest at `nice -n 10`. The landing CI of commit e750423 failed after 4472 s because the power bench, then at `nice -n 10`, was starved past its 55-minute time-out (`doc/notes/power-timeout.rst`). The landing run of commit 9ae2fd8 did not finish within 7200 s, and its spec phase alone took 6116 s; its logs were not kept, so the cause is not known beyond the flow's late start.
+Each installs what it needs first (`scripts/setup.sh`). `make signoff` runs the whole sign-off, `make plots` redraws the lock transient, the tuning curves, the phase noise and the logic's layout from the last loop, dco, model and flow runs, and `.ci/run` does everything that CI does. CI starts all 24 bench commands at once (`signoff run -j 24`), the loop, dco, power and logic benches and the flow at the normal priority and the rest at `nice -n 10`, and runs the tests beside them.
+
+The last run (commit 731f18d, fresh clone, empty HOME, 8 cores, nothing else running) took 4174 s, 70 minutes: 3384 s on the benches and 788 s on the planted faults, with the tests beside them (645 passed, 2170 s at the lower priority). Sign-off ended SIGNOFF OPEN with 36 of 37 rows met and 4 of 5 faults caught, and every open item is on the pending list (logic_bench and the fine_unit_small fault). That is under the 75 minutes allowed and over the 60 aimed at; the mismatch bench took 1314 s of CPU over its three corners and the 43 devices of the transmission-gate masters are in every ring and loop deck, and the CI time stays on the pending list (ci_wall_time), with what was tried in `doc/notes/cpu-figures.rst`. The commits after 731f18d change the mismatch bench's ring edges for its phase flop and clock gate decks, which was run at tt, ss and ff outside CI (the mismatch table), and the documents; CI was not run on them.
+
+The tests take about 2 minutes alone (`python3 -m pytest -q tests --durations=60`: 645 passed in 120 s on this machine, the slowest, the modulator's error spectrum under cocotb, 14.6 s); none of them runs ngspice, so there is no bench work to move out of them, and in CI they take longer only because they run at the lower priority beside the benches. The wall times of earlier CI runs, and what each showed, are in `doc/notes/cpu-figures.rst`.
 
 ## Layout of the sources
 
@@ -277,13 +298,13 @@ Each installs what it needs first (`scripts/setup.sh`). `make signoff` runs the 
 | cells | xschem sheets, each drawn by hand, and the project's device symbols; the banks place their unit cells (coarse_cell, fine_unit_high, fine_unit_low) as instance arrays, and those cells' symbols are primitives, so that every sheet netlists to its own subcircuit alone |
 | spice | hand-written levels above the cells: dco (ring, banks, band and bank drivers, phase flops and their clocks), div16, retime_reg and the analog top pll_analog |
 | rtl | the loop logic, top pll_ctrl |
-| tb | the d_cosim wrapper, cell benches, the logic bench's cocotb cases and reset test (tb/logic), the benches' measurement code (loop, tuning, fine unit switching, start-up, divider sampling, output and power) with the plot scripts and the datasheet's table generator, and the behavioural stand-ins used to close the first loop |
-| scripts | Tcl: the loop, dco, start-up, divider, model, ring noise, logic, output and power benches, their deck libraries, the reruns at doubled wire loads and at the corner crossings, and the script that writes the logic bench's parameter sets |
+| tb | the d_cosim wrapper, cell benches, the logic bench's cocotb cases and reset test (tb/logic), the benches' measurement code (loop, tuning, fine unit switching, start-up, divider sampling, output, mismatch and power) with the plot scripts and the datasheet's table generator, and the behavioural stand-ins used to close the first loop |
+| scripts | Tcl: the loop, dco, start-up, divider, model, ring noise, logic, output, mismatch and power benches, their deck libraries, the reruns at doubled wire loads and at the corner crossings, and the script that writes the logic bench's parameter sets |
 | flow | the logic's OpenROAD flow script, its configuration and constraints, the timing, power and layout sessions, the report reader and the layout picture |
 | model | Python: the phase-domain model that runs the RTL under cocotb, its noise arithmetic and gain sweeps, and the modulator reference used by the tests |
 | signoff | the sign-off configuration, the locked limits and the pending list |
 | doc | the datasheet, the design review table and the notes on design failures |
-| tests/faults | the four planted faults, each a patch that sign-off applies to a copy |
+| tests/faults | the five planted faults, each a patch that sign-off applies to a copy |
 | tests | pytest and Icarus tests, with their inputs in tests/cases |
 
 ## Reference manual
