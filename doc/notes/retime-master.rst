@@ -32,8 +32,15 @@ weak high, by 5.42 and 5.18, is the least margin of the retiming flops
 point, the same in the CI run of commit 731f18d). The change adds 25
 devices to the retiming register.
 
-Open: the register's timing deck (``tb/cells/retime_window.sp``) at ff with a
-400 MHz clk_mod stops on timestep too small at 9.93 ns under trap with the
-transmission-gate master, where the single-nmos master ran through; a copy
-of the deck with gear integration reads setup and hold margins of 1047 and
-1448 ps. The cause was not looked for, and the item is on the pending list.
+The register's timing deck (``tb/cells/retime_window.sp``) at ff with a
+400 MHz clk_mod then stopped on timestep too small at 9.93 ns under trap,
+on vdd's branch as a data bit fell, where the single-nmos master had run
+through. Cause: the Newton check on that branch's current at the default
+absolute tolerance of 1 pA; with ``.options abstol=1e-13`` in the deck it
+runs through, and its setup and hold margins, 1047 and 1448 ps, equal
+those of a copy under gear integration to 0.01 ps. With that option the
+deck gives setup margins of 196, 199 and 197 ps at 1.25 GHz and 1046, 1049
+and 1047 ps at 400 MHz, and hold margins of 594, 591 and 598 ps and 1444,
+1441 and 1448 ps, at tt, ss and ff (``tclsh scripts/sim.tcl -corner CORNER
+-param period=P tb/cells/retime_window.sp``, schematic, run while writing
+this note).

@@ -137,6 +137,10 @@ cq23 q23 0 {(0.24f+cwire)*cap_scale}
 .ic v(xreg.x18.m)=0 v(xreg.x19.m)=0 v(xreg.x20.m)=0 v(xreg.x21.m)=0 v(xreg.x22.m)=0 v(xreg.x23.m)=0 v(xreg.x24.m)=0
 .option rshunt=1e11 noopiter
 
+* at ff with a 400 MHz clk_mod, trap stopped on timestep too small at 9.93 ns on
+* vdd's branch, as a data bit fell, at the default abstol of 1 pA; at 0.1 pA it runs
+* through, and the margins equal those of a copy under gear to 0.01 ps
+.options abstol=1e-13
 .tran 1p {5*period}
 
 .control

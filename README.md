@@ -77,8 +77,8 @@ The retiming register has 8-device flops that reset or set asynchronously, so ba
 | Ring starts within 2 ns of reset release from its static state in bands 0 and 3 and through the register (ring_start, the project's own row) | 1 | 1 | 1 | 1 | `make startup` |
 | Slowest first edge after release (CI run of commit 731f18d) | 2 ns | 0.343 ns | 0.548 ns | 0.221 ns | `make startup` |
 | Register shows the reset code from power-up states band 3 with coarse 0, band 0 with coarse 127 and band 3 with coarse 127 (register_reset, the project's own row; the same in the CI run of commit 731f18d) | 1 | 1 | 1 | 1 | `make startup` |
-| Register setup margin at 1.25 GHz and 400 MHz clk_mod, transmission-gate master | > 0 | 196 and 1046 ps | 199 and 1049 ps | 197 ps, and 1047 ps with gear (trap stops) | `tclsh scripts/sim.tcl -corner CORNER -param period=P tb/cells/retime_window.sp` |
-| Register hold margin at 1.25 GHz and 400 MHz clk_mod, transmission-gate master | > 0 | 594 and 1444 ps | 591 and 1441 ps | 598 ps, and 1448 ps with gear (trap stops) | the same |
+| Register setup margin at 1.25 GHz and 400 MHz clk_mod, transmission-gate master | > 0 | 196 and 1046 ps | 199 and 1049 ps | 197 and 1047 ps | `tclsh scripts/sim.tcl -corner CORNER -param period=P tb/cells/retime_window.sp` |
+| Register hold margin at 1.25 GHz and 400 MHz clk_mod, transmission-gate master | > 0 | 594 and 1444 ps | 591 and 1441 ps | 598 and 1448 ps | the same |
 | ngspice CPU of the start-up bench in CI (commit 731f18d) | | 257 s | 296 s | 226 s | `make startup` |
 
 ### Closed loop
