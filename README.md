@@ -70,7 +70,7 @@ The farthest wrong reading exceeds the largest lag because clk_mod's high half i
 
 ### Start-up and retiming register
 
-The retiming register has 8-device flops that reset or set asynchronously, so band 0, coarse 64 and fine code 7 are on the drivers while rst_n is low, although the ring is held still then and gives the register no clock. Their master is a one-fin transmission gate, whose pmos takes the register's own clkb (`doc/notes/retime-master.rst`). The register has 208 devices, against 255 for the first cut without reset. With the transmission-gate master the register deck at ff and 400 MHz stops on timestep too small at 9.93 ns under trap, the method every bench uses, where the single-nmos master of commit c0e92c3 ran through (1042 and 1448 ps); with `method=gear` in a copy of the deck it reads 1047 and 1448 ps, and the cause is not found yet (on the pending list). The other five runs are from the deck on commit 65b5a0d, outside CI. The phase flops behind it have no reset device: both their clocks are high while rst_n is low, so they pass the register's reset code, and register_reset now also reads fine code 7 at their outputs after powering them up at the other units.
+The retiming register has 8-device flops that reset or set asynchronously, so band 0, coarse 64 and fine code 7 are on the drivers while rst_n is low, although the ring is held still then and gives the register no clock. Their master is a one-fin transmission gate, whose pmos takes the register's own clkb (`doc/notes/retime-master.rst`). The register has 208 devices, against 255 for the first cut without reset. With the transmission-gate master the register deck at ff and 400 MHz stopped on timestep too small at 9.93 ns under trap, the method every bench uses, where the single-nmos master of commit c0e92c3 ran through (1042 and 1448 ps); the deck now sets abstol to 0.1 pA, with which it runs through at every point and reads within 0.01 ps of a copy under gear. The six runs of the table are from that deck, run while writing this, outside CI. The phase flops behind it have no reset device: both their clocks are high while rst_n is low, so they pass the register's reset code, and register_reset now also reads fine code 7 at their outputs after powering them up at the other units.
 
 | Figure | Limit | tt | ss | ff | Command |
 |---|---|---|---|---|---|
