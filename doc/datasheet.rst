@@ -96,27 +96,27 @@ Characteristics
      - 3.2 to 4.8 GHz, 16 times the reference
      - dco bench, every band at tt, ss and ff (schematic)
    * - Lock from reset at 250 MHz
-     - 4.45, 4.58 and 3.75 us at tt, ss and ff
+     - 4.49, 4.18 and 3.80 us at tt, ss and ff
      - model bench, worst of 8 start phases
    * - Tracking bandwidth
-     - 5.7, 4.9 and 7.5 MHz at tt, ss and ff
+     - 6.7, 5.3 and 7.7 MHz at tt, ss and ff
      - model, detector gain from the error histogram
    * - Random jitter, 100 kHz to 100 MHz, dithered
-     - 1.07 to 1.27 ps rms
+     - 1.06 to 1.29 ps rms
      - model estimate from device noise and simulated sensitivities
    * - Deterministic jitter, dithered, tracking gear
-     - 4.4 to 6.3 ps peak to peak
+     - 4.5 to 5.2 ps peak to peak
      - transistor loop run B, last 32 reference cycles
    * - Output duty cycle under threshold mismatch
      - 48.7 to 51.0%
      - output bench, 20 seeds a corner (schematic)
    * - Power at 4 GHz, tt
-     - 1.37 mW
-     - power bench: transistor supply and the routed logic's OpenSTA report
+     - 3.15 mW
+     - power bench: transistor supply and the synthesised logic's OpenSTA
+       report
 
-The lock, bandwidth and jitter figures of this table come from the CI run of
-commit 3004c87, and the duty and power figures from the CI run named in the
-README's account of running it (``.ci/run`` on a fresh clone), each row's own
+The lock, bandwidth, jitter, duty and power figures of this table come from
+the CI run of commit abc3413 (``.ci/run`` on a fresh clone), each row's own
 bench named beside it.
 
 Ports
@@ -468,7 +468,7 @@ fallback: the rounded sum drives units 0 to code-1, and kp is never below 1/2
 there, because the rounded code moves only when the sum crosses half a unit.
 The mode is switched at run time by register 4 without a glitch at the output.
 
-Every jitter figure is given in both modes at 4 GHz and 250 MHz, from the CI run of commit 3004c87 (schematic and model). Random
+Every jitter figure is given in both modes at 4 GHz and 250 MHz, from the CI run of commit abc3413 (schematic and model), run D's from the CI run of commit 3004c87, before the transmission-gate masters. Random
 jitter is always a model estimate, integrated from 100 kHz to 100 MHz from the
 ring's device noise (impulse sensitivity from charge kicks and .noise at 16
 bias points of the cycle), the reference path and the quantisation noise of the
@@ -487,17 +487,17 @@ the reference over 32 reference cycles in the tracking gear.
      - ss
      - ff
    * - random jitter, dithered (5 ps, stretch 4 ps), model estimate
-     - 1.25 ps
-     - 1.27 ps
-     - 1.07 ps
+     - 1.19 ps
+     - 1.29 ps
+     - 1.06 ps
    * - random jitter, thermometer (5 ps, stretch), model estimate
-     - 1.03 ps
-     - 1.31 ps
-     - 0.76 ps
+     - 1.29 ps
+     - 1.10 ps
+     - 0.74 ps
    * - deterministic jitter, dithered (12 ps), transistor loop run B
-     - 6.28 ps
-     - 4.44 ps
-     - 4.75 ps
+     - 5.16 ps
+     - 4.48 ps
+     - 4.99 ps
    * - deterministic jitter, thermometer, transistor loop run D (no row),
        last 32 of 36 cycles
      - 15.1 ps
@@ -505,31 +505,31 @@ the reference over 32 reference cycles in the tracking gear.
      - 13.7 ps
    * - deterministic jitter, thermometer (12 ps, stretch), noiseless
        model, last 32 of 4096 cycles
-     - 30.7 ps
-     - 27.0 ps
-     - 12.3 ps
+     - 31.1 ps
+     - 27.2 ps
+     - 13.5 ps
    * - largest dither or DWA spur (-35 dBc, stretch), model with unit
        mismatch from 5 fixed seeds
-     - -59.6 dBc
-     - -56.9 dBc
-     - -68.0 dBc
+     - -60.3 dBc
+     - -57.9 dBc
+     - -63.9 dBc
    * - tracking bandwidth, dithered (10 MHz), and thermometer, model
-     - 5.7, 8.6 MHz
-     - 4.9, 3.6 MHz
-     - 7.5, 32.3 MHz
+     - 6.7, 4.4 MHz
+     - 5.3, 7.3 MHz
+     - 7.7, 31.3 MHz
    * - walk after the gear shift at lock and after the settling step
        (2 ps, the project's row), noiseless model
-     - 1.18, 0.47 ps
-     - 1.10, 0.33 ps
-     - 1.05, 0.52 ps
+     - 1.87, 0.53 ps
+     - 0.90, 0.31 ps
+     - 0.93, 0.32 ps
 
 The dithered mode's deterministic jitter is set by the modulator's swing of
 about 2.3 clk_mod periods times the fine unit. In thermometer mode the rounded
-code limit-cycles across a whole unit, and the noiseless model reads 30.7 and
-27.0 ps at tt and ss over the last 32 of 4096 cycles, past the stretch row's
+code limit-cycles across a whole unit, and the noiseless model reads 31.1 and
+27.2 ps at tt and ss over the last 32 of 4096 cycles, past the stretch row's
 12 ps (pending list). Run D starts that mode from run B's preset and reads
 12.6 to 15.1 ps over its 32 cycles, short of the model's steady cycle. The
-tracking bandwidth of kp 1/32 and ki 1/2048 is 4.9 to 7.5 MHz, under its
+tracking bandwidth of kp 1/32 and ki 1/2048 is 5.3 to 7.7 MHz, under its
 10 MHz limit at every corner (note on the tracking bandwidth).
 
 Reference loss
@@ -638,10 +638,11 @@ do not see the analog wire load and were not run again.
 .. include:: datasheet_tables.rst
    :start-after: .. _wire_loads:
 
-At the tracking gear of kp 1/32 and ki 1/2048 only the model bench was run
-again at 0.30 fF (``tclsh scripts/rerun.tcl -name wireload -benches model
--params cwire=0.30e-15`` on commit 51a3b73, model estimate from schematic
-block benches), and the table above holds its rows. The loop, dco, start-up,
+At the tracking gear of kp 1/32 and ki 1/2048, with the transmission-gate
+masters, only the model bench was run again at 0.30 fF (``tclsh
+scripts/rerun.tcl -name wireload -benches model -params cwire=0.30e-15`` on
+commit abc3413, model estimate from schematic block benches), and the table
+above holds its rows. The loop, dco, start-up,
 output and power benches were not run again at 0.30 fF on this gear. Their
 last runs at 0.30 fF, on the resized ring and at the earlier tracking gear
 (``tclsh scripts/rerun.tcl -name wireload -benches BENCH -params
@@ -653,12 +654,14 @@ corner with dj_dither of 7.7, 9.5 and 7.3 ps, with every row of the loop,
 output and power benches met. The dco, start-up and output benches do not
 depend on the loop's gains.
 
-With doubled wire the model's worst lock is 3.90, 4.33 and 3.50 us, track_bw
-7.4, 5.5 and 8.2 MHz and rj_dither 1.18, 1.26 and 1.08 ps at tt, ss and ff.
-The walk after the gear shift (gear_walk, the project's row, judged at the
-specified wire load) reads 1.44, 1.10 and 2.38 ps, so at ff with doubled wire
-it is 0.38 ps over its 2 ps. The fine unit at 4 GHz grows there from 0.108% to
-0.133% of the frequency, so each unit of loaded error walks the phase faster.
+With doubled wire the model's worst lock is 3.91, 4.19 and 3.49 us, track_bw
+6.4, 5.9 and 8.4 MHz and rj_dither 1.23, 1.23 and 1.07 ps at tt, ss and ff
+(``tclsh scripts/rerun.tcl -name wireload -benches model -params
+cwire=0.30e-15`` on commit abc3413, with the transmission-gate masters). The
+walk after the gear shift (gear_walk, the project's row, judged at the
+specified wire load) reads 1.57, 0.91 and 1.30 ps there, inside its 2 ps at
+every corner; on commit 51a3b73, before the masters, it read 2.38 ps at ff
+with doubled wire (``doc/notes/gear-walk.rst``).
 
 Corner crossings
 ----------------
@@ -768,11 +771,8 @@ divided by 8.
      - 30.5
 
 No sample failed at any point, and the rows mismatch_failures and
-mismatch_margin (at least 4.5) are met (``tclsh scripts/mismatch_bench.tcl
--corner CORNER`` on commit 65b5a0d, schematic; the CI run of commit 731f18d,
-before the phase flop's and clock gate's decks took the edges of the ring near
-4.8 GHz, read the same retiming figures and the others within 3.3 standard
-deviations of these).
+mismatch_margin (at least 4.5) are met (the mismatch bench in the CI run of
+commit abc3413, schematic).
 The retiming flop's slave, a single nmos, gives the least margin, at
 slow_cold.
 
@@ -880,12 +880,13 @@ one.
    * - fine_unit_small
      - the fine unit capacitor typed as 0.07 fF for 0.17 fF and copied to all
        16 units, so each unit switches about a fifth less load
-     - aimed at lock_time, which it does not break: 4.71, 4.88 and 4.35 us
-       worst of 8 at tt, ss and ff against 4.45, 4.58 and 3.75 us without it
-       (faults phase of the CI run of commit 51a3b73), a listed miss
+     - aimed at lock_time, which it does not break: 4.69, 4.87 and 3.69 us
+       worst of 8 at tt, ss and ff against 4.49, 4.18 and 3.80 us without it
+       (faults phase of the CI run of commit abc3413), a listed miss
    * - fine_unit_digit
      - the same capacitor typed as 0.017 fF, a dropped digit
-     - lock_time at tt, 7.03 us in the same run
+     - lock_time at tt and ff, 7.04 and 7.61 us in the same run (4.54 us at
+       ss)
    * - register_msb_clears
      - the coarse MSB flop of the retiming register copied from the clearing
        bit 5, so reset loads coarse code 0
@@ -902,6 +903,6 @@ one.
 The first three are circuit slips, and the second moves a row of the model.
 The figures of register_msb_clears and integral_unconfirmed come from runs of
 the patched copies at tt before the sign-off run. In the CI run of commit
-51a3b73 four of the five were caught; fine_unit_small stays on the pending
+abc3413 four of the five were caught; fine_unit_small stays on the pending
 list as a miss, since smaller units lower the jitter figures instead of
 slowing the lock past its row (note on the model fault).

@@ -79,13 +79,21 @@ on a fresh clone with 8 cores, were these:
    * - Commit
      - Wall time
      - What the run showed
+   * - abc3413
+     - 5126 s
+     - 4026 s on the benches and 1098 s on the faults, SIGNOFF OPEN with 36 of
+       37 rows and 4 of 5 faults, every figure the same as in the run of
+       731f18d; each ngspice process took 20 to 30% more CPU for the same deck
+       (run A at tt 1456 s against 1158 s, the dithered pair 1430 s against
+       1167 s); the last run, in the README.
    * - 731f18d
      - 4174 s
-     - 3384 s on the benches and 788 s on the faults, SIGNOFF OPEN with 36 of
-       37 rows and 4 of 5 faults, with the mismatch bench (about 22 CPU
-       minutes over its three corners) and the 43 devices of the
-       transmission-gate masters in every ring and loop deck; the last run,
-       in the README.
+     - an earlier state of the change that brought the mismatch bench and the
+       transmission-gate masters, which did not land (its commits were not
+       kept); 3384 s on the benches and 788 s on the faults, SIGNOFF OPEN with
+       36 of 37 rows and 4 of 5 faults, with the mismatch bench (about 22 CPU
+       minutes over its three corners) and the 43 devices of the masters in
+       every ring and loop deck.
    * - 51a3b73
      - 4136 s
      - 3097 s on the benches and 1037 s on the planted faults, with the tests
@@ -168,3 +176,60 @@ between 49.25% and 49.92% throughout, and none of the last three of its 12
 cycles was shorter than before, so run C now runs 9 cycles, 3 after the mode
 switch (about 100 s of CPU a corner). CI therefore stays over the 60 minutes
 aimed at, and the item is on the pending list.
+
+Where the CPU goes, and what the solver can do
+----------------------------------------------
+
+Measured on this change's tree while it was written, each run alone unless
+it says otherwise:
+
+- A 2 ns copy of the loop bench's characterisation deck at tt (the analog top,
+  846 devices, 2 ps, KLU) spent 13.3 of its 14.5 s of analysis loading the
+  devices, took 3.2 Newton iterations a time point, and took every point at
+  the maximum step (1014 points). reltol at 2e-3 and 3e-3, vntol at 1e-5 and
+  abstol at 1e-10 each left the iterations within 2.6% of the defaults', with
+  no less CPU, and the kit's BSIM-CMG compiled again by OpenVAF for this
+  machine's processor ran 2.6% slower than the kit's own. No solver setting
+  shortens a bench; only fewer simulated device-picoseconds do.
+- The same deck took 14.5 s of CPU alone, 14.7 s each with three copies at
+  once, 17.2 s with five, 19.3 s with eight, and 17.2 s each with sixteen
+  (33.6 s of wall time) on the eight cores. Eight busy cores give about six to
+  six and a half times one core alone, and running more processes than cores
+  costs nothing more, so a CI run's wall time is about its whole CPU over six
+  and a half, and neither the order nor the priority of the benches shortens
+  it.
+- CPU at tt: the loop bench's characterisation 1338 s (static pairs 127,
+  dithered pair 1092, detector sweep 60, first fb edge 58), the dco bench
+  1221 s (tuning decks 480, creep run 628, phase run 71, steps 31), the model
+  bench 788 s (tuning 292, detector 63, noise 367, and 45 s of wall time for
+  the model), the mismatch bench 269 s. The model bench runs nine times in a
+  CI run, at the three corners and again at each for both fine-unit faults,
+  whose row is the model's lock_time, so its 788 s weigh about a fifth of the
+  whole run.
+- lock_time's figure is model.lock_us in the locked limits, so the model
+  bench's acquisition part cannot become a shorter bench of its own for the
+  faults to rerun.
+- Attempt: the ring's 16 kicks 2 periods apart instead of 3 would shorten the
+  model bench's three kick runs from 13.6 to 9.6 ns, about 90 s of CPU a run
+  of the bench. At tt the bench's own check then stopped it: p1's edges still
+  moved 7.9 fs rms before the next kick (``tclsh scripts/model_bench.tcl
+  -corner tt`` on a copy with ``kick_spacing 2``), so the kicks stay 3
+  periods apart.
+
+Against the plan
+----------------
+
+The plan's budget for the whole of CI is about 6 CPU hours, with the loop
+deck at 583 devices. The analog top now holds 846: the dco 500 (ring stages
+96, phase flops 128, unit drivers 64, fine units 48, coarse bank and bit
+drivers 136, band drivers and start 12, the master clock's inverter and the
+rest 16), the retiming register 208, the divider 66, the detector 28, the
+reference buffer 12, the clock gate 20 and the output buffer 12, counted from
+the netlists of the loop bench's run folder. A loop deck's CPU follows its
+device count, and the ngspice processes of the run of commit abc3413 took
+36476 s of CPU, about 10 hours (28903 s on the benches, 7573 s on the
+faults), summed from their ``.cpu`` files. CI therefore stays over the 60 minutes aimed at, and
+on this machine over the 75 allowed, while every row is run at every corner
+in it; the item is on the pending list, with three attempts: run C cut from 12
+to 9 cycles (above), the solver's settings and the kick spacing (this
+section).

@@ -44,5 +44,13 @@ and ff. With 0.30 fF on every local net (``tclsh scripts/rerun.tcl -name
 wireload -benches model -params cwire=0.30e-15``) it reads 1.44, 1.10 and
 2.38 ps: at ff the fine unit at 4 GHz grows from 0.108% to 0.133% of the
 frequency and the walk passes the row's 2 ps by 0.38 ps. The row is judged at
-the specified wire load, and the doubled-load figure is on the pending list;
+the specified wire load, and the doubled-load figure went on the pending list;
 no attempt was made on it.
+
+With the transmission-gate masters of the phase and retiming flops (18
+devices more in the dco), the same rerun on commit abc3413 reads 1.57, 0.91
+and 1.30 ps at tt, ss and ff with 0.30 fF, and the fine unit at 4 GHz is
+0.150%, 0.128% and 0.133% of the frequency there: the doubled-load walk is
+inside 2 ps at every corner, and it left the pending list. Nothing was changed
+for it; the masters' load moved the tuning table and with it the walk, as it
+moved the walk at the specified load from 1.18 to 1.87 ps at tt.

@@ -26,7 +26,7 @@ by .ic.
    * - C
      - one steady update short of lock, acquisition gear, dithered, a
        register write of thermometer mode pending
-     - 9 reference cycles, 2 ps (12 until the CI run of commit 731f18d)
+     - 9 reference cycles, 2 ps (12 until the mismatch bench came in)
      - ``min_pulse_pct`` at clk_out from the gate opening on, and the
        cycles of lock, gate opening and mode switch
 

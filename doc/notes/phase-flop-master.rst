@@ -25,10 +25,10 @@ logic's output resistance for that reason.
 Results, schematic: the mismatch bench reads no failing sample in 200 at tt,
 ss, ff, slow_cold and fast_hot, with the held master node 10.5 (slow_cold) to
 25.8 standard deviations clear of its reader's trip point
-(``tclsh scripts/mismatch_bench.tcl -corner CORNER`` at tt, ss and ff on
-commit 65b5a0d). At slow_cold the least margin is the change to 0, which the
+(the mismatch bench, ``tclsh scripts/mismatch_bench.tcl -corner CORNER``, in
+the CI run of commit abc3413). At slow_cold the least margin is the change to 0, which the
 master takes from the register's own flop within the shortest opening. In the
-CI run of commit 731f18d the dco bench reads fine_switch 3.20, 2.84 and 3.00%,
+CI run of commit abc3413 the dco bench reads fine_switch 3.20, 2.84 and 3.00%,
 phase_setup 176, 133 and 209 ps and phase_hold 46, 82 and 22 ps at tt, ss and
 ff, against 3.19, 2.83 and 2.99%, 184, 143 and 214 ps and 53, 90 and 27 ps
 before; the hold is now read from the complement clock's rise, which shuts the

@@ -25,11 +25,13 @@ as long as the logic's outputs move later than that overlap after the rising
 clk_mod edge; the loop decks give the logic 200 ps of clock-to-output, and the
 flow's timing of the outputs does not check this overlap.
 
-Results, schematic: at slow_cold the master node now clears its reader by 22.0
-and 24.1 standard deviations in retime_ff and retime_ff_set, and the slave's
-weak high, by 5.42 and 5.18, is the least margin of the retiming flops
-(``tclsh scripts/mismatch_bench.tcl -corner ss`` on commit 65b5a0d, slow_cold
-point, the same in the CI run of commit 731f18d). The change adds 25
+Results, schematic: at slow_cold the slave's weak high, 5.42 and 5.18
+standard deviations clear of its reader in retime_ff and retime_ff_set, is
+the least margin of the retiming flops (the mismatch bench in the CI run of
+commit abc3413, slow_cold point). The master node cleared its reader by 22.0
+and 24.1 standard deviations there in a run of ``tclsh
+scripts/mismatch_bench.tcl -corner ss`` on an earlier state of this change,
+which did not land; the bench prints only each cell's worst capture. The change adds 25
 devices to the retiming register.
 
 The register's timing deck (``tb/cells/retime_window.sp``) at ff with a
