@@ -468,7 +468,7 @@ fallback: the rounded sum drives units 0 to code-1, and kp is never below 1/2
 there, because the rounded code moves only when the sum crosses half a unit.
 The mode is switched at run time by register 4 without a glitch at the output.
 
-Every jitter figure is given in both modes at 4 GHz and 250 MHz, from the CI run of commit abc3413 (schematic and model), run D's from the CI run of commit 3004c87, before the transmission-gate masters. Random
+Every jitter figure is given in both modes at 4 GHz and 250 MHz, from the CI run of commit abc3413 (schematic and model), run D's at tt from ``make loop_therm CORNER=tt`` on commit ec3be19 with the transmission-gate masters, and at ss and ff from the CI run of commit 3004c87, before them. Random
 jitter is always a model estimate, integrated from 100 kHz to 100 MHz from the
 ring's device noise (impulse sensitivity from charge kicks and .noise at 16
 bias points of the cycle), the reference path and the quantisation noise of the
@@ -500,7 +500,7 @@ the reference over 32 reference cycles in the tracking gear.
      - 4.99 ps
    * - deterministic jitter, thermometer, transistor loop run D (no row),
        last 32 of 36 cycles
-     - 15.1 ps
+     - 16.2 ps
      - 12.6 ps
      - 13.7 ps
    * - deterministic jitter, thermometer (12 ps, stretch), noiseless
@@ -528,7 +528,7 @@ about 2.3 clk_mod periods times the fine unit. In thermometer mode the rounded
 code limit-cycles across a whole unit, and the noiseless model reads 31.1 and
 27.2 ps at tt and ss over the last 32 of 4096 cycles, past the stretch row's
 12 ps (pending list). Run D starts that mode from run B's preset and reads
-12.6 to 15.1 ps over its 32 cycles, short of the model's steady cycle. The
+12.6 to 16.2 ps over its 32 cycles, short of the model's steady cycle. The
 tracking bandwidth of kp 1/32 and ki 1/2048 is 5.3 to 7.7 MHz, under its
 10 MHz limit at every corner (note on the tracking bandwidth).
 

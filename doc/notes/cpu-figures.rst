@@ -63,8 +63,12 @@ loop_fine`` for its first 20 minutes and with a doubled-wire-load rerun for
 added CPU alone puts a whole run at about 70 minutes on 8 cores, past the 60
 aimed at and close to the 75 allowed. The run was stopped in its faults phase
 once the spec phase had given every figure. Run D's figure has no row, so it
-left CI: ``make loop_therm CORNER=...`` runs it alone, and its figures in the
-README come from that CI run's logs.
+left CI: ``make loop_therm CORNER=...`` runs it alone. Its figures in the
+README come from that CI run's logs at ss and ff, and at tt from ``make
+loop_therm CORNER=tt`` on commit ec3be19, where the target took 183 s of
+CPU for the static pairs, 1374 s for the dithered pair, 76 s for the
+detector sweep, 62 s for the first fb edge and 1193 s for run D, whose run
+took 1206 s of wall time beside ``make loop_fine``.
 
 Wall time of earlier CI runs
 ----------------------------

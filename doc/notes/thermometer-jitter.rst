@@ -68,8 +68,10 @@ reference cycles) reads 30.7 ps, and the ten-step sweep across one unit
 reads 3.6 to 19.0 ps, so at this ki the limit cycle is still growing after
 400 cycles; the model bench's tracking runs are now 4096 cycles long.
 Run D, run B's transistor twin in thermometer mode, reads 15.1 ps over the
-last 32 of its 36 cycles at tt, so it sees only the start of that walk and is
-reported as measured, beside dj_dither, with no row of its own.
+last 32 of its 36 cycles at tt (CI run of commit 3004c87), and 16.2 ps with
+the transmission-gate masters of the phase and retiming flops (``make
+loop_therm CORNER=tt`` on commit ec3be19), so it sees only the start of that
+walk and is reported as measured, beside dj_dither, with no row of its own.
 
 A floor of 1/512 on thermometer mode's ki, like its floor on kp, left the
 model's figure at tt unchanged to five digits, because the cycle is set by the

@@ -105,15 +105,15 @@ The plot is made by `make plots` from the errors that run A at tt wrote, here fr
 | Run B preset minus the loop's mean code word, last 32 cycles (loop.preset_error_units) | within 1/128, a quarter of the tracking kp | -0.0062 | -0.0038 | -0.0046 |
 | Run B share of early decisions, slope of its time-interval error | | 0.75, 0.054 ps a cycle | 0.63, 0.002 ps a cycle | 0.56, 0.061 ps a cycle |
 | Run B deterministic jitter, dithered, tracking gear (dj_dither) | 12 ps | 5.16 ps | 4.48 ps | 4.99 ps |
-| Run D deterministic jitter, thermometer mode, tracking gear, last 32 of 36 cycles (reported, no row; CI run of commit 3004c87, single-nmos masters) | | 15.10 ps | 12.57 ps | 13.73 ps |
-| Run D share of early decisions, slope of its time-interval error (the same run) | | 0.81, -0.005 ps a cycle | 0.72, 0.089 ps a cycle | 0.59, 0.061 ps a cycle |
+| Run D deterministic jitter, thermometer mode, tracking gear, last 32 of 36 cycles (reported, no row; tt: `make loop_therm CORNER=tt` on commit ec3be19, transmission-gate masters; ss and ff: CI run of commit 3004c87, single-nmos masters) | | 16.23 ps | 12.57 ps | 13.73 ps |
+| Run D share of early decisions, slope of its time-interval error (the same runs) | | 0.81, -0.057 ps a cycle | 0.72, 0.089 ps a cycle | 0.59, 0.061 ps a cycle |
 | Run C shortest high or low time across lock, gear shift and mode switch, 9 cycles (pulse_loop) | 40% | 49.9% | 49.3% | 49.7% |
 | Devices in the analog top | 480 planned | 846 | 846 | 846 |
 | CPU of the characterisation: static pairs, dithered pair, detector sweep | | 177, 1430, 73 s | 179, 1393, 77 s | 190, 1484, 88 s |
 | CPU of runs A, B and C, in CI | 17, 21 and 8 min planned | 1456, 1493, 374 s | 1361, 1382, 354 s | 1509, 1513, 391 s |
 | Wall time of runs A, B and C side by side, in CI | | 1864 s | 1741 s | 1881 s |
 
-The figures come from `signoff run signoff/bbpll.toml` in the CI run of commit abc3413 (`.ci/run` on a fresh clone with an empty HOME, 8 cores, nothing else running), schematic, read from its logs, and CPU is each ngspice process's user and system time from `/usr/bin/time`; run D's come from the CI run of commit 3004c87, before the masters of the phase and retiming flops became transmission gates, and it was not run again. The transmission-gate masters add 43 devices to the analog top; runs A and B took 1361 to 1513 s of CPU each, against 1129 to 1231 s for the same decks with the same figures in the CI run of commit 731f18d, an earlier state of this change that did not land, and 1098 to 1217 s in the CI run of commit 51a3b73 before the masters, so most of the rise is the machine's (`doc/notes/cpu-figures.rst`); run C now stops 3 cycles after the mode switch, 9 cycles in all, since over the 3 cycles it ran past that in that CI run no pulse was shorter than before at any corner. Every loop row met before is met: lock at every corner, run A inside 6.4 ps over its last 8 cycles, the model within 10.2% of run A, dj_dither 4.5 to 5.2 ps, the preset within 0.0062 unit of the loop's own code word (inside the quarter of the tracking kp, 1/128 unit) with 0.56 to 0.75 of the decisions early and time-interval slopes of 0.002 to 0.06 ps a cycle, and no pulse shorter than 49.3%. Run D, run B's start in thermometer mode, read 12.6 to 15.1 ps over its 32 cycles; thermometer mode limit-cycles across a whole unit, and the model's longer runs put its steady figure higher (the phase-domain model table). `make loop_therm CORNER=...` runs run D alone; CI leaves it out, since its figure has no row and its three runs took CI past 75 minutes. The target itself, with run D as the only run, has not been run yet. `make loop_fine` on commit ab4e170 gave every row met at 1.25 ps, with run A's last error and dj_dither moving by 22% and 24% (`doc/notes/loop-step.rst`); it was not run on the transmission-gate masters.
+The figures come from `signoff run signoff/bbpll.toml` in the CI run of commit abc3413 (`.ci/run` on a fresh clone with an empty HOME, 8 cores, nothing else running), schematic, read from its logs, and CPU is each ngspice process's user and system time from `/usr/bin/time`; run D's come at tt from `make loop_therm CORNER=tt` on commit ec3be19, with the transmission-gate masters (run D 1193 s of CPU, the bench's own characterisation and dithered pair 183 and 1374 s, beside `make loop_fine` and a rerun at 0.30 fF at a lower priority), and at ss and ff from the CI run of commit 3004c87, before the masters of the phase and retiming flops became transmission gates; run D was not run again at ss and ff. The transmission-gate masters add 43 devices to the analog top; runs A and B took 1361 to 1513 s of CPU each, against 1129 to 1231 s for the same decks with the same figures in the CI run of commit 731f18d, an earlier state of this change that did not land, and 1098 to 1217 s in the CI run of commit 51a3b73 before the masters, so most of the rise is the machine's (`doc/notes/cpu-figures.rst`); run C now stops 3 cycles after the mode switch, 9 cycles in all, since over the 3 cycles it ran past that in that CI run no pulse was shorter than before at any corner. Every loop row met before is met: lock at every corner, run A inside 6.4 ps over its last 8 cycles, the model within 10.2% of run A, dj_dither 4.5 to 5.2 ps, the preset within 0.0062 unit of the loop's own code word (inside the quarter of the tracking kp, 1/128 unit) with 0.56 to 0.75 of the decisions early and time-interval slopes of 0.002 to 0.06 ps a cycle, and no pulse shorter than 49.3%. Run D, run B's start in thermometer mode, read 16.2 ps at tt with the masters and 12.6 and 13.7 ps at ss and ff before them over its 32 cycles; thermometer mode limit-cycles across a whole unit, and the model's longer runs put its steady figure higher (the phase-domain model table). `make loop_therm CORNER=...` runs run D alone; CI leaves it out, since its figure has no row and its three runs took CI past 75 minutes. The target, with run D as the only run, was run at tt on commit ec3be19 (the figures above); it starts from its own static and dithered characterisation, which gave the same presets as the CI run of commit abc3413 to the third decimal (9.7895 and 9.7758). `make loop_fine` on commit ab4e170 gave every row met at 1.25 ps, with run A's last error and dj_dither moving by 22% and 24% (`doc/notes/loop-step.rst`); it was not run on the transmission-gate masters.
 
 The model, started from run A's measured first error with the fine gain of the dithered runs and the detector offset and window of the bench's own sweep, is compared with run A on the settling time (`tb/settle.py`). Both errors are read about the detector's zero, and the settling time is the last exit from a 15 ps band, the same at every corner, interpolated between cycles and counted from the step. The bench prints both undershoots with their cycles and the distance of the nearest later peak of either trajectory from the band, and with a distance under 2 ps it leaves settle_error_pct out, so model_agreement fails. The nearest peak stands at least 2.6 ps below the band at every corner, and the comparison is met at tt, ss and ff (`doc/notes/model-agreement.rst`).
 
