@@ -520,9 +520,12 @@ will cover them.
      - Everything at 2 ps from one characterisation in CI, the 1.25 ps
        comparison a recorded make target.
      - The loop bench at 2 ps with KLU in CI and ``make loop_fine`` at
-       1.25 ps, compared in the note on the loop step: the row figures move
-       by less than 10%, run A's undershoot and the model comparison by more
-       (pending row ``loop_step_figures``). The chain of characterisation,
+       1.25 ps, compared in the note on the loop step: with the
+       transmission-gate masters the loop locks and lock_tt, dj_dither,
+       preset_error and pulse_loop are met at both steps, run A's last error
+       and dj_dither move by more than 10%, and at 1.25 ps the model
+       comparison gives no figure, since run A's undershoot comes within
+       2 ps of its band (pending row ``loop_step_figures``). The chain of characterisation,
        dithered runs and run B took about 37 minutes of wall time in CI.
    * - DR-34
      - ref_lost within 8 periods cannot hold in the search, where a loss

@@ -254,3 +254,65 @@ this gear dj_dither moves by 24%: with kp 1/32 the limit cycle is a small part
 of run B's jitter, which the modulator's sequence over 32 cycles sets, and
 that sequence starts from a preset code 0.21 unit apart at the two steps. CI
 keeps 2 ps, where dj_dither is the larger figure.
+
+With the transmission-gate masters
+----------------------------------
+
+``make loop_fine`` (1.25 ps, tt, runs A, B and C) on commit ec3be19, against
+the loop bench at tt at 2 ps in the CI run of commit abc3413, both with the
+transmission-gate masters of the phase and retiming flops (schematic). The
+1.25 ps run shared the machine with ``make loop_therm CORNER=tt`` and, for
+its last 20 minutes, with a doubled-wire-load rerun at a lower priority, so
+its CPU reads high:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - 2 ps
+     - 1.25 ps
+     - Moved
+   * - static preset, dithered preset
+     - 9.790, 9.776
+     - 9.996, 9.987
+     - 0.21 unit
+   * - run A: largest error of the last 8 cycles (lock_tt)
+     - 6.40 ps
+     - 8.04 ps
+     - +26%
+   * - run A: settling time to 15 ps, undershoot and its cycle
+     - 43.3 ns, 12.16 ps, 19
+     - 42.9 ns, 13.66 ps, 18
+     - -0.9%, +12%
+   * - model against run A (model_agreement)
+     - 9.3%, peak margin 2.84 ps
+     - no figure, peak margin 1.34 ps
+     -
+   * - run B: deterministic jitter (dj_dither)
+     - 5.16 ps
+     - 3.38 ps
+     - -35%
+   * - run B: preset error, share of early decisions, time-interval slope
+     - -0.0062 unit, 0.75, 0.054 ps a cycle
+     - -0.0056 unit, 0.75, 0.051 ps a cycle
+     - -10%
+   * - run C: shortest pulse (pulse_loop)
+     - 49.9%
+     - 49.90%
+     - 0
+   * - CPU: dithered pair, A, B, C
+     - 1430, 1456, 1493, 374 s
+     - 1925, 1738, 1769, 491 s
+     - 1.2 to 1.35 times
+
+At 1.25 ps the loop locks, run A stays within 8.04 ps over its last 8
+cycles, dj_dither, the preset error and the pulse row are met, and the
+settling time moves by 0.9%. The comparison with the model gives no figure:
+run A's undershoot of 13.66 ps at cycle 18 lies 1.34 ps inside the 15 ps
+band, under the 2 ps that the comparison needs to tell a settled loop from
+one still ringing (note on model agreement, attempt 3), so at this step
+model_agreement would read as a failure at tt. The model's own settling time
+from the same first error is 38.2 ns, 10.9% from run A's 42.9 ns, but the
+bench does not print it as the row's figure. Run A's last error moves by 26%
+and dj_dither by 35%, again past the plan's 10% rule, and the undershoot by
+12%. CI keeps 2 ps; the row loop_step_figures stays on the pending list.

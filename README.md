@@ -113,7 +113,7 @@ The plot is made by `make plots` from the errors that run A at tt wrote, here fr
 | CPU of runs A, B and C, in CI | 17, 21 and 8 min planned | 1456, 1493, 374 s | 1361, 1382, 354 s | 1509, 1513, 391 s |
 | Wall time of runs A, B and C side by side, in CI | | 1864 s | 1741 s | 1881 s |
 
-The figures come from `signoff run signoff/bbpll.toml` in the CI run of commit abc3413 (`.ci/run` on a fresh clone with an empty HOME, 8 cores, nothing else running), schematic, read from its logs, and CPU is each ngspice process's user and system time from `/usr/bin/time`; run D's come at tt from `make loop_therm CORNER=tt` on commit ec3be19, with the transmission-gate masters (run D 1193 s of CPU, the bench's own characterisation and dithered pair 183 and 1374 s, beside `make loop_fine` and a rerun at 0.30 fF at a lower priority), and at ss and ff from the CI run of commit 3004c87, before the masters of the phase and retiming flops became transmission gates; run D was not run again at ss and ff. The transmission-gate masters add 43 devices to the analog top; runs A and B took 1361 to 1513 s of CPU each, against 1129 to 1231 s for the same decks with the same figures in the CI run of commit 731f18d, an earlier state of this change that did not land, and 1098 to 1217 s in the CI run of commit 51a3b73 before the masters, so most of the rise is the machine's (`doc/notes/cpu-figures.rst`); run C now stops 3 cycles after the mode switch, 9 cycles in all, since over the 3 cycles it ran past that in that CI run no pulse was shorter than before at any corner. Every loop row met before is met: lock at every corner, run A inside 6.4 ps over its last 8 cycles, the model within 10.2% of run A, dj_dither 4.5 to 5.2 ps, the preset within 0.0062 unit of the loop's own code word (inside the quarter of the tracking kp, 1/128 unit) with 0.56 to 0.75 of the decisions early and time-interval slopes of 0.002 to 0.06 ps a cycle, and no pulse shorter than 49.3%. Run D, run B's start in thermometer mode, read 16.2 ps at tt with the masters and 12.6 and 13.7 ps at ss and ff before them over its 32 cycles; thermometer mode limit-cycles across a whole unit, and the model's longer runs put its steady figure higher (the phase-domain model table). `make loop_therm CORNER=...` runs run D alone; CI leaves it out, since its figure has no row and its three runs took CI past 75 minutes. The target, with run D as the only run, was run at tt on commit ec3be19 (the figures above); it starts from its own static and dithered characterisation, which gave the same presets as the CI run of commit abc3413 to the third decimal (9.7895 and 9.7758). `make loop_fine` on commit ab4e170 gave every row met at 1.25 ps, with run A's last error and dj_dither moving by 22% and 24% (`doc/notes/loop-step.rst`); it was not run on the transmission-gate masters.
+The figures come from `signoff run signoff/bbpll.toml` in the CI run of commit abc3413 (`.ci/run` on a fresh clone with an empty HOME, 8 cores, nothing else running), schematic, read from its logs, and CPU is each ngspice process's user and system time from `/usr/bin/time`; run D's come at tt from `make loop_therm CORNER=tt` on commit ec3be19, with the transmission-gate masters (run D 1193 s of CPU, the bench's own characterisation and dithered pair 183 and 1374 s, beside `make loop_fine` and a rerun at 0.30 fF at a lower priority), and at ss and ff from the CI run of commit 3004c87, before the masters of the phase and retiming flops became transmission gates; run D was not run again at ss and ff. The transmission-gate masters add 43 devices to the analog top; runs A and B took 1361 to 1513 s of CPU each, against 1129 to 1231 s for the same decks with the same figures in the CI run of commit 731f18d, an earlier state of this change that did not land, and 1098 to 1217 s in the CI run of commit 51a3b73 before the masters, so most of the rise is the machine's (`doc/notes/cpu-figures.rst`); run C now stops 3 cycles after the mode switch, 9 cycles in all, since over the 3 cycles it ran past that in that CI run no pulse was shorter than before at any corner. Every loop row met before is met: lock at every corner, run A inside 6.4 ps over its last 8 cycles, the model within 10.2% of run A, dj_dither 4.5 to 5.2 ps, the preset within 0.0062 unit of the loop's own code word (inside the quarter of the tracking kp, 1/128 unit) with 0.56 to 0.75 of the decisions early and time-interval slopes of 0.002 to 0.06 ps a cycle, and no pulse shorter than 49.3%. Run D, run B's start in thermometer mode, read 16.2 ps at tt with the masters and 12.6 and 13.7 ps at ss and ff before them over its 32 cycles; thermometer mode limit-cycles across a whole unit, and the model's longer runs put its steady figure higher (the phase-domain model table). `make loop_therm CORNER=...` runs run D alone; CI leaves it out, since its figure has no row and its three runs took CI past 75 minutes. The target, with run D as the only run, was run at tt on commit ec3be19 (the figures above); it starts from its own static and dithered characterisation, which gave the same presets as the CI run of commit abc3413 to the third decimal (9.7895 and 9.7758). `make loop_fine` on commit ec3be19, with the masters, locks at 1.25 ps with lock_tt, dj_dither (3.38 ps), preset_error (-0.0056 unit) and pulse_loop (49.90%) met, run A's last error and dj_dither moving by 26% and 35% from the 2 ps figures, but run A's undershoot there comes within 1.34 ps of the 15 ps band, under the 2 ps that the model comparison needs, so model_agreement gives no figure at 1.25 ps (`doc/notes/loop-step.rst`; on commit ab4e170, before the masters, every row was met at 1.25 ps).
 
 The model, started from run A's measured first error with the fine gain of the dithered runs and the detector offset and window of the bench's own sweep, is compared with run A on the settling time (`tb/settle.py`). Both errors are read about the detector's zero, and the settling time is the last exit from a 15 ps band, the same at every corner, interpolated between cycles and counted from the step. The bench prints both undershoots with their cycles and the distance of the nearest later peak of either trajectory from the band, and with a distance under 2 ps it leaves settle_error_pct out, so model_agreement fails. The nearest peak stands at least 2.6 ps below the band at every corner, and the comparison is met at tt, ss and ff (`doc/notes/model-agreement.rst`).
 
@@ -242,7 +242,7 @@ The figures come from the CI run of commit 51a3b73 (routed layout), and `tclsh f
 
 fine_unit_small is aimed at lock_time, and with lock_time met it moves the worst lock by up to 0.7 us but not past 5 us (4.69, 4.87 and 3.69 us at tt, ss and ff, model bench on the patched copy in the faults phase of the CI run of commit abc3413), so it is on the pending list as a miss; fine_unit_digit breaks lock_time at tt and ff (7.04 and 7.61 us in that run, 4.54 us at ss) and stands beside it (`doc/notes/model-fault.rst`).
 
-Still pending (`signoff/pending`, printed by CI): the logic bench's four listed misses, which wait on a loss detector for the search that is not built yet, the 0.07 fF fault on lock_time, the two figures that move by more than 10% between 2 and 1.25 ps, the stretch row dj_therm, the monitor's relearning and the search's watchdog through loss restarts (design review DR-49 and DR-50, not built yet), and CI's wall time of 85 minutes against the 60 aimed at and the 75 allowed.
+Still pending (`signoff/pending`, printed by CI): the logic bench's four listed misses, which wait on a loss detector for the search that is not built yet, the 0.07 fF fault on lock_time, the two figures that move by more than 10% between 2 and 1.25 ps and the model comparison that gives no figure at 1.25 ps, the stretch row dj_therm, the monitor's relearning and the search's watchdog through loss restarts (design review DR-49 and DR-50, not built yet), and CI's wall time of 85 minutes against the 60 aimed at and the 75 allowed.
 
 ## Running it
 
