@@ -639,25 +639,26 @@ do not see the analog wire load and were not run again.
    :start-after: .. _wire_loads:
 
 At the tracking gear of kp 1/32 and ki 1/2048, with the transmission-gate
-masters, only the model bench was run again at 0.30 fF (``tclsh
-scripts/rerun.tcl -name wireload -benches model -params cwire=0.30e-15`` on
-commit abc3413, model estimate from schematic block benches), and the table
-above holds its rows. The loop, dco, start-up,
-output and power benches were not run again at 0.30 fF on this gear. Their
-last runs at 0.30 fF, on the resized ring and at the earlier tracking gear
-(``tclsh scripts/rerun.tcl -name wireload -benches BENCH -params
-cwire=0.30e-15``, the dco bench on commit 742b791, the others after the
-output's clock gate was rebuilt; schematic), held band_overlap and fine_span
-at every corner (0.533 and 2.141, 0.488 and 1.954, 0.587 and 2.420 at tt, ss
-and ff), started the ring at every corner, and locked the loop at every
-corner with dj_dither of 7.7, 9.5 and 7.3 ps, with every row of the loop,
-output and power benches met. The dco, start-up and output benches do not
-depend on the loop's gains.
+masters, the model, dco, start-up and output benches were run again at
+0.30 fF (``tclsh scripts/rerun.tcl -name wireload -benches "model dco
+startup output" -params cwire=0.30e-15`` on commit ec3be19, whose benches and
+cells are those of commit abc3413; schematic, and model estimate from
+schematic block benches), and the table above holds their rows. Every row
+there that holds at 0.15 fF holds at 0.30 fF, except the creep at ss,
+0.077 unit at 0.30 fF against 1/64, as before the masters: the doubled wire on the bank lines and
+switch nets slows the release of the 4 GHz code's off bits (note on the
+coarse holder). The creep row is judged at the specified wire load, and the
+figure is a risk of the layout. The loop and power benches were not run again
+at 0.30 fF on this gear. Their last runs at 0.30 fF, on the resized ring and
+at the earlier tracking gear (``tclsh scripts/rerun.tcl -name wireload
+-benches BENCH -params cwire=0.30e-15`` after the output's clock gate was
+rebuilt; schematic), locked the loop at every corner with dj_dither of 7.7,
+9.5 and 7.3 ps, with every row of the loop and power benches met.
 
 With doubled wire the model's worst lock is 3.91, 4.19 and 3.49 us, track_bw
 6.4, 5.9 and 8.4 MHz and rj_dither 1.23, 1.23 and 1.07 ps at tt, ss and ff
-(``tclsh scripts/rerun.tcl -name wireload -benches model -params
-cwire=0.30e-15`` on commit abc3413, with the transmission-gate masters). The
+(the same rerun on commit ec3be19, with the transmission-gate masters; the
+same figures as on commit abc3413). The
 walk after the gear shift (gear_walk, the project's row, judged at the
 specified wire load) reads 1.57, 0.91 and 1.30 ps there, inside its 2 ps at
 every corner; on commit 51a3b73, before the masters, it read 2.38 ps at ff

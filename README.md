@@ -230,7 +230,7 @@ The figures come from the CI run of commit 51a3b73 (routed layout), and `tclsh f
 
 ### Wire loads, crossings and faults
 
-`make wireload` runs every corner bench again with 0.30 fF on every local net, and `make crossings` runs the shortest benches at slow devices and -40 C and at fast devices, 125 C and 0.665 V with the capacitors moved against them. On the resized ring every corner bench was run again at 0.30 fF (`tclsh scripts/rerun.tcl -name wireload -benches BENCH -params cwire=0.30e-15`, the output, model, power and loop benches after the clock gate was rebuilt): band_overlap and fine_span hold at every corner (the oscillator table), the ring starts at every corner, and the loop locks at tt, ss and ff with dj_dither of 7.7, 9.5 and 7.3 ps, all at the earlier tracking gear. At the tracking gear of kp 1/32, with the transmission-gate masters, only the model bench was run again at 0.30 fF (`tclsh scripts/rerun.tcl -name wireload -benches model -params cwire=0.30e-15`, commit abc3413): lock_time, track_bw (6.4, 5.9 and 8.4 MHz) and rj_dither hold at every corner, and gear_walk reads 1.57, 0.91 and 1.30 ps, inside its 2 ps (on commit 51a3b73, before the masters, 2.38 ps at ff); the loop, dco, start-up, output and power benches were not run again at 0.30 fF on this gear. The datasheet's wire-load table gives the model's rows at both loads. At the crossings every block works and every row that `make crossings` prints is met. Five slips are planted in copies of the project by the patches in `tests/faults`, and `signoff run` must see each.
+`make wireload` runs every corner bench again with 0.30 fF on every local net, and `make crossings` runs the shortest benches at slow devices and -40 C and at fast devices, 125 C and 0.665 V with the capacitors moved against them. On the resized ring every corner bench was run again at 0.30 fF (`tclsh scripts/rerun.tcl -name wireload -benches BENCH -params cwire=0.30e-15`, the output, model, power and loop benches after the clock gate was rebuilt): band_overlap and fine_span hold at every corner (the oscillator table), the ring starts at every corner, and the loop locks at tt, ss and ff with dj_dither of 7.7, 9.5 and 7.3 ps, all at the earlier tracking gear. At the tracking gear of kp 1/32, with the transmission-gate masters, the model, dco, start-up and output benches were run again at 0.30 fF (`tclsh scripts/rerun.tcl -name wireload -benches "model dco startup output" -params cwire=0.30e-15`, commit ec3be19, the same benches and cells as commit abc3413): lock_time, track_bw (6.4, 5.9 and 8.4 MHz) and rj_dither hold at every corner, and gear_walk reads 1.57, 0.91 and 1.30 ps, inside its 2 ps (on commit 51a3b73, before the masters, 2.38 ps at ff); the range rows, fine_switch (2.24, 3.51 and 2.39% of vdd), phase setup and hold (78 ps least), ring_start, register_reset, pulse_gate (49.6, 48.8 and 49.7%) and duty (48.75 to 51.11%) hold at every corner, and the creep reads 0.0038 and 0.0010 unit at tt and ff and 0.077 unit at ss, as before the masters (the creep row is judged at the specification's wire load, and the doubled-load figure is a risk of the layout). The loop and power benches were not run again at 0.30 fF on this gear. The datasheet's wire-load table gives the model's rows at both loads. At the crossings every block works and every row that `make crossings` prints is met. Five slips are planted in copies of the project by the patches in `tests/faults`, and `signoff run` must see each.
 
 | Fault | Slip | Caught by |
 |---|---|---|
