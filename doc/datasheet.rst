@@ -116,7 +116,7 @@ Characteristics
        report
 
 The lock, bandwidth, jitter, duty and power figures of this table come from
-the CI run of commit abc3413 (``.ci/run`` on a fresh clone), each row's own
+the CI run of commit 31686c1 (``.ci/run`` on a fresh clone), each row's own
 bench named beside it.
 
 Ports
@@ -468,7 +468,7 @@ fallback: the rounded sum drives units 0 to code-1, and kp is never below 1/2
 there, because the rounded code moves only when the sum crosses half a unit.
 The mode is switched at run time by register 4 without a glitch at the output.
 
-Every jitter figure is given in both modes at 4 GHz and 250 MHz, from the CI run of commit abc3413 (schematic and model), run D's at tt from ``make loop_therm CORNER=tt`` on commit ec3be19 with the transmission-gate masters, and at ss and ff from the CI run of commit 3004c87, before them. Random
+Every jitter figure is given in both modes at 4 GHz and 250 MHz, from the CI run of commit 31686c1 (schematic and model), run D's at tt from ``make loop_therm CORNER=tt`` on commit ec3be19 with the transmission-gate masters, and at ss and ff from the CI run of commit 3004c87, before them. Random
 jitter is always a model estimate, integrated from 100 kHz to 100 MHz from the
 ring's device noise (impulse sensitivity from charge kicks and .noise at 16
 bias points of the cycle), the reference path and the quantisation noise of the
@@ -643,12 +643,16 @@ masters, the model, dco, start-up and output benches were run again at
 0.30 fF (``tclsh scripts/rerun.tcl -name wireload -benches "model dco
 startup output" -params cwire=0.30e-15`` on commit ec3be19, whose benches and
 cells are those of commit abc3413; schematic, and model estimate from
-schematic block benches), and the table above holds their rows. Every row
-there that holds at 0.15 fF holds at 0.30 fF, except the creep at ss,
-0.077 unit at 0.30 fF against 1/64, as before the masters: the doubled wire on the bank lines and
-switch nets slows the release of the 4 GHz code's off bits (note on the
-coarse holder). The creep row is judged at the specified wire load, and the
-figure is a risk of the layout. The loop and power benches were not run again
+schematic block benches), and the table above holds their rows of the
+specification; every one that holds at 0.15 fF holds at 0.30 fF. Of the
+project's own rows of those benches, which the table leaves out, ring_start,
+register_reset, fine_switch (2.24, 3.51 and 2.39% of vdd) and the phase
+flops' setup and hold (78 ps least) hold at 0.30 fF, and the creep reads
+0.0038 and 0.0010 unit at tt and ff but 0.077 unit at ss against 1/64, as
+before the masters: the doubled wire on the bank lines and switch nets slows
+the release of the 4 GHz code's off bits (note on the coarse holder). The
+creep row is judged at the specified wire load, and the figure is a risk of
+the layout. The loop and power benches were not run again
 at 0.30 fF on this gear. Their last runs at 0.30 fF, on the resized ring and
 at the earlier tracking gear (``tclsh scripts/rerun.tcl -name wireload
 -benches BENCH -params cwire=0.30e-15`` after the output's clock gate was
@@ -883,7 +887,7 @@ one.
        16 units, so each unit switches about a fifth less load
      - aimed at lock_time, which it does not break: 4.69, 4.87 and 3.69 us
        worst of 8 at tt, ss and ff against 4.49, 4.18 and 3.80 us without it
-       (faults phase of the CI run of commit abc3413), a listed miss
+       (faults phase of the CI run of commit 31686c1), a listed miss
    * - fine_unit_digit
      - the same capacitor typed as 0.017 fF, a dropped digit
      - lock_time at tt and ff, 7.04 and 7.61 us in the same run (4.54 us at

@@ -83,13 +83,22 @@ on a fresh clone with 8 cores, were these:
    * - Commit
      - Wall time
      - What the run showed
+   * - 31686c1
+     - 4469 s
+     - 3536 s on the benches and 931 s on the faults, SIGNOFF OPEN with 36 of
+       37 rows and 4 of 5 faults, every figure the same as in the run of
+       abc3413 on the same benches and cells; the ngspice processes took
+       25078 s of CPU on the benches and 6378 s on the faults (runs A and B
+       1050 to 1159 s each, the dithered pair 1331 to 1428 s a corner), and
+       the tests 2327 s of wall time at the lower priority; the last run, in
+       the README.
    * - abc3413
      - 5126 s
      - 4026 s on the benches and 1098 s on the faults, SIGNOFF OPEN with 36 of
        37 rows and 4 of 5 faults, every figure the same as in the run of
        731f18d; each ngspice process took 20 to 30% more CPU for the same deck
        (run A at tt 1456 s against 1158 s, the dithered pair 1430 s against
-       1167 s); the last run, in the README.
+       1167 s).
    * - 731f18d
      - 4174 s
      - an earlier state of the change that brought the mismatch bench and the
@@ -195,6 +204,12 @@ it says otherwise:
   no less CPU, and the kit's BSIM-CMG compiled again by OpenVAF for this
   machine's processor ran 2.6% slower than the kit's own. No solver setting
   shortens a bench; only fewer simulated device-picoseconds do.
+- ``perf record`` on a 0.8 ns copy of the model bench's ring start deck
+  at tt (the dco with its loads, 1 ps, run alone on commit ec3be19) put 67%
+  of the samples in the kit's BSIM-CMG model (``bsimcmg.osdi``, 61% in its
+  evaluation), 20% in the maths library's pow, log and exp that the model
+  calls, and 11% in ngspice itself, so the device count and the simulated
+  time set the CPU.
 - The same deck took 14.5 s of CPU alone, 14.7 s each with three copies at
   once, 17.2 s with five, 19.3 s with eight, and 17.2 s each with sixteen
   (33.6 s of wall time) on the eight cores. Eight busy cores give about six to
@@ -232,8 +247,11 @@ reference buffer 12, the clock gate 20 and the output buffer 12, counted from
 the netlists of the loop bench's run folder. A loop deck's CPU follows its
 device count, and the ngspice processes of the run of commit abc3413 took
 36476 s of CPU, about 10 hours (28903 s on the benches, 7573 s on the
-faults), summed from their ``.cpu`` files. CI therefore stays over the 60 minutes aimed at, and
-on this machine over the 75 allowed, while every row is run at every corner
-in it; the item is on the pending list, with three attempts: run C cut from 12
+faults), and those of the run of commit 31686c1, on the same benches and
+cells, 31456 s (25078 and 6378 s), summed from their ``.cpu`` files. CI
+therefore stays over the 60 minutes aimed at while every row is run at every
+corner in it: 74.5 minutes in the run of commit 31686c1, just inside the 75
+allowed, and 85 minutes in the run of commit abc3413, when the machine ran each deck 15 to 30% slower; the CPU of
+the same deck moves that much from run to run. The item is on the pending list, with three attempts: run C cut from 12
 to 9 cycles (above), the solver's settings and the kick spacing (this
 section).

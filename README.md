@@ -21,7 +21,7 @@ pontstack-clock is the clock IP of a stacked-memory PHY: a bang-bang digital PLL
 
 ## Results
 
-Every figure below is from schematic simulation (no analog layout exists; the logic's layout comes from the stock OpenROAD flow) and names the command that reproduces it. Each table names its run: the closed-loop, phase-domain model, mismatch, output and power tables come from the CI run of commit abc3413 (`.ci/run` on a fresh clone with an empty HOME), the flow table from the CI run of commit 51a3b73, the oscillator table from the dco bench runs of commit 742b791 with the rows that the CI run of commit abc3413 moved marked, and the other tables, unless they say otherwise, from the CI run of commit 2d15bc1 on the earlier bank, and CPU figures are the user and system time of each ngspice process, from `/usr/bin/time`. `make dco`, `make startup` and `make loop` run one bench at the corner given by `CORNER` (tt by default), and `signoff run signoff/bbpll.toml` runs every bench at tt, ss and ff.
+Every figure below is from schematic simulation (no analog layout exists; the logic's layout comes from the stock OpenROAD flow) and names the command that reproduces it. Each table names its run: the closed-loop, phase-domain model, mismatch, output and power tables come from the CI run of commit 31686c1 (`.ci/run` on a fresh clone with an empty HOME), the flow table from the CI run of commit 51a3b73, the oscillator table from the dco bench runs of commit 742b791 with the rows that the CI run of commit 31686c1 moved marked, and the other tables, unless they say otherwise, from the CI run of commit 2d15bc1 on the earlier bank, and CPU figures are the user and system time of each ngspice process, from `/usr/bin/time`. `make dco`, `make startup` and `make loop` run one bench at the corner given by `CORNER` (tt by default), and `signoff run signoff/bbpll.toml` runs every bench at tt, ss and ff.
 
 ### Oscillator range
 
@@ -42,15 +42,15 @@ The plot is made by `make plots` from the tuning table of the dco bench at tt.
 | Coarse step at 4 GHz | 0.6 to 0.9% planned | 0.798% | 0.772% | 0.608% |
 | Fine unit at 4 GHz | 0.08 to 0.115% planned | 0.121% | 0.104% | 0.108% |
 | Highest frequency the search can visit | at most 10 GHz planned | 9.06 GHz | 7.28 GHz | 8.89 GHz |
-| Largest move of the frequency over the 150 ns after the 4 GHz code's off coarse bits switch off, from the tuning decks' first window (coarse_creep, the project's row; CI run of commit abc3413) | 1/64 unit | 0.0028 unit | 0.0052 unit | 0.0021 unit |
+| Largest move of the frequency over the 150 ns after the 4 GHz code's off coarse bits switch off, from the tuning decks' first window (coarse_creep, the project's row; CI run of commit 31686c1) | 1/64 unit | 0.0028 unit | 0.0052 unit | 0.0021 unit |
 | Fine plates settled from 0 V at the start of that run, lowest plate voltage | within the first code's dwell, not below -0.15 V | 0.32 ns, -0.020 V | 0.59 ns, -0.015 V | 0.24 ns, -0.025 V |
-| Largest distance of a switching fine unit's node from its holder's level (fine_switch, the project's row; CI run of commit abc3413) | at most 10% of vdd | 3.20% | 2.84% | 3.00% |
-| Phase flops' setup and hold, from the register's unit bits, hold to the complement clock's rise (phase_setup, phase_hold, the project's rows; CI run of commit abc3413) | above 0 | 176 and 46 ps | 133 and 82 ps | 209 and 22 ps |
-| ngspice CPU of the dco bench, in CI (commit abc3413) | 10 min planned | 1536 s | 1727 s | 1679 s |
+| Largest distance of a switching fine unit's node from its holder's level (fine_switch, the project's row; CI run of commit 31686c1) | at most 10% of vdd | 3.20% | 2.84% | 3.00% |
+| Phase flops' setup and hold, from the register's unit bits, hold to the complement clock's rise (phase_setup, phase_hold, the project's rows; CI run of commit 31686c1) | above 0 | 176 and 46 ps | 133 and 82 ps | 209 and 22 ps |
+| ngspice CPU of the dco bench, in CI (commit 31686c1) | 10 min planned | 1479 s | 1597 s | 1558 s |
 
 Each coarse row's holder clamps an off switch net's tops as the row's own switch clamps its dips, so the net returns to its level within a cycle or two, and the drivers of bits 5 and 6 are repeated two and four times, so that a step of those bits settles within band 3's dwell at ss; with one driver each the tuning decks read the carries of bits 5 and 6 at ss while they still switched. The fine unit enables pass from the retiming register through 16 phase flops in the dco (`cells/phase_ff.sch`), whose master, a one-fin transmission gate whose pmos takes clk_master_b from an inverter on clk_master (`doc/notes/phase-flop-master.rst`), closes on a quarter-period pulse of p3 and p1, clear of the corner spread of the register's output timing, and whose slave opens on n3's fall, so every unit switches in the middle of p2's high plateau. The dco bench runs the units through the register, clocked by div16, and the phase flops at the 4 GHz point, rotating them by the fine code every clk_mod period. At the crossings (`make crossings`, commit 742b791) the dco bench gives band_overlap and fine_span of 0.436 and 1.772 at slow_cold and 0.382 and 1.619 at fast_hot, creep of 0.0091 and 0.0008 unit, fine_switch of 1.03% and 5.08% of vdd, and phase setup and hold of 164 and 63 ps and 188 and 52 ps. With 0.30 fF on every local net the creep reads 0.0039 and 0.0013 unit at tt and ff but 0.077 unit at ss, where the doubled wire slows the release again (`doc/notes/coarse-holder.rst`); the creep row is judged at the specification's wire load. The fine span moves with the corner, because the transmission gate's channel and junctions, part of every unit, do not follow the capacitor spread (`doc/notes/fine-plates.rst`). The divider divides by exactly 16 at the highest frequency each corner's search can visit, 9.66 GHz at tt and 7.69 GHz at ss (`tclsh scripts/sim.tcl -corner CORNER -param band=N tb/cells/div.sp`, run on the earlier ring of commit 2d15bc1), and 9.51 GHz at ff.
 
-The figures of this table come from `tclsh scripts/dco_bench.tcl -corner CORNER` on commit 742b791 (schematic), run outside CI, and the CI run of commit abc3413 (`.ci/run` on a fresh clone) printed the same range, overlap, span, step, unit and plate figures at every corner; the rows marked with that run moved with the transmission-gate master of the phase flops (the creep row from 0.0029, 0.0053 and 0.0017 unit), whose hold is now read from clk_master_b's rise, an inverter delay after clk_master's fall.
+The figures of this table come from `tclsh scripts/dco_bench.tcl -corner CORNER` on commit 742b791 (schematic), run outside CI, and the CI run of commit 31686c1 (`.ci/run` on a fresh clone) printed the same range, overlap, span, step, unit and plate figures at every corner; the rows marked with that run moved with the transmission-gate master of the phase flops (the creep row from 0.0029, 0.0053 and 0.0017 unit), whose hold is now read from clk_master_b's rise, an inverter delay after clk_master's fall.
 
 ### Divider sampling
 
@@ -75,11 +75,11 @@ The retiming register has 8-device flops that reset or set asynchronously, so ba
 | Figure | Limit | tt | ss | ff | Command |
 |---|---|---|---|---|---|
 | Ring starts within 2 ns of reset release from its static state in bands 0 and 3 and through the register (ring_start, the project's own row) | 1 | 1 | 1 | 1 | `make startup` |
-| Slowest first edge after release (CI run of commit abc3413) | 2 ns | 0.343 ns | 0.548 ns | 0.221 ns | `make startup` |
-| Register shows the reset code from power-up states band 3 with coarse 0, band 0 with coarse 127 and band 3 with coarse 127 (register_reset, the project's own row; the same in the CI run of commit abc3413) | 1 | 1 | 1 | 1 | `make startup` |
+| Slowest first edge after release (CI run of commit 31686c1) | 2 ns | 0.343 ns | 0.548 ns | 0.221 ns | `make startup` |
+| Register shows the reset code from power-up states band 3 with coarse 0, band 0 with coarse 127 and band 3 with coarse 127 (register_reset, the project's own row; the same in the CI run of commit 31686c1) | 1 | 1 | 1 | 1 | `make startup` |
 | Register setup margin at 1.25 GHz and 400 MHz clk_mod, transmission-gate master | > 0 | 196 and 1046 ps | 199 and 1049 ps | 197 and 1047 ps | `tclsh scripts/sim.tcl -corner CORNER -param period=P tb/cells/retime_window.sp` |
 | Register hold margin at 1.25 GHz and 400 MHz clk_mod, transmission-gate master | > 0 | 594 and 1444 ps | 591 and 1441 ps | 598 and 1448 ps | the same |
-| ngspice CPU of the start-up bench in CI (commit abc3413) | | 288 s | 332 s | 254 s | `make startup` |
+| ngspice CPU of the start-up bench in CI (commit 31686c1) | | 270 s | 307 s | 245 s | `make startup` |
 
 ### Closed loop
 
@@ -109,11 +109,11 @@ The plot is made by `make plots` from the errors that run A at tt wrote, here fr
 | Run D share of early decisions, slope of its time-interval error (the same runs) | | 0.81, -0.057 ps a cycle | 0.72, 0.089 ps a cycle | 0.59, 0.061 ps a cycle |
 | Run C shortest high or low time across lock, gear shift and mode switch, 9 cycles (pulse_loop) | 40% | 49.9% | 49.3% | 49.7% |
 | Devices in the analog top | 480 planned | 846 | 846 | 846 |
-| CPU of the characterisation: static pairs, dithered pair, detector sweep | | 177, 1430, 73 s | 179, 1393, 77 s | 190, 1484, 88 s |
-| CPU of runs A, B and C, in CI | 17, 21 and 8 min planned | 1456, 1493, 374 s | 1361, 1382, 354 s | 1509, 1513, 391 s |
-| Wall time of runs A, B and C side by side, in CI | | 1864 s | 1741 s | 1881 s |
+| CPU of the characterisation: static pairs, dithered pair, detector sweep | | 167, 1428, 68 s | 160, 1331, 73 s | 168, 1425, 68 s |
+| CPU of runs A, B and C, in CI | 17, 21 and 8 min planned | 1118, 1153, 318 s | 1050, 1061, 313 s | 1159, 1147, 330 s |
+| Wall time of runs A, B and C side by side, in CI | | 1460 s | 1397 s | 1471 s |
 
-The figures come from `signoff run signoff/bbpll.toml` in the CI run of commit abc3413 (`.ci/run` on a fresh clone with an empty HOME, 8 cores, nothing else running), schematic, read from its logs, and CPU is each ngspice process's user and system time from `/usr/bin/time`; run D's come at tt from `make loop_therm CORNER=tt` on commit ec3be19, with the transmission-gate masters (run D 1193 s of CPU, the bench's own characterisation and dithered pair 183 and 1374 s, beside `make loop_fine` and a rerun at 0.30 fF at a lower priority), and at ss and ff from the CI run of commit 3004c87, before the masters of the phase and retiming flops became transmission gates; run D was not run again at ss and ff. The transmission-gate masters add 43 devices to the analog top; runs A and B took 1361 to 1513 s of CPU each, against 1129 to 1231 s for the same decks with the same figures in the CI run of commit 731f18d, an earlier state of this change that did not land, and 1098 to 1217 s in the CI run of commit 51a3b73 before the masters, so most of the rise is the machine's (`doc/notes/cpu-figures.rst`); run C now stops 3 cycles after the mode switch, 9 cycles in all, since over the 3 cycles it ran past that in that CI run no pulse was shorter than before at any corner. Every loop row met before is met: lock at every corner, run A inside 6.4 ps over its last 8 cycles, the model within 10.2% of run A, dj_dither 4.5 to 5.2 ps, the preset within 0.0062 unit of the loop's own code word (inside the quarter of the tracking kp, 1/128 unit) with 0.56 to 0.75 of the decisions early and time-interval slopes of 0.002 to 0.06 ps a cycle, and no pulse shorter than 49.3%. Run D, run B's start in thermometer mode, read 16.2 ps at tt with the masters and 12.6 and 13.7 ps at ss and ff before them over its 32 cycles; thermometer mode limit-cycles across a whole unit, and the model's longer runs put its steady figure higher (the phase-domain model table). `make loop_therm CORNER=...` runs run D alone; CI leaves it out, since its figure has no row and its three runs took CI past 75 minutes. The target, with run D as the only run, was run at tt on commit ec3be19 (the figures above); it starts from its own static and dithered characterisation, which gave the same presets as the CI run of commit abc3413 to the third decimal (9.7895 and 9.7758). `make loop_fine` on commit ec3be19, with the masters, locks at 1.25 ps with lock_tt, dj_dither (3.38 ps), preset_error (-0.0056 unit) and pulse_loop (49.90%) met, run A's last error and dj_dither moving by 26% and 35% from the 2 ps figures, but run A's undershoot there comes within 1.34 ps of the 15 ps band, under the 2 ps that the model comparison needs, so model_agreement gives no figure at 1.25 ps (`doc/notes/loop-step.rst`; on commit ab4e170, before the masters, every row was met at 1.25 ps).
+The figures come from `signoff run signoff/bbpll.toml` in the CI run of commit 31686c1 (`.ci/run` on a fresh clone with an empty HOME, 8 cores, nothing else running), schematic, read from its logs, and CPU is each ngspice process's user and system time from `/usr/bin/time`; run D's come at tt from `make loop_therm CORNER=tt` on commit ec3be19, with the transmission-gate masters (run D 1193 s of CPU, the bench's own characterisation and dithered pair 183 and 1374 s, beside `make loop_fine` and a rerun at 0.30 fF at a lower priority), and at ss and ff from the CI run of commit 3004c87, before the masters of the phase and retiming flops became transmission gates; run D was not run again at ss and ff. The transmission-gate masters add 43 devices to the analog top; runs A and B took 1050 to 1159 s of CPU each here, against 1361 to 1513 s for the same decks with the same figures in the CI run of commit abc3413 and 1098 to 1217 s in the CI run of commit 51a3b73 before the masters, so the CPU of one deck moves with the machine by as much as the masters add (`doc/notes/cpu-figures.rst`); run C stops 3 cycles after the mode switch, 9 cycles in all, since over the 3 cycles that it once ran past that (CI run of commit 51a3b73) no pulse was shorter than before at any corner. Every loop row met before is met: lock at every corner, run A inside 6.4 ps over its last 8 cycles, the model within 10.2% of run A, dj_dither 4.5 to 5.2 ps, the preset within 0.0062 unit of the loop's own code word (inside the quarter of the tracking kp, 1/128 unit) with 0.56 to 0.75 of the decisions early and time-interval slopes of 0.002 to 0.06 ps a cycle, and no pulse shorter than 49.3%. Run D, run B's start in thermometer mode, read 16.2 ps at tt with the masters and 12.6 and 13.7 ps at ss and ff before them over its 32 cycles; thermometer mode limit-cycles across a whole unit, and the model's longer runs put its steady figure higher (the phase-domain model table). `make loop_therm CORNER=...` runs run D alone; CI leaves it out, since its figure has no row and its three runs took CI past 75 minutes. The target, with run D as the only run, was run at tt on commit ec3be19 (the figures above); it starts from its own static and dithered characterisation, which gave the same presets as the CI run of commit 31686c1 to the third decimal (9.7895 and 9.7758). `make loop_fine` on commit ec3be19, with the masters, locks at 1.25 ps with lock_tt, dj_dither (3.38 ps), preset_error (-0.0056 unit) and pulse_loop (49.90%) met, run A's last error and dj_dither moving by 26% and 35% from the 2 ps figures, but run A's undershoot there comes within 1.34 ps of the 15 ps band, under the 2 ps that the model comparison needs, so model_agreement gives no figure at 1.25 ps (`doc/notes/loop-step.rst`; on commit ab4e170, before the masters, every row was met at 1.25 ps).
 
 The model, started from run A's measured first error with the fine gain of the dithered runs and the detector offset and window of the bench's own sweep, is compared with run A on the settling time (`tb/settle.py`). Both errors are read about the detector's zero, and the settling time is the last exit from a 15 ps band, the same at every corner, interpolated between cycles and counted from the step. The bench prints both undershoots with their cycles and the distance of the nearest later peak of either trajectory from the band, and with a distance under 2 ps it leaves settle_error_pct out, so model_agreement fails. The nearest peak stands at least 2.6 ps below the band at every corner, and the comparison is met at tt, ss and ff (`doc/notes/model-agreement.rst`).
 
@@ -139,9 +139,9 @@ The plot is made by `make plots` from the model bench at tt, here that of the CI
 | Deterministic jitter, thermometer mode, noiseless model, last 32 of 4096 cycles (dj_therm, stretch) | 12 ps | 31.1 ps | 27.2 ps | 13.5 ps |
 | Largest dither or DWA spur, unit mismatch from 5 fixed seeds (spur, stretch) | -35 dBc | -60.3 dBc | -57.9 dBc | -63.9 dBc |
 | Fine unit's sigma from its gate and hold thresholds, shifted together | | 1.17% | 1.22% | 1.39% |
-| ngspice CPU of the block benches in CI: tuning, detector, noise | | 413, 80, 574 s | 391, 78, 591 s | 490, 80, 570 s |
+| ngspice CPU of the block benches in CI: tuning, detector, noise | | 403, 68, 434 s | 380, 66, 441 s | 461, 67, 429 s |
 
-The figures come from the CI run of commit abc3413 (`.ci/run` on a fresh clone, `signoff run signoff/bbpll.toml`, model estimate from schematic block benches). Against the CI run of commit 51a3b73, before the masters of the phase and retiming flops became transmission gates, the 18 devices that the change adds to the dco move the tuning table a little, and with it every model figure; the largest moves are the walk after the gear shift at tt, from 1.18 to 1.87 ps against its 2 ps, and the worst lock at ss, from 4.58 to 4.18 us. The tracking gear of kp 1/32 and ki 1/2048 meets track_bw at every corner: 6.7, 5.3 and 7.7 MHz, the last a little over the plan's aim of 3 to 7 MHz and 2.3 MHz inside the limit. The bandwidth comes from the detector gain that the error histogram gives, and with device noise that gain lies within 24% of a Gaussian's of the same rms in dithered mode, since the ring's noise fills in the limit cycle; in thermometer mode it is 17 to 58% lower (`doc/notes/tracking-bandwidth.rst`). A gear shift loads the integral with a mean that can sit a tenth of a unit off, which the tracking kp cannot hold, so every load starts a settling step of 256 updates at four times the tracking gains; the walk that the model measures after the shift at lock is 0.90 to 1.87 ps, and 0.31 to 0.53 ps after the settling step, against up to 37 ps without the step (`doc/notes/gear-walk.rst`). Random jitter rose from 0.83 to 0.97 ps to 1.06 to 1.29 ps with the narrower loop, which passes more of the ring's flicker and thermal noise. The model's thermometer loop now takes that mode's kp of 1/2, which the logic applies in every gear; it had taken the tracking kp, and so read that mode's bandwidth and random jitter wrong. In thermometer mode the rounded code limit-cycles across a whole unit: the noiseless figure over the last 32 of 4096 cycles reads 31.1, 27.2 and 13.5 ps at tt, ss and ff, and moving the needed code across one unit in ten steps (`python3 model/bench.py therm-sweep --params PARAMS --work DIR` on the model bench's parameters at tt of the tree of commit 12a054d) gave 13.8 to 31.3 ps (`doc/notes/thermometer-jitter.rst`). dj_therm is a stretch row, which gates nothing, and it is listed on the pending list. Lock is met at every corner with no coarse move in any start, and the reference cycles of each phase of the start are in the datasheet (`doc/notes/acquisition-pull-in.rst`). The unit's sigma is read at mid-rail, where the transmission gate is weakest, with all three devices shifted together, so it bounds the mismatch from above. `make ring_noise` checks the ring's noise estimate against a seeded transient (`doc/notes/ring-noise-check.rst`). The reference path's edges are read from 0.5 ns, after the transient's start from rest (`doc/notes/reference-edges.rst`).
+The figures come from the CI run of commit 31686c1 (`.ci/run` on a fresh clone, `signoff run signoff/bbpll.toml`, model estimate from schematic block benches). Against the CI run of commit 51a3b73, before the masters of the phase and retiming flops became transmission gates, the 18 devices that the change adds to the dco move the tuning table a little, and with it every model figure; the largest moves are the walk after the gear shift at tt, from 1.18 to 1.87 ps against its 2 ps, and the worst lock at ss, from 4.58 to 4.18 us. The tracking gear of kp 1/32 and ki 1/2048 meets track_bw at every corner: 6.7, 5.3 and 7.7 MHz, the last a little over the plan's aim of 3 to 7 MHz and 2.3 MHz inside the limit. The bandwidth comes from the detector gain that the error histogram gives, and with device noise that gain lies within 24% of a Gaussian's of the same rms in dithered mode, since the ring's noise fills in the limit cycle; in thermometer mode it is 17 to 58% lower (`doc/notes/tracking-bandwidth.rst`). A gear shift loads the integral with a mean that can sit a tenth of a unit off, which the tracking kp cannot hold, so every load starts a settling step of 256 updates at four times the tracking gains; the walk that the model measures after the shift at lock is 0.90 to 1.87 ps, and 0.31 to 0.53 ps after the settling step, against up to 37 ps without the step (`doc/notes/gear-walk.rst`). Random jitter rose from 0.83 to 0.97 ps to 1.06 to 1.29 ps with the narrower loop, which passes more of the ring's flicker and thermal noise. The model's thermometer loop now takes that mode's kp of 1/2, which the logic applies in every gear; it had taken the tracking kp, and so read that mode's bandwidth and random jitter wrong. In thermometer mode the rounded code limit-cycles across a whole unit: the noiseless figure over the last 32 of 4096 cycles reads 31.1, 27.2 and 13.5 ps at tt, ss and ff, and moving the needed code across one unit in ten steps (`python3 model/bench.py therm-sweep --params PARAMS --work DIR` on the model bench's parameters at tt of the tree of commit 12a054d) gave 13.8 to 31.3 ps (`doc/notes/thermometer-jitter.rst`). dj_therm is a stretch row, which gates nothing, and it is listed on the pending list. Lock is met at every corner with no coarse move in any start, and the reference cycles of each phase of the start are in the datasheet (`doc/notes/acquisition-pull-in.rst`). The unit's sigma is read at mid-rail, where the transmission gate is weakest, with all three devices shifted together, so it bounds the mismatch from above. `make ring_noise` checks the ring's noise estimate against a seeded transient (`doc/notes/ring-noise-check.rst`). The reference path's edges are read from 0.5 ns, after the transient's start from rest (`doc/notes/reference-edges.rst`).
 
 
 ### Logic
@@ -174,9 +174,9 @@ The output bench (`make output CORNER=...`, `scripts/output_bench.tcl`) drives t
 | Lowest duty cycle of the 20 seeds (duty_low) | at least 47% | 49.45% | 48.71% | 49.75% |
 | Highest duty cycle of the 20 seeds (duty_high) | at most 53% | 50.97% | 50.68% | 51.05% |
 | Ring frequency of the bench | about 4 GHz | 4.015 GHz | 3.996 GHz | 3.995 GHz |
-| ngspice CPU of the bench in CI | 12 min aimed at | 714 s | 712 s | 736 s |
+| ngspice CPU of the bench in CI | 12 min aimed at | 612 s | 611 s | 625 s |
 
-The figures come from the CI run of commit abc3413 (schematic). With junctions on every device the two clock gates of the earlier output path read 37.0% at ff: both stopped low, so the output buffer saw both inputs low, which its cross-coupled pair fights, and their TSPC enable flip-flop shared charge onto its output at ff and 125 C. One cell now gates both phases from a static latch, the true phase stopping low and the complement high, with 20 devices where the two gates had 30 (`doc/notes/gate-stop.rst`). At the crossings the bench reads 49.8% and 49.7% (`tclsh scripts/rerun.tcl -name crossings -benches output -corners CORNER`), and at 0.30 fF 49.9%, 49.0% and 49.7% at tt, ss and ff.
+The figures come from the CI run of commit 31686c1 (schematic). With junctions on every device the two clock gates of the earlier output path read 37.0% at ff: both stopped low, so the output buffer saw both inputs low, which its cross-coupled pair fights, and their TSPC enable flip-flop shared charge onto its output at ff and 125 C. One cell now gates both phases from a static latch, the true phase stopping low and the complement high, with 20 devices where the two gates had 30 (`doc/notes/gate-stop.rst`). At the crossings the bench reads 49.8% and 49.7% (`tclsh scripts/rerun.tcl -name crossings -benches output -corners CORNER`), and at 0.30 fF 49.9%, 49.0% and 49.7% at tt, ss and ff.
 
 ### Clocked cells under mismatch
 
@@ -190,9 +190,9 @@ Every cell that passes or holds a level through a single device runs in the mism
 | tspc_div2 | 0, 10.3 | 0, 9.8 | 0, 10.9 | 0, 12.0 | 0, 12.8 |
 | clk_gate latch | 0, 34.6 | 0, 32.1 | 0, 38.1 | 0, 34.2 | 0, 30.5 |
 | Fastest ring of the search, ring near 4.8 GHz, their edge shares of the period | 9.06, 4.96 GHz; 0.205, 0.213 | 7.28, 4.89 GHz; 0.228, 0.241 | 8.89, 4.68 GHz; 0.199, 0.192 | 7.69, 4.50 GHz; 0.181, 0.188 | 9.40, 4.94 GHz; 0.247, 0.235 |
-| ngspice CPU of the bench in CI, with the crossing at ss and ff | 296 s | 653 s | 618 s | (in ss) | (in ff) |
+| ngspice CPU of the bench in CI, with the crossing at ss and ff | 278 s | 566 s | 534 s | (in ss) | (in ff) |
 
-The rows mismatch_failures (none) and mismatch_margin (at least 4.5 standard deviations) are the project's own. The figures come from the mismatch bench in the CI run of commit abc3413 (`.ci/run` on a fresh clone, schematic), and `tclsh scripts/mismatch_bench.tcl -corner tt` run alone on the same tree while writing this printed the same figures at tt with 269 s of CPU. The bench found the retiming flops' master at 4.49 and 4.50 standard deviations at slow_cold, behind a one-fin nmos pass (`doc/notes/retime-master.rst`), and both masters, the phase flop's (`doc/notes/phase-flop-master.rst`) and the retiming flops', are now one-fin transmission gates; the retiming flop's slave keeps its single nmos, whose held high clears its reader by about 5 standard deviations at slow_cold, the least margin of the bench. The two changes add 43 devices to the analog top (16 pmos and an inverter in the dco, 25 pmos in the register). At 5 ps steps the phase deck's margins moved by 1.6 mV against 2 ps at slow_cold, at 60% of the CPU.
+The rows mismatch_failures (none) and mismatch_margin (at least 4.5 standard deviations) are the project's own. The figures come from the mismatch bench in the CI run of commit 31686c1 (`.ci/run` on a fresh clone, schematic), and `tclsh scripts/mismatch_bench.tcl -corner tt` run alone on the same tree while writing this printed the same figures at tt with 269 s of CPU. The bench found the retiming flops' master at 4.49 and 4.50 standard deviations at slow_cold, behind a one-fin nmos pass (`doc/notes/retime-master.rst`), and both masters, the phase flop's (`doc/notes/phase-flop-master.rst`) and the retiming flops', are now one-fin transmission gates; the retiming flop's slave keeps its single nmos, whose held high clears its reader by about 5 standard deviations at slow_cold, the least margin of the bench. The two changes add 43 devices to the analog top (16 pmos and an inverter in the dco, 25 pmos in the register). At 5 ps steps the phase deck's margins moved by 1.6 mV against 2 ps at slow_cold, at 60% of the CPU.
 
 ### Power
 
@@ -209,7 +209,7 @@ The power bench (`make power`, `scripts/power_bench.tcl`) runs the whole transis
 | Logic (synthesised, no wire parasitics) | 6 mW | 1.987 mW |
 | Output frequency in the 16 ns window | 4 GHz | 4.000 GHz |
 
-The figures come from the CI run of commit abc3413 (schematic, with the logic's OpenSTA report), which with the transmission-gate masters reads the same total to four digits as that of commit 51a3b73. The ring takes twice its earlier 0.50 mW, because every fin and capacitor of the ring and its banks was doubled for the fine units' transmission gates. The logic's figure rose from 0.212 mW (CI run of commit 2d15bc1) to 1.293 mW (CI run of commit e7658a9) with the search's quarter count, the monitor's gap learning and the restructured modulator and loop registers, and to 1.987 mW at the tracking gear of kp 1/32 with its settling step; the last rise was not traced. OpenSTA reads the VCD on 56 port pins only and propagates the activity through the others by its own rule, so the figure is an estimate whose split between blocks is not known; it stays far below the 6 mW allocated.
+The figures come from the CI run of commit 31686c1 (schematic, with the logic's OpenSTA report), which with the transmission-gate masters reads the same total to four digits as that of commit 51a3b73. The ring takes twice its earlier 0.50 mW, because every fin and capacitor of the ring and its banks was doubled for the fine units' transmission gates. The logic's figure rose from 0.212 mW (CI run of commit 2d15bc1) to 1.293 mW (CI run of commit e7658a9) with the search's quarter count, the monitor's gap learning and the restructured modulator and loop registers, and to 1.987 mW at the tracking gear of kp 1/32 with its settling step; the last rise was not traced. OpenSTA reads the VCD on 56 port pins only and propagates the activity through the others by its own rule, so the figure is an estimate whose split between blocks is not known; it stays far below the 6 mW allocated.
 
 ### Logic flow
 
@@ -240,9 +240,9 @@ The figures come from the CI run of commit 51a3b73 (routed layout), and `tclsh f
 | integral_unconfirmed | the filter integrates decisions that no reference edge confirmed | ref_loss_freeze (logic bench) |
 | outputs_full_period | outputs to the retiming register timed to the rising clk_mod edge | `tests/test_constraints.py` |
 
-fine_unit_small is aimed at lock_time, and with lock_time met it moves the worst lock by up to 0.7 us but not past 5 us (4.69, 4.87 and 3.69 us at tt, ss and ff, model bench on the patched copy in the faults phase of the CI run of commit abc3413), so it is on the pending list as a miss; fine_unit_digit breaks lock_time at tt and ff (7.04 and 7.61 us in that run, 4.54 us at ss) and stands beside it (`doc/notes/model-fault.rst`).
+fine_unit_small is aimed at lock_time, and with lock_time met it moves the worst lock by up to 0.7 us but not past 5 us (4.69, 4.87 and 3.69 us at tt, ss and ff, model bench on the patched copy in the faults phase of the CI run of commit 31686c1), so it is on the pending list as a miss; fine_unit_digit breaks lock_time at tt and ff (7.04 and 7.61 us in that run, 4.54 us at ss) and stands beside it (`doc/notes/model-fault.rst`).
 
-Still pending (`signoff/pending`, printed by CI): the logic bench's four listed misses, which wait on a loss detector for the search that is not built yet, the 0.07 fF fault on lock_time, the two figures that move by more than 10% between 2 and 1.25 ps and the model comparison that gives no figure at 1.25 ps, the stretch row dj_therm, the monitor's relearning and the search's watchdog through loss restarts (design review DR-49 and DR-50, not built yet), and CI's wall time of 85 minutes against the 60 aimed at and the 75 allowed.
+Still pending (`signoff/pending`, printed by CI): the logic bench's four listed misses, which wait on a loss detector for the search that is not built yet, the 0.07 fF fault on lock_time, the two figures that move by more than 10% between 2 and 1.25 ps and the model comparison that gives no figure at 1.25 ps, the stretch row dj_therm, the monitor's relearning and the search's watchdog through loss restarts (design review DR-49 and DR-50, not built yet), and CI's wall time of 74.5 minutes (85 in the run before, on the same benches) against the 60 aimed at.
 
 ## Running it
 
@@ -287,7 +287,7 @@ The tests (measurement code, the logic's Icarus benches and the d_cosim smoke ru
 
 Each installs what it needs first (`scripts/setup.sh`). `make signoff` runs the whole sign-off, `make plots` redraws the lock transient, the tuning curves, the phase noise and the logic's layout from the last loop, dco, model and flow runs, and `.ci/run` does everything that CI does. CI starts all 24 bench commands at once (`signoff run -j 24`), the loop, dco, power and logic benches and the flow at the normal priority and the rest at `nice -n 10`, and runs the tests beside them.
 
-The last run (commit abc3413, fresh clone, empty HOME, 8 cores, nothing else running) took 5126 s, 85 minutes: 4026 s on the benches and 1098 s on the planted faults, with the tests beside them (645 passed, 2398 s at the lower priority). Sign-off ended SIGNOFF OPEN with 36 of 37 rows met and 4 of 5 faults caught, and every open item is on the pending list (logic_bench and the fine_unit_small fault). That is over the 75 minutes allowed as well as the 60 aimed at. Every figure equals that of the CI run of commit 731f18d, an earlier state of this change that did not land and took 4174 s, but here each ngspice process took 20 to 30% more CPU for the same deck (run A at tt 1456 s against 1158 s), and a deck run eight at a time on this machine took 33% more CPU than alone. The CI time stays on the pending list (ci_wall_time), with where the CPU goes and what was tried in `doc/notes/cpu-figures.rst`. The commits after abc3413 change the documents, the datasheet's tables and the pending list; CI was not run on them.
+The last run (commit 31686c1, fresh clone, empty HOME, 8 cores, nothing else running) took 4469 s, 74.5 minutes: 3536 s on the benches and 931 s on the planted faults, with the tests beside them (645 passed, 2327 s at the lower priority). Sign-off ended SIGNOFF OPEN with 36 of 37 rows met and 4 of 5 faults caught, and every open item is on the pending list (logic_bench and the fine_unit_small fault). That is inside the 75 minutes allowed but over the 60 aimed at. Every figure equals that of the CI run of commit abc3413, which ran the same benches and cells in 5126 s; the ngspice processes took 25078 s of CPU on the benches and 6378 s on the faults here, against 28903 and 7573 s there, so the difference is the machine's: the same work took 85 minutes when it ran each deck 15 to 30% slower. The CI time stays on the pending list (ci_wall_time), with where the CPU goes and what was tried in `doc/notes/cpu-figures.rst`. The commits after 31686c1 change the documents, the datasheet's tables and the pending list; CI was not run on them.
 
 The tests take about 2 minutes alone (`python3 -m pytest -q tests --durations=60`: 645 passed in 120 s on this machine, the slowest, the modulator's error spectrum under cocotb, 14.6 s); none of them runs ngspice, so there is no bench work to move out of them, and in CI they take longer only because they run at the lower priority beside the benches. The wall times of earlier CI runs, and what each showed, are in `doc/notes/cpu-figures.rst`.
 
