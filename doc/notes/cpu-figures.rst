@@ -210,7 +210,7 @@ it says otherwise:
   evaluation), 20% in the maths library's pow, log and exp that the model
   calls, and 11% in ngspice itself, so the device count and the simulated
   time set the CPU.
-- The same deck took 14.5 s of CPU alone, 14.7 s each with three copies at
+- The 2 ns characterisation deck took 14.5 s of CPU alone, 14.7 s each with three copies at
   once, 17.2 s with five, 19.3 s with eight, and 17.2 s each with sixteen
   (33.6 s of wall time) on the eight cores. Eight busy cores give about six to
   six and a half times one core alone, and running more processes than cores

@@ -192,7 +192,7 @@ Every cell that passes or holds a level through a single device runs in the mism
 | Fastest ring of the search, ring near 4.8 GHz, their edge shares of the period | 9.06, 4.96 GHz; 0.205, 0.213 | 7.28, 4.89 GHz; 0.228, 0.241 | 8.89, 4.68 GHz; 0.199, 0.192 | 7.69, 4.50 GHz; 0.181, 0.188 | 9.40, 4.94 GHz; 0.247, 0.235 |
 | ngspice CPU of the bench in CI, with the crossing at ss and ff | 278 s | 566 s | 534 s | (in ss) | (in ff) |
 
-The rows mismatch_failures (none) and mismatch_margin (at least 4.5 standard deviations) are the project's own. The figures come from the mismatch bench in the CI run of commit 31686c1 (`.ci/run` on a fresh clone, schematic), and `tclsh scripts/mismatch_bench.tcl -corner tt` run alone on the same tree while writing this printed the same figures at tt with 269 s of CPU. The bench found the retiming flops' master at 4.49 and 4.50 standard deviations at slow_cold, behind a one-fin nmos pass (`doc/notes/retime-master.rst`), and both masters, the phase flop's (`doc/notes/phase-flop-master.rst`) and the retiming flops', are now one-fin transmission gates; the retiming flop's slave keeps its single nmos, whose held high clears its reader by about 5 standard deviations at slow_cold, the least margin of the bench. The two changes add 43 devices to the analog top (16 pmos and an inverter in the dco, 25 pmos in the register). At 5 ps steps the phase deck's margins moved by 1.6 mV against 2 ps at slow_cold, at 60% of the CPU.
+The rows mismatch_failures (none) and mismatch_margin (at least 4.5 standard deviations) are the project's own. The figures come from the mismatch bench in the CI run of commit 31686c1 (`.ci/run` on a fresh clone, schematic), and `tclsh scripts/mismatch_bench.tcl -corner tt` run alone on commit abc3413, the same bench and cells, printed the same figures at tt with 269 s of CPU. The bench found the retiming flops' master at 4.49 and 4.50 standard deviations at slow_cold, behind a one-fin nmos pass (`doc/notes/retime-master.rst`), and both masters, the phase flop's (`doc/notes/phase-flop-master.rst`) and the retiming flops', are now one-fin transmission gates; the retiming flop's slave keeps its single nmos, whose held high clears its reader by about 5 standard deviations at slow_cold, the least margin of the bench. The two changes add 43 devices to the analog top (16 pmos and an inverter in the dco, 25 pmos in the register). At 5 ps steps the phase deck's margins moved by 1.6 mV against 2 ps at slow_cold, at 60% of the CPU.
 
 ### Power
 
