@@ -777,7 +777,7 @@ divided by 8.
 
 No sample failed at any point, and the rows mismatch_failures and
 mismatch_margin (at least 4.5) are met (the mismatch bench in the CI run of
-commit abc3413, schematic).
+commit 31686c1, schematic, as in that of commit abc3413).
 The retiming flop's slave, a single nmos, gives the least margin, at
 slow_cold.
 
