@@ -4,7 +4,7 @@ RTL := $(wildcard rtl/*.sv)
 XSCHEM := xschem --rcfile cells/xschemrc -n -s -q -x --tcl 'set undo_type memory'
 CORNER ?= tt
 
-.PHONY: all setup cells rtl test loop loop_fine loop_therm dither_offset dco startup model logic power output mismatch flow signoff plots clean wireload crossings datasheet ring_noise divider_sweep
+.PHONY: all setup cells rtl test loop loop_fine loop_therm dither_offset dco startup model logic power output mismatch flow signoff plots clean wireload crossings datasheet ring_noise divider_sweep refloss
 
 all: cells rtl
 
@@ -77,6 +77,11 @@ mismatch: setup all
 divider_sweep: setup cells
 	tclsh scripts/divider_bench.tcl -corner $(CORNER)
 
+# the reference-loss detector behind ref_buf, the reference stopping low and
+# high at 200 and 300 MHz
+refloss: setup cells
+	tclsh scripts/refloss_bench.tcl -corner $(CORNER)
+
 flow: setup
 	tclsh flow/run.tcl
 
@@ -118,7 +123,7 @@ wireload: setup all
 # each block's shortest bench at the crossings of the specification's ranges
 crossings: setup all
 	-tclsh scripts/rerun.tcl -name crossings -corners "slow_cold fast_hot" \
-		-benches "startup dco output divider deck:tb/cells/bbpd_sweep.sp deck:tb/cells/retime.sp"
+		-benches "startup dco output divider refloss deck:tb/cells/bbpd_sweep.sp deck:tb/cells/retime.sp"
 
 # the datasheet's row and wire-load tables, from the last sign-off run's
 # figures and the wire-load reruns; RUN and WIRELOAD_RUN name those runs

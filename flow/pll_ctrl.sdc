@@ -56,6 +56,10 @@ set beside [at_mean_arrival clk_mod]
 set_input_delay {*}$beside -max 200 [get_ports {reg_addr[*] reg_wdata[*] reg_we}]
 set_input_delay {*}$beside -min 0 [get_ports {reg_addr[*] reg_wdata[*] reg_we}]
 
+# The missing-edge flag comes from the analog detector with no clock. It clocks the loss hold
+# and is taken into clk_mod through two-flop synchronisers, so no path from it is timed.
+set_false_path -from [get_ports ref_stop]
+
 set_input_delay -clock clk_mod -max 400 [get_ports rst_n]
 set_input_delay -clock clk_mod -min 0 [get_ports rst_n]
 # The release of rst_n is asynchronous to both clocks, so no removal check is made from it.

@@ -68,6 +68,7 @@ class Environment:
         self.tuning = tuning
         self.reference = reference
         self.detector = params["detector"]
+        self.loss = params["ref_loss"]
         self.fb_delay = params["divider"]["fb_delay_s"]
         self.div4_lag = params["divider"]["div4_lag_s"]
         self.apply_delay = params["register"]["apply_s"]
@@ -82,6 +83,9 @@ class Environment:
         self.phase_points = []
         self.codes = []
         self.ring_cycles = 0.0
+        self.level_changes = 0
+        self.stop_flags = []
+        self.stopped = False
 
         self.period = None
         self.fb_level = 0
@@ -91,6 +95,7 @@ class Environment:
         dut.ref_clk.value = 0
         dut.early.value = 0
         dut.div4.value = 0
+        dut.ref_stop.value = 0
         dut.reg_addr.value = 0
         dut.reg_wdata.value = 0
         dut.reg_we.value = 0
@@ -107,6 +112,8 @@ class Environment:
     async def run_reference(self):
         dut = self.dut
         k = 0
+        # the reference is low until its first edge
+        self.level_change(0.0, self.loss["trip_low_s"])
         while self.running:
             time, period = self.reference.edge_time(k)
             if self.reference.sigma > 0:
@@ -117,10 +124,33 @@ class Environment:
                     break
                 dut.ref_clk.value = 1
                 self.ref_edges.append(time)
+                self.level_change(time, self.loss["trip_high_s"])
                 cocotb.start_soon(self.decide(time))
                 await wait_until(time + self.reference.duty * period)
                 dut.ref_clk.value = 0
+                self.level_change(time + self.reference.duty * period, self.loss["trip_low_s"])
             k += 1
+
+    # missing-edge detector: its flag rises once the reference has held one level for that
+    # level's trip time, and falls a clearing time after the next edge
+    def level_change(self, time, trip):
+        self.level_changes += 1
+        if self.stopped:
+            cocotb.start_soon(self.clear_stop(time + self.loss["clear_s"], len(self.stop_flags)))
+        cocotb.start_soon(self.watch_level(time + trip, self.level_changes))
+
+    async def watch_level(self, time, change):
+        await wait_until(time)
+        if self.running and change == self.level_changes:
+            self.stopped = True
+            self.dut.ref_stop.value = 1
+            self.stop_flags.append(time)
+
+    async def clear_stop(self, time, flags):
+        await wait_until(time)
+        if flags == len(self.stop_flags):
+            self.stopped = False
+            self.dut.ref_stop.value = 0
 
     def fb_level_at(self, time):
         rise = max((t for t in self.fb_rises[-4:] if t <= time), default=None)

@@ -21,12 +21,16 @@ def load_parameters(path):
         raise ParameterError(f"{path}: cannot read: {error.strerror}") from error
     except json.JSONDecodeError as error:
         raise ParameterError(f"{path}: not JSON: {error}") from error
-    for key in ("corner", "tuning", "detector", "divider", "register"):
+    for key in ("corner", "tuning", "detector", "divider", "register", "ref_loss"):
         if key not in params:
             raise ParameterError(f"{path}: no {key}")
     for key in ("fb_delay_s", "div4_lag_s"):
         if not isinstance(params["divider"], dict) or key not in params["divider"]:
             raise ParameterError(f"{path}: no divider {key}")
+    for key in ("trip_low_s", "trip_high_s", "clear_s"):
+        value = params["ref_loss"].get(key) if isinstance(params["ref_loss"], dict) else None
+        if not (isinstance(value, (int, float)) and value > 0):
+            raise ParameterError(f"{path}: no positive ref_loss {key}")
     return params
 
 

@@ -21,6 +21,7 @@ module pll_ctrl #(
   input  logic        rst_n,
   input  logic        early,
   input  logic        div4,
+  input  logic        ref_stop,
   input  logic [3:0]  reg_addr,
   input  logic [7:0]  reg_wdata,
   input  logic        reg_we,
@@ -63,7 +64,7 @@ module pll_ctrl #(
   logic [12:0] window_count;
   logic [10:0] check_count;
   logic [2:0] phase_open, phase_close;
-  logic ref_ready, ref_settled, ref_pause, ref_tick;
+  logic ref_ready, ref_settled, ref_pause, ref_tick, loss;
   logic [9:0] expected_gap;
   logic code_write, code_change, window_ready;
 
@@ -95,7 +96,7 @@ module pll_ctrl #(
     .gear_set(gear_set), .gear_value(gear_value),
     .integral(integral), .sequence_state(sequence_state), .misses(misses),
     .restarted(restarted), .check_result(check_result),
-    .status({out_en, cal_fail, ref_lost, lock}), .window_open(!window_idle && !ref_lost),
+    .status({out_en, cal_fail, loss, lock}), .window_open(!window_idle && !loss),
     .band(band), .coarse(coarse), .integral_preset(integral_preset), .integral_load(integral_load),
     .gear(gear), .mode(mode), .control_change(control_change),
     .kp_shift(kp_shift), .ki_shift(ki_shift),
@@ -113,8 +114,8 @@ module pll_ctrl #(
 
   ref_monitor u_ref_monitor (
     .clk(clk_mod), .rst_n(rst_mod_n), .toggle_fast(toggle_fast), .toggle_slow(toggle_slow),
-    .closed(closed), .relearn(code_change), .ready(ref_ready), .known(), .settled(ref_settled),
-    .pause(ref_pause), .ref_lost(ref_lost),
+    .stop(ref_stop), .closed(closed), .relearn(code_change), .ready(ref_ready), .known(),
+    .settled(ref_settled), .pause(ref_pause), .ref_lost(ref_lost), .lost(loss),
     .tick(ref_tick), .expected_gap(expected_gap)
   );
 
@@ -134,7 +135,7 @@ module pll_ctrl #(
     .clk(clk_mod), .rst_n(rst_mod_n), .active(window_active), .finished(window_finished),
     .phase_open(phase_open), .phase_close(phase_close), .fb(fb),
     .start(search_window_start || check_window_start), .abort(window_abort),
-    .pause(ref_pause), .lost(ref_lost), .tick(ref_tick), .request(window_request), .idle(window_idle),
+    .pause(ref_pause), .lost(loss), .tick(ref_tick), .request(window_request), .idle(window_idle),
     .done(window_done), .discard(window_discard), .count(window_count)
   );
 
@@ -148,7 +149,7 @@ module pll_ctrl #(
 
   sequencer #(.START_STATE(START_STATE), .ACQUIRE_UPDATES(ACQUIRE_UPDATES)) u_sequencer (
     .clk(clk_mod), .rst_n(rst_mod_n),
-    .ref_ready(ref_settled), .ref_lost(ref_lost), .ref_tick(ref_tick), .update(update), .rail_low(rail_low), .rail_high(rail_high), .mean_integer(mean[19:16]),
+    .ref_ready(ref_settled), .ref_lost(loss), .ref_tick(ref_tick), .update(update), .rail_low(rail_low), .rail_high(rail_high), .mean_integer(mean[19:16]),
     .slip(slip_faster || slip_slower),
     .steady(steady), .search_done(search_done),
     .window_idle(window_ready), .window_busy(!window_idle), .window_done(window_done),
@@ -230,7 +231,7 @@ module pll_ctrl #(
   // frequency sign, but the reference edge's travel through the fb period does
   slip_detect u_slip (
     .ref_clk(ref_clk), .ref_rst_n(rst_n), .clk(clk_mod), .rst_n(rst_mod_n), .fb(fb),
-    .enable(running && !gear && !ref_lost), .faster(slip_faster), .slower(slip_slower)
+    .enable(running && !gear && !loss), .faster(slip_faster), .slower(slip_slower)
   );
 
   // The loop registers capture only while the loop is closed, when clk_mod runs at 0.61 GHz

@@ -3,6 +3,7 @@ module ref_monitor (
   input  logic       rst_n,
   input  logic       toggle_fast,
   input  logic       toggle_slow,
+  input  logic       stop,
   input  logic       closed,
   input  logic       relearn,
   output logic       ready,
@@ -10,6 +11,7 @@ module ref_monitor (
   output logic       settled,
   output logic       pause,
   output logic       ref_lost,
+  output logic       lost,
   output logic       tick,
   output logic [9:0] expected_gap
 );
@@ -34,6 +36,8 @@ module ref_monitor (
   logic [13:0] pause_scaled;
   logic fast_pause, slow_pause, lost_now;
   logic [3:0] normal_edges;
+  logic watch, stop_set, stop_hold, stop_sync, flag_sync, hold_clear_n, lost_set;
+  logic limits_valid;
 
   logic [1:0] settle;
   logic primed;
@@ -89,7 +93,7 @@ module ref_monitor (
         settle <= settle - 1'b1;
       if (slow_edge && settle == '0) begin
         primed <= 1'b1;
-        if (primed && (learned == '0 || ref_lost)) begin
+        if (primed && (learned == '0 || lost)) begin
           for (int k = 0; k < 4; k++)
             recent[k] <= gap_value;
           learned <= 3'd1;
@@ -106,8 +110,11 @@ module ref_monitor (
     end
 
   // expected gap with two fraction bits from the gaps learned so far
+  // A code change clears it with the limits, so the old code's gap never judges the new one.
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n)
+      expected_gap <= '1;
+    else if (relearn)
       expected_gap <= '1;
     else if (known)
       case (learned)
@@ -125,8 +132,21 @@ module ref_monitor (
   assign fast_lost_scaled = 10'((11'(expected_gap) + 11'(expected_gap[9:2])) >> 2);
 
   // limits, registered off the comparison path
+  // Until a gap at the present code is learned the search has no pause and no loss of its own,
+  // and the closed loop takes the limits of a ratio of 2.
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n)
+      limits_valid <= 1'b0;
+    else
+      limits_valid <= !relearn && learned != '0;
+
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
+      slow_pause_limit <= 10'h3FF;
+      slow_lost_limit  <= 10'h3FF;
+      fast_pause_limit <= FAST_PAUSE;
+      fast_lost_limit  <= FAST_LOST;
+    end else if (relearn || !limits_valid) begin
       slow_pause_limit <= 10'h3FF;
       slow_lost_limit  <= 10'h3FF;
       fast_pause_limit <= FAST_PAUSE;
@@ -143,21 +163,52 @@ module ref_monitor (
   assign pause = closed ? fast_pause : slow_pause;
   assign lost_now = closed ? fast_gap >= fast_lost_limit : slow_gap > slow_lost_limit;
 
+  // missing-edge flag
+  // Outside the closed loop, once a reference has been seen, the analog detector's flag
+  // clocks the hold and reaches ref_lost with no clk_mod delay, because below a ratio of
+  // about 1 the synchroniser alone would take the flag past 8 reference periods. The
+  // synchronised loss then holds ref_lost and keeps the hold cleared.
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n)
+      watch <= 1'b0;
+    else
+      watch <= known && !closed;
+
+  assign stop_set = stop && watch;
+  assign hold_clear_n = rst_n && !lost;
+
+  always_ff @(posedge stop_set or negedge hold_clear_n)
+    if (!hold_clear_n)
+      stop_hold <= 1'b0;
+    else
+      stop_hold <= 1'b1;
+
+  sync u_stop_sync (.clk(clk), .rst_n(rst_n), .d(stop_hold), .q(stop_sync));
+  sync u_flag_sync (.clk(clk), .rst_n(rst_n), .d(stop_set), .q(flag_sync));
+
+  // the hold catches a flag shorter than the synchroniser, and the flag itself keeps the
+  // loss set while the reference stays away
+  assign lost_set = lost_now || stop_sync || flag_sync;
+
+  assign ref_lost = lost || stop_hold;
+
   // loss and return
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      ref_lost     <= 1'b0;
+      lost         <= 1'b0;
       normal_edges <= '0;
     end else begin
-      if (seen)
+      if (lost_set)
+        normal_edges <= '0;
+      else if (seen)
         normal_edges <= pause ? 4'd0 : (normal_edges == 4'(RETURN_EDGES) ? normal_edges : normal_edges + 1'b1);
       else if (pause)
         normal_edges <= '0;
 
-      if (lost_now)
-        ref_lost <= 1'b1;
+      if (lost_set)
+        lost <= 1'b1;
       else if (normal_edges == 4'(RETURN_EDGES))
-        ref_lost <= 1'b0;
+        lost <= 1'b0;
     end
 
 endmodule

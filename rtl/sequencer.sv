@@ -73,7 +73,7 @@ module sequencer #(
   localparam int WATCHDOG_TICKS = 1024;
 
   logic [$clog2(WATCHDOG_TICKS+1)-1:0] watchdog;
-  logic expired;
+  logic expired, searching, watchdog_restart;
 
   assign closed = state == ACQUIRE || state == CHECK || state == EVALUATE || state == STEADY
                || state == LOCKED || state == BYPASS || (state == LOST && !lost_in_search);
@@ -88,13 +88,19 @@ module sequencer #(
   assign coarse_up = &coarse ? coarse : coarse + 1'b1;
 
   // watchdog over the whole search
-  // It counts only the toggles seen, so a stopped reference is left to ref_lost.
+  // It counts only the toggles seen, so a stopped reference is left to ref_lost. It runs on
+  // through the restarts that a loss causes, so a reference that comes and goes cannot hold
+  // the search, and only its own restart, a command, reset or a closed loop clears it.
+  assign searching = state == SEARCH || (state == LOST && lost_in_search);
+  assign watchdog_restart = state == SEARCH && expired && !window_busy && !ref_lost
+                         && !restart_command && !bypass_command;
+
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n)
       watchdog <= '0;
-    else if (state != SEARCH || search_start)
+    else if (restart_command || bypass_command || closed || watchdog_restart)
       watchdog <= '0;
-    else if (ref_tick && !expired)
+    else if (searching && ref_tick && !expired)
       watchdog <= watchdog + 1'b1;
 
   assign expired = watchdog == $bits(watchdog)'(WATCHDOG_TICKS);
@@ -174,7 +180,7 @@ module sequencer #(
         window_abort   <= 1'b1;
         lost_in_search <= state == SEARCH;
         state          <= LOST;
-      end else if (state == SEARCH && expired && !window_busy) begin
+      end else if (watchdog_restart) begin
         // a held search restarts once, then fails
         search_abort <= 1'b1;
         window_abort <= 1'b1;

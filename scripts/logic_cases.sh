@@ -1,6 +1,6 @@
 #!/bin/sh
 # parameter sets of the logic bench, taken from the model bench's run folders
-# (tuning table, 4 GHz point and detector sweep of each corner)
+# (tuning table, 4 GHz point, detector sweep and reference-loss detector of each corner)
 #
 # usage: sh scripts/logic_cases.sh ?MODEL_RUNS? ?RUN?
 #   MODEL_RUNS  folder with one run folder a corner (default build/model, from make model);
@@ -29,12 +29,13 @@ with open(source, "rb") as handle:
 params = json.loads(raw)
 if params.get("corner") != corner:
     sys.exit(f"logic_cases: {source} is of corner {params.get('corner')}, not {corner}")
-kept = {key: params[key] for key in ("corner", "tuning", "lock", "detector", "divider", "register", "ring_start_s")}
+kept = {key: params[key] for key in ("corner", "tuning", "lock", "detector", "divider", "register", "ring_start_s", "ref_loss")}
 kept["source"] = {
     "file": source,
     "sha256": hashlib.sha256(raw).hexdigest(),
     "run": f"{run}{'' if commit == 'unknown' else ', commit ' + commit}: the model bench at {corner} "
-           "(tclsh scripts/model_bench.tcl), its tuning table, 4 GHz steps and detector sweep on the schematic",
+           "(tclsh scripts/model_bench.tcl), its tuning table, 4 GHz steps, detector sweep "
+           "and reference-loss detector on the schematic",
     "written_by": "scripts/logic_cases.sh, which keeps the keys the logic bench reads",
 }
 with open(path, "w") as handle:

@@ -177,7 +177,7 @@ proc deck_head {title band coarse units with_logic} {
     append d ".include levels.spice\n"
     append d ".include standins.spice\n"
     append d "vdd vdd 0 {vdd}\n"
-    set nets [concat ref_in rst_n $::logic_band $::logic_coarse $::logic_units out_en early fb clk_mod div4 ref_b clk_out]
+    set nets [concat ref_in rst_n $::logic_band $::logic_coarse $::logic_units out_en early fb clk_mod div4 ref_b ref_stop clk_out]
     append d "xtop $nets vdd 0 pll_analog\n"
     foreach net $nets {
         append d "cw_$net $net 0 {cwire*cap_scale}\n"
@@ -347,7 +347,7 @@ proc initial_values {path} {
 
 # every node of the analog top and its port nets, except those the deck sets
 proc write_ic {dir name values forced} {
-    set ports [concat ref_in rst_n out_en early fb clk_mod div4 ref_b clk_out]
+    set ports [concat ref_in rst_n out_en early fb clk_mod div4 ref_b ref_stop clk_out]
     set text ""
     dict for {node value} $values {
         if {[string first # $node] >= 0 || $node in $forced} continue
@@ -504,10 +504,10 @@ proc loop_deck {title vvp preset tdelay fref} {
     set outputs [lmap n [concat [lreverse $::logic_band] [lreverse $::logic_coarse] [lreverse $::logic_units]] { string cat d_$n }]
     set analog [lmap n [concat [lreverse $::logic_band] [lreverse $::logic_coarse] [lreverse $::logic_units]] { string cat a_$n }]
     # input cells of the logic, about 10 ps
-    append d "ain \[rst_logic ref_b fb clk_mod div4 early\] \[d_rst d_ref d_fb d_clk d_div4 d_early\] adcb\n"
+    append d "ain \[rst_logic ref_b fb clk_mod div4 early ref_stop\] \[d_rst d_ref d_fb d_clk d_div4 d_early d_stop\] adcb\n"
     append d ".model adcb adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p\n"
     # routed clock-to-output of the logic (design review DR-08)
-    append d "alogic \[d_rst d_ref d_fb d_clk d_div4 d_early\] \[$outputs d_oen d_lock d_lost d_fail\] ctrl\n"
+    append d "alogic \[d_rst d_ref d_fb d_clk d_div4 d_early d_stop\] \[$outputs d_oen d_lock d_lost d_fail\] ctrl\n"
     append d ".model ctrl d_cosim simulation=\"ivlng\" sim_args=\[\"$vvp\"\] delay=200p\n"
     append d "aout \[$outputs d_oen d_lock\] \[$analog a_oen a_lock\] dacb\n"
     append d ".model dacb dac_bridge out_low=0 out_high={vdd} t_rise=15p t_fall=15p\n"

@@ -1,12 +1,14 @@
 #!/usr/bin/env tclsh
 # mismatch bench: every clocked cell that passes or holds a level through a
-# single device, with its clock and data drivers, under threshold offsets
+# single device, with its clock and data drivers, and the reference-loss
+# detector, under threshold offsets
 #
 # usage: tclsh scripts/mismatch_bench.tcl ?-corner NAME? ?-dir DIR? ?-jobs N? ?-samples N? ?-params LIST?
 
 source [file join [file dirname [info script]] corners.tcl]
 source [file join [file dirname [info script]] tuning_decks.tcl]
 source [file join [file dirname [info script]] loop_decks.tcl]
+source [file join [file dirname [info script]] refloss_decks.tcl]
 
 set opt(corner) tt
 set opt(dir) {}
@@ -24,7 +26,7 @@ proc fail {message} {
 
 # every device of a sample draws DELVTRAND from a normal distribution of
 # sigma vt_sigma/sqrt(nfin), 20 mV for one fin, each cell from its own seed
-set seeds {phase 1 retime 2 retime_set 3 tspc 4 gate 5}
+set seeds {phase 1 retime 2 retime_set 3 tspc 4 gate 5 loss 6}
 
 # the fastest ring the loop uses is the top of the output range
 set loop_ghz 4.8
@@ -32,6 +34,14 @@ set loop_ghz 4.8
 # at 5 ps the phase deck's margins moved by 1.6 mV against 2 ps at slow_cold,
 # at 60% of the cpu; at 10 ps the retiming deck's moved by 23 mV
 set step 5e-12
+
+# the loss detector's ramps take nanoseconds, and its trip times at 20 ps
+# stayed within 0.1 ps of a 2 ps run at tt, at an eighth of the cpu
+set cell_step {loss 20e-12}
+
+# the loss detector holds each reference level for the longest time a 200 MHz
+# reference with a duty of 0.48 to 0.52 can hold it
+set loss_period 5e-9
 
 # each sign-off corner takes the crossing at the other end of its temperature range
 set crossing {tt {} ss slow_cold ff fast_hot}
@@ -72,21 +82,36 @@ proc run_point {point} {
     dict set ::rings $point [list $ring $loop_ring]
     set top_period [expr {[dict get $ring period_ps] * 1e-12}]
     set loop_period [expr {1e-9 / $::loop_ghz}]
+    # the reference path at the point, whose ref_b edges shape the loss detector's reference
+    ngspice_launch [refloss_deck loss_path 200e6]
+    ngspice_finish loss_path
+    if {[catch {parse_figures [refloss_tool figures --vdd $::point_vdd --run 200e6:loss_path.txt]} path]} {
+        fail "loss detector's reference path: $path"
+    }
+    dict set ::loss_edges $point [dict get $path ref_edge_ps]
+
     set periods [dict create phase $loop_period gate $loop_period tspc $top_period \
-        retime [expr {8 * $top_period}] retime_set [expr {8 * $top_period}]]
+        retime [expr {8 * $top_period}] retime_set [expr {8 * $top_period}] loss $::loss_period]
     set fractions [dict create phase [dict get $loop_ring fraction] gate [dict get $loop_ring fraction] \
-        tspc [dict get $ring fraction] retime [dict get $ring fraction] retime_set [dict get $ring fraction]]
+        tspc [dict get $ring fraction] retime [dict get $ring fraction] retime_set [dict get $ring fraction] \
+        loss [expr {[dict get $path ref_edge_ps] * 1e-12 / $::loss_period}]]
 
     set names {}
     dict for {cell seed} $::seeds {
+        set step [expr {[dict exists $::cell_step $cell] ? [dict get $::cell_step $cell] : $::step}]
         set figures [mismatch_tool deck --cell $cell --samples $::opt(samples) --seed $seed \
-            --period [dict get $periods $cell] --fraction [dict get $fractions $cell] --step $::step \
+            --period [dict get $periods $cell] --fraction [dict get $fractions $cell] --step $step \
             --cells cells.spice --out $cell.sp --plan $cell.json]
         dict set ::devices $point $cell [dict get $figures sample_devices]
         lappend names $cell
     }
+    # the loss deck is the longest, so it starts first
+    set names [concat loss [lsearch -all -inline -not -exact $names loss]]
     foreach name $names { ngspice_launch $name }
-    foreach name $names { ngspice_finish $name }
+    foreach name $names {
+        ngspice_finish $name
+        dict set ::cell_cpu $point $name [process_cpu $name]
+    }
 
     set result {}
     foreach cell $names {
@@ -105,6 +130,8 @@ if {[dict exists $crossing $corner] && [dict get $crossing $corner] ne ""} {
 set results {}
 set devices {}
 set rings {}
+set loss_edges {}
+set cell_cpu {}
 foreach point $points {
     if {$point ne $corner} {
         set sub [file join $dir $point]
@@ -159,6 +186,17 @@ dict for {point result} $results {
     dict for {cell figures} $result {
         puts "${cell}_failures$suffix = [dict get $figures failures]"
         puts [format "%s_sigma%s = %.3f" $cell $suffix [dict get $figures margin_sigma]]
+        if {$cell eq "loss"} {
+            puts [format "loss_margin_ns%s = %.3f" $suffix [dict get $figures margin_mean_ns]]
+            puts [format "loss_spread_ns%s = %.4f" $suffix [dict get $figures margin_spread_ns]]
+            foreach level {low high} {
+                puts [format "loss_trip_%s_mean_ns%s = %.3f" $level $suffix [dict get $figures trip_${level}_mean_ns]]
+                puts [format "loss_trip_%s_spread_ns%s = %.4f" $level $suffix [dict get $figures trip_${level}_spread_ns]]
+            }
+            puts [format "loss_ref_edge_ps%s = %.2f" $suffix [dict get $loss_edges $point]]
+            puts [format "loss_cpu_s%s = %.1f" $suffix [dict get $cell_cpu $point loss]]
+            continue
+        }
         puts [format "%s_margin_mv%s = %.1f" $cell $suffix [dict get $figures margin_mean_mv]]
         puts [format "%s_spread_mv%s = %.2f" $cell $suffix [dict get $figures margin_spread_mv]]
     }

@@ -8,6 +8,7 @@
 source [file join [file dirname [info script]] corners.tcl]
 source [file join [file dirname [info script]] tuning_decks.tcl]
 source [file join [file dirname [info script]] model_noise.tcl]
+source [file join [file dirname [info script]] refloss_decks.tcl]
 
 set opt(corner) tt
 set opt(dir) {}
@@ -90,10 +91,14 @@ lappend ::log_only unit
 # the decks as a pool, in four waves: every deck that needs nothing, then
 # those that need the tuning table or the trip points, then the ring's start
 # at the 4 GHz point, then the kicks and bias points that its record places
-run_all [concat $tuning_names [detector_deck] unit [ref_trip_deck $vdd]]
+run_all [concat $tuning_names [detector_deck] unit [ref_trip_deck $vdd] [refloss_deck ref_loss 300e6]]
 measure_tuning $tuning_names $vdd
 set tuning_cpu [cpu_of $tuning_names]
 set detector_cpu [cpu_of detector]
+
+# trip and clear times of the reference-loss detector, nominal, for the model's flag
+if {[catch {refloss_tool params --vdd $vdd --run 300e6:ref_loss.txt --out ref_loss.json} out]} { fail $out }
+set ref_loss_cpu [cpu_of ref_loss]
 
 run_all [concat [step_deck] [ref_path_decks $vdd]]
 measure_step $vdd
@@ -120,7 +125,7 @@ set noise_cpu [expr {$noise_cpu + [ref_path_result $vdd]}]
 
 # the model
 set extra {}
-foreach key {ring_noise reference_noise unit} {
+foreach key {ring_noise reference_noise unit ref_loss} {
     lappend extra --json $key=$key.json
 }
 exec 2>@ stderr python3 [file join $::root model bench.py] params --corner $corner \
@@ -133,6 +138,7 @@ set model_wall [expr {([clock milliseconds] - $t0) / 1000.0}]
 
 puts [format "tuning_cpu_s = %.1f" $tuning_cpu]
 puts [format "detector_cpu_s = %.1f" $detector_cpu]
+puts [format "ref_loss_cpu_s = %.1f" $ref_loss_cpu]
 puts [format "noise_cpu_s = %.1f" $noise_cpu]
 puts [format "model_wall_s = %.1f" $model_wall]
 puts [format "unit_sigma_pct = %.4g" [expr {100.0 * $unit_sigma}]]

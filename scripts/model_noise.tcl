@@ -291,11 +291,13 @@ proc ref_stage_deck {title held {ac ""}} {
     foreach net {fb_a in_b fb_b clk_c clk_d fb_d} { append d "vlow_$net $net 0 0\n" }
     append d "xrb_a mid_a in_a out_a vdd 0 ref_buf_probe\n"
     append d "xpd_a fbb_a fbd_a out_a fb_a early_a late_a vdd 0 bbpd_probe\n"
+    append d "xloss_a out_a lost_a vdd 0 ref_loss\n"
     append d "xrb_b mid_b in_b out_b vdd 0 ref_buf_probe\n"
     append d "xpd_b fbb_b fbd_b out_b fb_b early_b late_b vdd 0 bbpd_probe\n"
+    append d "xloss_b out_b lost_b vdd 0 ref_loss\n"
     append d "xpd_c fbb_c fbd_c clk_c fb_c early_c late_c vdd 0 bbpd_probe\n"
     append d "xpd_d fbb_d fbd_d clk_d fb_d early_d late_d vdd 0 bbpd_probe\n"
-    foreach net {in_a out_a out_b fb_c fb_d} { append d "cw_$net $net 0 {cwire*cap_scale}\n" }
+    foreach net {in_a out_a out_b fb_c fb_d lost_a lost_b} { append d "cw_$net $net 0 {cwire*cap_scale}\n" }
     return $d
 }
 
@@ -335,9 +337,10 @@ proc ref_path_decks {vdd} {
     append d "vref src 0 pulse 0 {vdd} 1n 20p 20p [format %.4e $high] [format %.4e $::ref_period]\n"
     append d "rsrc src in 50\nxrb mid in clk vdd 0 ref_buf_probe\n"
     append d "xpd fbb fbd clk fb early early_b vdd 0 bbpd_probe\n"
+    append d "xloss clk lost vdd 0 ref_loss\n"
     append d "vqb qb 0 pulse {vdd} 0 1n 20p 20p [format %.4e $high] [format %.4e $::ref_period]\n"
     append d [divider_output_stage qb fb] \n
-    foreach net {in clk fb early early_b} { append d "cw_$net $net 0 {cwire*cap_scale}\n" }
+    foreach net {in clk fb early early_b lost} { append d "cw_$net $net 0 {cwire*cap_scale}\n" }
     # started from rest with uic, since its operating point fails like the stage decks';
     # edges are read from 0.5 ns, clear of that start and before the first stimulus edge
     set ::ref_read_from 0.5e-9

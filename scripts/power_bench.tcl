@@ -28,7 +28,7 @@ set t0 [clock milliseconds]
 
 # block groups of the supply, by instance, at the two levels that hold them
 set groups {
-    pll_analog {xref detector xpd detector xret register xdiv divider xdco {}
+    pll_analog {xref detector xpd detector xloss detector xret register xdiv divider xdco {}
                 xbp output xbn output xg output xob output}
     dco {xstage1 ring xstage2 ring xstage3 ring xstage4 ring xstart ring
          xdrvb0 drivers xdrvb1 drivers

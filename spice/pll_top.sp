@@ -1,13 +1,14 @@
-* analog top of the pll: reference buffer, detector, retiming register,
-* dco with banks and drivers, feedback divider and output path
+* analog top of the pll: reference buffer, detector, reference-loss detector,
+* retiming register, dco with banks and drivers, feedback divider and output path
 
 .subckt pll_analog ref_in rst_n lb0 lb1 lc0 lc1 lc2 lc3 lc4 lc5 lc6
 + lu0 lu1 lu2 lu3 lu4 lu5 lu6 lu7 lu8 lu9 lu10 lu11 lu12 lu13 lu14 lu15
-+ out_en early fb clk_mod div4 ref_b clk_out vdd vss
++ out_en early fb clk_mod div4 ref_b ref_stop clk_out vdd vss
 
 * reference and detector
 xref ref_in ref_b vdd vss ref_buf
 xpd ref_b fb early early_b vdd vss bbpd
+xloss ref_b ref_stop vdd vss ref_loss
 
 * band and bank codes retimed on the falling clk_mod edge
 xret lc0 lc1 lc2 lc3 lc4 lc5 lc6

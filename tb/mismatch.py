@@ -20,9 +20,10 @@ def _load(name):
 
 measure = _load("measure")
 output = _load("output")
+refloss = _load("refloss")
 MeasureError = measure.MeasureError
 
-CELLS = ("phase", "retime", "retime_set", "tspc", "gate")
+CELLS = ("phase", "retime", "retime_set", "tspc", "gate", "loss")
 
 # the logic's output cells and clock-to-output, as in the loop deck
 LOGIC_OHMS = 1e3
@@ -154,6 +155,14 @@ def gate_sample():
     }
 
 
+# the reference-loss detector on a shared reference with ref_b's edges; the
+# ref_buf stage ahead of it moves an edge by picoseconds against ramps of
+# nanoseconds, so the detector's own input inverter is the drawn input stage
+def loss_sample():
+    lines = ["xloss ref lost vdd vss ref_loss", "clogic lost vss {1f*cap_scale}"] + wire("lost")
+    return {"ports": "ref vdd vss", "lines": lines, "copies": {}}
+
+
 def sample_of(cell):
     if cell == "phase":
         return phase_sample()
@@ -165,6 +174,8 @@ def sample_of(cell):
         return tspc_sample()
     if cell == "gate":
         return gate_sample()
+    if cell == "loss":
+        return loss_sample()
     raise MeasureError(f"unknown cell {cell}")
 
 
@@ -286,9 +297,38 @@ def stimulus(cell, period, fraction):
                     "values": values[1:]}]
         stop = closes[-1] + 0.9 * period
         ports = "outp outn len vdd 0"
+    elif cell == "loss":
+        lines, stop = loss_source(period, fraction)
+        windows = []
+        outputs = []
+        ports = "ref vdd 0"
     else:
         raise MeasureError(f"unknown cell {cell}")
     return lines, ports, stop, windows, outputs
+
+
+# the reference runs with each level held for the longest time it can hold
+# (0.52 of period), stops low, returns, stops high and returns; each stop
+# lasts past the flag's deadline, so a late flag is still read
+LOSS_HOLDS = {"low": 26e-9, "high": 27.7e-9}
+
+
+def loss_levels(period):
+    longest = 0.52 * period
+    shortest = period - longest
+    return [(0, 1e-9), (1, shortest), (0, longest), (1, longest), (0, LOSS_HOLDS["low"]),
+            (1, shortest), (0, longest), (1, LOSS_HOLDS["high"]), (0, longest), (1, 1e-9)]
+
+
+def loss_source(period, fraction):
+    ramp = fraction * period / 0.8
+    time = 0.0
+    changes = []
+    for value, hold in loss_levels(period):
+        if changes or value:
+            changes.append((time - ramp / 2, level(value)))
+        time += hold
+    return [pwl_levels("ref", "ref", level(0), changes, ramp)], time
 
 
 def deck(cell, samples, seed, period, fraction, cells_text, step):
@@ -326,7 +366,8 @@ def deck(cell, samples, seed, period, fraction, cells_text, step):
             fields.append(f"delvtrand={{{names[target]:.6f}*vt_sigma}}")
         edited.append(" ".join(fields))
 
-    saves = set()
+    saves = {"ref"} if cell == "loss" else set()
+    saves.update(f"xs{k}.lost" for k in range(samples + 1) if cell == "loss")
     for window in windows:
         for key in ("node", "trip", "clock"):
             saves.update(window[key].format(k=k) for k in range(samples + 1))
@@ -397,7 +438,74 @@ def window_margins(t, node, trip, clock, window, vdd):
     return margins, sides
 
 
+# the detector's failures and margins: a flag while the reference runs, no
+# clear after its return, a trip no longer than the longest running level, or
+# a flag later than 8 periods at 300 MHz after the last rising edge, which
+# for a stop low follows a high of 0.52 of that period
+def loss_bounds():
+    last_high = 0.52 / 300e6
+    return {"low": (refloss.LONGEST_LEVEL, refloss.DEADLINE - last_high),
+            "high": (refloss.LONGEST_LEVEL, refloss.DEADLINE)}
+
+
+def judge_loss(table, plan, vdd):
+    t = measure.time_column(table)
+    samples = plan["samples"]
+    edges, found = refloss.stops(t, measure.column(table, "v(ref)"), vdd, plan["period"], ("low", "high"))
+    bounds = loss_bounds()
+    trips = {"low": np.zeros(samples + 1), "high": np.zeros(samples + 1)}
+    failed = np.zeros(samples + 1, dtype=bool)
+    for k in range(samples + 1):
+        events = refloss.flag_events(t, measure.column(table, f"v(xs{k}.lost)"), vdd, edges, found)
+        if not events["cleared"] or events["false_trips"]:
+            failed[k] = True
+        for stop, event in zip(found, events["stops"]):
+            level = stop["level"]
+            low, high = bounds[level]
+            if event["high_at_stop"] or event["trip_s"] is None or event["clear_s"] is None:
+                failed[k] = True
+            # a flag that does not come is counted at the stop's end, past its deadline
+            trip = stop["back"] - stop["last"] if event["trip_s"] is None else event["trip_s"]
+            trips[level][k] = trip
+            if not low < trip <= high:
+                failed[k] = True
+    if failed[0]:
+        raise MeasureError("the reference sample, with no offset, fails")
+
+    worst = None
+    for level in ("low", "high"):
+        low, high = bounds[level]
+        drawn = trips[level][1:]
+        for side, margins, nominal in (("above_level", drawn - low, trips[level][0] - low),
+                                       ("before_deadline", high - drawn, high - trips[level][0])):
+            spread = float(np.std(margins, ddof=1))
+            mean = float(np.mean(margins))
+            sigma = mean / spread if spread > 0 else math.inf
+            if worst is None or sigma < worst[1]:
+                worst = (f"{level}_{side}", sigma, mean, spread, float(nominal), float(np.min(margins)))
+    name, sigma, mean, spread, nominal, least = worst
+    figures = {
+        "failures": int(np.count_nonzero(failed[1:])),
+        "samples": samples,
+        "margin_sigma": sigma,
+        "margin_mean_ns": 1e9 * mean,
+        "margin_spread_ns": 1e9 * spread,
+        "margin_least_ns": 1e9 * least,
+        "margin_nominal_ns": 1e9 * nominal,
+        "worst_event": name,
+        "events": 4,
+    }
+    for level in ("low", "high"):
+        drawn = trips[level][1:]
+        figures[f"trip_{level}_mean_ns"] = 1e9 * float(np.mean(drawn))
+        figures[f"trip_{level}_spread_ns"] = 1e9 * float(np.std(drawn, ddof=1))
+        figures[f"trip_{level}_nominal_ns"] = 1e9 * float(trips[level][0])
+    return figures
+
+
 def judge(table, plan, vdd):
+    if plan["cell"] == "loss":
+        return judge_loss(table, plan, vdd)
     t = measure.time_column(table)
     samples = plan["samples"]
     events = {}
@@ -521,7 +629,7 @@ def _parser():
     write.add_argument("--cell", choices=CELLS, required=True)
     write.add_argument("--samples", type=int, required=True)
     write.add_argument("--seed", type=int, required=True)
-    write.add_argument("--period", type=float, required=True, help="ring period, or clk_mod's for the retiming flops")
+    write.add_argument("--period", type=float, required=True, help="ring period, clk_mod's for the retiming flops or the reference's for the loss detector")
     write.add_argument("--fraction", type=float, required=True, help="10-90%% edge of the ring phases over the period")
     write.add_argument("--step", type=float, default=2e-12)
     write.add_argument("--cells", required=True, help="netlist of the leaf cells")

@@ -130,13 +130,23 @@ checks = importlib.util.module_from_spec(_spec)
 _spec.loader.exec_module(checks)
 
 
-def test_search_loss_limit_is_one_gap_and_four_cycles():
-    assert checks.search_loss_limit(0.45) == pytest.approx(12.889, abs=1e-3)
-    assert checks.search_loss_limit(2.0) == pytest.approx(6.0)
-    assert checks.search_loss_limit(5.0) == pytest.approx(4.8)
-    for bad in (0, -2.0, float("nan"), None, "2"):
+def test_stop_outcome_against_the_trip_time():
+    # one missing edge at 4 ns with a duty of 0.5 holds the reference low for 6 ns
+    assert checks.stop_outcome(1, 4e-9, 0.5, 5e-9, 9e-9) == "loss"
+    assert checks.stop_outcome(1, 4e-9, 0.5, 7e-9, 5e-9) == "short"
+    assert checks.stop_outcome(1, 4e-9, 0.5, 6e-9, 9e-9) == "either"
+    # the low is counted from the fall, so a longer duty shortens it
+    assert checks.stop_outcome(1, 4e-9, 0.25, 6.5e-9, 9e-9) == "loss"
+    assert checks.stop_outcome(1, 4e-9, 0.75, 5.5e-9, 9e-9) == "short"
+    # half the trip time would call two fewer edges a loss
+    assert checks.stop_outcome(0, 4e-9, 0.5, 3e-9, 9e-9) == "short"
+
+
+def test_stop_outcome_needs_its_inputs():
+    for args in ((1, 0, 0.5, 5e-9, 5e-9), (1, 4e-9, 1.2, 5e-9, 5e-9), (-1, 4e-9, 0.5, 5e-9, 5e-9),
+                 (1, 4e-9, 0.5, None, 5e-9), (1, 4e-9, 0.5, 5e-9, float("nan"))):
         with pytest.raises(checks.CheckError):
-            checks.search_loss_limit(bad)
+            checks.stop_outcome(*args)
 
 
 @pytest.mark.parametrize("periods, ratio, outcome", [

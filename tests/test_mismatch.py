@@ -266,3 +266,120 @@ def test_cli_judge_of_a_garbled_plan_fails(tmp_path):
                              "--vdd", "0.7"], capture_output=True, text=True)
     assert result.returncode != 0
     assert "not a plan" in result.stderr
+
+
+# the loss detector: trip times against the longest running level and the
+# 300 MHz deadline
+
+LOSS_PERIOD = 5e-9
+
+
+def loss_table(trips, extra=None):
+    """the bench's reference and one flag a sample, rising trips[k] = (low,
+    high) after each stop and clearing 0.4 ns after each return"""
+    levels = mismatch.loss_levels(LOSS_PERIOD)
+    starts = np.concatenate([[0.0], np.cumsum([hold for _, hold in levels])])
+    t = np.arange(0.0, starts[-1], 5e-12)
+    edges = [starts[index] for index in range(1, len(levels))]
+
+    def wave(first, changes):
+        corners = [(0.0, first)]
+        value = first
+        for time in sorted(changes):
+            corners += [(time - 5e-12, value), (time + 5e-12, VDD - value)]
+            value = VDD - value
+        return np.interp(t, *zip(*corners))
+
+    table = {"time": t, "v(ref)": wave(0.0, edges)}
+    for k, (low, high) in enumerate(trips):
+        changes = [starts[1] + 0.3e-9, starts[4] + low, starts[5] + 0.4e-9, starts[7] + high, starts[8] + 0.4e-9]
+        if extra and k in extra:
+            changes += extra[k]
+        table[f"v(xs{k}.lost)"] = wave(VDD, changes)
+    return table
+
+
+def loss_plan(samples):
+    return {"cell": "loss", "samples": samples, "period": LOSS_PERIOD}
+
+
+def test_loss_sigma_known_answer():
+    # low trips 7, 8, 9 ns: 4.4, 5.4 and 6.4 ns above the 2.6 ns level, mean
+    # 5.4 over a spread of 1, the least of the four margins
+    trips = [(8e-9, 10e-9), (7e-9, 9e-9), (8e-9, 10e-9), (9e-9, 11e-9)]
+    figures = mismatch.judge(loss_table(trips), loss_plan(3), VDD)
+    assert figures["failures"] == 0
+    assert figures["worst_event"] == "low_above_level"
+    assert figures["margin_sigma"] == pytest.approx(5.4, rel=1e-3)
+    assert figures["margin_mean_ns"] == pytest.approx(5.4, rel=1e-3)
+    assert figures["margin_spread_ns"] == pytest.approx(1.0, rel=1e-3)
+    assert figures["trip_high_mean_ns"] == pytest.approx(10.0, rel=1e-3)
+    assert figures["trip_low_nominal_ns"] == pytest.approx(8.0, rel=1e-3)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_loss_takes_the_worst_bound_and_polarity_in_either_order(order):
+    # high trips of 20, 21 and 22 ns leave 6.67, 5.67 and 4.67 ns to the
+    # deadline: 5.67 standard deviations, against 6.4 for the low trips
+    low = [8e-9, 9e-9, 10e-9]
+    high = [20e-9, 21e-9, 22e-9]
+    if order:
+        low.reverse()
+        high.reverse()
+    trips = [(9e-9, 21e-9)] + list(zip(low, high))
+    figures = mismatch.judge(loss_table(trips), loss_plan(3), VDD)
+    assert figures["worst_event"] == "high_before_deadline"
+    assert figures["margin_sigma"] == pytest.approx((8 / 300e6 - 21e-9) / 1e-9, rel=1e-3)
+
+
+def test_loss_deadline_of_a_stop_low_counts_the_last_high():
+    # 25.2 ns is inside 8 periods at 300 MHz but not after a high of 0.52 period
+    trips = [(8e-9, 9e-9), (8e-9, 9e-9), (25.2e-9, 9e-9), (8e-9, 9e-9)]
+    assert mismatch.judge(loss_table(trips), loss_plan(3), VDD)["failures"] == 1
+    trips[2] = (24.7e-9, 9e-9)
+    assert mismatch.judge(loss_table(trips), loss_plan(3), VDD)["failures"] == 0
+    trips[2] = (25.2e-9, 9e-9)
+    assert mismatch.judge(loss_table(trips), loss_plan(3), VDD)["failures"] == 1
+    trips[2] = (9e-9, 26.5e-9)
+    assert mismatch.judge(loss_table(trips), loss_plan(3), VDD)["failures"] == 0
+    trips[2] = (9e-9, 26.8e-9)
+    assert mismatch.judge(loss_table(trips), loss_plan(3), VDD)["failures"] == 1
+
+
+def test_loss_counts_a_flag_while_the_reference_runs():
+    levels = mismatch.loss_levels(LOSS_PERIOD)
+    low_starts = sum(hold for _, hold in levels[:2])
+    trips = [(8e-9, 9e-9)] * 4
+    figures = mismatch.judge(loss_table(trips, extra={2: [low_starts + 2.4e-9, low_starts + 2.5e-9]}),
+                             loss_plan(3), VDD)
+    assert figures["failures"] == 1
+
+
+def test_loss_counts_a_trip_no_longer_than_the_level():
+    trips = [(8e-9, 9e-9), (8e-9, 9e-9), (2.5e-9, 9e-9), (8e-9, 9e-9)]
+    assert mismatch.judge(loss_table(trips), loss_plan(3), VDD)["failures"] == 1
+
+
+def test_loss_reference_sample_that_fails_is_an_error():
+    trips = [(8e-9, 27.5e-9), (8e-9, 9e-9), (8e-9, 9e-9), (8e-9, 9e-9)]
+    with pytest.raises(mismatch.MeasureError):
+        mismatch.judge(loss_table(trips), loss_plan(3), VDD)
+
+
+def test_loss_needs_its_reference_column():
+    table = loss_table([(8e-9, 9e-9)] * 4)
+    del table["v(ref)"]
+    with pytest.raises(mismatch.MeasureError):
+        mismatch.judge(table, loss_plan(3), VDD)
+
+
+def test_loss_deck_draws_every_device_of_the_detector(tmp_path):
+    cells = (ROOT / "build" / "cells" / "ref_loss.spice")
+    if not cells.exists():
+        pytest.fail("build/cells/ref_loss.spice is missing: run make cells")
+    text, plan = mismatch.deck("loss", 2, 6, LOSS_PERIOD, 0.002, cells.read_text(), 20e-12)
+    assert plan["sample_devices"] == 20
+    drawn = [line for line in text.splitlines() if line.startswith("n.xs1.")]
+    assert len(drawn) == 20 and all("delvtrand=" in line for line in drawn)
+    assert not any("delvtrand=" in line for line in text.splitlines() if line.startswith("n.xs0."))
+    assert ".tran 2.000e-11" in text

@@ -416,16 +416,19 @@ def test_search_ends_near_the_ideal_code(tmp_path, ref_ps, ratio):
     run_bench("tb_search", tmp_path, parameters={"REF_PS": ref_ps, "RATIO0": ratio})
 
 
-# a 4-period pause in the last band window and in the first two coarse windows, and a loss
-@pytest.mark.parametrize("pause, window", [(4, 4), (4, 5), (4, 6), (40, 6)])
-def test_search_repeats_a_paused_window(tmp_path, pause, window):
+# A 4-period stop in the last band window and in the first two coarse windows. With a
+# missing-edge flag after 3 periods it is a loss, and with one after 12 periods the monitor
+# takes it as a pause.
+@pytest.mark.parametrize("pause, window, stop", [(4, 4, 12), (4, 5, 12), (4, 6, 12), (4, 4, 3), (4, 6, 3),
+                                                 (40, 6, 3)])
+def test_search_repeats_a_paused_window(tmp_path, pause, window, stop):
     run_bench("tb_search", tmp_path, parameters={
-        "REF_PS": "4000.0", "RATIO0": "0.8", "PAUSE": pause, "PAUSE_WINDOW": window})
+        "REF_PS": "4000.0", "RATIO0": "0.8", "PAUSE": pause, "PAUSE_WINDOW": window, "STOP_PS": f"{stop * 4000.0}"})
 
 
 def test_search_repeats_a_paused_window_at_low_ratio(tmp_path):
     run_bench("tb_search", tmp_path, parameters={
-        "REF_PS": "4000.0", "RATIO0": "0.8", "PAUSE": 4, "PAUSE_WINDOW": 1})
+        "REF_PS": "4000.0", "RATIO0": "0.8", "PAUSE": 4, "PAUSE_WINDOW": 1, "STOP_PS": "48000.0"})
 
 
 def test_monitor_learns_the_gap_and_times_pauses_and_losses(tmp_path):
@@ -437,8 +440,15 @@ def test_writes_and_restart_wait_for_the_window_end(tmp_path):
 
 
 def test_watchdog_restarts_a_held_search_once_then_fails(tmp_path):
-    output = run_bench("tb_hold", tmp_path, parameters={"REF_PS": "4000.0", "RATIO0": "1.0", "WATCHDOG": 1})
+    # a missing-edge flag after 12 periods leaves each 4-period stop a pause
+    output = run_bench("tb_hold", tmp_path, parameters={"REF_PS": "4000.0", "RATIO0": "1.0", "WATCHDOG": 1,
+                                                       "STOP_PS": "48000.0"})
     assert "searches 2," in output
+
+
+def test_watchdog_runs_through_loss_restarts(tmp_path):
+    output = run_bench("tb_hold", tmp_path, parameters={"REF_PS": "4000.0", "RATIO0": "1.0", "WATCHDOG": 2})
+    assert "cal_fail" in output
 
 
 def test_sequence_locks_after_the_search(tmp_path):
@@ -522,7 +532,7 @@ def test_loop_latency_is_the_models(tmp_path):
     assert model_bench.LATENCY == (edges + 0.5) / 2
 
 
-REGISTER_PORTS = ("band", "coarse", "unit", "out_en", "lock", "ref_lost", "cal_fail")
+REGISTER_PORTS = ("band", "coarse", "unit", "out_en", "lock", "cal_fail")
 
 
 def port_drivers(netlist, top):
@@ -564,3 +574,13 @@ def test_outputs_to_the_retiming_register_come_from_flops(tmp_path):
         assert port in drivers, f"{port}: no such output"
         gates = [kind for kind in drivers[port] if "DFF" not in kind]
         assert not gates, f"{port}: driven through {sorted(set(gates))}, not straight from a flop"
+    # ref_lost goes to no register: it is the synchronised loss or'ed with the hold that the
+    # missing-edge flag clocks, so it follows the flag with no clk_mod delay
+    module = json.loads(path.read_text())["modules"]["pll_ctrl"]
+    cells = {bit: cell for cell in module["cells"].values() for pin, bits in cell["connections"].items()
+             if cell.get("port_directions", {}).get(pin) == "output" for bit in bits}
+    (bit,) = module["ports"]["ref_lost"]["bits"]
+    gate = cells[bit]
+    assert gate["type"] == "$_OR_", f"ref_lost: driven by {gate['type']}, not one or gate"
+    inputs = [cells[gate["connections"][pin][0]]["type"] for pin in ("A", "B")]
+    assert all("DFF" in kind for kind in inputs), f"ref_lost: or gate of {inputs}, not of two flops"

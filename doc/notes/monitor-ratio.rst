@@ -31,7 +31,10 @@ limit is set at 2 expected gaps plus three cycles, which keeps a whole missing
 gap a pause with the expected gap learned from one gap, and gives up to 8
 periods plus 7 clk_mod periods. The four search-loss cases of the logic bench
 read 9.16 to 13.32 periods at ratios of 2.24 down to 1.28, against 5.79 to
-7.11, and stay counted as misses until the architecture restates the limit.
+7.11, and stayed counted as misses. The architecture has since restored the
+specification's 8 periods in every state, and the search's loss now comes from
+a missing-edge detector whose delay does not follow clk_mod
+(``doc/notes/search-loss.rst``).
 
 With the search's first coarse windows at 4 reference cycles, a 4-period
 pause near the end of a window was flagged only after the window's count had

@@ -15,6 +15,9 @@ vfb fbsrc 0 pwl 0 {prep*vdd} 2.2n {prep*vdd} 2.22n 0 {tfb} 0 {tfb+20p} {vdd} 5n 
 rfb fbsrc fb 100
 xpd clk fb early early_b vdd 0 bbpd
 
+* the reference-loss detector, the other load on the buffered reference
+xloss clk lost vdd 0 ref_loss
+
 * logic input load
 cearly early 0 {1f*cap_scale}
 cearlyb early_b 0 {1f*cap_scale}
@@ -23,6 +26,7 @@ cw2 clk 0 {cwire*cap_scale}
 cw3 fb 0 {cwire*cap_scale}
 cw4 early 0 {cwire*cap_scale}
 cw5 early_b 0 {cwire*cap_scale}
+cw6 lost 0 {cwire*cap_scale}
 
 .options method=trap
 .control

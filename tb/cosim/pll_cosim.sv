@@ -14,11 +14,11 @@ module pll_cosim #(
   parameter logic [7:0]  WRITE_DATA     = 8'd0,
   parameter string       CODE_LOG       = ""
 ) (
-  input  logic [5:0]  din,
+  input  logic [6:0]  din,
   output logic [28:0] dout
 );
 
-  logic rst_n, ref_clk, fb, clk_mod, div4, early;
+  logic rst_n, ref_clk, fb, clk_mod, div4, early, ref_stop;
   logic [1:0]  band;
   logic [6:0]  coarse;
   logic [15:0] unit;
@@ -28,7 +28,7 @@ module pll_cosim #(
   logic write;
 
   // in ngspice the first node of a bracket is the highest bit
-  assign {rst_n, ref_clk, fb, clk_mod, div4, early} = din;
+  assign {rst_n, ref_clk, fb, clk_mod, div4, early, ref_stop} = din;
 
   // one register write, captured by rising clk_mod edge WRITE_AFTER + 1 after reset release
   always_ff @(posedge clk_mod or negedge rst_n)
@@ -44,7 +44,7 @@ module pll_cosim #(
     .GEAR_RESET(GEAR_RESET), .MODE_RESET(MODE_RESET), .START_STATE(START_STATE),
     .TRK_KP_SHIFT(TRK_KP_SHIFT), .TRK_KI_SHIFT(TRK_KI_SHIFT)
   ) u_ctrl (
-    .rst_n(rst_n), .ref_clk(ref_clk), .fb(fb), .clk_mod(clk_mod), .div4(div4), .early(early),
+    .rst_n(rst_n), .ref_clk(ref_clk), .fb(fb), .clk_mod(clk_mod), .div4(div4), .early(early), .ref_stop(ref_stop),
     .reg_addr(WRITE_ADDR), .reg_wdata(WRITE_DATA), .reg_we(write), .reg_rdata(rdata),
     .band(band), .coarse(coarse), .unit(unit),
     .out_en(out_en), .lock(lock), .ref_lost(ref_lost), .cal_fail(cal_fail)

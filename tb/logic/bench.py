@@ -39,6 +39,11 @@ FAIL_LIMIT_CYCLES = 7000
 RELOCK_CYCLES = 2000
 LOSS_GAP = 200
 WATCHDOG_LIMIT_CYCLES = 10000
+# a loss restart needs the gap, the return and the first band window
+RESTART_CYCLES = 600
+# a reference that stops for 20 periods in every 300, through two watchdog spans
+COMES_STOP, COMES_EVERY = 20, 300
+COMES_LIMIT_CYCLES = 12000
 
 RESET_RUNS = ((0, 0), (1, 0), (0, 1), (0, 2), (1, 3))
 
@@ -136,6 +141,11 @@ def band_scale(params, band, fref):
     return (1.0 / (RATIO * fref)) / period(params, band, 64, 7)
 
 
+def code_scale(params, band, coarse, fref):
+    """Period scale that puts the target at a band and coarse code with fine code 7."""
+    return (1.0 / (RATIO * fref)) / period(params, band, coarse, 7)
+
+
 def out_of_range_scale(params, fref):
     """Period scale that leaves the fastest code 20% below the target."""
     fastest = min(min(entry["t_fine1"]) for entry in params["tuning"].values())
@@ -218,6 +228,33 @@ def cases(sets):
         add(f"loss_search_{where}_tt", "tt", "search_loss", lose_in=where, gap_periods=LOSS_GAP,
             relock_cycles=RELOCK_CYCLES)
     add("watchdog_tt", "tt", "watchdog", pause_periods=4, limit_cycles=WATCHDOG_LIMIT_CYCLES)
+
+    # Losses in the search at every corner and reference: in the first band window at ratios
+    # from 0.45 to 5, in each search state, in the first gap after a band step and after a
+    # coarse step of 32 codes, and in a band window whose gap was learned from one gap. None of
+    # these runs waits for lock.
+    for corner in CORNERS:
+        _, params = sets[corner]
+        for fref in (200e6, 250e6, 300e6):
+            mhz = round(fref / 1e6)
+            restart = {"gap_periods": LOSS_GAP, "relock": False, "relock_cycles": RESTART_CYCLES, "fref_hz": fref}
+            for ratio in (0.45, 1.08, 2.0, 5.0):
+                add(f"loss_ratio_{corner}_{mhz}_{ratio:g}", corner, "search_loss", lose_in="band",
+                    scale=ratio_scale(params, ratio, fref), **restart)
+            for where in ("coarse_early", "coarse_late", "between"):
+                if corner == "tt" and mhz == 250:
+                    continue
+                add(f"loss_{where}_{corner}_{mhz}", corner, "search_loss", lose_in=where, **restart)
+            # the first coarse step is one of 32 codes with the target at band 1, code 32
+            add(f"loss_after_coarse_{corner}_{mhz}", corner, "search_loss", lose_in="after_coarse",
+                scale=code_scale(params, 1, 32, fref), **restart)
+            for where in ("after_band", "one_gap"):
+                add(f"loss_{where}_{corner}_{mhz}", corner, "search_loss", lose_in=where,
+                    scale=band_scale(params, 2, fref), **restart)
+        add(f"comes_and_goes_{corner}", corner, "comes_and_goes", stop_periods=COMES_STOP,
+            dropouts=[[k * COMES_EVERY + COMES_EVERY - COMES_STOP, COMES_STOP]
+                      for k in range(COMES_LIMIT_CYCLES // COMES_EVERY + 1)],
+            limit_cycles=COMES_LIMIT_CYCLES, clean=False)
     return found
 
 
@@ -318,6 +355,9 @@ def run_all(work, selected, args):
             failures += [f"{name}: {f}" for f in result["failures"]]
             summary[name] = {k: result.get(k) for k in ("checks", "failures", "lock_s", "cal_fail", "band", "coarse",
                                                         "loss_delay_periods", "loss_ratio", "search_spans")}
+            # every case that met a loss in the search is judged on its delay with the rest
+            if case["test"] != "ref_loss" and result.get("loss_delay_periods") is not None:
+                loss.append(float(result["loss_delay_periods"]))
             if case["test"] == "ref_loss":
                 try:
                     loss.append(ref_loss_periods(result["ref_edges"], result["lost_s"], result["period_s"]))

@@ -11,6 +11,9 @@ LEARNED_ERROR = 0.25
 PAUSE_FACTOR = 1.375
 WATCHDOG_CYCLES = 4096
 
+# ref_lost within this many reference periods of the last edge, in every state
+LOSS_PERIODS = 8.0
+
 
 class CheckError(ValueError):
     pass
@@ -22,9 +25,26 @@ def _positive(value, name):
     return float(value)
 
 
-def search_loss_limit(ratio):
-    """Reference periods from the last edge to ref_lost allowed in the search."""
-    return GAP_PERIODS + GAP_PERIODS / _positive(ratio, "ratio")
+def stop_outcome(periods, period, duty, trip_low, trip_high, tolerance=0.01):
+    """Whether the missing-edge detector calls a stop of some reference edges a loss.
+
+    A stopped reference stays low from the fall after its last edge, so the low lasts
+    periods + 1 - duty reference periods. Returns "loss", "short", or "either" within
+    tolerance of the trip time.
+    """
+    period = _positive(period, "period")
+    trip_low = _positive(trip_low, "trip_low")
+    _positive(trip_high, "trip_high")
+    if not (isinstance(duty, (int, float)) and 0 < duty < 1):
+        raise CheckError(f"duty of {duty!r}")
+    if not (isinstance(periods, (int, float)) and periods >= 0):
+        raise CheckError(f"stop of {periods!r} periods")
+    low = (periods + 1 - duty) * period
+    if low > trip_low * (1 + tolerance):
+        return "loss"
+    if low < trip_low * (1 - tolerance):
+        return "short"
+    return "either"
 
 
 def pause_outcome(periods, ratio, error=LEARNED_ERROR):

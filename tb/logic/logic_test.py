@@ -116,6 +116,7 @@ class Bench:
         self.count_error = case.get("count_error", 0)
         self.keep_integral = bool(case.get("keep_integral"))
         self.triggers = []
+        self.lost_rises = []
 
     def check(self, ok, name, detail=""):
         self.checks += 1
@@ -208,6 +209,16 @@ class Bench:
             record["injected"] = self.count_error
         self.windows.append(record)
 
+    # ref_lost follows the missing-edge flag between clk_mod edges, so its rises are timed
+    # on the output itself
+    async def watch_lost(self):
+        while self.env.running:
+            await RisingEdge(self.dut.ref_lost)
+            self.lost_rises.append(analog.now())
+
+    def first_loss(self, since=-math.inf):
+        return next((t for t in self.lost_rises if t > since), None)
+
     async def watch_window(self):
         active = self.dut.u_ref_window.active
         while self.env.running:
@@ -259,6 +270,7 @@ class Bench:
                                             fb_phase=self.case.get("fb_phase", 0)))
         cocotb.start_soon(self.watch())
         cocotb.start_soon(self.watch_window())
+        cocotb.start_soon(self.watch_lost())
         await Timer(round(self.release / analog.FEMTO), unit="fs")
         dut.rst_n.value = 1
 
@@ -416,7 +428,7 @@ class Bench:
                    "; ".join(f"{gap:.2f} periods at {t * 1e6:.3f} us" for t, gap in early[:3]))
 
     def no_loss(self):
-        lost = [t for t, lock, out_en, ref_lost, fail in self.status if ref_lost]
+        lost = self.lost_rises
         self.check(not lost, "no ref_lost", f"at {lost[0] * 1e6:.3f} us" if lost else "")
         discarded = [r["t"] for r in self.windows if r["discard"]]
         self.check(not discarded, "no window discarded", f"at {discarded[0] * 1e6:.3f} us" if discarded else "")
@@ -530,26 +542,62 @@ async def cold_start(dut):
             t_open, first, count = fired["drop"]
             repeated = any(r["discard"] and r["t"] > t_open for r in bench.windows
                            if r["t"] < t_open + (count + 200) * bench.tref)
-            restarted = any(lost for t, lock, out_en, lost, fail in bench.status if lost and t > t_open)
+            restarted = bench.first_loss(t_open) is not None
             if case.get("pause_check"):
                 bench.check(bool(ratio_at_drop), "ratio at the stop")
                 if ratio_at_drop:
-                    check_pause(bench, t_open, count, ratio_at_drop[0])
+                    fired["loss_delay"] = check_pause(bench, t_open, count, ratio_at_drop[0])
             else:
                 bench.check(repeated or restarted, "window repeated or search restarted")
-    bench.save({"cycles": cycles, "fired": {k: v for k, v in fired.items()}, "windows": bench.windows[:80]})
+                if restarted:
+                    fired["loss_delay"] = loss_delay(bench, t_open)
+                    check_loss_delay(bench, fired["loss_delay"], "of the stop")
+    bench.save({"cycles": cycles, "fired": {k: v for k, v in fired.items()}, "windows": bench.windows[:80],
+                "loss_delay_periods": fired.get("loss_delay")})
+
+
+def stop_outcome(bench, periods):
+    loss = bench.params["ref_loss"]
+    return checks.stop_outcome(periods, bench.tref, bench.reference.duty, loss["trip_low_s"], loss["trip_high_s"])
+
+
+def loss_delay(bench, since):
+    """Reference periods from the last edge before the first ref_lost after since."""
+    lost = bench.first_loss(since)
+    if lost is None:
+        return None
+    last = max(t for t in bench.env.ref_edges if t < lost)
+    return (lost - last) / bench.tref
+
+
+def check_loss_delay(bench, delay, where):
+    bench.check(delay is not None and delay <= checks.LOSS_PERIODS,
+                f"ref_lost within {checks.LOSS_PERIODS:g} periods {where}",
+                "never" if delay is None else f"{delay:.2f} periods after the last edge")
 
 
 def check_pause(bench, t_open, periods, ratio):
-    """A stop inside a learned gap is a pause, discarded and repeated, and never a loss."""
+    """A stop that the detector calls a loss restarts the search; a shorter one inside a learned
+    gap is a pause, discarded and repeated, or under the monitor's threshold."""
+    detector = stop_outcome(bench, periods)
+    delay = loss_delay(bench, t_open)
+    if detector == "loss" or (detector == "either" and delay is not None):
+        check_loss_delay(bench, delay, f"of a stop of {periods} periods")
+        restart = [t for t in bench.search_starts() if t > t_open]
+        bench.check(bool(restart), f"a stop of {periods} periods restarts the search")
+        counted = [r for r in bench.windows if not r["discard"] and r["search"] and r["t"] > t_open
+                   and bench.window_span(r["t"]) and bench.window_span(r["t"])[0] < t_open + (periods + 1) * bench.tref
+                   and (not restart or r["t"] < restart[0])]
+        bench.check(not counted, "no window counted across the loss")
+        return delay
     outcome = checks.pause_outcome(periods, ratio)
     index = next((i for i, r in enumerate(bench.windows) if r["t"] > t_open), None)
-    lost = [t for t, lock, out_en, ref_lost, fail in bench.status if ref_lost and t > t_open]
-    bench.check(not lost, f"a stop of {periods} periods at a ratio of {ratio:.2f} is no loss",
-                f"ref_lost at {lost[0] * 1e6:.3f} us" if lost else "")
+    lost = [t for t in bench.lost_rises if t > t_open]
+    bench.check(not lost, f"a stop of {periods} periods at a ratio of {ratio:.2f}, shorter than the detector's trip, "
+                "is no loss", f"ref_lost at {lost[0] * 1e6:.3f} us" if lost else "")
     bench.check(index is not None, "window with the stop counted")
     if index is None:
-        return
+        return None
     discarded = bench.windows[index]["discard"]
     if outcome == "pause":
         bench.check(checks.repeated(bench.windows, index),
@@ -557,6 +605,7 @@ def check_pause(bench, t_open, periods, ratio):
                     f"discard {discarded}")
     elif outcome == "none":
         bench.check(not discarded, f"a stop of {periods} periods at a ratio of {ratio:.2f} is under the threshold")
+    return None
 
 
 @cocotb.test()
@@ -596,13 +645,13 @@ async def ref_loss(dut):
         bench.check(bench.state() == ACQUIRE, "acquisition reached")
         await bench.run_until(lambda: False, case.get("settle_cycles", 64))
     state_before = bench.state()
+    t_drop = analog.now()
     first = bench.reference.drop_soon(case["gap_periods"])
     edges_before = len(bench.env.ref_edges)
     # the run lasts until the gap is over and the loop has locked again
     await bench.run_until(lambda: len(bench.env.ref_edges) > edges_before + 3, case["gap_periods"] + 8)
     return_edge = bench.env.ref_edges[-1] if len(bench.env.ref_edges) > edges_before + 1 else None
-    lost_edges = [t for t, lock, out_en, lost, fail in bench.status if lost]
-    lost_at = lost_edges[0] if lost_edges else None
+    lost_at = bench.first_loss(t_drop)
     last_edge = max((t for t in bench.env.ref_edges if lost_at is None or t < lost_at), default=None)
 
     bench.check(lost_at is not None, "ref_lost during the gap")
@@ -614,8 +663,9 @@ async def ref_loss(dut):
                   if t >= lost_at + 0.75 * bench.tref and (return_edge is None or t < return_edge)]
         bench.check(all(not lock and not out_en for t, lock, out_en in during), "lock and out_en low in the loss")
         relock_at = next((t for t, s in bench.states if s == LOCKED and t > lost_at), None)
+        # lost_at is timed on ref_lost itself, and the sequencer answers on the next clk_mod edge
         gated = [t for t, lock, out_en, *_ in bench.status
-                 if t > lost_at and (relock_at is None or t < relock_at) and out_en]
+                 if t >= lost_at + 0.75 * bench.tref and (relock_at is None or t < relock_at) and out_en]
         bench.check(not gated, "out_en low until relock")
     if bench.locked():
         bench.check_lock_code()
@@ -712,8 +762,36 @@ async def search_loss(dut):
             return True
         return False
 
+    # the first gap after a band step or a coarse step of 20 codes or more, before the monitor
+    # has learned the new code's gap
+    codes = []
+
+    def after_change(t, state):
+        code = (int(dut.band.value), int(dut.coarse.value))
+        last = codes[-1] if codes else code
+        codes.append(code)
+        if state != SEARCH:
+            return False
+        if (where == "after_band" and code[0] > last[0]) or \
+                (where == "after_coarse" and code[0] == last[0] and abs(code[1] - last[1]) >= 20):
+            lose(t)
+            return True
+        return False
+
+    # a band window above band 0 opens once one gap is learned at its code
+    def one_gap(t, level):
+        if level and dut.search_busy.value.is_resolvable and int(dut.search_busy.value) \
+                and int(dut.u_search.searching_band.value) and int(dut.band.value) >= 1:
+            lose(t)
+            return True
+        return False
+
     if where == "between":
         bench.triggers.append(between)
+    elif where in ("after_band", "after_coarse"):
+        bench.triggers.append(after_change)
+    elif where == "one_gap":
+        bench.window_triggers = [one_gap]
     else:
         bench.window_triggers = [at_window]
     await bench.start()
@@ -727,19 +805,25 @@ async def search_loss(dut):
     edges_before = len(bench.env.ref_edges)
     await bench.run_until(lambda: len(bench.env.ref_edges) > edges_before + 3, gap + 16)
     back = checks.return_edge(bench.env.ref_edges, t_stop, bench.tref)
-    lost = [t for t, lock, out_en, ref_lost, fail in bench.status if ref_lost and t > t_stop]
-    lost_at = lost[0] if lost else None
+    lost_at = bench.first_loss(t_stop)
     bench.check(lost_at is not None, "ref_lost during the stop")
-    relocked = await bench.run_until(bench.ended, case["relock_cycles"])
+    relock = case.get("relock", True)
+    if relock:
+        relocked = await bench.run_until(bench.ended, case["relock_cycles"])
+    else:
+        # the ring cannot reach the target here, so the run ends once the restart's first
+        # band window has counted
+        restarted = lambda: any(r["search"] and r["band_window"] and r["t"] > (lost_at or t_stop)
+                                and not r["discard"] for r in bench.windows)
+        await bench.run_until(restarted, case["relock_cycles"])
     bench.check_always()
 
     delay = None
     if lost_at is not None:
         last = max(t for t in bench.env.ref_edges if t < lost_at)
         delay = (lost_at - last) / bench.tref
-        limit = checks.search_loss_limit(ratio)
-        bench.check(delay <= limit, "ref_lost within 4 + 4/ratio periods in the search",
-                    f"{delay:.2f} periods after the last edge at a ratio of {ratio:.2f}, against {limit:.2f}")
+        bench.check(delay <= checks.LOSS_PERIODS, f"ref_lost within {checks.LOSS_PERIODS:g} periods in the search",
+                    f"{delay:.2f} periods after the last edge at a ratio of {ratio:.2f}")
         counted = [r for r in bench.windows if not r["discard"] and r["search"]
                    and bench.window_span(r["t"]) and bench.window_span(r["t"])[0] < lost_at < r["t"]]
         bench.check(not counted, "no window counted across the loss")
@@ -752,9 +836,10 @@ async def search_loss(dut):
         during = [(t, lock, out_en) for t, lock, out_en, ref_lost, fail in bench.status
                   if lost_at < t and (back is None or t < back)]
         bench.check(all(not lock and not out_en for t, lock, out_en in during), "lock and out_en low in the loss")
-    bench.check(relocked and bench.locked(), "lock after the return", f"state {bench.state()}")
-    if bench.locked():
-        bench.check_lock_code()
+    if relock:
+        bench.check(relocked and bench.locked(), "lock after the return", f"state {bench.state()}")
+        if bench.locked():
+            bench.check_lock_code()
     bench.save({"loss_delay_periods": delay, "loss_ratio": ratio, "windows": bench.windows[:80]})
 
 
@@ -776,24 +861,90 @@ async def watchdog(dut):
     await bench.run_until(lambda: False, 16)
     bench.check_always()
 
+    detector = stop_outcome(bench, case["pause_periods"])
+    searched = [r for r in bench.windows if r["search"]]
+    if detector == "short":
+        starts = bench.search_starts()
+        bench.check(len(starts) == 2, "search restarted once", f"{len(starts)} searches")
+        bench.check(len(searched) > 20 and all(r["discard"] for r in searched), "every search window discarded",
+                    f"{sum(r['discard'] for r in searched)} of {len(searched)}")
+        bench.check(not any(lost for t, lock, out_en, lost, fail in bench.status), "no ref_lost")
+    else:
+        bench.check(bool(losses_of(bench)), f"stops of {case['pause_periods']} periods are losses",
+                    f"the detector calls them {detector}")
+        held = []
+        for first_edge, count in ((first, case["pause_periods"]) for _, first in stops):
+            begin = bench.reference.edge_time(first_edge - 1)[0]
+            end = bench.reference.edge_time(first_edge + count)[0]
+            for r in searched:
+                span = bench.window_span(r["t"])
+                if not r["discard"] and span and span[0] < end and span[1] > begin:
+                    held.append(r["t"])
+        bench.check(not held, "no window counted across a stop",
+                    f"{len(held)}, first at {held[0] * 1e6:.3f} us" if held else "")
+    longest = max((r["length"] for r in searched), default=0) + 2 * case["pause_periods"] + 16
+    spans, delay = check_watchdog(bench, case, longest + RETURN_EDGES)
+    bench.check(not any(lock or out_en for t, lock, out_en, *_ in bench.status), "never lock or out_en")
+    bench.save({"search_spans": spans, "stops": len(stops), "loss_delay_periods": delay})
+
+
+# reference edges for the monitor to clear ref_lost after a return: eight toggles of every fourth edge
+RETURN_EDGES = 32
+
+
+def losses_of(bench):
+    """Times at which ref_lost rose."""
+    return list(bench.lost_rises)
+
+
+def check_watchdog(bench, case, slack):
+    """One restart by the watchdog and cal_fail, each after its count of reference edges in the search.
+
+    The watchdog's restart is the one return to WAIT_REF from the search; a loss restarts the
+    search from LOST. Returns the two spans and the worst loss delay.
+    """
+    edges = bench.env.ref_edges
     starts = bench.search_starts()
     fail_at = next((t for t, lock, out_en, lost, fail in bench.status if fail), None)
-    edges = bench.env.ref_edges
-    bench.check(len(starts) == 2, "search restarted once", f"{len(starts)} searches")
+    back = [t for (t0, s0), (t, s) in zip(bench.states, bench.states[1:]) if s == WAIT_REF and s0 != WAIT_REF]
     bench.check(fail_at is not None, "cal_fail", f"none in {case['limit_cycles']} reference cycles")
+    bench.check(len(back) == 1, "one restart by the watchdog", f"{len(back)}")
+    bench.check(int(bench.dut.u_sequencer.restarted.value) == 1, "the watchdog's restart recorded")
     spans = []
-    if len(starts) >= 2:
-        spans.append(checks.edges_between(edges, starts[0], starts[1]))
-    if len(starts) >= 2 and fail_at is not None:
-        spans.append(checks.edges_between(edges, starts[1], fail_at))
-    # the watchdog acts at the end of the window it expires in
-    searched = [r for r in bench.windows if r["search"]]
-    longest = max((r["length"] for r in searched), default=0) + 2 * case["pause_periods"] + 16
+    if starts and back:
+        spans.append(checks.edges_between(edges, starts[0], back[0]))
+        again = [t for t in starts if t > back[0]]
+        if again and fail_at is not None:
+            spans.append(checks.edges_between(edges, again[0], fail_at))
+    bench.check(len(spans) == 2, "both watchdog spans seen", f"{len(spans)}")
+    # the watchdog acts in the search state at the end of the window it expires in
     for name, span in zip(("restart", "cal_fail"), spans):
-        bench.check(checks.WATCHDOG_CYCLES - 4 <= span <= checks.WATCHDOG_CYCLES + longest,
+        bench.check(checks.WATCHDOG_CYCLES - 4 <= span <= checks.WATCHDOG_CYCLES + slack,
                     f"{name} after {checks.WATCHDOG_CYCLES} reference cycles of search", f"{span} cycles")
-    bench.check(len(searched) > 20 and all(r["discard"] for r in searched), "every search window discarded",
-                f"{sum(r['discard'] for r in searched)} of {len(searched)}")
+    delays = []
+    for lost_at in losses_of(bench):
+        last = max((t for t in edges if t < lost_at), default=None)
+        if last is not None:
+            delays.append((lost_at - last) / bench.tref)
+    worst = max(delays, default=None)
+    if delays:
+        check_loss_delay(bench, worst, "of each stop")
+    return spans, worst
+
+
+@cocotb.test()
+async def comes_and_goes(dut):
+    """A reference that stops for a while in every stretch: each stop a loss that restarts the
+    search, one restart by the watchdog, then cal_fail."""
+    case, params = load_case()
+    bench = Bench(dut, case, params)
+    await bench.start()
+    await bench.run_until(lambda: bench.ended(), case["limit_cycles"])
+    await bench.run_until(lambda: False, 16)
+    bench.check_always()
+
+    losses = losses_of(bench)
+    bench.check(len(losses) >= 4, "each stop a loss", f"{len(losses)} losses")
+    spans, delay = check_watchdog(bench, case, case["stop_periods"] + RETURN_EDGES + 96 + 16)
     bench.check(not any(lock or out_en for t, lock, out_en, *_ in bench.status), "never lock or out_en")
-    bench.check(not any(lost for t, lock, out_en, lost, fail in bench.status), "no ref_lost")
-    bench.save({"search_spans": spans, "stops": len(stops)})
+    bench.save({"search_spans": spans, "losses": len(losses), "loss_delay_periods": delay})

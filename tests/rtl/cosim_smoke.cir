@@ -18,19 +18,21 @@ vfb fb_src 0 pulse(0 {vdd} 1.05n 15p 15p {2*tclk/2-15p} {2*tclk})
 vclk clk_src 0 pulse(0 {vdd} 1n 15p 15p {tclk/2-15p} {tclk})
 vdiv4 div4_src 0 pulse(0 {vdd} 1.01n 15p 15p {tclk/4-15p} {tclk/2})
 vearly early_src 0 0
+vstop stop_src 0 0
 rrst rst_src rst 100
 rref ref_src ref 100
 rfb fb_src fb 100
 rclk clk_src clk 100
 rdiv4 div4_src div4 100
 rearly early_src early 100
+rstop stop_src stop 100
 
 .model adc adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
 .model dac dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=15p t_fall=15p)
 .model dut d_cosim simulation="ivlng" sim_args=["pll_cosim"] delay=200p
 
-aadc [rst ref fb clk div4 early] [d_rst d_ref d_fb d_clk d_div4 d_early] adc
-adut [d_rst d_ref d_fb d_clk d_div4 d_early]
+aadc [rst ref fb clk div4 early stop] [d_rst d_ref d_fb d_clk d_div4 d_early d_stop] adc
+adut [d_rst d_ref d_fb d_clk d_div4 d_early d_stop]
 + [d_b1 d_b0
 +  d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0
 +  d_u15 d_u14 d_u13 d_u12 d_u11 d_u10 d_u9 d_u8 d_u7 d_u6 d_u5 d_u4 d_u3 d_u2 d_u1 d_u0

@@ -40,7 +40,7 @@ module tb_hold;
       // a 4-period pause two periods into every window
       if (dut.u_count.state == COUNTING && !counting_q) begin
         windows++;
-        if (WATCHDOG)
+        if (WATCHDOG == 1)
           fork
             begin
               #(REF_PS * 2.0);
@@ -71,6 +71,17 @@ module tb_hold;
     int first, second;
 
     #(REF_PS * 3.1) rst_n = 1;
+
+    // a reference that stops for 20 periods in every 300
+    if (WATCHDOG == 2)
+      fork
+        forever begin
+          #(REF_PS * 280.0);
+          ref_running = 0;
+          #(REF_PS * 20.0);
+          ref_running = 1;
+        end
+      join_none
 
     if (!WATCHDOG) begin
       // a coarse and a gain write in a band window
@@ -107,6 +118,26 @@ module tb_hold;
       check(!dut.restarted, "a restart by command is not the watchdog's one restart");
       wait (dut.search_done === 1'b1);
       check(!lost_seen && discarded == 0, "no loss and no window discarded");
+    end else if (WATCHDOG == 2) begin
+      fork
+        wait (cal_fail === 1'b1);
+        #(REF_PS * 12000);
+      join_any
+      disable fork;
+      repeat (2) @(posedge clk_mod);
+      #1;
+      first = fail_edge >= 0 ? fail_edge - search_edges[0] : -1;
+      $display("searches %0d, windows %0d, cal_fail %0d reference edges after the first search", searches, windows,
+               first);
+      check(lost_seen && searches > 4, $sformatf("each stop a loss that restarts the search (%0d searches)", searches));
+      check(dut.restarted, "the watchdog's one restart taken");
+      // The watchdog counts every fourth edge seen from reset on, through the losses, and acts
+      // only in the search state and at a window's end, so each expiry may wait for a return of
+      // 32 periods and a window of 96.
+      check(cal_fail && first >= 2 * 4096 - 32 && first <= 2 * 4096 + 2 * 160,
+            $sformatf("cal_fail after twice 4096 reference edges of search (%0d)", first));
+      check(!lock_seen && !out_en, "never lock or out_en");
+      check(dut.sequence_state == FAIL, "search stopped in the failed state");
     end else begin
       fork
         wait (cal_fail === 1'b1);
@@ -127,7 +158,8 @@ module tb_hold;
       check(cal_fail && !lock_seen && !out_en && !lost_seen, "cal_fail with no lock and no ref_lost");
       check(dut.sequence_state == FAIL && !dut.search_busy, "search stopped in the failed state");
     end
-    finish_bench(WATCHDOG ? "search watchdog" : "writes and restart held to the window's end");
+    finish_bench(WATCHDOG == 2 ? "search watchdog through losses"
+                 : WATCHDOG ? "search watchdog" : "writes and restart held to the window's end");
   end
 
   initial begin

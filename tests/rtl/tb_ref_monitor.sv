@@ -4,9 +4,12 @@ module tb_ref_monitor;
 
   `include "check.svh"
 
-  logic clk = 0, rst_n = 0;
-  logic toggle_fast = 0, toggle_slow = 0, closed = 0, relearn = 0;
-  logic ready, known, pause, ref_lost, tick;
+  logic clk = 0, rst_n;
+
+  // reset is asserted by an edge at time zero, as a power-on reset would be
+  initial rst_n = 0;
+  logic toggle_fast = 0, toggle_slow = 0, stop = 0, closed = 0, relearn = 0;
+  logic ready, known, pause, ref_lost, lost_sync, tick;
   logic [9:0] expected_gap;
 
   bit pause_seen = 0, lost_seen = 0;
@@ -14,8 +17,8 @@ module tb_ref_monitor;
 
   ref_monitor dut (
     .clk(clk), .rst_n(rst_n), .toggle_fast(toggle_fast), .toggle_slow(toggle_slow),
-    .closed(closed), .relearn(relearn), .ready(ready), .known(known), .pause(pause),
-    .ref_lost(ref_lost), .tick(tick), .expected_gap(expected_gap)
+    .stop(stop), .closed(closed), .relearn(relearn), .ready(ready), .known(known), .pause(pause),
+    .ref_lost(ref_lost), .lost(lost_sync), .tick(tick), .expected_gap(expected_gap)
   );
 
   always #1000 clk = !clk;
@@ -155,7 +158,10 @@ module tb_ref_monitor;
     @(negedge clk);
     relearn = 0;
     #10;
-    check(!ready && known && expected_gap == 10'd32, "ready falls with the change and the old gap is kept");
+    check(!ready && known && expected_gap == 10'h3FF, "ready falls with the change and the old gap is cleared");
+    @(posedge clk);
+    #10;
+    check(dut.slow_pause_limit == 10'h3FF && dut.slow_lost_limit == 10'h3FF, "the old limits are cleared");
     toggle_after(11);
     settle;
     check(!ready, "an edge just after the change starts no gap");
@@ -166,6 +172,76 @@ module tb_ref_monitor;
     settle;
     check(expected_gap == 10'd46, $sformatf("and the next refines it to 11.50 (%0d/4)", expected_gap));
     check(!pause_seen && !lost_seen, "no pause or loss across the change");
+
+    // a band step from a gap of 6 to one of 8: a stop of one whole gap at the new code lasts
+    // 16 cycles, over the old code's loss limit of 15, and stays a pause
+    gaps(6, 6, 6, 6);
+    settle;
+    check(expected_gap == 10'd24, $sformatf("6.00 before the step (%0d/4)", expected_gap));
+    @(negedge clk);
+    relearn = 1;
+    @(negedge clk);
+    relearn = 0;
+    toggle_after(8);
+    toggle_after(8);
+    settle;
+    check(ready && expected_gap == 10'd32, $sformatf("8.00 learned from one gap at the new code (%0d/4)", expected_gap));
+    probe(16, paused, lost);
+    check(paused && !lost, "a whole missing gap after the step is a pause and no loss");
+    gaps(8, 8, 8, 8);
+    settle;
+
+    // the missing-edge flag reaches ref_lost at once outside the closed loop, and the loss
+    // then holds until the reference has returned
+    lost_seen = 0;
+    toggle_after(4);
+    #3;
+    stop = 1;
+    #1;
+    check(ref_lost === 1'b1, "ref_lost follows the flag within the time step");
+    repeat (6) @(posedge clk);
+    #10;
+    check(lost_sync === 1'b1 && ref_lost === 1'b1, "the synchronised loss takes over");
+    stop = 0;
+    repeat (4) @(posedge clk);
+    #10;
+    check(ref_lost === 1'b1, "ref_lost held after the flag falls");
+    repeat (10) toggle_after(8);
+    settle;
+    check(ref_lost === 1'b0 && lost_sync === 1'b0, "ref_lost clears after the return");
+
+    // a flag shorter than the synchroniser is still taken
+    toggle_after(4);
+    #3;
+    stop = 1;
+    #200;
+    stop = 0;
+    check(ref_lost === 1'b1, "a short flag is held");
+    repeat (4) @(posedge clk);
+    #10;
+    check(lost_sync === 1'b1, "and synchronised");
+    repeat (10) toggle_after(8);
+    settle;
+    check(ref_lost === 1'b0, "and cleared after the return");
+
+    // with the loop closed the flag is not watched, and the toggle of every edge is timed
+    fork
+      repeat (24) begin
+        repeat (2) @(posedge clk);
+        #9 toggle_fast = !toggle_fast;
+      end
+    join_none
+    repeat (6) @(posedge clk);
+    closed = 1;
+    repeat (4) @(posedge clk);
+    #10;
+    stop = 1;
+    repeat (12) @(posedge clk);
+    #10;
+    check(ref_lost === 1'b0 && lost_sync === 1'b0, "the flag is not watched with the loop closed");
+    stop = 0;
+    wait fork;
+    closed = 0;
 
     finish_bench("reference monitor learning and limits");
   end

@@ -91,7 +91,7 @@ module tb_search;
     check(!out_en && !lock, "output gated through the search");
     if (PAUSE == 0)
       check(discarded == 0 && !lost_seen, "no window discarded with a steady reference");
-    else if (PAUSE < 6)
+    else if ((PAUSE + 1) * REF_PS < STOP_PS)
       check(discarded >= 1 && !lost_seen, $sformatf("the window with the pause is repeated (%0d)", discarded));
     else
       check(lost_seen && band_zero_after_loss && restarts == 1, "a loss restarts the search from band 0");
