@@ -713,8 +713,15 @@ will cover them.
        of about 1.
      - high
      - A loss detector for the search whose delay does not follow clk_mod.
-     - Not yet covered: the logic bench's loss cases in the search, which fail
-       (pending row bbpll:spec:logic_bench).
+     - The missing-edge detector on ref_b (note on the reference-loss
+       detector), whose flag the logic takes straight into ref_lost (note on
+       the reference loss in the search); the refloss bench (rows
+       ref_loss_false_trips and ref_loss_detector_periods) at tt, ss and ff,
+       the detector's mismatch samples (mismatch_failures, mismatch_margin),
+       and the logic bench's loss cases at clk_mod ratios of 0.45 to 5 at
+       200, 250 and 300 MHz at every corner (loss_ratio_*), in the search
+       (loss_coarse_early_*, loss_coarse_late_*, loss_between_*,
+       loss_search_*_tt), each judged against 8 periods in ref_loss.
    * - DR-46
      - The phase flop's master was a one-fin nmos pass whose weak high at
        slow_cold lies about 60 mV over the next trip point; 3 of 300 samples
@@ -757,15 +764,17 @@ will cover them.
        through its relearning after a code change.
      - medium
      - Every code change clears the limits with what was learned.
-     - Not yet covered: loss cases after a band step and a large coarse step
-       in the logic bench (pending row monitor_relearn).
+     - The RTL test of the monitor (tests/rtl/tb_ref_monitor.sv: the gap and
+       limits cleared, a pause after a band step) and the logic bench's
+       loss_after_band, loss_after_coarse and loss_one_gap.
    * - DR-50
      - A reference that stops for 20 periods every 300 holds the search
        forever, since each loss restart clears the watchdog.
      - medium
      - The watchdog runs over the whole search through loss restarts.
-     - Not yet covered: a logic bench case with a reference that comes and
-       goes (pending row search_watchdog_loss).
+     - The RTL test test_watchdog_runs_through_loss_restarts and the logic
+       bench's comes_and_goes_tt, _ss and _ff, a reference stopping for 20
+       periods in every 300, which end in cal_fail.
    * - S-01
      - The fine bank, coarse bank, coarse cell, unit driver and clock gate
        were sheets written by a script, every device in a grid of labels.

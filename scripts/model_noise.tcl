@@ -291,13 +291,17 @@ proc ref_stage_deck {title held {ac ""}} {
     foreach net {fb_a in_b fb_b clk_c clk_d fb_d} { append d "vlow_$net $net 0 0\n" }
     append d "xrb_a mid_a in_a out_a vdd 0 ref_buf_probe\n"
     append d "xpd_a fbb_a fbd_a out_a fb_a early_a late_a vdd 0 bbpd_probe\n"
-    append d "xloss_a out_a lost_a vdd 0 ref_loss\n"
+    # the loss detector loads ref_b with gate capacitance alone, so only the
+    # noise deck carries it; with it, the trip points' DC sweep at ff found
+    # no point on the bbpd's fb stage
+    if {$ac ne ""} { append d "xloss_a out_a lost_a vdd 0 ref_loss\n" }
     append d "xrb_b mid_b in_b out_b vdd 0 ref_buf_probe\n"
     append d "xpd_b fbb_b fbd_b out_b fb_b early_b late_b vdd 0 bbpd_probe\n"
-    append d "xloss_b out_b lost_b vdd 0 ref_loss\n"
+    if {$ac ne ""} { append d "xloss_b out_b lost_b vdd 0 ref_loss\n" }
     append d "xpd_c fbb_c fbd_c clk_c fb_c early_c late_c vdd 0 bbpd_probe\n"
     append d "xpd_d fbb_d fbd_d clk_d fb_d early_d late_d vdd 0 bbpd_probe\n"
-    foreach net {in_a out_a out_b fb_c fb_d lost_a lost_b} { append d "cw_$net $net 0 {cwire*cap_scale}\n" }
+    foreach net {in_a out_a out_b fb_c fb_d} { append d "cw_$net $net 0 {cwire*cap_scale}\n" }
+    if {$ac ne ""} { append d "cw_lost_a lost_a 0 {cwire*cap_scale}\ncw_lost_b lost_b 0 {cwire*cap_scale}\n" }
     return $d
 }
 
