@@ -535,9 +535,22 @@ tracking bandwidth of kp 1/32 and ki 1/2048 is 5.3 to 7.7 MHz, under its
 Reference loss
 --------------
 
-Outside the closed loop the monitor times the toggle of every fourth reference
-edge in clk_mod cycles and keeps the expected gap with two fraction bits. The
-first whole gap after a code change sets it, the mean of the last two refines
+A missing-edge detector on the buffered reference (ref_loss in the analog
+top, port ref_stop) raises its flag once the reference has held one level for
+5.5 to 14.8 ns (ff to ss, the refloss bench, schematic), 1.6 to 4.8 reference
+periods after the last rising edge at 200 and 300 MHz, and drops it within
+0.6 ns of the next edge; no flag came while the reference ran at 200 and
+300 MHz with duties of 0.48 and 0.52. Outside the closed loop, once a
+reference has been seen since reset, the flag sets ref_lost at once through a
+hold flop and, taken into clk_mod, restarts the search from band 0; a part
+powered up with no reference raises no loss. In the closed loop the monitor
+of every edge below decides.
+
+Outside the closed loop the monitor also times the toggle of every fourth
+reference edge in clk_mod cycles and keeps the expected gap with two fraction
+bits. Every band or coarse code change clears the gap and the limits it
+learned, and until one whole gap is timed at the new code the monitor has no
+pause or loss of its own. The first whole gap after a code change sets it, the mean of the last two refines
 it, and from the fourth gap on it is the sum of the last four gaps (16
 reference periods) over four. A gap that is a pause is not learned, and each
 gap after a loss starts the learning again.
@@ -559,15 +572,20 @@ gap after a loss starts the learning again.
      - ref_lost, and the search restarts from band 0 on the return
      - 20 cycles or more
 
-A stop of one whole gap (4 reference periods) is never a loss, even with the
-expected gap learned from a single gap. With the expected gap learned over 16
+On the slow monitor's own rules a stop of one whole gap (4 reference periods)
+is never a loss, even with the expected gap learned from a single gap; a stop
+that outlasts the detector's trip is a loss all the same. With the expected
+gap learned over 16
 periods, as in the first band window, a stop of 4 periods is certain to be a
 pause at a clk_mod ratio of 0.8 and from 0.88 up, and a stop of 2 periods from
 4.5 up. Right after a code change, with one gap learned, a stop of 4 periods
 is certain to be a pause from a ratio of 1.25 up. A shorter stop that passes
-lengthens its window by the missing edges. During the search ref_lost rises
-up to 8 reference periods plus 7 clk_mod periods after the last edge (8.5 to
-13.3 periods in the logic bench at ratios of 2.0 down to 1.3).
+lengthens its window by the missing edges. A stop that the detector flags is
+a loss in every state of the search: ref_lost rises with the flag, 1.6 to 4.8
+reference periods after the last edge, whatever the clk_mod ratio. The
+search's watchdog counts reference edges through the losses that interrupt
+it, so a reference that stops for 20 periods in every 300 ends in cal_fail
+after two watchdog spans of 4096 edges.
 
 In the closed loop a toggle of every reference edge is timed in clk_mod cycles.
 ref_lost rises after 5 reference periods without an edge at the clk_mod ratio

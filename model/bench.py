@@ -33,6 +33,11 @@ APPLY_DELAY = 30e-12
 # tt (make divider_sweep, 20.8 ps; 31.7 ps at ss and 13.7 ps at ff)
 DIV4_LAG = 20.8e-12
 RING_START = 0.35e-9
+# the reference-loss detector's trip and clear times at tt, from the refloss
+# bench (tclsh scripts/refloss_bench.tcl -corner tt on commit a33fefb:
+# 8.92 and 9.27 ns, 0.42 ns); the settling step's reference never stops, so
+# they only have to be the detector's own
+REF_LOSS = {"trip_low_s": 8.92e-9, "trip_high_s": 9.27e-9, "clear_s": 0.42e-9}
 
 # tracking gear shifts of the logic, and the updates of its settling step at
 # four times those gains after every load of the integral
@@ -279,6 +284,7 @@ def _settle(args):
         "divider": {"fb_delay_s": FB_DELAY, "div4_lag_s": DIV4_LAG},
         "register": {"apply_s": APPLY_DELAY},
         "ring_start_s": RING_START,
+        "ref_loss": REF_LOSS,
     }
     work = pathlib.Path(args.work).resolve()
     work.mkdir(parents=True, exist_ok=True)

@@ -48,7 +48,7 @@ beside the detector, the reference at 200 and 300 MHz with duties of 0.48 and
    :header-rows: 1
 
    * - Point
-     - Periods to flag, 200 / 300 MHz
+     - Periods from the last rising edge to the flag, worst stop, 200 / 300 MHz
      - Trip low / high from the last edge
      - Flags while running
      - Clear
@@ -57,21 +57,32 @@ beside the detector, the reference at 200 and 300 MHz with duties of 0.48 and
      - 8.92 / 9.27 ns
      - 0
      - 0.42 ns
-   * - slow_cold
-     - 2.38 / 3.32
-     - 9.32 / 9.85 ns
+   * - ss
+     - 3.35 / 4.76
+     - 14.12 / 14.83 ns
      - 0
-     - 0.42 ns
-   * - fast_hot
+     - 0.58 ns
+   * - ff
+     - 1.63 / 2.18
+     - 5.54 / 5.75 ns
+     - 0
+     - 0.25 ns
+   * - slow_cold
      - 2.42 / 3.37
      - 9.49 / 9.72 ns
      - 0
      - 0.45 ns
+   * - fast_hot
+     - 2.38 / 3.32
+     - 9.32 / 9.85 ns
+     - 0
+     - 0.42 ns
 
-The tt row is from the run on the committed sheet; the slow_cold and
-fast_hot rows are from runs of the same bench on the same sheet during its
-design, whose folders were not kept. The ss and ff figures are printed by
-sign-off's refloss bench in CI (rows ref_loss_false_trips and
+Every point is from a run of the bench on the committed sheet (commit
+a33fefb's cell, each run in its own folder under build/refloss). The least
+trip, 5.54 ns at ff, is 2.1 times the longest running level; the latest flag,
+4.76 periods at 300 MHz at ss, is 3.2 periods inside the deadline. Sign-off
+runs the bench at tt, ss and ff (rows ref_loss_false_trips and
 ref_loss_detector_periods). The model bench runs the same deck at 300 MHz at
 its corner and hands the trip and clear times to the model
 (``ref_loss.json``), from which ``scripts/logic_cases.sh`` carries them into

@@ -146,23 +146,23 @@ The figures come from the CI run of commit 31686c1 (`.ci/run` on a fresh clone, 
 
 ### Logic
 
-The start-up sequence, the band and coarse search, the check after acquisition, the reference monitor and the register read-back are tested in Icarus with a behavioural ring (`make test`, `tests/test_rtl.py`), and the logic bench (`make logic`, `scripts/logic_bench.tcl`, 134 cases) runs the RTL under cocotb around the phase model with the parameter sets of the model bench at tt, ss and ff (`tests/cases/logic`, written by `scripts/logic_cases.sh` from the model bench's run folders, at present those of the model bench run on the tree of commit e5d6cb2).
+The start-up sequence, the band and coarse search, the check after acquisition, the reference monitor and the register read-back are tested in Icarus with a behavioural ring (`make test`, `tests/test_rtl.py`), and the logic bench (`make logic`, `scripts/logic_bench.tcl`, 224 cases) runs the RTL under cocotb around the phase model with the parameter sets of the model bench at tt, ss and ff (`tests/cases/logic`, written by `scripts/logic_cases.sh` from the model bench's run folders, at present those of `tclsh scripts/model_bench.tcl` at tt and ss on commit a33fefb and at ff on commit 81a4b26; the reference-loss detector's trip and clear times come from the same runs).
 
 | Figure | Limit | Result | Test |
 |---|---|---|---|
-| Failed checks of the logic bench (logic_bench) | 0 | 4, in the 4 cases below | `make logic` |
-| ref_lost after the last reference edge, in lock and in acquisition (ref_loss) | 8 periods | 6.75 periods | `make logic` |
+| Failed checks of the logic bench (logic_bench) | 0 | 0, in 224 cases | `make logic` |
+| ref_lost after the last reference edge, in every state (ref_loss) | 8 periods | 6.50 periods worst (closed loop); 1.61 to 4.74 in the search, at clk_mod ratios of 0.45 to 5 | `make logic` |
 | Integral drift from three periods after the last edge to the reference's return (ref_loss_freeze) | 2 LSB | 0 LSB | `make logic` |
 | Outputs unknown after reset, every start state (logic_reset) | 0 | 0 | `make logic` |
 | Search ends in the right band, within a coarse step of the target | | within 0.41 step at 200, 250 and 300 MHz and ratios 0.45 to 5 | `test_search_ends_near_the_ideal_code` |
 | Lock only after a passing check, cal_fail with the codes held and the output gated when no code reaches the target | | yes | `test_sequence_locks_after_the_search`, `test_sequence_fails_on_an_unreachable_ring` |
-| Loop registers unmoved and the unit word at the preset's code through every search | | in all 134 cases | `make logic` |
+| Loop registers unmoved and the unit word at the preset's code through every search | | in all 224 cases | `make logic` |
 | Gains after a load of the integral: kp 1/8 and ki 1/512 for 256 updates, then kp 1/32 and ki 1/2048; none after a start in the tracking gear | | yes | `test_a_load_settles_at_four_times_the_tracking_gains` |
 | Outputs to the retiming register driven by flops in the synthesised netlist | | all 29 bits | `test_outputs_to_the_retiming_register_come_from_flops` |
 | clk_mod edges from a decision's fb edge to the unit word that carries it | | 4, as the model's latency of 2.25 reference periods | `test_loop_latency_is_the_models` |
 | Modulator error spectrum against abs(NTF)^2/12 up to fs/64, against the modulator before its quantiser loop was registered | within 0.5 dB | -0.034 dB against -0.050 dB | `test_dsm3_error_spectrum` |
 
-The figures come from the CI run of commit e7658a9 (the logic bench in `signoff run`, the rest from `make test`). The logic bench's misses, each kept as a case and counted, are the four cases of a reference lost during the search (`loss_search_*_tt`): ref_lost comes 9.16 to 13.32 reference periods after the last edge against the plan's 4 + 4/ratio periods (5.79 to 7.11), because a 4-period stop must stay a pause that repeats its window, and the two rules cannot both hold (`doc/notes/monitor-ratio.rst`). Every case with a count error of one quarter at every search decision now locks, and so does every band step at 200, 250 and 300 MHz at each corner.
+The logic bench's figures come from `python3 tb/logic/bench.py --work build/logic_full --jobs 3` on the RTL and bench of commit 81a4b26 with the parameter sets above (the same cases that `make logic` runs), the rest from `make test`; CI's own figures are in its log. In the search a stop is flagged by the reference-loss detector on ref_b, whose flag the logic takes straight into ref_lost (`doc/notes/ref-loss-detector.rst`, `doc/notes/search-loss.rst`): the loss cases at ratios of 0.45, 1.08, 2 and 5, at 200, 250 and 300 MHz and every corner (`loss_ratio_*`), in each phase of the search (`loss_coarse_early_*`, `loss_coarse_late_*`, `loss_between_*`, `loss_search_*_tt`), right after a band step and a large coarse step (`loss_after_band`, `loss_after_coarse`) and with the gap learned from one gap (`loss_one_gap`) are all judged against 8 periods, and a reference that stops for 20 periods in every 300 ends in cal_fail (`comes_and_goes_*`). Every case with a count error of one quarter at every search decision locks, and so does every band step at 200, 250 and 300 MHz at each corner.
 
 ### Output path
 
@@ -189,10 +189,26 @@ Every cell that passes or holds a level through a single device runs in the mism
 | retime_ff_set | 0, 7.8 | 0, 9.3 | 0, 7.5 | 0, 5.2 | 0, 10.4 |
 | tspc_div2 | 0, 10.3 | 0, 9.8 | 0, 10.9 | 0, 12.0 | 0, 12.8 |
 | clk_gate latch | 0, 34.6 | 0, 32.1 | 0, 38.1 | 0, 34.2 | 0, 30.5 |
+| ref_loss detector (trips above 2.6 ns and within the 300 MHz deadline, both stops) | 0, 12.5 | in CI | in CI | in CI | in CI |
 | Fastest ring of the search, ring near 4.8 GHz, their edge shares of the period | 9.06, 4.96 GHz; 0.205, 0.213 | 7.28, 4.89 GHz; 0.228, 0.241 | 8.89, 4.68 GHz; 0.199, 0.192 | 7.69, 4.50 GHz; 0.181, 0.188 | 9.40, 4.94 GHz; 0.247, 0.235 |
 | ngspice CPU of the bench in CI, with the crossing at ss and ff | 278 s | 566 s | 534 s | (in ss) | (in ff) |
 
 The rows mismatch_failures (none) and mismatch_margin (at least 4.5 standard deviations) are the project's own. The figures come from the mismatch bench in the CI run of commit 31686c1 (`.ci/run` on a fresh clone, schematic), and `tclsh scripts/mismatch_bench.tcl -corner tt` run alone on commit abc3413, the same bench and cells, printed the same figures at tt with 269 s of CPU. The bench found the retiming flops' master at 4.49 and 4.50 standard deviations at slow_cold, behind a one-fin nmos pass (`doc/notes/retime-master.rst`), and both masters, the phase flop's (`doc/notes/phase-flop-master.rst`) and the retiming flops', are now one-fin transmission gates; the retiming flop's slave keeps its single nmos, whose held high clears its reader by about 5 standard deviations at slow_cold, the least margin of the bench. The two changes add 43 devices to the analog top (16 pmos and an inverter in the dco, 25 pmos in the register). At 5 ps steps the phase deck's margins moved by 1.6 mV against 2 ps at slow_cold, at 60% of the CPU.
+
+The reference-loss detector joined the bench afterwards (seed 6): its row at tt comes from `tclsh scripts/mismatch_bench.tcl -corner tt` on commit 81a4b26 (schematic), where every other cell read as in the table; trip times 9.04 and 9.39 ns mean for a stop low and high, spread 0.52 and 0.51 ns, and its least margin (above the longest running level, stop low) at 12.5 standard deviations, with 227 s of CPU for its deck at a 20 ps step. The other points are judged by CI's mismatch bench and were not run alone.
+
+### Reference-loss detector
+
+A missing-edge detector on ref_b flags a reference that holds one level (`cells/ref_loss.sch`, `doc/notes/ref-loss-detector.rst`); the refloss bench (`make refloss CORNER=...`, `scripts/refloss_bench.tcl`, `tb/refloss.py`) drives ref_buf through 50 ohm at 200 and 300 MHz with duties of 0.48 and 0.52 and stops the reference low and then high for 30 ns, with the phase detector's clock and one logic input beside the detector. The rows ref_loss_false_trips and ref_loss_detector_periods are the project's own.
+
+| Figure | Limit | tt | ss | ff | slow_cold | fast_hot |
+|---|---|---|---|---|---|---|
+| Flags while the reference runs (ref_loss_false_trips) | 0 | 0 | 0 | 0 | 0 | 0 |
+| Periods at 300 MHz from the last rising edge to the flag, worst stop (ref_loss_detector_periods) | at most 8 | 3.20 | 4.76 | 2.18 | 3.37 | 3.32 |
+| Trip after a stop low, high | | 8.92, 9.27 ns | 14.12, 14.83 ns | 5.54, 5.75 ns | 9.49, 9.72 ns | 9.32, 9.85 ns |
+| Flag cleared after the reference returns | | 0.42 ns | 0.58 ns | 0.25 ns | 0.45 ns | 0.42 ns |
+
+Each column is `tclsh scripts/refloss_bench.tcl -corner C` on the detector of commit a33fefb (schematic, 19 to 27 s of CPU); CI runs tt, ss and ff.
 
 ### Power
 
@@ -204,12 +220,12 @@ The power bench (`make power`, `scripts/power_bench.tcl`) runs the whole transis
 | Ring | 8 mW | 1.046 mW |
 | Band and bank drivers, fine bank, retiming register | 4 mW | 0.0030 and 0.0036 mW |
 | Divider | 2 mW | 0.0071 mW |
-| Reference buffer and detector | 1 mW | 0.0010 mW |
+| Reference buffer and detector | 1 mW | 0.0010 mW (before the reference-loss detector; 0.0137 mW with it, power bench at tt on commit 81a4b26) |
 | Output path into the 20 fF spine | 4 mW | 0.082 mW |
 | Logic (synthesised, no wire parasitics) | 6 mW | 1.987 mW |
 | Output frequency in the 16 ns window | 4 GHz | 4.000 GHz |
 
-The figures come from the CI run of commit 31686c1 (schematic, with the logic's OpenSTA report), which with the transmission-gate masters reads the same total to four digits as that of commit 51a3b73. The ring takes twice its earlier 0.50 mW, because every fin and capacitor of the ring and its banks was doubled for the fine units' transmission gates. The logic's figure rose from 0.212 mW (CI run of commit 2d15bc1) to 1.293 mW (CI run of commit e7658a9) with the search's quarter count, the monitor's gap learning and the restructured modulator and loop registers, and to 1.987 mW at the tracking gear of kp 1/32 with its settling step; the last rise was not traced. OpenSTA reads the VCD on 56 port pins only and propagates the activity through the others by its own rule, so the figure is an estimate whose split between blocks is not known; it stays far below the 6 mW allocated.
+The figures come from the CI run of commit 31686c1 (schematic, with the logic's OpenSTA report), which with the transmission-gate masters reads the same total to four digits as that of commit 51a3b73. The ring takes twice its earlier 0.50 mW, because every fin and capacitor of the ring and its banks was doubled for the fine units' transmission gates. The logic's figure rose from 0.212 mW (CI run of commit 2d15bc1) to 1.293 mW (CI run of commit e7658a9) with the search's quarter count, the monitor's gap learning and the restructured modulator and loop registers, and to 1.987 mW at the tracking gear of kp 1/32 with its settling step; the last rise was not traced. OpenSTA reads the VCD on 56 port pins only and propagates the activity through the others by its own rule, so the figure is an estimate whose split between blocks is not known; it stays far below the 6 mW allocated. The power bench at tt on commit 81a4b26, with the reference-loss detector's port and hold flop in the logic, read a total of 1.508 mW with the logic at 0.337 mW; `flow/power.tcl` on that run's VCD reads 1.987 mW on the synthesised netlist of commit d440c01 and 0.337 mW on that of 81a4b26, and OpenSTA's combinational share fell from 1.50 to 0.035 mW. The cause of that fall in the estimate was not traced in this work, and the figure of CI's power bench is the one judged.
 
 ### Logic flow
 
@@ -242,7 +258,7 @@ The figures come from the CI run of commit 51a3b73 (routed layout), and `tclsh f
 
 fine_unit_small is aimed at lock_time, and with lock_time met it moves the worst lock by up to 0.7 us but not past 5 us (4.69, 4.87 and 3.69 us at tt, ss and ff, model bench on the patched copy in the faults phase of the CI run of commit 31686c1), so it is on the pending list as a miss; fine_unit_digit breaks lock_time at tt and ff (7.04 and 7.61 us in that run, 4.54 us at ss) and stands beside it (`doc/notes/model-fault.rst`).
 
-Still pending (`signoff/pending`, printed by CI): the logic bench's four listed misses, which wait on a loss detector for the search that is not built yet, the 0.07 fF fault on lock_time, the two figures that move by more than 10% between 2 and 1.25 ps and the model comparison that gives no figure at 1.25 ps, the stretch row dj_therm, the monitor's relearning and the search's watchdog through loss restarts (design review DR-49 and DR-50, not built yet), and CI's wall time of 74.5 minutes (85 in the run before, on the same benches) against the 60 aimed at.
+Still pending (`signoff/pending`, printed by CI): the 0.07 fF fault on lock_time, the two figures that move by more than 10% between 2 and 1.25 ps and the model comparison that gives no figure at 1.25 ps, the stretch row dj_therm, and CI's wall time of 74.5 minutes (85 in the run before, on the same benches) against the 60 aimed at.
 
 ## Running it
 
