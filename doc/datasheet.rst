@@ -608,10 +608,12 @@ once, at the flow's own corners or with no corner.
 
 The row table comes from the sign-off run named above it and holds the
 specification's rows; the project's own rows are in the README. Every row, of
-either kind, is met at every corner in that run except logic_bench, whose four failing cases are a reference lost
-during the search, which waits on a loss detector that is not built yet, and
-the stretch row dj_therm. The misses are on the pending list with their
-causes.
+either kind, is met at every corner in that run except logic_bench, whose four failing cases were a reference lost
+during the search, and the stretch row dj_therm. The search's loss now comes
+from the reference-loss detector, and the logic bench on the tree of commit
+81a4b26 fails no check in its 224 cases (README, logic); the table was not
+generated again, because the wire-load reruns that it also reads were not run
+again. The misses are on the pending list with their causes.
 
 Ring noise
 ----------

@@ -255,3 +255,23 @@ allowed, and 85 minutes in the run of commit abc3413, when the machine ran each 
 the same deck moves that much from run to run. The item is on the pending list, with three attempts: run C cut from 12
 to 9 cycles (above), the solver's settings and the kick spacing (this
 section).
+
+With the reference-loss detector
+--------------------------------
+
+The CI run of commit b1c5439 (``.ci/run`` on a fresh clone, 8 cores, nothing
+else running) took 6025 s, 100 minutes: 4651 s on the benches and 1372 s on
+the faults. Its ngspice processes took 32785 s of CPU on the benches (loop
+16695, dco 5084, model 3704, mismatch 3138, output 2256, start-up 897,
+divider 487, power 457, refloss 66 s) and 9266 s on the faults, summed from
+the ``.cpu`` files of its run folder, against 25078 and 6378 s in the run of
+commit 31686c1. The detector adds a deck of 200 samples to the mismatch bench
+at five points (271 to 295 s of CPU each), its own bench at three corners
+(about 22 s each) and a 300 MHz deck to each of the nine model bench runs
+(about 9 s each), about 1600 s in all, and its 20 devices raise the analog top
+from 846 to 866 devices, about 2.4% of the loop bench's CPU. The dco bench's
+decks, which the detector does not touch, took 5084 s against the 3600 to
+4500 s of earlier runs, so most of the rise is the machine's, as in the run of
+commit abc3413. CI is over the 75 minutes allowed in this run, and the item
+stays on the pending list.
+

@@ -189,13 +189,13 @@ Every cell that passes or holds a level through a single device runs in the mism
 | retime_ff_set | 0, 7.8 | 0, 9.3 | 0, 7.5 | 0, 5.2 | 0, 10.4 |
 | tspc_div2 | 0, 10.3 | 0, 9.8 | 0, 10.9 | 0, 12.0 | 0, 12.8 |
 | clk_gate latch | 0, 34.6 | 0, 32.1 | 0, 38.1 | 0, 34.2 | 0, 30.5 |
-| ref_loss detector (trips above 2.6 ns and within the 300 MHz deadline, both stops) | 0, 12.5 | in CI | in CI | in CI | in CI |
+| ref_loss detector (trips above 2.6 ns and within the 300 MHz deadline, both stops) | 0, 12.5 | 0, 12.0 | 0, 10.0 | 0, 11.7 | 0, 12.0 |
 | Fastest ring of the search, ring near 4.8 GHz, their edge shares of the period | 9.06, 4.96 GHz; 0.205, 0.213 | 7.28, 4.89 GHz; 0.228, 0.241 | 8.89, 4.68 GHz; 0.199, 0.192 | 7.69, 4.50 GHz; 0.181, 0.188 | 9.40, 4.94 GHz; 0.247, 0.235 |
 | ngspice CPU of the bench in CI, with the crossing at ss and ff | 278 s | 566 s | 534 s | (in ss) | (in ff) |
 
 The rows mismatch_failures (none) and mismatch_margin (at least 4.5 standard deviations) are the project's own. The figures come from the mismatch bench in the CI run of commit 31686c1 (`.ci/run` on a fresh clone, schematic), and `tclsh scripts/mismatch_bench.tcl -corner tt` run alone on commit abc3413, the same bench and cells, printed the same figures at tt with 269 s of CPU. The bench found the retiming flops' master at 4.49 and 4.50 standard deviations at slow_cold, behind a one-fin nmos pass (`doc/notes/retime-master.rst`), and both masters, the phase flop's (`doc/notes/phase-flop-master.rst`) and the retiming flops', are now one-fin transmission gates; the retiming flop's slave keeps its single nmos, whose held high clears its reader by about 5 standard deviations at slow_cold, the least margin of the bench. The two changes add 43 devices to the analog top (16 pmos and an inverter in the dco, 25 pmos in the register). At 5 ps steps the phase deck's margins moved by 1.6 mV against 2 ps at slow_cold, at 60% of the CPU.
 
-The reference-loss detector joined the bench afterwards (seed 6): its row at tt comes from `tclsh scripts/mismatch_bench.tcl -corner tt` on commit 81a4b26 (schematic), where every other cell read as in the table; trip times 9.04 and 9.39 ns mean for a stop low and high, spread 0.52 and 0.51 ns, and its least margin (above the longest running level, stop low) at 12.5 standard deviations, with 227 s of CPU for its deck at a 20 ps step. The other points are judged by CI's mismatch bench and were not run alone.
+The reference-loss detector joined the bench afterwards (seed 6); its row comes from the mismatch bench in the CI run of commit b1c5439 (`.ci/run` on a fresh clone, schematic), whose other rows are not copied into this table. Its trip times read 9.04 and 9.39 ns mean for a stop low and high at tt, 14.36 and 15.06 at ss, 5.61 and 5.82 at ff, with spreads of 0.29 to 0.88 ns; the least margin is above the longest running level at every point but ss, where it is before the deadline, and its deck takes 271 to 295 s of CPU a point at a 20 ps step.
 
 ### Reference-loss detector
 
@@ -208,7 +208,7 @@ A missing-edge detector on ref_b flags a reference that holds one level (`cells/
 | Trip after a stop low, high | | 8.92, 9.27 ns | 14.12, 14.83 ns | 5.54, 5.75 ns | 9.49, 9.72 ns | 9.32, 9.85 ns |
 | Flag cleared after the reference returns | | 0.42 ns | 0.58 ns | 0.25 ns | 0.45 ns | 0.42 ns |
 
-Each column is `tclsh scripts/refloss_bench.tcl -corner C` on the detector of commit a33fefb (schematic, 19 to 27 s of CPU); CI runs tt, ss and ff.
+Each column is `tclsh scripts/refloss_bench.tcl -corner C` on the detector of commit a33fefb (schematic, 19 to 27 s of CPU); the refloss bench in the CI run of commit b1c5439 printed the same figures at tt, ss and ff.
 
 ### Power
 
@@ -216,16 +216,16 @@ The power bench (`make power`, `scripts/power_bench.tcl`) runs the whole transis
 
 | Figure (tt, 4 GHz, in lock) | Plan | Result |
 |---|---|---|
-| Total, transistors and synthesised logic (power) | at most 32 mW | 3.145 mW |
+| Total, transistors and synthesised logic (power) | at most 32 mW | 1.508 mW |
 | Ring | 8 mW | 1.046 mW |
 | Band and bank drivers, fine bank, retiming register | 4 mW | 0.0030 and 0.0036 mW |
 | Divider | 2 mW | 0.0071 mW |
-| Reference buffer and detector | 1 mW | 0.0010 mW (before the reference-loss detector; 0.0137 mW with it, power bench at tt on commit 81a4b26) |
+| Reference buffer, phase detector and loss detector | 1 mW | 0.0137 mW (0.0010 mW before the loss detector) |
 | Output path into the 20 fF spine | 4 mW | 0.082 mW |
-| Logic (synthesised, no wire parasitics) | 6 mW | 1.987 mW |
+| Logic (synthesised, no wire parasitics) | 6 mW | 0.337 mW (1.987 mW before the loss detector's port) |
 | Output frequency in the 16 ns window | 4 GHz | 4.000 GHz |
 
-The figures come from the CI run of commit 31686c1 (schematic, with the logic's OpenSTA report), which with the transmission-gate masters reads the same total to four digits as that of commit 51a3b73. The ring takes twice its earlier 0.50 mW, because every fin and capacitor of the ring and its banks was doubled for the fine units' transmission gates. The logic's figure rose from 0.212 mW (CI run of commit 2d15bc1) to 1.293 mW (CI run of commit e7658a9) with the search's quarter count, the monitor's gap learning and the restructured modulator and loop registers, and to 1.987 mW at the tracking gear of kp 1/32 with its settling step; the last rise was not traced. OpenSTA reads the VCD on 56 port pins only and propagates the activity through the others by its own rule, so the figure is an estimate whose split between blocks is not known; it stays far below the 6 mW allocated. The power bench at tt on commit 81a4b26, with the reference-loss detector's port and hold flop in the logic, read a total of 1.508 mW with the logic at 0.337 mW; `flow/power.tcl` on that run's VCD reads 1.987 mW on the synthesised netlist of commit d440c01 and 0.337 mW on that of 81a4b26, and OpenSTA's combinational share fell from 1.50 to 0.035 mW. The cause of that fall in the estimate was not traced in this work, and the figure of CI's power bench is the one judged.
+The figures come from the CI run of commit b1c5439 (schematic, with the logic's OpenSTA report); the figures before the loss detector, from the CI run of commit 31686c1, were a total of 3.145 mW with the same ring, drivers, register, divider and output figures. The ring takes twice its earlier 0.50 mW, because every fin and capacitor of the ring and its banks was doubled for the fine units' transmission gates. The logic's figure rose from 0.212 mW (CI run of commit 2d15bc1) to 1.293 mW (CI run of commit e7658a9) with the search's quarter count, the monitor's gap learning and the restructured modulator and loop registers, and to 1.987 mW at the tracking gear of kp 1/32 with its settling step; the last rise was not traced. OpenSTA reads the VCD on 56 port pins only and propagates the activity through the others by its own rule, so the figure is an estimate whose split between blocks is not known; it stays far below the 6 mW allocated. The power bench at tt on commit 81a4b26 and in the CI run of commit b1c5439, with the reference-loss detector's port and hold flop in the logic, read a total of 1.508 mW with the logic at 0.337 mW; `flow/power.tcl` on that run's VCD reads 1.987 mW on the synthesised netlist of commit d440c01 and 0.337 mW on that of 81a4b26, and OpenSTA's combinational share fell from 1.50 to 0.035 mW. The cause of that fall in the estimate was not traced in this work, and the figure of CI's power bench is the one judged.
 
 ### Logic flow
 
@@ -301,11 +301,11 @@ The tests (measurement code, the logic's Icarus benches and the d_cosim smoke ru
 
     make test
 
-Each installs what it needs first (`scripts/setup.sh`). `make signoff` runs the whole sign-off, `make plots` redraws the lock transient, the tuning curves, the phase noise and the logic's layout from the last loop, dco, model and flow runs, and `.ci/run` does everything that CI does. CI starts all 24 bench commands at once (`signoff run -j 24`), the loop, dco, power and logic benches and the flow at the normal priority and the rest at `nice -n 10`, and runs the tests beside them.
+Each installs what it needs first (`scripts/setup.sh`). `make signoff` runs the whole sign-off, `make plots` redraws the lock transient, the tuning curves, the phase noise and the logic's layout from the last loop, dco, model and flow runs, and `.ci/run` does everything that CI does. CI starts 24 of its 27 bench commands at once (`signoff run -j 24`; the other three start as the first ones end), the loop, dco, power and logic benches and the flow at the normal priority and the rest at `nice -n 10`, and runs the tests beside them.
 
-The last run (commit 31686c1, fresh clone, empty HOME, 8 cores, nothing else running) took 4469 s, 74.5 minutes: 3536 s on the benches and 931 s on the planted faults, with the tests beside them (645 passed, 2327 s at the lower priority). Sign-off ended SIGNOFF OPEN with 36 of 37 rows met and 4 of 5 faults caught, and every open item is on the pending list (logic_bench and the fine_unit_small fault). That is inside the 75 minutes allowed but over the 60 aimed at. Every figure equals that of the CI run of commit abc3413, which ran the same benches and cells in 5126 s; the ngspice processes took 25078 s of CPU on the benches and 6378 s on the faults here, against 28903 and 7573 s there, so the difference is the machine's: the same work took 85 minutes when it ran each deck 15 to 30% slower. The CI time stays on the pending list (ci_wall_time), with where the CPU goes and what was tried in `doc/notes/cpu-figures.rst`. The commits after 31686c1 change the documents, the datasheet's tables and the pending list; CI was not run on them.
+The last run (commit b1c5439, fresh clone, empty HOME, 8 cores, nothing else running) took 6025 s, 100 minutes: 4651 s on the benches and 1372 s on the planted faults, with the tests beside them (681 passed, 2916 s at the lower priority). Sign-off ended SIGNOFF OPEN with 39 of 39 rows met and 4 of 5 faults caught, and the open item, the fine_unit_small fault, is on the pending list. That is over the 60 minutes aimed at and over the 75 allowed; the run before the reference-loss detector (commit 31686c1) took 4469 s, 74.5 minutes, on 25078 s of ngspice CPU against 32785 s here. The detector's own decks add about 1600 s of that CPU and the loop decks' 20 more devices about 2.4% of the loop bench; the rest of the rise is the machine's, as in the run of commit abc3413, which took 85 minutes on the same benches as commit 31686c1. The CI time stays on the pending list (ci_wall_time), with where the CPU goes and what was tried in `doc/notes/cpu-figures.rst`. The commits after b1c5439 change the documents and the pending list; CI was not run on them.
 
-The tests take about 2 minutes alone (`python3 -m pytest -q tests --durations=60`: 645 passed in 120 s on this machine, the slowest, the modulator's error spectrum under cocotb, 14.6 s); none of them runs ngspice, so there is no bench work to move out of them, and in CI they take longer only because they run at the lower priority beside the benches. The wall times of earlier CI runs, and what each showed, are in `doc/notes/cpu-figures.rst`.
+The tests take about 2 minutes alone (`python3 -m pytest -q tests`: 681 passed in 142 s on this machine on commit b1c5439's tests; earlier, with `--durations=60`, 645 passed in 120 s, the slowest, the modulator's error spectrum under cocotb, 14.6 s); none of them runs ngspice, so there is no bench work to move out of them, and in CI they take longer only because they run at the lower priority beside the benches. The wall times of earlier CI runs, and what each showed, are in `doc/notes/cpu-figures.rst`.
 
 ## Layout of the sources
 
