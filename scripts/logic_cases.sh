@@ -18,12 +18,13 @@ out=tests/cases/logic
 mkdir -p "$out"
 
 for corner in tt ss ff; do
-    python3 - "$runs/$corner/params.json" "$out/$corner.json" "$corner" "$run" "$commit" <<'PYEOF'
+    python3 - "$runs/$corner/params.json" "$out/$corner.json" "$corner" "$run" "$commit" "$root" <<'PYEOF'
 import hashlib
 import json
+import os
 import sys
 
-source, path, corner, run, commit = sys.argv[1:]
+source, path, corner, run, commit, root = sys.argv[1:]
 with open(source, "rb") as handle:
     raw = handle.read()
 params = json.loads(raw)
@@ -31,7 +32,9 @@ if params.get("corner") != corner:
     sys.exit(f"logic_cases: {source} is of corner {params.get('corner')}, not {corner}")
 kept = {key: params[key] for key in ("corner", "tuning", "lock", "detector", "divider", "register", "ring_start_s", "ref_loss")}
 kept["source"] = {
-    "file": source,
+    # named from the project's root, or from the run folder outside it, never by this machine's paths
+    "file": (os.path.relpath(source, root) if os.path.commonpath([source, root]) == root
+             else os.path.join("MODEL_RUNS", corner, "params.json")),
     "sha256": hashlib.sha256(raw).hexdigest(),
     "run": f"{run}{'' if commit == 'unknown' else ', commit ' + commit}: the model bench at {corner} "
            "(tclsh scripts/model_bench.tcl), its tuning table, 4 GHz steps, detector sweep "

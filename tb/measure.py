@@ -415,6 +415,24 @@ def delay(from_edges, to_edges, limit):
     return float(np.mean(delays))
 
 
+def edge_spans(t, v, vdd, within=np.inf, minimum=1):
+    """Mean 10-90% rise and fall times, each edge ended within `within` of its
+    start; fewer than `minimum` whole edges of either kind fail."""
+    spans = {}
+    for edge, first, last in (("rise", 0.1, 0.9), ("fall", 0.9, 0.1)):
+        starts = crossings(t, v, first * vdd, edge)
+        ends = crossings(t, v, last * vdd, edge)
+        times = []
+        for start in starts:
+            later = ends[(ends > start) & (ends < start + within)]
+            if len(later):
+                times.append(later[0] - start)
+        if len(times) < minimum:
+            raise MeasureError(f"{len(times)} whole {edge} edges from 10 to 90%, need {minimum}")
+        spans[edge] = float(np.mean(times))
+    return spans
+
+
 def _to_next(starts, ends):
     following = np.searchsorted(ends, starts, side="right")
     whole = following < len(ends)

@@ -570,18 +570,10 @@ def ring_edges(t, v, vdd, t0):
     if len(rises) < 3:
         raise MeasureError(f"{len(rises)} rising edges after {t0:.6g} s, need three")
     period = float(np.mean(np.diff(rises)))
-    times = {}
-    for edge, first, last in (("rise", 0.1, 0.9), ("fall", 0.9, 0.1)):
-        starts = measure.crossings(t, v, first * vdd, edge)
-        ends = measure.crossings(t, v, last * vdd, edge)
-        spans = []
-        for start in starts:
-            later = ends[(ends > start) & (ends < start + period / 2)]
-            if len(later):
-                spans.append(later[0] - start)
-        if len(spans) < 2:
-            raise MeasureError(f"fewer than two whole {edge} edges from 10 to 90% after {t0:.6g} s")
-        times[edge] = float(np.mean(spans))
+    try:
+        times = measure.edge_spans(t, v, vdd, within=period / 2, minimum=2)
+    except MeasureError as error:
+        raise MeasureError(f"{error} after {t0:.6g} s") from None
     return {
         "period_ps": period * 1e12,
         "freq_ghz": 1e-9 / period,

@@ -94,19 +94,7 @@ def record_figures(t, ref, lost, vdd, period, expected=("low", "high")):
 
 def edge_time(t, v, vdd):
     """the slower of the mean 10-90% rise and fall"""
-    spans = {}
-    for edge, first, last in (("rise", 0.1, 0.9), ("fall", 0.9, 0.1)):
-        starts = measure.crossings(t, v, first * vdd, edge)
-        ends = measure.crossings(t, v, last * vdd, edge)
-        times = []
-        for start in starts:
-            later = ends[ends > start]
-            if len(later):
-                times.append(later[0] - start)
-        if not times:
-            raise MeasureError(f"no whole {edge} edge from 10 to 90%")
-        spans[edge] = float(np.mean(times))
-    return max(spans.values())
+    return max(measure.edge_spans(t, v, vdd).values())
 
 
 def read_run(path, vdd, fref):

@@ -978,3 +978,44 @@ def test_offset_fails_on_missing_or_garbled_input(static, dithered):
     result = offset_cli(static, *dithered)
     assert result.returncode != 0
     assert result.stdout == ""
+
+
+def _edges(rise, fall, period=1e-9, count=4, step=0.1e-12):
+    """a square wave from 0 to VDD whose rises take `rise` and falls `fall`, 0 to 100%"""
+    t = np.arange(0.0, count * period, step)
+    phase = t % period
+    v = np.where(phase < rise, VDD * phase / rise,
+                 np.where(phase < period / 2, VDD,
+                          np.where(phase < period / 2 + fall, VDD * (1 - (phase - period / 2) / fall), 0.0)))
+    return t, v
+
+
+def test_edge_spans_known_answer():
+    # 10 to 90% of a linear edge is 0.8 of it
+    t, v = _edges(50e-12, 100e-12)
+    spans = measure.edge_spans(t, v, VDD)
+    assert spans["rise"] == pytest.approx(40e-12, rel=0.02)
+    assert spans["fall"] == pytest.approx(80e-12, rel=0.02)
+
+
+def test_edge_spans_keep_rise_and_fall_apart_in_both_orders():
+    t, v = _edges(100e-12, 50e-12)
+    spans = measure.edge_spans(t, v, VDD)
+    assert spans["rise"] == pytest.approx(80e-12, rel=0.02)
+    assert spans["fall"] == pytest.approx(40e-12, rel=0.02)
+
+
+def test_edge_spans_bound_an_edge_by_within():
+    # an edge slower than `within` is not a whole edge
+    t, v = _edges(50e-12, 100e-12)
+    with pytest.raises(measure.MeasureError, match="fall"):
+        measure.edge_spans(t, v, VDD, within=60e-12)
+
+
+def test_edge_spans_of_a_flat_or_short_record_fail():
+    t = np.linspace(0.0, 1e-9, 1001)
+    with pytest.raises(measure.MeasureError, match="rise"):
+        measure.edge_spans(t, np.zeros_like(t), VDD)
+    t, v = _edges(50e-12, 50e-12, count=1)
+    with pytest.raises(measure.MeasureError, match="need 2"):
+        measure.edge_spans(t, v, VDD, minimum=2)

@@ -77,20 +77,8 @@ end
 always @(posedge ref_clk)
   early <= #50 fb;
 
-// missing-edge detector stand-in: the flag rises once no reference edge has come for
-// STOP_PS and falls with the next edge
 parameter real STOP_PS = 3.0 * REF_PS;
-logic ref_stop = 1'b0;
-realtime stop_seen = 0;
-
-always @(posedge ref_clk) begin
-  stop_seen = $realtime;
-  ref_stop = 1'b0;
-end
-
-always #50
-  if ($realtime - stop_seen > STOP_PS)
-    ref_stop = 1'b1;
+`include "ref_stop.svh"
 
 task automatic write_register(input logic [3:0] address, input logic [7:0] data);
   @(negedge clk_mod);
