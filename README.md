@@ -303,7 +303,7 @@ The tests (measurement code, the logic's Icarus benches and the d_cosim smoke ru
 
 Each installs what it needs first (`scripts/setup.sh`). `make signoff` runs the whole sign-off, `make plots` redraws the lock transient, the tuning curves, the phase noise and the logic's layout from the last loop, dco, model and flow runs, and `.ci/run` does everything that CI does. CI starts 24 of its 27 bench commands at once (`signoff run -j 24`; the other three start as the first ones end), the loop, dco, power and logic benches and the flow at the normal priority and the rest at `nice -n 10`, and runs the tests beside them.
 
-The last run (commit b1c5439, fresh clone, empty HOME, 8 cores, nothing else running) took 6025 s, 100 minutes: 4651 s on the benches and 1372 s on the planted faults, with the tests beside them (681 passed, 2916 s at the lower priority). Sign-off ended SIGNOFF OPEN with 39 of 39 rows met and 4 of 5 faults caught, and the open item, the fine_unit_small fault, is on the pending list. That is over the 60 minutes aimed at and over the 75 allowed; the run before the reference-loss detector (commit 31686c1) took 4469 s, 74.5 minutes, on 25078 s of ngspice CPU against 32785 s here. The detector's own decks add about 1600 s of that CPU and the loop decks' 20 more devices about 2.4% of the loop bench; the rest of the rise is the machine's, as in the run of commit abc3413, which took 85 minutes on the same benches as commit 31686c1. The CI time stays on the pending list (ci_wall_time), with where the CPU goes and what was tried in `doc/notes/cpu-figures.rst`. The commits after b1c5439 change the documents and the pending list; CI was not run on them.
+The last run (commit b1c5439, fresh clone, empty HOME, 8 cores, nothing else running) took 6025 s, 100 minutes: 4651 s on the benches and 1372 s on the planted faults, with the tests beside them (681 passed, 2916 s at the lower priority). Sign-off ended SIGNOFF OPEN with 39 of 39 rows met and 4 of 5 faults caught, and the open item, the fine_unit_small fault, is on the pending list. That is over the 60 minutes aimed at and over the 75 allowed; the run before the reference-loss detector (commit 31686c1) took 4469 s, 74.5 minutes, on 25078 s of ngspice CPU against 32785 s here. The detector's own decks add about 1600 s of that CPU and the loop decks' 20 more devices about 2.4% of the loop bench; the rest of the rise is the machine's, as in the run of commit abc3413, which took 85 minutes on the same benches as commit 31686c1. The CI time stays on the pending list (ci_wall_time), with where the CPU goes and what was tried in `doc/notes/cpu-figures.rst`. The commits after b1c5439 change the documents and the pending list, and e25e4b3 moves the 10-90% edge times of the refloss and mismatch measurements into one function of `tb/measure.py`, the RTL benches' missing-edge stand-in into one include, and the logic parameter sets' source path; pytest passed on the files it touches (tests of measure, mismatch, refloss, logic bench, model and RTL), and CI was not run on them.
 
 The tests take about 2 minutes alone (`python3 -m pytest -q tests`: 681 passed in 142 s on this machine on commit b1c5439's tests; earlier, with `--durations=60`, 645 passed in 120 s, the slowest, the modulator's error spectrum under cocotb, 14.6 s); none of them runs ngspice, so there is no bench work to move out of them, and in CI they take longer only because they run at the lower priority beside the benches. The wall times of earlier CI runs, and what each showed, are in `doc/notes/cpu-figures.rst`.
 
