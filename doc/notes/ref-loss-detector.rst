@@ -107,3 +107,14 @@ Failures met
   is high until the first edges; the measurement counts flags only from the
   first clear after the reference starts, and a flag that never clears fails
   the run.
+- With the detector on ref_b in the reference path's decks, the model bench
+  at ff stopped: the trip points' DC sweep found no operating point on the
+  phase detector's fb stage ("timestep too small" at ``ref_trip.sp``). The
+  detector loads ref_b with gate capacitance alone, which moves no DC trip
+  point, so only the noise deck of that path carries it now, and the model
+  bench at ff then ran through (``scripts/model_noise.tcl``).
+- The settling comparison of the loop bench (``model/bench.py settle``) wrote
+  a parameter set without the detector's times, which the model now requires,
+  so its cocotb run stopped (two tests of ``tests/test_model.py`` failed). It
+  now carries the detector's tt times from the refloss bench; its reference
+  never stops, so they only have to be the detector's own.
