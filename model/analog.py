@@ -30,13 +30,14 @@ async def wait_until(time):
 
 
 class Reference:
-    """Reference edges at t0 + k T, with dropouts and white jitter.
+    """Reference edges at t0 + k T, with dropouts, white jitter and a sine on the phase.
 
     Edges k in a dropout are missing and the reference stays low. A list of
-    (edge, period) pairs changes the period from that edge on.
+    (edge, period) pairs changes the period from that edge on. A sine of
+    amplitude a and frequency f moves every edge t by a sin(2 pi f (t - t0)).
     """
 
-    def __init__(self, period, t0, duty=0.5, dropouts=(), sigma=0.0, seed=1, changes=()):
+    def __init__(self, period, t0, duty=0.5, dropouts=(), sigma=0.0, seed=1, changes=(), sine=(0.0, 0.0)):
         self.period = period
         self.t0 = t0
         self.duty = duty
@@ -44,6 +45,7 @@ class Reference:
         self.sigma = sigma
         self.random = random.Random(seed)
         self.changes = sorted((int(edge), float(p)) for edge, p in changes)
+        self.sine_amplitude, self.sine_hz = (float(v) for v in sine)
 
     def dropped(self, k):
         return any(first <= k < first + count for first, count in self.dropouts)
@@ -59,6 +61,8 @@ class Reference:
             last = edge
             period = new_period
         time += (k - last) * period
+        if self.sine_amplitude:
+            time += self.sine_amplitude * math.sin(2 * math.pi * self.sine_hz * (time - self.t0))
         return time, period
 
 

@@ -16,6 +16,7 @@ sys.path.insert(0, str(MODEL.parent / "tb"))
 import ring  # noqa: E402
 import run  # noqa: E402
 import settle  # noqa: E402
+import transfer  # noqa: E402
 from measure import MeasureError, dither_jitter, phase_errors  # noqa: E402
 
 FRACTION = 1 << 16
@@ -50,6 +51,13 @@ THERM_KP_SHIFT = 1
 
 # histogram bin at the detector's threshold for its gain
 GAIN_BIN = 0.25e-12
+
+# jitter transfer: a 1 ps sine on the reference's phase at each frequency, fitted
+# over the run after its first quarter; the sweep ends at a quarter of the
+# reference rate, where every response measured so far was far under -3 dB
+TRANSFER_AMPLITUDE = 1e-12
+TRANSFER_MHZ = (1, 2, 3, 5, 7, 10, 14, 20, 28, 40, 62.5)
+TRANSFER_CYCLES = 6144
 
 # a gear shift's walk: 16-cycle means of the phase error, from 16 cycles after
 # the shift, when the loop has pulled in the phase that the last gear left
@@ -239,13 +247,15 @@ def phase_step(work, params_path, params, band, coarse, code, fref, phase, cycle
 
 
 def tracking(work, params_path, params, fref, cycles, mode, name, ring_sigma=0.0, ref_sigma=0.0,
-             unit_weights=None, seed=1, **build):
+             unit_weights=None, seed=1, sine=None, **build):
     lock = params["lock"]
     tuning = ring.Tuning(params["tuning"])
     ref_start, stop = start_times(tuning, lock["band"], lock["coarse"], lock["fine"], fref, 0.0, cycles)
     case = {"test": "tracking", "params": str(params_path), "fref_hz": fref,
             "ref_start_s": ref_start, "stop_s": stop, "ring_sigma_s": ring_sigma,
             "ref_sigma_s": ref_sigma, "seed": seed}
+    if sine is not None:
+        case["sine_amplitude_s"], case["sine_hz"] = sine
     if unit_weights is not None:
         case["unit_weights"] = list(unit_weights)
     result = run.run_case(work, name, case,
@@ -529,6 +539,50 @@ def _therm_sweep(args):
                        lambda fref, name: therm_jitter(args.work, params_path, params, fref, args.cycles, name))
 
 
+def transfer_response(work, params_path, params, fref, cycles, mode, frequency, ring_sigma, ref_sigma, seed):
+    """The loop's jitter transfer at one frequency: fb's edges against the unmoved
+    reference grid, with the reference's phase moved by the sine."""
+    lock = params["lock"]
+    start, _ = start_times(ring.Tuning(params["tuning"]), lock["band"], lock["coarse"], lock["fine"],
+                           fref, 0.0, cycles)
+    result, _, _ = tracking(work, params_path, params, fref, cycles, mode,
+                            f"transfer_{mode}_{frequency / 1e6:g}", ring_sigma=ring_sigma, ref_sigma=ref_sigma,
+                            seed=seed, sine=(TRANSFER_AMPLITUDE, frequency))
+    grid = start + np.arange(len(result["ref_edges"])) / fref
+    times, errors = phase_errors(grid, result["fb_rises"], 1.0 / fref)
+    skip = cycles // 4
+    return transfer.response(times[skip:], errors[skip:], start, frequency, TRANSFER_AMPLITUDE)
+
+
+def transfer_figures(respond, frequencies, name):
+    """-3 dB frequency, peak and the response at 10 MHz of one mode's jitter transfer,
+    respond(frequency) giving the complex transfer at each frequency of the sweep."""
+    if 10e6 not in frequencies:
+        raise BenchError("the transfer sweep must hold 10 MHz")
+    gains = [transfer.gain_db(respond(frequency)) for frequency in frequencies]
+    for frequency, gain in zip(frequencies, gains):
+        print(f"bench.py: {name} jitter transfer at {frequency / 1e6:g} MHz: {gain:.2f} dB", file=sys.stderr)
+    try:
+        corner = transfer.corner_frequency(frequencies, gains)
+    except transfer.TransferError as error:
+        raise BenchError(f"{name} jitter transfer: {error}") from error
+    return {
+        f"transfer_{name}_mhz": corner["corner_hz"] / 1e6,
+        f"transfer_{name}_peak_db": corner["peak_db"],
+        f"transfer_{name}_peak_mhz": corner["peak_hz"] / 1e6,
+        f"transfer_{name}_10mhz_db": gains[list(frequencies).index(10e6)],
+    }
+
+
+def bandwidth(linear_hz, transfer_hz):
+    """A loop's bandwidth figure: the higher of its linearised bandwidth and its
+    jitter transfer's -3 dB frequency, since a limit cycle can pass jitter far above
+    the first."""
+    if not (linear_hz > 0 and transfer_hz > 0):
+        raise BenchError("both bandwidths must be positive")
+    return max(linear_hz, transfer_hz)
+
+
 def walk_figures(results, fref, offset):
     """Worst walk over the starts after the gear shift at lock, whose loaded mean the
     settling step takes, and after the settling step hands over to the tracking gains."""
@@ -608,7 +662,16 @@ def _run(args):
     loops = {name: {"fref": fref, "kbb": value, "kp": kp_mode[name], "ki": ki, "unit_rel": unit_rel,
                     "latency": LATENCY} for name, value in gain.items()}
     figures["track_bw_mhz"] = noise.bandwidth_hz(**loops["dither"]) / 1e6
-    figures["track_bw_therm_mhz"] = noise.bandwidth_hz(**loops["therm"]) / 1e6
+
+    # thermometer mode's jitter transfer, with the same device noise
+    frequencies = [value * 1e6 for value in TRANSFER_MHZ]
+    figures.update(transfer_figures(
+        lambda frequency: transfer_response(work, params_path, params, fref, TRANSFER_CYCLES, 1, frequency,
+                                            ring_sigma, ref_sigma, seed=7),
+        frequencies, "therm"))
+    figures["track_bw_therm_linear_mhz"] = noise.bandwidth_hz(**loops["therm"]) / 1e6
+    figures["track_bw_therm_mhz"] = bandwidth(figures["track_bw_therm_linear_mhz"],
+                                              figures["transfer_therm_mhz"])
 
     # quantisation noise of the modulator and dwa, from the RTL itself
     integer = int(math.floor(lock["fine"]))

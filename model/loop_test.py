@@ -123,7 +123,8 @@ async def tracking(dut):
     tuning = analog.tuning_of(params, weights)
     period = 1.0 / case["fref_hz"]
     reference = analog.Reference(period, case["ref_start_s"], sigma=case.get("ref_sigma_s", 0.0),
-                                 seed=case.get("seed", 1) + 1)
+                                 seed=case.get("seed", 1) + 1,
+                                 sine=(case.get("sine_amplitude_s", 0.0), case.get("sine_hz", 0.0)))
     env = analog.Environment(dut, params, tuning, reference, seed=case.get("seed", 1),
                              ring_sigma=case.get("ring_sigma_s", 0.0))
     await run_placed(dut, case, env, period)
