@@ -247,7 +247,7 @@ def phase_step(work, params_path, params, band, coarse, code, fref, phase, cycle
 
 
 def tracking(work, params_path, params, fref, cycles, mode, name, ring_sigma=0.0, ref_sigma=0.0,
-             unit_weights=None, seed=1, sine=None, **build):
+             unit_weights=None, seed=1, sine=None, rtl=None, **build):
     lock = params["lock"]
     tuning = ring.Tuning(params["tuning"])
     ref_start, stop = start_times(tuning, lock["band"], lock["coarse"], lock["fine"], fref, 0.0, cycles)
@@ -258,8 +258,9 @@ def tracking(work, params_path, params, fref, cycles, mode, name, ring_sigma=0.0
         case["sine_amplitude_s"], case["sine_hz"] = sine
     if unit_weights is not None:
         case["unit_weights"] = list(unit_weights)
-    result = run.run_case(work, name, case,
-                          rtl_parameters(lock["band"], lock["coarse"], lock["fine"], 3, mode), **build)
+    parameters = rtl_parameters(lock["band"], lock["coarse"], lock["fine"], 3, mode)
+    parameters.update(rtl or {})
+    result = run.run_case(work, name, case, parameters, **build)
     ref_times, errors = phase_errors(result["ref_edges"], result["fb_rises"], 1.0 / fref)
     return result, ref_times, errors
 
@@ -524,9 +525,9 @@ def therm_sweep(params, fref, steps, runner):
     return figures
 
 
-def therm_jitter(work, params_path, params, fref, cycles, name):
+def therm_jitter(work, params_path, params, fref, cycles, name, rtl=None):
     """Thermometer mode's deterministic jitter over the last 32 reference cycles, noiseless."""
-    result, _, _ = tracking(work, params_path, params, fref, cycles, 1, name)
+    result, _, _ = tracking(work, params_path, params, fref, cycles, 1, name, rtl=rtl)
     return dither_jitter(ring_edges(result["phase_points"]), result["ref_edges"], RATIO, 1.0 / fref, 32)[0]
 
 
@@ -539,7 +540,8 @@ def _therm_sweep(args):
                        lambda fref, name: therm_jitter(args.work, params_path, params, fref, args.cycles, name))
 
 
-def transfer_response(work, params_path, params, fref, cycles, mode, frequency, ring_sigma, ref_sigma, seed):
+def transfer_response(work, params_path, params, fref, cycles, mode, frequency, ring_sigma, ref_sigma, seed,
+                      rtl=None):
     """The loop's jitter transfer at one frequency: fb's edges against the unmoved
     reference grid, with the reference's phase moved by the sine."""
     lock = params["lock"]
@@ -547,7 +549,7 @@ def transfer_response(work, params_path, params, fref, cycles, mode, frequency, 
                            fref, 0.0, cycles)
     result, _, _ = tracking(work, params_path, params, fref, cycles, mode,
                             f"transfer_{mode}_{frequency / 1e6:g}", ring_sigma=ring_sigma, ref_sigma=ref_sigma,
-                            seed=seed, sine=(TRANSFER_AMPLITUDE, frequency))
+                            seed=seed, sine=(TRANSFER_AMPLITUDE, frequency), rtl=rtl)
     grid = start + np.arange(len(result["ref_edges"])) / fref
     times, errors = phase_errors(grid, result["fb_rises"], 1.0 / fref)
     skip = cycles // 4
@@ -583,6 +585,42 @@ def bandwidth(linear_hz, transfer_hz):
     return max(linear_hz, transfer_hz)
 
 
+def rtl_overrides(pairs):
+    """pll_ctrl parameters given as NAME=VALUE, for runs of the logic at other settings."""
+    overrides = {}
+    for pair in pairs or []:
+        name, _, value = pair.partition("=")
+        if not name.isidentifier() or not value:
+            raise BenchError(f"--rtl takes NAME=VALUE, not {pair}")
+        try:
+            overrides[name] = int(value, 0)
+        except ValueError as error:
+            raise BenchError(f"--rtl {pair}: not a whole number") from error
+    return overrides
+
+
+def _transfer(args):
+    """One mode's jitter transfer and, in thermometer mode, its noiseless deterministic
+    jitter, as the model bench measures them, with pll_ctrl's parameters as given."""
+    from concurrent.futures import ProcessPoolExecutor
+
+    params_path = pathlib.Path(args.params).resolve()
+    params = ring.load_parameters(params_path)
+    work = pathlib.Path(args.work).resolve()
+    rtl = rtl_overrides(args.rtl)
+    _, _, _, _, ring_sigma, ref_sigma = device_noise(params, args.fref)
+    frequencies = [value * 1e6 for value in TRANSFER_MHZ]
+    with ProcessPoolExecutor(max_workers=args.jobs) as pool:
+        futures = {frequency: pool.submit(transfer_response, work, params_path, params, args.fref, args.cycles,
+                                          args.mode, frequency, ring_sigma, ref_sigma, args.seed, rtl)
+                   for frequency in frequencies}
+        name = "therm" if args.mode else "dither"
+        figures = transfer_figures(lambda frequency: futures[frequency].result(), frequencies, name)
+    if args.mode:
+        figures["dj_therm_ps"] = therm_jitter(work, params_path, params, args.fref, 4096, "therm_dj", rtl) * 1e12
+    return figures
+
+
 def walk_figures(results, fref, offset):
     """Worst walk over the starts after the gear shift at lock, whose loaded mean the
     settling step takes, and after the settling step hands over to the tracking gains."""
@@ -612,9 +650,27 @@ def jitter_rms(errors, skip):
     return float(np.sqrt(np.mean(errors ** 2)))
 
 
-def _run(args):
+def device_noise(params, fref):
+    """The ring's white and flicker and the reference path's noise over the jitter
+    band, and the white timing noise that the time-domain runs give the ring every
+    four of its cycles and the reference every edge."""
     import noise
     import ring_noise
+
+    for key in ("lock", "ring_noise", "reference_noise"):
+        if key not in params:
+            raise BenchError(f"the parameters hold no {key}")
+    f = np.geomspace(noise.JITTER_BAND[0], noise.JITTER_BAND[1], 241)
+    white, flicker = ring_noise.dco_time_psd(f, params["ring_noise"])
+    reference = ring_noise.reference_time_psd(f, params["reference_noise"], fref)
+    c_white = float(white[0] * f[0] ** 2)
+    ring_sigma = ring.white_fm_sigma(c_white, 4.0 / params["lock"]["f_hz"])
+    ref_sigma = float(np.sqrt(reference[0] * fref / 2))
+    return f, white, flicker, reference, ring_sigma, ref_sigma
+
+
+def _run(args):
+    import noise
     import sequence
 
     params_path = pathlib.Path(args.params).resolve()
@@ -633,15 +689,7 @@ def _run(args):
                            after_lock_cycles=SETTLE_UPDATES + WALK_SPAN + WALK_WINDOW, results=starts)
     figures.update(walk_figures(starts, fref, params["detector"]["offset_s"]))
 
-    # device noise as the time-domain runs see it
-    ring_data = params["ring_noise"]
-    reference_data = params["reference_noise"]
-    f = np.geomspace(noise.JITTER_BAND[0], noise.JITTER_BAND[1], 241)
-    white, flicker = ring_noise.dco_time_psd(f, ring_data)
-    reference = ring_noise.reference_time_psd(f, reference_data, fref)
-    c_white = float(white[0] * f[0] ** 2)
-    ring_sigma = ring.white_fm_sigma(c_white, 4.0 / f0)
-    ref_sigma = float(np.sqrt(reference[0] * fref / 2))
+    f, white, flicker, reference, ring_sigma, ref_sigma = device_noise(params, fref)
 
     # detector gain from the histogram of the phase error at its input in the
     # tracking gear, both modes, with device noise
@@ -766,6 +814,16 @@ def _parser():
     sweep.add_argument("--steps", type=int, default=10)
     sweep.add_argument("--work", required=True)
 
+    jitter = commands.add_parser("transfer", help="one mode's jitter transfer, as the model bench measures it")
+    jitter.add_argument("--params", required=True)
+    jitter.add_argument("--fref", type=float, default=250e6)
+    jitter.add_argument("--mode", type=int, choices=(0, 1), default=1, help="0 dithered, 1 thermometer")
+    jitter.add_argument("--cycles", type=int, default=TRANSFER_CYCLES, help="reference cycles of each run")
+    jitter.add_argument("--seed", type=int, default=7)
+    jitter.add_argument("--rtl", action="append", help="NAME=VALUE, a parameter of pll_ctrl")
+    jitter.add_argument("--jobs", type=int, default=1)
+    jitter.add_argument("--work", required=True)
+
     lock = commands.add_parser("lock")
     lock.add_argument("--params", required=True)
     lock.add_argument("--fref", type=float, default=250e6)
@@ -783,7 +841,7 @@ def _format(value):
 def main(argv=None):
     args = _parser().parse_args(argv)
     command = {"settle": _settle, "params": _params, "lock": _lock, "run": _run,
-               "activity": _activity, "therm-sweep": _therm_sweep}[args.command]
+               "activity": _activity, "therm-sweep": _therm_sweep, "transfer": _transfer}[args.command]
     try:
         figures = command(args)
     except (BenchError, MeasureError, run.RunError, ValueError) as error:

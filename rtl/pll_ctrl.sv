@@ -9,6 +9,7 @@ module pll_ctrl #(
   parameter logic [3:0]  ACQ_KI_SHIFT   = 4'd5,
   parameter logic [3:0]  TRK_KP_SHIFT   = 4'd5,
   parameter logic [3:0]  TRK_KI_SHIFT   = 4'd11,
+  parameter logic [3:0]  THERM_KP_SHIFT = 4'd1,
   parameter int          LOCK_COUNT     = 64,
   parameter int          LOCK_RUN_LIMIT = 16,
   parameter int          BOOST_RUN      = 16,
@@ -221,8 +222,8 @@ module pll_ctrl #(
   end
 
   // The rounded code of thermometer mode moves only when the sum crosses a half unit, so
-  // there the proportional term is never below half a unit.
-  assign kp_applied = mode && kp_gear > 4'd1 ? 4'd1 : kp_gear;
+  // there the proportional term is never below 2^-THERM_KP_SHIFT, half a unit.
+  assign kp_applied = mode && kp_gear > THERM_KP_SHIFT ? THERM_KP_SHIFT : kp_gear;
 
   // gear shifts and mode switches load the mean applied code, and an explicit preset wins
   assign load_value = (integral_reload || integral_load) ? integral_preset : mean;

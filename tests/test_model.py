@@ -273,8 +273,9 @@ def test_tracking_gains_match_the_logic():
     assert (kp, ki) == (bench.TRACK_KP_SHIFT, bench.TRACK_KI_SHIFT)
     settle = int(re.search(r"SETTLE_UPDATES\s*=\s*(\d+)", text).group(1))
     assert settle == bench.SETTLE_UPDATES
-    floor = re.search(r"assign kp_applied = mode && kp_gear > 4'd(\d+) \? 4'd(\d+) : kp_gear;", text)
-    assert floor and int(floor.group(1)) == int(floor.group(2)) == bench.THERM_KP_SHIFT
+    floor = int(re.search(r"THERM_KP_SHIFT\s*=\s*4'd(\d+)", text).group(1))
+    assert floor == bench.THERM_KP_SHIFT
+    assert "assign kp_applied = mode && kp_gear > THERM_KP_SHIFT ? THERM_KP_SHIFT : kp_gear;" in text
 
 
 # gear shift walk
