@@ -928,3 +928,9 @@ Found in this work
      - low
      - The datasheet gives the measured split by block against the plan.
      - The power bench (``power.total_mw`` and the split by block).
+   * - R-13
+     - Thermometer mode's limit cycle entrains reference jitter near its tone,
+       so its bandwidth reads 15 to 32 MHz against 10.
+     - medium
+     - None by its gains (note on thermometer mode's jitter transfer).
+     - Model bench, track_bw_therm, listed as out of reach.
