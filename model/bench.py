@@ -53,8 +53,7 @@ THERM_KP_SHIFT = 1
 GAIN_BIN = 0.25e-12
 
 # jitter transfer: a 1 ps sine on the reference's phase at each frequency, fitted
-# over the run after its first quarter; the sweep ends at a quarter of the
-# reference rate, where every response measured so far was far under -3 dB
+# over the run after its first quarter, up to a quarter of the reference rate
 TRANSFER_AMPLITUDE = 1e-12
 TRANSFER_MHZ = (1, 2, 3, 5, 7, 10, 14, 20, 28, 40, 62.5)
 TRANSFER_CYCLES = 6144

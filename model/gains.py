@@ -25,13 +25,7 @@ LIMIT_US = 5.0
 
 
 def parse_set(text):
-    parameters = {}
-    for item in filter(None, text.split(",")):
-        name, _, value = item.partition("=")
-        if not value:
-            raise ValueError(f"--set takes NAME=VALUE pairs, not {item!r}")
-        parameters[name] = int(value)
-    return parameters
+    return bench.rtl_overrides(filter(None, text.split(",")))
 
 
 def one(job):

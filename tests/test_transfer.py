@@ -166,6 +166,14 @@ def test_bandwidth_is_the_higher_figure_in_either_order():
         bench.bandwidth(0.0, 5e6)
 
 
+def test_rtl_overrides_read_names_and_whole_numbers():
+    assert bench.rtl_overrides(["THERM_KP_SHIFT=3", "TRK_KI_SHIFT=0xb"]) == {"THERM_KP_SHIFT": 3, "TRK_KI_SHIFT": 11}
+    assert bench.rtl_overrides(None) == {}
+    for garbled in ("THERM_KP_SHIFT", "=3", "THERM_KP_SHIFT=", "THERM_KP_SHIFT=1.5", "3X=1"):
+        with pytest.raises(bench.BenchError):
+            bench.rtl_overrides([garbled])
+
+
 # the reference's phase moved by the sine
 
 def test_reference_edges_carry_the_sine():
