@@ -467,8 +467,10 @@ sum's integer part plus the modulator's output. Thermometer mode is the
 fallback: the rounded sum drives units 0 to code-1, and kp is never below 1/2
 there, because the rounded code moves only when the sum crosses half a unit.
 The mode is switched at run time by register 4 without a glitch at the output.
+Thermometer mode tracks wider than the 10 MHz that the specification sets (the
+jitter table below).
 
-Every jitter figure is given in both modes at 4 GHz and 250 MHz, from the CI run of commit 31686c1 (schematic and model), run D's at tt from ``make loop_therm CORNER=tt`` on commit ec3be19 with the transmission-gate masters, and at ss and ff from the CI run of commit 3004c87, before them. Random
+Every jitter figure is given in both modes at 4 GHz and 250 MHz, from the CI run of commit 4538ce4 (schematic and model), run D's at tt from ``make loop_therm CORNER=tt`` on commit ec3be19 with the transmission-gate masters, and at ss and ff from the CI run of commit 3004c87, before them. Random
 jitter is always a model estimate, integrated from 100 kHz to 100 MHz from the
 ring's device noise (impulse sensitivity from charge kicks and .noise at 16
 bias points of the cycle), the reference path and the quantisation noise of the
@@ -488,16 +490,17 @@ the reference over 32 reference cycles in the tracking gear.
      - ff
    * - random jitter, dithered (5 ps, stretch 4 ps), model estimate
      - 1.19 ps
-     - 1.29 ps
-     - 1.06 ps
-   * - random jitter, thermometer (5 ps, stretch), model estimate
-     - 1.29 ps
-     - 1.10 ps
-     - 0.74 ps
+     - 1.27 ps
+     - 1.11 ps
+   * - random jitter, thermometer (5 ps, stretch), model estimate through
+       the linearised loop
+     - 1.19 ps
+     - 1.18 ps
+     - 0.75 ps
    * - deterministic jitter, dithered (12 ps), transistor loop run B
-     - 5.16 ps
-     - 4.48 ps
-     - 4.99 ps
+     - 6.19 ps
+     - 4.51 ps
+     - 4.82 ps
    * - deterministic jitter, thermometer, transistor loop run D (no row),
        last 32 of 36 cycles
      - 16.2 ps
@@ -505,32 +508,59 @@ the reference over 32 reference cycles in the tracking gear.
      - 13.7 ps
    * - deterministic jitter, thermometer (12 ps, stretch), noiseless
        model, last 32 of 4096 cycles
-     - 31.1 ps
-     - 27.2 ps
+     - 30.4 ps
+     - 24.7 ps
      - 13.5 ps
    * - largest dither or DWA spur (-35 dBc, stretch), model with unit
        mismatch from 5 fixed seeds
      - -60.3 dBc
      - -57.9 dBc
      - -63.9 dBc
-   * - tracking bandwidth, dithered (10 MHz), and thermometer, model
-     - 6.7, 4.4 MHz
-     - 5.3, 7.3 MHz
-     - 7.7, 31.3 MHz
+   * - tracking bandwidth, dithered (10 MHz), model
+     - 6.82 MHz
+     - 5.51 MHz
+     - 6.77 MHz
+   * - tracking bandwidth, thermometer (10 MHz, the project's row, out of
+       reach), the higher of the next two figures, model
+     - 16.0 MHz, missed
+     - 15.2 MHz, missed
+     - 31.8 MHz, missed
+   * - thermometer: linearised bandwidth, and -3 dB frequency of the jitter
+       transfer with a 1 ps sine on the reference's phase, model
+     - 5.42, 16.0 MHz
+     - 5.69, 15.2 MHz
+     - 31.8, 31.6 MHz
+   * - thermometer: jitter transfer at 10 MHz, and its peak, model
+     - 19.9 dB; 19.9 dB at 10 MHz
+     - 21.2 dB; 21.2 dB at 10 MHz
+     - 1.4 dB; 12.8 dB at 20 MHz
    * - walk after the gear shift at lock and after the settling step
        (2 ps, the project's row), noiseless model
-     - 1.87, 0.53 ps
-     - 0.90, 0.31 ps
-     - 0.93, 0.32 ps
+     - 1.10, 0.44 ps
+     - 0.77, 0.36 ps
+     - 0.74, 0.33 ps
 
 The dithered mode's deterministic jitter is set by the modulator's swing of
 about 2.3 clk_mod periods times the fine unit. In thermometer mode the rounded
-code limit-cycles across a whole unit, and the noiseless model reads 31.1 and
-27.2 ps at tt and ss over the last 32 of 4096 cycles, past the stretch row's
+code limit-cycles across a whole unit, and the noiseless model reads 30.4 and
+24.7 ps at tt and ss over the last 32 of 4096 cycles, past the stretch row's
 12 ps (pending list). Run D starts that mode from run B's preset and reads
 12.6 to 16.2 ps over its 32 cycles, short of the model's steady cycle. The
-tracking bandwidth of kp 1/32 and ki 1/2048 is 5.3 to 7.7 MHz, under its
-10 MHz limit at every corner (note on the tracking bandwidth).
+tracking bandwidth of kp 1/32 and ki 1/2048 is 5.5 to 6.8 MHz in dithered
+mode, under its 10 MHz limit at every corner (note on the tracking bandwidth).
+
+Thermometer mode tracks wider than 10 MHz at every corner. A reference jitter
+near the tone of its limit cycle entrains the cycle, so a 1 ps sine on the
+reference's phase comes out 19.9 and 21.2 dB larger at 10 MHz at tt and ss and
+12.8 dB larger at 20 MHz at ff, and the jitter transfer falls through -3 dB
+only at 16.0, 15.2 and 31.6 MHz. The tone is set by the loop's delay and the
+needed code's fraction, not by the gains, and no setting of that mode's gains
+brings the figure under 29 MHz at ff, so track_bw_therm stands on the pending
+list as out of reach (note on thermometer mode's jitter transfer). Its random
+jitter is integrated through the linearised loop and leaves that peaking out.
+Thermometer mode is a fallback for a part whose dithered mode cannot be used,
+and a PHY that takes its clock in that mode sees reference jitter from about
+10 to 30 MHz passed and amplified.
 
 Reference loss
 --------------
@@ -613,7 +643,10 @@ during the search, and the stretch row dj_therm. The search's loss now comes
 from the reference-loss detector, and the logic bench on the tree of commit
 81a4b26 fails no check in its 224 cases (README, logic); the table was not
 generated again, because the wire-load reruns that it also reads were not run
-again. The misses are on the pending list with their causes.
+again. The row track_bw_therm came later and is not in the table; in the CI
+run of commit 4538ce4 it reads 16.0, 15.2 and 31.8 MHz at tt, ss and ff
+against 10 MHz, out of reach (the jitter table above), and every other row of
+the table but the stretch row dj_therm is met there. The misses are on the pending list with their causes.
 
 Ring noise
 ----------

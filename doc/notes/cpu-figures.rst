@@ -275,3 +275,21 @@ decks, which the detector does not touch, took 5084 s against the 3600 to
 commit abc3413. CI is over the 75 minutes allowed in this run, and the item
 stays on the pending list.
 
+With thermometer mode's jitter transfer
+---------------------------------------
+
+The CI run of commit 4538ce4 (``.ci/run`` on a fresh clone, 8 cores, nothing
+else running) took 5236 s, 87 minutes: 4122 s on the benches and 1112 s on the
+faults. Its ngspice processes took 29096 s of CPU on the benches (loop 14470,
+dco 4702, model 3273, mismatch 2792, output 2028, start-up 853, power 456,
+divider 447, refloss 73 s) and 7136 s on the faults, summed from the ``.cpu``
+files of its run folder, against 32785 and 9266 s on the same decks in the run
+of commit b1c5439, so that run's rise was the machine's. The model bench now
+measures thermometer mode's jitter transfer, eleven runs of the RTL around the
+model of 6144 reference cycles each, and its runs around the RTL took 130 to
+136 s of wall time a corner in CI. Outside CI, on one machine with little
+else running, the same runs at tt took 52 s without the transfer (``tclsh
+scripts/model_bench.tcl -corner tt`` on the tree of commit 1361c7f) and 106 s
+with it (``python3 model/bench.py run`` on those parameters with the code of
+commit a680976). CI is still over the 70 minutes allowed, and the item stays on the
+pending list.

@@ -21,7 +21,7 @@ pontstack-clock is the clock IP of a stacked-memory PHY: a bang-bang digital PLL
 
 ## Results
 
-Every figure below is from schematic simulation (no analog layout exists; the logic's layout comes from the stock OpenROAD flow) and names the command that reproduces it. Each table names its run: the closed-loop, phase-domain model, mismatch, output and power tables come from the CI run of commit 31686c1 (`.ci/run` on a fresh clone with an empty HOME), the flow table from the CI run of commit 51a3b73, the oscillator table from the dco bench runs of commit 742b791 with the rows that the CI run of commit 31686c1 moved marked, and the other tables, unless they say otherwise, from the CI run of commit 2d15bc1 on the earlier bank, and CPU figures are the user and system time of each ngspice process, from `/usr/bin/time`. `make dco`, `make startup` and `make loop` run one bench at the corner given by `CORNER` (tt by default), and `signoff run signoff/bbpll.toml` runs every bench at tt, ss and ff.
+Every figure below is from schematic simulation (no analog layout exists; the logic's layout comes from the stock OpenROAD flow) and names the command that reproduces it. Each table names its run: the phase-domain model table comes from the CI run of commit 4538ce4, the closed-loop, mismatch, output and power tables from the CI run of commit 31686c1 (each `.ci/run` on a fresh clone with an empty HOME), the flow table from the CI run of commit 51a3b73, the oscillator table from the dco bench runs of commit 742b791 with the rows that the CI run of commit 31686c1 moved marked, and the other tables, unless they say otherwise, from the CI run of commit 2d15bc1 on the earlier bank, and CPU figures are the user and system time of each ngspice process, from `/usr/bin/time`. `make dco`, `make startup` and `make loop` run one bench at the corner given by `CORNER` (tt by default), and `signoff run signoff/bbpll.toml` runs every bench at tt, ss and ff.
 
 ### Oscillator range
 
@@ -119,7 +119,7 @@ The model, started from run A's measured first error with the fine gain of the d
 
 ### Phase-domain model
 
-The model bench (`make model CORNER=...`, `scripts/model_bench.tcl`) characterises the blocks at the corner with short benches of its own: the tuning table (fine codes 1 and 13 at five coarse codes in every band, and the steps at the code the search picks for 4 GHz), the detector's offset and resolving time, the fine unit against its switch threshold, the ring's impulse sensitivity from 16 charge kicks on two nodes with .noise at 16 bias points of the cycle, and the timing noise of the reference buffer and the detector's input. It then runs the RTL itself under cocotb on Icarus around a phase model of the ring, divider and detector built from those figures (`model/`). Random jitter is integrated from 100 kHz to 100 MHz at 4 GHz from the ring's device noise, the reference path and the quantisation noise of the RTL's own modulator and DWA sequence, each shaped by the loop linearised with the detector's gain taken from the histogram of the phase error at the detector in the model's tracking run (4096 reference cycles with device noise, the first quarter left out): twice the share of errors within 0.125 ps of the detector's offset over the 0.25 ps bin, the density that a small shift of the phase moves the decisions by. The lock runs go on for 784 reference cycles after lock, and the bench prints the gear shift's walk (gear_walk_ps, a row of the project's own at 2 ps): the largest 16-cycle mean of the phase error about the detector's zero, over the windows that start 16 to 255 cycles after the shift at lock and 16 to 511 cycles after the settling step, worst of the eight starts, noiseless. Every jitter figure is an estimate from simulated sensitivities and device noise, not the jitter of a noiseless run.
+The model bench (`make model CORNER=...`, `scripts/model_bench.tcl`) characterises the blocks at the corner with short benches of its own: the tuning table (fine codes 1 and 13 at five coarse codes in every band, and the steps at the code the search picks for 4 GHz), the detector's offset and resolving time, the fine unit against its switch threshold, the ring's impulse sensitivity from 16 charge kicks on two nodes with .noise at 16 bias points of the cycle, and the timing noise of the reference buffer and the detector's input. It then runs the RTL itself under cocotb on Icarus around a phase model of the ring, divider and detector built from those figures (`model/`). Random jitter is integrated from 100 kHz to 100 MHz at 4 GHz from the ring's device noise, the reference path and the quantisation noise of the RTL's own modulator and DWA sequence, each shaped by the loop linearised with the detector's gain taken from the histogram of the phase error at the detector in the model's tracking run (4096 reference cycles with device noise, the first quarter left out): twice the share of errors within 0.125 ps of the detector's offset over the 0.25 ps bin, the density that a small shift of the phase moves the decisions by. In thermometer mode the bench also measures the loop's jitter transfer with the same device noise: the reference's phase is moved by a 1 ps sine at eleven frequencies from 1 to 62.5 MHz, and the sine's component in fb's edges against the unmoved reference grid, fitted over the last 4608 of 6144 reference cycles, gives the transfer, its -3 dB frequency and its peak (`model/transfer.py`). The lock runs go on for 784 reference cycles after lock, and the bench prints the gear shift's walk (gear_walk_ps, a row of the project's own at 2 ps): the largest 16-cycle mean of the phase error about the detector's zero, over the windows that start 16 to 255 cycles after the shift at lock and 16 to 511 cycles after the settling step, worst of the eight starts, noiseless. Every jitter figure is an estimate from simulated sensitivities and device noise, not the jitter of a noiseless run.
 
 ![phase noise by source](doc/phase_noise.png)
 
@@ -129,19 +129,23 @@ The plot is made by `make plots` from the model bench at tt, here that of the CI
 |---|---|---|---|---|
 | Lock from reset at 250 MHz, worst of 8 start phases (lock_time) | 5 us | 4.49 us | 4.18 us | 3.80 us |
 | Lock from reset, median of the 8 | | 4.06 us | 4.04 us | 3.36 us |
-| Walk after the gear shift at lock and after the settling step, worst of the 8 starts, noiseless (gear_walk, the project's row) | 2 ps | 1.87, 0.53 ps | 0.90, 0.31 ps | 0.93, 0.32 ps |
-| Rms error at the detector, tracking gear, dithered | | 1.22 ps | 1.40 ps | 1.23 ps |
-| Detector gain from the error histogram against a Gaussian of that rms, dithered and thermometer mode | | 1.01, 0.45 | 1.13, 0.67 | 1.25, 0.79 |
-| Tracking bandwidth, dithered (track_bw), and in thermometer mode | 10 MHz | 6.68, 4.43 MHz | 5.30, 7.25 MHz | 7.65, 31.3 MHz |
-| Random jitter, dithered (rj_dither, rj_stretch) | 5 ps, stretch 4 ps | 1.19 ps | 1.29 ps | 1.06 ps |
-| of which ring thermal, ring flicker, reference and detector, modulator | | 0.93, 0.59, 0.08, 0.46 ps | 1.07, 0.59, 0.11, 0.39 ps | 0.76, 0.60, 0.06, 0.44 ps |
-| Random jitter, thermometer mode (rj_therm, stretch) | 5 ps | 1.29 ps | 1.10 ps | 0.74 ps |
-| Deterministic jitter, thermometer mode, noiseless model, last 32 of 4096 cycles (dj_therm, stretch) | 12 ps | 31.1 ps | 27.2 ps | 13.5 ps |
+| Walk after the gear shift at lock and after the settling step, worst of the 8 starts, noiseless (gear_walk, the project's row) | 2 ps | 1.10, 0.44 ps | 0.77, 0.36 ps | 0.74, 0.33 ps |
+| Rms error at the detector, tracking gear, dithered | | 1.21 ps | 1.44 ps | 1.15 ps |
+| Detector gain from the error histogram against a Gaussian of that rms, dithered and thermometer mode | | 1.02, 0.51 | 1.20, 0.57 | 1.08, 0.81 |
+| Tracking bandwidth, dithered (track_bw) | 10 MHz | 6.82 MHz | 5.51 MHz | 6.77 MHz |
+| Tracking bandwidth in thermometer mode, the higher of the next row's two figures (track_bw_therm, the project's row, out of reach) | 10 MHz | 16.0 MHz, missed | 15.2 MHz, missed | 31.8 MHz, missed |
+| Thermometer mode: linearised bandwidth, and the -3 dB frequency of the jitter transfer with a 1 ps sine | | 5.42, 16.0 MHz | 5.69, 15.2 MHz | 31.8, 31.6 MHz |
+| Thermometer mode's jitter transfer at 10 MHz, and its peak | | 19.9 dB; 19.9 dB at 10 MHz | 21.2 dB; 21.2 dB at 10 MHz | 1.4 dB; 12.8 dB at 20 MHz |
+| Random jitter, dithered (rj_dither, rj_stretch) | 5 ps, stretch 4 ps | 1.19 ps | 1.27 ps | 1.11 ps |
+| of which ring thermal, ring flicker, reference and detector, modulator | | 0.93, 0.58, 0.08, 0.46 ps | 1.05, 0.58, 0.12, 0.39 ps | 0.78, 0.64, 0.05, 0.44 ps |
+| Random jitter, thermometer mode, linearised loop (rj_therm, stretch) | 5 ps | 1.19 ps | 1.18 ps | 0.75 ps |
+| Deterministic jitter, thermometer mode, noiseless model, last 32 of 4096 cycles (dj_therm, stretch) | 12 ps | 30.4 ps | 24.7 ps | 13.5 ps |
 | Largest dither or DWA spur, unit mismatch from 5 fixed seeds (spur, stretch) | -35 dBc | -60.3 dBc | -57.9 dBc | -63.9 dBc |
 | Fine unit's sigma from its gate and hold thresholds, shifted together | | 1.17% | 1.22% | 1.39% |
-| ngspice CPU of the block benches in CI: tuning, detector, noise | | 403, 68, 434 s | 380, 66, 441 s | 461, 67, 429 s |
+| ngspice CPU of the block benches in CI: tuning, detector, noise | | 388, 130, 535 s | 371, 129, 533 s | 455, 133, 567 s |
+| Wall time of the model's runs around the RTL in CI, the jitter transfer's eleven included | | 136 s | 136 s | 130 s |
 
-The figures come from the CI run of commit 31686c1 (`.ci/run` on a fresh clone, `signoff run signoff/bbpll.toml`, model estimate from schematic block benches). Against the CI run of commit 51a3b73, before the masters of the phase and retiming flops became transmission gates, the 18 devices that the change adds to the dco move the tuning table a little, and with it every model figure; the largest moves are the walk after the gear shift at tt, from 1.18 to 1.87 ps against its 2 ps, and the worst lock at ss, from 4.58 to 4.18 us. The tracking gear of kp 1/32 and ki 1/2048 meets track_bw at every corner: 6.7, 5.3 and 7.7 MHz, the last a little over the plan's aim of 3 to 7 MHz and 2.3 MHz inside the limit. The bandwidth comes from the detector gain that the error histogram gives, and with device noise that gain lies within 24% of a Gaussian's of the same rms in dithered mode, since the ring's noise fills in the limit cycle; in thermometer mode it is 17 to 58% lower (`doc/notes/tracking-bandwidth.rst`). A gear shift loads the integral with a mean that can sit a tenth of a unit off, which the tracking kp cannot hold, so every load starts a settling step of 256 updates at four times the tracking gains; the walk that the model measures after the shift at lock is 0.90 to 1.87 ps, and 0.31 to 0.53 ps after the settling step, against up to 37 ps without the step (`doc/notes/gear-walk.rst`). Random jitter rose from 0.83 to 0.97 ps to 1.06 to 1.29 ps with the narrower loop, which passes more of the ring's flicker and thermal noise. The model's thermometer loop now takes that mode's kp of 1/2, which the logic applies in every gear; it had taken the tracking kp, and so read that mode's bandwidth and random jitter wrong. In thermometer mode the rounded code limit-cycles across a whole unit: the noiseless figure over the last 32 of 4096 cycles reads 31.1, 27.2 and 13.5 ps at tt, ss and ff, and moving the needed code across one unit in ten steps (`python3 model/bench.py therm-sweep --params PARAMS --work DIR` on the model bench's parameters at tt of the tree of commit 12a054d) gave 13.8 to 31.3 ps (`doc/notes/thermometer-jitter.rst`). dj_therm is a stretch row, which gates nothing, and it is listed on the pending list. Lock is met at every corner with no coarse move in any start, and the reference cycles of each phase of the start are in the datasheet (`doc/notes/acquisition-pull-in.rst`). The unit's sigma is read at mid-rail, where the transmission gate is weakest, with all three devices shifted together, so it bounds the mismatch from above. `make ring_noise` checks the ring's noise estimate against a seeded transient (`doc/notes/ring-noise-check.rst`). The reference path's edges are read from 0.5 ns, after the transient's start from rest (`doc/notes/reference-edges.rst`).
+The figures come from the CI run of commit 4538ce4 (`.ci/run` on a fresh clone, `signoff run signoff/bbpll.toml`, model estimate from schematic block benches). The tracking gear of kp 1/32 and ki 1/2048 meets track_bw at every corner: 6.8, 5.5 and 6.8 MHz, inside the plan's aim of 3 to 7 MHz. The bandwidth comes from the detector gain that the error histogram gives, and with device noise that gain lies within 20% of a Gaussian's of the same rms in dithered mode, since the ring's noise fills in the limit cycle; in thermometer mode it is 19 to 49% lower (`doc/notes/tracking-bandwidth.rst`). A gear shift loads the integral with a mean that can sit a tenth of a unit off, which the tracking kp cannot hold, so every load starts a settling step of 256 updates at four times the tracking gains; the walk that the model measures after the shift at lock is 0.74 to 1.10 ps, and 0.33 to 0.44 ps after the settling step, against up to 37 ps without the step (`doc/notes/gear-walk.rst`). Thermometer mode tracks wider than 10 MHz at every corner, and track_bw_therm is out of reach. Its rounded code limit-cycles across a whole unit, and a reference jitter near the cycle's tone entrains it: with a 1 ps sine on the reference's phase the output carries 19.9 and 21.2 dB more at 10 MHz at tt and ss and 12.8 dB more at 20 MHz at ff, so the jitter transfer falls through -3 dB only at 16.0, 15.2 and 31.6 MHz, while the linearised loop reads 5.4, 5.7 and 31.8 MHz. The tone is set by the loop's delay and the needed code's fraction, not by the gains, since in the steady state the integral rests at the rounding point and every decision turns the code; three attempts on that mode's gains gave no figure under 29 MHz at ff, and the best inside the rounding's dead-zone bound, kp 1/8, failed the logic bench's mode switch, so the mode keeps kp 1/2 and the tracking ki (`doc/notes/thermometer-bandwidth.rst`; `python3 model/bench.py transfer --params PARAMS --work DIR --rtl NAME=VALUE` runs the measurement on other gains). rj_therm is integrated through the linearised loop and leaves out that peaking. The noiseless dj_therm over the last 32 of 4096 cycles reads 30.4, 24.7 and 13.5 ps at tt, ss and ff, and moving the needed code across one unit in ten steps (`python3 model/bench.py therm-sweep --params PARAMS --work DIR` on the model bench's parameters at tt of the tree of commit 12a054d) gave 13.8 to 31.3 ps (`doc/notes/thermometer-jitter.rst`); dj_therm is a stretch row, which gates nothing, and it is listed on the pending list. Lock is met at every corner with no coarse move in any start, and the reference cycles of each phase of the start are in the datasheet (`doc/notes/acquisition-pull-in.rst`). The unit's sigma is read at mid-rail, where the transmission gate is weakest, with all three devices shifted together, so it bounds the mismatch from above. `make ring_noise` checks the ring's noise estimate against a seeded transient (`doc/notes/ring-noise-check.rst`). The reference path's edges are read from 0.5 ns, after the transient's start from rest (`doc/notes/reference-edges.rst`).
 
 
 ### Logic
@@ -258,7 +262,7 @@ The figures come from the CI run of commit 51a3b73 (routed layout), and `tclsh f
 
 fine_unit_small is aimed at lock_time, and with lock_time met it moves the worst lock by up to 0.7 us but not past 5 us (4.69, 4.87 and 3.69 us at tt, ss and ff, model bench on the patched copy in the faults phase of the CI run of commit 31686c1), so it is on the pending list as a miss; fine_unit_digit breaks lock_time at tt and ff (7.04 and 7.61 us in that run, 4.54 us at ss) and stands beside it (`doc/notes/model-fault.rst`).
 
-Still pending (`signoff/pending`, printed by CI): the 0.07 fF fault on lock_time, the two figures that move by more than 10% between 2 and 1.25 ps and the model comparison that gives no figure at 1.25 ps, the stretch row dj_therm, and CI's wall time of 74.5 minutes (85 in the run before, on the same benches) against the 60 aimed at.
+Still pending (`signoff/pending`, printed by CI): thermometer mode's bandwidth (track_bw_therm), out of reach, the 0.07 fF fault on lock_time, the two figures that move by more than 10% between 2 and 1.25 ps and the model comparison that gives no figure at 1.25 ps, the stretch row dj_therm, and CI's wall time of 87 minutes against the 60 aimed at.
 
 ## Running it
 
@@ -303,9 +307,9 @@ The tests (measurement code, the logic's Icarus benches and the d_cosim smoke ru
 
 Each installs what it needs first (`scripts/setup.sh`). `make signoff` runs the whole sign-off, `make plots` redraws the lock transient, the tuning curves, the phase noise and the logic's layout from the last loop, dco, model and flow runs, and `.ci/run` does everything that CI does. CI starts 24 of its 27 bench commands at once (`signoff run -j 24`; the other three start as the first ones end), the loop, dco, power and logic benches and the flow at the normal priority and the rest at `nice -n 10`, and runs the tests beside them.
 
-The last run (commit b1c5439, fresh clone, empty HOME, 8 cores, nothing else running) took 6025 s, 100 minutes: 4651 s on the benches and 1372 s on the planted faults, with the tests beside them (681 passed, 2916 s at the lower priority). Sign-off ended SIGNOFF OPEN with 39 of 39 rows met and 4 of 5 faults caught, and the open item, the fine_unit_small fault, is on the pending list. That is over the 60 minutes aimed at and over the 75 allowed; the run before the reference-loss detector (commit 31686c1) took 4469 s, 74.5 minutes, on 25078 s of ngspice CPU against 32785 s here. The detector's own decks add about 1600 s of that CPU and the loop decks' 20 more devices about 2.4% of the loop bench; the rest of the rise is the machine's, as in the run of commit abc3413, which took 85 minutes on the same benches as commit 31686c1. The CI time stays on the pending list (ci_wall_time), with where the CPU goes and what was tried in `doc/notes/cpu-figures.rst`. The commits after b1c5439 change the documents and the pending list, and e25e4b3 moves the 10-90% edge times of the refloss and mismatch measurements into one function of `tb/measure.py`, the RTL benches' missing-edge stand-in into one include, and the logic parameter sets' source path; pytest passed on the files it touches (tests of measure, mismatch, refloss, logic bench, model and RTL), and CI was not run on them.
+The last run (commit 4538ce4, fresh clone, empty HOME, 8 cores, nothing else running) took 5236 s, 87 minutes: 4122 s on the benches and 1112 s on the planted faults, with the tests beside them (711 passed, 2623 s at the lower priority). Sign-off ended SIGNOFF OPEN with 39 of 40 rows met and 4 of 5 faults caught; the open items, thermometer mode's bandwidth (track_bw_therm, out of reach) and the fine_unit_small fault, are on the pending list. Every row met in the run before is met. That is over the 60 minutes aimed at and over the 70 allowed; the ngspice processes took 29096 s of CPU on the benches and 7136 s on the faults, against 32785 and 9266 s on the same decks in the run of commit b1c5439 (100 minutes), so the CPU of the same decks moves by about 10% from run to run with the machine, and the model bench's jitter transfer adds about 50 s of CPU to each of its nine runs. The CI time stays on the pending list (ci_wall_time), with where the CPU goes and what was tried in `doc/notes/cpu-figures.rst`. The commits after 4538ce4 change the documents and the pending list, and 14e95aa lets `model/gains.py` read its parameter sets with the bench's own reader and adds its test; pytest passed on the files it touches (tests of the model and the jitter transfer), and CI was not run on them.
 
-The tests take about 2 minutes alone (`python3 -m pytest -q tests`: 681 passed in 142 s on this machine on commit b1c5439's tests; earlier, with `--durations=60`, 645 passed in 120 s, the slowest, the modulator's error spectrum under cocotb, 14.6 s); none of them runs ngspice, so there is no bench work to move out of them, and in CI they take longer only because they run at the lower priority beside the benches. The wall times of earlier CI runs, and what each showed, are in `doc/notes/cpu-figures.rst`.
+The tests take about 2 minutes alone (`python3 -m pytest -q tests`: 681 passed in 142 s on this machine on commit b1c5439's tests, and 711 in CI on commit 4538ce4; earlier, with `--durations=60`, 645 passed in 120 s, the slowest, the modulator's error spectrum under cocotb, 14.6 s); none of them runs ngspice, so there is no bench work to move out of them, and in CI they take longer only because they run at the lower priority beside the benches. The wall times of earlier CI runs, and what each showed, are in `doc/notes/cpu-figures.rst`.
 
 ## Layout of the sources
 
@@ -317,7 +321,7 @@ The tests take about 2 minutes alone (`python3 -m pytest -q tests`: 681 passed i
 | tb | the d_cosim wrapper, cell benches, the logic bench's cocotb cases and reset test (tb/logic), the benches' measurement code (loop, tuning, fine unit switching, start-up, divider sampling, output, mismatch and power) with the plot scripts and the datasheet's table generator, and the behavioural stand-ins used to close the first loop |
 | scripts | Tcl: the loop, dco, start-up, divider, model, ring noise, logic, output, mismatch and power benches, their deck libraries, the reruns at doubled wire loads and at the corner crossings, and the script that writes the logic bench's parameter sets |
 | flow | the logic's OpenROAD flow script, its configuration and constraints, the timing, power and layout sessions, the report reader and the layout picture |
-| model | Python: the phase-domain model that runs the RTL under cocotb, its noise arithmetic and gain sweeps, and the modulator reference used by the tests |
+| model | Python: the phase-domain model that runs the RTL under cocotb, its noise arithmetic, jitter transfer and gain sweeps, and the modulator reference used by the tests |
 | signoff | the sign-off configuration, the locked limits and the pending list |
 | doc | the datasheet, the design review table and the notes on design failures |
 | tests/faults | the five planted faults, each a patch that sign-off applies to a copy |
